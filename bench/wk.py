@@ -1,0 +1,170 @@
+"""Shared plumbing of wavkeel's command benches (ring, lane): where a run's folder, models and
+cells come from, running one ngspice deck, and reading its printed figures and data tables.
+
+Under `signoff`, SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, standard cells) and SIGNOFF_NETLIST
+(the leaf cells) are given. Run by hand, `--corner` picks the corner and the same header is
+written from the kit here, with the leaf netlists of `make netlists`.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = {
+    # name: (process, res/cap, parameter files, vdd, temp)
+    "tt": ("tt", "res_typical__cap_typical", "nom", 1.8, 27),
+    "ss": ("ss", "res_high__cap_high", "high", 1.71, 85),
+    "ff": ("ff", "res_low__cap_low", "low", 1.89, -40),
+}
+LEAVES = ["wk_bias", "wk_term", "wk_ctle", "wk_sampler", "wk_alexpd", "wk_demux",
+          "wk_idac_f", "wk_idac_i", "wk_iprop", "wk_ring_core", "wk_ckbuf", "wk_cfd"]
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measure failed: the bench must exit non-zero."""
+
+
+def fail(msg):
+    print("bench error: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+class Context:
+    """Corner, supply, run folder, header and cell netlists of one bench run."""
+
+    def __init__(self, corner=None, rundir=None, behavioural=()):
+        env = os.environ
+        self.signoff = "SIGNOFF_HEADER" in env
+        self.corner = env.get("SIGNOFF_CORNER") or corner or "tt"
+        if self.corner not in CORNERS:
+            raise BenchError("unknown corner " + self.corner)
+        proc, rc, pr, vdd, temp = CORNERS[self.corner]
+        self.vdd = float(env.get("SIGNOFF_VDD", vdd))
+        self.temp = float(env.get("SIGNOFF_TEMP", temp))
+        self.dir = env.get("SIGNOFF_DIR") or rundir or os.path.join(ROOT, "build", "sim", "bench", self.corner)
+        os.makedirs(self.dir, exist_ok=True)
+        if self.signoff:
+            self.header = env["SIGNOFF_HEADER"]
+            self.netlist = env["SIGNOFF_NETLIST"]
+            if behavioural:
+                raise BenchError("behavioural stand-ins are for development runs, not sign-off")
+        else:
+            self.header = os.path.join(self.dir, "header.spice")
+            self.netlist = os.path.join(self.dir, "cells.spice")
+            self._write_header(proc, rc, pr)
+            self._write_cells(behavioural)
+
+    def _write_header(self, proc, rc, pr):
+        m = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
+        lines = [f"* {self.corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+                 ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+                 f".include {m}/continuous/parameters_fet_{proc}.spice",
+                 f".include {m}/continuous/parameters_res_{pr}.spice",
+                 f".include {m}/continuous/parameters_cap_{pr}.spice"]
+        for f in ("models_global", "models_fet", "models_bjt", "models_diodes",
+                  "models_resistors", "models_capacitors"):
+            lines.append(f".include {m}/continuous/{f}.spice")
+        lines += [f".include {m}/corners/{proc}.spice",
+                  f".include {m}/corners/{proc}/specialized_cells.spice",
+                  f".include {m}/rescap/{rc}.spice", f".include {m}/rescap/{rc}__lin.spice",
+                  ".option seed=1", f".temp {self.temp:g}", f".param vdd={self.vdd:g}",
+                  ".include " + os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref",
+                                             "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")]
+        with open(self.header, "w") as f:
+            f.write("\n".join(lines) + "\n")
+
+    def _write_cells(self, behavioural):
+        beh = set(behavioural)
+        unknown = beh - set(LEAVES)
+        if unknown:
+            raise BenchError("no behavioural stand-in for " + ", ".join(sorted(unknown)))
+        out = ["* leaf cells: transistors from build/netlists, stand-ins for " + (", ".join(sorted(beh)) or "none")]
+        for cell in LEAVES:
+            if cell in beh:
+                continue
+            p = os.path.join(ROOT, "build", "netlists", cell + ".spice")
+            if not os.path.exists(p):
+                raise BenchError(f"{p} is missing: run `make netlists`")
+            out.append(".include " + p)
+        if beh:
+            out.append(behavioural_cells(beh))
+        with open(self.netlist, "w") as f:
+            f.write("\n".join(out) + "\n")
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def behavioural_cells(cells):
+    """The stand-ins for `cells` from bench/behavioural/wk_behavioural.sp, with the primitives and
+    parameters they use."""
+    text = open(os.path.join(ROOT, "bench", "behavioural", "wk_behavioural.sp")).read()
+    blocks = re.findall(r"(^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n)", text, flags=re.S | re.M)
+    keep = [".param " + p for p in re.findall(r"^\.param\s+(.*)$", text, flags=re.M)]
+    for body, name in blocks:
+        if name in cells or name.startswith("bk_"):
+            keep.append(body)
+    return "\n".join(keep)
+
+
+def run(ctx, name, deck, timeout_steps=None):
+    """Write `deck` as NAME.sp in the run folder and run ngspice on it; returns the log text.
+    A non-zero exit, a fatal error line or a missing 'bench-done' marker is a failure."""
+    path = os.path.join(ctx.dir, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = os.path.join(ctx.dir, name + ".log")
+    with open(log, "w") as lf:
+        r = subprocess.run(["ngspice", "-b", path], cwd=ctx.dir, stdout=lf, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read()
+    if r.returncode != 0:
+        raise BenchError(f"ngspice exited {r.returncode} on {path} (log {log})")
+    bad = [l for l in text.splitlines()
+           if re.search(r"(?i)\berror\b|simulation interrupted|timestep too small|singular matrix", l)
+           and "no error" not in l.lower()]
+    if bad:
+        raise BenchError(f"ngspice reported '{bad[0].strip()}' on {path} (log {log})")
+    if "bench-done" not in text:
+        raise BenchError(f"{path} did not reach its end (log {log})")
+    return text
+
+
+def figures(text, prefix=""):
+    """name = number lines that a deck echoed, as a dict."""
+    out = {}
+    for m in re.finditer(r"^\s*" + re.escape(prefix) + r"([A-Za-z_][A-Za-z0-9_\.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$",
+                         text, flags=re.M):
+        out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def read_wrdata(path, ncols):
+    """A table written by ngspice's wrdata: pairs of (time, value) columns; returns time and
+    an array of ncols value columns."""
+    d = np.loadtxt(path)
+    if d.ndim != 2 or d.shape[1] != 2 * ncols:
+        raise BenchError(f"{path}: expected {2 * ncols} columns, got {d.shape}")
+    return d[:, 0], d[:, 1::2]
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses `level` (rising or falling), by linear interpolation."""
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    frac = s[idx] / (s[idx] - s[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def bits_source(bits, name, node_p, node_n, vdd):
+    """Static logic sources for a bus, MSB first in `bits`."""
+    return "".join(f"v{name}{i} {node_p}{i} 0 {vdd if b else 0}\n" for i, b in enumerate(bits))
+
+
+def code_bits(code, width):
+    return [(code >> i) & 1 for i in range(width)]

@@ -1,0 +1,44 @@
+* wk_datapath: everything that the recovered clocks drive, a hand-written level above the leaf
+* cells: four samplers (D0 on ck0, E0 on ck90, D1 on ck180, E1 on ck270), the Alexander phase
+* detector, the two 1:4 demuxes and the coarse frequency detector. Being one level, the ring
+* bench loads the ring with the very clock loads of the lane.
+* Nets between blocks carry estimated wire loads: 2 fF a fanout + 0.1 fF/um of planned route.
+*
+* ports: sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr rstb ea la eb lb
+*        dout[7:0] eout[7:0] wclk fc_up[3:0] vdd vss
+.subckt wk_datapath sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr rstb ea la eb lb
++ dout[7] dout[6] dout[5] dout[4] dout[3] dout[2] dout[1] dout[0]
++ eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0]
++ wclk fc_up[3] fc_up[2] fc_up[1] fc_up[0] vdd vss
+xs_d0 sp sn ck0 d0 d0b vdd vss wk_sampler
+xs_e0 sp sn ck90 e0 e0b vdd vss wk_sampler
+xs_d1 sp sn ck180 d1 d1b vdd vss wk_sampler
+xs_e1 sp sn ck270 e1 e1b vdd vss wk_sampler
+xpd d0 e0 d1 e1 ck0 ck90 ck180 ck270 ea la eb lb rd1 rd0 re1 re0 vdd vss wk_alexpd
+xdmx rd1 rd0 re1 re0 ck0 ck90 ck180 ck270 rstb
++ dout[7] dout[6] dout[5] dout[4] dout[3] dout[2] dout[1] dout[0]
++ eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0] wclk vdd vss wk_demux
+xcfd sp sn ck0 ck90 ck180 ck270 cfd_en cfd_clr ibcfd fc_up[3] fc_up[2] fc_up[1] fc_up[0]
++ vdd vss wk_cfd
+* clocks from the buffers to a sampler, the phase detector, the demux and the detector:
+* 4 fanouts + 150 um
+cw_ck0 ck0 vss 23f
+cw_ck90 ck90 vss 23f
+cw_ck180 ck180 vss 23f
+cw_ck270 ck270 vss 23f
+* sampler outputs to the phase detector: 1 fanout + 50 um
+cw_d0 d0 vss 7f
+cw_e0 e0 vss 7f
+cw_d1 d1 vss 7f
+cw_e1 e1 vss 7f
+* retimed data to the demux: 1 fanout + 50 um
+cw_rd0 rd0 vss 7f
+cw_rd1 rd1 vss 7f
+cw_re0 re0 vss 7f
+cw_re1 re1 vss 7f
+* early/late to the proportional path: 1 fanout + 100 um
+cw_ea ea vss 12f
+cw_la la vss 12f
+cw_eb eb vss 12f
+cw_lb lb vss 12f
+.ends wk_datapath
