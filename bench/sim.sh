@@ -9,7 +9,7 @@ set -euo pipefail
 deck=$1; corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=${3:-$root/build/sim/$(basename "${deck%.*}")/$corner}
-mkdir -p "$dir"
+mkdir -p "$dir"; dir=$(cd "$dir" && pwd)
 case $corner in
   tt) proc=tt; rc=res_typical__cap_typical; rp=nom; cp=nom; vdd=1.8;  temp=27 ;;
   ss) proc=ss; rc=res_high__cap_high;       rp=high; cp=high; vdd=1.71; temp=85 ;;
