@@ -14,7 +14,8 @@ First form (this revision; the model takes the code over in a later revision, re
     at the sampler inputs fall within 0.1 UI of the edge samplers' clocks, and the second pass
     carries 40 bits of settling and 128 checked bits (and the demux's latency behind them).
 Printed figures: errors, bits, eye_mvppd, latency_ui, energy_pj_bit, residual_pct, walk_ui,
-align_ui (where the first transitions fell against the edge clocks), lane_code.
+align_ui (where the first transitions fell against the edge clocks), table_err_pct (the lane's
+own free-running ring in the first pass against the table's frequency at the lane code), lane_code.
   eye_mvppd: at the data samplers' clock edges (ck0, ck180 rising) of the checked bits, min over
     ones - max over zeros of the differential voltage at the sampler inputs.
   latency_ui: for words whose first bit starts with a transition, the pad's differential zero
@@ -42,7 +43,7 @@ UI = 1 / RATE
 SETTLE_BITS = 40
 CHECK_BITS = 128
 TAIL_BITS = 40        # the demux's latency and a word of margin behind the checked bits
-T_DATA = 30e-9        # data leaves the driver after the ring and the demux have started
+T_DATA = 24e-9        # data leaves the driver after the ring and the demux have started
 ICODE, PSTEP = 64, 0
 SEED = 0x7F
 HYST = 0.03           # V: crossing hysteresis on differential signals
@@ -74,7 +75,7 @@ def deck(ctx, name, code, delay, nbits, pd_en, tstop):
               "cl_wclk wclk 0 50f\n", "".join(f"cl_fc{i} fcup{i} 0 10f\n" for i in range(4)),
               f".ic v(xdut.xck.xo.ph0)=0 v(xdut.xck.xo.ph180)={vdd}\n",
               ".control\nset num_threads=1\n",
-              f"tran 5p {tstop:.6e} 0 5p\n",
+              f"tran 5p {tstop:.6e} 0 10p\n",
               "".join(f"let s{k} = {x}\n" for k, x in enumerate(SIGS)),
               f"wrdata {name}.txt " + " ".join(f"s{k}" for k in range(len(SIGS))) + "\n",
               "echo bench-done\n.endc\n.end\n"]
@@ -152,8 +153,9 @@ def main():
     try:
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", "lane", a.corner), beh)
         vdd = ctx.vdd
-        # 1. the code nearest rate/2 in the corner's ring table
-        _, fc, _ = ring.table(ctx, log)
+        # 1. the code nearest rate/2 in the corner's ring table (the composite table of
+        # bench/ring.py, at 7 currents and one DAC sweep: enough to pick the code)
+        _, fc, _ = ring.table(ctx, log, npts=7, refine=False)
         code = ring.nearest_code(fc, RATE / 2)
         residual = 100 * (fc[code] / (RATE / 2) - 1)
         log(f"# lane code {code}: {fc[code] / 1e6:.3f} MHz, residual {residual:+.3f} %")
@@ -167,6 +169,14 @@ def main():
         _, tcs, _ = map_crossings(tcs, bits, "the sampler inputs (first pass)")
         edges = edge_clock_edges(t, y[:, 3], y[:, 5], vdd)
         ph1 = phase_err(tcs[:6], edges)
+        # the free-running ring (loop open) against the table: covers the stand-in clock loads
+        r0 = wk.crossings(t, y[:, 2], vdd / 2)
+        r0 = r0[r0 > 8e-9]
+        if len(r0) < 12:
+            raise wk.BenchError(f"only {len(r0)} ring periods in the first pass")
+        f_free = (len(r0) - 1) / (r0[-1] - r0[0])
+        table_err = 100 * (f_free / fc[code] - 1)
+        log(f"# free-running ring {f_free / 1e6:.3f} MHz against the table's {fc[code] / 1e6:.3f} MHz")
         shift = -float(np.mean(ph1)) * UI
         d2 = d1 + (shift % UI)
         log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % UI) / UI:.3f} UI")
@@ -272,6 +282,7 @@ def main():
         print(f"residual_pct = {residual:.4f}")
         print(f"walk_ui = {walk:.4f}")
         print(f"align_ui = {align:.4f}")
+        print(f"table_err_pct = {table_err:.4f}")
         print(f"lane_code = {code}")
     except (wk.BenchError, ValueError, OSError) as e:
         wk.fail(str(e))

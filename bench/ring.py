@@ -8,11 +8,16 @@ How the table is built, in three ngspice runs:
      ideal source; an operating point at each of the 128 frequency codes (icode 64, pstep 0,
      (E,L) = (0,0)) gives the current into vring, I(code), first at one vring, then again at the
      ring's own vring for that current (from step 2).
-  2. Oscillator deck: the ring core and clock buffers (wk_osc), loaded by the very data path of
-     the lane (wk_datapath, data idle), fed by an ideal current at about 12 currents across the
+  2. Oscillator deck: the ring core and clock buffers (wk_osc), loaded as in the lane (the four
+     samplers themselves, and the phase detector's, demux's and detector's clock pins and the
+     clock wires as capacitors: see CKLOAD), fed by an ideal current at 12 currents across the
      DAC's span: f(I) and vring(I) by transient, counting ck0's rising crossings.
-  3. Check deck: the whole clock generator with the data path at codes 0, 127 and both sides of
-     every band edge, by transient: f_direct(code).
+  3. Check deck: the whole clock generator with the same loads, by transient, at codes 0 and 127:
+     f_direct(code). Each such transient of the whole clock generator costs minutes (2 to 4 at
+     tt), so the check at both sides of every band edge runs by hand (--edges) and its result is
+     in docs/design-notes.md.
+The lane bench measures its own free-running ring against this table (table_err_pct), which
+covers what the capacitors stand in for.
 f(code) = f(I(code)) by a cubic spline in log I - log f; the check must agree within 0.1 %.
 alpha = d ln f / d ln I is read off the spline between 250 and 625 MHz (the half-rate range).
 
@@ -25,6 +30,7 @@ composite_err_pct (worst composite-against-direct error). Any point that does no
 measure that can't be read, stops the bench with a non-zero exit (R8).
 
 Run by hand: python3 bench/ring.py --corner tt   (after `make netlists`)
+             python3 bench/ring.py --corner tt --edges  (the check at every band edge too)
              python3 bench/ring.py --corner tt --full   (all 128 codes by transient too)
 """
 import argparse
@@ -38,9 +44,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wk  # noqa: E402
 
 RATES = (0.5e9, 0.8e9, 1.25e9)
-SETTLE = 20e-9      # ring and vring settle after the kick
-WINDOW = 100e-9     # ck0 crossings are counted over this window
-MIN_CYCLES = 16
+SETTLE = 12e-9      # ring and vring settle after the kick
+CYCLES = 14         # ck0 periods counted in each measure (at least MIN_CYCLES must be found)
+MIN_CYCLES = 12
 STEP = "tran 5p {tstop} 0 5p"
 
 
@@ -57,32 +63,62 @@ def buslist(name, width):
     return " ".join(f"{name}{i}" for i in reversed(range(width)))
 
 
-def datapath_idle(vdd):
-    """The clocked data path with idle data (a steady 200 mV one), detector off, demux running."""
-    return (f"vsp sp 0 dc 1.35\nvsn sn 0 dc 1.15\nicfd 0 ibcfd dc 20u\n"
-            f"vcfden cfd_en 0 dc 0\nvcfdclr cfd_clr 0 dc 0\nvrstb rstb 0 dc {vdd}\n"
-            "xdp sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr rstb ea la eb lb "
-            + buslist("dout", 8) + " " + buslist("eout", 8)
-            + " wclk " + buslist("fcup", 4) + " vdd 0 wk_datapath\n"
-            + "".join(f"cl_dout{i} dout{i} 0 20f\ncl_eout{i} eout{i} 0 20f\n" for i in range(8))
-            + "cl_wclk wclk 0 50f\n")
+# The clocks' loads besides the samplers: clock pins of the phase detector, demux and detector
+# (the kit's tt Liberty pin capacitance, summed over the cells on each clock: ck0 6.8 fF,
+# ck90 10.4 fF, ck180 6.8 fF, ck270 24.1 fF) plus the clock wire of wk_datapath (23 fF).
+CKLOAD = {"ck0": 29.8e-15, "ck90": 33.4e-15, "ck180": 29.8e-15, "ck270": 47.1e-15}
+
+
+def ckload(vdd):
+    """The four samplers on idle data (a steady 200 mV one) and the other clock loads."""
+    return ("vsp sp 0 dc 1.35\nvsn sn 0 dc 1.15\n"
+            "xs_d0 sp sn ck0 d0 d0b vdd 0 wk_sampler\nxs_e0 sp sn ck90 e0 e0b vdd 0 wk_sampler\n"
+            "xs_d1 sp sn ck180 d1 d1b vdd 0 wk_sampler\nxs_e1 sp sn ck270 e1 e1b vdd 0 wk_sampler\n"
+            + "".join(f"cl_{k} {k} 0 {c:.4g}\n" for k, c in CKLOAD.items())
+            + "".join(f"cl_{q} {q} 0 7f\n" for q in ("d0", "e0", "d1", "e1")))
+
+
+def dac_common(ctx):
+    vdd = ctx.vdd
+    return [ctx.includes(),
+            ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
+            f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
+            "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n",
+            "* the CTLE's and the detector's bias inputs, as diodes would hold them\n",
+            "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",
+            f"xf ibdac {buslist('f', 7)} vring vfp vdd 0 wk_idac_f\n",
+            f"xi vfp {buslist('i', 7)} vring vdd 0 wk_idac_i\n",
+            f"xp vfp ea la eb lb {buslist('p', 3)} pden vring vdd 0 wk_iprop\n"]
+
+
+def dac_sweep(ctx, vring):
+    """I(code) into vring held at vring[code], icode 64, pstep 0, (E,L) = (0,0): one DC sweep of a
+    code source whose bits drive fcode (bit i = floor((code + 0.5) / 2^i) mod 2)."""
+    vdd = ctx.vdd
+    d = [f"wavkeel ring bench: DAC currents over the 128 codes ({ctx.corner})\n"] + dac_common(ctx)
+    d.append("vcode code 0 dc 0\n")
+    for i in range(7):
+        d.append(f"bf{i} f{i} 0 v = {vdd} * (floor((v(code) + 0.5) / {2 ** i}) - 2 * floor((v(code) + 0.5) / {2 ** (i + 1)}))\n")
+    d += [bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
+          f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
+          "vrm vring vrx dc 0\n",
+          "bvr vrx 0 v = pwl(v(code), " + ", ".join(f"{c}, {v:.6f}" for c, v in enumerate(vring)) + ")\n",
+          ".control\nset num_threads=1\ndc vcode 0 127 1\nset wr_singlescale\nwrdata dac_sweep.txt i(vrm)\n",
+          "echo bench-done\n.endc\n.end\n"]
+    wk.run(ctx, "ring_dacsweep", "".join(d))
+    data = np.loadtxt(os.path.join(ctx.dir, "dac_sweep.txt"))
+    if data.ndim != 2 or data.shape[0] != 128 or np.any(np.abs(data[:, 0] - np.arange(128)) > 1e-6):
+        raise wk.BenchError("the DAC sweep did not give one current at each of the 128 codes")
+    return data[:, 1]
 
 
 def dac_deck(ctx, points):
     """points: list of (fcode, icode, pstep, ea, la, vring); operating point at each."""
     vdd = ctx.vdd
-    d = [f"wavkeel ring bench: DAC currents into a held vring ({ctx.corner})\n", ctx.includes(),
-         ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
-         f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
-         "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n",
-         "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",
-         bus("f", 0, 7, vdd), bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
-         f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
-         "vr vring 0 dc 0.9\n",
-         f"xf ibdac {buslist('f', 7)} vring vfp vdd 0 wk_idac_f\n",
-         f"xi vfp {buslist('i', 7)} vring vdd 0 wk_idac_i\n",
-         f"xp vfp ea la eb lb {buslist('p', 3)} pden vring vdd 0 wk_iprop\n",
-         ".control\nset num_threads=1\n"]
+    d = [f"wavkeel ring bench: DAC currents into a held vring ({ctx.corner})\n"] + dac_common(ctx)
+    d += [bus("f", 0, 7, vdd), bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
+          f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
+          "vr vring 0 dc 0.9\n", ".control\nset num_threads=1\n"]
     for n, (fc, ic, ps, ea, la, vr) in enumerate(points):
         d.append(set_bus("f", fc, 7, vdd) + set_bus("i", ic, 7, vdd) + set_bus("p", ps, 3, vdd))
         d.append(f"alter vea dc={vdd if ea else 0}\nalter vla dc={vdd if la else 0}\n")
@@ -99,24 +135,27 @@ def dac_deck(ctx, points):
     return np.array(out)
 
 
+def tstop_for(f_guess):
+    return SETTLE + 1.25 * (CYCLES + 1) / f_guess
+
+
 def osc_deck(ctx, currents):
-    """f and mean vring of wk_osc, loaded by the idle data path, at each ideal current."""
+    """f and mean vring of wk_osc, loaded as in the lane, at each ideal current."""
     vdd = ctx.vdd
-    tstop = SETTLE + WINDOW
     d = [f"wavkeel ring bench: ring and clock buffers on an ideal current ({ctx.corner})\n",
          ctx.includes(),
          ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
-         ".include " + os.path.join(wk.ROOT, "spice", "wk_datapath.sp") + "\n",
          f"vdd vdd 0 dc {vdd}\n",
          f"ir 0 vring dc {currents[0]:.6e}\n",
          "* the DACs' output capacitance on vring and the wire\ncdac vring 0 0.3p\n",
          "xo vring ck0 ck90 ck180 ck270 vdd 0 wk_osc\n",
-         datapath_idle(vdd),
+         ckload(vdd),
          # break the ring's metastable operating point: one phase held low, its opposite high
          f".ic v(xo.ph0)=0 v(xo.ph180)={vdd}\n",
          ".control\nset num_threads=1\n"]
+    # a low guess of f (0.5 GHz a mA) so that the window holds at least CYCLES periods
     for n, i in enumerate(currents):
-        d.append(f"alter ir dc={i:.6e}\n{STEP.format(tstop=tstop)}\n"
+        d.append(f"alter ir dc={i:.6e}\n{STEP.format(tstop=tstop_for(0.5e12 * i))}\n"
                  f"wrdata osc_{n}.txt v(ck0) v(vring)\ndestroy all\n")
     d.append("echo bench-done\n.endc\n.end\n")
     wk.run(ctx, "ring_osc", "".join(d))
@@ -133,31 +172,29 @@ def measure_f(t, ck, vring, vdd, what):
     sel = t >= SETTLE
     tc = wk.crossings(t[sel], ck[sel], vdd / 2, rising=True)
     if len(tc) < MIN_CYCLES + 1:
-        raise wk.BenchError(f"the ring does not oscillate at {what}: {max(len(tc) - 1, 0)} cycles in {WINDOW * 1e9:.0f} ns")
+        raise wk.BenchError(f"the ring does not oscillate at {what}: {max(len(tc) - 1, 0)} cycles after {SETTLE * 1e9:.0f} ns")
     f = (len(tc) - 1) / (tc[-1] - tc[0])
     m = (t >= tc[0]) & (t <= tc[-1])
     vr = np.trapezoid(vring[m], t[m]) / (t[m][-1] - t[m][0])
     return f, vr
 
 
-def check_deck(ctx, codes):
-    """Direct transients of the whole clock generator with its loads at each code."""
+def check_deck(ctx, codes, f_guess):
+    """Direct transients of the whole clock generator with the same loads at each code."""
     vdd = ctx.vdd
-    tstop = SETTLE + WINDOW
     d = [f"wavkeel ring bench: the clock generator by transient ({ctx.corner})\n", ctx.includes(),
          ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
-         ".include " + os.path.join(wk.ROOT, "spice", "wk_datapath.sp") + "\n",
          f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
-         "xbias iref ibctle ibdac ibcfd_b vdd 0 wk_bias\n", "rl1 ibctle 0 25k\nrl2 ibcfd_b 0 25k\n",
+         "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n", "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",
          bus("f", codes[0], 7, vdd), bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
-         f"vpd pden 0 dc {vdd}\n",
+         f"vpd pden 0 dc {vdd}\nvea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\n",
          f"xck ibdac {buslist('f', 7)} {buslist('i', 7)} {buslist('p', 3)} pden ea la eb lb "
          "ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen\n",
-         datapath_idle(vdd),
+         ckload(vdd),
          f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
          ".control\nset num_threads=1\n"]
-    for n, c in enumerate(codes):
-        d.append(set_bus("f", c, 7, vdd) + f"{STEP.format(tstop=tstop)}\n"
+    for n, (c, fg) in enumerate(zip(codes, f_guess)):
+        d.append(set_bus("f", c, 7, vdd) + f"{STEP.format(tstop=tstop_for(0.9 * fg))}\n"
                  f"wrdata chk_{n}.txt v(ck0) v(vring)\ndestroy all\n")
     d.append("echo bench-done\n.endc\n.end\n")
     wk.run(ctx, "ring_check", "".join(d))
@@ -188,17 +225,20 @@ class Curve:
         return self.lf(np.log(i), 1)
 
 
-def table(ctx, log=print):
-    """The composite table at ctx's corner: (I(code), f(code), curve)."""
-    vdd = ctx.vdd
-    i0 = dac_deck(ctx, [(c, 64, 0, 0, 0, 0.9) for c in range(128)])
+def table(ctx, log=print, npts=12, refine=True):
+    """The composite table at ctx's corner: (I(code), f(code), curve). npts currents for f(I);
+    refine: sweep the DACs again at the ring's own vring for each code (the first sweep holds
+    vring at 0.7 V, inside the ring's 0.6..0.8 V)."""
+    i0 = dac_sweep(ctx, [0.7] * 128)
     if np.any(i0 <= 0):
         raise wk.BenchError("a DAC code gives no current into vring")
     lo, hi = i0.min() * 0.93, i0.max() * 1.07
-    currents = np.exp(np.linspace(np.log(lo), np.log(hi), 12))
+    currents = np.exp(np.linspace(np.log(lo), np.log(hi), npts))
     f, v = osc_deck(ctx, currents)
     curve = Curve(currents, f, v)
-    i1 = dac_deck(ctx, [(c, 64, 0, 0, 0, float(curve.vring(i0[c]))) for c in range(128)])
+    if not refine:
+        return i0, curve.freq(i0), curve
+    i1 = dac_sweep(ctx, [float(curve.vring(i0[c])) for c in range(128)])
     fc = curve.freq(i1)
     log(f"# I(0) = {i1[0] * 1e3:.4f} mA, I(127) = {i1[127] * 1e3:.4f} mA at {ctx.corner}")
     return i1, fc, curve
@@ -212,6 +252,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--full", action="store_true", help="all 128 codes by transient as well")
+    ap.add_argument("--edges", action="store_true", help="both sides of every band edge by transient")
     ap.add_argument("--behavioural", default="", help="comma list of leaf cells to replace by stand-ins")
     a = ap.parse_args()
     beh = [b for b in a.behavioural.split(",") if b]
@@ -220,9 +261,13 @@ def main():
         log = lambda s: print(s, file=sys.stderr)
         i1, fc, curve = table(ctx, log)
         steps = 100 * (fc[1:] / fc[:-1] - 1)
-        edges = [0, 127] + [c for b in range(1, 16) for c in (8 * b - 1, 8 * b)]
-        codes = sorted(set(edges)) if not a.full else list(range(128))
-        fd = check_deck(ctx, codes)
+        if a.full:
+            codes = list(range(128))
+        elif a.edges:
+            codes = sorted(set([0, 127] + [c for b in range(1, 16) for c in (8 * b - 1, 8 * b)]))
+        else:
+            codes = [0, 127]
+        fd = check_deck(ctx, codes, fc[codes])
         err = 100 * np.abs(fc[codes] / fd - 1)
         with open(os.path.join(ctx.dir, "ring_table.csv"), "w") as fh:
             fh.write("code,i_ma,f_composite_mhz,vring_v\n")
