@@ -9,7 +9,9 @@ First form (this revision; the model takes the code over in a later revision, re
     nearest rate/2; residual_pct is the table's frequency at that code against rate/2.
  2. The corner's whole transistor deck: CML driver, channel, pads and wavkeel_rx, with DSM off,
     icode 64, pstep 0, pd_en 1, cfd_en 0, the ring kicked out of its operating point at t = 0
-    and the demux out of reset at 2 ns. A first short pass with pd_en 0 finds where the ring's
+    and the demux out of reset at 2 ns; pd_en rises one UI before the data's first transition
+    reaches the samplers (before it they see only the idle line). A first short pass with pd_en 0
+    finds where the ring's
     edge-sampler clocks fall; the data source is then delayed so that the first transitions
     at the sampler inputs fall within 0.1 UI of the edge samplers' clocks, and the second pass
     carries 40 bits of settling and 128 checked bits (and the demux's latency behind them).
@@ -51,7 +53,7 @@ SIGS = ["v(rxp)-v(rxn)", "v(xdut.sp)-v(xdut.sn)", "v(xdut.ck0)", "v(xdut.ck90)",
         "v(xdut.ck270)", "v(wclk)"] + [f"v(dout{i})" for i in range(8)] + ["-i(vdd)"]
 
 
-def deck(ctx, name, code, delay, nbits, pd_en, tstop):
+def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
     vdd = ctx.vdd
     bits = prbs.prbs_bits(7, nbits, SEED)
     pts = prbs.pwl_points(bits, RATE, delay, 80e-12)
@@ -67,7 +69,7 @@ def deck(ctx, name, code, delay, nbits, pd_en, tstop):
               "xdrv d txp txn vddb 0 cml_driver\n",
               "xch txp txn rxp rxn channel\n",
               "xpad rxp rxn 0 pads\n",
-              ringless_sources(code, vdd, pd_en),
+              ringless_sources(code, vdd, pd_en, t_on),
               "xdut vdd 0 rxp rxn iref " + wk_bus("f", 7) + " " + wk_bus("i", 7) + " " + wk_bus("p", 3)
               + " pden cfden cfdclr rstb " + wk_bus("dout", 8) + " " + wk_bus("eout", 8)
               + " wclk " + wk_bus("fcup", 4) + " wavkeel_rx\n",
@@ -86,14 +88,20 @@ def wk_bus(name, width):
     return " ".join(f"{name}{i}" for i in reversed(range(width)))
 
 
-def ringless_sources(code, vdd, pd_en):
+def ringless_sources(code, vdd, pd_en, t_on):
     s = ""
     for i in range(7):
         s += f"vf{i} f{i} 0 dc {vdd if (code >> i) & 1 else 0}\n"
         s += f"vi{i} i{i} 0 dc {vdd if (ICODE >> i) & 1 else 0}\n"
     for i in range(3):
         s += f"vp{i} p{i} 0 dc {vdd if (PSTEP >> i) & 1 else 0}\n"
-    s += f"vpden pden 0 dc {vdd if pd_en else 0}\nvcfden cfden 0 dc 0\nvcfdclr cfdclr 0 dc 0\n"
+    # the phase loop closes as the data arrives (t_on): before it, the samplers see the idle
+    # line's 0 V and their decisions, noise-free, are not data
+    if pd_en:
+        s += f"vpden pden 0 pwl(0 0 {t_on:.6e} 0 {t_on + 50e-12:.6e} {vdd})\n"
+    else:
+        s += "vpden pden 0 dc 0\n"
+    s += "vcfden cfden 0 dc 0\nvcfdclr cfdclr 0 dc 0\n"
     s += f"vrstb rstb 0 pwl(0 0 2n 0 2.1n {vdd})\n"
     return s
 
@@ -142,6 +150,98 @@ def phase_err(tc, edges):
     return (tc - near) / UI
 
 
+def analyse(t, y, bits, d2, vdd):
+    """The figures of the second pass from its waveforms (t, y: the columns of SIGS)."""
+    pad, smp, ck0, ck90, ck180, ck270, wclk = (y[:, k] for k in range(7))
+    dout = y[:, 7:15]
+    ivdd = y[:, 15]
+    # sampler-input bit timing and the start alignment
+    tcs = hcross(t, smp, HYST)
+    tcs = tcs[tcs > d2]
+    ts0, tcs_m, ns_m = map_crossings(tcs, bits, "the sampler inputs")
+    edges = edge_clock_edges(t, ck90, ck270, vdd)
+    ph = phase_err(tcs_m, edges)
+    align = float(np.mean(ph[:4]))
+    # pad bit timing
+    tcp = hcross(t, pad, HYST)
+    tcp = tcp[tcp > d2]
+    tp0, tcp_m, np_m = map_crossings(tcp, bits, "the pads")
+    pad_t = dict(zip(np_m.tolist(), tcp_m.tolist()))
+    t_lo = ts0 + SETTLE_BITS * UI
+    t_hi = ts0 + (SETTLE_BITS + CHECK_BITS) * UI
+    # eye at the data samplers' clock edges within the checked bits
+    dedges = np.sort(np.concatenate([wk.crossings(t, ck0, vdd / 2), wk.crossings(t, ck180, vdd / 2)]))
+    dedges = dedges[(dedges >= t_lo) & (dedges < t_hi)]
+    if len(dedges) < CHECK_BITS - 4:
+        raise wk.BenchError(f"only {len(dedges)} data-clock edges in the checked window")
+    vs = np.interp(dedges, t, smp)
+    nb = np.floor((dedges - ts0) / UI).astype(int)
+    ones = [v for v, n in zip(vs, nb) if bits[n]]
+    zeros = [v for v, n in zip(vs, nb) if not bits[n]]
+    if not ones or not zeros:
+        raise wk.BenchError("no ones or no zeros sampled in the checked window")
+    eye = 1000 * (min(ones) - max(zeros))
+    # words: dout captured at wclk's rising edges, as the logic does
+    wr = wk.crossings(t, wclk, vdd / 2, rising=True)
+    if len(wr) < (len(bits) // 8) - 6:
+        raise wk.BenchError(f"only {len(wr)} word clocks")
+    words = (np.array([np.interp(wr, t, dout[:, i]) for i in range(8)]).T > vdd / 2).astype(int)
+    stream = words.reshape(-1)
+    # word j's bit i is received bit 8j + i; find the alignment n = 8j + i - off that matches
+    # the transmitted bits, among alignments whose latency is physical (2 to 40 UI)
+    best = None
+    for off in range(-len(stream), len(stream)):
+        j0 = [j for j in range(len(wr)) if 0 <= 8 * j - off and 8 * j - off + 7 < len(bits)]
+        if not j0:
+            continue
+        lat = [(wr[j] - (ts0 + (8 * j - off) * UI)) / UI for j in j0]
+        if not all(2 <= x <= 40 for x in lat):
+            continue
+        chk = [(8 * j + i, 8 * j + i - off) for j in j0 for i in range(8)
+               if SETTLE_BITS <= 8 * j + i - off < SETTLE_BITS + CHECK_BITS]
+        if len(chk) < CHECK_BITS:
+            continue
+        err = sum(stream[r] != bits[n] for r, n in chk)
+        if best is None or err < best[0]:
+            best = (err, off, len(chk))
+    if best is None:
+        raise wk.BenchError("no word alignment covers the checked bits")
+    errors, off, nchk = best
+    # latency: words whose first bit starts with a transition
+    lats = []
+    for j in range(1, len(wr)):
+        n = 8 * j - off
+        if not (SETTLE_BITS <= n < SETTLE_BITS + CHECK_BITS) or n not in pad_t:
+            continue
+        # the word is loaded on the falling wclk edge between the two capture edges; dout's
+        # bits change about together with wclk's own fall, so the window is the whole
+        # interval since the previous capture
+        shown = []
+        for i in range(8):
+            if words[j][i] != words[j - 1][i]:
+                c = wk.crossings(t, dout[:, i], vdd / 2, rising=bool(words[j][i]))
+                c = c[(c > wr[j - 1]) & (c < wr[j])]
+                if len(c):
+                    shown.append(c[0])
+        if shown:
+            lats.append((max(shown) - pad_t[n]) / UI)
+    if not lats:
+        raise wk.BenchError("no word with a leading transition to measure latency on")
+    # energy over the checked window
+    m = (t >= t_lo) & (t <= t_hi)
+    p = vdd * np.trapezoid(ivdd[m], t[m]) / (t[m][-1] - t[m][0]) + vdd * 20e-6
+    energy = p / RATE * 1e12
+    # walk: moving average of the phase error over 16 crossings, within the checked bits
+    sel = (tcs_m >= t_lo) & (tcs_m <= t_hi)
+    phc = ph[sel]
+    if len(phc) < 20:
+        raise wk.BenchError("too few data crossings in the checked window to measure the walk")
+    mav = np.convolve(phc, np.ones(16) / 16, mode="valid")
+    walk = float(np.ptp(mav))
+    return dict(errors=errors, bits=nchk, eye=eye, latency=max(lats), energy=energy, walk=walk,
+                align=align)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lane", action="store_true", required=True)
@@ -179,109 +279,24 @@ def main():
         log(f"# free-running ring {f_free / 1e6:.3f} MHz against the table's {fc[code] / 1e6:.3f} MHz")
         shift = -float(np.mean(ph1)) * UI
         d2 = d1 + (shift % UI)
+        # the loop closes one UI before the first transition reaches the samplers
+        t_on = tcs[0] + (d2 - d1) - UI
         log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % UI) / UI:.3f} UI")
         # 3. second pass: settle, check
         nbits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
         tstop = d2 + 2e-9 + nbits * UI
-        text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop)
+        text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop, t_on)
         wk.run(ctx, "lane", text)
         t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane.txt"), len(SIGS))
-        pad, smp, ck0, ck90, ck180, ck270, wclk = (y[:, k] for k in range(7))
-        dout = y[:, 7:15]
-        ivdd = y[:, 15]
-        # sampler-input bit timing and the start alignment
-        tcs = hcross(t, smp, HYST)
-        tcs = tcs[tcs > d2]
-        ts0, tcs_m, ns_m = map_crossings(tcs, bits, "the sampler inputs")
-        edges = edge_clock_edges(t, ck90, ck270, vdd)
-        ph = phase_err(tcs_m, edges)
-        align = float(np.mean(ph[:4]))
-        # pad bit timing
-        tcp = hcross(t, pad, HYST)
-        tcp = tcp[tcp > d2]
-        tp0, tcp_m, np_m = map_crossings(tcp, bits, "the pads")
-        pad_t = dict(zip(np_m.tolist(), tcp_m.tolist()))
-        t_lo = ts0 + SETTLE_BITS * UI
-        t_hi = ts0 + (SETTLE_BITS + CHECK_BITS) * UI
-        # eye at the data samplers' clock edges within the checked bits
-        dedges = np.sort(np.concatenate([wk.crossings(t, ck0, vdd / 2), wk.crossings(t, ck180, vdd / 2)]))
-        dedges = dedges[(dedges >= t_lo) & (dedges < t_hi)]
-        if len(dedges) < CHECK_BITS - 4:
-            raise wk.BenchError(f"only {len(dedges)} data-clock edges in the checked window")
-        vs = np.interp(dedges, t, smp)
-        nb = np.floor((dedges - ts0) / UI).astype(int)
-        ones = [v for v, n in zip(vs, nb) if bits[n]]
-        zeros = [v for v, n in zip(vs, nb) if not bits[n]]
-        if not ones or not zeros:
-            raise wk.BenchError("no ones or no zeros sampled in the checked window")
-        eye = 1000 * (min(ones) - max(zeros))
-        # words: dout captured at wclk's rising edges, as the logic does
-        wr = wk.crossings(t, wclk, vdd / 2, rising=True)
-        wf = wk.crossings(t, wclk, vdd / 2, rising=False)
-        if len(wr) < (nbits // 8) - 6:
-            raise wk.BenchError(f"only {len(wr)} word clocks")
-        words = (np.array([np.interp(wr, t, dout[:, i]) for i in range(8)]).T > vdd / 2).astype(int)
-        stream = words.reshape(-1)
-        # word j's bit i is received bit 8j + i; find the alignment n = 8j + i - off that matches
-        # the transmitted bits, among alignments whose latency is physical (2 to 40 UI)
-        best = None
-        for off in range(-len(stream), len(stream)):
-            j0 = [j for j in range(len(wr)) if 0 <= 8 * j - off and 8 * j - off + 7 < len(bits)]
-            if not j0:
-                continue
-            lat = [(wr[j] - (ts0 + (8 * j - off) * UI)) / UI for j in j0]
-            if not all(2 <= x <= 40 for x in lat):
-                continue
-            chk = [(8 * j + i, 8 * j + i - off) for j in j0 for i in range(8)
-                   if SETTLE_BITS <= 8 * j + i - off < SETTLE_BITS + CHECK_BITS]
-            if len(chk) < CHECK_BITS:
-                continue
-            err = sum(stream[r] != bits[n] for r, n in chk)
-            if best is None or err < best[0]:
-                best = (err, off, len(chk))
-        if best is None:
-            raise wk.BenchError("no word alignment covers the checked bits")
-        errors, off, nchk = best
-        # latency: words whose first bit starts with a transition
-        lats = []
-        for j in range(1, len(wr)):
-            n = 8 * j - off
-            if not (SETTLE_BITS <= n < SETTLE_BITS + CHECK_BITS) or n not in pad_t:
-                continue
-            fe = wf[wf < wr[j]]
-            if len(fe) == 0:
-                continue
-            tf = fe[-1]
-            shown = []
-            for i in range(8):
-                if words[j][i] != words[j - 1][i]:
-                    c = wk.crossings(t, dout[:, i], vdd / 2, rising=bool(words[j][i]))
-                    c = c[(c > tf) & (c < wr[j])]
-                    if len(c):
-                        shown.append(c[0])
-            if shown:
-                lats.append((max(shown) - pad_t[n]) / UI)
-        if not lats:
-            raise wk.BenchError("no word with a leading transition to measure latency on")
-        # energy over the checked window
-        m = (t >= t_lo) & (t <= t_hi)
-        p = vdd * np.trapezoid(ivdd[m], t[m]) / (t[m][-1] - t[m][0]) + vdd * 20e-6
-        energy = p / RATE * 1e12
-        # walk: moving average of the phase error over 16 crossings, within the checked bits
-        sel = (tcs_m >= t_lo) & (tcs_m <= t_hi)
-        phc = ph[sel]
-        if len(phc) < 20:
-            raise wk.BenchError("too few data crossings in the checked window to measure the walk")
-        mav = np.convolve(phc, np.ones(16) / 16, mode="valid")
-        walk = float(np.ptp(mav))
-        print(f"errors = {errors}")
-        print(f"bits = {nchk}")
-        print(f"eye_mvppd = {eye:.2f}")
-        print(f"latency_ui = {max(lats):.3f}")
-        print(f"energy_pj_bit = {energy:.3f}")
+        r = analyse(t, y, bits, d2, vdd)
+        print(f"errors = {r['errors']}")
+        print(f"bits = {r['bits']}")
+        print(f"eye_mvppd = {r['eye']:.2f}")
+        print(f"latency_ui = {r['latency']:.3f}")
+        print(f"energy_pj_bit = {r['energy']:.3f}")
         print(f"residual_pct = {residual:.4f}")
-        print(f"walk_ui = {walk:.4f}")
-        print(f"align_ui = {align:.4f}")
+        print(f"walk_ui = {r['walk']:.4f}")
+        print(f"align_ui = {r['align']:.4f}")
         print(f"table_err_pct = {table_err:.4f}")
         print(f"lane_code = {code}")
     except (wk.BenchError, ValueError, OSError) as e:

@@ -171,11 +171,14 @@ while j < ncase
   else
     let okall = 0
     let worst = 1e3
-    echo "error: case $&jj did not start in order within 200 ns (good periods $&good, ck0 rises $&nr)"
+    echo "not started: case $&jj did not start in order within 200 ns (good periods $&good, ck0 rises $&nr)"
   end
   let j = j + 1
 end
 echo "ok = $&okall"
-echo "t_start_ns = $&worst"
+* t_start_ns is the worst case's start; with a case that never started there is none to print
+if okall > 0
+  echo "t_start_ns = $&worst"
+end
 .endc
 .end

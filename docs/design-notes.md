@@ -13,6 +13,18 @@ them (deck or bench, corner). Newest work last within each block.
   | 0 | none (all stand-ins of bench/behavioural/wk_behavioural.sp) | 0 / 128 | 213.9 | 10.68 | 0.018 |
   | 1 | + wk_term, wk_ctle | 0 / 128 | 317.0 | 10.45 | 0.027 |
   | 2 | + wk_sampler | 0 / 128 | 324.8 | 10.43 | 0.025 |
+  | 3 | + wk_ring_core, wk_ckbuf, wk_idac_f, wk_idac_i, wk_iprop, wk_bias, wk_alexpd, wk_demux (together) | 0 / 128 | 317.6 | 10.49 | 0.027 |
+
+  Step 3 swapped eight blocks at once, not one at a time: the stand-ins built from ideal
+  switches (the flip-flops of the phase detector and demux) next to the transistor ring made the
+  mixed decks' operating points fail over to a transient start, 7 minutes a point, so the mixed
+  steps were dropped. Step 3 ran with the coarse detector's stand-in (code 111, residual
+  -0.061 %, energy 6.99 pJ/bit, align 0.003 UI); the lane with every block in transistors is
+  `make lane` (signoff's lane bench).
+- **The latency measure found no word at first** (bench error "no word with a leading
+  transition"): the demux changes dout and wclk on the same ck270 edge, so dout's bits crossed
+  50 % a little before wclk's own falling crossing, outside the window the measure searched.
+  Fix: a word's change is searched over the whole interval since the previous capture edge.
 
 - **Stand-in demux raced at its own output register** (step 0, 11 errors in 128 bits). Cause: the
   stand-in's /4 counter ran on ck180, the clock of its shift registers, so the word register loaded
