@@ -26,7 +26,35 @@ not built yet; signoff/pending lists each of them and every unmet figure.
 
 ## Results
 
-RESULTS_TABLE
+Figures of this revision, each with the run that made it. The development runs are
+`python3 bench/lane.py --lane --corner C` and `python3 bench/ring.py --corner C` (the very
+scripts of signoff's lane and ring benches, run by hand); `make check` judges every row again.
+The tt lane run below had the coarse detector's behavioural stand-in (it is powered down in the
+lane); the ss and ff lane runs had every block in transistors, and their figures were computed
+from their waveforms by bench/lane.py's `analyse` after the fix of its latency window (design
+notes).
+
+| Limit (specification) | Bound | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane (bench/lane.py) |
+| Eye height at the sampler inputs | >= 100 mVppd | 317.6 | 377.6 | 256.3 | lane; schematic ring, not yet the extracted one |
+| Latency, pad to dout | <= 12 UI | 10.49 | 10.59 | 10.38 | lane |
+| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 6.99 | 6.17 | 7.86 | lane |
+| Ring at the lowest code | <= 237 MHz | 195.8 | 202.4 | 188.8 | ring (bench/ring.py), direct transient |
+| Ring at full code | >= 660 MHz | 737.5 | 744.5 | 735.7 | ring, direct transient |
+| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.148 / 0.972 | 1.166 / 0.958 | 1.162 / 0.976 | ring, composite table |
+| Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | startup (bench/startup.sp): not met, see signoff/pending |
+| Sampler offset, mean +- 3 sigma, 30 samples | within +-25 mV | -17.1 .. 18.0 | | | signoff sim signoff/wavkeel.toml sampler_offset --samples 30 |
+| Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 (pulse error 0.055 %) | | | signoff sim signoff/wavkeel.toml channel |
+| Frequency error, harmonic locks, tracking bandwidth, rate sweep, range flags, logic, flow, model agreement | | not built | | | see signoff/pending |
+
+Budgets of the architecture, same runs: residual of the lane code -0.061 % (tt), +0.448 % (ss),
++0.193 % (ff); phase walk over the checked bits 0.027, 0.130, 0.019 UI; alpha 0.988..0.998,
+0.961..0.983, 1.008..1.026; proportional gain against nominal 0.992..1.000 at every corner; ring
+table against the lane's own free-running ring -0.008 % (tt). CTLE: DC gain -0.4 dB, boost
+6.9 dB at 625 MHz, eye 323 mVppd at its output (bench/tb_frontend.sp, tt). The eye at tt is
+docs/eye_tt.png (bench/plot_eye.py on the tt lane run); the channel's loss is
+docs/channel_loss.png (bench/channel_bench.py --plot).
 
 ## The two commands
 
