@@ -110,19 +110,22 @@ def behavioural_cells(cells):
     return "\n".join(keep)
 
 
-def run(ctx, name, deck, timeout_steps=None):
+def run(ctx, name, deck):
     """Write `deck` as NAME.sp in the run folder and run ngspice on it; returns the log text.
     A non-zero exit, a fatal error line or a missing 'bench-done' marker is a failure."""
     path = os.path.join(ctx.dir, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)
     log = os.path.join(ctx.dir, name + ".log")
-    with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", path], cwd=ctx.dir, stdout=lf, stderr=subprocess.STDOUT)
+    err = os.path.join(ctx.dir, name + ".err")
+    # stdout and stderr apart: ngspice's notes on stderr would otherwise split echoed figure lines
+    with open(log, "w") as lf, open(err, "w") as ef:
+        r = subprocess.run(["ngspice", "-b", path], cwd=ctx.dir, stdout=lf, stderr=ef)
     text = open(log, errors="replace").read()
+    errtext = open(err, errors="replace").read()
     if r.returncode != 0:
-        raise BenchError(f"ngspice exited {r.returncode} on {path} (log {log})")
-    bad = [l for l in text.splitlines()
+        raise BenchError(f"ngspice exited {r.returncode} on {path} (log {log}, {err})")
+    bad = [l for l in (text + "\n" + errtext).splitlines()
            if re.search(r"(?i)\berror\b|simulation interrupted|timestep too small|singular matrix", l)
            and "no error" not in l.lower()]
     if bad:
