@@ -26,34 +26,36 @@ not built yet; signoff/pending lists each of them and every unmet figure.
 
 ## Results
 
-Figures of this revision, each with the run that made it. The development runs are
-`python3 bench/lane.py --lane --corner C` and `python3 bench/ring.py --corner C` (the very
-scripts of signoff's lane and ring benches, run by hand); `make check` judges every row again.
-The tt lane run below had the coarse detector's behavioural stand-in (it is powered down in the
-lane); the ss and ff lane runs had every block in transistors, and their figures were computed
-from their waveforms by bench/lane.py's `analyse` after the fix of its latency window (design
-notes).
+Figures of this revision, each with the run that made it. "make check" is `signoff run
+signoff/wavkeel.toml` as `.ci/run` ran it on a clean clone of this revision (42 minutes on 8
+cores; verdict SIGNOFF OPEN: every failing row stands in signoff/pending); its figures are in
+build/signoff/wavkeel/report.json after a run. Every block of the lane is transistors in it.
 
 | Limit (specification) | Bound | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane (bench/lane.py) |
-| Eye height at the sampler inputs | >= 100 mVppd | 317.6 | 377.6 | 256.3 | lane; schematic ring, not yet the extracted one |
-| Latency, pad to dout | <= 12 UI | 10.49 | 10.59 | 10.38 | lane |
-| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 6.99 | 6.17 | 7.86 | lane |
-| Ring at the lowest code | <= 237 MHz | 195.8 | 202.4 | 188.8 | ring (bench/ring.py), direct transient |
-| Ring at full code | >= 660 MHz | 737.5 | 744.5 | 735.7 | ring, direct transient |
-| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.148 / 0.972 | 1.166 / 0.958 | 1.162 / 0.976 | ring, composite table |
-| Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | startup (bench/startup.sp): not met, see signoff/pending |
-| Sampler offset, mean +- 3 sigma, 30 samples | within +-25 mV | -17.1 .. 18.0 | | | signoff sim signoff/wavkeel.toml sampler_offset --samples 30 |
-| Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 (pulse error 0.055 %) | | | signoff sim signoff/wavkeel.toml channel |
+| PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | make check, lane bench |
+| Eye height at the sampler inputs | >= 100 mVppd | 322.8 | 376.5 | 269.9 | make check, lane; schematic ring, not yet the extracted one |
+| Latency, pad to dout | <= 12 UI | 10.49 | 10.71 | 10.38 | make check, lane |
+| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 6.98 | 6.19 | 7.85 | make check, lane |
+| Ring at the lowest code | <= 237 MHz | 195.8 | 201.6 | 189.4 | make check, ring bench (direct transient) |
+| Ring at full code | >= 660 MHz | 737.5 | 742.4 | 736.0 | make check, ring (direct transient) |
+| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.148 / 0.972 | 1.165 / 0.959 | 1.160 / 0.975 | make check, ring (composite table) |
+| Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | make check, startup: not met, see signoff/pending |
+| Sampler offset, mean +- 3 sigma, 30 samples | within +-25 mV | met | | | make check, sampler_offset (-17.1 .. 18.0 mV in `signoff sim ... sampler_offset --samples 30`) |
+| Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 (pulse error 0.055 %) | | | make check, channel |
 | Frequency error, harmonic locks, tracking bandwidth, rate sweep, range flags, logic, flow, model agreement | | not built | | | see signoff/pending |
 
-Budgets of the architecture, same runs: residual of the lane code -0.061 % (tt), +0.448 % (ss),
-+0.193 % (ff); phase walk over the checked bits 0.027, 0.130, 0.019 UI; alpha 0.988..0.998,
-0.961..0.983, 1.008..1.026; proportional gain against nominal 0.992..1.000 at every corner; ring
-table against the lane's own free-running ring -0.008 % (tt). CTLE: DC gain -0.4 dB, boost
+Budgets of the architecture, from the same run: lane code 111 / 110 / 112 with residual
+-0.061 / +0.160 / +0.275 %; data started -0.003..+0.010 UI from the edge clocks; phase walk
+over the checked bits 0.034 / 0.042 / 0.035 UI; the lane's own free-running ring against the
+ring table -0.008 / -0.007 / -0.009 %; alpha 0.988..0.998 / 0.962..0.984 / 1.006..1.024;
+proportional gain against nominal 0.996..1.001; f at (E,L) = (0,0) equal over pstep 0..4 to
+better than 1e-5 %; composite table against direct transients 0.0016 / 0.0054 / 0.0009 %.
+Block benches: CTLE DC gain -0.4 dB, boost
 6.9 dB at 625 MHz, eye 323 mVppd at its output (bench/tb_frontend.sp, tt). The eye at tt is
-docs/eye_tt.png (bench/plot_eye.py on the tt lane run); the channel's loss is
+docs/eye_tt.png (bench/plot_eye.py on a development lane run at tt, `python3 bench/lane.py --lane
+--corner tt` with the coarse detector's stand-in, which is powered down in the lane); the
+channel's loss is
 docs/channel_loss.png (bench/channel_bench.py --plot).
 
 ## The two commands

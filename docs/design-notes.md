@@ -21,6 +21,15 @@ them (deck or bench, corner). Newest work last within each block.
   steps were dropped. Step 3 ran with the coarse detector's stand-in (code 111, residual
   -0.061 %, energy 6.99 pJ/bit, align 0.003 UI); the lane with every block in transistors is
   `make lane` (signoff's lane bench).
+- **At ss the data started 0.33 UI from the edge clocks** (bench/lane.py at ss, against the 0.1 UI
+  the lane asks; tt 0.003 UI). Cause: with pd_en on from t = 0 the samplers' noise-free decisions
+  on the idle line (0 V differential) made early/late pulses at ss and moved the ring before the
+  data came, so the first pass's alignment no longer held. Fix: pd_en rises one UI before the
+  first transition reaches the samplers; `make check` on a clean clone then gave -0.003, -0.002
+  and -0.010 UI at tt, ss and ff.
+- **Every block in transistors** (`make check`, the lane bench at each corner): 0 errors in 128
+  bits at tt, ss and ff; eye 322.8 / 376.5 / 269.9 mVppd; latency 10.49 / 10.71 / 10.38 UI;
+  energy 6.98 / 6.19 / 7.85 pJ/bit; walk 0.034 / 0.042 / 0.035 UI.
 - **The latency measure found no word at first** (bench error "no word with a leading
   transition"): the demux changes dout and wclk on the same ck270 edge, so dout's bits crossed
   50 % a little before wclk's own falling crossing, outside the window the measure searched.

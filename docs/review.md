@@ -9,7 +9,7 @@ part of the work that will build it; every pending line also stands in signoff/p
 |---|---|---|---|
 | R1 fine '0101' detector without memory | `make logic` open-loop detector test; model cold starts; planted fault that removes the memory (fails `freq_error`) | none | pending: the logic and the model are not built yet |
 | R2 proportional step moved the centre frequency | wk_iprop keeps the (0,0) current on the very same devices at every pstep; ring bench figure `f00_spread_pct` (own row `ring_f00_spread`, <= 0.05 %) at every corner; model through the four halvings | ring bench, see below | ring part: ring part met: f00_spread_pct 0.00000 % at tt, ss and ff (python3 bench/ring.py --corner tt|ss|ff); the (0,0) current is one set of fingers at every pstep (bench/tb_dac.sp: spread below 1e-9 % of IF); model part pending (model not built) |
-| R3 lane code truncated | lane bench takes the code nearest rate/2 in the corner's ring table; prints `residual_pct` and `walk_ui` (own row `lane_walk`, < 0.2 UI) with 0 errors | lane bench, see below | met at tt: code 111, residual -0.061 %, walk 0.027 UI, 0 errors in 128 bits (python3 bench/lane.py --lane --corner tt, coarse detector as its stand-in); ss and ff: see signoff/pending and the lane rows of `make check`; the model run half a step either side of a code is pending (model not built) |
+| R3 lane code truncated | lane bench takes the code nearest rate/2 in the corner's ring table; prints `residual_pct` and `walk_ui` (own row `lane_walk`, < 0.2 UI) with 0 errors | lane bench, see below | met at every corner: codes 111 / 110 / 112, residual -0.061 / +0.160 / +0.275 %, walk 0.034 / 0.042 / 0.035 UI, 0 errors in 128 bits at tt / ss / ff (`make check` on a clean clone, lane bench); the model run half a step either side of a code is pending (model not built) |
 | R4 frequency DSM dithering while tracking | model with forced fractions; RTL bench checks fcode constant while tracking | none | pending: the logic and the model are not built yet |
 | R5 bandwidth budget and nominal gains | ring bench prints `alpha_min/max`, `kp_ratio_min/max` at every corner; model reads them; model/budget.py; planted fault halving the tracking step (fails `jtf_bandwidth`) | ring bench, see below | ring part: ring part met: alpha 0.988..0.998 (tt), 0.961..0.983 (ss), 1.008..1.026 (ff); kp_ratio 0.9985..0.9998 (tt), 0.9924..1.0000 (ss), 0.9973..0.9998 (ff) (python3 bench/ring.py); IP0/IF error -0.18 % at k = 4 (bench/tb_dac.sp, tt); model, budget and fault pending (model not built) |
 | R6 range top wrapped; over-range from one fc_up | RTL directed tests; sweep at 1.15 x reach; model at ss with 8 seeds; wk_cfd transistor bench at ss and ff (where fc_up fires) | bench/tb_cfd.sp (block bench) | wk_cfd part run: fc_up fires in half the dwells at 0.99 x rate/2 (tt), 0.97 (ss), 0.995 (ff) (bench/tb_cfd.sp, two 512-bit dwells a point); the window is 2..3 % short at ss (design notes); RTL, sweep and model parts pending (not built) |
