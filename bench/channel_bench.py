@@ -3,7 +3,7 @@
 differential ports, in ngspice, with ideal elements only (no kit models).
 
     python3 bench/channel_bench.py                   (from the repo root: deck and figures)
-    python3 bench/channel_bench.py --plot docs/channel_loss.png
+    python3 bench/channel_bench.py --plot doc/channel_loss.png
     python3 bench/channel_bench.py --post            (signoff's post step after the deck)
 
 The deck is bench/channel_bench.sp (signoff runs it, then this script with --post reads what

@@ -15,7 +15,7 @@ How the table is built, in three ngspice runs:
   3. Check deck: the whole clock generator with the same loads, by transient, at codes 0 and 127:
      f_direct(code). Each such transient of the whole clock generator costs minutes (2 to 4 at
      tt), so the check at both sides of every band edge runs by hand (--edges) and its result is
-     in docs/design-notes.md.
+     in doc/design-notes.md.
 The lane bench measures its own free-running ring against this table (table_err_pct), which
 covers what the capacitors stand in for.
 f(code) = f(I(code)) by a cubic spline in log I - log f; the check must agree within 0.1 %.

@@ -53,10 +53,10 @@ proportional gain against nominal 0.996..1.001; f at (E,L) = (0,0) equal over ps
 better than 1e-5 %; composite table against direct transients 0.0016 / 0.0054 / 0.0009 %.
 Block benches: CTLE DC gain -0.4 dB, boost
 6.9 dB at 625 MHz, eye 323 mVppd at its output (bench/tb_frontend.sp, tt). The eye at tt is
-docs/eye_tt.png (bench/plot_eye.py on a development lane run at tt, `python3 bench/lane.py --lane
+doc/eye_tt.png (bench/plot_eye.py on a development lane run at tt, `python3 bench/lane.py --lane
 --corner tt` with the coarse detector's stand-in, which is powered down in the lane); the
 channel's loss is
-docs/channel_loss.png (bench/channel_bench.py --plot).
+doc/channel_loss.png (bench/channel_bench.py --plot).
 
 ## The two commands
 
@@ -88,7 +88,7 @@ they need and runs `make check`.
   `lane.py` (the lane), block benches `tb_*.sp` (`bench/sim.sh DECK CORNER` runs one), and
   `behavioural/` (stand-ins with the cells' ports, for closing the lane one block at a time).
 - `signoff/` the configuration, the locked limits and the pending list.
-- `docs/` design notes, the review table and plots.
+- `doc/` design notes, the review table and plots.
 
 Other targets named by the specification (`make logic`, `make model RATE=`, `make ico-layout`,
 `make sweep-rate`, `make datasheet`) say that they are not built yet and fail.
