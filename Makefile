@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/wk_*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists lane ring channel check logic model ico-layout sweep-rate datasheet clean
+.PHONY: all netlists lane ring channel test check logic model ico-layout sweep-rate datasheet clean
 
 all: lane
 
@@ -33,12 +33,24 @@ ring: netlists
 channel:
 	signoff sim signoff/wavkeel.toml channel --corner tt
 
-# Every row of the specification and the project's own, at every corner.
-check: netlists
+# The measurement code's own tests, then every row of the specification and the project's own.
+test:
+	python3 -m pytest -q tests
+
+check: netlists test
 	signoff run signoff/wavkeel.toml
 
+# The RTL bench: unit benches (Verilator), the reset test (Icarus), the model's closed-loop cases.
+logic:
+	python3 bench/logic.py
+
+# The real-number model at tt: cold starts, jitter transfer and the training trace.
+MODEL_PARAMS ?= tests/cases/model_params_tt.json
+model:
+	python3 model/run.py --params $(MODEL_PARAMS) --rate $(RATE) --mode model --trace doc/training_trace.png
+
 # Not built yet (see signoff/pending): each says so and fails.
-logic model ico-layout sweep-rate datasheet:
+ico-layout sweep-rate datasheet:
 	@echo "make $@: not built yet in this revision of wavkeel (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,8 +1,9 @@
 * sampler_offset: input-referred offset of one wk_sampler, one mismatch sample a run
 * Signoff runs this deck once per mismatch sample (models, seed and cell come from above).
 * Development: MISMATCH=1 SEED=n bench/sim.sh bench/sampler_offset.sp tt
-* Input: common mode 1.25 V, differential vin from ideal sources. Clock 625 MHz, full swing,
-* ideal 50 ps edges, high 800 ps; ck rises (50 %) at 0.225 ns + k*1.6 ns.
+* Input: common mode 1.25 V, differential vin from ideal sources. Clock 625 MHz through the
+* last two stages of wk_ckbuf (2.0/1.0 then 5.0/2.5): ck rises (50 %) at 0.33 ns + k*1.6 ns
+* in 128 ps (10..90 %) at tt.
 * Each step is one transient of 4 evaluations: +60 mV, vina, -60 mV, vinb. Two bisections
 * run side by side, one on the decision that follows a 1 (vina), one on the decision that
 * follows a 0 (vinb), since the last decision moves the threshold a little; the offset is
@@ -16,21 +17,38 @@
 .csparam vddc={vdd}
 
 vdd vdd 0 {vdd}
-vck ck  0 pulse(0 {vdd} 0.2n 50p 50p 750p 1.6n)
+vck ckin 0 pulse(0 {vdd} 0.2n 50p 50p 750p 1.6n)
 vcm cm  0 {vcm}
 * differential pattern: +vpre, vina, -vpre, vinb; changes at mid-precharge, 50 ps edges
 vdif d 0 pwl(0 {vpre} 1.4n {vpre} 1.45n {vina} 3.0n {vina} 3.05n {-vpre} 4.6n {-vpre} 4.65n {vinb})
 ep inp cm d 0 0.5
 en inn cm d 0 -0.5
 xs inp inn ck q qb vdd 0 wk_sampler
-* q and qb each carry a flip-flop input and some wire
-cq  q  0 5f
-cqb qb 0 5f
+
+* clock from the last two stages of wk_ckbuf, as ck0 is driven in the lane. These devices
+* stay after xs because mismatch draws follow the device order, so the sampler keeps its own.
+XMP2 ckb ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN2 ckb ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP3 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN3 ck ckb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* phase detector, demux and detector clock pins on ck0 (6.8 fF) and its wire (23 fF)
+cck ck 0 29.8f
+
+* q loaded as d0 in the lane: wk_alexpd's latch and xnor2 inputs and 50 um of wire.
+* The latch is held opaque and the xnor2's other input low, since the D and A pins' load
+* hardly depends on either. qb drives nothing in the lane (wk_datapath leaves it open).
+xlq q 0 0 0 vdd vdd lq sky130_fd_sc_hd__dlxtp_1
+xxq q 0 0 0 vdd vdd xq sky130_fd_sc_hd__xnor2_1
+cq q 0 7f
 
 .control
 set num_threads=1
 let vhalf = vddc / 2
-* read q at the end of evaluations 1..4 (50 ps before ck falls)
+* read q at the end of evaluations 1..4 (50 ps before the source clock falls)
 let tread = vector(4)
 let tread[0] = 0.975e-9
 let tread[1] = 2.575e-9

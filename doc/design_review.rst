@@ -1,0 +1,205 @@
+Design review
+=============
+
+The plan of wavkeel was reviewed before any circuit existed, by working concrete cases
+through it: headroom, range, stability and start-up at the worst corner, the logic's
+sequences and the CPU time of the longest run. Each finding below is a fault shown by its
+failing case. Findings R1 to R10 came from the first round and S1 to S9 from the second
+round and the review of the changed plan. The architecture carries every fix.
+
+A finding is serious when its case stops the receiver from meeting a limit of the
+specification, and minor when it costs margin or recovery time only. The last column
+names the run that last showed the finding's test and its figure. "Make check" is
+``signoff run signoff/wavkeel.toml`` on a clean clone, and "not run yet" marks a test
+whose part (the logic, the model, the rate sweep or the flow) has not run in a recorded
+revision. Every such part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Last run
+   * - R1
+     - The fine '0101' detector had no memory. At 1.25 Gb/s, tt, a hand-over at +0.7 %
+       declares lock at 7000 ppm with 64 % probability.
+     - serious
+     - Superseded by the fix of S1 (rotational detector on two acquisition samplers),
+       because the memory took its bit count from the same ambiguous samples.
+     - As S1. Model cold starts (row ``freq_error``). A planted fault that swaps the bin
+       order must fail ``freq_error``.
+     - not run yet
+   * - R2
+     - Each halving of the proportional step moved the ring's centre frequency: 1.1 % by
+       pstep 4, so the phase walks 10 UI or more and tracking is never reached.
+     - serious
+     - wk_iprop keeps a standing IF/80 at every pstep and steers only ±IP0(k)/2 a slice.
+     - Ring bench ``f00_spread_pct`` (row ``ring_f00_spread``, at most 0.05 %) at every
+       corner. The model through the four halvings at three rates, 8 seeds.
+     - Make check: 0.00000 % at tt, ss and ff. Model not run yet.
+   * - R3
+     - The lane's integer code was truncated. At tt with a code fraction of 0.75 the ring
+       is 0.9 % slow and the phase walks 0.6 UI over 167 bits.
+     - serious
+     - The lane takes the code nearest rate/2 in the corner's ring table (residual at most
+       half a step).
+     - Lane bench ``residual_pct`` and ``walk_ui`` (row ``lane_walk``, below 0.2 UI) at
+       every corner. The walk measure in ``tests/bench/test_lane.py``. A model run half a
+       step either side of a code.
+     - Make check: codes 111, 110, 112, residual -0.061, +0.160, +0.275 %, walk 0.034,
+       0.042, 0.035 UI, 0 errors in 128 bits (tt, ss, ff). Model not run yet.
+   * - R4
+     - The frequency DSM kept dithering a 1.2 % step while tracking. At 0.8 Gb/s with a
+       fraction of 1/32 the bandwidth ratio falls to 0.68.
+     - serious
+     - At frequency lock fcode freezes at its nearest integer and the fraction moves into
+       the integral accumulator (``k_fi``). Only icode is dithered. The coarse dwell is 32
+       words.
+     - RTL bench: fcode constant while tracking (``tb_logic``, acquisition cases). Model
+       with the fraction forced to 1/128, 1/64, 1/32, 1/16 and 1/2 at each rate.
+     - not run yet
+   * - R5
+     - The bandwidth budget did not close. At 0.5 Gb/s, ss, IP0 10 % low and α 0.9 the true
+       ratio is 0.71 while a nominal-gain model prints 0.79.
+     - serious
+     - α held to 0.92..1.05 by the ring design, IP0/IF within ±4 %, and the model reads the
+       measured α and proportional gains.
+     - Ring bench ``alpha_min``, ``alpha_max``, ``kp_ratio_min``, ``kp_ratio_max`` at every
+       corner. The α read-off in ``tests/bench/test_ring.py``. Model bandwidth (row
+       ``jtf_bandwidth``). A planted fault that halves the tracking step must fail
+       ``jtf_bandwidth``.
+     - Make check: α 0.988..0.998, 0.962..0.984, 1.006..1.024 (tt, ss, ff), kp ratio
+       0.996..1.001. Model and fault not run yet.
+   * - R6
+     - The top of the range wrapped and one late fc_up set over-range. At 1.15 times the
+       ring's reach fcode cycles 127, 0, 127 with no flag. At 1.25 Gb/s, ss, most starts
+       flag falsely.
+     - serious
+     - Saturating accumulators and a clamped DSM. Over-range needs fc_up in more than half
+       of the dwells over 2048 words at code 127. The ring reaches 742 MHz at ss.
+     - RTL directed tests (fc_up forced, top clamp). Model case above the reach, and the
+       sweep at 1.15 times the reach (row ``over_range``). ``bench/tb_cfd.sp`` at ss and
+       ff.
+     - ``bench/tb_cfd.sp``: fc_up in half the dwells at 0.99, 0.97 and 0.995 times rate/2
+       (tt, ss, ff). RTL, model and sweep not run yet.
+   * - R7
+     - The ring table by 128 transients costs about 85 CPU-minutes a corner, four times the
+       CI budget.
+     - serious
+     - A composite table: DAC currents by a DC sweep of the 128 codes at the ring's own
+       vring, f(I) by transient at 12 currents, and direct transients as the check.
+     - Ring bench ``composite_err_pct`` (row ``ring_composite``, at most 0.1 %). CPU time a
+       corner. The composite against all 128 codes by transient, once.
+     - Make check: 0.0016, 0.0054, 0.0009 % (tt, ss, ff). CPU not met (7 to 23 minutes a
+       corner against 300 s). The full check not run yet.
+   * - R8
+     - A failed acquisition reported nothing and no bench checked start-up. A ring stopped
+       at code 0 at ss passes the ring rows on a neighbour's value.
+     - serious
+     - Run horizons cover the time-outs. A failed start prints 1e6. A missing measure or a
+       code that does not oscillate fails the run. A startup bench and row
+       ``ring_startup``.
+     - Ring bench stop on a dead ring (``tests/bench/test_ring.py``). Startup bench at tt,
+       ss and ff. Planted faults: fine detector disabled, one code's oscillation
+       suppressed.
+     - Make check: ``ring_startup`` not met at tt, ss and ff (the DACs take 2 to 3 µs to
+       reach their current). Faults not run yet.
+   * - R9
+     - The macro-to-logic boundary raced on hold (dout launched and captured on the same
+       wclk rise), and the flow's clock was too slow for the over-range ring.
+     - serious
+     - The demux updates on the falling wclk edge. The flow closes wclk at 4.5 ns and wck
+       at 9 ns at the slow corner.
+     - ``bench/tb_demux.sp`` setup and hold at each corner. Flow setup and hold slack with
+       the demux's boundary delays (rows ``flow_setup_slack``, ``flow_hold_slack``).
+     - ``bench/tb_demux.sp``: setup 3.24 ns, hold 3.12 ns at tt. Flow not run yet.
+   * - R10
+     - With no data every quiet window passed. With the optical input lost at power-on the
+       receiver reports lock at code 0.
+     - serious
+     - A quiet window counts only with at least 16 '0101' patterns (coarse) or 128
+       transitions (frequency lock). 256 words with no transition set ``no_data``.
+     - RTL directed tests with the input idle (zeros, ones) and with data lost while
+       tracking. Model cases with no input and with data arriving late.
+     - not run yet
+   * - S1
+     - The fine detector cannot tell a fast ring from a slow one on random data. From -1 %
+       it declared lock at -0.8 to -2.0 %.
+     - serious
+     - Two acquisition samplers on 45° and 225° clocks (wk_pi) give three bins a UI, read by
+       a rotational detector with a three-transition debounce.
+     - ``make logic``: the detector open loop (``tb_fine``) at ε = ±0.05 to ±4 %, PRBS7 and
+       PRBS31, 0 and 0.05 UI RJ, correct sign everywhere. Model cold starts. A planted
+       fault that swaps the bin order must fail ``freq_error``.
+     - not run yet
+   * - S2
+     - Halving the data rate while tracking (1.25 to 0.625 Gb/s, no gap) leaves a harmonic
+       lock that delivers doubled bits.
+     - serious
+     - In tracking, no isolated bit for 1024 words while transitions are present is a loss
+       of lock, and the sequencer restarts from code 0.
+     - RTL bench, rate halved in tracking. Model cases 1.25 to 0.625 Gb/s and 0.8 to
+       0.4 Gb/s (row ``harmonic_locks``).
+     - not run yet
+   * - S3
+     - Supply or temperature drift after lock can exceed the integral DAC's ±3.1 %. Lock at
+       1.71 V and a slow rise to 1.80 V clamps acc_i and stops traffic for up to 250k UI.
+     - serious until measured
+     - The ring bench measures df/dvdd and df/dT at the lane code. The logic re-centres one
+       frequency code against ``k_fi`` icode codes, as ramps.
+     - RTL drift test. Model drift cases (vdd 1.71 to 1.89 V, -40 to 85 °C, both) with no
+       restart and no bit error.
+     - not run yet
+   * - S4
+     - An input below half the ring's lowest rate (ff, 200 Mb/s) hangs the coarse search
+       with no flag.
+     - serious
+     - The fc_up range test at code 0 of S6. In the lower band it sets ``under_range``.
+     - Model sweep at 0.4 times the floor (row ``under_range``). RTL under-range test.
+     - not run yet
+   * - S5
+     - The fine detector captures only about ±8 %. A rate step of 0.8 to 1.0 Gb/s in
+       tracking restarts the fine loop 20 % off, which false-locks and slips for ever.
+     - serious
+     - Every loss of lock restarts from code 0. Frequency lock also needs at least 85 % of
+       the window's transitions in the state bin.
+     - RTL bench and model: rate steps 0.8 to 1.0 and 0.8 to 0.68 Gb/s in tracking,
+       re-acquired within 700k UI. Detector open loop at ±15 % and ±20 %: no lock.
+     - not run yet
+   * - S6
+     - The lower band was reached only by rates below its own floor. At 0.30 Gb/s with code
+       0 at 190 MHz the coarse search locks at code 0 with the ring 27 % fast.
+     - serious
+     - The band is chosen by fc_up: no fc_up in the first 8 dwells at code 0 while
+       transitions are present selects the lower band.
+     - Model sweep at ss and ff at 0.30, 0.25 and 0.20 Gb/s and 0.4 times the floor. The
+       S2 case at ff.
+     - not run yet
+   * - S7
+     - Between 1.5 and 2.2 samples a bit (0.25 Gb/s with code 0 at 190 to 225 MHz) the
+       coarse search waits at code 0 for ever with no flag.
+     - serious
+     - The fc_up range test of S6, which does not depend on isolated bits.
+     - Model sweep at 0.55 times the floor and at 0.25 Gb/s, at ss and ff.
+     - not run yet
+   * - S8
+     - One transition between D and X tripped the lock monitor. With CK45 at 0.31 UI, 45 %
+       of 1024-word windows would restart a locked lane.
+     - minor
+     - Loss of lock needs at least 256 such transitions in 1024 words.
+     - Model tracking 1e6 UI with CK45 at 0.31 UI: no restart, fcode constant, no bit
+       error.
+     - not run yet
+   * - S9
+     - The under-range hold never re-acquired. After 0.1 Gb/s for 1 ms and then 1.25 Gb/s
+       the sequencer held at code 0 until a register write.
+     - minor
+     - While holding, the range test repeats every 1024 words and the sequencer starts
+       again once fc_up appears. The sticky flag is kept.
+     - RTL under-range test with the rate rising into range. Model case under-range then
+       1.25 Gb/s.
+     - not run yet

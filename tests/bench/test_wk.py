@@ -1,0 +1,161 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+import wk
+from conftest import CASES
+
+
+def case(*path):
+    return os.path.join(CASES, "wk", *path)
+
+
+# figures
+
+def test_figures_reads_the_figure_lines():
+    fig = wk.figures(open(case("figures.log")).read())
+    assert fig["iring_0"] == -4.669312e-04
+    assert fig["iring_1"] == -1.776018e-03
+    assert fig["offset_mv"] == -2.25
+
+
+def test_figures_keeps_nan_as_nan():
+    assert math.isnan(wk.figures(open(case("figures.log")).read())["iring_2"])
+
+
+def test_figures_skips_lines_that_are_not_figures():
+    fig = wk.figures(open(case("figures.log")).read())
+    # an empty value, a value in a sentence and a value with a unit are not read
+    assert "iring_3" not in fig
+    assert "iring_4" not in fig
+    assert "iring_5" not in fig
+
+
+def test_figures_garbled_number_fails():
+    with pytest.raises(ValueError):
+        wk.figures(open(case("figures_garbled.log")).read())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: an empty value takes the number on the "
+                   "next line, since the pattern's spaces after '=' also match a line break")
+def test_figures_empty_value_is_not_read_from_the_next_line():
+    assert "offset_mv" not in wk.figures("offset_mv = \n1.25\nbench-done\n")
+
+
+def test_figures_prefix():
+    fig = wk.figures("lane.eye = 3\neye = 4\n", prefix="lane.")
+    assert fig == {"eye": 3.0}
+
+
+def test_figures_last_value_wins():
+    assert wk.figures("k_fi = 24.0\nk_fi = 25.5\n")["k_fi"] == 25.5
+
+
+def test_figures_of_nothing_is_empty():
+    assert wk.figures("") == {}
+
+
+# read_wrdata
+
+def test_read_wrdata_pairs():
+    t, y = wk.read_wrdata(case("two_signals.txt"), 2)
+    assert y.shape == (8, 2)
+    assert np.allclose(t, np.arange(8) * 5e-12)
+    assert np.allclose(y[:, 0], np.sin(t * 1e10))
+    assert np.allclose(y[:, 1], 1.8 * (t > 15e-12))
+
+
+def test_read_wrdata_wrong_column_count_fails():
+    with pytest.raises(wk.BenchError):
+        wk.read_wrdata(case("two_signals.txt"), 3)
+    with pytest.raises(wk.BenchError):
+        wk.read_wrdata(case("two_signals.txt"), 1)
+
+
+def test_read_wrdata_torn_last_row_fails():
+    with pytest.raises(ValueError):
+        wk.read_wrdata(case("two_signals_torn.txt"), 2)
+
+
+def test_read_wrdata_text_inside_fails():
+    with pytest.raises(ValueError):
+        wk.read_wrdata(case("two_signals_text.txt"), 2)
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        wk.read_wrdata(os.path.join(tmp_path, "lane.txt"), 16)
+
+
+def test_read_wrdata_empty_file_fails(tmp_path):
+    p = os.path.join(tmp_path, "lane.txt")
+    open(p, "w").close()
+    with pytest.warns(UserWarning), pytest.raises(wk.BenchError):
+        wk.read_wrdata(p, 16)
+
+
+def test_read_wrdata_single_row_fails(tmp_path):
+    p = os.path.join(tmp_path, "lane.txt")
+    with open(p, "w") as fh:
+        fh.write(" 0.0 1.0 0.0 2.0\n")
+    with pytest.raises(wk.BenchError):
+        wk.read_wrdata(p, 2)
+
+
+# crossings
+
+def test_crossings_rising_and_falling():
+    t = np.arange(0, 10e-9, 10e-12)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 200e6 * t)
+    rise = wk.crossings(t, v, 0.9, rising=True)
+    fall = wk.crossings(t, v, 0.9, rising=False)
+    assert np.allclose(rise, np.arange(1, 2) * 5e-9, atol=0.1e-12)
+    assert np.allclose(fall, np.array([2.5e-9, 7.5e-9]), atol=0.1e-12)
+
+
+def test_crossings_level():
+    t = np.linspace(0, 1e-9, 101)
+    v = 1.8 * t / 1e-9
+    assert wk.crossings(t, v, 0.45)[0] == pytest.approx(0.25e-9, abs=1e-15)
+    assert len(wk.crossings(t, v, 0.45, rising=False)) == 0
+
+
+# run: a deck's log decides
+
+def fake_ngspice(monkeypatch, out, err="", rc=0):
+    import types
+
+    def run(cmd, cwd, stdout, stderr):
+        stdout.write(out)
+        stderr.write(err)
+        return types.SimpleNamespace(returncode=rc)
+
+    monkeypatch.setattr(wk.subprocess, "run", run)
+
+
+def context(tmp_path):
+    import types
+    return types.SimpleNamespace(dir=str(tmp_path))
+
+
+def test_run_returns_the_log(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "f_min_mhz = 195.8\nbench-done\n", "Note: no compatibility mode selected\n")
+    text = wk.run(context(tmp_path), "deck", "title\n.end\n")
+    assert wk.figures(text)["f_min_mhz"] == 195.8
+    assert open(os.path.join(tmp_path, "deck.sp")).read() == "title\n.end\n"
+
+
+@pytest.mark.parametrize("out, err, rc", [
+    ("f = 1\n", "", 0),
+    ("f = 1\nbench-done\n", "", 1),
+    ("Error: unknown subckt: wk_sampler\nbench-done\n", "", 0),
+    ("f = 1\nbench-done\n", "doAnalyses: TRAN:  Timestep too small\n", 0),
+    ("singular matrix: check node vring\nbench-done\n", "", 0),
+    ("simulation interrupted\nbench-done\n", "", 0),
+])
+def test_run_fails_on_a_bad_log(monkeypatch, tmp_path, out, err, rc):
+    fake_ngspice(monkeypatch, out, err, rc)
+    with pytest.raises(wk.BenchError):
+        wk.run(context(tmp_path), "deck", "title\n.end\n")
