@@ -1,0 +1,214 @@
+"""Closed-loop cases of the logic around the model: rate changes, drift, range, no data, lock monitor."""
+import numpy as np
+
+import measure
+import run
+
+REACQUIRE_UI = 700e3
+SETTLE_UI = 20000
+DRIFT_UI = 400e3
+MONITOR_UI = 1e6
+STEP_UI = 1024 * 16
+FINAL_TOLERANCE = 0.01
+
+
+def first(mask):
+    hits = np.flatnonzero(mask)
+    return hits[0] if len(hits) else None
+
+
+def final_ratio(log, rate):
+    return 2 * measure.final_frequency(log, rate) / rate
+
+
+def prbs_bus(poly, read_after_ui):
+    on = run.BIT_PRBS_ON | (run.BIT_PRBS31 if poly == 31 else 0)
+    return [run.bus_write(0, run.REG_PRBS, on),
+            run.bus_write(5000, run.REG_PRBS, on | run.BIT_PRBS_CLEAR, relative=True),
+            run.bus_read(read_after_ui, run.REG_PRBS_ERRORS, relative=True),
+            run.bus_read(read_after_ui + 10, run.REG_STATUS, relative=True)]
+
+
+def prbs_errors(log):
+    """Checker errors at the last read, or None when the checker was not locked then."""
+    errors = [data for _, addr, data in log["reads"] if addr == run.REG_PRBS_ERRORS]
+    status = [data for _, addr, data in log["reads"] if addr == run.REG_STATUS]
+    if not errors or not status or not status[-1] & run.BIT_STATUS_PRBS_LOCKED:
+        return None
+    return errors[-1]
+
+
+def rate_change(runner, name, rate0, rate1):
+    """Tracking at rate0, then rate1 with no gap: a restart, tracking again within the
+    re-acquisition time, at rate1/2 (no harmonic lock)."""
+    plus = {"rate": rate0, "rate1": rate1, "relative": 1, "t_rate": SETTLE_UI, "seed": 21,
+            "poly": 7, "rj": run.RJ_UI, "max_ui": 4e6, "stop_track_ui": 3 * SETTLE_UI}
+    log = runner.run(name, plus)
+    t = log["t"]
+    track = first(log["tracking"] > 0)
+    if track is None:
+        return [("tracks before the change", False, "never tracked at the first rate")]
+    t_change = t[track] + SETTLE_UI / rate0
+    after = t > t_change
+    restart = first(after & (log["state"] <= 1))
+    checks = [("restart after the change", restart is not None, "")]
+    again = first(after & (t > t[restart]) & (log["tracking"] > 0)) if restart is not None else None
+    took = (t[again] - t_change) * rate1 if again is not None else float("inf")
+    checks.append(("tracking again within 700k UI", took <= REACQUIRE_UI, f"{took:.0f} UI"))
+    ratio = final_ratio(log, rate1)
+    checks.append(("at rate/2, no harmonic lock", abs(ratio - 1) < FINAL_TOLERANCE,
+                   f"f/(rate/2) = {ratio:.4f}"))
+    return checks
+
+
+def drift(runner, name, vdd, temp, p):
+    """Supply and temperature move slower than the loop while tracking: no restart, no error."""
+    span = SETTLE_UI + DRIFT_UI + SETTLE_UI
+    plus = {"rate": 1.25e9, "relative": 1, "vdd0": vdd[0], "vdd1": vdd[1], "temp0": temp[0],
+            "temp1": temp[1], "t_drift0": SETTLE_UI, "t_drift1": SETTLE_UI + DRIFT_UI,
+            "seed": 31, "poly": 7, "rj": run.RJ_UI, "max_ui": 4e6, "stop_track_ui": span}
+    log = runner.run(name, plus, prbs_bus(7, span - 2000))
+    track = first(log["tracking"] > 0)
+    if track is None:
+        return [("tracks before the drift", False, "never tracked")]
+    held = log["tracking"][track:]
+    moved = (p["df_dvdd"] * (vdd[1] - vdd[0]) + p["df_dtemp"] * (temp[1] - temp[0])) * 100
+    errors = prbs_errors(log)
+    reached = (log["t"][-1] - log["t"][track]) * 1.25e9 >= span - 1000
+    return [("ran through the drift", reached, f"ring moved {moved:+.2f} % at a fixed current"),
+            ("no restart", bool(np.all(held > 0)), ""),
+            ("no phase slip", np.ptp(log["phase"][track:]) < measure.SLIP_UI,
+             f"phase p-p {np.ptp(log['phase'][track:]):.3f} UI"),
+            ("no bit error", errors == 0, f"prbs errors {errors}")]
+
+
+def under(runner, name, rate):
+    """Below the ring's floor: under_range set, no lock, no hang."""
+    plus = {"rate": rate, "seed": 41, "poly": 7, "rj": run.RJ_UI, "max_ui": 2e-3 * rate}
+    log = runner.run(name, plus)
+    return [("under_range set", log["under_range"][-1] > 0, f"state {int(log['state'][-1])}"),
+            ("no lock declared at the end", log["freq_lock"][-1] == 0, "")]
+
+
+def under_then_valid(runner):
+    """0.1 Gb/s for 1 ms from power-on, then 1.25 Gb/s: the hold re-tests and acquires."""
+    plus = {"rate": 0.1e9, "rate1": 1.25e9, "t_rate": 1e-3, "seed": 43, "poly": 7,
+            "rj": run.RJ_UI, "max_ui": 1.25e6 + 1.5e6, "stop_track_ui": 8192}
+    log = runner.run("under_then_valid", plus)
+    before = log["t"] < 1e-3
+    return [("under_range set at 0.1 Gb/s", bool(np.any(log["under_range"][before] > 0)), ""),
+            ("tracking at 1.25 Gb/s", log["tracking"][-1] > 0, ""),
+            ("under_range still sticky", log["under_range"][-1] > 0, ""),
+            ("at rate/2", abs(final_ratio(log, 1.25e9) - 1) < FINAL_TOLERANCE,
+             f"f/(rate/2) = {final_ratio(log, 1.25e9):.4f}")]
+
+
+def over(runner, p):
+    """Above the ring's reach: sticky over_range, never tracking."""
+    rate = 1.15 * 2 * p["f_code"][-1]
+    plus = {"rate": rate, "seed": 47, "poly": 7, "rj": run.RJ_UI, "max_ui": 1.5e6}
+    log = runner.run("over_range", plus)
+    return [("over_range set", log["over_range"][-1] > 0, f"{rate / 1e9:.3f} Gb/s"),
+            ("never tracking", not np.any(log["tracking"] > 0), "")]
+
+
+def no_input(runner, level):
+    plus = {"rate": 1.25e9, "idle_until": 1.0, "idle_level": level, "seed": 51, "max_ui": 300e3}
+    log = runner.run(f"no_data_{'ones' if level > 0 else 'zeros'}", plus)
+    return [("no_data set", log["no_data"][-1] > 0, ""),
+            ("no lock", not np.any(log["freq_lock"] > 0), "")]
+
+
+def data_late(runner):
+    idle = 100e-6
+    plus = {"rate": 1.25e9, "idle_until": idle, "seed": 53, "poly": 31, "rj": run.RJ_UI,
+            "max_ui": 125e3 + 1.5e6, "stop_track_ui": 8192}
+    log = runner.run("data_late", plus)
+    before = log["t"] < idle
+    track = first(log["tracking"] > 0)
+    took = (log["t"][track] - idle) * 1.25e9 if track is not None else float("inf")
+    return [("no lock while idle", not np.any(log["freq_lock"][before] > 0), ""),
+            ("no_data while idle", bool(np.any(log["no_data"][before] > 0)), ""),
+            ("tracking within 700k UI of the data", took <= REACQUIRE_UI, f"{took:.0f} UI")]
+
+
+def monitor(runner):
+    """Tracking for 1e6 UI with CK45 and CK225 at 0.31 UI: no restart, fcode constant, no error."""
+    plus = {"rate": 1.25e9, "x45": 0.31, "x225": 0.31, "relative": 1, "seed": 61, "poly": 31,
+            "rj": run.RJ_UI, "max_ui": 4e6, "stop_track_ui": MONITOR_UI}
+    log = runner.run("ck45_late", plus, prbs_bus(31, MONITOR_UI - 2000))
+    track = first(log["tracking"] > 0)
+    if track is None:
+        return [("tracks", False, "never tracked")]
+    span = (log["t"][-1] - log["t"][track]) * 1.25e9
+    errors = prbs_errors(log)
+    return [("tracked 1e6 UI", span >= MONITOR_UI - 1000, f"{span:.0f} UI"),
+            ("no restart", bool(np.all(log["tracking"][track:] > 0)), ""),
+            ("fcode constant while tracking", len(np.unique(log["fcode"][track:])) == 1,
+             f"codes {np.unique(log['fcode'][track:]).astype(int).tolist()}"),
+            ("no bit error", errors == 0, f"prbs errors {errors}")]
+
+
+def halvings(runner, rate):
+    """From frequency lock through the four halvings of the proportional step, 8 seeds:
+    no restart, no slip of 1 UI and no PRBS error from pstep 1 on."""
+    jobs = []
+    for j in range(8):
+        poly = 7 if j % 2 == 0 else 31
+        on = run.BIT_PRBS_ON | (run.BIT_PRBS31 if poly == 31 else 0)
+        bus = [run.bus_write(0, run.REG_PRBS, on),
+               run.bus_write(STEP_UI + 512, run.REG_PRBS, on | run.BIT_PRBS_CLEAR, from_lock=True),
+               run.bus_read(4000, run.REG_PRBS_ERRORS, relative=True),
+               run.bus_read(4010, run.REG_STATUS, relative=True)]
+        plus = {"rate": rate, "seed": 71 + 5 * j, "poly": poly, "phase": j / 8, "rj": run.RJ_UI,
+                "max_ui": 1.5e6, "stop_track_ui": 4096}
+        jobs.append((f"halvings_{rate / 1e9:g}_{j}", plus, bus))
+    restarts = slips = errors = untracked = 0
+    for log in runner.many(jobs):
+        lock = first(log["freq_lock"] > 0)
+        if lock is None or log["tracking"][-1] == 0:
+            untracked += 1
+            continue
+        restarts += bool(np.any(log["state"][lock:] <= 1))
+        stepped = first(log["pstep"] >= 1)
+        slips += np.ptp(log["phase"][stepped:]) >= 1.0
+        errors += prbs_errors(log) != 0
+    return [("all 8 starts tracking", untracked == 0, f"{untracked} not"),
+            ("no restart after lock", restarts == 0, f"{restarts} restarted"),
+            ("no slip of 1 UI from pstep 1", slips == 0, f"{slips} slipped"),
+            ("clean PRBS from pstep 1", errors == 0, f"{errors} with errors")]
+
+
+def run_all(runner, p):
+    floor = 2 * p["f_code"][0]
+    cases = [
+        ("S2 1.25 -> 0.625 Gb/s", lambda: rate_change(runner, "halved_1g25", 1.25e9, 0.625e9)),
+        ("S2 0.8 -> 0.4 Gb/s", lambda: rate_change(runner, "halved_0g8", 0.8e9, 0.4e9)),
+        ("S5 0.8 -> 1.0 Gb/s", lambda: rate_change(runner, "step_0g8_1g0", 0.8e9, 1.0e9)),
+        ("S5 0.8 -> 0.68 Gb/s", lambda: rate_change(runner, "step_0g8_0g68", 0.8e9, 0.68e9)),
+        ("S3 vdd 1.71 -> 1.89 V", lambda: drift(runner, "drift_vdd", (1.71, 1.89), (p["temp"],) * 2, p)),
+        ("S3 -40 -> 85 C", lambda: drift(runner, "drift_temp", (p["vdd"],) * 2, (-40, 85), p)),
+        ("S3 both", lambda: drift(runner, "drift_both", (1.71, 1.89), (-40, 85), p)),
+        ("S4 0.4 x floor", lambda: under(runner, "under_0p4", 0.4 * floor)),
+        ("S7 0.55 x floor", lambda: under(runner, "under_0p55", 0.55 * floor)),
+        ("S7 0.25 Gb/s", lambda: under(runner, "under_0g25", 0.25e9)),
+        ("S9 under-range then 1.25 Gb/s", lambda: under_then_valid(runner)),
+        ("R6 above the reach", lambda: over(runner, p)),
+        ("R10 no input, all zeros", lambda: no_input(runner, -1)),
+        ("R10 no input, all ones", lambda: no_input(runner, 1)),
+        ("R10 data late", lambda: data_late(runner)),
+        ("S8 CK45 at 0.31 UI, R4", lambda: monitor(runner)),
+        ("R2 halvings at 0.5 Gb/s", lambda: halvings(runner, 0.5e9)),
+        ("R2 halvings at 0.8 Gb/s", lambda: halvings(runner, 0.8e9)),
+        ("R2 halvings at 1.25 Gb/s", lambda: halvings(runner, 1.25e9)),
+    ]
+    failures = checks = 0
+    for name, case in cases:
+        results = case()
+        bad = [r for r in results if not r[1]]
+        checks += len(results)
+        failures += len(bad)
+        detail = "; ".join(f"{n}{' (' + d + ')' if d else ''}" for n, ok, d in results if not ok or d)
+        print(f"# case {name}: {'pass' if not bad else 'FAIL'} {len(results) - len(bad)}/{len(results)}"
+              + (f": {detail}" if detail else ""))
+    return failures, checks

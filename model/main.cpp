@@ -1,0 +1,112 @@
+// steps the model one ring period at a time and drives the register bus
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <memory>
+#include <vector>
+
+#include "Vwk_model.h"
+#include "verilated.h"
+
+struct Access {
+    double ui;
+    bool write;
+    int origin;
+    unsigned addr;
+    unsigned data;
+};
+
+static double arg_real(int argc, char** argv, const char* name, double dflt) {
+    size_t n = strlen(name);
+    for (int i = 1; i < argc; i++)
+        if (!strncmp(argv[i], name, n) && argv[i][n] == '=') return atof(argv[i] + n + 1);
+    return dflt;
+}
+
+int main(int argc, char** argv) {
+    auto context = std::make_unique<VerilatedContext>();
+    context->commandArgs(argc, argv);
+    auto top = std::make_unique<Vwk_model>(context.get());
+
+    // bus accesses in order: +apb=UI:ADDR:DATA writes, +apbr=UI:ADDR reads; the l and t forms
+    // (+apbl, +apbrl, +apbt, +apbrt) count UI from the first frequency lock or tracking instant
+    enum { FROM_START, FROM_LOCK, FROM_TRACK };
+    std::vector<Access> bus;
+    for (int i = 1; i < argc; i++) {
+        unsigned addr = 0, data = 0;
+        double ui = 0;
+        if (sscanf(argv[i], "+apb=%lf:%x:%x", &ui, &addr, &data) == 3)
+            bus.push_back({ui, true, FROM_START, addr, data});
+        else if (sscanf(argv[i], "+apbr=%lf:%x", &ui, &addr) == 2)
+            bus.push_back({ui, false, FROM_START, addr, 0});
+        else if (sscanf(argv[i], "+apbl=%lf:%x:%x", &ui, &addr, &data) == 3)
+            bus.push_back({ui, true, FROM_LOCK, addr, data});
+        else if (sscanf(argv[i], "+apbrl=%lf:%x", &ui, &addr) == 2)
+            bus.push_back({ui, false, FROM_LOCK, addr, 0});
+        else if (sscanf(argv[i], "+apbt=%lf:%x:%x", &ui, &addr, &data) == 3)
+            bus.push_back({ui, true, FROM_TRACK, addr, data});
+        else if (sscanf(argv[i], "+apbrt=%lf:%x", &ui, &addr) == 2)
+            bus.push_back({ui, false, FROM_TRACK, addr, 0});
+    }
+    double max_ui = arg_real(argc, argv, "+max_ui", 1e5);
+    double after_lock_ui = arg_real(argc, argv, "+stop_lock_ui", 0);
+    double after_track_ui = arg_real(argc, argv, "+stop_track_ui", 0);
+
+    top->presetn = 0;
+    top->psel = 0;
+    top->penable = 0;
+    top->pwrite = 0;
+    top->paddr = 0;
+    top->pwdata = 0;
+    size_t next = 0;
+    int phase = 0;
+    double lock_ui = -1, track_ui = -1, origin_ui[3] = {0, -1, -1};
+    long periods = 0;
+
+    while (!context->gotFinish()) {
+        // one ring period; pclk runs with it
+        top->tick = 1;
+        top->pclk = 1;
+        top->eval();
+        if (phase == 2 && !bus[next].write)
+            printf("apb_read %.1f %02x %08x\n", top->t_now_ui, bus[next].addr, top->prdata);
+        top->tick = 0;
+        top->pclk = 0;
+        top->eval();
+        periods++;
+        if (periods == 8) top->presetn = 1;
+
+        // bus: setup, access, idle
+        if (phase == 2) {
+            top->psel = 0;
+            top->penable = 0;
+            top->pwrite = 0;
+            phase = 0;
+            next++;
+        } else if (phase == 1) {
+            top->penable = 1;
+            phase = 2;
+        } else if (next < bus.size() && periods > 16 && origin_ui[bus[next].origin] >= 0
+                   && top->t_now_ui >= origin_ui[bus[next].origin] + bus[next].ui) {
+            top->psel = 1;
+            top->pwrite = bus[next].write;
+            top->paddr = bus[next].addr;
+            top->pwdata = bus[next].data;
+            phase = 1;
+        }
+        top->eval();
+
+        // stop rules count from the latest lock or tracking; bus origins from the first
+        double ui = top->t_now_ui;
+        lock_ui = !top->freq_lock ? -1 : lock_ui < 0 ? ui : lock_ui;
+        track_ui = !top->tracking ? -1 : track_ui < 0 ? ui : track_ui;
+        if (top->freq_lock && origin_ui[FROM_LOCK] < 0) origin_ui[FROM_LOCK] = ui;
+        if (top->tracking && origin_ui[FROM_TRACK] < 0) origin_ui[FROM_TRACK] = ui;
+        if (ui >= max_ui) break;
+        if (after_lock_ui > 0 && lock_ui >= 0 && ui >= lock_ui + after_lock_ui) break;
+        if (after_track_ui > 0 && track_ui >= 0 && ui >= track_ui + after_track_ui) break;
+    }
+    top->final();
+    printf("end_ui %.1f\n", top->t_now_ui);
+    return 0;
+}

@@ -1,0 +1,128 @@
+"""Model parameters: the JSON file of one corner, checked, and the per-code tables the model reads."""
+import json
+import math
+
+import numpy as np
+
+NCODES = 128
+NSTEPS = 5
+RATE_CODES = ("0.5e9", "0.8e9", "1.25e9")
+
+
+class ParamsError(Exception):
+    pass
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{name}: not a finite number ({value!r})")
+    return float(value)
+
+
+def _vector(value, name, length=None):
+    if not isinstance(value, list):
+        raise ParamsError(f"{name}: not a list")
+    if length is not None and len(value) != length:
+        raise ParamsError(f"{name}: {len(value)} values, {length} expected")
+    return np.array([_number(v, f"{name}[{i}]") for i, v in enumerate(value)])
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            raw = json.load(handle)
+    except OSError as err:
+        raise ParamsError(f"{path}: {err.strerror}") from err
+    except json.JSONDecodeError as err:
+        raise ParamsError(f"{path}: not JSON ({err})") from err
+    if not isinstance(raw, dict):
+        raise ParamsError(f"{path}: not a JSON object")
+    try:
+        ring, step, sampler = raw["ring"], raw["step"], raw["sampler"]
+        p = {
+            "corner": str(raw["corner"]),
+            "vdd": _number(raw["vdd"], "vdd"),
+            "temp": _number(raw["temp"], "temp"),
+            "f_code": _vector(ring["f_code_hz"], "ring.f_code_hz", NCODES),
+            "alpha": _vector(ring["alpha"], "ring.alpha", NCODES),
+            "kp": _vector(ring["kp"], "ring.kp", NSTEPS),
+            "kp_codes": {r: _vector(ring["kp_codes"][r], f"ring.kp_codes.{r}", NSTEPS)
+                         for r in RATE_CODES},
+            "ki_lsb": _number(ring["ki_lsb"], "ring.ki_lsb"),
+            "k_fi": _number(ring["k_fi"], "ring.k_fi"),
+            "tau_dac": _number(ring["tau_dac_s"], "ring.tau_dac_s"),
+            "df_dvdd": _number(ring["df_dvdd"], "ring.df_dvdd"),
+            "df_dtemp": _number(ring["df_dtemp"], "ring.df_dtemp"),
+            "step_dt": _number(step["dt_s"], "step.dt_s"),
+            "step_v0": _number(step["v0"], "step.v0"),
+            "step_v": _vector(step["v"], "step.v"),
+            "offset_v": _vector(sampler["offset_v"], "sampler.offset_v", 6),
+            "noise_v": _number(sampler["noise_v_rms"], "sampler.noise_v_rms"),
+            "x45_ui": _number(raw["clocks"]["x45_ui"], "clocks.x45_ui"),
+            "x225_ui": _number(raw["clocks"]["x225_ui"], "clocks.x225_ui"),
+            "fire_ratio": _number(raw["cfd"]["fire_ratio"], "cfd.fire_ratio"),
+        }
+    except (KeyError, TypeError) as err:
+        raise ParamsError(f"{path}: missing or malformed entry {err}") from err
+
+    # sanity of the physics
+    if np.any(p["f_code"] <= 0) or np.any(np.diff(p["f_code"]) <= 0):
+        raise ParamsError("ring.f_code_hz: not positive and rising")
+    if np.any(p["alpha"] <= 0):
+        raise ParamsError("ring.alpha: not positive")
+    if p["ki_lsb"] <= 0 or p["k_fi"] <= 0 or p["tau_dac"] <= 0 or p["step_dt"] <= 0:
+        raise ParamsError("ring.ki_lsb, ring.k_fi, ring.tau_dac_s and step.dt_s must be positive")
+    if np.any(p["kp"] <= 0) or any(np.any(v <= 0) for v in p["kp_codes"].values()):
+        raise ParamsError("ring.kp: not positive")
+    if not 4 <= len(p["step_v"]) <= 4096:
+        raise ParamsError("step.v: 4 to 4096 points expected")
+    if abs(p["step_v"][-1] - p["step_v0"]) < 1e-3:
+        raise ParamsError("step.v: no step")
+    if not 0.5 < p["fire_ratio"] < 1.5 or p["noise_v"] < 0:
+        raise ParamsError("cfd.fire_ratio or sampler.noise_v_rms out of range")
+    return p
+
+
+def nearest_code(p, freq):
+    return int(np.argmin(np.abs(p["f_code"] - freq)))
+
+
+def step_pct(p, code):
+    """Frequency step between code and its upper neighbour, as a fraction."""
+    c = min(code, NCODES - 2)
+    return p["f_code"][c + 1] / p["f_code"][c] - 1
+
+
+def ki_table(p):
+    """Fractional frequency per icode LSB at each code (measured at the 1.25 Gb/s code, scaled by alpha)."""
+    c125 = nearest_code(p, 1.25e9 / 2)
+    return p["ki_lsb"] * p["alpha"] / p["alpha"][c125]
+
+
+def kp_table(p):
+    """Proportional gain of one slice at each code and pstep: kp/alpha interpolated over the rate codes."""
+    codes = [nearest_code(p, float(r) / 2) for r in RATE_CODES]
+    norm = [p["kp_codes"][r] / p["alpha"][c] for r, c in zip(RATE_CODES, codes)]
+    order = np.argsort(codes)
+    xs = np.array(codes)[order]
+    table = np.zeros((NCODES, NSTEPS))
+    for k in range(NSTEPS):
+        ys = np.array([norm[i][k] for i in order])
+        table[:, k] = np.interp(np.arange(NCODES), xs, ys) * p["alpha"]
+    return table
+
+
+def write_model_text(p, path):
+    """The flat text the SystemVerilog model reads with $fscanf, in its order."""
+    kp = kp_table(p)
+    ki = ki_table(p)
+    with open(path, "w") as out:
+        out.write(" ".join(f"{v:.9e}" for v in p["f_code"]) + "\n")
+        out.write(" ".join(f"{v:.9e}" for v in ki) + "\n")
+        for c in range(NCODES):
+            out.write(" ".join(f"{v:.9e}" for v in kp[c]) + "\n")
+        out.write(f"{p['tau_dac']:.9e} {p['df_dvdd']:.9e} {p['df_dtemp']:.9e} {p['vdd']:.6f} {p['temp']:.6f}\n")
+        out.write(f"{len(p['step_v'])} {p['step_dt']:.9e} {p['step_v0']:.9e}\n")
+        out.write(" ".join(f"{v:.9e}" for v in p["step_v"]) + "\n")
+        out.write(" ".join(f"{v:.9e}" for v in p["offset_v"]) + "\n")
+        out.write(f"{p['noise_v']:.9e} {p['x45_ui']:.9e} {p['x225_ui']:.9e} {p['fire_ratio']:.9e}\n")

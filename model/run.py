@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+"""Builds the real-number model around the logic and runs its scenarios (figures as `name = number`)."""
+import argparse
+import concurrent.futures
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import params  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+JOBS = 2
+RJ_UI = 0.05
+RING_JITTER_S = 1.0e-12
+LOCK_WINDOW_UI = 8192
+COLD_STARTS = 8
+HORIZON_UI = 1.5e6
+TONES = 8
+SJ_UI = 0.02
+SETTLE_UI = 6000
+JTF_SPAN_UI = 262144
+LANE_SETTLE_BITS = 40
+LANE_CHECK_BITS = 127
+
+# register map of the logic
+REG_CONTROL = 0x00
+BIT_HOLD_FLL = 0x01
+BIT_RESTART = 0x02
+REG_LOOP = 0x04
+KI_RESET = 4
+REG_PRBS = 0x08
+BIT_PRBS_ON = 0x01
+BIT_PRBS31 = 0x02
+BIT_PRBS_CLEAR = 0x10
+REG_PRBS_ERRORS = 0x0C
+REG_FLAGS = 0x10
+REG_STATUS = 0x14
+BIT_STATUS_PRBS_LOCKED = 0x40
+
+COLUMNS = ("t", "period", "phase", "sj", "state", "fcode", "icode", "pstep", "freq_lock",
+           "tracking", "no_data", "over_range", "under_range", "ff_up", "ff_dn", "pd_en",
+           "acq_en", "f_ring", "vdd", "fc_up")
+
+
+class ModelError(Exception):
+    pass
+
+
+def logic_sources(path):
+    if not os.path.isfile(path):
+        raise ModelError(f"logic source {path} not found")
+    folder = os.path.dirname(os.path.abspath(path))
+    files = sorted(f for f in os.listdir(folder) if f.endswith(".sv"))
+    packages = [f for f in files if f.endswith("_pkg.sv")]
+    return [os.path.join(folder, f) for f in packages + [f for f in files if f not in packages]]
+
+
+def build(work, logic):
+    """Verilator build of the model and the logic into this run's own folder."""
+    work = os.path.abspath(work)
+    sources = [os.path.join(ROOT, "model", "wk_model.sv")] + logic_sources(logic)
+    cmd = ["verilator", "--cc", "--exe", "--build", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+           "--top-module", "wk_model", "-Mdir", os.path.join(work, "obj"),
+           "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2", "-j", str(JOBS),
+           "-o", "wk_model"] + sources + [os.path.join(ROOT, "model", "main.cpp")]
+    result = subprocess.run(cmd, cwd=work, capture_output=True, text=True)
+    with open(os.path.join(work, "build.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    built = os.path.join(work, "obj", "wk_model")
+    if result.returncode != 0 or not os.path.isfile(built):
+        raise ModelError(f"verilator build failed (see {work}/build.log)")
+
+    # the objects take about 140 MB a run, so only the binary is kept
+    binary = os.path.join(work, "wk_model")
+    shutil.move(built, binary)
+    shutil.rmtree(os.path.join(work, "obj"))
+    return binary
+
+
+class Runner:
+    def __init__(self, work, binary, model_text, k_fi, ki=KI_RESET, ring_jitter=RING_JITTER_S,
+                 keep_logs=False):
+        self.work, self.binary, self.model_text = work, binary, model_text
+        self.keep_logs = keep_logs
+        self.loop = (ki << 8) | int(round(k_fi))
+        self.ring_jitter = ring_jitter
+        self.count = 0
+
+    def run(self, name, plus, bus=(), dlog=False):
+        """One scenario; returns the log as a dict of columns and the bus reads."""
+        self.count += 1
+        base = os.path.join(self.work, f"{self.count:03d}_{name}")
+        args = [self.binary, f"+params={self.model_text}", f"+log={base}.log",
+                f"+ring_jitter={self.ring_jitter}"]
+        args += [f"+{k}={v}" for k, v in plus.items()]
+        args += [bus_write(0, REG_LOOP, self.loop), bus_read(0, REG_LOOP)] + list(bus)
+        if dlog:
+            args += ["+dlog=1", f"+dlogfile={base}.dsamples"]
+        result = subprocess.run(args, capture_output=True, text=True)
+        with open(base + ".out", "w") as out:
+            out.write(" ".join(args) + "\n" + result.stdout + result.stderr)
+        if result.returncode != 0 or "end_ui" not in result.stdout:
+            raise ModelError(f"model run {name} failed (see {base}.out)")
+        reads = []
+        for line in result.stdout.splitlines():
+            if line.startswith("apb_read"):
+                _, ui, addr, data = line.split()
+                reads.append((float(ui), int(addr, 16), int(data, 16)))
+        # the loop register read back guards the register map
+        if not reads or reads[0][1:] != (REG_LOOP, self.loop):
+            raise ModelError(f"model run {name}: loop register did not read back {self.loop:#x} "
+                             f"(register map of the logic changed?)")
+        data = np.loadtxt(base + ".log", ndmin=2) if os.path.getsize(base + ".log") else np.zeros((0, 20))
+        if data.shape[0] == 0:
+            raise ModelError(f"model run {name} logged nothing (see {base}.out)")
+        log = {c: data[:, i] for i, c in enumerate(COLUMNS)}
+        if dlog:
+            log["dsamples"] = np.loadtxt(base + ".dsamples", ndmin=2)
+        log["reads"] = reads
+        if not self.keep_logs:
+            os.remove(base + ".log")
+            if dlog:
+                os.remove(base + ".dsamples")
+        return log
+
+    def many(self, jobs):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+            futures = [pool.submit(self.run, *job) for job in jobs]
+            return [f.result() for f in futures]
+
+
+def bus_write(ui, addr, data, relative=False, from_lock=False):
+    return f"+apb{'l' if from_lock else 't' if relative else ''}={ui}:{addr:x}:{data:x}"
+
+
+def bus_read(ui, addr, relative=False, from_lock=False):
+    return f"+apbr{'l' if from_lock else 't' if relative else ''}={ui}:{addr:x}"
+
+
+def cold_starts(runner, p, rate, hold):
+    """Cold starts whose rates cover one code step about rate, PRBS7 and PRBS31, varied phases and seeds."""
+    step = params.step_pct(p, params.nearest_code(p, rate / 2))
+    jobs, rates = [], []
+    for j in range(COLD_STARTS):
+        r = rate * (1 + (j - (COLD_STARTS - 1) / 2) / COLD_STARTS * step)
+        rates.append(r)
+        plus = {"rate": r, "seed": 11 + 7 * j, "poly": 7 if j % 2 == 0 else 31,
+                "phase": j / COLD_STARTS, "rj": RJ_UI, "max_ui": HORIZON_UI}
+        bus = []
+        if hold:
+            bus.append(bus_write(0, REG_CONTROL, BIT_HOLD_FLL))
+            plus["stop_lock_ui"] = LOCK_WINDOW_UI + 2048
+        else:
+            plus["stop_track_ui"] = 4096
+        jobs.append((f"start{j}_{'hold' if hold else 'track'}", plus, bus))
+    return rates, runner.many(jobs)
+
+
+def lane_eye(runner, p, rate, code):
+    """Eye at the lane's conditions: code fixed, DSM off, icode 64, pstep 0, aligned, no RJ."""
+    nbits = LANE_SETTLE_BITS + LANE_CHECK_BITS + 8
+    plus = {"rate": rate, "poly": 7, "seed": 1, "rj": 0.0, "force": 1, "fcode": code,
+            "icode": 64, "pstep": 0, "pd_en": 1, "acq_en": 0, "phase": 0.5,
+            "max_ui": nbits}
+    log = runner.run("lane_eye", plus, dlog=True)
+    samples = log["dsamples"]
+    times = np.concatenate([samples[:, 0], samples[:, 3]])
+    volts = np.concatenate([samples[:, 1], samples[:, 4]])
+    return measure.eye_height(times, volts, rate, measure.t50(p), prbs7_bits(nbits + 16),
+                              LANE_SETTLE_BITS, LANE_CHECK_BITS)
+
+
+def prbs7_bits(n, seed=0x7F):
+    state, out = seed, []
+    for _ in range(n):
+        b = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | b) & 0x7F
+        out.append(b)
+    return out
+
+
+def mode_model(runner, p, rate, trace):
+    figures = {}
+    rates, hold_logs = cold_starts(runner, p, rate, hold=True)
+    errors, fails = [], 0
+    for r, log in zip(rates, hold_logs):
+        e = measure.freq_error_ppm(log, r, LOCK_WINDOW_UI)
+        errors.append(e)
+        fails += e >= measure.FAILED
+    rates_t, track_logs = cold_starts(runner, p, rate, hold=False)
+    harmonic = sum(measure.harmonic(a, r) or measure.harmonic(b, r)
+                   for a, b, r in zip(hold_logs, track_logs, rates))
+    lock = [measure.lock_ui(log, r) for log, r in zip(track_logs, rates_t)]
+
+    tones = rate / 4000 * 16.0 ** (np.arange(TONES) / (TONES - 1))
+    jobs = []
+    for k, f in enumerate(tones):
+        periods = max(8, int(np.ceil(JTF_SPAN_UI * f / rate)))
+        span_ui = periods * rate / f
+        plus = {"rate": rate, "seed": 5, "poly": 7, "rj": RJ_UI, "sj": SJ_UI, "sj_hz": f,
+                "relative": 1, "sj_delay": SETTLE_UI, "max_ui": HORIZON_UI,
+                "stop_track_ui": SETTLE_UI + span_ui + 64}
+        jobs.append((f"jtf{k}", plus, ()))
+    gains = []
+    for f, log in zip(tones, runner.many(jobs)):
+        gains.append(measure.jtf_gain(log, rate, f, SETTLE_UI))
+    figures["freq_err_ppm"] = measure.worst(errors)
+    figures["harmonic_locks"] = harmonic
+    figures["failed_starts"] = fails
+    figures["jtf_bw_ratio"] = measure.bandwidth_ratio(tones, gains, rate)
+    figures["lock_ui"] = measure.worst(lock)
+    figures["eye_mvppd"] = lane_eye(runner, p, rate, params.nearest_code(p, rate / 2))
+    for j, (r, e) in enumerate(zip(rates, errors)):
+        print(f"# start {j}: rate {r / 1e9:.5f} Gb/s, error {e:.0f} ppm, lock {lock[j]:.0f} UI")
+    for f, g in zip(tones, gains):
+        print(f"# tone {f / rate * 1000:.3f} x rate/1000: |H| = {g if g is not None else float('nan'):.4f}")
+    if trace:
+        plot_trace(track_logs[COLD_STARTS // 2], rate, trace)
+    return figures
+
+
+def mode_lane(runner, p, rate):
+    plus = {"rate": rate, "seed": 3, "poly": 7, "rj": RJ_UI, "max_ui": HORIZON_UI,
+            "stop_track_ui": LOCK_WINDOW_UI + 1024}
+    log = runner.run("lane_lock", plus)
+    window = measure.tracking_window(log, rate, LOCK_WINDOW_UI)
+    if window is None:
+        raise ModelError("lane: the model never tracked for the window at this rate")
+    codes = np.unique(log["fcode"][window])
+    if len(codes) != 1:
+        raise ModelError(f"lane: fcode moved while tracking ({codes})")
+    fcode = int(codes[0])
+    icode = float(np.mean(log["icode"][window]))
+    ki = params.ki_table(p)[fcode]
+    locked = p["f_code"][fcode] * np.exp(ki * (icode - 64))
+    code = params.nearest_code(p, locked)
+    return {"locked_freq_hz": locked, "fcode_frozen": fcode,
+            "frac_codes": (icode - 64) / p["k_fi"], "lane_code": code,
+            "eye_mvppd": lane_eye(runner, p, rate, code)}
+
+
+def plot_trace(log, rate, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    ui = log["t"] * rate
+    fig, axes = plt.subplots(4, 1, figsize=(8, 7), sharex=True)
+    axes[0].plot(ui, log["fcode"], lw=0.8)
+    axes[0].set_ylabel("fcode")
+    axes[1].plot(ui, log["ff_up"], lw=0.8, label="ff_up")
+    axes[1].plot(ui, log["ff_dn"], lw=0.8, label="ff_dn")
+    axes[1].set_ylabel("fine events (sum)")
+    axes[1].legend(loc="upper left", fontsize=8)
+    axes[2].plot(ui, log["freq_lock"], lw=0.8, label="freq_lock")
+    axes[2].plot(ui, log["tracking"] * 0.9, lw=0.8, label="tracking")
+    axes[2].set_ylabel("flags")
+    axes[2].legend(loc="upper left", fontsize=8)
+    axes[3].step(ui, log["pstep"], lw=0.8, where="post")
+    axes[3].set_ylabel("pstep")
+    axes[3].set_xlabel("UI")
+    axes[0].set_title(f"training trace, {rate / 1e9:g} Gb/s")
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def rate_value(text):
+    scale = {"g": 1e9, "m": 1e6, "k": 1e3}
+    text = text.strip().lower()
+    try:
+        if text and text[-1] in scale:
+            return float(text[:-1]) * scale[text[-1]]
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a rate: {text}") from None
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--params", required=True)
+    ap.add_argument("--rate", type=rate_value, default=1.25e9)
+    ap.add_argument("--mode", choices=("model", "lane"), default="model")
+    ap.add_argument("--logic-cases", action="store_true")
+    ap.add_argument("--trace")
+    ap.add_argument("--logic", default=os.path.join(ROOT, "rtl", "wk_logic.sv"))
+    ap.add_argument("--ki", type=int, default=KI_RESET, help="integral shift written at start")
+    ap.add_argument("--keep-logs", action="store_true", help="keep each run's word log")
+    args = ap.parse_args()
+    if args.trace and (args.mode != "model" or args.logic_cases):
+        ap.error("--trace goes with --mode model")
+    try:
+        p = params.load(args.params)
+        work = os.path.join(ROOT, "build", "model", f"run_{os.getpid()}_{int(time.time())}")
+        os.makedirs(work)
+        text = os.path.join(work, "params.txt")
+        params.write_model_text(p, text)
+        runner = Runner(work, build(work, args.logic), text, p["k_fi"], args.ki,
+                        keep_logs=args.keep_logs)
+        if args.logic_cases:
+            import cases
+            failures, checks = cases.run_all(runner, p)
+            print(f"failures = {failures}")
+            print(f"checks = {checks}")
+            return 0
+        if args.mode == "lane":
+            figures = mode_lane(runner, p, args.rate)
+        else:
+            figures = mode_model(runner, p, args.rate, args.trace)
+    except (params.ParamsError, ModelError, measure.MeasureError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import measure  # noqa: E402
+import params  # noqa: E402
+import run  # noqa: E402
+
+STAND_IN = os.path.join(ROOT, "tests", "cases", "model_params_tt.json")
+LOGIC = os.path.join(ROOT, "rtl", "wk_logic.sv")
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    work = str(tmp_path_factory.mktemp("model"))
+    p = params.load(STAND_IN)
+    text = os.path.join(work, "params.txt")
+    params.write_model_text(p, text)
+    return p, run.Runner(work, run.build(work, LOGIC), text, p["k_fi"], ring_jitter=0.0)
+
+
+def free_running(runner, code, icode):
+    plus = {"rate": 0.5e9, "rj": 0.0, "force": 1, "fcode": code, "icode": icode, "pd_en": 0,
+            "max_ui": 20000}
+    log = runner.run(f"free_{code}_{icode}", plus)
+    return (log["period"][-1] - log["period"][2]) / (log["t"][-1] - log["t"][2])
+
+
+def test_ring_follows_table_and_integral_dac(model):
+    p, runner = model
+    assert free_running(runner, 50, 64) == pytest.approx(p["f_code"][50], rel=1e-6)
+    ki = params.ki_table(p)[50]
+    assert free_running(runner, 50, 80) == pytest.approx(p["f_code"][50] * np.exp(16 * ki), rel=1e-6)
+    assert free_running(runner, 50, 48) == pytest.approx(p["f_code"][50] * np.exp(-16 * ki), rel=1e-6)
+
+
+def test_sampler_voltage_is_step_superposition(model):
+    p, runner = model
+    rate = 1.25e9
+    plus = {"rate": rate, "poly": 7, "seed": 1, "rj": 0.0, "force": 1, "fcode": 111, "icode": 64,
+            "pd_en": 1, "phase": 0.5, "max_ui": 300}
+    samples = runner.run("superposition", plus, dlog=True)["dsamples"]
+    v, dt = p["step_v"], p["step_dt"]
+    g = (v - p["step_v0"]) / (v[-1] - p["step_v0"])
+    level = 2.0 * np.array(run.prbs7_bits(400)) - 1
+    steps = np.diff(np.concatenate([[0.0], level]))
+    mid, half = 0.5 * (p["step_v0"] + v[-1]), 0.5 * (v[-1] - p["step_v0"])
+    for t, volts in zip(samples[:, 0], samples[:, 1]):
+        k = np.arange(int(t * rate) + 1)
+        expected = mid + half * np.sum(steps[k] * np.interp(t - k / rate, np.arange(len(g)) * dt, g,
+                                                             left=0.0, right=1.0))
+        assert volts == pytest.approx(expected, abs=2e-4)
+
+
+def test_lane_eye_is_open_and_checked(model):
+    p, runner = model
+    eye = run.lane_eye(runner, p, 1.25e9, params.nearest_code(p, 625e6))
+    assert 100 < eye < 400
+
+
+@pytest.mark.parametrize("args", [
+    ["--params", "/nonexistent/params.json", "--rate", "1.25e9", "--mode", "model"],
+    ["--params", STAND_IN, "--mode", "model", "--logic", "/nonexistent/wk_logic.sv"],
+])
+def test_command_fails_without_inputs(args):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "run.py")] + args,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_command_fails_on_garbled_params(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text("corner = tt")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "run.py"), "--params",
+                             str(path), "--mode", "lane"], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("ratio, fires", [(0.95, True), (1.03, False)])
+def test_coarse_detector_threshold(model, ratio, fires):
+    p, runner = model
+    code = 60
+    rate = 2 * p["f_code"][code] / ratio
+    plus = {"rate": rate, "poly": 7, "seed": 2, "rj": 0.0, "force": 1, "fcode": code, "icode": 64,
+            "pd_en": 0, "max_ui": 3000}
+    log = runner.run(f"cfd_{ratio}", plus)
+    assert bool(np.any(log["fc_up"] > 0)) is fires

@@ -1,0 +1,60 @@
+import json
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+ROOT = os.path.join(HERE, "..", "..")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import params  # noqa: E402
+
+STAND_IN = os.path.join(ROOT, "tests", "cases", "model_params_tt.json")
+
+
+def test_stand_in_loads():
+    p = params.load(STAND_IN)
+    assert len(p["f_code"]) == 128
+    c = params.nearest_code(p, 625e6)
+    assert params.kp_table(p)[c] == pytest.approx(p["kp_codes"]["1.25e9"], rel=1e-9)
+    assert params.ki_table(p)[c] == pytest.approx(p["ki_lsb"], rel=1e-12)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(params.ParamsError):
+        params.load(str(tmp_path / "nothing.json"))
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"corner": "tt", "ring": {"f_code_hz": [1, 2,')
+    with pytest.raises(params.ParamsError):
+        params.load(str(path))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda d: d["ring"].pop("alpha"),
+    lambda d: d["ring"].__setitem__("f_code_hz", d["ring"]["f_code_hz"][:127]),
+    lambda d: d["ring"].__setitem__("ki_lsb", float("nan")),
+    lambda d: d["ring"].__setitem__("f_code_hz", d["ring"]["f_code_hz"][::-1]),
+    lambda d: d["step"].__setitem__("v", "flat"),
+    lambda d: d["sampler"].__setitem__("offset_v", [0.0] * 4),
+])
+def test_bad_entries(tmp_path, edit):
+    data = json.load(open(STAND_IN))
+    edit(data)
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParamsError):
+        params.load(str(path))
+
+
+def test_model_text_order(tmp_path):
+    p = params.load(STAND_IN)
+    path = tmp_path / "p.txt"
+    params.write_model_text(p, str(path))
+    numbers = np.array(path.read_text().split(), dtype=float)
+    assert numbers[0] == pytest.approx(p["f_code"][0])
+    assert numbers[127] == pytest.approx(p["f_code"][127])
+    assert len(numbers) == 128 * 7 + 5 + 3 + len(p["step_v"]) + 6 + 4

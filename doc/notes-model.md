@@ -1,0 +1,143 @@
+# Real-number model
+
+## Design
+
+The model (model/wk_model.sv) is SystemVerilog with `real` arithmetic, built by Verilator together
+with the logic (rtl/) into a fresh folder under build/model/ at every run of model/run.py. The C++
+main (model/main.cpp) only toggles one clock, `tick`, once a ring period, drives the register bus
+and stops the run at a UI count or a set number of UI after frequency lock or tracking. Every
+sample instant is placed from the ring's own accumulated phase, so there is no time grid.
+
+Each ring period n, in this order:
+
+1. The data source adds bits up to 2.5 periods ahead. Bit k starts at the previous boundary plus
+   1/rate(t); a transition is moved by RJ·N(0,1) + SJ(t), both in UI. PRBS7 starts from 0x7F,
+   PRBS31 from a seed. An idle input holds a fixed level (all zeros by default).
+2. The differential voltage at the sampler inputs is the superposition of the measured step
+   response, one term a transition: V(t) = Vmid + Vhalf·(L − Σ a_k·(1 − g(t − t_k))), with g the
+   step normalised to 0..1 and a_k the level change (2 for a full swing).
+3. D0 is sampled at the start of the period, then E0, D1, E1 at T/4, T/2, 3T/4 and X0, X1 at
+   x45_ui·T/2 after D0 and D1 (the interpolator scales with the period). A sampler decides
+   V + offset + noise·N(0,1) > 0 in the order D0 E0 D1 E1 X0 X1 of the params file.
+4. The phase detector forms pair a from (D0, E0, D1) and pair b from (D1, E1, next D0), +1 late
+   (E equal to the later D) and −1 early. Pair a holds through the next period, pair b through
+   its second half and the first half of the one after.
+5. The ring frequency of the period is
+
+   ln f = ⟨ln f_code[fcode]⟩ + ki(c)·(⟨icode⟩ − 64) + ½·kp(c, pstep)·(EL_a + ½(EL_b,prev + EL_b))
+          + df_dvdd·(vdd − vdd0) + df_dtemp·(T − T0)
+
+   where ⟨ ⟩ is the first-order DAC filter (time constant tau_dac_s, both DACs), kp(c, k) is
+   kp_codes divided by α at the three rate codes, interpolated over codes and multiplied by α(c),
+   and ki(c) = ki_lsb·α(c)/α(c1.25). The period is 1/f plus the assumed ring jitter.
+6. The coarse detector opens, on every other period, four windows of fire_ratio·T from CK0, CK90,
+   CK180 and CK270; two rising data crossings in one window set that flag, which stays set until
+   cfd_clr and holds while cfd_en is low. A crossing is taken at the transition time plus the
+   step's mid-level delay, so ISI at the slicer (0.006 UI rms, below) is left out.
+7. The demux collects D, E and X in arrival order and loads dout, eout and xout on the falling
+   wclk edge 5 ring periods (10 UI) after the word's first D0 sample. wclk is high for two
+   periods and low for two.
+
+The model writes one log line a word clock: time, period count, recovered phase
+((t_D0 − t50)·rate − 2n, UI), the applied SJ at the data source, the logic's state, codes and
+flags, cumulative fine events, the ring frequency and the supply. The logs are deleted once read
+unless `--keep-logs` is given, and only the binary of the build is kept (the objects take about
+140 MB a run).
+
+## Figures
+
+model/run.py computes the figures of the architecture (section 5) from the logs:
+
+| Figure | How |
+|---|---|
+| freq_err_ppm | 8 cold starts with hold_fll set, at rates rate·(1 + (j − 3.5)/8·s) for j = 0..7 with s the code step at rate/2, so the starts span one code step; PRBS7 on even and PRBS31 on odd starts, start phase j/8 UI, own seeds; \|2·(cycles/time)/rate − 1\| over the 8192 UI from frequency lock; no lock, a restart in the window or a run ending in it gives 1e6 and counts in failed_starts |
+| harmonic_locks | starts whose final ring frequency (last 1024 UI) is more than 10 % from rate/2, in the hold run or in the same start without hold_fll |
+| lock_ui | worst over the 8 starts without hold_fll of the UI from power-on to tracking |
+| jtf_bw_ratio | 8 tones from rate/4000 to rate/250, 0.02 UI SJ on 0.05 UI RJ, one cold start a tone; SJ starts 6000 UI after tracking, and the DFT runs over whole periods covering at least 262144 UI; \|H\| = \|X_recovered\|/\|X_applied\|; a residual phase over 0.5 UI p-p or tracking lost gives 0 |
+| eye_mvppd | the lane's conditions at the run's rate: code nearest rate/2, DSM off, icode 64, pstep 0, D samples at mid-bit (edges at the crossings), PRBS7, no RJ; min over ones − max over zeros over bits 40 to 166 |
+
+`--mode lane` locks at 1.25 Gb/s without hold_fll, then takes over the last 8192 UI of tracking:
+fcode_frozen (it must not move), frac_codes = (⟨icode⟩ − 64)/k_fi and locked_freq_hz =
+f_code[fcode]·exp(ki·(⟨icode⟩ − 64)); lane_code is the code nearest that frequency.
+
+`--logic-cases` runs the closed-loop cases below and prints one line a case, then failures and
+checks. Schedules marked "after tracking" start at the first tracking instant. A PRBS check
+counts only when the checker reports lock at the read.
+
+| Case | Stimulus | Checks |
+|---|---|---|
+| S2 | 1.25 -> 0.625 and 0.8 -> 0.4 Gb/s, 20000 UI after tracking, no gap | a restart, tracking again within 700k UI, ring within 1 % of the new rate/2 |
+| S5 | 0.8 -> 1.0 and 0.8 -> 0.68 Gb/s, the same way | the same |
+| S3 | vdd 1.71 -> 1.89 V, −40 -> 85 °C, and both, as ramps over 400k UI after tracking | no restart, recovered phase under 0.5 UI p-p, no PRBS7 error |
+| S4, S7 | 0.4 and 0.55 x the floor (2·f_code[0]), 0.25 Gb/s, for 2 ms | under_range set, no lock |
+| S9 | 0.1 Gb/s for 1 ms, then 1.25 Gb/s | under_range set, then tracking at rate/2 with the flag still set |
+| R6 | 1.15 x the reach (2·f_code[127]) | over_range set, never tracking |
+| R10 | idle all zeros, all ones; data after 100 µs of zeros | no_data, no lock while idle, tracking within 700k UI of the data |
+| S8, R4 | 1e6 UI of tracking with CK45 and CK225 at 0.31 UI, PRBS31 | no restart, fcode constant, no PRBS error |
+| R2 | 8 cold starts at 0.5, 0.8 and 1.25 Gb/s through the four halvings | no restart after lock, no 1 UI slip and no PRBS error from pstep 1 |
+
+The assumptions behind the σ at the phase detector are printed by model/budget.py:
+
+| Source | Value in the model | At 1.25 Gb/s, stand-in parameters |
+|---|---|---|
+| test RJ | 0.05 UI rms on each transition | 0.05 UI |
+| test SJ | 0.02 UI amplitude | 0.014 UI rms |
+| sampler noise | params (2 mV rms), over the step's slope at the crossing | 0.0023 UI |
+| sampler offset | params, static | 0.0046 UI (edge samplers' mean) |
+| ring jitter | 1 ps rms a period, assumed (the transistor noise is not simulated) | 0.0115 UI over the loop's time constant |
+| icode DSM | one LSB dithered a word | 0.0021 UI |
+| ISI | from the step response on PRBS7 | 0.0062 UI |
+
+## Results
+
+All on tests/cases/model_params_tt.json, a stand-in written for development from the design
+notes' tt figures (ring 195.8 to 737.5 MHz over 128 codes, α 0.99, kp from the nominal IP0,
+tau 80 ns, an analytic step of channel and CTLE, assumed supply and temperature slopes), not a
+bench result. Its k_fi (25.4) is the synthetic table's own step at the 1.25 Gb/s code, not the
+design notes' 24.0. Logic: rtl/ as of 05:20 UTC, k_fi written from the parameters, ki at its
+reset value 4.
+
+| Run | freq_err_ppm | failed | harmonic | jtf_bw_ratio | lock_ui | eye_mvppd |
+|---|---|---|---|---|---|---|
+| `--mode model --rate 1.25e9` | 483 | 0 | 0 | 0.967 | 231653 | 333.5 |
+| `--mode model --rate 0.8e9` | 710 | 0 | 0 | 1.061 | 180068 | 355.4 |
+| `--mode model --rate 0.5e9` | 453 | 0 | 0 | 1.140 | 134047 | 369.3 |
+
+`--mode lane`: fcode_frozen 111, frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111,
+eye_mvppd 333.5. `--logic-cases`: 0 failures in 59 checks. model/budget.py gives a bandwidth
+ratio of 0.87 to 0.90 for the proportional path alone (σ 0.052 to 0.054 UI, non-random part
+0.015 to 0.020 UI); the model's higher ratios come from the integral path's peaking (below).
+A model run takes about 45 CPU-seconds (20 of them the build), the logic cases about 48, and
+tests/model about 30 s.
+
+## Design failures
+
+- **All random draws of a stream were equal.** The generator's state was passed to its function
+  as an `inout` argument, and in Verilator's build its update never came back, so RJ became a
+  constant shift of 0.43 UI and sampler noise a constant offset. The loop then locked with the
+  D samples near the crossings (eye 46 mVppd), and the bandwidth did not move when RJ was doubled
+  (model/run.py --mode model at 1.25 Gb/s, stand-in parameters). Fix: the three streams' states
+  live in a module array that the function updates directly.
+- **The UI count jumped at a rate step** (t·rate(t)), so the stop rule fired at the step and
+  0.8 -> 1.0 Gb/s read as a lock at 0.8 of the new rate (--logic-cases). Fix: UI are accumulated
+  a period at a time.
+- **No data never set no_data with the input at 0 V differential.** The untrimmed sampler offsets
+  (2 to 5 mV) and 2 mV of noise toggle the data samples, so transitions keep coming
+  (--logic-cases, case R10). The review's case is an idle line at a level, which the model now
+  uses (all zeros and all ones, both pass). A line idling at 0 V is open: a loss-of-signal that
+  counts sampled transitions cannot see it.
+- **The integral path peaks the jitter transfer.** With the logic's reset ki = 4 the integral
+  zero lies at 0.86 to 0.89 of the bandwidth (model/budget.py at the three rates), against the
+  1/5 the architecture asks, and |H| reaches 2.2 to 2.4 at 0.55 x rate/1000 (1.25 Gb/s, seeds 5
+  to 8, jtf_bw_ratio 0.947 to 0.968). With ki = 2 (`--ki 2`) the zero is at 0.22, the largest
+  |H| 1.22 at the lowest tone and the ratio 0.882; ki = 1 would put the zero at 0.11. The rows
+  still pass at ki = 4 only because the peaking moves the −3 dB point out.
+- **A re-centring across an unequal code step costs up to half a UI.** The banded DAC's steps
+  differ from code to code (in the stand-in 1.01 % at 110 -> 111 and 1.17 % at 111 -> 112, k_fi
+  22.0 and 25.4), but the logic moves acc_i by one k_fi for every code. With k_fi 25 the case
+  −40 -> 85 °C re-centred at 110 -> 111 with 3 LSB (0.14 %) left over, more than the tracking
+  step holds (about 0.04 %), and the phase moved 0.48 UI p-p (--logic-cases, passing by a small
+  margin). With k_fi set to 22 the same case restarted at the 111 -> 112 band edge and counted
+  288 PRBS errors (model/cases.py drift case alone). The real table at tt has steps of 0.97 to
+  1.15 %, so k_fi runs from about 21 to 25. Open: a k_fi for each direction, or one a code, taken
+  from the ring table.
