@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""The logic bench of wavkeel (make logic): the RTL unit benches in Verilator, the reset test
+in Icarus and the closed-loop cases around the model, summed into one count.
+
+  python3 bench/logic.py [--unit-only] [--params P.json]
+
+Printed figures: failures (failed checks) and checks (all checks). Each failed check goes to
+stderr as one line. A missing tool, a failed build, a bench that crashes or one whose output
+can't be parsed exits non-zero. --unit-only leaves out the model's cases and says so on
+stderr; the sign-off bench never passes it.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RTL = os.path.join(ROOT, "rtl")
+TB = os.path.join(RTL, "tb")
+BUILD = os.path.join(ROOT, "build", "logic")
+DEFAULT_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.json")
+JOBS = 2
+RUN_MINUTES = 20
+
+# unit benches: name, top module, model prefix, sources besides the package, C++ main
+UNITS = [
+    ("dsm", "wk_dsm", "Vdsm", ["wk_dsm.sv"], "tb_dsm.cpp"),
+    ("fine", "wk_fine_det", "Vfine", ["wk_fine_det.sv"], "tb_fine.cpp"),
+    ("logic", "wk_logic", "Vlogic", None, "tb_logic.cpp"),
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+def rtl_sources():
+    files = sorted(f for f in os.listdir(RTL) if f.endswith(".sv"))
+    packages = [f for f in files if f.endswith("_pkg.sv")]
+    if not packages or "wk_logic.sv" not in files:
+        raise BenchError(f"rtl sources incomplete in {RTL}")
+    return [os.path.join(RTL, f) for f in packages + [f for f in files if f not in packages]]
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        raise BenchError(f"{tool} not found on PATH")
+
+
+def run(cmd, log, timeout):
+    try:
+        result = subprocess.run(cmd, cwd=BUILD, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{os.path.basename(cmd[0])} timed out after {timeout} s (see {log})")
+    with open(log, "w") as f:
+        f.write(" ".join(cmd) + "\n" + result.stdout + result.stderr)
+    return result
+
+
+def parse(text, part):
+    """checks, failures and the failed lines of one bench's output."""
+    figures = dict(re.findall(r"^(checks|failures) = (\d+)\s*$", text, re.M))
+    if set(figures) != {"checks", "failures"}:
+        raise BenchError(f"{part}: no checks/failures figures in its output")
+    checks, failures = int(figures["checks"]), int(figures["failures"])
+    passed = re.findall(r"^PASS (\S+)", text, re.M)
+    failed = re.findall(r"^FAIL (.*)$", text, re.M)
+    if checks <= 0 or failures != len(failed) or checks != len(passed) + len(failed):
+        raise BenchError(f"{part}: {checks} checks and {failures} failures do not match its "
+                         f"{len(passed)} PASS and {len(failed)} FAIL lines")
+    return checks, failures, [f"{part}: {line}" for line in failed]
+
+
+def unit(name, top, prefix, sources, main):
+    need("verilator")
+    package = [s for s in rtl_sources() if s.endswith("_pkg.sv")]
+    files = rtl_sources() if sources is None else package + [os.path.join(RTL, s) for s in sources]
+    obj = os.path.join(BUILD, name)
+    shutil.rmtree(obj, ignore_errors=True)
+    binary = os.path.join(obj, "tb_" + name)
+    cmd = ["verilator", "--cc", "--exe", "--build", "-O3", "-Wno-fatal", "--prefix", prefix,
+           "--top-module", top, "-Mdir", obj, "-j", str(JOBS),
+           "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2",
+           "-CFLAGS", f"-O2 -I{TB}", "-o", "tb_" + name] + files + [os.path.join(TB, main)]
+    result = run(cmd, os.path.join(BUILD, name + "_build.log"), RUN_MINUTES * 60)
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise BenchError(f"{name}: verilator build failed (see build/logic/{name}_build.log)")
+    result = run([binary], os.path.join(BUILD, name + ".log"), RUN_MINUTES * 60)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: bench exited with {result.returncode} (see build/logic/{name}.log)")
+    return parse(result.stdout, name)
+
+
+def reset_test():
+    need("iverilog")
+    need("vvp")
+    folder = os.path.join(BUILD, "icarus")
+    os.makedirs(folder, exist_ok=True)
+    image = os.path.join(folder, "tb_reset.vvp")
+    if os.path.exists(image):
+        os.remove(image)
+    cmd = ["iverilog", "-g2012", "-o", image] + rtl_sources() + [os.path.join(TB, "tb_reset.sv")]
+    result = run(cmd, os.path.join(BUILD, "reset_build.log"), 300)
+    if result.returncode != 0 or not os.path.isfile(image):
+        raise BenchError("reset: iverilog build failed (see build/logic/reset_build.log)")
+    result = run(["vvp", "-n", image], os.path.join(BUILD, "reset.log"), RUN_MINUTES * 60)
+    if result.returncode != 0:
+        raise BenchError(f"reset: vvp exited with {result.returncode} (see build/logic/reset.log)")
+    return parse(result.stdout, "reset")
+
+
+def model_cases(params):
+    """The closed-loop cases around the model; a case that can't run is one failed check."""
+    script = os.path.join(ROOT, "model", "run.py")
+    if not os.path.isfile(script):
+        return 1, 1, ["model: model/run.py not found, so the closed-loop cases did not run"]
+    if not os.path.isfile(params):
+        return 1, 1, [f"model: parameter file {params} not found, so the closed-loop cases did not run"]
+    result = run([sys.executable, script, "--params", params, "--logic-cases"],
+                 os.path.join(BUILD, "model_cases.log"), 3 * RUN_MINUTES * 60)
+    if result.returncode != 0:
+        raise BenchError(f"model: run.py --logic-cases exited with {result.returncode} "
+                         "(see build/logic/model_cases.log)")
+    figures = dict(re.findall(r"^(checks|failures) = (\d+)\s*$", result.stdout, re.M))
+    if set(figures) != {"checks", "failures"} or int(figures["checks"]) <= 0:
+        raise BenchError("model: no checks/failures figures from run.py --logic-cases")
+    failed = [f"model: {line}" for line in result.stdout.splitlines() if "FAIL" in line]
+    failures = int(figures["failures"])
+    if failures and not failed:
+        failed = [f"model: {failures} failed cases (see build/logic/model_cases.log)"]
+    return int(figures["checks"]), failures, failed
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--unit-only", action="store_true")
+    ap.add_argument("--params", default=DEFAULT_PARAMS)
+    args = ap.parse_args()
+    os.makedirs(BUILD, exist_ok=True)
+    parts = [lambda u=u: unit(*u) for u in UNITS] + [reset_test]
+    if not args.unit_only:
+        parts.append(lambda: model_cases(os.path.abspath(args.params)))
+    checks = failures = 0
+    lines = []
+    try:
+        for part in parts:
+            c, f, failed = part()
+            checks += c
+            failures += f
+            lines += failed
+    except BenchError as err:
+        print(f"logic: {err}", file=sys.stderr)
+        return 1
+    if args.unit_only:
+        print("logic: --unit-only, the model's closed-loop cases were not run", file=sys.stderr)
+    for line in lines:
+        print(line, file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"checks = {checks}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
