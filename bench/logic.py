@@ -4,10 +4,11 @@ in Icarus and the closed-loop cases around the model, summed into one count.
 
   python3 bench/logic.py [--unit-only] [--params P.json]
 
-Printed figures: failures (failed checks) and checks (all checks). Each failed check goes to
-stderr as one line. A missing tool, a failed build, a bench that crashes or one whose output
-can't be parsed exits non-zero. --unit-only leaves out the model's cases and says so on
-stderr; the sign-off bench never passes it.
+Printed figures: failures (failed checks) and checks (all checks), and for each group of
+GROUPS the failed checks of that group (a group with no check run counts one failure). Each
+failed check goes to stderr as one line. A missing tool, a failed build, a bench that crashes
+or one whose output can't be parsed exits non-zero. --unit-only leaves out the model's cases
+and says so on stderr; the sign-off bench never passes it.
 """
 import argparse
 import os
@@ -29,6 +30,20 @@ UNITS = [
     ("dsm", "wk_dsm", "Vdsm", ["wk_dsm.sv"], "tb_dsm.cpp"),
     ("fine", "wk_fine_det", "Vfine", ["wk_fine_det.sv"], "tb_fine.cpp"),
     ("logic", "wk_logic", "Vlogic", None, "tb_logic.cpp"),
+]
+
+
+# groups of checks by bench/check name (the model's checks are named TAG/case)
+GROUPS = [
+    ("scurve_failures", r"^fine/fine_(sign|lock|nolock)_"),
+    ("halving_failures", r"^(model/S2/|logic/rate_halved_in_tracking$)"),
+    ("rate_step_failures", r"^(model/S5/|logic/rate_step_)"),
+    ("drift_failures", r"^(model/S3/|logic/(drift_recentres|recentre_weights)$)"),
+    ("below_floor_failures", r"^(model/S[47]/|logic/under_range_at_code_0$)"),
+    ("underrange_release_failures", r"^(model/S9/|logic/under_range_reacquire$)"),
+    ("monitor_failures", r"^model/S8/"),
+    ("overrange_failures", r"^(model/R6/|logic/(forced_fc_|over_range_|ff_up_at_top_))"),
+    ("nodata_failures", r"^(model/R10/|logic/(idle_|data_lost_while_tracking$))"),
 ]
 
 
@@ -60,17 +75,30 @@ def run(cmd, log, timeout):
 
 
 def parse(text, part):
-    """checks, failures and the failed lines of one bench's output."""
-    figures = dict(re.findall(r"^(checks|failures) = (\d+)\s*$", text, re.M))
-    if set(figures) != {"checks", "failures"}:
-        raise BenchError(f"{part}: no checks/failures figures in its output")
+    """checks, failures, the failed lines and every check as (part/name, passed) of one
+    bench's output."""
+    found = re.findall(r"^(checks|failures) = (\d+)\s*$", text, re.M)
+    figures = dict(found)
+    if len(found) != 2 or set(figures) != {"checks", "failures"}:
+        raise BenchError(f"{part}: no single checks/failures figures in its output")
     checks, failures = int(figures["checks"]), int(figures["failures"])
-    passed = re.findall(r"^PASS (\S+)", text, re.M)
+    results = re.findall(r"^(PASS|FAIL) (\S+)", text, re.M)
     failed = re.findall(r"^FAIL (.*)$", text, re.M)
-    if checks <= 0 or failures != len(failed) or checks != len(passed) + len(failed):
+    passed = len(results) - len(failed)
+    if checks <= 0 or failures != len(failed) or checks != len(results):
         raise BenchError(f"{part}: {checks} checks and {failures} failures do not match its "
-                         f"{len(passed)} PASS and {len(failed)} FAIL lines")
-    return checks, failures, [f"{part}: {line}" for line in failed]
+                         f"{passed} PASS and {len(failed)} FAIL lines")
+    items = [(f"{part}/{name}", verdict == "PASS") for verdict, name in results]
+    return checks, failures, [f"{part}: {line}" for line in failed], items
+
+
+def group_failures(items):
+    """Failed checks of each group; a group none of whose checks ran counts one."""
+    out = {}
+    for group, pattern in GROUPS:
+        mine = [ok for name, ok in items if re.search(pattern, name)]
+        out[group] = sum(not ok for ok in mine) if mine else 1
+    return out
 
 
 def unit(name, top, prefix, sources, main):
@@ -115,22 +143,15 @@ def model_cases(params):
     """The closed-loop cases around the model; a case that can't run is one failed check."""
     script = os.path.join(ROOT, "model", "run.py")
     if not os.path.isfile(script):
-        return 1, 1, ["model: model/run.py not found, so the closed-loop cases did not run"]
+        return 1, 1, ["model: model/run.py not found, so the closed-loop cases did not run"], []
     if not os.path.isfile(params):
-        return 1, 1, [f"model: parameter file {params} not found, so the closed-loop cases did not run"]
+        return 1, 1, [f"model: parameter file {params} not found, so the closed-loop cases did not run"], []
     result = run([sys.executable, script, "--params", params, "--logic-cases"],
                  os.path.join(BUILD, "model_cases.log"), 3 * RUN_MINUTES * 60)
     if result.returncode != 0:
         raise BenchError(f"model: run.py --logic-cases exited with {result.returncode} "
                          "(see build/logic/model_cases.log)")
-    figures = dict(re.findall(r"^(checks|failures) = (\d+)\s*$", result.stdout, re.M))
-    if set(figures) != {"checks", "failures"} or int(figures["checks"]) <= 0:
-        raise BenchError("model: no checks/failures figures from run.py --logic-cases")
-    failed = [f"model: {line}" for line in result.stdout.splitlines() if "FAIL" in line]
-    failures = int(figures["failures"])
-    if failures and not failed:
-        failed = [f"model: {failures} failed cases (see build/logic/model_cases.log)"]
-    return int(figures["checks"]), failures, failed
+    return parse(result.stdout, "model")
 
 
 def main():
@@ -143,13 +164,14 @@ def main():
     if not args.unit_only:
         parts.append(lambda: model_cases(os.path.abspath(args.params)))
     checks = failures = 0
-    lines = []
+    lines, items = [], []
     try:
         for part in parts:
-            c, f, failed = part()
+            c, f, failed, checked = part()
             checks += c
             failures += f
             lines += failed
+            items += checked
     except BenchError as err:
         print(f"logic: {err}", file=sys.stderr)
         return 1
@@ -157,6 +179,8 @@ def main():
         print("logic: --unit-only, the model's closed-loop cases were not run", file=sys.stderr)
     for line in lines:
         print(line, file=sys.stderr)
+    for group, count in group_failures(items).items():
+        print(f"{group} = {count}")
     print(f"failures = {failures}")
     print(f"checks = {checks}")
     return 0

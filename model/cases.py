@@ -75,10 +75,14 @@ def drift(runner, name, vdd, temp, p):
     moved = (p["df_dvdd"] * (vdd[1] - vdd[0]) + p["df_dtemp"] * (temp[1] - temp[0])) * 100
     errors = prbs_errors(log)
     reached = (log["t"][-1] - log["t"][track]) * 1.25e9 >= span - 1000
+    codes = log["fcode"][track:]
+    path = [int(codes[0])] + [int(c) for c, b in zip(codes[1:], codes[:-1]) if c != b]
+    swing = float(np.ptp(log["phase"][track:]))
     return [("ran through the drift", reached, f"ring moved {moved:+.2f} % at a fixed current"),
-            ("no restart", bool(np.all(held > 0)), ""),
-            ("no phase slip", np.ptp(log["phase"][track:]) < measure.SLIP_UI,
-             f"phase p-p {np.ptp(log['phase'][track:]):.3f} UI"),
+            ("no restart", bool(np.all(held > 0)), f"fcode {path[0]} -> {path[-1]}, "
+             f"{len(log['host_writes'])} host writes of LOOP"),
+            ("no phase slip", swing < measure.SLIP_UI,
+             f"phase p-p {swing:.3f} UI against {measure.SLIP_UI} UI"),
             ("no bit error", errors == 0, f"prbs errors {errors}")]
 
 
@@ -180,35 +184,36 @@ def halvings(runner, rate):
 
 
 def run_all(runner, p):
+    """Every case, one PASS or FAIL line a check named TAG/case, then the totals."""
     floor = 2 * p["f_code"][0]
     cases = [
-        ("S2 1.25 -> 0.625 Gb/s", lambda: rate_change(runner, "halved_1g25", 1.25e9, 0.625e9)),
-        ("S2 0.8 -> 0.4 Gb/s", lambda: rate_change(runner, "halved_0g8", 0.8e9, 0.4e9)),
-        ("S5 0.8 -> 1.0 Gb/s", lambda: rate_change(runner, "step_0g8_1g0", 0.8e9, 1.0e9)),
-        ("S5 0.8 -> 0.68 Gb/s", lambda: rate_change(runner, "step_0g8_0g68", 0.8e9, 0.68e9)),
-        ("S3 vdd 1.71 -> 1.89 V", lambda: drift(runner, "drift_vdd", (1.71, 1.89), (p["temp"],) * 2, p)),
-        ("S3 -40 -> 85 C", lambda: drift(runner, "drift_temp", (p["vdd"],) * 2, (-40, 85), p)),
-        ("S3 both", lambda: drift(runner, "drift_both", (1.71, 1.89), (-40, 85), p)),
-        ("S4 0.4 x floor", lambda: under(runner, "under_0p4", 0.4 * floor)),
-        ("S7 0.55 x floor", lambda: under(runner, "under_0p55", 0.55 * floor)),
-        ("S7 0.25 Gb/s", lambda: under(runner, "under_0g25", 0.25e9)),
-        ("S9 under-range then 1.25 Gb/s", lambda: under_then_valid(runner)),
-        ("R6 above the reach", lambda: over(runner, p)),
-        ("R10 no input, all zeros", lambda: no_input(runner, -1)),
-        ("R10 no input, all ones", lambda: no_input(runner, 1)),
-        ("R10 data late", lambda: data_late(runner)),
-        ("S8 CK45 at 0.31 UI, R4", lambda: monitor(runner)),
-        ("R2 halvings at 0.5 Gb/s", lambda: halvings(runner, 0.5e9)),
-        ("R2 halvings at 0.8 Gb/s", lambda: halvings(runner, 0.8e9)),
-        ("R2 halvings at 1.25 Gb/s", lambda: halvings(runner, 1.25e9)),
+        ("S2", "halved_1g25", lambda: rate_change(runner, "halved_1g25", 1.25e9, 0.625e9)),
+        ("S2", "halved_0g8", lambda: rate_change(runner, "halved_0g8", 0.8e9, 0.4e9)),
+        ("S5", "step_0g8_1g0", lambda: rate_change(runner, "step_0g8_1g0", 0.8e9, 1.0e9)),
+        ("S5", "step_0g8_0g68", lambda: rate_change(runner, "step_0g8_0g68", 0.8e9, 0.68e9)),
+        ("S3", "drift_vdd", lambda: drift(runner, "drift_vdd", (1.71, 1.89), (p["temp"],) * 2, p)),
+        ("S3", "drift_temp", lambda: drift(runner, "drift_temp", (p["vdd"],) * 2, (-40, 85), p)),
+        ("S3", "drift_both", lambda: drift(runner, "drift_both", (1.71, 1.89), (-40, 85), p)),
+        ("S4", "under_0p4_floor", lambda: under(runner, "under_0p4", 0.4 * floor)),
+        ("S7", "under_0p55_floor", lambda: under(runner, "under_0p55", 0.55 * floor)),
+        ("S7", "under_0g25", lambda: under(runner, "under_0g25", 0.25e9)),
+        ("S9", "under_then_1g25", lambda: under_then_valid(runner)),
+        ("R6", "above_reach", lambda: over(runner, p)),
+        ("R10", "idle_zeros", lambda: no_input(runner, -1)),
+        ("R10", "idle_ones", lambda: no_input(runner, 1)),
+        ("R10", "data_late", lambda: data_late(runner)),
+        ("S8", "ck45_0p31", lambda: monitor(runner)),
+        ("R2", "halvings_0g5", lambda: halvings(runner, 0.5e9)),
+        ("R2", "halvings_0g8", lambda: halvings(runner, 0.8e9)),
+        ("R2", "halvings_1g25", lambda: halvings(runner, 1.25e9)),
     ]
     failures = checks = 0
-    for name, case in cases:
+    for tag, name, case in cases:
         results = case()
-        bad = [r for r in results if not r[1]]
+        for check, ok, detail in results:
+            print(f"{'PASS' if ok else 'FAIL'} {tag}/{name} {check}" + (f" ({detail})" if detail else ""))
+        bad = sum(not ok for _, ok, _ in results)
         checks += len(results)
-        failures += len(bad)
-        detail = "; ".join(f"{n}{' (' + d + ')' if d else ''}" for n, ok, d in results if not ok or d)
-        print(f"# case {name}: {'pass' if not bad else 'FAIL'} {len(results) - len(bad)}/{len(results)}"
-              + (f": {detail}" if detail else ""))
+        failures += bad
+        print(f"# case {tag} {name}: {'pass' if not bad else 'FAIL'} {len(results) - bad}/{len(results)}")
     return failures, checks

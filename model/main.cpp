@@ -14,13 +14,28 @@ struct Access {
     int origin;
     unsigned addr;
     unsigned data;
+    bool host;
 };
+
+const unsigned STATUS_ADDR = 0x14, LOOP_ADDR = 0x04;
+const double HOST_POLL_UI = 4096;
 
 static double arg_real(int argc, char** argv, const char* name, double dflt) {
     size_t n = strlen(name);
     for (int i = 1; i < argc; i++)
         if (!strncmp(argv[i], name, n) && argv[i][n] == '=') return atof(argv[i] + n + 1);
     return dflt;
+}
+
+// the LOOP word the host writes at each frequency code, one hex word a line
+static std::vector<unsigned> read_loop_table(const char* path) {
+    std::vector<unsigned> table;
+    FILE* f = fopen(path, "r");
+    if (!f) return table;
+    unsigned word;
+    while (fscanf(f, "%x", &word) == 1) table.push_back(word);
+    fclose(f);
+    return table;
 }
 
 int main(int argc, char** argv) {
@@ -36,18 +51,35 @@ int main(int argc, char** argv) {
         unsigned addr = 0, data = 0;
         double ui = 0;
         if (sscanf(argv[i], "+apb=%lf:%x:%x", &ui, &addr, &data) == 3)
-            bus.push_back({ui, true, FROM_START, addr, data});
+            bus.push_back({ui, true, FROM_START, addr, data, false});
         else if (sscanf(argv[i], "+apbr=%lf:%x", &ui, &addr) == 2)
-            bus.push_back({ui, false, FROM_START, addr, 0});
+            bus.push_back({ui, false, FROM_START, addr, 0, false});
         else if (sscanf(argv[i], "+apbl=%lf:%x:%x", &ui, &addr, &data) == 3)
-            bus.push_back({ui, true, FROM_LOCK, addr, data});
+            bus.push_back({ui, true, FROM_LOCK, addr, data, false});
         else if (sscanf(argv[i], "+apbrl=%lf:%x", &ui, &addr) == 2)
-            bus.push_back({ui, false, FROM_LOCK, addr, 0});
+            bus.push_back({ui, false, FROM_LOCK, addr, 0, false});
         else if (sscanf(argv[i], "+apbt=%lf:%x:%x", &ui, &addr, &data) == 3)
-            bus.push_back({ui, true, FROM_TRACK, addr, data});
+            bus.push_back({ui, true, FROM_TRACK, addr, data, false});
         else if (sscanf(argv[i], "+apbrt=%lf:%x", &ui, &addr) == 2)
-            bus.push_back({ui, false, FROM_TRACK, addr, 0});
+            bus.push_back({ui, false, FROM_TRACK, addr, 0, false});
     }
+
+    // host: polls STATUS and, once the frequency code has held for two polls while locked,
+    // writes that code's re-centring weights into LOOP (+host_loop=FILE, 128 words)
+    std::vector<unsigned> loop_table;
+    for (int i = 1; i < argc; i++)
+        if (!strncmp(argv[i], "+host_loop=", 11)) {
+            loop_table = read_loop_table(argv[i] + 11);
+            if (loop_table.size() != 128) {
+                fprintf(stderr, "host_loop: %zu words in %s, 128 expected\n", loop_table.size(), argv[i] + 11);
+                return 1;
+            }
+        }
+    bool host_on = !loop_table.empty();
+    double host_next_ui = HOST_POLL_UI;
+    int host_last_code = -1, host_written_code = -1;
+    bool host_write_due = false;
+    Access current = {0, false, FROM_START, 0, 0, false};
     double max_ui = arg_real(argc, argv, "+max_ui", 1e5);
     double after_lock_ui = arg_real(argc, argv, "+stop_lock_ui", 0);
     double after_track_ui = arg_real(argc, argv, "+stop_track_ui", 0);
@@ -68,8 +100,15 @@ int main(int argc, char** argv) {
         top->tick = 1;
         top->pclk = 1;
         top->eval();
-        if (phase == 2 && !bus[next].write)
-            printf("apb_read %.1f %02x %08x\n", top->t_now_ui, bus[next].addr, top->prdata);
+        if (phase == 2 && !current.write && !current.host)
+            printf("apb_read %.1f %02x %08x\n", top->t_now_ui, current.addr, top->prdata);
+        if (phase == 2 && !current.write && current.host) {
+            unsigned status = top->prdata;
+            int code = (status >> 16) & 0x7f;
+            bool locked = (status >> 3) & 1;
+            host_write_due = locked && code == host_last_code && code != host_written_code;
+            host_last_code = locked ? code : -1;
+        }
         top->tick = 0;
         top->pclk = 0;
         top->eval();
@@ -77,21 +116,36 @@ int main(int argc, char** argv) {
         if (periods == 8) top->presetn = 1;
 
         // bus: setup, access, idle
+        bool start = false;
         if (phase == 2) {
             top->psel = 0;
             top->penable = 0;
             top->pwrite = 0;
             phase = 0;
-            next++;
+            if (!current.host) next++;
         } else if (phase == 1) {
             top->penable = 1;
             phase = 2;
         } else if (next < bus.size() && periods > 16 && origin_ui[bus[next].origin] >= 0
                    && top->t_now_ui >= origin_ui[bus[next].origin] + bus[next].ui) {
+            current = bus[next];
+            start = true;
+        } else if (host_on && host_write_due) {
+            current = {0, true, FROM_START, LOOP_ADDR, loop_table[host_last_code], true};
+            host_written_code = host_last_code;
+            host_write_due = false;
+            printf("host_loop %.1f %d %08x\n", top->t_now_ui, host_last_code, current.data);
+            start = true;
+        } else if (host_on && periods > 16 && top->t_now_ui >= host_next_ui) {
+            current = {0, false, FROM_START, STATUS_ADDR, 0, true};
+            host_next_ui = top->t_now_ui + HOST_POLL_UI;
+            start = true;
+        }
+        if (start) {
             top->psel = 1;
-            top->pwrite = bus[next].write;
-            top->paddr = bus[next].addr;
-            top->pwdata = bus[next].data;
+            top->pwrite = current.write;
+            top->paddr = current.addr;
+            top->pwdata = current.data;
             phase = 1;
         }
         top->eval();

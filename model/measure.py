@@ -117,6 +117,13 @@ def bandwidth_ratio(tones, gains, rate):
     return 0.0
 
 
+def peak_db(gains):
+    """Largest |H| of the tones, dB; nan when a tone has no gain."""
+    if len(gains) == 0 or any(g is None or g <= 0 for g in gains):
+        return float("nan")
+    return 20 * math.log10(max(gains))
+
+
 def t50(p):
     """Time at which the step response first reaches its mid level (the model's own rule)."""
     v = p["step_v"]

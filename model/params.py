@@ -99,6 +99,18 @@ def ki_table(p):
     return p["ki_lsb"] * p["alpha"] / p["alpha"][c125]
 
 
+def recentre_weights(p):
+    """icode LSBs worth the step up and the step down from each code, at that code's icode gain."""
+    ln_f = np.log(p["f_code"])
+    ki = ki_table(p)
+    up = np.empty(NCODES)
+    down = np.empty(NCODES)
+    up[:-1] = np.diff(ln_f) / ki[:-1]
+    down[1:] = np.diff(ln_f) / ki[1:]
+    up[-1], down[0] = down[-1], up[0]
+    return up, down
+
+
 def kp_table(p):
     """Proportional gain of one slice at each code and pstep: kp/alpha interpolated over the rate codes."""
     codes = [nearest_code(p, float(r) / 2) for r in RATE_CODES]

@@ -22,6 +22,7 @@ LOCK_WINDOW_UI = 8192
 COLD_STARTS = 8
 HORIZON_UI = 1.5e6
 TONES = 8
+PEAK_TONES = (1 / 16000, 1 / 8000)
 SJ_UI = 0.02
 SETTLE_UI = 6000
 JTF_SPAN_UI = 262144
@@ -33,7 +34,7 @@ REG_CONTROL = 0x00
 BIT_HOLD_FLL = 0x01
 BIT_RESTART = 0x02
 REG_LOOP = 0x04
-KI_RESET = 4
+KI_RESET = 1
 REG_PRBS = 0x08
 BIT_PRBS_ON = 0x01
 BIT_PRBS31 = 0x02
@@ -83,12 +84,26 @@ def build(work, logic):
     return binary
 
 
+def loop_word(up, down, ki):
+    """LOOP register: k_fi (step up) in [6:0], ki in [10:8], k_fi_down in [22:16]."""
+    def weight(k):
+        return min(127, max(1, int(round(k))))
+    return weight(up) | ki << 8 | weight(down) << 16
+
+
 class Runner:
-    def __init__(self, work, binary, model_text, k_fi, ki=KI_RESET, ring_jitter=RING_JITTER_S,
+    def __init__(self, work, binary, model_text, p, ki=KI_RESET, ring_jitter=RING_JITTER_S,
                  keep_logs=False):
         self.work, self.binary, self.model_text = work, binary, model_text
         self.keep_logs = keep_logs
-        self.loop = (ki << 8) | int(round(k_fi))
+        self.f_code = p["f_code"]
+        self.ki = ki
+        up, down = params.recentre_weights(p)
+        self.up = up
+        self.loops = [loop_word(u, d, ki) for u, d in zip(up, down)]
+        self.loop_table = os.path.join(work, "loop_table.txt")
+        with open(self.loop_table, "w") as out:
+            out.write("".join(f"{w:08x}\n" for w in self.loops))
         self.ring_jitter = ring_jitter
         self.count = 0
 
@@ -97,9 +112,13 @@ class Runner:
         self.count += 1
         base = os.path.join(self.work, f"{self.count:03d}_{name}")
         args = [self.binary, f"+params={self.model_text}", f"+log={base}.log",
-                f"+ring_jitter={self.ring_jitter}"]
+                f"+ring_jitter={self.ring_jitter}", f"+host_loop={self.loop_table}"]
         args += [f"+{k}={v}" for k, v in plus.items()]
-        args += [bus_write(0, REG_LOOP, self.loop), bus_read(0, REG_LOOP)] + list(bus)
+
+        # until the host reads back the frozen code, both weights are those of the step that
+        # holds rate/2, which is the step a handover on either side of it crosses
+        loop = self.first_loop(float(plus.get("rate", 1.25e9)))
+        args += [bus_write(0, REG_LOOP, loop), bus_read(0, REG_LOOP)] + list(bus)
         if dlog:
             args += ["+dlog=1", f"+dlogfile={base}.dsamples"]
         result = subprocess.run(args, capture_output=True, text=True)
@@ -113,8 +132,8 @@ class Runner:
                 _, ui, addr, data = line.split()
                 reads.append((float(ui), int(addr, 16), int(data, 16)))
         # the loop register read back guards the register map
-        if not reads or reads[0][1:] != (REG_LOOP, self.loop):
-            raise ModelError(f"model run {name}: loop register did not read back {self.loop:#x} "
+        if not reads or reads[0][1:] != (REG_LOOP, loop):
+            raise ModelError(f"model run {name}: loop register did not read back {loop:#x} "
                              f"(register map of the logic changed?)")
         data = np.loadtxt(base + ".log", ndmin=2) if os.path.getsize(base + ".log") else np.zeros((0, 20))
         if data.shape[0] == 0:
@@ -123,11 +142,19 @@ class Runner:
         if dlog:
             log["dsamples"] = np.loadtxt(base + ".dsamples", ndmin=2)
         log["reads"] = reads
+        log["host_writes"] = [line.split()[1:] for line in result.stdout.splitlines()
+                              if line.startswith("host_loop")]
         if not self.keep_logs:
             os.remove(base + ".log")
             if dlog:
                 os.remove(base + ".dsamples")
         return log
+
+    def first_loop(self, rate):
+        codes = np.arange(len(self.f_code))
+        where = np.interp(np.log(rate / 2), np.log(self.f_code), codes)
+        step = self.up[min(int(where), len(codes) - 2)]
+        return loop_word(step, step, self.ki)
 
     def many(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -198,27 +225,31 @@ def mode_model(runner, p, rate, trace):
                    for a, b, r in zip(hold_logs, track_logs, rates))
     lock = [measure.lock_ui(log, r) for log, r in zip(track_logs, rates_t)]
 
+    # the bandwidth comes from the eight tones; the integral zero lies near rate/10000, so the
+    # peak is looked for over two lower tones as well
     tones = rate / 4000 * 16.0 ** (np.arange(TONES) / (TONES - 1))
+    low = rate * np.array(PEAK_TONES)
+    every = np.concatenate([low, tones])
     jobs = []
-    for k, f in enumerate(tones):
+    for k, f in enumerate(every):
         periods = max(8, int(np.ceil(JTF_SPAN_UI * f / rate)))
         span_ui = periods * rate / f
         plus = {"rate": rate, "seed": 5, "poly": 7, "rj": RJ_UI, "sj": SJ_UI, "sj_hz": f,
                 "relative": 1, "sj_delay": SETTLE_UI, "max_ui": HORIZON_UI,
                 "stop_track_ui": SETTLE_UI + span_ui + 64}
         jobs.append((f"jtf{k}", plus, ()))
-    gains = []
-    for f, log in zip(tones, runner.many(jobs)):
-        gains.append(measure.jtf_gain(log, rate, f, SETTLE_UI))
+    gains_all = [measure.jtf_gain(log, rate, f, SETTLE_UI) for f, log in zip(every, runner.many(jobs))]
+    gains = gains_all[len(low):]
     figures["freq_err_ppm"] = measure.worst(errors)
     figures["harmonic_locks"] = harmonic
     figures["failed_starts"] = fails
     figures["jtf_bw_ratio"] = measure.bandwidth_ratio(tones, gains, rate)
+    figures["jtf_peak_db"] = measure.peak_db(gains_all)
     figures["lock_ui"] = measure.worst(lock)
     figures["eye_mvppd"] = lane_eye(runner, p, rate, params.nearest_code(p, rate / 2))
     for j, (r, e) in enumerate(zip(rates, errors)):
         print(f"# start {j}: rate {r / 1e9:.5f} Gb/s, error {e:.0f} ppm, lock {lock[j]:.0f} UI")
-    for f, g in zip(tones, gains):
+    for f, g in zip(every, gains_all):
         print(f"# tone {f / rate * 1000:.3f} x rate/1000: |H| = {g if g is not None else float('nan'):.4f}")
     if trace:
         plot_trace(track_logs[COLD_STARTS // 2], rate, trace)
@@ -240,8 +271,10 @@ def mode_lane(runner, p, rate):
     ki = params.ki_table(p)[fcode]
     locked = p["f_code"][fcode] * np.exp(ki * (icode - 64))
     code = params.nearest_code(p, locked)
+    up, down = params.recentre_weights(p)
+    weight = up[fcode] if icode >= 64 else down[fcode]
     return {"locked_freq_hz": locked, "fcode_frozen": fcode,
-            "frac_codes": (icode - 64) / p["k_fi"], "lane_code": code,
+            "frac_codes": (icode - 64) / weight, "lane_code": code,
             "eye_mvppd": lane_eye(runner, p, rate, code)}
 
 
@@ -299,7 +332,7 @@ def main():
         os.makedirs(work)
         text = os.path.join(work, "params.txt")
         params.write_model_text(p, text)
-        runner = Runner(work, build(work, args.logic), text, p["k_fi"], args.ki,
+        runner = Runner(work, build(work, args.logic), text, p, args.ki,
                         keep_logs=args.keep_logs)
         if args.logic_cases:
             import cases

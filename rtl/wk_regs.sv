@@ -19,6 +19,7 @@ module wk_regs (
   output logic        prbs31,
   output logic        prbs_loop,
   output logic [6:0]  k_fi,
+  output logic [6:0]  k_fi_down,
   output logic [2:0]  ki,
   output logic [1:0]  restart_count,
   output logic [1:0]  inject_count,
@@ -65,13 +66,15 @@ module wk_regs (
       prbs31    <= 1'b0;
       prbs_loop <= 1'b0;
       k_fi      <= 7'd24;
-      ki        <= 3'd4;
+      k_fi_down <= 7'd24;
+      ki        <= 3'd1;
     end else if (write) begin
       case (paddr)
         A_CONTROL: hold_fll <= pwdata[0];
         A_LOOP: begin
-          k_fi <= pwdata[6:0];
-          ki   <= pwdata[10:8];
+          k_fi      <= pwdata[6:0];
+          ki        <= pwdata[10:8];
+          k_fi_down <= pwdata[22:16];
         end
         A_PRBS: begin
           prbs_en   <= pwdata[0];
@@ -111,7 +114,7 @@ module wk_regs (
   always_comb
     case (paddr)
       A_CONTROL: prdata = {31'd0, hold_fll};
-      A_LOOP:    prdata = {21'd0, ki, 1'b0, k_fi};
+      A_LOOP:    prdata = {9'd0, k_fi_down, 5'd0, ki, 1'b0, k_fi};
       A_PRBS:    prdata = {29'd0, prbs_loop, prbs31, prbs_en};
       A_ERRORS:  prdata = prbs_errors;
       A_FLAGS:   prdata = {29'd0, no_data_seen, under_range, over_range};

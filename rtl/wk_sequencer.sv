@@ -21,6 +21,7 @@ module wk_sequencer
   input  logic              clear_under,
   input  logic              clear_no_data,
   input  logic [6:0]        k_fi,
+  input  logic [6:0]        k_fi_down,
   input  logic [2:0]        ki,
 
   output logic [6:0]        fcode,
@@ -80,6 +81,7 @@ module wk_sequencer
   logic [10:0] no_single;
   logic [4:0]  ramp;
   logic        ramp_up;
+  logic [6:0]  ramp_weight;
 
   logic [9:0]  retest_timer;
   logic [8:0]  silent;
@@ -87,16 +89,20 @@ module wk_sequencer
 
   logic        dsm_f_on;
 
-  // fraction moved into the integral path at frequency lock, as remainder x k_fi by shift and
-  // add, one bit of k_fi a word; the lock's 64 quiet words leave it settled
+  // fraction moved into the integral path at frequency lock, as remainder x weight by shift and
+  // add, one bit of the weight a word; the lock's 64 quiet words leave it settled. A negative
+  // remainder lies below the frozen code, so it takes the weight of the step down.
   logic               round_up;
   logic signed [11:0] remainder, remainder_q;
+  logic [6:0]         handover_weight, weight_left;
+  logic signed [19:0] term;
   logic [2:0]         product_bit;
   logic signed [19:0] product, moved_q;
   logic [17:0]        handover_i;
 
-  assign round_up  = acc[10];
-  assign remainder = $signed({round_up, acc[10:0]});
+  assign round_up        = acc[10];
+  assign remainder       = $signed({round_up, acc[10:0]});
+  assign handover_weight = remainder_q[11] ? k_fi_down : k_fi;
 
   // flags and steps of this word
   logic in_capture, dwell_end, at_zero, at_top, range_low, quiet_full, window_done;
@@ -104,6 +110,16 @@ module wk_sequencer
   logic signed [19:0] fine_step, integral_step, ramp_step_f, ramp_step_i;
   logic signed [19:0] fine_step_q, step_i_q;
   logic               fine_up_q, fine_down_q;
+
+  // integral add with its upper clamp tested in parallel (acc_i + step - (ACC_TOP + 1) >= 0),
+  // against a bound registered with the step, to keep two carry chains out of series
+  logic signed [20:0] step_i_over_q, sum_i;
+  logic               over_top;
+  logic [17:0]        integral_next;
+
+  assign sum_i         = $signed({3'b000, acc_i}) + 21'(step_i_q);
+  assign over_top      = $signed({3'b000, acc_i}) + step_i_over_q >= 0;
+  assign integral_next = sum_i < 0 ? 18'd0 : over_top ? ACC_TOP : sum_i[17:0];
 
   assign in_capture  = dwell >= 5'(CAPTURE_FROM);
   assign dwell_end   = dwell == 5'(DWELL_WORDS - 1);
@@ -119,7 +135,7 @@ module wk_sequencer
   assign fine_step     = $signed({13'd0, fine_up, 4'd0}) - $signed({13'd0, fine_down, 4'd0});
   assign integral_step = ($signed({15'd0, late}) - $signed({15'd0, early})) <<< ki;
   assign ramp_step_f   = ramp_up ? 20'sd128 : -20'sd128;
-  assign ramp_step_i   = ramp_up ? -$signed({6'd0, k_fi, 7'd0}) : $signed({6'd0, k_fi, 7'd0});
+  assign ramp_step_i   = ramp_up ? -$signed({6'd0, ramp_weight, 7'd0}) : $signed({6'd0, ramp_weight, 7'd0});
 
   assign lost_lock = acc_i == 18'd0 || acc_i == ACC_TOP
                      || slip_count + {4'd0, slips} >= 9'(SLIP_LIMIT)
@@ -159,6 +175,7 @@ module wk_sequencer
       no_single     <= '0;
       ramp          <= '0;
       ramp_up       <= 1'b0;
+      ramp_weight   <= '0;
       retest_timer  <= '0;
       silent        <= '0;
       no_data       <= 1'b0;
@@ -309,11 +326,13 @@ module wk_sequencer
               acc  <= acc_add(acc, ramp_step_f);
               ramp <= ramp - 5'd1;
             end else if (acc_i >= RECENTRE_HIGH && !at_top) begin
-              ramp    <= 5'(RAMP_WORDS);
-              ramp_up <= 1'b1;
+              ramp        <= 5'(RAMP_WORDS);
+              ramp_up     <= 1'b1;
+              ramp_weight <= k_fi;
             end else if (acc_i < RECENTRE_LOW && !at_zero) begin
-              ramp    <= 5'(RAMP_WORDS);
-              ramp_up <= 1'b0;
+              ramp        <= 5'(RAMP_WORDS);
+              ramp_up     <= 1'b0;
+              ramp_weight <= k_fi_down;
             end else if (state == ST_PHASE) begin
               step_timer <= step_timer + 10'd1;
               if (step_timer == 10'(STEP_WORDS - 1)) begin
@@ -323,7 +342,7 @@ module wk_sequencer
                   pstep <= pstep + 3'd1;
               end
             end
-            acc_i <= acc_add(acc_i, step_i_q);
+            acc_i <= integral_next;
 
             monitor_timer <= monitor_timer + 10'd1;
             slip_count    <= window_done ? '0 : slip_count + {4'd0, slips};
@@ -366,19 +385,28 @@ module wk_sequencer
       fine_step_q <= '0;
       fine_up_q   <= 1'b0;
       fine_down_q <= 1'b0;
-      step_i_q    <= '0;
-      remainder_q <= '0;
-      product_bit <= '0;
-      product     <= '0;
-      moved_q     <= '0;
-      handover_i  <= ACC_MID;
+      step_i_q      <= '0;
+      step_i_over_q <= -$signed({3'b000, ACC_TOP}) - 21'sd1;
+      remainder_q   <= '0;
+      product_bit   <= '0;
+      product       <= '0;
+      term          <= '0;
+      weight_left   <= '0;
+      moved_q       <= '0;
+      handover_i    <= ACC_MID;
     end else begin
       remainder_q <= remainder;
       product_bit <= product_bit + 3'd1;
-      if (product_bit == 3'd0)
-        product <= k_fi[0] ? 20'(remainder_q) : '0;
-      else if (product_bit != 3'd7 && k_fi[product_bit])
-        product <= product + (20'(remainder_q) <<< product_bit);
+      if (product_bit == 3'd0) begin
+        product     <= handover_weight[0] ? 20'(remainder_q) : '0;
+        term        <= 20'(remainder_q) <<< 1;
+        weight_left <= handover_weight >> 1;
+      end else if (product_bit != 3'd7) begin
+        if (weight_left[0])
+          product <= product + term;
+        term        <= term <<< 1;
+        weight_left <= weight_left >> 1;
+      end
       if (product_bit == 3'd7)
         moved_q <= product;
       handover_i  <= acc_add(ACC_MID, moved_q);
@@ -389,6 +417,11 @@ module wk_sequencer
         step_i_q <= integral_step + (ramp != 0 ? ramp_step_i : 20'sd0);
       else
         step_i_q <= '0;
+      if ((state == ST_PHASE || state == ST_TRACK) && !restart_pending)
+        step_i_over_q <= 21'(integral_step) + 21'(ramp != 0 ? ramp_step_i : 20'sd0)
+                         - $signed({3'b000, ACC_TOP}) - 21'sd1;
+      else
+        step_i_over_q <= -$signed({3'b000, ACC_TOP}) - 21'sd1;
     end
 
   // codes

@@ -492,6 +492,41 @@ static void test_drift() {
              last, left);
 }
 
+// jump of the mean icode across the first re-centring from the frozen code, or 0 if none
+static double recentre_jump(Lane &lane, double drift_step, long limit, long *words) {
+    int frozen = lane.dut->fcode;
+    std::vector<int> icodes;
+    long moved = -1;
+    lane.until(limit, [&] { return moved >= 0 && (long)icodes.size() >= moved + 72; }, [&] {
+        lane.drift *= 1 + drift_step;
+        icodes.push_back(lane.dut->icode);
+        if (moved < 0 && lane.dut->fcode != frozen) moved = (long)icodes.size() - 1;
+    });
+    *words = moved;
+    if (moved < 48 || moved + 72 > (long)icodes.size()) return 0;
+    double before = 0, after = 0;
+    for (long i = moved - 48; i < moved - 16; i++) before += icodes[i] / 32.0;
+    for (long i = moved + 40; i < moved + 72; i++) after += icodes[i] / 32.0;
+    return after - before;
+}
+
+static void test_recentre_weights() {
+    Lane lane(r0_for(60.5), 31, 0.0, 9);
+    long n = acquire(lane, 40000);
+    lane.write(A_LOOP, 23 | 1 << 8 | 25 << 16);
+    int first = lane.dut->fcode;
+    long words_up = -1, words_down = -1;
+    double up = recentre_jump(lane, -6e-7, 40000, &words_up);
+    int middle = lane.dut->fcode;
+    lane.run(2000);
+    double down = recentre_jump(lane, 6e-7, 60000, &words_down);
+    int last = lane.dut->fcode;
+    c.expect(n > 0 && middle == first + 1 && std::fabs(up + 23) < 0.5 && last == middle - 1 && std::fabs(down - 25) < 0.5,
+             "recentre_weights",
+             "k_fi 23, k_fi_down 25: fcode %d -> %d after %ld words, icode %+.2f; fcode -> %d after %ld, icode %+.2f",
+             first, middle, words_up, up, last, words_down, down);
+}
+
 static void test_apb() {
     Lane lane(r0_for(40.3));
     lane.run(40);
@@ -501,17 +536,17 @@ static void test_apb() {
     uint32_t prbs = lane.read(A_PRBS);
     uint32_t flags = lane.read(A_FLAGS);
     uint32_t errors = lane.read(A_ERRORS);
-    c.expect(control == 0 && loop == (24u | 4u << 8) && prbs == 0 && flags == 0 && errors == 0 && !error,
+    c.expect(control == 0 && loop == (24u | 1u << 8 | 24u << 16) && prbs == 0 && flags == 0 && errors == 0 && !error,
              "apb_reset_values", "CONTROL 0x%x LOOP 0x%x PRBS 0x%x FLAGS 0x%x ERRORS 0x%x", control, loop, prbs, flags,
              errors);
-    lane.write(A_LOOP, 24 | 5 << 8);
+    lane.write(A_LOOP, 24 | 5 << 8 | 27 << 16);
     lane.write(A_PRBS, 0x1f);
     uint32_t loop_back = lane.read(A_LOOP), prbs_back = lane.read(A_PRBS);
     lane.write(A_PRBS, 0);
-    lane.write(A_LOOP, 24 | 4 << 8);
+    lane.write(A_LOOP, 24 | 1 << 8 | 24 << 16);
     lane.write(A_CONTROL, 0x1);
     uint32_t control_back = lane.read(A_CONTROL);
-    c.expect(loop_back == (24u | 5u << 8) && prbs_back == 0x7 && control_back == 1, "apb_write_read",
+    c.expect(loop_back == (24u | 5u << 8 | 27u << 16) && prbs_back == 0x7 && control_back == 1, "apb_write_read",
              "LOOP 0x%x PRBS 0x%x (commands read 0) CONTROL 0x%x", loop_back, prbs_back, control_back);
     lane.apb(false, 0x40, 0, &error);
     bool error_write = false;
@@ -555,5 +590,6 @@ int main(int argc, char **argv) {
     test_rate_step(1.25, 40.3);
     test_rate_step(0.85, 40.3);
     test_drift();
+    test_recentre_weights();
     return c.finish();
 }

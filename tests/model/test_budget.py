@@ -30,3 +30,10 @@ def test_sigma_includes_the_test_rj():
     p = params.load(STAND_IN)
     b = budget.budget(p, 0.5e9, 4)
     assert b["sigma_pd_ui"] ** 2 == pytest.approx(0.05 ** 2 + b["non_random_ui"] ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("rate", [0.5e9, 0.8e9, 1.25e9])
+def test_reset_ki_puts_the_zero_below_a_fifth(rate):
+    import run
+    p = params.load(STAND_IN)
+    assert budget.budget(p, rate, run.KI_RESET)["zero_over_bw"] <= 0.2

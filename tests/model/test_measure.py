@@ -101,3 +101,9 @@ def test_eye_height_known():
     assert measure.eye_height(times, volts, RATE, delay, bits, 2, 4) == pytest.approx(290.0)
     with pytest.raises(measure.MeasureError):
         measure.eye_height(times, volts, RATE, delay, bits, 1, 2)
+
+
+def test_peak_db():
+    assert measure.peak_db([0.5, 1.25, 0.9]) == pytest.approx(20 * math.log10(1.25))
+    assert math.isnan(measure.peak_db([0.5, None, 0.9]))
+    assert math.isnan(measure.peak_db([]))

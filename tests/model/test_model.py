@@ -22,7 +22,7 @@ def model(tmp_path_factory):
     p = params.load(STAND_IN)
     text = os.path.join(work, "params.txt")
     params.write_model_text(p, text)
-    return p, run.Runner(work, run.build(work, LOGIC), text, p["k_fi"], ring_jitter=0.0)
+    return p, run.Runner(work, run.build(work, LOGIC), text, p, ring_jitter=0.0)
 
 
 def free_running(runner, code, icode):
@@ -92,3 +92,22 @@ def test_coarse_detector_threshold(model, ratio, fires):
             "pd_en": 0, "max_ui": 3000}
     log = runner.run(f"cfd_{ratio}", plus)
     assert bool(np.any(log["fc_up"] > 0)) is fires
+
+
+def test_loop_word_and_first_weights(model):
+    p, runner = model
+    assert run.loop_word(25.4, 22.02, 1) == 25 | 1 << 8 | 22 << 16
+    assert run.loop_word(0.2, 300, 7) == 1 | 7 << 8 | 127 << 16
+    word = runner.first_loop(2 * p["f_code"][111] * 1.005)
+    assert word & 0x7F == (word >> 16) & 0x7F == 25
+
+
+def test_host_writes_the_frozen_codes_weights(model):
+    p, runner = model
+    plus = {"rate": 1.25e9, "seed": 3, "poly": 7, "rj": 0.05, "max_ui": 1.5e6,
+            "stop_lock_ui": 12000}
+    log = runner.run("host_weights", plus, [run.bus_write(0, run.REG_CONTROL, run.BIT_HOLD_FLL)])
+    code = int(log["fcode"][-1])
+    writes = log["host_writes"]
+    assert log["freq_lock"][-1] > 0 and writes
+    assert int(writes[-1][1]) == code and int(writes[-1][2], 16) == runner.loops[code]

@@ -58,3 +58,15 @@ def test_model_text_order(tmp_path):
     assert numbers[0] == pytest.approx(p["f_code"][0])
     assert numbers[127] == pytest.approx(p["f_code"][127])
     assert len(numbers) == 128 * 7 + 5 + 3 + len(p["step_v"]) + 6 + 4
+
+
+def test_recentre_weights_follow_the_code_steps():
+    p = params.load(STAND_IN)
+    up, down = params.recentre_weights(p)
+    ki = params.ki_table(p)
+    ln_f = np.log(p["f_code"])
+    for c in (0, 40, 110, 111, 126):
+        assert up[c] * ki[c] == pytest.approx(ln_f[c + 1] - ln_f[c], rel=1e-9)
+        assert down[c + 1] * ki[c + 1] == pytest.approx(ln_f[c + 1] - ln_f[c], rel=1e-9)
+    assert up[110] == pytest.approx(22.0, abs=0.1) and up[111] == pytest.approx(25.4, abs=0.1)
+    assert down[0] == up[0] and up[127] == down[127]

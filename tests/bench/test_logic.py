@@ -1,0 +1,132 @@
+import pytest
+
+import logic
+
+GOOD = """PASS fine_sign_prbs7_rj0.00_eps+0.05% net 3.01
+FAIL fine_nolock_prbs7_rj0.00_eps+15% locked after 812 words
+PASS fine_serial_prbs7_rj0.00_eps+0.3% 0 words differ
+checks = 3
+failures = 1
+"""
+
+
+def listing(lines):
+    failed = sum(line.startswith("FAIL") for line in lines)
+    return "\n".join(lines + [f"failures = {failed}", f"checks = {len(lines)}"]) + "\n"
+
+
+def test_good_output():
+    checks, failures, failed, items = logic.parse(GOOD, "fine")
+    assert (checks, failures) == (3, 1)
+    assert failed == ["fine: fine_nolock_prbs7_rj0.00_eps+15% locked after 812 words"]
+    assert items == [("fine/fine_sign_prbs7_rj0.00_eps+0.05%", True),
+                     ("fine/fine_nolock_prbs7_rj0.00_eps+15%", False),
+                     ("fine/fine_serial_prbs7_rj0.00_eps+0.3%", True)]
+
+
+def test_figures_in_either_order():
+    swapped = GOOD.replace("checks = 3\nfailures = 1\n", "failures = 1\nchecks = 3\n")
+    assert logic.parse(swapped, "fine")[:2] == (3, 1)
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("checks = 3", "checks = 4"),
+    GOOD.replace("failures = 1", "failures = 0"),
+    GOOD.replace("FAIL fine_nolock", "PASS fine_nolock"),
+    GOOD + "PASS extra_check\n",
+    GOOD + "checks = 3\n",
+])
+def test_count_not_matching_lines_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse(text, "fine")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    "checks = 0\nfailures = 0\n",
+    "Segmentation fault (core dumped)\n",
+    "PASS a\nFAIL b\nchecks = two\nfailures = 1\n",
+    "%Error: wk_sequencer.sv:12: syntax error\nchecks = 1\n",
+])
+def test_empty_or_garbled_output_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse(text, "model")
+
+
+CASES = [
+    "PASS S2/halved_1g25 restart after the change",
+    "FAIL S2/halved_0g8 tracking again within 700k UI (inf UI)",
+    "PASS S5/step_0g8_1g0 at rate/2, no harmonic lock",
+    "FAIL S3/drift_temp no phase slip (phase p-p 0.612 UI against 0.5 UI)",
+    "FAIL S3/drift_both no bit error (prbs errors 288)",
+    "PASS S4/under_0p4_floor under_range set",
+    "FAIL S7/under_0g25 no lock declared at the end",
+    "PASS S9/under_then_1g25 tracking at 1.25 Gb/s",
+    "PASS R6/above_reach never tracking",
+    "PASS R10/idle_zeros no_data set",
+    "FAIL R10/data_late tracking within 700k UI of the data (inf UI)",
+    "PASS S8/ck45_0p31 no restart",
+    "FAIL R2/halvings_0g5 no restart after lock",
+]
+
+UNITS = [
+    ("fine", "PASS fine_sign_prbs31_rj0.05_eps-4.00% net 0.95"),
+    ("fine", "FAIL fine_nolock_prbs31_rj0.05_eps-20% locked"),
+    ("fine", "FAIL fine_serial_prbs7_rj0.15_eps+2.0% 3 words differ"),
+    ("logic", "FAIL rate_halved_in_tracking lock never lost"),
+    ("logic", "PASS rate_step_1.25 tracking again"),
+    ("logic", "FAIL idle_ones_no_data no_data 0"),
+    ("logic", "FAIL over_range_sticky flag cleared by the restart"),
+    ("logic", "PASS recentre_weights icode -20.1 +28.0"),
+]
+
+EXPECTED = {
+    "scurve_failures": 1,
+    "halving_failures": 2,
+    "rate_step_failures": 0,
+    "drift_failures": 2,
+    "below_floor_failures": 1,
+    "underrange_release_failures": 0,
+    "monitor_failures": 0,
+    "overrange_failures": 1,
+    "nodata_failures": 2,
+}
+
+
+def items_of(unit_lines, case_lines):
+    items = []
+    for part in ("fine", "logic"):
+        lines = [line for p, line in unit_lines if p == part]
+        items += logic.parse(listing(lines), part)[3]
+    return items + logic.parse(listing(case_lines), "model")[3]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_figures_on_a_case_listing(order):
+    items = items_of(UNITS[::order], CASES[::order])
+    assert logic.group_failures(items) == EXPECTED
+
+
+def test_group_not_run_is_a_failure():
+    items = items_of(UNITS, [line for line in CASES if " S8/" not in line and " R6/" not in line])
+    figures = logic.group_failures(items)
+    assert figures["monitor_failures"] == 1
+    assert figures["overrange_failures"] == 1
+    assert logic.group_failures([])["scurve_failures"] == 1
+    assert set(logic.group_failures([])) == set(EXPECTED)
+
+
+def test_main_prints_groups_and_totals(monkeypatch, capsys, tmp_path):
+    parts = [(3, 1, ["fine: FAIL x"], [("fine/fine_sign_a", True), ("fine/fine_nolock_b", False),
+                                        ("fine/fine_serial_c", True)])]
+    monkeypatch.setattr(logic, "UNITS", [])
+    monkeypatch.setattr(logic, "BUILD", str(tmp_path))
+    monkeypatch.setattr(logic, "reset_test", lambda: parts[0])
+    monkeypatch.setattr("sys.argv", ["logic.py", "--unit-only"])
+    assert logic.main() == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert figures["failures"] == "1" and figures["checks"] == "3"
+    assert figures["scurve_failures"] == "1"
+    assert figures["monitor_failures"] == "1"

@@ -62,20 +62,43 @@ within 16384 words the sequencer restarts; if the accumulator sat at 0 under dow
 the top under up moves) until then, `under_range` (or `over_range`) is set as well.
 
 Hand-over. At frequency lock `fcode` freezes at the nearest integer and its DSM stops. The
-remainder r (between -1/2 and +1/2 code) moves into the integral accumulator as r·k_fi icode
-LSBs about the mid-code 64. The product is formed by shift and add over eight words, which the
-lock's 64 quiet words leave settled. With `hold_fll` set the sequencer stays in state 2 with
-`freq_lock` = 1 and `pd_en` = 0, so the frequency loop's own error can be measured.
+remainder r (between -1/2 and +1/2 code) moves into the integral accumulator as r·k icode LSBs
+about the mid-code 64, with k = k_fi for r >= 0 and k = k_fi_down for r < 0 (the frequency
+lies above or below the frozen code). The product is formed by shift and add over eight
+words, which the lock's 64 quiet words leave settled. With `hold_fll` set the sequencer stays
+in state 2 with `freq_lock` = 1 and `pd_en` = 0, so the frequency loop's own error can be
+measured.
 
 Phase loop. `pd_en` = 1 with `pstep` 0; `pstep` rises by one every 1024 words to 4, and state 4
 follows 1024 words later. Each word the integral accumulator takes (late - early)·2^ki, and its
-DSM drives `icode`. By a hand estimate (bang-bang gain 8 a UI at 0.05 UI rms jitter, one icode
-LSB worth 1/24 of a 1.1 % code) the integral zero sits at about 1/20 of the tracking bandwidth
-with ki = 4, a damping of about 2.2; ki is a register.
+DSM drives `icode`. The integral zero lies at 2^ki/2048 · (icode gain)/(proportional gain at
+pstep 4) · rate/2π, which with the tt stand-in parameters is 0.107 to 0.111 of the tracking
+bandwidth at ki = 1 over 0.5 to 1.25 Gb/s (model/budget.py), inside the 1/5 that the phase
+loop needs. Each step of ki doubles it, so ki = 2 already gives 0.22. The reset value is 1.
 
 Re-centring. When the integral accumulator passes 96 icode codes (or falls below 32), `fcode`
-moves one code toward it and the integral accumulator moves k_fi codes the other way, both as
-16-word ramps (the fcode DSM runs during the ramp); `pstep` holds meanwhile.
+moves one code toward it and the integral accumulator moves the other way by k_fi for a move
+up or k_fi_down for a move down, both as 16-word ramps (the fcode DSM runs during the ramp).
+`pstep` holds meanwhile. The weight is latched when the ramp starts, so a LOOP write during a
+ramp takes effect at the next one. The banded DAC's steps differ from code to code (21 to 25
+LSBs in the tt ring table, 22.0 and 25.4 either side of code 111 in the stand-in), and the
+move must be exact to about 1.8 LSBs, so one weight cannot serve both directions.
+
+Host. The host keeps the weights in LOOP from the ring table (icode LSBs worth each code step,
+ln(f[c+1]/f[c]) over the icode gain at c):
+
+1. Before a lock, write k_fi = k_fi_down = the weight of the step that contains rate/2. A
+   hand-over on either side of that step then uses its weight. Without a known rate the reset
+   values serve, and the phase loop absorbs the hand-over's error (at most about 2 LSBs)
+   while `pstep` is low, but the frequency error measured with `hold_fll` then includes it.
+2. After `freq_lock`, read `fcode` and write k_fi and k_fi_down for the steps up and down from
+   that code.
+3. Whenever `fcode` changes while tracking (a re-centring), write them again for the new code.
+
+The next re-centring needs the integral accumulator to travel about 20 LSBs or more, which
+takes far longer than a poll of STATUS, so polling every few microseconds is enough. The model
+(model/main.cpp) plays this host: it reads STATUS every 4096 UI and writes LOOP once the code
+has read the same twice while locked.
 
 Loss of lock (states 3 and 4) restarts from code 0 on any of: the integral accumulator at 0 or
 at its top; at least 256 transitions between D and X in a 1024-word window; 1024 words with
@@ -85,6 +108,27 @@ word takes effect in the next.
 No data. 256 words without a data transition set `no_data`, and `no_data` holds the sequencer in
 coarse search at code 0 until a word with transitions arrives. `no_data` is live; its sticky
 copy is in the FLAGS register.
+
+An input idling at 0 V differential is not seen as no data. The data samplers then decide on
+their own offsets (2 to 5 mV untrimmed) and 2 mV rms of noise, so the data samples keep
+toggling and `no_data` stays 0. In the model (model/run.py's runner with `idle_level` 0,
+stand-in parameters, 1.25 Gb/s, seeds 51, 53 and 55) the logic then behaves as follows:
+
+- From power-on, the code-0 range test sees transitions and no `fc_up`, so `under_range` is
+  set (at 14446 UI) and the sequencer holds in state 5. When data arrives (at 300k UI) a re-test
+  sees `fc_up` and the lane tracks 250k UI later, with `under_range` still set.
+- While tracking, the lock monitor restarts the loop within about 700 UI of the line going
+  to 0 V, and the range test then sets `under_range` and holds as above.
+
+No lock is reported in either case, but `under_range` is set falsely and `no_data` never is.
+Counting sampled transitions cannot tell this line from data, so loss of signal must come from
+outside the logic. The receiver needs one of these from the module that drives the line:
+
+- a squelched output at a static level (either polarity) while the input is lost, which sets
+  `no_data` within 256 words, or
+- its own loss-of-signal output to the host. While it is asserted, the host ignores the lock
+  status and the range flags. When it clears, the host clears FLAGS and may write a restart,
+  which saves the up to 1024 words until the hold's next re-test.
 
 Sticky flags (`over_range`, `under_range`, the sticky no-data flag) survive restarts and are
 cleared only by `rst_n` or by writing a one to their bit in FLAGS. A set and a clear in the
@@ -138,7 +182,7 @@ the handshakes and the sticky flags are reset only by `rst_n`.
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | [0] hold_fll: keep the phase loop off after frequency lock; [1] restart from code 0 (write 1, reads 0) | 0 |
-| 0x04 | LOOP | RW | [6:0] k_fi, icode LSBs worth one frequency code; [10:8] ki, integral step 2^ki a late-minus-early count | k_fi 24, ki 4 |
+| 0x04 | LOOP | RW | [6:0] k_fi, icode LSBs worth the frequency step up from fcode (re-centring up, hand-over with r >= 0); [10:8] ki, integral step 2^ki a late-minus-early count; [22:16] k_fi_down, icode LSBs worth the step down from fcode (re-centring down, hand-over with r < 0) | k_fi 24, ki 1, k_fi_down 24 |
 | 0x08 | PRBS | RW | [0] enable; [1] PRBS31 (0: PRBS7); [2] check the generator instead of rx_data; [3] invert one generator bit (write 1, reads 0); [4] clear the error count (write 1, reads 0) | 0 |
 | 0x0C | PRBS_ERRORS | RO | [31:0] bit errors counted while the checker is locked | 0 |
 | 0x10 | FLAGS | W1C | [0] over_range; [1] under_range; [2] no data seen | 0 |
@@ -148,39 +192,83 @@ the handshakes and the sticky flags are reset only by `rst_n`.
 
 `make logic` runs `python3 bench/logic.py`: three Verilator unit benches built under
 build/logic/ (C++ mains in rtl/tb/), the reset test in Icarus, and the model's closed-loop cases
-(`model/run.py --logic-cases`), and prints `failures` and `checks`. `--unit-only` leaves out
-the model's cases.
+(`model/run.py --logic-cases`). Every bench prints one PASS or FAIL line a check and its
+`checks` and `failures`, and bench/logic.py fails the run when they disagree. It prints
+`failures` and `checks` over all benches and the failed checks of each group below. A group
+none of whose checks ran counts one failure, so `--unit-only`, which leaves out the model's
+cases, shows `monitor_failures = 1`.
+
+| Figure | Checks counted |
+|---|---|
+| scurve_failures | tb_fine fine_sign (S1), fine_lock, fine_nolock at ±15 and ±20 % (S5) |
+| halving_failures | model S2, tb_logic rate_halved_in_tracking |
+| rate_step_failures | model S5, tb_logic rate_step |
+| drift_failures | model S3, tb_logic drift_recentres and recentre_weights |
+| below_floor_failures | model S4 and S7, tb_logic under_range_at_code_0 |
+| underrange_release_failures | model S9, tb_logic under_range_reacquire |
+| monitor_failures | model S8 |
+| overrange_failures | model R6, tb_logic forced_fc, over_range, ff_up_at_top |
+| nodata_failures | model R10, tb_logic idle and data_lost_while_tracking |
 
 | Bench | Checks | What is checked |
 |---|---|---|
 | tb_fine (wk_fine_det) | 106 | Ideal samplers on a clock at (1 + ε)·rate/2, PRBS7 and PRBS31 from fixed seeds, with and without 0.05 UI rms jitter on every data edge: the net move (down - up) over 8000 words has the sign of ε and at least half the UI slipped, at ε = ±0.05, ±0.1, ±0.2, ±0.5, ±1, ±2, ±4 %; no lock in 20000 words at ±15 % and ±20 %; lock at ε = 0 with the edges in the wide and in a narrow bin; the moves of every word equal to those of the rule taken one transition at a time (a C++ model), over 6000 words at five values of ε from -3 % to +12 %, with 0, 0.05 and 0.15 UI rms jitter |
 | tb_dsm (wk_dsm) | 9 | mean code over 1024 words exact, codes within one step, 127 with a fraction stays 127, pass-through when off |
-| tb_logic (wk_logic) | 38 | A behavioural lane (ideal samplers, a ring with 1.1 % codes, icode gain 1/24 code, proportional path, 100 UI DAC filter, threshold coarse detector): acquisition on PRBS7 and PRBS31; the code's fraction (0.3 and 0.7) carried into icode at lock within 0.08 code; fcode constant in phase and tracking; PRBS checker clean, five injected errors counted as five, clear, loopback inject; fc_up forced: code 127 without a wrap and over_range after 2048 words, sticky through the restart, cleared by FLAGS; a ring 1.5 % short at full code: fine loop at the top, over_range at the time-out, no wrap; icode at its clamp at code 127, no wrap, loss of lock; idle input (zeros, ones): no_data, no lock, re-acquisition; data lost while tracking; code-0 range test (under_range, hold, re-start once fc_up appears, flag kept); a bus reset alone while tracking (no restart, flag kept); rate halved in tracking; rate steps of x1.25 and x0.85 with no gap; a 2.4 % drift while tracking re-centred twice with no restart; APB reset values, write and read, slave error, status, hold_fll, soft restart |
+| tb_logic (wk_logic) | 39 | A behavioural lane (ideal samplers, a ring with 1.1 % codes, icode gain 1/24 code, proportional path, 100 UI DAC filter, threshold coarse detector): acquisition on PRBS7 and PRBS31; the code's fraction (0.3 and 0.7) carried into icode at lock within 0.08 code; fcode constant in phase and tracking; PRBS checker clean, five injected errors counted as five, clear, loopback inject; fc_up forced: code 127 without a wrap and over_range after 2048 words, sticky through the restart, cleared by FLAGS; a ring 1.5 % short at full code: fine loop at the top, over_range at the time-out, no wrap; icode at its clamp at code 127, no wrap, loss of lock; idle input (zeros, ones): no_data, no lock, re-acquisition; data lost while tracking; code-0 range test (under_range, hold, re-start once fc_up appears, flag kept); a bus reset alone while tracking (no restart, flag kept); rate halved in tracking; rate steps of x1.25 and x0.85 with no gap; a 2.4 % drift while tracking re-centred twice with no restart; with k_fi 23 and k_fi_down 25, icode moves by -23 on a re-centring up and +25 on one down (within 0.5 LSB, mean icode over 32 words either side); APB reset values, write and read, slave error, status, hold_fll, soft restart |
 | tb_reset.sv (Icarus) | 23 | every output 0 or 1 at every wclk and pclk edge from the assertion of both resets through 800 wclk cycles after release, with random inputs; the word clock runs and the sequencer leaves its reset state |
 
-Results (this revision): `make logic` gave failures = 0, checks = 235, of which 176 are the unit
-benches' and the reset test's (`python3 bench/logic.py --unit-only`) and 59 the model's. The
-net move in tb_fine was 2.95 to 3.03 a UI slipped from ±0.05 % to ±1 % (three bins a UI), and
-0.92 to 1.0 at ±4 % with jitter. At ±20 % without jitter the windows are quiet (no move at
-all) and only the state-bin rule keeps the lock away. In tb_logic, frequency lock
-came 2042 words after reset and tracking 5120 words later, with the ring's mean frequency 6 ppm
-from rate/2 over 6000 tracking words.
+Results (this revision, reset ki = 1 and the two re-centring weights): `make logic` gave
+failures = 0, checks = 236, every group figure 0, of which 177 are the unit benches' and the
+reset test's (`python3 bench/logic.py --unit-only`, failures = 0, `monitor_failures = 1` as the
+S8 case did not run) and 59 the model's. The drift cases printed a recovered phase of 0.082
+(vdd), 0.106 (−40 -> 85 °C, codes 110 -> 112 with three LOOP writes) and 0.082 UI p-p (both)
+against the 0.5 UI slip limit. The net move in tb_fine was 2.95 to 3.03 a UI slipped from
+±0.05 % to ±1 % (three bins a UI), and 0.92 to 1.0 at ±4 % with jitter. At ±20 % without
+jitter the windows are quiet (no move at all) and only the state-bin rule keeps the lock away.
+In tb_logic, frequency lock came 2042 words after reset and tracking 5120 words later, with the
+ring's mean frequency 6 ppm from rate/2 over 6000 tracking words.
 
 `verilator --lint-only -Wall` is clean, and `yosys -p "read_slang rtl/*.sv; synth -top
-wk_logic"` gives 5421 generic cells with 1063 flip-flops and no warning. A pre-layout estimate
-(yosys with Kogge-Stone adders and abc on sky130_fd_sc_hd ss_100C_1v60, no sizing, ideal clock,
-9 ns, OpenSTA) gave worst setup slack +1.81 ns in wk_fine_det, +2.52 in wk_word_stats, +3.21
-in wk_prbs_check, +7.21 in wk_regs (at 9 ns) and -0.41 ns in wk_sequencer, on the handover's
-shift-and-add, launched by a dfrtp_1 driving 20 loads into an add mapped as maj3_1 cells. The
-flow sizes and buffers such paths, and its own figures rule.
+wk_logic"` gives 5648 generic cells with 1133 flip-flops and no warning from the design (abc
+notes that one network is combinational). A pre-layout estimate (yosys with Kogge-Stone
+adders and abc on sky130_fd_sc_hd ss_100C_1v60, no sizing, ideal clock, 9 ns, OpenSTA,
+build/logic/sta/ks_run.sh) gave worst setup slack +1.06 ns in wk_sequencer, +1.81 in
+wk_fine_det, +2.52 in wk_word_stats, +3.21 in wk_prbs_check and +7.21 in wk_regs. The
+estimate has no sizing and moves by up to a nanosecond from one synthesis to the next (below).
+The flow sizes and buffers, and its own figures rule.
 
 The planted fault tests/faults/fine_bins_swapped.patch numbers the fine detector's bins in the
-wrong rotational order. On a copy of the tree with it applied, `python3 bench/logic.py
---unit-only` gave failures = 108 of 176 checks: all 56 fine_sign checks, all 30 fine_serial
-comparisons and 22 of tb_logic's (the acquisitions and the cases that need them); the clean
-tree gave 0 of 176.
+wrong rotational order. On a copy of the tree with it applied (build/logic/fault_copy),
+`python3 bench/logic.py --unit-only` gave failures = 109 of 177 checks: all 56 fine_sign
+checks (`scurve_failures = 56`), all 30 fine_serial comparisons and 23 of tb_logic's (the
+acquisitions and the cases that need them); the clean tree gave 0 of 177.
 
 ## Design failures met
+
+- **The integral path peaked the jitter transfer** (model/run.py --mode model at 1.25 Gb/s,
+  `--ki 4`: |H| 2.22 at 0.55 x rate/1000, jtf_peak_db 6.9, jtf_bw_ratio 0.967). The reset ki =
+  4 put the integral zero at 0.86 to 0.89 of the tracking bandwidth, not the 1/20 of an earlier
+  hand estimate, and the −3 dB point only passed because the peak pushed it out. Fix: reset
+  ki = 1, zero at 0.11 of the bandwidth (figures in the model's notes).
+- **One re-centring weight could not fit the banded DAC.** With k_fi 25 the −40 -> 85 °C drift
+  case re-centred at 110 -> 111 (a 22.0 LSB step) with 3 LSBs left over and the phase moved
+  0.48 UI p-p; with ki = 1 the same case with one weight of 25 or of 22 lost lock and restarted
+  (1356 PRBS errors with 25), because the slower integral path cannot absorb the leftover before
+  the phase slips (model drift case alone). Fix: k_fi_down beside k_fi, chosen by the move's
+  direction and the hand-over's sign, written by the host at the frozen code. The case then
+  gave 0.106 UI p-p.
+- **Setup paths in wk_sequencer at -0.41 and -0.95 ns in the pre-layout estimate.** The
+  hand-over's product shifted the remainder by a 3-bit count (a barrel shift behind a counter
+  driving 20 loads), and the integral add tested its upper clamp on the sum, so two carry chains
+  ran in series ahead of an 18-bit select. The first was -0.41 ns; after the product was
+  rewritten, the integral add came out at -0.95 ns, having passed at +0.16 to +0.35 ns in
+  earlier syntheses of the same logic. Fixes: the product shifts a term register and the
+  weight one bit a word, and the clamp is tested in parallel on acc_i plus the step less the
+  top, a bound registered with the step. The estimate then gave +1.06 ns.
+- **A first recentre_weights test lost lock** (tb_logic, weights 20 and 28 against the bench
+  ring's 24): the 4 LSB error (0.18 %) is beyond what the proportional path at pstep 4 holds
+  while the integral path at ki = 1 catches up, so the loop slipped and restarted. The test
+  now uses 23 and 25, which still tells the two registers apart.
 
 - **Icarus could not elaborate the fine detector** (`iverilog -g2012`: variable index into a
   two-dimensional packed array). The run searches were written on flat vectors with indexed part
@@ -207,6 +295,9 @@ tree gave 0 of 176.
   (synchronised to `pclk`) only.
 
 ## Open points
+
+- An input idling at 0 V differential sets `under_range` instead of `no_data` (see No data).
+  Loss of signal there needs the driving module's squelch or its loss-of-signal output.
 
 - Over-range at code 127 restarts the search from code 0 (the flag stays set), so with the rate
   above the ring's reach the code sweeps 0 to 127 again every 6100 words or so; it never wraps.

@@ -8,6 +8,13 @@ main (model/main.cpp) only toggles one clock, `tick`, once a ring period, drives
 and stops the run at a UI count or a set number of UI after frequency lock or tracking. Every
 sample instant is placed from the ring's own accumulated phase, so there is no time grid.
 
+The main also plays the host of the re-centring weights. model/run.py writes a table of 128
+LOOP words (loop_table.txt, one a frequency code) with k_fi = ln(f_code[c+1]/f_code[c])/ki(c)
+and k_fi_down = ln(f_code[c]/f_code[c-1])/ki(c), rounded, and at the start of every run writes
+k_fi = k_fi_down = the weight of the step that contains rate/2. The main reads STATUS every
+4096 UI and, once `fcode` has read the same twice while `freq_lock` is set, writes that code's
+word into LOOP (a `host_loop` line in the run's output).
+
 Each ring period n, in this order:
 
 1. The data source adds bits up to 2.5 periods ahead. Bit k starts at the previous boundary plus
@@ -54,14 +61,18 @@ model/run.py computes the figures of the architecture (section 5) from the logs:
 | harmonic_locks | starts whose final ring frequency (last 1024 UI) is more than 10 % from rate/2, in the hold run or in the same start without hold_fll |
 | lock_ui | worst over the 8 starts without hold_fll of the UI from power-on to tracking |
 | jtf_bw_ratio | 8 tones from rate/4000 to rate/250, 0.02 UI SJ on 0.05 UI RJ, one cold start a tone; SJ starts 6000 UI after tracking, and the DFT runs over whole periods covering at least 262144 UI; \|H\| = \|X_recovered\|/\|X_applied\|; a residual phase over 0.5 UI p-p or tracking lost gives 0 |
+| jtf_peak_db | largest \|H\| in dB over the 8 tones and two more at rate/16000 and rate/8000, taken the same way; nan when a tone has no gain |
 | eye_mvppd | the lane's conditions at the run's rate: code nearest rate/2, DSM off, icode 64, pstep 0, D samples at mid-bit (edges at the crossings), PRBS7, no RJ; min over ones − max over zeros over bits 40 to 166 |
 
 `--mode lane` locks at 1.25 Gb/s without hold_fll, then takes over the last 8192 UI of tracking:
-fcode_frozen (it must not move), frac_codes = (⟨icode⟩ − 64)/k_fi and locked_freq_hz =
+fcode_frozen (it must not move), frac_codes = (⟨icode⟩ − 64) over the weight of the step up (or
+down, below 64) from fcode_frozen, and locked_freq_hz =
 f_code[fcode]·exp(ki·(⟨icode⟩ − 64)); lane_code is the code nearest that frequency.
 
-`--logic-cases` runs the closed-loop cases below and prints one line a case, then failures and
-checks. Schedules marked "after tracking" start at the first tracking instant. A PRBS check
+`--logic-cases` runs the closed-loop cases below and prints one PASS or FAIL line a check, named
+TAG/case (S3/drift_temp), a summary line a case, then failures and checks. The drift cases
+print the recovered phase p-p against the 0.5 UI slip limit and the codes passed. Schedules
+marked "after tracking" start at the first tracking instant. A PRBS check
 counts only when the checker reports lock at the read.
 
 | Case | Stimulus | Checks |
@@ -94,21 +105,24 @@ All on tests/cases/model_params_tt.json, a stand-in written for development from
 notes' tt figures (ring 195.8 to 737.5 MHz over 128 codes, α 0.99, kp from the nominal IP0,
 tau 80 ns, an analytic step of channel and CTLE, assumed supply and temperature slopes), not a
 bench result. Its k_fi (25.4) is the synthetic table's own step at the 1.25 Gb/s code, not the
-design notes' 24.0. Logic: rtl/ as of 05:20 UTC, k_fi written from the parameters, ki at its
-reset value 4.
+design notes' 24.0. The re-centring weights come from its f_code and ki_lsb (model/run.py).
+Logic: rtl/ with the reset ki = 1 and the two weights k_fi and k_fi_down.
 
-| Run | freq_err_ppm | failed | harmonic | jtf_bw_ratio | lock_ui | eye_mvppd |
-|---|---|---|---|---|---|---|
-| `--mode model --rate 1.25e9` | 483 | 0 | 0 | 0.967 | 231653 | 333.5 |
-| `--mode model --rate 0.8e9` | 710 | 0 | 0 | 1.061 | 180068 | 355.4 |
-| `--mode model --rate 0.5e9` | 453 | 0 | 0 | 1.140 | 134047 | 369.3 |
+| Run | freq_err_ppm | failed | harmonic | jtf_bw_ratio | jtf_peak_db | lock_ui | eye_mvppd |
+|---|---|---|---|---|---|---|---|
+| `--mode model --rate 1.25e9` | 483 | 0 | 0 | 0.893 | 1.02 (0.25 x rate/1000) | 231653 | 333.5 |
+| `--mode model --rate 0.8e9` | 479 | 0 | 0 | 0.920 | 1.05 (0.25) | 180068 | 355.4 |
+| `--mode model --rate 0.5e9` | 417 | 0 | 0 | 0.952 | 0.79 (0.125) | 134047 | 369.3 |
+| `--mode model --rate 1.25e9 --ki 4` | 483 | 0 | 0 | 0.967 | 6.93 (0.55) | 231653 | 333.5 |
 
-`--mode lane`: fcode_frozen 111, frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111,
-eye_mvppd 333.5. `--logic-cases`: 0 failures in 59 checks. model/budget.py gives a bandwidth
-ratio of 0.87 to 0.90 for the proportional path alone (σ 0.052 to 0.054 UI, non-random part
-0.015 to 0.020 UI); the model's higher ratios come from the integral path's peaking (below).
-A model run takes about 45 CPU-seconds (20 of them the build), the logic cases about 48, and
-tests/model about 30 s.
+The last row is the former reset value, for comparison. `--mode lane`: fcode_frozen 111,
+frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111, eye_mvppd 333.5.
+`--logic-cases`: 0 failures in 59 checks, with the drift cases at 0.082, 0.106 and 0.082 UI
+p-p. model/budget.py gives a bandwidth ratio of 0.87 to 0.90 for the proportional path alone
+(σ 0.052 to 0.054 UI, non-random part 0.015 to 0.020 UI) and the integral zero at 0.107 to
+0.111 of the bandwidth at ki = 1. The model's ratios now lie within 0.02 to 0.05 of the budget.
+A model run takes about 40 CPU-seconds (20 of them the build), the logic cases about
+50, and tests/model about 25 s.
 
 ## Design failures
 
@@ -125,13 +139,16 @@ tests/model about 30 s.
   (2 to 5 mV) and 2 mV of noise toggle the data samples, so transitions keep coming
   (--logic-cases, case R10). The review's case is an idle line at a level, which the model now
   uses (all zeros and all ones, both pass). A line idling at 0 V is open: a loss-of-signal that
-  counts sampled transitions cannot see it.
-- **The integral path peaks the jitter transfer.** With the logic's reset ki = 4 the integral
-  zero lies at 0.86 to 0.89 of the bandwidth (model/budget.py at the three rates), against the
-  1/5 the architecture asks, and |H| reaches 2.2 to 2.4 at 0.55 x rate/1000 (1.25 Gb/s, seeds 5
-  to 8, jtf_bw_ratio 0.947 to 0.968). With ki = 2 (`--ki 2`) the zero is at 0.22, the largest
-  |H| 1.22 at the lowest tone and the ratio 0.882; ki = 1 would put the zero at 0.11. The rows
-  still pass at ki = 4 only because the peaking moves the −3 dB point out.
+  counts sampled transitions cannot see it. In the model the logic then sets `under_range` at
+  code 0 and holds (Logic, section Sequencer, No data), and the receiver relies on the driving
+  module's squelch or loss-of-signal output.
+- **The integral path peaked the jitter transfer.** With the logic's former reset ki = 4 the
+  integral zero lay at 0.86 to 0.89 of the bandwidth (model/budget.py at the three rates),
+  against the 1/5 the phase loop needs, and |H| reached 2.2 to 2.4 at 0.55 x rate/1000
+  (1.25 Gb/s, seeds 5 to 8, jtf_bw_ratio 0.947 to 0.968). The rows passed only because the
+  peaking moved the −3 dB point out. Fix: reset ki = 1 (zero at 0.11 of the bandwidth, near
+  rate/10000). The model prints jtf_peak_db over two more tones below the sweep, because with
+  the zero that low the largest |H| can lie at or below the sweep's lowest tone (table above).
 - **A re-centring across an unequal code step costs up to half a UI.** The banded DAC's steps
   differ from code to code (in the stand-in 1.01 % at 110 -> 111 and 1.17 % at 111 -> 112, k_fi
   22.0 and 25.4), but the logic moves acc_i by one k_fi for every code. With k_fi 25 the case
@@ -139,5 +156,13 @@ tests/model about 30 s.
   step holds (about 0.04 %), and the phase moved 0.48 UI p-p (--logic-cases, passing by a small
   margin). With k_fi set to 22 the same case restarted at the 111 -> 112 band edge and counted
   288 PRBS errors (model/cases.py drift case alone). The real table at tt has steps of 0.97 to
-  1.15 %, so k_fi runs from about 21 to 25. Open: a k_fi for each direction, or one a code, taken
-  from the ring table.
+  1.15 %, so k_fi runs from about 21 to 25. At ki = 1 one weight of 25 or 22 made the case
+  restart (1356 PRBS errors with 25). Fix: the logic has k_fi for a move up and k_fi_down for a
+  move down, and the model's host writes both from the table at the code it reads back; the
+  case then gave 0.106 UI p-p with no error (--logic-cases).
+- **The hand-over took the wrong step's weight at a band edge.** With the weights of the code
+  nearest rate/2 written before lock, a start at 0.50262 Gb/s (rate/2 at code 23.50, on the
+  1.20 % step 23 -> 24) froze at 24 with r = −0.5 and took k_fi_down of code 23 (22 LSBs, the
+  step 22 -> 23) instead of 25.6, so freq_err_ppm was 1114 (`--mode model --rate 0.5e9`). Fix:
+  before lock both weights are those of the step that contains rate/2, which a hand-over on
+  either side of it crosses; the figure became 417.
