@@ -1,4 +1,5 @@
 // steps the model one ring period at a time and drives the register bus
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -18,7 +19,11 @@ struct Access {
 };
 
 const unsigned STATUS_ADDR = 0x14, LOOP_ADDR = 0x04;
-const double HOST_POLL_UI = 4096;
+const unsigned K_FI_DOWN_FIELD = 0x7f0000;
+const long HOST_POLL_PERIODS = 2048;
+const long HOST_SEARCH_POLL_PERIODS = 256;
+const int SEARCH_READS = 8;
+const int ST_FINE = 2;
 
 static double arg_real(int argc, char** argv, const char* name, double dflt) {
     size_t n = strlen(name);
@@ -64,8 +69,11 @@ int main(int argc, char** argv) {
             bus.push_back({ui, false, FROM_TRACK, addr, 0, false});
     }
 
-    // host: polls STATUS and, once the frequency code has held for two polls while locked,
-    // writes that code's re-centring weights into LOOP (+host_loop=FILE, 128 words)
+    // host: polls STATUS and writes re-centring weights into LOOP from its table (+host_loop=FILE,
+    // 128 words), counting its own bus clock and never the data rate. During the fine search it
+    // takes k_fi from the lower and k_fi_down from the upper of the codes seen in its last eight
+    // reads, if they are neighbours; once the code has held for two polls while locked, it writes
+    // that code's word.
     std::vector<unsigned> loop_table;
     for (int i = 1; i < argc; i++)
         if (!strncmp(argv[i], "+host_loop=", 11)) {
@@ -76,9 +84,11 @@ int main(int argc, char** argv) {
             }
         }
     bool host_on = !loop_table.empty();
-    double host_next_ui = HOST_POLL_UI;
-    int host_last_code = -1, host_written_code = -1;
-    bool host_write_due = false;
+    long host_next_period = HOST_POLL_PERIODS;
+    int host_last_code = -1;
+    unsigned host_word = 0, host_due_word = 0;
+    bool host_write_due = false, host_searching = false;
+    std::vector<int> search_codes;
     Access current = {0, false, FROM_START, 0, 0, false};
     double max_ui = arg_real(argc, argv, "+max_ui", 1e5);
     double after_lock_ui = arg_real(argc, argv, "+stop_lock_ui", 0);
@@ -106,7 +116,24 @@ int main(int argc, char** argv) {
             unsigned status = top->prdata;
             int code = (status >> 16) & 0x7f;
             bool locked = (status >> 3) & 1;
-            host_write_due = locked && code == host_last_code && code != host_written_code;
+            host_searching = (status & 7) == ST_FINE && !locked;
+            if (!host_searching) search_codes.clear();
+            if (host_searching) {
+                search_codes.push_back(code);
+                if ((int)search_codes.size() > SEARCH_READS) search_codes.erase(search_codes.begin());
+                int low = *std::min_element(search_codes.begin(), search_codes.end());
+                int high = *std::max_element(search_codes.begin(), search_codes.end());
+                unsigned word = (loop_table[low] & ~K_FI_DOWN_FIELD) | (loop_table[high] & K_FI_DOWN_FIELD);
+                if (high - low <= 1 && word != host_word) {
+                    host_due_word = word;
+                    host_write_due = true;
+                    printf("host_search %.1f %d %d %08x\n", top->t_now_ui, low, high, word);
+                }
+            } else if (locked && code == host_last_code && loop_table[code] != host_word) {
+                host_due_word = loop_table[code];
+                host_write_due = true;
+                printf("host_loop %.1f %d %08x\n", top->t_now_ui, code, host_due_word);
+            }
             host_last_code = locked ? code : -1;
         }
         top->tick = 0;
@@ -131,14 +158,13 @@ int main(int argc, char** argv) {
             current = bus[next];
             start = true;
         } else if (host_on && host_write_due) {
-            current = {0, true, FROM_START, LOOP_ADDR, loop_table[host_last_code], true};
-            host_written_code = host_last_code;
+            current = {0, true, FROM_START, LOOP_ADDR, host_due_word, true};
+            host_word = host_due_word;
             host_write_due = false;
-            printf("host_loop %.1f %d %08x\n", top->t_now_ui, host_last_code, current.data);
             start = true;
-        } else if (host_on && periods > 16 && top->t_now_ui >= host_next_ui) {
+        } else if (host_on && periods > 16 && periods >= host_next_period) {
             current = {0, false, FROM_START, STATUS_ADDR, 0, true};
-            host_next_ui = top->t_now_ui + HOST_POLL_UI;
+            host_next_period = periods + (host_searching ? HOST_SEARCH_POLL_PERIODS : HOST_POLL_PERIODS);
             start = true;
         }
         if (start) {

@@ -96,10 +96,8 @@ class Runner:
                  keep_logs=False):
         self.work, self.binary, self.model_text = work, binary, model_text
         self.keep_logs = keep_logs
-        self.f_code = p["f_code"]
         self.ki = ki
         up, down = params.recentre_weights(p)
-        self.up = up
         self.loops = [loop_word(u, d, ki) for u, d in zip(up, down)]
         self.loop_table = os.path.join(work, "loop_table.txt")
         with open(self.loop_table, "w") as out:
@@ -115,9 +113,9 @@ class Runner:
                 f"+ring_jitter={self.ring_jitter}", f"+host_loop={self.loop_table}"]
         args += [f"+{k}={v}" for k, v in plus.items()]
 
-        # until the host reads back the frozen code, both weights are those of the step that
-        # holds rate/2, which is the step a handover on either side of it crosses
-        loop = self.first_loop(float(plus.get("rate", 1.25e9)))
+        # the host knows no rate, so it starts from the word of code 0, where the search starts;
+        # the main replaces it from the codes it reads during the fine search
+        loop = self.loops[0]
         args += [bus_write(0, REG_LOOP, loop), bus_read(0, REG_LOOP)] + list(bus)
         if dlog:
             args += ["+dlog=1", f"+dlogfile={base}.dsamples"]
@@ -144,17 +142,13 @@ class Runner:
         log["reads"] = reads
         log["host_writes"] = [line.split()[1:] for line in result.stdout.splitlines()
                               if line.startswith("host_loop")]
+        log["host_search"] = [line.split()[1:] for line in result.stdout.splitlines()
+                              if line.startswith("host_search")]
         if not self.keep_logs:
             os.remove(base + ".log")
             if dlog:
                 os.remove(base + ".dsamples")
         return log
-
-    def first_loop(self, rate):
-        codes = np.arange(len(self.f_code))
-        where = np.interp(np.log(rate / 2), np.log(self.f_code), codes)
-        step = self.up[min(int(where), len(codes) - 2)]
-        return loop_word(step, step, self.ki)
 
     def many(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:

@@ -94,20 +94,43 @@ def test_coarse_detector_threshold(model, ratio, fires):
     assert bool(np.any(log["fc_up"] > 0)) is fires
 
 
-def test_loop_word_and_first_weights(model):
-    p, runner = model
+def test_loop_word():
     assert run.loop_word(25.4, 22.02, 1) == 25 | 1 << 8 | 22 << 16
     assert run.loop_word(0.2, 300, 7) == 1 | 7 << 8 | 127 << 16
-    word = runner.first_loop(2 * p["f_code"][111] * 1.005)
-    assert word & 0x7F == (word >> 16) & 0x7F == 25
+
+
+def test_handover_weights_come_from_the_fine_search(model):
+    p, runner = model
+    # rate/2 midway in the 1.20 % step 23 -> 24, where the step's own weights matter most
+    rate = 2 * np.sqrt(p["f_code"][23] * p["f_code"][24])
+    plus = {"rate": rate, "seed": 3, "poly": 7, "rj": 0.05, "max_ui": 1.5e6,
+            "stop_lock_ui": run.LOCK_WINDOW_UI + 2048}
+    log = runner.run("host_search", plus, [run.bus_write(0, run.REG_CONTROL, run.BIT_HOLD_FLL)])
+    assert log["reads"][0][2] == runner.loops[0]
+
+    lock = log["t"][np.flatnonzero(log["freq_lock"] > 0)[0]] * rate
+    before = [w for w in log["host_search"] if float(w[0]) < lock]
+    assert before
+    low, high, word = int(before[-1][1]), int(before[-1][2]), int(before[-1][3], 16)
+    down = 0x7F << 16
+    assert 0 <= high - low <= 1
+    assert word == (runner.loops[low] & ~down) | (runner.loops[high] & down)
+
+    # either frozen code must take the weight of the step 23 -> 24
+    frozen = int(log["fcode"][-1])
+    assert frozen in (23, 24)
+    field = 0x7F if frozen == 23 else down
+    assert word & field == runner.loops[frozen] & field
+    assert measure.freq_error_ppm(log, rate, run.LOCK_WINDOW_UI) < 1000
 
 
 def test_host_writes_the_frozen_codes_weights(model):
     p, runner = model
     plus = {"rate": 1.25e9, "seed": 3, "poly": 7, "rj": 0.05, "max_ui": 1.5e6,
             "stop_lock_ui": 12000}
-    log = runner.run("host_weights", plus, [run.bus_write(0, run.REG_CONTROL, run.BIT_HOLD_FLL)])
+    bus = [run.bus_write(0, run.REG_CONTROL, run.BIT_HOLD_FLL),
+           run.bus_read(11000, run.REG_LOOP, from_lock=True)]
+    log = runner.run("host_weights", plus, bus)
     code = int(log["fcode"][-1])
-    writes = log["host_writes"]
-    assert log["freq_lock"][-1] > 0 and writes
-    assert int(writes[-1][1]) == code and int(writes[-1][2], 16) == runner.loops[code]
+    assert log["freq_lock"][-1] > 0
+    assert log["reads"][-1][1:] == (run.REG_LOOP, runner.loops[code])

@@ -87,18 +87,25 @@ move must be exact to about 1.8 LSBs, so one weight cannot serve both directions
 Host. The host keeps the weights in LOOP from the ring table (icode LSBs worth each code step,
 ln(f[c+1]/f[c]) over the icode gain at c):
 
-1. Before a lock, write k_fi = k_fi_down = the weight of the step that contains rate/2. A
-   hand-over on either side of that step then uses its weight. Without a known rate the reset
-   values serve, and the phase loop absorbs the hand-over's error (at most about 2 LSBs)
-   while `pstep` is low, but the frequency error measured with `hold_fll` then includes it.
+1. During the fine search (state 2 with `freq_lock` = 0), the DSM dithers `fcode` between the
+   two codes about the ring's target, and the code that will freeze is the one read more
+   often. Read `fcode` often and, when the codes of the last eight reads are neighbours c and
+   c+1 (or all equal, c = c+1), write k_fi of code c and k_fi_down of code c+1. A hand-over
+   with r >= 0 freezes at c and one with r < 0 at c+1, so each takes the weight of the step
+   between the two. Eight equal reads give the code that will freeze, whose own word holds
+   the weights of both steps next to it. The write must land about 16 words before the lock
+   to enter the product, which the lock's 64 quiet words allow.
 2. After `freq_lock`, read `fcode` and write k_fi and k_fi_down for the steps up and down from
    that code.
 3. Whenever `fcode` changes while tracking (a re-centring), write them again for the new code.
 
-The next re-centring needs the integral accumulator to travel about 20 LSBs or more, which
-takes far longer than a poll of STATUS, so polling every few microseconds is enough. The model
-(model/main.cpp) plays this host: it reads STATUS every 4096 UI and writes LOOP once the code
-has read the same twice while locked.
+None of these needs the data rate. The eight reads must fall in the settled end of the search,
+where the fine loop's moves have become rare, so the host reads STATUS about
+every 500 UI there (0.4 to 1 µs over 0.5 to 1.25 Gb/s). The next re-centring needs the
+integral accumulator to travel about 20 LSBs or more, which takes far longer than a poll, so
+polling every few microseconds is enough after lock. The model (model/main.cpp) plays this
+host on its own bus clock: it reads STATUS every 2048 clocks, and every 256 clocks (about 512
+UI) while it reads state 2 unlocked, and writes LOOP as above.
 
 Loss of lock (states 3 and 4) restarts from code 0 on any of: the integral accumulator at 0 or
 at its top; at least 256 transitions between D and X in a 1024-word window; 1024 words with
@@ -221,9 +228,9 @@ Results (this revision, reset ki = 1 and the two re-centring weights): `make log
 failures = 0, checks = 236, every group figure 0, of which 177 are the unit benches' and the
 reset test's (`python3 bench/logic.py --unit-only`, failures = 0, `monitor_failures = 1` as the
 S8 case did not run) and 59 the model's. The drift cases printed a recovered phase of 0.082
-(vdd), 0.106 (−40 -> 85 °C, codes 110 -> 112 with three LOOP writes) and 0.082 UI p-p (both)
-against the 0.5 UI slip limit. The net move in tb_fine was 2.95 to 3.03 a UI slipped from
-±0.05 % to ±1 % (three bins a UI), and 0.92 to 1.0 at ±4 % with jitter. At ±20 % without
+(vdd), 0.106 (−40 -> 85 °C, codes 110 -> 112 with two LOOP writes after lock) and 0.084 UI
+p-p (both) against the 0.5 UI slip limit. The net move in tb_fine was 2.95 to 3.03 a UI
+slipped from ±0.05 % to ±1 % (three bins a UI), and 0.92 to 1.0 at ±4 % with jitter. At ±20 % without
 jitter the windows are quiet (no move at all) and only the state-bin rule keeps the lock away.
 In tb_logic, frequency lock came 2042 words after reset and tracking 5120 words later, with the
 ring's mean frequency 6 ppm from rate/2 over 6000 tracking words.
@@ -257,6 +264,11 @@ acquisitions and the cases that need them); the clean tree gave 0 of 177.
   the phase slips (model drift case alone). Fix: k_fi_down beside k_fi, chosen by the move's
   direction and the hand-over's sign, written by the host at the frozen code. The case then
   gave 0.106 UI p-p.
+- **The host's first weights came from the data rate.** Before lock the model's host wrote the
+  weight of the step that contains rate/2, which a referenceless receiver cannot know, so the
+  frequency error at lock rested on it. Fix: the host takes the hand-over's weights from the
+  codes it reads during the fine search (Host, step 1). The figures did not move (Real-number
+  model, Results).
 - **Setup paths in wk_sequencer at -0.41 and -0.95 ns in the pre-layout estimate.** The
   hand-over's product shifted the remainder by a 3-bit count (a barrel shift behind a counter
   driving 20 loads), and the integral add tested its upper clamp on the sum, so two carry chains

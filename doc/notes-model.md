@@ -8,12 +8,18 @@ main (model/main.cpp) only toggles one clock, `tick`, once a ring period, drives
 and stops the run at a UI count or a set number of UI after frequency lock or tracking. Every
 sample instant is placed from the ring's own accumulated phase, so there is no time grid.
 
-The main also plays the host of the re-centring weights. model/run.py writes a table of 128
-LOOP words (loop_table.txt, one a frequency code) with k_fi = ln(f_code[c+1]/f_code[c])/ki(c)
-and k_fi_down = ln(f_code[c]/f_code[c-1])/ki(c), rounded, and at the start of every run writes
-k_fi = k_fi_down = the weight of the step that contains rate/2. The main reads STATUS every
-4096 UI and, once `fcode` has read the same twice while `freq_lock` is set, writes that code's
-word into LOOP (a `host_loop` line in the run's output).
+The main also plays the host of the re-centring weights, and like a real host it never knows
+the data rate. model/run.py writes a table of 128 LOOP words (loop_table.txt, one a frequency
+code) with k_fi = ln(f_code[c+1]/f_code[c])/ki(c) and k_fi_down = ln(f_code[c]/f_code[c-1])/ki(c),
+rounded, and at the start of every run writes the word of code 0, where the search starts. The
+main reads STATUS every 2048 bus clocks (ring periods, about 4096 UI), and every 256 while it
+reads state 2 without `freq_lock`. In that fine search the DSM dithers `fcode` between the two
+codes about the target, so when the last eight reads span the neighbours c and c+1 (or one code,
+c = c+1) the main writes k_fi of c and k_fi_down of c+1 (a `host_search` line). Whichever of the
+two freezes at the hand-over, it then takes the weight of the step between them, and a single
+code read eight times is the one that freezes. Once `fcode`
+has read the same twice while `freq_lock` is set, the main writes that code's word (a
+`host_loop` line) for the re-centrings.
 
 Each ring period n, in this order:
 
@@ -105,8 +111,9 @@ All on tests/cases/model_params_tt.json, a stand-in written for development from
 notes' tt figures (ring 195.8 to 737.5 MHz over 128 codes, α 0.99, kp from the nominal IP0,
 tau 80 ns, an analytic step of channel and CTLE, assumed supply and temperature slopes), not a
 bench result. Its k_fi (25.4) is the synthetic table's own step at the 1.25 Gb/s code, not the
-design notes' 24.0. The re-centring weights come from its f_code and ki_lsb (model/run.py).
-Logic: rtl/ with the reset ki = 1 and the two weights k_fi and k_fi_down.
+design notes' 24.0. The re-centring weights come from its f_code and ki_lsb (model/run.py),
+and the host takes the hand-over's weights from the fine search. Logic: rtl/ with the reset
+ki = 1 and the two weights k_fi and k_fi_down.
 
 | Run | freq_err_ppm | failed | harmonic | jtf_bw_ratio | jtf_peak_db | lock_ui | eye_mvppd |
 |---|---|---|---|---|---|---|---|
@@ -115,10 +122,15 @@ Logic: rtl/ with the reset ki = 1 and the two weights k_fi and k_fi_down.
 | `--mode model --rate 0.5e9` | 417 | 0 | 0 | 0.952 | 0.79 (0.125) | 134047 | 369.3 |
 | `--mode model --rate 1.25e9 --ki 4` | 483 | 0 | 0 | 0.967 | 6.93 (0.55) | 231653 | 333.5 |
 
-The last row is the former reset value, for comparison. `--mode lane`: fcode_frozen 111,
+The last row is the former reset value, for comparison. The first three rows are the same, to
+the last digit, as with the former rate-based write before lock (483, 479 and 417 ppm). With
+rate/2 midway in the step 23 -> 24 (0.50264 Gb/s), where a wrong step's weight costs most
+(22 against 26 LSBs), single cold starts with hold_fll and 1 ps ring jitter at seeds 1, 2 and 4
+to 9 all froze at 24 with the step's own weight, at 100 to 293 ppm. The test
+test_handover_weights_come_from_the_fine_search runs seed 3 and gave 198 ppm. `--mode lane`: fcode_frozen 111,
 frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111, eye_mvppd 333.5.
-`--logic-cases`: 0 failures in 59 checks, with the drift cases at 0.082, 0.106 and 0.082 UI
-p-p. model/budget.py gives a bandwidth ratio of 0.87 to 0.90 for the proportional path alone
+`--logic-cases` (in `make logic`): 0 failures in 59 checks, with the drift cases at 0.082,
+0.106 and 0.084 UI p-p. model/budget.py gives a bandwidth ratio of 0.87 to 0.90 for the proportional path alone
 (σ 0.052 to 0.054 UI, non-random part 0.015 to 0.020 UI) and the integral zero at 0.107 to
 0.111 of the bandwidth at ki = 1. The model's ratios now lie within 0.02 to 0.05 of the budget.
 A model run takes about 40 CPU-seconds (20 of them the build), the logic cases about
@@ -164,5 +176,12 @@ A model run takes about 40 CPU-seconds (20 of them the build), the logic cases a
   nearest rate/2 written before lock, a start at 0.50262 Gb/s (rate/2 at code 23.50, on the
   1.20 % step 23 -> 24) froze at 24 with r = −0.5 and took k_fi_down of code 23 (22 LSBs, the
   step 22 -> 23) instead of 25.6, so freq_err_ppm was 1114 (`--mode model --rate 0.5e9`). Fix:
-  before lock both weights are those of the step that contains rate/2, which a hand-over on
+  before lock both weights were those of the step that contains rate/2, which a hand-over on
   either side of it crosses; the figure became 417.
+- **That fix used the data rate.** The weights written before lock came from rate/2, which a
+  referenceless receiver does not know, so the frequency error at lock rested on knowledge the
+  host cannot have. Fix: the host takes the step from the codes it reads during the fine
+  search (Design). The figures at the three rates did not move (Results). At each of the 16
+  starts at 1.25 and 0.5 Gb/s the search gave the step that rate/2 lies in, where the rounded
+  weights of the two rules agree. tests/model checks the search's word at 0.50264 Gb/s (rate/2
+  midway in the step 23 -> 24).
