@@ -3,21 +3,28 @@
 PRBS7 through the channel at 1.25 Gb/s.
 
   python3 bench/lane.py --lane [--corner tt] [--behavioural wk_ring_core,...]
+  python3 bench/lane.py --model [--corner tt] [--rate 0.5e9]      (default rate $SIGNOFF_RATE)
 
-First form (this revision; the model takes the code over in a later revision, review R3):
- 1. The ring table at the corner (bench/ring.py's composite table) gives the frequency code
-    nearest rate/2; residual_pct is the table's frequency at that code against rate/2.
+Both measure the blocks at the corner first (bench/blocks.py: the model's parameters, with the
+composite ring table of bench/ring.py). --model then runs model/run.py --mode model at the rate
+and prints its figures. --lane goes on:
+ 1. model/run.py --mode lane at 1.25 Gb/s; the lane code is the code of the corner's table
+    nearest the model's locked ring frequency (review R3); residual_pct is the table's
+    frequency at that code against rate/2.
  2. The corner's whole transistor deck: CML driver, channel, pads and wavkeel_rx, with DSM off,
     icode 64, pstep 0, pd_en 1, cfd_en 0, the ring kicked out of its operating point at t = 0
     and the demux out of reset at 2 ns; pd_en rises one UI before the data's first transition
-    reaches the samplers (before it they see only the idle line). A first short pass with pd_en 0
-    finds where the ring's
-    edge-sampler clocks fall; the data source is then delayed so that the first transitions
-    at the sampler inputs fall within 0.1 UI of the edge samplers' clocks, and the second pass
-    carries 40 bits of settling and 128 checked bits (and the demux's latency behind them).
+    reaches the samplers (before it they see only the idle line). A first short pass, the clock
+    generator with the ring bench's clock loads beside the front end (a fifth of the devices),
+    finds where the ring's edge-sampler clocks fall against the data; the data source is then
+    delayed so that the first transitions at the sampler inputs fall within 0.1 UI of the edge
+    samplers' clocks, and the second pass, the whole deck, carries 40 bits of settling and 128
+    checked bits (and the demux's latency behind them).
+Each stage and the transients' progress go to stderr.
 Printed figures: errors, bits, eye_mvppd, latency_ui, energy_pj_bit, residual_pct, walk_ui,
 align_ui (where the first transitions fell against the edge clocks), table_err_pct (the lane's
-own free-running ring in the first pass against the table's frequency at the lane code), lane_code.
+own ring, free-running before the loop closes, against the table's frequency at the lane code), lane_code,
+model_eye_mvppd and eye_model_err_pct (|model eye - lane eye| / lane eye, in %).
   eye_mvppd: at the data samplers' clock edges (ck0, ck180 rising) of the checked bits, min over
     ones - max over zeros of the differential voltage at the sampler inputs.
   latency_ui: for words whose first bit starts with a transition, the pad's differential zero
@@ -31,6 +38,7 @@ Any missing measure fails the run (non-zero exit); nothing is cached between run
 """
 import argparse
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -39,13 +47,21 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wk  # noqa: E402
 import ring  # noqa: E402
 import prbs  # noqa: E402
+import blocks  # noqa: E402
 
 RATE = 1.25e9
 UI = 1 / RATE
 SETTLE_BITS = 40
 CHECK_BITS = 128
-TAIL_BITS = 40        # the demux's latency and a word of margin behind the checked bits
-T_DATA = 24e-9        # data leaves the driver after the ring and the demux have started
+TAIL_BITS = 24        # the demux's latency (11 UI) and a word behind the checked bits
+T_DATA = 6e-9         # data leaves the driver once the kicked ring has settled (3 periods)
+FIRST_BITS = 22       # the first pass's bits: eight transitions of PRBS7 from its seed
+FREE_FROM = 4.5e-9    # the kicked ring is within 2e-4 of its frequency after three periods
+FREE_PERIODS = 3
+# KLU and a 20 ps step ceiling cut the lane's transient by about 1.6 against SPARSE at 10 ps; at
+# 40 ps the ring would run 0.1 % slow against its table (doc/notes-cost.md)
+OPTIONS = ".option klu\n"
+TRAN = "tran 5p {tstop:.6e} 0 20p\n"
 ICODE, PSTEP = 64, 0
 SEED = 0x7F
 HYST = 0.03           # V: crossing hysteresis on differential signals
@@ -70,14 +86,16 @@ def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
               "xch txp txn rxp rxn channel\n",
               "xpad rxp rxn 0 pads\n",
               ringless_sources(code, vdd, pd_en, t_on),
+              f"vacqen acqen 0 dc {vdd}\n",
               "xdut vdd 0 rxp rxn iref " + wk_bus("f", 7) + " " + wk_bus("i", 7) + " " + wk_bus("p", 3)
-              + " pden cfden cfdclr rstb " + wk_bus("dout", 8) + " " + wk_bus("eout", 8)
-              + " wclk " + wk_bus("fcup", 4) + " wavkeel_rx\n",
-              "".join(f"cl_dout{i} dout{i} 0 20f\ncl_eout{i} eout{i} 0 20f\n" for i in range(8)),
+              + " pden cfden cfdclr acqen rstb " + wk_bus("dout", 8) + " " + wk_bus("eout", 8)
+              + " " + wk_bus("xout", 8) + " wclk " + wk_bus("fcup", 4) + " wavkeel_rx\n",
+              "".join(f"cl_dout{i} dout{i} 0 20f\ncl_eout{i} eout{i} 0 20f\ncl_xout{i} xout{i} 0 20f\n"
+                      for i in range(8)),
               "cl_wclk wclk 0 50f\n", "".join(f"cl_fc{i} fcup{i} 0 10f\n" for i in range(4)),
               f".ic v(xdut.xck.xo.ph0)=0 v(xdut.xck.xo.ph180)={vdd}\n",
-              ".control\nset num_threads=1\n",
-              f"tran 5p {tstop:.6e} 0 10p\n",
+              OPTIONS, ".control\nset num_threads=1\n",
+              TRAN.format(tstop=tstop),
               "".join(f"let s{k} = {x}\n" for k, x in enumerate(SIGS)),
               f"wrdata {name}.txt " + " ".join(f"s{k}" for k in range(len(SIGS))) + "\n",
               "echo bench-done\n.endc\n.end\n"]
@@ -242,53 +260,124 @@ def analyse(t, y, bits, d2, vdd):
                 align=align)
 
 
+def model_figures(ctx, params_path, rate, mode, log):
+    """model/run.py on the measured parameters; its `name = number` lines as a dict."""
+    script = os.path.join(wk.ROOT, "model", "run.py")
+    if not os.path.exists(script):
+        raise wk.BenchError(f"{script} is missing")
+    cmd = [sys.executable, script, "--params", params_path, "--rate", str(rate), "--mode", mode]
+    r = subprocess.run(cmd, cwd=wk.ROOT, capture_output=True, text=True)
+    with open(os.path.join(ctx.dir, f"model_{mode}.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise wk.BenchError(f"the model failed ({mode}, exit {r.returncode}): {r.stderr.strip()[-300:]}")
+    fig = wk.figures(r.stdout)
+    if not fig:
+        raise wk.BenchError(f"the model printed no figures ({mode})")
+    return fig
+
+
+def align_deck(ctx, code, delay, nbits, tstop):
+    """The first pass: the clock generator at `code` with the lane's clock loads (the ring
+    bench's), kicked as in the lane, beside the front end carrying the first bits; the two
+    share nothing but the supply."""
+    vdd = ctx.vdd
+    bits = prbs.prbs_bits(7, nbits, SEED)
+    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in prbs.pwl_points(bits, RATE, delay, 80e-12))
+    lines = [f"wavkeel lane: clock generator and front end apart ({ctx.corner}, first pass)\n",
+             ctx.includes(), ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
+             blocks.front_end(),
+             f"vdd vdd 0 dc {vdd}\nvddb vddb 0 dc {vdd}\niref 0 iref dc 20u\n",
+             "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\nrl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",
+             ring.bus("f", code, 7, vdd), ring.bus("i", ICODE, 7, vdd), ring.bus("p", PSTEP, 3, vdd),
+             "vpd pden 0 dc 0\nvea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\n",
+             f"xck ibdac {ring.buslist('f', 7)} {ring.buslist('i', 7)} {ring.buslist('p', 3)} pden ea la eb lb "
+             "ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen\n",
+             ring.ckload(vdd),
+             f"vdata d 0 pwl({pwl})\nxfe d fsp fsn vdd vddb bench_front\n",
+             f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
+             OPTIONS, ".control\nset num_threads=1\n", TRAN.format(tstop=tstop),
+             "let vd = v(fsp) - v(fsn)\nwrdata lane_pass1.txt vd v(ck0) v(ck90) v(ck270)\n",
+             "echo bench-done\n.endc\n.end\n"]
+    return "".join(lines), bits
+
+
+def lane_run(ctx, code, log):
+    """The two passes at `code`; returns the figures of the second and the lane's free-running
+    ring frequency (loop open, before the data)."""
+    vdd = ctx.vdd
+    # first pass: where do the edge clocks fall against the data
+    log("# stage: first pass")
+    d1 = T_DATA
+    tstop1 = d1 + 2e-9 + FIRST_BITS * UI
+    text, bits = align_deck(ctx, code, d1, FIRST_BITS, tstop1)
+    wk.run(ctx, "lane_pass1", text, progress=("first pass", tstop1))
+    t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane_pass1.txt"), 4)
+    tcs = hcross(t, y[:, 0], HYST)
+    tcs = tcs[tcs > d1]
+    _, tcs, _ = map_crossings(tcs, bits, "the sampler inputs (first pass)")
+    edges = edge_clock_edges(t, y[:, 2], y[:, 3], vdd)
+    ph1 = phase_err(tcs[:6], edges)
+    shift = -float(np.mean(ph1)) * UI
+    d2 = d1 + (shift % UI)
+    # the loop closes one UI before the first transition reaches the samplers
+    t_on = tcs[0] + (d2 - d1) - UI
+    log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % UI) / UI:.3f} UI")
+    # second pass: settle, check
+    log("# stage: second pass")
+    nbits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
+    tstop = d2 + 2e-9 + nbits * UI
+    text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop, t_on)
+    wk.run(ctx, "lane", text, progress=("second pass", tstop))
+    t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane.txt"), len(SIGS))
+    # the lane's own ring, free-running until the loop closes, against the table: covers the
+    # capacitors that stand in for clock pins in the ring bench
+    r0 = wk.crossings(t, y[:, 2], vdd / 2)
+    r0 = r0[(r0 > FREE_FROM) & (r0 < t_on)]
+    if len(r0) < FREE_PERIODS + 1:
+        raise wk.BenchError(f"only {max(len(r0) - 1, 0)} free-running ring periods before the loop closes")
+    f_free = (len(r0) - 1) / (r0[-1] - r0[0])
+    return analyse(t, y, bits, d2, vdd), f_free
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--lane", action="store_true", required=True)
+    mode = ap.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--lane", action="store_true")
+    mode.add_argument("--model", action="store_true")
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--rate", default=os.environ.get("SIGNOFF_RATE", "1.25e9"),
+                    help="the model's rate (--model; default $SIGNOFF_RATE)")
     ap.add_argument("--behavioural", default="", help="comma list of leaf cells to replace by stand-ins")
     a = ap.parse_args()
     beh = [b for b in a.behavioural.split(",") if b]
-    log = lambda s: print(s, file=sys.stderr)
+    log = lambda s: print(s, file=sys.stderr, flush=True)
     try:
-        ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", "lane", a.corner), beh)
-        vdd = ctx.vdd
-        # 1. the code nearest rate/2 in the corner's ring table (the composite table of
-        # bench/ring.py, at 7 currents and one DAC sweep: enough to pick the code)
-        _, fc, _ = ring.table(ctx, log, npts=7, refine=False)
-        code = ring.nearest_code(fc, RATE / 2)
+        area = "lane" if a.lane else "model"
+        ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", area, a.corner), beh)
+        # 1. the blocks at the corner: the model's parameters and the ring table
+        log("# stage: blocks")
+        params, (_, fc, _) = blocks.measure(ctx, log)
+        params_path = os.path.join(ctx.dir, "params.json")
+        blocks.write(params, params_path)
+        if a.model:
+            log(f"# stage: model at {a.rate}")
+            for k, v in model_figures(ctx, params_path, a.rate, "model", log).items():
+                print(f"{k} = {v:g}")
+            return
+        # 2. the model at 1.25 Gb/s: its locked frequency gives the lane code (review R3)
+        log("# stage: model")
+        mf = model_figures(ctx, params_path, RATE, "lane", log)
+        for k in ("locked_freq_hz", "eye_mvppd"):
+            if k not in mf:
+                raise wk.BenchError(f"the model printed no {k}")
+        code = ring.nearest_code(fc, mf["locked_freq_hz"])
         residual = 100 * (fc[code] / (RATE / 2) - 1)
-        log(f"# lane code {code}: {fc[code] / 1e6:.3f} MHz, residual {residual:+.3f} %")
-        # 2. first pass: where do the edge clocks fall against the data, with the loop open
-        d1 = T_DATA
-        text, bits = deck(ctx, "lane_pass1", code, d1, 24, 0, d1 + 5e-9 + 24 * UI)
-        wk.run(ctx, "lane_pass1", text)
-        t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane_pass1.txt"), len(SIGS))
-        tcs = hcross(t, y[:, 1], HYST)
-        tcs = tcs[tcs > d1]
-        _, tcs, _ = map_crossings(tcs, bits, "the sampler inputs (first pass)")
-        edges = edge_clock_edges(t, y[:, 3], y[:, 5], vdd)
-        ph1 = phase_err(tcs[:6], edges)
-        # the free-running ring (loop open) against the table: covers the stand-in clock loads
-        r0 = wk.crossings(t, y[:, 2], vdd / 2)
-        r0 = r0[r0 > 8e-9]
-        if len(r0) < 12:
-            raise wk.BenchError(f"only {len(r0)} ring periods in the first pass")
-        f_free = (len(r0) - 1) / (r0[-1] - r0[0])
+        log(f"# lane code {code}: {fc[code] / 1e6:.3f} MHz (model locked at {mf['locked_freq_hz'] / 1e6:.3f} MHz), residual {residual:+.3f} %")
+        # 3. the transistor lane at that code
+        r, f_free = lane_run(ctx, code, log)
         table_err = 100 * (f_free / fc[code] - 1)
-        log(f"# free-running ring {f_free / 1e6:.3f} MHz against the table's {fc[code] / 1e6:.3f} MHz")
-        shift = -float(np.mean(ph1)) * UI
-        d2 = d1 + (shift % UI)
-        # the loop closes one UI before the first transition reaches the samplers
-        t_on = tcs[0] + (d2 - d1) - UI
-        log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % UI) / UI:.3f} UI")
-        # 3. second pass: settle, check
-        nbits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
-        tstop = d2 + 2e-9 + nbits * UI
-        text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop, t_on)
-        wk.run(ctx, "lane", text)
-        t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane.txt"), len(SIGS))
-        r = analyse(t, y, bits, d2, vdd)
+        eye_err = 100 * abs(mf["eye_mvppd"] - r["eye"]) / r["eye"]
         print(f"errors = {r['errors']}")
         print(f"bits = {r['bits']}")
         print(f"eye_mvppd = {r['eye']:.2f}")
@@ -299,6 +388,8 @@ def main():
         print(f"align_ui = {r['align']:.4f}")
         print(f"table_err_pct = {table_err:.4f}")
         print(f"lane_code = {code}")
+        print(f"model_eye_mvppd = {mf['eye_mvppd']:.2f}")
+        print(f"eye_model_err_pct = {eye_err:.3f}")
     except (wk.BenchError, ValueError, OSError) as e:
         wk.fail(str(e))
 

@@ -4,18 +4,20 @@
 integral gains at the codes for 0.5, 0.8 and 1.25 Gb/s (R2, R5).
 
 How the table is built, in three ngspice runs:
-  1. DAC deck: the bias, frequency DAC, integral DAC and proportional path with vring held by an
-     ideal source; an operating point at each of the 128 frequency codes (icode 64, pstep 0,
-     (E,L) = (0,0)) gives the current into vring, I(code), first at one vring, then again at the
-     ring's own vring for that current (from step 2).
-  2. Oscillator deck: the ring core and clock buffers (wk_osc), loaded as in the lane (the four
+  1. Oscillator deck: the ring core and clock buffers (wk_osc), loaded as in the lane (the four
      samplers themselves, and the phase detector's, demux's and detector's clock pins and the
-     clock wires as capacitors: see CKLOAD), fed by an ideal current at 12 currents across the
-     DAC's span: f(I) and vring(I) by transient, counting ck0's rising crossings.
+     clock wires as capacitors: see CKLOAD), fed by an ideal current at 8 currents over
+     OSC_CURRENTS: f(I) and vring(I) by transient, counting ck0's rising crossings over four
+     periods after three of settling.
+  2. DAC deck: the bias, frequency DAC, integral DAC and proportional path, with vring held by a
+     source at the ring's own vring for the current that flows; a DC sweep over the 128
+     frequency codes (icode 64, pstep 0, (E,L) = (0,0)) gives I(code).
   3. Check deck: the whole clock generator with the same loads, by transient, at codes 0 and 127:
-     f_direct(code). Each such transient of the whole clock generator costs minutes (2 to 4 at
-     tt), so the check at both sides of every band edge runs by hand (--edges) and its result is
-     in doc/design-notes.md.
+     f_direct(code). The check at both sides of every band edge runs by hand (--edges) and its
+     result is in doc/design-notes.md.
+Operating points of the DAC deck then give the proportional and integral gains at the rate
+codes, and the current at the 1.25 Gb/s code at vdd +-50 mV and temp +-10 K, on which the
+oscillator deck gives df/dvdd and df/dT (review S3).
 The lane bench measures its own free-running ring against this table (table_err_pct), which
 covers what the capacitors stand in for.
 f(code) = f(I(code)) by a cubic spline in log I - log f; the check must agree within 0.1 %.
@@ -25,8 +27,9 @@ Printed figures (name = number): f_min_mhz, f_max_mhz (direct transients at code
 max_step_pct, min_step_pct (composite table), alpha_min, alpha_max, kp_ratio_min, kp_ratio_max
 (proportional step IP0 measured through the ring, over its nominal alpha (2^-k/80)/(1+1/32+1/80),
 pstep 0..4 at the three rate codes), f00_spread_pct (f at (E,L) = (0,0) across pstep 0..4, worst
-code; R2 asks <= 0.05 %), k_fi (icode LSBs worth one frequency code at 1.25 Gb/s), and
-composite_err_pct (worst composite-against-direct error). Any point that does not oscillate, or a
+code; R2 asks <= 0.05 %), k_fi (icode LSBs worth one frequency code at 1.25 Gb/s),
+composite_err_pct (worst composite-against-direct error), df_dvdd_pct_per_v and
+df_dtemp_ppm_per_k (at the code nearest 625 MHz). Any point that does not oscillate, or a
 measure that can't be read, stops the bench with a non-zero exit (R8).
 
 Run by hand: python3 bench/ring.py --corner tt   (after `make netlists`)
@@ -44,10 +47,22 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wk  # noqa: E402
 
 RATES = (0.5e9, 0.8e9, 1.25e9)
-SETTLE = 12e-9      # ring and vring settle after the kick
-CYCLES = 14         # ck0 periods counted in each measure (at least MIN_CYCLES must be found)
+SETTLE = 12e-9      # measure_f's default settling and least cycle count
 MIN_CYCLES = 12
-STEP = "tran 5p {tstop} 0 5p"
+# 20 ps steps put f within 0.03 % of 5 ps steps at every current and match the lane's own steps
+STEP = "tran 5p {tstop} 0 20p"
+# The kicked ring settles to 1e-4 within three periods (build/cost, tt), so each transient
+# runs three periods of settling and four counted, at the lowest frequency the current can give.
+SETTLE_PERIODS = 3
+COUNT_PERIODS = 4
+HZ_PER_AMP = 0.9 * 0.42e12   # ring frequency per ring current, 10 % below the tt figure
+OSC_CURRENTS = (0.43e-3, 2.0e-3, 8)
+# The DAC's steered-off branches leave nodes held by leakage alone, on which an operating point
+# takes hundreds of iterations; 1e11 ohm to ground at each node moves the currents by 3.5e-5
+# and cuts the iterations by four.
+DAC_OPTIONS = ".option rshunt=1e11\n"
+DRIFT_VDD = 0.05
+DRIFT_TEMP = 10.0
 
 
 def bus(name, code, width, vdd):
@@ -70,17 +85,24 @@ CKLOAD = {"ck0": 29.8e-15, "ck90": 33.4e-15, "ck180": 29.8e-15, "ck270": 47.1e-1
 
 
 def ckload(vdd):
-    """The four samplers on idle data (a steady 200 mV one) and the other clock loads."""
+    """The six samplers on idle data (a steady 200 mV one), the clock interpolator with acq_en on,
+    and the other clock loads."""
     return ("vsp sp 0 dc 1.35\nvsn sn 0 dc 1.15\n"
             "xs_d0 sp sn ck0 d0 d0b vdd 0 wk_sampler\nxs_e0 sp sn ck90 e0 e0b vdd 0 wk_sampler\n"
             "xs_d1 sp sn ck180 d1 d1b vdd 0 wk_sampler\nxs_e1 sp sn ck270 e1 e1b vdd 0 wk_sampler\n"
+            f"vacqen acqen 0 dc {vdd}\nxpi ck0 ck90 ck180 ck270 acqen ck45 ck225 vdd 0 wk_pi\n"
+            "xs_x0 sp sn ck45 x0 x0b vdd 0 wk_sampler\nxs_x1 sp sn ck225 x1 x1b vdd 0 wk_sampler\n"
             + "".join(f"cl_{k} {k} 0 {c:.4g}\n" for k, c in CKLOAD.items())
-            + "".join(f"cl_{q} {q} 0 7f\n" for q in ("d0", "e0", "d1", "e1")))
+            + "".join(f"cl_{q} {q} 0 7f\n" for q in ("d0", "e0", "d1", "e1"))
+            # the acquisition retime flops' clock pins (1.8 fF, ck0 and ck90) and the longer
+            # clock wires of wk_datapath (+5 fF on each phase, 8 fF on ck45 and ck225)
+            + "cl_rt0 ck0 0 6.8f\ncl_rt90 ck90 0 6.8f\ncl_ck180x ck180 0 5f\ncl_ck270x ck270 0 5f\n"
+            + "cl_ck45 ck45 0 8f\ncl_ck225 ck225 0 8f\ncl_x0 x0 0 14f\ncl_x1 x1 0 14f\n")
 
 
 def dac_common(ctx):
     vdd = ctx.vdd
-    return [ctx.includes(),
+    return [ctx.includes(), DAC_OPTIONS,
             ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
             f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
             "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n",
@@ -93,7 +115,8 @@ def dac_common(ctx):
 
 def dac_sweep(ctx, vring):
     """I(code) into vring held at vring[code], icode 64, pstep 0, (E,L) = (0,0): one DC sweep of a
-    code source whose bits drive fcode (bit i = floor((code + 0.5) / 2^i) mod 2)."""
+    code source whose bits drive fcode (bit i = floor((code + 0.5) / 2^i) mod 2). vring may be a
+    Curve: vring is then held at the ring's own voltage for the current that flows."""
     vdd = ctx.vdd
     d = [f"wavkeel ring bench: DAC currents over the 128 codes ({ctx.corner})\n"] + dac_common(ctx)
     d.append("vcode code 0 dc 0\n")
@@ -102,7 +125,7 @@ def dac_sweep(ctx, vring):
     d += [bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
           f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
           "vrm vring vrx dc 0\n",
-          "bvr vrx 0 v = pwl(v(code), " + ", ".join(f"{c}, {v:.6f}" for c, v in enumerate(vring)) + ")\n",
+          vring_source(vring),
           ".control\nset num_threads=1\ndc vcode 0 127 1\nset wr_singlescale\nwrdata dac_sweep.txt i(vrm)\n",
           "echo bench-done\n.endc\n.end\n"]
     wk.run(ctx, "ring_dacsweep", "".join(d))
@@ -112,67 +135,124 @@ def dac_sweep(ctx, vring):
     return data[:, 1]
 
 
+def vring_source(vring):
+    if isinstance(vring, Curve):
+        ii = np.exp(np.linspace(np.log(vring.i[0]), np.log(vring.i[-1]), 40))
+        return "bvr vrx 0 v = pwl(i(vrm), " + ", ".join(f"{i:.6e}, {float(vring.vring(i)):.6f}" for i in ii) + ")\n"
+    return "bvr vrx 0 v = pwl(v(code), " + ", ".join(f"{c}, {v:.6f}" for c, v in enumerate(vring)) + ")\n"
+
+
 def dac_deck(ctx, points):
-    """points: list of (fcode, icode, pstep, ea, la, vring); operating point at each."""
+    """points: list of (fcode, icode, pstep, ea, la, vring[, vdd, temp]); the DAC current at each.
+    The points of one temperature are one DC sweep of an index source, every input a table of
+    it: each point then starts from its neighbour's solution, where a lone operating point
+    starts from nothing (2.5 times the iterations)."""
     vdd = ctx.vdd
-    d = [f"wavkeel ring bench: DAC currents into a held vring ({ctx.corner})\n"] + dac_common(ctx)
-    d += [bus("f", 0, 7, vdd), bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
-          f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
-          "vr vring 0 dc 0.9\n", ".control\nset num_threads=1\n"]
-    for n, (fc, ic, ps, ea, la, vr) in enumerate(points):
-        d.append(set_bus("f", fc, 7, vdd) + set_bus("i", ic, 7, vdd) + set_bus("p", ps, 3, vdd))
-        d.append(f"alter vea dc={vdd if ea else 0}\nalter vla dc={vdd if la else 0}\n")
-        d.append(f"alter vr dc={vr:.6f}\nop\nlet iv = i(vr)\necho \"iring_{n} = $&iv\"\ndestroy all\n")
-    d.append("echo bench-done\n.endc\n.end\n")
-    text = wk.run(ctx, "ring_dac", "".join(d))
-    fig = wk.figures(text)
-    out = []
-    for n in range(len(points)):
-        k = f"iring_{n}"
-        if k not in fig:
-            raise wk.BenchError(f"DAC operating point {n} ({points[n]}) was not measured")
-        out.append(fig[k])
-    return np.array(out)
+    pts = [tuple(p[:6]) + (tuple(p[6:]) if len(p) > 6 else (vdd, ctx.temp)) for p in points]
 
+    def table(values):
+        return "pwl(v(idx), " + ", ".join(f"{n}, {x:.6g}" for n, x in enumerate(values)) + ")"
 
-def tstop_for(f_guess):
-    return SETTLE + 1.25 * (CYCLES + 1) / f_guess
-
-
-def osc_deck(ctx, currents):
-    """f and mean vring of wk_osc, loaded as in the lane, at each ideal current."""
-    vdd = ctx.vdd
-    d = [f"wavkeel ring bench: ring and clock buffers on an ideal current ({ctx.corner})\n",
-         ctx.includes(),
+    d = [f"wavkeel ring bench: DAC currents into a held vring ({ctx.corner})\n", ctx.includes(), DAC_OPTIONS,
          ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
-         f"vdd vdd 0 dc {vdd}\n",
-         f"ir 0 vring dc {currents[0]:.6e}\n",
-         "* the DACs' output capacitance on vring and the wire\ncdac vring 0 0.3p\n",
-         "xo vring ck0 ck90 ck180 ck270 vdd 0 wk_osc\n",
-         ckload(vdd),
-         # break the ring's metastable operating point: one phase held low, its opposite high
-         f".ic v(xo.ph0)=0 v(xo.ph180)={vdd}\n",
-         ".control\nset num_threads=1\n"]
-    # a low guess of f (0.5 GHz a mA) so that the window holds at least CYCLES periods
-    for n, i in enumerate(currents):
-        d.append(f"alter ir dc={i:.6e}\n{STEP.format(tstop=tstop_for(0.5e12 * i))}\n"
-                 f"wrdata osc_{n}.txt v(ck0) v(vring)\ndestroy all\n")
-    d.append("echo bench-done\n.endc\n.end\n")
-    wk.run(ctx, "ring_osc", "".join(d))
-    f, v = [], []
-    for n, i in enumerate(currents):
-        t, y = wk.read_wrdata(os.path.join(ctx.dir, f"osc_{n}.txt"), 2)
-        fn, vn = measure_f(t, y[:, 0], y[:, 1], vdd, f"ideal current {i * 1e3:.4f} mA")
+         "vidx idx 0 dc 0\n", f"bvdd vdd 0 v = {table([p[6] for p in pts])}\n", "iref 0 iref dc 20u\n",
+         "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n",
+         "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",
+         f"xf ibdac {buslist('f', 7)} vring vfp vdd 0 wk_idac_f\n",
+         f"xi vfp {buslist('i', 7)} vring vdd 0 wk_idac_i\n",
+         f"xp vfp ea la eb lb {buslist('p', 3)} pden vring vdd 0 wk_iprop\n"]
+    for name, width, col in (("f", 7, 0), ("i", 7, 1), ("p", 3, 2)):
+        for i in range(width):
+            d.append(f"b{name}{i} {name}{i} 0 v = {table([p[6] * ((p[col] >> i) & 1) for p in pts])}\n")
+    d += [f"bea ea 0 v = {table([p[6] * p[3] for p in pts])}\n",
+          f"bla la 0 v = {table([p[6] * p[4] for p in pts])}\n",
+          "veb eb 0 dc 0\nvlb lb 0 dc 0\n",
+          f"bpd pden 0 v = {table([p[6] for p in pts])}\n",
+          "vrm vring vrx dc 0\n", f"bvr vrx 0 v = {table([p[5] for p in pts])}\n",
+          ".control\nset num_threads=1\nset wr_singlescale\n"]
+    for f in os.listdir(ctx.dir):
+        if f.startswith("dac_") and f[4:-4].isdigit():
+            os.remove(os.path.join(ctx.dir, f))
+    for g, (temp, idx) in enumerate(temp_groups(ctx, [p[7] for p in pts])):
+        sweeps = []
+        for k, n in enumerate(idx):
+            # a sweep runs over a contiguous index range: one sweep per run of indices
+            if k == 0 or n != idx[k - 1] + 1:
+                start = n
+            if k == len(idx) - 1 or idx[k + 1] != n + 1:
+                sweeps.append(f"dc vidx {start} {n} 1\nwrdata dac_{start}.txt i(vrm)\ndestroy all\n")
+        deck = "".join(d).replace(DAC_OPTIONS, DAC_OPTIONS + temp_line(ctx, temp), 1)
+        wk.run(ctx, "ring_dac" if g == 0 else f"ring_dac_t{g}",
+               deck + "".join(sweeps) + "echo bench-done\n.endc\n.end\n")
+    out = {}
+    for f in os.listdir(ctx.dir):
+        if f.startswith("dac_") and f.endswith(".txt") and f[4:-4].isdigit():
+            data = np.loadtxt(os.path.join(ctx.dir, f), ndmin=2)
+            for row in data:
+                out[int(round(row[0]))] = row[1]
+    missing = [n for n in range(len(pts)) if n not in out]
+    if missing:
+        raise wk.BenchError(f"DAC operating point {missing[0]} ({points[missing[0]]}) was not measured")
+    return np.array([out[n] for n in range(len(pts))])
+
+
+def window(f_low):
+    """Settling time and stop time of a transient whose ring runs at no less than f_low."""
+    return SETTLE_PERIODS / f_low, (SETTLE_PERIODS + COUNT_PERIODS + 1) / f_low
+
+
+def temp_groups(ctx, temps):
+    """Indices by temperature, the corner's first. Each other temperature runs as a deck of its
+    own with its .temp line: changed inside a run (option temp), the kit's resistor bodies
+    diverged (singular matrix in the interpolator's res_generic_po at 37 C)."""
+    order = sorted(set(temps), key=lambda t: (t != ctx.temp, t))
+    return [(t, [n for n, x in enumerate(temps) if x == t]) for t in order]
+
+
+def temp_line(ctx, temp):
+    return "" if temp == ctx.temp else f".temp {temp:g}\n"
+
+
+def osc_deck(ctx, currents, envs=None, name="ring_osc"):
+    """f and mean vring of wk_osc, loaded as in the lane, at each ideal current; envs: a
+    (vdd, temp) for each current, else the corner's."""
+    vdd = ctx.vdd
+    envs = envs or [(vdd, ctx.temp)] * len(currents)
+    for g, (temp, idx) in enumerate(temp_groups(ctx, [e[1] for e in envs])):
+        d = [f"wavkeel ring bench: ring and clock buffers on an ideal current ({ctx.corner})\n",
+             ctx.includes(), temp_line(ctx, temp),
+             ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
+             f"vdd vdd 0 dc {vdd}\n",
+             f"ir 0 vring dc {currents[idx[0]]:.6e}\n",
+             "* the DACs' output capacitance on vring and the wire\ncdac vring 0 0.3p\n",
+             "xo vring ck0 ck90 ck180 ck270 vdd 0 wk_osc\n",
+             ckload(vdd),
+             # break the ring's metastable operating point: one phase held low, its opposite high
+             f".ic v(xo.ph0)=0 v(xo.ph180)={vdd}\n",
+             ".control\nset num_threads=1\n"]
+        for n in idx:
+            i, v = currents[n], envs[n][0]
+            tstop = window(HZ_PER_AMP * i)[1]
+            d.append(f"alter ir dc={i:.6e}\nalter vdd dc={v:.4f}\n"
+                     f"{STEP.format(tstop=tstop)}\nwrdata {name}_{n}.txt v(ck0) v(vring)\ndestroy all\n")
+        d.append("echo bench-done\n.endc\n.end\n")
+        wk.run(ctx, name if g == 0 else f"{name}_t{g}", "".join(d))
+    f, vr = [], []
+    for n, (i, (v, temp)) in enumerate(zip(currents, envs)):
+        t, y = wk.read_wrdata(os.path.join(ctx.dir, f"{name}_{n}.txt"), 2)
+        fn, vn = measure_f(t, y[:, 0], y[:, 1], v, f"ideal current {i * 1e3:.4f} mA",
+                           settle=window(HZ_PER_AMP * i)[0], min_cycles=COUNT_PERIODS)
         f.append(fn)
-        v.append(vn)
-    return np.array(f), np.array(v)
+        vr.append(vn)
+    return np.array(f), np.array(vr)
 
 
-def measure_f(t, ck, vring, vdd, what):
-    sel = t >= SETTLE
+def measure_f(t, ck, vring, vdd, what, settle=SETTLE, min_cycles=MIN_CYCLES):
+    """Frequency of ck's rising crossings after `settle`, and the mean of vring over them."""
+    sel = t >= settle
     tc = wk.crossings(t[sel], ck[sel], vdd / 2, rising=True)
-    if len(tc) < MIN_CYCLES + 1:
-        raise wk.BenchError(f"the ring does not oscillate at {what}: {max(len(tc) - 1, 0)} cycles after {SETTLE * 1e9:.0f} ns")
+    if len(tc) < min_cycles + 1:
+        raise wk.BenchError(f"the ring does not oscillate at {what}: {max(len(tc) - 1, 0)} cycles after {settle * 1e9:.0f} ns")
     f = (len(tc) - 1) / (tc[-1] - tc[0])
     m = (t >= tc[0]) & (t <= tc[-1])
     vr = np.trapezoid(vring[m], t[m]) / (t[m][-1] - t[m][0])
@@ -194,14 +274,15 @@ def check_deck(ctx, codes, f_guess):
          f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
          ".control\nset num_threads=1\n"]
     for n, (c, fg) in enumerate(zip(codes, f_guess)):
-        d.append(set_bus("f", c, 7, vdd) + f"{STEP.format(tstop=tstop_for(0.9 * fg))}\n"
+        d.append(set_bus("f", c, 7, vdd) + f"{STEP.format(tstop=window(0.9 * fg)[1])}\n"
                  f"wrdata chk_{n}.txt v(ck0) v(vring)\ndestroy all\n")
     d.append("echo bench-done\n.endc\n.end\n")
     wk.run(ctx, "ring_check", "".join(d))
     f = []
-    for n, c in enumerate(codes):
+    for n, (c, fg) in enumerate(zip(codes, f_guess)):
         t, y = wk.read_wrdata(os.path.join(ctx.dir, f"chk_{n}.txt"), 2)
-        f.append(measure_f(t, y[:, 0], y[:, 1], vdd, f"code {c}")[0])
+        f.append(measure_f(t, y[:, 0], y[:, 1], vdd, f"code {c}", settle=window(0.9 * fg)[0],
+                           min_cycles=COUNT_PERIODS)[0])
     return np.array(f)
 
 
@@ -225,20 +306,20 @@ class Curve:
         return self.lf(np.log(i), 1)
 
 
-def table(ctx, log=print, npts=12, refine=True):
-    """The composite table at ctx's corner: (I(code), f(code), curve). npts currents for f(I);
-    refine: sweep the DACs again at the ring's own vring for each code (the first sweep holds
-    vring at 0.7 V, inside the ring's 0.6..0.8 V)."""
-    i0 = dac_sweep(ctx, [0.7] * 128)
-    if np.any(i0 <= 0):
-        raise wk.BenchError("a DAC code gives no current into vring")
-    lo, hi = i0.min() * 0.93, i0.max() * 1.07
+def table(ctx, log=print, npts=OSC_CURRENTS[2]):
+    """The composite table at ctx's corner: (I(code), f(code), curve). f(I) and vring(I) at npts
+    currents over OSC_CURRENTS first, then one DAC sweep with vring held at the ring's own
+    voltage for the current that flows."""
+    lo, hi = OSC_CURRENTS[:2]
     currents = np.exp(np.linspace(np.log(lo), np.log(hi), npts))
     f, v = osc_deck(ctx, currents)
     curve = Curve(currents, f, v)
-    if not refine:
-        return i0, curve.freq(i0), curve
-    i1 = dac_sweep(ctx, [float(curve.vring(i0[c])) for c in range(128)])
+    i1 = dac_sweep(ctx, curve)
+    if np.any(i1 <= 0):
+        raise wk.BenchError("a DAC code gives no current into vring")
+    if i1.min() < lo or i1.max() > hi:
+        raise wk.BenchError(f"the DAC's currents {i1.min() * 1e3:.3f}..{i1.max() * 1e3:.3f} mA leave the "
+                            f"ring's measured span {lo * 1e3:.2f}..{hi * 1e3:.2f} mA")
     fc = curve.freq(i1)
     log(f"# I(0) = {i1[0] * 1e3:.4f} mA, I(127) = {i1[127] * 1e3:.4f} mA at {ctx.corner}")
     return i1, fc, curve
@@ -246,6 +327,82 @@ def table(ctx, log=print, npts=12, refine=True):
 
 def nearest_code(fc, target):
     return int(np.argmin(np.abs(fc / target - 1)))
+
+
+def gains(ctx, fc, i1, curve, drift_code=None):
+    """Operating points of the DACs at the rate codes: proportional steps at pstep 0..4, icode
+    63/65 and the next frequency code; with drift_code, that code at vdd +-DRIFT_VDD and temp
+    +-DRIFT_TEMP too. Returns a dict of the measured gains (fractions of the ring frequency)."""
+    pts, meta = [], []
+    for r in RATES:
+        c = nearest_code(fc, r / 2)
+        vr = float(curve.vring(i1[c]))
+        for k in range(5):
+            for ea, la in ((1, 0), (0, 0), (0, 1)):
+                pts.append((c, 64, k, ea, la, vr))
+                meta.append(("p", r, c, k, ea, la))
+        for ic in (63, 65):
+            pts.append((c, ic, 0, 0, 0, vr))
+            meta.append(("i", r, c, ic, 0, 0))
+        pts.append((min(c + 1, 127), 64, 0, 0, 0, vr))
+        meta.append(("f", r, c, 0, 0, 0))
+    envs = []
+    if drift_code is not None:
+        vr = float(curve.vring(i1[drift_code]))
+        envs = [(ctx.vdd + DRIFT_VDD, ctx.temp), (ctx.vdd - DRIFT_VDD, ctx.temp),
+                (ctx.vdd, ctx.temp + DRIFT_TEMP), (ctx.vdd, ctx.temp - DRIFT_TEMP)]
+        for v, temp in envs:
+            pts.append((drift_code, 64, 0, 0, 0, vr, v, temp))
+            meta.append(("d", None, drift_code, v, temp, 0))
+    ig = dac_deck(ctx, pts)
+    fg = curve.freq(ig)
+    out = {"kp": {}, "kp_ratio": [], "f00_spread_pct": [], "codes": {}}
+    for r in RATES:
+        idx = {m[3:]: j for j, m in enumerate(meta) if m[1] == r and m[0] == "p"}
+        c = [m[2] for m in meta if m[1] == r][0]
+        out["codes"][r] = c
+        f00 = [fg[idx[(k, 0, 0)]] for k in range(5)]
+        out["f00_spread_pct"].append(100 * (max(f00) - min(f00)) / np.mean(f00))
+        kp = []
+        for k in range(5):
+            a_ = float(curve.alpha(ig[idx[(k, 0, 0)]]))
+            meas = (fg[idx[(k, 0, 1)]] - fg[idx[(k, 1, 0)]]) / fg[idx[(k, 0, 0)]]
+            kp.append(meas)
+            out["kp_ratio"].append(meas / (a_ * (2.0 ** -k / 80) / (1 + 1 / 32 + 1 / 80)))
+        out["kp"][r] = kp
+        if r == 1.25e9:
+            j63 = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "i" and m[3] == 63][0]
+            j65 = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "i" and m[3] == 65][0]
+            jf = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "f"][0]
+            j0 = idx[(0, 0, 0)]
+            out["k_fi"] = (fg[jf] - fg[j0]) / ((fg[j65] - fg[j63]) / 2)
+            out["ki_lsb"] = (fg[j65] - fg[j63]) / 2 / fg[j0]
+    if envs:
+        jd = [j for j, m in enumerate(meta) if m[0] == "d"]
+        out["drift_points"] = [(ig[j], v, temp) for j, (v, temp) in zip(jd, envs)]
+    return out
+
+
+def drift(ctx, code, i_code, points):
+    """df/dvdd (per volt) and df/dT (per kelvin), as fractions of f, at one code: the ring on the
+    current that the DACs give at vdd +-DRIFT_VDD and temp +-DRIFT_TEMP, at the same supply and
+    temperature, beside the corner's own point."""
+    currents = [i_code] + [p[0] for p in points]
+    envs = [(ctx.vdd, ctx.temp)] + [(p[1], p[2]) for p in points]
+    f, _ = osc_deck(ctx, currents, envs, name="ring_drift")
+    df_dvdd = (f[1] - f[2]) / (2 * DRIFT_VDD) / f[0]
+    df_dtemp = (f[3] - f[4]) / (2 * DRIFT_TEMP) / f[0]
+    return df_dvdd, df_dtemp, f[0]
+
+
+def alpha_range(curve):
+    """alpha over the half-rate range 250..625 MHz, from the curve's own points and midpoints."""
+    ii = np.exp(np.linspace(np.log(curve.i[0]), np.log(curve.i[-1]), 200))
+    ff = curve.freq(ii)
+    band = (ff >= 250e6) & (ff <= 625e6)
+    if not band.any():
+        raise wk.BenchError("the ring does not reach any frequency in 250..625 MHz")
+    return curve.alpha(ii[band])
 
 
 def main():
@@ -277,56 +434,23 @@ def main():
             fh.write("code,f_direct_mhz,f_composite_mhz,err_pct\n")
             for c, x, e in zip(codes, fd, err):
                 fh.write(f"{c},{x / 1e6:.5f},{fc[c] / 1e6:.5f},{e:.4f}\n")
-        # alpha over the half-rate range 250..625 MHz, from the curve's own points and midpoints
-        ii = np.exp(np.linspace(np.log(curve.i[0]), np.log(curve.i[-1]), 200))
-        ff = curve.freq(ii)
-        band = (ff >= 250e6) & (ff <= 625e6)
-        if not band.any():
-            raise wk.BenchError("the ring does not reach any frequency in 250..625 MHz")
-        al = curve.alpha(ii[band])
-        # proportional and integral gains at the rate codes
-        pts, meta = [], []
-        for r in RATES:
-            c = nearest_code(fc, r / 2)
-            vr = float(curve.vring(i1[c]))
-            for k in range(5):
-                for ea, la in ((1, 0), (0, 0), (0, 1)):
-                    pts.append((c, 64, k, ea, la, vr))
-                    meta.append(("p", r, c, k, ea, la))
-            for ic in (63, 65):
-                pts.append((c, ic, 0, 0, 0, vr))
-                meta.append(("i", r, c, ic, 0, 0))
-            pts.append((min(c + 1, 127), 64, 0, 0, 0, vr))
-            meta.append(("f", r, c, 0, 0, 0))
-        ig = dac_deck(ctx, pts)
-        fg = curve.freq(ig)
-        kp, spread, kfi = [], [], None
-        for r in RATES:
-            idx = {m[3:]: j for j, m in enumerate(meta) if m[1] == r and m[0] == "p"}
-            f00 = [fg[idx[(k, 0, 0)]] for k in range(5)]
-            spread.append(100 * (max(f00) - min(f00)) / np.mean(f00))
-            for k in range(5):
-                a_ = float(curve.alpha(ig[idx[(k, 0, 0)]]))
-                meas = (fg[idx[(k, 0, 1)]] - fg[idx[(k, 1, 0)]]) / fg[idx[(k, 0, 0)]]
-                nominal = a_ * (2.0 ** -k / 80) / (1 + 1 / 32 + 1 / 80)
-                kp.append(meas / nominal)
-            if r == 1.25e9:
-                j63 = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "i" and m[3] == 63][0]
-                j65 = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "i" and m[3] == 65][0]
-                jf = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "f"][0]
-                j0 = idx[(0, 0, 0)]
-                kfi = (fg[jf] - fg[j0]) / ((fg[j65] - fg[j63]) / 2)
+        al = alpha_range(curve)
+        lane_code = nearest_code(fc, 1.25e9 / 2)
+        g = gains(ctx, fc, i1, curve, drift_code=lane_code)
+        df_dvdd, df_dtemp, _ = drift(ctx, lane_code, i1[lane_code], g["drift_points"])
         print(f"f_min_mhz = {fd[codes.index(0)] / 1e6:.4f}")
         print(f"f_max_mhz = {fd[codes.index(127)] / 1e6:.4f}")
         print(f"max_step_pct = {steps.max():.4f}")
         print(f"min_step_pct = {steps.min():.4f}")
         print(f"alpha_min = {al.min():.4f}")
         print(f"alpha_max = {al.max():.4f}")
-        print(f"kp_ratio_min = {min(kp):.4f}")
-        print(f"kp_ratio_max = {max(kp):.4f}")
-        print(f"f00_spread_pct = {max(spread):.5f}")
-        print(f"k_fi = {kfi:.3f}")
+        print(f"kp_ratio_min = {min(g['kp_ratio']):.4f}")
+        print(f"kp_ratio_max = {max(g['kp_ratio']):.4f}")
+        print(f"f00_spread_pct = {max(g['f00_spread_pct']):.5f}")
+        print(f"k_fi = {g['k_fi']:.3f}")
         print(f"composite_err_pct = {err.max():.4f}")
+        print(f"df_dvdd_pct_per_v = {100 * df_dvdd:.4f}")
+        print(f"df_dtemp_ppm_per_k = {1e6 * df_dtemp:.3f}")
     except wk.BenchError as e:
         wk.fail(str(e))
 

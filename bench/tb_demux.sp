@@ -3,15 +3,17 @@
 * outputs 0.35 ns after their edge (the slowest allowed), the same pattern as tb_alexpd:
 *   bit i    0 1 1 0 1 0 0 0 1 1 1 0 0 1 0 1 1 0 0 1 1 1 1 0 1 0 1 1 0 0 0 1
 *   edge i   0 1 0 0 1 0 0 0 1 1 0 0 1 0 0 1 1 0 1 1 1 1 1 0 1 1 1 1 0 0 1 0
-*   (D0(n) = bit 2n, E0(n) = edge 2n, D1(n) = bit 2n+1, E1(n) = edge 2n+1, repeating every 16 periods)
+*   acq i    1 0 0 1 1 1 0 1 0 0 1 1 0 1 1 0 0 0 1 0 1 1 0 1 1 1 0 0 1 0 1 0
+*   (D0(n) = bit 2n, E0(n) = edge 2n, D1(n) = bit 2n+1, E1(n) = edge 2n+1, X0(n) = acq 2n a quarter
+*   period after D0, X1(n) = acq 2n+1, repeating every 16 periods)
 * rstb is low until 6.9 ns, then the dividers run from state 0. Loads: dout/eout 20 fF each, wclk 50 fF,
-* ea..lb 10 fF, rd/re 3 fF of route besides the demux's own inputs.
-* Checks: every word the logic would take (dout/eout at each wclk rise, 50 %) after the first load, 16 bits
+* xout 20 fF, ea..lb 10 fF, rd/re 3 fF of route besides the demux's own inputs, x0/x1 14 fF.
+* Checks: every word the logic would take (dout/eout/xout at each wclk rise, 50 %) after the first load, 24 bits
 * each, within 10 % of a rail; the word alignment comes from the first word, matched against all 16
 * starting periods of the pattern (it must match exactly one), and each later word must follow it by
 * 4 periods; each wclk period must be 4 T within 20 ps. Prints errors, checked, align_matches,
 * latency_ps and latency_ui (from the ck0 edge that samples a word's first bit to the last of its
-* dout/eout 50 % changes, worst word), setup_ps and hold_ps (dout/eout change to wclk rise, and wclk
+* dout/eout/xout 50 % changes, worst word), setup_ps and hold_ps (output change to wclk rise, and wclk
 * rise to the next change, worst bit), power_uw (wk_demux), power_pd_uw (wk_alexpd).
 * Run: bench/sim.sh bench/tb_demux.sp tt|ss|ff
 
@@ -43,14 +45,27 @@ ve1 e1 0 pwl(0 0 {3*T/4+ts} 0 {3*T/4+te} {vh} {1*T+3*T/4+ts} {vh} {1*T+3*T/4+te}
 + {16*T} 0) r=0 td={t0}
 .ends
 
+.subckt tbx_xsamp x0 x1 params: T=1.6n t0=2n tsd=0.35n vh=1.8 tr=50p ts={tsd-tr/2} te={tsd+tr/2}
+* acquisition sampler outputs: X0(n) = xs 2n from T/8 + tsd, X1(n) = xs 2n+1 from 5T/8 + tsd
+vx0 x0 0 pwl(0 {vh} {1*T+T/8+ts} {vh} {1*T+T/8+te} 0 {2*T+T/8+ts} 0 {2*T+T/8+te} {vh} {3*T+T/8+ts}
++ {vh} {3*T+T/8+te} 0 {5*T+T/8+ts} 0 {5*T+T/8+te} {vh} {6*T+T/8+ts} {vh} {6*T+T/8+te} 0 {7*T+T/8+ts}
++ 0 {7*T+T/8+te} {vh} {8*T+T/8+ts} {vh} {8*T+T/8+te} 0 {9*T+T/8+ts} 0 {9*T+T/8+te} {vh}
++ {11*T+T/8+ts} {vh} {11*T+T/8+te} 0 {12*T+T/8+ts} 0 {12*T+T/8+te} {vh} {13*T+T/8+ts} {vh}
++ {13*T+T/8+te} 0 {14*T+T/8+ts} 0 {14*T+T/8+te} {vh} {16*T} {vh}) r=0 td={t0}
+vx1 x1 0 pwl(0 0 {1*T+5*T/8+ts} 0 {1*T+5*T/8+te} {vh} {4*T+5*T/8+ts} {vh} {4*T+5*T/8+te} 0
++ {5*T+5*T/8+ts} 0 {5*T+5*T/8+te} {vh} {7*T+5*T/8+ts} {vh} {7*T+5*T/8+te} 0 {10*T+5*T/8+ts} 0
++ {10*T+5*T/8+te} {vh} {13*T+5*T/8+ts} {vh} {13*T+5*T/8+te} 0 {16*T} 0) r=0 td={t0}
+.ends
+
 xck ck0 ck90 ck180 ck270 tbx_clk T={T} t0={t0} vh={vdd}
 xsp d0 e0 d1 e1 tbx_samp T={T} t0={t0} tsd=0.35n vh={vdd}
+xxs x0 x1 tbx_xsamp T={T} t0={t0} tsd=0.35n vh={vdd}
 vrst rstb 0 pwl(0 0 6.875n 0 6.925n {vdd})
 vddp vddp 0 {vdd}
 vddm vddm 0 {vdd}
 xpd d0 e0 d1 e1 ck0 ck90 ck180 ck270 ea la eb lb rd1 rd0 re1 re0 vddp 0 wk_alexpd
-xdm rd1 rd0 re1 re0 ck0 ck90 ck180 ck270 rstb do7 do6 do5 do4 do3 do2 do1 do0
-+ eo7 eo6 eo5 eo4 eo3 eo2 eo1 eo0 wclk vddm 0 wk_demux
+xdm rd1 rd0 re1 re0 x1 x0 ck0 ck90 ck180 ck270 rstb do7 do6 do5 do4 do3 do2 do1 do0
++ eo7 eo6 eo5 eo4 eo3 eo2 eo1 eo0 xo7 xo6 xo5 xo4 xo3 xo2 xo1 xo0 wclk vddm 0 wk_demux
 cea ea 0 10f
 cla la 0 10f
 ceb eb 0 10f
@@ -59,6 +74,9 @@ crd1 rd1 0 3f
 crd0 rd0 0 3f
 cre1 re1 0 3f
 cre0 re0 0 3f
+* raw acquisition samples to the demux: 1 fanout + 120 um
+cx0 x0 0 14f
+cx1 x1 0 14f
 cwclk wclk 0 50f
 .subckt tbx_load8 o7 o6 o5 o4 o3 o2 o1 o0
 c7 o7 0 20f
@@ -72,6 +90,7 @@ c0 o0 0 20f
 .ends
 xld do7 do6 do5 do4 do3 do2 do1 do0 tbx_load8
 xle eo7 eo6 eo5 eo4 eo3 eo2 eo1 eo0 tbx_load8
+xlx xo7 xo6 xo5 xo4 xo3 xo2 xo1 xo0 tbx_load8
 
 .control
 set num_threads=1
@@ -126,7 +145,7 @@ set vh = "$&vh"
 let fl = fall
 let ri = rise
 * the outputs on a uniform 5 ps grid (a new plot)
-linearize do0 do1 do2 do3 do4 do5 do6 do7 eo0 eo1 eo2 eo3 eo4 eo5 eo6 eo7
+linearize do0 do1 do2 do3 do4 do5 do6 do7 eo0 eo1 eo2 eo3 eo4 eo5 eo6 eo7 xo0 xo1 xo2 xo3 xo4 xo5 xo6 xo7
 let fall = tran1.fl
 let rise = tran1.ri
 let vh = $vh
@@ -137,17 +156,18 @@ let dt = 5p
 let nw = 11
 compose bits values 0 1 1 0 1 0 0 0 1 1 1 0 0 1 0 1 1 0 0 1 1 1 1 0 1 0 1 1 0 0 0 1
 compose es values 0 1 0 0 1 0 0 0 1 1 0 0 1 0 0 1 1 0 1 1 1 1 1 0 1 1 1 1 0 0 1 0
+compose xs values 1 0 0 1 1 1 0 1 0 0 1 1 0 1 1 0 0 0 1 0 1 1 0 1 1 1 0 0 1 0 1 0
 let errors = $err0
 let checked = 0
-* dout/eout at each wclk rise: w[16*k + i], i = 0..7 dout, 8..15 eout; 2 = not a clean level
-let w = vector(16*nw)
+* dout/eout/xout at each wclk rise: w[24*k + i], i = 0..7 dout, 8..15 eout, 16..23 xout; 2 = not a clean level
+let w = vector(24*nw)
 let k = 0
 while k < nw
   let ir = floor(rise[k]/dt + 0.5)
   let i = 0
-  foreach sig do0 do1 do2 do3 do4 do5 do6 do7 eo0 eo1 eo2 eo3 eo4 eo5 eo6 eo7
+  foreach sig do0 do1 do2 do3 do4 do5 do6 do7 eo0 eo1 eo2 eo3 eo4 eo5 eo6 eo7 xo0 xo1 xo2 xo3 xo4 xo5 xo6 xo7
     let x = v($sig)[ir]
-    let w[16*k+i] = 2 - 2*(x lt 0.1*vh) - (x gt 0.9*vh)
+    let w[24*k+i] = 2 - 2*(x lt 0.1*vh) - (x gt 0.9*vh)
     let i = i + 1
   end
   let k = k + 1
@@ -163,9 +183,10 @@ while p < 16
   while j < 4
     let q = (p + j) % 16
     let good = good + (w[2*j] eq bits[2*q]) + (w[2*j+1] eq bits[2*q+1]) + (w[8+2*j] eq es[2*q]) + (w[8+2*j+1] eq es[2*q+1])
+    let good = good + (w[16+2*j] eq xs[2*q]) + (w[16+2*j+1] eq xs[2*q+1])
     let j = j + 1
   end
-  if good eq 16
+  if good eq 24
     let nmatch = nmatch + 1
   end
   if good gt best
@@ -175,7 +196,7 @@ while p < 16
   let p = p + 1
 end
 let errors = errors + (nmatch ne 1)
-echo "first word matches starting period $&off (mod 16) with $&best of 16 bits"
+echo "first word matches starting period $&off (mod 16) with $&best of 24 bits"
 * every word against the pattern, 4 periods on from the one before
 let lat = 0
 let setup = 1
@@ -186,16 +207,16 @@ while k < nw
   let j = 0
   while j < 4
     let q = (pk + j) % 16
-    compose ex values bits[2*q] bits[2*q+1] es[2*q] es[2*q+1]
-    compose ix values (2*j) (2*j+1) (8+2*j) (8+2*j+1)
+    compose ex values bits[2*q] bits[2*q+1] es[2*q] es[2*q+1] xs[2*q] xs[2*q+1]
+    compose ix values (2*j) (2*j+1) (8+2*j) (8+2*j+1) (16+2*j) (16+2*j+1)
     let u = 0
-    while u < 4
-      let got = w[16*k + ix[u]]
+    while u < 6
+      let got = w[24*k + ix[u]]
       if got ne ex[u]
         let errors = errors + 1
         let bitn = ix[u]
         let exu = ex[u]
-        echo "word $&k bit $&bitn (0..7 dout, 8..15 eout): expect $&exu got $&got"
+        echo "word $&k bit $&bitn (0..7 dout, 8..15 eout, 16..23 xout): expect $&exu got $&got"
       end
       let checked = checked + 1
       let u = u + 1
@@ -216,7 +237,7 @@ while k < nw
   let g2 = floor((fall[k] + 1.5n)/dt + 0.5)
   let tlast = 0
   let tfirst = 1
-  foreach sig do0 do1 do2 do3 do4 do5 do6 do7 eo0 eo1 eo2 eo3 eo4 eo5 eo6 eo7
+  foreach sig do0 do1 do2 do3 do4 do5 do6 do7 eo0 eo1 eo2 eo3 eo4 eo5 eo6 eo7 xo0 xo1 xo2 xo3 xo4 xo5 xo6 xo7
     let a1 = v($sig)[g1]
     let a2 = v($sig)[g2]
     if (a1 gt vm) ne (a2 gt vm)

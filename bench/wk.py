@@ -18,9 +18,14 @@ CORNERS = {
     "tt": ("tt", "res_typical__cap_typical", "nom", 1.8, 27),
     "ss": ("ss", "res_high__cap_high", "high", 1.71, 85),
     "ff": ("ff", "res_low__cap_low", "low", 1.89, -40),
+    # crossed corners, for runs by hand
+    "ss_cold": ("ss", "res_typical__cap_typical", "nom", 1.71, -40),
+    "ff_hot_low": ("ff", "res_typical__cap_typical", "nom", 1.71, 85),
+    "ss_rclow": ("ss", "res_low__cap_low", "low", 1.71, 85),
+    "ff_rchigh": ("ff", "res_high__cap_high", "high", 1.89, -40),
 }
 LEAVES = ["wk_bias", "wk_term", "wk_ctle", "wk_sampler", "wk_alexpd", "wk_demux",
-          "wk_idac_f", "wk_idac_i", "wk_iprop", "wk_ring_core", "wk_ckbuf", "wk_cfd"]
+          "wk_idac_f", "wk_idac_i", "wk_iprop", "wk_ring_core", "wk_ckbuf", "wk_cfd", "wk_pi"]
 
 
 class BenchError(RuntimeError):
@@ -58,23 +63,7 @@ class Context:
             self._write_cells(behavioural)
 
     def _write_header(self, proc, rc, pr):
-        m = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
-        lines = [f"* {self.corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
-                 ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-                 f".include {m}/continuous/parameters_fet_{proc}.spice",
-                 f".include {m}/continuous/parameters_res_{pr}.spice",
-                 f".include {m}/continuous/parameters_cap_{pr}.spice"]
-        for f in ("models_global", "models_fet", "models_bjt", "models_diodes",
-                  "models_resistors", "models_capacitors"):
-            lines.append(f".include {m}/continuous/{f}.spice")
-        lines += [f".include {m}/corners/{proc}.spice",
-                  f".include {m}/corners/{proc}/specialized_cells.spice",
-                  f".include {m}/rescap/{rc}.spice", f".include {m}/rescap/{rc}__lin.spice",
-                  ".option seed=1", f".temp {self.temp:g}", f".param vdd={self.vdd:g}",
-                  ".include " + os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref",
-                                             "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")]
-        with open(self.header, "w") as f:
-            f.write("\n".join(lines) + "\n")
+        write_header(self.header, self.corner, self.vdd, self.temp)
 
     def _write_cells(self, behavioural):
         beh = set(behavioural)
@@ -110,9 +99,15 @@ def behavioural_cells(cells):
     return "\n".join(keep)
 
 
-def run(ctx, name, deck):
+# The kit's transistors carry their model cards inside each instance; ngspice's skywaterpdk
+# switch expands them about three times faster, with the same results (build/cost, tt).
+NGSPICE = ["ngspice", "-D", "skywaterpdk", "-b"]
+
+
+def run(ctx, name, deck, progress=None):
     """Write `deck` as NAME.sp in the run folder and run ngspice on it; returns the log text.
-    A non-zero exit, a fatal error line or a missing 'bench-done' marker is a failure."""
+    A non-zero exit, a fatal error line or a missing 'bench-done' marker is a failure.
+    progress: (label, tstop) to report the transient's simulated time on stderr."""
     path = os.path.join(ctx.dir, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -120,14 +115,32 @@ def run(ctx, name, deck):
     err = os.path.join(ctx.dir, name + ".err")
     # stdout and stderr apart: ngspice's notes on stderr would otherwise split echoed figure lines
     with open(log, "w") as lf, open(err, "w") as ef:
-        r = subprocess.run(["ngspice", "-b", path], cwd=ctx.dir, stdout=lf, stderr=ef)
+        if progress is None:
+            r = subprocess.run(NGSPICE + [path], cwd=ctx.dir, stdout=lf, stderr=ef).returncode
+        else:
+            label, tstop = progress
+            proc = subprocess.Popen(NGSPICE + [path], cwd=ctx.dir, stdout=subprocess.PIPE, stderr=ef)
+            shown = 0.0
+            for chunk in iter(lambda: proc.stdout.read1(65536), b""):
+                lf.write(chunk.decode(errors="replace"))
+                ref = re.findall(rb"Reference value :\s*([-+0-9.eE]+)", chunk)
+                t = float(ref[-1]) if ref else 0.0
+                if t >= shown + 0.1 * tstop:
+                    shown = t
+                    print(f"#   {label}: {t * 1e9:.0f} of {tstop * 1e9:.0f} ns", file=sys.stderr, flush=True)
+            r = proc.wait()
     text = open(log, errors="replace").read()
     errtext = open(err, errors="replace").read()
-    if r.returncode != 0:
-        raise BenchError(f"ngspice exited {r.returncode} on {path} (log {log}, {err})")
-    bad = [l for l in (text + "\n" + errtext).splitlines()
+    if r != 0:
+        raise BenchError(f"ngspice exited {r} on {path} (log {log}, {err})")
+    # A singular matrix in the first Newton attempt of an operating point is recovered by gmin
+    # stepping, which then reports its completion; anywhere else it is a failure.
+    lines = (text + "\n" + errtext).splitlines()
+    bad = [l for k, l in enumerate(lines)
            if re.search(r"(?i)\berror\b|simulation interrupted|timestep too small|singular matrix", l)
-           and "no error" not in l.lower()]
+           and "no error" not in l.lower()
+           and not (l.startswith("Warning: singular matrix")
+                    and any("gmin stepping completed" in x for x in lines[k + 1:k + 6]))]
     if bad:
         raise BenchError(f"ngspice reported '{bad[0].strip()}' on {path} (log {log})")
     if "bench-done" not in text:
@@ -171,3 +184,48 @@ def bits_source(bits, name, node_p, node_n, vdd):
 
 def code_bits(code, width):
     return [(code >> i) & 1 for i in range(width)]
+
+
+def write_header(path, corner, vdd=None, temp=None, seed=1, mismatch=0):
+    """The corner's model header for runs by hand (bench/sim.sh and Context): the kit's combined
+    device models, supply, temperature and the standard cells."""
+    if corner not in CORNERS:
+        raise BenchError("unknown corner " + corner)
+    proc, rc, pr, vdd0, temp0 = CORNERS[corner]
+    vdd = vdd0 if vdd is None else vdd
+    temp = temp0 if temp is None else temp
+    m = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
+    lines = [f"* {corner}", f".param MC_MM_SWITCH={mismatch:d}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+             f".include {m}/continuous/parameters_fet_{proc}.spice",
+             f".include {m}/continuous/parameters_res_{pr}.spice",
+             f".include {m}/continuous/parameters_cap_{pr}.spice"]
+    for f in ("models_global", "models_fet", "models_bjt", "models_diodes",
+              "models_resistors", "models_capacitors"):
+        lines.append(f".include {m}/continuous/{f}.spice")
+    lines += [f".include {m}/corners/{proc}.spice",
+              f".include {m}/corners/{proc}/specialized_cells.spice",
+              f".include {m}/rescap/{rc}.spice", f".include {m}/rescap/{rc}__lin.spice",
+              f".option seed={seed:d}", f".temp {temp:g}", f".param vdd={vdd:g}",
+              ".include " + os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref",
+                                         "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="write a corner's model header as DIR/header.spice")
+    ap.add_argument("--header", nargs=2, metavar=("CORNER", "DIR"), required=True)
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--mismatch", type=int, choices=(0, 1), default=0)
+    a = ap.parse_args(argv)
+    corner, folder = a.header
+    if corner not in CORNERS:
+        fail(f"unknown corner {corner} (known: {', '.join(CORNERS)})")
+    os.makedirs(folder, exist_ok=True)
+    write_header(os.path.join(folder, "header.spice"), corner, seed=a.seed, mismatch=a.mismatch)
+
+
+if __name__ == "__main__":
+    main()

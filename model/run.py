@@ -15,7 +15,7 @@ import measure  # noqa: E402
 import params  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-JOBS = 2
+JOBS = 1
 RJ_UI = 0.05
 RING_JITTER_S = 1.0e-12
 LOCK_WINDOW_UI = 8192

@@ -1,36 +1,48 @@
 * wk_datapath: everything that the recovered clocks drive, a hand-written level above the leaf
-* cells: four samplers (D0 on ck0, E0 on ck90, D1 on ck180, E1 on ck270), the Alexander phase
-* detector, the two 1:4 demuxes and the coarse frequency detector. Being one level, the ring
-* bench loads the ring with the very clock loads of the lane.
+* cells: four samplers (D0 on ck0, E0 on ck90, D1 on ck180, E1 on ck270), the two acquisition
+* samplers (X0 on ck45, X1 on ck225) with their clock interpolator, the Alexander phase detector,
+* the demux and the coarse frequency detector. Being one level, the ring bench loads the ring with
+* the very clock loads of the lane.
 * Nets between blocks carry estimated wire loads: 2 fF a fanout + 0.1 fF/um of planned route.
 *
-* ports: sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr rstb ea la eb lb
-*        dout[7:0] eout[7:0] wclk fc_up[3:0] vdd vss
-.subckt wk_datapath sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr rstb ea la eb lb
+* ports: sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr acq_en rstb ea la eb lb
+*        dout[7:0] eout[7:0] xout[7:0] wclk fc_up[3:0] vdd vss
+.subckt wk_datapath sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr acq_en rstb ea la eb lb
 + dout[7] dout[6] dout[5] dout[4] dout[3] dout[2] dout[1] dout[0]
 + eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0]
++ xout[7] xout[6] xout[5] xout[4] xout[3] xout[2] xout[1] xout[0]
 + wclk fc_up[3] fc_up[2] fc_up[1] fc_up[0] vdd vss
 xs_d0 sp sn ck0 d0 d0b vdd vss wk_sampler
 xs_e0 sp sn ck90 e0 e0b vdd vss wk_sampler
 xs_d1 sp sn ck180 d1 d1b vdd vss wk_sampler
 xs_e1 sp sn ck270 e1 e1b vdd vss wk_sampler
+xpi ck0 ck90 ck180 ck270 acq_en ck45 ck225 vdd vss wk_pi
+xs_x0 sp sn ck45 x0 x0b vdd vss wk_sampler
+xs_x1 sp sn ck225 x1 x1b vdd vss wk_sampler
 xpd d0 e0 d1 e1 ck0 ck90 ck180 ck270 ea la eb lb rd1 rd0 re1 re0 vdd vss wk_alexpd
-xdmx rd1 rd0 re1 re0 ck0 ck90 ck180 ck270 rstb
+xdmx rd1 rd0 re1 re0 x1 x0 ck0 ck90 ck180 ck270 rstb
 + dout[7] dout[6] dout[5] dout[4] dout[3] dout[2] dout[1] dout[0]
-+ eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0] wclk vdd vss wk_demux
++ eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0]
++ xout[7] xout[6] xout[5] xout[4] xout[3] xout[2] xout[1] xout[0] wclk vdd vss wk_demux
 xcfd sp sn ck0 ck90 ck180 ck270 cfd_en cfd_clr ibcfd fc_up[3] fc_up[2] fc_up[1] fc_up[0]
 + vdd vss wk_cfd
-* clocks from the buffers to a sampler, the phase detector, the demux and the detector:
-* 4 fanouts + 150 um
-cw_ck0 ck0 vss 23f
-cw_ck90 ck90 vss 23f
-cw_ck180 ck180 vss 23f
-cw_ck270 ck270 vss 23f
+* clocks from the buffers to a sampler, the phase detector, the demux, the detector and the
+* interpolator: 5 fanouts + 180 um
+cw_ck0 ck0 vss 28f
+cw_ck90 ck90 vss 28f
+cw_ck180 ck180 vss 28f
+cw_ck270 ck270 vss 28f
+* interpolated clocks to an acquisition sampler: 1 fanout + 60 um
+cw_ck45 ck45 vss 8f
+cw_ck225 ck225 vss 8f
 * sampler outputs to the phase detector: 1 fanout + 50 um
 cw_d0 d0 vss 7f
 cw_e0 e0 vss 7f
 cw_d1 d1 vss 7f
 cw_e1 e1 vss 7f
+* acquisition samples to the demux: 1 fanout + 120 um
+cw_x0 x0 vss 14f
+cw_x1 x1 vss 14f
 * retimed data to the demux: 1 fanout + 50 um
 cw_rd0 rd0 vss 7f
 cw_rd1 rd1 vss 7f

@@ -9,6 +9,7 @@ S {}
 E {}
 C {devices/ipin.sym} 0 -1300 0 0 {name=p1 lab=rd[1:0]}
 C {devices/ipin.sym} 110 -1300 0 0 {name=p2 lab=re[1:0]}
+C {devices/ipin.sym} 110 -1240 0 0 {name=p13 lab=rx[1:0]}
 C {devices/ipin.sym} 220 -1300 0 0 {name=p3 lab=ck0}
 C {devices/ipin.sym} 330 -1300 0 0 {name=p4 lab=ck90}
 C {devices/ipin.sym} 440 -1300 0 0 {name=p5 lab=ck180}
@@ -16,12 +17,13 @@ C {devices/ipin.sym} 550 -1300 0 0 {name=p6 lab=ck270}
 C {devices/ipin.sym} 660 -1300 0 0 {name=p7 lab=rstb}
 C {devices/opin.sym} 770 -1300 0 0 {name=p8 lab=dout[7:0]}
 C {devices/opin.sym} 880 -1300 0 0 {name=p9 lab=eout[7:0]}
+C {devices/opin.sym} 880 -1240 0 0 {name=p14 lab=xout[7:0]}
 C {devices/opin.sym} 990 -1300 0 0 {name=p10 lab=wclk}
 C {devices/iopin.sym} 1100 -1300 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 1210 -1300 0 0 {name=p12 lab=vss}
-T {wk_demux: two 1:4 demuxes (even stream rd[0]/re[0], odd stream rd[1]/re[1]), 2 bits wide each, sky130_fd_sc_hd cells. Times at 625 MHz (T = 1.6 ns)} 0 -1500 0 0 0.35 0.35 {}
+T {wk_demux: two 1:4 demuxes (even stream rd[0]/re[0]/rx[0], odd stream rd[1]/re[1]/rx[1]), 3 bits wide each, sky130_fd_sc_hd cells. Times at 625 MHz (T = 1.6 ns)} 0 -1500 0 0 0.35 0.35 {}
 T {from the ck0 rise that samples D0(n) at t = 0. wk_alexpd registers rd/re of period n on ck90 at 2.0 ns: valid 2.0 + tcq .. 3.6 + tcq (tcq 0.25..0.4 ns).} 0 -1460 0 0 0.35 0.35 {}
-T {Everything here runs on ck270, whose rise at 2.8 ns sits mid-window: about 0.45 ns of setup at ss and 0.9 ns of hold. ck0, ck90 and ck180 are not used.} 0 -1420 0 0 0.35 0.35 {}
+T {Everything here runs on ck270, whose rise at 2.8 ns sits mid-window: about 0.45 ns of setup at ss and 0.9 ns of hold. ck0 and ck90 clock only the two acquisition retime flops; ck180 is not used.} 0 -1420 0 0 0.35 0.35 {}
 T {DIVIDERS on ck270 rising, reset low by rstb (asynchronous, active low) to state 0. State c = 2*b1 + b0 counts 0,1,2,3:} 30 -1140 0 0 0.3 0.3 {}
 T {b0 toggles (/2), b1 toggles when b0 = 1 (/4). Q changes 0.3..0.45 ns after ck270 rises, while the clock-gate latches are shut (ck270 high).} 30 -1110 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfrbp_1.sym} 150 -1010 0 0 {name=XD0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -58,7 +60,7 @@ C {sky130_stdcells/dlclkp_1.sym} 1500 -1010 0 0 {name=XG0 VGND=vss VNB=vss VPB=v
 C {devices/lab_pin.sym} 1410 -1020 0 0 {name=l19 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 1410 -1000 0 0 {name=l20 sig_type=std_logic lab=en0}
 C {devices/lab_pin.sym} 1590 -1020 0 1 {name=l21 sig_type=std_logic lab=g0}
-T {XG0 dlclkp_1: clocks slot 0 (4 flops)} 1610 -1040 0 0 0.2 0.2 {}
+T {XG0 dlclkp_1: clocks slot 0 (6 flops)} 1610 -1040 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1150 -880 0 0 {name=XE1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1090 -900 0 0 {name=l22 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1090 -860 0 0 {name=l23 sig_type=std_logic lab=b0n}
@@ -67,7 +69,7 @@ C {sky130_stdcells/dlclkp_1.sym} 1500 -880 0 0 {name=XG1 VGND=vss VNB=vss VPB=vd
 C {devices/lab_pin.sym} 1410 -890 0 0 {name=l25 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 1410 -870 0 0 {name=l26 sig_type=std_logic lab=en1}
 C {devices/lab_pin.sym} 1590 -890 0 1 {name=l27 sig_type=std_logic lab=g1}
-T {XG1 dlclkp_1: clocks slot 1 (4 flops)} 1610 -910 0 0 0.2 0.2 {}
+T {XG1 dlclkp_1: clocks slot 1 (6 flops)} 1610 -910 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1150 -750 0 0 {name=XE2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1090 -770 0 0 {name=l28 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 1090 -730 0 0 {name=l29 sig_type=std_logic lab=b0}
@@ -76,7 +78,7 @@ C {sky130_stdcells/dlclkp_1.sym} 1500 -750 0 0 {name=XG2 VGND=vss VNB=vss VPB=vd
 C {devices/lab_pin.sym} 1410 -760 0 0 {name=l31 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 1410 -740 0 0 {name=l32 sig_type=std_logic lab=en2}
 C {devices/lab_pin.sym} 1590 -760 0 1 {name=l33 sig_type=std_logic lab=g2}
-T {XG2 dlclkp_1: clocks slot 2 (4 flops)} 1610 -780 0 0 0.2 0.2 {}
+T {XG2 dlclkp_1: clocks slot 2 (6 flops)} 1610 -780 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1150 -620 0 0 {name=XE3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1090 -640 0 0 {name=l34 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 1090 -600 0 0 {name=l35 sig_type=std_logic lab=b0n}
@@ -85,7 +87,7 @@ C {sky130_stdcells/dlclkp_4.sym} 1500 -620 0 0 {name=XG3 VGND=vss VNB=vss VPB=vd
 C {devices/lab_pin.sym} 1410 -630 0 0 {name=l37 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 1410 -610 0 0 {name=l38 sig_type=std_logic lab=en3}
 C {devices/lab_pin.sym} 1590 -630 0 1 {name=l39 sig_type=std_logic lab=g3}
-T {XG3 dlclkp_4: clocks the 16 output flops, size 4 for 16 clock pins (~35 fF) with a short, sharp edge: it sets the latency} 1610 -650 0 0 0.2 0.2 {}
+T {XG3 dlclkp_4: clocks the 24 output flops (~50 fF of clock pins) with a short, sharp edge: it sets the latency} 1610 -650 0 0 0.2 0.2 {}
 T {SLOTS: rd/re of the word's periods 0, 1, 2 are caught on the gated ck270 of states 0, 1, 2 (dfxtp_1: each drives one flop input),} 30 -390 0 0 0.3 0.3 {}
 T {and held for 4 periods; the word's last period needs no slot: the output register takes it from rd/re directly (no extra stage).} 30 -360 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfxtp_1.sym} 250 -280 0 0 {name=XS00 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -205,3 +207,71 @@ C {sky130_stdcells/dfxtp_2.sym} 1510 680 0 0 {name=XP7 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 1420 670 0 0 {name=l121 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 1420 690 0 0 {name=l122 sig_type=std_logic lab=re[1]}
 C {devices/lab_pin.sym} 1600 670 0 1 {name=l123 sig_type=std_logic lab=eout[7]}
+T {ACQUISITION STREAM: rx[0] (X0 on CK45) is retimed on ck0 and rx[1] (X1 on CK225) on ck90, a period after their own edges, so x0r and x1r} 2000 -390 0 0 0.3 0.3 {}
+T {hold period n across the ck270 capture at 2.8 ns like rd/re (X0 valid 0.4..2.0 ns, X1 1.2..2.8 ns at tt); then the same slots and output register.} 2000 -360 0 0 0.3 0.3 {}
+C {sky130_stdcells/dfxtp_1.sym} 2250 -280 0 0 {name=XR0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2160 -290 0 0 {name=l201 sig_type=std_logic lab=ck0}
+C {devices/lab_pin.sym} 2160 -270 0 0 {name=l202 sig_type=std_logic lab=rx[0]}
+C {devices/lab_pin.sym} 2340 -290 0 1 {name=l203 sig_type=std_logic lab=x0r}
+C {sky130_stdcells/dfxtp_1.sym} 2250 -190 0 0 {name=XR1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2160 -200 0 0 {name=l204 sig_type=std_logic lab=ck90}
+C {devices/lab_pin.sym} 2160 -180 0 0 {name=l205 sig_type=std_logic lab=rx[1]}
+C {devices/lab_pin.sym} 2340 -200 0 1 {name=l206 sig_type=std_logic lab=x1r}
+T {XR0 on ck0 at 1.6 ns: 1.1 ns of setup, 0.35 ns of hold against the next X0 (ff); XR1 on ck90 at 2.0 ns: 0.7 ns and 0.75 ns} 2150 -140 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 2750 -280 0 0 {name=XS04 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2660 -290 0 0 {name=l207 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 2660 -270 0 0 {name=l208 sig_type=std_logic lab=x0r}
+C {devices/lab_pin.sym} 2840 -290 0 1 {name=l209 sig_type=std_logic lab=s0x0}
+C {sky130_stdcells/dfxtp_1.sym} 2750 -190 0 0 {name=XS05 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2660 -200 0 0 {name=l210 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 2660 -180 0 0 {name=l211 sig_type=std_logic lab=x1r}
+C {devices/lab_pin.sym} 2840 -200 0 1 {name=l212 sig_type=std_logic lab=s0x1}
+C {sky130_stdcells/dfxtp_1.sym} 3250 -280 0 0 {name=XS14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3160 -290 0 0 {name=l213 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 3160 -270 0 0 {name=l214 sig_type=std_logic lab=x0r}
+C {devices/lab_pin.sym} 3340 -290 0 1 {name=l215 sig_type=std_logic lab=s1x0}
+C {sky130_stdcells/dfxtp_1.sym} 3250 -190 0 0 {name=XS15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3160 -200 0 0 {name=l216 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 3160 -180 0 0 {name=l217 sig_type=std_logic lab=x1r}
+C {devices/lab_pin.sym} 3340 -200 0 1 {name=l218 sig_type=std_logic lab=s1x1}
+C {sky130_stdcells/dfxtp_1.sym} 3750 -280 0 0 {name=XS24 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3660 -290 0 0 {name=l219 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 3660 -270 0 0 {name=l220 sig_type=std_logic lab=x0r}
+C {devices/lab_pin.sym} 3840 -290 0 1 {name=l221 sig_type=std_logic lab=s2x0}
+C {sky130_stdcells/dfxtp_1.sym} 3750 -190 0 0 {name=XS25 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3660 -200 0 0 {name=l222 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 3660 -180 0 0 {name=l223 sig_type=std_logic lab=x1r}
+C {devices/lab_pin.sym} 3840 -200 0 1 {name=l224 sig_type=std_logic lab=s2x1}
+C {sky130_stdcells/dfxtp_2.sym} 2250 270 0 0 {name=XQ0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2160 260 0 0 {name=l225 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 2160 280 0 0 {name=l226 sig_type=std_logic lab=s0x0}
+C {devices/lab_pin.sym} 2340 260 0 1 {name=l227 sig_type=std_logic lab=xout[0]}
+C {sky130_stdcells/dfxtp_2.sym} 2250 380 0 0 {name=XQ1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2160 370 0 0 {name=l228 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 2160 390 0 0 {name=l229 sig_type=std_logic lab=s0x1}
+C {devices/lab_pin.sym} 2340 370 0 1 {name=l230 sig_type=std_logic lab=xout[1]}
+C {sky130_stdcells/dfxtp_2.sym} 2670 270 0 0 {name=XQ2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2580 260 0 0 {name=l231 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 2580 280 0 0 {name=l232 sig_type=std_logic lab=s1x0}
+C {devices/lab_pin.sym} 2760 260 0 1 {name=l233 sig_type=std_logic lab=xout[2]}
+C {sky130_stdcells/dfxtp_2.sym} 2670 380 0 0 {name=XQ3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2580 370 0 0 {name=l234 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 2580 390 0 0 {name=l235 sig_type=std_logic lab=s1x1}
+C {devices/lab_pin.sym} 2760 370 0 1 {name=l236 sig_type=std_logic lab=xout[3]}
+C {sky130_stdcells/dfxtp_2.sym} 3090 270 0 0 {name=XQ4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3000 260 0 0 {name=l237 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 3000 280 0 0 {name=l238 sig_type=std_logic lab=s2x0}
+C {devices/lab_pin.sym} 3180 260 0 1 {name=l239 sig_type=std_logic lab=xout[4]}
+C {sky130_stdcells/dfxtp_2.sym} 3090 380 0 0 {name=XQ5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3000 370 0 0 {name=l240 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 3000 390 0 0 {name=l241 sig_type=std_logic lab=s2x1}
+C {devices/lab_pin.sym} 3180 370 0 1 {name=l242 sig_type=std_logic lab=xout[5]}
+C {sky130_stdcells/dfxtp_2.sym} 3510 270 0 0 {name=XQ6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3420 260 0 0 {name=l243 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 3420 280 0 0 {name=l244 sig_type=std_logic lab=x0r}
+C {devices/lab_pin.sym} 3600 260 0 1 {name=l245 sig_type=std_logic lab=xout[6]}
+C {sky130_stdcells/dfxtp_2.sym} 3510 380 0 0 {name=XQ7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3420 370 0 0 {name=l246 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 3420 390 0 0 {name=l247 sig_type=std_logic lab=x1r}
+C {devices/lab_pin.sym} 3600 370 0 1 {name=l248 sig_type=std_logic lab=xout[7]}
+T {xout[2k] = X0 and xout[2k+1] = X1 of the word's period k: xout[i] is the acquisition sample a quarter UI after dout[i]} 2150 460 0 0 0.2 0.2 {}
