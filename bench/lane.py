@@ -24,7 +24,7 @@ Each stage and the transients' progress go to stderr.
 Printed figures: errors, bits, eye_mvppd, latency_ui, energy_pj_bit, residual_pct, walk_ui,
 align_ui (where the first transitions fell against the edge clocks), table_err_pct (the lane's
 own ring, free-running before the loop closes, against the table's frequency at the lane code), lane_code,
-model_eye_mvppd and eye_model_err_pct (|model eye - lane eye| / lane eye, in %).
+model_eye_mvppd and eye_model_err_pct (|model eye - lane eye| / |lane eye|, in %).
   eye_mvppd: at the data samplers' clock edges (ck0, ck180 rising) of the checked bits, min over
     ones - max over zeros of the differential voltage at the sampler inputs.
   latency_ui: for words whose first bit starts with a transition, the pad's differential zero
@@ -59,7 +59,7 @@ FIRST_BITS = 22       # the first pass's bits: eight transitions of PRBS7 from i
 FREE_FROM = 4.5e-9    # the kicked ring is within 2e-4 of its frequency after three periods
 FREE_PERIODS = 3
 # KLU and a 20 ps step ceiling cut the lane's transient by about 1.6 against SPARSE at 10 ps; at
-# 40 ps the ring would run 0.1 % slow against its table (doc/notes-cost.md)
+# 40 ps the ring would run 0.1 % slow against its table (design notes, "Simulation cost of the benches")
 OPTIONS = ".option klu\n"
 TRAN = "tran 5p {tstop:.6e} 0 20p\n"
 ICODE, PSTEP = 64, 0
@@ -377,7 +377,8 @@ def main():
         # 3. the transistor lane at that code
         r, f_free = lane_run(ctx, code, log)
         table_err = 100 * (f_free / fc[code] - 1)
-        eye_err = 100 * abs(mf["eye_mvppd"] - r["eye"]) / r["eye"]
+        # a closed lane eye must never read as agreement: divide by its magnitude
+        eye_err = 100 * abs(mf["eye_mvppd"] - r["eye"]) / max(abs(r["eye"]), 1e-3)
         print(f"errors = {r['errors']}")
         print(f"bits = {r['bits']}")
         print(f"eye_mvppd = {r['eye']:.2f}")

@@ -151,7 +151,7 @@ def run(ctx, name, deck, progress=None):
 def figures(text, prefix=""):
     """name = number lines that a deck echoed, as a dict."""
     out = {}
-    for m in re.finditer(r"^\s*" + re.escape(prefix) + r"([A-Za-z_][A-Za-z0-9_\.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$",
+    for m in re.finditer(r"^[ \t]*" + re.escape(prefix) + r"([A-Za-z_][A-Za-z0-9_\.]*)[ \t]*=[ \t]*([-+0-9.eE]+|nan|inf)[ \t]*$",
                          text, flags=re.M):
         out[m.group(1)] = float(m.group(2))
     return out

@@ -296,75 +296,201 @@ def test_analyse_wrong_pattern_fails():
         lane.analyse(t, y, other, T_DATA - 2 * UI, VDD)
 
 
-# the whole bench's figures, with the simulations replaced by synthetic waveforms
+# the whole bench's figures, with the simulations and the model replaced by synthetic ones
 
-FREE = 625.3e6          # the first pass's free-running ring
+FREE = 625.3e6          # the lane's free-running ring before the loop closes
 PASS1_PHASE = 0.3       # UI from the edge clocks to the data crossings in the first pass
-CHANNEL = 3e-9          # driver to sampler inputs
+CHANNEL = 0.63e-9       # driver to sampler inputs (the tt lane's first pass)
+LANE_EYE = 400.0        # the synthetic lane's eye
 
 
 def pass1_waves(d1):
-    bits = prbs.prbs_bits(7, 24, lane.SEED)
-    t = np.arange(0.0, d1 + 5e-9 + 30 * UI, DT)
+    """The first pass's four columns: sampler inputs, ck0, ck90, ck270."""
+    bits = prbs.prbs_bits(7, lane.FIRST_BITS, lane.SEED)
+    t = np.arange(0.0, d1 + 2e-9 + lane.FIRST_BITS * UI, DT)
     t0 = d1 + CHANNEL
-    starts = [t0 + n * UI for n in range(24)]
+    starts = [t0 + n * UI for n in range(len(bits))]
     smp = nrz(t, bits, starts, [0.2 if b else -0.2 for b in bits])
     edge0 = t0 - PASS1_PHASE * UI
-    y = np.zeros((len(t), len(lane.SIGS)))
-    y[:, 1] = smp
-    y[:, 2] = square(t, 0.37e-9, 1 / FREE)
-    y[:, 3] = square(t, edge0, 2 * UI)
-    y[:, 5] = square(t, edge0 + UI, 2 * UI)
+    return t, np.column_stack([smp, square(t, 0.37e-9, 1 / FREE), square(t, edge0, 2 * UI),
+                               square(t, edge0 + UI, 2 * UI)])
+
+
+def lane_waves(delay, t_on):
+    """The second pass: the synthetic lane, with ck0 free-running at FREE until the loop closes."""
+    t, y = synthetic_lane(t_data=delay + CHANNEL, phase0=0.02)
+    free = t < t_on - 0.3e-9
+    y[free, 2] = square(t[free], 0.37e-9, 1 / FREE)
+    # ck0 held low across the hand-over, so that no rising edge falls in it
+    y[(t >= t_on - 0.3e-9) & (t < t_on + 0.2e-9), 2] = 0.0
     return t, y
 
 
-def run_lane_main(monkeypatch, capsys, tmp_path, fc):
+def model_text(locked=625.0e6, eye=380.0):
+    return f"# start 0\nlocked_freq_hz = {locked:.6g}\nfcode_frozen = 70\nlane_code = 70\neye_mvppd = {eye:.6g}\n"
+
+
+class FakeModel:
+    def __init__(self, out, rc=0, err=""):
+        self.out, self.rc, self.err, self.calls = out, rc, err, []
+
+    def __call__(self, cmd, cwd, capture_output, text):
+        import types
+        self.calls.append(cmd)
+        assert cmd[1].endswith("model/run.py")
+        params = cmd[cmd.index("--params") + 1]
+        assert "ring" in __import__("json").load(open(params))
+        return types.SimpleNamespace(returncode=self.rc, stdout=self.out, stderr=self.err)
+
+
+def run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--lane",)):
     import sys
     import types
-    ctx = types.SimpleNamespace(dir=str(tmp_path), vdd=VDD, corner="tt", includes=lambda: "")
+    ctx = types.SimpleNamespace(dir=str(tmp_path), vdd=VDD, corner="tt", temp=27.0, includes=lambda: "")
     monkeypatch.setattr(lane.wk, "Context", lambda *a, **k: ctx)
-    monkeypatch.setattr(lane.ring, "table", lambda *a, **k: (None, np.array(fc), None))
-    monkeypatch.setattr(lane.wk, "run", lambda ctx, name, text: "bench-done")
+    monkeypatch.setattr(lane.blocks, "measure", lambda ctx, log: ({"ring": {"f_code_hz": list(fc)}},
+                                                                  (None, np.array(fc), None)))
+    monkeypatch.setattr(lane.subprocess, "run", model)
+    monkeypatch.setattr(lane.wk, "run", lambda ctx, name, text, progress=None: "bench-done")
     decks = {}
-    real_deck = lane.deck
+    real_deck, real_align = lane.deck, lane.align_deck
 
     def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
         decks[name] = dict(code=code, delay=delay, nbits=nbits, pd_en=pd_en, t_on=t_on)
         return real_deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on)
 
+    def align_deck(ctx, code, delay, nbits, tstop):
+        decks["lane_pass1"] = dict(code=code, delay=delay, nbits=nbits)
+        return real_align(ctx, code, delay, nbits, tstop)
+
     def read(path, ncols):
-        assert ncols == len(lane.SIGS)
         if path.endswith("lane_pass1.txt"):
+            assert ncols == 4
             return pass1_waves(decks["lane_pass1"]["delay"])
-        return synthetic_lane(t_data=decks["lane"]["delay"] + CHANNEL, phase0=0.02)
+        assert ncols == len(lane.SIGS)
+        return lane_waves(decks["lane"]["delay"], decks["lane"]["t_on"])
 
     monkeypatch.setattr(lane, "deck", deck)
+    monkeypatch.setattr(lane, "align_deck", align_deck)
     monkeypatch.setattr(lane.wk, "read_wrdata", read)
-    monkeypatch.setattr(sys, "argv", ["lane.py", "--lane"])
+    monkeypatch.setattr(sys, "argv", ["lane.py", *args])
     lane.main()
     return wk.figures(capsys.readouterr().out), decks
 
 
-@pytest.mark.parametrize("fc, code, residual", [
-    ([600e6, 618e6, 624.618e6, 632e6], 2, -0.06112),
-    ([600e6, 621e6, 626.0e6, 632e6], 2, 0.16),
+FC = [600e6, 618e6, 624.618e6, 632e6]
+
+
+@pytest.mark.parametrize("fc, locked, code", [
+    (FC, 625.4e6, 2),
+    (FC, 630.1e6, 3),
+    (FC, 617.0e6, 1),
+    ([600e6, 621e6, 626.0e6, 632e6], 626.9e6, 2),
 ])
-def test_lane_main_figures(monkeypatch, capsys, tmp_path, fc, code, residual):
-    fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, fc)
+def test_lane_main_figures(monkeypatch, capsys, tmp_path, fc, locked, code):
+    model = FakeModel(model_text(locked=locked))
+    fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, fc, model)
+    # the lane code is the table's code nearest the model's locked frequency, not rate/2
     assert fig["lane_code"] == code
-    assert fig["residual_pct"] == pytest.approx(residual, abs=2e-4)
+    assert decks["lane_pass1"]["code"] == code and decks["lane"]["code"] == code
+    assert fig["residual_pct"] == pytest.approx(100 * (fc[code] / 625e6 - 1), abs=2e-4)
     assert fig["table_err_pct"] == pytest.approx(100 * (FREE / fc[code] - 1), abs=2e-3)
+    # the model ran at 1.25 Gb/s in lane mode
+    cmd = model.calls[0]
+    assert cmd[cmd.index("--mode") + 1] == "lane"
+    assert float(cmd[cmd.index("--rate") + 1]) == lane.RATE
     # the second pass delays the data so that its crossings land on the edge clocks
     shift = (decks["lane"]["delay"] - decks["lane_pass1"]["delay"]) / UI
     assert shift == pytest.approx(1 - PASS1_PHASE, abs=0.005)
-    assert decks["lane_pass1"]["pd_en"] == 0 and decks["lane"]["pd_en"] == 1
+    assert decks["lane"]["pd_en"] == 1
     assert decks["lane"]["nbits"] == NBITS
     # the loop closes one UI before the first transition reaches the samplers
     first = decks["lane"]["delay"] + CHANNEL + lane.transitions(prbs.prbs_bits(7, 24, lane.SEED))[0] * UI
     assert decks["lane"]["t_on"] == pytest.approx(first - UI, abs=0.01 * UI)
     assert fig["errors"] == 0
     assert fig["bits"] == lane.CHECK_BITS
-    assert fig["eye_mvppd"] == pytest.approx(400.0, abs=0.5)
+    assert fig["eye_mvppd"] == pytest.approx(LANE_EYE, abs=0.5)
     assert fig["latency_ui"] == pytest.approx(LATENCY, abs=0.01)
     assert fig["align_ui"] == pytest.approx(0.02, abs=0.005)
     assert fig["walk_ui"] < 0.005
+
+
+@pytest.mark.parametrize("model_eye, err", [(380.0, 5.0), (430.0, 7.5), (200.0, 50.0), (LANE_EYE, 0.0)])
+def test_lane_main_eye_model_error(monkeypatch, capsys, tmp_path, model_eye, err):
+    fig, _ = run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(model_text(eye=model_eye)))
+    assert fig["model_eye_mvppd"] == pytest.approx(model_eye, abs=0.01)
+    assert fig["eye_model_err_pct"] == pytest.approx(err, abs=0.15)
+
+
+def test_lane_main_eye_model_error_of_a_closed_lane_eye(monkeypatch, capsys, tmp_path):
+    # a one amid ones and a zero amid zeros, each inside the hysteresis: no extra crossing, and
+    # the worst one sits 5 mV below the worst zero
+    lo, hi = lane.SETTLE_BITS + 4, lane.SETTLE_BITS + lane.CHECK_BITS - 4
+    one = [n for n in range(lo, hi) if BITS[n - 1] == BITS[n] == BITS[n + 1] == 1][0]
+    zero = [n for n in range(lo, hi) if BITS[n - 1] == BITS[n] == BITS[n + 1] == 0][0]
+    real = synthetic_lane
+
+    def closed_lane(**kw):
+        return real(ones={one: 0.02}, zeros={zero: 0.025}, **kw)
+
+    monkeypatch.setattr(__import__(__name__), "synthetic_lane", closed_lane)
+    try:
+        fig, _ = run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(model_text(eye=300.0)))
+    except SystemExit as e:
+        assert e.code != 0
+        return
+    assert fig["eye_mvppd"] == pytest.approx(-5.0, abs=0.5)
+    assert fig["eye_model_err_pct"] >= 100 * 300 / 5
+
+
+@pytest.mark.parametrize("out, rc", [
+    ("eye_mvppd = 380\n", 0),
+    ("locked_freq_hz = 6.254e8\n", 0),
+    ("locked_freq_hz = 6.2.54e8\neye_mvppd = 380\n", 0),
+    ("", 0),
+    ("# no figures\n", 0),
+    (model_text(), 1),
+])
+def test_lane_main_missing_or_bad_model_figure_fails(monkeypatch, capsys, tmp_path, out, rc):
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(out, rc, "model: lane never tracked"))
+    assert e.value.code == 1
+    assert "eye_model_err_pct" not in capsys.readouterr().out
+
+
+def test_lane_main_missing_model_script_fails(monkeypatch, capsys, tmp_path):
+    real = lane.os.path.exists
+    monkeypatch.setattr(lane.os.path, "exists", lambda p: False if p.endswith("model/run.py") else real(p))
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(model_text()))
+    assert e.value.code == 1
+
+
+def test_lane_main_too_few_free_periods_fail(monkeypatch, capsys, tmp_path):
+    # a ring that stays still before the loop closes gives no table_err_pct
+    def still(delay, t_on):
+        t, y = synthetic_lane(t_data=delay + CHANNEL, phase0=0.02)
+        y[t < t_on + 0.2e-9, 2] = 0.0
+        return t, y
+
+    monkeypatch.setattr(__import__(__name__), "lane_waves", still)
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(model_text()))
+    assert e.value.code == 1
+
+
+@pytest.mark.parametrize("rate", ["0.5e9", "1.25e9"])
+def test_model_main_runs_the_model_at_the_rate(monkeypatch, capsys, tmp_path, rate):
+    model = FakeModel("freq_err_ppm = 312\nlock_ui = 61234\neye_mvppd = 322.5\n")
+    fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, FC, model, args=("--model", "--rate", rate))
+    assert fig == {"freq_err_ppm": 312.0, "lock_ui": 61234.0, "eye_mvppd": 322.5}
+    cmd = model.calls[0]
+    assert cmd[cmd.index("--mode") + 1] == "model" and cmd[cmd.index("--rate") + 1] == rate
+    assert decks == {}
+
+
+@pytest.mark.parametrize("out, rc", [("", 0), ("# nothing\n", 0), ("freq_err_ppm = 312\n", 2)])
+def test_model_main_failing_model_fails(monkeypatch, capsys, tmp_path, out, rc):
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(out, rc), args=("--model",))
+    assert e.value.code == 1

@@ -64,6 +64,27 @@ def test_measure_f_ring_that_stops_after_settling_fails():
         ring.measure_f(t, ck, np.zeros(len(t)), VDD, "test")
 
 
+def test_measure_f_settle_and_min_cycles():
+    # three periods of settling and four counted, as the oscillator deck runs
+    f = 400e6
+    settle, tstop = ring.window(f)
+    t = np.arange(0, tstop, 2e-12)
+    ck = np.where(t < settle - 0.5 / f, clock(t, 150e6), clock(t, f, 0.21e-9))
+    fm, _ = ring.measure_f(t, ck, np.zeros(len(t)), VDD, "test", settle=settle, min_cycles=ring.COUNT_PERIODS)
+    assert fm == pytest.approx(f, rel=2e-5)
+    with pytest.raises(wk.BenchError):
+        ring.measure_f(t, ck, np.zeros(len(t)), VDD, "test")
+    with pytest.raises(wk.BenchError):
+        ring.measure_f(t, ck, np.zeros(len(t)), VDD, "test", settle=settle, min_cycles=ring.COUNT_PERIODS + 4)
+
+
+def test_window_of_a_known_frequency():
+    settle, tstop = ring.window(500e6)
+    assert settle == pytest.approx(ring.SETTLE_PERIODS * 2e-9, rel=1e-12)
+    assert tstop == pytest.approx((ring.SETTLE_PERIODS + ring.COUNT_PERIODS + 1) * 2e-9, rel=1e-12)
+    assert (ring.SETTLE_PERIODS, ring.COUNT_PERIODS) == (3, 4)
+
+
 # alpha and the table's curve
 
 @pytest.mark.parametrize("alpha", [0.92, 1.05])
@@ -114,13 +135,22 @@ def test_nearest_code(fc, target, code):
 
 # the figures of a whole ring bench run, on a synthetic clock generator
 
+T0 = 27.0
+
+
+def fake_ctx(tmp_path):
+    import types
+    return types.SimpleNamespace(dir=str(tmp_path), vdd=VDD, corner="tt", temp=T0, includes=lambda: "")
+
+
 class Synthetic:
     """A clock generator with f = k I^a e^(b (I - 1 mA)), so alpha = a + b I, a DAC whose
     codes step by a constant ratio except one wider step, and a proportional path whose
-    gain is off nominal by kp at one pstep."""
+    gain is off nominal by kp at one pstep. The ring's f moves by kv per volt and kt per
+    kelvin, the DAC's current by iv per volt and it per kelvin."""
 
     def __init__(self, b=40.0, wide_code=70, kp=(1.0, 1.0, 0.9, 1.0, 1.0), f00_drift=None,
-                 direct_err=(2e-4, -5e-4), icode_gain=0.0012):
+                 direct_err=(2e-4, -5e-4), icode_gain=0.0012, kv=0.0, kt=0.0, iv=0.0, it=0.0):
         self.a, self.b = 0.97, b
         self.i = 0.35e-3 * (1.8 / 0.35) ** (np.arange(128) / 127)
         self.i[wide_code:] *= 1.004
@@ -128,6 +158,7 @@ class Synthetic:
         self.f00_drift = f00_drift or {}
         self.direct_err = dict(zip((0, 127), direct_err))
         self.icode_gain = icode_gain
+        self.kv, self.kt, self.iv, self.it = kv, kt, iv, it
 
     def f(self, i):
         return 560e6 * (i / 1e-3) ** self.a * np.exp(self.b * (i - 1e-3))
@@ -136,7 +167,7 @@ class Synthetic:
         currents = np.exp(np.linspace(np.log(0.3e-3), np.log(2.0e-3), 12))
         return ring.Curve(currents, self.f(currents), 0.6 + 0.1 * currents / 1e-3)
 
-    def table(self, ctx, log=print, npts=12, refine=True):
+    def table(self, ctx, log=print, npts=8):
         curve = self.curve()
         return self.i.copy(), curve.freq(self.i), curve
 
@@ -146,22 +177,29 @@ class Synthetic:
 
     def dac_deck(self, ctx, points):
         out = []
-        for fc, ic, ps, ea, la, vr in points:
+        for p in points:
+            fc, ic, ps, ea, la, vr = p[:6]
+            v, temp = p[6:] if len(p) > 6 else (ctx.vdd, ctx.temp)
             i00 = self.i[fc] * (1 + (ic - 64) * self.icode_gain) * (1 + self.f00_drift.get((fc, ps), 0.0))
+            i00 *= 1 + self.iv * (v - VDD) + self.it * (temp - T0)
             # kp times the nominal step, split between early and late
             half = 0.5 * self.kp[ps] * (2.0 ** -ps / 80) / (1 + 1 / 32 + 1 / 80)
             out.append(i00 * (1 + (la - ea) * half))
         return np.array(out)
 
+    def osc_deck(self, ctx, currents, envs=None, name="ring_osc"):
+        envs = envs or [(ctx.vdd, ctx.temp)] * len(currents)
+        f = [self.f(i) * (1 + self.kv * (v - VDD) + self.kt * (temp - T0)) for i, (v, temp) in zip(currents, envs)]
+        return np.array(f), 0.6 + 0.1 * np.array(currents) / 1e-3
+
 
 def run_ring(monkeypatch, capsys, tmp_path, synthetic):
     import sys
-    import types
-    monkeypatch.setattr(ring.wk, "Context", lambda *a, **k: types.SimpleNamespace(
-        dir=str(tmp_path), vdd=VDD, corner="tt"))
+    monkeypatch.setattr(ring.wk, "Context", lambda *a, **k: fake_ctx(tmp_path))
     monkeypatch.setattr(ring, "table", synthetic.table)
     monkeypatch.setattr(ring, "check_deck", synthetic.check_deck)
     monkeypatch.setattr(ring, "dac_deck", synthetic.dac_deck)
+    monkeypatch.setattr(ring, "osc_deck", synthetic.osc_deck)
     monkeypatch.setattr(sys, "argv", ["ring.py", "--corner", "tt"])
     ring.main()
     return wk.figures(capsys.readouterr().out)
@@ -172,6 +210,13 @@ def current_at(synthetic, f):
     return brentq(lambda i: synthetic.f(i) - f, 0.2e-3, 3e-3)
 
 
+def test_ring_main_prints_every_figure(monkeypatch, capsys, tmp_path):
+    fig = run_ring(monkeypatch, capsys, tmp_path, Synthetic())
+    assert set(fig) == {"f_min_mhz", "f_max_mhz", "max_step_pct", "min_step_pct", "alpha_min",
+                        "alpha_max", "kp_ratio_min", "kp_ratio_max", "f00_spread_pct", "k_fi",
+                        "composite_err_pct", "df_dvdd_pct_per_v", "df_dtemp_ppm_per_k"}
+
+
 @pytest.mark.parametrize("b", [40.0, -40.0])
 def test_ring_main_alpha_over_the_half_rate_range(monkeypatch, capsys, tmp_path, b):
     s = Synthetic(b=b)
@@ -179,6 +224,13 @@ def test_ring_main_alpha_over_the_half_rate_range(monkeypatch, capsys, tmp_path,
     ends = [s.a + b * current_at(s, f) for f in (250e6, 625e6)]
     assert fig["alpha_min"] == pytest.approx(min(ends), abs=2e-3)
     assert fig["alpha_max"] == pytest.approx(max(ends), abs=2e-3)
+
+
+def test_alpha_range_outside_the_band_fails():
+    currents = np.exp(np.linspace(np.log(0.4e-3), np.log(1.9e-3), 8))
+    curve = ring.Curve(currents, 100e6 * currents / 1e-3, np.zeros(8))
+    with pytest.raises(wk.BenchError):
+        ring.alpha_range(curve)
 
 
 @pytest.mark.parametrize("wide_code", [20, 110])
@@ -233,12 +285,84 @@ def test_ring_main_k_fi(monkeypatch, capsys, tmp_path):
     assert fig["k_fi"] == pytest.approx(step / lsb, rel=1e-3)
 
 
-# the DAC decks' own checks
+@pytest.mark.parametrize("kv, kt", [(0.28, 1.287e-3), (-0.12, -0.6e-3), (0.0, 2e-3)])
+def test_ring_main_drift_of_the_ring(monkeypatch, capsys, tmp_path, kv, kt):
+    fig = run_ring(monkeypatch, capsys, tmp_path, Synthetic(kv=kv, kt=kt))
+    assert fig["df_dvdd_pct_per_v"] == pytest.approx(100 * kv, abs=2e-4)
+    assert fig["df_dtemp_ppm_per_k"] == pytest.approx(1e6 * kt, abs=2e-3)
 
-def fake_ctx(tmp_path):
-    import types
-    return types.SimpleNamespace(dir=str(tmp_path), vdd=VDD, corner="tt", includes=lambda: "")
 
+@pytest.mark.parametrize("iv, it", [(0.05, -2e-4), (-0.03, 3e-4)])
+def test_ring_main_drift_through_the_dac(monkeypatch, capsys, tmp_path, iv, it):
+    # the ring itself does not move: f moves by the DAC's current, through the ring's alpha
+    s = Synthetic(iv=iv, it=it)
+    fig = run_ring(monkeypatch, capsys, tmp_path, s)
+    i = s.i[ring.nearest_code(s.curve().freq(s.i), 0.625e9)]
+    dv, dt = ring.DRIFT_VDD, ring.DRIFT_TEMP
+    expect_v = (s.f(i * (1 + iv * dv)) - s.f(i * (1 - iv * dv))) / (2 * dv) / s.f(i)
+    expect_t = (s.f(i * (1 + it * dt)) - s.f(i * (1 - it * dt))) / (2 * dt) / s.f(i)
+    assert fig["df_dvdd_pct_per_v"] == pytest.approx(100 * expect_v, abs=2e-4)
+    assert fig["df_dtemp_ppm_per_k"] == pytest.approx(1e6 * expect_t, abs=2e-3)
+    assert abs(expect_v) > 0.01 and abs(expect_t) > 1e-4
+
+
+def test_ring_main_failing_deck_exits_non_zero(monkeypatch, capsys, tmp_path):
+    s = Synthetic()
+
+    def stopped(ctx, currents, envs=None, name="ring_osc"):
+        raise wk.BenchError("the ring does not oscillate at ideal current 1 mA")
+
+    s.osc_deck = stopped
+    with pytest.raises(SystemExit) as e:
+        run_ring(monkeypatch, capsys, tmp_path, s)
+    assert e.value.code == 1
+    assert "f_min_mhz" not in capsys.readouterr().out
+
+
+# gains and drift on their own (bench/blocks.py reads these)
+
+def gains_of(monkeypatch, tmp_path, s):
+    ctx = fake_ctx(tmp_path)
+    i1, fc, curve = s.table(ctx)
+    code = ring.nearest_code(fc, 0.625e9)
+    monkeypatch.setattr(ring, "dac_deck", s.dac_deck)
+    return ring.gains(ctx, fc, i1, curve, drift_code=code), code, curve
+
+
+@pytest.mark.parametrize("gain", [0.0012, 0.0021])
+def test_gains_ki_lsb(monkeypatch, tmp_path, gain):
+    s = Synthetic(icode_gain=gain)
+    g, code, curve = gains_of(monkeypatch, tmp_path, s)
+    i = s.i[code]
+    expect = (curve.freq(i * (1 + gain)) - curve.freq(i * (1 - gain))) / 2 / curve.freq(i)
+    assert g["ki_lsb"] == pytest.approx(expect, rel=1e-6)
+    # alpha times the current step, to first order
+    assert g["ki_lsb"] == pytest.approx(float(curve.alpha(i)) * gain, rel=1e-3)
+
+
+def test_gains_kp_at_each_rate_code(monkeypatch, tmp_path):
+    kp = (1.1, 1.0, 0.9, 1.05, 0.95)
+    s = Synthetic(kp=kp)
+    g, _, curve = gains_of(monkeypatch, tmp_path, s)
+    for r in ring.RATES:
+        c = g["codes"][r]
+        alpha = float(curve.alpha(s.i[c]))
+        nominal = [alpha * (2.0 ** -k / 80) / (1 + 1 / 32 + 1 / 80) for k in range(5)]
+        assert np.allclose(g["kp"][r], [x * n for x, n in zip(kp, nominal)], rtol=2e-3)
+    assert len(g["drift_points"]) == 4
+
+
+def test_drift_points_order(monkeypatch, tmp_path):
+    s = Synthetic(iv=0.05, it=-2e-4)
+    g, code, _ = gains_of(monkeypatch, tmp_path, s)
+    i = s.i[code]
+    (i1, v1, t1), (i2, v2, t2), (i3, v3, t3), (i4, v4, t4) = g["drift_points"]
+    assert (v1, v2, v3, v4) == (VDD + 0.05, VDD - 0.05, VDD, VDD)
+    assert (t1, t2, t3, t4) == (T0, T0, T0 + 10, T0 - 10)
+    assert [i1, i2, i3, i4] == pytest.approx([i * 1.0025, i * 0.9975, i * 0.998, i * 1.002], rel=1e-9)
+
+
+# the decks' own read-outs, with ngspice replaced by a fake that writes the tables
 
 def write_sweep(tmp_path, codes, currents):
     import os
@@ -260,20 +384,195 @@ def test_dac_sweep_wrong_codes_fail(monkeypatch, tmp_path, codes):
         ring.dac_sweep(fake_ctx(tmp_path), [0.7] * 128)
 
 
+def test_dac_sweep_holds_vring_on_the_curve(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text: decks.append(text) or "bench-done")
+    write_sweep(tmp_path, np.arange(128), np.full(128, 1e-3))
+    ring.dac_sweep(fake_ctx(tmp_path), Synthetic().curve())
+    line = [l for l in decks[0].splitlines() if l.startswith("bvr ")][0]
+    assert "pwl(i(vrm)," in line
+    values = [float(x) for x in line.split("pwl(i(vrm),")[1].rstrip(")").split(",")]
+    # vring = 0.6 + 0.1 I / mA on the synthetic curve
+    assert np.allclose(values[1::2], 0.6 + 0.1 * np.array(values[0::2]) / 1e-3, atol=2e-6)
+
+
+def dac_current(fcode, icode, pstep, ea, la, vdd, temp):
+    return 1e-3 * (1 + fcode / 100 + icode / 1e4 + pstep / 1e5 + 3e-3 * ea - 7e-3 * la) \
+        * (vdd / VDD) * (1 + 1e-3 * (temp - T0))
+
+
+def fake_dac_spice(monkeypatch, skip=()):
+    """Decodes each index's point from the deck's tables and writes its sweeps; the sweeps
+    that start at an index in `skip` are not written. Returns the decks run."""
+    import os
+    import re
+    decks = []
+
+    def run(ctx, name, text):
+        decks.append((name, text))
+        tables = {}
+        for m in re.finditer(r"^b(\w+) \w+ 0 v = pwl\(v\(idx\), (.*)\)$", text, flags=re.M):
+            x = [float(v) for v in m.group(2).split(",")]
+            tables[m.group(1)] = dict(zip((int(n) for n in x[0::2]), x[1::2]))
+        temp = re.search(r"^\.temp (\S+)$", text, flags=re.M)
+        temp = float(temp.group(1)) if temp else ctx.temp
+        for a, b in re.findall(r"^dc vidx (\d+) (\d+) 1$", text, flags=re.M):
+            a, b = int(a), int(b)
+            if a in skip:
+                continue
+            rows = []
+            for n in range(a, b + 1):
+                vdd = tables["vdd"][n]
+                code = {k: sum(int(round(tables[f"{k}{i}"][n] / vdd)) << i for i in range(w))
+                        for k, w in (("f", 7), ("i", 7), ("p", 3))}
+                rows.append((n, dac_current(code["f"], code["i"], code["p"], round(tables["ea"][n] / vdd),
+                                            round(tables["la"][n] / vdd), vdd, temp)))
+            np.savetxt(os.path.join(ctx.dir, f"dac_{a}.txt"), rows)
+        return "bench-done"
+
+    monkeypatch.setattr(ring.wk, "run", run)
+    return decks
+
+
+POINTS = [(111, 64, 0, 0, 0, 0.75), (111, 63, 0, 0, 0, 0.75), (112, 65, 3, 1, 0, 0.76),
+          (5, 64, 4, 0, 1, 0.62), (111, 64, 0, 0, 0, 0.75, VDD + 0.05, T0),
+          (111, 64, 0, 0, 0, 0.75, VDD - 0.05, T0), (111, 64, 0, 0, 0, 0.75, VDD, T0 + 10),
+          (111, 64, 0, 0, 0, 0.75, VDD, T0 - 10)]
+
+
+def expected(points):
+    return [dac_current(*p[:5], *(p[6:] if len(p) > 6 else (VDD, T0))) for p in points]
+
+
+def test_dac_deck_reads_every_point(monkeypatch, tmp_path):
+    decks = fake_dac_spice(monkeypatch)
+    got = ring.dac_deck(fake_ctx(tmp_path), POINTS)
+    assert np.allclose(got, expected(POINTS), rtol=1e-9)
+    # the corner's temperature first and without a .temp line, each other in a deck of its own
+    assert [n for n, _ in decks] == ["ring_dac", "ring_dac_t1", "ring_dac_t2"]
+    assert ".temp" not in decks[0][1]
+    assert ".temp 17\n" in decks[1][1] and ".temp 37\n" in decks[2][1]
+
+
 def test_dac_deck_missing_point_fails(monkeypatch, tmp_path):
-    points = [(111, 64, k, 0, 0, 0.75) for k in range(3)]
-    monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text:
-                        "iring_0 = 1e-3\niring_2 = 1.1e-3\nbench-done\n")
+    # the points at 37 C are index 6, a sweep of its own
+    fake_dac_spice(monkeypatch, skip=(6,))
     with pytest.raises(wk.BenchError):
-        ring.dac_deck(fake_ctx(tmp_path), points)
-    monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text:
-                        "iring_0 = 1e-3\niring_1 = 1.05e-3\niring_2 = 1.1e-3\nbench-done\n")
-    assert np.allclose(ring.dac_deck(fake_ctx(tmp_path), points), [1e-3, 1.05e-3, 1.1e-3])
+        ring.dac_deck(fake_ctx(tmp_path), POINTS)
+
+
+def test_dac_deck_never_reads_a_table_of_an_earlier_run(monkeypatch, tmp_path):
+    import os
+    fake_dac_spice(monkeypatch)
+    ring.dac_deck(fake_ctx(tmp_path), POINTS)
+    assert os.path.exists(os.path.join(tmp_path, "dac_6.txt"))
+    fake_dac_spice(monkeypatch, skip=(6,))
+    with pytest.raises(wk.BenchError):
+        ring.dac_deck(fake_ctx(tmp_path), POINTS)
+
+
+def test_dac_deck_garbled_table_fails(monkeypatch, tmp_path):
+    import os
+    fake_dac_spice(monkeypatch)
+    real = ring.wk.run
+
+    def run(ctx, name, text):
+        real(ctx, name, text)
+        with open(os.path.join(ctx.dir, "dac_0.txt"), "a") as fh:
+            fh.write("3 1.0e-3.2\n")
+        return "bench-done"
+
+    monkeypatch.setattr(ring.wk, "run", run)
+    with pytest.raises(ValueError):
+        ring.dac_deck(fake_ctx(tmp_path), POINTS)
+
+
+def test_temp_groups_corner_first():
+    import types
+    ctx = types.SimpleNamespace(temp=27.0)
+    assert ring.temp_groups(ctx, [37.0, 27.0, 17.0, 27.0, 37.0]) == [
+        (27.0, [1, 3]), (17.0, [2]), (37.0, [0, 4])]
+
+
+def fake_osc_spice(monkeypatch, f_of, stop_at=None):
+    """Writes ck0 at f_of(I, vdd, temp) for every transient of the deck."""
+    import os
+    import re
+    decks = []
+
+    def run(ctx, name, text):
+        decks.append((name, text))
+        temp = re.search(r"^\.temp (\S+)$", text, flags=re.M)
+        temp = float(temp.group(1)) if temp else ctx.temp
+        for i, v, tstop, out in re.findall(r"alter ir dc=(\S+)\nalter vdd dc=(\S+)\ntran 5p (\S+) 0 20p\n"
+                                           r"wrdata (\S+) v\(ck0\) v\(vring\)", text):
+            i, v, tstop = float(i), float(v), float(tstop)
+            t = np.arange(0, tstop, 2e-12)
+            ck = clock(t, f_of(i, v, temp), 0.07e-9) * v / VDD
+            if stop_at is not None and abs(i - stop_at) < 1e-9:
+                ck[t > 0.3 * tstop] = 0.0
+            np.savetxt(os.path.join(ctx.dir, out), np.column_stack([t, ck, t, 0.6 + 0.1 * i / 1e-3 + 0 * t]))
+        return "bench-done"
+
+    monkeypatch.setattr(ring.wk, "run", run)
+    return decks
+
+
+def ring_f(i, v, temp):
+    # above the deck's low guess of f, by 10 to 20 %
+    return 1.1 * ring.HZ_PER_AMP * i * (1 + 0.28 * (v - VDD)) * (1 + 1.3e-3 * (temp - T0))
+
+
+def test_osc_deck_reads_f_and_vring(monkeypatch, tmp_path):
+    fake_osc_spice(monkeypatch, ring_f)
+    currents = np.array([0.43e-3, 1.1e-3, 2.0e-3])
+    f, vr = ring.osc_deck(fake_ctx(tmp_path), currents)
+    assert np.allclose(f, [ring_f(i, VDD, T0) for i in currents], rtol=2e-5)
+    assert np.allclose(vr, 0.6 + 0.1 * currents / 1e-3, atol=1e-9)
+
+
+def test_drift_of_a_known_ring(monkeypatch, tmp_path):
+    decks = fake_osc_spice(monkeypatch, ring_f)
+    i = 1.6e-3
+    points = [(i, VDD + 0.05, T0), (i, VDD - 0.05, T0), (i, VDD, T0 + 10), (i, VDD, T0 - 10)]
+    df_dvdd, df_dtemp, f0 = ring.drift(fake_ctx(tmp_path), 111, i, points)
+    assert f0 == pytest.approx(ring_f(i, VDD, T0), rel=2e-5)
+    assert df_dvdd == pytest.approx(0.28, abs=2e-4)
+    assert df_dtemp == pytest.approx(1.3e-3, abs=2e-6)
+    assert [n for n, _ in decks] == ["ring_drift", "ring_drift_t1", "ring_drift_t2"]
+
+
+def test_osc_deck_stopped_ring_fails(monkeypatch, tmp_path):
+    fake_osc_spice(monkeypatch, ring_f, stop_at=1.1e-3)
+    with pytest.raises(wk.BenchError):
+        ring.osc_deck(fake_ctx(tmp_path), np.array([0.43e-3, 1.1e-3, 2.0e-3]))
+
+
+def test_osc_deck_missing_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text: "bench-done")
+    with pytest.raises(OSError):
+        ring.osc_deck(fake_ctx(tmp_path), np.array([1e-3]))
 
 
 def test_table_code_without_current_fails(monkeypatch, tmp_path):
     currents = 0.466e-3 * 1.0105 ** np.arange(128)
     currents[40] = 0.0
+    s = Synthetic()
+    monkeypatch.setattr(ring, "osc_deck", s.osc_deck)
     monkeypatch.setattr(ring, "dac_sweep", lambda ctx, vring: currents)
     with pytest.raises(wk.BenchError):
         ring.table(fake_ctx(tmp_path))
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.2])
+def test_table_current_outside_the_measured_span_fails(monkeypatch, tmp_path, scale):
+    lo, hi = ring.OSC_CURRENTS[:2]
+    currents = np.exp(np.linspace(np.log(lo * 1.01), np.log(hi * 0.99), 128)) * scale
+    s = Synthetic()
+    monkeypatch.setattr(ring, "osc_deck", s.osc_deck)
+    monkeypatch.setattr(ring, "dac_sweep", lambda ctx, vring: currents)
+    with pytest.raises(wk.BenchError):
+        ring.table(fake_ctx(tmp_path), log=lambda s: None)
+    monkeypatch.setattr(ring, "dac_sweep", lambda ctx, vring: currents / scale)
+    i1, fc, curve = ring.table(fake_ctx(tmp_path), log=lambda s: None)
+    assert np.allclose(fc, s.f(currents / scale), rtol=1e-4)

@@ -38,10 +38,19 @@ def test_figures_garbled_number_fails():
         wk.figures(open(case("figures_garbled.log")).read())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: an empty value takes the number on the "
-                   "next line, since the pattern's spaces after '=' also match a line break")
 def test_figures_empty_value_is_not_read_from_the_next_line():
     assert "offset_mv" not in wk.figures("offset_mv = \n1.25\nbench-done\n")
+    assert "offset_mv" not in wk.figures("offset_mv =\n\n-2.5\n")
+
+
+def test_figures_name_and_value_on_separate_lines_are_not_read():
+    assert wk.figures("offset_mv\n= 1.25\n") == {}
+    assert wk.figures("k_fi\n=\n24\n") == {}
+
+
+def test_figures_spaces_and_tabs_on_the_line():
+    fig = wk.figures("\t k_fi\t=\t23.994 \t\n  eye_mvppd=322.8\n")
+    assert fig == {"k_fi": 23.994, "eye_mvppd": 322.8}
 
 
 def test_figures_prefix():
@@ -159,3 +168,50 @@ def test_run_fails_on_a_bad_log(monkeypatch, tmp_path, out, err, rc):
     fake_ngspice(monkeypatch, out, err, rc)
     with pytest.raises(wk.BenchError):
         wk.run(context(tmp_path), "deck", "title\n.end\n")
+
+
+@pytest.mark.parametrize("after, ok", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", True),
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n", False),
+    ("f = 1\n", False),
+])
+def test_run_singular_matrix_passes_only_when_gmin_stepping_completes(monkeypatch, tmp_path, after, ok):
+    fake_ngspice(monkeypatch, "Warning: singular matrix:  check node xpi.v045\n" + after + "bench-done\n")
+    if ok:
+        wk.run(context(tmp_path), "deck", "title\n.end\n")
+    else:
+        with pytest.raises(wk.BenchError):
+            wk.run(context(tmp_path), "deck", "title\n.end\n")
+
+
+def test_run_singular_matrix_far_from_gmin_stepping_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "Warning: singular matrix:  check node vring\n" + "x = 1\n" * 8
+                 + "Note: Dynamic gmin stepping completed\nbench-done\n")
+    with pytest.raises(wk.BenchError):
+        wk.run(context(tmp_path), "deck", "title\n.end\n")
+
+
+def fake_popen(monkeypatch, out, rc=0):
+    import io
+    import types
+
+    def popen(cmd, cwd, stdout, stderr):
+        return types.SimpleNamespace(stdout=io.BytesIO(out.encode()), wait=lambda: rc)
+
+    monkeypatch.setattr(wk.subprocess, "Popen", popen)
+
+
+def test_run_with_progress_reports_and_returns_the_log(monkeypatch, capsys, tmp_path):
+    out = "".join(f"Reference value :  {t:.5e}\n" for t in np.arange(1, 11) * 1e-9) + "eye = 3\nbench-done\n"
+    fake_popen(monkeypatch, out)
+    text = wk.run(context(tmp_path), "lane", "title\n.end\n", progress=("second pass", 10e-9))
+    assert wk.figures(text) == {"eye": 3.0}
+    assert "second pass" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("out, rc", [("eye = 3\n", 0), ("eye = 3\nbench-done\n", 1),
+                                     ("doAnalyses: TRAN:  Timestep too small\nbench-done\n", 0)])
+def test_run_with_progress_fails_on_a_bad_log(monkeypatch, tmp_path, out, rc):
+    fake_popen(monkeypatch, out, rc)
+    with pytest.raises(wk.BenchError):
+        wk.run(context(tmp_path), "lane", "title\n.end\n", progress=("second pass", 10e-9))

@@ -221,3 +221,600 @@ them (deck or bench, corner). Newest work last within each block.
 - With cfd_en = 0 the block opens its ibias input (the wk_bias mirror output then sits at vdd with
   no current) and holds the fc_up flags; the logic must read fc_up only while enabled and pulse
   cfd_clr after enabling.
+
+## Logic (rtl/)
+
+
+- **The integral path peaked the jitter transfer** (model/run.py --mode model at 1.25 Gb/s,
+  `--ki 4`: |H| 2.22 at 0.55 x rate/1000, jtf_peak_db 6.9, jtf_bw_ratio 0.967). The reset ki =
+  4 put the integral zero at 0.86 to 0.89 of the tracking bandwidth, not the 1/20 of an earlier
+  hand estimate, and the −3 dB point only passed because the peak pushed it out. Fix: reset
+  ki = 1, zero at 0.11 of the bandwidth (figures in doc/model.md).
+- **One re-centring weight could not fit the banded DAC.** With k_fi 25 the −40 -> 85 °C drift
+  case re-centred at 110 -> 111 (a 22.0 LSB step) with 3 LSBs left over and the phase moved
+  0.48 UI p-p; with ki = 1 the same case with one weight of 25 or of 22 lost lock and restarted
+  (1356 PRBS errors with 25), because the slower integral path cannot absorb the leftover before
+  the phase slips (model drift case alone). Fix: k_fi_down beside k_fi, chosen by the move's
+  direction and the hand-over's sign, written by the host at the frozen code. The case then
+  gave 0.106 UI p-p.
+- **The host's first weights came from the data rate.** Before lock the model's host wrote the
+  weight of the step that contains rate/2, which a referenceless receiver cannot know, so the
+  frequency error at lock rested on it. Fix: the host takes the hand-over's weights from the
+  codes it reads during the fine search (Host, step 1). The figures did not move (Real-number
+  model, Results).
+- **Setup paths in wk_sequencer at -0.41 and -0.95 ns in the pre-layout estimate.** The
+  hand-over's product shifted the remainder by a 3-bit count (a barrel shift behind a counter
+  driving 20 loads), and the integral add tested its upper clamp on the sum, so two carry chains
+  ran in series ahead of an 18-bit select. The first was -0.41 ns; after the product was
+  rewritten, the integral add came out at -0.95 ns, having passed at +0.16 to +0.35 ns in
+  earlier syntheses of the same logic. Fixes: the product shifts a term register and the
+  weight one bit a word, and the clamp is tested in parallel on acc_i plus the step less the
+  top, a bound registered with the step. The estimate then gave +1.06 ns.
+- **A first recentre_weights test lost lock** (tb_logic, weights 20 and 28 against the bench
+  ring's 24): the 4 LSB error (0.18 %) is beyond what the proportional path at pstep 4 holds
+  while the integral path at ki = 1 catches up, so the loop slipped and restarted. The test
+  now uses 23 and 25, which still tells the two registers apart.
+
+- **Icarus could not elaborate the fine detector** (`iverilog -g2012`: variable index into a
+  two-dimensional packed array). The run searches were written on flat vectors with indexed part
+  selects.
+- **Reset test showed unknown outputs at the first edge** (tb_reset, 18 failures). The bench
+  started with the resets low by declaration, so no falling edge reached the asynchronous
+  resets. The bench now asserts both resets at 0.1 ns.
+- **A reset-test check on fcode failed once the register map moved** (tb_reset,
+  `fcode_after_release`). Random APB writes include restarts, so the code after release depends
+  on the stimulus. The check became "the sequencer leaves its reset state".
+- **Setup paths far over 9 ns in the pre-layout estimate** (sequencer -5.03 ns, PRBS checker
+  -9.17 ns, fine detector -2.05 ns). Causes: the restart decision fanned out to every register
+  of the sequencer in the same word; the checker compared, counted and added in one word; the
+  lock rule added and compared its window totals in one word; the integral step, the ramp and
+  the saturating add were in series; the handover multiplied and added in one word. Fixes: the
+  restart takes effect a word later, the checker and the lock rule are pipelined, the integral
+  and fine steps are registered, and the handover's product is formed by shift and add, one
+  bit of k_fi a word, while the lock's quiet window holds the accumulator still. The estimate
+  then gave the figures above.
+- **A bus reset alone would have read as commands** (found on reading the handshake; shown by
+  tb_logic `bus_reset_alone` on a copy with the command counts on `presetn`: under_range cleared
+  and the loop restarted). The wck side compares the command counts with their last value, and
+  `presetn` set them back to 0. The counts and the control handshake now reset with `rst_n`
+  (synchronised to `pclk`) only.
+
+## Real-number model (model/)
+
+
+- **All random draws of a stream were equal.** The generator's state was passed to its function
+  as an `inout` argument, and in Verilator's build its update never came back, so RJ became a
+  constant shift of 0.43 UI and sampler noise a constant offset. The loop then locked with the
+  D samples near the crossings (eye 46 mVppd), and the bandwidth did not move when RJ was doubled
+  (model/run.py --mode model at 1.25 Gb/s, stand-in parameters). Fix: the three streams' states
+  live in a module array that the function updates directly.
+- **The UI count jumped at a rate step** (t·rate(t)), so the stop rule fired at the step and
+  0.8 -> 1.0 Gb/s read as a lock at 0.8 of the new rate (--logic-cases). Fix: UI are accumulated
+  a period at a time.
+- **No data never set no_data with the input at 0 V differential.** The untrimmed sampler offsets
+  (2 to 5 mV) and 2 mV of noise toggle the data samples, so transitions keep coming
+  (--logic-cases, case R10). The review's case is an idle line at a level, which the model now
+  uses (all zeros and all ones, both pass). A line idling at 0 V is open: a loss-of-signal that
+  counts sampled transitions cannot see it. In the model the logic then sets `under_range` at
+  code 0 and holds (Logic, section Sequencer, No data), and the receiver relies on the driving
+  module's squelch or loss-of-signal output.
+- **The integral path peaked the jitter transfer.** With the logic's former reset ki = 4 the
+  integral zero lay at 0.86 to 0.89 of the bandwidth (model/budget.py at the three rates),
+  against the 1/5 the phase loop needs, and |H| reached 2.2 to 2.4 at 0.55 x rate/1000
+  (1.25 Gb/s, seeds 5 to 8, jtf_bw_ratio 0.947 to 0.968). The rows passed only because the
+  peaking moved the −3 dB point out. Fix: reset ki = 1 (zero at 0.11 of the bandwidth, near
+  rate/10000). The model prints jtf_peak_db over two more tones below the sweep, because with
+  the zero that low the largest |H| can lie at or below the sweep's lowest tone (table above).
+- **A re-centring across an unequal code step costs up to half a UI.** The banded DAC's steps
+  differ from code to code (in the stand-in 1.01 % at 110 -> 111 and 1.17 % at 111 -> 112, k_fi
+  22.0 and 25.4), but the logic moves acc_i by one k_fi for every code. With k_fi 25 the case
+  −40 -> 85 °C re-centred at 110 -> 111 with 3 LSB (0.14 %) left over, more than the tracking
+  step holds (about 0.04 %), and the phase moved 0.48 UI p-p (--logic-cases, passing by a small
+  margin). With k_fi set to 22 the same case restarted at the 111 -> 112 band edge and counted
+  288 PRBS errors (model/cases.py drift case alone). The real table at tt has steps of 0.97 to
+  1.15 %, so k_fi runs from about 21 to 25. At ki = 1 one weight of 25 or 22 made the case
+  restart (1356 PRBS errors with 25). Fix: the logic has k_fi for a move up and k_fi_down for a
+  move down, and the model's host writes both from the table at the code it reads back; the
+  case then gave 0.106 UI p-p with no error (--logic-cases).
+- **The hand-over took the wrong step's weight at a band edge.** With the weights of the code
+  nearest rate/2 written before lock, a start at 0.50262 Gb/s (rate/2 at code 23.50, on the
+  1.20 % step 23 -> 24) froze at 24 with r = −0.5 and took k_fi_down of code 23 (22 LSBs, the
+  step 22 -> 23) instead of 25.6, so freq_err_ppm was 1114 (`--mode model --rate 0.5e9`). Fix:
+  before lock both weights were those of the step that contains rate/2, which a hand-over on
+  either side of it crosses; the figure became 417.
+- **That fix used the data rate.** The weights written before lock came from rate/2, which a
+  referenceless receiver does not know, so the frequency error at lock rested on knowledge the
+  host cannot have. Fix: the host takes the step from the codes it reads during the fine
+  search (Design). The figures at the three rates did not move (Results). At each of the 16
+  starts at 1.25 and 0.5 Gb/s the search gave the step that rate/2 lies in, where the rounded
+  weights of the two rules agree. tests/model checks the search's word at 0.50264 Gb/s (rate/2
+  midway in the step 23 -> 24).
+
+## Acquisition clocks and samplers (xschem/wk_pi.sch, the third demux stream)
+
+- **A passive interpolator could not hold CK45 within 0.25 ± 0.06 UI over the corners.** The first
+  form integrated a weighted mix of CK270 and CK0 on an RC node (poly resistors, MIM capacitor) and
+  restored it with a self-biased inverter chain. The integrator's crossing is a fixed fraction of
+  the period, but the restoring chain adds 240 to 300 ps that move with the corner, so CK45 fell at
+  0.316, 0.407 and 0.532 UI at ff, tt and ss (625 MHz, prototype decks in build/pi). A fixed delay
+  also moves with the rate, since it is a larger part of a short UI. Fix: a delay-locked form. The
+  CK180 fall (the CK0 instant) passes a starved stage whose control is integrated until the CK45
+  rise sits midway between the CK0 and CK90 rises.
+- **The first detector locked CK45 at 0.215 UI** (tt, 625 MHz). It compared the overlaps of CK45
+  with CK0 and with CK90, which include falling edges, so it locks at 0.25 + D0 - D45 and the 53 %
+  duty of that delay line moved it by 0.033 UI. Fix: windows bounded by rising edges only,
+  UP = CK0 and not CK45, DN = CK45 and not CK90.
+- **Buffers on the reference clocks alone shifted the lock by their own delay** (0.13 UI at ss).
+  Fix: every detector input passes the same gates (a NAND with acq_en, then an inverter where the
+  window starts), so the gate delays cancel between UP and DN.
+- **The detector's averages sat at 1.58 V, where the OTA's NMOS pair left its saturation**, and the
+  loop stopped with 0.23 V of error at its input (tt). Fix: each average is halved by a resistive
+  divider to about 0.8 V.
+- **The first divider (res_xhigh_po) stopped the lane's ring drift deck** with
+  "Error: 1.87251e+241, 2 out of range for ^" in the resistor's voltage-coefficient term during an
+  operating point (bench/lane.py, blocks stage, tt). A divider of long NMOS channels instead moved
+  the common mode to the wrong side and the OTA stayed off. Fix: res_high_po, whose model is a
+  plain resistor.
+- **With acq_en at 1 from the operating point, CK225 could stall** (vc at 0.38 V, no edges, and a
+  stuck output reads as early to the detector, which then slows the line further). Fix: small
+  floor currents in parallel with both starve devices, so the line always passes edges; while
+  acq_en is low vc is preset to vdd, so an enable locks from the early side.
+- **The loop took over a microsecond to lock** with 0.8 pF of integrating capacitance. Fix: 0.3 pF,
+  which locks in about 350 ns at tt (prototype).
+- **The off-power measure of bench/tb_pi.sp failed its own check at ff**: acq_en low, the clocks
+  still toggling the input gates pushed 44 nA back into the block's supply, and the check took a
+  positive current for an unread measure. Fix: the preset is 1 A and the check is against 0.5 A.
+
+### Figures
+
+bench/tb_pi.sp at 625 MHz (ring on the lane's clock buffers and loads, 550 to 650 ns after the
+enable):
+
+| Corner | ck45_ui | ck225_ui | duty45 | on (uW) | off (uW) |
+|---|---|---|---|---|---|
+| tt | 0.254 | 0.264 | 0.502 | 371 | 0.012 |
+| ss | 0.255 | 0.278 | 0.487 | 393 | 0.13 |
+| ff | 0.252 | 0.260 | 0.501 | 389 | -0.08 |
+
+The third stream in bench/tb_demux.sp (tt): 0 errors in 274 checked bits, latency 10.08 UI,
+setup 3.21 ns and hold 3.14 ns at the logic's capture, demux 581 uW (410 uW with two streams). The
+demux bench took 307 s against 175 s with two streams.
+
+Over the ring's range (tt, bench/tb_pi.sp): 0.251 / 0.258 UI (ck45 / ck225) at 401 MHz, but 0.161 /
+0.171 UI at 251 MHz, still so after 1.2 us. At 251 MHz the control sits at its floor (0.1 V) and
+the delay stops at the 322 ps that the floor currents allow, so CK45 leaves the budget below a
+ring of about 300 MHz (0.6 Gb/s). Open: smaller floor currents or more capacitance on the starved
+node, checked against the fastest delay needed at ss and 625 MHz (0.255 UI, vc near 1.6 V).
+
+The lane with the acquisition pair (python3 bench/lane.py --lane --corner tt, code 111): the
+bench stopped at its free-running ring check after the second pass; analysed from that run's
+waveforms with the bench's own analysis: 0 errors in 128 bits, eye 318.5 mVppd, latency 10.60 UI,
+energy 7.66 pJ/bit, walk 0.048 UI.
+
+## Simulation cost of the benches
+
+The figures below are CPU time of one core (user + system, from `/usr/bin/time` or the
+process's own accounting of its children) on this machine while other jobs shared its eight
+cores, so they carry about 20 % of noise. ngspice's own timers in `rusage` count wall time and
+were read only as shares within one run. Every run is at tt; the run folders are under
+build/cost/ and build/sim/.
+
+### Where the time went
+
+One ngspice start of the whole lane deck (wavkeel_rx, 2614 devices) costs 190 s before the
+first time point: 151 s of subcircuit and parameter expansion and 36 s of netlist parsing
+(build/cost/prof/p0, 15 ns window, ngspice rusage). Every kit transistor is a subcircuit whose
+model cards depend on the instance's own width, so each instance gets its own copy of every
+bin (2.2 GB of memory for the lane). The device count, not the circuit's activity, sets this.
+
+| Block | Devices | Share |
+|---|---|---|
+| wk_demux (kit cells) | 890 | 34 % |
+| wk_cfd (kit cells, powered down in the lane) | 507 | 19 % |
+| wk_alexpd (kit cells) | 348 | 13 % |
+| wk_iprop | 302 | 12 % |
+| wk_idac_f | 268 | 10 % |
+| samplers, ring, buffers, DACs' rest, front end | 299 | 12 % |
+
+The transient then cost 7.1 CPU-s per simulated ns: 1546 time points in 15 ns, so the 10 ps step
+ceiling set nearly every step, 4.1 Newton iterations a point, and 65 % of the time in device
+evaluation, 21 % in LU factorisation (SPARSE). The landed lane simulated 48 ns in its first pass
+and 193 ns in its second, which with the two starts and the ring table is the 49 CPU-minutes of
+the run below.
+
+The ring table's DAC sweep took 189 CPU-s for 128 codes: 59 323 Newton iterations, 463 a code,
+because each code fell back to gmin stepping. The cause is a set of nodes in wk_iprop and
+wk_idac_i (the steered-off branches, xp.axa*, xp.bsa*, xi.a*) that sit at 1.19 V held by leakage
+alone. A larger iteration limit (itl2 = 300) doubled the count. Lone operating points, as the
+gains at the rate codes were measured, took 300 to 770 iterations each. The oscillator
+transients counted 14 periods after 12 ns of settling at 5 ps steps, although the kicked ring
+settles to 1e-4 within three periods (build/sim/lane/tt/osc_*.txt of the landed run).
+
+### What was changed
+
+| Lever | Effect (tt) |
+|---|---|
+| ngspice's `skywaterpdk` switch on every bench command (`-D skywaterpdk`) | setup of the lane deck 156 -> 52 CPU-s; currents identical to 7 digits |
+| lane: KLU, step ceiling 20 ps (was SPARSE, 10 ps) | 808 points in 15 ns, 4098 iterations (was 1546, 6403) |
+| lane: data from 6 ns (was 24 ns), 24 tail bits (was 40), first pass 22 bits plus 2 ns | simulated 26 + 162 ns (was 48 + 193) |
+| ring and blocks: oscillator at 8 currents, 3 periods settling and 4 counted, 20 ps ceiling | f within 0.03 % of 5 ps steps, as in the lane |
+| lane: first pass on the clock generator (with the ring bench's clock loads) and the front end apart, 2 decks in one run | 1 start of 1000 devices instead of 2600 |
+| drift points at other temperatures in decks of their own (`.temp`) | see the failure below |
+| DAC decks: 1e11 ohm from every node to ground (`rshunt`) | iterations 600 -> 140 a code; currents +3.5e-5, uniform |
+| DAC sweep: one pass, vring held by a source that follows the current (was two sweeps) | one sweep saved |
+| composite check and oscillator windows from the expected frequency (was 12 ns + 14 periods) | code 0 check 45 ns (was 118 ns) |
+| gains and drift points as one DC sweep of an index (was one operating point each) | 21 CPU-s (was about 60) |
+
+Rejected: `bypass = 1` made the lane's ring stop after two periods (build/cost/lane_klu40_bp);
+a 40 ps ceiling ran the ring 0.10 % slow at 618 MHz and 0.19 % at 736 MHz against 5 ps steps:
+
+| Step ceiling | 196 MHz | 400 MHz | 618 MHz | 736 MHz | CPU-s, 4 transients |
+|---|---|---|---|---|---|
+| 5 ps | 0 | 0 | 0 | 0 | 43.3 |
+| 10 ps | -0.0008 % | -0.0018 % | -0.0042 % | -0.0067 % | 25.2 |
+| 20 ps | -0.0067 % | -0.0090 % | -0.0214 % | -0.0293 % | 15.3 |
+| 40 ps | -0.0227 % | -0.0423 % | -0.1002 % | -0.1939 % | 9.3 |
+
+(build/cost/osctest.py, ring and buffers on an ideal current, loaded as in the lane.)
+
+### Composite ring table against direct transients at every band edge (review R7)
+
+`python3 bench/ring.py --corner tt --edges` ran the whole clock generator by transient at codes
+0 and 127 and on both sides of the 15 band edges (32 codes, 1516 CPU-s, once). The composite
+table agrees within 0.0012 to 0.0049 % at every one of them (limit 0.1 %); the worst is code 64.
+The composite sits above the direct value by 0.002 to 0.005 % at every code, which is the
++3.5e-5 that the DAC decks' shunt resistance adds to the current.
+
+| Codes | Composite against direct |
+|---|---|
+| 0, 7, 8, 15, 16 | 0.0027, 0.0029, 0.0036, 0.0037, 0.0040 % |
+| 23, 24, 31, 32, 39, 40 | 0.0039, 0.0039, 0.0037, 0.0039, 0.0037, 0.0038 % |
+| 47, 48, 55, 56, 63, 64 | 0.0039, 0.0040, 0.0039, 0.0041, 0.0039, 0.0049 % |
+| 71, 72, 79, 80, 87, 88 | 0.0039, 0.0048, 0.0045, 0.0039, 0.0040, 0.0035 % |
+| 95, 96, 103, 104, 111, 112 | 0.0029, 0.0029, 0.0024, 0.0030, 0.0020, 0.0017 % |
+| 119, 120, 127 | 0.0012, 0.0018, 0.0022 % |
+
+The same run gave f_min 195.83 MHz, f_max 737.43 MHz, steps 0.9722 to 1.1481 %, alpha 0.988 to
+0.998, kp_ratio 0.9983 to 0.9992, k_fi 23.994, df/dvdd 28.0 %/V and df/dT 1287 ppm/K at code 111.
+
+### Failures met
+
+- **bypass = 1 stopped the lane's ring** (build/cost/lane_klu40_bp, first pass: "only 2 ring
+  periods"). ngspice's device bypass keeps a device's last linearisation while its terminal
+  voltages move less than the tolerances, which the slowly starting ring never exceeds. Not used.
+- **Temperature changed inside a run made the interpolator's resistors diverge**: the drift points
+  at 37 and 17 C by `option temp` in the oscillator deck stopped with "1.87e+241, 2 out of range
+  for ^" in xpi.xrg9_45.brbody (build/sim/lane/tt/ring_drift.log, once wk_pi joined the ring's
+  clock loads). Fix: every temperature other than the corner's runs as a deck of its own with its
+  `.temp` line (ring.temp_groups). Its operating point then reports a singular matrix at
+  xpi.v045 in the first Newton attempt and converges by gmin stepping, so wk.run now passes that
+  one warning when gmin stepping completes right after it; any other singular matrix still fails
+  the run. df/dT came out 1286.5 ppm/K this way against 1287.6 by `option temp` before wk_pi.
+- **Lone DAC operating points gave k_fi 23.856** where the sweep gives 23.994 and the landed
+  bench 24.0 (build/sim/blocks/tt, first blocks run): the operating points that restart from gmin
+  stepping settle the ±1 icode LSB (0.05 % of the current) less exactly than a sweep that steps
+  from its neighbour. The gains are now one DC sweep.
+- **An idle DAC node converged in hundreds of iterations**, see above; `rshunt` is the fix, and the
+  composite table carries its +3.5e-5 (the R7 check shows it as a constant +0.002 to +0.005 %).
+
+### Before and after at tt
+
+| Bench | Before | After |
+|---|---|---|
+| ring (python3 bench/ring.py --corner tt) | 23 CPU-min (design notes) | 3.9 CPU-min (232 s, build/cost/ring3_tt) |
+| blocks (python3 bench/blocks.py --corner tt) | none | 3.0 CPU-min (183 s, build/cost/blocks3_tt) |
+| lane (python3 bench/lane.py --lane --corner tt) | 49.4 CPU-min (2964 s, build/cost/base) | 17.9 CPU-min (1077 s, build/cost/lane_final2_tt) |
+
+| Ring figure (tt) | Before (23 min run) | After |
+|---|---|---|
+| f_min_mhz, f_max_mhz | 195.8, 737.5 | 195.81, 737.29 |
+| max_step_pct, min_step_pct | 1.148, 0.972 | 1.1480, 0.9722 |
+| alpha_min, alpha_max | 0.988, 0.998 | 0.9879, 0.9980 |
+| kp_ratio_min, kp_ratio_max | 0.9985, 0.9998 | 0.9983, 0.9992 |
+| f00_spread_pct | 0.00000 | 0.00000 |
+| k_fi | 24.0 | 23.993 |
+| composite_err_pct | 0.0018 | 0.0064 |
+| df_dvdd_pct_per_v, df_dtemp_ppm_per_k | not measured | 27.98, 1290.9 |
+
+f_max moved by -0.03 % with the 20 ps ceiling, as the table of step ceilings above predicts.
+
+The blocks at the other corners (python3 bench/blocks.py): ss 190 CPU-s (lane code at 627.65 MHz,
+k_fi 21.77, tau_dac 139.7 ns, step 409.8 mV), ff 328 CPU-s (626.05 MHz, k_fi 23.36, tau_dac
+107.1 ns, step 311.7 mV). At ff the DAC sweep alone took 150 s against 38 s at tt: at -40 C the
+idle nodes' leakage is smaller still, and 1e11 ohm no longer holds them well; the ff blocks miss
+the 3-minute aim. The sampler's offset with no mismatch is 0.000 mV at every corner (the
+bisection's 7 uV resolution), and its noise is the assumed 2 mV rms.
+
+### The lane before and after at tt
+
+| Run | CPU | errors / bits | eye (mVppd) | latency (UI) | walk (UI) | align (UI) | energy (pJ/bit) | table_err (%) |
+|---|---|---|---|---|---|---|---|---|
+| landed bench, landed macro (build/cost/base) | 2964 s | 0 / 128 | 317.74 | 10.495 | 0.0271 | 0.0032 | 6.969 | -0.0078 |
+| KLU, 40 ps, landed macro, passes only (lane_klu40) | 806 s | 0 / 128 | 314.27 | 10.540 | 0.0275 | 0.0008 | 6.980 | -0.1002 |
+| KLU, 20 ps, landed macro, blocks + model + passes (lane_new) | 1064 s | 0 / 128 | 315.14 | 10.537 | 0.0232 | -0.0014 | 6.969 | -0.0218 |
+| as above, reltol 2e-3, passes only (lane_klu20_rt2) | 871 s | 0 / 128 | 315.66 | 10.545 | 0.0212 | -0.0016 | 6.970 | -0.0272 |
+| final bench, macro with the acquisition samplers and wk_pi, beside two other runs | 1257 s | 0 / 128 | 318.53 | 10.604 | 0.0480 | 0.0247 | 7.655 | -0.0221 |
+| the same, alone (build/cost/lane_final2_tt, build/sim/lane/tt) | 1077 s | 0 / 128 | 318.53 | 10.604 | 0.0480 | 0.0247 | 7.655 | -0.0087 |
+
+The model gave 317.70 mVppd at the landed macro (eye_model_err_pct 0.81) and 317.77 at the
+final one (0.24 %, residual -0.0756 %, lane code 111). The first of the two final runs stopped at
+its end on a free-running window that was one period short (fixed: three periods from 4.5 ns);
+its figures were read off its own waveforms (build/cost/reanalyse.py). reltol 2e-3
+saved nothing and was dropped. The first pass on the clock generator and front end apart puts
+the data 0.025 UI from the edge clocks (0.1 UI allowed) against 0.003 UI when it was the whole
+lane.
+
+Of the final run's 18 CPU-minutes (21 beside two other runs) the second pass took about 13
+(162 ns at 4.8 CPU-s a ns, the macro now with 6 samplers, wk_pi and a third demux stream), the
+blocks 3.5, the first pass 1 and the model 0.3. The lane therefore misses the 15-minute aim by
+about 3 minutes; what is left is the cost of a time step of the whole macro, set by its device
+count (wk_demux and wk_cfd, kit cells, are 53 % of it).
+
+### The whole sign-off run
+
+| Bench | Runs | CPU each (tt, measured) | Sum |
+|---|---|---|---|
+| lane | 3 | 18 min | 54 min |
+| model (blocks + model/run.py --mode model) | 9 | 3 to 5.5 min + 0.8 min | 35 to 57 min |
+| ring | 3 | 3.9 min (ff about 2 more, DAC sweep) | 14 min |
+| startup, sampler_offset, channel, logic, flow | | not measured here | |
+
+The model's own run took 46 CPU-s at 1.25 Gb/s (build/cost/model_tt); `python3 bench/lane.py --model
+--corner tt --rate 0.5e9` took 208 CPU-s with its blocks and printed freq_err_ppm 408.9,
+harmonic_locks 0, failed_starts 0, jtf_bw_ratio 0.924, lock_ui 135881 and eye_mvppd 318.8. One case of the startup
+deck (the 100 ns ramp and 60 ns after it, instead of 260 ns) took 25 CPU-s at tt
+(build/cost/startup), most of it the parse that every case's reset repeats, so the seven cases
+come to about 3 to 4 CPU-minutes a corner while the DACs hold the ring still. With the lane at
+18 minutes the whole run comes to roughly 115 to 140 CPU-minutes before the logic, the flow and
+the 30 mismatch samples of the sampler, which is at the 150-minute limit; the lane's second pass
+is what is left to cut.
+
+## Crossed corners
+
+The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and
+-40 to 85 °C, so the shortest bench of each block also ran once at four crossings of process,
+supply, temperature and passives that the three locked corners do not reach. These are
+development runs made by hand with bench/sim.sh. CI runs the locked corners only, and the locked
+corners are unchanged.
+
+| Corner | Transistors | vdd (V) | Temperature (°C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical |
+| ss | ss | 1.71 | 85 | high |
+| ff | ff | 1.89 | -40 | low |
+| ss_cold | ss | 1.71 | -40 | typical |
+| ff_hot_low | ff | 1.71 | 85 | typical |
+| ss_rclow | ss | 1.71 | 85 | low |
+| ff_rchigh | ff | 1.89 | -40 | high |
+
+Each corner is an entry of `CORNERS` in bench/wk.py, which is the only writer of the model
+header: `python3 bench/wk.py --header CORNER DIR` writes DIR/header.spice, bench/sim.sh calls it,
+and the command benches run by hand (`python3 bench/ring.py --corner ss_cold`) use it through
+`wk.Context`. For tt, ss and ff the header is the one that bench/sim.sh wrote before, line for
+line apart from its title.
+
+### Runs
+
+Every run has its own folder, build/corners/BENCH/CORNER, with `bench/sim.sh DECK CORNER FOLDER`.
+The leaf netlists were those of `make netlists` at 04:39 UTC, except wk_demux, which was
+regenerated at 06:05 with its third stream (the acquisition pair) and is used by tb_demux alone.
+Two decks were shortened by leaving out whole parts, never by changing a check:
+
+- tb_cfd: cases (a) to (d) at 512 bits a case; the five-point ratio scan (half_ratio) was left
+  out.
+- tb_dac: section 1 (the 128-code operating-point loop: span, steps, monotonicity) and sections
+  5 and 6 (bias outputs, power at code 127); sections 2 to 4 and 7 were left out.
+- tb_ring_fi, tb_frontend, tb_sampler, tb_alexpd and tb_demux ran whole.
+
+tb_demux ran last (06:30 to 06:55 UTC), in its three-stream revision: the deck of 06:18 (data,
+edge and acquisition words, 24 bits a word) with the wk_demux netlist of 06:05, the same files
+at all seven corners. Its tt, ss and ff figures are therefore its own and not those of the
+two-stream demux in the design notes.
+
+The ring bench (bench/ring.py, the lane-loaded clock generator with its direct transients at
+codes 0 and 127) ran as well, since the ring's span and step rows are limits. It was being
+revised in the tree during these runs, so each run names its version. ff_hot_low (05:48 UTC) and
+ss_cold (05:50, with the window change described under Failures) ran the revision with eight
+oscillator currents and the four data samplers on the clocks. ss_rclow and ff_rchigh (06:16) ran
+the revision of 06:05 with its clock load set back at run time to that same load
+(build/corners/runring_four.sh), since the new load with wk_pi stopped at both corners (see
+Failures). The ring figures at tt, ss and ff are those of the landed `make check` run in the
+README. bench/startup.sp was not run: the row ring_startup is pending at every corner already.
+
+### Results
+
+Budgets are those of the architecture's block table (section 2) and budget section (section 4).
+The locked corners come from these runs, except the ring bench at tt, ss and ff (the landed
+`make check` figures of the README) and the detector at tt and ss, which was not run again; its
+slicer delay there is the figure in the design notes, and its other rows are left blank.
+
+| Block | Bench | Figure | Budget | ss_cold | ff_hot_low | ss_rclow | ff_rchigh | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|---|
+| wk_term | tb_frontend | resistance (ohm) | 45 to 55 at tt | 48.7 | 53.8 | 47.5 | 55.6 | 51.3 | 62.8 | 42.1 |
+| wk_term | tb_frontend | power (mW) | <= 0.1 | 0.081 | 0.081 | 0.096 | 0.086 | 0.090 | 0.071 | 0.117 |
+| wk_ctle | tb_frontend | DC gain (dB) | -3 to 0 | -0.02 | -1.00 | -0.46 | -0.51 | -0.37 | -0.17 | -0.71 |
+| wk_ctle | tb_frontend | boost at 625 MHz (dB) | >= 4 | 6.78 | 6.68 | 5.32 | 7.99 | 6.85 | 8.14 | 5.22 |
+| wk_ctle | tb_frontend | output common mode (V) | 1.1 to 1.4 | 1.205 | 1.154 | 1.222 | 1.263 | 1.241 | 1.139 | 1.344 |
+| wk_ctle | tb_frontend | power (mW) | <= 4.5 | 2.90 | 3.01 | 3.12 | 3.45 | 3.29 | 2.77 | 3.96 |
+| wk_ctle | tb_frontend | eye at the CTLE output (mVppd) | >= 180 tt, >= 140 ss | 324 | 310 | 296 | 340 | 323 | 380 | 266 |
+| wk_sampler | tb_sampler | 10 mV resolve time (ps) | <= 320 (0.4 UI) at ss | 284 | 205 | 275 | 165 | 215 | 275 | 165 |
+| wk_sampler | tb_sampler | input capacitance (fF) | <= 15 | 12.4 | 12.2 | 12.2 | 12.4 | 12.3 | 12.2 | 12.4 |
+| wk_sampler | tb_sampler | power at 625 MHz (uW) | <= 150 | 121 | 133 | 132 | 146 | 139 | 132 | 146 |
+| wk_sampler | tb_sampler | decisions right | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| wk_alexpd | tb_alexpd | levels missed (of 1568) | 0 | 76 | 0 | 0 | 0 | 0 | 0 | 0 |
+| wk_alexpd | tb_alexpd | E/L 50 % after the sampling edge (UI) | <= 1.5 | 1.422 | 1.266 | 1.409 | 1.228 | 1.303 | 1.409 | 1.228 |
+| wk_alexpd | tb_alexpd | power at 625 MHz (uW) | <= 1000 | 287 | 324 | 299 | 382 | 341 | 299 | 382 |
+| wk_ring_core, wk_ckbuf | tb_ring_fi | alpha over 250 to 625 MHz | 0.92 to 1.05 | 1.037..1.074 | 0.917..0.954 | 0.950..0.959 | 1.013..1.068 | 0.974..1.004 | 0.968..0.982 | 0.990..1.038 |
+| wk_ring_core, wk_ckbuf | tb_ring_fi | f at 0.15 mA (MHz) |  | 81.3 | 126.4 | 106.6 | 99.2 | 103.3 | 107.7 | 98.0 |
+| wk_ring_core, wk_ckbuf | tb_ring_fi | f at 1.6 mA (MHz) |  | 934 | 1143 | 1003 | 1119 | 1044 | 1059 | 1044 |
+| wk_ring_core, wk_ckbuf | tb_ring_fi | duty at 625 MHz (%) | 47 to 53 | 49.45 | 50.65 | 50.51 | 50.07 | 50.20 | 50.51 | 50.07 |
+| wk_ring_core, wk_ckbuf | tb_ring_fi | ring power at 625 MHz (mW) | <= 2.5 | 1.98 | 1.53 | 1.75 | 1.86 | 1.82 | 1.68 | 1.95 |
+| wk_ring_core, wk_ckbuf | tb_ring_fi | buffer power at 625 MHz (mW) | <= 3 | 0.64 | 0.79 | 0.68 | 0.93 | 0.80 | 0.68 | 0.93 |
+| clock generator | ring.py | f at code 0 (MHz) | <= 237 (limit) | 148.1 | 232.4 | 196.9 | 195.1 | 195.8 | 201.6 | 189.4 |
+| clock generator | ring.py | f at code 127 (MHz) | >= 660 (limit) | 605.5 | 824.1 | 703.3 | 789.9 | 737.5 | 742.4 | 736.0 |
+| clock generator | ring.py | largest code step (%) | <= 1.5 (limit) | 1.527 | 1.103 | 1.140 | 1.197 | 1.148 | 1.165 | 1.160 |
+| clock generator | ring.py | alpha over 250 to 625 MHz | 0.92 to 1.05 | 1.049..1.059 | 0.940..0.953 | 0.935..0.960 | 1.034..1.057 | 0.988..0.998 | 0.962..0.984 | 1.006..1.024 |
+| wk_idac_f | tb_dac | current span, code 127 over 0 | >= 3.8 | 3.829 | 3.810 | 3.811 | 3.811 | 3.811 | 3.811 | 3.811 |
+| wk_idac_f | tb_dac | largest current step (%) | <= 1.2 | 1.474 | 1.164 | 1.188 | 1.139 | 1.158 | 1.188 | 1.139 |
+| wk_idac_f | tb_dac | steps <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| wk_idac_f, wk_idac_i, wk_iprop | tb_dac | DAC overhead at code 127 (mW) | <= 1.5 | 1.84 | 2.04 | 1.99 | 2.36 | 2.19 | 1.99 | 2.36 |
+| wk_bias | tb_dac | power (mW) | <= 0.2 | 0.140 | 0.143 | 0.142 | 0.158 | 0.150 | 0.142 | 0.158 |
+| wk_cfd | tb_cfd | slicer delay (ps) | <= 240 (0.3 UI) | 262 | 155 | 226 | 141 | 184 | 226 | 141 |
+| wk_cfd | tb_cfd | ibias pin (V) |  | 1.49 | 0.76 | 0.83 | 0.79 |  |  | 0.79 |
+| wk_cfd | tb_cfd | flags set at 0.90 x rate/2 (of 4) | >= 1 | 4 | 2 | 3 | 3 |  |  | 3 |
+| wk_cfd | tb_cfd | flags set at 1.04 x rate/2 | 0 | 0 | 0 | 0 | 0 |  |  | 0 |
+| wk_cfd | tb_cfd | held, cleared, risen while off | 4, 4, 0 | 4, 4, 0 | 4, 4, 0 | 4, 4, 0 | 4, 4, 0 |  |  | 4, 4, 0 |
+| wk_demux | tb_demux | bits missed, of checked | 0 | 0 of 274 | 0 of 274 | 0 of 274 | 0 of 274 | 0 of 274 | 0 of 274 | 0 of 274 |
+| wk_demux | tb_demux | latency from the D0 edge (UI) |  | 10.32 | 10.05 | 10.29 | 9.97 | 10.08 | 10.29 | 9.97 |
+| wk_demux | tb_demux | setup to wclk rise (ps) | about 3200, half a wclk period | 3228 | 3213 | 3233 | 3213 | 3212 | 3233 | 3213 |
+| wk_demux | tb_demux | hold after wclk rise (ps) | about 3200, half a wclk period | 3086 | 3143 | 3104 | 3137 | 3141 | 3104 | 3137 |
+| wk_demux | tb_demux | power (uW) | <= 1000 | 490 | 559 | 516 | 652 | 581 | 516 | 652 |
+
+The termination, CTLE, sampler, bias and demux hold every budget at every crossing, and no cell
+was changed. The termination's 50 ohm +-10 % is a budget at tt alone; it reads 62.8 ohm at ss and
+42.1 ohm at ff. The DACs' overhead is over its 1.5 mW at every corner, tt included, as the design
+notes record for the DAC scale. tb_ring_fi reads alpha on an ideal current with a lighter load,
+so at other currents than the lane; its misses at ss_cold, ff_hot_low and ff_rchigh are judged on
+the ring bench's alpha, which misses at ss_cold and ff_rchigh. Every miss at a crossing is at
+ss_cold, except alpha at ff_rchigh, and each is described below.
+
+### Failures
+
+- **The clock generator does not reach 660 MHz at ss_cold** (ring bench by hand, ss_cold: 605.5
+  MHz at code 127 against the 660 MHz limit, and under the 625 MHz that 1.25 Gb/s needs; 148.1 MHz
+  at code 0). Both halves of the chain from current to frequency are low at ss, 1.71 V and -40 °C.
+  The frequency DAC gives 1.703 mA into the ring at code 127, against 1.852 mA at ss and 1.896 mA
+  at ff_hot_low. Its reference from wk_bias is 18.95 uA (19.50 uA at tt), its stage-1 main copy
+  carries 8.82 uA (9.27 uA at tt), and its stage-2 PMOS copy MPC keeps only 0.33 V across it (0.63
+  V at tt), because the stacked stage-3 reference sits at vn2 = 1.38 V, so it passes 0.959 of its
+  diode's current against 0.983 at tt (operating points of tb_dac's circuit at codes 7 and 8). The
+  ring runs at 355 MHz/mA at code 127 (401 at ss, 435 at ff_hot_low) and at 333 MHz/mA at code 0
+  (467 at ff_hot_low), which points to its swing, set by thresholds that rise in the slow corner
+  at -40 °C (not probed). Between ss_cold and ff_hot_low the frequency per current at one code
+  therefore spreads by 1.40 at code 0 and 1.22 at code 127, against the k <= 1.2 of the
+  architecture's ring budget, while ff_hot_low already uses most of the margin at code 0 (232.4
+  MHz against 237). Fix proposed for wk_idac_f and wk_ring_core: give MPC its headroom (vn2 near
+  1.1 V at ss_cold, for example lvt devices in the stacked reference), then narrow the ring's
+  spread of frequency per current over temperature. A wider DAC alone cannot close it. The two
+  crossings need a current span of at least 4.05 with no margin and 4.48 for the architecture's
+  aims of 225 and 690 MHz, while 127 equal steps of 1.14 % in current (1.2 % in frequency at alpha
+  1.05) give at most 4.23.
+- **Largest code step 1.527 % at ss_cold** (ring bench by hand, against the 1.5 % limit). The
+  DAC's band-edge current steps reach 1.474 % (tb_dac, ss_cold; 1.158 % at tt, budget 1.2 %). The
+  same compression in MPC shrinks the step within a band (1.048 % at the first code of a band
+  against 1.088 % at tt), while the band ratio, set by finger counts in stage 3, stays, so the
+  band-edge step takes up the difference, and alpha adds 5 %. Fix proposed for wk_idac_f: the
+  headroom of MPC, as above.
+- **Alpha above 1.05 at ss_cold and ff_rchigh** (ring bench by hand: 1.049 to 1.059 and 1.034 to
+  1.057, against the architecture's 0.92 to 1.05). tb_ring_fi, with an ideal current and a lighter
+  load, gives 1.037 to 1.074 at ss_cold, 1.013 to 1.068 at ff_rchigh and 0.917 to 0.954 at
+  ff_hot_low. The spread follows temperature, and high resistors add to it. The 12 ohm poly
+  resistor under the vring diode, which makes the tails grow slightly faster than the current,
+  works against the diode's 1/gm, which falls at -40 °C, so the correction is too strong when cold
+  and too weak when hot. Fix proposed for wk_ring_core: a correction that follows 1/gm over
+  temperature (for example a triode NMOS in place of the poly resistor), sized at tt for alpha
+  near 0.99.
+- **The phase detector's E/L outputs are late at ss_cold** (tb_alexpd, ss_cold: 76 of 1568 levels
+  missed, all on ea, la, eb and lb of the two 625 MHz copies at the budget point). The outputs
+  cross 50 % at 1.42 UI and 90 % of vdd at 1.51 to 1.52 UI after their last sampling edge, about
+  16 ps past the 1.5 UI budget (waveforms of the same deck, build/corners/alexpd_wave). At ss and
+  85 °C the 50 % point is 1.41 UI and every level holds. The cause is the registers' clock-to-Q
+  and output edge, slower at -40 °C than at 85 °C on a 1.71 V supply. Fix proposed for wk_alexpd:
+  E/L registers with a shorter output edge (dfxtp_4), then tb_alexpd again at ss_cold and ss.
+- **The coarse detector's slicer takes 262 ps at ss_cold** (tb_cfd cases a to d, ss_cold, against
+  240 ps, 0.3 UI; 226 ps at ss). The enable switch MS (nfet, W=4, L=0.15, gate at cfd_en = vdd) is
+  in series with the bias diode MD. At ss, 1.71 V and -40 °C its overdrive is nearly gone, the
+  ibias pin rises to 1.49 V (0.76 V at ff_hot_low), the mirror that feeds it leaves saturation and
+  gives 17.6 uA instead of 20, and the slicer's tail falls with it. Fix proposed for wk_cfd: an
+  lvt switch, or the diode on ibias directly with power-down done by MOFF alone, so that ibias
+  stays near 0.8 V at every corner.
+- **bench/ring.py stopped at ss_cold** with "the ring does not oscillate at ideal current 0.4300
+  mA: 5 cycles after 18 ns", although the ring ran at 143 MHz there. Its transient window assumes
+  at least 0.9 x 420 MHz/mA, and the loaded ring at ss_cold gives 333 MHz/mA. Fix proposed for
+  bench/ring.py: a window sized for about 0.6 x the tt figure. The ss_cold figures above come from
+  the same bench with HZ_PER_AMP scaled by 2/3 at run time (build/corners/runring_wide.sh), the
+  file unchanged.
+- **The ring bench with wk_pi on the clocks stopped at ss_rclow and ff_rchigh** (bench/ring.py as
+  of 06:05 UTC, oscillator deck). ngspice found the operating point of the first transient only by
+  true gmin stepping, after "singular matrix" warnings at wk_pi's internal nodes (xpi.v945,
+  xpi.v045, xpi.v9225) and, at ff_rchigh, an "out of range for ^" error; wk.run counts both lines
+  as a failed run. Fix proposed for wk_pi or the ring bench: an initial condition or a defined DC
+  path on those nodes, so that the operating point needs no gmin stepping.
+
+### Pending
+
+These lines are for signoff/pending. None of them is a locked row: each is a case that no
+locked corner reaches, or a fault of a bench.
+
+```
+crossed_ring_reach  at ss, 1.71 V, -40 C the clock generator reaches 605.5 MHz at code 127 (ring bench by hand), under the 660 MHz limit and under the 625 MHz that 1.25 Gb/s needs: the frequency DAC's stage-2 copy loses its headroom and the ring's frequency per current falls 11 % against ss; a wider DAC alone cannot close it within the step limit
+crossed_ring_step  largest code step 1.527 % at ss, 1.71 V, -40 C (ring bench by hand) against the 1.5 % limit, from band-edge current steps of up to 1.474 % in wk_idac_f (tb_dac)
+crossed_ring_alpha  alpha 1.049..1.059 at ss, 1.71 V, -40 C and 1.034..1.057 at ff, 1.89 V, -40 C with high resistors (ring bench by hand), against the architecture's 0.92..1.05: the ring core's poly source resistor over-corrects when cold
+crossed_alexpd_el  wk_alexpd's E/L outputs reach 90 % of vdd 1.51..1.52 UI after their sampling edge at ss, 1.71 V, -40 C (tb_alexpd: 76 of 1568 levels missed), against the 1.5 UI budget
+crossed_cfd_slicer  wk_cfd's slicer takes 262 ps at ss, 1.71 V, -40 C (tb_cfd) against 240 ps (0.3 UI): its enable switch in series with the bias diode loses its overdrive and the bias mirror leaves saturation
+crossed_cfd_window  the detector's window scan (tb_cfd, half_ratio) has not been run at the crossed corners (about 30 minutes of one core a corner)
+crossed_lane  the transistor lane has not been run at the crossed corners; at ss, 1.71 V, -40 C it cannot run at 1.25 Gb/s until crossed_ring_reach is fixed
+dac_overhead_power  the DACs' overhead at code 127 is 1.84..2.36 mW at every corner, crossed ones included (tb_dac), against the architecture's 1.5 mW: the cost of the DAC scale nvf = 200 in the design notes
+ring_bench_window  bench/ring.py's transient window assumes at least 378 MHz/mA and stops at ss, 1.71 V, -40 C, where the loaded ring runs at 333 MHz/mA
+ring_bench_wk_pi  bench/ring.py with wk_pi on the clocks stops at ss, 85 C with low resistors and at ff, -40 C with high resistors: its oscillator deck's operating point needs gmin stepping at wk_pi's internal nodes, which the bench counts as a failure
+```
+
+## Measurement tests and the sampler offset bench
+
+### Tests of the measurement code (tests/bench)
+
+`python3 -m pytest -q tests/bench` runs the measurement functions of bench/lane.py, bench/ring.py,
+bench/channel_bench.py and bench/wk.py on synthetic signals with known answers, with no
+ngspice and no build/. The whole lane and ring benches are also run through their `main()`
+with the simulations replaced by synthetic waveforms and tables, so every figure they print
+is checked. Small garbled inputs are in tests/cases/channel and tests/cases/wk.
+
+
+- **A swapped edge on the edge clocks went unseen** (lane.py with ck90 and ck270 read on their
+  falling edges still passed). Cause: the synthetic clocks had exactly 50 % duty, so ck90's
+  falling edges fell on ck270's rising ones. Fix: the synthetic clocks have 45 % duty, as
+  the lane's own range of 43 to 57 % allows.
+- **An exact one-pole channel gives a pulse error of 0.08 %, not zero** (test_channel_bench.py).
+  Cause: the inverse FFT stops at 20 GHz. The bound for an exact channel is 0.15 %, far below
+  the 10 % and 100 % that an amplitude slip of 0.9 or 2 gives.
+- **Slips planted in copies of the four scripts.** 41 slips (swapped signs and edges, factors of
+  2, a worst taken as the first or the mean, windows moved, checks loosened) were each caught
+  by tests/bench. The run of ngspice itself is replaced by a stand-in that writes a chosen
+  log, so a bad log (an error line, a non-zero exit, no end marker) is shown to fail.
+- The decks that the scripts write (lane.deck, ring.osc_deck, ring.check_deck) are checked by
+  the benches' own runs, not by these tests.
+
+### Sampler offset bench (bench/sampler_offset.sp)
+
+The clock now comes from the last two stages of wk_ckbuf (2.0/1.0 then 5.0/2.5) driven by a
+pulse, with the 29.8 fF of the other ck0 pins and wire, and q carries the cells that
+wk_alexpd puts on d0 (dlxtp_1 D, xnor2_1 A) and 7 fF of wire. ck rises in 128 ps (10 to 90 %)
+at tt and 183 ps at ss.
+
+| Run | Offset mean ± 3σ (mV) | σ (mV) |
+|---|---|---|
+| landed bench (ideal clock, 5 fF on q and qb) | -17.1 .. 18.0 | 5.85 |
+| clock stages written ahead of the sampler | -12.68 .. 15.66 | 4.72 |
+| sampler first, as committed | -16.13 .. 17.08 | 5.53 |
+
+All three are `signoff sim signoff/wavkeel.toml sampler_offset --samples 30` at tt.
+
+- **The first run drew other mismatch values, not a smaller offset.** The mismatch draws follow
+  the order of devices in the deck, so the clock stages written ahead of the sampler changed
+  the sampler's own draws. Fix: the sampler is instanced first. With the same draws (seeds 1
+  to 5, `MISMATCH=1 SEED=n bench/sim.sh`) the real clock edge lowers each offset by 5 to
+  11 %: 1.135 to 1.062, 5.629 to 5.017, 4.200 to 3.776, -0.861 to -0.656 and 3.300 to
+  3.138 mV.
+- **qb is left open, as in the lane** (wk_datapath connects no sampler's qb). The same cells on
+  qb gave offsets equal to five digits for seeds 1 to 5.
+
+### Faults the tests found
+
+- **An empty figure took the next line's number.** `wk.figures` read `offset_mv = ` followed by
+  a line `1.25` as offset_mv = 1.25, because the pattern's `\s*` around `=` also matched the line
+  break. Fix: only spaces and tabs around `=` and at the ends of the line, so a figure is read
+  from its own line only (tests/bench/test_wk.py, the empty-value and split-line tests).
+- **A closed lane eye gives a negative model error.** `bench/lane.py` prints eye_model_err_pct
+  as |model eye - lane eye| / lane eye with the signed lane eye, so a lane eye of -5 mVppd
+  against a model eye of 300 mVppd gives -6100 %, which passes the 20 % maximum. Fix: the
+  error is taken over the lane eye's magnitude (tests/bench/test_lane.py, the closed-eye test).

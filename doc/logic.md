@@ -19,6 +19,7 @@ gearbox, and the host's `pclk`. Everything from the gearbox on runs on `wck`, on
 
 ## Clocks and reset
 
+
 `rst_n` is asserted asynchronously and released through a two-flop synchroniser on `wclk`, and
 again on `wck`. `presetn` has its own synchroniser on `pclk`. The demux updates `dout`, `eout`
 and `xout` on the falling `wclk` edge and the gearbox takes them on the rising edge. A word
@@ -30,6 +31,7 @@ asynchronous to both (`set_clock_groups -asynchronous`). The synchronisers on `f
 in the handshakes are the only paths between the groups.
 
 ## Sequencer
+
 
 | State (`state`) | Entered | Outputs | Leaves |
 |---|---|---|---|
@@ -143,6 +145,7 @@ same word leave the flag set.
 
 ## Fine detector
 
+
 The samples of UI j are D, X (a quarter UI later) and E (half a UI later), followed by the D
 of UI j+1. A UI in which exactly one of the pairs D-X, X-E, E-D differs carries a transition in
 that bin (0, 1, 2); a UI with more than one differing pair carries none. The detector keeps a
@@ -168,6 +171,7 @@ pair occur): no word differed.
 
 ## PRBS
 
+
 PRBS7 is b[n] = b[n-6] ⊕ b[n-7] and PRBS31 is b[n] = b[n-28] ⊕ b[n-31], the same recurrences as
 the project's PWL source, 16 bits a word with bit 0 earliest. The checker predicts each word
 from the last 31 received bits while it searches; after 8 clean words it runs on its own
@@ -177,6 +181,7 @@ the top. The generator can be looped into the checker and can invert one bit on 
 test of the checker without a link.
 
 ## Registers
+
 
 APB on `pclk`, 32-bit, `pready` always 1. An access to an unlisted address returns 0 with
 `pslverr`. Fields not listed read 0. Controls reach the `wck` domain, and status returns from
@@ -196,6 +201,7 @@ the handshakes and the sticky flags are reset only by `rst_n`.
 | 0x14 | STATUS | RO | [2:0] state; [3] freq_lock; [4] tracking; [5] no_data (live); [6] PRBS checker locked; [10:8] pstep; [22:16] fcode; [30:24] icode | 0 |
 
 ## Testbench
+
 
 `make logic` runs `python3 bench/logic.py`: three Verilator unit benches built under
 build/logic/ (C++ mains in rtl/tb/), the reset test in Icarus, and the model's closed-loop cases
@@ -250,63 +256,8 @@ wrong rotational order. On a copy of the tree with it applied (build/logic/fault
 checks (`scurve_failures = 56`), all 30 fine_serial comparisons and 23 of tb_logic's (the
 acquisitions and the cases that need them); the clean tree gave 0 of 177.
 
-## Design failures met
-
-- **The integral path peaked the jitter transfer** (model/run.py --mode model at 1.25 Gb/s,
-  `--ki 4`: |H| 2.22 at 0.55 x rate/1000, jtf_peak_db 6.9, jtf_bw_ratio 0.967). The reset ki =
-  4 put the integral zero at 0.86 to 0.89 of the tracking bandwidth, not the 1/20 of an earlier
-  hand estimate, and the −3 dB point only passed because the peak pushed it out. Fix: reset
-  ki = 1, zero at 0.11 of the bandwidth (figures in the model's notes).
-- **One re-centring weight could not fit the banded DAC.** With k_fi 25 the −40 -> 85 °C drift
-  case re-centred at 110 -> 111 (a 22.0 LSB step) with 3 LSBs left over and the phase moved
-  0.48 UI p-p; with ki = 1 the same case with one weight of 25 or of 22 lost lock and restarted
-  (1356 PRBS errors with 25), because the slower integral path cannot absorb the leftover before
-  the phase slips (model drift case alone). Fix: k_fi_down beside k_fi, chosen by the move's
-  direction and the hand-over's sign, written by the host at the frozen code. The case then
-  gave 0.106 UI p-p.
-- **The host's first weights came from the data rate.** Before lock the model's host wrote the
-  weight of the step that contains rate/2, which a referenceless receiver cannot know, so the
-  frequency error at lock rested on it. Fix: the host takes the hand-over's weights from the
-  codes it reads during the fine search (Host, step 1). The figures did not move (Real-number
-  model, Results).
-- **Setup paths in wk_sequencer at -0.41 and -0.95 ns in the pre-layout estimate.** The
-  hand-over's product shifted the remainder by a 3-bit count (a barrel shift behind a counter
-  driving 20 loads), and the integral add tested its upper clamp on the sum, so two carry chains
-  ran in series ahead of an 18-bit select. The first was -0.41 ns; after the product was
-  rewritten, the integral add came out at -0.95 ns, having passed at +0.16 to +0.35 ns in
-  earlier syntheses of the same logic. Fixes: the product shifts a term register and the
-  weight one bit a word, and the clamp is tested in parallel on acc_i plus the step less the
-  top, a bound registered with the step. The estimate then gave +1.06 ns.
-- **A first recentre_weights test lost lock** (tb_logic, weights 20 and 28 against the bench
-  ring's 24): the 4 LSB error (0.18 %) is beyond what the proportional path at pstep 4 holds
-  while the integral path at ki = 1 catches up, so the loop slipped and restarted. The test
-  now uses 23 and 25, which still tells the two registers apart.
-
-- **Icarus could not elaborate the fine detector** (`iverilog -g2012`: variable index into a
-  two-dimensional packed array). The run searches were written on flat vectors with indexed part
-  selects.
-- **Reset test showed unknown outputs at the first edge** (tb_reset, 18 failures). The bench
-  started with the resets low by declaration, so no falling edge reached the asynchronous
-  resets. The bench now asserts both resets at 0.1 ns.
-- **A reset-test check on fcode failed once the register map moved** (tb_reset,
-  `fcode_after_release`). Random APB writes include restarts, so the code after release depends
-  on the stimulus. The check became "the sequencer leaves its reset state".
-- **Setup paths far over 9 ns in the pre-layout estimate** (sequencer -5.03 ns, PRBS checker
-  -9.17 ns, fine detector -2.05 ns). Causes: the restart decision fanned out to every register
-  of the sequencer in the same word; the checker compared, counted and added in one word; the
-  lock rule added and compared its window totals in one word; the integral step, the ramp and
-  the saturating add were in series; the handover multiplied and added in one word. Fixes: the
-  restart takes effect a word later, the checker and the lock rule are pipelined, the integral
-  and fine steps are registered, and the handover's product is formed by shift and add, one
-  bit of k_fi a word, while the lock's quiet window holds the accumulator still. The estimate
-  then gave the figures above.
-- **A bus reset alone would have read as commands** (found on reading the handshake; shown by
-  tb_logic `bus_reset_alone` on a copy with the command counts on `presetn`: under_range cleared
-  and the loop restarted). The wck side compares the command counts with their last value, and
-  `presetn` set them back to 0. The counts and the control handshake now reset with `rst_n`
-  (synchronised to `pclk`) only.
-
 ## Open points
+
 
 - An input idling at 0 V differential sets `under_range` instead of `no_data` (see No data).
   Loss of signal there needs the driving module's squelch or its loss-of-signal output.

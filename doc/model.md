@@ -2,6 +2,7 @@
 
 ## Design
 
+
 The model (model/wk_model.sv) is SystemVerilog with `real` arithmetic, built by Verilator together
 with the logic (rtl/) into a fresh folder under build/model/ at every run of model/run.py. The C++
 main (model/main.cpp) only toggles one clock, `tick`, once a ring period, drives the register bus
@@ -59,6 +60,7 @@ unless `--keep-logs` is given, and only the binary of the build is kept (the obj
 
 ## Figures
 
+
 model/run.py computes the figures of the architecture (section 5) from the logs:
 
 | Figure | How |
@@ -107,6 +109,7 @@ The assumptions behind the σ at the phase detector are printed by model/budget.
 
 ## Results
 
+
 All on tests/cases/model_params_tt.json, a stand-in written for development from the design
 notes' tt figures (ring 195.8 to 737.5 MHz over 128 codes, α 0.99, kp from the nominal IP0,
 tau 80 ns, an analytic step of channel and CTLE, assumed supply and temperature slopes), not a
@@ -135,53 +138,3 @@ frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111, eye_mvppd 333.5.
 0.111 of the bandwidth at ki = 1. The model's ratios now lie within 0.02 to 0.05 of the budget.
 A model run takes about 40 CPU-seconds (20 of them the build), the logic cases about
 50, and tests/model about 25 s.
-
-## Design failures
-
-- **All random draws of a stream were equal.** The generator's state was passed to its function
-  as an `inout` argument, and in Verilator's build its update never came back, so RJ became a
-  constant shift of 0.43 UI and sampler noise a constant offset. The loop then locked with the
-  D samples near the crossings (eye 46 mVppd), and the bandwidth did not move when RJ was doubled
-  (model/run.py --mode model at 1.25 Gb/s, stand-in parameters). Fix: the three streams' states
-  live in a module array that the function updates directly.
-- **The UI count jumped at a rate step** (t·rate(t)), so the stop rule fired at the step and
-  0.8 -> 1.0 Gb/s read as a lock at 0.8 of the new rate (--logic-cases). Fix: UI are accumulated
-  a period at a time.
-- **No data never set no_data with the input at 0 V differential.** The untrimmed sampler offsets
-  (2 to 5 mV) and 2 mV of noise toggle the data samples, so transitions keep coming
-  (--logic-cases, case R10). The review's case is an idle line at a level, which the model now
-  uses (all zeros and all ones, both pass). A line idling at 0 V is open: a loss-of-signal that
-  counts sampled transitions cannot see it. In the model the logic then sets `under_range` at
-  code 0 and holds (Logic, section Sequencer, No data), and the receiver relies on the driving
-  module's squelch or loss-of-signal output.
-- **The integral path peaked the jitter transfer.** With the logic's former reset ki = 4 the
-  integral zero lay at 0.86 to 0.89 of the bandwidth (model/budget.py at the three rates),
-  against the 1/5 the phase loop needs, and |H| reached 2.2 to 2.4 at 0.55 x rate/1000
-  (1.25 Gb/s, seeds 5 to 8, jtf_bw_ratio 0.947 to 0.968). The rows passed only because the
-  peaking moved the −3 dB point out. Fix: reset ki = 1 (zero at 0.11 of the bandwidth, near
-  rate/10000). The model prints jtf_peak_db over two more tones below the sweep, because with
-  the zero that low the largest |H| can lie at or below the sweep's lowest tone (table above).
-- **A re-centring across an unequal code step costs up to half a UI.** The banded DAC's steps
-  differ from code to code (in the stand-in 1.01 % at 110 -> 111 and 1.17 % at 111 -> 112, k_fi
-  22.0 and 25.4), but the logic moves acc_i by one k_fi for every code. With k_fi 25 the case
-  −40 -> 85 °C re-centred at 110 -> 111 with 3 LSB (0.14 %) left over, more than the tracking
-  step holds (about 0.04 %), and the phase moved 0.48 UI p-p (--logic-cases, passing by a small
-  margin). With k_fi set to 22 the same case restarted at the 111 -> 112 band edge and counted
-  288 PRBS errors (model/cases.py drift case alone). The real table at tt has steps of 0.97 to
-  1.15 %, so k_fi runs from about 21 to 25. At ki = 1 one weight of 25 or 22 made the case
-  restart (1356 PRBS errors with 25). Fix: the logic has k_fi for a move up and k_fi_down for a
-  move down, and the model's host writes both from the table at the code it reads back; the
-  case then gave 0.106 UI p-p with no error (--logic-cases).
-- **The hand-over took the wrong step's weight at a band edge.** With the weights of the code
-  nearest rate/2 written before lock, a start at 0.50262 Gb/s (rate/2 at code 23.50, on the
-  1.20 % step 23 -> 24) froze at 24 with r = −0.5 and took k_fi_down of code 23 (22 LSBs, the
-  step 22 -> 23) instead of 25.6, so freq_err_ppm was 1114 (`--mode model --rate 0.5e9`). Fix:
-  before lock both weights were those of the step that contains rate/2, which a hand-over on
-  either side of it crosses; the figure became 417.
-- **That fix used the data rate.** The weights written before lock came from rate/2, which a
-  referenceless receiver does not know, so the frequency error at lock rested on knowledge the
-  host cannot have. Fix: the host takes the step from the codes it reads during the fine
-  search (Design). The figures at the three rates did not move (Results). At each of the 16
-  starts at 1.25 and 0.5 Gb/s the search gave the step that rate/2 lies in, where the rounded
-  weights of the two rules agree. tests/model checks the search's word at 0.50264 Gb/s (rate/2
-  midway in the step 23 -> 24).
