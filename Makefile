@@ -44,10 +44,12 @@ check: netlists test
 logic:
 	python3 bench/logic.py
 
-# The real-number model at tt: cold starts, jitter transfer and the training trace.
-MODEL_PARAMS ?= tests/cases/model_params_tt.json
-model:
-	python3 model/run.py --params $(MODEL_PARAMS) --rate $(RATE) --mode model --trace doc/training_trace.png
+# The real-number model at tt on that corner's block figures, with a training trace.
+MODEL_DIR := build/model_tt
+model: netlists
+	@mkdir -p $(MODEL_DIR)
+	python3 bench/blocks.py --corner tt --out $(MODEL_DIR)/params.json
+	python3 model/run.py --params $(MODEL_DIR)/params.json --rate $(RATE) --mode model --trace doc/training_trace.png
 
 # Not built yet (see signoff/pending): each says so and fails.
 ico-layout sweep-rate datasheet:

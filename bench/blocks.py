@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""The model's parameters at one corner, measured in ngspice on the leaf cells (architecture,
-sections 4 and 5): the composite ring table and its gains (bench/ring.py), the DAC filter's time
-constant, the step response at the sampler inputs, the sampler's offset and the acquisition
-clocks' position. Writes the params JSON that model/run.py reads.
+"""Parameters of the model at one corner, from the leaf cells (architecture, sections 4 and 5).
 
   python3 bench/blocks.py [--corner tt] [--out FILE]
 
-Under signoff the corner, header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as
-for the other command benches. A figure that no simulation here gives is written with its key
-in "assumed", with the reason.
+A figure that no simulation here gives is listed under "assumed", with its reason.
 """
 import argparse
 import json
@@ -23,7 +18,7 @@ import ring  # noqa: E402
 
 RATE = 1.25e9
 STEP_DT = 5e-12
-STEP_SPAN = 15e-9     # the channel and CTLE settle to 0.1 % within 10 ns
+STEP_SPAN = 15e-9     # 0.1 % settling in 10 ns
 STEP_PRE = 12e-9      # a long 0 before the step
 STEP_EDGE = 80e-12
 TAU_SPAN = 800e-9
@@ -32,14 +27,13 @@ CFD_FIRE = {"tt": 0.99, "ss": 0.97, "ff": 0.995}
 
 
 def samplers_in_lane():
-    """Sampler instances of the data path level, in its order (D0 E0 D1 E1, then X0 X1)."""
+    """Sampler instances of wk_datapath in order (D0 E0 D1 E1 X0 X1)."""
     text = open(os.path.join(wk.ROOT, "spice", "wk_datapath.sp")).read()
     return [l.split()[0] for l in text.splitlines() if l.strip().endswith("wk_sampler") and not l.startswith("*")]
 
 
 def dac_tau(ctx, code, vring):
-    """63 % time of the ring current after a one-code step of the frequency DAC, with vring held
-    at the ring's own voltage; the step avoids a band edge."""
+    """63 % time of the ring current after a one-code step off a band edge."""
     vdd = ctx.vdd
     lo = code if (code + 1) % 8 else code - 1
     hi = lo + 1
@@ -64,7 +58,7 @@ def dac_tau(ctx, code, vring):
     k = np.flatnonzero((t > t0) & (frac >= 1 - np.exp(-1)))
     if len(k) == 0:
         raise wk.BenchError("the DAC step never reached 63 % of its final current")
-    # the settled tail must be flat, else the span was too short for the filter
+    # a sloped tail means the span was too short
     tail = frac[t > TAU_SPAN - 150e-9]
     if np.ptp(tail) > 0.02:
         raise wk.BenchError(f"the DAC current still moves {100 * np.ptp(tail):.1f} % of its step at the end")
@@ -74,9 +68,7 @@ def dac_tau(ctx, code, vring):
 
 
 def front_end():
-    """Subcircuit bench_front d sp sn vdd vddb: driver, channel, pads, bias, termination and CTLE,
-    loaded by the lane's samplers (clocks held in precharge), the detector's input pair and the
-    wires of wavkeel_rx; d is the driver's logic input (0.5 idles)."""
+    """Front end from driver to CTLE with the lane's loads, samplers held in precharge."""
     loads = "".join(f"{name} sp sn 0 q{k} qb{k} vdd 0 wk_sampler\ncq{k} q{k} 0 7f\n"
                     for k, name in enumerate(samplers_in_lane()))
     return "".join([".include " + os.path.join(wk.ROOT, "bench", "driver.sp") + "\n",
@@ -95,8 +87,7 @@ def front_end():
 
 
 def step_response(ctx):
-    """Differential volts at the sampler inputs for a driver step from a long 0 to a long 1 at
-    t = 0 (the middle of its 80 ps edge), through bench_front."""
+    """Sampler input for a 0 -> 1 driver step, t = 0 at mid-edge."""
     vdd = ctx.vdd
     t1 = 1e-9
     ts = t1 + STEP_PRE
@@ -126,7 +117,7 @@ def step_response(ctx):
 
 
 def sampler_offset(ctx):
-    """Offset of one sampler at the corner with no mismatch, by the sampler_offset deck."""
+    """Sampler offset without mismatch."""
     src = open(os.path.join(wk.ROOT, "bench", "sampler_offset.sp")).read().split("\n", 1)[1]
     if "quit 0" not in src:
         raise wk.BenchError("bench/sampler_offset.sp no longer ends with quit 0")

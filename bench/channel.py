@@ -1,25 +1,15 @@
 #!/usr/bin/env python3
-"""Generator of bench/channel.sp: the flex and package trace from the module's limiting
-amplifier to the die, as a coupled 100 ohm differential RLGC ladder.
+"""Writes bench/channel.sp, the flex and package trace as a coupled RLGC ladder.
 
-    python3 bench/channel.py [--out bench/channel.sp]      (run from the repo root)
+    python3 bench/channel.py [--out bench/channel.sp]
 
-The line is two coupled 50 ohm (odd mode) conductors. Per unit length:
-    R(f) = Rdc + Rs*sqrt(f)          skin effect: series R-L parallel branches in series
-    G(f) = 2*pi*f*tand*C             dielectric: series R-C branches in shunt
-    odd mode  Z = sqrt((L-M)/(Cg+2Cm)) = 50 ohm,  even mode Z = sqrt((L+M)/Cg) = 65 ohm,
-    equal mode velocities (homogeneous dielectric).
-The ladder keeps only the flight delay its loss needs (TD_LADDER: enough that the skin
-resistance stays below wL, else its impedance drifts off 50 ohm), in NSEC sections each
-small against the highest frequency of interest; the rest of the delay is taken out of
-the fitted part and put in a lossless T line (50 ohm a side, rel=10) behind it.
+    R(f) = Rdc + Rs*sqrt(f)          series R||L branches
+    G(f) = 2*pi*f*tand*C             shunt R-C branches
+    odd mode  Z = sqrt((L-M)/(Cg+2Cm)) = 50 ohm,  even mode Z = sqrt((L+M)/Cg) = 65 ohm
 
-Fit: the branch values come from a linear least-squares fit (corners fixed, two a decade)
-of the real parts to Rs*sqrt(f) and to 2*pi*f*tand*C from 20 MHz to 10 GHz; Rs is then
-scaled so that the differential insertion loss between 100 ohm ports is LOSS_DB at F_REF,
-computed here from the odd-mode ABCD cascade (the same circuit ngspice runs).
-The series inductance is the line's at F_REF less the skin branches' internal inductance
-there, so the odd-mode impedance is 50 ohm at F_REF.
+Rs is scaled so that the odd-mode ABCD cascade gives LOSS_DB at F_REF between 100 ohm ports.
+The ladder keeps only the delay that holds the skin resistance below wL, because more would
+pull its impedance off 50 ohm. The rest of the delay is a lossless T line behind it.
 """
 import argparse
 import sys
@@ -41,16 +31,13 @@ DIEL_CORNERS = 10.0 ** np.arange(7.0, 11.1, 1.0)      # 10 MHz .. 100 GHz, one a
 
 
 def lowpass_basis(f, corners):
-    """Real part of a branch normalised to its high-frequency value: (f/fk)^2/(1+(f/fk)^2).
-    An R||L branch (fk = R/(2 pi L)) has Re Z = R * this; an R-C series branch in shunt
-    (fk = 1/(2 pi R C)) has Re Y = (1/R) * this."""
+    """(f/fk)^2/(1+(f/fk)^2), the real part of a branch over its high-frequency value."""
     x = (f[:, None] / corners[None, :]) ** 2
     return x / (1.0 + x)
 
 
 def fit_positive(f, target, corners):
-    """Least-squares fit, relative error, of target(f) by branch values >= 0 (branches that
-    come out negative are dropped and the rest refitted)."""
+    """Relative least-squares fit with branch values >= 0."""
     keep = np.ones(len(corners), bool)
     while True:
         a = lowpass_basis(f, corners[keep]) / target[:, None]

@@ -1,21 +1,11 @@
 #!/usr/bin/env python3
-"""Signoff bench `channel`: the channel alone (bench/channel.sp) between 100 ohm
-differential ports, in ngspice, with ideal elements only (no kit models).
+"""Channel alone between 100 ohm differential ports.
 
-    python3 bench/channel_bench.py                   (from the repo root: deck and figures)
-    python3 bench/channel_bench.py --plot doc/channel_loss.png
-    python3 bench/channel_bench.py --post            (signoff's post step after the deck)
+    python3 bench/channel_bench.py [--plot PNG | --post]
 
-The deck is bench/channel_bench.sp (signoff runs it, then this script with --post reads what
-it wrote in $SIGNOFF_DIR); run by hand, this script writes the deck's run into
-build/sim/channel/ and runs ngspice there first.
-1. AC, 1 Hz to 20 GHz in 25 MHz steps, 1 V differential source with 50 ohm a side into
-   50 ohm a side: S21dd = 2 Vout_d / Vsrc_d; loss_db = -20 log10 |S21dd| at 625 MHz.
-2. Transient: the same ports driven by one UI pulse (800 ps at half height, 80 ps linear
-   edges, 1 V differential). The reference is the inverse FFT of Vout_d(f) x X(f), X the
-   pulse's exact Fourier transform on the same grid (40 ns period, zero-padded to a 3.1 ps grid).
-   pulse_err_pct = max |tran - reference| / max |reference| x 100.
-stdout: exactly `loss_db = X` and `pulse_err_pct = Y`; exits non-zero on any failure.
+loss_db = -20 log10 |S21dd| at 625 MHz, S21dd = 2 Vout_d / Vsrc_d
+pulse_err_pct = max |tran - reference| / max |reference| x 100 for a one-UI pulse, the
+reference being the inverse FFT of Vout_d(f) x X(f)
 """
 import argparse
 import os
@@ -32,7 +22,7 @@ NPAD = 8             # zero padding: time grid 1/(2*F_MAX*NPAD) = 3.1 ps
 T0 = 100e-12         # pulse start
 UI = 800e-12
 EDGE = 80e-12
-T_STOP = 12e-9       # transient length: the pulse, its reflections and most of its skin tail
+T_STOP = 12e-9       # pulse, reflections and skin tail
 
 
 

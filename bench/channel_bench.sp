@@ -1,13 +1,9 @@
 wavkeel channel bench: the channel alone between 100 ohm differential ports
-* AC (S21dd) and the pulse response of one UI; bench/channel_bench.py --post reads the two
-* tables written here and prints loss_db (625 MHz) and pulse_err_pct (the pulse response
-* against the inverse FFT of S21 applied to the same pulse). Ideal elements only.
-* The pulse: 0 -> 1 V differential from 100 ps in 80 ps, 800 ps at half height, 80 ps back
-* (the points of pulse_points() in bench/channel_bench.py); AC: 0.5 V a side, opposite.
+* one-UI pulse, as pulse_points() in bench/channel_bench.py
 .include $ROOT/bench/channel.sp
 Vsp sp 0 pwl(0 0 100p 0 180p 0.5 900p 0.5 980p 0) ac 0.5
 Vsn sn 0 pwl(0 0 100p 0 180p -0.5 900p -0.5 980p 0) ac -0.5
-* 100 ohm differential ports: 50 ohm a side each end
+* 100 ohm differential ports
 Rsp sp inp 50
 Rsn sn inn 50
 Xch inp inn outp outn channel
@@ -15,7 +11,7 @@ Rlp outp 0 50
 Rln outn 0 50
 .control
 set num_threads=1
-* 25 MHz steps from 1 Hz to 20 GHz: a 40 ns period for the inverse FFT
+* 25 MHz steps: 40 ns period for the inverse FFT
 ac lin 801 1 20e9
 let vd = v(outp) - v(outn)
 let vdr = real(vd)

@@ -1,40 +1,17 @@
 #!/usr/bin/env python3
-"""The lane bench of wavkeel (architecture, section 5): the whole transistor receiver carrying
-PRBS7 through the channel at 1.25 Gb/s.
+"""Whole transistor receiver carrying PRBS7 through the channel (architecture, section 5).
 
   python3 bench/lane.py --lane [--corner tt] [--behavioural wk_ring_core,...]
-  python3 bench/lane.py --model [--corner tt] [--rate 0.5e9]      (default rate $SIGNOFF_RATE)
+  python3 bench/lane.py --model [--corner tt] [--rate 0.5e9]
 
-Both measure the blocks at the corner first (bench/blocks.py: the model's parameters, with the
-composite ring table of bench/ring.py). --model then runs model/run.py --mode model at the rate
-and prints its figures. --lane goes on:
- 1. model/run.py --mode lane at 1.25 Gb/s; the lane code is the code of the corner's table
-    nearest the model's locked ring frequency (review R3); residual_pct is the table's
-    frequency at that code against rate/2.
- 2. The corner's whole transistor deck: CML driver, channel, pads and wavkeel_rx, with DSM off,
-    icode 64, pstep 0, pd_en 1, cfd_en 0, the ring kicked out of its operating point at t = 0
-    and the demux out of reset at 2 ns; pd_en rises one UI before the data's first transition
-    reaches the samplers (before it they see only the idle line). A first short pass, the clock
-    generator with the ring bench's clock loads beside the front end (a fifth of the devices),
-    finds where the ring's edge-sampler clocks fall against the data; the data source is then
-    delayed so that the first transitions at the sampler inputs fall within 0.1 UI of the edge
-    samplers' clocks, and the second pass, the whole deck, carries 40 bits of settling and 128
-    checked bits (and the demux's latency behind them).
-Each stage and the transients' progress go to stderr.
-Printed figures: errors, bits, eye_mvppd, latency_ui, energy_pj_bit, residual_pct, walk_ui,
-align_ui (where the first transitions fell against the edge clocks), table_err_pct (the lane's
-own ring, free-running before the loop closes, against the table's frequency at the lane code), lane_code,
-model_eye_mvppd and eye_model_err_pct (|model eye - lane eye| / |lane eye|, in %).
-  eye_mvppd: at the data samplers' clock edges (ck0, ck180 rising) of the checked bits, min over
-    ones - max over zeros of the differential voltage at the sampler inputs.
-  latency_ui: for words whose first bit starts with a transition, the pad's differential zero
-    crossing of that bit to the falling wclk edge plus clk->Q (50 %) at which dout shows the word;
-    the worst word.
-  energy_pj_bit: mean vdd power of wavkeel_rx, plus vdd * iref, over the checked bits, over
-    1.25 Gb/s.
-  walk_ui: peak-to-peak of the clock's phase against the data over the checked bits (edge clock
-    to data crossing at the sampler inputs, averaged over 16 crossings at a time).
-Any missing measure fails the run (non-zero exit); nothing is cached between runs.
+eye_mvppd: min over ones - max over zeros at the sampler inputs, at ck0 and ck180 rising
+latency_ui: pad zero crossing of a word's leading transition to dout showing the word, worst word
+energy_pj_bit: (mean vdd power of wavkeel_rx + vdd * iref) / 1.25 Gb/s
+walk_ui: peak-to-peak clock phase against the data, averaged over 16 crossings
+align_ui: first transitions against the edge clocks
+table_err_pct: free-running lane ring against the table at lane_code
+residual_pct: table frequency at lane_code against rate/2
+eye_model_err_pct: |model eye - lane eye| / |lane eye|, in %
 """
 import argparse
 import os
@@ -53,13 +30,13 @@ RATE = 1.25e9
 UI = 1 / RATE
 SETTLE_BITS = 40
 CHECK_BITS = 128
-TAIL_BITS = 24        # the demux's latency (11 UI) and a word behind the checked bits
-T_DATA = 6e-9         # data leaves the driver once the kicked ring has settled (3 periods)
-FIRST_BITS = 22       # the first pass's bits: eight transitions of PRBS7 from its seed
-FREE_FROM = 4.5e-9    # the kicked ring is within 2e-4 of its frequency after three periods
+TAIL_BITS = 24        # demux latency 11 UI and one word
+T_DATA = 6e-9         # kicked ring settles in 3 periods
+FIRST_BITS = 22       # eight PRBS7 transitions
+FREE_FROM = 4.5e-9    # within 2e-4 after three periods
 FREE_PERIODS = 3
-# KLU and a 20 ps step ceiling cut the lane's transient by about 1.6 against SPARSE at 10 ps; at
-# 40 ps the ring would run 0.1 % slow against its table (design notes, "Simulation cost of the benches")
+# Keep the step at 20 ps, because at 40 ps the ring runs 0.1 % slow against its table (design
+# notes, "Simulation cost of the benches").
 OPTIONS = ".option klu\n"
 TRAN = "tran 5p {tstop:.6e} 0 20p\n"
 ICODE, PSTEP = 64, 0
@@ -113,8 +90,8 @@ def ringless_sources(code, vdd, pd_en, t_on):
         s += f"vi{i} i{i} 0 dc {vdd if (ICODE >> i) & 1 else 0}\n"
     for i in range(3):
         s += f"vp{i} p{i} 0 dc {vdd if (PSTEP >> i) & 1 else 0}\n"
-    # the phase loop closes as the data arrives (t_on): before it, the samplers see the idle
-    # line's 0 V and their decisions, noise-free, are not data
+    # Close the loop only as the data arrives, because noise-free decisions on the idle line
+    # move the ring.
     if pd_en:
         s += f"vpden pden 0 pwl(0 0 {t_on:.6e} 0 {t_on + 50e-12:.6e} {vdd})\n"
     else:
@@ -125,8 +102,7 @@ def ringless_sources(code, vdd, pd_en, t_on):
 
 
 def hcross(t, v, hyst):
-    """Zero crossings of v with hysteresis: a crossing counts once v has gone beyond -hyst and
-    then +hyst (or the reverse); its time is the linear interpolation at zero."""
+    """Interpolated zero crossings of v with hysteresis +-hyst."""
     out, state = [], 0
     last_idx = None
     for k in range(1, len(v)):
@@ -145,7 +121,7 @@ def transitions(bits):
 
 
 def map_crossings(tc, bits, what):
-    """Assign each crossing to a transition bit index; returns t0 with t(n) = t0 + n UI."""
+    """t0 with t(n) = t0 + n UI over the crossings."""
     nt = transitions(bits)
     if len(tc) < 8:
         raise wk.BenchError(f"only {len(tc)} data crossings at {what}")
@@ -169,11 +145,11 @@ def phase_err(tc, edges):
 
 
 def analyse(t, y, bits, d2, vdd):
-    """The figures of the second pass from its waveforms (t, y: the columns of SIGS)."""
+    """Figures of the second pass."""
     pad, smp, ck0, ck90, ck180, ck270, wclk = (y[:, k] for k in range(7))
     dout = y[:, 7:15]
     ivdd = y[:, 15]
-    # sampler-input bit timing and the start alignment
+    # sampler-input timing and alignment
     tcs = hcross(t, smp, HYST)
     tcs = tcs[tcs > d2]
     ts0, tcs_m, ns_m = map_crossings(tcs, bits, "the sampler inputs")
@@ -187,7 +163,7 @@ def analyse(t, y, bits, d2, vdd):
     pad_t = dict(zip(np_m.tolist(), tcp_m.tolist()))
     t_lo = ts0 + SETTLE_BITS * UI
     t_hi = ts0 + (SETTLE_BITS + CHECK_BITS) * UI
-    # eye at the data samplers' clock edges within the checked bits
+    # eye
     dedges = np.sort(np.concatenate([wk.crossings(t, ck0, vdd / 2), wk.crossings(t, ck180, vdd / 2)]))
     dedges = dedges[(dedges >= t_lo) & (dedges < t_hi)]
     if len(dedges) < CHECK_BITS - 4:
@@ -199,14 +175,13 @@ def analyse(t, y, bits, d2, vdd):
     if not ones or not zeros:
         raise wk.BenchError("no ones or no zeros sampled in the checked window")
     eye = 1000 * (min(ones) - max(zeros))
-    # words: dout captured at wclk's rising edges, as the logic does
+    # words at wclk rising
     wr = wk.crossings(t, wclk, vdd / 2, rising=True)
     if len(wr) < (len(bits) // 8) - 6:
         raise wk.BenchError(f"only {len(wr)} word clocks")
     words = (np.array([np.interp(wr, t, dout[:, i]) for i in range(8)]).T > vdd / 2).astype(int)
     stream = words.reshape(-1)
-    # word j's bit i is received bit 8j + i; find the alignment n = 8j + i - off that matches
-    # the transmitted bits, among alignments whose latency is physical (2 to 40 UI)
+    # alignment, latency 2 to 40 UI
     best = None
     for off in range(-len(stream), len(stream)):
         j0 = [j for j in range(len(wr)) if 0 <= 8 * j - off and 8 * j - off + 7 < len(bits)]
@@ -231,9 +206,7 @@ def analyse(t, y, bits, d2, vdd):
         n = 8 * j - off
         if not (SETTLE_BITS <= n < SETTLE_BITS + CHECK_BITS) or n not in pad_t:
             continue
-        # the word is loaded on the falling wclk edge between the two capture edges; dout's
-        # bits change about together with wclk's own fall, so the window is the whole
-        # interval since the previous capture
+        # dout changes with wclk's own fall, so search the whole interval since the last capture
         shown = []
         for i in range(8):
             if words[j][i] != words[j - 1][i]:
@@ -245,11 +218,11 @@ def analyse(t, y, bits, d2, vdd):
             lats.append((max(shown) - pad_t[n]) / UI)
     if not lats:
         raise wk.BenchError("no word with a leading transition to measure latency on")
-    # energy over the checked window
+    # energy
     m = (t >= t_lo) & (t <= t_hi)
     p = vdd * np.trapezoid(ivdd[m], t[m]) / (t[m][-1] - t[m][0]) + vdd * 20e-6
     energy = p / RATE * 1e12
-    # walk: moving average of the phase error over 16 crossings, within the checked bits
+    # walk
     sel = (tcs_m >= t_lo) & (tcs_m <= t_hi)
     phc = ph[sel]
     if len(phc) < 20:
@@ -261,7 +234,7 @@ def analyse(t, y, bits, d2, vdd):
 
 
 def model_figures(ctx, params_path, rate, mode, log):
-    """model/run.py on the measured parameters; its `name = number` lines as a dict."""
+    """Figures of model/run.py on the measured parameters."""
     script = os.path.join(wk.ROOT, "model", "run.py")
     if not os.path.exists(script):
         raise wk.BenchError(f"{script} is missing")
@@ -278,9 +251,7 @@ def model_figures(ctx, params_path, rate, mode, log):
 
 
 def align_deck(ctx, code, delay, nbits, tstop):
-    """The first pass: the clock generator at `code` with the lane's clock loads (the ring
-    bench's), kicked as in the lane, beside the front end carrying the first bits; the two
-    share nothing but the supply."""
+    """First pass: clock generator with the ring bench's loads beside the front end."""
     vdd = ctx.vdd
     bits = prbs.prbs_bits(7, nbits, SEED)
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in prbs.pwl_points(bits, RATE, delay, 80e-12))
@@ -303,10 +274,9 @@ def align_deck(ctx, code, delay, nbits, tstop):
 
 
 def lane_run(ctx, code, log):
-    """The two passes at `code`; returns the figures of the second and the lane's free-running
-    ring frequency (loop open, before the data)."""
+    """Figures of both passes and the free-running ring frequency."""
     vdd = ctx.vdd
-    # first pass: where do the edge clocks fall against the data
+    # first pass
     log("# stage: first pass")
     d1 = T_DATA
     tstop1 = d1 + 2e-9 + FIRST_BITS * UI
@@ -323,15 +293,14 @@ def lane_run(ctx, code, log):
     # the loop closes one UI before the first transition reaches the samplers
     t_on = tcs[0] + (d2 - d1) - UI
     log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % UI) / UI:.3f} UI")
-    # second pass: settle, check
+    # second pass
     log("# stage: second pass")
     nbits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
     tstop = d2 + 2e-9 + nbits * UI
     text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop, t_on)
     wk.run(ctx, "lane", text, progress=("second pass", tstop))
     t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane.txt"), len(SIGS))
-    # the lane's own ring, free-running until the loop closes, against the table: covers the
-    # capacitors that stand in for clock pins in the ring bench
+    # free-running ring against the table
     r0 = wk.crossings(t, y[:, 2], vdd / 2)
     r0 = r0[(r0 > FREE_FROM) & (r0 < t_on)]
     if len(r0) < FREE_PERIODS + 1:
@@ -355,7 +324,7 @@ def main():
     try:
         area = "lane" if a.lane else "model"
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", area, a.corner), beh)
-        # 1. the blocks at the corner: the model's parameters and the ring table
+        # blocks and ring table
         log("# stage: blocks")
         params, (_, fc, _) = blocks.measure(ctx, log)
         params_path = os.path.join(ctx.dir, "params.json")
@@ -365,7 +334,7 @@ def main():
             for k, v in model_figures(ctx, params_path, a.rate, "model", log).items():
                 print(f"{k} = {v:g}")
             return
-        # 2. the model at 1.25 Gb/s: its locked frequency gives the lane code (review R3)
+        # model sets the lane code (review R3)
         log("# stage: model")
         mf = model_figures(ctx, params_path, RATE, "lane", log)
         for k in ("locked_freq_hz", "eye_mvppd"):
@@ -374,10 +343,10 @@ def main():
         code = ring.nearest_code(fc, mf["locked_freq_hz"])
         residual = 100 * (fc[code] / (RATE / 2) - 1)
         log(f"# lane code {code}: {fc[code] / 1e6:.3f} MHz (model locked at {mf['locked_freq_hz'] / 1e6:.3f} MHz), residual {residual:+.3f} %")
-        # 3. the transistor lane at that code
+        # transistor lane
         r, f_free = lane_run(ctx, code, log)
         table_err = 100 * (f_free / fc[code] - 1)
-        # a closed lane eye must never read as agreement: divide by its magnitude
+        # a closed lane eye must not read as agreement
         eye_err = 100 * abs(mf["eye_mvppd"] - r["eye"]) / max(abs(r["eye"]), 1e-3)
         print(f"errors = {r['errors']}")
         print(f"bits = {r['bits']}")

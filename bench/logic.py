@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
-"""The logic bench of wavkeel (make logic): the RTL unit benches in Verilator, the reset test
-in Icarus and the closed-loop cases around the model, summed into one count.
+"""RTL unit benches, reset test and closed-loop model cases, as one count.
 
   python3 bench/logic.py [--unit-only] [--params P.json]
 
-Printed figures: failures (failed checks) and checks (all checks), and for each group of
-GROUPS the failed checks of that group (a group with no check run counts one failure). Each
-failed check goes to stderr as one line. A missing tool, a failed build, a bench that crashes
-or one whose output can't be parsed exits non-zero. --unit-only leaves out the model's cases
-and says so on stderr; the sign-off bench never passes it.
+failures, checks: failed and all checks, and per group the failed checks
+A group with no check run counts one failure.
 """
 import argparse
 import os
@@ -25,7 +21,7 @@ DEFAULT_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.json")
 JOBS = 2
 RUN_MINUTES = 20
 
-# unit benches: name, top module, model prefix, sources besides the package, C++ main
+# unit benches: name, top, prefix, sources, C++ main
 UNITS = [
     ("dsm", "wk_dsm", "Vdsm", ["wk_dsm.sv"], "tb_dsm.cpp"),
     ("fine", "wk_fine_det", "Vfine", ["wk_fine_det.sv"], "tb_fine.cpp"),
@@ -33,7 +29,7 @@ UNITS = [
 ]
 
 
-# groups of checks by bench/check name (the model's checks are named TAG/case)
+# check groups
 GROUPS = [
     ("scurve_failures", r"^fine/fine_(sign|lock|nolock)_"),
     ("halving_failures", r"^(model/S2/|logic/rate_halved_in_tracking$)"),
@@ -75,8 +71,7 @@ def run(cmd, log, timeout):
 
 
 def parse(text, part):
-    """checks, failures, the failed lines and every check as (part/name, passed) of one
-    bench's output."""
+    """Checks, failures, failed lines and (part/name, passed) of one bench's output."""
     found = re.findall(r"^(checks|failures) = (\d+)\s*$", text, re.M)
     figures = dict(found)
     if len(found) != 2 or set(figures) != {"checks", "failures"}:
@@ -93,7 +88,7 @@ def parse(text, part):
 
 
 def group_failures(items):
-    """Failed checks of each group; a group none of whose checks ran counts one."""
+    """Failed checks of each group."""
     out = {}
     for group, pattern in GROUPS:
         mine = [ok for name, ok in items if re.search(pattern, name)]
@@ -140,7 +135,7 @@ def reset_test():
 
 
 def model_cases(params):
-    """The closed-loop cases around the model; a case that can't run is one failed check."""
+    """Closed-loop model cases. A case that cannot run is one failed check."""
     script = os.path.join(ROOT, "model", "run.py")
     if not os.path.isfile(script):
         return 1, 1, ["model: model/run.py not found, so the closed-loop cases did not run"], []

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Eye plot of a lane run: the differential voltage at the sampler inputs over the checked bits,
-folded on two UI, with the data samplers' clock instants marked.
+"""Eye at the sampler inputs of a lane run, folded on two UI.
 
   python3 bench/plot_eye.py RUNDIR PNG [--corner tt]
-
-RUNDIR is a lane run's folder (bench/lane.py writes lane.txt there: under signoff, the bench's
-run folder; by hand, build/sim/lane/CORNER). The plot names the run it was made from.
 """
 import argparse
 import os

@@ -4,17 +4,9 @@
     python3 bench/prbs.py --poly 7 --rate 1.25e9 --bits 300 --delay 2e-9 --edge 80p \
         --seed 0x7f --out build/sim/prbs7.pwl [--name Vdata --nodes "d 0"] [--table]
 
-PRBS7 = x^7 + x^6 + 1, PRBS31 = x^31 + x^28 + 1 (Fibonacci LFSR: the new bit is the XOR of
-the two tapped state bits, shifted in at the bottom; it is also the output bit). The seed
-is the initial state (nonzero). The output is a complete voltage source element,
-    Vdata d 0 PWL( t v ... )
-to `.include` in a deck (ngspice has no PWL-from-file). --table writes plain `t v` lines
-instead. Levels: --lo for 0, --hi for 1; before --delay the source idles at their middle
-(electrical idle: 0 V differential at the CML driver, so an AC-coupled link starts
-balanced). Bit i occupies [delay + i/rate, delay + (i+1)/rate); each transition is a
-linear ramp of --edge (0-100 %) centred on the bit boundary.
-
-Importable: prbs_bits(poly, nbits, seed) gives the bit list for checking received bits.
+PRBS7 = x^7 + x^6 + 1, PRBS31 = x^31 + x^28 + 1 (Fibonacci LFSR), seed = initial state.
+Before --delay the source idles at mid level, so an AC-coupled link starts balanced.
+Bit i occupies [delay + i/rate, delay + (i+1)/rate), edges 0-100 % centred on the boundary.
 """
 import argparse
 import sys

@@ -1,40 +1,15 @@
 #!/usr/bin/env python3
-"""The ring bench of wavkeel: the composite frequency table of the clock generator at one corner
-(architecture, section 4, "Simulation cost"; review finding R7), and the proportional and
-integral gains at the codes for 0.5, 0.8 and 1.25 Gb/s (R2, R5).
+"""Composite frequency table of the clock generator and its loop gains at one corner
+(architecture, section 4, "Simulation cost").
 
-How the table is built, in three ngspice runs:
-  1. Oscillator deck: the ring core and clock buffers (wk_osc), loaded as in the lane (the four
-     samplers themselves, and the phase detector's, demux's and detector's clock pins and the
-     clock wires as capacitors: see CKLOAD), fed by an ideal current at 8 currents over
-     OSC_CURRENTS: f(I) and vring(I) by transient, counting ck0's rising crossings over four
-     periods after three of settling.
-  2. DAC deck: the bias, frequency DAC, integral DAC and proportional path, with vring held by a
-     source at the ring's own vring for the current that flows; a DC sweep over the 128
-     frequency codes (icode 64, pstep 0, (E,L) = (0,0)) gives I(code).
-  3. Check deck: the whole clock generator with the same loads, by transient, at codes 0 and 127:
-     f_direct(code). The check at both sides of every band edge runs by hand (--edges) and its
-     result is in doc/design-notes.md.
-Operating points of the DAC deck then give the proportional and integral gains at the rate
-codes, and the current at the 1.25 Gb/s code at vdd +-50 mV and temp +-10 K, on which the
-oscillator deck gives df/dvdd and df/dT (review S3).
-The lane bench measures its own free-running ring against this table (table_err_pct), which
-covers what the capacitors stand in for.
-f(code) = f(I(code)) by a cubic spline in log I - log f; the check must agree within 0.1 %.
-alpha = d ln f / d ln I is read off the spline between 250 and 625 MHz (the half-rate range).
+  python3 bench/ring.py --corner tt [--edges | --full]
 
-Printed figures (name = number): f_min_mhz, f_max_mhz (direct transients at codes 0 and 127),
-max_step_pct, min_step_pct (composite table), alpha_min, alpha_max, kp_ratio_min, kp_ratio_max
-(proportional step IP0 measured through the ring, over its nominal alpha (2^-k/80)/(1+1/32+1/80),
-pstep 0..4 at the three rate codes), f00_spread_pct (f at (E,L) = (0,0) across pstep 0..4, worst
-code; R2 asks <= 0.05 %), k_fi (icode LSBs worth one frequency code at 1.25 Gb/s),
-composite_err_pct (worst composite-against-direct error), df_dvdd_pct_per_v and
-df_dtemp_ppm_per_k (at the code nearest 625 MHz). Any point that does not oscillate, or a
-measure that can't be read, stops the bench with a non-zero exit (R8).
-
-Run by hand: python3 bench/ring.py --corner tt   (after `make netlists`)
-             python3 bench/ring.py --corner tt --edges  (the check at every band edge too)
-             python3 bench/ring.py --corner tt --full   (all 128 codes by transient too)
+f(code) = f(I(code)), a cubic spline in log I - log f, must agree with direct transients within 0.1 %
+alpha = d ln f / d ln I over 250..625 MHz
+kp_ratio: IP0 through the ring over its nominal (2^-k/80)/(1+1/32+1/80), pstep 0..4, three rate codes
+f00_spread_pct: f at (E,L) = (0,0) across pstep 0..4, worst code
+k_fi: icode LSBs worth one frequency code at 1.25 Gb/s
+composite_err_pct: worst composite against direct error
 """
 import argparse
 import os
@@ -49,17 +24,15 @@ import wk  # noqa: E402
 RATES = (0.5e9, 0.8e9, 1.25e9)
 SETTLE = 12e-9      # measure_f's default settling and least cycle count
 MIN_CYCLES = 12
-# 20 ps steps put f within 0.03 % of 5 ps steps at every current and match the lane's own steps
+# 20 ps: within 0.03 % of 5 ps steps
 STEP = "tran 5p {tstop} 0 20p"
-# The kicked ring settles to 1e-4 within three periods (build/cost, tt), so each transient
-# runs three periods of settling and four counted, at the lowest frequency the current can give.
+# kicked ring settles to 1e-4 in three periods
 SETTLE_PERIODS = 3
 COUNT_PERIODS = 4
-HZ_PER_AMP = 0.9 * 0.42e12   # ring frequency per ring current, 10 % below the tt figure
+HZ_PER_AMP = 0.9 * 0.42e12   # f per I, 10 % below tt
 OSC_CURRENTS = (0.43e-3, 2.0e-3, 8)
-# The DAC's steered-off branches leave nodes held by leakage alone, on which an operating point
-# takes hundreds of iterations; 1e11 ohm to ground at each node moves the currents by 3.5e-5
-# and cuts the iterations by four.
+# Steered-off branches leave nodes held by leakage alone. 1e11 ohm to ground at each node cuts
+# the operating-point iterations by four and moves the currents by 3.5e-5.
 DAC_OPTIONS = ".option rshunt=1e11\n"
 DRIFT_VDD = 0.05
 DRIFT_TEMP = 10.0
@@ -78,15 +51,12 @@ def buslist(name, width):
     return " ".join(f"{name}{i}" for i in reversed(range(width)))
 
 
-# The clocks' loads besides the samplers: clock pins of the phase detector, demux and detector
-# (the kit's tt Liberty pin capacitance, summed over the cells on each clock: ck0 6.8 fF,
-# ck90 10.4 fF, ck180 6.8 fF, ck270 24.1 fF) plus the clock wire of wk_datapath (23 fF).
+# clock pins at tt Liberty capacitance plus 23 fF of wire
 CKLOAD = {"ck0": 29.8e-15, "ck90": 33.4e-15, "ck180": 29.8e-15, "ck270": 47.1e-15}
 
 
 def ckload(vdd):
-    """The six samplers on idle data (a steady 200 mV one), the clock interpolator with acq_en on,
-    and the other clock loads."""
+    """Six samplers on idle data, the interpolator on, and the other clock loads."""
     return ("vsp sp 0 dc 1.35\nvsn sn 0 dc 1.15\n"
             "xs_d0 sp sn ck0 d0 d0b vdd 0 wk_sampler\nxs_e0 sp sn ck90 e0 e0b vdd 0 wk_sampler\n"
             "xs_d1 sp sn ck180 d1 d1b vdd 0 wk_sampler\nxs_e1 sp sn ck270 e1 e1b vdd 0 wk_sampler\n"
@@ -94,8 +64,7 @@ def ckload(vdd):
             "xs_x0 sp sn ck45 x0 x0b vdd 0 wk_sampler\nxs_x1 sp sn ck225 x1 x1b vdd 0 wk_sampler\n"
             + "".join(f"cl_{k} {k} 0 {c:.4g}\n" for k, c in CKLOAD.items())
             + "".join(f"cl_{q} {q} 0 7f\n" for q in ("d0", "e0", "d1", "e1"))
-            # the acquisition retime flops' clock pins (1.8 fF, ck0 and ck90) and the longer
-            # clock wires of wk_datapath (+5 fF on each phase, 8 fF on ck45 and ck225)
+            # retime flop pins 1.8 fF, extra wire 5 fF a phase, 8 fF on ck45 and ck225
             + "cl_rt0 ck0 0 6.8f\ncl_rt90 ck90 0 6.8f\ncl_ck180x ck180 0 5f\ncl_ck270x ck270 0 5f\n"
             + "cl_ck45 ck45 0 8f\ncl_ck225 ck225 0 8f\ncl_x0 x0 0 14f\ncl_x1 x1 0 14f\n")
 
@@ -114,9 +83,7 @@ def dac_common(ctx):
 
 
 def dac_sweep(ctx, vring):
-    """I(code) into vring held at vring[code], icode 64, pstep 0, (E,L) = (0,0): one DC sweep of a
-    code source whose bits drive fcode (bit i = floor((code + 0.5) / 2^i) mod 2). vring may be a
-    Curve: vring is then held at the ring's own voltage for the current that flows."""
+    """I(code) by one DC sweep, vring held at the ring's own voltage when it is a Curve."""
     vdd = ctx.vdd
     d = [f"wavkeel ring bench: DAC currents over the 128 codes ({ctx.corner})\n"] + dac_common(ctx)
     d.append("vcode code 0 dc 0\n")
@@ -143,10 +110,8 @@ def vring_source(vring):
 
 
 def dac_deck(ctx, points):
-    """points: list of (fcode, icode, pstep, ea, la, vring[, vdd, temp]); the DAC current at each.
-    The points of one temperature are one DC sweep of an index source, every input a table of
-    it: each point then starts from its neighbour's solution, where a lone operating point
-    starts from nothing (2.5 times the iterations)."""
+    """DAC current at each (fcode, icode, pstep, ea, la, vring[, vdd, temp]).
+    One sweep a temperature, because a lone operating point takes 2.5 times the iterations."""
     vdd = ctx.vdd
     pts = [tuple(p[:6]) + (tuple(p[6:]) if len(p) > 6 else (vdd, ctx.temp)) for p in points]
 
@@ -176,7 +141,7 @@ def dac_deck(ctx, points):
     for g, (temp, idx) in enumerate(temp_groups(ctx, [p[7] for p in pts])):
         sweeps = []
         for k, n in enumerate(idx):
-            # a sweep runs over a contiguous index range: one sweep per run of indices
+            # one sweep per contiguous run
             if k == 0 or n != idx[k - 1] + 1:
                 start = n
             if k == len(idx) - 1 or idx[k + 1] != n + 1:
@@ -197,14 +162,14 @@ def dac_deck(ctx, points):
 
 
 def window(f_low):
-    """Settling time and stop time of a transient whose ring runs at no less than f_low."""
+    """Settling and stop time for a ring at f_low or above."""
     return SETTLE_PERIODS / f_low, (SETTLE_PERIODS + COUNT_PERIODS + 1) / f_low
 
 
 def temp_groups(ctx, temps):
-    """Indices by temperature, the corner's first. Each other temperature runs as a deck of its
-    own with its .temp line: changed inside a run (option temp), the kit's resistor bodies
-    diverged (singular matrix in the interpolator's res_generic_po at 37 C)."""
+    """Indices by temperature, the corner's first.
+    Each temperature gets its own deck, because option temp inside a run gave a singular matrix
+    in res_generic_po at 37 C."""
     order = sorted(set(temps), key=lambda t: (t != ctx.temp, t))
     return [(t, [n for n, x in enumerate(temps) if x == t]) for t in order]
 
@@ -214,8 +179,7 @@ def temp_line(ctx, temp):
 
 
 def osc_deck(ctx, currents, envs=None, name="ring_osc"):
-    """f and mean vring of wk_osc, loaded as in the lane, at each ideal current; envs: a
-    (vdd, temp) for each current, else the corner's."""
+    """f and mean vring of the loaded wk_osc at each current."""
     vdd = ctx.vdd
     envs = envs or [(vdd, ctx.temp)] * len(currents)
     for g, (temp, idx) in enumerate(temp_groups(ctx, [e[1] for e in envs])):
@@ -227,7 +191,7 @@ def osc_deck(ctx, currents, envs=None, name="ring_osc"):
              "* the DACs' output capacitance on vring and the wire\ncdac vring 0 0.3p\n",
              "xo vring ck0 ck90 ck180 ck270 vdd 0 wk_osc\n",
              ckload(vdd),
-             # break the ring's metastable operating point: one phase held low, its opposite high
+             # kick off the metastable point
              f".ic v(xo.ph0)=0 v(xo.ph180)={vdd}\n",
              ".control\nset num_threads=1\n"]
         for n in idx:
@@ -248,7 +212,7 @@ def osc_deck(ctx, currents, envs=None, name="ring_osc"):
 
 
 def measure_f(t, ck, vring, vdd, what, settle=SETTLE, min_cycles=MIN_CYCLES):
-    """Frequency of ck's rising crossings after `settle`, and the mean of vring over them."""
+    """Frequency after `settle` and mean vring."""
     sel = t >= settle
     tc = wk.crossings(t[sel], ck[sel], vdd / 2, rising=True)
     if len(tc) < min_cycles + 1:
@@ -260,7 +224,7 @@ def measure_f(t, ck, vring, vdd, what, settle=SETTLE, min_cycles=MIN_CYCLES):
 
 
 def check_deck(ctx, codes, f_guess):
-    """Direct transients of the whole clock generator with the same loads at each code."""
+    """Direct transients of the clock generator."""
     vdd = ctx.vdd
     d = [f"wavkeel ring bench: the clock generator by transient ({ctx.corner})\n", ctx.includes(),
          ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
@@ -307,9 +271,7 @@ class Curve:
 
 
 def table(ctx, log=print, npts=OSC_CURRENTS[2]):
-    """The composite table at ctx's corner: (I(code), f(code), curve). f(I) and vring(I) at npts
-    currents over OSC_CURRENTS first, then one DAC sweep with vring held at the ring's own
-    voltage for the current that flows."""
+    """Composite table (I(code), f(code), curve)."""
     lo, hi = OSC_CURRENTS[:2]
     currents = np.exp(np.linspace(np.log(lo), np.log(hi), npts))
     f, v = osc_deck(ctx, currents)
@@ -330,9 +292,7 @@ def nearest_code(fc, target):
 
 
 def gains(ctx, fc, i1, curve, drift_code=None):
-    """Operating points of the DACs at the rate codes: proportional steps at pstep 0..4, icode
-    63/65 and the next frequency code; with drift_code, that code at vdd +-DRIFT_VDD and temp
-    +-DRIFT_TEMP too. Returns a dict of the measured gains (fractions of the ring frequency)."""
+    """Gains at the rate codes as fractions of f, with drift_code also at vdd and temp offsets."""
     pts, meta = [], []
     for r in RATES:
         c = nearest_code(fc, r / 2)
@@ -384,9 +344,7 @@ def gains(ctx, fc, i1, curve, drift_code=None):
 
 
 def drift(ctx, code, i_code, points):
-    """df/dvdd (per volt) and df/dT (per kelvin), as fractions of f, at one code: the ring on the
-    current that the DACs give at vdd +-DRIFT_VDD and temp +-DRIFT_TEMP, at the same supply and
-    temperature, beside the corner's own point."""
+    """df/dvdd per volt and df/dT per kelvin, as fractions of f."""
     currents = [i_code] + [p[0] for p in points]
     envs = [(ctx.vdd, ctx.temp)] + [(p[1], p[2]) for p in points]
     f, _ = osc_deck(ctx, currents, envs, name="ring_drift")
@@ -396,7 +354,7 @@ def drift(ctx, code, i_code, points):
 
 
 def alpha_range(curve):
-    """alpha over the half-rate range 250..625 MHz, from the curve's own points and midpoints."""
+    """alpha over 250..625 MHz."""
     ii = np.exp(np.linspace(np.log(curve.i[0]), np.log(curve.i[-1]), 200))
     ff = curve.freq(ii)
     band = (ff >= 250e6) & (ff <= 625e6)

@@ -1,17 +1,7 @@
 * sampler_offset: input-referred offset of one wk_sampler, one mismatch sample a run
-* Signoff runs this deck once per mismatch sample (models, seed and cell come from above).
-* Development: MISMATCH=1 SEED=n bench/sim.sh bench/sampler_offset.sp tt
-* Input: common mode 1.25 V, differential vin from ideal sources. Clock 625 MHz through the
-* last two stages of wk_ckbuf (2.0/1.0 then 5.0/2.5): ck rises (50 %) at 0.33 ns + k*1.6 ns
-* in 128 ps (10..90 %) at tt.
-* Each step is one transient of 4 evaluations: +60 mV, vina, -60 mV, vinb. Two bisections
-* run side by side, one on the decision that follows a 1 (vina), one on the decision that
-* follows a 0 (vinb), since the last decision moves the threshold a little; the offset is
-* the mean of their two thresholds, and hyst_mv their difference (after-1 minus after-0).
-* Each bisection runs 14 steps between -60 and +60 mV (7 uV resolution); the ends are
-* checked first, and the final brackets (50 uV outside) again at the close: the run keeps
-* its mismatch across alterparam and reset, and this shows it did. Figure: offset_mv (signed:
-* q = 1 needs inp - inn > offset). Any unreadable decision stops the run with an error.
+* MISMATCH=1 SEED=n bench/sim.sh bench/sampler_offset.sp tt
+* offset_mv: q = 1 needs inp - inn > offset, mean of the after-1 and after-0 thresholds
+* hyst_mv: after-1 minus after-0 threshold
 
 .param vcm=1.25 vina=0 vinb=0 vpre=0.06
 .csparam vddc={vdd}
@@ -19,14 +9,14 @@
 vdd vdd 0 {vdd}
 vck ckin 0 pulse(0 {vdd} 0.2n 50p 50p 750p 1.6n)
 vcm cm  0 {vcm}
-* differential pattern: +vpre, vina, -vpre, vinb; changes at mid-precharge, 50 ps edges
+* +vpre, vina, -vpre, vinb
 vdif d 0 pwl(0 {vpre} 1.4n {vpre} 1.45n {vina} 3.0n {vina} 3.05n {-vpre} 4.6n {-vpre} 4.65n {vinb})
 ep inp cm d 0 0.5
 en inn cm d 0 -0.5
 xs inp inn ck q qb vdd 0 wk_sampler
 
-* clock from the last two stages of wk_ckbuf, as ck0 is driven in the lane. These devices
-* stay after xs because mismatch draws follow the device order, so the sampler keeps its own.
+* last two stages of wk_ckbuf
+* Keep these devices after xs because mismatch draws follow the device order.
 XMP2 ckb ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMN2 ckb ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -35,12 +25,10 @@ XMP3 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 nf=1 ad='int((nf+1)/2) 
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMN3 ck ckb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* phase detector, demux and detector clock pins on ck0 (6.8 fF) and its wire (23 fF)
+* ck0 pins 6.8 fF, wire 23 fF
 cck ck 0 29.8f
 
-* q loaded as d0 in the lane: wk_alexpd's latch and xnor2 inputs and 50 um of wire.
-* The latch is held opaque and the xnor2's other input low, since the D and A pins' load
-* hardly depends on either. qb drives nothing in the lane (wk_datapath leaves it open).
+* q loaded as d0 in the lane, qb open
 xlq q 0 0 0 vdd vdd lq sky130_fd_sc_hd__dlxtp_1
 xxq q 0 0 0 vdd vdd xq sky130_fd_sc_hd__xnor2_1
 cq q 0 7f
@@ -48,7 +36,7 @@ cq q 0 7f
 .control
 set num_threads=1
 let vhalf = vddc / 2
-* read q at the end of evaluations 1..4 (50 ps before the source clock falls)
+* read q 50 ps before ck falls
 let tread = vector(4)
 let tread[0] = 0.975e-9
 let tread[1] = 2.575e-9
@@ -58,8 +46,8 @@ let loa = -0.06
 let hia = 0.06
 let lob = -0.06
 let hib = 0.06
-* steps 0 and 1: both ends (must give 0 and 1); 2..15: bisection; 16 and 17: the final
-* brackets' ends again, 50 uV outside them (the solver's own error is near the 7 uV step)
+* The ends are checked first and the final brackets again 50 uV outside, to show the
+* mismatch held across alterparam and reset.
 let total = 18
 let s = 0
 while s < total

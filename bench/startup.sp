@@ -1,25 +1,12 @@
-* startup: the ring starts at its lowest current from any state (row ring_startup: figure ok, t_start_ns)
-* Run: bench/sim.sh bench/startup.sp tt   (and ss, ff)
-* Cases, one ngspice run (alterparam + reset), each with uic from the node states given:
-*   1 ramp_low:  vdd 0 -> vdd in 100 ns, every node at 0
-*   2 ramp_l1:   vdd ramp, ph0 = ph90 = high, ph180 = ph270 = low
-*   3 ramp_cm:   vdd ramp, ph0 = ph180 = high, ph90 = ph270 = low
-*   4 on_l1:     vdd on in 1 ns, ph0 = ph90 = high, ph180 = ph270 = low   (latched by the pairs)
-*   5 on_l2:     vdd on in 1 ns, ph0 = ph90 = low, ph180 = ph270 = high
-*   6 on_cm1:    vdd on in 1 ns, ph0 = ph180 = high, ph90 = ph270 = low  (common-mode state)
-*   7 on_cm2:    vdd on in 1 ns, ph0 = ph180 = low, ph90 = ph270 = high
-* A case passes when, from some ck0 rise no later than 200 ns after the ramp's end to the end of the run
-* (ramp + 260 ns), every period is within 5 % of the last one and ck90, ck180, ck270 and the next ck0
-* each rise a quarter period after the one before, within 5 % of a period (0.1 UI), with at least 8 such
-* periods. t_start_ns is that ck0 rise after the ramp's end; ok = 1 only if every case passes.
+* startup: ring start at fcode 0 from any state, row ring_startup (bench/sim.sh bench/startup.sp tt|ss|ff)
+* A case passes when, from a ck0 rise within 200 ns of the ramp's end, at least 8 periods are
+* within 5 % of the last and the phases are in quadrature within 0.1 UI.
+* t_start_ns is that ck0 rise after the ramp's end, ok = 1 only if every case passes.
 
 .param tramp=100n ic0=0 ic90=0 ic180=0 ic270=0
 
-* ========== the part that feeds the ring (lowest code) ==========
-* The clock generator level spice/wk_clkgen.sp at power-on: the bias from the bench's 20 uA,
-* the frequency DAC at fcode 0 (its lowest code), the integral DAC at mid-code 64, the
-* proportional path at pstep 0 with no early/late and pd_en 0, the ring and its clock buffers.
-* Every code input is tied to vdd or vss, so it ramps with the supply.
+* clock generator at fcode 0, icode 64, pstep 0, pd_en 0
+* Code inputs are tied to the rails, so they ramp with the supply.
 .include $ROOT/spice/wk_clkgen.sp
 iref 0 iref dc 20u
 xbias iref ibctle ibdac ibcfd vdd 0 wk_bias
@@ -27,10 +14,9 @@ rbl1 ibctle 0 25k
 rbl2 ibcfd 0 25k
 xg ibdac 0 0 0 0 0 0 0  vdd 0 0 0 0 0 0  0 0 0 0  0 0 0 0
 + ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen
-* ========== end of the part that feeds the ring ==========
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-* each ck: sampler ~8 fF + PD/demux clocks ~15 fF + wire ~20 fF
+* ck load: 8 fF sampler + 15 fF pd/demux + 20 fF wire
 cck0 ck0 0 50f
 cck90 ck90 0 50f
 cck180 ck180 0 50f
@@ -40,7 +26,7 @@ cck270 ck270 0 50f
 .control
 set num_threads=1
 setplot const
-* case table: tramp (ns), then the high nodes ph0 ph90 ph180 ph270 (1 = high)
+* cases: tramp (ns), ph0 ph90 ph180 ph270 (1 = high)
 compose ctr values 100 100 100 1 1 1 1
 compose c0 values 0 1 1 1 0 1 0
 compose c90 values 0 1 0 1 0 0 1
@@ -64,12 +50,10 @@ while j < ncase
   alterparam ic270 = $&a270
   reset
   let tstop = trn + 260n
-  * 50 ps maximum step: the slowest ring (code 0) has an ~8 ns period, so a crossing interpolated
-  * between points <= 50 ps apart sits well inside the 5 % (~400 ps) windows checked below
+  * 50 ps step against 400 ps windows at code 0
   tran 5p $&tstop 0 50p uic
   let vh = v(vdd)[length(v(vdd))-1]/2
-  * every ck0 rise after the ramp's end; each crossing is searched only where min/max show it exists,
-  * so no measure fails (a failed one would void the run)
+  * A crossing is searched only where min/max show it, because a failed measure voids the run.
   let nr = 0
   let rises = vector(200)*0
   let t0 = trn
@@ -176,7 +160,7 @@ while j < ncase
   let j = j + 1
 end
 echo "ok = $&okall"
-* t_start_ns is the worst case's start; with a case that never started there is none to print
+* worst start
 if okall > 0
   echo "t_start_ns = $&worst"
 end

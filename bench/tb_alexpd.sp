@@ -1,26 +1,12 @@
-* tb_alexpd: wk_alexpd against a known 32-bit pattern with deliberate early and late edge samples
-* Three copies of the block run side by side in one transient, each on its own supply:
-*   a: 625 MHz clocks (T = 1.6 ns, 1.25 Gb/s), sampler outputs 0.35 ns after their edge (slowest allowed: setup)
-*   b: 625 MHz clocks, sampler outputs 0.10 ns after their edge (earliest allowed change: hold)
-*   c: 250 MHz clocks (T = 4 ns, 0.5 Gb/s), sampler outputs 0.35 ns after their edge
-* Run length 76 ns: 46 periods of a and b, 18 of c (2 settling periods, then one whole pattern or more).
-* Ideal quadrature clocks, 60 ps edges, ck0 rising (50 %) at t0 + n*T. The sampler outputs are the
-* pattern's bits as a PWL repeating every 16 clock periods; each edge sample equals the bit before it
-* (clock early) or the bit after it (clock late), chosen per transition:
+* tb_alexpd: wk_alexpd against a known pattern (bench/sim.sh bench/tb_alexpd.sp tt|ss|ff)
+* copy a: 625 MHz, q 0.35 ns after its edge (setup), b: 625 MHz, 0.10 ns (hold), c: 250 MHz, 0.35 ns
 *   bit i    0 1 1 0 1 0 0 0 1 1 1 0 0 1 0 1 1 0 0 1 1 1 1 0 1 0 1 1 0 0 0 1
 *   edge i   0 1 0 0 1 0 0 0 1 1 0 0 1 0 0 1 1 0 1 1 1 1 1 0 1 1 1 1 0 0 1 0
-*   (edge i lies between bit i and bit i+1; D0(n) = bit 2n, E0(n) = edge 2n, D1(n) = bit 2n+1, E1(n) = edge 2n+1)
-*   Transitions a pattern: pair a 6 early, 5 late; pair b 4 early, 3 late; the rest hold.
-* Checks (after 2 settling periods, every period to the end of each copy's run): ea la (registered on ck0)
-* and eb lb (on ck180) at 1.5 UI after the last sampling edge they use (the loop-delay budget) and 20 ps
-* before the next register edge; rd[1:0] re[1:0] (on ck90) 0.1 ns before the ck270 edge that wk_demux takes
-* them on, and 20 ps before the next ck90.
-* A level counts only within 10 % of a rail. Also: every E/L change of copies a and c is timed (50 %),
-* from the time its output spends above vdd/2 in the register period (one clean change is then sure,
-* since both ends of that period are checked). Prints errors, checked, tq_el_ps and tq_el_ui (worst
-* E/L 50 % time after the last sampling edge used; copy a at 625 MHz, tq_el_250_* copy c at 250 MHz),
-* power_uw (copy a, 625 MHz), power_250_uw (copy c).
-* Run: bench/sim.sh bench/tb_alexpd.sp tt|ss|ff
+* edge i lies between bit i and bit i+1, D0(n) = bit 2n, E0(n) = edge 2n
+* E/L is checked at 1.5 UI after the last sampling edge it uses, rd/re 0.1 ns before the
+* ck270 that wk_demux takes them on, both also 20 ps before the next register edge.
+* A level counts only within 10 % of a rail.
+* tq_el: worst E/L 50 % time after the last sampling edge used
 
 .param t0=2n
 .subckt tbx_clk ck0 ck90 ck180 ck270 params: T=1.6n t0=2n vh=1.8 tr=60p
@@ -31,7 +17,7 @@ vc2 ck180 0 pulse(0 {vh} {t0+T/2-tr/2} {tr} {tr} {T/2-tr} {T})
 vc3 ck270 0 pulse(0 {vh} {t0+3*T/4-tr/2} {tr} {tr} {T/2-tr} {T})
 .ends
 .subckt tbx_samp d0 e0 d1 e1 params: T=1.6n t0=2n tsd=0.35n vh=1.8 tr=50p ts={tsd-tr/2} te={tsd+tr/2}
-* ideal sampler outputs: the level of period n changes tsd after its sampling edge (50 % to 50 %)
+* ideal sampler outputs, tsd after the edge
 vd0 d0 0 pwl(0 0 {1*T+ts} 0 {1*T+te} {vh} {3*T+ts} {vh} {3*T+te} 0 {4*T+ts} 0 {4*T+te} {vh} {6*T+ts}
 + {vh} {6*T+te} 0 {8*T+ts} 0 {8*T+te} {vh} {9*T+ts} {vh} {9*T+te} 0 {10*T+ts} 0 {10*T+te} {vh}
 + {14*T+ts} {vh} {14*T+te} 0 {16*T} 0) r=0 td={t0}
@@ -49,7 +35,7 @@ ve1 e1 0 pwl(0 0 {3*T/4+ts} 0 {3*T/4+te} {vh} {1*T+3*T/4+ts} {vh} {1*T+3*T/4+te}
 + {11*T+3*T/4+te} 0 {12*T+3*T/4+ts} 0 {12*T+3*T/4+te} {vh} {14*T+3*T/4+ts} {vh} {14*T+3*T/4+te} 0
 + {16*T} 0) r=0 td={t0}
 .ends
-* loads: ea..lb switch the iprop steering gates (~6 fF) plus route; rd/re drive four flop inputs in wk_demux plus route
+* loads: iprop gates 6 fF, demux flops, route
 .subckt tbx_load ea la eb lb rd1 rd0 re1 re0
 c1 ea 0 10f
 c2 la 0 10f
@@ -85,7 +71,7 @@ set num_threads=1
 tran 5p 76n 0 50p
 let vh = v(vdd_a)[0]
 let t0 = 2n
-* power over whole pattern repeats (16 periods): copy a 32 periods at 625 MHz, copy c 16 periods at 250 MHz
+* power over whole pattern repeats
 let p1 = t0 + 8*1.6n
 let p2 = t0 + 40*1.6n
 let ia = 1
@@ -101,7 +87,7 @@ set power_uw = "$&pa"
 set power_250_uw = "$&pc"
 set perr = "$&perr"
 set vh = "$&vh"
-* the outputs on a uniform 5 ps grid (a new plot)
+* outputs on a 5 ps grid
 linearize ea_a la_a eb_a lb_a rd0_a rd1_a re0_a re1_a ea_b la_b eb_b lb_b rd0_b rd1_b re0_b re1_b ea_c la_c eb_c lb_c rd0_c rd1_c re0_c re1_c
 let vh = $vh
 let t0 = 2n
@@ -124,13 +110,10 @@ foreach dut a b c
   while n <= nl
     let m = n % 16
     let mp = (n + 15) % 16
-*   expected: ea la eb lb rd0 rd1 re0 re1 of period n, and ea la eb lb of period n-1
+*   expected values, period n and n-1
     compose xp values ((bits[2*m] ne bits[2*m+1]) and (es[2*m] eq bits[2*m])) ((bits[2*m] ne bits[2*m+1]) and (es[2*m] eq bits[2*m+1])) ((bits[2*m+1] ne bits[(2*m+2)%32]) and (es[2*m+1] eq bits[2*m+1])) ((bits[2*m+1] ne bits[(2*m+2)%32]) and (es[2*m+1] eq bits[(2*m+2)%32])) bits[2*m] bits[2*m+1] es[2*m] es[2*m+1]
     compose xq values ((bits[2*mp] ne bits[2*mp+1]) and (es[2*mp] eq bits[2*mp])) ((bits[2*mp] ne bits[2*mp+1]) and (es[2*mp] eq bits[2*mp+1])) ((bits[2*mp+1] ne bits[(2*mp+2)%32]) and (es[2*mp+1] eq bits[2*mp+1])) ((bits[2*mp+1] ne bits[(2*mp+2)%32]) and (es[2*mp+1] eq bits[(2*mp+2)%32]))
-*   pair a: last sampling edge ck180 of n, register edge ck0 of n+1: checked at 1.5 UI after that
-*   sampling edge and 20 ps before ck0 of n+2. Pair b: last sampling edge ck0 of n+1, register edge
-*   ck180 of n+1: checked at 1.5 UI after ck0 of n+1 and 20 ps before ck180 of n+2. rd/re: register
-*   edge ck90 of n+1: checked 0.1 ns before wk_demux takes them (ck270 of n+1) and 20 ps before ck90 of n+2.
+*   check points
     let tsa = t0 + n*T + T/2
     let tsb = t0 + (n+1)*T
     let tra = t0 + (n+1)*T + T/4
@@ -155,7 +138,7 @@ foreach dut a b c
         echo "miss $sig period $&n before the next register edge: expect $&xj got $&v2"
       end
       let checked = checked + 2
-*     loop delay of every E/L change (not copy b)
+*     loop delay, copies a and c
       if (j lt 4) and (k ne 1) and (n gt 2)
         if xp[j] ne xq[j]
           let g1 = floor(tg[j]/dt + 0.5)

@@ -1,23 +1,18 @@
-* tb_cfd: wk_cfd coarse frequency detector at 1.25 Gb/s: fires below rate/2, quiet above, clear, power-down
-* Run: bench/sim.sh bench/tb_cfd.sp tt|ss|ff   (models, standard cells and leaf netlists come from sim.sh)
-* Cases (each starts with a cfd_clr pulse; every case ends by a bit count):
-*  (a) ring at 0.90 x rate/2, nbits: fires_slow = flags set, first_bit_slow, slicer_ps, power_uw
-*  (d) then cfd_en = 0 for 64 bits: held_off = flags unchanged (of 4); off_ua
-*  (c) then cfd_clr while off: cleared = flags low (of 4); (d) nbits/4 more off: off_change = flags that rose
-*  (b) ring at 1.04 x rate/2, nbits: fires_fast
-*  scan: ring at 0.97 .. 1.01 x rate/2, two dwells of 512 bits each (one coarse dwell, 32 words, at
-*  1.25 Gb/s), a clear before each: dwells_rNNNN = dwells with any flag set; half_ratio = ratio where
-*  half the dwells fire (linear between scan points, 0.90 and 1.04 counted as all / none if so).
+* tb_cfd: wk_cfd at 1.25 Gb/s (bench/sim.sh bench/tb_cfd.sp tt|ss|ff)
+* fires_slow, fires_fast: flags set at 0.90 and 1.04 x rate/2
+* held_off, cleared, off_change: flags of 4 with cfd_en = 0
+* dwells_rNNNN: dwells of 512 bits with any flag set
+* half_ratio: ratio where half the dwells fire, linear between scan points
 
 .param ui=800p                 $ 1.25 Gb/s
-.param ratio=0.9               $ ring frequency over rate/2 (set by alterparam in .control)
-.param nbits=512               $ bits a case (set by alterparam); one coarse dwell = 32 words = 512 UI
+.param ratio=0.9               $ ring frequency over rate/2
+.param nbits=512               $ one coarse dwell = 512 UI
 .param tring={2*ui/ratio}
-.param ta={4n+nbits*ui}        $ end of case (a): flags counted here
+.param ta={4n+nbits*ui}        $ end of case (a)
 
 vdd vdd 0 {vdd}
-vmeas vdd vdut 0               $ the block's own supply current
-* wk_bias output modelled as its PMOS mirror (20 uA; stalls when the block opens its input)
+vmeas vdd vdut 0               $ block supply
+* wk_bias output as its pmos mirror, 20 uA
 vbs vbs 0 {vdd}
 iref pb 0 20u
 xpd pb pb vbs vbs sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 mult=1
@@ -30,8 +25,7 @@ vc90  ck90  0 pulse(0 {vdd} {1*tring/4} 60p 60p {tring/2-60p} {tring})
 vc180 ck180 0 pulse(0 {vdd} {2*tring/4} 60p 60p {tring/2-60p} {tring})
 vc270 ck270 0 pulse(0 {vdd} {3*tring/4} 60p 60p {tring/2-60p} {tring})
 
-* data: PRBS7 (x^7+x^6+1 from all ones, rotated one bit so it wraps on a 0-0), 127 bits repeated,
-* +-1 with 80 ps edges; 200 mVppd about 1.25 V
+* prbs7 rotated one bit to wrap on 0-0, 200 mVppd about 1.25 V
 vdat dd 0 pwl(
 + 0 -1  4000p -1 4080p 1  4800p 1 4880p -1  8800p -1 8880p 1  10400p 1 10480p -1
 + 13600p -1 13680p 1  14400p 1 14480p -1  15200p -1 15280p 1  16000p 1 16080p -1
@@ -54,12 +48,11 @@ vcm cm 0 1.25
 einp inp cm dd 0 0.05
 einn inn cm dd 0 -0.05
 
-* controls: clear first; case (a)/(b) run nbits; (d) then cfd_en = 0 for 64 bits (flags held),
-* (c) a clear while off, and nbits/4 more off at the same ring frequency (no fc_up change).
-* The scan adds a clear at every dwell (vclrs, amplitude sca) and pushes the off phase past its end.
+* controls
+* The scan adds a clear at every dwell and pushes the off phase past its end.
 .param dwell={4n+512*ui}
 .param sca=0
-.param tb={ta+1n+64*ui}        $ second clear; the block is off from ta+1n
+.param tb={ta+1n+64*ui}        $ second clear, off from ta+1n
 .param tend={tb+4n+nbits*ui/4}
 vclr clr c1 pwl(0 {vdd} 3n {vdd} 3.1n 0 {tb} 0 {tb+0.1n} {vdd} {tb+3n} {vdd} {tb+3.1n} 0)
 vclrs c1 0 pulse(0 {sca} {dwell} 0.1n 0.1n 2.9n {dwell})
@@ -72,9 +65,9 @@ set num_threads=1
 set nb = 512
 let ui = 800p
 let bad = 0
-* values that outlive a run (each tran makes a new plot) are kept as set variables
+* Each tran makes a new plot, so values that outlive a run are kept as set variables.
 
-* ==== cases (a), (d), (c): ring at 0.90 x rate/2
+* cases (a), (d), (c) at 0.90 x rate/2
 alterparam ratio = 0.9
 alterparam nbits = $nb
 alterparam sca = 0
@@ -130,7 +123,7 @@ foreach k 0 1 2 3
   end
   let cleared = cleared + (c$k lt vh)
 end
-* (d) off after the clear: no flag rises (peak of each flag over the rest of the run)
+* (d) off after the clear
 let t1 = tb + 4n
 let off_change = 0
 foreach k 0 1 2 3
@@ -141,7 +134,7 @@ foreach k 0 1 2 3
   end
   let off_change = off_change + (m$k gt vh)
 end
-* off supply current (mean over the off phase after the clear) and the bias pin current then
+* off supply and bias pin current
 let ioff = -1
 let iboff = -1
 meas tran ioff avg i(vmeas) from=$&t1 to=$&tend
@@ -151,7 +144,7 @@ if ioff eq -1
 end
 let off_ua = ioff*1e6
 let ibias_off_ua = iboff*1e6
-* slicer delay: data zero crossing (rising) to the data clock node at vdd/2, rising edges 10..40
+* slicer delay: data zero crossing to dck at vdd/2, edges 10..40
 let sl = vector(31)*0 - 1
 foreach k 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
   let dk = -1
@@ -163,7 +156,7 @@ if minimum(sl) le 0
 end
 let slicer_ps = mean(sl)*1e12
 let slicer_ps_max = maximum(sl)*1e12
-* power at (a): the block's supply plus the bias current it takes, over case (a) after the clear
+* power at (a), bias current included
 let ion = -1
 let ibon = -1
 meas tran ion avg i(vmeas) from=4n to=$&ta
@@ -194,7 +187,7 @@ set fslow = "$&fires_slow"
 set bad = "$&bad"
 set vddv = "$&vdd_v"
 
-* ==== case (b): ring at 1.04 x rate/2
+* case (b) at 1.04 x rate/2
 alterparam ratio = 1.04
 reset
 tran 5p $ta 0 20p
@@ -212,7 +205,7 @@ echo "fires_fast = $&fires_fast"
 set ffast = "$&fires_fast"
 set bad = "$&bad"
 
-* ==== scan: two dwells of 512 bits at each ring frequency, a clear before each (cost ~6 min a step)
+* scan: two dwells a step, 6 min a step
 set nd = 2
 alterparam nbits = 1200
 alterparam sca = $vddv
@@ -248,7 +241,7 @@ foreach r 0.97 0.98 0.99 1.00 1.01
   set fr$i = "$&nf"
   set bad = "$&bad"
 end
-* fraction of fired dwells against ratio: 0.90 (case a), the scan, 1.04 (case b)
+* fired fraction against ratio
 let rs = vector(7)
 let fr = vector(7)
 let rs[0] = 0.9
@@ -265,7 +258,7 @@ let fr[4] = $fr4/$nd
 let fr[5] = $fr5/$nd
 let rs[6] = 1.04
 let fr[6] = ($ffast gt 0)
-* half point: the first step where the fraction of fired dwells falls below 1/2, linear between steps
+* half point
 let half_ratio = -1
 let i = 1
 while i le 6

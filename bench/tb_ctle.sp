@@ -1,8 +1,5 @@
-* tb_ctle: wk_ctle alone, AC and operating point (bench/sim.sh bench/tb_ctle.sp tt|ss|ff)
-* Inputs at VTT = 2/3 vdd with a 1 V differential AC source, 20 uA ideal into ibias,
-* 90 fF a side (4 samplers + slicer + wire). Prints dc_gain_db, boost_db (625 MHz over DC),
-* peak_db, out_cm_v, power_mw (vdd power of the CTLE; ibias excluded), and the operating
-* point behind the sizes: source_v, diode_v, tail_ua, gm_ms (input pair), tail_vdsat_v.
+* tb_ctle: wk_ctle alone (bench/sim.sh bench/tb_ctle.sp tt|ss|ff)
+* boost_db = gain at 625 MHz over DC, power_mw excludes ibias
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd*2/3}
 Vip inp cm dc 0 ac 0.5
@@ -10,6 +7,7 @@ Vin inn cm dc 0 ac -0.5
 Ib vdd ibias 20u
 Vmeas vdd vddc 0
 Xctle inp inn outp outn ibias vddc 0 wk_ctle
+* samplers, slicer and wire
 Clp outp 0 90f
 Cln outn 0 90f
 .control

@@ -1,26 +1,20 @@
-* tb_dac.sp: wk_bias + wk_idac_f + wk_idac_i + wk_iprop, vring held by a source
-* Run: bench/sim.sh bench/tb_dac.sp tt|ss|ff
-* 1. operating point at each of the 128 fcode values (one run, sources altered): IF(code),
-*    steps, span; 2. II/IF at icode 0, 64, 127; 3. iprop at pstep 0..4 x (E,L) states;
-*    4. vring 0.6..1.35 V compliance of each output; 5. bias currents; 6. DC power at code 127;
-*    7. filter corner by AC (iref to IF at fcode 64) and the fcode 63 -> 64 transient.
-* Ends by counts: 128 codes, 5 psteps, fixed sweeps, one 2 us transient.
+* tb_dac: bias and the three dacs, vring held by a source (bench/sim.sh bench/tb_dac.sp tt|ss|ff)
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 .param vb1={vdd}
 
-* reference: 20 uA pushed into iref from vdd
-* wk_bias has its own supply source (same voltage) so its power is read apart
+* reference, 20 uA
+* wk_bias on its own supply
 vddb vddb 0 {vdd}
 iref vddb iref dc 20u ac 1u
 Xbias iref ibctle ibdac_o ibcfd vddb vss wk_bias
-* ibctle, ibcfd: held at 0.7 V (the receiving diode's level); ibdac through an ammeter
+* ibctle, ibcfd at the 0.7 V diode level
 vctle ibctle 0 0.7
 vcfd ibcfd 0 0.7
 vibd ibdac_o ibdac 0
 
-* fcode: op loop alters the dc values; the transient steps 63 -> 64 at 300 ns
+* fcode, 63 -> 64 at 300 ns in the transient
 vfc6 fc6 0 dc 0 pwl(0 0 300n 0 300.1n {vdd})
 vfc5 fc5 0 dc 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vfc4 fc4 0 dc 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
@@ -30,7 +24,7 @@ vfc1 fc1 0 dc 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vfc0 fc0 0 dc 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 Xf ibdac fc6 fc5 fc4 fc3 fc2 fc1 fc0 rf vfp vdd vss wk_idac_f
 
-* icode: 64 unless altered
+* icode 64
 vic6 ic6 0 {vdd}
 vic5 ic5 0 0
 vic4 ic4 0 0
@@ -40,7 +34,7 @@ vic1 ic1 0 0
 vic0 ic0 0 0
 Xi vfp ic6 ic5 ic4 ic3 ic2 ic1 ic0 ri vdd vss wk_idac_i
 
-* proportional path: pstep 0, (E,L) = (0,0), pd_en = 1 unless altered
+* pstep 0, (E,L) = (0,0), pd_en = 1
 vea ea 0 0
 vla la 0 0
 veb eb 0 0
@@ -51,7 +45,7 @@ vps0 ps0 0 0
 vpden pden 0 {vdd}
 Xp vfp ea la eb lb ps2 ps1 ps0 pden rp vdd vss wk_iprop
 
-* vring held by a source; one ammeter per DAC
+* vring source, an ammeter a dac
 vring vr 0 0.9
 vaf rf vr 0
 vai ri vr 0
@@ -61,10 +55,10 @@ vap rp vr 0
 set num_threads=1
 set noaskquit
 let vd = @vdd[dc]
-* ---------- 1. 128-code operating-point loop ----------
+* 128-code operating points
 setplot const
 let ifc = vector(128)
-* results of single operating points are kept in the const plot
+* single op results stay in the const plot
 let ill = 0
 let iee = 0
 let ifk = 0
@@ -128,8 +122,7 @@ while k < 128
   let k = k + 1
 end
 
-* ---------- helpers: fcode to 127 (all ones) or 0 ----------
-* ---------- 2. II and 3. iprop at fcode 127 and 0 ----------
+* II and iprop at fcode 127 and 0
 foreach fc 127 0
   set sfx = _fc$fc
   if $fc = 127
@@ -223,7 +216,7 @@ foreach fc 127 0
   end
   let spread = 100 * (vecmax(i00) - vecmin(i00))
   echo "ip00_spread_pct_if$sfx = $&spread"
-  * single-slice and illegal states at pstep 4 (k left at 4 above? no: k = 5 now -> set 4)
+  * single-slice and illegal states at pstep 4
   alter vps2 dc = $&vd
   alter vps1 dc = 0
   alter vps0 dc = 0
@@ -261,9 +254,9 @@ foreach fc 127 0
   alter vps2 dc = 0
 end
 
-* ---------- 4. vring compliance 0.6 .. 1.35 V ----------
-* state 1: fcode 127, icode 127, pstep 4 both late;  state 0: fcode 0, icode 64, pstep 0 (0,0);
-* then II alone at fcode 0, icode 1 (one LSB, 0.14 uA: shows the drain-junction leakage)
+* vring compliance 0.6 .. 1.35 V
+* state 1: fcode 127, icode 127, pstep 4 both late, state 0: fcode 0, icode 64, pstep 0
+* II at icode 1 (0.14 uA) shows the drain-junction leakage.
 foreach st 1 0
   if $st = 1
     let bf = vd
@@ -365,7 +358,7 @@ alter vps2 dc = 0
 alter vea dc = 0
 alter veb dc = 0
 
-* ---------- 5. bias outputs at 0.5 and 0.9 V; 6. power at code 127 ----------
+* bias outputs at 0.5 and 0.9 V, power at code 127
 alter vic6 dc = $&vd
 alter vic5 dc = 0
 alter vic4 dc = 0
@@ -402,7 +395,7 @@ end
 alter vctle dc = 0.7
 alter vcfd dc = 0.7
 
-* ---------- 7. filter: AC corner at fcode 64, then the fcode 63 -> 64 step ----------
+* filter corner at fcode 64, 63 -> 64 step
 alter vfc6 dc = $&vd
 alter vfc5 dc = 0
 alter vfc4 dc = 0
@@ -425,7 +418,7 @@ else
   echo "filter corner: measure failed"
 end
 destroy
-* the pwl of vfc* sets 63 before 300 ns and 64 after (their dc values apply to op only)
+* The dc values of vfc* apply to op only, the pwl sets 63 -> 64.
 tran 1n 2u
 let ifs = -1
 let ife = -1

@@ -1,21 +1,11 @@
-* tb_demux: wk_alexpd + wk_demux at 1.25 Gb/s (625 MHz quadrature clocks), known 32-bit pattern
-* Ideal quadrature clocks (60 ps edges, ck0 rising at 50 % at t0 + n*T, T = 1.6 ns) and ideal sampler
-* outputs 0.35 ns after their edge (the slowest allowed), the same pattern as tb_alexpd:
+* tb_demux: wk_alexpd and wk_demux at 1.25 Gb/s (bench/sim.sh bench/tb_demux.sp tt|ss|ff)
 *   bit i    0 1 1 0 1 0 0 0 1 1 1 0 0 1 0 1 1 0 0 1 1 1 1 0 1 0 1 1 0 0 0 1
 *   edge i   0 1 0 0 1 0 0 0 1 1 0 0 1 0 0 1 1 0 1 1 1 1 1 0 1 1 1 1 0 0 1 0
 *   acq i    1 0 0 1 1 1 0 1 0 0 1 1 0 1 1 0 0 0 1 0 1 1 0 1 1 1 0 0 1 0 1 0
-*   (D0(n) = bit 2n, E0(n) = edge 2n, D1(n) = bit 2n+1, E1(n) = edge 2n+1, X0(n) = acq 2n a quarter
-*   period after D0, X1(n) = acq 2n+1, repeating every 16 periods)
-* rstb is low until 6.9 ns, then the dividers run from state 0. Loads: dout/eout 20 fF each, wclk 50 fF,
-* xout 20 fF, ea..lb 10 fF, rd/re 3 fF of route besides the demux's own inputs, x0/x1 14 fF.
-* Checks: every word the logic would take (dout/eout/xout at each wclk rise, 50 %) after the first load, 24 bits
-* each, within 10 % of a rail; the word alignment comes from the first word, matched against all 16
-* starting periods of the pattern (it must match exactly one), and each later word must follow it by
-* 4 periods; each wclk period must be 4 T within 20 ps. Prints errors, checked, align_matches,
-* latency_ps and latency_ui (from the ck0 edge that samples a word's first bit to the last of its
-* dout/eout/xout 50 % changes, worst word), setup_ps and hold_ps (output change to wclk rise, and wclk
-* rise to the next change, worst bit), power_uw (wk_demux), power_pd_uw (wk_alexpd).
-* Run: bench/sim.sh bench/tb_demux.sp tt|ss|ff
+* X0(n) = acq 2n, a quarter period after D0(n)
+* A level counts only within 10 % of a rail, and a wclk period within 20 ps of 4 T.
+* latency: ck0 edge of a word's first bit to its last 50 % change, worst word
+* setup: output change to wclk rise, hold: wclk rise to the next change, worst bit
 
 .param t0=2n T=1.6n
 .subckt tbx_clk ck0 ck90 ck180 ck270 params: T=1.6n t0=2n vh=1.8 tr=60p
@@ -26,7 +16,7 @@ vc2 ck180 0 pulse(0 {vh} {t0+T/2-tr/2} {tr} {tr} {T/2-tr} {T})
 vc3 ck270 0 pulse(0 {vh} {t0+3*T/4-tr/2} {tr} {tr} {T/2-tr} {T})
 .ends
 .subckt tbx_samp d0 e0 d1 e1 params: T=1.6n t0=2n tsd=0.35n vh=1.8 tr=50p ts={tsd-tr/2} te={tsd+tr/2}
-* ideal sampler outputs: the level of period n changes tsd after its sampling edge (50 % to 50 %)
+* ideal sampler outputs, tsd after the edge
 vd0 d0 0 pwl(0 0 {1*T+ts} 0 {1*T+te} {vh} {3*T+ts} {vh} {3*T+te} 0 {4*T+ts} 0 {4*T+te} {vh} {6*T+ts}
 + {vh} {6*T+te} 0 {8*T+ts} 0 {8*T+te} {vh} {9*T+ts} {vh} {9*T+te} 0 {10*T+ts} 0 {10*T+te} {vh}
 + {14*T+ts} {vh} {14*T+te} 0 {16*T} 0) r=0 td={t0}
@@ -46,7 +36,7 @@ ve1 e1 0 pwl(0 0 {3*T/4+ts} 0 {3*T/4+te} {vh} {1*T+3*T/4+ts} {vh} {1*T+3*T/4+te}
 .ends
 
 .subckt tbx_xsamp x0 x1 params: T=1.6n t0=2n tsd=0.35n vh=1.8 tr=50p ts={tsd-tr/2} te={tsd+tr/2}
-* acquisition sampler outputs: X0(n) = xs 2n from T/8 + tsd, X1(n) = xs 2n+1 from 5T/8 + tsd
+* acquisition outputs from T/8 + tsd and 5T/8 + tsd
 vx0 x0 0 pwl(0 {vh} {1*T+T/8+ts} {vh} {1*T+T/8+te} 0 {2*T+T/8+ts} 0 {2*T+T/8+te} {vh} {3*T+T/8+ts}
 + {vh} {3*T+T/8+te} 0 {5*T+T/8+ts} 0 {5*T+T/8+te} {vh} {6*T+T/8+ts} {vh} {6*T+T/8+te} 0 {7*T+T/8+ts}
 + 0 {7*T+T/8+te} {vh} {8*T+T/8+ts} {vh} {8*T+T/8+te} 0 {9*T+T/8+ts} 0 {9*T+T/8+te} {vh}
@@ -74,7 +64,7 @@ crd1 rd1 0 3f
 crd0 rd0 0 3f
 cre1 re1 0 3f
 cre0 re0 0 3f
-* raw acquisition samples to the demux: 1 fanout + 120 um
+* acquisition samples: 1 fanout + 120 um
 cx0 x0 0 14f
 cx1 x1 0 14f
 cwclk wclk 0 50f
@@ -101,7 +91,7 @@ let vh = v(vddp)[0]
 let vm = vh/2
 let t0 = 2n
 let T = 1.6n
-* wclk edges: 12 falls (the first is the first load), 11 rises after it
+* wclk edges: 12 falls, 11 rises
 let nw = 11
 let fall = vector(nw+1)
 let rise = vector(nw)
@@ -144,7 +134,7 @@ set err0 = "$&err0"
 set vh = "$&vh"
 let fl = fall
 let ri = rise
-* the outputs on a uniform 5 ps grid (a new plot)
+* outputs on a 5 ps grid
 linearize do0 do1 do2 do3 do4 do5 do6 do7 eo0 eo1 eo2 eo3 eo4 eo5 eo6 eo7 xo0 xo1 xo2 xo3 xo4 xo5 xo6 xo7
 let fall = tran1.fl
 let rise = tran1.ri
@@ -159,7 +149,7 @@ compose es values 0 1 0 0 1 0 0 0 1 1 0 0 1 0 0 1 1 0 1 1 1 1 1 0 1 1 1 1 0 0 1 
 compose xs values 1 0 0 1 1 1 0 1 0 0 1 1 0 1 1 0 0 0 1 0 1 1 0 1 1 1 0 0 1 0 1 0
 let errors = $err0
 let checked = 0
-* dout/eout/xout at each wclk rise: w[24*k + i], i = 0..7 dout, 8..15 eout, 16..23 xout; 2 = not a clean level
+* words at each wclk rise: w[24*k + i], 2 = not a clean level
 let w = vector(24*nw)
 let k = 0
 while k < nw
@@ -172,7 +162,7 @@ while k < nw
   end
   let k = k + 1
 end
-* word alignment from the first word: the starting period (mod 16) whose 16 bits it matches
+* alignment from the first word
 let off = -1
 let nmatch = 0
 let best = 0
@@ -197,7 +187,7 @@ while p < 16
 end
 let errors = errors + (nmatch ne 1)
 echo "first word matches starting period $&off (mod 16) with $&best of 24 bits"
-* every word against the pattern, 4 periods on from the one before
+* every word against the pattern
 let lat = 0
 let setup = 1
 let hold = 1
@@ -232,7 +222,7 @@ while k < nw
     end
     let checked = checked + 1
   end
-* the 50 % changes of this load (around fall k): latency, and setup to rise k; hold of rise k-1
+* latency, setup and hold around fall k
   let g1 = floor((fall[k] - 1n)/dt + 0.5)
   let g2 = floor((fall[k] + 1.5n)/dt + 0.5)
   let tlast = 0
@@ -253,8 +243,7 @@ while k < nw
     end
   end
   if tlast gt 0
-*   the word shown at this load starts at period pk (mod 16); its first D0 sampling edge is the
-*   latest ck0 edge of that residue before the change, at most 16 periods back
+*   first D0 edge: latest ck0 of residue pk before the change
     let nck = floor((tlast - t0)/T)
     let pabs = nck - ((nck - pk) % 16)
     let latk = tlast - (t0 + pabs*T)

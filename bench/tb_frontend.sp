@@ -1,13 +1,8 @@
-* tb_frontend: CML driver -> channel -> pads -> wk_term -> wk_ctle (4 samplers + slicer + wire = 90 fF a side)
-* PRBS7 (seed 0x7f) at 1.25 Gb/s, 300 bits, 80 ps edges. Make the data source first, then run:
+* tb_frontend: driver, channel, pads, wk_term and wk_ctle
+* The data source must exist before the run:
 *   python3 bench/prbs.py --poly 7 --rate 1.25e9 --bits 300 --delay 2n --edge 80p --seed 0x7f \
 *       --name Vdata --nodes "d 0" --out build/bench/prbs7_300.pwl
-*   bench/sim.sh bench/tb_frontend.sp tt        (and ss, ff)
-* Prints: eye_mvppd (CTLE output) and eye_pad_mvppd (rxp - rxn): inner eye height at the best
-* sampling phase, min over ones - max over zeros of the differential voltage, bits 30..299;
-* dc_gain_db and boost_db (AC of a second wk_ctle alone: 625 MHz over DC), out_cm_v and
-* power_mw of the lane's wk_ctle (vdd power; the 20 uA into ibias excluded), vtt_v,
-* term_ohm (DC run of a second wk_term: 1 mA into rxp, vtt held), term_power_mw.
+* eye = min over ones - max over zeros at the best phase, bits 30..299
 Vdd vdd 0 {vdd}
 .include $ROOT/build/bench/prbs7_300.pwl
 .include $ROOT/bench/driver.sp
@@ -25,7 +20,7 @@ Xctle rxp rxn outp outn ibias vddc 0 wk_ctle
 Clp outp 0 90f
 Cln outn 0 90f
 
-* wk_ctle alone for AC: inputs at VTT = 2/3 vdd, 1 V differential
+* wk_ctle alone for ac
 Vacm acm 0 {vdd*2/3}
 Vacp acp acm dc 0 ac 0.5
 Vacn acn acm dc 0 ac -0.5
@@ -34,7 +29,7 @@ Xctla acp acn acop acon acb vdd 0 wk_ctle
 Clap acop 0 90f
 Clan acon 0 90f
 
-* wk_term alone for its DC resistance: 1 mA into rxp, vtt held at 2/3 vdd
+* wk_term alone for dc resistance
 Itp 0 tp 1m
 Vtv tvtt 0 {vdd*2/3}
 Xtchk tp tn tvtt vdd 0 wk_term
@@ -55,7 +50,7 @@ echo "term_power_mw = $&pt"
 
 ac dec 40 1meg 10g
 let g = db(v(acop) - v(acon))
-* sentinels: a failed .meas keeps the old value, so it must not pass the check below
+* A failed meas keeps the old value, so each is preset to a sentinel.
 let gdc = -999
 let g625 = -999
 meas ac gdc find g at=1meg
@@ -69,16 +64,14 @@ else
   quit 1
 end
 
-* transient: 300 bits from tdel = 2 ns (the PWL's --delay), plus 3 UI of latency room;
-* the eye is read on a 5 ps grid: one UI (800 ps) = 160 points, tdel = point 400
+* transient, 5 ps grid: 160 points a UI, tdel = 2 ns = point 400
 tran 5p 245n 0 5p
 let vo = v(outp) - v(outn)
 let vp = v(rxp) - v(rxn)
 let vdat = v(d)
 linearize vo vp vdat
 let nui = 160
-* bit k is centred at tdel + (k + 0.5) ui at the source; the receiver sample for bit k is
-* taken lat later, lat = 0 .. 3 ui: the latency with the widest eye is the best phase
+* best phase over a latency of 0..3 UI
 let nlat = 3 * nui
 let k = 30
 let i0 = 400

@@ -1,12 +1,5 @@
-* tb_pi: wk_pi on the ring's own clock buffers, loaded by the two acquisition samplers
-* The ring and its buffers (wk_osc) run on an ideal current, first trimmed to 625 MHz (f follows I),
-* with the four data and edge samplers and the lane's other clock loads on ck0..ck270. acq_en rises
-* at 20 ns; the interpolator's lock is read over its last 16 periods. Then the same at the ring's
-* floor of the rate range (250 MHz) and at 400 MHz.
-* Prints ck45_ui and ck225_ui (CK45 rise after the CK0 rise, CK225 after CK180, in UI = half a
-* ring period), duty45, pi_on_uw (wk_pi's own supply, locked), pi_off_uw (acq_en low), f_mhz, and
-* ck45_ui_400, ck225_ui_400, ck45_ui_250, ck225_ui_250.
-* Run: bench/sim.sh bench/tb_pi.sp tt|ss|ff
+* tb_pi: wk_pi on the ring's clock buffers (bench/sim.sh bench/tb_pi.sp tt|ss|ff)
+* ck45_ui = ck45 rise after ck0 rise, ck225_ui = ck225 after ck180, in UI (half a ring period)
 
 .include $ROOT/spice/wk_clkgen.sp
 vdd vdd 0 {vdd}
@@ -27,13 +20,13 @@ cl_e0 e0 0 7f
 cl_d1 d1 0 7f
 cl_e1 e1 0 7f
 
-* clock pins of the phase detector, demux and detector, and the clock wires of wk_datapath
+* other clock loads of wk_datapath
 cl_ck0 ck0 0 41.6f
 cl_ck90 ck90 0 45.2f
 cl_ck180 ck180 0 34.8f
 cl_ck270 ck270 0 52.1f
 
-* the block, on its own supply, and its loads
+* block on its own supply
 ven acq_en 0 pwl(0 0 20n 0 20.1n {vdd})
 xpi ck0 ck90 ck180 ck270 acq_en ck45 ck225 vddpi 0 wk_pi
 xs_x0 sp sn ck45 x0 x0b vdd 0 wk_sampler
@@ -53,7 +46,7 @@ let vm = vh/2
 set vh = "$&vh"
 set vm = "$&vm"
 
-* trim the current to 625 MHz: two short runs, f about proportional to I
+* trim to 625 MHz
 set icur = 1.5m
 foreach k 1 2
   alter ir dc = $icur
@@ -70,12 +63,12 @@ foreach k 1 2
   set icur = "$&inew"
 end
 
-* three points: 625 MHz, 400 MHz and 250 MHz (the current scaled the same way)
+* 625, 400 and 250 MHz
 foreach fset 625 400 250
   let inow = $icur * $fset / 625
   alter ir dc = $&inow
   tran 5p 650n 0 10p
-* a failed measure keeps its old value: each is preset and checked
+* A failed meas keeps its old value, so each is preset and checked.
   let bad = 0
   let toff = 1
   let ton = 1

@@ -1,26 +1,22 @@
-* tb_ring_fi: wk_ring_core + wk_ckbuf fed by an ideal current into vring: f(I), vring(I), alpha, duty, quadrature, power
-* Run: bench/sim.sh bench/tb_ring_fi.sp tt   (and ss, ff)
-* 12 currents 0.15..1.6 mA (log spaced) in one ngspice run (alterparam + reset). Each point: settle, then
-* 16 periods counted on ck0 rising crossings at vdd/2. A point that does not oscillate prints an error line
-* and is left out (its alpha is not formed); the run then ends with fail = 1. After the sweep the current for
-* 625 MHz is found by log interpolation and run again for duty, quadrature and power.
+* tb_ring_fi: ring and clock buffers on an ideal current (bench/sim.sh bench/tb_ring_fi.sp tt|ss|ff)
+* A point that does not oscillate is left out and the run ends with fail = 1.
 
 .param iring=0.5m
 vdac vdac 0 {vdd}
 vr vdd_r 0 {vdd}
 vb vdd_b 0 {vdd}
 vddn vdd 0 {vdd}
-* the DACs: an ideal current into vring, with their ~1 pF of output capacitance
+* dacs: ideal current, 1 pF
 iring vdac vring {iring}
 cvring vring 0 1p
 xr vring ph0 ph90 ph180 ph270 vdd_r 0 wk_ring_core
 xb ph0 ph90 ph180 ph270 ck0 ck90 ck180 ck270 vdd_b 0 wk_ckbuf
-* each ck: sampler clock ~8 fF + PD/demux clocks ~15 fF + wire ~20 fF
+* ck load: 8 fF sampler + 15 fF pd/demux + 20 fF wire
 cck0 ck0 0 50f
 cck90 ck90 0 50f
 cck180 ck180 0 50f
 cck270 ck270 0 50f
-* a kick so that the first point does not wait on the symmetric operating point
+* kick off the symmetric operating point
 .ic v(ph0)=0 v(ph180)={vdd}
 
 .control
@@ -68,7 +64,7 @@ while k < npt
   let k = k + 1
 end
 
-* alpha = d ln f / d ln I between neighbours; min/max over the pairs that touch 250..625 MHz
+* alpha = d ln f / d ln I, over pairs touching 250..625 MHz
 let amin = 99
 let amax = -99
 let k = 0
@@ -93,7 +89,7 @@ end
 echo "alpha_min = $&amin"
 echo "alpha_max = $&amax"
 
-* currents for 225, 250, 625, 690 MHz by log interpolation between neighbours
+* currents for 225, 250, 625, 690 MHz
 compose ftarget values 225 250 625 690
 let itarget = vector(4)*0 - 1
 let j = 0
@@ -119,7 +115,7 @@ echo "i_250_ma = $&i250"
 echo "i_625_ma = $&i625"
 echo "i_690_ma = $&i690"
 
-* the 625 MHz point: duty of each ck, quadrature, power
+* 625 MHz point
 if i625 > 0
   let ii = itarget[2]
   alterparam iring = $&ii

@@ -1,20 +1,8 @@
-* tb_sampler: wk_sampler resolve time, input capacitance, power, kickback, alternating-data check
-* Run: bench/sim.sh bench/tb_sampler.sp tt|ss|ff
-* Clock 625 MHz (1.6 ns), full swing, 50 ps edges, high 800 ps at 50 %; ck rises (50 %) at
-* 0.225 ns + k*1.6 ns. Input common mode 1.25 V from ideal sources. Each q and qb carries
-* 5 fF (a flip-flop input and some wire in the phase detector).
-* Instances:
-*   xm  timing and power: +-10 mV differential that alternates every cycle (own supply vddm,
-*       own clock source vckm for the clock pin's load)
-*   xr  the same +-10 mV in pairs (+ + - - ...): q holds through repeated decisions
-*   xa  input capacitance: a 20 mV step on inp at mid-evaluation (up) and mid-precharge (down)
-*   xb  the same as xa without the step (the reference whose charge is subtracted)
-*   xk  kickback: +10 mV held, each input fed through 1 kohm (a CTLE load-sized source)
-* Figures: t_resolve_ps (worst ck-rise-to-q-50 % over the checked cycles), t_resolve_min_ps,
-* cin_eval_ff, cin_pre_ff, cin_ff (their mean), power_uw (xm, vdd only), kick_mv (peak
-* differential disturbance at xk's inputs), alt_ok (1 when xm and xr took every decision,
-* each with one q transition a change of input and none otherwise), ck_load_ff (charge the
-* clock driver gives xm's ck pin over a rising edge, over vdd).
+* tb_sampler: wk_sampler alone (bench/sim.sh bench/tb_sampler.sp tt|ss|ff)
+* t_resolve_ps: worst ck rise to q 50 % at 10 mV
+* kick_mv: peak differential disturbance at xk's inputs
+* alt_ok: every decision right, with one q transition a change of input
+* ck_load_ff: charge into xm's ck pin over a rising edge, over vdd
 
 .param vcm=1.25 vd=0.01 tck=1.6n tr0=0.225n vstep=0.02
 .csparam vddc={vdd} vdc={vd} vstepc={vstep}
@@ -25,22 +13,21 @@ vck  ck   0 pulse(0 {vdd} 0.2n 50p 50p 750p {tck})
 vckm ckm  0 pulse(0 {vdd} 0.2n 50p 50p 750p {tck})
 vcm  cm   0 {vcm}
 
-* xm: data changes at mid-precharge (1.4 ns + k*1.6 ns); cycle 1 has inp > inn
+* xm: timing and power, alternating +-10 mV
 vmp  inp  cm pulse({vd/2} {-vd/2} 1.4n 50p 50p {tck-50p} {2*tck})
 vmn  inn  cm pulse({-vd/2} {vd/2} 1.4n 50p 50p {tck-50p} {2*tck})
 xm inp inn ckm q qb vddm 0 wk_sampler
 cq  q  0 5f
 cqb qb 0 5f
 
-* xr: the same input in pairs (+ + - - ...), so q must also hold through a repeated decision
+* xr: pairs, q holds through a repeat
 vrp  rp  cm pulse({vd/2} {-vd/2} 3.0n 50p 50p {2*tck-50p} {4*tck})
 vrn  rn  cm pulse({-vd/2} {vd/2} 3.0n 50p 50p {2*tck-50p} {4*tck})
 xr rp rn ck qr qbr vdd 0 wk_sampler
 cqr  qr  0 5f
 cqbr qbr 0 5f
 
-* xa / xb: inp held at +vd/2 (q = 1 each cycle); xa gets +vstep at tr0+350p+k*tck and
-* -vstep at tr0+1150p+k*tck (mid-evaluation, mid-precharge), 30 ps edges
+* xa / xb: input capacitance, xb is the reference without the step
 vap  ap0  cm {vd/2}
 vas  ap   ap0 pulse(0 {vstep} {tr0+0.35n} 30p 30p {0.8n-30p} {tck})
 van  an   cm {-vd/2}
@@ -70,7 +57,7 @@ let vhalf = vddc / 2
 let tckv = 1.6e-9
 let tr0v = 0.225e-9
 
-* --- resolve time on xm, cycles 2..10 (cycle 1 starts from the operating point) ---
+* resolve time, cycles 2..10
 let tmax = 0
 let tmin = 1
 let k = 2
@@ -96,9 +83,7 @@ while k <= 10
   end
   let k = k + 1
 end
-* --- decisions and transitions, xm (+-+-...) and xr (++--...) ---
-* q is read 50 ps before ck falls in cycles 1..10 and must equal the input's sign; q's
-* crossings of vdd/2 after cycle 1's evaluation are counted: xm 9, xr 4 (one a change)
+* decisions and transitions: xm 9, xr 4
 let t1 = tr0v + 0.8e-9
 let ts = time
 let sel = ts gt t1
@@ -148,7 +133,7 @@ let ntr0 = ntr[0]
 let ntr1 = ntr[1]
 echo "q_transitions = $&ntr0 (alternating), $&ntr1 (pairs)"
 
-* --- power of xm over cycles 3..10 (8 whole periods) ---
+* power, cycles 3..10
 let p0 = tr0v + 2 * tckv - 0.1e-9
 let p1 = p0 + 8 * tckv
 let imean = 1
@@ -159,7 +144,7 @@ if imean > 0
 end
 let power_uw = -imean * vddc * 1e6
 
-* --- input capacitance: xa minus xb charge over 250 ps after each step, cycles 4..9 ---
+* input capacitance: xa minus xb over 250 ps
 let ceval = 0
 let cpre = 0
 let k = 4
@@ -188,7 +173,7 @@ let cin_eval_ff = ceval / 6 * 1e15
 let cin_pre_ff = cpre / 6 * 1e15
 let cin_ff = (cin_eval_ff + cin_pre_ff) / 2
 
-* --- kickback at xk's inputs, cycles 3..10 ---
+* kickback, cycles 3..10
 let kmax = -1
 let kmin = 1
 let kd = v(kp) - v(kn)
@@ -200,7 +185,7 @@ if kmax < 0 | kmin > 0.5
 end
 let kick_mv = max(abs(kmax - vdc), abs(kmin - vdc)) * 1e3
 
-* --- clock pin load of xm: charge over the rising edge of cycle 5 ---
+* clock pin load, cycle 5
 let c0 = tr0v + 4 * tckv - 0.05e-9
 let c1 = c0 + 0.3e-9
 let qck = 1

@@ -1,9 +1,6 @@
-"""Shared plumbing of wavkeel's command benches (ring, lane): where a run's folder, models and
-cells come from, running one ngspice deck, and reading its printed figures and data tables.
+"""Common code of the benches: run folder, model header, ngspice runs and their figures.
 
-Under `signoff`, SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, standard cells) and SIGNOFF_NETLIST
-(the leaf cells) are given. Run by hand, `--corner` picks the corner and the same header is
-written from the kit here, with the leaf netlists of `make netlists`.
+Usage: python3 bench/wk.py --header CORNER DIR
 """
 import os
 import re
@@ -29,7 +26,7 @@ LEAVES = ["wk_bias", "wk_term", "wk_ctle", "wk_sampler", "wk_alexpd", "wk_demux"
 
 
 class BenchError(RuntimeError):
-    """A simulation or a measure failed: the bench must exit non-zero."""
+    """A simulation or a measure failed."""
 
 
 def fail(msg):
@@ -38,7 +35,7 @@ def fail(msg):
 
 
 class Context:
-    """Corner, supply, run folder, header and cell netlists of one bench run."""
+    """One bench run's corner, folder, header and cells."""
 
     def __init__(self, corner=None, rundir=None, behavioural=()):
         env = os.environ
@@ -88,8 +85,7 @@ class Context:
 
 
 def behavioural_cells(cells):
-    """The stand-ins for `cells` from bench/behavioural/wk_behavioural.sp, with the primitives and
-    parameters they use."""
+    """Stand-ins for `cells`, with the shared primitives and parameters."""
     text = open(os.path.join(ROOT, "bench", "behavioural", "wk_behavioural.sp")).read()
     blocks = re.findall(r"(^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n)", text, flags=re.S | re.M)
     keep = [".param " + p for p in re.findall(r"^\.param\s+(.*)$", text, flags=re.M)]
@@ -105,15 +101,14 @@ NGSPICE = ["ngspice", "-D", "skywaterpdk", "-b"]
 
 
 def run(ctx, name, deck, progress=None):
-    """Write `deck` as NAME.sp in the run folder and run ngspice on it; returns the log text.
-    A non-zero exit, a fatal error line or a missing 'bench-done' marker is a failure.
-    progress: (label, tstop) to report the transient's simulated time on stderr."""
+    """Run `deck` as NAME.sp and return the log. A missing 'bench-done' marker is a failure.
+    progress is (label, tstop) for reports on stderr."""
     path = os.path.join(ctx.dir, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)
     log = os.path.join(ctx.dir, name + ".log")
     err = os.path.join(ctx.dir, name + ".err")
-    # stdout and stderr apart: ngspice's notes on stderr would otherwise split echoed figure lines
+    # Keep stderr apart, because ngspice's notes would split echoed figure lines.
     with open(log, "w") as lf, open(err, "w") as ef:
         if progress is None:
             r = subprocess.run(NGSPICE + [path], cwd=ctx.dir, stdout=lf, stderr=ef).returncode
@@ -158,8 +153,7 @@ def figures(text, prefix=""):
 
 
 def read_wrdata(path, ncols):
-    """A table written by ngspice's wrdata: pairs of (time, value) columns; returns time and
-    an array of ncols value columns."""
+    """Time and ncols value columns of a wrdata table."""
     d = np.loadtxt(path)
     if d.ndim != 2 or d.shape[1] != 2 * ncols:
         raise BenchError(f"{path}: expected {2 * ncols} columns, got {d.shape}")
@@ -167,7 +161,7 @@ def read_wrdata(path, ncols):
 
 
 def crossings(t, v, level, rising=True):
-    """Times at which v crosses `level` (rising or falling), by linear interpolation."""
+    """Interpolated crossing times of `level`."""
     s = v - level
     if rising:
         idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
@@ -187,8 +181,7 @@ def code_bits(code, width):
 
 
 def write_header(path, corner, vdd=None, temp=None, seed=1, mismatch=0):
-    """The corner's model header for runs by hand (bench/sim.sh and Context): the kit's combined
-    device models, supply, temperature and the standard cells."""
+    """Model header of a corner for runs by hand."""
     if corner not in CORNERS:
         raise BenchError("unknown corner " + corner)
     proc, rc, pr, vdd0, temp0 = CORNERS[corner]

@@ -1,10 +1,5 @@
-* wavkeel_rx: the receiver macro, a hand-written level above the leaf cells (architecture,
-* sections 1 and 2): termination, CTLE, bias, the clock generator (spice/wk_clkgen.sp) and the
-* clocked data path (spice/wk_datapath.sp). The leaf cells come from `make netlists`.
-* Nets between blocks carry estimated wire loads: 2 fF a fanout + 0.1 fF/um of planned route.
-*
-* ports: vdd vss rxp rxn iref fcode[6:0] icode[6:0] pstep[2:0] pd_en cfd_en cfd_clr acq_en rstb
-*        | dout[7:0] eout[7:0] xout[7:0] wclk fc_up[3:0]
+* wavkeel_rx receiver macro
+* wire loads: 2 fF a fanout + 0.1 fF/um of planned route
 .subckt wavkeel_rx vdd vss rxp rxn iref
 + fcode[6] fcode[5] fcode[4] fcode[3] fcode[2] fcode[1] fcode[0]
 + icode[6] icode[5] icode[4] icode[3] icode[2] icode[1] icode[0]
@@ -13,9 +8,9 @@
 + eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0]
 + xout[7] xout[6] xout[5] xout[4] xout[3] xout[2] xout[1] xout[0]
 + wclk fc_up[3] fc_up[2] fc_up[1] fc_up[0]
-* bias: 20 uA in, 20 uA to each of the CTLE, the frequency DAC and the detector's slicer
+* bias, 20 uA a branch
 xbias iref ibctle ibdac ibcfd vdd vss wk_bias
-* front end: 50 ohm termination to VTT, CTLE; sp/sn are the sampler inputs
+* front end
 xterm rxp rxn vtt vdd vss wk_term
 xctle rxp rxn sp sn ibctle vdd vss wk_ctle
 xck ibdac fcode[6] fcode[5] fcode[4] fcode[3] fcode[2] fcode[1] fcode[0]
@@ -26,16 +21,16 @@ xdp sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr acq_en rstb ea la eb lb
 + eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0]
 + xout[7] xout[6] xout[5] xout[4] xout[3] xout[2] xout[1] xout[0]
 + wclk fc_up[3] fc_up[2] fc_up[1] fc_up[0] vdd vss wk_datapath
-* pads to the termination and the CTLE: 2 fanouts + 50 um
+* pads: 2 fanouts + 50 um
 cw_rxp rxp vss 9f
 cw_rxn rxn vss 9f
-* CTLE outputs to 6 samplers and the slicer: 7 fanouts + 260 um
+* ctle outputs: 7 fanouts + 260 um
 cw_sp sp vss 40f
 cw_sn sn vss 40f
 * bias lines: 1 fanout + 150 um
 cw_ibctle ibctle vss 17f
 cw_ibdac ibdac vss 17f
 cw_ibcfd ibcfd vss 17f
-* acquisition enable to the interpolator: 1 fanout + 100 um
+* acq_en: 1 fanout + 100 um
 cw_acq_en acq_en vss 12f
 .ends wavkeel_rx

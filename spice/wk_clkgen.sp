@@ -1,23 +1,16 @@
-* wk_clkgen and wk_osc: the clock generator of wavkeel, hand-written levels above the leaf cells.
-* wk_osc is the ring core with its clock buffers; wk_clkgen adds the frequency DAC (banded,
-* RC-filtered gate VF'), the integral DAC and the proportional current, which all feed the
-* ring's supply node vring (architecture, sections 2 and 4). The ring bench drives wk_osc with
-* an ideal current and the DACs apart (the composite table), and checks the two together.
-* Nets between blocks carry estimated wire loads: 2 fF a fanout + 0.1 fF/um of planned route.
+* wk_clkgen and wk_osc clock generator
+* wire loads: 2 fF a fanout + 0.1 fF/um of planned route
 
-* ports: vring ck0 ck90 ck180 ck270 vdd vss
 .subckt wk_osc vring ck0 ck90 ck180 ck270 vdd vss
 xr vring ph0 ph90 ph180 ph270 vdd vss wk_ring_core
 xb ph0 ph90 ph180 ph270 ck0 ck90 ck180 ck270 vdd vss wk_ckbuf
-* each ring phase to its clock buffer over ~30 um, kept equal for quadrature: 1 fanout + 30 um
+* phases to the buffers, equal for quadrature: 1 fanout + 30 um
 cw_ph0 ph0 vss 5f
 cw_ph90 ph90 vss 5f
 cw_ph180 ph180 vss 5f
 cw_ph270 ph270 vss 5f
 .ends wk_osc
 
-* ports: iref_in fcode[6:0] icode[6:0] pstep[2:0] pd_en ea la eb lb
-*        ck0 ck90 ck180 ck270 vring vfp vdd vss
 .subckt wk_clkgen iref_in fcode[6] fcode[5] fcode[4] fcode[3] fcode[2] fcode[1] fcode[0]
 + icode[6] icode[5] icode[4] icode[3] icode[2] icode[1] icode[0]
 + pstep[2] pstep[1] pstep[0] pd_en ea la eb lb ck0 ck90 ck180 ck270 vring vfp vdd vss
@@ -25,8 +18,8 @@ xf iref_in fcode[6] fcode[5] fcode[4] fcode[3] fcode[2] fcode[1] fcode[0] vring 
 xi vfp icode[6] icode[5] icode[4] icode[3] icode[2] icode[1] icode[0] vring vdd vss wk_idac_i
 xp vfp ea la eb lb pstep[2] pstep[1] pstep[0] pd_en vring vdd vss wk_iprop
 xo vring ck0 ck90 ck180 ck270 vdd vss wk_osc
-* vfp from the frequency DAC to the two others over ~80 um: 2 fanouts + 80 um
+* vfp to the other dacs: 2 fanouts + 80 um
 cw_vfp vfp vss 12f
-* vring from three DACs to the ring over ~100 um: 4 fanouts + 100 um
+* vring: 4 fanouts + 100 um
 cw_vring vring vss 18f
 .ends wk_clkgen

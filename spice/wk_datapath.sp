@@ -1,12 +1,5 @@
-* wk_datapath: everything that the recovered clocks drive, a hand-written level above the leaf
-* cells: four samplers (D0 on ck0, E0 on ck90, D1 on ck180, E1 on ck270), the two acquisition
-* samplers (X0 on ck45, X1 on ck225) with their clock interpolator, the Alexander phase detector,
-* the demux and the coarse frequency detector. Being one level, the ring bench loads the ring with
-* the very clock loads of the lane.
-* Nets between blocks carry estimated wire loads: 2 fF a fanout + 0.1 fF/um of planned route.
-*
-* ports: sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr acq_en rstb ea la eb lb
-*        dout[7:0] eout[7:0] xout[7:0] wclk fc_up[3:0] vdd vss
+* wk_datapath clocked data path
+* wire loads: 2 fF a fanout + 0.1 fF/um of planned route
 .subckt wk_datapath sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr acq_en rstb ea la eb lb
 + dout[7] dout[6] dout[5] dout[4] dout[3] dout[2] dout[1] dout[0]
 + eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0]
@@ -26,29 +19,28 @@ xdmx rd1 rd0 re1 re0 x1 x0 ck0 ck90 ck180 ck270 rstb
 + xout[7] xout[6] xout[5] xout[4] xout[3] xout[2] xout[1] xout[0] wclk vdd vss wk_demux
 xcfd sp sn ck0 ck90 ck180 ck270 cfd_en cfd_clr ibcfd fc_up[3] fc_up[2] fc_up[1] fc_up[0]
 + vdd vss wk_cfd
-* clocks from the buffers to a sampler, the phase detector, the demux, the detector and the
-* interpolator: 5 fanouts + 180 um
+* clocks: 5 fanouts + 180 um
 cw_ck0 ck0 vss 28f
 cw_ck90 ck90 vss 28f
 cw_ck180 ck180 vss 28f
 cw_ck270 ck270 vss 28f
-* interpolated clocks to an acquisition sampler: 1 fanout + 60 um
+* interpolated clocks: 1 fanout + 60 um
 cw_ck45 ck45 vss 8f
 cw_ck225 ck225 vss 8f
-* sampler outputs to the phase detector: 1 fanout + 50 um
+* sampler outputs: 1 fanout + 50 um
 cw_d0 d0 vss 7f
 cw_e0 e0 vss 7f
 cw_d1 d1 vss 7f
 cw_e1 e1 vss 7f
-* acquisition samples to the demux: 1 fanout + 120 um
+* acquisition samples: 1 fanout + 120 um
 cw_x0 x0 vss 14f
 cw_x1 x1 vss 14f
-* retimed data to the demux: 1 fanout + 50 um
+* retimed data: 1 fanout + 50 um
 cw_rd0 rd0 vss 7f
 cw_rd1 rd1 vss 7f
 cw_re0 re0 vss 7f
 cw_re1 re1 vss 7f
-* early/late to the proportional path: 1 fanout + 100 um
+* early/late: 1 fanout + 100 um
 cw_ea ea vss 12f
 cw_la la vss 12f
 cw_eb eb vss 12f

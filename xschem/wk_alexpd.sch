@@ -23,38 +23,38 @@ C {devices/opin.sym} 1320 -900 0 0 {name=p13 lab=rd[1:0]}
 C {devices/opin.sym} 1430 -900 0 0 {name=p14 lab=re[1:0]}
 C {devices/iopin.sym} 1540 -900 0 0 {name=p15 lab=vdd}
 C {devices/iopin.sym} 1650 -900 0 0 {name=p16 lab=vss}
-T {wk_alexpd: Alexander phase detector and retimer, sky130_fd_sc_hd cells. Times below are at 625 MHz (T = 1.6 ns, 1 UI = 0.8 ns),} 0 -1100 0 0 0.35 0.35 {}
-T {from the ck0 rise that samples D0(n) at t = 0: E0(n) at 0.4, D1(n) at 0.8, E1(n) at 1.2 ns. A sampler q is valid 0.35 ns (ss) after its edge} 0 -1060 0 0 0.35 0.35 {}
-T {and holds until 0.1 ns after its next edge, so each is good over (t+0.35, t+1.7). Each sampler q drives two cell inputs at most.} 0 -1020 0 0 0.35 0.35 {}
-T {STEP 1: each sample goes through a latch that opens on the quarter clock after its own sampling clock (dlxtp: transparent while GATE high).} 40 -780 0 0 0.3 0.3 {}
-T {It closes a half period later, 0.5 ns before its input changes, and holds the sample until the quarter clock rises again: one sample, a window moved by T/4.} 40 -750 0 0 0.3 0.3 {}
+T {alexander phase detector and retimer} 0 -1100 0 0 0.35 0.35 {}
+T {times at 625 MHz from the ck0 rise that samples D0(n): E0 at 0.4, D1 at 0.8, E1 at 1.2 ns} 0 -1060 0 0 0.35 0.35 {}
+T {sampler q valid t+0.35 .. t+1.7 ns (ss), two cell inputs at most} 0 -1020 0 0 0.35 0.35 {}
+T {quarter-clock latches} 40 -780 0 0 0.3 0.3 {}
+T {each closes 0.5 ns before its input changes} 40 -750 0 0 0.3 0.3 {}
 C {sky130_stdcells/dlxtp_1.sym} 200 -660 0 0 {name=XL0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 110 -670 0 0 {name=l1 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 110 -650 0 0 {name=l2 sig_type=std_logic lab=ck90}
 C {devices/lab_pin.sym} 290 -670 0 1 {name=l3 sig_type=std_logic lab=d0l}
-T {XL0 dlxtp_1 on ck90: D0(n) valid 0.65 (ss) .. 2.0+ ns; closes at 1.2, d0 moves at >= 1.7. Size 1: it drives three inputs.} 370 -680 0 0 0.2 0.2 {}
+T {ck90: D0 valid 0.65 .. 2.0 ns, size 1 for three inputs} 370 -680 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxtp_1.sym} 200 -550 0 0 {name=XL1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 110 -560 0 0 {name=l4 sig_type=std_logic lab=e0}
 C {devices/lab_pin.sym} 110 -540 0 0 {name=l5 sig_type=std_logic lab=ck180}
 C {devices/lab_pin.sym} 290 -560 0 1 {name=l6 sig_type=std_logic lab=e0l}
-T {XL1 dlxtp_1 on ck180: E0(n) valid 1.05 .. 2.4+ ns; closes at 1.6, e0 moves at >= 2.1. Size 1: it drives three inputs.} 370 -570 0 0 0.2 0.2 {}
+T {ck180: E0 valid 1.05 .. 2.4 ns, size 1 for three inputs} 370 -570 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxtp_1.sym} 200 -440 0 0 {name=XL2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 110 -450 0 0 {name=l7 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 110 -430 0 0 {name=l8 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 290 -450 0 1 {name=l9 sig_type=std_logic lab=d1l}
-T {XL2 dlxtp_1 on ck270: D1(n) valid 1.45 .. 2.8+ ns; closes at 2.0, d1 moves at >= 2.5. Size 1: it drives three inputs.} 370 -460 0 0 0.2 0.2 {}
+T {ck270: D1 valid 1.45 .. 2.8 ns, size 1 for three inputs} 370 -460 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxtp_1.sym} 200 -330 0 0 {name=XL3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 110 -340 0 0 {name=l10 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 110 -320 0 0 {name=l11 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 290 -340 0 1 {name=l12 sig_type=std_logic lab=e1l}
-T {XL3 dlxtp_1 on ck0: E1(n) valid 1.85 .. 3.2+ ns; closes at 2.4, e1 moves at >= 2.9. Size 1: it drives three inputs.} 370 -350 0 0 0.2 0.2 {}
-T {PAIR a from D0(n), E0(n), D1(n), registered on ck0 rising at 1.6 ns: E/L valid 1.6 + tcq, i.e. 0.8 ns + tcq after D1's edge (budget 1.5 UI = 1.2 ns).} 40 -210 0 0 0.3 0.3 {}
-T {Critical path: d1 (raw, valid 1.15 ns at ss) -> xnor2 -> nor2 -> D: about 0.25 ns + 0.1 setup, 0.05..0.1 ns to spare at ss. d1 goes straight in, not through a buffer.} 40 -180 0 0 0.3 0.3 {}
+T {ck0: E1 valid 1.85 .. 3.2 ns, size 1 for three inputs} 370 -350 0 0 0.2 0.2 {}
+T {pair a on ck0 at 1.6 ns: 0.8 ns + tcq after D1 (budget 1.2 ns)} 40 -210 0 0 0.3 0.3 {}
+T {critical path d1 -> xnor2 -> nor2: 0.05..0.1 ns slack at ss, so d1 is not buffered} 40 -180 0 0 0.3 0.3 {}
 C {sky130_stdcells/xnor2_1.sym} 300 -110 0 0 {name=XA1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 -130 0 0 {name=l13 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 240 -90 0 0 {name=l14 sig_type=std_logic lab=d0l}
 C {devices/lab_pin.sym} 360 -110 0 1 {name=l15 sig_type=std_logic lab=tan}
-T {tan = 0 when D0 != D1 (a transition)} 390 -130 0 0 0.2 0.2 {}
+T {tan = 0 on a transition} 390 -130 0 0 0.2 0.2 {}
 C {sky130_stdcells/xor2_1.sym} 300 0 0 0 {name=XA2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 -20 0 0 {name=l16 sig_type=std_logic lab=d0l}
 C {devices/lab_pin.sym} 240 20 0 0 {name=l17 sig_type=std_logic lab=e0l}
@@ -63,8 +63,8 @@ C {sky130_stdcells/xnor2_1.sym} 300 110 0 0 {name=XA3 VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 240 90 0 0 {name=l19 sig_type=std_logic lab=d0l}
 C {devices/lab_pin.sym} 240 130 0 0 {name=l20 sig_type=std_logic lab=e0l}
 C {devices/lab_pin.sym} 360 110 0 1 {name=l21 sig_type=std_logic lab=xan}
-T {xa = (E0 != D0), xan its complement, both from latched samples: settled by 1.3 ns at ss} 390 -20 0 0 0.2 0.2 {}
-T {xor and xnor side by side (no inverter) keep the early/late gates one level deep} 390 90 0 0 0.2 0.2 {}
+T {xa settled by 1.3 ns at ss} 390 -20 0 0 0.2 0.2 {}
+T {xor and xnor side by side} 390 90 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 800 -70 0 0 {name=XA4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 740 -90 0 0 {name=l22 sig_type=std_logic lab=tan}
 C {devices/lab_pin.sym} 740 -50 0 0 {name=l23 sig_type=std_logic lab=xa}
@@ -73,8 +73,8 @@ C {sky130_stdcells/nor2_1.sym} 800 70 0 0 {name=XA5 VGND=vss VNB=vss VPB=vdd VPW
 C {devices/lab_pin.sym} 740 50 0 0 {name=l25 sig_type=std_logic lab=tan}
 C {devices/lab_pin.sym} 740 90 0 0 {name=l26 sig_type=std_logic lab=xan}
 C {devices/lab_pin.sym} 860 70 0 1 {name=l27 sig_type=std_logic lab=lad}
-T {ead = (D0!=D1)&(E0==D0): clock early} 860 -110 0 0 0.2 0.2 {}
-T {lad = (D0!=D1)&(E0==D1): clock late} 860 30 0 0 0.2 0.2 {}
+T {ead: clock early} 860 -110 0 0 0.2 0.2 {}
+T {lad: clock late} 860 30 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_2.sym} 1200 -70 0 0 {name=XA6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1110 -80 0 0 {name=l28 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 1110 -60 0 0 {name=l29 sig_type=std_logic lab=ead}
@@ -83,15 +83,15 @@ C {sky130_stdcells/dfxtp_2.sym} 1200 70 0 0 {name=XA7 VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 1110 60 0 0 {name=l31 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 1110 80 0 0 {name=l32 sig_type=std_logic lab=lad}
 C {devices/lab_pin.sym} 1290 60 0 1 {name=l33 sig_type=std_logic lab=la}
-T {dfxtp_2 on ck0: glitch-free, held one full period (1.6 .. 3.2 ns);} 1300 -110 0 0 0.2 0.2 {}
-T {size 2 for a fast edge into the iprop switch gates (loop delay)} 1300 -90 0 0 0.2 0.2 {}
-T {PAIR b from D1(n), E1(n), D0(n+1), registered on ck180 rising at 2.4 ns: E/L valid 0.8 ns + tcq after D0(n+1)'s edge at 1.6 ns.} 40 290 0 0 0.3 0.3 {}
-T {Critical path: d0 (raw D0(n+1), valid 1.95 ns at ss) -> xnor2 -> nor2 -> D, the mirror of pair a. D1(n) and E1(n) come from the latches.} 40 320 0 0 0.3 0.3 {}
+T {ck0, held 1.6 .. 3.2 ns} 1300 -110 0 0 0.2 0.2 {}
+T {size 2 for the iprop switch gates} 1300 -90 0 0 0.2 0.2 {}
+T {pair b on ck180 at 2.4 ns: 0.8 ns + tcq after D0(n+1)} 40 290 0 0 0.3 0.3 {}
+T {critical path d0 -> xnor2 -> nor2, mirror of pair a} 40 320 0 0 0.3 0.3 {}
 C {sky130_stdcells/xnor2_1.sym} 300 390 0 0 {name=XB1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 370 0 0 {name=l34 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 240 410 0 0 {name=l35 sig_type=std_logic lab=d1l}
 C {devices/lab_pin.sym} 360 390 0 1 {name=l36 sig_type=std_logic lab=tbn}
-T {tbn = 0 when D1(n) != D0(n+1)} 390 370 0 0 0.2 0.2 {}
+T {tbn = 0 on a transition} 390 370 0 0 0.2 0.2 {}
 C {sky130_stdcells/xor2_1.sym} 300 500 0 0 {name=XB2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 480 0 0 {name=l37 sig_type=std_logic lab=d1l}
 C {devices/lab_pin.sym} 240 520 0 0 {name=l38 sig_type=std_logic lab=e1l}
@@ -100,7 +100,7 @@ C {sky130_stdcells/xnor2_1.sym} 300 610 0 0 {name=XB3 VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 240 590 0 0 {name=l40 sig_type=std_logic lab=d1l}
 C {devices/lab_pin.sym} 240 630 0 0 {name=l41 sig_type=std_logic lab=e1l}
 C {devices/lab_pin.sym} 360 610 0 1 {name=l42 sig_type=std_logic lab=xbn}
-T {xb = (E1 != D1): settled by 2.0 ns at ss (e1l valid 1.85)} 390 480 0 0 0.2 0.2 {}
+T {xb settled by 2.0 ns at ss} 390 480 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 800 430 0 0 {name=XB4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 740 410 0 0 {name=l43 sig_type=std_logic lab=tbn}
 C {devices/lab_pin.sym} 740 450 0 0 {name=l44 sig_type=std_logic lab=xb}
@@ -109,8 +109,8 @@ C {sky130_stdcells/nor2_1.sym} 800 570 0 0 {name=XB5 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 740 550 0 0 {name=l46 sig_type=std_logic lab=tbn}
 C {devices/lab_pin.sym} 740 590 0 0 {name=l47 sig_type=std_logic lab=xbn}
 C {devices/lab_pin.sym} 860 570 0 1 {name=l48 sig_type=std_logic lab=lbd}
-T {ebd = (D1!=D0next)&(E1==D1): early} 860 390 0 0 0.2 0.2 {}
-T {lbd = (D1!=D0next)&(E1==D0next): late} 860 530 0 0 0.2 0.2 {}
+T {ebd: clock early} 860 390 0 0 0.2 0.2 {}
+T {lbd: clock late} 860 530 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_2.sym} 1200 430 0 0 {name=XB6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1110 420 0 0 {name=l49 sig_type=std_logic lab=ck180}
 C {devices/lab_pin.sym} 1110 440 0 0 {name=l50 sig_type=std_logic lab=ebd}
@@ -119,27 +119,27 @@ C {sky130_stdcells/dfxtp_2.sym} 1200 570 0 0 {name=XB7 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 1110 560 0 0 {name=l52 sig_type=std_logic lab=ck180}
 C {devices/lab_pin.sym} 1110 580 0 0 {name=l53 sig_type=std_logic lab=lbd}
 C {devices/lab_pin.sym} 1290 560 0 1 {name=l54 sig_type=std_logic lab=lb}
-T {dfxtp_2 on ck180: held 2.4 .. 4.0 ns, half a period after pair a,} 1300 390 0 0 0.2 0.2 {}
-T {so the two slices of iprop switch at different instants} 1300 410 0 0 0.2 0.2 {}
-T {STEP 2: rd/re, the four samples of period n, all registered on ck90 rising at 2.0 ns (the first edge after E1(n) is valid at 1.55 ns, ss: 0.45 ns setup).} 40 790 0 0 0.3 0.3 {}
-T {Sources at 2.0 ns: d0l (race-free: XL0 reopens on this same edge, its GATE->Q >> the flop hold), e0l and d1l (held to 2.4 / 2.8 ns), e1 raw (held to 2.9 ns).} 40 820 0 0 0.3 0.3 {}
+T {ck180, held 2.4 .. 4.0 ns} 1300 390 0 0 0.2 0.2 {}
+T {iprop slices switch half a period apart} 1300 410 0 0 0.2 0.2 {}
+T {retime on ck90 at 2.0 ns: 0.45 ns setup after E1 (ss)} 40 790 0 0 0.3 0.3 {}
+T {d0l is race-free because XL0 reopens on the same edge and its GATE->Q exceeds the flop hold.} 40 820 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfxtp_1.sym} 1200 890 0 0 {name=XR0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1110 880 0 0 {name=l55 sig_type=std_logic lab=ck90}
 C {devices/lab_pin.sym} 1110 900 0 0 {name=l56 sig_type=std_logic lab=d0l}
 C {devices/lab_pin.sym} 1290 880 0 1 {name=l57 sig_type=std_logic lab=rd[0]}
-T {XR0 dfxtp_1: rd[0] = D0(n); valid 2.0 + tcq .. 3.6 + tcq ns (4 flop inputs of wk_demux)} 1300 860 0 0 0.2 0.2 {}
+T {rd[0], valid 2.0 .. 3.6 ns + tcq} 1300 860 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 1200 1000 0 0 {name=XR1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1110 990 0 0 {name=l58 sig_type=std_logic lab=ck90}
 C {devices/lab_pin.sym} 1110 1010 0 0 {name=l59 sig_type=std_logic lab=d1l}
 C {devices/lab_pin.sym} 1290 990 0 1 {name=l60 sig_type=std_logic lab=rd[1]}
-T {XR1 dfxtp_1: rd[1] = D1(n); valid 2.0 + tcq .. 3.6 + tcq ns (4 flop inputs of wk_demux)} 1300 970 0 0 0.2 0.2 {}
+T {rd[1], valid 2.0 .. 3.6 ns + tcq} 1300 970 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 1200 1110 0 0 {name=XR2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1110 1100 0 0 {name=l61 sig_type=std_logic lab=ck90}
 C {devices/lab_pin.sym} 1110 1120 0 0 {name=l62 sig_type=std_logic lab=e0l}
 C {devices/lab_pin.sym} 1290 1100 0 1 {name=l63 sig_type=std_logic lab=re[0]}
-T {XR2 dfxtp_1: re[0] = E0(n); valid 2.0 + tcq .. 3.6 + tcq ns (4 flop inputs of wk_demux)} 1300 1080 0 0 0.2 0.2 {}
+T {re[0], valid 2.0 .. 3.6 ns + tcq} 1300 1080 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 1200 1220 0 0 {name=XR3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1110 1210 0 0 {name=l64 sig_type=std_logic lab=ck90}
 C {devices/lab_pin.sym} 1110 1230 0 0 {name=l65 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 1290 1210 0 1 {name=l66 sig_type=std_logic lab=re[1]}
-T {XR3 dfxtp_1: re[1] = E1(n); e1 feeds XL3 and this flop only; valid 2.0 + tcq .. 3.6 + tcq ns (4 flop inputs of wk_demux)} 1300 1190 0 0 0.2 0.2 {}
+T {re[1], valid 2.0 .. 3.6 ns + tcq} 1300 1190 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {wk_cfd: coarse frequency detector (data slicer, four two-flip-flop detectors on CKx/2 windows, sticky flags)} 0 -700 0 0 0.4 0.4 {}
+T {coarse frequency detector} 0 -700 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 0 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 120 -600 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} 240 -600 0 0 {name=p3 lab=ck0}
@@ -20,149 +20,123 @@ C {devices/ipin.sym} 960 -600 0 0 {name=p9 lab=ibias}
 C {devices/opin.sym} 1080 -600 0 0 {name=p10 lab=fc_up[3:0]}
 C {devices/iopin.sym} 1200 -600 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 1320 -600 0 0 {name=p12 lab=vss}
-T {SLICER: 5T amplifier + two inverters, dck = 1 when inp > inn; only rising edges count, so duty distortion does not matter} 0 -480 0 0 0.3 0.3 {}
+T {slicer: only rising edges of dck count} 0 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -360 0 0 {name=MS L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 -360 0 0 {name=l2 lab=cfd_en}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 lab=nb}
 C {devices/lab_pin.sym} 20 -360 0 0 {name=l4 lab=vss}
-T {MS: W=4: 20 uA at < 50 mV;
-open when off: wk_bias
-mirror stalls, no current} 60 -370 0 0 0.2 0.2 {}
+T {20 uA at < 50 mV} 60 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=MD L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l5 lab=nb}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l6 lab=nb}
 C {devices/lab_pin.sym} 20 -190 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -220 0 0 {name=l8 lab=vss}
-T {MD: W=4 L=1: diode, ibias 0.80 V
-(< vdd-0.45); long L for
-the tail mirror} 60 -230 0 0 0.2 0.2 {}
+T {ibias 0.80 V, L=1 for the mirror} 60 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MOFF L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 0 {name=l9 lab=nb}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l10 lab=enb}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l12 lab=vss}
-T {MOFF: min: grounds nb when off} 60 -90 0 0 0.2 0.2 {}
+T {nb to ground when off} 60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 -80 0 0 {name=MT L=1 W=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -110 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 1030 -80 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} 1070 -50 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1070 -80 0 0 {name=l16 lab=vss}
-T {MT: mult=8: tail 160 uA;
-so crosses the inverter
-threshold ~70 ps after inp} 1110 -90 0 0 0.2 0.2 {}
+T {160 uA: so crosses in 70 ps} 1110 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -220 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l17 lab=dm}
 C {devices/lab_pin.sym} 680 -220 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 720 -190 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 720 -220 0 0 {name=l20 lab=vss}
-T {M1: W=4: steers most of the tail
-at 100 mV; Cin 4 fF (inp),
-10 fF with Miller (inn)} 760 -230 0 0 0.2 0.2 {}
+T {Cin 4 fF (inp), 10 fF (inn)} 760 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -220 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -250 0 0 {name=l21 lab=so}
 C {devices/lab_pin.sym} 1380 -220 0 0 {name=l22 lab=inn}
 C {devices/lab_pin.sym} 1420 -190 0 0 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l24 lab=vss}
-T {M2: matches M1} 1460 -230 0 0 0.2 0.2 {}
+T {matched to M1} 1460 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -360 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l25 lab=dm}
 C {devices/lab_pin.sym} 680 -360 0 0 {name=l26 lab=dm}
 C {devices/lab_pin.sym} 720 -390 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 720 -360 0 0 {name=l28 lab=vdd}
-T {M3: W=4: so rests at ~0.8 V,
-near the inverter threshold} 760 -370 0 0 0.2 0.2 {}
+T {so rests at 0.8 V, near the trip} 760 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -360 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l29 lab=so}
 C {devices/lab_pin.sym} 1380 -360 0 0 {name=l30 lab=dm}
 C {devices/lab_pin.sym} 1420 -390 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1420 -360 0 0 {name=l32 lab=vdd}
-T {M4: = M3: so rises
-when inp > inn} 1460 -370 0 0 0.2 0.2 {}
+T {matched to M3} 1460 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -360 0 0 {name=MPK L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -330 0 0 {name=l33 lab=so}
 C {devices/lab_pin.sym} 1980 -360 0 0 {name=l34 lab=cfd_en}
 C {devices/lab_pin.sym} 2020 -390 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 2020 -360 0 0 {name=l36 lab=vdd}
-T {MPK: min: parks so high when off;
-a pull-down leaked 85 uA
-through M2, M1, M3} 2060 -370 0 0 0.2 0.2 {}
+T {Park so high when off. A pull-down here leaked 85 uA through M2, M1, M3.} 2060 -370 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2700 -80 0 0 {name=xen VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2660 -80 0 0 {name=l37 lab=cfd_en}
 C {devices/lab_pin.sym} 2740 -80 0 0 {name=l38 lab=enb}
-T {enb for MOFF} 2640 -40 0 0 0.2 0.2 {}
+T {enb} 2640 -40 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 2700 -360 0 0 {name=xs1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2660 -360 0 0 {name=l39 lab=so}
 C {devices/lab_pin.sym} 2740 -360 0 0 {name=l40 lab=sob}
-T {inv_2: light load on so
-(a nand2 here cost 40 ps)} 2640 -320 0 0 0.2 0.2 {}
+T {light load on so (nand2 cost 40 ps)} 2640 -320 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_4.sym} 3000 -360 0 0 {name=xs2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2960 -360 0 0 {name=l41 lab=sob}
 C {devices/lab_pin.sym} 3040 -360 0 0 {name=l42 lab=dck}
-T {inv_4: dck clocks
-8 flip-flops (~15 fF)} 2940 -320 0 0 0.2 0.2 {}
+T {8 flip-flops, 15 fF} 2940 -320 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 2700 -220 0 0 {name=xclr VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2660 -220 0 0 {name=l43 lab=cfd_clr}
 C {devices/lab_pin.sym} 2740 -220 0 0 {name=l44 lab=clrb}
-T {inv_2: clrb to 4 dividers
-and 4 flags} 2640 -180 0 0 0.2 0.2 {}
-T {DETECTORS x = 0..3 on ck0, ck90, ck180, ck270 (fc_up[x]): /2 divider, FF1 held reset while CKx/2 is high, FF2 sticky. cfd_en = 0: flags held} 0 40 0 0 0.3 0.3 {}
-T {Window: opens at rb (FF1 samples it), closes at h (FF2 samples q1 & h): both ends are D-samples by dck, so the window is h high within ~1 %} 0 80 0 0 0.25 0.25 {}
+T {4 dividers, 4 flags} 2640 -180 0 0 0.2 0.2 {}
+T {detectors x = 0..3 on ck0, ck90, ck180, ck270} 0 40 0 0 0.3 0.3 {}
+T {window opens and closes on dck samples, so it equals h high within 1 %} 0 80 0 0 0.25 0.25 {}
 C {sky130_stdcells/and2_1.sym} 0 300 0 0 {name=xg0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 280 0 0 {name=l45 lab=ck0}
 C {devices/lab_pin.sym} -60 320 0 0 {name=l46 lab=cfd_en}
 C {devices/lab_pin.sym} 60 300 0 0 {name=l47 lab=ckg0}
-T {and2: CKx gated
-by cfd_en} -60 340 0 0 0.2 0.2 {}
+T {gated by cfd_en} -60 340 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrbp_1.sym} 400 300 0 0 {name=xdv0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 310 280 0 0 {name=l48 lab=ckg0}
 C {devices/lab_pin.sym} 310 300 0 0 {name=l49 lab=hb0}
 C {devices/lab_pin.sym} 310 320 0 0 {name=l50 lab=clrb}
 C {devices/lab_pin.sym} 490 280 0 0 {name=l51 lab=h0}
 C {devices/lab_pin.sym} 490 300 0 0 {name=l52 lab=hb0}
-T {dfrbp /2: h = Q = not CKx/2,
-high for T + 27 ps at tt
-(Q_N: T + 136); clear: h = 0} 340 340 0 0 0.2 0.2 {}
+T {h high T + 27 ps at tt (Q_N: T + 136)} 340 340 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 800 360 0 0 {name=xd0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 760 360 0 0 {name=l53 lab=h0}
 C {devices/lab_pin.sym} 840 360 0 0 {name=l54 lab=hd0}
-T {buf_1: opens
-the window
-~60 ps late} 740 400 0 0 0.2 0.2 {}
+T {window opens 60 ps late} 740 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/and3_1.sym} 1150 360 0 0 {name=xa0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1090 320 0 0 {name=l55 lab=h0}
 C {devices/lab_pin.sym} 1090 360 0 0 {name=l56 lab=hd0}
 C {devices/lab_pin.sym} 1090 400 0 0 {name=l57 lab=cfd_en}
 C {devices/lab_pin.sym} 1210 360 0 0 {name=l58 lab=rb0}
-T {rb: closes at h;
-0 when off} 1090 400 0 0 0.2 0.2 {}
+T {closes at h, 0 when off} 1090 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 1550 300 0 0 {name=xf10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1460 280 0 0 {name=l59 lab=dck}
 C {devices/lab_pin.sym} 1460 300 0 0 {name=l60 lab=rb0}
 C {devices/lab_pin.sym} 1460 320 0 0 {name=l61 lab=rb0}
 C {devices/lab_pin.sym} 1640 280 0 0 {name=l62 lab=q10}
-T {FF1: reset while closed; D = rb,
-not 1: released with CLK high,
-a dfrtp passes D to Q} 1490 340 0 0 0.2 0.2 {}
+T {D = rb, not 1, because a dfrtp released with CLK high passes D to Q.} 1490 340 0 0 0.2 0.2 {}
 C {sky130_stdcells/a21o_1.sym} 1950 300 0 0 {name=xo0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1870 260 0 0 {name=l63 lab=q10}
 C {devices/lab_pin.sym} 1870 300 0 0 {name=l64 lab=h0}
 C {devices/lab_pin.sym} 1870 340 0 0 {name=l65 lab=q20}
 C {devices/lab_pin.sym} 2030 300 0 0 {name=l66 lab=d20}
-T {d2 = q1 & h | q2: second
-edge before h falls; sticky} 1890 340 0 0 0.2 0.2 {}
+T {sticky second edge} 1890 340 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 2350 300 0 0 {name=xf20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2260 280 0 0 {name=l67 lab=dck}
 C {devices/lab_pin.sym} 2260 300 0 0 {name=l68 lab=d20}
 C {devices/lab_pin.sym} 2260 320 0 0 {name=l69 lab=clrb}
 C {devices/lab_pin.sym} 2440 280 0 0 {name=l70 lab=q20}
-T {FF2: flag, cleared
-only by cfd_clr} 2290 340 0 0 0.2 0.2 {}
+T {flag, cleared by cfd_clr} 2290 340 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_2.sym} 2750 300 0 0 {name=xb0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2710 300 0 0 {name=l71 lab=q20}
 C {devices/lab_pin.sym} 2790 300 0 0 {name=l72 lab=fc_up[0]}
-T {buf_2: route
-to the logic} 2690 340 0 0 0.2 0.2 {}
+T {route to the logic} 2690 340 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 0 600 0 0 {name=xg1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 580 0 0 {name=l73 lab=ck90}
 C {devices/lab_pin.sym} -60 620 0 0 {name=l74 lab=cfd_en}

@@ -21,25 +21,25 @@ C {devices/opin.sym} 880 -1240 0 0 {name=p14 lab=xout[7:0]}
 C {devices/opin.sym} 990 -1300 0 0 {name=p10 lab=wclk}
 C {devices/iopin.sym} 1100 -1300 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 1210 -1300 0 0 {name=p12 lab=vss}
-T {wk_demux: two 1:4 demuxes (even stream rd[0]/re[0]/rx[0], odd stream rd[1]/re[1]/rx[1]), 3 bits wide each, sky130_fd_sc_hd cells. Times at 625 MHz (T = 1.6 ns)} 0 -1500 0 0 0.35 0.35 {}
-T {from the ck0 rise that samples D0(n) at t = 0. wk_alexpd registers rd/re of period n on ck90 at 2.0 ns: valid 2.0 + tcq .. 3.6 + tcq (tcq 0.25..0.4 ns).} 0 -1460 0 0 0.35 0.35 {}
-T {Everything here runs on ck270, whose rise at 2.8 ns sits mid-window: about 0.45 ns of setup at ss and 0.9 ns of hold. ck0 and ck90 clock only the two acquisition retime flops; ck180 is not used.} 0 -1420 0 0 0.35 0.35 {}
-T {DIVIDERS on ck270 rising, reset low by rstb (asynchronous, active low) to state 0. State c = 2*b1 + b0 counts 0,1,2,3:} 30 -1140 0 0 0.3 0.3 {}
-T {b0 toggles (/2), b1 toggles when b0 = 1 (/4). Q changes 0.3..0.45 ns after ck270 rises, while the clock-gate latches are shut (ck270 high).} 30 -1110 0 0 0.3 0.3 {}
+T {two 1:4 demuxes, 3 bits wide} 0 -1500 0 0 0.35 0.35 {}
+T {rd/re valid 2.0 .. 3.6 ns + tcq (tcq 0.25..0.4 ns) from the ck0 rise of D0(n)} 0 -1460 0 0 0.35 0.35 {}
+T {ck270 at 2.8 ns: 0.45 ns setup at ss, 0.9 ns hold} 0 -1420 0 0 0.35 0.35 {}
+T {divider, async reset to state 0} 30 -1140 0 0 0.3 0.3 {}
+T {Q moves 0.3..0.45 ns after ck270 rises, while the gate latches are shut.} 30 -1110 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfrbp_1.sym} 150 -1010 0 0 {name=XD0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 60 -1030 0 0 {name=l1 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 60 -1010 0 0 {name=l2 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 60 -990 0 0 {name=l3 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 240 -1030 0 1 {name=l4 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 240 -1010 0 1 {name=l5 sig_type=std_logic lab=b0n}
-T {XD0 dfrbp_1: /2, D = its own Q_N} 260 -1040 0 0 0.2 0.2 {}
+T {/2} 260 -1040 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrbp_1.sym} 150 -860 0 0 {name=XD1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 60 -880 0 0 {name=l6 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 60 -860 0 0 {name=l7 sig_type=std_logic lab=b1d}
 C {devices/lab_pin.sym} 60 -840 0 0 {name=l8 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 240 -880 0 1 {name=l9 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 240 -860 0 1 {name=l10 sig_type=std_logic lab=b1n}
-T {XD1 dfrbp_1: /4, D = b1 xor b0} 260 -890 0 0 0.2 0.2 {}
+T {/4} 260 -890 0 0 0.2 0.2 {}
 C {sky130_stdcells/xor2_1.sym} 650 -860 0 0 {name=XD2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 590 -880 0 0 {name=l11 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 590 -840 0 0 {name=l12 sig_type=std_logic lab=b0}
@@ -47,11 +47,11 @@ C {devices/lab_pin.sym} 710 -860 0 1 {name=l13 sig_type=std_logic lab=b1d}
 C {sky130_stdcells/clkbuf_4.sym} 650 -720 0 0 {name=XW VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 610 -720 0 0 {name=l14 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 690 -720 0 1 {name=l15 sig_type=std_logic lab=wclk}
-T {XW clkbuf_4: wclk = b1 = ck270/4 (156.25 MHz), high in states 2, 3, 50 % duty. It falls on the ck270 edge that loads dout, so} 450 -670 0 0 0.2 0.2 {}
-T {dout and the wclk fall both come about 0.45 ns after that edge, and the logic's wclk rise is half a period (3.2 ns) from both sides.} 450 -650 0 0 0.2 0.2 {}
-T {Size 4: 50 fF of external load plus route with edges near 0.1 ns.} 450 -630 0 0 0.2 0.2 {}
-T {SLOT ENABLES and CLOCK GATES: en_c = 1 in state c. dlclkp latches en while ck270 is low and gives one ck270 pulse in state c} 1030 -1140 0 0 0.3 0.3 {}
-T {(glitch-free: en settles 1.1 ns before the next rise). Each slot register so clocks once a word, not every period: less clock power.} 1030 -1110 0 0 0.3 0.3 {}
+T {wclk = ck270/4. It falls on the edge that loads dout, so its rise is 3.2 ns from both.} 450 -670 0 0 0.2 0.2 {}
+T {wclk high in states 2, 3} 450 -650 0 0 0.2 0.2 {}
+T {size 4: 50 fF, 0.1 ns edges} 450 -630 0 0 0.2 0.2 {}
+T {slot clock gates} 1030 -1140 0 0 0.3 0.3 {}
+T {en settles 1.1 ns before the rise} 1030 -1110 0 0 0.3 0.3 {}
 C {sky130_stdcells/nor2_1.sym} 1150 -1010 0 0 {name=XE0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1090 -1030 0 0 {name=l16 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1090 -990 0 0 {name=l17 sig_type=std_logic lab=b0}
@@ -60,7 +60,7 @@ C {sky130_stdcells/dlclkp_1.sym} 1500 -1010 0 0 {name=XG0 VGND=vss VNB=vss VPB=v
 C {devices/lab_pin.sym} 1410 -1020 0 0 {name=l19 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 1410 -1000 0 0 {name=l20 sig_type=std_logic lab=en0}
 C {devices/lab_pin.sym} 1590 -1020 0 1 {name=l21 sig_type=std_logic lab=g0}
-T {XG0 dlclkp_1: clocks slot 0 (6 flops)} 1610 -1040 0 0 0.2 0.2 {}
+T {slot 0 (6 flops)} 1610 -1040 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1150 -880 0 0 {name=XE1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1090 -900 0 0 {name=l22 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1090 -860 0 0 {name=l23 sig_type=std_logic lab=b0n}
@@ -69,7 +69,7 @@ C {sky130_stdcells/dlclkp_1.sym} 1500 -880 0 0 {name=XG1 VGND=vss VNB=vss VPB=vd
 C {devices/lab_pin.sym} 1410 -890 0 0 {name=l25 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 1410 -870 0 0 {name=l26 sig_type=std_logic lab=en1}
 C {devices/lab_pin.sym} 1590 -890 0 1 {name=l27 sig_type=std_logic lab=g1}
-T {XG1 dlclkp_1: clocks slot 1 (6 flops)} 1610 -910 0 0 0.2 0.2 {}
+T {slot 1 (6 flops)} 1610 -910 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1150 -750 0 0 {name=XE2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1090 -770 0 0 {name=l28 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 1090 -730 0 0 {name=l29 sig_type=std_logic lab=b0}
@@ -78,7 +78,7 @@ C {sky130_stdcells/dlclkp_1.sym} 1500 -750 0 0 {name=XG2 VGND=vss VNB=vss VPB=vd
 C {devices/lab_pin.sym} 1410 -760 0 0 {name=l31 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 1410 -740 0 0 {name=l32 sig_type=std_logic lab=en2}
 C {devices/lab_pin.sym} 1590 -760 0 1 {name=l33 sig_type=std_logic lab=g2}
-T {XG2 dlclkp_1: clocks slot 2 (6 flops)} 1610 -780 0 0 0.2 0.2 {}
+T {slot 2 (6 flops)} 1610 -780 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1150 -620 0 0 {name=XE3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1090 -640 0 0 {name=l34 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 1090 -600 0 0 {name=l35 sig_type=std_logic lab=b0n}
@@ -87,9 +87,9 @@ C {sky130_stdcells/dlclkp_4.sym} 1500 -620 0 0 {name=XG3 VGND=vss VNB=vss VPB=vd
 C {devices/lab_pin.sym} 1410 -630 0 0 {name=l37 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 1410 -610 0 0 {name=l38 sig_type=std_logic lab=en3}
 C {devices/lab_pin.sym} 1590 -630 0 1 {name=l39 sig_type=std_logic lab=g3}
-T {XG3 dlclkp_4: clocks the 24 output flops (~50 fF of clock pins) with a short, sharp edge: it sets the latency} 1610 -650 0 0 0.2 0.2 {}
-T {SLOTS: rd/re of the word's periods 0, 1, 2 are caught on the gated ck270 of states 0, 1, 2 (dfxtp_1: each drives one flop input),} 30 -390 0 0 0.3 0.3 {}
-T {and held for 4 periods; the word's last period needs no slot: the output register takes it from rd/re directly (no extra stage).} 30 -360 0 0 0.3 0.3 {}
+T {size 4: 24 clock pins, 50 fF, sets the latency} 1610 -650 0 0 0.2 0.2 {}
+T {slots} 30 -390 0 0 0.3 0.3 {}
+T {last period goes straight to the output register} 30 -360 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfxtp_1.sym} 250 -280 0 0 {name=XS00 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 -290 0 0 {name=l40 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 160 -270 0 0 {name=l41 sig_type=std_logic lab=rd[0]}
@@ -106,7 +106,7 @@ C {sky130_stdcells/dfxtp_1.sym} 250 -10 0 0 {name=XS03 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 160 -20 0 0 {name=l49 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 160 0 0 0 {name=l50 sig_type=std_logic lab=re[1]}
 C {devices/lab_pin.sym} 340 -20 0 1 {name=l51 sig_type=std_logic lab=s0e1}
-T {slot 0: period 0 of the word, on g0} 150 80 0 0 0.2 0.2 {}
+T {slot 0} 150 80 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 750 -280 0 0 {name=XS10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 660 -290 0 0 {name=l52 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 660 -270 0 0 {name=l53 sig_type=std_logic lab=rd[0]}
@@ -123,7 +123,7 @@ C {sky130_stdcells/dfxtp_1.sym} 750 -10 0 0 {name=XS13 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 660 -20 0 0 {name=l61 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l62 sig_type=std_logic lab=re[1]}
 C {devices/lab_pin.sym} 840 -20 0 1 {name=l63 sig_type=std_logic lab=s1e1}
-T {slot 1: period 1 of the word, on g1} 650 80 0 0 0.2 0.2 {}
+T {slot 1} 650 80 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 1250 -280 0 0 {name=XS20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 -290 0 0 {name=l64 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1160 -270 0 0 {name=l65 sig_type=std_logic lab=rd[0]}
@@ -140,9 +140,9 @@ C {sky130_stdcells/dfxtp_1.sym} 1250 -10 0 0 {name=XS23 VGND=vss VNB=vss VPB=vdd
 C {devices/lab_pin.sym} 1160 -20 0 0 {name=l73 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l74 sig_type=std_logic lab=re[1]}
 C {devices/lab_pin.sym} 1340 -20 0 1 {name=l75 sig_type=std_logic lab=s2e1}
-T {slot 2: period 2 of the word, on g2} 1150 80 0 0 0.2 0.2 {}
-T {OUTPUT REGISTER on g3: the ck270 of state 3, at 7.6 ns for a word whose first D0 is sampled at 0 (rd/re of its last period valid since 6.8 + tcq).} 30 160 0 0 0.3 0.3 {}
-T {dout[2k] = D0 and dout[2k+1] = D1 of the word's period k, eout[i] the edge sample just after dout[i]. dfxtp_2: 20 fF each with ~0.1 ns edges.} 30 190 0 0 0.3 0.3 {}
+T {slot 2} 1150 80 0 0 0.2 0.2 {}
+T {output register, state 3 at 7.6 ns} 30 160 0 0 0.3 0.3 {}
+T {dfxtp_2: 20 fF, 0.1 ns edges} 30 190 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfxtp_2.sym} 250 270 0 0 {name=XO0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 260 0 0 {name=l76 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 160 280 0 0 {name=l77 sig_type=std_logic lab=s0d0}
@@ -207,8 +207,8 @@ C {sky130_stdcells/dfxtp_2.sym} 1510 680 0 0 {name=XP7 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 1420 670 0 0 {name=l121 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 1420 690 0 0 {name=l122 sig_type=std_logic lab=re[1]}
 C {devices/lab_pin.sym} 1600 670 0 1 {name=l123 sig_type=std_logic lab=eout[7]}
-T {ACQUISITION STREAM: rx[0] (X0 on CK45) is retimed on ck0 and rx[1] (X1 on CK225) on ck90, a period after their own edges, so x0r and x1r} 2000 -390 0 0 0.3 0.3 {}
-T {hold period n across the ck270 capture at 2.8 ns like rd/re (X0 valid 0.4..2.0 ns, X1 1.2..2.8 ns at tt); then the same slots and output register.} 2000 -360 0 0 0.3 0.3 {}
+T {acquisition stream} 2000 -390 0 0 0.3 0.3 {}
+T {X0 valid 0.4..2.0 ns, X1 1.2..2.8 ns at tt} 2000 -360 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfxtp_1.sym} 2250 -280 0 0 {name=XR0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2160 -290 0 0 {name=l201 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 2160 -270 0 0 {name=l202 sig_type=std_logic lab=rx[0]}
@@ -217,7 +217,7 @@ C {sky130_stdcells/dfxtp_1.sym} 2250 -190 0 0 {name=XR1 VGND=vss VNB=vss VPB=vdd
 C {devices/lab_pin.sym} 2160 -200 0 0 {name=l204 sig_type=std_logic lab=ck90}
 C {devices/lab_pin.sym} 2160 -180 0 0 {name=l205 sig_type=std_logic lab=rx[1]}
 C {devices/lab_pin.sym} 2340 -200 0 1 {name=l206 sig_type=std_logic lab=x1r}
-T {XR0 on ck0 at 1.6 ns: 1.1 ns of setup, 0.35 ns of hold against the next X0 (ff); XR1 on ck90 at 2.0 ns: 0.7 ns and 0.75 ns} 2150 -140 0 0 0.2 0.2 {}
+T {XR0 setup 1.1 ns, hold 0.35 ns (ff), XR1 0.7 ns and 0.75 ns} 2150 -140 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 2750 -280 0 0 {name=XS04 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2660 -290 0 0 {name=l207 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 2660 -270 0 0 {name=l208 sig_type=std_logic lab=x0r}
@@ -274,4 +274,4 @@ C {sky130_stdcells/dfxtp_2.sym} 3510 380 0 0 {name=XQ7 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 3420 370 0 0 {name=l246 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 3420 390 0 0 {name=l247 sig_type=std_logic lab=x1r}
 C {devices/lab_pin.sym} 3600 370 0 1 {name=l248 sig_type=std_logic lab=xout[7]}
-T {xout[2k] = X0 and xout[2k+1] = X1 of the word's period k: xout[i] is the acquisition sample a quarter UI after dout[i]} 2150 460 0 0 0.2 0.2 {}
+T {xout[i] a quarter UI after dout[i]} 2150 460 0 0 0.2 0.2 {}

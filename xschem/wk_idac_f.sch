@@ -13,31 +13,14 @@ C {devices/iopin.sym} 240 -1400 0 0 {name=p3 lab=vring}
 C {devices/opin.sym} 360 -1400 0 0 {name=p4 lab=vfp}
 C {devices/iopin.sym} 480 -1400 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 600 -1400 0 0 {name=p6 lab=vss}
-T {wk_idac_f: banded 7-bit frequency DAC.  code = 8b + m, b = fcode[6:3], m = fcode[2:0]
-  IF = Iu * r^b * (1 + m*D),  D = 1/dinv,  r = 1 + 8*D   (dinv = 91: D = 1.099 %, r = 99/91)
-  steps: 1/(dinv+m) inside a band (1.03..1.10 %), r/(1+7D) = 1.020 % across a band edge.
-Chain (the wide-range band step is last, in a cascoded NMOS array that sinks from VF):
-  1. iref_in 20 uA -> NMOS diode MREF (2*dinv fingers) -> main copy (dinv fingers, 10 uA) + D cells
-     (1, 2, 4 fingers, fcode[2:0]) into PMOS diode vp: 10 uA * (1 + m*D), D = 1/dinv exactly.
-  2. vp -> PMOS copy 1:1 -> stacked NMOS diode (n0 fingers, cascode on top) vn / vn2.
-  3. 16 cascoded thermometer segments (fcode[6:3]) at vn / vn2, cumulative floor(n0*r^b+0.5)
-     fingers, sink I_VF = 10 uA*(1+m*D)*r^b from the cascoded PMOS diode VF (nvf unit fingers).
-  4. VF -> R1 -> vfp -> IF output (10240 unit fingers under 10240 cascode fingers) into vring.
-MIRROR RELATION (exact, used by wk_idac_i and wk_iprop): every PMOS at vfp is a whole number
-  of the unit finger W=0.5 L=0.5 (source vdd, bulk vdd), each under one cascode finger
-  W=0.5 L=1 at vcp (bias cell below, the same devices in all three blocks).
-  IF output = 10240 fingers, so one finger carries IF/10240; VF diode = nvf fingers.
-  IF = I_VF * 10240/nvf.  II LSB = 5 fingers (IF/2048), IP unit u = 4 fingers (IF/2560).
-THE TWO KNOBS (parameter block at the right, nowhere else):
-  dinv : D = 1/dinv.  The D cells, the band segments and MREF follow from it.
-  nvf  : SCALE.  IF, II and IP all scale by 1/nvf together (their ratios are finger counts
-         and stay exact).  Do not retune the 10240 of the output device: II/IF and IP/IF
-         would move with it.  Larger IF raises the unit finger's Vsd (headroom at vring 1.35 V).
-         nvf = 324 gave IF(0) = 0.288 mA, IF(127) = 1.096 mA (bench/tb_dac.sp at tt), too little
-         for the ring with its wire loads (625 MHz needs about 1.55 mA, bench/ring.py at tt);
-         nvf = 200 scales IF by 1.62: IF(0) about 0.47 mA, IF(127) about 1.78 mA.
-RC: R1 (res_high_po) from VF to vfp; the capacitor is the gate area on vfp (~11k unit fingers
-  in the three blocks, ~25 pF): tau = (R1 + 1/gm(VF diode)) * C, 1/gm = 1..3.5 kohm with code.} 0 -1320 0 0 0.2 0.2 {}
+T {frequency dac: code = 8b + m
+IF = Iu * r^b * (1 + m*D), D = 1/dinv, r = 1 + 8*D (dinv = 91: D = 1.099 %)
+steps 1.03..1.10 % in a band, 1.020 % across a band edge
+unit finger W=0.5 L=0.5 under one cascode finger W=0.5 L=1 at vcp
+IF = I_VF * 10240/nvf, II LSB = IF/2048, IP unit u = IF/2560
+Set dinv and nvf only in the parameter block. Keep the 10240 fingers of the output,
+because II/IF and IP/IF are finger counts against it.
+vfp filter: tau = (R1 + 1/gm(VF)) * 25 pF of gates, 1/gm = 1..3.5 kohm with code} 0 -1320 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 1900 -1400 0 0 {name=PARAMS only_toplevel=false value=".param dinv=91
 * D = 1/dinv: the one place to change D
 .param nvf=200
@@ -46,36 +29,33 @@ C {devices/code_shown.sym} 1900 -1400 0 0 {name=PARAMS only_toplevel=false value
 * band-0 fingers: the rounding of r^b sets the band-edge
 * steps; re-pick n0 with D (307: 0.97..1.15 % at dinv = 91)
 .param rr=\{1+8/dinv\}"}
-T {Stage 1: NMOS fingers W=0.5 L=4.  MREF = 2*dinv fingers, so the main copy (dinv) carries
-10 uA and a D cell finger 10uA/dinv.  Every copy has a switch finger W=0.42 L=0.15 and an LVT
-cascode finger W=4 L=0.5 (gate iref_in) per mirror finger, so D is a finger ratio and vp's
-1 mV move per code does not pull the main copy (without the cascode D fell to 1.08 %).
-A D cell is steered (to vp or to vdd) below its two cascodes, so the switch gates kick the
-cell's own node, not vp (switches at vp kicked it by 6 mV and IF by 0.4 step).} -20 -150 0 0 0.2 0.2 {}
+T {stage 1: D as a finger ratio
+The cascodes keep vp's 1 mV step per code off the main copy (D fell to 1.08 % without).
+D cells steer below their cascodes because switches at vp kicked it by 6 mV (0.4 step).} -20 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF L=4 W=0.5 nf=1 mult=\{2*dinv\} model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref_in}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=iref_in}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {iref 20 uA: 2*dinv fingers, ~0.11 uA each, iref_in ~0.55 V} 60 -20 0 0 0.18 0.18 {}
+T {2*dinv fingers: 0.11 uA each} 60 -20 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MMC L=0.5 W=4 nf=1 mult=\{dinv\} model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l5 lab=vp}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l6 lab=sm}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 lab=iref_in}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 lab=vss}
-T {LVT cascode (gate iref_in): holds the copy at Vds ~0.2 V whatever vp does} 760 -20 0 0 0.18 0.18 {}
+T {Vds 0.2 V whatever vp does} 760 -20 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MMS L=0.15 W=0.42 nf=1 mult=\{dinv\} model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l9 lab=sm}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l10 lab=cm}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 720 200 0 0 {name=l12 lab=vss}
-T {always-on switch, as the D cells'} 760 180 0 0 0.18 0.18 {}
+T {always-on switch} 760 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MM L=4 W=0.5 nf=1 mult=\{dinv\} model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 0 {name=l13 lab=cm}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l15 lab=iref_in}
 C {devices/lab_pin.sym} 720 400 0 0 {name=l16 lab=vss}
-T {main: dinv fingers, 10 uA} 760 380 0 0 0.18 0.18 {}
+T {dinv fingers: 10 uA} 760 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MDC0 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l17 lab=vp}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l18 lab=sd0}
@@ -104,7 +84,7 @@ C {devices/lab_pin.sym} 1520 370 0 0 {name=l35 lab=cd0}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l37 lab=iref_in}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l38 lab=vss}
-T {D cell: 1 finger(s) = 1D, to vp when fcode[0] = 1, else to vdd} 1560 380 0 0 0.18 0.18 {}
+T {1D: fcode[0]} 1560 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MDC1 L=0.5 W=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l39 lab=vp}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l40 lab=sd1}
@@ -133,7 +113,7 @@ C {devices/lab_pin.sym} 2320 370 0 0 {name=l57 lab=cd1}
 C {devices/lab_pin.sym} 2320 430 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 2280 400 0 0 {name=l59 lab=iref_in}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l60 lab=vss}
-T {D cell: 2 finger(s) = 2D, to vp when fcode[1] = 1, else to vdd} 2360 380 0 0 0.18 0.18 {}
+T {2D: fcode[1]} 2360 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=MDC2 L=0.5 W=4 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l61 lab=vp}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l62 lab=sd2}
@@ -162,37 +142,34 @@ C {devices/lab_pin.sym} 3120 370 0 0 {name=l79 lab=cd2}
 C {devices/lab_pin.sym} 3120 430 0 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 3080 400 0 0 {name=l81 lab=iref_in}
 C {devices/lab_pin.sym} 3120 400 0 0 {name=l82 lab=vss}
-T {D cell: 4 finger(s) = 4D, to vp when fcode[2] = 1, else to vdd} 3160 380 0 0 0.18 0.18 {}
+T {4D: fcode[2]} 3160 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPB L=1 W=0.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l84 lab=vp}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l85 lab=vp}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l86 lab=vdd}
-T {PMOS diode, 16 fingers W=0.5 L=1: 10..10.8 uA; small gate area keeps vp fast (~2 ns)} 60 680 0 0 0.18 0.18 {}
+T {16 fingers: vp in 2 ns} 60 680 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MPC L=1 W=0.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 670 0 0 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 720 730 0 0 {name=l88 lab=vn2}
 C {devices/lab_pin.sym} 680 700 0 0 {name=l89 lab=vp}
 C {devices/lab_pin.sym} 720 700 0 0 {name=l90 lab=vdd}
-T {1:1 copy into the stage-3 reference (Vsd ~0.65 V, saturated)} 760 680 0 0 0.18 0.18 {}
-T {Stage 3: stacked diode MNC over MNB (n0 fingers each, W=0.42 L=0.5, ~33 nA a finger) sets vn
-and the cascode gate vn2.  Segment j = mirror (gate vn) under cascode (gate vn2), N(j)-N(j-1)
-fingers each, N(b) = floor(n0*r^b + 0.5), so every segment sits at MNB's Vds: the band ratio
-is a finger count over the whole 3.5:1 range.  NMOS switch pair W=0.42 L=0.15 (to vf / to vdd).
-Small fingers keep vn fast (~3 pF, ~10 ns): the band switches at once while the (1+mD)
-factor settles through vp and vn, so a slow vn overshoots a band-edge step.} -20 1050 0 0 0.2 0.2 {}
+T {1:1, Vsd 0.65 V} 760 680 0 0 0.18 0.18 {}
+T {stage 3: band segments
+N(b) = floor(n0*r^b + 0.5) fingers, all at MNB's Vds over 3.5:1
+vn is kept near 10 ns (3 pF) because a slow vn overshoots a band-edge step.} -20 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNC L=0.5 W=0.42 nf=1 mult=\{n0\} model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l91 lab=vn2}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l92 lab=vn}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l93 lab=vn2}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l94 lab=vss}
-T {reference cascode diode: vn2 ~1.1 V} 60 1180 0 0 0.18 0.18 {}
+T {vn2 1.1 V} 60 1180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MNB L=0.5 W=0.42 nf=1 mult=\{n0\} model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l95 lab=vn}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l97 lab=vn}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l98 lab=vss}
-T {reference diode: n0 fingers} 60 1380 0 0 0.18 0.18 {}
+T {n0 fingers} 60 1380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MW0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l99 lab=vf}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l100 lab=sn0}
@@ -213,7 +190,7 @@ C {devices/lab_pin.sym} 720 1570 0 0 {name=l111 lab=sc0}
 C {devices/lab_pin.sym} 720 1630 0 0 {name=l112 lab=vss}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l113 lab=vn}
 C {devices/lab_pin.sym} 720 1600 0 0 {name=l114 lab=vss}
-T {segment 0: n0 fingers, always on} 760 1580 0 0 0.18 0.18 {}
+T {segment 0, always on} 760 1580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MW1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1170 0 0 {name=l115 lab=vf}
 C {devices/lab_pin.sym} 1320 1230 0 0 {name=l116 lab=sn1}
@@ -234,7 +211,7 @@ C {devices/lab_pin.sym} 1420 1570 0 0 {name=l127 lab=sc1}
 C {devices/lab_pin.sym} 1420 1630 0 0 {name=l128 lab=vss}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l129 lab=vn}
 C {devices/lab_pin.sym} 1420 1600 0 0 {name=l130 lab=vss}
-T {segment 1: on for b >= 1} 1460 1580 0 0 0.18 0.18 {}
+T {b >= 1} 1460 1580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MW2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l131 lab=vf}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l132 lab=sn2}
@@ -255,7 +232,7 @@ C {devices/lab_pin.sym} 2120 1570 0 0 {name=l143 lab=sc2}
 C {devices/lab_pin.sym} 2120 1630 0 0 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 2080 1600 0 0 {name=l145 lab=vn}
 C {devices/lab_pin.sym} 2120 1600 0 0 {name=l146 lab=vss}
-T {segment 2: on for b >= 2} 2160 1580 0 0 0.18 0.18 {}
+T {b >= 2} 2160 1580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1200 0 0 {name=MW3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1170 0 0 {name=l147 lab=vf}
 C {devices/lab_pin.sym} 2720 1230 0 0 {name=l148 lab=sn3}
@@ -276,7 +253,7 @@ C {devices/lab_pin.sym} 2820 1570 0 0 {name=l159 lab=sc3}
 C {devices/lab_pin.sym} 2820 1630 0 0 {name=l160 lab=vss}
 C {devices/lab_pin.sym} 2780 1600 0 0 {name=l161 lab=vn}
 C {devices/lab_pin.sym} 2820 1600 0 0 {name=l162 lab=vss}
-T {segment 3: on for b >= 3} 2860 1580 0 0 0.18 0.18 {}
+T {b >= 3} 2860 1580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1850 0 0 {name=MW4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1820 0 0 {name=l163 lab=vf}
 C {devices/lab_pin.sym} 620 1880 0 0 {name=l164 lab=sn4}
@@ -297,7 +274,7 @@ C {devices/lab_pin.sym} 720 2220 0 0 {name=l175 lab=sc4}
 C {devices/lab_pin.sym} 720 2280 0 0 {name=l176 lab=vss}
 C {devices/lab_pin.sym} 680 2250 0 0 {name=l177 lab=vn}
 C {devices/lab_pin.sym} 720 2250 0 0 {name=l178 lab=vss}
-T {segment 4: on for b >= 4} 760 2230 0 0 0.18 0.18 {}
+T {b >= 4} 760 2230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1850 0 0 {name=MW5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1820 0 0 {name=l179 lab=vf}
 C {devices/lab_pin.sym} 1320 1880 0 0 {name=l180 lab=sn5}
@@ -318,7 +295,7 @@ C {devices/lab_pin.sym} 1420 2220 0 0 {name=l191 lab=sc5}
 C {devices/lab_pin.sym} 1420 2280 0 0 {name=l192 lab=vss}
 C {devices/lab_pin.sym} 1380 2250 0 0 {name=l193 lab=vn}
 C {devices/lab_pin.sym} 1420 2250 0 0 {name=l194 lab=vss}
-T {segment 5: on for b >= 5} 1460 2230 0 0 0.18 0.18 {}
+T {b >= 5} 1460 2230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1850 0 0 {name=MW6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1820 0 0 {name=l195 lab=vf}
 C {devices/lab_pin.sym} 2020 1880 0 0 {name=l196 lab=sn6}
@@ -339,7 +316,7 @@ C {devices/lab_pin.sym} 2120 2220 0 0 {name=l207 lab=sc6}
 C {devices/lab_pin.sym} 2120 2280 0 0 {name=l208 lab=vss}
 C {devices/lab_pin.sym} 2080 2250 0 0 {name=l209 lab=vn}
 C {devices/lab_pin.sym} 2120 2250 0 0 {name=l210 lab=vss}
-T {segment 6: on for b >= 6} 2160 2230 0 0 0.18 0.18 {}
+T {b >= 6} 2160 2230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1850 0 0 {name=MW7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1820 0 0 {name=l211 lab=vf}
 C {devices/lab_pin.sym} 2720 1880 0 0 {name=l212 lab=sn7}
@@ -360,7 +337,7 @@ C {devices/lab_pin.sym} 2820 2220 0 0 {name=l223 lab=sc7}
 C {devices/lab_pin.sym} 2820 2280 0 0 {name=l224 lab=vss}
 C {devices/lab_pin.sym} 2780 2250 0 0 {name=l225 lab=vn}
 C {devices/lab_pin.sym} 2820 2250 0 0 {name=l226 lab=vss}
-T {segment 7: on for b >= 7} 2860 2230 0 0 0.18 0.18 {}
+T {b >= 7} 2860 2230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2500 0 0 {name=MW8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2470 0 0 {name=l227 lab=vf}
 C {devices/lab_pin.sym} 620 2530 0 0 {name=l228 lab=sn8}
@@ -381,7 +358,7 @@ C {devices/lab_pin.sym} 720 2870 0 0 {name=l239 lab=sc8}
 C {devices/lab_pin.sym} 720 2930 0 0 {name=l240 lab=vss}
 C {devices/lab_pin.sym} 680 2900 0 0 {name=l241 lab=vn}
 C {devices/lab_pin.sym} 720 2900 0 0 {name=l242 lab=vss}
-T {segment 8: on for b >= 8} 760 2880 0 0 0.18 0.18 {}
+T {b >= 8} 760 2880 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2500 0 0 {name=MW9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2470 0 0 {name=l243 lab=vf}
 C {devices/lab_pin.sym} 1320 2530 0 0 {name=l244 lab=sn9}
@@ -402,7 +379,7 @@ C {devices/lab_pin.sym} 1420 2870 0 0 {name=l255 lab=sc9}
 C {devices/lab_pin.sym} 1420 2930 0 0 {name=l256 lab=vss}
 C {devices/lab_pin.sym} 1380 2900 0 0 {name=l257 lab=vn}
 C {devices/lab_pin.sym} 1420 2900 0 0 {name=l258 lab=vss}
-T {segment 9: on for b >= 9} 1460 2880 0 0 0.18 0.18 {}
+T {b >= 9} 1460 2880 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2500 0 0 {name=MW10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2470 0 0 {name=l259 lab=vf}
 C {devices/lab_pin.sym} 2020 2530 0 0 {name=l260 lab=sn10}
@@ -423,7 +400,7 @@ C {devices/lab_pin.sym} 2120 2870 0 0 {name=l271 lab=sc10}
 C {devices/lab_pin.sym} 2120 2930 0 0 {name=l272 lab=vss}
 C {devices/lab_pin.sym} 2080 2900 0 0 {name=l273 lab=vn}
 C {devices/lab_pin.sym} 2120 2900 0 0 {name=l274 lab=vss}
-T {segment 10: on for b >= 10} 2160 2880 0 0 0.18 0.18 {}
+T {b >= 10} 2160 2880 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 2500 0 0 {name=MW11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2470 0 0 {name=l275 lab=vf}
 C {devices/lab_pin.sym} 2720 2530 0 0 {name=l276 lab=sn11}
@@ -444,7 +421,7 @@ C {devices/lab_pin.sym} 2820 2870 0 0 {name=l287 lab=sc11}
 C {devices/lab_pin.sym} 2820 2930 0 0 {name=l288 lab=vss}
 C {devices/lab_pin.sym} 2780 2900 0 0 {name=l289 lab=vn}
 C {devices/lab_pin.sym} 2820 2900 0 0 {name=l290 lab=vss}
-T {segment 11: on for b >= 11} 2860 2880 0 0 0.18 0.18 {}
+T {b >= 11} 2860 2880 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 3150 0 0 {name=MW12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 3120 0 0 {name=l291 lab=vf}
 C {devices/lab_pin.sym} 620 3180 0 0 {name=l292 lab=sn12}
@@ -465,7 +442,7 @@ C {devices/lab_pin.sym} 720 3520 0 0 {name=l303 lab=sc12}
 C {devices/lab_pin.sym} 720 3580 0 0 {name=l304 lab=vss}
 C {devices/lab_pin.sym} 680 3550 0 0 {name=l305 lab=vn}
 C {devices/lab_pin.sym} 720 3550 0 0 {name=l306 lab=vss}
-T {segment 12: on for b >= 12} 760 3530 0 0 0.18 0.18 {}
+T {b >= 12} 760 3530 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 3150 0 0 {name=MW13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 3120 0 0 {name=l307 lab=vf}
 C {devices/lab_pin.sym} 1320 3180 0 0 {name=l308 lab=sn13}
@@ -486,7 +463,7 @@ C {devices/lab_pin.sym} 1420 3520 0 0 {name=l319 lab=sc13}
 C {devices/lab_pin.sym} 1420 3580 0 0 {name=l320 lab=vss}
 C {devices/lab_pin.sym} 1380 3550 0 0 {name=l321 lab=vn}
 C {devices/lab_pin.sym} 1420 3550 0 0 {name=l322 lab=vss}
-T {segment 13: on for b >= 13} 1460 3530 0 0 0.18 0.18 {}
+T {b >= 13} 1460 3530 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 3150 0 0 {name=MW14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 3120 0 0 {name=l323 lab=vf}
 C {devices/lab_pin.sym} 2020 3180 0 0 {name=l324 lab=sn14}
@@ -507,7 +484,7 @@ C {devices/lab_pin.sym} 2120 3520 0 0 {name=l335 lab=sc14}
 C {devices/lab_pin.sym} 2120 3580 0 0 {name=l336 lab=vss}
 C {devices/lab_pin.sym} 2080 3550 0 0 {name=l337 lab=vn}
 C {devices/lab_pin.sym} 2120 3550 0 0 {name=l338 lab=vss}
-T {segment 14: on for b >= 14} 2160 3530 0 0 0.18 0.18 {}
+T {b >= 14} 2160 3530 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 3150 0 0 {name=MW15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 3120 0 0 {name=l339 lab=vf}
 C {devices/lab_pin.sym} 2720 3180 0 0 {name=l340 lab=sn15}
@@ -528,8 +505,8 @@ C {devices/lab_pin.sym} 2820 3520 0 0 {name=l351 lab=sc15}
 C {devices/lab_pin.sym} 2820 3580 0 0 {name=l352 lab=vss}
 C {devices/lab_pin.sym} 2780 3550 0 0 {name=l353 lab=vn}
 C {devices/lab_pin.sym} 2820 3550 0 0 {name=l354 lab=vss}
-T {segment 15: on for b >= 15} 2860 3530 0 0 0.18 0.18 {}
-T {Thermometer decoder: tb(j) = (b >= j), b = fcode[6:3]; standard cells.} 3720 1100 0 0 0.2 0.2 {}
+T {b >= 15} 2860 3530 0 0 0.18 0.18 {}
+T {thermometer decoder} 3720 1100 0 0 0.2 0.2 {}
 C {sky130_stdcells/or4_1.sym} 3800 1300 0 0 {name=xU1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3740 1240 0 0 {name=l355 lab=fcode[6]}
 C {devices/lab_pin.sym} 3740 1280 0 0 {name=l356 lab=fcode[5]}
@@ -660,65 +637,61 @@ C {devices/lab_pin.sym} 5240 2600 0 0 {name=l450 lab=tn14}
 C {sky130_stdcells/inv_1.sym} 5200 2700 0 0 {name=xUT15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 5160 2700 0 0 {name=l451 lab=tb15}
 C {devices/lab_pin.sym} 5240 2700 0 0 {name=l452 lab=tn15}
-T {tn(j) = !tb(j): an off segment is steered to vdd, not switched off, so its cascode drain
-stays high and no charge is pulled from vf when it turns on (a 63 -> 64 step dipped vf by
-0.2 V and IF by 6 % for 0.5 us with plain off-switches).} 5100 1140 0 0 0.18 0.18 {}
+T {Off segments are steered to vdd, not switched off. With plain off-switches a 63 -> 64 step
+dipped vf by 0.2 V and IF by 6 % for 0.5 us.} 5100 1140 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 4000 0 0 {name=MVF L=0.5 W=0.5 nf=1 mult=\{nvf\} model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3970 0 0 {name=l453 lab=vdd}
 C {devices/lab_pin.sym} 20 4030 0 0 {name=l454 lab=xvf}
 C {devices/lab_pin.sym} -20 4000 0 0 {name=l455 lab=vf}
 C {devices/lab_pin.sym} 20 4000 0 0 {name=l456 lab=vdd}
-T {VF diode: nvf unit fingers (SCALE), gate at VF, same density as the outputs} 60 3980 0 0 0.18 0.18 {}
+T {nvf fingers (scale)} 60 3980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 4200 0 0 {name=MVFC L=1 W=0.5 nf=1 mult=\{nvf\} model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 4170 0 0 {name=l457 lab=xvf}
 C {devices/lab_pin.sym} 20 4230 0 0 {name=l458 lab=vf}
 C {devices/lab_pin.sym} -20 4200 0 0 {name=l459 lab=vcp}
 C {devices/lab_pin.sym} 20 4200 0 0 {name=l460 lab=vdd}
-T {its cascode: the same Vsd on MVF as on every output finger} 60 4180 0 0 0.18 0.18 {}
+T {same Vsd as every output finger} 60 4180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 900 4100 0 0 {name=R1 W=1 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 4070 0 0 {name=l461 lab=vf}
 C {devices/lab_pin.sym} 900 4130 0 0 {name=l462 lab=vfp}
 C {devices/lab_pin.sym} 880 4100 0 0 {name=l463 lab=vss}
-T {R1 res_high_po W=1 L=9: ~3.3 kohm (tt); tau = (R1 + 1/gm_VF) * ~25 pF of gates,
-~2 MHz at mid code; R1 also smooths the band-edge switching kick at VF} 940 4080 0 0 0.18 0.18 {}
-T {Cascode bias vcp (the same devices in wk_idac_f, wk_idac_i, wk_iprop):
-IF/160 (64 unit fingers at vfp) into 4 cascode fingers as a diode: 16x the
-output density puts vcp so the unit finger keeps Vsd ~0.2 V (sat. at 0.1 V) and
-the cascode >= 0.15 V at vring 1.35 V, ss.  vcp carries ~50 pF of cascode gates:
-IF/160 (not IF/640) keeps its time constant near 0.3 us.} 1880 3810 0 0 0.2 0.2 {}
+T {3.3 kohm: 2 MHz at mid code} 940 4080 0 0 0.18 0.18 {}
+T {cascode bias, shared with wk_idac_i and wk_iprop
+16x density: unit finger Vsd 0.2 V, cascode >= 0.15 V at vring 1.35 V, ss
+IF/160 rather than IF/640 keeps the 50 pF vcp node near 0.3 us.} 1880 3810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 4000 0 0 {name=MBP L=0.5 W=0.5 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 3970 0 0 {name=l464 lab=vdd}
 C {devices/lab_pin.sym} 1920 4030 0 0 {name=l465 lab=nbc}
 C {devices/lab_pin.sym} 1880 4000 0 0 {name=l466 lab=vfp}
 C {devices/lab_pin.sym} 1920 4000 0 0 {name=l467 lab=vdd}
-T {64 unit fingers: IF/160 (1.7..7 uA), tracks IF} 1960 3980 0 0 0.18 0.18 {}
+T {64 fingers: IF/160 (1.7..7 uA)} 1960 3980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 4200 0 0 {name=MBN L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 4170 0 0 {name=l468 lab=nbc}
 C {devices/lab_pin.sym} 1920 4230 0 0 {name=l469 lab=vss}
 C {devices/lab_pin.sym} 1880 4200 0 0 {name=l470 lab=nbc}
 C {devices/lab_pin.sym} 1920 4200 0 0 {name=l471 lab=vss}
-T {diode, W=1 L=1 x8: weak inversion, Vgs ~0.45 V} 1960 4180 0 0 0.18 0.18 {}
+T {weak inversion, Vgs 0.45 V} 1960 4180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 4400 0 0 {name=MBS L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 4370 0 0 {name=l472 lab=vcp}
 C {devices/lab_pin.sym} 1920 4430 0 0 {name=l473 lab=vss}
 C {devices/lab_pin.sym} 1880 4400 0 0 {name=l474 lab=nbc}
 C {devices/lab_pin.sym} 1920 4400 0 0 {name=l475 lab=vss}
-T {sinks IF/160 from the vcp diode} 1960 4380 0 0 0.18 0.18 {}
+T {IF/160 from the vcp diode} 1960 4380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 4600 0 0 {name=MCD L=1 W=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 4570 0 0 {name=l476 lab=vdd}
 C {devices/lab_pin.sym} 1920 4630 0 0 {name=l477 lab=vcp}
 C {devices/lab_pin.sym} 1880 4600 0 0 {name=l478 lab=vcp}
 C {devices/lab_pin.sym} 1920 4600 0 0 {name=l479 lab=vdd}
-T {4 cascode fingers at 16x density: vcp = vdd - Vsg(16 units)} 1960 4580 0 0 0.18 0.18 {}
+T {16x density} 1960 4580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 4000 0 0 {name=MOF L=0.5 W=0.5 nf=1 mult=10240 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 3970 0 0 {name=l480 lab=vdd}
 C {devices/lab_pin.sym} 2920 4030 0 0 {name=l481 lab=yf}
 C {devices/lab_pin.sym} 2880 4000 0 0 {name=l482 lab=vfp}
 C {devices/lab_pin.sym} 2920 4000 0 0 {name=l483 lab=vdd}
-T {IF OUTPUT: 10240 unit fingers (IF/10240 a finger); fixed, scale with nvf} 2960 3980 0 0 0.18 0.18 {}
+T {10240 fingers: IF/10240 each} 2960 3980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 4200 0 0 {name=MOFC L=1 W=0.5 nf=1 mult=10240 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 4170 0 0 {name=l484 lab=yf}
 C {devices/lab_pin.sym} 2920 4230 0 0 {name=l485 lab=vring}
 C {devices/lab_pin.sym} 2880 4200 0 0 {name=l486 lab=vcp}
 C {devices/lab_pin.sym} 2920 4200 0 0 {name=l487 lab=vdd}
-T {cascode, 10240 fingers: dIF < 0.2 % over vring 0.6..1.35 V} 2960 4180 0 0 0.18 0.18 {}
+T {dIF < 0.2 % over vring 0.6..1.35 V} 2960 4180 0 0 0.18 0.18 {}

@@ -12,50 +12,43 @@ C {devices/ipin.sym} 120 -900 0 0 {name=p2 lab=icode[6:0]}
 C {devices/iopin.sym} 240 -900 0 0 {name=p3 lab=vring}
 C {devices/iopin.sym} 360 -900 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 480 -900 0 0 {name=p5 lab=vss}
-T {wk_idac_i: 7-bit binary integral DAC mirrored from vfp.  II = IF * icode / 2048.
-Bit i = 5 * 2^i unit fingers W=0.5 L=0.5 at vfp (the IF output is 10240 of the same finger in
-wk_idac_f): LSB = IF/2048, icode 64 = 320 fingers = IF/32.  Cascode fingers W=0.5 L=1 at vcp.
-Steering cell: the unit fingers feed a switch pair (W=0.42 L=0.15 x n, drop ~1 mV) that sits BELOW two
-cascodes, one to vring, one to the dump.  The dump is vss through its own cascode: the mirror
-finger sees the same Vsd whichever way it steers, so the dump need not track vring, and the
-cascode source node on each side charges and discharges through its own path (no net charge
-moved between vring and dump per toggle).  The two switches are equal and driven in
-opposite directions (matched charge); nothing is ever switched off.} 0 -820 0 0 0.2 0.2 {}
-T {Cascode bias vcp (the same devices in wk_idac_f, wk_idac_i, wk_iprop):
-IF/160 (64 unit fingers at vfp) into 4 cascode fingers as a diode: 16x the
-output density puts vcp so the unit finger keeps Vsd ~0.2 V (sat. at 0.1 V) and
-the cascode >= 0.15 V at vring 1.35 V, ss.  vcp carries ~50 pF of cascode gates:
-IF/160 (not IF/640) keeps its time constant near 0.3 us.} -20 110 0 0 0.2 0.2 {}
+T {integral dac: II = IF * icode / 2048
+bit i = 5 * 2^i unit fingers, IF = 10240 fingers in wk_idac_f
+The switches sit below two cascodes and the dump has its own cascode, so the mirror finger sees one Vsd
+whichever way it steers and no charge moves between vring and the dump. Nothing is ever switched off.} 0 -820 0 0 0.2 0.2 {}
+T {cascode bias, shared with wk_idac_f and wk_iprop
+16x density: unit finger Vsd 0.2 V, cascode >= 0.15 V at vring 1.35 V, ss
+IF/160 rather than IF/640 keeps the 50 pF vcp node near 0.3 us.} -20 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MBP L=0.5 W=0.5 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l2 lab=nbc}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l3 lab=vfp}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=vdd}
-T {64 unit fingers: IF/160 (1.7..7 uA), tracks IF} 60 280 0 0 0.18 0.18 {}
+T {64 fingers: IF/160 (1.7..7 uA)} 60 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MBN L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l5 lab=nbc}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l7 lab=nbc}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l8 lab=vss}
-T {diode, W=1 L=1 x8: weak inversion, Vgs ~0.45 V} 60 480 0 0 0.18 0.18 {}
+T {weak inversion, Vgs 0.45 V} 60 480 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MBS L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l9 lab=vcp}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l11 lab=nbc}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l12 lab=vss}
-T {sinks IF/160 from the vcp diode} 60 680 0 0 0.18 0.18 {}
+T {IF/160 from the vcp diode} 60 680 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MCD L=1 W=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l14 lab=vcp}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l15 lab=vcp}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l16 lab=vdd}
-T {4 cascode fingers at 16x density: vcp = vdd - Vsg(16 units)} 60 880 0 0 0.18 0.18 {}
+T {16x density} 60 880 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MB0 L=0.5 W=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l18 lab=y0}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l19 lab=vfp}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l20 lab=vdd}
-T {bit 0: 5 fingers = IF*1/2048} 960 280 0 0 0.18 0.18 {}
+T {bit 0: 5 fingers} 960 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MSA0 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l21 lab=y0}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l22 lab=a0}
@@ -87,7 +80,7 @@ C {devices/lab_pin.sym} 1520 270 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l42 lab=y1}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l43 lab=vfp}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l44 lab=vdd}
-T {bit 1: 10 fingers = IF*2/2048} 1560 280 0 0 0.18 0.18 {}
+T {bit 1: 10 fingers} 1560 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MSA1 L=0.15 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l45 lab=y1}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l46 lab=a1}
@@ -119,7 +112,7 @@ C {devices/lab_pin.sym} 2120 270 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 2120 330 0 0 {name=l66 lab=y2}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l67 lab=vfp}
 C {devices/lab_pin.sym} 2120 300 0 0 {name=l68 lab=vdd}
-T {bit 2: 20 fingers = IF*4/2048} 2160 280 0 0 0.18 0.18 {}
+T {bit 2: 20 fingers} 2160 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=MSA2 L=0.15 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 470 0 0 {name=l69 lab=y2}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l70 lab=a2}
@@ -151,7 +144,7 @@ C {devices/lab_pin.sym} 2720 270 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 2720 330 0 0 {name=l90 lab=y3}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l91 lab=vfp}
 C {devices/lab_pin.sym} 2720 300 0 0 {name=l92 lab=vdd}
-T {bit 3: 40 fingers = IF*8/2048} 2760 280 0 0 0.18 0.18 {}
+T {bit 3: 40 fingers} 2760 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MSA3 L=0.15 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 470 0 0 {name=l93 lab=y3}
 C {devices/lab_pin.sym} 2620 530 0 0 {name=l94 lab=a3}
@@ -183,7 +176,7 @@ C {devices/lab_pin.sym} 3320 270 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 3320 330 0 0 {name=l114 lab=y4}
 C {devices/lab_pin.sym} 3280 300 0 0 {name=l115 lab=vfp}
 C {devices/lab_pin.sym} 3320 300 0 0 {name=l116 lab=vdd}
-T {bit 4: 80 fingers = IF*16/2048} 3360 280 0 0 0.18 0.18 {}
+T {bit 4: 80 fingers} 3360 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 500 0 0 {name=MSA4 L=0.15 W=0.42 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 470 0 0 {name=l117 lab=y4}
 C {devices/lab_pin.sym} 3220 530 0 0 {name=l118 lab=a4}
@@ -215,7 +208,7 @@ C {devices/lab_pin.sym} 3920 270 0 0 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 3920 330 0 0 {name=l138 lab=y5}
 C {devices/lab_pin.sym} 3880 300 0 0 {name=l139 lab=vfp}
 C {devices/lab_pin.sym} 3920 300 0 0 {name=l140 lab=vdd}
-T {bit 5: 160 fingers = IF*32/2048} 3960 280 0 0 0.18 0.18 {}
+T {bit 5: 160 fingers} 3960 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 500 0 0 {name=MSA5 L=0.15 W=0.42 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3820 470 0 0 {name=l141 lab=y5}
 C {devices/lab_pin.sym} 3820 530 0 0 {name=l142 lab=a5}
@@ -247,7 +240,7 @@ C {devices/lab_pin.sym} 4520 270 0 0 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 4520 330 0 0 {name=l162 lab=y6}
 C {devices/lab_pin.sym} 4480 300 0 0 {name=l163 lab=vfp}
 C {devices/lab_pin.sym} 4520 300 0 0 {name=l164 lab=vdd}
-T {bit 6: 320 fingers = IF*64/2048} 4560 280 0 0 0.18 0.18 {}
+T {bit 6: 320 fingers} 4560 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 500 0 0 {name=MSA6 L=0.15 W=0.42 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 470 0 0 {name=l165 lab=y6}
 C {devices/lab_pin.sym} 4420 530 0 0 {name=l166 lab=a6}
@@ -274,5 +267,4 @@ C {devices/lab_pin.sym} 4540 1000 0 0 {name=l182 lab=ga6}
 C {sky130_stdcells/inv_1.sym} 4500 1150 0 0 {name=xUB6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 4460 1150 0 0 {name=l183 lab=ga6}
 C {devices/lab_pin.sym} 4540 1150 0 0 {name=l184 lab=gb6}
-T {ga(i) low (icode[i] = 1): bit to vring; gb(i) low: bit to the dump.  Switch fingers scale
-with the bit (2^i), so every bit sees the same ~1 mV drop.} 880 1250 0 0 0.2 0.2 {}
+T {switches scale with 2^i: 1 mV drop on every bit} 880 1250 0 0 0.2 0.2 {}
