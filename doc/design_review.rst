@@ -30,9 +30,11 @@ revision. Every such part stands in ``signoff/pending``.
      - serious
      - Superseded by the fix of S1 (rotational detector on two acquisition samplers),
        because the memory took its bit count from the same ambiguous samples.
-     - As S1. Model cold starts (row ``freq_error``). A planted fault that swaps the bin
-       order must fail ``freq_error``.
-     - not run yet
+     - As S1. Model cold starts (row freq_error). The planted fault fine_bins_swapped (bins
+       in the wrong order) must fail the logic bench.
+     - Make check: freq_error 358 to 505 ppm over 0.5, 0.8 and 1.25 Gb/s at tt, ss and ff,
+       8 cold starts each, no failed start. The planted fault fine_bins_swapped fails
+       logic_failures (caught).
    * - R2
      - Each halving of the proportional step moved the ring's centre frequency: 1.1 % by
        pstep 4, so the phase walks 10 UI or more and tracking is never reached.
@@ -40,7 +42,9 @@ revision. Every such part stands in ``signoff/pending``.
      - wk_iprop keeps a standing IF/80 at every pstep and steers only ±IP0(k)/2 a slice.
      - Ring bench ``f00_spread_pct`` (row ``ring_f00_spread``, at most 0.05 %) at every
        corner. The model through the four halvings at three rates, 8 seeds.
-     - Make check: 0.00000 % at tt, ss and ff. Model not run yet.
+     - Make check: 0.00000 % at tt, ss and ff. make logic (model cases R2): 8 cold starts
+       at each of the three rates through the four halvings, no slip, no restart, clean
+       PRBS from pstep 1.
    * - R3
      - The lane's integer code was truncated. At tt with a code fraction of 0.75 the ring
        is 0.9 % slow and the phase walks 0.6 UI over 167 bits.
@@ -50,8 +54,9 @@ revision. Every such part stands in ``signoff/pending``.
      - Lane bench ``residual_pct`` and ``walk_ui`` (row ``lane_walk``, below 0.2 UI) at
        every corner. The walk measure in ``tests/bench/test_lane.py``. A model run half a
        step either side of a code.
-     - Make check: codes 111, 110, 112, residual -0.061, +0.160, +0.275 %, walk 0.034,
-       0.042, 0.035 UI, 0 errors in 128 bits (tt, ss, ff). Model not run yet.
+     - Make check: codes 111, 110, 112 from the model's locked frequency, residual -0.076,
+       +0.137, +0.254 %, walk 0.024, 0.019, 0.021 UI, 0 errors in 128 bits (tt, ss, ff).
+       The model run half a step either side of a code not run.
    * - R4
      - The frequency DSM kept dithering a 1.2 % step while tracking. At 0.8 Gb/s with a
        fraction of 1/32 the bandwidth ratio falls to 0.68.
@@ -61,19 +66,22 @@ revision. Every such part stands in ``signoff/pending``.
        words.
      - RTL bench: fcode constant while tracking (``tb_logic``, acquisition cases). Model
        with the fraction forced to 1/128, 1/64, 1/32, 1/16 and 1/2 at each rate.
-     - not run yet
+     - make logic: fcode constant while tracking (tb_logic and the model's S8 case). The
+       model with forced fractions not run.
    * - R5
      - The bandwidth budget did not close. At 0.5 Gb/s, ss, IP0 10 % low and α 0.9 the true
        ratio is 0.71 while a nominal-gain model prints 0.79.
      - serious
      - α held to 0.92..1.05 by the ring design, IP0/IF within ±4 %, and the model reads the
        measured α and proportional gains.
-     - Ring bench ``alpha_min``, ``alpha_max``, ``kp_ratio_min``, ``kp_ratio_max`` at every
-       corner. The α read-off in ``tests/bench/test_ring.py``. Model bandwidth (row
-       ``jtf_bandwidth``). A planted fault that halves the tracking step must fail
-       ``jtf_bandwidth``.
-     - Make check: α 0.988..0.998, 0.962..0.984, 1.006..1.024 (tt, ss, ff), kp ratio
-       0.996..1.001. Model and fault not run yet.
+     - Ring bench alpha_min, alpha_max, kp_ratio_min, kp_ratio_max at every corner. The α
+       read-off in tests/bench/test_ring.py. Model bandwidth (rows jtf_bandwidth,
+       jtf_bandwidth_tt). model/budget.py. The planted fault iprop_track_step_halved halves
+       the tracking step and must fail jtf_bandwidth_tt.
+     - Make check: α 0.988..0.998, 0.961..0.983, 1.006..1.024 (tt, ss, ff), kp ratio
+       0.998..0.999. jtf_bandwidth 0.88 to 0.97 at three rates and three corners, the model
+       on the measured gains. The planted fault iprop_track_step_halved fails
+       jtf_bandwidth_tt (caught).
    * - R6
      - The top of the range wrapped and one late fc_up set over-range. At 1.15 times the
        ring's reach fcode cycles 127, 0, 127 with no flag. At 1.25 Gb/s, ss, most starts
@@ -84,8 +92,9 @@ revision. Every such part stands in ``signoff/pending``.
      - RTL directed tests (fc_up forced, top clamp). Model case above the reach, and the
        sweep at 1.15 times the reach (row ``over_range``). ``bench/tb_cfd.sp`` at ss and
        ff.
-     - ``bench/tb_cfd.sp``: fc_up in half the dwells at 0.99, 0.97 and 0.995 times rate/2
-       (tt, ss, ff). RTL, model and sweep not run yet.
+     - bench/tb_cfd.sp: fc_up in half the dwells at 0.99, 0.97 and 0.995 times rate/2 (tt,
+       ss, ff). make logic: over_range and no wrap (row logic_over_range, 0 failures).
+       Sweep not built.
    * - R7
      - The ring table by 128 transients costs about 85 CPU-minutes a corner, four times the
        CI budget.
@@ -94,8 +103,8 @@ revision. Every such part stands in ``signoff/pending``.
        vring, f(I) by transient at 12 currents, and direct transients as the check.
      - Ring bench ``composite_err_pct`` (row ``ring_composite``, at most 0.1 %). CPU time a
        corner. The composite against all 128 codes by transient, once.
-     - Make check: 0.0016, 0.0054, 0.0009 % (tt, ss, ff). CPU not met (7 to 23 minutes a
-       corner against 300 s). The full check not run yet.
+     - Make check: 0.0064, 0.012, 0.0044 % (tt, ss, ff), ring bench 3.9 CPU-minutes at tt.
+       Every band edge at tt by hand: 0.0012 to 0.0049 %. The full 128-code check not run.
    * - R8
      - A failed acquisition reported nothing and no bench checked start-up. A ring stopped
        at code 0 at ss passes the ring rows on a neighbour's value.
@@ -106,8 +115,9 @@ revision. Every such part stands in ``signoff/pending``.
      - Ring bench stop on a dead ring (``tests/bench/test_ring.py``). Startup bench at tt,
        ss and ff. Planted faults: fine detector disabled, one code's oscillation
        suppressed.
-     - Make check: ``ring_startup`` not met at tt, ss and ff (the DACs take 2 to 3 µs to
-       reach their current). Faults not run yet.
+     - Make check: ring_startup not met at tt, ss and ff (the DACs take 2 to 3 µs to reach
+       their current). Model: a failed start prints 1e6 (tests/model). Planted faults of R8
+       not planted.
    * - R9
      - The macro-to-logic boundary raced on hold (dout launched and captured on the same
        wclk rise), and the flow's clock was too slow for the over-range ring.
@@ -116,7 +126,8 @@ revision. Every such part stands in ``signoff/pending``.
        at 9 ns at the slow corner.
      - ``bench/tb_demux.sp`` setup and hold at each corner. Flow setup and hold slack with
        the demux's boundary delays (rows ``flow_setup_slack``, ``flow_hold_slack``).
-     - ``bench/tb_demux.sp``: setup 3.24 ns, hold 3.12 ns at tt. Flow not run yet.
+     - bench/tb_demux.sp with the third stream: setup 3.21 ns, hold 3.14 ns at tt, 0 of 274
+       bits missed at tt, ss, ff and the four crossed corners. Flow not built.
    * - R10
      - With no data every quiet window passed. With the optical input lost at power-on the
        receiver reports lock at code 0.
@@ -125,17 +136,21 @@ revision. Every such part stands in ``signoff/pending``.
        transitions (frequency lock). 256 words with no transition set ``no_data``.
      - RTL directed tests with the input idle (zeros, ones) and with data lost while
        tracking. Model cases with no input and with data arriving late.
-     - not run yet
+     - make logic: idle zeros and ones, data lost while tracking and data arriving late
+       (row logic_no_data, 0 failures). An input idling at 0 V sets under_range instead
+       (pending).
    * - S1
      - The fine detector cannot tell a fast ring from a slow one on random data. From -1 %
        it declared lock at -0.8 to -2.0 %.
      - serious
      - Two acquisition samplers on 45° and 225° clocks (wk_pi) give three bins a UI, read by
        a rotational detector with a three-transition debounce.
-     - ``make logic``: the detector open loop (``tb_fine``) at ε = ±0.05 to ±4 %, PRBS7 and
-       PRBS31, 0 and 0.05 UI RJ, correct sign everywhere. Model cold starts. A planted
-       fault that swaps the bin order must fail ``freq_error``.
-     - not run yet
+     - make logic: the detector open loop (tb_fine) at ε = ±0.05 to ±4 %, PRBS7 and PRBS31,
+       0 and 0.05 UI RJ. Model cold starts. The planted fault fine_bins_swapped (bins in
+       the wrong order) must fail the logic bench.
+     - make logic (row logic_scurve, 0 failures): correct sign at every ε on both patterns
+       with and without RJ, 2.95 to 3.03 events a UI slipped up to ±1 %. Make check:
+       freq_error 358 to 505 ppm. fine_bins_swapped caught.
    * - S2
      - Halving the data rate while tracking (1.25 to 0.625 Gb/s, no gap) leaves a harmonic
        lock that delivers doubled bits.
@@ -144,7 +159,8 @@ revision. Every such part stands in ``signoff/pending``.
        of lock, and the sequencer restarts from code 0.
      - RTL bench, rate halved in tracking. Model cases 1.25 to 0.625 Gb/s and 0.8 to
        0.4 Gb/s (row ``harmonic_locks``).
-     - not run yet
+     - make logic (row logic_rate_halved, 0 failures); Make check: harmonic_locks 0 at
+       every rate and corner.
    * - S3
      - Supply or temperature drift after lock can exceed the integral DAC's ±3.1 %. Lock at
        1.71 V and a slow rise to 1.80 V clamps acc_i and stops traffic for up to 250k UI.
@@ -153,14 +169,17 @@ revision. Every such part stands in ``signoff/pending``.
        frequency code against ``k_fi`` icode codes, as ramps.
      - RTL drift test. Model drift cases (vdd 1.71 to 1.89 V, -40 to 85 °C, both) with no
        restart and no bit error.
-     - not run yet
+     - Make check: df/dvdd 28, 28, 34 %/V and df/dT 1291, 1167, 1438 ppm/K (tt, ss, ff).
+       make logic (row logic_drift, 0 failures): phase 0.08 to 0.11 UI p-p through the
+       re-centrings, no restart.
    * - S4
      - An input below half the ring's lowest rate (ff, 200 Mb/s) hangs the coarse search
        with no flag.
      - serious
      - The fc_up range test at code 0 of S6. In the lower band it sets ``under_range``.
      - Model sweep at 0.4 times the floor (row ``under_range``). RTL under-range test.
-     - not run yet
+     - make logic (row logic_below_floor, 0 failures): under_range set at 0.4 times the
+       floor, no hang. Sweep not built.
    * - S5
      - The fine detector captures only about ±8 %. A rate step of 0.8 to 1.0 Gb/s in
        tracking restarts the fine loop 20 % off, which false-locks and slips for ever.
@@ -169,7 +188,8 @@ revision. Every such part stands in ``signoff/pending``.
        the window's transitions in the state bin.
      - RTL bench and model: rate steps 0.8 to 1.0 and 0.8 to 0.68 Gb/s in tracking,
        re-acquired within 700k UI. Detector open loop at ±15 % and ±20 %: no lock.
-     - not run yet
+     - make logic (rows logic_rate_step and logic_scurve, 0 failures): both steps
+       re-acquired, no lock at ±15 % and ±20 %.
    * - S6
      - The lower band was reached only by rates below its own floor. At 0.30 Gb/s with code
        0 at 190 MHz the coarse search locks at code 0 with the ring 27 % fast.
@@ -178,14 +198,15 @@ revision. Every such part stands in ``signoff/pending``.
        transitions are present selects the lower band.
      - Model sweep at ss and ff at 0.30, 0.25 and 0.20 Gb/s and 0.4 times the floor. The
        S2 case at ff.
-     - not run yet
+     - not run: the lower band is not built (pending).
    * - S7
      - Between 1.5 and 2.2 samples a bit (0.25 Gb/s with code 0 at 190 to 225 MHz) the
        coarse search waits at code 0 for ever with no flag.
      - serious
      - The fc_up range test of S6, which does not depend on isolated bits.
      - Model sweep at 0.55 times the floor and at 0.25 Gb/s, at ss and ff.
-     - not run yet
+     - make logic (row logic_below_floor, 0 failures) at 0.55 times the floor and 0.25 Gb/s
+       on the typical parameters. The sweep at ss and ff not built.
    * - S8
      - One transition between D and X tripped the lock monitor. With CK45 at 0.31 UI, 45 %
        of 1024-word windows would restart a locked lane.
@@ -193,7 +214,8 @@ revision. Every such part stands in ``signoff/pending``.
      - Loss of lock needs at least 256 such transitions in 1024 words.
      - Model tracking 1e6 UI with CK45 at 0.31 UI: no restart, fcode constant, no bit
        error.
-     - not run yet
+     - make logic (row logic_lock_monitor, 0 failures): 1e6 UI with CK45 at 0.31 UI, no
+       restart, fcode constant.
    * - S9
      - The under-range hold never re-acquired. After 0.1 Gb/s for 1 ms and then 1.25 Gb/s
        the sequencer held at code 0 until a register write.
@@ -202,4 +224,4 @@ revision. Every such part stands in ``signoff/pending``.
        again once fc_up appears. The sticky flag is kept.
      - RTL under-range test with the rate rising into range. Model case under-range then
        1.25 Gb/s.
-     - not run yet
+     - make logic (row logic_underrange_release, 0 failures).
