@@ -15,18 +15,18 @@ def case(*path):
 # figures
 
 def test_figures_reads_the_figure_lines():
-    fig = wk.figures(open(case("figures.log")).read())
+    fig = wk.figures(open(case("figures_out.txt")).read())
     assert fig["iring_0"] == -4.669312e-04
     assert fig["iring_1"] == -1.776018e-03
     assert fig["offset_mv"] == -2.25
 
 
 def test_figures_keeps_nan_as_nan():
-    assert math.isnan(wk.figures(open(case("figures.log")).read())["iring_2"])
+    assert math.isnan(wk.figures(open(case("figures_out.txt")).read())["iring_2"])
 
 
 def test_figures_skips_lines_that_are_not_figures():
-    fig = wk.figures(open(case("figures.log")).read())
+    fig = wk.figures(open(case("figures_out.txt")).read())
     # an empty value, a value in a sentence and a value with a unit are not read
     assert "iring_3" not in fig
     assert "iring_4" not in fig
@@ -35,7 +35,7 @@ def test_figures_skips_lines_that_are_not_figures():
 
 def test_figures_garbled_number_fails():
     with pytest.raises(ValueError):
-        wk.figures(open(case("figures_garbled.log")).read())
+        wk.figures(open(case("figures_garbled_out.txt")).read())
 
 
 def test_figures_empty_value_is_not_read_from_the_next_line():
