@@ -138,3 +138,15 @@ frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111, eye_mvppd 333.5.
 0.111 of the bandwidth at ki = 1. The model's ratios now lie within 0.02 to 0.05 of the budget.
 A model run takes about 40 CPU-seconds (20 of them the build), the logic cases about
 50, and tests/model about 25 s.
+
+On the block figures that bench/blocks.py simulates at each corner (`make check`, model bench,
+8 cold starts a rate):
+
+| Corner | freq_err_ppm at 0.5 / 0.8 / 1.25 Gb/s | jtf_bw_ratio | jtf_peak_db | lock_ui | eye_mvppd (1.25 Gb/s) |
+|---|---|---|---|---|---|
+| tt | 388 / 500 / 385 | 0.934 / 0.924 / 0.882 | 0.70 / 0.83 / 0.75 | 135869 / 176398 / 247542 | 319.6 |
+| ss | 480 / 434 / 471 | 0.930 / 0.907 / 0.905 | 0.65 / 0.81 / 0.93 | 125912 / 162777 / 220725 | 377.2 |
+| ff | 505 / 376 / 358 | 0.968 / 0.962 / 0.898 | 0.59 / 0.74 / 0.60 | 142995 / 180926 / 242422 | 270.7 |
+
+No start failed and none locked on a harmonic. `make model RATE=0.5G` on the same figures at tt
+gave 409 ppm, jtf_bw_ratio 0.924 and the training trace in doc/training_trace.png.
