@@ -35,9 +35,10 @@ signoff/pending lists each of them and every unmet figure.
 
 ## Results
 
-Every figure below is from `make check` (`signoff run signoff/wavkeel.toml`) on this revision,
-37 minutes on 8 cores (188 CPU-minutes with the two planted faults). Its verdict is SIGNOFF OPEN
-once every failing row stands in signoff/pending. Its figures are in
+Every figure below is from `make check` (`signoff run signoff/wavkeel.toml`) as `.ci/run` ran it
+with an empty HOME on a clean clone of this revision: 34.5 minutes on 8 cores for the whole of
+`.ci/run` (170 CPU-minutes, the two planted faults included), verdict SIGNOFF OPEN, every failing
+row standing in signoff/pending. Its figures are in
 build/signoff/wavkeel/report.json and spec/values.csv after a run. Every block of the lane is
 transistors, simulated from its schematic with estimated wire loads (the extracted ring is not
 built yet). Model figures are estimates from the real-number model with the noise and jitter
