@@ -569,6 +569,10 @@ come to about 3 to 4 CPU-minutes a corner while the DACs hold the ring still. Wi
 the 30 mismatch samples of the sampler, which is at the 150-minute limit; the lane's second pass
 is what is left to cut.
 
+Measured afterwards: `.ci/run` on a clean clone of the revision took 34.5 minutes on 8 cores and
+170 CPU-minutes, the pytest suite and the two planted faults included (spec 1720 s, faults 296 s),
+against the 150 CPU-minutes asked. The ff lane is the longest single run.
+
 ## Crossed corners
 
 The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and
