@@ -29,7 +29,7 @@ STEP = "tran 5p {tstop} 0 20p"
 # kicked ring settles to 1e-4 in three periods
 SETTLE_PERIODS = 3
 COUNT_PERIODS = 4
-HZ_PER_AMP = 0.9 * 0.42e12   # f per I, 10 % below tt
+HZ_PER_AMP = 0.9 * 0.387e12  # f per I, 10 % below the extracted ring at code 0, tt
 OSC_CURRENTS = (0.43e-3, 2.0e-3, 8)
 # Steered-off branches leave nodes held by leakage alone. 1e11 ohm to ground at each node cuts
 # the operating-point iterations by four and moves the currents by 3.5e-5.

@@ -4,11 +4,11 @@
 .subckt wk_osc vring ck0 ck90 ck180 ck270 vdd vss
 xr vring ph0 ph90 ph180 ph270 vdd vss wk_ring_core
 xb ph0 ph90 ph180 ph270 ck0 ck90 ck180 ck270 vdd vss wk_ckbuf
-* phases to the buffers, equal for quadrature: 1 fanout + 30 um
-cw_ph0 ph0 vss 5f
-cw_ph90 ph90 vss 5f
-cw_ph180 ph180 vss 5f
-cw_ph270 ph270 vss 5f
+* phases to the buffers, which abut the drawn ring's tracks: 1 fanout, no route
+cw_ph0 ph0 vss 2f
+cw_ph90 ph90 vss 2f
+cw_ph180 ph180 vss 2f
+cw_ph270 ph270 vss 2f
 .ends wk_osc
 
 .subckt wk_clkgen iref_in fcode[6] fcode[5] fcode[4] fcode[3] fcode[2] fcode[1] fcode[0]

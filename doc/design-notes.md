@@ -57,7 +57,7 @@ them (deck or bench, corner). Newest work last within each block.
   IF(0) = 0.466 mA, IF(127) = 1.776 mA, steps 0.97..1.16 %, span 3.81 (bench/tb_dac.sp at tt).
   The cost is DAC overhead power, 2.19 mW against the 1.5 mW budget (bench/tb_dac.sp, tt, code
   127). The node capacitance makes the drawn ring's own wiring matter as much: the layout must
-  be extracted and returned to the ring bench (pending: ring_core_layout).
+  be extracted and returned to the ring bench (done: "Ring core layout" below).
 - **Ring bench at tt after the retune** (python3 bench/ring.py --corner tt, composite table with
   the check at codes 0, 63, 64, 127): f_min 195.8 MHz, f_max 737.5 MHz, steps 0.972..1.148 %,
   alpha 0.988..0.998, kp_ratio 0.9985..0.9998, f00 spread 0.00000 %, k_fi 24.0, composite against
@@ -180,6 +180,46 @@ them (deck or bench, corner). Newest work last within each block.
   hysteresis delay (~150 ps) moves with mismatch. Tried: a weaker latch with a larger input stage
   (0.05..0.1 UI) and a self-biased differential stage (0.09 UI, 45 % duty). Next: a low-hysteresis
   differential stage with more current. No row covers mismatch of the clocks yet.
+
+## Ring core layout (layout/wk_ring_core.tcl, signoff/wk_ring_core.toml)
+
+The ring core is drawn by one Magic script from the kit's device generators, every device and
+wire at an explicit coordinate (`make ico-layout`); every bench of signoff/wavkeel.toml simulates
+its capacitance-only extraction. Wire capacitances below are from `signoff extract` of each
+attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schematic ring in place.
+
+- **LVS refused the source resistor** (res_generic_po 4/1 in the schematic, 4/1.65 drawn). Cause:
+  the kit's generator draws no poly resistor shorter than 1.65 um, and LVS compares resistor sizes.
+  Fix: 6.6/1.65 in the schematic too, the same 0.25 squares.
+- **Attempt 1: the drawn ring ran at 0.43 x the bare schematic** (44.5 against 103.3 MHz at
+  0.15 mA, and against 63.8 MHz for the previous lane's schematic ring with its 5 fF a phase of
+  estimated wire). A guard ring around every device set a 2.2 um pitch, the four phase tracks ran
+  21.6 um in the order vbp ph0 ph180 vring ph90 ph270 vbp, and each phase node carried 11.8 fF of wire, 3.3 fF
+  of it to its complement on the next track, which counts twice. The ring's nodes hold about 10 fF
+  of devices, so the wire decides its speed.
+- **Attempt 2: shared row taps and quarter-period neighbours**: core devices without rings, the
+  rows tied by one p-tap and one n-tap strip, a 1.2 um pitch, tracks ordered vbp ph0 ph90 ph180
+  ph270 vring, so no phase lies beside its complement: 8.8 to 9.0 fF a phase, still about as much
+  as the devices.
+- **Attempt 3: the core at twice its first sizing** (p 4 and 2 um, n 2 and 1 um, tails 2 x 5 um and
+  6 x 4 um, so the tails carry I/32 and 1.25 I/32 from the same DACs), drain vias at the gap ends of
+  the strips, the gate line 0.67 um from the drain line: 9.7 to 10.2 fF a phase against twice the
+  device charge, 60.6 MHz at 0.15 mA, 0.95 x the previous lane's ring. The ring's table, alpha and
+  gains move little (`signoff sim ... ring --corner tt` on this layout: f(0) 188.5, f(127) 714.6
+  MHz, steps 0.978 to 1.154 %, alpha 0.992 to 1.004; at ss 193.4 and 718.6 MHz, at ff 177.4 and
+  700.2 MHz), and the ring core's extra current is about 70 uA at code 127.
+- **vss shields between the phase tracks made quadrature worse**: 3.8 degrees at the code-0 current
+  against 2.9 without them (ring nodes, bench/ring_core.sp at tt), and 0.8 fF more a phase. Cause: a
+  phase on an outer track gains quiet capacitance that its complement on an inner track lacks, and
+  the shields add to it. Reverted.
+- **The two stages' inner gates faced each other 0.6 um apart**, so ph270 and ph180 carried 0.3 fF
+  more coupling than ph0 and ph90. Fix: the stages 2.1 um apart at the axis: 0.0095 UI of
+  quadrature at the buffered phases at tt (bench/ring_core.sp, every case's last period), against
+  the buffers' 0.03 UI budget.
+- **The schematic ring is no longer a stand-in for the ring.** At tt the bare schematic at the
+  code-0 current runs at 325.5 MHz, over the 237 MHz limit (ring bench with --schematic: f(0)
+  325.5, f(64) 635.2, f(127) 1226.6 MHz, alpha 0.976 to 0.999; ring core bench: quadrature
+  0.00025 UI); the drawn ring's wire sets its span. Extracted at tt: see the last sign-off run below.
 
 ## Current DACs, proportional path, bias (xschem/wk_idac_f.sch, wk_idac_i.sch, wk_iprop.sch, wk_bias.sch)
 
