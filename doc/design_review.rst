@@ -32,7 +32,7 @@ revision. Every such part stands in ``signoff/pending``.
        because the memory took its bit count from the same ambiguous samples.
      - As S1. Model cold starts (row freq_error). The planted fault fine_bins_swapped (bins
        in the wrong order) must fail the logic bench.
-     - Make check: freq_error 358 to 505 ppm over 0.5, 0.8 and 1.25 Gb/s at tt, ss and ff,
+     - Make check: freq_error 370 to 520 ppm over 0.5, 0.8 and 1.25 Gb/s at tt, ss and ff,
        8 cold starts each, no failed start. The planted fault fine_bins_swapped fails
        logic_failures (caught).
    * - R2
@@ -54,8 +54,8 @@ revision. Every such part stands in ``signoff/pending``.
      - Lane bench ``residual_pct`` and ``walk_ui`` (row ``lane_walk``, below 0.2 UI) at
        every corner. The walk measure in ``tests/bench/test_lane.py``. A model run half a
        step either side of a code.
-     - Make check: codes 111, 110, 112 from the model's locked frequency, residual -0.076,
-       +0.137, +0.254 %, walk 0.024, 0.019, 0.021 UI, 0 errors in 128 bits (tt, ss, ff).
+     - Make check: codes 114, 113, 116 from the model's locked frequency, residual -0.047,
+       -0.095, -0.528 %, walk 0.042, 0.017, 0.046 UI, 0 errors in 128 bits (tt, ss, ff).
        The model run half a step either side of a code not run.
    * - R4
      - The frequency DSM kept dithering a 1.2 % step while tracking. At 0.8 Gb/s with a
@@ -78,8 +78,8 @@ revision. Every such part stands in ``signoff/pending``.
        read-off in tests/bench/test_ring.py. Model bandwidth (rows jtf_bandwidth,
        jtf_bandwidth_tt). model/budget.py. The planted fault iprop_track_step_halved halves
        the tracking step and must fail jtf_bandwidth_tt.
-     - Make check: α 0.988..0.998, 0.961..0.983, 1.006..1.024 (tt, ss, ff), kp ratio
-       0.998..0.999. jtf_bandwidth 0.88 to 0.97 at three rates and three corners, the model
+     - Make check: α 0.992..1.003, 0.965..0.990, 1.018..1.037 (tt, ss, ff), kp ratio
+       0.998..0.999. jtf_bandwidth 0.84 to 0.99 at three rates and three corners, the model
        on the measured gains. The planted fault iprop_track_step_halved fails
        jtf_bandwidth_tt (caught).
    * - R6
@@ -88,7 +88,7 @@ revision. Every such part stands in ``signoff/pending``.
        flag falsely.
      - serious
      - Saturating accumulators and a clamped DSM. Over-range needs fc_up in more than half
-       of the dwells over 2048 words at code 127. The ring reaches 742 MHz at ss.
+       of the dwells over 2048 words at code 127. The drawn ring reaches 719 MHz at ss.
      - RTL directed tests (fc_up forced, top clamp). Model case above the reach, and the
        sweep at 1.15 times the reach (row ``over_range``). ``bench/tb_cfd.sp`` at ss and
        ff.
@@ -103,8 +103,10 @@ revision. Every such part stands in ``signoff/pending``.
        vring, f(I) by transient at 12 currents, and direct transients as the check.
      - Ring bench ``composite_err_pct`` (row ``ring_composite``, at most 0.1 %). CPU time a
        corner. The composite against all 128 codes by transient, once.
-     - Make check: 0.0064, 0.012, 0.0044 % (tt, ss, ff), ring bench 3.9 CPU-minutes at tt.
-       Every band edge at tt by hand: 0.0012 to 0.0049 %. The full 128-code check not run.
+     - Make check: 0.0066, 0.0056, 0.0062 % (tt, ss, ff) on the extracted ring, the ring
+       bench 17 to 21 minutes a corner with every bench of the run at once (3.9 CPU-minutes at
+       tt alone in the previous revision). Every band edge at tt by hand, schematic ring of
+       the previous revision: 0.0012 to 0.0049 %. The full 128-code check not run.
    * - R8
      - A failed acquisition reported nothing and no bench checked start-up. A ring stopped
        at code 0 at ss passes the ring rows on a neighbour's value.
@@ -150,7 +152,7 @@ revision. Every such part stands in ``signoff/pending``.
        the wrong order) must fail the logic bench.
      - make logic (row logic_scurve, 0 failures): correct sign at every ε on both patterns
        with and without RJ, 2.95 to 3.03 events a UI slipped up to ±1 %. Make check:
-       freq_error 358 to 505 ppm. fine_bins_swapped caught.
+       freq_error 370 to 520 ppm. fine_bins_swapped caught.
    * - S2
      - Halving the data rate while tracking (1.25 to 0.625 Gb/s, no gap) leaves a harmonic
        lock that delivers doubled bits.
@@ -169,7 +171,7 @@ revision. Every such part stands in ``signoff/pending``.
        frequency code against ``k_fi`` icode codes, as ramps.
      - RTL drift test. Model drift cases (vdd 1.71 to 1.89 V, -40 to 85 °C, both) with no
        restart and no bit error.
-     - Make check: df/dvdd 28, 28, 34 %/V and df/dT 1291, 1167, 1438 ppm/K (tt, ss, ff).
+     - Make check: df/dvdd 31, 30, 39 %/V and df/dT 1457, 1262, 1740 ppm/K (tt, ss, ff).
        make logic (row logic_drift, 0 failures): phase 0.08 to 0.11 UI p-p through the
        re-centrings, no restart.
    * - S4

@@ -184,19 +184,19 @@ them (deck or bench, corner). Newest work last within each block.
 ## Ring core layout (layout/wk_ring_core.tcl, signoff/wk_ring_core.toml)
 
 The ring core is drawn by one Magic script from the kit's device generators, every device and
-wire at an explicit coordinate (`make ico-layout`); every bench of signoff/wavkeel.toml simulates
+wire at an explicit coordinate (`make layout`, `make ico-layout`); every bench of signoff/wavkeel.toml simulates
 its capacitance-only extraction. Wire capacitances below are from `signoff extract` of each
 attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schematic ring in place.
 
 - **LVS refused the source resistor** (res_generic_po 4/1 in the schematic, 4/1.65 drawn). Cause:
   the kit's generator draws no poly resistor shorter than 1.65 um, and LVS compares resistor sizes.
   Fix: 6.6/1.65 in the schematic too, the same 0.25 squares.
-- **Attempt 1: the drawn ring ran at 0.43 x the bare schematic** (44.5 against 103.3 MHz at
-  0.15 mA, and against 63.8 MHz for the previous lane's schematic ring with its 5 fF a phase of
+- **Attempt 1: the drawn ring ran at 0.43 x the bare schematic** (44.5 against 103.3 MHz at 0.15
+  mA, and against 63.8 MHz for the previous lane's schematic ring with its 5 fF a phase of
   estimated wire). A guard ring around every device set a 2.2 um pitch, the four phase tracks ran
-  21.6 um in the order vbp ph0 ph180 vring ph90 ph270 vbp, and each phase node carried 11.8 fF of wire, 3.3 fF
-  of it to its complement on the next track, which counts twice. The ring's nodes hold about 10 fF
-  of devices, so the wire decides its speed.
+  21.6 um in the order vbp ph0 ph180 vring ph90 ph270 vbp, and each phase node carried 11.8 fF of
+  wire, 3.3 fF of it to its complement on the next track, which counts twice. The ring's nodes
+  hold about 10 fF of devices, so the wire decides its speed.
 - **Attempt 2: shared row taps and quarter-period neighbours**: core devices without rings, the
   rows tied by one p-tap and one n-tap strip, a 1.2 um pitch, tracks ordered vbp ph0 ph90 ph180
   ph270 vring, so no phase lies beside its complement: 8.8 to 9.0 fF a phase, still about as much
@@ -217,9 +217,24 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   quadrature at the buffered phases at tt (bench/ring_core.sp, every case's last period), against
   the buffers' 0.03 UI budget.
 - **The schematic ring is no longer a stand-in for the ring.** At tt the bare schematic at the
-  code-0 current runs at 325.5 MHz, over the 237 MHz limit (ring bench with --schematic: f(0)
-  325.5, f(64) 635.2, f(127) 1226.6 MHz, alpha 0.976 to 0.999; ring core bench: quadrature
-  0.00025 UI); the drawn ring's wire sets its span. Extracted at tt: see the last sign-off run below.
+  code-0 current runs at 325.5 MHz, over the 237 MHz limit; the drawn ring's wire sets its span.
+  Schematic against extracted at tt, the ring bench's composite table and the ring core bench
+  (`signoff sim ... --schematic` for the first, the clean-clone CI run of commit 265693a for the
+  second):
+
+  | at tt | f(0) MHz | f(64) MHz | f(127) MHz | alpha | quadrature, buffered |
+  |---|---|---|---|---|---|
+  | schematic ring core, no wire | 325.5 | 635.2 | 1226.6 | 0.976..0.999 | 0.00025 UI |
+  | extracted ring core | 188.6 | 368.4 | 714.6 | 0.992..1.003 | 0.0095 UI |
+
+- **The ring bench ran out of its 15 minutes at every corner** in the first whole run with the
+  drawn ring (no figure, ring rows in error). Cause: with every bench of the run started at once
+  each process ran at a third to a fifth of its speed alone (the DAC sweep of 128 codes: 49 s
+  alone, 80 s with eight copies at once, 6.5 minutes in the run), and the extraction adds about
+  10 % to a ring transient. Fix: time-outs from the CI run's own durations with room (ring 45
+  minutes for 17 to 21, lane 100 for 39 to 54, model 35 for 11 to 16), and the ring bench's
+  window for a slower ring (348 MHz/mA, 10 % below the extracted ring at code 0, tt). The whole
+  CI run took 68 minutes and 385 CPU-minutes (signoff/pending: ci_time, signoff_cpu_budget).
 
 ## Current DACs, proportional path, bias (xschem/wk_idac_f.sch, wk_idac_i.sch, wk_iprop.sch, wk_bias.sch)
 
@@ -662,14 +677,14 @@ ss_cold (05:50, with the window change described under Failures) ran the revisio
 oscillator currents and the four data samplers on the clocks. ss_rclow and ff_rchigh (06:16) ran
 the revision of 06:05 with its clock load set back at run time to that same load
 (build/corners/runring_four.sh), since the new load with wk_pi stopped at both corners (see
-Failures). The ring figures at tt, ss and ff are those of the landed `make check` run in the
-README. bench/startup.sp was not run: the row ring_startup is pending at every corner already.
+Failures). The ring figures at tt, ss and ff are those of the landed `make check` run of the
+revision before the drawn ring core (schematic ring with estimated wire). bench/startup.sp was not run: the row ring_startup is pending at every corner already.
 
 ### Results
 
 Budgets are those of the architecture's block table (section 2) and budget section (section 4).
 The locked corners come from these runs, except the ring bench at tt, ss and ff (the landed
-`make check` figures of the README) and the detector at tt and ss, which was not run again; its
+`make check` figures of the revision before the drawn ring core) and the detector at tt and ss, which was not run again; its
 slicer delay there is the figure in the design notes, and its other rows are left blank.
 
 | Block | Bench | Figure | Budget | ss_cold | ff_hot_low | ss_rclow | ff_rchigh | tt | ss | ff |

@@ -139,14 +139,15 @@ frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111, eye_mvppd 333.5.
 A model run takes about 40 CPU-seconds (20 of them the build), the logic cases about
 50, and tests/model about 25 s.
 
-On the block figures that bench/blocks.py simulates at each corner (`make check`, model bench,
-8 cold starts a rate):
+On the block figures that bench/blocks.py simulates at each corner, with the drawn ring core's
+extraction (clean-clone CI run of commit 265693a, model bench, 8 cold starts a rate):
 
 | Corner | freq_err_ppm at 0.5 / 0.8 / 1.25 Gb/s | jtf_bw_ratio | jtf_peak_db | lock_ui | eye_mvppd (1.25 Gb/s) |
 |---|---|---|---|---|---|
-| tt | 388 / 500 / 385 | 0.934 / 0.924 / 0.882 | 0.70 / 0.83 / 0.75 | 135869 / 176398 / 247542 | 319.6 |
-| ss | 480 / 434 / 471 | 0.930 / 0.907 / 0.905 | 0.65 / 0.81 / 0.93 | 125912 / 162777 / 220725 | 377.2 |
-| ff | 505 / 376 / 358 | 0.968 / 0.962 / 0.898 | 0.59 / 0.74 / 0.60 | 142995 / 180926 / 242422 | 270.7 |
+| tt | 370 / 520 / 459 | 0.937 / 0.907 / 0.845 | 0.82 / 0.81 / 0.55 | 134977 / 170445 / 258565 | 319.6 |
+| ss | 457 / 390 / 453 | 0.908 / 0.914 / 0.880 | 0.82 / 0.73 / 0.75 | 128578 / 167941 / 228377 | 377.2 |
+| ff | 429 / 431 / 416 | 0.985 / 0.931 / 0.943 | 0.80 / 0.58 / 0.60 | 146261 / 218584 / 279373 | 270.7 |
 
-No start failed and none locked on a harmonic. `make model RATE=0.5G` on the same figures at tt
-gave 409 ppm, jtf_bw_ratio 0.924 and the training trace in doc/training_trace.png.
+No start failed and none locked on a harmonic. `make model RATE=0.5G` on the previous revision's
+figures at tt (schematic ring) gave 409 ppm, jtf_bw_ratio 0.924 and the training trace in
+doc/training_trace.png; it has not been rerun on the drawn ring.
