@@ -2,7 +2,7 @@
 * The ring's current comes from a source with the frequency DAC's output capacitance, at the
 * corner's code-0 and code-127 currents (i_code0, i_code127: the clock generator's totals in
 * the ring bench at that corner). Start-up: the supply and the current ramp together in 20 ns,
-* from rest and from the two latched states; a case passes when the buffered phases rise in order
+* from rest and from three latched states; a case passes when the buffered phases rise in order
 * ck0 ck90 ck180 ck270, each a quarter period after the last within 5 %, for 8 periods that
 * begin within 200 ns of the ramp's end.
 * start_ok = 1 only if every case passes; f_code0_mhz, f_code127_mhz and quad_err_ui (the
