@@ -78,9 +78,21 @@ model: netlists layout
 	python3 bench/blocks.py --corner tt --out $(MODEL_DIR)/params.json
 	python3 model/run.py --params $(MODEL_DIR)/params.json --rate $(RATE) --mode model --trace doc/training_trace.png
 
-# Not built yet (see signoff/pending): each says so and fails.
-sweep-rate datasheet:
+# Not built yet (see signoff/pending): it says so and fails.
+sweep-rate:
 	@echo "make $@: not built yet in this revision of wavkeel (listed in signoff/pending)"; exit 1
+
+# The datasheet and the plots that come from the last signoff run (make check writes it).
+SIGNOFF_RUNS := build/signoff
+LAST_RUN := $(SIGNOFF_RUNS)/wavkeel
+datasheet:
+	@test -f $(LAST_RUN)/report.json || { echo "make datasheet: no last run ($(LAST_RUN)/report.json is missing; make check writes it)"; exit 1; }
+	SIGNOFF_DIR=$(LAST_RUN)/spec/channel/tt python3 bench/channel_bench.py --post --plot doc/channel_loss.png
+	python3 bench/plot_eye.py $(LAST_RUN)/spec/lane/tt doc/eye_tt.png --corner tt
+	python3 bench/plot_eye.py $(LAST_RUN)/spec/lane/ss doc/eye_ss.png --corner ss
+	python3 bench/plot_eye.py $(LAST_RUN)/spec/lane/ff doc/eye_ff.png --corner ff
+	python3 model/bathtub.py --run $(LAST_RUN) --png doc/bathtub.png
+	python3 doc/datasheet.py --run $(SIGNOFF_RUNS) --out doc/datasheet.md
 
 clean:
 	rm -rf build

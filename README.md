@@ -19,8 +19,9 @@ drawn ring core inside. The logic (rtl/) trains the lane from power-on: coarse s
 search, frequency lock, the phase loop with its four halvings, re-centring and loss of lock. The
 model (model/) runs the lane and the channel with the real logic inside, on block figures that
 the same bench simulates at the same corner, and the transistor lane takes its frequency code
-from it. The logic's flow, the rate sweep, the lower band, the fourth planted fault and the
-datasheet are not built yet; signoff/pending lists each of them and every unmet figure.
+from it. The logic's flow, the rate sweep, the lower band and the fourth planted fault are not
+built yet; signoff/pending lists each of them and every unmet figure. `make datasheet` writes
+doc/datasheet.md from the last sign-off run.
 
 ```
  CML driver (bench) -> channel (RLGC, 4 dB @ 625 MHz) -> pads 200 fF/side
@@ -95,11 +96,13 @@ the layout's latch inverter with its tracks exchanged) were all caught. The cros
 the schematic ring of the revision before the drawn ring core; they are in the design notes and
 signoff/pending, and have not been rerun on the extracted ring.
 
-Plots: doc/ring_core_layout.png (`make layout-png`), doc/eye_tt.png (eye at the sampler inputs,
-bench/plot_eye.py on a development lane run at tt before the acquisition samplers and the drawn
-ring core), doc/channel_loss.png (bench/channel_bench.py --plot) and doc/training_trace.png
-(`make model RATE=0.5G` before the drawn ring core: fcode, fine events, lock flags and pstep
-against UI).
+Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
+RATE=0.5G` before the drawn ring core: fcode, fine events, lock flags and pstep against UI), and
+from the clean-clone CI run of commit 265693a by `make datasheet`: doc/eye_tt.png, eye_ss.png and
+eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py), doc/bathtub.png (a statistical eye of
+the measured channel and CTLE step with the model's noise and jitter, model/bathtub.py) and
+doc/channel_loss.png (bench/channel_bench.py). The datasheet, doc/datasheet.md, is written from
+the same run.
 
 ## The two commands
 
@@ -120,7 +123,8 @@ Both build the leaf netlists from the schematics (`make netlists`) and the drawn
 | `make ico-layout` | the ring core drawn in Magic, then `signoff run signoff/wk_ring_core.toml`: DRC, LVS, extraction and the block's rows at tt, ss and ff |
 | `make layout`, `make layout-png` | the ring core's GDS alone (build/layout/); its picture, doc/ring_core_layout.png (KLayout) |
 | `make ring`, `make channel` | one bench at one corner |
-| `make sweep-rate`, `make datasheet` | not built yet: each says so and fails |
+| `make datasheet` | doc/datasheet.md and the plots that come from the last sign-off run (build/signoff/, from `make check`); fails when there is none |
+| `make sweep-rate` | not built yet: says so and fails |
 
 ## What the project needs
 
