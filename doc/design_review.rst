@@ -181,7 +181,7 @@ revision. Every such part stands in ``signoff/pending``.
      - The fc_up range test at code 0 of S6. In the lower band it sets ``under_range``.
      - Model sweep at 0.4 times the floor (row ``under_range``). RTL under-range test.
      - make logic (row logic_below_floor, 0 failures): under_range set at 0.4 times the
-       floor, no hang. Sweep not built.
+       lower band's floor, held in the lower band, no hang. Sweep not built.
    * - S5
      - The fine detector captures only about ±8 %. A rate step of 0.8 to 1.0 Gb/s in
        tracking restarts the fine loop 20 % off, which false-locks and slips for ever.
@@ -191,7 +191,8 @@ revision. Every such part stands in ``signoff/pending``.
      - RTL bench and model: rate steps 0.8 to 1.0 and 0.8 to 0.68 Gb/s in tracking,
        re-acquired within 700k UI. Detector open loop at ±15 % and ±20 %: no lock.
      - make logic (rows logic_rate_step and logic_scurve, 0 failures): both steps
-       re-acquired, no lock at ±15 % and ±20 %.
+       re-acquired, and 0.25 Gb/s in the lower band to 1.0 Gb/s in the upper; no lock at
+       ±15 % and ±20 %.
    * - S6
      - The lower band was reached only by rates below its own floor. At 0.30 Gb/s with code
        0 at 190 MHz the coarse search locks at code 0 with the ring 27 % fast.
@@ -200,15 +201,18 @@ revision. Every such part stands in ``signoff/pending``.
        transitions are present selects the lower band.
      - Model sweep at ss and ff at 0.30, 0.25 and 0.20 Gb/s and 0.4 times the floor. The
        S2 case at ff.
-     - not run: the lower band is not built (pending).
+     - make logic (row logic_below_floor, 0 failures) on the typical parameters: the lower
+       band tracks 0.55 times the upper floor and 0.25 Gb/s with no flag; forced, the upper
+       band sets under_range below its floor and the lower band locks at 0.5 Gb/s. The
+       macro's divider and band select and the sweep are not built (pending).
    * - S7
      - Between 1.5 and 2.2 samples a bit (0.25 Gb/s with code 0 at 190 to 225 MHz) the
        coarse search waits at code 0 for ever with no flag.
      - serious
      - The fc_up range test of S6, which does not depend on isolated bits.
      - Model sweep at 0.55 times the floor and at 0.25 Gb/s, at ss and ff.
-     - make logic (row logic_below_floor, 0 failures) at 0.55 times the floor and 0.25 Gb/s
-       on the typical parameters. The sweep at ss and ff not built.
+     - make logic (row logic_below_floor, 0 failures): 0.55 times the floor and 0.25 Gb/s
+       lock in the lower band on the typical parameters. The sweep at ss and ff not built.
    * - S8
      - One transition between D and X tripped the lock monitor. With CK45 at 0.31 UI, 45 %
        of 1024-word windows would restart a locked lane.

@@ -38,9 +38,13 @@ def prbs_errors(log):
     return errors[-1]
 
 
-def rate_change(runner, name, rate0, rate1):
+def band_at(log, index):
+    return int(log["band"][index])
+
+
+def rate_change(runner, name, rate0, rate1, bands=None):
     """Tracking at rate0, then rate1 with no gap: a restart, tracking again within the
-    re-acquisition time, at rate1/2 (no harmonic lock)."""
+    re-acquisition time, at rate1/2 (no harmonic lock); bands (before, after) are checked too."""
     plus = {"rate": rate0, "rate1": rate1, "relative": 1, "t_rate": SETTLE_UI, "seed": 21,
             "poly": 7, "rj": run.RJ_UI, "max_ui": 4e6, "stop_track_ui": 3 * SETTLE_UI}
     log = runner.run(name, plus)
@@ -48,6 +52,12 @@ def rate_change(runner, name, rate0, rate1):
     track = first(log["tracking"] > 0)
     if track is None:
         return [("tracks before the change", False, "never tracked at the first rate")]
+    band_checks = []
+    if bands is not None:
+        band_checks = [(f"tracking in band {bands[0]} at the first rate", band_at(log, track) == bands[0],
+                        f"band {band_at(log, track)}"),
+                       (f"tracking in band {bands[1]} at the second rate",
+                        log["tracking"][-1] > 0 and log["end_band"] == bands[1], f"band {log['end_band']}")]
     t_change = t[track] + SETTLE_UI / rate0
     after = t > t_change
     restart = first(after & (log["state"] <= 1))
@@ -58,7 +68,7 @@ def rate_change(runner, name, rate0, rate1):
     ratio = final_ratio(log, rate1)
     checks.append(("at rate/2, no harmonic lock", abs(ratio - 1) < FINAL_TOLERANCE,
                    f"f/(rate/2) = {ratio:.4f}"))
-    return checks
+    return band_checks + checks
 
 
 def drift(runner, name, vdd, temp, p):
@@ -86,12 +96,31 @@ def drift(runner, name, vdd, temp, p):
             ("no bit error", errors == 0, f"prbs errors {errors}")]
 
 
-def under(runner, name, rate):
-    """Below the ring's floor: under_range set, no lock, no hang."""
+def under(runner, name, rate, band="auto"):
+    """Below the floor of the last band allowed: under_range set in that band, the re-testing
+    hold, no lock, for 2 ms."""
     plus = {"rate": rate, "seed": 41, "poly": 7, "rj": run.RJ_UI, "max_ui": 2e-3 * rate}
-    log = runner.run(name, plus)
-    return [("under_range set", log["under_range"][-1] > 0, f"state {int(log['state'][-1])}"),
+    log = runner.run(name, plus, band=band)
+    held = 1 if band != "upper" else 0
+    return [("under_range set", log["under_range"][-1] > 0, f"{rate / 1e9:.4f} Gb/s"),
+            (f"held in band {held}", log["state"][-1] == 5 and log["end_band"] == held,
+             f"state {int(log['state'][-1])}, band {log['end_band']}"),
             ("no lock declared at the end", log["freq_lock"][-1] == 0, "")]
+
+
+def lower(runner, name, rate, band="auto"):
+    """In the lower band's reach: tracking in band 1 with the ring at the rate, no range flag."""
+    plus = {"rate": rate, "seed": 45, "poly": 7, "rj": run.RJ_UI, "max_ui": 1.5e6,
+            "stop_track_ui": 8192}
+    log = runner.run(name, plus, band=band)
+    ratio = final_ratio(log, rate)
+    ring = float(np.mean(log["f_ring"][-16:])) / rate
+    lock = measure.lock_ui(log, rate)
+    return [("tracking in band 1", log["tracking"][-1] > 0 and log["end_band"] == 1,
+             f"band {log['end_band']}, tracking after {lock:.0f} UI, fcode {int(log['fcode'][-1])}"),
+            ("at rate/2, ring at the rate", abs(ratio - 1) < FINAL_TOLERANCE and abs(ring - 1) < FINAL_TOLERANCE,
+             f"f/(rate/2) = {ratio:.4f}, ring/rate = {ring:.4f}"),
+            ("no range flag", log["under_range"][-1] == 0 and log["over_range"][-1] == 0, "")]
 
 
 def under_then_valid(runner):
@@ -100,8 +129,11 @@ def under_then_valid(runner):
             "rj": run.RJ_UI, "max_ui": 1.25e6 + 1.5e6, "stop_track_ui": 8192}
     log = runner.run("under_then_valid", plus)
     before = log["t"] < 1e-3
-    return [("under_range set at 0.1 Gb/s", bool(np.any(log["under_range"][before] > 0)), ""),
-            ("tracking at 1.25 Gb/s", log["tracking"][-1] > 0, ""),
+    flagged = first(log["under_range"] > 0)
+    return [("under_range set at 0.1 Gb/s", bool(np.any(log["under_range"][before] > 0)),
+             f"band {band_at(log, flagged)}" if flagged is not None else ""),
+            ("tracking at 1.25 Gb/s in band 0", log["tracking"][-1] > 0 and log["end_band"] == 0,
+             f"band {log['end_band']}"),
             ("under_range still sticky", log["under_range"][-1] > 0, ""),
             ("at rate/2", abs(final_ratio(log, 1.25e9) - 1) < FINAL_TOLERANCE,
              f"f/(rate/2) = {final_ratio(log, 1.25e9):.4f}")]
@@ -186,6 +218,7 @@ def halvings(runner, rate):
 def run_all(runner, p):
     """Every case, one PASS or FAIL line a check named TAG/case, then the totals."""
     floor = 2 * p["f_code"][0]
+    lower_floor = p["f_code"][0]
     cases = [
         ("S2", "halved_1g25", lambda: rate_change(runner, "halved_1g25", 1.25e9, 0.625e9)),
         ("S2", "halved_0g8", lambda: rate_change(runner, "halved_0g8", 0.8e9, 0.4e9)),
@@ -194,9 +227,13 @@ def run_all(runner, p):
         ("S3", "drift_vdd", lambda: drift(runner, "drift_vdd", (1.71, 1.89), (p["temp"],) * 2, p)),
         ("S3", "drift_temp", lambda: drift(runner, "drift_temp", (p["vdd"],) * 2, (-40, 85), p)),
         ("S3", "drift_both", lambda: drift(runner, "drift_both", (1.71, 1.89), (-40, 85), p)),
-        ("S4", "under_0p4_floor", lambda: under(runner, "under_0p4", 0.4 * floor)),
-        ("S7", "under_0p55_floor", lambda: under(runner, "under_0p55", 0.55 * floor)),
-        ("S7", "under_0g25", lambda: under(runner, "under_0g25", 0.25e9)),
+        ("S5", "step_0g25_1g0", lambda: rate_change(runner, "step_0g25_1g0", 0.25e9, 1.0e9, (1, 0))),
+        ("S4", "under_0p4_lower_floor", lambda: under(runner, "under_0p4_lower", 0.4 * lower_floor)),
+        ("S7", "lower_0p55_floor", lambda: lower(runner, "lower_0p55", 0.55 * floor)),
+        ("S7", "lower_0g25", lambda: lower(runner, "lower_0g25", 0.25e9)),
+        ("S6", "forced_upper_0p55_floor",
+         lambda: under(runner, "forced_upper_0p55", 0.55 * floor, band="upper")),
+        ("S6", "forced_lower_0g5", lambda: lower(runner, "forced_lower_0g5", 0.5e9, band="lower")),
         ("S9", "under_then_1g25", lambda: under_then_valid(runner)),
         ("R6", "above_reach", lambda: over(runner, p)),
         ("R10", "idle_zeros", lambda: no_input(runner, -1)),

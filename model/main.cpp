@@ -1,4 +1,4 @@
-// steps the model one ring period at a time and drives the register bus
+// steps the model one period of the samplers' clock at a time and drives the register bus
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
@@ -106,7 +106,7 @@ int main(int argc, char** argv) {
     long periods = 0;
 
     while (!context->gotFinish()) {
-        // one ring period; pclk runs with it
+        // one period of the samplers' clock; pclk runs with it
         top->tick = 1;
         top->pclk = 1;
         top->eval();
@@ -187,6 +187,7 @@ int main(int argc, char** argv) {
         if (after_track_ui > 0 && track_ui >= 0 && ui >= track_ui + after_track_ui) break;
     }
     top->final();
+    printf("end_band %d\n", top->band);
     printf("end_ui %.1f\n", top->t_now_ui);
     return 0;
 }

@@ -7,6 +7,7 @@ import numpy as np
 NCODES = 128
 NSTEPS = 5
 RATE_CODES = ("0.5e9", "0.8e9", "1.25e9")
+UPPER, LOWER = 0, 1
 
 
 class ParamsError(Exception):
@@ -85,6 +86,25 @@ def load(path):
 
 def nearest_code(p, freq):
     return int(np.argmin(np.abs(p["f_code"] - freq)))
+
+
+def ring_target(rate, band):
+    """Ring frequency that puts the samplers' clock at rate/2 (band 0 upper, 1 lower: the ring
+    divided by two)."""
+    return rate if band == LOWER else rate / 2
+
+
+def expected_band(f_code, rate, mode="auto"):
+    """Band a search in this mode (auto, upper, lower) ends in: auto takes the lower band only
+    below the upper band's floor."""
+    if mode == "auto":
+        return LOWER if rate / 2 < f_code[0] else UPPER
+    return LOWER if mode == "lower" else UPPER
+
+
+def code_for_rate(f_code, rate, band):
+    """Code of a ring table (128 frequencies, Hz) nearest the band's target for rate."""
+    return int(np.argmin(np.abs(np.asarray(f_code) - ring_target(rate, band))))
 
 
 def step_pct(p, code):

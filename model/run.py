@@ -43,10 +43,13 @@ REG_PRBS_ERRORS = 0x0C
 REG_FLAGS = 0x10
 REG_STATUS = 0x14
 BIT_STATUS_PRBS_LOCKED = 0x40
+BIT_STATUS_BAND = 0x80
+REG_BAND = 0x18
+BAND_MODES = {"auto": 0, "upper": 1, "lower": 2}
 
 COLUMNS = ("t", "period", "phase", "sj", "state", "fcode", "icode", "pstep", "freq_lock",
            "tracking", "no_data", "over_range", "under_range", "ff_up", "ff_dn", "pd_en",
-           "acq_en", "f_ring", "vdd", "fc_up")
+           "acq_en", "f_ring", "vdd", "fc_up", "band")
 
 
 class ModelError(Exception):
@@ -105,18 +108,27 @@ class Runner:
         self.ring_jitter = ring_jitter
         self.count = 0
 
-    def run(self, name, plus, bus=(), dlog=False):
-        """One scenario; returns the log as a dict of columns and the bus reads."""
+    def run(self, name, plus, bus=(), dlog=False, band="auto"):
+        """One scenario; returns the log as a dict of columns, the bus reads and end_band. A band
+        other than auto is written to BAND at the start; a forced run (force=1) samples on the
+        divided ring when band is lower."""
+        if band not in BAND_MODES:
+            raise ModelError(f"band {band!r}: auto, upper or lower expected")
         self.count += 1
         base = os.path.join(self.work, f"{self.count:03d}_{name}")
         args = [self.binary, f"+params={self.model_text}", f"+log={base}.log",
                 f"+ring_jitter={self.ring_jitter}", f"+host_loop={self.loop_table}"]
         args += [f"+{k}={v}" for k, v in plus.items()]
+        if plus.get("force"):
+            args.append(f"+fband={int(band == 'lower')}")
 
         # the host knows no rate, so it starts from the word of code 0, where the search starts;
         # the main replaces it from the codes it reads during the fine search
         loop = self.loops[0]
-        args += [bus_write(0, REG_LOOP, loop), bus_read(0, REG_LOOP)] + list(bus)
+        args += [bus_write(0, REG_LOOP, loop), bus_read(0, REG_LOOP)]
+        if band != "auto":
+            args.append(bus_write(0, REG_BAND, BAND_MODES[band]))
+        args += list(bus)
         if dlog:
             args += ["+dlog=1", f"+dlogfile={base}.dsamples"]
         result = subprocess.run(args, capture_output=True, text=True)
@@ -133,13 +145,14 @@ class Runner:
         if not reads or reads[0][1:] != (REG_LOOP, loop):
             raise ModelError(f"model run {name}: loop register did not read back {loop:#x} "
                              f"(register map of the logic changed?)")
-        data = np.loadtxt(base + ".log", ndmin=2) if os.path.getsize(base + ".log") else np.zeros((0, 20))
+        data = np.loadtxt(base + ".log", ndmin=2) if os.path.getsize(base + ".log") else np.zeros((0, len(COLUMNS)))
         if data.shape[0] == 0:
             raise ModelError(f"model run {name} logged nothing (see {base}.out)")
         log = {c: data[:, i] for i, c in enumerate(COLUMNS)}
         if dlog:
             log["dsamples"] = np.loadtxt(base + ".dsamples", ndmin=2)
         log["reads"] = reads
+        log["end_band"] = int(end_band(result.stdout))
         log["host_writes"] = [line.split()[1:] for line in result.stdout.splitlines()
                               if line.startswith("host_loop")]
         log["host_search"] = [line.split()[1:] for line in result.stdout.splitlines()
@@ -156,6 +169,13 @@ class Runner:
             return [f.result() for f in futures]
 
 
+def end_band(text):
+    for line in text.splitlines():
+        if line.startswith("end_band"):
+            return int(line.split()[1])
+    raise ModelError("model printed no end_band")
+
+
 def bus_write(ui, addr, data, relative=False, from_lock=False):
     return f"+apb{'l' if from_lock else 't' if relative else ''}={ui}:{addr:x}:{data:x}"
 
@@ -164,9 +184,11 @@ def bus_read(ui, addr, relative=False, from_lock=False):
     return f"+apbr{'l' if from_lock else 't' if relative else ''}={ui}:{addr:x}"
 
 
-def cold_starts(runner, p, rate, hold):
-    """Cold starts whose rates cover one code step about rate, PRBS7 and PRBS31, varied phases and seeds."""
-    step = params.step_pct(p, params.nearest_code(p, rate / 2))
+def cold_starts(runner, p, rate, hold, band="auto"):
+    """Cold starts whose rates cover one code step about rate, PRBS7 and PRBS31, varied phases and
+    seeds; each log's end_band (and band column) tells the band it ended in."""
+    target = params.expected_band(p["f_code"], rate, band)
+    step = params.step_pct(p, params.code_for_rate(p["f_code"], rate, target))
     jobs, rates = [], []
     for j in range(COLD_STARTS):
         r = rate * (1 + (j - (COLD_STARTS - 1) / 2) / COLD_STARTS * step)
@@ -179,17 +201,17 @@ def cold_starts(runner, p, rate, hold):
             plus["stop_lock_ui"] = LOCK_WINDOW_UI + 2048
         else:
             plus["stop_track_ui"] = 4096
-        jobs.append((f"start{j}_{'hold' if hold else 'track'}", plus, bus))
+        jobs.append((f"start{j}_{'hold' if hold else 'track'}", plus, bus, False, band))
     return rates, runner.many(jobs)
 
 
-def lane_eye(runner, p, rate, code):
+def lane_eye(runner, p, rate, code, band=params.UPPER):
     """Eye at the lane's conditions: code fixed, DSM off, icode 64, pstep 0, aligned, no RJ."""
     nbits = LANE_SETTLE_BITS + LANE_CHECK_BITS + 8
     plus = {"rate": rate, "poly": 7, "seed": 1, "rj": 0.0, "force": 1, "fcode": code,
             "icode": 64, "pstep": 0, "pd_en": 1, "acq_en": 0, "phase": 0.5,
             "max_ui": nbits}
-    log = runner.run("lane_eye", plus, dlog=True)
+    log = runner.run("lane_eye", plus, dlog=True, band="lower" if band == params.LOWER else "auto")
     samples = log["dsamples"]
     times = np.concatenate([samples[:, 0], samples[:, 3]])
     volts = np.concatenate([samples[:, 1], samples[:, 4]])
@@ -206,15 +228,21 @@ def prbs7_bits(n, seed=0x7F):
     return out
 
 
-def mode_model(runner, p, rate, trace):
+def majority_band(logs):
+    bands = [log["end_band"] for log in logs]
+    return int(2 * sum(bands) > len(bands))
+
+
+def mode_model(runner, p, rate, trace, band="auto"):
     figures = {}
-    rates, hold_logs = cold_starts(runner, p, rate, hold=True)
+    rates, hold_logs = cold_starts(runner, p, rate, hold=True, band=band)
     errors, fails = [], 0
     for r, log in zip(rates, hold_logs):
         e = measure.freq_error_ppm(log, r, LOCK_WINDOW_UI)
         errors.append(e)
         fails += e >= measure.FAILED
-    rates_t, track_logs = cold_starts(runner, p, rate, hold=False)
+    rates_t, track_logs = cold_starts(runner, p, rate, hold=False, band=band)
+    ended = majority_band(track_logs)
     harmonic = sum(measure.harmonic(a, r) or measure.harmonic(b, r)
                    for a, b, r in zip(hold_logs, track_logs, rates))
     lock = [measure.lock_ui(log, r) for log, r in zip(track_logs, rates_t)]
@@ -231,7 +259,7 @@ def mode_model(runner, p, rate, trace):
         plus = {"rate": rate, "seed": 5, "poly": 7, "rj": RJ_UI, "sj": SJ_UI, "sj_hz": f,
                 "relative": 1, "sj_delay": SETTLE_UI, "max_ui": HORIZON_UI,
                 "stop_track_ui": SETTLE_UI + span_ui + 64}
-        jobs.append((f"jtf{k}", plus, ()))
+        jobs.append((f"jtf{k}", plus, (), False, band))
     gains_all = [measure.jtf_gain(log, rate, f, SETTLE_UI) for f, log in zip(every, runner.many(jobs))]
     gains = gains_all[len(low):]
     figures["freq_err_ppm"] = measure.worst(errors)
@@ -240,9 +268,12 @@ def mode_model(runner, p, rate, trace):
     figures["jtf_bw_ratio"] = measure.bandwidth_ratio(tones, gains, rate)
     figures["jtf_peak_db"] = measure.peak_db(gains_all)
     figures["lock_ui"] = measure.worst(lock)
-    figures["eye_mvppd"] = lane_eye(runner, p, rate, params.nearest_code(p, rate / 2))
+    figures["eye_mvppd"] = lane_eye(runner, p, rate, params.code_for_rate(p["f_code"], rate, ended),
+                                    ended)
+    figures["band"] = ended
     for j, (r, e) in enumerate(zip(rates, errors)):
-        print(f"# start {j}: rate {r / 1e9:.5f} Gb/s, error {e:.0f} ppm, lock {lock[j]:.0f} UI")
+        print(f"# start {j}: rate {r / 1e9:.5f} Gb/s, error {e:.0f} ppm, lock {lock[j]:.0f} UI, "
+              f"band {track_logs[j]['end_band']}")
     for f, g in zip(every, gains_all):
         print(f"# tone {f / rate * 1000:.3f} x rate/1000: |H| = {g if g is not None else float('nan'):.4f}")
     if trace:
@@ -250,10 +281,12 @@ def mode_model(runner, p, rate, trace):
     return figures
 
 
-def mode_lane(runner, p, rate):
+def mode_lane(runner, p, rate, band="auto"):
+    """locked_freq_hz is the ring's own frequency, so lane_code is the code for rate/2 in the upper
+    band and for rate in the lower."""
     plus = {"rate": rate, "seed": 3, "poly": 7, "rj": RJ_UI, "max_ui": HORIZON_UI,
             "stop_track_ui": LOCK_WINDOW_UI + 1024}
-    log = runner.run("lane_lock", plus)
+    log = runner.run("lane_lock", plus, band=band)
     window = measure.tracking_window(log, rate, LOCK_WINDOW_UI)
     if window is None:
         raise ModelError("lane: the model never tracked for the window at this rate")
@@ -267,9 +300,10 @@ def mode_lane(runner, p, rate):
     code = params.nearest_code(p, locked)
     up, down = params.recentre_weights(p)
     weight = up[fcode] if icode >= 64 else down[fcode]
+    ended = log["end_band"]
     return {"locked_freq_hz": locked, "fcode_frozen": fcode,
-            "frac_codes": (icode - 64) / weight, "lane_code": code,
-            "eye_mvppd": lane_eye(runner, p, rate, code)}
+            "frac_codes": (icode - 64) / weight, "lane_code": code, "band": ended,
+            "eye_mvppd": lane_eye(runner, p, rate, code, ended)}
 
 
 def plot_trace(log, rate, path):
@@ -291,7 +325,8 @@ def plot_trace(log, rate, path):
     axes[3].step(ui, log["pstep"], lw=0.8, where="post")
     axes[3].set_ylabel("pstep")
     axes[3].set_xlabel("UI")
-    axes[0].set_title(f"training trace, {rate / 1e9:g} Gb/s")
+    axes[0].set_title(f"training trace, {rate / 1e9:g} Gb/s, "
+                      f"{'lower' if log['end_band'] else 'upper'} band")
     fig.tight_layout()
     fig.savefig(path, dpi=90)
 
@@ -316,10 +351,14 @@ def main():
     ap.add_argument("--trace")
     ap.add_argument("--logic", default=os.path.join(ROOT, "rtl", "wk_logic.sv"))
     ap.add_argument("--ki", type=int, default=KI_RESET, help="integral shift written at start")
+    ap.add_argument("--band", choices=tuple(BAND_MODES), default="auto",
+                    help="band mode written to BAND at start")
     ap.add_argument("--keep-logs", action="store_true", help="keep each run's word log")
     args = ap.parse_args()
     if args.trace and (args.mode != "model" or args.logic_cases):
         ap.error("--trace goes with --mode model")
+    if args.band != "auto" and args.logic_cases:
+        ap.error("--band goes with --mode model or lane")
     try:
         p = params.load(args.params)
         work = os.path.join(ROOT, "build", "model", f"run_{os.getpid()}_{int(time.time())}")
@@ -335,9 +374,9 @@ def main():
             print(f"checks = {checks}")
             return 0
         if args.mode == "lane":
-            figures = mode_lane(runner, p, args.rate)
+            figures = mode_lane(runner, p, args.rate, args.band)
         else:
-            figures = mode_model(runner, p, args.rate, args.trace)
+            figures = mode_model(runner, p, args.rate, args.trace, args.band)
     except (params.ParamsError, ModelError, measure.MeasureError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1

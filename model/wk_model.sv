@@ -1,4 +1,5 @@
-// One rising edge of tick is one ring period: every sample instant follows the ring's own phase.
+// One rising edge of tick is one period of the samplers' clock: a ring period in the upper band,
+// two in the lower. Every sample instant follows the ring's own phase.
 
 module wk_model (
   input  logic        tick,
@@ -9,7 +10,8 @@ module wk_model (
   output logic        pready, pslverr,
   output real         t_now_ui,
   output logic [2:0]  state,
-  output logic        freq_lock, tracking
+  output logic        freq_lock, tracking,
+  output logic        band
 );
 
   // corner parameters
@@ -32,12 +34,12 @@ module wk_model (
   real sj_delay_ui, t_sj0;
   int  relative, track_seen;
   int  poly, seed;
-  int  force_on, force_fcode, force_icode, force_pstep, force_pd_en, force_acq_en;
+  int  force_on, force_fcode, force_icode, force_pstep, force_pd_en, force_acq_en, force_band;
   int  dsample_log;
   int  log_fd, dlog_fd;
 
   // ring state
-  real t_period;        // start of the current ring period (D0 instant)
+  real t_period;        // start of the current sampling period (D0 instant)
   real period_s;
   real lnf_dac, icode_dac;
   longint n_period;
@@ -68,7 +70,7 @@ module wk_model (
   logic [2:0]  pstep;
   logic        pd_en, cfd_en, cfd_clr, acq_en, wck;
   logic [15:0] rx_data;
-  logic        no_data, over_range, under_range, ff_up, ff_dn;
+  logic        no_data, over_range, under_range, band_logic, ff_up, ff_dn;
   int          ffu_count, ffd_count;
   logic        wck_q;
 
@@ -76,9 +78,11 @@ module wk_model (
     .wclk, .rst_n, .dout, .eout, .xout, .fc_up,
     .fcode, .icode, .pstep, .pd_en, .cfd_en, .cfd_clr, .acq_en,
     .wck, .rx_data, .state, .freq_lock, .tracking, .no_data, .over_range, .under_range,
-    .ff_up, .ff_dn,
+    .band(band_logic), .ff_up, .ff_dn,
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr
   );
+
+  assign band = (force_on != 0) ? force_band != 0 : band_logic;
 
   // uniform (0,1) and gaussian from xorshift64*, one stream each for data, samplers and ring
   localparam int DATA = 0, NOISE = 1, RING = 2;
@@ -296,6 +300,7 @@ module wk_model (
     force_pstep = plus_int("pstep", 0);
     force_pd_en = plus_int("pd_en", 1);
     force_acq_en = plus_int("acq_en", 0);
+    force_band = plus_int("fband", 0);
     dsample_log = plus_int("dlog", 0);
     if (!$value$plusargs("log=%s", lpath)) lpath = "model.log";
     log_fd = $fopen(lpath, "w");
@@ -327,7 +332,7 @@ module wk_model (
 
     lnf_dac = $ln(f_code[force_on != 0 ? force_fcode : 0]);
     icode_dac = (force_on != 0) ? real'(force_icode) : 64.0;
-    period_s = 1.0 / f_code[0];
+    period_s = ((force_on != 0 && force_band != 0) ? 2.0 : 1.0) / f_code[0];
     t_period = t50 + start_phase / rate0;
     n_period = 0;
     el_a = 0; el_b = 0; el_b_prev = 0;
@@ -339,10 +344,10 @@ module wk_model (
     t_now_ui = 0.0;
   end
 
-  // one ring period a tick
+  // one sampling period a tick
   always @(posedge tick) begin : period
-    int   code, ps, pd, acq, slot, x;
-    real  lnf, a_dac, ic, t0, tw;
+    int   code, ps, pd, acq, slot, x, divide;
+    real  lnf, a_dac, ic, t0, tw, half1, half2;
 
     // schedules of the relative cases start at the first tracking instant
     if (tracking && track_seen == 0) begin
@@ -361,6 +366,7 @@ module wk_model (
     ps   = (force_on != 0) ? force_pstep : int'(pstep);
     pd   = (force_on != 0) ? force_pd_en : int'(pd_en);
     acq  = (force_on != 0) ? force_acq_en : int'(acq_en);
+    divide = band ? 2 : 1;
     if (ps > 4) ps = 4;
 
     // data up to two periods ahead, then D0 of this period
@@ -372,7 +378,8 @@ module wk_model (
     el_b_prev = el_b;
     el_b = pd_pair(d1_prev, e1_prev, d0);
 
-    // ring: DAC filters, integral and proportional paths, drift
+    // ring: DAC filters, integral and proportional paths, drift; the lower band's samplers take
+    // the ring divided by two, so a period spans two ring periods, each with its own jitter
     a_dac = 1.0 - $exp(-period_s / tau_dac);
     lnf_dac = lnf_dac + a_dac * ($ln(f_code[code]) - lnf_dac);
     icode_dac = icode_dac + a_dac * (ic - icode_dac);
@@ -380,25 +387,32 @@ module wk_model (
         + df_dvdd * (vdd_at(t0) - vdd_ref) + df_dtemp * (temp_at(t0) - temp_ref);
     if (pd != 0)
       lnf = lnf + 0.5 * kp_code[code][ps] * (real'(el_a) + 0.5 * real'(el_b_prev + el_b));
-    period_s = 1.0 / $exp(lnf) + ring_jitter_s * gauss(RING);
+    half1 = 1.0 / $exp(lnf) + ring_jitter_s * gauss(RING);
+    if (divide == 2) begin
+      half2 = 1.0 / $exp(lnf) + ring_jitter_s * gauss(RING);
+    end else begin
+      half1 = 0.5 * half1;
+      half2 = half1;
+    end
+    period_s = half1 + half2;
 
     // the other five samples of the period
-    x0 = acq != 0 ? sample(t0 + x45_ui * 0.5 * period_s, 4) : x0;
-    e0 = sample(t0 + 0.25 * period_s, 1);
-    d1 = sample(t0 + 0.5 * period_s, 2);
-    v_d1 = v_in(t0 + 0.5 * period_s);
-    x1 = acq != 0 ? sample(t0 + (0.5 + x225_ui * 0.5) * period_s, 5) : x1;
-    e1 = sample(t0 + 0.75 * period_s, 3);
+    x0 = acq != 0 ? sample(t0 + x45_ui * half1, 4) : x0;
+    e0 = sample(t0 + 0.5 * half1, 1);
+    d1 = sample(t0 + half1, 2);
+    v_d1 = v_in(t0 + half1);
+    x1 = acq != 0 ? sample(t0 + half1 + x225_ui * half2, 5) : x1;
+    e1 = sample(t0 + half1 + 0.5 * half2, 3);
     el_a = pd_pair(d0, e0, d1);
     d1_prev = d1;
     e1_prev = e1;
 
     if (dsample_log != 0) begin
       $fwrite(dlog_fd, "%.6e %.6e %d %.6e %.6e %d\n",
-              t0, v_d0, d0, t0 + 0.5 * period_s, v_d1, d1);
+              t0, v_d0, d0, t0 + half1, v_d1, d1);
     end
 
-    // coarse detector: windows of CKx/2 on even periods, one ring period long less its shortfall
+    // coarse detector: windows of CKx/2 on even periods, one sampling period long less its shortfall
     if (cfd_clr) fc_flag = 0;
     else if (cfd_en && n_period[0] == 1'b0) begin
       for (x = 0; x < 4; x++) begin
@@ -432,10 +446,10 @@ module wk_model (
     if (wck && !wck_q) begin
       if (ff_up) ffu_count = ffu_count + 1;
       if (ff_dn) ffd_count = ffd_count + 1;
-      $fwrite(log_fd, "%.9e %0d %.6f %.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f %.4f %0d\n",
+      $fwrite(log_fd, "%.9e %0d %.6f %.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f %.4f %0d %0d\n",
               t0, n_period, (t0 - t50) * rate_at(t0) - 2.0 * real'(n_period), sj_at(t0 - t50),
               state, fcode, icode, pstep, freq_lock, tracking, no_data, over_range, under_range,
-              ffu_count, ffd_count, pd_en, acq_en, $exp(lnf), vdd_at(t0), fc_up);
+              ffu_count, ffd_count, pd_en, acq_en, $exp(lnf), vdd_at(t0), fc_up, divide - 1);
     end
 
     n_period = n_period + 1;

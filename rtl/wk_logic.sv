@@ -22,6 +22,7 @@ module wk_logic
   output logic        no_data,
   output logic        over_range,
   output logic        under_range,
+  output logic        band,
   output logic        ff_up,
   output logic        ff_dn,
   input  logic        pclk,
@@ -36,9 +37,9 @@ module wk_logic
   output logic        pslverr
 );
 
-  localparam int CTRL_W   = 33;
-  localparam int STATUS_W = 59;
-  localparam logic [CTRL_W-1:0] CTRL_INIT = {1'b0, 1'b0, 1'b0, 1'b0, 7'd24, 7'd24, 3'd1, 12'd0};
+  localparam int CTRL_W   = 35;
+  localparam int STATUS_W = 60;
+  localparam logic [CTRL_W-1:0] CTRL_INIT = {1'b0, 1'b0, 1'b0, 1'b0, 7'd24, 7'd24, 3'd1, 2'd0, 12'd0};
 
   // resets and word clock
   logic rst_wclk_n, rst_wck_n, rst_pclk_n, power_on_pclk_n;
@@ -80,20 +81,22 @@ module wk_logic
   logic        hold_fll_p, prbs_en_p, prbs31_p, prbs_loop_p;
   logic [6:0]  k_fi_p, k_fi_down_p;
   logic [2:0]  ki_p;
+  logic [1:0]  band_mode_p;
   logic [1:0]  restart_p, inject_p, prbs_clear_p, clear_over_p, clear_under_p, clear_no_data_p;
 
   logic        hold_fll, prbs_en, prbs31, prbs_loop;
   logic [6:0]  k_fi, k_fi_down;
   logic [2:0]  ki;
+  logic [1:0]  band_mode;
   logic [11:0] counts, counts_seen;
   logic [5:0]  command;
 
   wk_cdc_bus #(.W(CTRL_W), .INIT(CTRL_INIT)) control_bus (
     .src_clk(pclk), .src_rst_n(power_on_pclk_n),
-    .src_data({hold_fll_p, prbs_en_p, prbs31_p, prbs_loop_p, k_fi_p, k_fi_down_p, ki_p,
+    .src_data({hold_fll_p, prbs_en_p, prbs31_p, prbs_loop_p, k_fi_p, k_fi_down_p, ki_p, band_mode_p,
                restart_p, inject_p, prbs_clear_p, clear_over_p, clear_under_p, clear_no_data_p}),
     .dst_clk(wck), .dst_rst_n(rst_wck_n),
-    .dst_data({hold_fll, prbs_en, prbs31, prbs_loop, k_fi, k_fi_down, ki, counts})
+    .dst_data({hold_fll, prbs_en, prbs31, prbs_loop, k_fi, k_fi_down, ki, band_mode, counts})
   );
 
   always_ff @(posedge wck or negedge rst_wck_n)
@@ -135,11 +138,11 @@ module wk_logic
     .fine_up(fine_up), .fine_down(fine_down), .fine_lock(fine_lock), .fc_seen(|fc_sync),
     .hold_fll(hold_fll), .restart_request(command[5]),
     .clear_over(command[2]), .clear_under(command[1]), .clear_no_data(command[0]),
-    .k_fi(k_fi), .k_fi_down(k_fi_down), .ki(ki),
+    .k_fi(k_fi), .k_fi_down(k_fi_down), .ki(ki), .band_mode(band_mode),
     .fcode(fcode), .icode(icode), .pstep(pstep), .pd_en(pd_en), .cfd_en(cfd_en),
     .cfd_clr(cfd_clr), .acq_en(acq_en), .state(seq_state), .fine_run(fine_run),
     .freq_lock(freq_lock), .tracking(tracking), .no_data(no_data), .no_data_seen(no_data_seen),
-    .over_range(over_range), .under_range(under_range)
+    .over_range(over_range), .under_range(under_range), .band(band)
   );
 
   assign state = seq_state;
@@ -165,16 +168,16 @@ module wk_logic
   logic [2:0]  state_p, pstep_p;
   logic        freq_lock_p, tracking_p, no_data_p, prbs_locked_p;
   logic [6:0]  fcode_p, icode_p;
-  logic        over_range_p, under_range_p, no_data_seen_p;
+  logic        over_range_p, under_range_p, no_data_seen_p, band_p;
   logic [31:0] prbs_errors_p;
 
   wk_cdc_bus #(.W(STATUS_W)) status_bus (
     .src_clk(wck), .src_rst_n(rst_wck_n),
     .src_data({state, freq_lock, tracking, no_data, prbs_locked, pstep, fcode, icode,
-               over_range, under_range, no_data_seen, prbs_errors}),
+               over_range, under_range, no_data_seen, band, prbs_errors}),
     .dst_clk(pclk), .dst_rst_n(power_on_pclk_n),
     .dst_data({state_p, freq_lock_p, tracking_p, no_data_p, prbs_locked_p, pstep_p, fcode_p,
-               icode_p, over_range_p, under_range_p, no_data_seen_p, prbs_errors_p})
+               icode_p, over_range_p, under_range_p, no_data_seen_p, band_p, prbs_errors_p})
   );
 
   wk_regs registers (
@@ -182,14 +185,14 @@ module wk_logic
     .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .hold_fll(hold_fll_p), .prbs_en(prbs_en_p), .prbs31(prbs31_p), .prbs_loop(prbs_loop_p),
-    .k_fi(k_fi_p), .k_fi_down(k_fi_down_p), .ki(ki_p),
+    .k_fi(k_fi_p), .k_fi_down(k_fi_down_p), .ki(ki_p), .band_mode(band_mode_p),
     .restart_count(restart_p), .inject_count(inject_p),
     .prbs_clear_count(prbs_clear_p), .clear_over_count(clear_over_p),
     .clear_under_count(clear_under_p), .clear_no_data_count(clear_no_data_p),
     .state(state_p), .freq_lock(freq_lock_p), .tracking(tracking_p), .no_data(no_data_p),
     .prbs_locked(prbs_locked_p), .pstep(pstep_p), .fcode(fcode_p), .icode(icode_p),
     .over_range(over_range_p), .under_range(under_range_p), .no_data_seen(no_data_seen_p),
-    .prbs_errors(prbs_errors_p)
+    .band(band_p), .prbs_errors(prbs_errors_p)
   );
 
 endmodule

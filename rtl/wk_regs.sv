@@ -21,6 +21,7 @@ module wk_regs (
   output logic [6:0]  k_fi,
   output logic [6:0]  k_fi_down,
   output logic [2:0]  ki,
+  output logic [1:0]  band_mode,
   output logic [1:0]  restart_count,
   output logic [1:0]  inject_count,
   output logic [1:0]  prbs_clear_count,
@@ -40,6 +41,7 @@ module wk_regs (
   input  logic        over_range,
   input  logic        under_range,
   input  logic        no_data_seen,
+  input  logic        band,
   input  logic [31:0] prbs_errors
 );
 
@@ -49,13 +51,14 @@ module wk_regs (
   localparam logic [7:0] A_ERRORS  = 8'h0C;
   localparam logic [7:0] A_FLAGS   = 8'h10;
   localparam logic [7:0] A_STATUS  = 8'h14;
+  localparam logic [7:0] A_BAND    = 8'h18;
 
   logic access, write, known;
 
   assign access  = psel && penable;
   assign write   = access && pwrite;
   assign known   = paddr == A_CONTROL || paddr == A_LOOP || paddr == A_PRBS
-                   || paddr == A_ERRORS || paddr == A_FLAGS || paddr == A_STATUS;
+                   || paddr == A_ERRORS || paddr == A_FLAGS || paddr == A_STATUS || paddr == A_BAND;
   assign pready  = 1'b1;
   assign pslverr = access && !known;
 
@@ -68,6 +71,7 @@ module wk_regs (
       k_fi      <= 7'd24;
       k_fi_down <= 7'd24;
       ki        <= 3'd1;
+      band_mode <= 2'd0;
     end else if (write) begin
       case (paddr)
         A_CONTROL: hold_fll <= pwdata[0];
@@ -81,6 +85,7 @@ module wk_regs (
           prbs31    <= pwdata[1];
           prbs_loop <= pwdata[2];
         end
+        A_BAND: band_mode <= pwdata[1:0];
         default: ;
       endcase
     end
@@ -118,8 +123,9 @@ module wk_regs (
       A_PRBS:    prdata = {29'd0, prbs_loop, prbs31, prbs_en};
       A_ERRORS:  prdata = prbs_errors;
       A_FLAGS:   prdata = {29'd0, no_data_seen, under_range, over_range};
-      A_STATUS:  prdata = {1'b0, icode, 1'b0, fcode, 5'd0, pstep, 1'b0, prbs_locked, no_data,
+      A_STATUS:  prdata = {1'b0, icode, 1'b0, fcode, 5'd0, pstep, band, prbs_locked, no_data,
                            tracking, freq_lock, state};
+      A_BAND:    prdata = {30'd0, band_mode};
       default:   prdata = '0;
     endcase
 

@@ -23,6 +23,7 @@ module wk_sequencer
   input  logic [6:0]        k_fi,
   input  logic [6:0]        k_fi_down,
   input  logic [2:0]        ki,
+  input  logic [1:0]        band_mode,
 
   output logic [6:0]        fcode,
   output logic [6:0]        icode,
@@ -38,7 +39,8 @@ module wk_sequencer
   output logic              no_data,
   output logic              no_data_seen,
   output logic              over_range,
-  output logic              under_range
+  output logic              under_range,
+  output logic              band
 );
 
   localparam int DWELL_WORDS   = 32;
@@ -59,6 +61,8 @@ module wk_sequencer
   localparam int RAMP_WORDS    = 16;
   localparam logic [17:0] RECENTRE_HIGH = 18'd196608;
   localparam logic [17:0] RECENTRE_LOW  = 18'd65536;
+  localparam logic [1:0]  UPPER_ONLY    = 2'd1;
+  localparam logic [1:0]  LOWER_ONLY    = 2'd2;
 
   logic [17:0] acc, acc_i;
   logic        fll_held;
@@ -85,7 +89,7 @@ module wk_sequencer
 
   logic [9:0]  retest_timer;
   logic [8:0]  silent;
-  logic        restart_pending, restart_quiet;
+  logic        restart_pending, restart_quiet, restart_lower;
 
   logic        dsm_f_on;
 
@@ -107,6 +111,7 @@ module wk_sequencer
   // flags and steps of this word
   logic in_capture, dwell_end, at_zero, at_top, range_low, quiet_full, window_done;
   logic lost_lock, silent_now;
+  logic upper_only, lower_only, wrong_band;
   logic signed [19:0] fine_step, integral_step, ramp_step_f, ramp_step_i;
   logic signed [19:0] fine_step_q, step_i_q;
   logic               fine_up_q, fine_down_q;
@@ -132,6 +137,12 @@ module wk_sequencer
   assign window_done = monitor_timer == 10'(MONITOR_WORDS - 1);
   assign silent_now  = transitions == 5'd0 && silent >= 9'(SILENT_WORDS - 1);
 
+  // band: 0 upper (samplers on the ring), 1 lower (samplers on the ring divided by two)
+  assign upper_only = band_mode == UPPER_ONLY;
+  assign lower_only = band_mode == LOWER_ONLY;
+  assign wrong_band = (upper_only && band) || (lower_only && !band)
+                      || (state == ST_UNDER && !band && !upper_only);
+
   assign fine_step     = $signed({13'd0, fine_up, 4'd0}) - $signed({13'd0, fine_down, 4'd0});
   assign integral_step = ($signed({15'd0, late}) - $signed({15'd0, early})) <<< ki;
   assign ramp_step_f   = ramp_up ? 20'sd128 : -20'sd128;
@@ -142,13 +153,16 @@ module wk_sequencer
                      || (transitions != 0 && !isolated && no_single == 11'(MONITOR_WORDS - 1));
 
   always_ff @(posedge clk or negedge rst_n) begin : step
-    logic        restart, set_over, set_under, stepped;
+    logic        restart, set_over, set_under, stepped, pinned_low, pinned_high, to_lower;
     logic [17:0] stepped_acc;
 
     restart     = 1'b0;
     set_over    = 1'b0;
     set_under   = 1'b0;
     stepped     = 1'b0;
+    pinned_low  = 1'b0;
+    pinned_high = 1'b0;
+    to_lower    = 1'b0;
     stepped_acc = acc;
 
     if (!rst_n) begin
@@ -182,11 +196,14 @@ module wk_sequencer
       no_data_seen  <= 1'b0;
       over_range    <= 1'b0;
       under_range   <= 1'b0;
+      band          <= 1'b0;
       restart_pending <= 1'b0;
       restart_quiet   <= 1'b0;
+      restart_lower   <= 1'b0;
     end else begin
-      // no data holds the search at code 0
-      restart = restart_request || no_data || silent_now;
+      // no data holds the search at code 0. A band excluded by band_mode restarts the search,
+      // as does the upper band's under-range hold once the lower band is allowed.
+      restart = restart_request || no_data || silent_now || (wrong_band && !restart_pending);
 
       // loss of signal
       if (transitions != 0) begin
@@ -205,6 +222,7 @@ module wk_sequencer
           state <= ST_COARSE;
         else
           state <= ST_RESET;
+        band          <= restart_lower;
         acc           <= '0;
         acc_i         <= ACC_MID;
         fll_held      <= 1'b0;
@@ -262,15 +280,18 @@ module wk_sequencer
                 top_fc     <= top_fc + {6'd0, stepped};
               end
 
-              if (range_low) begin
-                // the ring at its lowest code is already above rate/2; there is no lower band
-                // to switch to yet, so the range test ends in the under-range hold
+              // range test at code 0: the lower band, or the hold once in it
+              if (range_low && !band && !upper_only) begin
+                to_lower = 1'b1;
+                restart  = 1'b1;
+              end else if (range_low) begin
                 set_under = 1'b1;
                 state        <= ST_UNDER;
                 retest_timer <= '0;
               end else if (at_top && top_dwells == 7'(TOP_DWELLS - 1)) begin
+                // above the lower band's reach the restart alone returns to the upper band
                 if (top_fc + {6'd0, stepped} > 7'(TOP_DWELLS / 2)) begin
-                  set_over = 1'b1;
+                  set_over = !band || lower_only;
                   restart  = 1'b1;
                 end else begin
                   state <= ST_FINE;
@@ -310,9 +331,12 @@ module wk_sequencer
                   state <= ST_PHASE;
                 end
               end else if (fine_timer == 14'(FINE_WORDS - 1)) begin
-                set_under = pushed_low && stepped_acc == 18'd0;
-                set_over  = pushed_high && stepped_acc == ACC_TOP;
-                restart   = 1'b1;
+                pinned_low  = pushed_low && stepped_acc == 18'd0;
+                pinned_high = pushed_high && stepped_acc == ACC_TOP;
+                to_lower    = pinned_low && !band && !upper_only;
+                set_under   = pinned_low && (band || upper_only);
+                set_over    = pinned_high && (!band || lower_only);
+                restart     = 1'b1;
               end
             end else if (!hold_fll) begin
               fll_held <= 1'b0;
@@ -370,6 +394,7 @@ module wk_sequencer
 
       restart_pending <= restart;
       restart_quiet   <= no_data || silent_now;
+      restart_lower   <= to_lower || lower_only;
 
       // sticky flags: set wins over a clear in the same word
       over_range   <= set_over || (over_range && !clear_over);

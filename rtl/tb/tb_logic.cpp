@@ -7,14 +7,15 @@
 #include "tb_common.h"
 
 enum { ST_RESET, ST_COARSE, ST_FINE, ST_PHASE, ST_TRACK, ST_UNDER };
-enum { A_CONTROL = 0x00, A_LOOP = 0x04, A_PRBS = 0x08, A_ERRORS = 0x0C, A_FLAGS = 0x10, A_STATUS = 0x14 };
+enum { A_CONTROL = 0x00, A_LOOP = 0x04, A_PRBS = 0x08, A_ERRORS = 0x0C, A_FLAGS = 0x10, A_STATUS = 0x14, A_BAND = 0x18 };
+enum { BAND_AUTO, BAND_UPPER, BAND_LOWER };
 
 struct Lane {
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vlogic> dut;
     DataSource data;
 
-    // ring: rate/2 units, time in UI of the data
+    // ring: rate/2 units, time in UI of the data; the lower band samples on the ring divided by two
     double r0;                      // ring / (rate/2) at code 0, icode 64
     double code_step = 0.011;
     double ki_lsb = 0.011 / 24;
@@ -68,9 +69,10 @@ struct Lane {
         bool clear = dut->cfd_clr || !dut->cfd_en;
         if (clear) fc = 0;
         double kp = dut->pd_en ? kp0 / (1 << dut->pstep) : 0.0;
+        double divide = dut->band ? 2.0 : 1.0;
         for (int i = 0; i < 8; i++) {
             double target = ring_target();
-            double ratio = ratio_filtered * (1 + prop[0] + prop[1]);
+            double ratio = ratio_filtered * (1 + prop[0] + prop[1]) / divide;
             double slot = 1.0 / ratio;
             ratio_filtered += (target - ratio_filtered) * (slot / tau_ui);
             ratio_sum += ratio;
@@ -100,8 +102,8 @@ struct Lane {
         dut->xout = x;
         int forced = cfd_mode == CFD_FORCED || (cfd_mode == CFD_BELOW_TOP && dut->fcode < 127);
         dut->fc_up = forced ? 0xF : (cfd_mode == CFD_MODEL ? fc : 0);
-        next_rise = now + 4.0 / ratio_filtered;
-        next_fall = now + 8.0 / ratio_filtered;
+        next_rise = now + 4.0 * divide / ratio_filtered;
+        next_fall = now + 8.0 * divide / ratio_filtered;
     }
 
     // one event of the scheduler: 0 pclk or falling wclk, 1 rising wclk, 2 rising wck
@@ -418,24 +420,31 @@ static void test_data_lost_while_tracking() {
 }
 
 static void test_under_range() {
-    // ring at code 0 30 % above rate/2: no fc_up at code 0
-    Lane lane(1.3);
+    // ring at code 0 2.6 x rate/2: no fc_up at code 0 in either band
+    Lane lane(2.6);
     // one restart and one under_range clear first, so the command counts are not at reset
     lane.run(20);
     lane.write(A_FLAGS, 0x2);
     lane.write(A_CONTROL, 0x2);
-    long flagged = lane.until(3000, [&] { return lane.dut->under_range; });
+    long lowered = -1;
+    long flagged = lane.until(3000, [&] { return lane.dut->under_range; }, [&] {
+        if (lane.dut->band && lowered < 0) lowered = lane.words;
+    });
     bool held = true;
-    lane.run(3000, [&] { if (lane.dut->state != ST_UNDER || lane.dut->fcode != 0) held = false; });
-    c.expect(flagged > 0 && flagged <= 16 + 8 * 32 + 40 && held, "under_range_at_code_0",
-             "under_range after %ld words, held at code 0 for 3000 words %d", flagged, held);
+    lane.run(3000, [&] {
+        if (lane.dut->state != ST_UNDER || lane.dut->fcode != 0 || !lane.dut->band) held = false;
+    });
+    c.expect(lowered > 0 && flagged > 0 && flagged <= 2 * (16 + 8 * 32) + 60 && held, "under_range_at_code_0",
+             "lower band at word %ld, under_range after %ld words, held at code 0 in the lower band for 3000 words %d",
+             lowered, flagged, held);
 
-    // the rate rises into range: start again within a re-test, flag kept (S9)
+    // the rate rises into the upper band: start again within a re-test, flag kept (S9)
     lane.r0 = r0_for(30.5);
     long restarted = lane.until(1100, [&] { return lane.dut->state != ST_UNDER; });
     long n = acquire(lane, 40000);
-    c.expect(restarted > 0 && n > 0 && lane.dut->under_range, "under_range_reacquire",
-             "left the hold after %ld words, tracking %ld later, flag kept %d", restarted, n, lane.dut->under_range);
+    c.expect(restarted > 0 && n > 0 && lane.dut->under_range && !lane.dut->band, "under_range_reacquire",
+             "left the hold after %ld words, tracking %ld later in band %d, flag kept %d", restarted, n,
+             lane.dut->band, lane.dut->under_range);
 
     // a bus reset alone leaves the loop and the sticky flag alone
     lane.dut->presetn = 0;
@@ -445,6 +454,54 @@ static void test_under_range() {
     lane.run(300, [&] { if (lane.dut->state != ST_TRACK || !lane.dut->under_range) stayed = false; });
     uint32_t flags = lane.read(A_FLAGS);
     c.expect(stayed && (flags & 2), "bus_reset_alone", "still tracking with under_range %d, FLAGS 0x%x", stayed, flags);
+}
+
+static void test_band() {
+    // ring at code 0 1.3 x rate/2: the lower band, tracking at code 39.4 with no flag
+    Lane lane(1.3, 31, 0.0, 17);
+    long n = acquire(lane, 40000);
+    long ratio_words = 4000;
+    lane.mean_ratio_reset();
+    lane.run(ratio_words);
+    double ratio = lane.mean_ratio_reset();
+    c.expect(n > 0 && lane.dut->band && !lane.dut->under_range && std::abs(lane.dut->fcode - 39) <= 2 &&
+             std::fabs(ratio - 1) < 1e-3, "band_lower_at_code_0",
+             "tracking %ld words from reset in band %d at fcode %d, under_range %d, mean sampling clock/(rate/2) - 1 = %.0f ppm",
+             n, lane.dut->band, lane.dut->fcode, lane.dut->under_range, (ratio - 1) * 1e6);
+
+    // lower band forced from reset: the upper band's range test is skipped
+    Lane forced(2 * r0_for(40.3), 7, 0.0, 19);
+    forced.write(A_BAND, BAND_LOWER);
+    bool upper_seen = false;
+    long m = acquire(forced, 40000, nullptr, nullptr);
+    forced.run(10, [&] { if (!forced.dut->band) upper_seen = true; });
+    uint32_t status = forced.read(A_STATUS);
+    c.expect(m > 0 && forced.dut->band && (status >> 7 & 1) && std::abs(forced.dut->fcode - 40) <= 1 &&
+             forced.read(A_BAND) == BAND_LOWER, "band_forced_lower",
+             "tracking after %ld words at fcode %d, band %d, STATUS band %u", m, forced.dut->fcode,
+             forced.dut->band, status >> 7 & 1);
+
+    // auto again: the lock is kept
+    forced.write(A_BAND, BAND_AUTO);
+    bool stayed = true;
+    forced.run(3000, [&] { if (forced.dut->state != ST_TRACK || !forced.dut->band) stayed = false; });
+    c.expect(stayed && !upper_seen, "band_auto_keeps_lock", "still tracking in the lower band %d", stayed);
+
+    // upper band forced: restart in it, under_range at code 0 and the hold (the ring at code 0
+    // is 1.29 x rate/2 there)
+    forced.write(A_BAND, BAND_UPPER);
+    long flagged = forced.until(1000, [&] { return forced.dut->under_range; });
+    bool held = true;
+    forced.run(2000, [&] { if (forced.dut->state != ST_UNDER || forced.dut->band) held = false; });
+    c.expect(flagged > 0 && held, "band_forced_upper_under_range",
+             "under_range %ld words after the write, held in the upper band for 2000 words %d", flagged, held);
+
+    // auto again from that hold: the lower band, flag kept
+    forced.write(A_BAND, BAND_AUTO);
+    long back = acquire(forced, 40000);
+    c.expect(back > 0 && forced.dut->band && forced.dut->under_range && std::abs(forced.dut->fcode - 40) <= 1,
+             "band_auto_from_upper_hold", "tracking %ld words after the write in band %d at fcode %d, flag kept %d",
+             back, forced.dut->band, forced.dut->fcode, forced.dut->under_range);
 }
 
 static void test_rate_halved() {
@@ -536,18 +593,23 @@ static void test_apb() {
     uint32_t prbs = lane.read(A_PRBS);
     uint32_t flags = lane.read(A_FLAGS);
     uint32_t errors = lane.read(A_ERRORS);
-    c.expect(control == 0 && loop == (24u | 1u << 8 | 24u << 16) && prbs == 0 && flags == 0 && errors == 0 && !error,
-             "apb_reset_values", "CONTROL 0x%x LOOP 0x%x PRBS 0x%x FLAGS 0x%x ERRORS 0x%x", control, loop, prbs, flags,
-             errors);
+    uint32_t band = lane.read(A_BAND);
+    c.expect(control == 0 && loop == (24u | 1u << 8 | 24u << 16) && prbs == 0 && flags == 0 && errors == 0 &&
+             band == 0 && !error,
+             "apb_reset_values", "CONTROL 0x%x LOOP 0x%x PRBS 0x%x FLAGS 0x%x ERRORS 0x%x BAND 0x%x", control, loop,
+             prbs, flags, errors, band);
     lane.write(A_LOOP, 24 | 5 << 8 | 27 << 16);
     lane.write(A_PRBS, 0x1f);
-    uint32_t loop_back = lane.read(A_LOOP), prbs_back = lane.read(A_PRBS);
+    lane.write(A_BAND, 0xf);
+    uint32_t loop_back = lane.read(A_LOOP), prbs_back = lane.read(A_PRBS), band_back = lane.read(A_BAND);
+    lane.write(A_BAND, BAND_AUTO);
     lane.write(A_PRBS, 0);
     lane.write(A_LOOP, 24 | 1 << 8 | 24 << 16);
     lane.write(A_CONTROL, 0x1);
     uint32_t control_back = lane.read(A_CONTROL);
-    c.expect(loop_back == (24u | 5u << 8 | 27u << 16) && prbs_back == 0x7 && control_back == 1, "apb_write_read",
-             "LOOP 0x%x PRBS 0x%x (commands read 0) CONTROL 0x%x", loop_back, prbs_back, control_back);
+    c.expect(loop_back == (24u | 5u << 8 | 27u << 16) && prbs_back == 0x7 && control_back == 1 && band_back == 3,
+             "apb_write_read", "LOOP 0x%x PRBS 0x%x (commands read 0) CONTROL 0x%x BAND 0x%x", loop_back, prbs_back,
+             control_back, band_back);
     lane.apb(false, 0x40, 0, &error);
     bool error_write = false;
     lane.apb(true, 0x44, 0xffffffff, &error_write);
@@ -557,8 +619,9 @@ static void test_apb() {
              error_write, ok_error);
     lane.run(300);
     uint32_t status = lane.read(A_STATUS);
-    c.expect((status & 7) == lane.dut->state && ((status >> 16) & 0x7f) == lane.dut->fcode, "apb_status",
-             "STATUS 0x%08x state %d fcode %d", status, lane.dut->state, lane.dut->fcode);
+    c.expect((status & 7) == lane.dut->state && ((status >> 16) & 0x7f) == lane.dut->fcode &&
+             ((status >> 7) & 1) == lane.dut->band, "apb_status",
+             "STATUS 0x%08x state %d fcode %d band %d", status, lane.dut->state, lane.dut->fcode, lane.dut->band);
 
     // hold_fll keeps the phase loop off after frequency lock
     long n = lane.until(60000, [&] { return lane.dut->freq_lock; });
@@ -586,6 +649,7 @@ int main(int argc, char **argv) {
     test_idle(DataSource::ONES, "ones");
     test_data_lost_while_tracking();
     test_under_range();
+    test_band();
     test_rate_halved();
     test_rate_step(1.25, 40.3);
     test_rate_step(0.85, 40.3);

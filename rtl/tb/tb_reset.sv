@@ -12,13 +12,13 @@ module tb_reset;
   logic [2:0]  pstep, state;
   logic        pd_en, cfd_en, cfd_clr, acq_en, wck;
   logic [15:0] rx_data;
-  logic        freq_lock, tracking, no_data, over_range, under_range, ff_up, ff_dn;
+  logic        freq_lock, tracking, no_data, over_range, under_range, band, ff_up, ff_dn;
   logic [31:0] prdata;
   logic        pready, pslverr;
 
   wk_logic dut (.*);
 
-  localparam int OUTPUTS = 23;
+  localparam int OUTPUTS = 24;
   localparam int WCLK_CYCLES = 800;
   function automatic string name_of(int i);
     case (i)
@@ -28,8 +28,8 @@ module tb_reset;
       9: return "state";       10: return "freq_lock";  11: return "tracking";
       12: return "no_data";    13: return "over_range"; 14: return "under_range";
       15: return "ff_up";      16: return "ff_dn";      17: return "prdata";
-      18: return "pready";     19: return "pslverr";    20: return "sequencer_started";
-      21: return "wck_toggles";
+      18: return "pready";     19: return "pslverr";    20: return "band";
+      21: return "sequencer_started";                  22: return "wck_toggles";
       default: return "cycles";
     endcase
   endfunction
@@ -53,7 +53,7 @@ module tb_reset;
     psel    = $random(seed);
     penable = $random(seed);
     pwrite  = $random(seed);
-    paddr   = {$random(seed)} % 8 < 6 ? 8'(4 * ({$random(seed)} % 6)) : 8'($random(seed));
+    paddr   = {$random(seed)} % 8 < 6 ? 8'(4 * ({$random(seed)} % 7)) : 8'($random(seed));
     pwdata  = $random(seed);
   endtask
 
@@ -85,7 +85,8 @@ module tb_reset;
     bad[17] = $isunknown(prdata);
     bad[18] = $isunknown(pready);
     bad[19] = $isunknown(pslverr);
-    for (int i = 0; i < 20; i++)
+    bad[20] = $isunknown(band);
+    for (int i = 0; i < 21; i++)
       if (bad[i])
         unknown[i]++;
     samples++;
@@ -117,16 +118,16 @@ module tb_reset;
     end
 
     // after release the word clock runs and the sequencer leaves its reset state
-    if (!left_reset) unknown[20]++;
-    if (wck_edges < WCLK_CYCLES / 2 - 4) unknown[21]++;
-    if (released_samples != WCLK_CYCLES) unknown[22]++;
+    if (!left_reset) unknown[21]++;
+    if (wck_edges < WCLK_CYCLES / 2 - 4) unknown[22]++;
+    if (released_samples != WCLK_CYCLES) unknown[23]++;
 
     begin
       int failures;
       failures = 0;
       for (int i = 0; i < OUTPUTS; i++) begin
         if (unknown[i] != 0) failures++;
-        if (i < 20)
+        if (i < 21)
           $display("%s reset_%s unknown in %0d of %0d samples", unknown[i] ? "FAIL" : "PASS",
                    name_of(i), unknown[i], samples);
         else

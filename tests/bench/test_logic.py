@@ -60,8 +60,9 @@ CASES = [
     "PASS S5/step_0g8_1g0 at rate/2, no harmonic lock",
     "FAIL S3/drift_temp no phase slip (phase p-p 0.612 UI against 0.5 UI)",
     "FAIL S3/drift_both no bit error (prbs errors 288)",
-    "PASS S4/under_0p4_floor under_range set",
-    "FAIL S7/under_0g25 no lock declared at the end",
+    "PASS S4/under_0p4_lower_floor under_range set",
+    "FAIL S7/lower_0g25 tracking in band 1",
+    "FAIL S6/forced_lower_0g5 at rate/2, ring at the rate",
     "PASS S9/under_then_1g25 tracking at 1.25 Gb/s",
     "PASS R6/above_reach never tracking",
     "PASS R10/idle_zeros no_data set",
@@ -79,6 +80,8 @@ UNITS = [
     ("logic", "FAIL idle_ones_no_data no_data 0"),
     ("logic", "FAIL over_range_sticky flag cleared by the restart"),
     ("logic", "PASS recentre_weights icode -20.1 +28.0"),
+    ("logic", "FAIL band_forced_upper_under_range under_range -1 words after the write"),
+    ("logic", "PASS under_range_at_code_0 lower band at word 314"),
 ]
 
 EXPECTED = {
@@ -86,7 +89,7 @@ EXPECTED = {
     "halving_failures": 2,
     "rate_step_failures": 0,
     "drift_failures": 2,
-    "below_floor_failures": 1,
+    "below_floor_failures": 3,
     "underrange_release_failures": 0,
     "monitor_failures": 0,
     "overrange_failures": 1,

@@ -40,6 +40,30 @@ def test_ring_follows_table_and_integral_dac(model):
     assert free_running(runner, 50, 48) == pytest.approx(p["f_code"][50] * np.exp(-16 * ki), rel=1e-6)
 
 
+@pytest.mark.parametrize("band, divide", [("auto", 1), ("lower", 2)])
+def test_lower_band_samples_on_the_ring_divided_by_two(model, band, divide):
+    p, runner = model
+    plus = {"rate": 0.5e9, "rj": 0.0, "force": 1, "fcode": 50, "icode": 64, "pd_en": 0,
+            "max_ui": 20000}
+    log = runner.run(f"divided_{band}", plus, band=band)
+    sampling = (log["period"][-1] - log["period"][2]) / (log["t"][-1] - log["t"][2])
+    assert sampling == pytest.approx(p["f_code"][50] / divide, rel=1e-6)
+    assert log["end_band"] == divide - 1
+    assert np.all(log["band"] == divide - 1)
+
+
+def test_band_is_written_and_read_back(model):
+    p, runner = model
+    plus = {"rate": 0.25e9, "seed": 4, "poly": 7, "rj": 0.05, "max_ui": 30000}
+    log = runner.run("band_lower", plus, [run.bus_read(20000, run.REG_BAND),
+                                          run.bus_read(20010, run.REG_STATUS)], band="lower")
+    assert log["reads"][-2][1:] == (run.REG_BAND, run.BAND_MODES["lower"])
+    assert log["reads"][-1][2] & run.BIT_STATUS_BAND
+    assert log["end_band"] == 1
+    with pytest.raises(run.ModelError):
+        runner.run("band_bad", plus, band="middle")
+
+
 def test_sampler_voltage_is_step_superposition(model):
     p, runner = model
     rate = 1.25e9

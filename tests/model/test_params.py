@@ -70,3 +70,22 @@ def test_recentre_weights_follow_the_code_steps():
         assert down[c + 1] * ki[c + 1] == pytest.approx(ln_f[c + 1] - ln_f[c], rel=1e-9)
     assert up[110] == pytest.approx(22.0, abs=0.1) and up[111] == pytest.approx(25.4, abs=0.1)
     assert down[0] == up[0] and up[127] == down[127]
+
+
+def test_band_targets_and_codes():
+    p = params.load(STAND_IN)
+    assert params.ring_target(1.0e9, params.UPPER) == 0.5e9
+    assert params.ring_target(0.25e9, params.LOWER) == 0.25e9
+    for rate in (0.25e9, 0.5e9):
+        upper = params.code_for_rate(p["f_code"], 2 * rate, params.UPPER)
+        lower = params.code_for_rate(p["f_code"], rate, params.LOWER)
+        assert upper == lower == params.nearest_code(p, rate)
+
+
+def test_expected_band():
+    p = params.load(STAND_IN)
+    floor = 2 * p["f_code"][0]
+    assert params.expected_band(p["f_code"], 1.01 * floor) == params.UPPER
+    assert params.expected_band(p["f_code"], 0.99 * floor) == params.LOWER
+    assert params.expected_band(p["f_code"], 0.5e9, "lower") == params.LOWER
+    assert params.expected_band(p["f_code"], 0.2e9, "upper") == params.UPPER

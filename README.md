@@ -19,8 +19,8 @@ drawn ring core inside. The logic (rtl/) trains the lane from power-on: coarse s
 search, frequency lock, the phase loop with its four halvings, re-centring and loss of lock. The
 model (model/) runs the lane and the channel with the real logic inside, on block figures that
 the same bench simulates at the same corner, and the transistor lane takes its frequency code
-from it. The logic's flow, the rate sweep, the lower band, the fourth planted fault and the
-datasheet are not built yet; signoff/pending lists each of them and every unmet figure.
+from it. The logic and the model carry the lower band; the macro's divider and band select for it, the
+logic's flow, the rate sweep, the fourth planted fault and the datasheet are not built yet; signoff/pending lists each of them and every unmet figure.
 
 ```
  CML driver (bench) -> channel (RLGC, 4 dB @ 625 MHz) -> pads 200 fF/side

@@ -385,6 +385,21 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   weights of the two rules agree. tests/model checks the search's word at 0.50264 Gb/s (rate/2
   midway in the step 23 -> 24).
 
+- **A forced run took its band from the logic.** The first lower-band model connected the
+  logic's `band` straight to the samplers' clock, so a run with the codes forced (the eye, the
+  free-running tests) still followed the logic's own search. At 0.5 Gb/s with code 50 forced,
+  the logic's range test saw no `fc_up` and moved to the lower band, and a run meant for the
+  upper band ended in the lower (tests/model, the divided-clock test). Fix: a forced run takes
+  its band from `+fband` like its codes, and the model's `band` output and log column give the
+  band the samplers actually used.
+
+- **`make model RATE=0.5G` ended in the lower band.** Outside sign-off the blocks are measured
+  on the schematic ring core, without the drawn ring core's extracted parasitics, and its table
+  ran from 325.5 to 1226.6 MHz at tt against 188.6 to 714.6 MHz with
+  the extraction. 0.5 Gb/s then lies below the upper band's floor, so the logic rightly took
+  the lower band (497 ppm). Not fixed: the target should measure with the extracted ring core,
+  as sign-off does (pending); the training trace was left at the previous revision's.
+
 ## Acquisition clocks and samplers (xschem/wk_pi.sch, the third demux stream)
 
 - **A passive interpolator could not hold CK45 within 0.25 ± 0.06 UI over the corners.** The first

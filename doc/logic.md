@@ -1,16 +1,17 @@
 # Logic (rtl/)
 
 The logic is synthesisable SystemVerilog, one module a file, with `wk_logic` at the top. It runs
-on three clocks: `wclk` from the demux (ring/4), the word clock `wck` = wclk/2 made by the
-gearbox, and the host's `pclk`. Everything from the gearbox on runs on `wck`, one 16-bit word
-(16 UI) a cycle.
+on three clocks: `wclk` from the demux (the samplers' clock/4, which is ring/4 in the upper band
+and ring/8 in the lower), the word clock `wck` = wclk/2 made by the gearbox, and the host's
+`pclk`. Everything from the gearbox on runs on `wck`, one 16-bit word (16 UI) a cycle in either
+band.
 
 | Module | Clock | Function |
 |---|---|---|
 | wk_gearbox | wclk | wck divider, 8:16 gearbox for the data, edge and acquisition samples |
 | wk_word_stats | wck | per word: data transitions, '0101' patterns, isolated bits, D-X transitions, early and late counts |
 | wk_fine_det | wck | rotational fine frequency detector and its lock rule |
-| wk_sequencer | wck | coarse search, range tests, fine loop, phase loop, integral path, re-centring, loss of lock, sticky flags |
+| wk_sequencer | wck | band, coarse search, range tests, fine loop, phase loop, integral path, re-centring, loss of lock, sticky flags |
 | wk_dsm | wck | first-order delta-sigma modulator, output clamped to 0..127 |
 | wk_prbs_gen, wk_prbs_check | wck | PRBS7/PRBS31 generator and self-synchronising checker with its error count |
 | wk_regs | pclk | APB registers |
@@ -40,7 +41,7 @@ in the handshakes are the only paths between the groups.
 | 2 fine | coarse lock | acq_en; fcode from the DSM | frequency lock, time-out |
 | 3 phase | frequency lock | acq_en, pd_en, pstep 0..4 | 5 x 1024 words |
 | 4 tracking | after pstep 4 | acq_en, pd_en, pstep 4 | loss of lock |
-| 5 under-range hold | range test at code 0 | fcode 0; cfd_en for 32 words every 1024 | fc_up in a re-test |
+| 5 under-range hold | range test at code 0 in the lower band, or in the upper band held by BAND | fcode 0; cfd_en for 32 words every 1024 | fc_up in a re-test; in the upper band, BAND allowing the lower band |
 
 Coarse search. The frequency accumulator starts at 0. In each 32-word dwell, `fc_up` (two-flop
 synchronised) is taken in words 8..31; the detector's sticky flags hold any event after
@@ -49,19 +50,47 @@ Coarse lock needs eight dwells (256 words) in a row without `fc_up` and at least
 patterns in them; with fewer patterns the window starts again.
 
 Range tests. At code 0, eight dwells without `fc_up` while at least 256 data transitions arrive
-mean that the ring at its lowest code already runs faster than rate/2: coarse lock is never
-declared at code 0, `under_range` is set and the sequencer holds in state 5. The lower band
-does not exist yet, so the test ends in the hold; its band switch belongs at the same point of
-`wk_sequencer`, ahead of the flag. In the hold a 32-word dwell runs every 1024 words, and a
-dwell with `fc_up` restarts the search with the flag kept. At code 127, 64 dwells (2048 words)
-are counted: `fc_up` in more than 32 of them sets `over_range` and restarts from code 0,
+mean that the samplers' clock at the lowest code already runs faster than rate/2, so coarse
+lock is never declared at code 0. In the upper band the sequencer then moves to the lower band
+and searches again from code 0; in the lower band it sets `under_range` and holds in state 5
+(Bands, below). In the hold a 32-word dwell runs every 1024 words, and a dwell with `fc_up`
+restarts the search with the flag kept. At code 127, 64 dwells (2048 words) are counted: `fc_up`
+in more than 32 of them restarts the search (with `over_range` set in the upper band),
 otherwise the fine loop takes over (or earlier, by the ordinary coarse lock).
 
 Fine loop. Each fine move steps the accumulator by ±2^4 (1/128 of a code) and `fcode` comes
 from the DSM on acc[17:11] with acc[10:4] as its input. The accumulators saturate at 0 and
 127·2^11 and never wrap. Frequency lock is declared by the detector's rule below. Without lock
-within 16384 words the sequencer restarts; if the accumulator sat at 0 under down moves (or at
-the top under up moves) until then, `under_range` (or `over_range`) is set as well.
+within 16384 words the sequencer restarts. If the accumulator sat at 0 under down moves (or at
+the top under up moves) until then, the time-out is a range test and ends as the band rule
+below gives.
+
+Bands. The output `band` (a `wck` register, 1 = lower) drives the macro's band select. In the
+upper band the samplers, the demux and the coarse detector take the ring's own four phases and
+the ring runs at rate/2 (about 0.38 to 1.4 Gb/s over the corners). In the lower band they take
+the ring divided by two, so the ring runs at the rate itself (about 0.19 to 0.71 Gb/s). The
+ring's table, α and the proportional gain are the same currents at twice the frequency, so
+every weight, count and gain above holds in UI in both bands, and the host's LOOP words are the
+same. The band changes only at a restart, so the new clocks start with the DAC at code 0 and the
+coarse detector cleared (in state 0, or in state 1 at once while `no_data` is set). The search tries the upper band first after every
+restart. Since the bands overlap from about 0.38 to 0.71 Gb/s, a rate above the lower band's
+reach lies in the upper band, and a rate that rose while the lower band tracked is found again
+with no flag. BAND[1:0] (0 auto, 1 upper band only, 2 lower band only) forces a band:
+
+| Event | Auto, upper band | Auto, lower band | Upper only | Lower only |
+|---|---|---|---|---|
+| Restart (power-on, command, loss of lock, fine time-out, no data, top test, re-test with `fc_up`) | from the upper band | from the upper band | from the upper band | from the lower band |
+| Range test at code 0 fails | lower band, from code 0 | `under_range`, hold | `under_range`, hold | `under_range`, hold |
+| Top test: `fc_up` in more than 32 of 64 dwells at code 127 | `over_range`, restart | restart | `over_range`, restart | `over_range`, restart |
+| Fine time-out held at code 0 by down moves | lower band, from code 0 | `under_range`, restart | `under_range`, restart | `under_range`, restart |
+| Fine time-out held at the top by up moves | `over_range`, restart | restart | `over_range`, restart | `over_range`, restart |
+
+In auto, `under_range` therefore comes only from the lower band and `over_range` only from the
+upper. A write of BAND that excludes the band in use restarts the search in the other band. A
+write of 0 keeps a lock in either band, and in the upper band's under-range hold (reached only
+while the upper band was forced) it restarts the search, which the range test then takes to
+the lower band. The move to the lower band costs the upper band's range test and a settle,
+16 + 8·32 = 272 words. The value 3 acts as 0.
 
 Hand-over. At frequency lock `fcode` freezes at the nearest integer and its DSM stops. The
 remainder r (between -1/2 and +1/2 code) moves into the integral accumulator as r·k icode LSBs
@@ -109,13 +138,13 @@ polling every few microseconds is enough after lock. The model (model/main.cpp) 
 host on its own bus clock: it reads STATUS every 2048 clocks, and every 256 clocks (about 512
 UI) while it reads state 2 unlocked, and writes LOOP as above.
 
-Loss of lock (states 3 and 4) restarts from code 0 on any of: the integral accumulator at 0 or
+Loss of lock (states 3 and 4) restarts from code 0 in the upper band on any of: the integral accumulator at 0 or
 at its top; at least 256 transitions between D and X in a 1024-word window; 1024 words with
 transitions but no isolated bit ('010' or '101') in the data samples. A restart decided in one
 word takes effect in the next.
 
 No data. 256 words without a data transition set `no_data`, and `no_data` holds the sequencer in
-coarse search at code 0 until a word with transitions arrives. `no_data` is live; its sticky
+coarse search at code 0 of the upper band until a word with transitions arrives. `no_data` is live; its sticky
 copy is in the FLAGS register.
 
 An input idling at 0 V differential is not seen as no data. The data samplers then decide on
@@ -123,11 +152,13 @@ their own offsets (2 to 5 mV untrimmed) and 2 mV rms of noise, so the data sampl
 toggling and `no_data` stays 0. In the model (model/run.py's runner with `idle_level` 0,
 stand-in parameters, 1.25 Gb/s, seeds 51, 53 and 55) the logic then behaves as follows:
 
-- From power-on, the code-0 range test sees transitions and no `fc_up`, so `under_range` is
-  set (at 14446 UI) and the sequencer holds in state 5. When data arrives (at 300k UI) a re-test
-  sees `fc_up` and the lane tracks 250k UI later, with `under_range` still set.
-- While tracking, the lock monitor restarts the loop within about 700 UI of the line going
-  to 0 V, and the range test then sets `under_range` and holds as above.
+- From power-on, the upper band's range test sees transitions and no `fc_up`, so the
+  sequencer moves to the lower band (at 14498 UI), whose own test sets `under_range` (at
+  42281 UI) and holds in state 5. When data arrives (at 300k UI) a re-test sees `fc_up` and the
+  lane tracks in the upper band 266k to 284k UI later, with `under_range` still set. A re-test
+  comes every 1024 words, which in the lower band at code 0 are about 104k UI of this rate.
+- While tracking, the lock monitor restarts the loop 656 to 688 UI after the line goes to 0 V,
+  and the two range tests then set `under_range` about 42k UI later and hold as above.
 
 No lock is reported in either case, but `under_range` is set falsely and `no_data` never is.
 Counting sampled transitions cannot tell this line from data, so loss of signal must come from
@@ -198,7 +229,8 @@ the handshakes and the sticky flags are reset only by `rst_n`.
 | 0x08 | PRBS | RW | [0] enable; [1] PRBS31 (0: PRBS7); [2] check the generator instead of rx_data; [3] invert one generator bit (write 1, reads 0); [4] clear the error count (write 1, reads 0) | 0 |
 | 0x0C | PRBS_ERRORS | RO | [31:0] bit errors counted while the checker is locked | 0 |
 | 0x10 | FLAGS | W1C | [0] over_range; [1] under_range; [2] no data seen | 0 |
-| 0x14 | STATUS | RO | [2:0] state; [3] freq_lock; [4] tracking; [5] no_data (live); [6] PRBS checker locked; [10:8] pstep; [22:16] fcode; [30:24] icode | 0 |
+| 0x14 | STATUS | RO | [2:0] state; [3] freq_lock; [4] tracking; [5] no_data (live); [6] PRBS checker locked; [7] band in use (1: lower); [10:8] pstep; [22:16] fcode; [30:24] icode | 0 |
+| 0x18 | BAND | RW | [1:0] band mode: 0 auto (upper band first, lower band after a failed range test at code 0), 1 upper band only, 2 lower band only, 3 as 0 | 0 |
 
 ## Testbench
 
@@ -217,7 +249,7 @@ cases, shows `monitor_failures = 1`.
 | halving_failures | model S2, tb_logic rate_halved_in_tracking |
 | rate_step_failures | model S5, tb_logic rate_step |
 | drift_failures | model S3, tb_logic drift_recentres and recentre_weights |
-| below_floor_failures | model S4 and S7, tb_logic under_range_at_code_0 |
+| below_floor_failures | model S4, S6 and S7, tb_logic under_range_at_code_0 and band_* |
 | underrange_release_failures | model S9, tb_logic under_range_reacquire |
 | monitor_failures | model S8 |
 | overrange_failures | model R6, tb_logic forced_fc, over_range, ff_up_at_top |
@@ -227,13 +259,16 @@ cases, shows `monitor_failures = 1`.
 |---|---|---|
 | tb_fine (wk_fine_det) | 106 | Ideal samplers on a clock at (1 + ε)·rate/2, PRBS7 and PRBS31 from fixed seeds, with and without 0.05 UI rms jitter on every data edge: the net move (down - up) over 8000 words has the sign of ε and at least half the UI slipped, at ε = ±0.05, ±0.1, ±0.2, ±0.5, ±1, ±2, ±4 %; no lock in 20000 words at ±15 % and ±20 %; lock at ε = 0 with the edges in the wide and in a narrow bin; the moves of every word equal to those of the rule taken one transition at a time (a C++ model), over 6000 words at five values of ε from -3 % to +12 %, with 0, 0.05 and 0.15 UI rms jitter |
 | tb_dsm (wk_dsm) | 9 | mean code over 1024 words exact, codes within one step, 127 with a fraction stays 127, pass-through when off |
-| tb_logic (wk_logic) | 39 | A behavioural lane (ideal samplers, a ring with 1.1 % codes, icode gain 1/24 code, proportional path, 100 UI DAC filter, threshold coarse detector): acquisition on PRBS7 and PRBS31; the code's fraction (0.3 and 0.7) carried into icode at lock within 0.08 code; fcode constant in phase and tracking; PRBS checker clean, five injected errors counted as five, clear, loopback inject; fc_up forced: code 127 without a wrap and over_range after 2048 words, sticky through the restart, cleared by FLAGS; a ring 1.5 % short at full code: fine loop at the top, over_range at the time-out, no wrap; icode at its clamp at code 127, no wrap, loss of lock; idle input (zeros, ones): no_data, no lock, re-acquisition; data lost while tracking; code-0 range test (under_range, hold, re-start once fc_up appears, flag kept); a bus reset alone while tracking (no restart, flag kept); rate halved in tracking; rate steps of x1.25 and x0.85 with no gap; a 2.4 % drift while tracking re-centred twice with no restart; with k_fi 23 and k_fi_down 25, icode moves by -23 on a re-centring up and +25 on one down (within 0.5 LSB, mean icode over 32 words either side); APB reset values, write and read, slave error, status, hold_fll, soft restart |
-| tb_reset.sv (Icarus) | 23 | every output 0 or 1 at every wclk and pclk edge from the assertion of both resets through 800 wclk cycles after release, with random inputs; the word clock runs and the sequencer leaves its reset state |
+| tb_logic (wk_logic) | 44 | A behavioural lane (ideal samplers on the ring or, with `band`, on the ring divided by two, a ring with 1.1 % codes, icode gain 1/24 code, proportional path, 100 UI DAC filter, threshold coarse detector): acquisition on PRBS7 and PRBS31; the code's fraction (0.3 and 0.7) carried into icode at lock within 0.08 code; fcode constant in phase and tracking; PRBS checker clean, five injected errors counted as five, clear, loopback inject; fc_up forced: code 127 without a wrap and over_range after 2048 words, sticky through the restart, cleared by FLAGS; a ring 1.5 % short at full code: fine loop at the top, over_range at the time-out, no wrap; icode at its clamp at code 127, no wrap, loss of lock; idle input (zeros, ones): no_data, no lock, re-acquisition; data lost while tracking; code-0 range test with the ring at 2.6 x rate/2 at code 0 (lower band, then under_range, hold in it, re-start in the upper band once fc_up appears, flag kept); at 1.3 x rate/2 the lower band tracks at code 39 with no flag; BAND forced lower (tracking in it), set to auto (lock kept), forced upper (restart, under_range and the hold in the upper band), auto again (lower band, flag kept); a bus reset alone while tracking (no restart, flag kept); rate halved in tracking; rate steps of x1.25 and x0.85 with no gap; a 2.4 % drift while tracking re-centred twice with no restart; with k_fi 23 and k_fi_down 25, icode moves by -23 on a re-centring up and +25 on one down (within 0.5 LSB, mean icode over 32 words either side); APB reset values, write and read (BAND included), slave error, status with its band bit, hold_fll, soft restart |
+| tb_reset.sv (Icarus) | 24 | every output 0 or 1 at every wclk and pclk edge from the assertion of both resets through 800 wclk cycles after release, with random inputs; the word clock runs and the sequencer leaves its reset state |
 
-Results (this revision, reset ki = 1 and the two re-centring weights): `make logic` gave
-failures = 0, checks = 236, every group figure 0, of which 177 are the unit benches' and the
-reset test's (`python3 bench/logic.py --unit-only`, failures = 0, `monitor_failures = 1` as the
-S8 case did not run) and 59 the model's. The drift cases printed a recovered phase of 0.082
+Results (this revision, with the lower band): `make logic` gave failures = 0, checks = 256,
+every group figure 0, of which 183 are the unit benches' and the reset test's (`python3
+bench/logic.py --unit-only`, failures = 0, `monitor_failures = 1` as the S8 case did not run)
+and 73 the model's. The model's lower-band cases tracked at 0.215 Gb/s (0.55 x the upper
+floor) at code 9 after 119935 UI, at 0.25 Gb/s at code 23 after 127471 UI and, forced, at
+0.5 Gb/s at code 89 after 192073 UI; the step 0.25 -> 1.0 Gb/s tracked again in the upper band
+188813 UI after the step. The drift cases printed a recovered phase of 0.082
 (vdd), 0.106 (−40 -> 85 °C, codes 110 -> 112 with two LOOP writes after lock) and 0.084 UI
 p-p (both) against the 0.5 UI slip limit. The net move in tb_fine was 2.95 to 3.03 a UI
 slipped from ±0.05 % to ±1 % (three bins a UI), and 0.92 to 1.0 at ±4 % with jitter. At ±20 % without
@@ -242,19 +277,24 @@ In tb_logic, frequency lock came 2042 words after reset and tracking 5120 words 
 ring's mean frequency 6 ppm from rate/2 over 6000 tracking words.
 
 `verilator --lint-only -Wall` is clean, and `yosys -p "read_slang rtl/*.sv; synth -top
-wk_logic"` gives 5648 generic cells with 1133 flip-flops and no warning from the design (abc
+wk_logic"` gives 5677 generic cells with 1143 flip-flops and no warning from the design (abc
 notes that one network is combinational). A pre-layout estimate (yosys with Kogge-Stone
 adders and abc on sky130_fd_sc_hd ss_100C_1v60, no sizing, ideal clock, 9 ns, OpenSTA,
 build/logic/sta/ks_run.sh) gave worst setup slack +1.06 ns in wk_sequencer, +1.81 in
 wk_fine_det, +2.52 in wk_word_stats, +3.21 in wk_prbs_check and +7.21 in wk_regs. The
 estimate has no sizing and moves by up to a nanosecond from one synthesis to the next (below).
-The flow sizes and buffers, and its own figures rule.
+The flow sizes and buffers, and its own figures rule. Its script was not kept, and a
+reconstruction of it (yosys with read_slang --keep-hierarchy, Kogge-Stone $lcu, abc -D 9000 on
+the same library, OpenSTA with wclk at 4.5 ns and wck generated at 9 ns) gave -0.20 ns in
+wk_sequencer before the band logic and -0.59 ns after it, both on the same unchanged path
+(late - early, shifted by ki, into the integral step's clamp bound). Paths through `band_mode`
+and from `band` had 5.8 ns or more.
 
 The planted fault tests/faults/fine_bins_swapped.patch numbers the fine detector's bins in the
 wrong rotational order. On a copy of the tree with it applied (build/logic/fault_copy),
-`python3 bench/logic.py --unit-only` gave failures = 109 of 177 checks: all 56 fine_sign
-checks (`scurve_failures = 56`), all 30 fine_serial comparisons and 23 of tb_logic's (the
-acquisitions and the cases that need them); the clean tree gave 0 of 177.
+`python3 bench/logic.py --unit-only` gave failures = 113 of 183 checks: all 56 fine_sign
+checks (`scurve_failures = 56`), all 30 fine_serial comparisons and 27 of tb_logic's (the
+acquisitions and the cases that need them); the clean tree gave 0 of 183.
 
 ## Open points
 
@@ -264,4 +304,7 @@ acquisitions and the cases that need them); the clean tree gave 0 of 177.
 
 - Over-range at code 127 restarts the search from code 0 (the flag stays set), so with the rate
   above the ring's reach the code sweeps 0 to 127 again every 6100 words or so; it never wraps.
-- The lower band is not built. The range test at code 0 ends in the under-range hold.
+- The band select switches the clocks that `wclk` is made from while the logic runs on them, so
+  the macro's select must switch without a runt pulse. The switch comes as state 0 begins,
+  with the search's registers just set, but a runt `wclk` pulse could still upset the gearbox,
+  the handshakes or the sequencer itself.

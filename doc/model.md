@@ -5,15 +5,17 @@
 
 The model (model/wk_model.sv) is SystemVerilog with `real` arithmetic, built by Verilator together
 with the logic (rtl/) into a fresh folder under build/model/ at every run of model/run.py. The C++
-main (model/main.cpp) only toggles one clock, `tick`, once a ring period, drives the register bus
-and stops the run at a UI count or a set number of UI after frequency lock or tracking. Every
-sample instant is placed from the ring's own accumulated phase, so there is no time grid.
+main (model/main.cpp) only toggles one clock, `tick`, once a period of the samplers' clock,
+drives the register bus and stops the run at a UI count or a set number of UI after frequency
+lock or tracking. The samplers' clock is the ring in the upper band and the ring divided by two
+in the lower, as the logic's `band` output selects (a forced run takes `+fband`). Every sample
+instant is placed from the ring's own accumulated phase, so there is no time grid.
 
 The main also plays the host of the re-centring weights, and like a real host it never knows
 the data rate. model/run.py writes a table of 128 LOOP words (loop_table.txt, one a frequency
 code) with k_fi = ln(f_code[c+1]/f_code[c])/ki(c) and k_fi_down = ln(f_code[c]/f_code[c-1])/ki(c),
 rounded, and at the start of every run writes the word of code 0, where the search starts. The
-main reads STATUS every 2048 bus clocks (ring periods, about 4096 UI), and every 256 while it
+main reads STATUS every 2048 bus clocks (periods of the samplers' clock, about 4096 UI), and every 256 while it
 reads state 2 without `freq_lock`. In that fine search the DSM dithers `fcode` between the two
 codes about the target, so when the last eight reads span the neighbours c and c+1 (or one code,
 c = c+1) the main writes k_fi of c and k_fi_down of c+1 (a `host_search` line). Whichever of the
@@ -22,7 +24,7 @@ code read eight times is the one that freezes. Once `fcode`
 has read the same twice while `freq_lock` is set, the main writes that code's word (a
 `host_loop` line) for the re-centrings.
 
-Each ring period n, in this order:
+Each period n of the samplers' clock, in this order:
 
 1. The data source adds bits up to 2.5 periods ahead. Bit k starts at the previous boundary plus
    1/rate(t); a transition is moved by RJ·N(0,1) + SJ(t), both in UI. PRBS7 starts from 0x7F,
@@ -31,7 +33,9 @@ Each ring period n, in this order:
    response, one term a transition: V(t) = Vmid + Vhalf·(L − Σ a_k·(1 − g(t − t_k))), with g the
    step normalised to 0..1 and a_k the level change (2 for a full swing).
 3. D0 is sampled at the start of the period, then E0, D1, E1 at T/4, T/2, 3T/4 and X0, X1 at
-   x45_ui·T/2 after D0 and D1 (the interpolator scales with the period). A sampler decides
+   x45_ui·T/2 after D0 and D1 (the interpolator scales with the period). In the lower band the
+   period is two ring periods T1 and T2, and the divider's phases fall at 0, T1/2, T1 and
+   T1 + T2/2, with X0 and X1 at x45_ui·T1 and x225_ui·T2 after D0 and D1. A sampler decides
    V + offset + noise·N(0,1) > 0 in the order D0 E0 D1 E1 X0 X1 of the params file.
 4. The phase detector forms pair a from (D0, E0, D1) and pair b from (D1, E1, next D0), +1 late
    (E equal to the later D) and −1 early. Pair a holds through the next period, pair b through
@@ -43,7 +47,9 @@ Each ring period n, in this order:
 
    where ⟨ ⟩ is the first-order DAC filter (time constant tau_dac_s, both DACs), kp(c, k) is
    kp_codes divided by α at the three rate codes, interpolated over codes and multiplied by α(c),
-   and ki(c) = ki_lsb·α(c)/α(c1.25). The period is 1/f plus the assumed ring jitter.
+   and ki(c) = ki_lsb·α(c)/α(c1.25). The period is 1/f plus the assumed ring jitter, and in the
+   lower band two such ring periods, each with its own jitter draw. The same ln f serves both
+   bands, because the divided clock's frequency is the ring's over two at the same currents.
 6. The coarse detector opens, on every other period, four windows of fire_ratio·T from CK0, CK90,
    CK180 and CK270; two rising data crossings in one window set that flag, which stays set until
    cfd_clr and holds while cfd_en is low. A crossing is taken at the transition time plus the
@@ -54,7 +60,8 @@ Each ring period n, in this order:
 
 The model writes one log line a word clock: time, period count, recovered phase
 ((t_D0 − t50)·rate − 2n, UI), the applied SJ at the data source, the logic's state, codes and
-flags, cumulative fine events, the ring frequency and the supply. The logs are deleted once read
+flags, cumulative fine events, the ring frequency, the supply and the band. The main prints the
+band at the end (`end_band`), which Runner.run returns as `end_band` beside the log's columns. The logs are deleted once read
 unless `--keep-logs` is given, and only the binary of the build is kept (the objects take about
 140 MB a run).
 
@@ -70,12 +77,21 @@ model/run.py computes the figures of the architecture (section 5) from the logs:
 | lock_ui | worst over the 8 starts without hold_fll of the UI from power-on to tracking |
 | jtf_bw_ratio | 8 tones from rate/4000 to rate/250, 0.02 UI SJ on 0.05 UI RJ, one cold start a tone; SJ starts 6000 UI after tracking, and the DFT runs over whole periods covering at least 262144 UI; \|H\| = \|X_recovered\|/\|X_applied\|; a residual phase over 0.5 UI p-p or tracking lost gives 0 |
 | jtf_peak_db | largest \|H\| in dB over the 8 tones and two more at rate/16000 and rate/8000, taken the same way; nan when a tone has no gain |
-| eye_mvppd | the lane's conditions at the run's rate: code nearest rate/2, DSM off, icode 64, pstep 0, D samples at mid-bit (edges at the crossings), PRBS7, no RJ; min over ones − max over zeros over bits 40 to 166 |
+| eye_mvppd | the lane's conditions at the run's rate: code nearest the band's ring target (rate/2 in the upper band, rate in the lower), DSM off, icode 64, pstep 0, D samples at mid-bit (edges at the crossings), PRBS7, no RJ; min over ones − max over zeros over bits 40 to 166 |
+| band | the band most of the 8 starts without hold_fll ended in (0 upper, 1 lower); each start's band is in its comment line |
 
-`--mode lane` locks at 1.25 Gb/s without hold_fll, then takes over the last 8192 UI of tracking:
-fcode_frozen (it must not move), frac_codes = (⟨icode⟩ − 64) over the weight of the step up (or
-down, below 64) from fcode_frozen, and locked_freq_hz =
-f_code[fcode]·exp(ki·(⟨icode⟩ − 64)); lane_code is the code nearest that frequency.
+`--mode lane` locks at the run's rate without hold_fll, then takes over the last 8192 UI of
+tracking: fcode_frozen (it must not move), frac_codes = (⟨icode⟩ − 64) over the weight of the
+step up (or down, below 64) from fcode_frozen, and locked_freq_hz =
+f_code[fcode]·exp(ki·(⟨icode⟩ − 64)), the ring's own frequency; lane_code is the code nearest
+that frequency, so rate/2 in the upper band and the rate in the lower. It prints `band` (0 or 1)
+and the eye at lane_code in that band.
+
+`--band auto|upper|lower` (default auto) writes BAND at the start of every closed-loop run and
+sets the band of the forced eye runs. The same is the keyword `band` of Runner.run,
+cold_starts, mode_model and mode_lane, and every log carries the band column and `end_band`.
+The mapping from rate to ring frequency and code is params.ring_target(rate, band) and
+params.code_for_rate(f_code, rate, band), with band params.UPPER (0) or params.LOWER (1).
 
 `--logic-cases` runs the closed-loop cases below and prints one PASS or FAIL line a check, named
 TAG/case (S3/drift_temp), a summary line a case, then failures and checks. The drift cases
@@ -88,8 +104,11 @@ counts only when the checker reports lock at the read.
 | S2 | 1.25 -> 0.625 and 0.8 -> 0.4 Gb/s, 20000 UI after tracking, no gap | a restart, tracking again within 700k UI, ring within 1 % of the new rate/2 |
 | S5 | 0.8 -> 1.0 and 0.8 -> 0.68 Gb/s, the same way | the same |
 | S3 | vdd 1.71 -> 1.89 V, −40 -> 85 °C, and both, as ramps over 400k UI after tracking | no restart, recovered phase under 0.5 UI p-p, no PRBS7 error |
-| S4, S7 | 0.4 and 0.55 x the floor (2·f_code[0]), 0.25 Gb/s, for 2 ms | under_range set, no lock |
-| S9 | 0.1 Gb/s for 1 ms, then 1.25 Gb/s | under_range set, then tracking at rate/2 with the flag still set |
+| S5 | 0.25 -> 1.0 Gb/s, the same way | tracking in the lower band first and in the upper band after, and the checks above |
+| S4 | 0.4 x the lower band's floor (f_code[0]) for 2 ms | under_range set, the hold in the lower band, no lock |
+| S7 | 0.55 x the upper band's floor (2·f_code[0]) and 0.25 Gb/s | tracking in the lower band 8192 UI after tracking began, the samplers' clock within 1 % of rate/2 and the ring within 1 % of the rate, no range flag |
+| S6 | 0.55 x the upper band's floor with BAND upper only, for 2 ms; 0.5 Gb/s with BAND lower only | under_range set, the hold in the upper band, no lock; tracking in the lower band at the rate, no range flag |
+| S9 | 0.1 Gb/s for 1 ms, then 1.25 Gb/s | under_range set, then tracking at rate/2 in the upper band with the flag still set |
 | R6 | 1.15 x the reach (2·f_code[127]) | over_range set, never tracking |
 | R10 | idle all zeros, all ones; data after 100 µs of zeros | no_data, no lock while idle, tracking within 700k UI of the data |
 | S8, R4 | 1e6 UI of tracking with CK45 and CK225 at 0.31 UI, PRBS31 | no restart, fcode constant, no PRBS error |
@@ -132,7 +151,7 @@ rate/2 midway in the step 23 -> 24 (0.50264 Gb/s), where a wrong step's weight c
 to 9 all froze at 24 with the step's own weight, at 100 to 293 ppm. The test
 test_handover_weights_come_from_the_fine_search runs seed 3 and gave 198 ppm. `--mode lane`: fcode_frozen 111,
 frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111, eye_mvppd 333.5.
-`--logic-cases` (in `make logic`): 0 failures in 59 checks, with the drift cases at 0.082,
+`--logic-cases` (in `make logic`): 0 failures in 73 checks, with the drift cases at 0.082,
 0.106 and 0.084 UI p-p. model/budget.py gives a bandwidth ratio of 0.87 to 0.90 for the proportional path alone
 (σ 0.052 to 0.054 UI, non-random part 0.015 to 0.020 UI) and the integral zero at 0.107 to
 0.111 of the bandwidth at ki = 1. The model's ratios now lie within 0.02 to 0.05 of the budget.
@@ -148,6 +167,27 @@ extraction (clean-clone CI run of commit 265693a, model bench, 8 cold starts a r
 | ss | 457 / 390 / 453 | 0.908 / 0.914 / 0.880 | 0.82 / 0.73 / 0.75 | 128578 / 167941 / 228377 | 377.2 |
 | ff | 429 / 431 / 416 | 0.985 / 0.931 / 0.943 | 0.80 / 0.58 / 0.60 | 146261 / 218584 / 279373 | 270.7 |
 
-No start failed and none locked on a harmonic. `make model RATE=0.5G` on the previous revision's
-figures at tt (schematic ring) gave 409 ppm, jtf_bw_ratio 0.924 and the training trace in
-doc/training_trace.png; it has not been rerun on the drawn ring.
+No start failed and none locked on a harmonic. With the lower band in the logic and the model,
+the tt parameters of that run (its params.json at 0.5 Gb/s) gave the same 0.5 Gb/s figures to
+the last digit in the upper band, so the band changes nothing there. The lower band on the
+same parameters, and on the stand-in, gave (8 cold starts a run, every start in band 1, none
+failed, none harmonic):
+
+| Parameters | Run | freq_err_ppm | jtf_bw_ratio | jtf_peak_db | lock_ui | eye_mvppd |
+|---|---|---|---|---|---|---|
+| CI tt (extracted ring, 188.6 to 714.6 MHz) | `--rate 0.5e9 --band lower` | 433 | 0.912 | 0.74 | 214404 | 317.0 |
+| CI tt | `--rate 0.25e9` (auto) | 456 | 0.957 | 0.79 | 144196 | 318.6 |
+| stand-in | `--rate 0.5e9 --band lower` | 364 | 0.941 | 0.69 | 192578 | 370.4 |
+| stand-in | `--rate 0.25e9 --band lower` | 421 | 0.965 | 0.73 | 136049 | 388.3 |
+
+The lock takes longer in the lower band at 0.5 Gb/s (code 89 against 24 in the upper band),
+because the coarse search climbs one code a dwell. `--mode lane --rate 0.5e9 --band lower` on
+the stand-in gave locked_freq_hz 500.001 MHz, fcode_frozen 89, frac_codes 0.422, lane_code
+89, band 1 and eye_mvppd 370.4.
+
+`make model` simulates the blocks outside sign-off, where the ring core is the schematic
+without the drawn ring core's extracted parasitics: at tt its table ran from 325.5 to 1226.6 MHz, so 0.5 Gb/s lay
+below the upper band's floor (0.651 Gb/s) and `make model RATE=0.5G` ended in the lower band
+(band 1, 497 ppm, jtf_bw_ratio 0.940, jtf_peak_db 0.65, lock_ui 151494, eye_mvppd 316.0). That
+run does not stand for the drawn ring, so doc/training_trace.png is still the previous
+revision's (schematic ring with its wire-load wrapper, 409 ppm, jtf_bw_ratio 0.924).
