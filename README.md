@@ -19,9 +19,9 @@ drawn ring core inside. The logic (rtl/) trains the lane from power-on: coarse s
 search, frequency lock, the phase loop with its four halvings, re-centring and loss of lock. The
 model (model/) runs the lane and the channel with the real logic inside, on block figures that
 the same bench simulates at the same corner, and the transistor lane takes its frequency code
-from it. The logic's flow, the rate sweep, the lower band and the fourth planted fault are not
-built yet; signoff/pending lists each of them and every unmet figure. `make datasheet` writes
-doc/datasheet.md from the last sign-off run.
+from it. The logic and the model carry the lower band. The logic's flow, the rate sweep and the macro's
+divider and band select for the lower band are not built yet; signoff/pending lists each of them and
+every unmet figure. `make datasheet` writes doc/datasheet.md from the last sign-off run.
 
 ```
  CML driver (bench) -> channel (RLGC, 4 dB @ 625 MHz) -> pads 200 fF/side
