@@ -71,12 +71,13 @@ check: netlists layout test
 logic:
 	python3 bench/logic.py
 
-# The real-number model at tt on that corner's block figures, with a training trace.
-MODEL_DIR := build/model_tt
+# The real-number model at one corner on that corner's block figures (extracted ring core), with a
+# training trace from the same parameters.
+MODEL_DIR := build/model_$(CORNER)
+RATE_HZ = $(shell python3 -c "import sys; r = sys.argv[1].upper(); print(float(r[:-1]) * 1e9 if r.endswith('G') else float(r))" $(RATE))
 model: netlists layout
-	@mkdir -p $(MODEL_DIR)
-	python3 bench/blocks.py --corner tt --out $(MODEL_DIR)/params.json
-	python3 model/run.py --params $(MODEL_DIR)/params.json --rate $(RATE) --mode model --trace doc/training_trace.png
+	signoff sim signoff/wavkeel.toml model --corner $(CORNER) --at rate=$(RATE_HZ) --out $(MODEL_DIR)
+	python3 model/run.py --params $$(ls $(MODEL_DIR)/spec/model/*/params.json) --rate $(RATE_HZ) --mode model --trace doc/training_trace.png
 
 # Not built yet (see signoff/pending): it says so and fails.
 sweep-rate:

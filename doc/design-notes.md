@@ -397,8 +397,10 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   on the schematic ring core, without the drawn ring core's extracted parasitics, and its table
   ran from 325.5 to 1226.6 MHz at tt against 188.6 to 714.6 MHz with
   the extraction. 0.5 Gb/s then lies below the upper band's floor, so the logic rightly took
-  the lower band (497 ppm). Not fixed: the target should measure with the extracted ring core,
-  as sign-off does (pending); the training trace was left at the previous revision's.
+  the lower band (497 ppm). Fix: `make model` runs the sign-off's own model bench
+  (`signoff sim ... model --at rate=...`), which measures on the extracted ring core, and draws
+  the training trace from that run's parameters. At 0.5 Gb/s, tt it then locks in the upper
+  band: 370 ppm, lock at 134977 UI, jitter-transfer ratio 0.937 (`make model RATE=0.5G`).
 
 ## Acquisition clocks and samplers (xschem/wk_pi.sch, the third demux stream)
 
