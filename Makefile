@@ -3,6 +3,7 @@
 #   make check                  every sign-off row: signoff run on each configuration in signoff/
 #   make netlists               leaf netlists from the xschem schematics
 #   make ico-layout             the ring core drawn in Magic, then its own sign-off (DRC, LVS, rows)
+#   make sweep-rate CORNER=tt   the model's rate sweep from cold start (signoff's sweep bench)
 SHELL := /bin/bash
 CORNER ?= tt
 RATE ?= 1.25G
@@ -13,7 +14,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/layout/wk_ring_core.gds
 
-.PHONY: all netlists layout layout-png lane ring channel test check logic model ico-layout sweep-rate datasheet clean
+.PHONY: all netlists layout layout-png lane ring channel test check logic model ico-layout sweep-rate sweep-long datasheet clean
 
 all: lane
 
@@ -78,8 +79,27 @@ model: netlists layout
 	python3 bench/blocks.py --corner tt --out $(MODEL_DIR)/params.json
 	python3 model/run.py --params $(MODEL_DIR)/params.json --rate $(RATE) --mode model --trace doc/training_trace.png
 
-# Not built yet (see signoff/pending): each says so and fails.
-sweep-rate datasheet:
+# The model's rate sweep at one corner (signoff's sweep bench, run alone).
+sweep-rate: netlists layout
+	signoff sim signoff/wavkeel.toml sweep --corner $(CORNER)
+
+# The longer sweep, every 25 Mb/s from 0.2 to 1.3 Gb/s with PRBS7 and PRBS31 and six starts a
+# rate, on the block figures that each corner's sweep bench measured with the extracted ring;
+# its table and plot are committed in doc/.
+LONG_CORNERS ?= tt ss ff
+LONG_DIR := build/sweep_long
+SWEEP_RUNS := build/signoff/wavkeel.sim.sweep/spec/sweep
+sweep-long: netlists layout
+	@mkdir -p $(LONG_DIR)
+	for c in $(LONG_CORNERS); do \
+	  signoff sim signoff/wavkeel.toml sweep --corner $$c; \
+	  cp $(SWEEP_RUNS)/$$c/params.json $(LONG_DIR)/params_$$c.json || exit 1; \
+	done
+	python3 model/rate_sweep.py --long --params $(foreach c,$(LONG_CORNERS),$(LONG_DIR)/params_$(c).json) \
+	  --work $(LONG_DIR) --table doc/sweep.md --plot doc/sweep.png
+
+# Not built yet (see signoff/pending): it says so and fails.
+datasheet:
 	@echo "make $@: not built yet in this revision of wavkeel (listed in signoff/pending)"; exit 1
 
 clean:

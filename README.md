@@ -19,8 +19,9 @@ drawn ring core inside. The logic (rtl/) trains the lane from power-on: coarse s
 search, frequency lock, the phase loop with its four halvings, re-centring and loss of lock. The
 model (model/) runs the lane and the channel with the real logic inside, on block figures that
 the same bench simulates at the same corner, and the transistor lane takes its frequency code
-from it. The logic's flow, the rate sweep, the lower band, the fourth planted fault and the
-datasheet are not built yet; signoff/pending lists each of them and every unmet figure.
+from it, and the model's rate sweep starts it cold across the band and beyond both ends of the
+ring's range. The logic's flow, the lower band, the fourth planted fault and the datasheet are
+not built yet; signoff/pending lists each of them and every unmet figure.
 
 ```
  CML driver (bench) -> channel (RLGC, 4 dB @ 625 MHz) -> pads 200 fF/side
@@ -69,7 +70,8 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.1 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
 | Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 | | | channel bench |
 | Logic bench failures | 0 | 0 of 236 checks | | | make logic |
-| Rate sweep, over-range and under-range flags, flow slack and violations | | not built | | | see signoff/pending |
+| Rates of 0.5 to 1.25 Gb/s failing to lock / over-range flag / under-range flag | 0 / >= 1 / >= 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench (model, extracted ring), `signoff sim` alone on this revision, not in the run above; doc/sweep.md |
+| Flow slack and violations | | not built | | | see signoff/pending |
 
 The drawn ring core alone (signoff/wk_ring_core.toml, extracted, on its clock buffers, the
 corner's code-0 and code-127 currents from an ideal source): DRC clean in the kit's KLayout deck
@@ -120,7 +122,9 @@ Both build the leaf netlists from the schematics (`make netlists`) and the drawn
 | `make ico-layout` | the ring core drawn in Magic, then `signoff run signoff/wk_ring_core.toml`: DRC, LVS, extraction and the block's rows at tt, ss and ff |
 | `make layout`, `make layout-png` | the ring core's GDS alone (build/layout/); its picture, doc/ring_core_layout.png (KLayout) |
 | `make ring`, `make channel` | one bench at one corner |
-| `make sweep-rate`, `make datasheet` | not built yet: each says so and fails |
+| `make sweep-rate CORNER=tt` | the sweep bench at one corner: the model from cold start at 16 rates from 0.5 to 1.25 Gb/s, at 1.15 x the ring's reach and at 0.85, 0.55 and 0.4 x its floor |
+| `make sweep-long` | the sweep bench at tt, ss and ff, then every 25 Mb/s from 0.2 to 1.3 Gb/s with PRBS7 and PRBS31 and six starts a rate on their block figures: doc/sweep.md and doc/sweep.png |
+| `make datasheet` | not built yet: it says so and fails |
 
 ## What the project needs
 

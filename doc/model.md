@@ -95,6 +95,28 @@ counts only when the checker reports lock at the read.
 | S8, R4 | 1e6 UI of tracking with CK45 and CK225 at 0.31 UI, PRBS31 | no restart, fcode constant, no PRBS error |
 | R2 | 8 cold starts at 0.5, 0.8 and 1.25 Gb/s through the four halvings | no restart after lock, no 1 UI slip and no PRBS error from pstep 1 |
 
+model/rate_sweep.py starts the model cold over a table of cases (CASES), each with the outcome
+it must end in and the figure it counts in. A case that must lock has four starts on PRBS7, with
+seeds and start phases fixed by the case's name. Each start is a run with hold_fll set, for the
+frequency error over the 8192 UI from lock, and a run to tracking whose checker is cleared
+5000 UI after tracking and read 65536 UI later. The start locks when it reaches tracking, never
+restarts after its first frequency lock and still tracks at the end, when the final clock of
+both runs (last 1024 UI) lies within 10 % of rate/2, the error is within the freq_error row's
+limit (read from the locked limits) and the checker is locked with no error counted. A case
+outside the ring's range is one run of 1.5e6 UI, long enough for several of the sequencer's
+time-outs, with FLAGS read 4096 UI before its end. It ends in over_range (flag read set, never
+tracking, no lock at the end, and fcode never falling by more than 8 codes without a restart),
+under_range (flag set and no lock; the hold when it ends in state 5), a lock, a harmonic lock,
+or a hang (no flag and no lock).
+
+| Figure (sweep bench) | How |
+|---|---|
+| failed_rates | rates of 0.5 to 1.25 Gb/s, 0.05 Gb/s apart, with a start that did not lock; each failing rate is printed with its reasons |
+| overrange_flag | 1 when 1.15 x the reach (2·f_code[127]) ended in over_range |
+| underrange_flag | 1 when 0.4 x the floor (2·f_code[0]) ended in under_range and 0.85 and 0.55 x the floor ended as their rows expect, which without the lower band is under_range too |
+| worst_freq_err_ppm, worst_lock_ui | over every start of the rates that must lock; a start with no lock gives 1e6 |
+| prbs_bits | bits of each PRBS check, the least over the starts; 0 when a checker did not lock |
+
 The assumptions behind the σ at the phase detector are printed by model/budget.py:
 
 | Source | Value in the model | At 1.25 Gb/s, stand-in parameters |
@@ -151,3 +173,21 @@ extraction (clean-clone CI run of commit 265693a, model bench, 8 cold starts a r
 No start failed and none locked on a harmonic. `make model RATE=0.5G` on the previous revision's
 figures at tt (schematic ring) gave 409 ppm, jtf_bw_ratio 0.924 and the training trace in
 doc/training_trace.png; it has not been rerun on the drawn ring.
+
+The sweep bench (`make sweep-rate`, `signoff sim` alone on this revision at each corner, with
+the drawn ring core's extraction) met its three rows at tt, ss and ff. Every one of the 16
+rates locked in all four starts with 65536 PRBS7 bits and no error. The worst frequency error
+was 457, 484 and 514 ppm and the longest time to tracking 243k, 230k and 249k UI (tt, ss, ff).
+1.15 x the reach (1.644, 1.653 and 1.610 Gb/s) set over_range and never tracked, and 0.85,
+0.55 and 0.4 x the floor each ended in the under-range hold at code 0. The bench takes 10.5 to
+14.6 CPU-minutes a corner, of which the model's 132 runs and its build are 2.0 to 2.2 and the
+rest the block measurement.
+
+doc/sweep.md and doc/sweep.png are the longer sweep (`make sweep-long`) on the same block
+figures: every 25 Mb/s from 0.2 to 1.3 Gb/s, six starts a rate (PRBS7 and PRBS31), 45 of 45
+rates as expected at each corner. Within the band the worst error was 555 ppm (ff, 0.8 Gb/s).
+Just below the floor (0.375 Gb/s at tt and ss, 0.35 Gb/s at ff, 0.6 to 3.1 % under it) the
+ring at code 0 runs only slightly faster than rate/2, and some starts see fc_up there, so the
+coarse search locks a few codes up. The fine loop then drives the accumulator down to 0 and
+holds it there until its time-out (about 262k UI), which sets under_range and restarts the
+search with the flag kept, every time-out, rather than entering the hold.
