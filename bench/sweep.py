@@ -23,7 +23,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wk  # noqa: E402
 import blocks  # noqa: E402
 
-FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "worst_freq_err_ppm",
+FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "lower_failed_rates", "worst_freq_err_ppm",
            "worst_lock_ui", "prbs_bits", "unexpected_cases", "runs")
 JOBS = 2
 

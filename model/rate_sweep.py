@@ -37,6 +37,7 @@ WRAP_CODES = 8
 STARTS = {"sweep": (4, 1, (7,)), "long": (6, 2, (7, 31))}
 
 RATES_GBPS = [round(0.5 + 0.05 * k, 2) for k in range(16)]
+OVERLAP = 1.1
 LONG_RATES_GBPS = [round(0.2 + 0.025 * k, 3) for k in range(45)]
 
 # Every case of the sweep and how it must end. A rate is a multiple of a base: Gb/s, the
@@ -46,11 +47,16 @@ LONG_RATES_GBPS = [round(0.2 + 0.025 * k, 3) for k in range(45)]
 CASES = (
     [(f"{r:.2f}G", r, "Gb/s", "lock", "upper", "failed_rates") for r in RATES_GBPS] + [
         ("1.15 x reach", 1.15, "reach", "over_range", None, "overrange_flag"),
-        ("0.85 x floor", 0.85, "floor", "under_range", None, "underrange_flag"),
-        ("0.55 x floor", 0.55, "floor", "under_range", None, "underrange_flag"),
+        ("0.85 x floor", 0.85, "floor", "lock", "lower", "lower_failed_rates"),
+        ("0.55 x floor", 0.55, "floor", "lock", "lower", "lower_failed_rates"),
+        ("0.30G", 0.30, "Gb/s", "lock", "lower", "lower_failed_rates"),
+        ("0.25G", 0.25, "Gb/s", "lock", "lower", "lower_failed_rates"),
+        ("0.20G", 0.20, "Gb/s", "lock", "lower", "lower_failed_rates"),
         ("0.40 x floor", 0.40, "floor", "under_range", None, "underrange_flag"),
+        ("0.40 x lower floor", 0.40, "lower floor", "under_range", None, "underrange_flag"),
     ])
-FIGURES = ("failed_rates", "overrange_flag", "underrange_flag")
+FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "lower_failed_rates")
+COUNTED = ("failed_rates", "lower_failed_rates")
 
 
 class SweepError(Exception):
@@ -84,16 +90,22 @@ def case_rate(p, multiple, base):
 
 def long_cases(p):
     """Every 25 Mb/s from 0.2 to 1.3 Gb/s, each expected to end as the bands say."""
-    floor, reach = 2 * p["f_code"][0], 2 * p["f_code"][-1]
+    lower, floor, reach = p["f_code"][0], 2 * p["f_code"][0], 2 * p["f_code"][-1]
     cases = []
     for r in LONG_RATES_GBPS:
-        if r * 1e9 < floor:
-            cases.append((f"{r:.3f}G", r, "Gb/s", "under_range", None, "underrange_flag"))
-        elif r * 1e9 > reach:
-            cases.append((f"{r:.3f}G", r, "Gb/s", "over_range", None, "overrange_flag"))
+        name, rate = f"{r:.3f}G", r * 1e9
+        figure = "failed_rates" if 0.5 <= r <= 1.25 else "band_edge_failures"
+        if rate < lower:
+            cases.append((name, r, "Gb/s", "under_range", None, "underrange_flag"))
+        elif rate > reach:
+            cases.append((name, r, "Gb/s", "over_range", None, "overrange_flag"))
+        elif rate < floor:
+            cases.append((name, r, "Gb/s", "lock", "lower", figure))
+        elif rate < OVERLAP * floor:
+            # just above the upper floor the range test may see no fc_up, and either band holds the rate
+            cases.append((name, r, "Gb/s", "lock", "either", figure))
         else:
-            figure = "failed_rates" if 0.5 <= r <= 1.25 else "band_edge_failures"
-            cases.append((f"{r:.3f}G", r, "Gb/s", "lock", "upper", figure))
+            cases.append((name, r, "Gb/s", "lock", "upper", figure))
     return cases
 
 
@@ -236,7 +248,7 @@ def judge_lock(hold, track, rate, band, limit_ppm):
             ratio = clock_ratio(log, rate)
             if abs(ratio - 1) > HARMONIC:
                 reasons.append(f"harmonic lock ({name} run at {ratio:.3f} x rate/2)")
-        if ended_band(track) != band:
+        if band != "either" and ended_band(track) != band:
             reasons.append(f"ended in the {ended_band(track)} band")
         errors = last_read(track, run.REG_PRBS_ERRORS)
         status = last_read(track, run.REG_STATUS)
@@ -281,7 +293,7 @@ def summarise(cases):
         members = [c for c in cases if c["figure"] == figure]
         if not members:
             raise SweepError(f"no case counts in {figure}")
-        if figure == "failed_rates":
+        if figure in COUNTED:
             figures[figure] = sum(not c["ok"] for c in members)
         else:
             figures[figure] = int(all(c["ok"] for c in members))

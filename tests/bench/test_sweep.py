@@ -8,6 +8,7 @@ GOOD = """# 0.50G (0.5000 Gb/s): 2 of 2 starts locked, worst 358 ppm, 125954 UI 
 failed_rates = 0
 overrange_flag = 1
 underrange_flag = 1
+lower_failed_rates = 0
 worst_freq_err_ppm = 456.261
 worst_lock_ui = 218751
 prbs_bits = 65536

@@ -156,7 +156,8 @@ def full_sweep(**bad):
     cases = [judged("a", True, "failed_rates", 300.0, 90e3), judged("b", True, "failed_rates", 900.0, 40e3),
              judged("over", True, "overrange_flag", expect="over_range"),
              judged("under", True, "underrange_flag", expect="under_range"),
-             judged("hang", True, "underrange_flag", expect="under_range")]
+             judged("hang", True, "underrange_flag", expect="under_range"),
+             judged("low", True, "lower_failed_rates", 500.0, 120e3)]
     for case in cases:
         if case["name"] in bad:
             case["ok"] = False
@@ -168,18 +169,20 @@ def test_worst_of_in_both_orders(reverse):
     cases = full_sweep()
     figures = rate_sweep.summarise(cases[::-1] if reverse else cases)
     assert figures["worst_freq_err_ppm"] == 900.0
-    assert figures["worst_lock_ui"] == 90e3
-    assert (figures["failed_rates"], figures["overrange_flag"], figures["underrange_flag"]) == (0, 1, 1)
+    assert figures["worst_lock_ui"] == 120e3
+    assert (figures["failed_rates"], figures["overrange_flag"], figures["underrange_flag"],
+            figures["lower_failed_rates"]) == (0, 1, 1, 0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_one_failed_case_clears_its_flag_in_either_order(reverse):
-    cases = full_sweep(hang=True, a=True)
+    cases = full_sweep(hang=True, a=True, low=True)
     figures = rate_sweep.summarise(cases[::-1] if reverse else cases)
     assert figures["underrange_flag"] == 0
     assert figures["overrange_flag"] == 1
     assert figures["failed_rates"] == 1
-    assert figures["unexpected_cases"] == 2
+    assert figures["lower_failed_rates"] == 1
+    assert figures["unexpected_cases"] == 3
 
 
 def test_a_figure_with_no_case_fails():
@@ -188,16 +191,20 @@ def test_a_figure_with_no_case_fails():
 
 
 def test_case_table():
-    locks = [c for c in rate_sweep.CASES if c[3] == "lock"]
+    locks = [c for c in rate_sweep.CASES if c[3] == "lock" and c[4] == "upper"]
     rates = [c[1] for c in locks]
     assert len(rates) == 16 and rates[0] == 0.5 and rates[-1] == 1.25
     assert np.allclose(np.diff(rates), 0.05)
     assert all(c[2] == "Gb/s" and c[5] == "failed_rates" for c in locks)
-    others = {(c[1], c[2]): (c[3], c[5]) for c in rate_sweep.CASES if c[3] != "lock"}
-    assert others == {(1.15, "reach"): ("over_range", "overrange_flag"),
-                      (0.85, "floor"): ("under_range", "underrange_flag"),
-                      (0.55, "floor"): ("under_range", "underrange_flag"),
-                      (0.40, "floor"): ("under_range", "underrange_flag")}
+    others = {(c[1], c[2]): (c[3], c[4], c[5]) for c in rate_sweep.CASES if c[4] != "upper"}
+    assert others == {(1.15, "reach"): ("over_range", None, "overrange_flag"),
+                      (0.85, "floor"): ("lock", "lower", "lower_failed_rates"),
+                      (0.55, "floor"): ("lock", "lower", "lower_failed_rates"),
+                      (0.30, "Gb/s"): ("lock", "lower", "lower_failed_rates"),
+                      (0.25, "Gb/s"): ("lock", "lower", "lower_failed_rates"),
+                      (0.20, "Gb/s"): ("lock", "lower", "lower_failed_rates"),
+                      (0.40, "floor"): ("under_range", None, "underrange_flag"),
+                      (0.40, "lower floor"): ("under_range", None, "underrange_flag")}
 
 
 def test_case_rates_from_the_ring_table():
@@ -240,3 +247,15 @@ def test_command_fails_without_inputs(args, tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_long_cases_follow_the_bands():
+    p = {"f_code": [200e6] + [0.0] * 126 + [700e6]}
+    ends = {c[1]: (c[3], c[4]) for c in rate_sweep.long_cases(p)}
+    assert ends[0.2] == ("lock", "lower")
+    assert ends[0.375] == ("lock", "lower")
+    assert ends[0.425] == ("lock", "either")
+    assert ends[0.45] == ("lock", "upper")
+    assert ends[1.3] == ("lock", "upper")
+    p["f_code"][0] = 210e6
+    assert {c[1]: c[3] for c in rate_sweep.long_cases(p)}[0.2] == "under_range"
