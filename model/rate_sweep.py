@@ -278,7 +278,7 @@ def judge_case(case, rate, logs, limit_ppm):
             results.append(judge_lock(start["hold"], start["track"], rate, band, limit_ppm))
         else:
             results.append(judge_range(start["range"], rate, expect))
-    return {"name": name, "rate": rate, "expect": expect, "figure": figure,
+    return {"name": name, "rate": rate, "expect": expect, "band": band, "figure": figure,
             "ok": all(r["ok"] for r in results), "starts": results}
 
 
@@ -379,14 +379,16 @@ def write_table(path, corners, command):
              "Each rate is started cold on the model with the real logic, on the block figures "
              f"measured at the corner. A start is a run held at frequency lock ({run.LOCK_WINDOW_UI} UI "
              f"of frequency error) and a run to tracking with a PRBS check of {PRBS_BITS} bits; "
-             "rates below the ring's floor or above its reach run for "
+             "a lock is expected in the lower band from the ring's code-0 frequency to twice it, "
+             "in either band up to 10 % above that, and in the upper band above; rates below the "
+             "lower band's floor or above the upper band's reach run for "
              f"{RANGE_HORIZON_UI:.2g} UI and must end with their range flag. Failures stay in "
              "the table.", ""]
     for corner, p, cases in corners:
         floor, reach = 2 * p["f_code"][0] / 1e9, 2 * p["f_code"][-1] / 1e9
         failed = [c for c in cases if not c["ok"]]
         lines += [f"## {corner}", "",
-                  f"Ring floor {floor:.4f} Gb/s, reach {reach:.4f} Gb/s. "
+                  f"Lower band from {floor / 2:.4f} Gb/s, upper band from {floor:.4f} to {reach:.4f} Gb/s. "
                   f"{len(cases) - len(failed)} of {len(cases)} rates ended as expected.", "",
                   "| Rate (Gb/s) | Expected | Starts ok | Worst error (ppm) | Worst lock (kUI) | Outcome |",
                   "|---|---|---|---|---|---|"]
@@ -405,7 +407,8 @@ def write_table(path, corners, command):
                 out = "; ".join(e if ends.count(e) == 1 else f"{e} x{ends.count(e)}"
                                 for e in dict.fromkeys(ends))
             mark = "" if c["ok"] else "**FAIL** "
-            lines.append(f"| {c['rate'] / 1e9:.3f} | {c['expect']} | {ok}/{len(c['starts'])} | "
+            expect = f"{c['expect']} ({c['band']})" if c.get("band") else c["expect"]
+            lines.append(f"| {c['rate'] / 1e9:.3f} | {expect} | {ok}/{len(c['starts'])} | "
                          f"{err} | {lock} | {mark}{out} |")
         lines.append("")
     with open(path, "w") as out:

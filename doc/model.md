@@ -207,20 +207,22 @@ because the coarse search climbs one code a dwell. `--mode lane --rate 0.5e9 --b
 the stand-in gave locked_freq_hz 500.001 MHz, fcode_frozen 89, frac_codes 0.422, lane_code
 89, band 1 and eye_mvppd 370.4.
 
-The sweep bench (`make sweep-rate`, `signoff sim` alone on this revision at each corner, with
-the drawn ring core's extraction) met its three rows at tt, ss and ff. Every one of the 16
-rates locked in all four starts with 65536 PRBS7 bits and no error. The worst frequency error
-was 457, 484 and 514 ppm and the longest time to tracking 243k, 230k and 249k UI (tt, ss, ff).
-1.15 x the reach (1.644, 1.653 and 1.610 Gb/s) set over_range and never tracked, and 0.85,
-0.55 and 0.4 x the floor each ended in the under-range hold at code 0. The bench takes 10.5 to
-14.6 CPU-minutes a corner, of which the model's 132 runs and its build are 2.0 to 2.2 and the
-rest the block measurement.
+The sweep bench (`make sweep-rate`) starts the model cold at the 16 rates from 0.5 to 1.25
+Gb/s, four starts a rate with 65536 PRBS7 bits checked after tracking, then at 1.15 x the
+ring's reach, in the lower band at 0.85 x and 0.55 x the upper floor and at 0.30, 0.25 and
+0.20 Gb/s, and at 0.4 x the upper floor and 0.4 x the lower floor, which must end in the
+under-range hold. Run alone at tt on this revision (`signoff sim ... sweep --corner tt`) every
+case ended as expected: no failed rate in either band, worst error 457 ppm, longest time to
+tracking 243k UI, over_range at 1.644 Gb/s, the lower band's five rates locked (279 to 394
+ppm), and both 0.4 x points (0.151 and 0.075 Gb/s) held in under-range at code 0. The bench
+took 12.8 CPU-minutes, 10.3 of them on the block measurement and 2.5 on 171 model runs.
 
-doc/sweep.md and doc/sweep.png are the longer sweep (`make sweep-long`) on the same block
-figures: every 25 Mb/s from 0.2 to 1.3 Gb/s, six starts a rate (PRBS7 and PRBS31), 45 of 45
-rates as expected at each corner. Within the band the worst error was 555 ppm (ff, 0.8 Gb/s).
-Just below the floor (0.375 Gb/s at tt and ss, 0.35 Gb/s at ff, 0.6 to 3.1 % under it) the
-ring at code 0 runs only slightly faster than rate/2, and some starts see fc_up there, so the
-coarse search locks a few codes up. The fine loop then drives the accumulator down to 0 and
-holds it there until its time-out (about 262k UI), which sets under_range and restarts the
-search with the flag kept, every time-out, rather than entering the hold.
+doc/sweep.md and doc/sweep.png are the longer sweep (the model part of `make sweep-long`):
+every 25 Mb/s from 0.2 to 1.3 Gb/s, six starts a rate (PRBS7 and PRBS31), on the block figures
+of the sweep bench at tt (this revision) and at ss and ff (the sweep bench of the revision
+before the lower band, whose blocks are the same). 45 of 45 rates ended as expected at each
+corner, from 0.2 Gb/s in the lower band to 1.3 Gb/s. Just below the upper floor (0.375 Gb/s at
+tt and ss, 0.35 Gb/s at ff) some starts see fc_up at code 0 and the coarse search stops a few
+codes up. The fine loop then holds the accumulator at 0 until its time-out (about 262k UI),
+which moves the search to the lower band, where it locks: the slowest such start took 446k UI
+at tt and 703k UI at ff to tracking.
