@@ -2,11 +2,15 @@
 """Whole transistor receiver carrying PRBS7 through the channel (architecture, section 5).
 
   python3 bench/lane.py --lane [--corner tt] [--behavioural wk_ring_core,...]
+  python3 bench/lane.py --lane --band lower --rate 0.5e9 [--corner tt]
   python3 bench/lane.py --model [--corner tt] [--rate 0.5e9]
+
+The lower band (band = 1) runs the ring at the rate and the samplers on its division by two; its
+lane takes the code nearest the rate from the corner's ring table and runs no model.
 
 eye_mvppd: min over ones - max over zeros at the sampler inputs, at ck0 and ck180 rising
 latency_ui: pad zero crossing of a word's leading transition to dout showing the word, worst word
-energy_pj_bit: (mean vdd power of wavkeel_rx + vdd * iref) / 1.25 Gb/s
+energy_pj_bit: (mean vdd power of wavkeel_rx + vdd * iref) / rate
 walk_ui: peak-to-peak clock phase against the data, averaged over 16 crossings
 align_ui: first transitions against the edge clocks
 table_err_pct: free-running lane ring against the table at lane_code
@@ -42,16 +46,16 @@ TRAN = "tran 5p {tstop:.6e} 0 20p\n"
 ICODE, PSTEP = 64, 0
 SEED = 0x7F
 HYST = 0.03           # V: crossing hysteresis on differential signals
-SIGS = ["v(rxp)-v(rxn)", "v(xdut.sp)-v(xdut.sn)", "v(xdut.ck0)", "v(xdut.ck90)", "v(xdut.ck180)",
-        "v(xdut.ck270)", "v(wclk)"] + [f"v(dout{i})" for i in range(8)] + ["-i(vdd)"]
+SIGS = ["v(rxp)-v(rxn)", "v(xdut.sp)-v(xdut.sn)", "v(xdut.xdp.sck0)", "v(xdut.xdp.sck90)",
+        "v(xdut.xdp.sck180)", "v(xdut.xdp.sck270)", "v(wclk)"] + [f"v(dout{i})" for i in range(8)] + ["-i(vdd)"]
 
 
-def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
+def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0, rate=RATE, band=0):
     vdd = ctx.vdd
     bits = prbs.prbs_bits(7, nbits, SEED)
-    pts = prbs.pwl_points(bits, RATE, delay, 80e-12)
+    pts = prbs.pwl_points(bits, rate, delay, 80e-12)
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
-    lines = [f"wavkeel lane: PRBS7 at 1.25 Gb/s through the channel ({ctx.corner}, {name})\n",
+    lines = [f"wavkeel lane: PRBS7 at {rate / 1e9:g} Gb/s through the channel ({ctx.corner}, {name})\n",
              ctx.includes()]
     for f in ("spice/wk_clkgen.sp", "spice/wk_datapath.sp", "spice/wavkeel_rx.sp",
               "bench/driver.sp", "bench/channel.sp"):
@@ -63,10 +67,10 @@ def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
               "xch txp txn rxp rxn channel\n",
               "xpad rxp rxn 0 pads\n",
               ringless_sources(code, vdd, pd_en, t_on),
-              f"vacqen acqen 0 dc {vdd}\n",
+              f"vacqen acqen 0 dc {vdd}\n", f"vband band 0 dc {vdd if band else 0}\n",
               "xdut vdd 0 rxp rxn iref " + wk_bus("f", 7) + " " + wk_bus("i", 7) + " " + wk_bus("p", 3)
               + " pden cfden cfdclr acqen rstb " + wk_bus("dout", 8) + " " + wk_bus("eout", 8)
-              + " " + wk_bus("xout", 8) + " wclk " + wk_bus("fcup", 4) + " wavkeel_rx\n",
+              + " " + wk_bus("xout", 8) + " wclk " + wk_bus("fcup", 4) + " band wavkeel_rx\n",
               "".join(f"cl_dout{i} dout{i} 0 20f\ncl_eout{i} eout{i} 0 20f\ncl_xout{i} xout{i} 0 20f\n"
                       for i in range(8)),
               "cl_wclk wclk 0 50f\n", "".join(f"cl_fc{i} fcup{i} 0 10f\n" for i in range(4)),
@@ -120,15 +124,15 @@ def transitions(bits):
     return [n for n in range(1, len(bits)) if bits[n] != bits[n - 1]]
 
 
-def map_crossings(tc, bits, what):
+def map_crossings(tc, bits, what, ui=UI):
     """t0 with t(n) = t0 + n UI over the crossings."""
     nt = transitions(bits)
     if len(tc) < 8:
         raise wk.BenchError(f"only {len(tc)} data crossings at {what}")
     k = min(len(tc), len(nt))
-    t0s = tc[:k] - np.array(nt[:k]) * UI
-    if np.ptp(t0s) > 0.4 * UI:
-        raise wk.BenchError(f"data crossings at {what} do not follow the bit pattern (spread {np.ptp(t0s) / UI:.2f} UI)")
+    t0s = tc[:k] - np.array(nt[:k]) * ui
+    if np.ptp(t0s) > 0.4 * ui:
+        raise wk.BenchError(f"data crossings at {what} do not follow the bit pattern (spread {np.ptp(t0s) / ui:.2f} UI)")
     return float(np.median(t0s)), tc[:k], np.array(nt[:k])
 
 
@@ -137,39 +141,40 @@ def edge_clock_edges(t, ck90, ck270, vdd):
     return np.sort(e)
 
 
-def phase_err(tc, edges):
+def phase_err(tc, edges, ui=UI):
     """Each crossing's offset from the nearest edge-clock edge, in UI."""
     j = np.clip(np.searchsorted(edges, tc), 1, len(edges) - 1)
     near = np.where(np.abs(edges[j] - tc) < np.abs(edges[j - 1] - tc), edges[j], edges[j - 1])
-    return (tc - near) / UI
+    return (tc - near) / ui
 
 
-def analyse(t, y, bits, d2, vdd):
+def analyse(t, y, bits, d2, vdd, rate=RATE):
     """Figures of the second pass."""
+    ui = 1 / rate
     pad, smp, ck0, ck90, ck180, ck270, wclk = (y[:, k] for k in range(7))
     dout = y[:, 7:15]
     ivdd = y[:, 15]
     # sampler-input timing and alignment
     tcs = hcross(t, smp, HYST)
     tcs = tcs[tcs > d2]
-    ts0, tcs_m, ns_m = map_crossings(tcs, bits, "the sampler inputs")
+    ts0, tcs_m, ns_m = map_crossings(tcs, bits, "the sampler inputs", ui)
     edges = edge_clock_edges(t, ck90, ck270, vdd)
-    ph = phase_err(tcs_m, edges)
+    ph = phase_err(tcs_m, edges, ui)
     align = float(np.mean(ph[:4]))
     # pad bit timing
     tcp = hcross(t, pad, HYST)
     tcp = tcp[tcp > d2]
-    tp0, tcp_m, np_m = map_crossings(tcp, bits, "the pads")
+    tp0, tcp_m, np_m = map_crossings(tcp, bits, "the pads", ui)
     pad_t = dict(zip(np_m.tolist(), tcp_m.tolist()))
-    t_lo = ts0 + SETTLE_BITS * UI
-    t_hi = ts0 + (SETTLE_BITS + CHECK_BITS) * UI
+    t_lo = ts0 + SETTLE_BITS * ui
+    t_hi = ts0 + (SETTLE_BITS + CHECK_BITS) * ui
     # eye
     dedges = np.sort(np.concatenate([wk.crossings(t, ck0, vdd / 2), wk.crossings(t, ck180, vdd / 2)]))
     dedges = dedges[(dedges >= t_lo) & (dedges < t_hi)]
     if len(dedges) < CHECK_BITS - 4:
         raise wk.BenchError(f"only {len(dedges)} data-clock edges in the checked window")
     vs = np.interp(dedges, t, smp)
-    nb = np.floor((dedges - ts0) / UI).astype(int)
+    nb = np.floor((dedges - ts0) / ui).astype(int)
     ones = [v for v, n in zip(vs, nb) if bits[n]]
     zeros = [v for v, n in zip(vs, nb) if not bits[n]]
     if not ones or not zeros:
@@ -187,7 +192,7 @@ def analyse(t, y, bits, d2, vdd):
         j0 = [j for j in range(len(wr)) if 0 <= 8 * j - off and 8 * j - off + 7 < len(bits)]
         if not j0:
             continue
-        lat = [(wr[j] - (ts0 + (8 * j - off) * UI)) / UI for j in j0]
+        lat = [(wr[j] - (ts0 + (8 * j - off) * ui)) / ui for j in j0]
         if not all(2 <= x <= 40 for x in lat):
             continue
         chk = [(8 * j + i, 8 * j + i - off) for j in j0 for i in range(8)
@@ -215,13 +220,13 @@ def analyse(t, y, bits, d2, vdd):
                 if len(c):
                     shown.append(c[0])
         if shown:
-            lats.append((max(shown) - pad_t[n]) / UI)
+            lats.append((max(shown) - pad_t[n]) / ui)
     if not lats:
         raise wk.BenchError("no word with a leading transition to measure latency on")
     # energy
     m = (t >= t_lo) & (t <= t_hi)
     p = vdd * np.trapezoid(ivdd[m], t[m]) / (t[m][-1] - t[m][0]) + vdd * 20e-6
-    energy = p / RATE * 1e12
+    energy = p / rate * 1e12
     # walk
     sel = (tcs_m >= t_lo) & (tcs_m <= t_hi)
     phc = ph[sel]
@@ -250,11 +255,11 @@ def model_figures(ctx, params_path, rate, mode, log):
     return fig
 
 
-def align_deck(ctx, code, delay, nbits, tstop):
+def align_deck(ctx, code, delay, nbits, tstop, rate=RATE, band=0):
     """First pass: clock generator with the ring bench's loads beside the front end."""
     vdd = ctx.vdd
     bits = prbs.prbs_bits(7, nbits, SEED)
-    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in prbs.pwl_points(bits, RATE, delay, 80e-12))
+    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in prbs.pwl_points(bits, rate, delay, 80e-12))
     lines = [f"wavkeel lane: clock generator and front end apart ({ctx.corner}, first pass)\n",
              ctx.includes(), ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
              blocks.front_end(),
@@ -264,49 +269,62 @@ def align_deck(ctx, code, delay, nbits, tstop):
              "vpd pden 0 dc 0\nvea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\n",
              f"xck ibdac {ring.buslist('f', 7)} {ring.buslist('i', 7)} {ring.buslist('p', 3)} pden ea la eb lb "
              "ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen\n",
-             ring.ckload(vdd),
+             ring.ckload(vdd, band),
              f"vdata d 0 pwl({pwl})\nxfe d fsp fsn vdd vddb bench_front\n",
              f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
              OPTIONS, ".control\nset num_threads=1\n", TRAN.format(tstop=tstop),
-             "let vd = v(fsp) - v(fsn)\nwrdata lane_pass1.txt vd v(ck0) v(ck90) v(ck270)\n",
+             "let vd = v(fsp) - v(fsn)\nwrdata lane_pass1.txt vd v(sck0) v(sck90) v(sck270)\n",
              "echo bench-done\n.endc\n.end\n"]
     return "".join(lines), bits
 
 
-def lane_run(ctx, code, log):
+def lane_run(ctx, code, log, rate=RATE, band=0):
     """Figures of both passes and the free-running ring frequency."""
     vdd = ctx.vdd
+    ui = 1 / rate
+    d1, free_from = T_DATA, FREE_FROM
+    if band:
+        # the ring at the rate: three periods to settle and one to flush the divider
+        d1, free_from = max(T_DATA, 4 * ui), max(FREE_FROM, 3 * ui)
     # first pass
     log("# stage: first pass")
-    d1 = T_DATA
-    tstop1 = d1 + 2e-9 + FIRST_BITS * UI
-    text, bits = align_deck(ctx, code, d1, FIRST_BITS, tstop1)
+    tstop1 = d1 + 2e-9 + FIRST_BITS * ui
+    text, bits = align_deck(ctx, code, d1, FIRST_BITS, tstop1, rate, band)
     wk.run(ctx, "lane_pass1", text, progress=("first pass", tstop1))
     t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane_pass1.txt"), 4)
     tcs = hcross(t, y[:, 0], HYST)
     tcs = tcs[tcs > d1]
-    _, tcs, _ = map_crossings(tcs, bits, "the sampler inputs (first pass)")
+    _, tcs, _ = map_crossings(tcs, bits, "the sampler inputs (first pass)", ui)
     edges = edge_clock_edges(t, y[:, 2], y[:, 3], vdd)
-    ph1 = phase_err(tcs[:6], edges)
-    shift = -float(np.mean(ph1)) * UI
-    d2 = d1 + (shift % UI)
+    ph1 = phase_err(tcs[:6], edges, ui)
+    shift = -float(np.mean(ph1)) * ui
+    d2 = d1 + (shift % ui)
     # the loop closes one UI before the first transition reaches the samplers
-    t_on = tcs[0] + (d2 - d1) - UI
-    log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % UI) / UI:.3f} UI")
+    t_on = tcs[0] + (d2 - d1) - ui
+    log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % ui) / ui:.3f} UI")
     # second pass
     log("# stage: second pass")
     nbits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
-    tstop = d2 + 2e-9 + nbits * UI
-    text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop, t_on)
+    tstop = d2 + 2e-9 + nbits * ui
+    text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop, t_on, rate, band)
     wk.run(ctx, "lane", text, progress=("second pass", tstop))
     t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane.txt"), len(SIGS))
-    # free-running ring against the table
+    # free-running ring against the table; in the lower band sck0 and sck180 each rise once in
+    # two ring periods
     r0 = wk.crossings(t, y[:, 2], vdd / 2)
-    r0 = r0[(r0 > FREE_FROM) & (r0 < t_on)]
+    if band:
+        r0 = np.sort(np.concatenate([r0, wk.crossings(t, y[:, 4], vdd / 2)]))
+    r0 = r0[(r0 > free_from) & (r0 < t_on)]
     if len(r0) < FREE_PERIODS + 1:
         raise wk.BenchError(f"only {max(len(r0) - 1, 0)} free-running ring periods before the loop closes")
     f_free = (len(r0) - 1) / (r0[-1] - r0[0])
-    return analyse(t, y, bits, d2, vdd), f_free
+    return analyse(t, y, bits, d2, vdd, rate), f_free
+
+
+def lower_band_code(fc, rate):
+    """The frequency code for a lane in the lower band, where the ring runs at the rate: the
+    code nearest the rate in the corner's ring table."""
+    return ring.nearest_code(fc, rate)
 
 
 def main():
@@ -316,13 +334,20 @@ def main():
     mode.add_argument("--model", action="store_true")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--rate", default=os.environ.get("SIGNOFF_RATE", "1.25e9"),
-                    help="the model's rate (--model; default $SIGNOFF_RATE)")
+                    help="the model's rate (--model; default $SIGNOFF_RATE), or the lower band's lane rate")
+    ap.add_argument("--band", choices=("upper", "lower"), default="upper",
+                    help="the lane's rate band (--lane); the upper band runs at 1.25 Gb/s")
     ap.add_argument("--behavioural", default="", help="comma list of leaf cells to replace by stand-ins")
     a = ap.parse_args()
     beh = [b for b in a.behavioural.split(",") if b]
     log = lambda s: print(s, file=sys.stderr, flush=True)
     try:
-        area = "lane" if a.lane else "model"
+        lower = a.lane and a.band == "lower"
+        if a.model and a.band == "lower":
+            raise wk.BenchError("the model has no lower band yet: --band lower is for --lane")
+        if a.lane and not lower and float(a.rate) != RATE:
+            raise wk.BenchError(f"the upper band's lane runs at {RATE / 1e9:g} Gb/s, not {a.rate}")
+        area = ("lane_low" if lower else "lane") if a.lane else "model"
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", area, a.corner), beh)
         # blocks and ring table
         log("# stage: blocks")
@@ -333,6 +358,14 @@ def main():
             log(f"# stage: model at {a.rate}")
             for k, v in model_figures(ctx, params_path, a.rate, "model", log).items():
                 print(f"{k} = {v:g}")
+            return
+        if lower:
+            rate = float(a.rate)
+            code = lower_band_code(fc, rate)
+            residual = 100 * (fc[code] / rate - 1)
+            log(f"# lower band, lane code {code}: {fc[code] / 1e6:.3f} MHz for {rate / 1e9:g} Gb/s, residual {residual:+.3f} %")
+            r, f_free = lane_run(ctx, code, log, rate, band=1)
+            print_lane(r, residual, 100 * (f_free / fc[code] - 1), code)
             return
         # model sets the lane code (review R3)
         log("# stage: model")
@@ -348,20 +381,24 @@ def main():
         table_err = 100 * (f_free / fc[code] - 1)
         # a closed lane eye must not read as agreement
         eye_err = 100 * abs(mf["eye_mvppd"] - r["eye"]) / max(abs(r["eye"]), 1e-3)
-        print(f"errors = {r['errors']}")
-        print(f"bits = {r['bits']}")
-        print(f"eye_mvppd = {r['eye']:.2f}")
-        print(f"latency_ui = {r['latency']:.3f}")
-        print(f"energy_pj_bit = {r['energy']:.3f}")
-        print(f"residual_pct = {residual:.4f}")
-        print(f"walk_ui = {r['walk']:.4f}")
-        print(f"align_ui = {r['align']:.4f}")
-        print(f"table_err_pct = {table_err:.4f}")
-        print(f"lane_code = {code}")
+        print_lane(r, residual, table_err, code)
         print(f"model_eye_mvppd = {mf['eye_mvppd']:.2f}")
         print(f"eye_model_err_pct = {eye_err:.3f}")
     except (wk.BenchError, ValueError, OSError) as e:
         wk.fail(str(e))
+
+
+def print_lane(r, residual, table_err, code):
+    print(f"errors = {r['errors']}")
+    print(f"bits = {r['bits']}")
+    print(f"eye_mvppd = {r['eye']:.2f}")
+    print(f"latency_ui = {r['latency']:.3f}")
+    print(f"energy_pj_bit = {r['energy']:.3f}")
+    print(f"residual_pct = {residual:.4f}")
+    print(f"walk_ui = {r['walk']:.4f}")
+    print(f"align_ui = {r['align']:.4f}")
+    print(f"table_err_pct = {table_err:.4f}")
+    print(f"lane_code = {code}")
 
 
 if __name__ == "__main__":

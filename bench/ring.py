@@ -51,22 +51,29 @@ def buslist(name, width):
     return " ".join(f"{name}{i}" for i in reversed(range(width)))
 
 
-# clock pins at tt Liberty capacitance plus 23 fF of wire
-CKLOAD = {"ck0": 29.8e-15, "ck90": 33.4e-15, "ck180": 29.8e-15, "ck270": 47.1e-15}
+# sampler clocks: phase detector, demux and detector pins at tt Liberty capacitance plus 21 fF of
+# wire, with retime flop pins 1.8 fF and 5 fF more wire a phase below
+CKLOAD = {"sck0": 27.8e-15, "sck90": 31.4e-15, "sck180": 27.8e-15, "sck270": 45.1e-15}
 
 
-def ckload(vdd):
-    """Six samplers on idle data, the interpolator on, and the other clock loads."""
+def ckload(vdd, band=0):
+    """The interpolator and the band select on the clock buffers, six samplers on idle data
+    behind the select, and the other clock loads."""
     return ("vsp sp 0 dc 1.35\nvsn sn 0 dc 1.15\n"
-            "xs_d0 sp sn ck0 d0 d0b vdd 0 wk_sampler\nxs_e0 sp sn ck90 e0 e0b vdd 0 wk_sampler\n"
-            "xs_d1 sp sn ck180 d1 d1b vdd 0 wk_sampler\nxs_e1 sp sn ck270 e1 e1b vdd 0 wk_sampler\n"
-            f"vacqen acqen 0 dc {vdd}\nxpi ck0 ck90 ck180 ck270 acqen ck45 ck225 vdd 0 wk_pi\n"
-            "xs_x0 sp sn ck45 x0 x0b vdd 0 wk_sampler\nxs_x1 sp sn ck225 x1 x1b vdd 0 wk_sampler\n"
+            f"vacqen acqen 0 dc {vdd}\nvband band 0 dc {vdd if band else 0}\n"
+            "xpi ck0 ck90 ck180 ck270 pien ck45 ck225 vdd 0 wk_pi\n"
+            "xband ck0 ck90 ck180 ck270 ck45 ck225 band acqen sck0 sck90 sck180 sck270 sck45 sck225 pien "
+            "vdd 0 wk_band\n"
+            "xs_d0 sp sn sck0 d0 d0b vdd 0 wk_sampler\nxs_e0 sp sn sck90 e0 e0b vdd 0 wk_sampler\n"
+            "xs_d1 sp sn sck180 d1 d1b vdd 0 wk_sampler\nxs_e1 sp sn sck270 e1 e1b vdd 0 wk_sampler\n"
+            "xs_x0 sp sn sck45 x0 x0b vdd 0 wk_sampler\nxs_x1 sp sn sck225 x1 x1b vdd 0 wk_sampler\n"
             + "".join(f"cl_{k} {k} 0 {c:.4g}\n" for k, c in CKLOAD.items())
             + "".join(f"cl_{q} {q} 0 7f\n" for q in ("d0", "e0", "d1", "e1"))
-            # retime flop pins 1.8 fF, extra wire 5 fF a phase, 8 fF on ck45 and ck225
-            + "cl_rt0 ck0 0 6.8f\ncl_rt90 ck90 0 6.8f\ncl_ck180x ck180 0 5f\ncl_ck270x ck270 0 5f\n"
-            + "cl_ck45 ck45 0 8f\ncl_ck225 ck225 0 8f\ncl_x0 x0 0 14f\ncl_x1 x1 0 14f\n")
+            + "cl_rt0 sck0 0 6.8f\ncl_rt90 sck90 0 6.8f\ncl_sck180x sck180 0 5f\ncl_sck270x sck270 0 5f\n"
+            + "cl_sck45 sck45 0 8f\ncl_sck225 sck225 0 8f\ncl_x0 x0 0 14f\ncl_x1 x1 0 14f\n"
+            # the ring's clocks to wk_pi and wk_band: 2 fanouts + 30 um; wk_pi's outputs: 1 + 30 um
+            + "".join(f"cl_{k} {k} 0 7f\n" for k in ("ck0", "ck90", "ck180", "ck270"))
+            + "cl_ck45 ck45 0 5f\ncl_ck225 ck225 0 5f\ncl_pien pien 0 5f\n")
 
 
 def dac_common(ctx):

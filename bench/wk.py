@@ -22,7 +22,7 @@ CORNERS = {
     "ff_rchigh": ("ff", "res_high__cap_high", "high", 1.89, -40),
 }
 LEAVES = ["wk_bias", "wk_term", "wk_ctle", "wk_sampler", "wk_alexpd", "wk_demux",
-          "wk_idac_f", "wk_idac_i", "wk_iprop", "wk_ring_core", "wk_ckbuf", "wk_cfd", "wk_pi"]
+          "wk_idac_f", "wk_idac_i", "wk_iprop", "wk_ring_core", "wk_ckbuf", "wk_cfd", "wk_pi", "wk_band"]
 
 
 class BenchError(RuntimeError):

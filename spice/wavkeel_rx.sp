@@ -7,7 +7,7 @@
 + dout[7] dout[6] dout[5] dout[4] dout[3] dout[2] dout[1] dout[0]
 + eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0]
 + xout[7] xout[6] xout[5] xout[4] xout[3] xout[2] xout[1] xout[0]
-+ wclk fc_up[3] fc_up[2] fc_up[1] fc_up[0]
++ wclk fc_up[3] fc_up[2] fc_up[1] fc_up[0] band
 * bias, 20 uA a branch
 xbias iref ibctle ibdac ibcfd vdd vss wk_bias
 * front end
@@ -20,7 +20,7 @@ xdp sp sn ck0 ck90 ck180 ck270 ibcfd cfd_en cfd_clr acq_en rstb ea la eb lb
 + dout[7] dout[6] dout[5] dout[4] dout[3] dout[2] dout[1] dout[0]
 + eout[7] eout[6] eout[5] eout[4] eout[3] eout[2] eout[1] eout[0]
 + xout[7] xout[6] xout[5] xout[4] xout[3] xout[2] xout[1] xout[0]
-+ wclk fc_up[3] fc_up[2] fc_up[1] fc_up[0] vdd vss wk_datapath
++ wclk fc_up[3] fc_up[2] fc_up[1] fc_up[0] vdd vss band wk_datapath
 * pads: 2 fanouts + 50 um
 cw_rxp rxp vss 9f
 cw_rxn rxn vss 9f
@@ -31,6 +31,7 @@ cw_sn sn vss 40f
 cw_ibctle ibctle vss 17f
 cw_ibdac ibdac vss 17f
 cw_ibcfd ibcfd vss 17f
-* acq_en: 1 fanout + 100 um
+* acq_en, band: 1 fanout + 100 um
 cw_acq_en acq_en vss 12f
+cw_band band vss 12f
 .ends wavkeel_rx

@@ -17,12 +17,12 @@ NBITS = lane.SETTLE_BITS + lane.CHECK_BITS + lane.TAIL_BITS
 BITS = prbs.prbs_bits(7, NBITS, lane.SEED)
 
 
-def nrz(t, bits, starts, levels):
+def nrz(t, bits, starts, levels, ui=UI):
     """Bit n holds levels[n] from starts[n] to starts[n + 1], with linear edges centred on
     each boundary; bit 0's level reaches back to t = 0."""
     knots_t, knots_v = [0.0], [levels[0]]
     for n in range(len(bits)):
-        end = starts[n + 1] if n + 1 < len(bits) else starts[n] + UI
+        end = starts[n + 1] if n + 1 < len(bits) else starts[n] + ui
         if n:
             knots_t.append(starts[n] + EDGE / 2)
             knots_v.append(levels[n])
@@ -43,7 +43,7 @@ def square(t, first_rise, period, edge=50e-12, duty=0.45):
 
 
 def synthetic_lane(ones=None, zeros=None, phase0=0.0, step_at=None, step=0.0, late=None,
-                   flips=(), current=4e-3, t_data=T_DATA):
+                   flips=(), current=4e-3, t_data=T_DATA, ui=UI):
     """Waveforms in the column order of lane.SIGS with a known eye, latency, walk and errors.
     ones / zeros: {bit: level} overrides of the +0.2 V / -0.2 V levels at the sampler inputs.
     phase0, step_at, step: data crossings are phase0 UI after the edge clocks, and phase0 +
@@ -51,34 +51,34 @@ def synthetic_lane(ones=None, zeros=None, phase0=0.0, step_at=None, step=0.0, la
     flips: bit indices received inverted. t_data: bit 0's start at the sampler inputs."""
     ones, zeros, late = ones or {}, zeros or {}, late or {}
     nwords = (NBITS + WORD_OFF) // 8 + 4
-    t_end = t_data + (NBITS + LATENCY + 8 * 4) * UI
+    t_end = t_data + (NBITS + LATENCY + 8 * 4) * ui
     t = np.arange(0.0, t_end, DT)
 
     # sampler inputs: phase offset against the clocks, one step within the checked bits
     offs = [phase0 + (step if step_at is not None and n >= step_at else 0.0) for n in range(NBITS)]
-    starts = [t_data + (n + offs[n]) * UI for n in range(NBITS)]
+    starts = [t_data + (n + offs[n]) * ui for n in range(NBITS)]
     levels = [ones.get(n, 0.2) if b else zeros.get(n, -0.2) for n, b in enumerate(BITS)]
-    smp = nrz(t, BITS, starts, levels)
+    smp = nrz(t, BITS, starts, levels, ui)
 
-    # pads: half a UI ahead, no walk, symmetric levels so that crossings fall on boundaries
-    t_pad = t_data - PAD_LEAD * UI
-    pad = nrz(t, BITS, [t_pad + n * UI for n in range(NBITS)],
-              [0.15 if b else -0.15 for b in BITS])
+    # pads: half a ui ahead, no walk, symmetric levels so that crossings fall on boundaries
+    t_pad = t_data - PAD_LEAD * ui
+    pad = nrz(t, BITS, [t_pad + n * ui for n in range(NBITS)],
+              [0.15 if b else -0.15 for b in BITS], ui)
 
     # half-rate clocks: data clocks mid-bit, edge clocks on the boundaries
-    ck0 = square(t, t_data + 0.5 * UI, 2 * UI)
-    ck90 = square(t, t_data + 1.0 * UI, 2 * UI)
-    ck180 = square(t, t_data + 1.5 * UI, 2 * UI)
-    ck270 = square(t, t_data + 2.0 * UI, 2 * UI)
+    ck0 = square(t, t_data + 0.5 * ui, 2 * ui)
+    ck90 = square(t, t_data + 1.0 * ui, 2 * ui)
+    ck180 = square(t, t_data + 1.5 * ui, 2 * ui)
+    ck270 = square(t, t_data + 2.0 * ui, 2 * ui)
 
-    # words: dout changes LATENCY UI after the pad boundary of the word's first bit, and
-    # wclk rises 4 UI later to capture it
+    # words: dout changes LATENCY ui after the pad boundary of the word's first bit, and
+    # wclk rises 4 ui later to capture it
     received = [b ^ (1 if n in flips else 0) for n, b in enumerate(BITS)]
     change = []
     for j in range(nwords):
         n0 = 8 * j - WORD_OFF
-        change.append(t_pad + (n0 + LATENCY + late.get(j, 0.0)) * UI)
-    wclk = square(t, t_pad + (8 * 0 - WORD_OFF + LATENCY + 4) * UI, 8 * UI)
+        change.append(t_pad + (n0 + LATENCY + late.get(j, 0.0)) * ui)
+    wclk = square(t, t_pad + (8 * 0 - WORD_OFF + LATENCY + 4) * ui, 8 * ui)
     dout = np.zeros((len(t), 8))
     for i in range(8):
         kt, kv = [0.0], [0.0]
@@ -304,25 +304,29 @@ CHANNEL = 0.63e-9       # driver to sampler inputs (the tt lane's first pass)
 LANE_EYE = 400.0        # the synthetic lane's eye
 
 
-def pass1_waves(d1):
+def pass1_waves(d1, ui=UI):
     """The first pass's four columns: sampler inputs, ck0, ck90, ck270."""
     bits = prbs.prbs_bits(7, lane.FIRST_BITS, lane.SEED)
-    t = np.arange(0.0, d1 + 2e-9 + lane.FIRST_BITS * UI, DT)
+    t = np.arange(0.0, d1 + 2e-9 + lane.FIRST_BITS * ui, DT)
     t0 = d1 + CHANNEL
-    starts = [t0 + n * UI for n in range(len(bits))]
-    smp = nrz(t, bits, starts, [0.2 if b else -0.2 for b in bits])
-    edge0 = t0 - PASS1_PHASE * UI
-    return t, np.column_stack([smp, square(t, 0.37e-9, 1 / FREE), square(t, edge0, 2 * UI),
-                               square(t, edge0 + UI, 2 * UI)])
+    starts = [t0 + n * ui for n in range(len(bits))]
+    smp = nrz(t, bits, starts, [0.2 if b else -0.2 for b in bits], ui)
+    edge0 = t0 - PASS1_PHASE * ui
+    return t, np.column_stack([smp, square(t, 0.37e-9, 1 / FREE), square(t, edge0, 2 * ui),
+                               square(t, edge0 + ui, 2 * ui)])
 
 
-def lane_waves(delay, t_on):
-    """The second pass: the synthetic lane, with ck0 free-running at FREE until the loop closes."""
-    t, y = synthetic_lane(t_data=delay + CHANNEL, phase0=0.02)
-    free = t < t_on - 0.3e-9
-    y[free, 2] = square(t[free], 0.37e-9, 1 / FREE)
-    # ck0 held low across the hand-over, so that no rising edge falls in it
-    y[(t >= t_on - 0.3e-9) & (t < t_on + 0.2e-9), 2] = 0.0
+def lane_waves(delay, t_on, ui=UI, free=None, band=0):
+    """The second pass: the synthetic lane, with ck0 free-running at FREE until the loop closes.
+    In the lower band ck0 and ck180 run at half the ring's frequency, half a period apart."""
+    free_f = free or FREE
+    t, y = synthetic_lane(t_data=delay + CHANNEL, phase0=0.02, ui=ui)
+    sel = t < t_on - 0.3e-9
+    cols = ((2, 0.37e-9), (4, 0.37e-9 + 1 / free_f)) if band else ((2, 0.37e-9),)
+    for col, first in cols:
+        y[sel, col] = square(t[sel], first, (2 if band else 1) / free_f)
+        # held low across the hand-over, so that no rising edge falls in it
+        y[(t >= t_on - 0.3e-9) & (t < t_on + 0.2e-9), col] = 0.0
     return t, y
 
 
@@ -343,7 +347,7 @@ class FakeModel:
         return types.SimpleNamespace(returncode=self.rc, stdout=self.out, stderr=self.err)
 
 
-def run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--lane",)):
+def run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--lane",), ui=UI, free=None):
     import sys
     import types
     ctx = types.SimpleNamespace(dir=str(tmp_path), vdd=VDD, corner="tt", temp=27.0, includes=lambda: "")
@@ -355,20 +359,20 @@ def run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--lane",)):
     decks = {}
     real_deck, real_align = lane.deck, lane.align_deck
 
-    def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
-        decks[name] = dict(code=code, delay=delay, nbits=nbits, pd_en=pd_en, t_on=t_on)
-        return real_deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on)
+    def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0, rate=lane.RATE, band=0):
+        decks[name] = dict(code=code, delay=delay, nbits=nbits, pd_en=pd_en, t_on=t_on, rate=rate, band=band)
+        return real_deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on, rate, band)
 
-    def align_deck(ctx, code, delay, nbits, tstop):
-        decks["lane_pass1"] = dict(code=code, delay=delay, nbits=nbits)
-        return real_align(ctx, code, delay, nbits, tstop)
+    def align_deck(ctx, code, delay, nbits, tstop, rate=lane.RATE, band=0):
+        decks["lane_pass1"] = dict(code=code, delay=delay, nbits=nbits, rate=rate, band=band)
+        return real_align(ctx, code, delay, nbits, tstop, rate, band)
 
     def read(path, ncols):
         if path.endswith("lane_pass1.txt"):
             assert ncols == 4
-            return pass1_waves(decks["lane_pass1"]["delay"])
+            return pass1_waves(decks["lane_pass1"]["delay"], ui)
         assert ncols == len(lane.SIGS)
-        return lane_waves(decks["lane"]["delay"], decks["lane"]["t_on"])
+        return lane_waves(decks["lane"]["delay"], decks["lane"]["t_on"], ui, free, decks["lane"]["band"])
 
     monkeypatch.setattr(lane, "deck", deck)
     monkeypatch.setattr(lane, "align_deck", align_deck)
@@ -468,7 +472,7 @@ def test_lane_main_missing_model_script_fails(monkeypatch, capsys, tmp_path):
 
 def test_lane_main_too_few_free_periods_fail(monkeypatch, capsys, tmp_path):
     # a ring that stays still before the loop closes gives no table_err_pct
-    def still(delay, t_on):
+    def still(delay, t_on, *rest):
         t, y = synthetic_lane(t_data=delay + CHANNEL, phase0=0.02)
         y[t < t_on + 0.2e-9, 2] = 0.0
         return t, y
@@ -494,3 +498,60 @@ def test_model_main_failing_model_fails(monkeypatch, capsys, tmp_path, out, rc):
     with pytest.raises(SystemExit) as e:
         run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(out, rc), args=("--model",))
     assert e.value.code == 1
+
+
+# the lower band's lane
+
+FC_LOW = [480e6, 494e6, 499.2e6, 506e6]
+FREE_LOW = 499.6e6
+
+
+def test_lower_band_lane_main_figures(monkeypatch, capsys, tmp_path):
+    model = FakeModel(model_text())
+    ui = 1 / 0.5e9
+    fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, FC_LOW, model,
+                               args=("--lane", "--band", "lower", "--rate", "0.5e9"), ui=ui, free=FREE_LOW)
+    # no model: the code is the table's nearest to the rate, the ring running at the rate
+    assert model.calls == []
+    assert fig["lane_code"] == 2
+    assert fig["residual_pct"] == pytest.approx(100 * (FC_LOW[2] / 0.5e9 - 1), abs=2e-4)
+    # sck0 and sck180 at half the ring's frequency read as the ring's frequency
+    assert fig["table_err_pct"] == pytest.approx(100 * (FREE_LOW / FC_LOW[2] - 1), abs=2e-3)
+    for name in ("lane_pass1", "lane"):
+        assert decks[name]["rate"] == 0.5e9 and decks[name]["band"] == 1 and decks[name]["code"] == 2
+    shift = (decks["lane"]["delay"] - decks["lane_pass1"]["delay"]) / ui
+    assert shift == pytest.approx(1 - PASS1_PHASE, abs=0.005)
+    assert fig["errors"] == 0
+    assert fig["bits"] == lane.CHECK_BITS
+    assert fig["eye_mvppd"] == pytest.approx(LANE_EYE, abs=0.5)
+    assert fig["latency_ui"] == pytest.approx(LATENCY, abs=0.01)
+    assert fig["energy_pj_bit"] == pytest.approx(VDD * (4e-3 + 20e-6) / 0.5e9 * 1e12, rel=1e-4)
+    assert "eye_model_err_pct" not in fig
+
+
+def test_lower_band_lane_deck_drives_band_high(monkeypatch, capsys, tmp_path):
+    import types
+    ctx = types.SimpleNamespace(dir=str(tmp_path), vdd=VDD, corner="tt", includes=lambda: "")
+    text, _ = lane.deck(ctx, "lane", 40, 8e-9, 50, 1, 120e-9, 20e-9, 0.5e9, 1)
+    assert f"vband band 0 dc {VDD}" in text and " band wavkeel_rx" in text
+    assert "0.5 Gb/s" in text
+    text, _ = lane.deck(ctx, "lane", 40, 6e-9, 50, 1, 60e-9, 20e-9)
+    assert "vband band 0 dc 0" in text and "1.25 Gb/s" in text
+
+
+def test_upper_band_lane_at_another_rate_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(model_text()), args=("--lane", "--rate", "0.8e9"))
+    assert e.value.code == 1
+
+
+def test_model_has_no_lower_band_yet(monkeypatch, capsys, tmp_path):
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(model_text()),
+                      args=("--model", "--band", "lower"))
+    assert e.value.code == 1
+
+
+def test_lower_band_code_is_the_nearest_to_the_rate():
+    assert lane.lower_band_code(np.array(FC_LOW), 0.5e9) == 2
+    assert lane.lower_band_code(np.array(FC_LOW), 0.49e9) == 1
