@@ -6,7 +6,7 @@
   python3 bench/lane.py --model [--corner tt] [--rate 0.5e9]
 
 The lower band (band = 1) runs the ring at the rate and the samplers on its division by two; its
-lane takes the code nearest the rate from the corner's ring table and runs no model.
+lane takes the code nearest the ring frequency that the model locked at with the lower band forced.
 
 eye_mvppd: min over ones - max over zeros at the sampler inputs, at ck0 and ck180 rising
 latency_ui: pad zero crossing of a word's leading transition to dout showing the word, worst word
@@ -238,12 +238,13 @@ def analyse(t, y, bits, d2, vdd, rate=RATE):
                 align=align)
 
 
-def model_figures(ctx, params_path, rate, mode, log):
+def model_figures(ctx, params_path, rate, mode, log, band="auto"):
     """Figures of model/run.py on the measured parameters."""
     script = os.path.join(wk.ROOT, "model", "run.py")
     if not os.path.exists(script):
         raise wk.BenchError(f"{script} is missing")
-    cmd = [sys.executable, script, "--params", params_path, "--rate", str(rate), "--mode", mode]
+    cmd = [sys.executable, script, "--params", params_path, "--rate", str(rate), "--mode", mode,
+           "--band", band]
     r = subprocess.run(cmd, cwd=wk.ROOT, capture_output=True, text=True)
     with open(os.path.join(ctx.dir, f"model_{mode}.log"), "w") as f:
         f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
@@ -321,10 +322,10 @@ def lane_run(ctx, code, log, rate=RATE, band=0):
     return analyse(t, y, bits, d2, vdd, rate), f_free
 
 
-def lower_band_code(fc, rate):
+def lower_band_code(fc, f_ring):
     """The frequency code for a lane in the lower band, where the ring runs at the rate: the
-    code nearest the rate in the corner's ring table."""
-    return ring.nearest_code(fc, rate)
+    code nearest the model's locked ring frequency in the corner's ring table."""
+    return ring.nearest_code(fc, f_ring)
 
 
 def main():
@@ -344,7 +345,7 @@ def main():
     try:
         lower = a.lane and a.band == "lower"
         if a.model and a.band == "lower":
-            raise wk.BenchError("the model has no lower band yet: --band lower is for --lane")
+            raise wk.BenchError("--band lower is for --lane; the model bench runs in the band the logic chooses")
         if a.lane and not lower and float(a.rate) != RATE:
             raise wk.BenchError(f"the upper band's lane runs at {RATE / 1e9:g} Gb/s, not {a.rate}")
         area = ("lane_low" if lower else "lane") if a.lane else "model"
@@ -360,10 +361,18 @@ def main():
                 print(f"{k} = {v:g}")
             return
         if lower:
+            # the model with the lower band forced sets the lane code, ring at the rate
             rate = float(a.rate)
-            code = lower_band_code(fc, rate)
+            log(f"# stage: model, lower band at {rate / 1e9:g} Gb/s")
+            mf = model_figures(ctx, params_path, rate, "lane", log, band="lower")
+            for k in ("locked_freq_hz", "band"):
+                if k not in mf:
+                    raise wk.BenchError(f"the model printed no {k}")
+            if mf["band"] != 1:
+                raise wk.BenchError(f"the model ended in band {mf['band']:g}, not the lower band")
+            code = lower_band_code(fc, mf["locked_freq_hz"])
             residual = 100 * (fc[code] / rate - 1)
-            log(f"# lower band, lane code {code}: {fc[code] / 1e6:.3f} MHz for {rate / 1e9:g} Gb/s, residual {residual:+.3f} %")
+            log(f"# lower band, lane code {code}: {fc[code] / 1e6:.3f} MHz (model locked at {mf['locked_freq_hz'] / 1e6:.3f} MHz), residual {residual:+.3f} %")
             r, f_free = lane_run(ctx, code, log, rate, band=1)
             print_lane(r, residual, 100 * (f_free / fc[code] - 1), code)
             return

@@ -507,12 +507,14 @@ FREE_LOW = 499.6e6
 
 
 def test_lower_band_lane_main_figures(monkeypatch, capsys, tmp_path):
-    model = FakeModel(model_text())
+    model = FakeModel(model_text(locked=500.05e6) + "band = 1\n")
     ui = 1 / 0.5e9
     fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, FC_LOW, model,
                                args=("--lane", "--band", "lower", "--rate", "0.5e9"), ui=ui, free=FREE_LOW)
-    # no model: the code is the table's nearest to the rate, the ring running at the rate
-    assert model.calls == []
+    # the model with the lower band forced: the code nearest its locked ring, which runs at the rate
+    assert len(model.calls) == 1
+    cmd = model.calls[0]
+    assert cmd[cmd.index("--band") + 1] == "lower" and cmd[cmd.index("--mode") + 1] == "lane"
     assert fig["lane_code"] == 2
     assert fig["residual_pct"] == pytest.approx(100 * (FC_LOW[2] / 0.5e9 - 1), abs=2e-4)
     # sck0 and sck180 at half the ring's frequency read as the ring's frequency
@@ -545,7 +547,21 @@ def test_upper_band_lane_at_another_rate_fails(monkeypatch, capsys, tmp_path):
     assert e.value.code == 1
 
 
-def test_model_has_no_lower_band_yet(monkeypatch, capsys, tmp_path):
+def test_lower_band_lane_fails_when_the_model_ends_in_the_upper_band(monkeypatch, capsys, tmp_path):
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC_LOW, FakeModel(model_text(locked=250e6) + "band = 0\n"),
+                      args=("--lane", "--band", "lower", "--rate", "0.5e9"), ui=1 / 0.5e9, free=FREE_LOW)
+    assert e.value.code == 1
+
+
+def test_lower_band_lane_fails_without_the_models_band(monkeypatch, capsys, tmp_path):
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC_LOW, FakeModel(model_text(locked=500e6)),
+                      args=("--lane", "--band", "lower", "--rate", "0.5e9"), ui=1 / 0.5e9, free=FREE_LOW)
+    assert e.value.code == 1
+
+
+def test_model_bench_takes_no_forced_band(monkeypatch, capsys, tmp_path):
     with pytest.raises(SystemExit) as e:
         run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(model_text()),
                       args=("--model", "--band", "lower"))
