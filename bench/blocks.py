@@ -137,7 +137,7 @@ def measure(ctx, log):
     c125 = ring.nearest_code(fc, RATE / 2)
     log("# blocks: DAC gains and drift")
     g = ring.gains(ctx, fc, i1, curve, drift_code=c125)
-    df_dvdd, df_dtemp, _ = ring.drift(ctx, c125, i1[c125], g["drift_points"])
+    df_dvdd, df_dtemp = ring.drift(ctx, fc[c125], g["drift_points"])
     log("# blocks: DAC filter step")
     tau = dac_tau(ctx, c125, float(curve.vring(i1[c125])))
     log("# blocks: step response at the sampler inputs")

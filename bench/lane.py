@@ -15,6 +15,7 @@ eye_model_err_pct: |model eye - lane eye| / |lane eye|, in %
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -30,7 +31,7 @@ RATE = 1.25e9
 UI = 1 / RATE
 SETTLE_BITS = 40
 CHECK_BITS = 128
-TAIL_BITS = 24        # demux latency 11 UI and one word
+TAIL_BITS = 16        # the last checked word reaches dout within 12 bits at tt, ss and ff
 T_DATA = 6e-9         # kicked ring settles in 3 periods
 FIRST_BITS = 22       # eight PRBS7 transitions
 FREE_FROM = 4.5e-9    # within 2e-4 after three periods
@@ -49,8 +50,6 @@ SIGS = ["v(rxp)-v(rxn)", "v(xdut.sp)-v(xdut.sn)", "v(xdut.ck0)", "v(xdut.ck90)",
 def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
     vdd = ctx.vdd
     bits = prbs.prbs_bits(7, nbits, SEED)
-    pts = prbs.pwl_points(bits, RATE, delay, 80e-12)
-    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
     lines = [f"wavkeel lane: PRBS7 at 1.25 Gb/s through the channel ({ctx.corner}, {name})\n",
              ctx.includes()]
     for f in ("spice/wk_clkgen.sp", "spice/wk_datapath.sp", "spice/wavkeel_rx.sp",
@@ -58,7 +57,7 @@ def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
         lines.append(".include " + os.path.join(wk.ROOT, f) + "\n")
     lines += [f"vdd vdd 0 dc {vdd}\n", f"vddb vddb 0 dc {vdd}\n",
               "iref 0 iref dc 20u\n",
-              f"vdata d 0 pwl({pwl})\n",
+              data_source(bits, delay),
               "xdrv d txp txn vddb 0 cml_driver\n",
               "xch txp txn rxp rxn channel\n",
               "xpad rxp rxn 0 pads\n",
@@ -71,12 +70,24 @@ def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0):
                       for i in range(8)),
               "cl_wclk wclk 0 50f\n", "".join(f"cl_fc{i} fcup{i} 0 10f\n" for i in range(4)),
               f".ic v(xdut.xck.xo.ph0)=0 v(xdut.xck.xo.ph180)={vdd}\n",
-              OPTIONS, ".control\nset num_threads=1\n",
+              OPTIONS, ".save " + " ".join(saved(SIGS)) + "\n", ".control\nset num_threads=1\n",
               TRAN.format(tstop=tstop),
               "".join(f"let s{k} = {x}\n" for k, x in enumerate(SIGS)),
               f"wrdata {name}.txt " + " ".join(f"s{k}" for k in range(len(SIGS))) + "\n",
               "echo bench-done\n.endc\n.end\n"]
     return "".join(lines), bits
+
+
+def data_source(bits, delay):
+    """The driver's input as a function of time. A PWL source would put a breakpoint at both ends
+    of every edge, and the step after each breakpoint drops to a tenth: 6 % more time points."""
+    pts = prbs.pwl_points(bits, RATE, delay, 80e-12)
+    return "bdata d 0 v = pwl(time, " + ", ".join(f"{t:.6e}, {v:.4f}" for t, v in pts) + ")\n"
+
+
+def saved(signals):
+    """The node voltages and branch currents that the signals are made of."""
+    return sorted(set(re.findall(r"[vi]\([^()]+\)", " ".join(signals))))
 
 
 def wk_bus(name, width):
@@ -239,7 +250,9 @@ def model_figures(ctx, params_path, rate, mode, log):
     if not os.path.exists(script):
         raise wk.BenchError(f"{script} is missing")
     cmd = [sys.executable, script, "--params", params_path, "--rate", str(rate), "--mode", mode]
+    start = wk.clock()
     r = subprocess.run(cmd, cwd=wk.ROOT, capture_output=True, text=True)
+    wk.spent(ctx, f"model_{mode}", start)
     with open(os.path.join(ctx.dir, f"model_{mode}.log"), "w") as f:
         f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
     if r.returncode != 0:
@@ -254,7 +267,6 @@ def align_deck(ctx, code, delay, nbits, tstop):
     """First pass: clock generator with the ring bench's loads beside the front end."""
     vdd = ctx.vdd
     bits = prbs.prbs_bits(7, nbits, SEED)
-    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in prbs.pwl_points(bits, RATE, delay, 80e-12))
     lines = [f"wavkeel lane: clock generator and front end apart ({ctx.corner}, first pass)\n",
              ctx.includes(), ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
              blocks.front_end(),
@@ -265,9 +277,10 @@ def align_deck(ctx, code, delay, nbits, tstop):
              f"xck ibdac {ring.buslist('f', 7)} {ring.buslist('i', 7)} {ring.buslist('p', 3)} pden ea la eb lb "
              "ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen\n",
              ring.ckload(vdd),
-             f"vdata d 0 pwl({pwl})\nxfe d fsp fsn vdd vddb bench_front\n",
+             data_source(bits, delay), "xfe d fsp fsn vdd vddb bench_front\n",
              f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
-             OPTIONS, ".control\nset num_threads=1\n", TRAN.format(tstop=tstop),
+             OPTIONS, ".save v(fsp) v(fsn) v(ck0) v(ck90) v(ck270)\n",
+             ".control\nset num_threads=1\n", TRAN.format(tstop=tstop),
              "let vd = v(fsp) - v(fsn)\nwrdata lane_pass1.txt vd v(ck0) v(ck90) v(ck270)\n",
              "echo bench-done\n.endc\n.end\n"]
     return "".join(lines), bits
@@ -321,6 +334,8 @@ def main():
     a = ap.parse_args()
     beh = [b for b in a.behavioural.split(",") if b]
     log = lambda s: print(s, file=sys.stderr, flush=True)
+    if a.model:
+        wk.defer()
     try:
         area = "lane" if a.lane else "model"
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", area, a.corner), beh)

@@ -26,14 +26,22 @@ SETTLE = 12e-9      # measure_f's default settling and least cycle count
 MIN_CYCLES = 12
 # 20 ps: within 0.03 % of 5 ps steps
 STEP = "tran 5p {tstop} 0 20p"
-# kicked ring settles to 1e-4 in three periods
+# kicked ring settles to 1e-4 in three periods; three counted periods are within 3e-5 of four
 SETTLE_PERIODS = 3
-COUNT_PERIODS = 4
+COUNT_PERIODS = 3
 HZ_PER_AMP = 0.9 * 0.387e12  # f per I, 10 % below the extracted ring at code 0, tt
-OSC_CURRENTS = (0.43e-3, 2.0e-3, 8)
+# Six currents put the spline within 52 ppm of one through 22 (tt), the spread of a single
+# transient's frequency.
+OSC_CURRENTS = (0.43e-3, 2.0e-3, 6)
 # Steered-off branches leave nodes held by leakage alone. 1e11 ohm to ground at each node cuts
-# the operating-point iterations by four and moves the currents by 3.5e-5.
-DAC_OPTIONS = ".option rshunt=1e11\n"
+# the operating-point iterations by four and moves the currents by 3.5e-5. A point that fails
+# from its neighbour goes straight to gmin stepping (noopiter), because the direct attempt from
+# scratch never converged here.
+DAC_OPTIONS = ".option rshunt=1e11 noopiter\n"
+# signoff runs ngspice in HSPICE compatibility (ngbehavior=hsa), in which a DC sweep solves every
+# point from scratch, so 126 of the 128 codes fell back to gmin stepping. With an event-driven
+# instance in the deck each point starts from the one before; the currents agree within 3e-10.
+WARM_START = "awarm warm dwarm\n.model dwarm d_pulldown(load=1e-12)\n"
 DRIFT_VDD = 0.05
 DRIFT_TEMP = 10.0
 
@@ -86,7 +94,7 @@ def dac_sweep(ctx, vring):
     """I(code) by one DC sweep, vring held at the ring's own voltage when it is a Curve."""
     vdd = ctx.vdd
     d = [f"wavkeel ring bench: DAC currents over the 128 codes ({ctx.corner})\n"] + dac_common(ctx)
-    d.append("vcode code 0 dc 0\n")
+    d.append("vcode code 0 dc 0\n" + WARM_START)
     for i in range(7):
         d.append(f"bf{i} f{i} 0 v = {vdd} * (floor((v(code) + 0.5) / {2 ** i}) - 2 * floor((v(code) + 0.5) / {2 ** (i + 1)}))\n")
     d += [bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
@@ -120,7 +128,8 @@ def dac_deck(ctx, points):
 
     d = [f"wavkeel ring bench: DAC currents into a held vring ({ctx.corner})\n", ctx.includes(), DAC_OPTIONS,
          ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
-         "vidx idx 0 dc 0\n", f"bvdd vdd 0 v = {table([p[6] for p in pts])}\n", "iref 0 iref dc 20u\n",
+         "vidx idx 0 dc 0\n", WARM_START, f"bvdd vdd 0 v = {table([p[6] for p in pts])}\n",
+         "iref 0 iref dc 20u\n",
          "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n",
          "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",
          f"xf ibdac {buslist('f', 7)} vring vfp vdd 0 wk_idac_f\n",
@@ -343,14 +352,10 @@ def gains(ctx, fc, i1, curve, drift_code=None):
     return out
 
 
-def drift(ctx, code, i_code, points):
-    """df/dvdd per volt and df/dT per kelvin, as fractions of f."""
-    currents = [i_code] + [p[0] for p in points]
-    envs = [(ctx.vdd, ctx.temp)] + [(p[1], p[2]) for p in points]
-    f, _ = osc_deck(ctx, currents, envs, name="ring_drift")
-    df_dvdd = (f[1] - f[2]) / (2 * DRIFT_VDD) / f[0]
-    df_dtemp = (f[3] - f[4]) / (2 * DRIFT_TEMP) / f[0]
-    return df_dvdd, df_dtemp, f[0]
+def drift(ctx, f_code, points):
+    """df/dvdd per volt and df/dT per kelvin, as fractions of f_code, the table's f at the code."""
+    f, _ = osc_deck(ctx, [p[0] for p in points], [(p[1], p[2]) for p in points], name="ring_drift")
+    return (f[0] - f[1]) / (2 * DRIFT_VDD) / f_code, (f[2] - f[3]) / (2 * DRIFT_TEMP) / f_code
 
 
 def alpha_range(curve):
@@ -371,6 +376,7 @@ def main():
     ap.add_argument("--behavioural", default="", help="comma list of leaf cells to replace by stand-ins")
     a = ap.parse_args()
     beh = [b for b in a.behavioural.split(",") if b]
+    wk.defer()
     try:
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", "ring", a.corner), beh)
         log = lambda s: print(s, file=sys.stderr)
@@ -395,7 +401,7 @@ def main():
         al = alpha_range(curve)
         lane_code = nearest_code(fc, 1.25e9 / 2)
         g = gains(ctx, fc, i1, curve, drift_code=lane_code)
-        df_dvdd, df_dtemp, _ = drift(ctx, lane_code, i1[lane_code], g["drift_points"])
+        df_dvdd, df_dtemp = drift(ctx, fc[lane_code], g["drift_points"])
         print(f"f_min_mhz = {fd[codes.index(0)] / 1e6:.4f}")
         print(f"f_max_mhz = {fd[codes.index(127)] / 1e6:.4f}")
         print(f"max_step_pct = {steps.max():.4f}")

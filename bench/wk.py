@@ -4,8 +4,10 @@ Usage: python3 bench/wk.py --header CORNER DIR
 """
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -50,7 +52,11 @@ class Context:
         os.makedirs(self.dir, exist_ok=True)
         if self.signoff:
             self.header = env["SIGNOFF_HEADER"]
-            self.netlist = env["SIGNOFF_NETLIST"]
+            self.netlist = os.path.join(self.dir, "cells_merged.spice")
+            with open(env["SIGNOFF_NETLIST"]) as f:
+                text = f.read()
+            with open(self.netlist, "w") as f:
+                f.write(merge_parallel(text))
             if behavioural:
                 raise BenchError("behavioural stand-ins are for development runs, not sign-off")
         else:
@@ -84,6 +90,37 @@ class Context:
         return f".include {self.header}\n.include {self.netlist}\n"
 
 
+# An extracted layout lists every finger as a transistor of its own (the drawn ring core: 100
+# transistors in 36 kinds).
+KIT_FET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+
+
+def merge_parallel(text):
+    """The netlist with the identical parallel kit transistors of each subcircuit as one instance
+    of multiplicity m (and mult, their mismatch area): the same equations, evaluated once."""
+    lines = text.split("\n")
+    out, groups, inside = [], {}, False
+    for k, line in enumerate(lines):
+        words = line.split()
+        if line.lower().startswith(".subckt"):
+            inside, groups = True, {}
+        elif line.lower().startswith(".ends"):
+            inside = False
+        elif (inside and len(words) > 5 and words[0][0] in "xX" and KIT_FET.match(words[5])
+              and not any(w.split("=")[0].lower() in ("m", "mult") for w in words[6:])
+              and not (k + 1 < len(lines) and lines[k + 1].startswith("+"))):
+            key = " ".join(words[1:])
+            if key in groups:
+                groups[key][1] += 1
+                continue
+            groups[key] = [line, 1]
+            out.append(groups[key])
+            continue
+        out.append(line)
+    return "\n".join(x if isinstance(x, str) else x[0] + (f" m={x[1]} mult={x[1]}" if x[1] > 1 else "")
+                     for x in out)
+
+
 def behavioural_cells(cells):
     """Stand-ins for `cells`, with the shared primitives and parameters."""
     text = open(os.path.join(ROOT, "bench", "behavioural", "wk_behavioural.sp")).read()
@@ -100,6 +137,30 @@ def behavioural_cells(cells):
 NGSPICE = ["ngspice", "-D", "skywaterpdk", "-b"]
 
 
+# The lanes are the longest path of a whole sign-off run. The benches that run beside them lower
+# their own priority, which their simulators inherit, so that the lanes keep whole cores whenever
+# more runs than cores are busy. No figure depends on it.
+BESIDE_LANES = 10
+
+
+def defer():
+    """Lower this process's priority (and its children's) below the lanes'."""
+    os.nice(BESIDE_LANES)
+
+
+def clock():
+    """CPU seconds of every waited-for child so far, and a wall time."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime, time.monotonic()
+
+
+def spent(ctx, name, start):
+    """Append a step's CPU and wall seconds since `start` to the run folder's cpu.txt."""
+    cpu, wall = clock()
+    with open(os.path.join(ctx.dir, "cpu.txt"), "a") as f:
+        f.write(f"{name} {cpu - start[0]:.1f} {wall - start[1]:.1f}\n")
+
+
 def run(ctx, name, deck, progress=None):
     """Run `deck` as NAME.sp and return the log. A missing 'bench-done' marker is a failure.
     progress is (label, tstop) for reports on stderr."""
@@ -108,6 +169,7 @@ def run(ctx, name, deck, progress=None):
         f.write(deck)
     log = os.path.join(ctx.dir, name + ".log")
     err = os.path.join(ctx.dir, name + ".err")
+    start = clock()
     # Keep stderr apart, because ngspice's notes would split echoed figure lines.
     with open(log, "w") as lf, open(err, "w") as ef:
         if progress is None:
@@ -124,6 +186,7 @@ def run(ctx, name, deck, progress=None):
                     shown = t
                     print(f"#   {label}: {t * 1e9:.0f} of {tstop * 1e9:.0f} ns", file=sys.stderr, flush=True)
             r = proc.wait()
+    spent(ctx, name, start)
     text = open(log, errors="replace").read()
     errtext = open(err, errors="replace").read()
     if r != 0:

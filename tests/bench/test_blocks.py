@@ -220,9 +220,10 @@ def test_measure_ki_lsb_and_k_fi(monkeypatch, tmp_path):
 
 
 def test_measure_drift(monkeypatch, tmp_path):
+    # as fractions of the table's f at the code, a spline through the oscillator's currents
     _, p, _ = measured(monkeypatch, tmp_path)
-    assert p["ring"]["df_dvdd"] == pytest.approx(Blocks.KV, rel=1e-6)
-    assert p["ring"]["df_dtemp"] == pytest.approx(Blocks.KT, rel=1e-6)
+    assert p["ring"]["df_dvdd"] == pytest.approx(Blocks.KV, rel=1e-5)
+    assert p["ring"]["df_dtemp"] == pytest.approx(Blocks.KT, rel=1e-5)
 
 
 def test_measure_json_carries_every_key_the_model_reads(monkeypatch, tmp_path):

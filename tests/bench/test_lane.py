@@ -494,3 +494,35 @@ def test_model_main_failing_model_fails(monkeypatch, capsys, tmp_path, out, rc):
     with pytest.raises(SystemExit) as e:
         run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel(out, rc), args=("--model",))
     assert e.value.code == 1
+
+
+# the decks' stimulus and saved vectors
+
+def deck_lines(text, start):
+    return [l for l in text.splitlines() if l.startswith(start)]
+
+
+def test_data_source_has_no_breakpoints():
+    # a function of time, not a PWL source, with the same knots as prbs.pwl_points
+    bits = prbs.prbs_bits(7, 30, lane.SEED)
+    line = lane.data_source(bits, 6e-9)
+    assert line.startswith("bdata d 0 v = pwl(time, ") and line.endswith(")\n")
+    x = [float(v) for v in line[len("bdata d 0 v = pwl(time, "):-2].split(",")]
+    knots = prbs.pwl_points(bits, lane.RATE, 6e-9, 80e-12)
+    assert np.allclose(x[0::2], [t for t, _ in knots], rtol=1e-6, atol=1e-15)
+    assert np.allclose(x[1::2], [v for _, v in knots])
+
+
+def test_both_passes_save_what_they_write():
+    import types
+    ctx = types.SimpleNamespace(dir="/tmp", vdd=VDD, corner="tt", temp=27.0, includes=lambda: "")
+    text, _ = lane.deck(ctx, "lane", 100, 6e-9, 40, 1, 50e-9, 10e-9)
+    saved = deck_lines(text, ".save ")[0].split()[1:]
+    assert saved == lane.saved(lane.SIGS)
+    assert {"v(rxp)", "v(rxn)", "v(xdut.sp)", "v(xdut.sn)", "i(vdd)", "v(dout7)"} <= set(saved)
+    assert len(saved) == 18
+    text, _ = lane.align_deck(ctx, 100, 6e-9, 22, 25e-9)
+    assert deck_lines(text, ".save ")[0].split()[1:] == ["v(fsp)", "v(fsn)", "v(ck0)", "v(ck90)", "v(ck270)"]
+    assert "wrdata lane_pass1.txt vd v(ck0) v(ck90) v(ck270)" in text
+    for t in (text, lane.deck(ctx, "lane", 100, 6e-9, 40, 1, 50e-9, 10e-9)[0]):
+        assert not deck_lines(t, "vdata") and len(deck_lines(t, "bdata d 0 v = pwl(time, ")) == 1

@@ -65,7 +65,7 @@ def test_measure_f_ring_that_stops_after_settling_fails():
 
 
 def test_measure_f_settle_and_min_cycles():
-    # three periods of settling and four counted, as the oscillator deck runs
+    # three periods of settling and three counted, as the oscillator deck runs
     f = 400e6
     settle, tstop = ring.window(f)
     t = np.arange(0, tstop, 2e-12)
@@ -82,7 +82,7 @@ def test_window_of_a_known_frequency():
     settle, tstop = ring.window(500e6)
     assert settle == pytest.approx(ring.SETTLE_PERIODS * 2e-9, rel=1e-12)
     assert tstop == pytest.approx((ring.SETTLE_PERIODS + ring.COUNT_PERIODS + 1) * 2e-9, rel=1e-12)
-    assert (ring.SETTLE_PERIODS, ring.COUNT_PERIODS) == (3, 4)
+    assert (ring.SETTLE_PERIODS, ring.COUNT_PERIODS) == (3, 3)
 
 
 # alpha and the table's curve
@@ -535,11 +535,13 @@ def test_drift_of_a_known_ring(monkeypatch, tmp_path):
     decks = fake_osc_spice(monkeypatch, ring_f)
     i = 1.6e-3
     points = [(i, VDD + 0.05, T0), (i, VDD - 0.05, T0), (i, VDD, T0 + 10), (i, VDD, T0 - 10)]
-    df_dvdd, df_dtemp, f0 = ring.drift(fake_ctx(tmp_path), 111, i, points)
-    assert f0 == pytest.approx(ring_f(i, VDD, T0), rel=2e-5)
+    df_dvdd, df_dtemp = ring.drift(fake_ctx(tmp_path), ring_f(i, VDD, T0), points)
     assert df_dvdd == pytest.approx(0.28, abs=2e-4)
     assert df_dtemp == pytest.approx(1.3e-3, abs=2e-6)
     assert [n for n, _ in decks] == ["ring_drift", "ring_drift_t1", "ring_drift_t2"]
+    # the code's own f comes from the table: four transients, none at the corner's own supply
+    assert [text.count("alter ir") for _, text in decks] == [2, 1, 1]
+    assert "alter vdd dc=1.8000" not in decks[0][1]
 
 
 def test_osc_deck_stopped_ring_fails(monkeypatch, tmp_path):
@@ -576,3 +578,22 @@ def test_table_current_outside_the_measured_span_fails(monkeypatch, tmp_path, sc
     monkeypatch.setattr(ring, "dac_sweep", lambda ctx, vring: currents / scale)
     i1, fc, curve = ring.table(fake_ctx(tmp_path), log=lambda s: None)
     assert np.allclose(fc, s.f(currents / scale), rtol=1e-4)
+
+
+# warm starts of the DC decks
+
+def test_dc_decks_start_each_point_from_the_one_before(monkeypatch, tmp_path):
+    # an event-driven instance on a node of its own, and no direct attempt from scratch
+    sweeps = []
+    monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text: sweeps.append(text) or "bench-done")
+    write_sweep(tmp_path, np.arange(128), np.full(128, 1e-3))
+    ring.dac_sweep(fake_ctx(tmp_path), [0.7] * 128)
+    decks = [text for _, text in fake_dac_spice(monkeypatch)]
+    ring.dac_deck(fake_ctx(tmp_path), POINTS)
+    for text in sweeps + decks:
+        lines = text.splitlines()
+        assert sum(l.startswith("a") for l in lines) == 1
+        warm = [l for l in lines if l.startswith("a")][0].split()
+        assert warm[1] not in " ".join(l for l in lines if not l.startswith(("a", ".model")))
+        assert any(l.startswith(".model " + warm[2] + " d_pulldown") for l in lines)
+        assert any(l.startswith(".option") and "noopiter" in l.split() for l in lines)

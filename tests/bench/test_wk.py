@@ -215,3 +215,96 @@ def test_run_with_progress_fails_on_a_bad_log(monkeypatch, tmp_path, out, rc):
     fake_popen(monkeypatch, out, rc)
     with pytest.raises(wk.BenchError):
         wk.run(context(tmp_path), "lane", "title\n.end\n", progress=("second pass", 10e-9))
+
+
+# cost records and priority
+
+def test_run_records_each_deck_in_cpu_txt(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "bench-done\n")
+    ctx = context(tmp_path)
+    wk.run(ctx, "first", "* deck\n")
+    wk.run(ctx, "second", "* deck\n")
+    rows = [l.split() for l in open(os.path.join(tmp_path, "cpu.txt"))]
+    assert [r[0] for r in rows] == ["first", "second"]
+    assert all(float(r[1]) >= 0 and float(r[2]) >= 0 for r in rows)
+
+
+def test_spent_counts_a_child_process(tmp_path):
+    import subprocess
+    import types
+    ctx = types.SimpleNamespace(dir=str(tmp_path))
+    start = wk.clock()
+    subprocess.run(["python3", "-c", "sum(range(3000000))"], check=True)
+    wk.spent(ctx, "busy", start)
+    name, cpu, wall = open(os.path.join(tmp_path, "cpu.txt")).read().split()
+    assert name == "busy" and float(cpu) > 0 and float(wall) >= float(cpu) * 0.5
+
+
+def test_defer_lowers_the_priority(monkeypatch):
+    calls = []
+    monkeypatch.setattr(wk.os, "nice", calls.append)
+    wk.defer()
+    assert calls == [wk.BESIDE_LANES] and wk.BESIDE_LANES > 0
+
+
+# parallel fingers of an extracted layout
+
+RING = """* extracted
+.subckt ring vring ph0 vdd vss
+X0 vsd vring vring vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5
+X1 vsd vring vring vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5
+X2 vsd vring vring vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=0.58 ps=4.29 w=4 l=0.5
+X3 vring vring vsd vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5
+X4 vsd vring  vring vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5
+X5 vp ph0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=2
+X6 vp ph0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=2
+X7 vsd vss sky130_fd_pr__res_generic_po w=6.6 l=1.65
+X8 vsd vss sky130_fd_pr__res_generic_po w=6.6 l=1.65
+C0 vring vss 2.1f
+C1 vring vss 2.1f
+.ends ring
+X9 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X10 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.subckt other a b c d
+X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 a b c d sky130_fd_pr__nfet_01v8 L=1 W=1
++ nf=1
+X2 a b c d sky130_fd_pr__nfet_01v8 L=1 W=1
++ nf=1
+.ends other"""
+
+
+def test_merge_parallel_identical_fingers_only():
+    out = wk.merge_parallel(RING).split("\n")
+    x = [l for l in out if l.startswith("X")]
+    # X0, X1 and X4 (extra space) are one device of three; X2 and X3 differ in area or order
+    assert x[0] == "X0 vsd vring vring vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5 m=3 mult=3"
+    assert x[1].startswith("X2 ") and x[1].endswith("l=0.5") and x[2].startswith("X3 ") and x[2].endswith("l=0.5")
+    # a device with its own multiplicity, a resistor and the capacitors stay as they were
+    assert [l.split()[0] for l in x[3:8]] == ["X5", "X6", "X7", "X8", "X9"]
+    assert sum(l.startswith("C") for l in out) == 2
+
+
+def test_merge_parallel_keeps_top_level_and_continued_lines():
+    out = wk.merge_parallel(RING).split("\n")
+    # outside a subcircuit nothing merges; a line with a continuation is left alone
+    assert "X10 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15" in out
+    assert out[out.index(".subckt other a b c d"):] == RING.split("\n")[-7:]
+
+
+def test_merge_parallel_of_a_netlist_without_fingers_is_unchanged():
+    text = "* cells\n.subckt a x y\nX0 x y 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends a\n"
+    assert wk.merge_parallel(text) == text
+
+
+def test_signoff_context_simulates_the_merged_netlist(monkeypatch, tmp_path):
+    netlist = os.path.join(tmp_path, "cells.spice")
+    with open(netlist, "w") as f:
+        f.write(RING)
+    monkeypatch.setenv("SIGNOFF_HEADER", os.path.join(tmp_path, "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    ctx = wk.Context()
+    assert ctx.netlist != netlist and ctx.netlist in ctx.includes()
+    assert open(ctx.netlist).read() == wk.merge_parallel(RING)
