@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/layout/wk_ring_core.gds
 
-.PHONY: all netlists layout layout-png lane ring channel test check logic model ico-layout sweep-rate datasheet clean
+.PHONY: all netlists layout layout-png lane ring channel test check logic flow model ico-layout sweep-rate datasheet clean
 
 all: lane
 
@@ -70,6 +70,10 @@ check: netlists layout test
 # The RTL bench: unit benches (Verilator), the reset test (Icarus), the model's closed-loop cases.
 logic:
 	python3 bench/logic.py
+
+# The logic through OpenROAD-flow-scripts (sky130hd) under build/flow, then its slack and violations.
+flow:
+	python3 bench/flow.py
 
 # The real-number model at tt on that corner's block figures, with a training trace.
 MODEL_DIR := build/model_tt

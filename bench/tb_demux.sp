@@ -6,6 +6,7 @@
 * A level counts only within 10 % of a rail, and a wclk period within 20 ps of 4 T.
 * latency: ck0 edge of a word's first bit to its last 50 % change, worst word
 * setup: output change to wclk rise, hold: wclk rise to the next change, worst bit
+* clk->Q: wclk fall to each output change, earliest and latest bit (the logic's input delays)
 
 .param t0=2n T=1.6n
 .subckt tbx_clk ck0 ck90 ck180 ck270 params: T=1.6n t0=2n vh=1.8 tr=60p
@@ -191,6 +192,8 @@ echo "first word matches starting period $&off (mod 16) with $&best of 24 bits"
 let lat = 0
 let setup = 1
 let hold = 1
+let clkq_min = 1
+let clkq_max = -1
 let k = 0
 while k < nw
   let pk = (off + 4*k) % 16
@@ -251,6 +254,8 @@ while k < nw
       let lat = max(lat, latk)
     end
     let setup = min(setup, rise[k] - tlast)
+    let clkq_min = min(clkq_min, tfirst - fall[k])
+    let clkq_max = max(clkq_max, tlast - fall[k])
   end
   if (k gt 0) and (tfirst lt 1)
     let hold = min(hold, tfirst - rise[k-1])
@@ -261,11 +266,15 @@ let latency_ps = lat*1e12
 let latency_ui = lat/0.8n
 let setup_ps = setup*1e12
 let hold_ps = hold*1e12
+let clkq_min_ps = clkq_min*1e12
+let clkq_max_ps = clkq_max*1e12
 echo "align_matches = $&nmatch"
 echo "latency_ps = $&latency_ps"
 echo "latency_ui = $&latency_ui"
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
+echo "clkq_min_ps = $&clkq_min_ps"
+echo "clkq_max_ps = $&clkq_max_ps"
 echo "power_uw = $power_uw"
 echo "power_pd_uw = $power_pd_uw"
 echo "errors = $&errors"

@@ -1,0 +1,34 @@
+# wk_logic through the stock flow on sky130hd; flow/run.sh runs it under build/flow
+WK_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+WK_RTL := $(abspath $(WK_FLOW)/../rtl)
+WK_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = wk_logic
+export PLATFORM = sky130hd
+
+# every module in rtl/, the package first
+export VERILOG_FILES = $(WK_RTL)/wk_pkg.sv \
+  $(filter-out $(WK_RTL)/wk_pkg.sv,$(sort $(wildcard $(WK_RTL)/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+# abc's own adders: the kit's full-adder cells in ripple left the sequencer 2.9 ns short of
+# wck before placement, abc's 0.9 ns over
+export ADDER_MAP_FILE :=
+
+# SDC_FILE is not kept past synthesis, so the hooks read the SDC as WK_SDC
+export SDC_FILE = $(WK_FLOW)/wk_logic.sdc
+export WK_SDC = $(SDC_FILE)
+export PRE_SYNTH_TCL = $(WK_FLOW)/wck_root.tcl
+
+# repair at both corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WK_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(WK_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+# Timing-driven placement starts by removing every buffer, wck_root's partner among them, and
+# then buffers the divider's loads anew with wck_root at the end of the chain.
+export GPL_TIMING_DRIVEN = 0
+export FASTROUTE_TCL = $(WK_FLOW)/fastroute.tcl

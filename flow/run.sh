@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# wk_logic through OpenROAD-flow-scripts from synthesis to the routed design and the platform's
+# KLayout DRC, then flow/report.tcl on the final database at the slow and at the fast corner.
+#   flow/run.sh      work, results, logs and reports under build/flow (emptied first)
+# make runs inside build/flow, since the stock final step writes a scratch file into the
+# current folder.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
+      NUM_CORES=1)
+"${orfs[@]}" finish drc
+
+results=$work/results/sky130hd/wk_logic/base
+reports=$work/reports/sky130hd/wk_logic/base
+for corner in slow fast; do
+  name=${corner^^}_LIB_FILES
+  lib=$("${orfs[@]}" -s "print-$name" | sed -n "s/^$name: //p")
+  [ -f "$lib" ] || { echo "no Liberty file for the $corner corner: '$lib'" >&2; exit 1; }
+  WK_CORNER=$corner WK_LIB=$lib WK_SDC=$root/flow/wk_logic.sdc WK_ODB=$results/6_final.odb \
+    WK_SPEF=$results/6_final.spef WK_OUT=$reports/signoff_$corner.txt \
+    openroad -no_init -no_splash -threads 1 -exit "$root/flow/report.tcl" \
+    > "$reports/signoff_$corner.log" 2>&1 \
+    || { tail -20 "$reports/signoff_$corner.log" >&2; exit 1; }
+done

@@ -334,6 +334,48 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   `presetn` set them back to 0. The counts and the control handshake now reset with `rst_n`
   (synchronised to `pclk`) only.
 
+## Logic flow (flow/)
+
+- **wck created on the divider put the gearbox's data path into the clock tree.** The
+  divide-by-2 register drives the 923 wck registers and also the gearbox's own toggle and word
+  selects. With the generated clock on its output, the tree builder took the 97 data pins for
+  macro sinks and built trees on 26 data nets, and the first repair after the tree found
+  -3.6 ns at the word registers. Fix: flow/wck_root.tcl puts the register clock pins behind a
+  buffer of their own (wck_root) as the netlist enters OpenROAD, and the SDC creates wck on its
+  output, so the divider's other loads see plain wclk data.
+- **Stopping wck at the divider's data pins left every wck register without a clock.**
+  `set_sense -stop_propagation` on those pins kept the tree builder from nothing (it still
+  built the data trees), and after the tree and its repair the 923 wck registers carried no
+  clock at all: their paths went untimed and the slack read clean. Fix: the buffer above;
+  flow/report.tcl counts registers without a clock and the bench fails on any.
+- **A clkbuf as wck_root left wck without a tree** (CTS-0105, "already has clock buffer"): the
+  tree builder skips a net that carries one of its own buffer masters, and the resizer had
+  sized wck_root up to clkbuf_16. Fix: buf_4.
+- **dont_touch on wck_root stopped placement** (RSZ-3006): the resizer could not buffer the
+  divider's net ahead of a load it may not touch. Fix: no dont_touch, since no setup move takes
+  a buffer off a clock path.
+- **Timing-driven placement put two buffers ahead of wck_root** (1.4 ns more wck latency at
+  the slow corner): it removes every buffer first and buffers the divider's loads anew. Fix:
+  GPL_TIMING_DRIVEN = 0; the repairs after placement, the tree and global routing close
+  timing.
+- **The kit's full-adder cells in ripple left the sequencer 2.9 ns over wck** before placement
+  (step_i_over_q: late - early shifted by ki, plus the ramp step, less the clamp bound) and
+  2.0 ns after the tree. Fix: ADDER_MAP_FILE empty, so abc builds the adders: +0.9 ns before
+  placement.
+- **cfd_clr missed half a word of output budget by 0.15 to 0.26 ns**: it is combinational from
+  the retest timer, behind the 1.4 ns of the wck tree. The output delay of the word-clock
+  outputs is 3 ns of the 9 ns, since they are levels held for words.
+- **The global router left met3 and met4 nearly empty** (4.9 % used against 35 % of met1), and
+  the detailed router began from 3305 violations, 1761 of them met1 shorts, at 7 CPU-minutes an
+  iteration. Fix: flow/fastroute.tcl lowers the capacity of met1 (0.6) and met2 (0.4): 1818
+  violations at the first iteration.
+- **Pin access costs 7 to 10 CPU-minutes, and the stock flow runs it twice** (global and
+  detailed routing; the platform's gcd takes 70 s). The detailed router's `-no_pin_access`
+  reuses the global router's, but the router failed after its antenna repair (DRT-0218: the
+  new diode had no access points). The flow keeps both passes.
+- **Runs beside the other benches took about twice as long.** The same steps through the
+  tree took 3 minutes on a quiet machine and 8 to 12 with eight processes running.
+
 ## Real-number model (model/)
 
 
