@@ -1,5 +1,6 @@
 # wavkeel: the receiver lane's make targets.
 #   make lane CORNER=tt|ss|ff   the main job: the transistor lane at 1.25 Gb/s through the channel
+#   make lane-low               the transistor lane at 0.5 Gb/s in the lower band
 #   make check                  every sign-off row: signoff run on each configuration in signoff/
 #   make netlists               leaf netlists from the xschem schematics
 #   make ico-layout             the ring core drawn in Magic, then its own sign-off (DRC, LVS, rows)
@@ -14,7 +15,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/layout/wk_ring_core.gds
 
-.PHONY: all netlists layout layout-png lane ring channel test check logic flow model ico-layout sweep-rate sweep-long datasheet clean
+.PHONY: all netlists layout layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long datasheet clean
 
 all: lane
 
@@ -51,6 +52,10 @@ lane: netlists layout
 
 ring: netlists layout
 	signoff sim signoff/wavkeel.toml ring --corner $(CORNER)
+
+# The transistor lane at 0.5 Gb/s in the lower band, its code from the model with the band forced.
+lane-low: netlists layout
+	signoff sim signoff/wavkeel.toml lane_low --corner $(CORNER)
 
 channel:
 	signoff sim signoff/wavkeel.toml channel --corner tt
