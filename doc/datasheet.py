@@ -20,8 +20,7 @@ CORE_CONFIG = "signoff/wk_ring_core.toml"
 PENDING = "signoff/pending"
 PARALLEL_BENCHES = ("sweep", "flow")
 RECORDS = (
-    ("Rate sweep", "sweep.md", "`make sweep-rate`"),
-    ("Logic flow", "flow.md", "the logic's OpenROAD flow"),
+    ("Rate sweep", "sweep.md", "`make sweep-long`"),
 )
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(?P<corner>[a-z]+)(?: rate=(?P<rate>[0-9.eE+]+))?(?:, (?P<note>.+))?$")
@@ -317,7 +316,7 @@ LABELS = {
     "jtf_bandwidth": "Jitter-transfer bandwidth over rate/1000, 0.05 UI rms RJ",
     "rate_sweep": "Rates from 0.5 to 1.25 Gb/s that fail to lock",
     "over_range": "Rate above the ring's reach sets over_range",
-    "under_range": "Rate below the ring's reach sets under_range",
+    "under_range": "Rate below the lower band's floor sets under_range",
     "logic_failures": "Failed checks of the logic bench",
     "flow_setup_slack": "Logic setup slack after routing, slow corner",
     "flow_hold_slack": "Logic hold slack after routing, fast corner",
@@ -329,7 +328,7 @@ LABELS = {
     "logic_rate_halved": "Input rate halved while tracking",
     "logic_rate_step": "Rate steps while tracking",
     "logic_drift": "Supply and temperature drift after lock",
-    "logic_below_floor": "Rates below the ring's floor",
+    "logic_below_floor": "Rates below the upper and the lower band's floor",
     "logic_underrange_release": "Under-range, then a valid rate",
     "logic_lock_monitor": "Lock monitor with CK45 at 0.31 UI",
     "logic_over_range": "Rate above the reach and forced fc_up",
@@ -339,6 +338,9 @@ LABELS = {
     "ring_core_lowest": "Frequency at the code-0 current",
     "ring_core_highest": "Frequency at the code-127 current",
     "ring_core_quadrature": "Quadrature error of the buffered phases",
+    "dac_step_max": "Largest step of the frequency DAC's current",
+    "dac_step_min": "Smallest step of the frequency DAC's current",
+    "sweep_lower_band": "Lower-band rates that fail to lock",
 }
 
 
@@ -507,6 +509,7 @@ MACRO_PINS = {
     "cfd_clr": ("input", "1: clears the coarse detector's flags"),
     "acq_en": ("input", "1: CK45 and CK225 run for the acquisition samplers; 0 stops them low"),
     "rstb": ("input", "demux dividers' reset, asynchronous, active low"),
+    "band": ("input", "rate band: 0 the ring's phases clock the samplers, 1 the ring divided by two"),
     "dout": ("output", "data samples, dout[0] earliest, updated on the falling wclk edge"),
     "eout": ("output", "edge samples, eout[i] half a UI after dout[i]"),
     "xout": ("output", "acquisition samples, xout[i] a quarter UI after dout[i]"),
@@ -940,7 +943,7 @@ class Sheet:
 
     def lower_band(self):
         note = design_note(os.path.join(ROOT, "doc", "design-notes.md"), r"lower band")
-        pending = self.pending.get("lower_band")
+        pending = self.pending.get("lane_low")
         low, _ = self.ring_span()
         worst = max(low, key=low.get)
         floor = 2 * low[worst] / 1e3

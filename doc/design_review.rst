@@ -10,9 +10,8 @@ round and the review of the changed plan. The architecture carries every fix.
 A finding is serious when its case stops the receiver from meeting a limit of the
 specification, and minor when it costs margin or recovery time only. The last column
 names the run that last showed the finding's test and its figure. "Make check" is
-``signoff run signoff/wavkeel.toml`` on a clean clone, and "not run yet" marks a test
-whose part (the logic, the model, the rate sweep or the flow) has not run in a recorded
-revision. Every such part stands in ``signoff/pending``.
+``signoff run signoff/wavkeel.toml`` in the clean-clone CI run of commit 265693a; runs by
+hand name their bench, and "not run" marks a test that no recorded run has made. Every such part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +93,8 @@ revision. Every such part stands in ``signoff/pending``.
        ff.
      - bench/tb_cfd.sp: fc_up in half the dwells at 0.99, 0.97 and 0.995 times rate/2 (tt,
        ss, ff). make logic: over_range and no wrap (row logic_over_range, 0 failures).
-       Sweep not built.
+       Sweep bench by hand (`signoff sim`): 1.15 times the reach sets over_range and never
+       tracks at tt, ss and ff (1.644, 1.653, 1.610 Gb/s); not yet in a whole run.
    * - R7
      - The ring table by 128 transients costs about 85 CPU-minutes a corner, four times the
        CI budget.
@@ -118,8 +118,10 @@ revision. Every such part stands in ``signoff/pending``.
        ss and ff. Planted faults: fine detector disabled, one code's oscillation
        suppressed.
      - Make check: ring_startup not met at tt, ss and ff (the DACs take 2 to 3 µs to reach
-       their current). Model: a failed start prints 1e6 (tests/model). Planted faults of R8
-       not planted.
+       their current). Model: a failed start prints 1e6 (tests/model). The planted
+       fault dac_segment_open (one frequency DAC segment's switch on a net of its own) fails
+       the DAC bench's row dac_step_min by hand at tt (-1.08 % against at least 0.05 %). The fine-detector fault is not planted: its
+       row, freq_error, is nine model runs a corner set (signoff/pending).
    * - R9
      - The macro-to-logic boundary raced on hold (dout launched and captured on the same
        wclk rise), and the flow's clock was too slow for the over-range ring.
@@ -129,7 +131,9 @@ revision. Every such part stands in ``signoff/pending``.
      - ``bench/tb_demux.sp`` setup and hold at each corner. Flow setup and hold slack with
        the demux's boundary delays (rows ``flow_setup_slack``, ``flow_hold_slack``).
      - bench/tb_demux.sp with the third stream: setup 3.21 ns, hold 3.14 ns at tt, 0 of 274
-       bits missed at tt, ss, ff and the four crossed corners. Flow not built.
+       bits missed at tt, ss, ff and the four crossed corners. The flow on the RTL before the
+       lower band: worst slack 0.24 ns in the stock flow's final report and no violator; the
+       flow bench's own slack figures are not yet in a whole run.
    * - R10
      - With no data every quiet window passed. With the optical input lost at power-on the
        receiver reports lock at code 0.
@@ -181,7 +185,9 @@ revision. Every such part stands in ``signoff/pending``.
      - The fc_up range test at code 0 of S6. In the lower band it sets ``under_range``.
      - Model sweep at 0.4 times the floor (row ``under_range``). RTL under-range test.
      - make logic (row logic_below_floor, 0 failures): under_range set at 0.4 times the
-       lower band's floor, held in the lower band, no hang. Sweep not built.
+       lower band's floor, held in the lower band, no hang. Sweep bench by hand at tt: 0.4 times the upper
+       floor (0.151 Gb/s) and 0.4 times the lower floor (0.075 Gb/s) end in the under-range
+       hold; not yet in a whole run.
    * - S5
      - The fine detector captures only about ±8 %. A rate step of 0.8 to 1.0 Gb/s in
        tracking restarts the fine loop 20 % off, which false-locks and slips for ever.
@@ -203,8 +209,12 @@ revision. Every such part stands in ``signoff/pending``.
        S2 case at ff.
      - make logic (row logic_below_floor, 0 failures) on the typical parameters: the lower
        band tracks 0.55 times the upper floor and 0.25 Gb/s with no flag; forced, the upper
-       band sets under_range below its floor and the lower band locks at 0.5 Gb/s. The
-       macro's divider and band select and the sweep are not built (pending).
+       band sets under_range below its floor and the lower band locks at 0.5 Gb/s. Sweep bench by hand
+       at tt: 0.30, 0.25 and 0.20 Gb/s and 0.85 and 0.55 times the upper floor lock in the
+       lower band (279 to 394 ppm); the long sweep locks 0.2 to 0.35 Gb/s in the lower band at
+       tt, ss and ff (doc/sweep.md). The transistor lane in the
+       lower band at 0.5 Gb/s, tt, by hand: 0 errors in 128 bits (pending lane_low). The S2
+       case at ff not run.
    * - S7
      - Between 1.5 and 2.2 samples a bit (0.25 Gb/s with code 0 at 190 to 225 MHz) the
        coarse search waits at code 0 for ever with no flag.
@@ -212,7 +222,8 @@ revision. Every such part stands in ``signoff/pending``.
      - The fc_up range test of S6, which does not depend on isolated bits.
      - Model sweep at 0.55 times the floor and at 0.25 Gb/s, at ss and ff.
      - make logic (row logic_below_floor, 0 failures): 0.55 times the floor and 0.25 Gb/s
-       lock in the lower band on the typical parameters. The sweep at ss and ff not built.
+       lock in the lower band on the typical parameters. Sweep bench by hand at tt and the long sweep at
+       tt, ss and ff: both lock in the lower band (doc/sweep.md).
    * - S8
      - One transition between D and X tripped the lock monitor. With CK45 at 0.31 UI, 45 %
        of 1024-word windows would restart a locked lane.

@@ -12,17 +12,20 @@ detector, the fine detector here is rotational: two acquisition samplers on inte
 225° clocks give three sampling positions a UI, so a fast ring and a slow one can be told apart
 on random data.
 
-This revision draws the ring core in Magic (layout/wk_ring_core.tcl, from the kit's device
-generators, every device and wire at an explicit coordinate), checks it (DRC, LVS) and returns
-its extraction to every bench: the ring, start-up, model and lane rows are now judged with the
-drawn ring core inside. The logic (rtl/) trains the lane from power-on: coarse search, fine
-search, frequency lock, the phase loop with its four halvings, re-centring and loss of lock. The
-model (model/) runs the lane and the channel with the real logic inside, on block figures that
-the same bench simulates at the same corner, and the transistor lane takes its frequency code
-from it, and the model's rate sweep starts it cold across the band and beyond both ends of the
-ring's range. The logic and the model carry the lower band. The logic's flow and the macro's
-divider and band select for the lower band are not built yet; signoff/pending lists each of them
-and every unmet figure. `make datasheet` writes doc/datasheet.md from the last sign-off run.
+The ring core is drawn in Magic (layout/wk_ring_core.tcl, from the kit's device generators),
+checked (DRC, LVS) and its extraction simulated in every bench. The logic (rtl/) trains the lane
+from power-on: coarse search, fine search, frequency lock, the phase loop with its four halvings,
+re-centring and loss of lock, and it goes through the kit's stock OpenROAD flow (flow/). The model
+(model/) runs the lane and the channel with the real logic inside, on block figures that the same
+bench simulates at the same corner. The transistor lane takes its frequency code from it, and
+the model's rate sweep starts it cold across the band, in the lower band and beyond both ends.
+
+Below about 0.38 Gb/s the ring's floor is reached, and the receiver moves to its lower band: the
+ring runs at the rate and wk_band, a quadrature divider with a band select before the samplers
+and the coarse detector, clocks the data path from the ring divided by two (0.19 to 0.71 Gb/s).
+The sequencer tries the upper band first and switches when its range test at code 0 sees no
+fc_up. signoff/pending lists every row not met and every part not judged yet, with its reason.
+`make datasheet` writes doc/datasheet.md from the last sign-off run.
 
 ```
  CML driver (bench) -> channel (RLGC, 4 dB @ 625 MHz) -> pads 200 fF/side
@@ -33,6 +36,7 @@ and every unmet figure. `make datasheet` writes doc/datasheet.md from the last s
    iref -> wk_bias -> wk_idac_f (7b banded, RC) -> IF --+
                           +-- VF' -> wk_iprop ---> IP --+-> vring -> wk_ring_core -> wk_ckbuf -> ck0..ck270
                           +-- VF' -> wk_idac_i -> II ---+                wk_pi (acq_en) -> ck45 ck225
+   ck0..ck270, ck45, ck225 -> wk_band (band: pass, or the ring divided by two) -> the samplers' clocks
    logic (rtl/, wclk and wck): gearbox 8:16, sequencer, coarse and rotational fine loops, integral
      path, DSMs -> fcode[6:0] icode[6:0] pstep[2:0] pd_en cfd_en cfd_clr acq_en; PRBS7/31; APB registers
 ```
@@ -71,8 +75,28 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.1 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
 | Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 | | | channel bench |
 | Logic bench failures | 0 | 0 of 236 checks | | | make logic |
-| Rates of 0.5 to 1.25 Gb/s failing to lock / over-range flag / under-range flag | 0 / >= 1 / >= 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench (model, extracted ring), `signoff sim` alone on this revision, not in the run above; doc/sweep.md |
-| Flow slack and violations | | not built | | | see signoff/pending |
+| Rates of 0.5 to 1.25 Gb/s failing to lock / over-range flag / under-range flag | 0 / >= 1 / >= 1 | not in that run | | | sweep bench, see below |
+| Flow setup / hold slack, violations | >= 0 / >= 0 ns, 0 | not in that run | | | flow bench, see below |
+
+This revision adds the logic's flow, the rate sweep, the lower band in the logic, the model and
+the macro (wk_band), the DAC bench with its planted fault, and cheaper benches. Runs of it one
+bench at a time with `signoff sim` (figures from the model are estimates with the noise and
+jitter above):
+
+| Bench, corner | Figures | Source |
+|---|---|---|
+| sweep, tt | 0 of 16 rates failed (4 starts, 65536 PRBS7 bits each), over_range at 1.644 Gb/s, the lower band's five rates locked, 0.4 x each floor held in under-range; worst 457 ppm | model, extracted ring |
+| sweep, ss and ff (before the lower band) | 0 of 16 rates failed, over_range at 1.653 and 1.610 Gb/s, under_range at 0.4 x the floor | model, extracted ring |
+| lane with wk_band in place, tt | 0 errors in 128 bits, eye 323.5 mVppd, latency 10.56 UI, 8.15 pJ/bit, model agreement 1.18 % | transistor lane, extracted ring |
+| lane_low (0.5 Gb/s, lower band), tt | code 93, 0 errors in 128 bits, eye 312.9 mVppd, latency 10.23 UI, 15.8 pJ/bit | transistor lane, extracted ring; no row yet (signoff/pending, lane_low) |
+| dac, tt | steps 0.974 to 1.158 %; with the planted fault dac_segment_open -1.08 to 3.25 % | frequency DAC, schematic |
+| flow/run.sh on the RTL before the lower band | the stock flow's final report: worst slack 0.24 ns, no slew, capacitance or fanout violator, an empty route DRC report (the bench's own slack figures were not read) | OpenROAD, sky130hd |
+
+`make sweep-long` (the model part on the sweep benches' block figures): 45 of 45 rates from 0.2 to
+1.3 Gb/s ended as expected at tt, ss and ff (doc/sweep.md, doc/sweep.png).
+`signoff run signoff/wk_ring_core.toml --release` ended SIGNOFF PASS. `signoff run
+signoff/wavkeel.toml --release` was not run in this stop; with rows on signoff/pending it
+cannot pass.
 
 The drawn ring core alone (signoff/wk_ring_core.toml, extracted, on its clock buffers, the
 corner's code-0 and code-127 currents from an ideal source): DRC clean in the kit's KLayout deck
@@ -119,14 +143,16 @@ Both build the leaf netlists from the schematics (`make netlists`) and the drawn
 
 | Target | What it does |
 |---|---|
+| `make lane-low` | the transistor lane at 0.5 Gb/s in the lower band at tt, its code from the model with the band forced |
 | `make logic` | the logic bench: unit benches in Verilator, the reset test in Icarus, the closed-loop cases around the model |
-| `make model RATE=0.5G` | the model at tt on that corner's block figures: cold starts, jitter transfer, doc/training_trace.png |
+| `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd) under build/flow, then its slack at the slow and the fast corner and its violations |
+| `make model RATE=0.5G` | the model bench at tt (the blocks measured with the extracted ring core): cold starts, jitter transfer, doc/training_trace.png |
 | `make test` | the short tests of the measurement code (pytest, tests/) |
 | `make ico-layout` | the ring core drawn in Magic, then `signoff run signoff/wk_ring_core.toml`: DRC, LVS, extraction and the block's rows at tt, ss and ff |
 | `make layout`, `make layout-png` | the ring core's GDS alone (build/layout/); its picture, doc/ring_core_layout.png (KLayout) |
 | `make ring`, `make channel` | one bench at one corner |
 | `make datasheet` | doc/datasheet.md and the plots that come from the last sign-off run (build/signoff/, from `make check`); fails when there is none |
-| `make sweep-rate CORNER=tt` | the sweep bench at one corner: the model from cold start at 16 rates from 0.5 to 1.25 Gb/s, at 1.15 x the ring's reach and at 0.85, 0.55 and 0.4 x its floor |
+| `make sweep-rate CORNER=tt` | the sweep bench at one corner: the model from cold start at 16 rates from 0.5 to 1.25 Gb/s, at 1.15 x the ring's reach, in the lower band at 0.85 and 0.55 x the upper floor and 0.30, 0.25 and 0.20 Gb/s, and at 0.4 x each band's floor |
 | `make sweep-long` | the sweep bench at tt, ss and ff, then every 25 Mb/s from 0.2 to 1.3 Gb/s with PRBS7 and PRBS31 and six starts a rate on their block figures: doc/sweep.md and doc/sweep.png |
 
 ## What the project needs
@@ -139,7 +165,8 @@ Both build the leaf netlists from the schematics (`make netlists`) and the drawn
 - ngspice 45, xschem, Magic and the SKY130 kit at `$PDK_ROOT/sky130A` (the combined device
   models, the sky130_fd_sc_hd standard cells and Magic's device generators); KLayout for the
   layout's picture only.
-- Verilator 5 and Icarus Verilog for the logic and the model, Yosys for a synthesis check.
+- Verilator 5 and Icarus Verilog for the logic and the model, Yosys for a synthesis check, and
+  OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (platform sky130hd) for the logic's flow.
 - Python 3 with numpy, scipy, matplotlib and pytest (installed by `.ci/run`).
 
 ## Layout of the project
@@ -149,12 +176,15 @@ Both build the leaf netlists from the schematics (`make netlists`) and the drawn
   buffers), `wk_datapath.sp` (samplers, phase interpolator, phase detector, demux, coarse detector).
 - `layout/` the ring core's Magic script (`wk_ring_core.tcl`) and the picture's generator (`png.py`).
 - `rtl/` the logic, one module a file, with its unit benches in `rtl/tb/`.
+- `flow/` the logic's OpenROAD flow: its design configuration, constraints (`wk_logic.sdc`), the
+  script that runs it (`run.sh`) and the sign-off report on the final database (`report.tcl`).
 - `model/` the real-number model (`wk_model.sv`, `main.cpp`), its driver `run.py`, the
   closed-loop cases and `budget.py`.
 - `bench/` the benches: `lane.py` (the lane and model benches), `blocks.py` (the model's block
   figures), `ring.py` (composite ring table), `logic.py`, `channel.py` (writes the channel model
   `channel.sp`), `channel_bench.sp`, `driver.sp`, `prbs.py`, `startup.sp`, `sampler_offset.sp`,
-  `ring_core.sp` (the drawn ring core alone),
+  `ring_core.sp` (the drawn ring core alone), `dac.sp` (the frequency DAC at every code), `sweep.py`
+  (the model's rate sweep), `flow.py` (the logic's flow as a bench), `tb_band.sp` (wk_band alone),
   block benches `tb_*.sp` (`bench/sim.sh DECK CORNER` runs one), and `behavioural/` (stand-ins
   with the cells' ports, for closing the lane one block at a time).
 - `tests/` short tests of the measurement code (`bench/`, `model/`), inputs the project writes

@@ -505,6 +505,36 @@ bench stopped at its free-running ring check after the second pass; analysed fro
 waveforms with the bench's own analysis: 0 errors in 128 bits, eye 318.5 mVppd, latency 10.60 UI,
 energy 7.66 pJ/bit, walk 0.048 UI.
 
+## Lower band (xschem/wk_band.sch, bench/tb_band.sp)
+
+wk_band sits between the clock buffers and every clocked block of the data path (samplers,
+phase detector, demux, coarse detector). With band = 0 the ring's four phases and wk_pi's two
+pass through one select each. With band = 1 four latches in a loop, each transparent while its
+ring phase is high, divide the ring by two. Their outputs lie at 0, 45, 90 and 135 degrees of
+the divided clock and their complements at 180 to 315, so the data, edge and acquisition
+samplers get the same six positions in a UI as in the upper band, and wk_pi is switched off.
+Adjacent latches overlap by a quarter period, so any start state is flushed into the one
+toggling pattern within a ring period, and there is no divide-by-two ambiguity between two
+dividers. Each select's gates are scaled to its own load (k x 50 fF), so the six delays match
+in each band.
+
+- **The select costs the upper band a little energy and no margin.** The upper band's lane at tt
+  with wk_band in place (`signoff sim ... lane --corner tt` before the whole run): 0 errors in
+  128 bits, eye 323.5 mVppd (321.3 without the select), latency 10.56 UI (10.60), energy 8.15
+  pJ/bit (7.83), model agreement 1.18 % (0.51). The sampler clocks' wire estimate moved behind
+  the select (26 fF each), and the ring's phases now carry only wk_pi and wk_band (7 fF).
+- **The lower band's lane is outside the whole run.** At 0.5 Gb/s the lane simulates 395 ns,
+  2.5 times the upper lane's, and its one run at tt took 65 minutes on a busy machine, so its
+  rows would not fit CI's 45 minutes. The bench (lane_low, `make lane-low`) takes its code from
+  the model with the lower band forced, and no row reads it yet (signoff/pending, lane_low).
+  That run (`signoff sim ... lane_low --corner tt`): code 93 (501.1 MHz for the model's 500.0),
+  0 errors in 128 PRBS7 bits after 40 of settling, eye 312.9 mVppd, latency 10.23 UI, walk
+  0.017 UI, 15.8 pJ/bit at 0.5 Gb/s.
+- **A band switch moves the clocks that wclk comes from.** The logic changes band only at a
+  restart, with the DAC at code 0 and the coarse detector cleared, but the select can still cut
+  a wclk pulse short. The logic's reset of that moment has not been simulated in transistors
+  (signoff/pending, band_corners).
+
 ## Simulation cost of the benches
 
 The figures below are CPU time of one core (user + system, from `/usr/bin/time` or the
@@ -686,6 +716,133 @@ is what is left to cut.
 Measured afterwards: `.ci/run` on a clean clone of the revision took 34.5 minutes on 8 cores and
 170 CPU-minutes, the pytest suite and the two planted faults included (spec 1720 s, faults 296 s),
 against the 150 CPU-minutes asked. The ff lane is the longest single run.
+
+### The cost per step after the clean-clone CI run
+
+Every command bench now records the CPU seconds of each ngspice run and of model/run.py in its
+run folder (cpu.txt, written by wk.run). The table gives them for the code of the CI run and for
+this revision, both started side by side at tt on this machine while other jobs kept four to
+eight of its eight cores busy (build/cost/ab_* and build/cost/new3_*). Both columns carry the
+same load, which puts each step at 1.3 to 2 times its cost on an idle machine; the CI run, eight
+runs at once, saw about the same.
+
+| Step | What it simulates | Model before | after | Lane before | after | Ring before | after |
+|---|---|---|---|---|---|---|---|
+| ring_osc | ring and buffers on an ideal current, 8 (now 6) transients | 123 | 65 | 127 | 62 | 190 | 108 |
+| ring_dacsweep | DAC currents at the 128 codes, one DC sweep | 269 | 46 | 271 | 50 | 273 | 64 |
+| ring_check | clock generator by transient at codes 0 and 127 | | | | | 197 | 160 |
+| ring_dac (+ t1, t2) | gains at the three rate codes and drift points, DC | 117 | 27 | 103 | 26 | 157 | 26 |
+| ring_drift (+ t1, t2) | ring at vdd ± 50 mV and T ± 10 K, 5 (now 4) transients | 55 | 33 | 56 | 33 | 76 | 33 |
+| blocks_tau, blocks_step, blocks_offset | DAC step, front-end step, sampler offset | 43 | 39 | 42 | 39 | | |
+| model/run.py | Verilator build (47 s) and the model's runs | 64 | 68 | 44 | 48 | | |
+| lane_pass1 | clock generator and front end, 25.6 ns | | | 89 | 97 | | |
+| lane | the whole transistor deck, 162 (now 155) ns | | | 1322 | 1054 | | |
+| total | | 672 | 278 | 2055 | 1409 | 893 | 391 |
+
+At ss and ff the same benches took 414 and 609 CPU-s (model at 1.25 Gb/s), 1315 and 1808
+(lane) and 403 and 645 (ring). Most of the difference is the DAC sweep: 121 s at ss and 295 s at
+ff, where every code still falls back to gmin stepping (below).
+
+- **Every point of a DC sweep started from scratch.** signoff's start-up file for ngspice sets
+  `ngbehavior=hsa`, and in HSPICE compatibility ngspice solves each point of a `dc` sweep as a
+  new operating point. In the CI run 126 of the 128 codes of the DAC sweep and 55 of the 56
+  gain points fell back to gmin stepping, about 460 iterations each. The 49 s noted above for the
+  sweep came from a run outside signoff, which reads no such file. A deck that holds an
+  event-driven instance takes the sweep's other path, in which each point starts from the one
+  before, so the DAC decks carry one `d_pulldown` on a node of its own (ring.WARM_START). The
+  currents agree with the old ones within 3e-10. A point that still fails now goes straight to
+  gmin stepping (`noopiter`): 18 % fewer iterations. Fallbacks of the sweep: 126 -> 23 at tt,
+  115 -> 55 at ss, 128 -> 128 at ff; of the gain points 55 -> 8, 37 -> 3, 56 -> 11.
+- **At ff every code of the sweep fails from its neighbour** and falls back. Tried without a
+  change: KLU, itl2 150 and 400, reltol 1e-4, pivrel 0.1, bits ramped over 4 and 10 steps,
+  each code taken twice. Without `rshunt` ff fails at 109 codes and tt at 128; with 1e12 ohm,
+  126 and 71; Gray, band-wise Gray and descending orders fail more often at tt (54, 50, 63);
+  source stepping in place of gmin stepping lands 0.33 % off. idac_f alone at ff fails at every
+  code that changes a band, with or without `rshunt`.
+- **Oscillator: 6 currents and 3 counted periods** (were 8 and 4). One tt run at 22 currents with
+  8 periods each gave the reference: splines through 8, 7 and 6 of them are within 52, 44 and
+  56 ppm of it, and within 63, 65 and 52 ppm with three counted periods, the spread of a single
+  transient's frequency. Re-read with three counted periods, the CI run's 8 oscillator
+  transients moved by 26 ppm at most. The composite check and the drift use the same window.
+- **Identical parallel fingers as one device.** The drawn ring core's extraction lists 100
+  transistors in 36 kinds. wk.Context writes the netlist it is given with identical parallel kit
+  transistors of each subcircuit as one instance with m and mult (wk.merge_parallel) and
+  simulates that: the oscillator deck ran 16 % faster, its frequencies equal within 1e-11.
+- **Drift on four transients.** f at the drift code comes from the table, the spline through the
+  oscillator's currents, instead of a fifth transient at the corner's own supply.
+- **Lane: no breakpoints at the data edges.** The data's PWL source put a breakpoint at both ends
+  of each of the 94 edges, and ngspice cut the step after each to a tenth: 1453 of the second
+  pass's 8766 time points were below the 20 ps ceiling, 1403 of them within 100 ps after a
+  breakpoint. The data is now a B source, pwl(time), with the same knots (11 % less CPU in a
+  20 ns window). The decks save only the vectors they write (2 %), and the second pass ends
+  16 bits after the checked ones (was 24): the CI waveforms of tt, ss and ff, cut to 12 tail
+  bits, gave the same figures.
+- **Priority.** The ring and model benches lower their own priority (nice 10, inherited by their
+  ngspice runs), so that the three lanes, the longest path of a run, keep whole cores when more
+  runs than cores are busy: while the ring core's own configuration runs beside it, and with the
+  logic's two-job builds. No figure depends on it, and the runs are short against their
+  time-outs.
+
+Rejected for the lane, each on a 20 ns window of the second pass at tt: `bypass = 1` (35 %
+less CPU, but the ring slowed to a 5.2 ns period again), `method = gear` (8494 iterations
+against 8100), abstol 1e-10 (8092). A current staircase in one oscillator transient saved 10 %
+of the time points but was still 219 ppm off after two periods of settling.
+
+The figures before (CI run) and after (this revision), each bench by `signoff sim` at the corner:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| ring f_min_mhz | 188.5446 | 188.54 | 193.4523 | 193.45 | 177.5182 | 177.52 |
+| ring f_max_mhz | 714.6471 | 714.66 | 718.6585 | 718.65 | 700.2024 | 700.17 |
+| ring max_step_pct, min_step_pct | 1.1542, 0.9772 | 1.1545, 0.9773 | 1.1729, 0.9663 | 1.1728, 0.9668 | 1.1743, 0.9826 | 1.1748, 0.9826 |
+| ring alpha_min, alpha_max | 0.9918, 1.0032 | 0.9915, 1.0033 | 0.9649, 0.9903 | 0.9646, 0.9903 | 1.0176, 1.0372 | 1.0174, 1.0377 |
+| ring kp_ratio_min, kp_ratio_max | 0.9983, 0.9992 | 0.9983, 0.9992 | 0.9980, 0.9991 | 0.998, 0.9991 | 0.9983, 0.9991 | 0.9983, 0.9991 |
+| ring f00_spread_pct, k_fi | 0, 22.797 | 0, 22.797 | 0, 22.969 | 0, 22.97 | 0, 22.373 | 0, 22.373 |
+| ring composite_err_pct | 0.0066 | 0.0045 | 0.0056 | 0.0081 | 0.0062 | 0.0073 |
+| ring df_dvdd_pct_per_v, df_dtemp_ppm_per_k | 30.51, 1457.1 | 30.563, 1457.5 | 29.806, 1262.1 | 29.785, 1261.9 | 38.944, 1739.7 | 38.975, 1743 |
+| lane errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| lane eye_mvppd | 321.26 | 321.02 | 377.05 | 376.87 | 269.05 | 268.59 |
+| lane latency_ui | 10.596 | 10.594 | 10.777 | 10.78 | 10.460 | 10.456 |
+| lane energy_pj_bit | 7.825 | 7.832 | 6.968 | 6.965 | 8.786 | 8.787 |
+| lane walk_ui, align_ui | 0.0421, 0.0254 | 0.0416, 0.0249 | 0.0173, 0.0292 | 0.0177, 0.0292 | 0.0461, 0.0320 | 0.0431, 0.0316 |
+| lane residual_pct, table_err_pct | -0.0474, -0.0041 | -0.0503, -0.0035 | -0.0952, 0.0037 | -0.0993, 0.0066 | -0.5284, -0.0006 | -0.5224, -0.0162 |
+| lane lane_code, eye_model_err_pct | 114, 0.513 | 114, 0.449 | 113, 0.046 | 113, 0.093 | 116, 0.624 | 116, 0.884 |
+| model freq_err_ppm (1.25 Gb/s) | 458.6 | 397.9 | 452.6 | 469.7 | 416.3 | 505.4 |
+| model jtf_bw_ratio, jtf_peak_db | 0.845, 0.55 | 0.918, 0.52 | 0.880, 0.75 | 0.884, 0.81 | 0.943, 0.60 | 0.919, 0.87 |
+| model lock_ui | 258560 | 241410 | 228377 | 235610 | 279373 | 242780 |
+| model eye_mvppd | 319.62 | 319.58 | 377.22 | 377.22 | 270.72 | 270.96 |
+
+The model's figures move with any change of its block figures, however small, because a cold
+start or a jitter tone then follows another trajectory through the same random jitter. Run on
+the CI run's tt parameters with every f_code scaled by 1 ± 1e-6 to 1 ± 3e-5 (14 runs,
+build/cost/exp/model), the model gave freq_err_ppm 358 to 521, jtf_bw_ratio 0.832 to 0.934,
+jtf_peak_db 0.49 to 1.13, lock_ui 227k to 259k and eye_mvppd 319.58 to 319.70: that spread is
+the accuracy of those figures, and the ones above lie within it. The lane's eye and energy are
+within 0.2 % of the CI run's, latency and walk within 0.004 UI; the composite error moved by up
+to 0.003 % and the lane's ring against the table by up to 0.016 % (ff), against the 0.1 % asked.
+
+### The whole sign-off run after these cuts
+
+| Bench | Runs | CPU each at tt, ss, ff (measured above) | Sum |
+|---|---|---|---|
+| lane | 3 | 1409, 1315, 1808 s | 76 min |
+| model | 9 | 278, 414, 609 s | 65 min |
+| ring | 3 | 391, 403, 645 s | 24 min |
+| model for the planted fault in the tracking step | 1 | 278 s | 5 min |
+
+The same benches came to about 260 CPU-minutes before, measured the same way, and come to about
+170 now; the rest of a run (startup, sampler_offset with its 30 samples, channel, logic, the
+ring core's own configuration, the other fault, pytest) is not changed. Scaled to the CI run's
+354 to 385 CPU-minutes, a whole run now comes to about 265 to 290, still above the 150 asked.
+With a lane at 22 to 30 minutes of one core, 8 cores need about 38 to 42 minutes before the rate
+sweep, the lower-band lane and the logic's flow are added. Against the architecture's budgets
+the model bench (278 to 609 s) is within its 600 s except at ff, and the ring bench (391 to
+645 s) and the lane (1315 to 1808 s) are still above their 300 s and 900 s.
+
+What is left is the lanes' second passes (about 55 CPU-minutes; a time point of the whole macro
+costs about 0.13 CPU-s), the nine model runs, which measure the same blocks three times at each
+corner (about 45), the DAC sweep at ff (about 20 over five runs) and the Verilator build of
+47 s inside every model run (10 over twelve runs).
 
 ## Crossed corners
 
