@@ -9,6 +9,8 @@ import argparse
 import math
 import os
 import re
+import resource
+import signal
 import subprocess
 import sys
 import time
@@ -17,11 +19,11 @@ import xml.etree.ElementTree as ElementTree
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "flow")
 REPORTS = os.path.join(WORK, "reports", "sky130hd", "wk_logic", "base")
-RUN_MINUTES = 30
+RUN_MINUTES = 100
 
-CORNER_FIGURES = ("unannotated_drivers", "unclocked_registers", "setup_slack_ns", "hold_slack_ns", "slew_violations",
-                  "capacitance_violations", "fanout_violations", "antenna_violations", "cells",
-                  "cell_area_um2", "die_width_um", "die_height_um")
+CORNER_FIGURES = ("unannotated_drivers", "unclocked_registers", "setup_slack_ns", "hold_slack_ns",
+                  "slew_violations", "capacitance_violations", "fanout_violations",
+                  "antenna_violations", "cells", "cell_area_um2", "die_width_um", "die_height_um")
 PARTS = ("drc_violations", "antenna_violations", "slew_violations", "capacitance_violations",
          "fanout_violations")
 
@@ -113,18 +115,29 @@ def read_text(path):
 
 
 def run_flow():
+    """flow/run.sh in a process group of its own, which a time-out or SIGTERM ends whole."""
     log = os.path.join(ROOT, "build", "flow.log")
     os.makedirs(os.path.dirname(log), exist_ok=True)
     start = time.time()
     with open(log, "w") as handle:
+        process = subprocess.Popen([os.path.join(ROOT, "flow", "run.sh")], cwd=ROOT, stdout=handle,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+
+        def stop(signum, frame):
+            os.killpg(process.pid, signal.SIGKILL)
+            sys.exit(f"flow: stopped by signal {signum}")
+
+        signal.signal(signal.SIGTERM, stop)
         try:
-            result = subprocess.run([os.path.join(ROOT, "flow", "run.sh")], cwd=ROOT, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=RUN_MINUTES * 60)
+            code = process.wait(timeout=RUN_MINUTES * 60)
         except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
             raise BenchError(f"flow/run.sh: no end within {RUN_MINUTES} minutes (see {log})") from None
-    if result.returncode != 0:
-        raise BenchError(f"flow/run.sh exited with {result.returncode} (see {log})")
-    return time.time() - start
+    if code != 0:
+        raise BenchError(f"flow/run.sh exited with {code} (see {log})")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.time() - start, usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -133,7 +146,7 @@ def main():
                         help="read the reports of the last run without running the flow")
     args = parser.parse_args()
     try:
-        seconds = None if args.reports_only else run_flow()
+        run = None if args.reports_only else run_flow()
         slow_path = os.path.join(REPORTS, "signoff_slow.txt")
         fast_path = os.path.join(REPORTS, "signoff_fast.txt")
         drc_path = os.path.join(REPORTS, "5_route_drc.rpt")
@@ -149,7 +162,7 @@ def main():
             "router_drc_violations", "klayout_drc_violations"):
         value = figures[name]
         print(f"{name} = {value:.4f}" if name.endswith("_ns") else f"{name} = {value:.0f}")
-    timing = f", flow {seconds:.0f} s" if seconds is not None else ""
+    timing = f", flow {run[0] / 60:.1f} min, {run[1] / 60:.1f} CPU-min" if run else ""
     print(f"flow: {slow['cells']:.0f} cells, {slow['cell_area_um2']:.0f} um2 of cells, die "
           f"{slow['die_width_um']:.1f} x {slow['die_height_um']:.1f} um{timing}")
     return 0

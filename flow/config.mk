@@ -10,8 +10,8 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(WK_RTL)/wk_pkg.sv \
   $(filter-out $(WK_RTL)/wk_pkg.sv,$(sort $(wildcard $(WK_RTL)/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
-# abc's own adders: the kit's full-adder cells in ripple left the sequencer 2.9 ns short of
-# wck before placement, abc's 0.9 ns over
+# abc builds the adders: with the kit's full-adder cells in ripple the sequencer had -2.9 ns of
+# slack on wck before placement, with abc's +0.9 ns
 export ADDER_MAP_FILE :=
 
 # SDC_FILE is not kept past synthesis, so the hooks read the SDC as WK_SDC
@@ -28,7 +28,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
-# Timing-driven placement starts by removing every buffer, wck_root's partner among them, and
-# then buffers the divider's loads anew with wck_root at the end of the chain.
+# Timing-driven placement removes every buffer and buffers the divider's loads anew, with
+# wck_root at the end of the chain (1.4 ns more wck latency).
 export GPL_TIMING_DRIVEN = 0
 export FASTROUTE_TCL = $(WK_FLOW)/fastroute.tcl

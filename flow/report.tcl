@@ -6,12 +6,40 @@ read_sdc $::env(WK_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(WK_SPEF)
 
-# every driven net must carry the extraction
+# every driver with a load must carry the extraction (unused inputs, tie cells and the
+# tree's dummy loads drive nothing)
 report_parasitic_annotation -report_unannotated > $::env(WK_OUT).annotation
-set annotation [read [open $::env(WK_OUT).annotation]]
-if {![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated]} {
+set lines [split [read [open $::env(WK_OUT).annotation]] "\n"]
+if {![regexp {^Found (\d+) unannotated drivers} [lindex $lines 0] -> listed]} {
   error "no annotation summary in $::env(WK_OUT).annotation"
 }
+set names [lmap line [lrange $lines 1 $listed] {string trim $line}]
+if {[lsearch -exact $names {}] >= 0 || ![regexp {^Found (\d+) partially unannotated drivers} \
+      [lindex $lines [expr {$listed + 1}]] -> partial]} {
+  error "$::env(WK_OUT).annotation: list of $listed drivers not read"
+}
+set unannotated 0
+foreach name $names {
+  set driver [get_pins -quiet $name]
+  if {$driver eq ""} {
+    set net [get_nets -quiet $name]
+  } else {
+    set net [get_nets -quiet -of_objects $driver]
+  }
+  if {$net eq "" || $net eq "NULL"} {
+    continue
+  }
+  set loads [llength [get_pins -quiet -of_objects $net -filter "direction == input"]]
+  foreach port [get_ports -quiet -of_objects $net] {
+    if {[get_property $port direction] eq "output"} {
+      incr loads
+    }
+  }
+  if {$loads > 0} {
+    incr unannotated
+  }
+}
+incr unannotated $partial
 
 # every register on a clock: a lost clock leaves its paths untimed, not failing
 set unclocked 0

@@ -13,8 +13,10 @@ foreach pin [get_pins -of_objects $net -filter "direction == input"] {
     lappend data_pins $pin
   }
 }
-insert_buffer -buffer_cell sky130_fd_sc_hd__buf_4 -net $net -load_pins $data_pins \
-  -buffer_name wck_data
+if {[llength $data_pins] > 0} {
+  insert_buffer -buffer_cell sky130_fd_sc_hd__buf_4 -net $net -load_pins $data_pins \
+    -buffer_name wck_data
+}
 insert_buffer -buffer_cell sky130_fd_sc_hd__buf_4 -net $net -load_pins $clock_pins \
   -buffer_name wck_root
 set root [get_cells -of_objects [get_pins -of_objects \

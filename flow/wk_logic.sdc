@@ -1,10 +1,13 @@
 # clocks
 create_clock -name wclk -period 4.5 [get_ports wclk]
 
-# The gearbox's divide-by-2 register drives the net wck and the port of that name.
-set divider [get_pins -quiet wck_root/X]
-if {$divider eq ""} { set divider [get_pins -of_objects [get_nets wck] -filter "direction == output"] }
-create_generated_clock -name wck -source [get_ports wclk] -divide_by 2 $divider
+# wck is the gearbox's wclk/2. The flow puts its registers behind a buffer of their own,
+# wck_root (flow/wck_root.tcl), and creates it there; until then, on the divide-by-2 register.
+set wck_pin [get_pins -quiet wck_root/X]
+if {$wck_pin eq ""} {
+  set wck_pin [get_pins -of_objects [get_nets wck] -filter "direction == output"]
+}
+create_generated_clock -name wck -source [get_ports wclk] -divide_by 2 $wck_pin
 
 # host bus at 50 MHz: status is polled every few microseconds, nothing needs it faster
 create_clock -name pclk -period 20 [get_ports pclk]
@@ -54,9 +57,10 @@ set_false_path -from [get_ports {rst_n presetn}]
 # fc_up carries sticky flags, taken through a two-flop synchroniser late in each dwell.
 set_false_path -from [get_ports fc_up*]
 
-# pclk is asynchronous to wclk and wck; every path between them is a two-flop synchroniser or
-# the held word of a toggle handshake. Each keeps a bound of the capture clock's period, so a
-# held word settles before its request has passed the two flops.
+# pclk is asynchronous to the word clocks. Every path between pclk and wck enters a two-flop
+# synchroniser or carries the held word of a toggle handshake (none runs to or from wclk). Each
+# keeps a bound of the capture clock's period, so a held word settles before its request has
+# passed the two flops.
 set_max_delay -ignore_clock_latency -from [get_clocks pclk] -to [get_clocks wck] 9.0
 set_max_delay -ignore_clock_latency -from [get_clocks wck] -to [get_clocks pclk] 20.0
 set_false_path -hold -from [get_clocks pclk] -to [get_clocks wck]

@@ -344,7 +344,7 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   buffer of their own (wck_root) as the netlist enters OpenROAD, and the SDC creates wck on its
   output, so the divider's other loads see plain wclk data.
 - **Stopping wck at the divider's data pins left every wck register without a clock.**
-  `set_sense -stop_propagation` on those pins kept the tree builder from nothing (it still
+  `set_sense -stop_propagation` on those pins did not keep the tree builder off them (it still
   built the data trees), and after the tree and its repair the 923 wck registers carried no
   clock at all: their paths went untimed and the slack read clean. Fix: the buffer above;
   flow/report.tcl counts registers without a clock and the bench fails on any.
@@ -363,18 +363,22 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   2.0 ns after the tree. Fix: ADDER_MAP_FILE empty, so abc builds the adders: +0.9 ns before
   placement.
 - **cfd_clr missed half a word of output budget by 0.15 to 0.26 ns**: it is combinational from
-  the retest timer, behind the 1.4 ns of the wck tree. The output delay of the word-clock
-  outputs is 3 ns of the 9 ns, since they are levels held for words.
+  the retest timer, behind the 1.4 ns of the wck tree. Fix: the word-clock outputs are due
+  3 ns before the next wck edge, since they are levels held for words.
 - **The global router left met3 and met4 nearly empty** (4.9 % used against 35 % of met1), and
   the detailed router began from 3305 violations, 1761 of them met1 shorts, at 7 CPU-minutes an
   iteration. Fix: flow/fastroute.tcl lowers the capacity of met1 (0.6) and met2 (0.4): 1818
   violations at the first iteration.
-- **Pin access costs 7 to 10 CPU-minutes, and the stock flow runs it twice** (global and
-  detailed routing; the platform's gcd takes 70 s). The detailed router's `-no_pin_access`
-  reuses the global router's, but the router failed after its antenna repair (DRT-0218: the
-  new diode had no access points). The flow keeps both passes.
-- **Runs beside the other benches took about twice as long.** The same steps through the
-  tree took 3 minutes on a quiet machine and 8 to 12 with eight processes running.
+- **Pin access costs 5 to 10 CPU-minutes, and the stock flow runs it twice or three times**
+  (global routing, detailed routing, and again when the router's antenna repair adds a diode;
+  the platform's own gcd takes 70 s). The detailed router's `-no_pin_access` reuses the global
+  router's, but the router then failed after its antenna repair (DRT-0218: the new diode had
+  no access points). The flow keeps every pass, and takes 51 minutes (signoff/pending).
+- **insert_buffer without -buffer_name crashed OpenROAD** (signal 11 in makeNewInstName). Fix:
+  every buffer of the hook is named.
+- **The bench's time-out ended flow/run.sh alone**: make and the router ran on for twenty
+  minutes. Fix: the script runs in a process group of its own, which a time-out or SIGTERM
+  ends whole.
 
 ## Real-number model (model/)
 

@@ -296,6 +296,71 @@ wrong rotational order. On a copy of the tree with it applied (build/logic/fault
 checks (`scurve_failures = 56`), all 30 fine_serial comparisons and 27 of tb_logic's (the
 acquisitions and the cases that need them); the clean tree gave 0 of 183.
 
+## Flow
+
+`make flow` runs bench/flow.py, which runs flow/run.sh: the stock OpenROAD-flow-scripts in
+`$FLOW_HOME` on the sky130hd platform, from synthesis to the routed and filled design and the
+platform's KLayout DRC, with work, results, logs and reports under build/flow (emptied first).
+flow/config.mk is the design's configuration. It takes every file in rtl/ with wk_pkg.sv first
+(the benches in rtl/tb are not read), so the flow follows the RTL as it changes, and the
+constraints are flow/wk_logic.sdc. The flow repairs timing at two corners of the kit's
+sky130_fd_sc_hd Liberty: slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V), with 0.1 ns
+of setup and hold margin. They lie outside the receiver's own ss (1.71 V, 85 °C) and ff
+(1.89 V, −40 °C) corners. LVS is not run, since the stock target fails as installed.
+
+Four settings depart from the stock flow, each for a failure in the design notes. A hook
+(flow/wck_root.tcl) puts the 923 register clock pins of `wck` behind a buffer of their own,
+`wck_root`, as the netlist enters OpenROAD, and the SDC creates `wck` at its output; the
+divider's other loads in the gearbox see plain `wclk` data. abc builds the adders (no
+full-adder map), placement is not timing-driven, and flow/fastroute.tcl moves global routes
+from met1 and met2 up to met3 and met4.
+
+flow/report.tcl then loads the final database with one Liberty corner at a time, reads the SDC
+and the flow's extraction (6_final.spef, OpenRCX on the platform's rules), and writes its
+figures to signoff_slow.txt and signoff_fast.txt in build/flow/reports/sky130hd/wk_logic/base,
+with the worst paths beside them. Setup slack is read at the slow corner and hold slack at the
+fast one. Slew, capacitance and fanout violations count at the worse corner, DRC is the
+detailed router's final report plus the KLayout markers, and antenna violations are
+OpenROAD's check on the final database. A driver with loads but no parasitics, a register
+without a clock, a missing report or an unread figure fails the bench.
+
+| Clock | Created at | Period | Reason |
+|---|---|---|---|
+| `wclk` | port `wclk` (demux) | 4.5 ns | the ring at full code at ss reaches about 900 MHz in an over-range state |
+| `wck` | `wck_root/X`, `wclk`/2 | 9 ns | one 16-bit word |
+| `pclk` | port `pclk` (host) | 20 ns | host bus at 50 MHz; status is polled every few microseconds |
+
+| Ports or paths | Constraint | Reason |
+|---|---|---|
+| `dout`, `eout`, `xout` | input delay from the falling `wclk` edge, −0.027 ns max, −0.037 ns min | the demux's clk->Q from that edge (bench/tb_demux.sp, `clkq_max_ps`, `clkq_min_ps`): −91.7 to −27.1 ps at ss, −37.4 to 12.7 ps at ff; ss gives the max, ff the min |
+| `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | input delay 8 ns max, 0 min, on `pclk` | 40 % of the bus cycle outside |
+| `prdata`, `pready`, `pslverr` | output delay 8 ns max, 0 min, on `pclk` | as above |
+| every other output but `wck` | output delay 3 ns max, 0 min, on `wck` | `rx_data` to the host's word logic; the macro's controls and the status flags are levels held for words |
+| `rst_n`, `presetn` | false path | asserted asynchronously, released through two-flop synchronisers |
+| `fc_up` | false path | sticky flags through a two-flop synchroniser, taken late in each dwell |
+| `pclk` to `wck`, `wck` to `pclk` | max delay 9 ns and 20 ns without clock latency, no hold check | synchronisers and toggle handshakes; a held word settles within one capture period |
+| `wclk` to the data pins of `wck` registers | hold check one `wclk` period later | a word register loads only on the `wclk` edge where `wck` falls |
+| every path | derate 0.95 early, 1.05 late, at both corners | |
+| every port | driver buf_2, load 20 fF, fanout at most 20 | |
+
+The port `wck` is the forwarded word clock and carries no data check.
+
+| Figure | Value |
+|---|---|
+| Die (core utilisation 40 %, placement density 0.6) | 387.2 × 387.2 µm |
+| Standard cells, fill, tap and decap cells aside | 6639 cells, 66 725 µm², 1133 flip-flops |
+| Worst setup slack, slow corner, routed, derated | +0.245 ns (`paddr` to `prdata`); `wck` +0.44 ns, `wclk` +0.49 ns |
+| Worst hold slack, fast corner, routed, derated | +0.133 ns (removal at the status handshake) |
+| DRC (detailed router, KLayout), antenna, slew, capacitance, fanout violations | 0 (0, 0), 0, 0, 0, 0 |
+| Clock at the registers after the `wclk` port edge, slow corner | `wclk` 0.70 to 0.79 ns, `wck` 3.11 to 3.51 ns |
+| Run time, one thread | 51 min and 51 CPU-minutes |
+
+The figures are from `signoff sim signoff/wavkeel.toml flow --corner tt` on this revision, with
+the machine's eight cores kept busy by other runs (load about 10). Synthesis through the clock
+tree took 3 minutes, global routing 8.6 (pin access 5.7), detailed routing 35 (23.5 for the
+first pass and 11 to route again around an antenna diode), the KLayout DRC 2.5 and the two
+timing reports 0.6. The bench's own time-out is 100 minutes.
+
 ## Open points
 
 
