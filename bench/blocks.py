@@ -6,6 +6,7 @@
 A figure that no simulation here gives is listed under "assumed", with its reason.
 """
 import argparse
+import concurrent.futures
 import json
 import os
 import sys
@@ -132,18 +133,19 @@ def sampler_offset(ctx):
 
 def measure(ctx, log):
     """All parameters; returns (params, (i1, fc, curve)) with the ring table for the lane."""
-    log("# blocks: ring table (composite)")
-    i1, fc, curve = ring.table(ctx, log)
-    c125 = ring.nearest_code(fc, RATE / 2)
-    log("# blocks: DAC gains and drift")
-    g = ring.gains(ctx, fc, i1, curve, drift_code=c125)
-    df_dvdd, df_dtemp = ring.drift(ctx, fc[c125], g["drift_points"])
-    log("# blocks: DAC filter step")
-    tau = dac_tau(ctx, c125, float(curve.vring(i1[c125])))
-    log("# blocks: step response at the sampler inputs")
-    v0, vs = step_response(ctx)
-    log("# blocks: sampler offset")
-    offset = sampler_offset(ctx)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        log("# blocks: step response at the sampler inputs and sampler offset, beside the ring")
+        step = pool.submit(step_response, ctx)
+        offset = pool.submit(sampler_offset, ctx)
+        log("# blocks: ring table (composite)")
+        i1, fc, curve = ring.table(ctx, log)
+        c125 = ring.nearest_code(fc, RATE / 2)
+        log("# blocks: DAC gains and drift, DAC filter step")
+        tau = pool.submit(dac_tau, ctx, c125, float(curve.vring(i1[c125])))
+        g = ring.gains(ctx, fc, i1, curve, drift_code=c125)
+        df_dvdd, df_dtemp = ring.drift(ctx, fc[c125], g["drift_points"])
+        v0, vs = step.result()
+        offset, tau = offset.result(), tau.result()
     assumed = {
         "sampler.noise_v_rms": "not simulated: ngspice's devices are silent in transient; the budget's 2 mV rms",
         "clocks": "the nominal quarter UI: wk_pi's own bias takes more than 60 ns to settle after the "

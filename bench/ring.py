@@ -12,6 +12,7 @@ k_fi: icode LSBs worth one frequency code at 1.25 Gb/s
 composite_err_pct: worst composite against direct error
 """
 import argparse
+import concurrent.futures
 import os
 import sys
 
@@ -98,7 +99,8 @@ def dac_common(ctx):
 
 
 def dac_sweep(ctx, vring):
-    """I(code) by one DC sweep, vring held at the ring's own voltage when it is a Curve."""
+    """I(code) by two DC sweeps of 64 codes side by side, vring held at the ring's own voltage
+    when it is a Curve."""
     vdd = ctx.vdd
     d = [f"wavkeel ring bench: DAC currents over the 128 codes ({ctx.corner})\n"] + dac_common(ctx)
     d.append("vcode code 0 dc 0\n" + WARM_START)
@@ -107,11 +109,11 @@ def dac_sweep(ctx, vring):
     d += [bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
           f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
           "vrm vring vrx dc 0\n",
-          vring_source(vring),
-          ".control\nset num_threads=1\ndc vcode 0 127 1\nset wr_singlescale\nwrdata dac_sweep.txt i(vrm)\n",
-          "echo bench-done\n.endc\n.end\n"]
-    wk.run(ctx, "ring_dacsweep", "".join(d))
-    data = np.loadtxt(os.path.join(ctx.dir, "dac_sweep.txt"))
+          vring_source(vring), ".control\nset num_threads=1\nset wr_singlescale\n"]
+    decks = [(f"ring_dacsweep_{k}", "".join(d) + f"dc vcode {k * 64} {k * 64 + 63} 1\n"
+              f"wrdata dac_sweep_{k}.txt i(vrm)\necho bench-done\n.endc\n.end\n") for k in range(2)]
+    wk.run_all(ctx, decks)
+    data = np.vstack([np.loadtxt(os.path.join(ctx.dir, f"dac_sweep_{k}.txt"), ndmin=2) for k in range(2)])
     if data.ndim != 2 or data.shape[0] != 128 or np.any(np.abs(data[:, 0] - np.arange(128)) > 1e-6):
         raise wk.BenchError("the DAC sweep did not give one current at each of the 128 codes")
     return data[:, 1]
@@ -154,6 +156,7 @@ def dac_deck(ctx, points):
     for f in os.listdir(ctx.dir):
         if f.startswith("dac_") and f[4:-4].isdigit():
             os.remove(os.path.join(ctx.dir, f))
+    decks = []
     for g, (temp, idx) in enumerate(temp_groups(ctx, [p[7] for p in pts])):
         sweeps = []
         for k, n in enumerate(idx):
@@ -163,8 +166,9 @@ def dac_deck(ctx, points):
             if k == len(idx) - 1 or idx[k + 1] != n + 1:
                 sweeps.append(f"dc vidx {start} {n} 1\nwrdata dac_{start}.txt i(vrm)\ndestroy all\n")
         deck = "".join(d).replace(DAC_OPTIONS, DAC_OPTIONS + temp_line(ctx, temp), 1)
-        wk.run(ctx, "ring_dac" if g == 0 else f"ring_dac_t{g}",
-               deck + "".join(sweeps) + "echo bench-done\n.endc\n.end\n")
+        decks.append(("ring_dac" if g == 0 else f"ring_dac_t{g}",
+                      deck + "".join(sweeps) + "echo bench-done\n.endc\n.end\n"))
+    wk.run_all(ctx, decks)
     out = {}
     for f in os.listdir(ctx.dir):
         if f.startswith("dac_") and f.endswith(".txt") and f[4:-4].isdigit():
@@ -194,11 +198,26 @@ def temp_line(ctx, temp):
     return "" if temp == ctx.temp else f".temp {temp:g}\n"
 
 
+def osc_decks(ctx, currents, envs):
+    """Point indices a deck: one temperature a deck, and within one, the longest window with the
+    shortest, because a deck's start costs about 20 CPU-s (the kit's cards and the netlist)."""
+    out = []
+    for temp, idx in temp_groups(ctx, [e[1] for e in envs]):
+        order = sorted(idx, key=lambda n: currents[n])
+        if len(order) <= 3:
+            out.append((temp, sorted(order)))
+            continue
+        while order:
+            out.append((temp, sorted([order.pop(0)] + ([order.pop()] if order else []))))
+    return out
+
+
 def osc_deck(ctx, currents, envs=None, name="ring_osc"):
     """f and mean vring of the loaded wk_osc at each current."""
     vdd = ctx.vdd
     envs = envs or [(vdd, ctx.temp)] * len(currents)
-    for g, (temp, idx) in enumerate(temp_groups(ctx, [e[1] for e in envs])):
+    decks = []
+    for k, (temp, idx) in enumerate(osc_decks(ctx, currents, envs)):
         d = [f"wavkeel ring bench: ring and clock buffers on an ideal current ({ctx.corner})\n",
              ctx.includes(), temp_line(ctx, temp),
              ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
@@ -216,7 +235,8 @@ def osc_deck(ctx, currents, envs=None, name="ring_osc"):
             d.append(f"alter ir dc={i:.6e}\nalter vdd dc={v:.4f}\n"
                      f"{STEP.format(tstop=tstop)}\nwrdata {name}_{n}.txt v(ck0) v(vring)\ndestroy all\n")
         d.append("echo bench-done\n.endc\n.end\n")
-        wk.run(ctx, name if g == 0 else f"{name}_t{g}", "".join(d))
+        decks.append((f"{name}_d{k}", "".join(d)))
+    wk.run_all(ctx, decks)
     f, vr = [], []
     for n, (i, (v, temp)) in enumerate(zip(currents, envs)):
         t, y = wk.read_wrdata(os.path.join(ctx.dir, f"{name}_{n}.txt"), 2)
@@ -240,24 +260,25 @@ def measure_f(t, ck, vring, vdd, what, settle=SETTLE, min_cycles=MIN_CYCLES):
 
 
 def check_deck(ctx, codes, f_guess):
-    """Direct transients of the clock generator."""
+    """Direct transients of the clock generator, a deck a code."""
     vdd = ctx.vdd
-    d = [f"wavkeel ring bench: the clock generator by transient ({ctx.corner})\n", ctx.includes(),
-         ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
-         f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
-         "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n", "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",
-         bus("f", codes[0], 7, vdd), bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
-         f"vpd pden 0 dc {vdd}\nvea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\n",
-         f"xck ibdac {buslist('f', 7)} {buslist('i', 7)} {buslist('p', 3)} pden ea la eb lb "
-         "ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen\n",
-         ckload(vdd),
-         f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
-         ".control\nset num_threads=1\n"]
+    common = [f"wavkeel ring bench: the clock generator by transient ({ctx.corner})\n", ctx.includes(),
+              ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
+              f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
+              "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n", "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n"]
+    decks = []
     for n, (c, fg) in enumerate(zip(codes, f_guess)):
-        d.append(set_bus("f", c, 7, vdd) + f"{STEP.format(tstop=window(0.9 * fg)[1])}\n"
-                 f"wrdata chk_{n}.txt v(ck0) v(vring)\ndestroy all\n")
-    d.append("echo bench-done\n.endc\n.end\n")
-    wk.run(ctx, "ring_check", "".join(d))
+        decks.append((f"ring_check_{n}", "".join(common + [
+            bus("f", c, 7, vdd), bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
+            f"vpd pden 0 dc {vdd}\nvea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\n",
+            f"xck ibdac {buslist('f', 7)} {buslist('i', 7)} {buslist('p', 3)} pden ea la eb lb "
+            "ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen\n",
+            ckload(vdd),
+            f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
+            ".control\nset num_threads=1\n",
+            f"{STEP.format(tstop=window(0.9 * fg)[1])}\nwrdata chk_{n}.txt v(ck0) v(vring)\n",
+            "echo bench-done\n.endc\n.end\n"])))
+    wk.run_all(ctx, decks)
     f = []
     for n, (c, fg) in enumerate(zip(codes, f_guess)):
         t, y = wk.read_wrdata(os.path.join(ctx.dir, f"chk_{n}.txt"), 2)
@@ -395,7 +416,13 @@ def main():
             codes = sorted(set([0, 127] + [c for b in range(1, 16) for c in (8 * b - 1, 8 * b)]))
         else:
             codes = [0, 127]
-        fd = check_deck(ctx, codes, fc[codes])
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            direct = pool.submit(check_deck, ctx, codes, fc[codes])
+            al = alpha_range(curve)
+            lane_code = nearest_code(fc, 1.25e9 / 2)
+            g = gains(ctx, fc, i1, curve, drift_code=lane_code)
+            df_dvdd, df_dtemp = drift(ctx, fc[lane_code], g["drift_points"])
+            fd = direct.result()
         err = 100 * np.abs(fc[codes] / fd - 1)
         with open(os.path.join(ctx.dir, "ring_table.csv"), "w") as fh:
             fh.write("code,i_ma,f_composite_mhz,vring_v\n")
@@ -405,10 +432,6 @@ def main():
             fh.write("code,f_direct_mhz,f_composite_mhz,err_pct\n")
             for c, x, e in zip(codes, fd, err):
                 fh.write(f"{c},{x / 1e6:.5f},{fc[c] / 1e6:.5f},{e:.4f}\n")
-        al = alpha_range(curve)
-        lane_code = nearest_code(fc, 1.25e9 / 2)
-        g = gains(ctx, fc, i1, curve, drift_code=lane_code)
-        df_dvdd, df_dtemp = drift(ctx, fc[lane_code], g["drift_points"])
         print(f"f_min_mhz = {fd[codes.index(0)] / 1e6:.4f}")
         print(f"f_max_mhz = {fd[codes.index(127)] / 1e6:.4f}")
         print(f"max_step_pct = {steps.max():.4f}")

@@ -2,11 +2,16 @@
 
 Usage: python3 bench/wk.py --header CORNER DIR
 """
+import concurrent.futures
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -157,8 +162,72 @@ def clock():
 def spent(ctx, name, start):
     """Append a step's CPU and wall seconds since `start` to the run folder's cpu.txt."""
     cpu, wall = clock()
-    with open(os.path.join(ctx.dir, "cpu.txt"), "a") as f:
-        f.write(f"{name} {cpu - start[0]:.1f} {wall - start[1]:.1f}\n")
+    record(ctx, name, cpu - start[0], wall - start[1])
+
+
+_record_lock = threading.Lock()
+
+
+def record(ctx, name, cpu, wall, note=""):
+    with _record_lock, open(os.path.join(ctx.dir, "cpu.txt"), "a") as f:
+        f.write(f"{name} {cpu:.1f} {wall:.1f}{' ' + note if note else ''}\n")
+
+
+def wait_child(proc):
+    """Wait for `proc`; its exit code and its own CPU seconds (threads may run several at once)."""
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, usage.ru_utime + usage.ru_stime
+
+
+# Several benches of one sign-off run simulate the same block decks at a corner (the ring's
+# table, the DAC sweeps, the front end's step): the lane, the ring bench, three model runs and
+# the sweep. The first run of a deck keeps its log and outputs in the run's memo folder, and the
+# others copy them. The key is the deck with every project file it includes, so a changed cell
+# or corner is simulated again. By-hand runs keep no memo.
+MEMO = "memo"
+OUTPUT = re.compile(r"^\s*wrdata\s+(\S+)", re.M | re.I)
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.M | re.I)
+PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.I)
+
+
+def memo_dir(ctx):
+    """The sign-off run's memo folder: beside spec/ in RUN/spec/BENCH/CORNER."""
+    if not getattr(ctx, "signoff", False):
+        return None
+    parts = os.path.abspath(ctx.dir).split(os.sep)
+    if len(parts) < 4 or parts[-3] != "spec":
+        return None
+    return os.sep.join(parts[:-3] + [MEMO])
+
+
+def memo_key(ctx, deck):
+    """sha256 of the deck and the project files it includes, or None if its outputs are not
+    plain wrdata files."""
+    outputs = OUTPUT.findall(deck)
+    if any("$" in o or "/" in o for o in outputs) or re.search(r"(?im)^\s*(write|shell|print .*>)\b", deck):
+        return None
+    run_dir = os.path.abspath(ctx.dir)
+    texts, seen, todo = [deck.replace(run_dir, "@run")], set(), INCLUDE.findall(deck)
+    while todo:
+        path = todo.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        if not (path.startswith(run_dir) or path.startswith(ROOT)):
+            texts.append("kit " + path)
+            continue
+        with open(path) as f:
+            text = f.read()
+        todo += INCLUDE.findall(text)
+        texts.append("\n".join(l for l in text.replace(run_dir, "@run").splitlines()
+                               if not l.startswith("*")))
+    # A header's parameter that nothing reads (the model's rate) does not split the key.
+    body = "\n".join(texts)
+    kept = [l for l in body.splitlines()
+            if not (PARAM.match(l) and len(re.findall(r"\b%s\b" % PARAM.match(l).group(1), body)) == 1)]
+    key = hashlib.sha256("\n".join([" ".join(NGSPICE)] + kept).encode()).hexdigest()[:24]
+    return key, outputs
 
 
 def run(ctx, name, deck, progress=None):
@@ -169,11 +238,41 @@ def run(ctx, name, deck, progress=None):
         f.write(deck)
     log = os.path.join(ctx.dir, name + ".log")
     err = os.path.join(ctx.dir, name + ".err")
-    start = clock()
-    # Keep stderr apart, because ngspice's notes would split echoed figure lines.
+    # the lane's passes (with progress) are its own and leave large tables
+    memo = memo_dir(ctx) if progress is None else None
+    keyed = memo_key(ctx, deck) if memo else None
+    if memo and keyed:
+        os.makedirs(memo, exist_ok=True)
+        key, outputs = keyed
+        with open(os.path.join(memo, key + ".lock"), "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            kept = os.path.join(memo, key)
+            if os.path.exists(os.path.join(kept, "source")):
+                start = time.monotonic()
+                for src, dst in [("log", log), ("err", err)] + [(o, os.path.join(ctx.dir, o)) for o in outputs]:
+                    shutil.copyfile(os.path.join(kept, src), dst)
+                source = open(os.path.join(kept, "source")).read().strip()
+                record(ctx, name, 0.0, time.monotonic() - start, "copied from " + source)
+            else:
+                _simulate(ctx, name, path, log, err, progress)
+                os.makedirs(kept + ".part", exist_ok=True)
+                for src, dst in [(log, "log"), (err, "err")] + [(os.path.join(ctx.dir, o), o) for o in outputs]:
+                    shutil.copyfile(src, os.path.join(kept + ".part", dst))
+                with open(os.path.join(kept + ".part", "source"), "w") as f:
+                    f.write(os.path.relpath(path, os.path.dirname(memo)) + "\n")
+                os.rename(kept + ".part", kept)
+    else:
+        _simulate(ctx, name, path, log, err, progress)
+    return _checked(path, log, err)
+
+
+def _simulate(ctx, name, path, log, err, progress):
+    """ngspice on the deck; the log and stderr apart, because ngspice's notes would split echoed
+    figure lines. A non-zero exit is a failure."""
+    start = time.monotonic()
     with open(log, "w") as lf, open(err, "w") as ef:
         if progress is None:
-            r = subprocess.run(NGSPICE + [path], cwd=ctx.dir, stdout=lf, stderr=ef).returncode
+            proc = subprocess.Popen(NGSPICE + [path], cwd=ctx.dir, stdout=lf, stderr=ef)
         else:
             label, tstop = progress
             proc = subprocess.Popen(NGSPICE + [path], cwd=ctx.dir, stdout=subprocess.PIPE, stderr=ef)
@@ -185,12 +284,15 @@ def run(ctx, name, deck, progress=None):
                 if t >= shown + 0.1 * tstop:
                     shown = t
                     print(f"#   {label}: {t * 1e9:.0f} of {tstop * 1e9:.0f} ns", file=sys.stderr, flush=True)
-            r = proc.wait()
-    spent(ctx, name, start)
-    text = open(log, errors="replace").read()
-    errtext = open(err, errors="replace").read()
+        r, cpu = wait_child(proc)
+    record(ctx, name, cpu, time.monotonic() - start)
     if r != 0:
         raise BenchError(f"ngspice exited {r} on {path} (log {log}, {err})")
+
+
+def _checked(path, log, err):
+    text = open(log, errors="replace").read()
+    errtext = open(err, errors="replace").read()
     # A singular matrix in the first Newton attempt of an operating point is recovered by gmin
     # stepping, which then reports its completion; anywhere else it is a failure.
     lines = (text + "\n" + errtext).splitlines()
@@ -204,6 +306,18 @@ def run(ctx, name, deck, progress=None):
     if "bench-done" not in text:
         raise BenchError(f"{path} did not reach its end (log {log})")
     return text
+
+
+# Decks of one step that do not depend on each other run side by side, each ngspice on one
+# thread.
+JOBS = 4
+
+
+def run_all(ctx, decks):
+    """run() on each (name, deck), up to JOBS at once; the logs in the same order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(run, ctx, name, deck) for name, deck in decks]
+        return [f.result() for f in futures]
 
 
 def figures(text, prefix=""):

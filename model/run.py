@@ -2,6 +2,8 @@
 """Builds the real-number model around the logic and runs its scenarios (figures as `name = number`)."""
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import os
 import shutil
 import subprocess
@@ -65,14 +67,47 @@ def logic_sources(path):
     return [os.path.join(folder, f) for f in packages + [f for f in files if f not in packages]]
 
 
+def memo_folder():
+    """The sign-off run's memo folder (RUN/memo beside RUN/spec/BENCH/CORNER), or None."""
+    parts = os.path.abspath(os.environ.get("SIGNOFF_DIR", "")).split(os.sep)
+    if "SIGNOFF_DIR" not in os.environ or len(parts) < 4 or parts[-3] != "spec":
+        return None
+    return os.sep.join(parts[:-3] + ["memo"])
+
+
 def build(work, logic):
-    """Verilator build of the model and the logic into this run's own folder."""
+    """Verilator build of the model and the logic into this run's own folder. Within a sign-off
+    run the model runs of every corner and rate share one build of the same sources."""
     work = os.path.abspath(work)
     sources = [os.path.join(ROOT, "model", "wk_model.sv")] + logic_sources(logic)
     cmd = ["verilator", "--cc", "--exe", "--build", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
            "--top-module", "wk_model", "-Mdir", os.path.join(work, "obj"),
            "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2", "-j", str(JOBS),
            "-o", "wk_model"] + sources + [os.path.join(ROOT, "model", "main.cpp")]
+    memo = memo_folder()
+    if memo is None:
+        return compile_model(work, cmd)
+    digest = hashlib.sha256(" ".join(cmd[:-len(sources) - 1]).replace(work, "@work").encode())
+    for path in sources + [cmd[-1]]:
+        with open(path, "rb") as f:
+            digest.update(f.read())
+    os.makedirs(memo, exist_ok=True)
+    kept = os.path.join(memo, "wk_model_" + digest.hexdigest()[:24])
+    binary = os.path.join(work, "wk_model")
+    with open(kept + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.isfile(kept):
+            shutil.copy2(kept, binary)
+            with open(os.path.join(work, "build.log"), "w") as log:
+                log.write(f"copied from {kept}, built by an earlier model run of this sign-off run\n")
+            return binary
+        compile_model(work, cmd)
+        shutil.copy2(binary, kept + ".part")
+        os.rename(kept + ".part", kept)
+    return binary
+
+
+def compile_model(work, cmd):
     result = subprocess.run(cmd, cwd=work, capture_output=True, text=True)
     with open(os.path.join(work, "build.log"), "w") as log:
         log.write(result.stdout + result.stderr)

@@ -366,7 +366,9 @@ def test_drift_points_order(monkeypatch, tmp_path):
 
 def write_sweep(tmp_path, codes, currents):
     import os
-    np.savetxt(os.path.join(tmp_path, "dac_sweep.txt"), np.column_stack([codes, currents]))
+    rows = np.column_stack([codes, currents])
+    for k, part in enumerate(np.array_split(rows, 2)):
+        np.savetxt(os.path.join(tmp_path, f"dac_sweep_{k}.txt"), part)
 
 
 def test_dac_sweep_reads_128_codes(monkeypatch, tmp_path):
@@ -538,10 +540,24 @@ def test_drift_of_a_known_ring(monkeypatch, tmp_path):
     df_dvdd, df_dtemp = ring.drift(fake_ctx(tmp_path), ring_f(i, VDD, T0), points)
     assert df_dvdd == pytest.approx(0.28, abs=2e-4)
     assert df_dtemp == pytest.approx(1.3e-3, abs=2e-6)
-    assert [n for n, _ in decks] == ["ring_drift", "ring_drift_t1", "ring_drift_t2"]
-    # the code's own f comes from the table: four transients, none at the corner's own supply
-    assert [text.count("alter ir") for _, text in decks] == [2, 1, 1]
-    assert "alter vdd dc=1.8000" not in decks[0][1]
+    assert sorted(n for n, _ in decks) == ["ring_drift_d0", "ring_drift_d1", "ring_drift_d2"]
+    # the code's own f comes from the table: four transients, none at the corner's own supply,
+    # the other temperatures in decks of their own
+    texts = dict(decks)
+    assert [texts[f"ring_drift_d{k}"].count("alter ir") for k in range(3)] == [2, 1, 1]
+    assert "alter vdd dc=1.8000" not in texts["ring_drift_d0"]
+    assert ".temp" not in texts["ring_drift_d0"]
+    assert ".temp 17\n" in texts["ring_drift_d1"] and ".temp 37\n" in texts["ring_drift_d2"]
+
+
+def test_osc_decks_pair_long_and_short_windows():
+    import types
+    ctx = types.SimpleNamespace(temp=27.0)
+    currents = np.exp(np.linspace(np.log(0.43e-3), np.log(2e-3), 6))
+    assert ring.osc_decks(ctx, currents, [(VDD, 27.0)] * 6) == [
+        (27.0, [0, 5]), (27.0, [1, 4]), (27.0, [2, 3])]
+    assert ring.osc_decks(ctx, currents[:5], [(VDD, 27.0)] * 5) == [
+        (27.0, [0, 4]), (27.0, [1, 3]), (27.0, [2])]
 
 
 def test_osc_deck_stopped_ring_fails(monkeypatch, tmp_path):
@@ -588,6 +604,7 @@ def test_dc_decks_start_each_point_from_the_one_before(monkeypatch, tmp_path):
     monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text: sweeps.append(text) or "bench-done")
     write_sweep(tmp_path, np.arange(128), np.full(128, 1e-3))
     ring.dac_sweep(fake_ctx(tmp_path), [0.7] * 128)
+    assert len(sweeps) == 2
     decks = [text for _, text in fake_dac_spice(monkeypatch)]
     ring.dac_deck(fake_ctx(tmp_path), POINTS)
     for text in sweeps + decks:

@@ -136,12 +136,13 @@ def test_crossings_level():
 def fake_ngspice(monkeypatch, out, err="", rc=0):
     import types
 
-    def run(cmd, cwd, stdout, stderr):
+    def popen(cmd, cwd, stdout, stderr):
         stdout.write(out)
         stderr.write(err)
-        return types.SimpleNamespace(returncode=rc)
+        return types.SimpleNamespace(pid=0)
 
-    monkeypatch.setattr(wk.subprocess, "run", run)
+    monkeypatch.setattr(wk.subprocess, "Popen", popen)
+    monkeypatch.setattr(wk, "wait_child", lambda proc: (rc, 0.0))
 
 
 def context(tmp_path):
@@ -196,9 +197,10 @@ def fake_popen(monkeypatch, out, rc=0):
     import types
 
     def popen(cmd, cwd, stdout, stderr):
-        return types.SimpleNamespace(stdout=io.BytesIO(out.encode()), wait=lambda: rc)
+        return types.SimpleNamespace(stdout=io.BytesIO(out.encode()), pid=0)
 
     monkeypatch.setattr(wk.subprocess, "Popen", popen)
+    monkeypatch.setattr(wk, "wait_child", lambda proc: (rc, 0.0))
 
 
 def test_run_with_progress_reports_and_returns_the_log(monkeypatch, capsys, tmp_path):
@@ -308,3 +310,102 @@ def test_signoff_context_simulates_the_merged_netlist(monkeypatch, tmp_path):
     ctx = wk.Context()
     assert ctx.netlist != netlist and ctx.netlist in ctx.includes()
     assert open(ctx.netlist).read() == wk.merge_parallel(RING)
+
+
+# memo of block decks within one sign-off run
+
+def signoff_context(run, bench, corner="tt"):
+    import types
+    d = os.path.join(run, "spec", bench, corner)
+    os.makedirs(d, exist_ok=True)
+    return types.SimpleNamespace(dir=d, signoff=True)
+
+
+def block_deck(ctx, rate_param=None, cell="r1 a 0 1k"):
+    with open(os.path.join(ctx.dir, "header.spice"), "w") as f:
+        f.write(f"* tt {ctx.dir}\n.lib /kit/models.lib tt\n"
+                + (f".param rate={rate_param}\n" if rate_param else ""))
+    with open(os.path.join(ctx.dir, "cells.spice"), "w") as f:
+        f.write(f"* The cells of bench {os.path.basename(os.path.dirname(ctx.dir))}\n{cell}\n")
+    return (f"title\n.include {ctx.dir}/header.spice\n.include {ctx.dir}/cells.spice\n"
+            ".control\nwrdata out.txt v(a)\necho bench-done\n.endc\n.end\n")
+
+
+def test_memo_dir_only_in_a_signoff_run(tmp_path):
+    import types
+    assert wk.memo_dir(signoff_context(str(tmp_path), "lane")) == os.path.join(str(tmp_path), "memo")
+    assert wk.memo_dir(types.SimpleNamespace(dir=str(tmp_path), signoff=False)) is None
+    assert wk.memo_dir(types.SimpleNamespace(dir=str(tmp_path), signoff=True)) is None
+
+
+def test_memo_key_ignores_comments_folders_and_unread_parameters(tmp_path):
+    a = signoff_context(str(tmp_path), "lane")
+    b = signoff_context(str(tmp_path), "model", "tt_rate_5e8")
+    assert wk.memo_key(a, block_deck(a)) == wk.memo_key(b, block_deck(b, rate_param="5e8"))
+
+
+def test_memo_key_follows_the_cells_and_a_read_parameter(tmp_path):
+    a = signoff_context(str(tmp_path), "lane")
+    b = signoff_context(str(tmp_path), "ring")
+    key = wk.memo_key(a, block_deck(a))
+    assert key != wk.memo_key(b, block_deck(b, cell="r1 a 0 2k"))
+    c = signoff_context(str(tmp_path), "model", "tt_rate_8e8")
+    assert (wk.memo_key(b, block_deck(b, rate_param="5e8", cell="r1 a 0 {1/rate}"))
+            != wk.memo_key(c, block_deck(c, rate_param="8e8", cell="r1 a 0 {1/rate}")))
+
+
+def test_memo_key_none_for_outputs_it_cannot_name(tmp_path):
+    ctx = signoff_context(str(tmp_path), "band")
+    assert wk.memo_key(ctx, "t\n.control\nwrdata band_s$c v(a)\n.endc\n") is None
+    assert wk.memo_key(ctx, "t\n.control\nwrite raw.bin v(a)\n.endc\n") is None
+
+
+def test_run_copies_a_memo_and_says_so(monkeypatch, tmp_path):
+    import types
+    calls = []
+
+    def popen(cmd, cwd, stdout, stderr):
+        calls.append(cwd)
+        stdout.write("x = 1\nbench-done\n")
+        with open(os.path.join(cwd, "out.txt"), "w") as f:
+            f.write("0 1\n1 2\n")
+        return types.SimpleNamespace(pid=0)
+
+    monkeypatch.setattr(wk.subprocess, "Popen", popen)
+    monkeypatch.setattr(wk, "wait_child", lambda proc: (0, 1.0))
+    a = signoff_context(str(tmp_path), "ring")
+    b = signoff_context(str(tmp_path), "lane")
+    assert wk.figures(wk.run(a, "ring_osc", block_deck(a))) == {"x": 1.0}
+    assert wk.figures(wk.run(b, "ring_osc", block_deck(b))) == {"x": 1.0}
+    assert calls == [a.dir]
+    assert open(os.path.join(b.dir, "out.txt")).read() == "0 1\n1 2\n"
+    row = open(os.path.join(b.dir, "cpu.txt")).read().split()
+    assert row[:2] == ["ring_osc", "0.0"] and row[-1] == "spec/ring/tt/ring_osc.sp"
+
+
+def test_run_memo_keeps_no_failed_run(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "x = 1\n", rc=1)
+    a = signoff_context(str(tmp_path), "ring")
+    with pytest.raises(wk.BenchError):
+        wk.run(a, "ring_osc", block_deck(a))
+    assert not [d for d in os.listdir(os.path.join(str(tmp_path), "memo")) if not d.endswith(".lock")]
+
+
+def test_wait_child_gives_the_exit_code_and_cpu():
+    import subprocess
+    proc = subprocess.Popen(["python3", "-c", "sum(range(3000000)); raise SystemExit(3)"])
+    rc, cpu = wk.wait_child(proc)
+    assert rc == 3 and cpu > 0
+
+
+def test_run_all_keeps_the_order(monkeypatch, tmp_path):
+    import types
+
+    def popen(cmd, cwd, stdout, stderr):
+        stdout.write(f"n = {os.path.basename(cmd[-1])[1]}\nbench-done\n")
+        return types.SimpleNamespace(pid=0)
+
+    monkeypatch.setattr(wk.subprocess, "Popen", popen)
+    monkeypatch.setattr(wk, "wait_child", lambda proc: (0, 0.0))
+    texts = wk.run_all(context(tmp_path), [(f"d{n}", "t\n.end\n") for n in range(6)])
+    assert [wk.figures(t)["n"] for t in texts] == list(range(6))

@@ -158,3 +158,33 @@ def test_host_writes_the_frozen_codes_weights(model):
     code = int(log["fcode"][-1])
     assert log["freq_lock"][-1] > 0
     assert log["reads"][-1][1:] == (run.REG_LOOP, runner.loops[code])
+
+
+def test_build_is_shared_within_a_signoff_run(monkeypatch, tmp_path):
+    compiled = []
+
+    def compile_model(work, cmd):
+        compiled.append(work)
+        with open(os.path.join(work, "wk_model"), "w") as f:
+            f.write("binary")
+        return os.path.join(work, "wk_model")
+
+    monkeypatch.setattr(run, "compile_model", compile_model)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "model" / "tt_rate_5e8"))
+    logic = os.path.join(run.ROOT, "rtl", "wk_logic.sv")
+    first, second = tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    run.build(str(first), logic)
+    assert open(run.build(str(second), logic)).read() == "binary"
+    assert compiled == [str(first)]
+    assert "copied from" in open(second / "build.log").read()
+    assert os.path.isdir(tmp_path / "memo")
+
+
+def test_build_outside_a_signoff_run_compiles(monkeypatch, tmp_path):
+    compiled = []
+    monkeypatch.setattr(run, "compile_model", lambda work, cmd: compiled.append(work) or "x")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    run.build(str(tmp_path), os.path.join(run.ROOT, "rtl", "wk_logic.sv"))
+    assert compiled == [str(tmp_path)]
