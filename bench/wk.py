@@ -201,6 +201,17 @@ def memo_dir(ctx):
     return os.sep.join(parts[:-3] + [MEMO])
 
 
+def enclosing_memos(memo):
+    """Memo folders of the runs that hold this one (a planted fault's run lies in
+    RUN/faults/NAME/run of the sign-off run that made it); read only."""
+    out, folder = [], os.path.dirname(os.path.dirname(memo))
+    while folder != os.path.dirname(folder):
+        if os.path.isdir(os.path.join(folder, MEMO)) and os.path.isdir(os.path.join(folder, "spec")):
+            out.append(os.path.join(folder, MEMO))
+        folder = os.path.dirname(folder)
+    return out
+
+
 def memo_key(ctx, deck):
     """sha256 of the deck and the project files it includes, or None if its outputs are not
     plain wrdata files."""
@@ -247,11 +258,16 @@ def run(ctx, name, deck, progress=None):
         with open(os.path.join(memo, key + ".lock"), "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             kept = os.path.join(memo, key)
-            if os.path.exists(os.path.join(kept, "source")):
+            found = [os.path.join(m, key) for m in [memo] + enclosing_memos(memo)
+                     if os.path.exists(os.path.join(m, key, "source"))]
+            if found:
                 start = time.monotonic()
                 for src, dst in [("log", log), ("err", err)] + [(o, os.path.join(ctx.dir, o)) for o in outputs]:
-                    shutil.copyfile(os.path.join(kept, src), dst)
-                source = open(os.path.join(kept, "source")).read().strip()
+                    shutil.copyfile(os.path.join(found[0], src), dst)
+                source = open(os.path.join(found[0], "source")).read().strip()
+                if found[0] != kept:
+                    source = os.path.join(os.path.relpath(os.path.dirname(os.path.dirname(found[0])),
+                                                          os.path.dirname(memo)), source)
                 record(ctx, name, 0.0, time.monotonic() - start, "copied from " + source)
             else:
                 _simulate(ctx, name, path, log, err, progress)

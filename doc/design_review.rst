@@ -120,8 +120,11 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
      - Make check: ring_startup not met at tt, ss and ff (the DACs take 2 to 3 µs to reach
        their current). Model: a failed start prints 1e6 (tests/model). The planted
        fault dac_segment_open (one frequency DAC segment's switch on a net of its own) fails
-       the DAC bench's row dac_step_min by hand at tt (-1.08 % against at least 0.05 %). The fine-detector fault is not planted: its
-       row, freq_error, is nine model runs a corner set (signoff/pending).
+       the DAC bench's row dac_step_min by hand at tt (-1.08 % against at least 0.05 %). The
+       planted fault fine_detector_disabled (the detector's run input tied low) fails the
+       short row freq_error_tt, the frequency-error figure at 1.25 Gb/s and tt, by hand in a
+       patched copy: 1e6 ppm with 8 failed starts (``signoff sim ... model --corner tt --at
+       rate=1.25e9``).
    * - R9
      - The macro-to-logic boundary raced on hold (dout launched and captured on the same
        wclk rise), and the flow's clock was too slow for the over-range ring.

@@ -94,12 +94,19 @@ def build(work, logic):
     os.makedirs(memo, exist_ok=True)
     kept = os.path.join(memo, "wk_model_" + digest.hexdigest()[:24])
     binary = os.path.join(work, "wk_model")
+    # a planted fault's run (RUN/faults/NAME/run) also reads the memo of the run that holds it
+    enclosing, folder = [], os.path.dirname(os.path.dirname(memo))
+    while folder != os.path.dirname(folder):
+        if os.path.isdir(os.path.join(folder, "memo")) and os.path.isdir(os.path.join(folder, "spec")):
+            enclosing.append(os.path.join(folder, "memo", os.path.basename(kept)))
+        folder = os.path.dirname(folder)
     with open(kept + ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.isfile(kept):
-            shutil.copy2(kept, binary)
+        found = [k for k in [kept] + enclosing if os.path.isfile(k)]
+        if found:
+            shutil.copy2(found[0], binary)
             with open(os.path.join(work, "build.log"), "w") as log:
-                log.write(f"copied from {kept}, built by an earlier model run of this sign-off run\n")
+                log.write(f"copied from {found[0]}, built by an earlier model run of this sign-off run\n")
             return binary
         compile_model(work, cmd)
         shutil.copy2(binary, kept + ".part")

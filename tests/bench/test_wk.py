@@ -409,3 +409,28 @@ def test_run_all_keeps_the_order(monkeypatch, tmp_path):
     monkeypatch.setattr(wk, "wait_child", lambda proc: (0, 0.0))
     texts = wk.run_all(context(tmp_path), [(f"d{n}", "t\n.end\n") for n in range(6)])
     assert [wk.figures(t)["n"] for t in texts] == list(range(6))
+
+
+def test_run_copies_from_the_enclosing_run(monkeypatch, tmp_path):
+    import types
+    calls = []
+
+    def popen(cmd, cwd, stdout, stderr):
+        calls.append(cwd)
+        stdout.write("x = 2\nbench-done\n")
+        with open(os.path.join(cwd, "out.txt"), "w") as f:
+            f.write("0 1\n1 2\n")
+        return types.SimpleNamespace(pid=0)
+
+    monkeypatch.setattr(wk.subprocess, "Popen", popen)
+    monkeypatch.setattr(wk, "wait_child", lambda proc: (0, 1.0))
+    outer = signoff_context(str(tmp_path), "model", "tt_rate_5e8")
+    inner = signoff_context(os.path.join(str(tmp_path), "faults", "f", "run"), "model", "tt_rate_5e8")
+    wk.run(outer, "ring_osc", block_deck(outer))
+    assert wk.figures(wk.run(inner, "ring_osc", block_deck(inner))) == {"x": 2.0}
+    assert calls == [outer.dir]
+    row = open(os.path.join(inner.dir, "cpu.txt")).read().split()
+    assert row[-1] == "../../../spec/model/tt_rate_5e8/ring_osc.sp"
+    # a changed cell in the fault's copy is simulated again
+    wk.run(inner, "other", block_deck(inner, cell="r1 a 0 2k"))
+    assert calls == [outer.dir, inner.dir]
