@@ -65,13 +65,17 @@ channel:
 test:
 	python3 -m pytest -q tests
 
-# The two configurations run side by side; the ring core's report follows the lane's.
-check: netlists layout test
-	@signoff run signoff/wk_ring_core.toml > build/wk_ring_core.signoff.log 2>&1 & core=$$!; \
+# The tests and the two configurations run side by side; the tests' and the ring core's reports
+# follow the lane's.
+check: netlists layout
+	@python3 -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
+	signoff run signoff/wk_ring_core.toml > build/wk_ring_core.signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/wavkeel.toml; lane=$$?; \
+	wait $$tests; unit=$$?; \
 	wait $$core; ring=$$?; \
+	echo "== python3 -m pytest -q tests"; cat build/tests.log; \
 	echo "== signoff run signoff/wk_ring_core.toml"; cat build/wk_ring_core.signoff.log; \
-	exit $$(( lane != 0 || ring != 0 ))
+	exit $$(( lane != 0 || ring != 0 || unit != 0 ))
 
 # The RTL bench: unit benches (Verilator), the reset test (Icarus), the model's closed-loop cases.
 logic:

@@ -134,7 +134,7 @@ the same run.
 
 ```
 make lane CORNER=tt      # the main job: the transistor lane at 1.25 Gb/s through the channel (ss, ff too)
-make check               # the tests: the measurement tests, then every sign-off row at every corner
+make check               # the tests: the measurement tests beside every sign-off row at every corner
 ```
 
 Both build the leaf netlists from the schematics (`make netlists`) and the drawn ring core
