@@ -848,6 +848,36 @@ costs about 0.13 CPU-s), the nine model runs, which measure the same blocks thre
 corner (about 45), the DAC sweep at ff (about 20 over five runs) and the Verilator build of
 47 s inside every model run (10 over twelve runs).
 
+### One measurement of the blocks a corner
+
+The clean-clone CI run of 475af00 took 82 minutes, of which the specification's rows took 72 and
+the planted faults 9. Three causes were found: the blocks' decks (ring table, DAC sweeps, gains,
+drift, the front end's step, the sampler's offset, about 450 CPU-s a corner) ran six times at
+each corner (ring bench, lane, three model runs, sweep); the Verilator build ran in every model
+run; and the sweep bench failed at once because its cell list lacked wk_band (ngspice: unknown
+subckt). Fixes:
+
+- bench/wk.py keeps each block deck's log and tables in the sign-off run's folder (memo/ beside
+  spec/), under a key made of the deck and the text of every project file it includes, with a
+  file lock a key. The first bench to need a deck simulates it, the others wait and copy it,
+  and their cpu.txt names the run folder they copied from. A changed cell, corner or deck is a
+  new key. The header's rate parameter, which no block deck reads, is left out of the key.
+  The ring bench lists the lane's cells, so that its netlist is the same text. A planted
+  fault's run, which lies inside the run that made it, reads that run's memo too, so a fault in
+  the logic reuses the blocks and a fault in a cell simulates them again. Runs by hand keep no
+  memo. The model's Verilator binary is kept the same way.
+- Decks that do not depend on each other run side by side, up to four ngspice processes of one
+  thread a bench: the ring's six transients as three decks (the longest window with the
+  shortest, since a deck's start costs about 20 CPU-s), the 128-code DAC sweep as two sweeps
+  of 64, the DAC points' three temperatures, the drift's three decks, the direct transients of
+  the ring check one a code, and the step response and sampler offset beside the ring table.
+- The sweep bench lists wk_band.
+
+The model bench at 1.25 Gb/s and tt alone (`signoff run ... --only =spec`, row
+jtf_bandwidth_tt) then took 5.3 minutes and 12.7 CPU-minutes: the blocks' decks in 2.4 minutes
+of wall time, the model 87 s. The blocks' decks cost about 690 CPU-s a corner as separate
+decks against 450 as one deck each, and run once a corner instead of six times.
+
 ## Crossed corners
 
 The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and
