@@ -874,8 +874,8 @@ subckt). Fixes:
 - The sweep bench lists wk_band.
 
 The model bench at 1.25 Gb/s and tt alone (`signoff run ... --only =spec`, row
-jtf_bandwidth_tt) then took 5.3 minutes and 12.7 CPU-minutes: the blocks' decks in 2.4 minutes
-of wall time, the model 87 s. The blocks' decks cost about 690 CPU-s a corner as separate
+jtf_bandwidth_tt) then took 5.3 minutes and 12.7 CPU-minutes, with the ring's transients still
+six decks and the DAC sweep four: the blocks' decks in 2.4 minutes of wall time, the model 87 s. The blocks' decks cost about 690 CPU-s a corner as separate
 decks against 450 as one deck each, and run once a corner instead of six times.
 
 ## Crossed corners
