@@ -122,7 +122,7 @@ datasheet:
 	python3 bench/plot_eye.py $(LAST_RUN)/spec/lane/ss doc/eye_ss.png --corner ss
 	python3 bench/plot_eye.py $(LAST_RUN)/spec/lane/ff doc/eye_ff.png --corner ff
 	python3 model/bathtub.py --run $(LAST_RUN) --png doc/bathtub.png
-	python3 doc/datasheet.py --run $(SIGNOFF_RUNS) --out doc/datasheet.md
+	python3 doc/datasheet.py --run $(SIGNOFF_RUNS) --out doc/datasheet.md $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
 
 clean:
 	rm -rf build
