@@ -93,6 +93,48 @@ them (deck or bench, corner). Newest work last within each block.
   sense copy trips, approaching from below; second pulse: a replica diode with its own sink in
   one branch removed as a whole, R1 bypassed, vcp preset 0.1..0.15 V low). The row stays pending
   with its figure.
+- **Attempt 4 (modelled, not built): a follower on vfp that copies a replica diode, with two
+  power-on pulses.** The aids were placed on the clock generator's nodes in a development deck
+  (schematic ring, tt, the 1 ns and 100 ns ramps of bench/startup.sp). A first pulse P1 pushes
+  about 170 uA into iref_in, so that iref_in, vp, vn2 and vn charge in 30 to 40 ns. A second,
+  longer pulse P2 runs a five-transistor follower that drives vfp to vrep, the node of a replica
+  diode with 13 of the 200 fingers on 20 of the 307 band-0 sink fingers, behind its own cascode at
+  vcp. vcp of wk_idac_f is tied to vring during P2. The cascode gates of wk_idac_i and wk_iprop
+  get 3 pF to vss instead, so they start low and their diodes pull them up from below, since
+  their output moves by less than 0.1 % per 100 mV of vcp. With ideal pulses and an ideal 10 mS
+  follower the periods stay within 2 % of the last from 103 ns (1 ns ramp) and from 76 ns after the
+  ramp (100 ns ramp), so the scheme itself closes the row. Built from devices (RC detectors with a
+  0.42/1 and a 0.42/4.4 PMOS into 10/10 NMOS gates and kit inverters, follower tail 4/0.5 on its
+  enable, pair 10 x 4/0.5, load 170 x 2/0.5, transmission gates on output and sense), the ring
+  holds 5 % from 120 ns and from 141 ns after the ramp at tt, with no margin (periods of -5.1 %
+  near the release). Causes found on the way:
+  - vf cannot be the follower's reference. While the diode is off, R1 carries only I_VF, so the
+    follower sees 33 mV of input and slews at a fraction of its tail current.
+  - The follower's 340 um load device coupled the 1 V rise of its gate at turn-off into vfp
+    (+9 mV). Opening transmission gates on the output and on the sense input before the enable
+    falls leaves vfp within 0.3 mV at release.
+  - The follower's systematic offset is -2.4 to -3.2 mV (+4 to +5 % of current), from the 0.17 V
+    between its load diode (0.81 V) and vfp (0.98 V). It sets the drift after the release. An
+    input pair at L = 1 cut it to -0.9 mV on its own but rang and was 7 mV off at the release.
+  - The boost leaves vn 80 mV high at its end, and the bias chain then settles with about 17 ns
+    steps, so the follower must wait for it or first follow a low vrep and climb back.
+- **Attempt 5 (modelled, not built): the same aids with poly detectors, a stronger follower, and
+  vcp tied only during P1.** Both figures got worse (neither ramp settled in the 360 ns run, tt).
+  Causes:
+  - Tying vcp to vring while the follower runs closes a positive loop. A low vfp raises the ring
+    current, vring and vcp rise with it, the replica's cascode starves, vrep falls and vfp is
+    driven lower. It held vfp near 0.66 V whenever the follower started before the bias had
+    settled.
+  - Tied only during P1, vcp did not come down through the 4/0.15 switch in 34 ns and stayed near
+    1 V. The replica then starved at once (vrep 0.08 V at 175 ns).
+  - The PMOS-resistor detector spreads too much. P2 ends at 146 ns at tt, 200 ns at ss and 102 ns at
+    ff after the 1 ns ramp, and 182 ns after the 100 ns ramp at ss. A res_xhigh_po resistor
+    spreads about 20 %, but its RC follows a 100 ns ramp, so P1 ends halfway up the ramp and the
+    boost is lost.
+  What is left: a vcp precharge for wk_idac_f that does not follow the ring current (a scaled copy
+  of its own diode on a band-0 sink copy, approached from below), a follower whose drains sit at
+  equal voltages (or a second stage with the class-A ratio), and a detector that waits for a vdd
+  level before its delay. The cells are unchanged, and the row stays pending with its figure.
 
 ## Channel and driver (bench/channel.py, bench/driver.sp)
 
