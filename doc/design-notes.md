@@ -576,6 +576,19 @@ in each band.
   That run (`signoff sim ... lane_low --corner tt`): code 93 (501.1 MHz for the model's 500.0),
   0 errors in 128 PRBS7 bits after 40 of settling, eye 312.9 mVppd, latency 10.23 UI, walk
   0.017 UI, 15.8 pJ/bit at 0.5 Gb/s.
+- **wk_band alone at tt, ss and ff** (`python3 bench/tb_band.py --corner C`, ring at 190, 400
+  and 720 MHz on the clock buffers and the lane's loads, this revision):
+
+  | Figure, worst of the three rates | tt | ss | ff |
+  |---|---|---|---|
+  | Quadrature error, lower / upper band (UI) | 0.0019 / 0.0023 | 0.0028 / 0.0025 | 0.0015 / 0.0026 |
+  | Duty error, lower / upper band | 0.0072 / 0.0040 | 0.0117 / 0.0054 | 0.0055 / 0.0034 |
+  | Skew of the six outputs, lower / upper band (UI) | 0.0045 / 0.0011 | 0.0075 / 0.0026 | 0.0060 / 0.0058 |
+  | CK45 and CK225, lower band (UI) | 0.251 .. 0.254 | 0.252 .. 0.257 | 0.251 .. 0.256 |
+  | Divider toggles in the upper band | 0 | 0 | 0 |
+  | Start from preset latches, first ordered sck0 rise | 21.2 ns | 18.6 ns | 22.3 ns |
+  | Power at 400 MHz, lower / upper band (µW) | 423 / 502 | 389 / 458 | 454 / 542 |
+
 - **A band switch moves the clocks that wclk comes from.** The logic changes band only at a
   restart, with the DAC at code 0 and the coarse detector cleared, but the select can still cut
   a wclk pulse short. The logic's reset of that moment has not been simulated in transistors
