@@ -177,7 +177,9 @@ Both build the leaf netlists from the schematics (`make netlists`) and the drawn
 - `layout/` the ring core's Magic script (`wk_ring_core.tcl`) and the picture's generator (`png.py`).
 - `rtl/` the logic, one module a file, with its unit benches in `rtl/tb/`.
 - `flow/` the logic's OpenROAD flow: its design configuration, constraints (`wk_logic.sdc`), the
-  script that runs it (`run.sh`) and the sign-off report on the final database (`report.tcl`).
+  script that runs it (`run.sh`), its hooks into the stock steps (`wck_root.tcl`,
+  `fastroute.tcl`, `antenna.tcl`, `pin_access.tcl`, `detail_route.tcl`) and the sign-off report
+  on the final database (`report.tcl`).
 - `model/` the real-number model (`wk_model.sv`, `main.cpp`), its driver `run.py`, the
   closed-loop cases and `budget.py`.
 - `bench/` the benches: `lane.py` (the lane and model benches), `blocks.py` (the model's block

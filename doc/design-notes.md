@@ -411,11 +411,45 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   the detailed router began from 3305 violations, 1761 of them met1 shorts, at 7 CPU-minutes an
   iteration. Fix: flow/fastroute.tcl lowers the capacity of met1 (0.6) and met2 (0.4): 1818
   violations at the first iteration.
-- **Pin access costs 5 to 10 CPU-minutes, and the stock flow runs it twice or three times**
-  (global routing, detailed routing, and again when the router's antenna repair adds a diode;
-  the platform's own gcd takes 70 s). The detailed router's `-no_pin_access` reuses the global
-  router's, but the router then failed after its antenna repair (DRT-0218: the new diode had
-  no access points). The flow keeps every pass, and takes 51 minutes (signoff/pending).
+- **Pin access took 6 CPU-minutes for 217 unique instances, and the stock flow ran it two or
+  three times** (global routing, detailed routing, and again when the router's antenna repair
+  added a diode; the platform's own gcd takes 70 s). On the placed design 233 of its 352 s
+  (one thread) went to choosing access patterns along rows of abutting cells, a DRC check for
+  every pair of patterns of two neighbours (3489 abutting pairs), and the unique instances'
+  own access points took the other 119 s. Fix: a site of padding on each side of every cell
+  at placement, so no two cells abut: 118 s on one thread, 33 s on four in the flow.
+- **The detailed router's `-no_pin_access` failed after its antenna repair** (DRT-0218: the
+  new diode had no access points). Fix: flow/detail_route.tcl passes it to the first pass
+  only, which takes the access points that global routing keeps in the database (the same 1454
+  violations after the first iteration as with its own pin access); a pass after a repair
+  computes them anew.
+- **A 20 % antenna margin on the global routes still left a violation for the detailed
+  router.** A reset fanout net stood at 72 % of the met3 side-area limit on the global routes
+  and at 107 % on the detailed ones, and the repair and second pass cost 7 CPU-minutes (pin
+  access and three iterations again). Fix: flow/antenna.tcl repairs 50 % inside the rule in
+  place of the stock step, with 49 diodes and 13 jumpers; the detailed routes have no
+  violation left.
+- **Four threads on every step cost more CPU than they saved.** With NUM_CORES = 4 (and the
+  padding and a 20 % antenna margin) global placement took 208 CPU-s over 2 minutes (20 to
+  35 s on one thread), global routing 13 CPU-minutes over 4.4 minutes, most of them in setup
+  repair, and the whole flow 23.5 minutes and 53 CPU-minutes. Fix: NUM_CORES = 1, and hooks give four threads to pin access
+  (flow/pin_access.tcl) and the detailed router (flow/detail_route.tcl), which run 3.2 to 3.7
+  times faster on them.
+- **glibc's allocator took 40 % of pin access** (perf: malloc, free and their consolidation).
+  Fix: flow/run.sh preloads jemalloc where the machine has it (here it comes with tmux). Pin
+  access took 5.7 instead of 8.7 CPU-minutes in two runs side by side, and the first
+  detailed-routing iteration on four threads 4.0 CPU-minutes alone against 5.4 in the flow
+  without it.
+- **Setup repair on the global routes spent 279 s on paths that pass once routed.** The
+  estimate from global routes is pessimistic (fine.down_3[15] at -0.12 ns there and +0.58 ns
+  routed), and with TNS_END_PERCENT at 100 the repair visited each of 129 failing endpoints in
+  turn. Fix: TNS_END_PERCENT = 5, which still repairs the worst path: 42 s.
+- **The detailed router took 13 CPU-minutes in three full iterations.** Its first three
+  iterations rip up every net of each 48 um worker that holds a violation, and 1500
+  violations after the first left no worker clean. Fix: flow/fastroute.tcl takes met1 to 0.8
+  and met2 to 0.5 and keeps signals on met1 to met4 (met5 had carried 0.2 mm of them). On the
+  same placement that gave 1176 violations after the first iteration, none after the fourth,
+  and 9.1 CPU-minutes (10.5 with met5).
 - **insert_buffer without -buffer_name crashed OpenROAD** (signal 11 in makeNewInstName). Fix:
   every buffer of the hook is named.
 - **The bench's time-out ended flow/run.sh alone**: make and the router ran on for twenty

@@ -308,12 +308,23 @@ sky130_fd_sc_hd Liberty: slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.9
 of setup and hold margin. They lie outside the receiver's own ss (1.71 V, 85 °C) and ff
 (1.89 V, −40 °C) corners. LVS is not run, since the stock target fails as installed.
 
-Four settings depart from the stock flow, each for a failure in the design notes. A hook
-(flow/wck_root.tcl) puts the 923 register clock pins of `wck` behind a buffer of their own,
-`wck_root`, as the netlist enters OpenROAD, and the SDC creates `wck` at its output; the
-divider's other loads in the gearbox see plain `wclk` data. abc builds the adders (no
+Four settings depart from the stock flow for the design, each for a failure in the design
+notes. A hook (flow/wck_root.tcl) puts the 928 register clock pins of `wck` behind a buffer of
+their own, `wck_root`, as the netlist enters OpenROAD, and the SDC creates `wck` at its output;
+the divider's other loads in the gearbox see plain `wclk` data. abc builds the adders (no
 full-adder map), placement is not timing-driven, and flow/fastroute.tcl moves global routes
-from met1 and met2 up to met3 and met4.
+from met1 and met2 up to met3 and met4 and keeps signals off met5, which carries the power
+straps.
+
+The others keep the run short, again each for a failure in the design notes. A site of
+padding on each side of every cell keeps cells from abutting, so pin access has no rows of
+neighbours to solve together. Setup repair works on the worst 5 % of the failing endpoints
+(TNS_END_PERCENT), and the stock metrics reports are skipped. Antennas are repaired on the
+global routes 50 % inside the rule (flow/antenna.tcl), so the detailed router needs one pass,
+and that pass takes the access points global routing left in the database
+(flow/detail_route.tcl). Pin access and the detailed router run on four threads, every other
+step on one (flow/pin_access.tcl, flow/detail_route.tcl), flow/run.sh preloads jemalloc where
+the machine has it, and the KLayout DRC runs beside the two timing reports.
 
 flow/report.tcl then loads the final database with one Liberty corner at a time, reads the SDC
 and the flow's extraction (6_final.spef, OpenRCX on the platform's rules), and writes its
@@ -347,19 +358,20 @@ The port `wck` is the forwarded word clock and carries no data check.
 
 | Figure | Value |
 |---|---|
-| Die (core utilisation 40 %, placement density 0.6) | 387.2 × 387.2 µm |
-| Standard cells, fill, tap and decap cells aside | 6639 cells, 66 725 µm², 1133 flip-flops |
-| Worst setup slack, slow corner, routed, derated | +0.245 ns (`paddr` to `prdata`); `wck` +0.44 ns, `wclk` +0.49 ns |
-| Worst hold slack, fast corner, routed, derated | +0.133 ns (removal at the status handshake) |
+| Die (core utilisation 40 %, placement density 0.6) | 390.0 × 390.0 µm |
+| Standard cells, fill, tap and decap cells aside | 6779 cells, 67 766 µm², 1143 flip-flops, 49 antenna diodes |
+| Worst setup slack, slow corner, routed, derated | +0.216 ns (`cfd_clr`, a `wck` output); `pclk` +0.30 ns, `wclk` +0.62 ns |
+| Worst hold slack, fast corner, routed, derated | +0.124 ns (`paddr` into the register block) |
 | DRC (detailed router, KLayout), antenna, slew, capacitance, fanout violations | 0 (0, 0), 0, 0, 0, 0 |
-| Clock at the registers after the `wclk` port edge, slow corner | `wclk` 0.70 to 0.79 ns, `wck` 3.11 to 3.51 ns |
-| Run time, one thread | 51 min and 51 CPU-minutes |
+| Clock at the registers after the `wclk` port edge, slow corner | `wclk` 0.71 to 0.79 ns, `wck` 3.27 to 3.67 ns |
+| Run time | 11.3 min and 20.1 CPU-minutes |
 
 The figures are from `signoff sim signoff/wavkeel.toml flow --corner tt` on this revision, with
-the machine's eight cores kept busy by other runs (load about 10). Synthesis through the clock
-tree took 3 minutes, global routing 8.6 (pin access 5.7), detailed routing 35 (23.5 for the
-first pass and 11 to route again around an antenna diode), the KLayout DRC 2.5 and the two
-timing reports 0.6. The bench's own time-out is 100 minutes.
+other runs on two or three of the machine's eight cores. Synthesis through the clock tree took
+2.0 minutes, global routing 2.2 (pin access 0.6 on four threads, setup repair 0.7, antenna
+repair 0.7), detailed routing 2.7 on four threads (8.3 CPU-minutes, 1095 violations after the
+first iteration and none after the fourth), the final extraction and reports 0.6, and the
+KLayout DRC 2.8 beside the two timing reports. The bench's own time-out is 28 minutes.
 
 ## Open points
 
