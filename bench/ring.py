@@ -12,7 +12,6 @@ k_fi: icode LSBs worth one frequency code at 1.25 Gb/s
 composite_err_pct: worst composite against direct error
 """
 import argparse
-import concurrent.futures
 import os
 import sys
 
@@ -99,8 +98,8 @@ def dac_common(ctx):
 
 
 def dac_sweep(ctx, vring):
-    """I(code) by two DC sweeps of 64 codes side by side, vring held at the ring's own voltage
-    when it is a Curve."""
+    """I(code) by four DC sweeps of 32 codes side by side (at ff every code falls back to gmin
+    stepping, 3 CPU-s a code), vring held at the ring's own voltage when it is a Curve."""
     vdd = ctx.vdd
     d = [f"wavkeel ring bench: DAC currents over the 128 codes ({ctx.corner})\n"] + dac_common(ctx)
     d.append("vcode code 0 dc 0\n" + WARM_START)
@@ -110,10 +109,10 @@ def dac_sweep(ctx, vring):
           f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
           "vrm vring vrx dc 0\n",
           vring_source(vring), ".control\nset num_threads=1\nset wr_singlescale\n"]
-    decks = [(f"ring_dacsweep_{k}", "".join(d) + f"dc vcode {k * 64} {k * 64 + 63} 1\n"
-              f"wrdata dac_sweep_{k}.txt i(vrm)\necho bench-done\n.endc\n.end\n") for k in range(2)]
+    decks = [(f"ring_dacsweep_{k}", "".join(d) + f"dc vcode {k * 32} {k * 32 + 31} 1\n"
+              f"wrdata dac_sweep_{k}.txt i(vrm)\necho bench-done\n.endc\n.end\n") for k in range(4)]
     wk.run_all(ctx, decks)
-    data = np.vstack([np.loadtxt(os.path.join(ctx.dir, f"dac_sweep_{k}.txt"), ndmin=2) for k in range(2)])
+    data = np.vstack([np.loadtxt(os.path.join(ctx.dir, f"dac_sweep_{k}.txt"), ndmin=2) for k in range(4)])
     if data.ndim != 2 or data.shape[0] != 128 or np.any(np.abs(data[:, 0] - np.arange(128)) > 1e-6):
         raise wk.BenchError("the DAC sweep did not give one current at each of the 128 codes")
     return data[:, 1]
@@ -404,7 +403,6 @@ def main():
     ap.add_argument("--behavioural", default="", help="comma list of leaf cells to replace by stand-ins")
     a = ap.parse_args()
     beh = [b for b in a.behavioural.split(",") if b]
-    wk.defer()
     try:
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", "ring", a.corner), beh)
         log = lambda s: print(s, file=sys.stderr)
@@ -416,13 +414,14 @@ def main():
             codes = sorted(set([0, 127] + [c for b in range(1, 16) for c in (8 * b - 1, 8 * b)]))
         else:
             codes = [0, 127]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            direct = pool.submit(check_deck, ctx, codes, fc[codes])
-            al = alpha_range(curve)
-            lane_code = nearest_code(fc, 1.25e9 / 2)
-            g = gains(ctx, fc, i1, curve, drift_code=lane_code)
-            df_dvdd, df_dtemp = drift(ctx, fc[lane_code], g["drift_points"])
-            fd = direct.result()
+        al = alpha_range(curve)
+        lane_code = nearest_code(fc, 1.25e9 / 2)
+        g = gains(ctx, fc, i1, curve, drift_code=lane_code)
+        df_dvdd, df_dtemp = drift(ctx, fc[lane_code], g["drift_points"])
+        # The lanes wait for the decks above (the run's memo), so only the direct transients,
+        # the ring bench's own, give way to them.
+        wk.defer()
+        fd = check_deck(ctx, codes, fc[codes])
         err = 100 * np.abs(fc[codes] / fd - 1)
         with open(os.path.join(ctx.dir, "ring_table.csv"), "w") as fh:
             fh.write("code,i_ma,f_composite_mhz,vring_v\n")

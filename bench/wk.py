@@ -212,30 +212,72 @@ def enclosing_memos(memo):
     return out
 
 
+def spice_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            out.append(line)
+    return out
+
+
+def master(line):
+    """The subcircuit an X instance line names (the last word before the first parameter)."""
+    words = line.split()
+    if not words or words[0][0] not in "xX":
+        return None
+    names = []
+    for w in words[1:]:
+        if "=" in w:
+            break
+        names.append(w)
+    return names[-1].lower() if names else None
+
+
 def memo_key(ctx, deck):
-    """sha256 of the deck and the project files it includes, or None if its outputs are not
-    plain wrdata files."""
+    """sha256 of the deck, the top level of each project file it includes and every subcircuit
+    its instances reach, or None if its outputs are not plain wrdata files. A cell the deck does
+    not reach (a planted fault's patched cell in a ring deck) leaves the key as it is."""
     outputs = OUTPUT.findall(deck)
     if any("$" in o or "/" in o for o in outputs) or re.search(r"(?im)^\s*(write|shell|print .*>)\b", deck):
         return None
     run_dir = os.path.abspath(ctx.dir)
-    texts, seen, todo = [deck.replace(run_dir, "@run")], set(), INCLUDE.findall(deck)
+    top, subckts, seen, todo = [], {}, set(), [deck]
     while todo:
-        path = todo.pop(0)
-        if path in seen:
+        text = todo.pop(0)
+        inside = None
+        for line in spice_lines(text.replace(run_dir, "@run")):
+            low = line.lower().split()
+            if low[0] == ".subckt":
+                inside = low[1]
+                subckts.setdefault(inside, []).append([line])
+            elif low[0] == ".ends":
+                subckts[inside][-1].append(line)
+                inside = None
+            elif inside:
+                subckts[inside][-1].append(line)
+            else:
+                top.append(line)
+        for path in INCLUDE.findall(text):
+            if path in seen:
+                continue
+            seen.add(path)
+            if path.startswith(run_dir) or path.startswith(ROOT):
+                with open(path) as f:
+                    todo.append(f.read())
+    reached, stack = set(), [m for m in map(master, top) if m]
+    while stack:
+        name = stack.pop()
+        if name in reached or name not in subckts:
             continue
-        seen.add(path)
-        if not (path.startswith(run_dir) or path.startswith(ROOT)):
-            texts.append("kit " + path)
-            continue
-        with open(path) as f:
-            text = f.read()
-        todo += INCLUDE.findall(text)
-        texts.append("\n".join(l for l in text.replace(run_dir, "@run").splitlines()
-                               if not l.startswith("*")))
+        reached.add(name)
+        stack += [m for body in subckts[name] for m in map(master, body) if m]
+    parts = top + [l for name in sorted(reached) for body in subckts[name] for l in body]
     # A header's parameter that nothing reads (the model's rate) does not split the key.
-    body = "\n".join(texts)
-    kept = [l for l in body.splitlines()
+    body = "\n".join(parts)
+    kept = [l for l in parts
             if not (PARAM.match(l) and len(re.findall(r"\b%s\b" % PARAM.match(l).group(1), body)) == 1)]
     key = hashlib.sha256("\n".join([" ".join(NGSPICE)] + kept).encode()).hexdigest()[:24]
     return key, outputs

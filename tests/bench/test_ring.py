@@ -367,7 +367,7 @@ def test_drift_points_order(monkeypatch, tmp_path):
 def write_sweep(tmp_path, codes, currents):
     import os
     rows = np.column_stack([codes, currents])
-    for k, part in enumerate(np.array_split(rows, 2)):
+    for k, part in enumerate(np.array_split(rows, 4)):
         np.savetxt(os.path.join(tmp_path, f"dac_sweep_{k}.txt"), part)
 
 
@@ -604,7 +604,7 @@ def test_dc_decks_start_each_point_from_the_one_before(monkeypatch, tmp_path):
     monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text: sweeps.append(text) or "bench-done")
     write_sweep(tmp_path, np.arange(128), np.full(128, 1e-3))
     ring.dac_sweep(fake_ctx(tmp_path), [0.7] * 128)
-    assert len(sweeps) == 2
+    assert len(sweeps) == 4
     decks = [text for _, text in fake_dac_spice(monkeypatch)]
     ring.dac_deck(fake_ctx(tmp_path), POINTS)
     for text in sweeps + decks:

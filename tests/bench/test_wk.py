@@ -434,3 +434,37 @@ def test_run_copies_from_the_enclosing_run(monkeypatch, tmp_path):
     # a changed cell in the fault's copy is simulated again
     wk.run(inner, "other", block_deck(inner, cell="r1 a 0 2k"))
     assert calls == [outer.dir, inner.dir]
+
+
+CELLS = """* cells
+.subckt leaf a b
+r1 a b {R}
+.ends
+.subckt mid a b
+xl a b leaf
+.ends
+.subckt other a b
+r1 a b 5k
+.ends
+"""
+
+
+def keyed_deck(ctx, cells):
+    with open(os.path.join(ctx.dir, "cells.spice"), "w") as f:
+        f.write(cells)
+    return (f"title\n.include {ctx.dir}/cells.spice\n.param R=1k\nxm n1\n+ 0 mid\n"
+            ".control\nwrdata out.txt v(n1)\n.endc\n.end\n")
+
+
+def test_memo_key_leaves_out_cells_the_deck_does_not_reach(tmp_path):
+    ctx = signoff_context(str(tmp_path), "ring")
+    key = wk.memo_key(ctx, keyed_deck(ctx, CELLS))
+    assert key == wk.memo_key(ctx, keyed_deck(ctx, CELLS.replace("5k", "6k")))
+    assert key != wk.memo_key(ctx, keyed_deck(ctx, CELLS.replace("r1 a b {R}", "r1 a b {2*R}")))
+    assert key != wk.memo_key(ctx, keyed_deck(ctx, CELLS.replace("xl a b leaf", "xl b a leaf")))
+
+
+def test_master_of_an_instance_line():
+    assert wk.master("xdut a b c wk_band") == "wk_band"
+    assert wk.master("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15") == "sky130_fd_pr__nfet_01v8"
+    assert wk.master("r1 a b 1k") is None
