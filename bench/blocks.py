@@ -131,7 +131,7 @@ def sampler_offset(ctx):
     return fig["offset_mv"] * 1e-3
 
 
-def measure(ctx, log):
+def measure(ctx, log, on_table=None):
     """All parameters; returns (params, (i1, fc, curve)) with the ring table for the lane."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         log("# blocks: step response at the sampler inputs and sampler offset, beside the ring")
@@ -139,6 +139,8 @@ def measure(ctx, log):
         offset = pool.submit(sampler_offset, ctx)
         log("# blocks: ring table (composite)")
         i1, fc, curve = ring.table(ctx, log)
+        if on_table:
+            on_table(fc)
         c125 = ring.nearest_code(fc, RATE / 2)
         log("# blocks: DAC gains and drift, DAC filter step")
         tau = pool.submit(dac_tau, ctx, c125, float(curve.vring(i1[c125])))

@@ -18,6 +18,7 @@ residual_pct: table frequency at lane_code against rate/2
 eye_model_err_pct: |model eye - lane eye| / |lane eye|, in %
 """
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -292,16 +293,13 @@ def align_deck(ctx, code, delay, nbits, tstop, rate=RATE, band=0):
     return "".join(lines), bits
 
 
-def lane_run(ctx, code, log, rate=RATE, band=0):
-    """Figures of both passes and the free-running ring frequency."""
+def first_pass(ctx, code, log, rate=RATE, band=0):
+    """The data's delay and the loop's closing time, from the clock generator and the front end
+    apart."""
     vdd = ctx.vdd
     ui = 1 / rate
-    d1, free_from = T_DATA, FREE_FROM
-    if band:
-        # the ring at the rate: three periods to settle and one to flush the divider
-        d1, free_from = max(T_DATA, 4 * ui), max(FREE_FROM, 3 * ui)
-    # first pass
-    log("# stage: first pass")
+    d1 = max(T_DATA, 4 * ui) if band else T_DATA
+    log(f"# stage: first pass at code {code}")
     tstop1 = d1 + 2e-9 + FIRST_BITS * ui
     text, bits = align_deck(ctx, code, d1, FIRST_BITS, tstop1, rate, band)
     wk.run(ctx, "lane_pass1", text, progress=("first pass", tstop1))
@@ -316,6 +314,20 @@ def lane_run(ctx, code, log, rate=RATE, band=0):
     # the loop closes one UI before the first transition reaches the samplers
     t_on = tcs[0] + (d2 - d1) - ui
     log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % ui) / ui:.3f} UI")
+    return code, d2, t_on
+
+
+def lane_run(ctx, code, log, rate=RATE, band=0, first=None):
+    """Figures of both passes and the free-running ring frequency. first is a first pass run
+    ahead on a guessed code; it stands only if that code is the lane's."""
+    vdd = ctx.vdd
+    ui = 1 / rate
+    free_from = max(FREE_FROM, 3 * ui) if band else FREE_FROM
+    if first is None or first[0] != code:
+        if first is not None:
+            log(f"# the first pass ran ahead at code {first[0]}, not the lane's {code}: again")
+        first = first_pass(ctx, code, log, rate, band)
+    _, d2, t_on = first
     # second pass
     log("# stage: second pass")
     nbits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
@@ -365,11 +377,28 @@ def main():
             raise wk.BenchError(f"the upper band's lane runs at {RATE / 1e9:g} Gb/s, not {a.rate}")
         area = ("lane_low" if lower else "lane") if a.lane else "model"
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", area, a.corner), beh)
-        # blocks and ring table
+        # blocks and ring table; the upper lane's first pass runs ahead, beside the DAC gains and
+        # the model, on the code nearest rate/2, which is the model's code when it locks there
         log("# stage: blocks")
-        params, (_, fc, _) = blocks.measure(ctx, log)
-        params_path = os.path.join(ctx.dir, "params.json")
-        blocks.write(params, params_path)
+        ahead = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        guess = []
+
+        def run_ahead(fc):
+            if a.lane and not lower:
+                guess.append(ahead.submit(first_pass, ctx, ring.nearest_code(fc, RATE / 2), log))
+
+        with ahead:
+            params, (_, fc, _) = blocks.measure(ctx, log, on_table=run_ahead)
+            params_path = os.path.join(ctx.dir, "params.json")
+            blocks.write(params, params_path)
+            if a.lane and not lower:
+                log("# stage: model")
+                mf = model_figures(ctx, params_path, RATE, "lane", log)
+                try:
+                    first = guess[0].result()
+                except wk.BenchError as e:
+                    log(f"# the first pass run ahead failed ({e}); it runs again on the lane's code")
+                    first = None
         if a.model:
             log(f"# stage: model at {a.rate}")
             for k, v in model_figures(ctx, params_path, a.rate, "model", log).items():
@@ -392,8 +421,6 @@ def main():
             print_lane(r, residual, 100 * (f_free / fc[code] - 1), code)
             return
         # model sets the lane code (review R3)
-        log("# stage: model")
-        mf = model_figures(ctx, params_path, RATE, "lane", log)
         for k in ("locked_freq_hz", "eye_mvppd"):
             if k not in mf:
                 raise wk.BenchError(f"the model printed no {k}")
@@ -401,7 +428,7 @@ def main():
         residual = 100 * (fc[code] / (RATE / 2) - 1)
         log(f"# lane code {code}: {fc[code] / 1e6:.3f} MHz (model locked at {mf['locked_freq_hz'] / 1e6:.3f} MHz), residual {residual:+.3f} %")
         # transistor lane
-        r, f_free = lane_run(ctx, code, log)
+        r, f_free = lane_run(ctx, code, log, first=first)
         table_err = 100 * (f_free / fc[code] - 1)
         # a closed lane eye must not read as agreement
         eye_err = 100 * abs(mf["eye_mvppd"] - r["eye"]) / max(abs(r["eye"]), 1e-3)

@@ -352,8 +352,12 @@ def run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--lane",), ui
     import types
     ctx = types.SimpleNamespace(dir=str(tmp_path), vdd=VDD, corner="tt", temp=27.0, includes=lambda: "")
     monkeypatch.setattr(lane.wk, "Context", lambda *a, **k: ctx)
-    monkeypatch.setattr(lane.blocks, "measure", lambda ctx, log: ({"ring": {"f_code_hz": list(fc)}},
-                                                                  (None, np.array(fc), None)))
+    def measure(ctx, log, on_table=None):
+        if on_table:
+            on_table(np.array(fc))
+        return {"ring": {"f_code_hz": list(fc)}}, (None, np.array(fc), None)
+
+    monkeypatch.setattr(lane.blocks, "measure", measure)
     monkeypatch.setattr(lane.subprocess, "run", model)
     monkeypatch.setattr(lane.wk, "run", lambda ctx, name, text, progress=None: "bench-done")
     decks = {}
@@ -365,6 +369,7 @@ def run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--lane",), ui
 
     def align_deck(ctx, code, delay, nbits, tstop, rate=lane.RATE, band=0):
         decks["lane_pass1"] = dict(code=code, delay=delay, nbits=nbits, rate=rate, band=band)
+        decks.setdefault("pass1_codes", []).append(code)
         return real_align(ctx, code, delay, nbits, tstop, rate, band)
 
     def read(path, ncols):
@@ -397,6 +402,8 @@ def test_lane_main_figures(monkeypatch, capsys, tmp_path, fc, locked, code):
     # the lane code is the table's code nearest the model's locked frequency, not rate/2
     assert fig["lane_code"] == code
     assert decks["lane_pass1"]["code"] == code and decks["lane"]["code"] == code
+    # the first pass ran ahead on the code nearest rate/2 (2), and again only for another code
+    assert decks["pass1_codes"] == ([2] if code == 2 else [2, code])
     assert fig["residual_pct"] == pytest.approx(100 * (fc[code] / 625e6 - 1), abs=2e-4)
     assert fig["table_err_pct"] == pytest.approx(100 * (FREE / fc[code] - 1), abs=2e-3)
     # the model ran at 1.25 Gb/s in lane mode
