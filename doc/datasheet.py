@@ -287,6 +287,7 @@ def source_text(bench, ring):
         "logic": "RTL bench and model",
         "sweep": "model",
         "flow": "OpenROAD flow",
+        "dac": "frequency DAC schematic",
         "ring_core": "drawn ring core, extracted",
     }
     if bench not in texts:
@@ -334,6 +335,7 @@ LABELS = {
     "logic_over_range": "Rate above the reach and forced fc_up",
     "logic_no_data": "Idle input and data lost while tracking",
     "jtf_bandwidth_tt": "Jitter-transfer bandwidth, typical corner",
+    "freq_error_tt": "Frequency error after lock, typical corner",
     "ring_core_start": "Four phases in order within 200 ns, from rest and latched states",
     "ring_core_lowest": "Frequency at the code-0 current",
     "ring_core_highest": "Frequency at the code-127 current",

@@ -10,7 +10,7 @@ round and the review of the changed plan. The architecture carries every fix.
 A finding is serious when its case stops the receiver from meeting a limit of the
 specification, and minor when it costs margin or recovery time only. The last column
 names the run that last showed the finding's test and its figure. "Make check" is
-``signoff run signoff/wavkeel.toml`` in the clean-clone CI run of commit 265693a; runs by
+``signoff run signoff/wavkeel.toml`` in the clean-clone CI run of commit @CI_COMMIT@; runs by
 hand name their bench, and "not run" marks a test that no recorded run has made. Every such part stands in ``signoff/pending``.
 
 .. list-table::
@@ -31,7 +31,7 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
        because the memory took its bit count from the same ambiguous samples.
      - As S1. Model cold starts (row freq_error). The planted fault fine_bins_swapped (bins
        in the wrong order) must fail the logic bench.
-     - Make check: freq_error 370 to 520 ppm over 0.5, 0.8 and 1.25 Gb/s at tt, ss and ff,
+     - Make check: freq_error 368 to 574 ppm over 0.5, 0.8 and 1.25 Gb/s at tt, ss and ff,
        8 cold starts each, no failed start. The planted fault fine_bins_swapped fails
        logic_failures (caught).
    * - R2
@@ -53,8 +53,8 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
      - Lane bench ``residual_pct`` and ``walk_ui`` (row ``lane_walk``, below 0.2 UI) at
        every corner. The walk measure in ``tests/bench/test_lane.py``. A model run half a
        step either side of a code.
-     - Make check: codes 114, 113, 116 from the model's locked frequency, residual -0.047,
-       -0.095, -0.528 %, walk 0.042, 0.017, 0.046 UI, 0 errors in 128 bits (tt, ss, ff).
+     - Make check: codes 114, 113, 116 from the model's locked frequency, residual -0.050,
+       -0.097, -0.523 %, walk 0.045, 0.020, 0.033 UI, 0 errors in 128 bits (tt, ss, ff).
        The model run half a step either side of a code not run.
    * - R4
      - The frequency DSM kept dithering a 1.2 % step while tracking. At 0.8 Gb/s with a
@@ -78,7 +78,7 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
        jtf_bandwidth_tt). model/budget.py. The planted fault iprop_track_step_halved halves
        the tracking step and must fail jtf_bandwidth_tt.
      - Make check: α 0.992..1.003, 0.965..0.990, 1.018..1.037 (tt, ss, ff), kp ratio
-       0.998..0.999. jtf_bandwidth 0.84 to 0.99 at three rates and three corners, the model
+       0.998..0.999. jtf_bandwidth 0.85 to 0.96 at three rates and three corners, the model
        on the measured gains. The planted fault iprop_track_step_halved fails
        jtf_bandwidth_tt (caught).
    * - R6
@@ -93,8 +93,8 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
        ff.
      - bench/tb_cfd.sp: fc_up in half the dwells at 0.99, 0.97 and 0.995 times rate/2 (tt,
        ss, ff). make logic: over_range and no wrap (row logic_over_range, 0 failures).
-       Sweep bench by hand (`signoff sim`): 1.15 times the reach sets over_range and never
-       tracks at tt, ss and ff (1.644, 1.653, 1.610 Gb/s); not yet in a whole run.
+       Make check: the sweep bench's 1.15 times the reach sets over_range and never tracks
+       at tt, ss and ff (row over_range 1 at each).
    * - R7
      - The ring table by 128 transients costs about 85 CPU-minutes a corner, four times the
        CI budget.
@@ -103,9 +103,7 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
        vring, f(I) by transient at 12 currents, and direct transients as the check.
      - Ring bench ``composite_err_pct`` (row ``ring_composite``, at most 0.1 %). CPU time a
        corner. The composite against all 128 codes by transient, once.
-     - Make check: 0.0066, 0.0056, 0.0062 % (tt, ss, ff) on the extracted ring, the ring
-       bench 17 to 21 minutes a corner with every bench of the run at once (3.9 CPU-minutes at
-       tt alone in the previous revision). Every band edge at tt by hand, schematic ring of
+     - Make check: 0.0072, 0.0165, 0.0079 % (tt, ss, ff) on the extracted ring. Every band edge at tt by hand, schematic ring of
        the previous revision: 0.0012 to 0.0049 %. The full 128-code check not run.
    * - R8
      - A failed acquisition reported nothing and no bench checked start-up. A ring stopped
@@ -120,11 +118,10 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
      - Make check: ring_startup not met at tt, ss and ff (the DACs take 2 to 3 µs to reach
        their current). Model: a failed start prints 1e6 (tests/model). The planted
        fault dac_segment_open (one frequency DAC segment's switch on a net of its own) fails
-       the DAC bench's row dac_step_min by hand at tt (-1.08 % against at least 0.05 %). The
+       the DAC bench's row dac_step_min in make check (-1.08 % against at least 0.05 %). The
        planted fault fine_detector_disabled (the detector's run input tied low) fails the
-       short row freq_error_tt, the frequency-error figure at 1.25 Gb/s and tt, by hand in a
-       patched copy: 1e6 ppm with 8 failed starts (``signoff sim ... model --corner tt --at
-       rate=1.25e9``).
+       short row freq_error_tt, the frequency-error figure at 1.25 Gb/s and tt, in make
+       check: 1e6 ppm, no start locked.
    * - R9
      - The macro-to-logic boundary raced on hold (dout launched and captured on the same
        wclk rise), and the flow's clock was too slow for the over-range ring.
@@ -134,9 +131,9 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
      - ``bench/tb_demux.sp`` setup and hold at each corner. Flow setup and hold slack with
        the demux's boundary delays (rows ``flow_setup_slack``, ``flow_hold_slack``).
      - bench/tb_demux.sp with the third stream: setup 3.21 ns, hold 3.14 ns at tt, 0 of 274
-       bits missed at tt, ss, ff and the four crossed corners. The flow on the RTL before the
-       lower band: worst slack 0.24 ns in the stock flow's final report and no violator; the
-       flow bench's own slack figures are not yet in a whole run.
+       bits missed at tt, ss, ff and the four crossed corners. Make check: the flow bench's
+       setup slack +0.216 ns (slow corner), hold slack +0.124 ns (fast corner), 0
+       violations.
    * - R10
      - With no data every quiet window passed. With the optical input lost at power-on the
        receiver reports lock at code 0.
@@ -159,7 +156,7 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
        the wrong order) must fail the logic bench.
      - make logic (row logic_scurve, 0 failures): correct sign at every ε on both patterns
        with and without RJ, 2.95 to 3.03 events a UI slipped up to ±1 %. Make check:
-       freq_error 370 to 520 ppm. fine_bins_swapped caught.
+       freq_error 368 to 574 ppm. fine_bins_swapped caught.
    * - S2
      - Halving the data rate while tracking (1.25 to 0.625 Gb/s, no gap) leaves a harmonic
        lock that delivers doubled bits.
@@ -178,7 +175,7 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
        frequency code against ``k_fi`` icode codes, as ramps.
      - RTL drift test. Model drift cases (vdd 1.71 to 1.89 V, -40 to 85 °C, both) with no
        restart and no bit error.
-     - Make check: df/dvdd 31, 30, 39 %/V and df/dT 1457, 1262, 1740 ppm/K (tt, ss, ff).
+     - Make check: df/dvdd 31, 30, 39 %/V and df/dT 1456, 1264, 1737 ppm/K (tt, ss, ff).
        make logic (row logic_drift, 0 failures): phase 0.08 to 0.11 UI p-p through the
        re-centrings, no restart.
    * - S4
@@ -188,9 +185,9 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
      - The fc_up range test at code 0 of S6. In the lower band it sets ``under_range``.
      - Model sweep at 0.4 times the floor (row ``under_range``). RTL under-range test.
      - make logic (row logic_below_floor, 0 failures): under_range set at 0.4 times the
-       lower band's floor, held in the lower band, no hang. Sweep bench by hand at tt: 0.4 times the upper
-       floor (0.151 Gb/s) and 0.4 times the lower floor (0.075 Gb/s) end in the under-range
-       hold; not yet in a whole run.
+       lower band's floor, held in the lower band, no hang. Make check: the sweep bench's 0.4
+       times the upper floor and 0.4 times the lower floor end in the under-range hold at tt,
+       ss and ff (row under_range 1 at each).
    * - S5
      - The fine detector captures only about ±8 %. A rate step of 0.8 to 1.0 Gb/s in
        tracking restarts the fine loop 20 % off, which false-locks and slips for ever.
@@ -212,9 +209,9 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
        S2 case at ff.
      - make logic (row logic_below_floor, 0 failures) on the typical parameters: the lower
        band tracks 0.55 times the upper floor and 0.25 Gb/s with no flag; forced, the upper
-       band sets under_range below its floor and the lower band locks at 0.5 Gb/s. Sweep bench by hand
-       at tt: 0.30, 0.25 and 0.20 Gb/s and 0.85 and 0.55 times the upper floor lock in the
-       lower band (279 to 394 ppm); the long sweep locks 0.2 to 0.35 Gb/s in the lower band at
+       band sets under_range below its floor and the lower band locks at 0.5 Gb/s. Make
+       check: 0.30, 0.25 and 0.20 Gb/s and 0.85 and 0.55 times the upper floor lock in the
+       lower band at tt, ss and ff (row sweep_lower_band, 0 rates failed); the long sweep locks 0.2 to 0.35 Gb/s in the lower band at
        tt, ss and ff (doc/sweep.md). The transistor lane in the
        lower band at 0.5 Gb/s, tt, by hand: 0 errors in 128 bits (pending lane_low). The S2
        case at ff not run.
@@ -225,8 +222,8 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
      - The fc_up range test of S6, which does not depend on isolated bits.
      - Model sweep at 0.55 times the floor and at 0.25 Gb/s, at ss and ff.
      - make logic (row logic_below_floor, 0 failures): 0.55 times the floor and 0.25 Gb/s
-       lock in the lower band on the typical parameters. Sweep bench by hand at tt and the long sweep at
-       tt, ss and ff: both lock in the lower band (doc/sweep.md).
+       lock in the lower band on the typical parameters. Make check (row sweep_lower_band)
+       and the long sweep at tt, ss and ff: both lock in the lower band (doc/sweep.md).
    * - S8
      - One transition between D and X tripped the lock monitor. With CK45 at 0.31 UI, 45 %
        of 1024-word windows would restart a locked lane.

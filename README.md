@@ -44,12 +44,13 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit 265693a (the code and configurations of this revision): exit 0, 68 minutes on this
-machine's 8 cores and 385 CPU-minutes by time(1), both configurations run side by side and every
-bench started at once (over CI's 45 minutes and the 150 CPU-minutes asked of a run; listed in
-signoff/pending). `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN, every failing row
-standing in signoff/pending; `signoff run signoff/wk_ring_core.toml` ended SIGNOFF PASS. Their
-figures are in build/signoff/NAME/report.json and spec/values.csv after a run.
+commit 4e894e6 (this revision's code and configurations, but for two labels of the datasheet
+generator): exit 0 in 49.2 minutes on this machine's 8 cores and 241 CPU-minutes by time(1),
+with the tests and both configurations run side by side (over CI's 45 minutes and the 150
+CPU-minutes asked of a run; listed in signoff/pending). `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: every row met but
+ring_startup, which stands in signoff/pending, and the four planted faults caught.
+`signoff run signoff/wk_ring_core.toml` ended SIGNOFF PASS. Their figures are in
+build/signoff/NAME/report.json and spec/values.csv after a run.
 
 Every block of the lane is transistors. The ring core is its drawn layout's extraction
 (capacitance only) in every bench of both configurations ("extracted ring" below); the other
@@ -61,42 +62,57 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Limit (specification) | Bound | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | transistor lane, extracted ring |
-| Eye height at the sampler inputs | >= 100 mVppd | 321.3 | 377.1 | 269.1 | transistor lane, extracted ring |
-| Latency, pad to dout | <= 12 UI | 10.60 | 10.78 | 10.46 | transistor lane, extracted ring |
-| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 7.83 | 6.97 | 8.79 | transistor lane, extracted ring |
-| Model against lane, eye height | <= 20 % | 0.51 | 0.05 | 0.62 | model and transistor lane, extracted ring |
+| Eye height at the sampler inputs | >= 100 mVppd | 320.8 | 377.1 | 268.9 | transistor lane, extracted ring |
+| Latency, pad to dout | <= 12 UI | 10.59 | 10.77 | 10.44 | transistor lane, extracted ring |
+| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.16 | 7.28 | 9.15 | transistor lane, extracted ring |
+| Model against lane, eye height | <= 20 % | 0.38 | 0.04 | 0.68 | model and transistor lane, extracted ring |
 | Ring at the lowest code | <= 237 MHz | 188.5 | 193.5 | 177.5 | ring bench, extracted ring, direct transient |
-| Ring at full code | >= 660 MHz | 714.6 | 718.7 | 700.2 | ring bench, extracted ring, direct transient |
-| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.154 / 0.977 | 1.173 / 0.966 | 1.174 / 0.983 | ring bench, extracted ring, composite table |
-| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 370 / 520 / 459 | 457 / 390 / 453 | 429 / 431 / 416 | model on extracted-ring figures, 8 cold starts a rate |
+| Ring at full code | >= 660 MHz | 714.7 | 718.7 | 700.2 | ring bench, extracted ring, direct transient |
+| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.155 / 0.977 | 1.173 / 0.967 | 1.175 / 0.983 | ring bench, extracted ring, composite table |
+| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 486 / 480 / 419 | 368 / 428 / 417 | 373 / 574 / 413 | model on extracted-ring figures, 8 cold starts a rate |
 | Harmonic locks, three rates | 0 | 0 | 0 | 0 | model |
-| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.94 / 0.91 / 0.84 | 0.91 / 0.91 / 0.88 | 0.99 / 0.93 / 0.94 | model, 0.05 UI rms RJ |
+| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.93 / 0.91 / 0.92 | 0.91 / 0.88 / 0.85 | 0.96 / 0.94 / 0.92 | model, 0.05 UI rms RJ |
+| Rates of 0.5 to 1.25 Gb/s failing to lock (16 rates) / over-range flag / under-range flag | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench: model from cold start, 4 starts and 65536 PRBS7 bits a rate |
 | Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | startup bench, extracted ring: not met, see signoff/pending |
 | Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.1 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
 | Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 | | | channel bench |
-| Logic bench failures | 0 | 0 of 236 checks | | | make logic |
-| Rates of 0.5 to 1.25 Gb/s failing to lock / over-range flag / under-range flag | 0 / >= 1 / >= 1 | not in that run | | | sweep bench, see below |
-| Flow setup / hold slack, violations | >= 0 / >= 0 ns, 0 | not in that run | | | flow bench, see below |
+| Logic bench failures | 0 | 0 of 256 checks | | | make logic |
+| Logic after routing: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | +0.216 / +0.124 ns, 0 | | | flow bench: OpenROAD on sky130hd, slow and fast Liberty corners, 5 % derate |
 
-This revision adds the logic's flow, the rate sweep, the lower band in the logic, the model and
-the macro (wk_band), the DAC bench with its planted fault, and cheaper benches. Runs of it one
-bench at a time with `signoff sim` (figures from the model are estimates with the noise and
-jitter above):
+The project's own rows in the same run: lower-band rates failing to lock (0.20, 0.25, 0.30 Gb/s,
+0.85 x and 0.55 x the upper floor) 0 at tt, ss and ff; frequency DAC steps 1.158 / 1.187 / 1.140 %
+largest and 0.974 / 1.002 / 0.956 % smallest; phase walk over the checked bits 0.045 / 0.020 /
+0.033 UI; composite ring table against direct transients 0.0072 / 0.0165 / 0.0079 %; f at
+(E,L) = (0,0) equal over pstep 0..4; jitter-transfer bandwidth 0.92 and frequency error 419 ppm
+at 1.25 Gb/s and tt (the two rows of the planted faults); the nine logic-bench groups 0 each. The
+sweep's worst frequency error was 471 / 524 / 531 ppm and its slowest lock 251k / 226k / 263k UI.
+The flow routed 6779 cells (1143 flip-flops, 49 antenna diodes) on a 390 µm square die in 11.0
+minutes and 18.9 CPU-minutes.
+
+The four planted faults were caught, each in a patched copy: the fine detector's bins in the
+wrong order (logic_failures 134 checks), its run input tied low (freq_error_tt 1e6 ppm, no
+start locked), wk_iprop's tracking step halved (jtf_bandwidth_tt 0.54) and one frequency DAC
+segment's switch on a net of its own (dac_step_min -1.08 %); the ring core's configuration caught
+its own (the latch inverter with its tracks exchanged).
+
+Figures of the architecture's budgets from the same run: lane code 114 / 113 / 116, taken from
+the model's locked frequency, with residual -0.050 / -0.097 / -0.523 %; data started 0.025 to
+0.031 UI from the edge clocks; alpha 0.992..1.003 / 0.965..0.990 / 1.018..1.037; proportional
+gain against nominal 0.998..0.999; df/dvdd 31 / 30 / 39 %/V and df/dT 1456 / 1264 / 1737 ppm/K
+at the lane code; model lock from power-on to tracking 132k to 252k UI; jitter-transfer peaking
+0.53 to 1.06 dB.
+
+Runs outside that run, one bench at a time (figures from the model are estimates with the noise
+and jitter above):
 
 | Bench, corner | Figures | Source |
 |---|---|---|
-| sweep, tt | 0 of 16 rates failed (4 starts, 65536 PRBS7 bits each), over_range at 1.644 Gb/s, the lower band's five rates locked, 0.4 x each floor held in under-range; worst 457 ppm | model, extracted ring |
-| sweep, ss and ff (before the lower band) | 0 of 16 rates failed, over_range at 1.653 and 1.610 Gb/s, under_range at 0.4 x the floor | model, extracted ring |
-| lane with wk_band in place, tt | 0 errors in 128 bits, eye 323.5 mVppd, latency 10.56 UI, 8.15 pJ/bit, model agreement 1.18 % | transistor lane, extracted ring |
-| lane_low (0.5 Gb/s, lower band), tt | code 93, 0 errors in 128 bits, eye 312.9 mVppd, latency 10.23 UI, 15.8 pJ/bit | transistor lane, extracted ring; no row yet (signoff/pending, lane_low) |
-| dac, tt | steps 0.974 to 1.158 %; with the planted fault dac_segment_open -1.08 to 3.25 % | frequency DAC, schematic |
-| flow/run.sh on the RTL before the lower band | the stock flow's final report: worst slack 0.24 ns, no slew, capacitance or fanout violator, an empty route DRC report (the bench's own slack figures were not read) | OpenROAD, sky130hd |
+| lane_low (0.5 Gb/s, lower band), tt | code 93, 0 errors in 128 bits, eye 312.9 mVppd, latency 10.23 UI, 15.8 pJ/bit | transistor lane, extracted ring; no row (signoff/pending, lane_low) |
+| tb_band (wk_band alone), tt, ss, ff | quadrature error <= 0.0028 UI, CK45/CK225 0.251 to 0.257 UI in the lower band, divider latches still (0 toggles) in the upper band, ordered start within 22.3 ns | schematic (design notes, Lower band) |
+| `make sweep-long`, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected, PRBS7 and PRBS31, 6 starts a rate (doc/sweep.md, doc/sweep.png) | model, extracted ring |
 
-`make sweep-long` (the model part on the sweep benches' block figures): 45 of 45 rates from 0.2 to
-1.3 Gb/s ended as expected at tt, ss and ff (doc/sweep.md, doc/sweep.png).
-`signoff run signoff/wk_ring_core.toml --release` ended SIGNOFF PASS. `signoff run
-signoff/wavkeel.toml --release` was not run in this stop; with rows on signoff/pending it
-cannot pass.
+`signoff run signoff/wk_ring_core.toml --release` ended SIGNOFF PASS. `signoff run signoff/wavkeel.toml --release` was started on a clean clone of 4e894e6 beside that
+run, at the lowest priority; @RELVERDICT@
 
 The drawn ring core alone (signoff/wk_ring_core.toml, extracted, on its clock buffers, the
 corner's code-0 and code-127 currents from an ideal source): DRC clean in the kit's KLayout deck
@@ -109,26 +125,17 @@ and Magic's full rules, LVS matched, 1060.9 um²; the project's own rows:
 | Frequency at the code-127 current | >= 660 MHz | 714.6 | 718.8 | 700.3 |
 | Quadrature error of the buffered phases (the buffers' budget) | <= 0.03 UI | 0.0095 | 0.0081 | 0.0110 |
 
-Figures of the architecture's budgets from the same run: lane code 114 / 113 / 116, taken from
-the model's locked frequency, with residual -0.047 / -0.095 / -0.528 %; data started 0.025 to
-0.032 UI from the edge clocks; phase walk over the checked bits 0.042 / 0.017 / 0.046 UI;
-alpha 0.992..1.003 / 0.965..0.990 / 1.018..1.037; proportional gain against nominal 0.998..0.999;
-f at (E,L) = (0,0) equal over pstep 0..4; composite table against direct transients 0.0066 /
-0.0056 / 0.0062 %; df/dvdd 31 / 30 / 39 %/V and df/dT 1457 / 1262 / 1740 ppm/K at the lane code;
-model lock from power-on to tracking 129k to 279k UI; jitter-transfer peaking 0.55 to 0.82 dB.
-The three planted faults (fine detector bins in the wrong order; wk_iprop's tracking step halved;
-the layout's latch inverter with its tracks exchanged) were all caught. The crossed corners
-(slow and cold, fast and hot at low supply, passives against transistors) ran once outside CI on
-the schematic ring of the revision before the drawn ring core; they are in the design notes and
-signoff/pending, and have not been rerun on the extracted ring.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors)
+ran once outside CI on the schematic ring of the revision before the drawn ring core; they are in
+the design notes and signoff/pending, and have not been rerun on the extracted ring.
 
 Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
-RATE=0.5G` before the drawn ring core: fcode, fine events, lock flags and pstep against UI), and
-from the clean-clone CI run of commit 265693a by `make datasheet`: doc/eye_tt.png, eye_ss.png and
-eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py), doc/bathtub.png (a statistical eye of
-the measured channel and CTLE step with the model's noise and jitter, model/bathtub.py) and
-doc/channel_loss.png (bench/channel_bench.py). The datasheet, doc/datasheet.md, is written from
-the same run.
+RATE=0.5G`: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
+sweep-long`), and from the clean-clone CI run of commit 4e894e6 by `make datasheet`:
+doc/eye_tt.png, eye_ss.png and eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py),
+doc/bathtub.png (a statistical eye of the measured channel and CTLE step with the model's noise
+and jitter, model/bathtub.py) and doc/channel_loss.png (bench/channel_bench.py). The datasheet,
+doc/datasheet.md, is written from the same run.
 
 ## The two commands
 
@@ -151,7 +158,7 @@ Both build the leaf netlists from the schematics (`make netlists`) and the drawn
 | `make ico-layout` | the ring core drawn in Magic, then `signoff run signoff/wk_ring_core.toml`: DRC, LVS, extraction and the block's rows at tt, ss and ff |
 | `make layout`, `make layout-png` | the ring core's GDS alone (build/layout/); its picture, doc/ring_core_layout.png (KLayout) |
 | `make ring`, `make channel` | one bench at one corner |
-| `make datasheet` | doc/datasheet.md and the plots that come from the last sign-off run (build/signoff/, from `make check`); fails when there is none |
+| `make datasheet` | doc/datasheet.md and the plots that come from the last sign-off run (build/signoff/, from `make check`, or SIGNOFF_RUNS=DIR with RUN_LABEL naming that run); fails when there is none |
 | `make sweep-rate CORNER=tt` | the sweep bench at one corner: the model from cold start at 16 rates from 0.5 to 1.25 Gb/s, at 1.15 x the ring's reach, in the lower band at 0.85 and 0.55 x the upper floor and 0.30, 0.25 and 0.20 Gb/s, and at 0.4 x each band's floor |
 | `make sweep-long` | the sweep bench at tt, ss and ff, then every 25 Mb/s from 0.2 to 1.3 Gb/s with PRBS7 and PRBS31 and six starts a rate on their block figures: doc/sweep.md and doc/sweep.png |
 
@@ -166,7 +173,8 @@ Both build the leaf netlists from the schematics (`make netlists`) and the drawn
   models, the sky130_fd_sc_hd standard cells and Magic's device generators); KLayout for the
   layout's picture only.
 - Verilator 5 and Icarus Verilog for the logic and the model, Yosys for a synthesis check, and
-  OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (platform sky130hd) for the logic's flow.
+  OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (platform sky130hd) for the logic's flow,
+  which preloads Debian's libjemalloc2 where it is installed (`.ci/run` installs it).
 - Python 3 with numpy, scipy, matplotlib and pytest (installed by `.ci/run`).
 
 ## Layout of the project

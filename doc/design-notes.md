@@ -967,6 +967,39 @@ jtf_bandwidth_tt) then took 5.3 minutes and 12.7 CPU-minutes, with the ring's tr
 six decks and the DAC sweep four: the blocks' decks in 2.4 minutes of wall time, the model 87 s. The blocks' decks cost about 690 CPU-s a corner as separate
 decks against 450 as one deck each, and run once a corner instead of six times.
 
+### The whole sign-off run with the memo
+
+The clean-clone CI run of c25baaf, the first with the memo, the side-by-side decks and the flow's
+cuts, passed in 50.2 minutes and 250 CPU-minutes (time(1)): the rows 43.9 minutes, the four
+planted faults 6.0 beside each other (dac_segment_open 1.6, iprop_track_step_halved 3.8,
+fine_bins_swapped 5.0, fine_detector_disabled 6.0), the tests and the ring core's configuration
+beside them. The lane at ff was the longest path: its blocks' decks until 8.5 minutes (every
+bench of the run started at once, with more ngspice processes than cores), the first pass until
+10.8 and the second pass 1905 CPU-s after it. The flow started 19 minutes in and took 13.7
+minutes and 22.6 CPU-minutes; each model run cost 16 to 26 CPU-s on the shared decks and build;
+the sweep benches copied every block deck.
+
+| Bench, run of c25baaf | tt | ss | ff |
+|---|---|---|---|
+| lane, CPU-s (its second pass) | 2066 (1388) | 1708 (1218) | 2928 (1905) |
+| ring, CPU-s of its own decks | 261 | 342 | 281 |
+| model, CPU-s a run | 17 to 26 | 16 to 23 | 16 to 25 |
+
+Three cuts followed for the run of the next revision: the ring bench gives way to the lanes only
+for its own direct transients (its shared decks had run at the lanes' lower priority while a lane
+waited on them); the DAC sweep runs in four parts, since at ff every code falls back to gmin
+stepping (106 CPU-s for 32 codes); the upper lane's first pass runs ahead on the code nearest
+rate/2, beside the DAC gains and the model, and again only if the model's code differs. The
+memo's key holds only the subcircuits that a deck reaches, so the planted fault in wk_iprop
+copies the ring's transients and the front end's decks from the run that holds it.
+
+The clean-clone CI run of 4e894e6, with those cuts, passed in 49.2 minutes and 241 CPU-minutes:
+the rows 41.8 minutes, the faults 7.0. Its figures equal those of c25baaf to the last digit
+printed. The lane at ff began its second pass 10.6 minutes in and took 1850 CPU-s in it; the
+flow took 11.0 minutes and 18.9 CPU-minutes. `signoff run --release` on another clean clone ran
+beside it at the lowest priority. CI's 45 minutes are still missed (signoff/pending, ci_time):
+the lane at ff alone is 30 minutes of one core in its second pass.
+
 ## Crossed corners
 
 The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and
