@@ -10,7 +10,7 @@ round and the review of the changed plan. The architecture carries every fix.
 A finding is serious when its case stops the receiver from meeting a limit of the
 specification, and minor when it costs margin or recovery time only. The last column
 names the run that last showed the finding's test and its figure. "Make check" is
-``signoff run signoff/wavkeel.toml`` in the clean-clone CI run of commit @CI_COMMIT@; runs by
+``signoff run signoff/wavkeel.toml`` in the clean-clone CI run of commit 4e894e6; runs by
 hand name their bench, and "not run" marks a test that no recorded run has made. Every such part stands in ``signoff/pending``.
 
 .. list-table::

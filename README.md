@@ -111,8 +111,11 @@ and jitter above):
 | tb_band (wk_band alone), tt, ss, ff | quadrature error <= 0.0028 UI, CK45/CK225 0.251 to 0.257 UI in the lower band, divider latches still (0 toggles) in the upper band, ordered start within 22.3 ns | schematic (design notes, Lower band) |
 | `make sweep-long`, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected, PRBS7 and PRBS31, 6 starts a rate (doc/sweep.md, doc/sweep.png) | model, extracted ring |
 
-`signoff run signoff/wk_ring_core.toml --release` ended SIGNOFF PASS. `signoff run signoff/wavkeel.toml --release` was started on a clean clone of 4e894e6 beside that
-run, at the lowest priority; @RELVERDICT@
+`signoff run signoff/wk_ring_core.toml --release`, run by hand before this revision (the ring core
+has not changed since), ended SIGNOFF PASS. `signoff run signoff/wavkeel.toml --release` was
+started on a clean clone of 4e894e6 beside that CI run, at the lowest priority, and ended
+SIGNOFF FAIL (exit 1): 41 of 42 rows passed and the four planted faults were caught, but
+ring_startup, open on the pending list, fails under the release bars.
 
 The drawn ring core alone (signoff/wk_ring_core.toml, extracted, on its clock buffers, the
 corner's code-0 and code-127 currents from an ideal source): DRC clean in the kit's KLayout deck
