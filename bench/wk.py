@@ -248,7 +248,9 @@ def memo_key(ctx, deck):
     while todo:
         text = todo.pop(0)
         inside = None
-        for line in spice_lines(text.replace(run_dir, "@run")):
+        # A planted fault's copy of the tree lies elsewhere; the files' text is in the key, so
+        # their place is not.
+        for line in spice_lines(text.replace(run_dir, "@run").replace(ROOT, "@root")):
             low = line.lower().split()
             if low[0] == ".subckt":
                 inside = low[1]

@@ -468,3 +468,24 @@ def test_master_of_an_instance_line():
     assert wk.master("xdut a b c wk_band") == "wk_band"
     assert wk.master("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15") == "sky130_fd_pr__nfet_01v8"
     assert wk.master("r1 a b 1k") is None
+
+
+def test_memo_key_same_for_a_copy_of_the_tree(monkeypatch, tmp_path):
+    # the fault's copy includes its own spice/ files, of the same text
+    trees = []
+    for name in ("main", "copy"):
+        root = tmp_path / name
+        (root / "spice").mkdir(parents=True)
+        (root / "spice" / "top.sp").write_text(".subckt top a\nr1 a 0 1k\n.ends\n")
+        trees.append(str(root))
+    keys = []
+    for root, run in zip(trees, (str(tmp_path / "run"), str(tmp_path / "run" / "faults" / "f" / "run"))):
+        monkeypatch.setattr(wk, "ROOT", root)
+        ctx = signoff_context(run, "model", "tt_rate_5e8")
+        keys.append(wk.memo_key(ctx, f"t\n.include {root}/spice/top.sp\nx1 n top\n"
+                                     ".control\nwrdata out.txt v(n)\n.endc\n"))
+    assert keys[0] == keys[1]
+    (tmp_path / "copy" / "spice" / "top.sp").write_text(".subckt top a\nr1 a 0 2k\n.ends\n")
+    ctx = signoff_context(str(tmp_path / "run" / "faults" / "f" / "run"), "model", "tt_rate_5e8")
+    assert wk.memo_key(ctx, f"t\n.include {trees[1]}/spice/top.sp\nx1 n top\n"
+                            ".control\nwrdata out.txt v(n)\n.endc\n") != keys[0]

@@ -1000,6 +1000,12 @@ flow took 11.0 minutes and 18.9 CPU-minutes. `signoff run --release` on another 
 beside it at the lowest priority. CI's 45 minutes are still missed (signoff/pending, ci_time):
 the lane at ff alone is 30 minutes of one core in its second pass.
 
+- **The planted faults' runs reused almost nothing from the memo** in both CI runs (one deck of
+  17 in each model run). Cause: a fault's copy of the tree lies in a folder of its own, and the
+  key held the decks' include paths into it. Fix (after those runs): the key leaves the tree's
+  place out, since the included files' text is in it. Checked by a unit test and by the keys of
+  the CI run's own decks under another tree path, not yet in a whole run.
+
 ## Crossed corners
 
 The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and
