@@ -45,7 +45,7 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
 commit 4e894e6 (this revision's code and configurations, but for two labels of the datasheet
-generator): exit 0 in 49.2 minutes on this machine's 8 cores and 241 CPU-minutes by time(1),
+generator and the memo key's tree path, changed after it; design notes): exit 0 in 49.2 minutes on this machine's 8 cores and 241 CPU-minutes by time(1),
 with the tests and both configurations run side by side (over CI's 45 minutes and the 150
 CPU-minutes asked of a run; listed in signoff/pending). `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: every row met but
 ring_startup, which stands in signoff/pending, and the four planted faults caught.
