@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/layout/wk_ring_core.gds
 
-.PHONY: all netlists layout layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long datasheet clean
+.PHONY: all netlists layout model-build layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long datasheet clean
 
 all: lane
 
@@ -28,6 +28,13 @@ build/netlists/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlists -N $*.spice $< > build/netlists/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlists/$*.log)"; rm -f $@; exit 1; }
 	@! grep -nE '(^| )net[0-9]+( |$$)' $@ || { echo "$@: unnamed nets (a label off its pin)"; rm -f $@; exit 1; }
+
+# The real-number model with the logic inside, one Verilator build for every bench that runs it.
+MODEL_BIN := build/model/wk_model
+model-build: $(MODEL_BIN)
+
+$(MODEL_BIN): model/wk_model.sv model/main.cpp $(wildcard rtl/*.sv)
+	python3 model/run.py --build build/model
 
 # The ring core drawn in Magic from the kit's device generators; every bench simulates its extraction.
 layout: $(RING_GDS)
@@ -47,14 +54,14 @@ layout-png: layout
 	klayout -zz -rd gds=$(RING_GDS) -rd png=doc/ring_core_layout.png -r layout/png.py
 
 # The transistor lane at one corner (signoff's lane bench, run alone).
-lane: netlists layout
+lane: netlists layout model-build
 	signoff sim signoff/wavkeel.toml lane --corner $(CORNER)
 
 ring: netlists layout
 	signoff sim signoff/wavkeel.toml ring --corner $(CORNER)
 
 # The transistor lane at 0.5 Gb/s in the lower band, its code from the model with the band forced.
-lane-low: netlists layout
+lane-low: netlists layout model-build
 	signoff sim signoff/wavkeel.toml lane_low --corner $(CORNER)
 
 channel:
@@ -62,23 +69,31 @@ channel:
 
 # The measurement code's own tests, then every row of the specification and the project's own,
 # on each configuration in signoff/.
-test:
+test: model-build
 	python3 -m pytest -q tests
 
-# The tests and the two configurations run side by side; the tests' and the ring core's reports
+# The tests and the two configurations: side by side on four cores or more, one after the other
+# on fewer, so that a small machine is not oversubscribed; the tests' and the ring core's reports
 # follow the lane's.
-check: netlists layout
-	@python3 -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
-	signoff run signoff/wk_ring_core.toml > build/wk_ring_core.signoff.log 2>&1 & core=$$!; \
-	signoff run signoff/wavkeel.toml; lane=$$?; \
-	wait $$tests; unit=$$?; \
-	wait $$core; ring=$$?; \
+CORES := $(shell python3 -c "import os; print(len(os.sched_getaffinity(0)))")
+check: netlists layout model-build
+	@if [ $(CORES) -ge 4 ]; then \
+	  python3 -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
+	  signoff run signoff/wk_ring_core.toml > build/wk_ring_core.signoff.log 2>&1 & core=$$!; \
+	  signoff run signoff/wavkeel.toml; lane=$$?; \
+	  wait $$tests; unit=$$?; \
+	  wait $$core; ring=$$?; \
+	else \
+	  python3 -m pytest -q tests > build/tests.log 2>&1; unit=$$?; \
+	  signoff run signoff/wk_ring_core.toml > build/wk_ring_core.signoff.log 2>&1; ring=$$?; \
+	  signoff run signoff/wavkeel.toml; lane=$$?; \
+	fi; \
 	echo "== python3 -m pytest -q tests"; cat build/tests.log; \
 	echo "== signoff run signoff/wk_ring_core.toml"; cat build/wk_ring_core.signoff.log; \
 	exit $$(( lane != 0 || ring != 0 || unit != 0 ))
 
 # The RTL bench: unit benches (Verilator), the reset test (Icarus), the model's closed-loop cases.
-logic:
+logic: model-build
 	python3 bench/logic.py
 
 # The logic through OpenROAD-flow-scripts (sky130hd) under build/flow, then its slack and violations.
@@ -89,12 +104,12 @@ flow:
 # training trace from the same parameters.
 MODEL_DIR := build/model_$(CORNER)
 RATE_HZ = $(shell python3 -c "import sys; r = sys.argv[1].upper(); print(float(r[:-1]) * 1e9 if r.endswith('G') else float(r))" $(RATE))
-model: netlists layout
+model: netlists layout model-build
 	signoff sim signoff/wavkeel.toml model --corner $(CORNER) --at rate=$(RATE_HZ) --out $(MODEL_DIR)
 	python3 model/run.py --params $$(ls $(MODEL_DIR)/spec/model/*/params.json) --rate $(RATE_HZ) --mode model --trace doc/training_trace.png
 
 # The model's rate sweep at one corner (signoff's sweep bench, run alone).
-sweep-rate: netlists layout
+sweep-rate: netlists layout model-build
 	signoff sim signoff/wavkeel.toml sweep --corner $(CORNER)
 
 # The longer sweep, every 25 Mb/s from 0.2 to 1.3 Gb/s with PRBS7 and PRBS31 and six starts a
@@ -103,7 +118,7 @@ sweep-rate: netlists layout
 LONG_CORNERS ?= tt ss ff
 LONG_DIR := build/sweep_long
 SWEEP_RUNS := build/signoff/wavkeel.sim.sweep/spec/sweep
-sweep-long: netlists layout
+sweep-long: netlists layout model-build
 	@mkdir -p $(LONG_DIR)
 	for c in $(LONG_CORNERS); do \
 	  signoff sim signoff/wavkeel.toml sweep --corner $$c; \

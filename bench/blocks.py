@@ -131,48 +131,73 @@ def sampler_offset(ctx):
     return fig["offset_mv"] * 1e-3
 
 
-def measure(ctx, log, on_table=None):
-    """All parameters; returns (params, (i1, fc, curve)) with the ring table for the lane."""
+def measure(ctx, log, on_table=None, rate=None, target=None):
+    """Parameters of the model; returns (params, (i1, fc, curve)) with the ring table for the lane.
+    With a rate, the table is measured near target (rate/2 by default) and the gains at that code
+    alone; without, over every code with the gains at the three rate codes (the sweep)."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         log("# blocks: step response at the sampler inputs and sampler offset, beside the ring")
         step = pool.submit(step_response, ctx)
         offset = pool.submit(sampler_offset, ctx)
-        log("# blocks: ring table (composite)")
-        i1, fc, curve = ring.table(ctx, log)
-        if on_table:
-            on_table(fc)
-        c125 = ring.nearest_code(fc, RATE / 2)
-        log("# blocks: DAC gains and drift, DAC filter step")
-        tau = pool.submit(dac_tau, ctx, c125, float(curve.vring(i1[c125])))
-        g = ring.gains(ctx, fc, i1, curve, drift_code=c125)
-        df_dvdd, df_dtemp = ring.drift(ctx, fc[c125], g["drift_points"])
+        if rate is None:
+            log("# blocks: ring table (composite)")
+            i1, fc, curve = ring.table(ctx, log)
+            rates, own, measured = ring.RATES, RATE, list(range(128))
+            if on_table:
+                on_table(fc)
+            log("# blocks: DAC gains at the three rate codes")
+            g = ring.gains(ctx, fc, i1, curve)
+        else:
+            own = rate
+            target = target or rate / 2
+            log(f"# blocks: ring table near {target / 1e6:.1f} MHz and the gains at its code")
+            i1, fc, curve, g, measured = ring.local_table(ctx, log, target, rate)
+            rates = (rate,)
+            if on_table:
+                on_table(fc)
+        code = g["codes"][own]
+        log("# blocks: DAC filter step")
+        tau = dac_tau(ctx, code, float(curve.vring(i1[code])))
         v0, vs = step.result()
-        offset, tau = offset.result(), tau.result()
+        offset = offset.result()
     assumed = {
         "sampler.noise_v_rms": "not simulated: ngspice's devices are silent in transient; the budget's 2 mV rms",
         "clocks": "the nominal quarter UI: wk_pi's own bias takes more than 60 ns to settle after the "
                   "kick (0.39 -> 0.72 -> 0.25 UI at tt), longer than these transients",
         "cfd.fire_ratio": "from the detector's block bench (bench/tb_cfd.sp), not rerun here",
+        "ring.df_dvdd": "not measured here: no case of this bench moves the supply (the ring bench "
+                        "measures the slope)",
+        "ring.df_dtemp": "not measured here: no case of this bench moves the temperature (the ring bench "
+                         "measures the slope)",
     }
+    if rate is not None:
+        assumed["ring.f_code_hz"] = (f"measured at codes {sorted(set(measured) - set(ring.COARSE_CODES))[0]}.."
+                                     f"{sorted(set(measured) - set(ring.COARSE_CODES))[-1]} and every sixteenth "
+                                     "code; the codes between by straight lines in current, the ring's "
+                                     "f(I) a spline through three currents near the target, a power law "
+                                     "beyond them")
     params = {
         "corner": ctx.corner, "vdd": ctx.vdd, "temp": ctx.temp,
         "ring": {
             "f_code_hz": [float(x) for x in fc],
             "alpha": [float(x) for x in curve.alpha(i1)],
-            "kp": [float(x) for x in g["kp"][RATE]],
-            "kp_codes": {f"{r / 1e9:g}e9": [float(x) for x in g["kp"][r]] for r in ring.RATES},
+            "kp": [float(x) for x in g["kp"][own]],
+            "kp_codes": {f"{r / 1e9:g}e9": [float(x) for x in g["kp"][r]] for r in rates},
             "ki_lsb": float(g["ki_lsb"]),
+            "ki_code": int(g["ki_code"]),
+            "kp_at": {f"{r / 1e9:g}e9": int(g["codes"][r]) for r in rates},
             "k_fi": float(g["k_fi"]),
             "tau_dac_s": tau,
-            "df_dvdd": float(df_dvdd),
-            "df_dtemp": float(df_dtemp),
+            "df_dvdd": 0.0,
+            "df_dtemp": 0.0,
+            "measured_codes": [int(c) for c in measured],
         },
         "step": {"dt_s": STEP_DT, "v0": v0, "v": [round(float(x), 6) for x in vs]},
         "sampler": {"offset_v": [offset] * 6, "noise_v_rms": SAMPLER_NOISE_V},
         "clocks": {"x45_ui": 0.25, "x225_ui": 0.25},
         "cfd": {"fire_ratio": CFD_FIRE.get(ctx.corner, min(CFD_FIRE.values()))},
         "assumed": assumed,
-        "codes": {"rate_1.25e9": c125},
+        "codes": {f"rate_{own / 1e9:g}e9": code},
     }
     return params, (i1, fc, curve)
 
@@ -186,15 +211,16 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", help="params JSON (default: the run folder's params.json)")
+    ap.add_argument("--rate", type=float, help="measure the table near rate/2 only, as the model bench does")
     a = ap.parse_args()
     log = lambda s: print(s, file=sys.stderr, flush=True)
     try:
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", "blocks", a.corner))
-        params, _ = measure(ctx, log)
+        params, _ = measure(ctx, log, rate=a.rate)
         out = a.out or os.path.join(ctx.dir, "params.json")
         write(params, out)
         r = params["ring"]
-        print(f"f_lane_code_mhz = {r['f_code_hz'][params['codes']['rate_1.25e9']] / 1e6:.4f}")
+        print(f"f_code_mhz = {r['f_code_hz'][list(params['codes'].values())[0]] / 1e6:.4f}")
         print(f"k_fi = {r['k_fi']:.3f}")
         print(f"tau_dac_ns = {r['tau_dac_s'] * 1e9:.2f}")
         print(f"offset_mv = {params['sampler']['offset_v'][0] * 1e3:.3f}")

@@ -39,7 +39,7 @@ def lowpass_basis(f, corners):
 def fit_positive(f, target, corners):
     """Relative least-squares fit with branch values >= 0."""
     keep = np.ones(len(corners), bool)
-    while True:
+    while keep.any():
         a = lowpass_basis(f, corners[keep]) / target[:, None]
         v, *_ = np.linalg.lstsq(a, np.ones_like(target), rcond=None)
         if (v > 0).all():
@@ -48,6 +48,7 @@ def fit_positive(f, target, corners):
             return out
         idx = np.flatnonzero(keep)
         keep[idx[np.argmin(v)]] = False
+    raise ValueError("no branch fits the target with a positive value")
 
 
 def skin_z(f, rk, fk):
@@ -68,6 +69,8 @@ def diel_y(f, gk, fk):
 
 class Channel:
     def __init__(self, rs_scale, tand_scale):
+        if not (rs_scale >= 0 and tand_scale >= 0):
+            raise ValueError("skin and dielectric scales must not be negative")
         fr = np.array([F_REF])
         self.c_odd = TD_LADDER / Z_ODD                      # odd-mode C of the ladder
         f = np.geomspace(*FIT_BAND, 200)

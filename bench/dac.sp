@@ -52,8 +52,10 @@ while code < 128
   let code = code + 1
 end
 
-* a code whose current did not flow leaves its entry at 0 and fails the minimum step
-let steps = 100 * (ifc[1,127] / ifc[0,126] - 1)
+* A code without current gives a -100 % step, and the step after it is taken over 1 pA so
+* that the division still prints a failing figure.
+let below = ifc[0,126] + 1e-12*(ifc[0,126] eq 0)
+let steps = 100 * (ifc[1,127] / below - 1)
 let max_step_pct = vecmax(steps)
 let min_step_pct = vecmin(steps)
 let if0_ua = 1e6 * ifc[0]

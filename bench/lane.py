@@ -388,7 +388,11 @@ def main():
                 guess.append(ahead.submit(first_pass, ctx, ring.nearest_code(fc, RATE / 2), log))
 
         with ahead:
-            params, (_, fc, _) = blocks.measure(ctx, log, on_table=run_ahead)
+            # each bench measures the table near its own code: rate/2, or the rate itself for the
+            # lower band's ring
+            rate = float(a.rate) if (a.model or lower) else RATE
+            params, (_, fc, _) = blocks.measure(ctx, log, on_table=run_ahead, rate=rate,
+                                                target=rate if lower else rate / 2)
             params_path = os.path.join(ctx.dir, "params.json")
             blocks.write(params, params_path)
             if a.lane and not lower:
@@ -400,6 +404,9 @@ def main():
                     log(f"# the first pass run ahead failed ({e}); it runs again on the lane's code")
                     first = None
         if a.model:
+            if fc[0] > float(a.rate) / 2:
+                raise wk.BenchError(f"the ring's floor {fc[0] / 1e6:.1f} MHz lies above rate/2: the table was "
+                                    "measured for the upper band only")
             log(f"# stage: model at {a.rate}")
             for k, v in model_figures(ctx, params_path, a.rate, "model", log).items():
                 print(f"{k} = {v:g}")

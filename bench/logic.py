@@ -18,7 +18,7 @@ RTL = os.path.join(ROOT, "rtl")
 TB = os.path.join(RTL, "tb")
 BUILD = os.path.join(ROOT, "build", "logic")
 DEFAULT_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.json")
-JOBS = 2
+JOBS = max(1, len(os.sched_getaffinity(0)))
 RUN_MINUTES = 20
 
 # unit benches: name, top, prefix, sources, C++ main

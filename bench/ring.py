@@ -287,23 +287,32 @@ def check_deck(ctx, codes, f_guess):
 
 
 class Curve:
-    """f(I) and vring(I) of the ring, as splines in log I."""
+    """f(I) and vring(I) of the ring, as splines in log I, continued straight (a power law)
+    beyond the measured currents."""
 
     def __init__(self, i, f, v):
         order = np.argsort(i)
         self.i, self.f, self.v = i[order], f[order], v[order]
         li = np.log(self.i)
+        self.span = (li[0], li[-1])
         self.lf = CubicSpline(li, np.log(self.f))
         self.vr = CubicSpline(li, self.v)
 
+    def _eval(self, spline, i, order=0):
+        li = np.log(i)
+        inside = np.clip(li, *self.span)
+        if order:
+            return spline(inside, 1)
+        return spline(inside) + spline(inside, 1) * (li - inside)
+
     def freq(self, i):
-        return np.exp(self.lf(np.log(i)))
+        return np.exp(self._eval(self.lf, i))
 
     def vring(self, i):
-        return self.vr(np.log(i))
+        return self._eval(self.vr, i)
 
     def alpha(self, i):
-        return self.lf(np.log(i), 1)
+        return self._eval(self.lf, i, 1)
 
 
 def table(ctx, log=print, npts=OSC_CURRENTS[2]):
@@ -323,25 +332,84 @@ def table(ctx, log=print, npts=OSC_CURRENTS[2]):
     return i1, fc, curve
 
 
+# The model and the lane at one rate need the table near their own code only: the ring at three
+# currents within -15 .. +18 % of the target's (its f per current moves less than that over the
+# corners), the DAC at every sixteenth code and at 8 codes either side of the target, the codes
+# between in current by straight lines. The coarse search only asks of the far codes that they
+# lie on the right side of the target.
+HZ_NOMINAL = 0.387e12
+LOCAL_SPAN = (0.85, 1.0, 1.18)
+LOCAL_CODES = 8
+COARSE_CODES = tuple(range(0, 128, 16)) + (127,)
+
+
+def local_table(ctx, log, f_target, rate):
+    """Table near f_target and the gains at its code: (i1, fc, curve, gains, measured codes)."""
+    hz_per_amp = HZ_NOMINAL
+    for attempt in range(2):
+        i_est = f_target / hz_per_amp
+        currents = i_est * np.array(LOCAL_SPAN)
+        f, v = osc_deck(ctx, currents)
+        if f[0] < f_target < f[-1]:
+            break
+        # a ring far from the nominal f per current: once more about its own
+        hz_per_amp = f[1] / currents[1]
+    else:
+        raise wk.BenchError(f"the ring's {f[0] / 1e6:.1f}..{f[-1] / 1e6:.1f} MHz at {currents[0] * 1e3:.3f}.."
+                            f"{currents[-1] * 1e3:.3f} mA do not bracket {f_target / 1e6:.1f} MHz")
+    curve = Curve(currents, f, v)
+    vr = float(curve.vring(i_est))
+    coarse = list(COARSE_CODES)
+    ic = dac_deck(ctx, [(c, 64, 0, 0, 0, vr) for c in coarse])
+    if np.any(ic <= 0) or np.any(np.diff(ic) <= 0):
+        raise wk.BenchError("the DAC's currents at every sixteenth code are not positive and rising")
+    i1 = np.interp(np.arange(128), coarse, ic)
+    code = nearest_code(curve.freq(i1), f_target)
+    dense = list(range(max(0, code - LOCAL_CODES), min(127, code + LOCAL_CODES) + 1))
+    for attempt in range(2):
+        extra = [(c, 64, 0, 0, 0, float(curve.vring(i1[c]))) for c in dense]
+        g = gains(ctx, curve.freq(i1), i1, curve, rates=(rate,), extra=extra, ki_rate=rate,
+                  targets={rate: f_target})
+        i1[dense] = g["extra"]
+        fc = curve.freq(i1)
+        if nearest_code(fc, f_target) == g["codes"][rate]:
+            break
+        # the gains were taken one code off the target: again at the measured code
+        dense = [c for c in range(max(0, nearest_code(fc, f_target) - LOCAL_CODES),
+                                  min(127, nearest_code(fc, f_target) + LOCAL_CODES) + 1)]
+    else:
+        raise wk.BenchError("the target code moved again after the dense DAC points")
+    if np.any(np.diff(fc) <= 0):
+        raise wk.BenchError("the local ring table is not rising")
+    if not fc[0] / 1.006 < f_target < fc[-1] * 1.006:
+        raise wk.BenchError(f"{f_target / 1e6:.1f} MHz lies outside the DAC's reach "
+                            f"{fc[0] / 1e6:.1f}..{fc[-1] / 1e6:.1f} MHz")
+    log(f"# local table: {f_target / 1e6:.1f} MHz at code {g['codes'][rate]}, DAC measured at "
+        f"codes {dense[0]}..{dense[-1]} and every sixteenth code")
+    return i1, fc, curve, g, sorted(set(coarse) | set(dense))
+
+
 def nearest_code(fc, target):
     return int(np.argmin(np.abs(fc / target - 1)))
 
 
-def gains(ctx, fc, i1, curve, drift_code=None):
-    """Gains at the rate codes as fractions of f, with drift_code also at vdd and temp offsets."""
+def gains(ctx, fc, i1, curve, drift_code=None, rates=RATES, extra=(), ki_rate=1.25e9, targets=None):
+    """Gains at the rate codes as fractions of f, with drift_code also at vdd and temp offsets.
+    extra points share the deck; their currents are returned under "extra"."""
     pts, meta = [], []
-    for r in RATES:
-        c = nearest_code(fc, r / 2)
+    for r in rates:
+        c = nearest_code(fc, (targets or {}).get(r, r / 2))
         vr = float(curve.vring(i1[c]))
         for k in range(5):
             for ea, la in ((1, 0), (0, 0), (0, 1)):
                 pts.append((c, 64, k, ea, la, vr))
                 meta.append(("p", r, c, k, ea, la))
-        for ic in (63, 65):
-            pts.append((c, ic, 0, 0, 0, vr))
-            meta.append(("i", r, c, ic, 0, 0))
-        pts.append((min(c + 1, 127), 64, 0, 0, 0, vr))
-        meta.append(("f", r, c, 0, 0, 0))
+        if r == ki_rate:
+            for ic in (63, 65):
+                pts.append((c, ic, 0, 0, 0, vr))
+                meta.append(("i", r, c, ic, 0, 0))
+            pts.append((min(c + 1, 127), 64, 0, 0, 0, vr))
+            meta.append(("f", r, c, 0, 0, 0))
     envs = []
     if drift_code is not None:
         vr = float(curve.vring(i1[drift_code]))
@@ -350,10 +418,13 @@ def gains(ctx, fc, i1, curve, drift_code=None):
         for v, temp in envs:
             pts.append((drift_code, 64, 0, 0, 0, vr, v, temp))
             meta.append(("d", None, drift_code, v, temp, 0))
+    for p in extra:
+        pts.append(p)
+        meta.append(("x", None, p[0], 0, 0, 0))
     ig = dac_deck(ctx, pts)
     fg = curve.freq(ig)
     out = {"kp": {}, "kp_ratio": [], "f00_spread_pct": [], "codes": {}}
-    for r in RATES:
+    for r in rates:
         idx = {m[3:]: j for j, m in enumerate(meta) if m[1] == r and m[0] == "p"}
         c = [m[2] for m in meta if m[1] == r][0]
         out["codes"][r] = c
@@ -366,16 +437,18 @@ def gains(ctx, fc, i1, curve, drift_code=None):
             kp.append(meas)
             out["kp_ratio"].append(meas / (a_ * (2.0 ** -k / 80) / (1 + 1 / 32 + 1 / 80)))
         out["kp"][r] = kp
-        if r == 1.25e9:
+        if r == ki_rate:
             j63 = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "i" and m[3] == 63][0]
             j65 = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "i" and m[3] == 65][0]
             jf = [j for j, m in enumerate(meta) if m[1] == r and m[0] == "f"][0]
             j0 = idx[(0, 0, 0)]
             out["k_fi"] = (fg[jf] - fg[j0]) / ((fg[j65] - fg[j63]) / 2)
             out["ki_lsb"] = (fg[j65] - fg[j63]) / 2 / fg[j0]
+            out["ki_code"] = c
     if envs:
         jd = [j for j, m in enumerate(meta) if m[0] == "d"]
         out["drift_points"] = [(ig[j], v, temp) for j, (v, temp) in zip(jd, envs)]
+    out["extra"] = np.array([ig[j] for j, m in enumerate(meta) if m[0] == "x"])
     return out
 
 

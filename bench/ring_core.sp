@@ -7,7 +7,8 @@
 * begin within 200 ns of the ramp's end.
 * start_ok = 1 only if every case passes; f_code0_mhz, f_code127_mhz and quad_err_ui (the
 * largest departure of a phase step from a quarter period, in UI of the half-rate clock, over
-* every case's last period) are taken at steady current.
+* every case's last period) are taken at steady current. A case whose last period is out of
+* order, or that has fewer than 10 ck0 rises, counts as 1 UI.
 
 .param i_code0=0.49m i_code127=1.85m sel=0 tramp=20n ic0=0 ic90=0 ic180=0 ic270=0
 .include $ROOT/build/netlists/wk_ckbuf.spice
@@ -62,21 +63,27 @@ while j < ncase
   let tstop = 20n + 200n + 80n
   tran 2p $&tstop 0 10p uic
   let vh = v(vdd)[length(v(vdd))-1]/2
-  * rising edges of ck0 from the ramp's end; a crossing is searched only where max shows it
+  * rising edges of ck0 from the ramp's end
+  * A crossing is searched only where min/max show it, because a failed measure voids the run.
   let nr = 0
   let rises = vector(120)*0
   let t0 = 20n
   let going = 1
   while going > 0 & nr < 120
     let tn = -1
+    let vx0 = 0
     let lo = 0
     let hi = 0
-    let tf = -1
-    meas tran lo min v(ck0) from=t0 to=tstop
-    if lo < vh
-      meas tran tf when v(ck0)=vh fall=1 td=t0
+    meas tran vx0 find v(ck0) at=t0
+    let tf = t0
+    if vx0 >= vh
+      let tf = -1
+      meas tran lo min v(ck0) from=t0 to=tstop
+      if lo < vh
+        meas tran tf when v(ck0)=vh fall=1 td=t0
+      end
     end
-    if tf > t0 & tf < tstop - 10p
+    if tf >= t0 & tf < tstop - 10p
       meas tran hi max v(ck0) from=tf to=tstop
       if hi > vh
         meas tran tn when v(ck0)=vh rise=1 td=tf
@@ -92,7 +99,7 @@ while j < ncase
   end
   let good = 0
   let tst = -1
-  let qcase = 0
+  let qcase = 1
   if nr > 9
     let tlast = rises[nr-1] - rises[nr-2]
     let n = nr - 2
@@ -101,33 +108,56 @@ while j < ncase
       let ta = rises[n]
       let tb = rises[n+1]
       let tp = tb - ta
-      let r1 = -1
-      let r2 = -1
-      let r3 = -1
-      meas tran r1 when v(ck90)=vh rise=1 td=ta
-      if r1 > ta
-        meas tran r2 when v(ck180)=vh rise=1 td=r1
+      * the next rise of ck90 after ta, of ck180 after that, of ck270 after that
+      let rq = vector(3)*0 - 1
+      let tq = ta
+      let m = 0
+      foreach sig ck90 ck180 ck270
+        let tn = -1
+        if tq > 0
+          let vx0 = 0
+          let lo = 0
+          let hi = 0
+          meas tran vx0 find v($sig) at=tq
+          let tf = tq
+          if vx0 >= vh
+            let tf = -1
+            meas tran lo min v($sig) from=tq to=tstop
+            if lo < vh
+              meas tran tf when v($sig)=vh fall=1 td=tq
+            end
+          end
+          if tf >= tq & tf < tstop - 10p
+            meas tran hi max v($sig) from=tf to=tstop
+            if hi > vh
+              meas tran tn when v($sig)=vh rise=1 td=tf
+            end
+          end
+        end
+        let rq[m] = tn
+        let tq = tn
+        let m = m + 1
       end
-      if r2 > r1 & r1 > ta
-        meas tran r3 when v(ck270)=vh rise=1 td=r2
-      end
+      let r1 = rq[0]
+      let r2 = rq[1]
+      let r3 = rq[2]
       let okp = 0
-      if abs(tp - tlast) < 0.05*tlast & r1 > ta & r2 > r1 & r3 > r2 & r3 < tb
+      if r1 > ta & r2 > r1 & r3 > r2 & r3 < tb
         let e1 = abs(r1 - ta - tp/4)
         let e2 = abs(r2 - r1 - tp/4)
         let e3 = abs(r3 - r2 - tp/4)
         let e4 = abs(tb - r3 - tp/4)
         let emax = max(max(e1, e2), max(e3, e4))
-        if emax < 0.05*tp
+        if n = nr - 2
+          let qcase = 2*emax/tp
+          let d1 = 360*(r1 - ta)/tp
+          let d2 = 360*(r2 - r1)/tp
+          let d3 = 360*(r3 - r2)/tp
+          let d4 = 360*(tb - r3)/tp
+          echo "case$&jj steps, degrees: ck0-ck90 $&d1, ck90-ck180 $&d2, ck180-ck270 $&d3, ck270-ck0 $&d4"
+        end
+        if abs(tp - tlast) < 0.05*tlast & emax < 0.05*tp
           let okp = 1
-          if n = nr - 2
-            let qcase = 2*emax/tp
-            let d1 = 360*(r1 - ta)/tp
-            let d2 = 360*(r2 - r1)/tp
-            let d3 = 360*(r3 - r2)/tp
-            let d4 = 360*(tb - r3)/tp
-            echo "case$&jj steps, degrees: ck0-ck90 $&d1, ck90-ck180 $&d2, ck180-ck270 $&d3, ck270-ck0 $&d4"
-          end
         end
       end
       if okp > 0
@@ -155,9 +185,9 @@ while j < ncase
     if cc[j] = 0 & j = 0
       let f0 = fl
     end
-    if qcase > qmax
-      let qmax = qcase
-    end
+  end
+  if qcase > qmax
+    let qmax = qcase
   end
   let j = j + 1
 end

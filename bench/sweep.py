@@ -25,7 +25,7 @@ import blocks  # noqa: E402
 
 FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "lower_failed_rates", "worst_freq_err_ppm",
            "worst_lock_ui", "prbs_bits", "unexpected_cases", "runs")
-JOBS = 2
+JOBS = max(1, len(os.sched_getaffinity(0)))
 
 
 def read_figures(text):

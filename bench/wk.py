@@ -3,12 +3,9 @@
 Usage: python3 bench/wk.py --header CORNER DIR
 """
 import concurrent.futures
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import threading
@@ -180,111 +177,6 @@ def wait_child(proc):
     return proc.returncode, usage.ru_utime + usage.ru_stime
 
 
-# Several benches of one sign-off run simulate the same block decks at a corner (the ring's
-# table, the DAC sweeps, the front end's step): the lane, the ring bench, three model runs and
-# the sweep. The first run of a deck keeps its log and outputs in the run's memo folder, and the
-# others copy them. The key is the deck with every project file it includes, so a changed cell
-# or corner is simulated again. By-hand runs keep no memo.
-MEMO = "memo"
-OUTPUT = re.compile(r"^\s*wrdata\s+(\S+)", re.M | re.I)
-INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.M | re.I)
-PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.I)
-
-
-def memo_dir(ctx):
-    """The sign-off run's memo folder: beside spec/ in RUN/spec/BENCH/CORNER."""
-    if not getattr(ctx, "signoff", False):
-        return None
-    parts = os.path.abspath(ctx.dir).split(os.sep)
-    if len(parts) < 4 or parts[-3] != "spec":
-        return None
-    return os.sep.join(parts[:-3] + [MEMO])
-
-
-def enclosing_memos(memo):
-    """Memo folders of the runs that hold this one (a planted fault's run lies in
-    RUN/faults/NAME/run of the sign-off run that made it); read only."""
-    out, folder = [], os.path.dirname(os.path.dirname(memo))
-    while folder != os.path.dirname(folder):
-        if os.path.isdir(os.path.join(folder, MEMO)) and os.path.isdir(os.path.join(folder, "spec")):
-            out.append(os.path.join(folder, MEMO))
-        folder = os.path.dirname(folder)
-    return out
-
-
-def spice_lines(text):
-    """Lines with continuations joined and comments dropped."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            out.append(line)
-    return out
-
-
-def master(line):
-    """The subcircuit an X instance line names (the last word before the first parameter)."""
-    words = line.split()
-    if not words or words[0][0] not in "xX":
-        return None
-    names = []
-    for w in words[1:]:
-        if "=" in w:
-            break
-        names.append(w)
-    return names[-1].lower() if names else None
-
-
-def memo_key(ctx, deck):
-    """sha256 of the deck, the top level of each project file it includes and every subcircuit
-    its instances reach, or None if its outputs are not plain wrdata files. A cell the deck does
-    not reach (a planted fault's patched cell in a ring deck) leaves the key as it is."""
-    outputs = OUTPUT.findall(deck)
-    if any("$" in o or "/" in o for o in outputs) or re.search(r"(?im)^\s*(write|shell|print .*>)\b", deck):
-        return None
-    run_dir = os.path.abspath(ctx.dir)
-    top, subckts, seen, todo = [], {}, set(), [deck]
-    while todo:
-        text = todo.pop(0)
-        inside = None
-        # A planted fault's copy of the tree lies elsewhere; the files' text is in the key, so
-        # their place is not.
-        for line in spice_lines(text.replace(run_dir, "@run").replace(ROOT, "@root")):
-            low = line.lower().split()
-            if low[0] == ".subckt":
-                inside = low[1]
-                subckts.setdefault(inside, []).append([line])
-            elif low[0] == ".ends":
-                subckts[inside][-1].append(line)
-                inside = None
-            elif inside:
-                subckts[inside][-1].append(line)
-            else:
-                top.append(line)
-        for path in INCLUDE.findall(text):
-            if path in seen:
-                continue
-            seen.add(path)
-            if path.startswith(run_dir) or path.startswith(ROOT):
-                with open(path) as f:
-                    todo.append(f.read())
-    reached, stack = set(), [m for m in map(master, top) if m]
-    while stack:
-        name = stack.pop()
-        if name in reached or name not in subckts:
-            continue
-        reached.add(name)
-        stack += [m for body in subckts[name] for m in map(master, body) if m]
-    parts = top + [l for name in sorted(reached) for body in subckts[name] for l in body]
-    # A header's parameter that nothing reads (the model's rate) does not split the key.
-    body = "\n".join(parts)
-    kept = [l for l in parts
-            if not (PARAM.match(l) and len(re.findall(r"\b%s\b" % PARAM.match(l).group(1), body)) == 1)]
-    key = hashlib.sha256("\n".join([" ".join(NGSPICE)] + kept).encode()).hexdigest()[:24]
-    return key, outputs
-
-
 def run(ctx, name, deck, progress=None):
     """Run `deck` as NAME.sp and return the log. A missing 'bench-done' marker is a failure.
     progress is (label, tstop) for reports on stderr."""
@@ -293,36 +185,7 @@ def run(ctx, name, deck, progress=None):
         f.write(deck)
     log = os.path.join(ctx.dir, name + ".log")
     err = os.path.join(ctx.dir, name + ".err")
-    # the lane's passes (with progress) are its own and leave large tables
-    memo = memo_dir(ctx) if progress is None else None
-    keyed = memo_key(ctx, deck) if memo else None
-    if memo and keyed:
-        os.makedirs(memo, exist_ok=True)
-        key, outputs = keyed
-        with open(os.path.join(memo, key + ".lock"), "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            kept = os.path.join(memo, key)
-            found = [os.path.join(m, key) for m in [memo] + enclosing_memos(memo)
-                     if os.path.exists(os.path.join(m, key, "source"))]
-            if found:
-                start = time.monotonic()
-                for src, dst in [("log", log), ("err", err)] + [(o, os.path.join(ctx.dir, o)) for o in outputs]:
-                    shutil.copyfile(os.path.join(found[0], src), dst)
-                source = open(os.path.join(found[0], "source")).read().strip()
-                if found[0] != kept:
-                    source = os.path.join(os.path.relpath(os.path.dirname(os.path.dirname(found[0])),
-                                                          os.path.dirname(memo)), source)
-                record(ctx, name, 0.0, time.monotonic() - start, "copied from " + source)
-            else:
-                _simulate(ctx, name, path, log, err, progress)
-                os.makedirs(kept + ".part", exist_ok=True)
-                for src, dst in [(log, "log"), (err, "err")] + [(os.path.join(ctx.dir, o), o) for o in outputs]:
-                    shutil.copyfile(src, os.path.join(kept + ".part", dst))
-                with open(os.path.join(kept + ".part", "source"), "w") as f:
-                    f.write(os.path.relpath(path, os.path.dirname(memo)) + "\n")
-                os.rename(kept + ".part", kept)
-    else:
-        _simulate(ctx, name, path, log, err, progress)
+    _simulate(ctx, name, path, log, err, progress)
     return _checked(path, log, err)
 
 
@@ -369,8 +232,8 @@ def _checked(path, log, err):
 
 
 # Decks of one step that do not depend on each other run side by side, each ngspice on one
-# thread.
-JOBS = 4
+# thread, as many as the cores this run was given.
+JOBS = max(1, len(os.sched_getaffinity(0)))
 
 
 def run_all(ctx, decks):

@@ -1,17 +1,21 @@
 Design review
 =============
 
-The plan of wavkeel was reviewed before any circuit existed, by working concrete cases
+The plan of wavkeel was first reviewed before any circuit existed, by working concrete cases
 through it: headroom, range, stability and start-up at the worst corner, the logic's
 sequences and the CPU time of the longest run. Each finding below is a fault shown by its
 failing case. Findings R1 to R10 came from the first round and S1 to S9 from the second
-round and the review of the changed plan. The architecture carries every fix.
+round and the review of the changed plan. T1 to T14 came from the review of the built lane
+and U1 to U6 from the review of the repaired plan. The architecture carries every fix but
+those of T7 and T13, which change benches only.
 
 A finding is serious when its case stops the receiver from meeting a limit of the
 specification, and minor when it costs margin or recovery time only. The last column
 names the run that last showed the finding's test and its figure. "Make check" is
 ``signoff run signoff/wavkeel.toml`` in the clean-clone CI run of commit 4e894e6; runs by
 hand name their bench, and "not run" marks a test that no recorded run has made. Every such part stands in ``signoff/pending``.
+"Not built yet" marks a finding whose fix and test are not in the project yet. The T and U
+rows keep the review's own severities, which include moderate.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +246,176 @@ hand name their bench, and "not run" marks a test that no recorded run has made.
      - RTL under-range test with the rate rising into range. Model case under-range then
        1.25 Gb/s.
      - make logic (row logic_underrange_release, 0 failures).
+   * - T1
+     - A rate that drops during the coarse search leaves the ring too fast with no flag.
+       A drop from 1.25 to 0.5 Gb/s at 90 µs held the sequencer at code 109 for 2.9 ms.
+     - serious
+     - A time-out at every code above 0. Transitions present, no fc_up and fewer than 16
+       '0101' patterns in 4 consecutive quiet windows (1024 words) restart the search from
+       code 0.
+     - Logic bench and model: the rate drops from 1.25 to 0.5 and to 0.6 Gb/s at several
+       instants of the coarse search, and the new rate is tracked within 700k UI.
+     - Not built yet.
+   * - T2
+     - A sparse input hangs at code 0 with no flag. 40 Mb/s PRBS7 from cold start (0.86
+       transitions a word) held state 1 at code 0 for 1.5M UI without under_range.
+     - serious
+     - The range test at code 0 needs only 8 transitions in its 8 dwells. With fewer the
+       input counts as no data.
+     - The sweep at 40 Mb/s and 5 Mb/s sets under_range. An idle line with the model's
+       offsets from the mismatch run never locks and sets a flag within 1 ms.
+     - Not built yet.
+   * - T3
+     - The first run of a block deck in a sign-off run was copied by every bench, corner
+       and planted fault with the same deck text, and its key dropped the rate and the
+       kit's mismatch switch. Benches reported copied results, the Make check run of the
+       rows above included.
+     - serious (the project's rule)
+     - No memo, cache or copied result. Each bench measures only what it needs within the
+       CPU budgets of U3. bench/wk.py keeps and copies no deck, and the model's Verilator
+       build is ``make model-build``, before ``signoff run``.
+     - ``.ci/run`` on a clean clone, timed on 8 cores and under ``taskset -c 0,1``.
+     - Fix in progress. (figures: see README, Results)
+   * - T4
+     - The ring core's diode took 94 % of the DAC current. The DACs' gate lines of 25 to
+       50 pF delayed the currents by 2 to 3 µs (ring_startup unmet) and about 2.9 mW was
+       lost.
+     - serious
+     - The ring's stages carry at least 25 % of IF + II + IP and the DACs shrink four- to
+       fivefold (U2). While por is high wk_por bypasses the DACs' filters and presets
+       their gate lines from replicas.
+     - ring_startup at every corner. The DAC bench prints the gate lines' capacitance.
+       Energy at most 6 pJ/bit at tt.
+     - Not built yet.
+   * - T5
+     - The startup bench's latched cases started from all-low, because an .ic on the
+       phases before the supply ramp is discharged by the junctions.
+     - moderate
+     - The bench forces the latched state after the supply is up and then releases it.
+     - The startup bench.
+     - Not built yet.
+   * - T6
+     - The model filtered icode with the frequency DAC's 107 to 140 ns, but wk_idac_i has
+       no filter. A re-centring then slips about 1.9 UI at ss, which the model's equal
+       filters hide.
+     - serious until measured
+     - Each DAC's own step response is measured and modelled. Re-centring ramps as U5.
+     - The recentre bench at every corner, as U5.
+     - Not built yet.
+   * - T7
+     - The logic bench's model cases read stand-in drift slopes of 5 %/V and -200 ppm/K,
+       where the ring bench measures 30 to 39 %/V and +1262 to +1740 ppm/K.
+     - serious for S3
+     - The review's fix, which the architecture does not carry. The model cases run on
+       block figures generated at tt by bench/blocks.py, committed with their generator
+       and naming their run.
+     - logic_drift on those figures.
+     - Not built yet.
+   * - T8
+     - The PRBS checker relocked on a stuck input. A line stuck low filled its history with
+       zeros, and STATUS read PRBS-locked with the error count frozen.
+     - moderate
+     - The checker never locks on an all-zero or all-one history.
+     - Logic bench, data stuck at 0 and at 1 with PRBS on.
+     - Not built yet.
+   * - T9
+     - STATUS froze when wck stopped, so a stopped ring read as tracking for ever.
+     - moderate
+     - A clock-alive STATUS bit made in the pclk domain, with the divider of U6.
+     - Logic bench with wclk stopped while tracking. The reset test in Icarus.
+     - Not built yet.
+   * - T10
+     - At ss, 1.71 V, -40 °C the ring reached 605.5 MHz at code 127, below the 625 MHz of
+       1.25 Gb/s. The DAC's cascode headroom and a swing set by thresholds cause it.
+     - serious
+     - Headroom and a frequency span of at least 3.8 at every corner, crossed ones
+       included. The crossed configuration adds ss_cold and ff_hot (the architecture,
+       section 6).
+     - The ring rows at ss_cold and ff_hot. The lane at ss_cold by ``make crossed``.
+     - Not built yet.
+   * - T11
+     - The ring's 12 ohm degeneration is 0.25 squares of poly. Its contacts add about
+       16 ohm that neither the device model nor a capacitance-only extraction sees, and
+       19 ohm gave α 1.09 at ff.
+     - moderate
+     - A degeneration that contact and head resistance cannot move (many squares or a
+       triode device).
+     - α at every corner, crossed ones included.
+     - Not built yet.
+   * - T12
+     - The lane ran on an ideal supply. At 30 to 39 %/V a supply step of a few mV outruns
+       the tracking loop.
+     - serious for margin
+     - The lane runs from a supply network with on-die decoupling, and the ring and its
+       DACs from wk_ldo (U4). The model runs a supply step.
+     - The lane rows with the network at every corner. The model's supply step with no
+       slip.
+     - Not built yet.
+   * - T13
+     - tb_alexpd and tb_demux ran on 60 ps ideal clocks and PWL sampler outputs, and tb_cfd
+       drove its data through a controlled source. The real sampler clocks have 128 ps
+       edges at tt and 183 ps at ss.
+     - moderate
+     - The review's fix, which the architecture does not carry. The benches are driven from
+       wk_ckbuf and loaded with the next cells.
+     - The crossed configuration's short benches.
+     - Not built yet.
+   * - T14
+     - Two mismatch seeds at tt gave 0.058 and 0.185 UI of quadrature error and duty 43 to
+       57 %, against 0.03 UI and 50 ± 3 %. No row covered it.
+     - serious for margin
+     - A low-hysteresis buffer, with quadrature error at most 0.03 UI and duty 50 ± 3 % at
+       mean ± 3σ of a mismatch run.
+     - A mismatch row on wk_ckbuf (quadrature and duty at mean ± 3σ).
+     - Not built yet.
+   * - U1
+     - A rate that rises during the fine search waits for the 16384-word time-out. A step
+       from 0.5 to 1.25 Gb/s there re-acquires in about 0.88M UI, 1.3M from the lower
+       band, against 700k.
+     - serious
+     - The coarse detector stays on through the fine search. fc_up in more than half of
+       the dwells of any 1024 words returns to the coarse search at the present code.
+     - Logic bench and model: the rate steps up during the fine search.
+     - Not built yet.
+   * - U2
+     - The current plan of T4 did not close. An eightfold cut leaves vcp at 5.6 to 6.3 pF
+       and a proportional slice at 32 nA at the 0.5 Gb/s code, under its 50 nA floor.
+     - serious
+     - A four- to fivefold cut, vfp at most 6 pF and vcp biased apart from the output
+       scale at most 5 pF. Slices that cannot hold their floor take a scaled copy of IF.
+     - The DAC bench's capacitances. A DC run of the slices at ss, 85 °C.
+     - Not built yet.
+   * - U3
+     - The CPU caps alone came to 118 of 120 CPU-minutes, before the planted faults, the
+       new benches and the crossed configuration.
+     - serious for CI
+     - One budget for everything in CI, 180 CPU-minutes, so ``.ci/run`` takes at most 30
+       minutes on 8 cores and at most 105 on 2. The lane at the crossed corners and long
+       sweeps are make targets whose results are recorded.
+     - ``.ci/run`` on a clean clone, timed on 8 cores and under ``taskset -c 0,1``.
+     - Fix in progress. (figures: see README, Results)
+   * - U4
+     - A supply network alone cannot pass a supply step. A 10 mV step walks the phase about
+       11 UI before the integral path catches up, and data stops for about 200 µs.
+     - serious
+     - wk_ldo feeds the ring and its DACs and holds the ring within 1.5 %/V of vdd from DC
+       to 10 MHz at the lane code (at least 26 dB).
+     - The model's 20 mV, 1 ns supply step with no slip. The lane on the supply network.
+     - Not built yet.
+   * - U5
+     - A one-code re-centring whose ramps last one filter time constant still peaks near
+       0.76 % of frequency error and slips about 2.1 UI. An open-loop phase bench cannot
+       judge it.
+     - serious
+     - Ramps of at least 5 µs keep the ring within 300 ppm through the move. The recentre
+       bench compares the ring's frequency period by period with the hold-in of about
+       375 ppm.
+     - The recentre row at tt, ss and ff.
+     - Not built yet.
+   * - U6
+     - The clock-alive bit aliases. A wck of 25 MHz against a pclk of 25 MHz at 100 ppm
+       reads constant through the synchroniser for about 5000 pclk periods.
+     - minor
+     - wck is divided by 32 before the synchroniser and alive is judged over 4 µs.
+     - Logic bench with wck near pclk.
+     - Not built yet.

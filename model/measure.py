@@ -13,9 +13,12 @@ class MeasureError(Exception):
 
 
 def worst(values):
-    """Largest of the figures (errors, lock times); a run with none fails."""
+    """Largest of the figures (errors, lock times), or FAILED when one is nan or infinite.
+    A run with none fails."""
     if len(values) == 0:
         raise MeasureError("no runs to take the worst of")
+    if not all(math.isfinite(v) for v in values):
+        return FAILED
     return max(values)
 
 

@@ -47,8 +47,10 @@ def load(path):
             "f_code": _vector(ring["f_code_hz"], "ring.f_code_hz", NCODES),
             "alpha": _vector(ring["alpha"], "ring.alpha", NCODES),
             "kp": _vector(ring["kp"], "ring.kp", NSTEPS),
-            "kp_codes": {r: _vector(ring["kp_codes"][r], f"ring.kp_codes.{r}", NSTEPS)
-                         for r in RATE_CODES},
+            "kp_codes": {r: _vector(v, f"ring.kp_codes.{r}", NSTEPS)
+                         for r, v in ring["kp_codes"].items()},
+            "ki_code": ring.get("ki_code"),
+            "kp_at": ring.get("kp_at", {}),
             "ki_lsb": _number(ring["ki_lsb"], "ring.ki_lsb"),
             "k_fi": _number(ring["k_fi"], "ring.k_fi"),
             "tau_dac": _number(ring["tau_dac_s"], "ring.tau_dac_s"),
@@ -75,6 +77,15 @@ def load(path):
         raise ParamsError("ring.ki_lsb, ring.k_fi, ring.tau_dac_s and step.dt_s must be positive")
     if np.any(p["kp"] <= 0) or any(np.any(v <= 0) for v in p["kp_codes"].values()):
         raise ParamsError("ring.kp: not positive")
+    if not p["kp_codes"] or not all(_rate_key(k) for k in p["kp_codes"]):
+        raise ParamsError("ring.kp_codes: one or more rates (such as 1.25e9) expected")
+    if not isinstance(p["kp_at"], dict) or any(
+            isinstance(c, bool) or not isinstance(c, int) or not 0 <= c < NCODES for c in p["kp_at"].values()):
+        raise ParamsError("ring.kp_at: not a table of codes")
+    if p["ki_code"] is None:
+        p["ki_code"] = nearest_code(p, 1.25e9 / 2)
+    elif isinstance(p["ki_code"], bool) or not isinstance(p["ki_code"], int) or not 0 <= p["ki_code"] < NCODES:
+        raise ParamsError("ring.ki_code: not a code")
     if not 4 <= len(p["step_v"]) <= 4096:
         raise ParamsError("step.v: 4 to 4096 points expected")
     if abs(p["step_v"][-1] - p["step_v0"]) < 1e-3:
@@ -82,6 +93,13 @@ def load(path):
     if not 0.5 < p["fire_ratio"] < 1.5 or p["noise_v"] < 0:
         raise ParamsError("cfd.fire_ratio or sampler.noise_v_rms out of range")
     return p
+
+
+def _rate_key(key):
+    try:
+        return 1e8 <= float(key) <= 2e9
+    except ValueError:
+        return False
 
 
 def nearest_code(p, freq):
@@ -114,9 +132,8 @@ def step_pct(p, code):
 
 
 def ki_table(p):
-    """Fractional frequency per icode LSB at each code (measured at the 1.25 Gb/s code, scaled by alpha)."""
-    c125 = nearest_code(p, 1.25e9 / 2)
-    return p["ki_lsb"] * p["alpha"] / p["alpha"][c125]
+    """Fractional frequency per icode LSB at each code (measured at ki_code, scaled by alpha)."""
+    return p["ki_lsb"] * p["alpha"] / p["alpha"][p["ki_code"]]
 
 
 def recentre_weights(p):
@@ -132,9 +149,11 @@ def recentre_weights(p):
 
 
 def kp_table(p):
-    """Proportional gain of one slice at each code and pstep: kp/alpha interpolated over the rate codes."""
-    codes = [nearest_code(p, float(r) / 2) for r in RATE_CODES]
-    norm = [p["kp_codes"][r] / p["alpha"][c] for r, c in zip(RATE_CODES, codes)]
+    """Proportional gain of one slice at each code and pstep: kp/alpha interpolated over the rate
+    codes measured (one of them: kp/alpha the same at every code)."""
+    keys = list(p["kp_codes"])
+    codes = [p["kp_at"].get(r, nearest_code(p, float(r) / 2)) for r in keys]
+    norm = [p["kp_codes"][r] / p["alpha"][c] for r, c in zip(keys, codes)]
     order = np.argsort(codes)
     xs = np.array(codes)[order]
     table = np.zeros((NCODES, NSTEPS))

@@ -24,7 +24,7 @@ import run  # noqa: E402
 
 ROOT = run.ROOT
 LIMITS = os.path.join(ROOT, "signoff", "wavkeel.limits.toml")
-JOBS = 2
+JOBS = max(1, len(os.sched_getaffinity(0)))
 ST_UNDER = 5
 BIT_OVER, BIT_UNDER = 0x1, 0x2
 HARMONIC = 0.10
@@ -323,12 +323,12 @@ def describe(case):
 # ---- one corner ----
 
 class Sweep:
-    def __init__(self, p, work, jobs=JOBS, logic=os.path.join(ROOT, "rtl", "wk_logic.sv")):
+    def __init__(self, p, work, jobs=JOBS, binary=run.BINARY):
         self.p, self.work, self.jobs = p, os.path.abspath(work), jobs
         os.makedirs(self.work, exist_ok=True)
         self.text = os.path.join(self.work, "params.txt")
         params.write_model_text(p, self.text)
-        self.binary = run.build(self.work, logic)
+        self.binary = run.built_binary(binary)
         self.runs = 0
 
     def one(self, folder, label, plus, bus):
@@ -453,7 +453,7 @@ def main():
     ap.add_argument("--params", nargs="+", required=True, help="one corner's JSON, or one a corner with --long")
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "rate_sweep"))
     ap.add_argument("--jobs", type=int, default=JOBS)
-    ap.add_argument("--logic", default=os.path.join(ROOT, "rtl", "wk_logic.sv"))
+    ap.add_argument("--binary", default=run.BINARY, help="the model built by `make model-build`")
     ap.add_argument("--long", action="store_true", help="every 25 Mb/s, PRBS7 and PRBS31, more starts")
     ap.add_argument("--table", help="markdown table (--long)")
     ap.add_argument("--plot", help="PNG (--long)")
@@ -465,7 +465,7 @@ def main():
         corners = []
         for path in args.params:
             p = params.load(path)
-            sweep = Sweep(p, os.path.join(args.work, p["corner"]), args.jobs, args.logic)
+            sweep = Sweep(p, os.path.join(args.work, p["corner"]), args.jobs, args.binary)
             if args.long:
                 cases = sweep.cases(long_cases(p), *STARTS["long"])
             else:

@@ -2,8 +2,6 @@
 """Builds the real-number model around the logic and runs its scenarios (figures as `name = number`)."""
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
 import os
 import shutil
 import subprocess
@@ -67,66 +65,47 @@ def logic_sources(path):
     return [os.path.join(folder, f) for f in packages + [f for f in files if f not in packages]]
 
 
-def memo_folder():
-    """The sign-off run's memo folder (RUN/memo beside RUN/spec/BENCH/CORNER), or None."""
-    parts = os.path.abspath(os.environ.get("SIGNOFF_DIR", "")).split(os.sep)
-    if "SIGNOFF_DIR" not in os.environ or len(parts) < 4 or parts[-3] != "spec":
-        return None
-    return os.sep.join(parts[:-3] + ["memo"])
+BINARY = os.path.join(ROOT, "build", "model", "wk_model")
+LOGIC = os.path.join(ROOT, "rtl", "wk_logic.sv")
 
 
-def build(work, logic):
-    """Verilator build of the model and the logic into this run's own folder. Within a sign-off
-    run the model runs of every corner and rate share one build of the same sources."""
-    work = os.path.abspath(work)
-    sources = [os.path.join(ROOT, "model", "wk_model.sv")] + logic_sources(logic)
+def sources(logic=LOGIC):
+    return ([os.path.join(ROOT, "model", "wk_model.sv")] + logic_sources(logic)
+            + [os.path.join(ROOT, "model", "main.cpp")])
+
+
+def compile_model(folder, logic=LOGIC):
+    """Verilator build of the model and the logic as FOLDER/wk_model (make model-build)."""
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    files = sources(logic)
+    obj = os.path.join(folder, "obj")
     cmd = ["verilator", "--cc", "--exe", "--build", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-           "--top-module", "wk_model", "-Mdir", os.path.join(work, "obj"),
+           "--top-module", "wk_model", "-Mdir", obj,
            "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2", "-j", str(JOBS),
-           "-o", "wk_model"] + sources + [os.path.join(ROOT, "model", "main.cpp")]
-    memo = memo_folder()
-    if memo is None:
-        return compile_model(work, cmd)
-    digest = hashlib.sha256(" ".join(cmd[:-len(sources) - 1]).replace(work, "@work").encode())
-    for path in sources + [cmd[-1]]:
-        with open(path, "rb") as f:
-            digest.update(f.read())
-    os.makedirs(memo, exist_ok=True)
-    kept = os.path.join(memo, "wk_model_" + digest.hexdigest()[:24])
-    binary = os.path.join(work, "wk_model")
-    # a planted fault's run (RUN/faults/NAME/run) also reads the memo of the run that holds it
-    enclosing, folder = [], os.path.dirname(os.path.dirname(memo))
-    while folder != os.path.dirname(folder):
-        if os.path.isdir(os.path.join(folder, "memo")) and os.path.isdir(os.path.join(folder, "spec")):
-            enclosing.append(os.path.join(folder, "memo", os.path.basename(kept)))
-        folder = os.path.dirname(folder)
-    with open(kept + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        found = [k for k in [kept] + enclosing if os.path.isfile(k)]
-        if found:
-            shutil.copy2(found[0], binary)
-            with open(os.path.join(work, "build.log"), "w") as log:
-                log.write(f"copied from {found[0]}, built by an earlier model run of this sign-off run\n")
-            return binary
-        compile_model(work, cmd)
-        shutil.copy2(binary, kept + ".part")
-        os.rename(kept + ".part", kept)
-    return binary
-
-
-def compile_model(work, cmd):
-    result = subprocess.run(cmd, cwd=work, capture_output=True, text=True)
-    with open(os.path.join(work, "build.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    built = os.path.join(work, "obj", "wk_model")
+           "-o", "wk_model"] + files
+    result = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "build.log"), "w") as log:
+        log.write(" ".join(cmd) + "\n" + result.stdout + result.stderr)
+    built = os.path.join(obj, "wk_model")
     if result.returncode != 0 or not os.path.isfile(built):
-        raise ModelError(f"verilator build failed (see {work}/build.log)")
-
-    # the objects take about 140 MB a run, so only the binary is kept
-    binary = os.path.join(work, "wk_model")
+        raise ModelError(f"verilator build failed (see {folder}/build.log)")
+    # the objects take about 140 MB, so only the binary is kept
+    binary = os.path.join(folder, "wk_model")
     shutil.move(built, binary)
-    shutil.rmtree(os.path.join(work, "obj"))
+    shutil.rmtree(obj)
     return binary
+
+
+def built_binary(path=BINARY, logic=LOGIC):
+    """The model's binary from `make model-build`, refused when missing or older than a source."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path} is missing: run `make model-build`")
+    made = os.path.getmtime(path)
+    newer = [f for f in sources(logic) if os.path.getmtime(f) > made]
+    if newer:
+        raise ModelError(f"{path} is older than {newer[0]}: run `make model-build`")
+    return path
 
 
 def loop_word(up, down, ki):
@@ -386,17 +365,27 @@ def rate_value(text):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--params", required=True)
+    ap.add_argument("--params")
     ap.add_argument("--rate", type=rate_value, default=1.25e9)
     ap.add_argument("--mode", choices=("model", "lane"), default="model")
     ap.add_argument("--logic-cases", action="store_true")
     ap.add_argument("--trace")
-    ap.add_argument("--logic", default=os.path.join(ROOT, "rtl", "wk_logic.sv"))
+    ap.add_argument("--binary", default=BINARY, help="the model built by `make model-build`")
+    ap.add_argument("--build", metavar="DIR", help="build the model as DIR/wk_model and stop")
     ap.add_argument("--ki", type=int, default=KI_RESET, help="integral shift written at start")
     ap.add_argument("--band", choices=tuple(BAND_MODES), default="auto",
                     help="band mode written to BAND at start")
     ap.add_argument("--keep-logs", action="store_true", help="keep each run's word log")
     args = ap.parse_args()
+    if args.build:
+        try:
+            compile_model(args.build)
+        except ModelError as err:
+            print(f"model: {err}", file=sys.stderr)
+            return 1
+        return 0
+    if not args.params:
+        ap.error("--params is required")
     if args.trace and (args.mode != "model" or args.logic_cases):
         ap.error("--trace goes with --mode model")
     if args.band != "auto" and args.logic_cases:
@@ -407,7 +396,7 @@ def main():
         os.makedirs(work)
         text = os.path.join(work, "params.txt")
         params.write_model_text(p, text)
-        runner = Runner(work, build(work, args.logic), text, p, args.ki,
+        runner = Runner(work, built_binary(args.binary), text, p, args.ki,
                         keep_logs=args.keep_logs)
         if args.logic_cases:
             import cases

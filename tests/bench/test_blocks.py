@@ -219,11 +219,53 @@ def test_measure_ki_lsb_and_k_fi(monkeypatch, tmp_path):
     assert p["ring"]["k_fi"] == pytest.approx((b.f(b.i[c + 1]) - b.f(i)) / lsb, rel=1e-3)
 
 
-def test_measure_drift(monkeypatch, tmp_path):
-    # as fractions of the table's f at the code, a spline through the oscillator's currents
+def test_measure_leaves_the_drift_to_the_ring_bench(monkeypatch, tmp_path):
     _, p, _ = measured(monkeypatch, tmp_path)
-    assert p["ring"]["df_dvdd"] == pytest.approx(Blocks.KV, rel=1e-5)
-    assert p["ring"]["df_dtemp"] == pytest.approx(Blocks.KT, rel=1e-5)
+    assert p["ring"]["df_dvdd"] == 0.0 and p["ring"]["df_dtemp"] == 0.0
+    assert {"ring.df_dvdd", "ring.df_dtemp"} <= set(p["assumed"])
+
+
+def local(monkeypatch, tmp_path, rate, target=None):
+    b = Blocks()
+    monkeypatch.setattr(ring, "osc_deck", b.osc_deck)
+    monkeypatch.setattr(ring, "dac_deck", b.dac_deck)
+    monkeypatch.setattr(ring, "dac_sweep", lambda ctx, vring: pytest.fail("the local table swept every code"))
+    monkeypatch.setattr(blocks, "dac_tau", lambda ctx, code, vring: 14.5e-9)
+    monkeypatch.setattr(blocks, "step_response", lambda ctx: (-0.2, np.array(STEP_V)))
+    monkeypatch.setattr(blocks, "sampler_offset", lambda ctx: -2.25e-3)
+    p, (i1, fc, curve) = blocks.measure(fake_ctx(tmp_path), lambda s: None, rate=rate, target=target)
+    return b, p, fc
+
+
+@pytest.mark.parametrize("rate, target", [(1.25e9, None), (0.8e9, None), (0.6e9, None), (0.5e9, 0.5e9)])
+def test_local_table_near_its_target(monkeypatch, tmp_path, rate, target):
+    b, p, fc = local(monkeypatch, tmp_path, rate, target)
+    target = target or rate / 2
+    key = f"{rate / 1e9:g}e9"
+    code = p["codes"][f"rate_{key}"]
+    assert code == ring.nearest_code(b.f(b.i), target)
+    truth = b.f(b.i)
+    near = np.arange(max(0, code - ring.LOCAL_CODES), min(127, code + ring.LOCAL_CODES) + 1)
+    # within the three currents the spline of the fake's exponential-power law is close
+    assert np.allclose(fc[near], truth[near], rtol=3e-4)
+    assert np.all(np.diff(fc) > 0)
+    assert set(near) <= set(p["ring"]["measured_codes"])
+    assert list(p["ring"]["kp_codes"]) == [key] and p["ring"]["kp_at"] == {key: code}
+    assert p["ring"]["ki_code"] == code
+    assert "ring.f_code_hz" in p["assumed"]
+    path = os.path.join(tmp_path, "params.json")
+    blocks.write(p, path)
+    m = params.load(path)
+    alpha = b.A + b.B * b.i[code]
+    kp = params.kp_table(m)[code]
+    assert np.allclose(kp, [x * alpha * (2.0 ** -k / 80) / (1 + 1 / 32 + 1 / 80) for k, x in enumerate(b.KPF)],
+                       rtol=2e-3)
+    assert params.ki_table(m)[code] == pytest.approx(alpha * b.G, rel=2e-3)
+
+
+def test_local_table_outside_the_ring_fails(monkeypatch, tmp_path):
+    with pytest.raises(wk.BenchError):
+        local(monkeypatch, tmp_path, 3.0e9)
 
 
 def test_measure_json_carries_every_key_the_model_reads(monkeypatch, tmp_path):
@@ -266,7 +308,7 @@ def test_measure_assumed_figures_are_marked(monkeypatch, tmp_path):
     _, p, _ = measured(monkeypatch, tmp_path)
     assumed = p["assumed"]
     # no simulation here gives the noise, the acquisition clocks' position or the fire ratio
-    assert set(assumed) == {"sampler.noise_v_rms", "clocks", "cfd.fire_ratio"}
+    assert set(assumed) == {"sampler.noise_v_rms", "clocks", "cfd.fire_ratio", "ring.df_dvdd", "ring.df_dtemp"}
     for key, reason in assumed.items():
         lookup(p, key)
         assert isinstance(reason, str) and len(reason) > 20
@@ -281,12 +323,8 @@ def test_measure_fire_ratio_of_the_corner(monkeypatch, tmp_path, corner, fire):
 
 
 def test_measure_stopped_ring_fails(monkeypatch, tmp_path):
-    real = Blocks.osc_deck
-
     def stopped(self, ctx, currents, envs=None, name="ring_osc"):
-        if name == "ring_drift":
-            raise wk.BenchError("the ring does not oscillate at ideal current 1.6 mA")
-        return real(self, ctx, currents, envs, name)
+        raise wk.BenchError("the ring does not oscillate at ideal current 1.6 mA")
 
     monkeypatch.setattr(Blocks, "osc_deck", stopped)
     with pytest.raises(wk.BenchError):
@@ -309,15 +347,15 @@ def test_main_writes_the_json_and_prints_figures(monkeypatch, capsys, tmp_path):
     p = {"ring": {"f_code_hz": list(b.f(b.i)), "k_fi": 23.994, "tau_dac_s": 14.5e-9},
          "codes": {"rate_1.25e9": 100}, "sampler": {"offset_v": [-2.25e-3] * 6},
          "step": {"v0": -0.2, "v": [0.0, 0.19]}}
-    fig, out = run_main(monkeypatch, capsys, tmp_path, lambda ctx, log: (p, None))
+    fig, out = run_main(monkeypatch, capsys, tmp_path, lambda ctx, log, rate=None: (p, None))
     assert json.load(open(out)) == p
-    assert fig["f_lane_code_mhz"] == pytest.approx(b.f(b.i[100]) / 1e6, abs=1e-4)
+    assert fig["f_code_mhz"] == pytest.approx(b.f(b.i[100]) / 1e6, abs=1e-4)
     assert fig["k_fi"] == 23.994 and fig["tau_dac_ns"] == 14.5
     assert fig["offset_mv"] == -2.25 and fig["step_mv"] == 390.0
 
 
 def test_main_failing_measure_exits_non_zero(monkeypatch, capsys, tmp_path):
-    def measure(ctx, log):
+    def measure(ctx, log, rate=None):
         raise wk.BenchError("the DAC step never reached 63 % of its final current")
 
     with pytest.raises(SystemExit) as e:

@@ -347,12 +347,19 @@ class FakeModel:
         return types.SimpleNamespace(returncode=self.rc, stdout=self.out, stderr=self.err)
 
 
+MEASURED_AT = []
+
+
 def run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--lane",), ui=UI, free=None):
     import sys
     import types
     ctx = types.SimpleNamespace(dir=str(tmp_path), vdd=VDD, corner="tt", temp=27.0, includes=lambda: "")
     monkeypatch.setattr(lane.wk, "Context", lambda *a, **k: ctx)
-    def measure(ctx, log, on_table=None):
+    measured_at = MEASURED_AT
+    measured_at.clear()
+
+    def measure(ctx, log, on_table=None, rate=None, target=None):
+        measured_at.append((rate, target))
         if on_table:
             on_table(np.array(fc))
         return {"ring": {"f_code_hz": list(fc)}}, (None, np.array(fc), None)
@@ -490,14 +497,23 @@ def test_lane_main_too_few_free_periods_fail(monkeypatch, capsys, tmp_path):
     assert e.value.code == 1
 
 
-@pytest.mark.parametrize("rate", ["0.5e9", "1.25e9"])
-def test_model_main_runs_the_model_at_the_rate(monkeypatch, capsys, tmp_path, rate):
+@pytest.mark.parametrize("rate, fc", [("0.5e9", [200e6, 249e6, 251e6, 300e6]), ("1.25e9", FC)])
+def test_model_main_runs_the_model_at_the_rate(monkeypatch, capsys, tmp_path, rate, fc):
     model = FakeModel("freq_err_ppm = 312\nlock_ui = 61234\neye_mvppd = 322.5\n")
-    fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, FC, model, args=("--model", "--rate", rate))
+    fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--model", "--rate", rate))
+    # the table near its own rate/2
+    assert MEASURED_AT == [(float(rate), float(rate) / 2)]
     assert fig == {"freq_err_ppm": 312.0, "lock_ui": 61234.0, "eye_mvppd": 322.5}
     cmd = model.calls[0]
     assert cmd[cmd.index("--mode") + 1] == "model" and cmd[cmd.index("--rate") + 1] == rate
     assert decks == {}
+
+
+def test_model_main_below_the_upper_floor_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC, FakeModel("freq_err_ppm = 312\n"),
+                      args=("--model", "--rate", "0.5e9"))
+    assert e.value.code == 1
 
 
 @pytest.mark.parametrize("out, rc", [("", 0), ("# nothing\n", 0), ("freq_err_ppm = 312\n", 2)])
@@ -519,6 +535,7 @@ def test_lower_band_lane_main_figures(monkeypatch, capsys, tmp_path):
     fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, FC_LOW, model,
                                args=("--lane", "--band", "lower", "--rate", "0.5e9"), ui=ui, free=FREE_LOW)
     # the model with the lower band forced: the code nearest its locked ring, which runs at the rate
+    assert MEASURED_AT == [(0.5e9, 0.5e9)]
     assert len(model.calls) == 1
     cmd = model.calls[0]
     assert cmd[cmd.index("--band") + 1] == "lower" and cmd[cmd.index("--mode") + 1] == "lane"

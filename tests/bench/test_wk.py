@@ -312,7 +312,7 @@ def test_signoff_context_simulates_the_merged_netlist(monkeypatch, tmp_path):
     assert open(ctx.netlist).read() == wk.merge_parallel(RING)
 
 
-# memo of block decks within one sign-off run
+# every bench simulates its own decks
 
 def signoff_context(run, bench, corner="tt"):
     import types
@@ -321,74 +321,27 @@ def signoff_context(run, bench, corner="tt"):
     return types.SimpleNamespace(dir=d, signoff=True)
 
 
-def block_deck(ctx, rate_param=None, cell="r1 a 0 1k"):
-    with open(os.path.join(ctx.dir, "header.spice"), "w") as f:
-        f.write(f"* tt {ctx.dir}\n.lib /kit/models.lib tt\n"
-                + (f".param rate={rate_param}\n" if rate_param else ""))
-    with open(os.path.join(ctx.dir, "cells.spice"), "w") as f:
-        f.write(f"* The cells of bench {os.path.basename(os.path.dirname(ctx.dir))}\n{cell}\n")
-    return (f"title\n.include {ctx.dir}/header.spice\n.include {ctx.dir}/cells.spice\n"
-            ".control\nwrdata out.txt v(a)\necho bench-done\n.endc\n.end\n")
-
-
-def test_memo_dir_only_in_a_signoff_run(tmp_path):
-    import types
-    assert wk.memo_dir(signoff_context(str(tmp_path), "lane")) == os.path.join(str(tmp_path), "memo")
-    assert wk.memo_dir(types.SimpleNamespace(dir=str(tmp_path), signoff=False)) is None
-    assert wk.memo_dir(types.SimpleNamespace(dir=str(tmp_path), signoff=True)) is None
-
-
-def test_memo_key_ignores_comments_folders_and_unread_parameters(tmp_path):
-    a = signoff_context(str(tmp_path), "lane")
-    b = signoff_context(str(tmp_path), "model", "tt_rate_5e8")
-    assert wk.memo_key(a, block_deck(a)) == wk.memo_key(b, block_deck(b, rate_param="5e8"))
-
-
-def test_memo_key_follows_the_cells_and_a_read_parameter(tmp_path):
-    a = signoff_context(str(tmp_path), "lane")
-    b = signoff_context(str(tmp_path), "ring")
-    key = wk.memo_key(a, block_deck(a))
-    assert key != wk.memo_key(b, block_deck(b, cell="r1 a 0 2k"))
-    c = signoff_context(str(tmp_path), "model", "tt_rate_8e8")
-    assert (wk.memo_key(b, block_deck(b, rate_param="5e8", cell="r1 a 0 {1/rate}"))
-            != wk.memo_key(c, block_deck(c, rate_param="8e8", cell="r1 a 0 {1/rate}")))
-
-
-def test_memo_key_none_for_outputs_it_cannot_name(tmp_path):
-    ctx = signoff_context(str(tmp_path), "band")
-    assert wk.memo_key(ctx, "t\n.control\nwrdata band_s$c v(a)\n.endc\n") is None
-    assert wk.memo_key(ctx, "t\n.control\nwrite raw.bin v(a)\n.endc\n") is None
-
-
-def test_run_copies_a_memo_and_says_so(monkeypatch, tmp_path):
+def test_same_deck_in_two_benches_is_simulated_twice(monkeypatch, tmp_path):
     import types
     calls = []
 
     def popen(cmd, cwd, stdout, stderr):
         calls.append(cwd)
         stdout.write("x = 1\nbench-done\n")
-        with open(os.path.join(cwd, "out.txt"), "w") as f:
-            f.write("0 1\n1 2\n")
         return types.SimpleNamespace(pid=0)
 
     monkeypatch.setattr(wk.subprocess, "Popen", popen)
     monkeypatch.setattr(wk, "wait_child", lambda proc: (0, 1.0))
     a = signoff_context(str(tmp_path), "ring")
     b = signoff_context(str(tmp_path), "lane")
-    assert wk.figures(wk.run(a, "ring_osc", block_deck(a))) == {"x": 1.0}
-    assert wk.figures(wk.run(b, "ring_osc", block_deck(b))) == {"x": 1.0}
-    assert calls == [a.dir]
-    assert open(os.path.join(b.dir, "out.txt")).read() == "0 1\n1 2\n"
-    row = open(os.path.join(b.dir, "cpu.txt")).read().split()
-    assert row[:2] == ["ring_osc", "0.0"] and row[-1] == "spec/ring/tt/ring_osc.sp"
-
-
-def test_run_memo_keeps_no_failed_run(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, "x = 1\n", rc=1)
-    a = signoff_context(str(tmp_path), "ring")
-    with pytest.raises(wk.BenchError):
-        wk.run(a, "ring_osc", block_deck(a))
-    assert not [d for d in os.listdir(os.path.join(str(tmp_path), "memo")) if not d.endswith(".lock")]
+    deck = "title\n.control\nwrdata out.txt v(a)\necho bench-done\n.endc\n.end\n"
+    for ctx in (a, b, a):
+        assert wk.figures(wk.run(ctx, "ring_osc", deck)) == {"x": 1.0}
+    assert calls == [a.dir, b.dir, a.dir]
+    assert not os.path.exists(os.path.join(str(tmp_path), "memo"))
+    for ctx in (a, b):
+        rows = open(os.path.join(ctx.dir, "cpu.txt")).read().splitlines()
+        assert all(r.split()[1] == "1.0" and "copied" not in r for r in rows)
 
 
 def test_wait_child_gives_the_exit_code_and_cpu():
@@ -409,83 +362,3 @@ def test_run_all_keeps_the_order(monkeypatch, tmp_path):
     monkeypatch.setattr(wk, "wait_child", lambda proc: (0, 0.0))
     texts = wk.run_all(context(tmp_path), [(f"d{n}", "t\n.end\n") for n in range(6)])
     assert [wk.figures(t)["n"] for t in texts] == list(range(6))
-
-
-def test_run_copies_from_the_enclosing_run(monkeypatch, tmp_path):
-    import types
-    calls = []
-
-    def popen(cmd, cwd, stdout, stderr):
-        calls.append(cwd)
-        stdout.write("x = 2\nbench-done\n")
-        with open(os.path.join(cwd, "out.txt"), "w") as f:
-            f.write("0 1\n1 2\n")
-        return types.SimpleNamespace(pid=0)
-
-    monkeypatch.setattr(wk.subprocess, "Popen", popen)
-    monkeypatch.setattr(wk, "wait_child", lambda proc: (0, 1.0))
-    outer = signoff_context(str(tmp_path), "model", "tt_rate_5e8")
-    inner = signoff_context(os.path.join(str(tmp_path), "faults", "f", "run"), "model", "tt_rate_5e8")
-    wk.run(outer, "ring_osc", block_deck(outer))
-    assert wk.figures(wk.run(inner, "ring_osc", block_deck(inner))) == {"x": 2.0}
-    assert calls == [outer.dir]
-    row = open(os.path.join(inner.dir, "cpu.txt")).read().split()
-    assert row[-1] == "../../../spec/model/tt_rate_5e8/ring_osc.sp"
-    # a changed cell in the fault's copy is simulated again
-    wk.run(inner, "other", block_deck(inner, cell="r1 a 0 2k"))
-    assert calls == [outer.dir, inner.dir]
-
-
-CELLS = """* cells
-.subckt leaf a b
-r1 a b {R}
-.ends
-.subckt mid a b
-xl a b leaf
-.ends
-.subckt other a b
-r1 a b 5k
-.ends
-"""
-
-
-def keyed_deck(ctx, cells):
-    with open(os.path.join(ctx.dir, "cells.spice"), "w") as f:
-        f.write(cells)
-    return (f"title\n.include {ctx.dir}/cells.spice\n.param R=1k\nxm n1\n+ 0 mid\n"
-            ".control\nwrdata out.txt v(n1)\n.endc\n.end\n")
-
-
-def test_memo_key_leaves_out_cells_the_deck_does_not_reach(tmp_path):
-    ctx = signoff_context(str(tmp_path), "ring")
-    key = wk.memo_key(ctx, keyed_deck(ctx, CELLS))
-    assert key == wk.memo_key(ctx, keyed_deck(ctx, CELLS.replace("5k", "6k")))
-    assert key != wk.memo_key(ctx, keyed_deck(ctx, CELLS.replace("r1 a b {R}", "r1 a b {2*R}")))
-    assert key != wk.memo_key(ctx, keyed_deck(ctx, CELLS.replace("xl a b leaf", "xl b a leaf")))
-
-
-def test_master_of_an_instance_line():
-    assert wk.master("xdut a b c wk_band") == "wk_band"
-    assert wk.master("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15") == "sky130_fd_pr__nfet_01v8"
-    assert wk.master("r1 a b 1k") is None
-
-
-def test_memo_key_same_for_a_copy_of_the_tree(monkeypatch, tmp_path):
-    # the fault's copy includes its own spice/ files, of the same text
-    trees = []
-    for name in ("main", "copy"):
-        root = tmp_path / name
-        (root / "spice").mkdir(parents=True)
-        (root / "spice" / "top.sp").write_text(".subckt top a\nr1 a 0 1k\n.ends\n")
-        trees.append(str(root))
-    keys = []
-    for root, run in zip(trees, (str(tmp_path / "run"), str(tmp_path / "run" / "faults" / "f" / "run"))):
-        monkeypatch.setattr(wk, "ROOT", root)
-        ctx = signoff_context(run, "model", "tt_rate_5e8")
-        keys.append(wk.memo_key(ctx, f"t\n.include {root}/spice/top.sp\nx1 n top\n"
-                                     ".control\nwrdata out.txt v(n)\n.endc\n"))
-    assert keys[0] == keys[1]
-    (tmp_path / "copy" / "spice" / "top.sp").write_text(".subckt top a\nr1 a 0 2k\n.ends\n")
-    ctx = signoff_context(str(tmp_path / "run" / "faults" / "f" / "run"), "model", "tt_rate_5e8")
-    assert wk.memo_key(ctx, f"t\n.include {trees[1]}/spice/top.sp\nx1 n top\n"
-                            ".control\nwrdata out.txt v(n)\n.endc\n") != keys[0]

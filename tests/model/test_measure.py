@@ -43,6 +43,19 @@ def test_worst_in_both_orders():
         measure.worst([])
 
 
+@pytest.mark.parametrize("values", [[120.0, math.nan], [math.nan, 120.0], [120.0, math.nan, 640.0],
+                                    [math.nan], [math.nan, math.nan], [120.0, math.inf],
+                                    [np.float64(120.0), np.float64("nan")]])
+def test_worst_fails_on_any_nan(values):
+    assert measure.worst(values) == measure.FAILED
+    assert measure.worst(values[::-1]) == measure.FAILED
+
+
+def test_worst_keeps_a_failed_figure():
+    assert measure.worst([measure.FAILED, 120.0]) == measure.FAILED
+    assert measure.worst([120.0, measure.FAILED]) == measure.FAILED
+
+
 @pytest.mark.parametrize("ratio, expected", [(1.0, False), (0.95, False), (0.89, True), (1.11, True), (2.0, True)])
 def test_harmonic(ratio, expected):
     assert measure.harmonic(ring_log(ratio), RATE) is expected

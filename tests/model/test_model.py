@@ -22,7 +22,7 @@ def model(tmp_path_factory):
     p = params.load(STAND_IN)
     text = os.path.join(work, "params.txt")
     params.write_model_text(p, text)
-    return p, run.Runner(work, run.build(work, LOGIC), text, p, ring_jitter=0.0)
+    return p, run.Runner(work, run.built_binary(), text, p, ring_jitter=0.0)
 
 
 def free_running(runner, code, icode):
@@ -90,7 +90,7 @@ def test_lane_eye_is_open_and_checked(model):
 
 @pytest.mark.parametrize("args", [
     ["--params", "/nonexistent/params.json", "--rate", "1.25e9", "--mode", "model"],
-    ["--params", STAND_IN, "--mode", "model", "--logic", "/nonexistent/wk_logic.sv"],
+    ["--params", STAND_IN, "--mode", "model", "--binary", "/nonexistent/wk_model"],
 ])
 def test_command_fails_without_inputs(args):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "run.py")] + args,
@@ -160,31 +160,11 @@ def test_host_writes_the_frozen_codes_weights(model):
     assert log["reads"][-1][1:] == (run.REG_LOOP, runner.loops[code])
 
 
-def test_build_is_shared_within_a_signoff_run(monkeypatch, tmp_path):
-    compiled = []
-
-    def compile_model(work, cmd):
-        compiled.append(work)
-        with open(os.path.join(work, "wk_model"), "w") as f:
-            f.write("binary")
-        return os.path.join(work, "wk_model")
-
-    monkeypatch.setattr(run, "compile_model", compile_model)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "model" / "tt_rate_5e8"))
-    logic = os.path.join(run.ROOT, "rtl", "wk_logic.sv")
-    first, second = tmp_path / "a", tmp_path / "b"
-    first.mkdir()
-    second.mkdir()
-    run.build(str(first), logic)
-    assert open(run.build(str(second), logic)).read() == "binary"
-    assert compiled == [str(first)]
-    assert "copied from" in open(second / "build.log").read()
-    assert os.path.isdir(tmp_path / "memo")
-
-
-def test_build_outside_a_signoff_run_compiles(monkeypatch, tmp_path):
-    compiled = []
-    monkeypatch.setattr(run, "compile_model", lambda work, cmd: compiled.append(work) or "x")
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    run.build(str(tmp_path), os.path.join(run.ROOT, "rtl", "wk_logic.sv"))
-    assert compiled == [str(tmp_path)]
+def test_stale_or_missing_binary_is_refused(tmp_path):
+    with pytest.raises(run.ModelError, match="missing"):
+        run.built_binary(str(tmp_path / "wk_model"))
+    old = tmp_path / "wk_model"
+    old.write_text("binary")
+    os.utime(old, (1, 1))
+    with pytest.raises(run.ModelError, match="older than"):
+        run.built_binary(str(old))

@@ -238,7 +238,7 @@ def test_freq_limit_from_the_locked_row(tmp_path):
 
 @pytest.mark.parametrize("args", [
     ["--params", "/nonexistent/params.json"],
-    ["--params", STAND_IN, "--logic", "/nonexistent/wk_logic.sv"],
+    ["--params", STAND_IN, "--binary", "/nonexistent/wk_model"],
     ["--params", STAND_IN, STAND_IN],
 ])
 def test_command_fails_without_inputs(args, tmp_path):
