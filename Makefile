@@ -25,7 +25,8 @@ netlists: $(NETLISTS)
 build/netlists/%.spice: xschem/%.sch
 	@mkdir -p build/netlists $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-	  -o $(CURDIR)/build/netlists -N $*.spice $< > build/netlists/$*.log 2>&1
+	  -o $(CURDIR)/build/netlists -N $*.spice $< > build/netlists/$*.log 2>&1 \
+	  || { echo "xschem failed on $< (see build/netlists/$*.log)"; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlists/$*.log)"; rm -f $@; exit 1; }
 	@! grep -nE '(^| )net[0-9]+( |$$)' $@ || { echo "$@: unnamed nets (a label off its pin)"; rm -f $@; exit 1; }
 
@@ -35,6 +36,9 @@ model-build: $(MODEL_BIN)
 
 $(MODEL_BIN): model/wk_model.sv model/main.cpp $(wildcard rtl/*.sv)
 	python3 model/run.py --build build/model
+
+# the demux's registers are a schematic of their own, netlisted inside the demux
+build/netlists/wk_demux.spice: xschem/wk_dff.sch xschem/wk_dff.sym
 
 # The ring core drawn in Magic from the kit's device generators; every bench simulates its extraction.
 layout: $(RING_GDS)

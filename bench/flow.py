@@ -19,7 +19,7 @@ import xml.etree.ElementTree as ElementTree
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "flow")
 REPORTS = os.path.join(WORK, "reports", "sky130hd", "wk_logic", "base")
-RUN_MINUTES = 28
+RUN_MINUTES = 60
 
 CORNER_FIGURES = ("unannotated_drivers", "unclocked_registers", "setup_slack_ns", "hold_slack_ns",
                   "slew_violations", "capacitance_violations", "fanout_violations",

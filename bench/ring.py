@@ -60,7 +60,7 @@ def buslist(name, width):
 
 
 # sampler clocks: phase detector, demux and detector pins at tt Liberty capacitance plus 21 fF of
-# wire, with retime flop pins 1.8 fF and 5 fF more wire a phase below
+# wire, with the demux's retime register pins (wk_dff, 3.5 fF) and 5 fF more wire a phase below
 CKLOAD = {"sck0": 27.8e-15, "sck90": 31.4e-15, "sck180": 27.8e-15, "sck270": 45.1e-15}
 
 
@@ -77,7 +77,7 @@ def ckload(vdd, band=0):
             "xs_x0 sp sn sck45 x0 x0b vdd 0 wk_sampler\nxs_x1 sp sn sck225 x1 x1b vdd 0 wk_sampler\n"
             + "".join(f"cl_{k} {k} 0 {c:.4g}\n" for k, c in CKLOAD.items())
             + "".join(f"cl_{q} {q} 0 7f\n" for q in ("d0", "e0", "d1", "e1"))
-            + "cl_rt0 sck0 0 6.8f\ncl_rt90 sck90 0 6.8f\ncl_sck180x sck180 0 5f\ncl_sck270x sck270 0 5f\n"
+            + "cl_rt0 sck0 0 8.5f\ncl_rt90 sck90 0 8.5f\ncl_sck180x sck180 0 5f\ncl_sck270x sck270 0 5f\n"
             + "cl_sck45 sck45 0 8f\ncl_sck225 sck225 0 8f\ncl_x0 x0 0 14f\ncl_x1 x1 0 14f\n"
             # the ring's clocks to wk_pi and wk_band: 2 fanouts + 30 um; wk_pi's outputs: 1 + 30 um
             + "".join(f"cl_{k} {k} 0 7f\n" for k in ("ck0", "ck90", "ck180", "ck270"))

@@ -11,8 +11,10 @@ work=$root/build/flow
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
 # Every step runs on one thread but pin access and detailed routing (flow/pin_access.tcl,
-# flow/detail_route.tcl), since the flow shares the machine with the other benches.
-export WK_ROUTE_THREADS=4
+# flow/detail_route.tcl), since the flow shares the machine with the other benches: those two
+# on up to four of the cores this run was given.
+cores=$(nproc)
+export WK_ROUTE_THREADS=$(( cores < 4 ? cores : 4 ))
 
 # Pin access spent 40 % of its time in glibc's malloc and runs 1.5 times faster on jemalloc,
 # which is preloaded where the machine has it.

@@ -147,12 +147,13 @@ make lane CORNER=tt      # the main job: the transistor lane at 1.25 Gb/s throug
 make check               # the tests: the measurement tests beside every sign-off row at every corner
 ```
 
-Both build the leaf netlists from the schematics (`make netlists`) and the drawn ring core
-(`make layout`) first. `.ci/run` installs what they need and runs `make check`, which runs
+Both build the leaf netlists from the schematics (`make netlists`), the drawn ring core
+(`make layout`) and the model (`make model-build`) first. `.ci/run` installs what they need and runs `make check`, which runs
 `signoff run` on both configurations in signoff/. Other targets:
 
 | Target | What it does |
 |---|---|
+| `make model-build` | the real-number model with the logic inside, built once by Verilator as build/model/wk_model; `make check`, `make lane`, `make model`, `make sweep-rate`, `make logic` and `make test` build it first, and every bench runs that binary |
 | `make lane-low` | the transistor lane at 0.5 Gb/s in the lower band at tt, its code from the model with the band forced |
 | `make logic` | the logic bench: unit benches in Verilator, the reset test in Icarus, the closed-loop cases around the model |
 | `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd) under build/flow, then its slack at the slow and the fast corner and its violations |

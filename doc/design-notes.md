@@ -200,6 +200,71 @@ them (deck or bench, corner). Newest work last within each block.
 - **Bench time**: ngspice caps the time step at tstep when no maximum is given. Fix in the block
   benches: `tran 5p stop 0 50p`, then `linearize` onto a 5 ps grid for the checks.
 
+### Demux registers (xschem/wk_dff.sch)
+
+The 44 data registers of the demux are wk_dff, a true single-phase clock (TSPC) register of 13
+transistors, in place of dfxtp_1 and dfxtp_2 (24 and 26). The first stage follows d while ck is
+low and y is precharged, and on the ck rise y takes d and the clocked output stage drives qb. A
+slot's gated clock stays low for three ck270 periods (14 ns at 0.5 Gb/s), so qb has a weak keeper
+and the output is static. Only x and y are dynamic, and only while ck is high. The divider's two
+dfrbp_1 (with their reset), the four clock gates, the decoders and the wclk buffer remain kit
+cells. They are 186 of the 758 transistors, and replacing them would save about 70 more while
+reopening the hold race between the divider and the gates. The demux went from 1290 transistors
+to 758.
+
+- **A keeper NMOS of L = 0.5 um made qb rise 0.18 ns after y at ff**, so a falling q took 0.34 ns
+  from ck at ff against 0.30 ns at tt. Fix: the keeper NMOS at L = 1 um, M7 at 1.26 um and the
+  output inverter at 1.5/0.84 um. Alone with 20 fF and 100 ps clock edges, the register then has
+  clk->Q 0.16 to 0.26 ns (ff to ss), setup 90 ps and hold 20 ps at ss, against 0.18 to 0.37 ns
+  for dfxtp_2 in the same deck (/work/tspc/cell).
+- **xschem left the 44 instances out** ("wk_dff IS MISSING", exit 10) while the instance named
+  wk_dff.sym, because make runs xschem from the project root and a bare symbol name is not looked
+  up beside the schematic. Fix: the instance names xschem/wk_dff.sym. Note that the failed rule
+  leaves its partial build/netlists/wk_demux.spice behind, newer than the schematic.
+- **The clock pin is 3.5 fF** (1.3 fF for dfxtp_2), so g3 carries 84 fF and the outputs change
+  30 to 60 ps later against the wclk fall. The logic's demux input delays follow the new
+  clk->Q (flow/wk_logic.sdc).
+- `make netlists` also writes build/netlists/wk_dff.spice, so bench/sim.sh includes the
+  subcircuit twice. The copies are identical and ngspice keeps the first, with a warning.
+
+Storage at the slowest clock was checked twice. A copy of bench/tb_demux.sp with T = 4 ns (0.5
+Gb/s, wclk 62.5 MHz) passed every check at ss. The register alone, with ck low for 40 ns and high
+for 5 ns at ss and at ff_hot_low (85 °C, /work/tspc/cell/hold_*.sp), held q within 15 mV of its
+rail, while a floating low y went to -0.15 V and a floating high y stayed above 1.50 V.
+
+tb_demux before (kit cells) and after (wk_dff), `bench/sim.sh bench/tb_demux.sp CORNER` in
+/work/tspc/base_CORNER and /work/tspc/new_CORNER. The 0.5 Gb/s rows are the copy with T = 4 ns
+(base_low_ss, new_low_ss). Setup and hold are against a wclk period of 6.4 ns (16 ns at 0.5 Gb/s),
+and power is the demux's own.
+
+| Corner | Registers | Errors / checks | Latency (UI) | Setup (ps) | Hold (ps) | clk->Q (ps) | Power (uW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | kit | 0 / 274 | 10.08 | 3212 | 3141 | -55 .. -5 | 581 | 393 |
+| tt | wk_dff | 0 / 274 | 10.12 | 3179 | 3181 | -6 .. 32 | 558 | 298 |
+| ss | kit | 0 / 274 | 10.29 | 3233 | 3104 | -92 .. -27 | 516 | 379 |
+| ss | wk_dff | 0 / 274 | 10.32 | 3203 | 3140 | -58 .. 2 | 506 | 281 |
+| ff | kit | 0 / 274 | 9.97 | 3213 | 3137 | -37 .. 13 | 652 | 593 |
+| ff | wk_dff | 0 / 274 | 10.02 | 3172 | 3192 | 19 .. 55 | 593 | 432 |
+| ss, 0.5 Gb/s | kit | 0 / 274 | 9.81 | 8036 | 7908 | -87 .. -32 | 204 | 481 |
+| ss, 0.5 Gb/s | wk_dff | 0 / 274 | 9.83 | 7997 | 7948 | -48 .. 7 | 199 | 362 |
+
+The lane, `signoff sim signoff/wavkeel.toml lane --corner CORNER`. The kit rows are
+/work/prof/lane at tt and the clean-clone CI run of 4e894e6 at ff, whose second pass was not
+recorded. The wk_dff rows are /work/tspc/lane_tt and /work/tspc/lane_ff.
+
+| Corner | Registers | Errors | Eye (mVppd) | Latency (UI) | Energy (pJ/bit) | Model agreement (%) | Walk (UI) | Second pass (CPU-s) | Time points |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 0 / 128 | 320.79 | 10.592 | 8.157 | 0.377 | 0.0446 | 1241.8 | 7794 |
+| tt | wk_dff | 0 / 128 | 320.82 | 10.651 | 8.152 | 0.382 | 0.0452 | 1188.0 | 7793 |
+| ff | kit | 0 / 128 | 268.9 | 10.44 | 9.149 | 0.675 | 0.0325 | n/a | n/a |
+| ff | wk_dff | 0 / 128 | 268.78 | 10.495 | 9.134 | 0.807 | 0.0325 | 1486.7 | 7976 |
+
+The two tt runs shared the machine with different jobs, so their 4 % hides the change. The
+second pass's deck cut to 40 ns and run side by side with each demux (/work/tspc/ab, plain
+ngspice without the skywaterpdk switch) took 432 CPU-s with wk_dff against 546 with kit cells, at
+the same 10 700 Newton iterations. By ngspice's own timers, the transient's device loading fell
+by 20 % and the subcircuit expansion and parsing by 25 %.
+
 ## Ring core and clock buffers (xschem/wk_ring_core.sch, xschem/wk_ckbuf.sch)
 
 - **vring is a diode node, not the ring's supply.** An NMOS diode (64 x 4/0.5, ~12 ohm of poly in
@@ -713,6 +778,25 @@ The composite sits above the direct value by 0.002 to 0.005 % at every code, whi
 
 The same run gave f_min 195.83 MHz, f_max 737.43 MHz, steps 0.9722 to 1.1481 %, alpha 0.988 to
 0.998, kp_ratio 0.9983 to 0.9992, k_fi 23.994, df/dvdd 28.0 %/V and df/dT 1287 ppm/K at code 111.
+That run was on the schematic ring of the revision before the drawn ring core.
+
+On the drawn ring core's extraction the same 32 codes were run again at tt (the ring bench with
+`--edges`, through `signoff sim` so that the extraction is simulated, 4112 CPU-s, once on this
+revision). The composite table agrees within 0.0009 to 0.0110 % (limit 0.1 %); the worst are
+codes 79 (0.0110 %), 87 (0.0107 %) and 48 (0.0104 %), and codes 111, 119 and 127 are the only
+ones where the composite lies below the direct value (by 0.007, 0.002 and 0.007 %).
+
+| Codes | Composite against direct, extracted ring |
+|---|---|
+| 0, 7, 8, 15, 16 | 0.0009, 0.0039, 0.0061, 0.0059, 0.0034 % |
+| 23, 24, 31, 32, 39, 40 | 0.0099, 0.0066, 0.0084, 0.0070, 0.0060, 0.0068 % |
+| 47, 48, 55, 56, 63, 64 | 0.0054, 0.0104, 0.0083, 0.0077, 0.0043, 0.0048 % |
+| 71, 72, 79, 80, 87, 88 | 0.0021, 0.0064, 0.0110, 0.0045, 0.0107, 0.0099 % |
+| 95, 96, 103, 104, 111, 112 | 0.0068, 0.0079, 0.0015, 0.0044, 0.0068, 0.0026 % |
+| 119, 120, 127 | 0.0019, 0.0043, 0.0072 % |
+
+The sign-off's ring bench runs the direct transients at codes 0 and 127 only (row
+ring_composite), within its CPU budget; the band edges are this record.
 
 ### Failures met
 
@@ -1006,6 +1090,74 @@ the lane at ff alone is 30 minutes of one core in its second pass.
   place out, since the included files' text is in it. Checked by a unit test and by the keys of
   the CI run's own decks under another tree path, not yet in a whole run.
 
+### Every bench measures its own figures (review T3)
+
+The memo of the last section is gone: bench/wk.py runs every deck it is given, keeps nothing
+beside the run folders and copies nothing, and model/run.py runs the binary that `make
+model-build` builds before `signoff run` (build/model/wk_model), refusing one that is missing or
+older than a source. The planted faults that patch rtl/ rebuild it through their `build` key.
+Each bench measures only what its rows and its model need:
+
+- The model and lane benches measure the ring table near their own code: the ring on an ideal
+  current at three currents within -15 to +18 % of the target's, the DAC at every sixteenth
+  code and at the eight codes either side of the target, the codes between by straight lines in
+  current, and the ring's f(I) beyond the three currents as a power law (bench/ring.py,
+  `local_table`). The gains are taken at the bench's own code alone; kp/alpha is then the same
+  at every code and ki is scaled from the code it was measured at. The DAC's filter step is
+  taken at the same code. The model bench does not measure the drift slopes, since none of its
+  cases moves the supply or the temperature (listed as assumed in its parameters; the ring
+  bench measures both).
+- The sweep bench keeps the whole table (six currents, all 128 codes) and the gains at the three
+  rate codes, because it starts the model at every rate of the band; it no longer measures the
+  drift either.
+- The ring bench is unchanged: whole table, gains at the three rate codes, drift and direct
+  transients at codes 0 and 127.
+
+Against the whole table, the local one at tt agreed within 42 ppm over the 17 codes about the
+1.25 Gb/s code and within 49 ppm about the 0.5 Gb/s code, and within 0.3 % at the far codes
+that only the coarse search passes (params.json of `signoff sim signoff/wavkeel.toml model
+--corner tt --at rate=1.25e9` and `--at rate=0.5e9`, each way). kp agreed within 0.044 %, ki
+within 0.05 %. The model's figures on the local table lie inside the spread that the same model
+gives for tables moved by 1e-6 to 3e-5 (section above): freq_err_ppm 471 and 393 against 419 and
+486, jtf_bw_ratio 0.855 and 0.922 against 0.917 and 0.932, at 1.25 and 0.5 Gb/s.
+
+| Bench at tt, CPU-s | With the memo removed, whole table | Local table, no drift |
+|---|---|---|
+| model, 1.25 Gb/s | 525 (blocks 503, model 22) | 183 (blocks 163, model 20) |
+| model, 0.5 Gb/s | | 225 (blocks 212, model 13) |
+| lane | 1859 (blocks 476, first pass 135, second pass 1242) | LANE_AFTER |
+| sweep | 573 (blocks 466) | SWEEP_AFTER |
+| ring | 662 | RING_AFTER |
+| startup | 595 | STARTUP_AFTER |
+
+Both columns are `signoff sim` of one bench at tt with other benches running beside it on the
+eight cores (the first column on the tree of c9237d3 with the memo taken out). At ff the model
+bench took 199 CPU-s at 1.25 Gb/s (the ring's three transients 71 s, its DAC points 60 s) and
+at ss 167 s at 0.8 Gb/s. The ring's transients near 250 MHz are the largest part at 0.5 Gb/s.
+
+- **Where the lane's second pass goes.** ngspice's `rusage all` on the first 12 ns of the tt
+  second pass (deck of the landed lane, eight busy cores, so the seconds are shares) gave 175 s
+  of subcircuit and parameter expansion and parsing, about 56 s for the operating point (2266
+  Newton iterations), and 63.5 s for 623 time points (3183 iterations), of which 77 % loading
+  the devices, 10 % factoring and 4 % solving. Over the whole 155 ns the transient is about four
+  fifths of the pass, so the devices' count is the lever. The demux's 44 data registers became
+  wk_dff, a TSPC register of 13 transistors (section "Phase detector and demux"), and the demux
+  went from 1290 to 758 transistors. The two second-pass decks cut to 40 ns and run side by side
+  in plain ngspice took 432 against 546 CPU-s (21 % less, the same 10 700 Newton iterations).
+  Whole lanes (`signoff sim ... lane`, each beside other runs): tt 1188 CPU-s against 1242 for
+  the same 7793 time points, ff 1487 against about 1850 in the clean-clone CI run of 4e894e6.
+  Their rows: tt 0 errors, eye 320.82 mVppd, latency 10.651 UI, energy 8.152 pJ/bit, walk 0.0452
+  UI; ff 0 errors, 268.78 mVppd, 10.495 UI, 9.134 pJ/bit, 0.0325 UI. The phase detector's and
+  the coarse detector's kit flip-flops were not replaced in this revision.
+- **Device bypass was tried again and rejected.** `.option bypass=1` cut the lane's analysis time
+  by 37 % and the DAC's operating points by 22 %, but the lane's ring stopped after a few
+  periods (3 to 6 data-clock edges in the checked window, three full second passes at tt with
+  and without abstol = 1e-10 and chgtol = 1e-13), and bench/dac.sp read a code with no current
+  (dac_step_min -99.99 %): after an `alter` the devices keep their old evaluation. A larger
+  step ceiling helps little: at 40 and 80 ps the lane's first 40 ns took 1488 and 1556 time
+  points against 2023 at 20 ps, and 10276 Newton iterations against 10700, because the
+  iterations (5 to 7 a point), not the ceiling, set the cost.
+
 ## Crossed corners
 
 The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and
@@ -1255,3 +1407,62 @@ All three are `signoff sim signoff/wavkeel.toml sampler_offset --samples 30` at 
   as |model eye - lane eye| / lane eye with the signed lane eye, so a lane eye of -5 mVppd
   against a model eye of 300 mVppd gives -6100 %, which passes the 20 % maximum. Fix: the
   error is taken over the lane eye's magnitude (tests/bench/test_lane.py, the closed-eye test).
+- **A failed cold start was dropped unless it came first.** `measure.worst` took Python's max,
+  which skips a nan after a number but returns a nan that comes first. Fix: any nan or
+  infinite value makes the worst the failed-run figure (1e6), in any place
+  (tests/model/test_measure.py, both orders).
+- **The ring core bench read a start one period late and left failing cases out of its
+  quadrature figure** (bench/ring_core.sp, found by its known-answer decks). The rise search
+  looked for a ck0 fall first, so a ring whose ck0 was still low at the ramp's end lost its
+  first rise. The quadrature error was taken only over cases whose last period passed the 5 %
+  check, so a case 0.12 UI off read as 0.02. With phases out of order, an unguarded measure
+  failed instead of giving start_ok = 0. Fix: the value at the search's start decides whether a
+  fall is looked for, every case counts toward the quadrature error (1 UI for a case that never
+  settles), and each crossing is searched only where the signal's range shows it. On the drawn
+  ring at tt the four figures are unchanged (start ok 1, 188.59 and 714.643 MHz, 0.00950 UI;
+  `signoff sim signoff/wk_ring_core.toml ring_core --corner tt`), since no real case met these
+  paths.
+- **A DAC code without current gave no number** (bench/dac.sp): the step after it divided by
+  zero. Fix: that division is taken over 1 pA, so the steps print -100 % and a huge maximum,
+  and both DAC rows fail.
+- **The channel fit gave up silently** (bench/channel.py): with every branch dropped it
+  returned zeros, and a negative skin scale was accepted. Both now raise. The committed
+  bench/channel.sp is byte-identical to the generator's output.
+
+### Tests of the decks' own measurements and of the stimulus
+
+The control-language measurements of bench/startup.sp, bench/dac.sp and bench/ring_core.sp are
+run by tests/bench/test_deck_measures.py on circuits of ideal sources with known answers
+(tests/cases/decks): each test takes the committed deck's `.control` block as it is and runs
+it in ngspice after a circuit that drives the node names the block reads. Phases out of order,
+a late start, a dead DAC code and a stopped ring must each give a failing figure.
+tests/bench/test_prbs.py checks bench/prbs.py against a PRBS7 sequence written from its
+recurrence b[n] = b[n-7] xor b[n-6] (tests/cases/prbs/prbs7_seed7f.txt), independently of the
+generator, since the lane's stimulus and its check both use the generator. The channel's fit
+and generator have tests of their own (tests/bench/test_channel.py), among them the committed
+netlist against the generator's output.
+
+## Review tests R3, R4 and S6 on the model
+
+model/review_runs.py runs the three review tests that no bench had run, on a block-figure file
+that the sign-off's model bench measured (the extracted ring). The files came from `signoff sim
+signoff/wavkeel.toml model --corner tt --at rate=1.25e9` and the same at ff, before the model
+bench measured its table near its own code only (full table, 188.55 to 714.62 MHz at tt, 177.53
+to 700.25 MHz at ff). Each test is `python3 model/review_runs.py --params P --test r3|r4|s6`.
+
+| Test | Case | Result |
+|---|---|---|
+| R3, tt | lane code from the model at rates half a step either side of the codes for 0.5, 0.8 and 1.25 Gb/s, then 16384 UI in the lane's configuration | 6 of 6: residual at most 0.551 % against a half step of 0.554 %, walk at most 0.082 UI over the checked bits, no phase drift, 0 errors |
+| R3, ff | the same | 6 of 6: residual at most 0.576 % against 0.580 %, walk at most 0.065 UI, 0 errors |
+| R4, tt | rate/2 at a fraction 1/128, 1/64, 1/32, 1/16 and 1/2 of a step above each rate's code: recovered-phase rms with 0.05 UI RJ alone, and the jitter-transfer bandwidth | 15 of 15: phase rms 0.0061 to 0.0102 UI, moving by at most 0.0004 UI with the fraction, bandwidth ratio 0.840 to 0.954 |
+| S6, ff | the S2 case (1.25 -> 0.625 and 0.8 -> 0.4 Gb/s while tracking, no gap) | 2 of 2: re-acquired at the new rate in 150774 and 160781 UI, no harmonic lock |
+
+The bound on the phase rms in R4 is the architecture's 0.02 UI of non-random jitter, since the
+review names none. With the extracted ff table, 0.4 Gb/s stays in the upper band (code 11), so
+S6 at ff does not reach the lower band. On block figures of the schematic ring (bench/blocks.py
+run by hand, 325.5 to 1226.4 MHz at tt), the S2 case at tt re-acquired 1.25 -> 0.625 Gb/s at
+the right rate but after 940627 UI, over the 700k UI allowed: rate/2 lies 4 % below that
+table's upper floor, fc_up still fires at code 0 under jitter, and the fine search timed out
+three times in the upper band before the lower band was taken. No rate of 0.5 to 1.25 Gb/s lies
+there on the extracted ring (floor 377 Mb/s at tt), and the miss is listed in signoff/pending
+(below_floor_reacquire). Not run: R4 at ff, S6 at ss, more than one seed a S6 case.

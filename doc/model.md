@@ -177,8 +177,10 @@ frac_codes 0.354, locked_freq_hz 624.991 MHz, lane_code 111, eye_mvppd 333.5.
 0.106 and 0.084 UI p-p. model/budget.py gives a bandwidth ratio of 0.87 to 0.90 for the proportional path alone
 (σ 0.052 to 0.054 UI, non-random part 0.015 to 0.020 UI) and the integral zero at 0.107 to
 0.111 of the bandwidth at ki = 1. The model's ratios now lie within 0.02 to 0.05 of the budget.
-A model run takes about 40 CPU-seconds (20 of them the build), the logic cases about
-50, and tests/model about 25 s.
+The model is built once by `make model-build` (build/model/wk_model, about 40 CPU-seconds) and
+every bench and test runs that binary; model/run.py refuses a binary that is missing or older
+than a source. A cold start to tracking (about 290k UI) then takes about 0.7 CPU-s, a model
+bench run's eight cold starts, eight tones and eye about 13 to 22 CPU-s.
 
 On the block figures that bench/blocks.py simulates at each corner, with the drawn ring core's
 extraction (clean-clone CI run of commit 265693a, model bench, 8 cold starts a rate):
@@ -225,4 +227,7 @@ corner, from 0.2 Gb/s in the lower band to 1.3 Gb/s. Just below the upper floor 
 tt and ss, 0.35 Gb/s at ff) some starts see fc_up at code 0 and the coarse search stops a few
 codes up. The fine loop then holds the accumulator at 0 until its time-out (about 262k UI),
 which moves the search to the lower band, where it locks: the slowest such start took 446k UI
-at tt and 703k UI at ff to tracking.
+at tt and 703k UI at ff to tracking. One time-out is not a bound: in the S2 case on a table
+whose upper floor lay 4 % above the new rate/2 (the schematic ring at tt), the search timed out
+three times in the upper band before it took the lower band, and tracked after 941k UI (design
+notes, "Review tests R3, R4 and S6 on the model").
