@@ -279,6 +279,7 @@ def source_text(bench, ring):
     extracted = {"extracted": ", extracted ring", "schematic": ", schematic ring", None: ""}[ring]
     texts = {
         "lane": "transistor lane" + extracted,
+        "lane_low": "transistor lane in the lower band" + extracted,
         "ring": "ring bench" + extracted,
         "startup": "startup bench" + extracted,
         "sampler_offset": "sampler schematic, mismatch run",
@@ -296,6 +297,9 @@ def source_text(bench, ring):
 
 
 LABELS = {
+    "lane_low_errors": "PRBS7 errors at 0.5 Gb/s in the lower band, through the channel",
+    "lane_low_bits": "PRBS7 bits checked in the lower band, after 40 bits of settling",
+    "lane_low_eye": "Eye height at the sampler inputs, lower band at 0.5 Gb/s",
     "prbs7_errors": "PRBS7 errors at 1.25 Gb/s through the channel",
     "prbs7_bits": "PRBS7 bits checked, after 40 bits of settling",
     "prbs7_typical_errors": "PRBS7 errors, typical corner alone",

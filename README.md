@@ -44,13 +44,16 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit 4e894e6 (this revision's code and configurations, but for two labels of the datasheet
-generator and the memo key's tree path, changed after it; design notes): exit 0 in 49.2 minutes on this machine's 8 cores and 241 CPU-minutes by time(1),
-with the tests and both configurations run side by side (over CI's 45 minutes and the 150
-CPU-minutes asked of a run; listed in signoff/pending). `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: every row met but
-ring_startup, which stands in signoff/pending, and the four planted faults caught.
-`signoff run signoff/wk_ring_core.toml` ended SIGNOFF PASS. Their figures are in
-build/signoff/NAME/report.json and spec/values.csv after a run.
+commit b3fc511 (this revision's code and configurations; the commits after it change only the
+documents, the pending list's wording and the datasheet generator's labels): exit 0 in 72.0 minutes
+on this machine's 8 cores and 297.5 CPU-minutes by time(1), with the tests and both configurations
+run side by side. That is over the 30 minutes and 180 CPU-minutes asked of a run (signoff/pending,
+ci_time and signoff_cpu_budget); the run under `taskset -c 0,1` was not made (ci_two_cores). Every
+bench simulated its own figures: no bench keeps or copies another's decks, and the run's folders
+hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: 44 of 45 rows met, ring_startup
+open on signoff/pending, and the four planted faults caught. `signoff run
+signoff/wk_ring_core.toml` ended SIGNOFF PASS. Their figures are in build/signoff/NAME/report.json
+and spec/values.csv after a run.
 
 Every block of the lane is transistors. The ring core is its drawn layout's extraction
 (capacitance only) in every bench of both configurations ("extracted ring" below); the other
@@ -62,60 +65,59 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Limit (specification) | Bound | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | transistor lane, extracted ring |
-| Eye height at the sampler inputs | >= 100 mVppd | 320.8 | 377.1 | 268.9 | transistor lane, extracted ring |
-| Latency, pad to dout | <= 12 UI | 10.59 | 10.77 | 10.44 | transistor lane, extracted ring |
-| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.16 | 7.28 | 9.15 | transistor lane, extracted ring |
-| Model against lane, eye height | <= 20 % | 0.38 | 0.04 | 0.68 | model and transistor lane, extracted ring |
+| Eye height at the sampler inputs | >= 100 mVppd | 320.8 | 377.4 | 268.8 | transistor lane, extracted ring |
+| Latency, pad to dout | <= 12 UI | 10.65 | 10.78 | 10.49 | transistor lane, extracted ring |
+| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.15 | 7.29 | 9.13 | transistor lane, extracted ring |
+| Model against lane, eye height | <= 20 % | 0.37 | 0.04 | 0.80 | model and transistor lane, extracted ring |
 | Ring at the lowest code | <= 237 MHz | 188.5 | 193.5 | 177.5 | ring bench, extracted ring, direct transient |
 | Ring at full code | >= 660 MHz | 714.7 | 718.7 | 700.2 | ring bench, extracted ring, direct transient |
 | Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.155 / 0.977 | 1.173 / 0.967 | 1.175 / 0.983 | ring bench, extracted ring, composite table |
-| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 486 / 480 / 419 | 368 / 428 / 417 | 373 / 574 / 413 | model on extracted-ring figures, 8 cold starts a rate |
+| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 446 / 458 / 486 | 478 / 426 / 437 | 453 / 545 / 418 | model on extracted-ring figures measured near each rate's code, 8 cold starts a rate |
 | Harmonic locks, three rates | 0 | 0 | 0 | 0 | model |
-| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.93 / 0.91 / 0.92 | 0.91 / 0.88 / 0.85 | 0.96 / 0.94 / 0.92 | model, 0.05 UI rms RJ |
+| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.92 / 0.92 / 0.87 | 0.91 / 0.91 / 0.87 | 0.95 / 0.94 / 0.95 | model, 0.05 UI rms RJ |
 | Rates of 0.5 to 1.25 Gb/s failing to lock (16 rates) / over-range flag / under-range flag | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench: model from cold start, 4 starts and 65536 PRBS7 bits a rate |
 | Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | startup bench, extracted ring: not met, see signoff/pending |
 | Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.1 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
 | Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 | | | channel bench |
-| Logic bench failures | 0 | 0 of 256 checks | | | make logic |
+| Logic bench failures | 0 | 0 of 256 checks | | | logic bench |
 | Logic after routing: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | +0.216 / +0.124 ns, 0 | | | flow bench: OpenROAD on sky130hd, slow and fast Liberty corners, 5 % derate |
 
-The project's own rows in the same run: lower-band rates failing to lock (0.20, 0.25, 0.30 Gb/s,
-0.85 x and 0.55 x the upper floor) 0 at tt, ss and ff; frequency DAC steps 1.158 / 1.187 / 1.140 %
-largest and 0.974 / 1.002 / 0.956 % smallest; phase walk over the checked bits 0.045 / 0.020 /
-0.033 UI; composite ring table against direct transients 0.0072 / 0.0165 / 0.0079 %; f at
-(E,L) = (0,0) equal over pstep 0..4; jitter-transfer bandwidth 0.92 and frequency error 419 ppm
-at 1.25 Gb/s and tt (the two rows of the planted faults); the nine logic-bench groups 0 each. The
-sweep's worst frequency error was 471 / 524 / 531 ppm and its slowest lock 251k / 226k / 263k UI.
-The flow routed 6779 cells (1143 flip-flops, 49 antenna diodes) on a 390 µm square die in 11.0
-minutes and 18.9 CPU-minutes.
+The project's own rows in the same run: the lower band's transistor lane at 0.5 Gb/s and tt, 0
+errors in 128 bits, eye 313.6 mVppd (latency 10.25 UI, 15.8 pJ/bit, code 93, walk 0.011 UI);
+lower-band rates failing to lock (0.20, 0.25, 0.30 Gb/s, 0.85 x and 0.55 x the upper floor) 0 at
+tt, ss and ff; frequency DAC steps 1.158 / 1.187 / 1.140 % largest and 0.974 / 1.002 / 0.956 %
+smallest; phase walk over the checked bits 0.045 / 0.019 / 0.032 UI; composite ring table against
+direct transients at codes 0 and 127 0.0072 / 0.0165 / 0.0079 %; f at (E,L) = (0,0) equal over
+pstep 0..4; jitter-transfer bandwidth 0.87 and frequency error 486 ppm at 1.25 Gb/s and tt (the
+two rows of the planted faults); the nine logic-bench groups 0 each. The flow's setup and hold
+slack were +0.216 and +0.124 ns with no violation.
 
 The four planted faults were caught, each in a patched copy: the fine detector's bins in the
 wrong order (logic_failures 134 checks), its run input tied low (freq_error_tt 1e6 ppm, no
-start locked), wk_iprop's tracking step halved (jtf_bandwidth_tt 0.54) and one frequency DAC
+start locked), wk_iprop's tracking step halved (jtf_bandwidth_tt 0.53) and one frequency DAC
 segment's switch on a net of its own (dac_step_min -1.08 %); the ring core's configuration caught
 its own (the latch inverter with its tracks exchanged).
 
 Figures of the architecture's budgets from the same run: lane code 114 / 113 / 116, taken from
-the model's locked frequency, with residual -0.050 / -0.097 / -0.523 %; data started 0.025 to
-0.031 UI from the edge clocks; alpha 0.992..1.003 / 0.965..0.990 / 1.018..1.037; proportional
-gain against nominal 0.998..0.999; df/dvdd 31 / 30 / 39 %/V and df/dT 1456 / 1264 / 1737 ppm/K
-at the lane code; model lock from power-on to tracking 132k to 252k UI; jitter-transfer peaking
-0.53 to 1.06 dB.
+the model's locked frequency, with residual -0.049 / -0.093 / -0.521 % and the lane's free ring
+within 0.032 % of the table; data started 0.025 to 0.031 UI from the edge clocks. The CPU time of
+each bench in that run is in the design notes ("Every bench measures its own figures").
 
 Runs outside that run, one bench at a time (figures from the model are estimates with the noise
 and jitter above):
 
 | Bench, corner | Figures | Source |
 |---|---|---|
-| lane_low (0.5 Gb/s, lower band), tt | code 93, 0 errors in 128 bits, eye 312.9 mVppd, latency 10.23 UI, 15.8 pJ/bit | transistor lane, extracted ring; no row (signoff/pending, lane_low) |
-| tb_band (wk_band alone), tt, ss, ff | quadrature error <= 0.0028 UI, CK45/CK225 0.251 to 0.257 UI in the lower band, divider latches still (0 toggles) in the upper band, ordered start within 22.3 ns | schematic (design notes, Lower band) |
-| `make sweep-long`, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected, PRBS7 and PRBS31, 6 starts a rate (doc/sweep.md, doc/sweep.png) | model, extracted ring |
+| ring bench with `--edges` through signoff sim, tt | composite table against direct transients at codes 0, 127 and both sides of the 15 band edges within 0.0009 to 0.0110 % (design notes, review R7) | ring bench, extracted ring |
+| model/review_runs.py, tt and ff | review tests R3 (6 of 6 at tt and ff), R4 (15 of 15 at tt) and S6 (2 of 2 at ff) passed (design notes, "Review tests R3, R4 and S6 on the model") | model on block figures of the model bench |
+| tb_band (wk_band alone), tt, ss, ff | quadrature error <= 0.0028 UI, CK45/CK225 0.251 to 0.257 UI in the lower band, divider latches still (0 toggles) in the upper band, ordered start within 22.3 ns | schematic, `python3 bench/tb_band.py` by hand on the revision that added wk_band (design notes, Lower band) |
+| `make sweep-long`, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected, PRBS7 and PRBS31, 6 starts a rate (doc/sweep.md, doc/sweep.png) | model, extracted ring; run by hand on the revision that added the lower band, not rerun since |
 
-`signoff run signoff/wk_ring_core.toml --release`, run by hand before this revision (the ring core
-has not changed since), ended SIGNOFF PASS. `signoff run signoff/wavkeel.toml --release` was
-started on a clean clone of 4e894e6 beside that CI run, at the lowest priority, and ended
-SIGNOFF FAIL (exit 1): 41 of 42 rows passed and the four planted faults were caught, but
-ring_startup, open on the pending list, fails under the release bars.
+The release runs were not made on this revision. `signoff run signoff/wk_ring_core.toml
+--release`, run by hand on an earlier revision with the same ring core, ended SIGNOFF PASS (its
+bench's measurements have been mended since, with the same figures at every corner).
+`signoff run signoff/wavkeel.toml --release` on a clean clone of 4e894e6 ended SIGNOFF FAIL (exit
+1), because ring_startup, open on the pending list, fails under the release bars.
 
 The drawn ring core alone (signoff/wk_ring_core.toml, extracted, on its clock buffers, the
 corner's code-0 and code-127 currents from an ideal source): DRC clean in the kit's KLayout deck
@@ -134,7 +136,7 @@ the design notes and signoff/pending, and have not been rerun on the extracted r
 
 Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
 RATE=0.5G`: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
-sweep-long`), and from the clean-clone CI run of commit 4e894e6 by `make datasheet`:
+sweep-long`), and from the clean-clone CI run of commit b3fc511 by `make datasheet`:
 doc/eye_tt.png, eye_ss.png and eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py),
 doc/bathtub.png (a statistical eye of the measured channel and CTLE step with the model's noise
 and jitter, model/bathtub.py) and doc/channel_loss.png (bench/channel_bench.py). The datasheet,

@@ -1121,19 +1121,26 @@ within 0.05 %. The model's figures on the local table lie inside the spread that
 gives for tables moved by 1e-6 to 3e-5 (section above): freq_err_ppm 471 and 393 against 419 and
 486, jtf_bw_ratio 0.855 and 0.922 against 0.917 and 0.932, at 1.25 and 0.5 Gb/s.
 
-| Bench at tt, CPU-s | With the memo removed, whole table | Local table, no drift |
-|---|---|---|
-| model, 1.25 Gb/s | 525 (blocks 503, model 22) | 183 (blocks 163, model 20) |
-| model, 0.5 Gb/s | | 225 (blocks 212, model 13) |
-| lane | 1859 (blocks 476, first pass 135, second pass 1242) | LANE_AFTER |
-| sweep | 573 (blocks 466) | SWEEP_AFTER |
-| ring | 662 | RING_AFTER |
-| startup | 595 | STARTUP_AFTER |
+| Bench, CPU-s | With the memo removed, whole table, tt | This revision, tt | ss | ff |
+|---|---|---|---|---|
+| model, 0.5 / 0.8 / 1.25 Gb/s | 525 at 1.25 Gb/s (blocks 503, model 22) | 231 / 241 / 174 | 219 / 158 / 148 | 273 / 283 / 207 |
+| lane | 1859 (blocks 476, first pass 135, second pass 1242) | 1280 (blocks 170, 128, 981) | 1152 (127, 81, 943) | 1667 (180, 138, 1348) |
+| lane_low (0.5 Gb/s, lower band) | 3058 (blocks 139, 179, 2740; local table, kit-cell demux, on c4e1f40) | 2397 (blocks 163, 177, 2055) | | |
+| ring | 662 | 645 | 639 | 1008 |
+| sweep, its blocks | 466 | 350 | 336 | 611 |
+| startup | 595 | not counted | | |
 
-Both columns are `signoff sim` of one bench at tt with other benches running beside it on the
-eight cores (the first column on the tree of c9237d3 with the memo taken out). At ff the model
-bench took 199 CPU-s at 1.25 Gb/s (the ring's three transients 71 s, its DAC points 60 s) and
-at ss 167 s at 0.8 Gb/s. The ring's transients near 250 MHz are the largest part at 0.5 Gb/s.
+The first column is `signoff sim` of one bench at tt with other benches running beside it on
+the eight cores, on the tree of c9237d3 with the memo taken out (lane_low on c4e1f40). The other
+columns are the benches' own cpu.txt in the clean-clone CI run of b3fc511 (the sweep's cpu.txt
+holds its block measurement; its 171 model runs add about 100 CPU-s). The whole run took 297.5
+CPU-minutes by time(1) and 72.0 minutes on the eight cores, exit 0: the rows 66.2 minutes, the
+planted faults 4.5 after them. signoff starts the bench runs in the order of their rows, one core
+each, so the lower band's lane, whose rows come last, started about 33 minutes in and ran alone
+for its last 20 minutes. A grep of that run's folders found no memo folder and no copied entry in
+any of its 21 cpu.txt files. The ring's transients near 250 MHz are the
+largest part of the model bench at 0.5 Gb/s, and at ff every DAC code falls back to gmin
+stepping (341 CPU-s of the ring bench's 128-code sweep).
 
 - **Where the lane's second pass goes.** ngspice's `rusage all` on the first 12 ns of the tt
   second pass (deck of the landed lane, eight busy cores, so the seconds are shares) gave 175 s
