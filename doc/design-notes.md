@@ -216,7 +216,7 @@ to 758.
   from ck at ff against 0.30 ns at tt. Fix: the keeper NMOS at L = 1 um, M7 at 1.26 um and the
   output inverter at 1.5/0.84 um. Alone with 20 fF and 100 ps clock edges, the register then has
   clk->Q 0.16 to 0.26 ns (ff to ss), setup 90 ps and hold 20 ps at ss, against 0.18 to 0.37 ns
-  for dfxtp_2 in the same deck (/work/tspc/cell).
+  for dfxtp_2 in the same deck (a register bench outside the tree, run by hand).
 - **xschem left the 44 instances out** ("wk_dff IS MISSING", exit 10) while the instance named
   wk_dff.sym, because make runs xschem from the project root and a bare symbol name is not looked
   up beside the schematic. Fix: the instance names xschem/wk_dff.sym. Note that the failed rule
@@ -229,12 +229,11 @@ to 758.
 
 Storage at the slowest clock was checked twice. A copy of bench/tb_demux.sp with T = 4 ns (0.5
 Gb/s, wclk 62.5 MHz) passed every check at ss. The register alone, with ck low for 40 ns and high
-for 5 ns at ss and at ff_hot_low (85 °C, /work/tspc/cell/hold_*.sp), held q within 15 mV of its
+for 5 ns at ss and at ff_hot_low (85 °C, the same register bench), held q within 15 mV of its
 rail, while a floating low y went to -0.15 V and a floating high y stayed above 1.50 V.
 
-tb_demux before (kit cells) and after (wk_dff), `bench/sim.sh bench/tb_demux.sp CORNER` in
-/work/tspc/base_CORNER and /work/tspc/new_CORNER. The 0.5 Gb/s rows are the copy with T = 4 ns
-(base_low_ss, new_low_ss). Setup and hold are against a wclk period of 6.4 ns (16 ns at 0.5 Gb/s),
+tb_demux before (kit cells) and after (wk_dff), `bench/sim.sh bench/tb_demux.sp CORNER`, each
+run by hand in a folder of its own. The 0.5 Gb/s rows are the copy with T = 4 ns. Setup and hold are against a wclk period of 6.4 ns (16 ns at 0.5 Gb/s),
 and power is the demux's own.
 
 | Corner | Registers | Errors / checks | Latency (UI) | Setup (ps) | Hold (ps) | clk->Q (ps) | Power (uW) | CPU (s) |
@@ -248,9 +247,11 @@ and power is the demux's own.
 | ss, 0.5 Gb/s | kit | 0 / 274 | 9.81 | 8036 | 7908 | -87 .. -32 | 204 | 481 |
 | ss, 0.5 Gb/s | wk_dff | 0 / 274 | 9.83 | 7997 | 7948 | -48 .. 7 | 199 | 362 |
 
-The lane, `signoff sim signoff/wavkeel.toml lane --corner CORNER`. The kit rows are
-/work/prof/lane at tt and the clean-clone CI run of 4e894e6 at ff, whose second pass was not
-recorded. The wk_dff rows are /work/tspc/lane_tt and /work/tspc/lane_ff.
+The lane, `signoff sim signoff/wavkeel.toml lane --corner CORNER` run by hand beside other runs.
+The kit rows are such a run at tt on c9237d3 with the memo taken out, and the clean-clone CI run
+of 4e894e6 at ff, whose second pass was not recorded. The wk_dff rows are such runs at tt and ff;
+the clean-clone CI run of b3fc511 then gave the lane's second pass 981, 943 and 1348 CPU-s at tt,
+ss and ff.
 
 | Corner | Registers | Errors | Eye (mVppd) | Latency (UI) | Energy (pJ/bit) | Model agreement (%) | Walk (UI) | Second pass (CPU-s) | Time points |
 |---|---|---|---|---|---|---|---|---|---|
@@ -260,7 +261,7 @@ recorded. The wk_dff rows are /work/tspc/lane_tt and /work/tspc/lane_ff.
 | ff | wk_dff | 0 / 128 | 268.78 | 10.495 | 9.134 | 0.807 | 0.0325 | 1486.7 | 7976 |
 
 The two tt runs shared the machine with different jobs, so their 4 % hides the change. The
-second pass's deck cut to 40 ns and run side by side with each demux (/work/tspc/ab, plain
+second pass's deck cut to 40 ns and run side by side with each demux (by hand, plain
 ngspice without the skywaterpdk switch) took 432 CPU-s with wk_dff against 546 with kit cells, at
 the same 10 700 Newton iterations. By ngspice's own timers, the transient's device loading fell
 by 20 % and the subcircuit expansion and parsing by 25 %.
