@@ -491,8 +491,8 @@ def main():
         lane_code = nearest_code(fc, 1.25e9 / 2)
         g = gains(ctx, fc, i1, curve, drift_code=lane_code)
         df_dvdd, df_dtemp = drift(ctx, fc[lane_code], g["drift_points"])
-        # The lanes wait for the decks above (the run's memo), so only the direct transients,
-        # the ring bench's own, give way to them.
+        # The direct transients, the longest decks of this bench, give way to the lanes, the
+        # run's longest path.
         wk.defer()
         fd = check_deck(ctx, codes, fc[codes])
         err = 100 * np.abs(fc[codes] / fd - 1)

@@ -73,6 +73,10 @@ def rate_change(runner, name, rate0, rate1, bands=None):
 
 def drift(runner, name, vdd, temp, p):
     """Supply and temperature move slower than the loop while tracking: no restart, no error."""
+    # The model and lane benches leave both slopes at 0 (not measured there): such figures must
+    # not pass a drift case by moving nothing.
+    if p["df_dvdd"] == 0 or p["df_dtemp"] == 0:
+        raise run.ModelError("the block figures carry no drift slopes, so no drift case can run on them")
     span = SETTLE_UI + DRIFT_UI + SETTLE_UI
     plus = {"rate": 1.25e9, "relative": 1, "vdd0": vdd[0], "vdd1": vdd[1], "temp0": temp[0],
             "temp1": temp[1], "t_drift0": SETTLE_UI, "t_drift1": SETTLE_UI + DRIFT_UI,

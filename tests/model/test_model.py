@@ -168,3 +168,11 @@ def test_stale_or_missing_binary_is_refused(tmp_path):
     os.utime(old, (1, 1))
     with pytest.raises(run.ModelError, match="older than"):
         run.built_binary(str(old))
+
+
+def test_drift_case_refuses_figures_without_slopes():
+    import cases
+    p = params.load(STAND_IN)
+    p["df_dvdd"] = 0.0
+    with pytest.raises(run.ModelError, match="drift slopes"):
+        cases.drift(None, "drift_vdd", (1.71, 1.89), (p["temp"],) * 2, p)
