@@ -44,8 +44,10 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit b3fc511 (this revision's code and configurations; the commits after it change only the
-documents, the pending list's wording and the datasheet generator's labels): exit 0 in 72.0 minutes
+commit b3fc511 (this revision's code and configurations; the commits after it change the
+documents, the pending list's wording, the datasheet generator's labels, a comment, and a guard
+that makes the model's drift case refuse block figures without drift slopes, with its test;
+`make logic` on the final commit gave 0 failures in 256 checks): exit 0 in 72.0 minutes
 on this machine's 8 cores and 297.5 CPU-minutes by time(1), with the tests and both configurations
 run side by side. That is over the 30 minutes and 180 CPU-minutes asked of a run (signoff/pending,
 ci_time and signoff_cpu_budget); the run under `taskset -c 0,1` was not made (ci_two_cores). Every
