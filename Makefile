@@ -1,6 +1,6 @@
 # wavkeel: the receiver lane's make targets.
 #   make lane CORNER=tt|ss|ff   the main job: the transistor lane at 1.25 Gb/s through the channel
-#   make lane-low               the transistor lane at 0.5 Gb/s in the lower band
+#   make lane-low               the lane bench at tt, with the lower band's lane at 0.5 Gb/s
 #   make check                  every sign-off row: signoff run on each configuration in signoff/
 #   make netlists               leaf netlists from the xschem schematics
 #   make ico-layout             the ring core drawn in Magic, then its own sign-off (DRC, LVS, rows)
@@ -37,8 +37,9 @@ model-build: $(MODEL_BIN)
 $(MODEL_BIN): model/wk_model.sv model/main.cpp $(wildcard rtl/*.sv)
 	python3 model/run.py --build build/model
 
-# the demux's registers are a schematic of their own, netlisted inside the demux
+# the registers are schematics of their own, netlisted inside the blocks that use them
 build/netlists/wk_demux.spice: xschem/wk_dff.sch xschem/wk_dff.sym
+build/netlists/wk_alexpd.spice: xschem/wk_dff_dynamic.sch xschem/wk_dff_dynamic.sym xschem/wk_latch.sch xschem/wk_latch.sym
 
 # The ring core drawn in Magic from the kit's device generators; every bench simulates its extraction.
 layout: $(RING_GDS)
@@ -64,9 +65,10 @@ lane: netlists layout model-build
 ring: netlists layout
 	signoff sim signoff/wavkeel.toml ring --corner $(CORNER)
 
-# The transistor lane at 0.5 Gb/s in the lower band, its code from the model with the band forced.
+# The transistor lane at 0.5 Gb/s in the lower band, its code from the model with the band forced:
+# the lane bench at tt, which runs it beside the upper band's.
 lane-low: netlists layout model-build
-	signoff sim signoff/wavkeel.toml lane_low --corner $(CORNER)
+	signoff sim signoff/wavkeel.toml lane --corner tt
 
 channel:
 	signoff sim signoff/wavkeel.toml channel --corner tt

@@ -94,7 +94,7 @@ def step_response(ctx):
     ts = t1 + STEP_PRE
     tstop = ts + STEP_SPAN
     e = STEP_EDGE / 2
-    d = [f"wavkeel blocks: step response at the sampler inputs ({ctx.corner})\n", ctx.includes(),
+    d = [f"wavkeel blocks: step response at the sampler inputs ({ctx.corner})\n", ctx.includes(), ring.KLU,
          front_end(), f"vdd vdd 0 dc {vdd}\nvddb vddb 0 dc {vdd}\n",
          f"vdata d 0 pwl(0 0.5 {t1 - e:.4e} 0.5 {t1 + e:.4e} 0 {ts - e:.4e} 0 {ts + e:.4e} 1)\n",
          "xfe d sp sn vdd vddb bench_front\n",
@@ -123,7 +123,7 @@ def sampler_offset(ctx):
     if "quit 0" not in src:
         raise wk.BenchError("bench/sampler_offset.sp no longer ends with quit 0")
     src = src.replace("quit 0", "echo bench-done\nquit 0")
-    deck = f"wavkeel blocks: sampler offset, no mismatch ({ctx.corner})\n" + ctx.includes() + src
+    deck = f"wavkeel blocks: sampler offset, no mismatch ({ctx.corner})\n" + ctx.includes() + ring.KLU + src
     text = wk.run(ctx, "blocks_offset", deck)
     fig = wk.figures(text)
     if "offset_mv" not in fig:

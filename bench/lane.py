@@ -3,10 +3,13 @@
 
   python3 bench/lane.py --lane [--corner tt] [--behavioural wk_ring_core,...]
   python3 bench/lane.py --lane --band lower --rate 0.5e9 [--corner tt]
+  python3 bench/lane.py --lane --lower-at tt      the lower band's lane beside the upper at tt
   python3 bench/lane.py --model [--corner tt] [--rate 0.5e9]
 
 The lower band (band = 1) runs the ring at the rate and the samplers on its division by two; its
 lane takes the code nearest the ring frequency that the model locked at with the lower band forced.
+With --lower-at, the run at that corner also starts the lower band's lane at 0.5 Gb/s as a process
+of its own (folder lower/), beside the upper band's, and prints its figures with the prefix low_.
 
 eye_mvppd: min over ones - max over zeros at the sampler inputs, at ck0 and ck180 rising
 latency_ui: pad zero crossing of a word's leading transition to dout showing the word, worst word
@@ -35,16 +38,20 @@ import blocks  # noqa: E402
 RATE = 1.25e9
 UI = 1 / RATE
 SETTLE_BITS = 40
+SETTLE_LOWER = 24     # lower band: errors and eye as with 40 from 16 settling bits on
 CHECK_BITS = 128
-TAIL_BITS = 16        # the last checked word reaches dout within 12 bits at tt, ss and ff
+TAIL_BITS = 14        # the last checked word is read at most 14.6 UI after its last bit
 T_DATA = 6e-9         # kicked ring settles in 3 periods
 FIRST_BITS = 22       # eight PRBS7 transitions
 FREE_FROM = 4.5e-9    # within 2e-4 after three periods
 FREE_PERIODS = 3
 # Keep the step at 20 ps, because at 40 ps the ring runs 0.1 % slow against its table (design
-# notes, "Simulation cost of the benches").
+# notes, "Simulation cost of the benches"). The lower band's slower ring takes the same share of
+# its period, 25 ps at 500 MHz.
 OPTIONS = ".option klu\n"
-TRAN = "tran 5p {tstop:.6e} 0 20p\n"
+TRAN = "tran 5p {tstop:.6e} 0 {ceiling:.4g}\n"
+CEILING = 20e-12
+CEILING_LOWER = 0.0125  # ring periods
 ICODE, PSTEP = 64, 0
 SEED = 0x7F
 HYST = 0.03           # V: crossing hysteresis on differential signals
@@ -76,11 +83,16 @@ def deck(ctx, name, code, delay, nbits, pd_en, tstop, t_on=0.0, rate=RATE, band=
               "cl_wclk wclk 0 50f\n", "".join(f"cl_fc{i} fcup{i} 0 10f\n" for i in range(4)),
               f".ic v(xdut.xck.xo.ph0)=0 v(xdut.xck.xo.ph180)={vdd}\n",
               OPTIONS, ".save " + " ".join(saved(SIGS)) + "\n", ".control\nset num_threads=1\n",
-              TRAN.format(tstop=tstop),
+              tran(tstop, rate, band),
               "".join(f"let s{k} = {x}\n" for k, x in enumerate(SIGS)),
               f"wrdata {name}.txt " + " ".join(f"s{k}" for k in range(len(SIGS))) + "\n",
               "echo bench-done\n.endc\n.end\n"]
     return "".join(lines), bits
+
+
+def tran(tstop, rate, band):
+    """The transient line; in the lower band the ring runs at the rate."""
+    return TRAN.format(tstop=tstop, ceiling=CEILING_LOWER / rate if band else CEILING)
 
 
 def data_source(bits, delay, rate=RATE):
@@ -160,9 +172,10 @@ def phase_err(tc, edges, ui=UI):
     return (tc - near) / ui
 
 
-def analyse(t, y, bits, d2, vdd, rate=RATE):
-    """Figures of the second pass."""
+def analyse(t, y, bits, d2, vdd, rate=RATE, settle=None):
+    """Figures of the second pass, on the bits after `settle` (SETTLE_BITS)."""
     ui = 1 / rate
+    settle = SETTLE_BITS if settle is None else settle
     pad, smp, ck0, ck90, ck180, ck270, wclk = (y[:, k] for k in range(7))
     dout = y[:, 7:15]
     ivdd = y[:, 15]
@@ -178,8 +191,8 @@ def analyse(t, y, bits, d2, vdd, rate=RATE):
     tcp = tcp[tcp > d2]
     tp0, tcp_m, np_m = map_crossings(tcp, bits, "the pads", ui)
     pad_t = dict(zip(np_m.tolist(), tcp_m.tolist()))
-    t_lo = ts0 + SETTLE_BITS * ui
-    t_hi = ts0 + (SETTLE_BITS + CHECK_BITS) * ui
+    t_lo = ts0 + settle * ui
+    t_hi = ts0 + (settle + CHECK_BITS) * ui
     # eye
     dedges = np.sort(np.concatenate([wk.crossings(t, ck0, vdd / 2), wk.crossings(t, ck180, vdd / 2)]))
     dedges = dedges[(dedges >= t_lo) & (dedges < t_hi)]
@@ -208,7 +221,7 @@ def analyse(t, y, bits, d2, vdd, rate=RATE):
         if not all(2 <= x <= 40 for x in lat):
             continue
         chk = [(8 * j + i, 8 * j + i - off) for j in j0 for i in range(8)
-               if SETTLE_BITS <= 8 * j + i - off < SETTLE_BITS + CHECK_BITS]
+               if settle <= 8 * j + i - off < settle + CHECK_BITS]
         if len(chk) < CHECK_BITS:
             continue
         err = sum(stream[r] != bits[n] for r, n in chk)
@@ -221,7 +234,7 @@ def analyse(t, y, bits, d2, vdd, rate=RATE):
     lats = []
     for j in range(1, len(wr)):
         n = 8 * j - off
-        if not (SETTLE_BITS <= n < SETTLE_BITS + CHECK_BITS) or n not in pad_t:
+        if not (settle <= n < settle + CHECK_BITS) or n not in pad_t:
             continue
         # dout changes with wclk's own fall, so search the whole interval since the last capture
         shown = []
@@ -287,7 +300,7 @@ def align_deck(ctx, code, delay, nbits, tstop, rate=RATE, band=0):
              data_source(bits, delay, rate), "xfe d fsp fsn vdd vddb bench_front\n",
              f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
              OPTIONS, ".save v(fsp) v(fsn) v(sck0) v(sck90) v(sck270)\n",
-             ".control\nset num_threads=1\n", TRAN.format(tstop=tstop),
+             ".control\nset num_threads=1\n", tran(tstop, rate, band),
              "let vd = v(fsp) - v(fsn)\nwrdata lane_pass1.txt vd v(sck0) v(sck90) v(sck270)\n",
              "echo bench-done\n.endc\n.end\n"]
     return "".join(lines), bits
@@ -317,6 +330,11 @@ def first_pass(ctx, code, log, rate=RATE, band=0):
     return code, d2, t_on
 
 
+def lane_stop(d2, nbits, rate=RATE):
+    """The second pass's end: 2 ns after the driver's last bit."""
+    return d2 + 2e-9 + nbits / rate
+
+
 def lane_run(ctx, code, log, rate=RATE, band=0, first=None):
     """Figures of both passes and the free-running ring frequency. first is a first pass run
     ahead on a guessed code; it stands only if that code is the lane's."""
@@ -330,8 +348,9 @@ def lane_run(ctx, code, log, rate=RATE, band=0, first=None):
     _, d2, t_on = first
     # second pass
     log("# stage: second pass")
-    nbits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
-    tstop = d2 + 2e-9 + nbits * ui
+    settle = SETTLE_LOWER if band else SETTLE_BITS
+    nbits = settle + CHECK_BITS + TAIL_BITS
+    tstop = lane_stop(d2, nbits, rate)
     text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop, t_on, rate, band)
     wk.run(ctx, "lane", text, progress=("second pass", tstop))
     t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane.txt"), len(SIGS))
@@ -344,7 +363,38 @@ def lane_run(ctx, code, log, rate=RATE, band=0, first=None):
     if len(r0) < FREE_PERIODS + 1:
         raise wk.BenchError(f"only {max(len(r0) - 1, 0)} free-running ring periods before the loop closes")
     f_free = (len(r0) - 1) / (r0[-1] - r0[0])
-    return analyse(t, y, bits, d2, vdd, rate), f_free
+    return analyse(t, y, bits, d2, vdd, rate, settle), f_free
+
+
+LOWER_RATE = 0.5e9
+
+
+def lower_beside(ctx):
+    """The lower band's lane as a process of its own in lower/, started now."""
+    folder = os.path.join(ctx.dir, "lower")
+    os.makedirs(folder, exist_ok=True)
+    cmd = [sys.executable, os.path.abspath(__file__), "--lane", "--band", "lower",
+           "--rate", f"{LOWER_RATE:g}", "--corner", ctx.corner]
+    log = open(os.path.join(folder, "lane_low.log"), "w")
+    proc = subprocess.Popen(cmd, env=dict(os.environ, SIGNOFF_DIR=folder), stdout=subprocess.PIPE,
+                            stderr=log, text=True)
+    return proc, log, wk.clock()[1]
+
+
+def lower_figures(ctx, beside):
+    """The lower band's printed figures, once its process has ended."""
+    proc, log, start = beside
+    out = proc.stdout.read()
+    r, cpu = wk.wait_child(proc)
+    log.close()
+    wk.record(ctx, "lower_band", cpu, wk.clock()[1] - start)
+    if r != 0:
+        raise wk.BenchError(f"the lower band's lane exited {r} (see lower/lane_low.log)")
+    figures = wk.figures(out)
+    for k in ("errors", "bits", "eye_mvppd"):
+        if k not in figures:
+            raise wk.BenchError(f"the lower band's lane printed no {k} (see lower/lane_low.log)")
+    return figures
 
 
 def lower_band_code(fc, f_ring):
@@ -363,12 +413,14 @@ def main():
                     help="the model's rate (--model; default $SIGNOFF_RATE), or the lower band's lane rate")
     ap.add_argument("--band", choices=("upper", "lower"), default="upper",
                     help="the lane's rate band (--lane); the upper band runs at 1.25 Gb/s")
+    ap.add_argument("--lower-at", default="", help="the corner at which --lane also runs the lower band's lane")
     ap.add_argument("--behavioural", default="", help="comma list of leaf cells to replace by stand-ins")
     a = ap.parse_args()
     beh = [b for b in a.behavioural.split(",") if b]
     log = lambda s: print(s, file=sys.stderr, flush=True)
     if a.model:
         wk.defer()
+    beside = None
     try:
         lower = a.lane and a.band == "lower"
         if a.model and a.band == "lower":
@@ -377,6 +429,9 @@ def main():
             raise wk.BenchError(f"the upper band's lane runs at {RATE / 1e9:g} Gb/s, not {a.rate}")
         area = ("lane_low" if lower else "lane") if a.lane else "model"
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", area, a.corner), beh)
+        if a.lane and not lower and a.lower_at == ctx.corner:
+            # signoff starts runs in the order of their rows, which put a lane of its own last
+            beside = lower_beside(ctx)
         # blocks and ring table; the upper lane's first pass runs ahead, beside the DAC gains and
         # the model, on the code nearest rate/2, which is the model's code when it locks there
         log("# stage: blocks")
@@ -442,7 +497,12 @@ def main():
         print_lane(r, residual, table_err, code)
         print(f"model_eye_mvppd = {mf['eye_mvppd']:.2f}")
         print(f"eye_model_err_pct = {eye_err:.3f}")
+        if beside:
+            for k, v in lower_figures(ctx, beside).items():
+                print(f"low_{k} = {v:g}")
     except (wk.BenchError, ValueError, OSError) as e:
+        if beside and beside[0].poll() is None:
+            beside[0].kill()
         wk.fail(str(e))
 
 

@@ -26,9 +26,15 @@ SETTLE = 12e-9      # measure_f's default settling and least cycle count
 MIN_CYCLES = 12
 # 20 ps: within 0.03 % of 5 ps steps
 STEP = "tran 5p {tstop} 0 20p"
-# kicked ring settles to 1e-4 in three periods; three counted periods are within 3e-5 of four
-SETTLE_PERIODS = 3
+# The ring starts from its four phases as they stand in a running ring (tt, 0.43 mA, in parts of
+# vdd), so its second period is within 1.3e-4 of the settled one at tt and ff; from ph0 = 0,
+# ph180 = vdd the fourth was still 3e-4 off. With two periods of settling and three counted, f at
+# each of the six currents is within 87 ppm of a run of ten periods at tt and ff (88 ppm before).
+KICK = (("ph0", 0.192), ("ph90", 0.040), ("ph180", 0.474), ("ph270", 0.569))
+SETTLE_PERIODS = 2
 COUNT_PERIODS = 3
+# the direct transients' window: the composite table's f is within 0.02 % of theirs
+CHECK_LOW = 0.98
 HZ_PER_AMP = 0.9 * 0.387e12  # f per I, 10 % below the extracted ring at code 0, tt
 # Six currents put the spline within 52 ppm of one through 22 (tt), the spread of a single
 # transient's frequency.
@@ -38,6 +44,9 @@ OSC_CURRENTS = (0.43e-3, 2.0e-3, 6)
 # from its neighbour goes straight to gmin stepping (noopiter), because the direct attempt from
 # scratch never converged here.
 DAC_OPTIONS = ".option rshunt=1e11 noopiter\n"
+# KLU in place of SPARSE: 23 to 34 % less CPU on every deck of this bench, results within 1e-8 V
+KLU = ".option klu\n"
+SWEEP_PARTS = 2
 # signoff runs ngspice in HSPICE compatibility (ngbehavior=hsa), in which a DC sweep solves every
 # point from scratch, so 126 of the 128 codes fell back to gmin stepping. With an event-driven
 # instance in the deck each point starts from the one before; the currents agree within 3e-10.
@@ -60,8 +69,11 @@ def buslist(name, width):
 
 
 # sampler clocks: phase detector, demux and detector pins at tt Liberty capacitance plus 21 fF of
-# wire, with the demux's retime register pins (wk_dff, 3.5 fF) and 5 fF more wire a phase below
-CKLOAD = {"sck0": 27.8e-15, "sck90": 31.4e-15, "sck180": 27.8e-15, "sck270": 45.1e-15}
+# wire, with the demux's retime register pins (wk_dff, 3.5 fF) and 5 fF more wire a phase below.
+# The phase detector's own clock buffers took 0.8, 6.0, 0.8 and 0.1 fF off its kit-cell pins: the
+# charge of a rising edge in tb_alexpd, scaled by 1/0.8 because it reads the kit cells at 0.8 of
+# their Liberty values.
+CKLOAD = {"sck0": 27.0e-15, "sck90": 25.4e-15, "sck180": 27.0e-15, "sck270": 45.0e-15}
 
 
 def ckload(vdd, band=0):
@@ -86,7 +98,7 @@ def ckload(vdd, band=0):
 
 def dac_common(ctx):
     vdd = ctx.vdd
-    return [ctx.includes(), DAC_OPTIONS,
+    return [ctx.includes(), KLU, DAC_OPTIONS,
             ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
             f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
             "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n",
@@ -98,8 +110,8 @@ def dac_common(ctx):
 
 
 def dac_sweep(ctx, vring):
-    """I(code) by four DC sweeps of 32 codes side by side (at ff every code falls back to gmin
-    stepping, 3 CPU-s a code), vring held at the ring's own voltage when it is a Curve."""
+    """I(code) by two DC sweeps of 64 codes side by side (at ff every code falls back to gmin
+    stepping, 2 CPU-s a code), vring held at the ring's own voltage when it is a Curve."""
     vdd = ctx.vdd
     d = [f"wavkeel ring bench: DAC currents over the 128 codes ({ctx.corner})\n"] + dac_common(ctx)
     d.append("vcode code 0 dc 0\n" + WARM_START)
@@ -109,10 +121,12 @@ def dac_sweep(ctx, vring):
           f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
           "vrm vring vrx dc 0\n",
           vring_source(vring), ".control\nset num_threads=1\nset wr_singlescale\n"]
-    decks = [(f"ring_dacsweep_{k}", "".join(d) + f"dc vcode {k * 32} {k * 32 + 31} 1\n"
-              f"wrdata dac_sweep_{k}.txt i(vrm)\necho bench-done\n.endc\n.end\n") for k in range(4)]
+    n = 128 // SWEEP_PARTS
+    decks = [(f"ring_dacsweep_{k}", "".join(d) + f"dc vcode {k * n} {k * n + n - 1} 1\n"
+              f"wrdata dac_sweep_{k}.txt i(vrm)\necho bench-done\n.endc\n.end\n") for k in range(SWEEP_PARTS)]
     wk.run_all(ctx, decks)
-    data = np.vstack([np.loadtxt(os.path.join(ctx.dir, f"dac_sweep_{k}.txt"), ndmin=2) for k in range(4)])
+    data = np.vstack([np.loadtxt(os.path.join(ctx.dir, f"dac_sweep_{k}.txt"), ndmin=2)
+                      for k in range(SWEEP_PARTS)])
     if data.ndim != 2 or data.shape[0] != 128 or np.any(np.abs(data[:, 0] - np.arange(128)) > 1e-6):
         raise wk.BenchError("the DAC sweep did not give one current at each of the 128 codes")
     return data[:, 1]
@@ -131,10 +145,13 @@ def dac_deck(ctx, points):
     vdd = ctx.vdd
     pts = [tuple(p[:6]) + (tuple(p[6:]) if len(p) > 6 else (vdd, ctx.temp)) for p in points]
 
+    # Each value is held flat about its index. A table that sloped between the points made 16 of
+    # 17 ascending codes fall back to gmin stepping at tt (5 when flat), the currents within 1e-9.
     def table(values):
-        return "pwl(v(idx), " + ", ".join(f"{n}, {x:.6g}" for n, x in enumerate(values)) + ")"
+        return "pwl(v(idx), " + ", ".join(f"{n + side:g}, {x:.6g}" for n, x in enumerate(values)
+                                          for side in (-0.25, 0.25)) + ")"
 
-    d = [f"wavkeel ring bench: DAC currents into a held vring ({ctx.corner})\n", ctx.includes(), DAC_OPTIONS,
+    d = [f"wavkeel ring bench: DAC currents into a held vring ({ctx.corner})\n", ctx.includes(), KLU, DAC_OPTIONS,
          ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
          "vidx idx 0 dc 0\n", WARM_START, f"bvdd vdd 0 v = {table([p[6] for p in pts])}\n",
          "iref 0 iref dc 20u\n",
@@ -180,6 +197,10 @@ def dac_deck(ctx, points):
     return np.array([out[n] for n in range(len(pts))])
 
 
+def kick(ring_path, vdd):
+    return ".ic " + " ".join(f"v({ring_path}.{node})={part * vdd:.4f}" for node, part in KICK) + "\n"
+
+
 def window(f_low):
     """Settling and stop time for a ring at f_low or above."""
     return SETTLE_PERIODS / f_low, (SETTLE_PERIODS + COUNT_PERIODS + 1) / f_low
@@ -198,17 +219,10 @@ def temp_line(ctx, temp):
 
 
 def osc_decks(ctx, currents, envs):
-    """Point indices a deck: one temperature a deck, and within one, the longest window with the
-    shortest, because a deck's start costs about 20 CPU-s (the kit's cards and the netlist)."""
-    out = []
-    for temp, idx in temp_groups(ctx, [e[1] for e in envs]):
-        order = sorted(idx, key=lambda n: currents[n])
-        if len(order) <= 3:
-            out.append((temp, sorted(order)))
-            continue
-        while order:
-            out.append((temp, sorted([order.pop(0)] + ([order.pop()] if order else []))))
-    return out
+    """Point indices a deck: one deck a temperature, because every start expands the kit's cards
+    and the netlist again."""
+    groups = temp_groups(ctx, [e[1] for e in envs])
+    return [(temp, sorted(idx, key=lambda n: currents[n])) for temp, idx in groups]
 
 
 def osc_deck(ctx, currents, envs=None, name="ring_osc"):
@@ -218,15 +232,14 @@ def osc_deck(ctx, currents, envs=None, name="ring_osc"):
     decks = []
     for k, (temp, idx) in enumerate(osc_decks(ctx, currents, envs)):
         d = [f"wavkeel ring bench: ring and clock buffers on an ideal current ({ctx.corner})\n",
-             ctx.includes(), temp_line(ctx, temp),
+             ctx.includes(), KLU, temp_line(ctx, temp),
              ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
              f"vdd vdd 0 dc {vdd}\n",
              f"ir 0 vring dc {currents[idx[0]]:.6e}\n",
              "* the DACs' output capacitance on vring and the wire\ncdac vring 0 0.3p\n",
              "xo vring ck0 ck90 ck180 ck270 vdd 0 wk_osc\n",
              ckload(vdd),
-             # kick off the metastable point
-             f".ic v(xo.ph0)=0 v(xo.ph180)={vdd}\n",
+             kick("xo", vdd),
              ".control\nset num_threads=1\n"]
         for n in idx:
             i, v = currents[n], envs[n][0]
@@ -258,32 +271,39 @@ def measure_f(t, ck, vring, vdd, what, settle=SETTLE, min_cycles=MIN_CYCLES):
     return f, vr
 
 
-def check_deck(ctx, codes, f_guess):
-    """Direct transients of the clock generator, a deck a code."""
-    vdd = ctx.vdd
-    common = [f"wavkeel ring bench: the clock generator by transient ({ctx.corner})\n", ctx.includes(),
-              ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
-              f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
-              "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n", "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n"]
-    decks = []
-    for n, (c, fg) in enumerate(zip(codes, f_guess)):
-        decks.append((f"ring_check_{n}", "".join(common + [
-            bus("f", c, 7, vdd), bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
-            f"vpd pden 0 dc {vdd}\nvea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\n",
-            f"xck ibdac {buslist('f', 7)} {buslist('i', 7)} {buslist('p', 3)} pden ea la eb lb "
-            "ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen\n",
-            ckload(vdd),
-            f".ic v(xck.xo.ph0)=0 v(xck.xo.ph180)={vdd}\n",
-            ".control\nset num_threads=1\n",
-            f"{STEP.format(tstop=window(0.9 * fg)[1])}\nwrdata chk_{n}.txt v(ck0) v(vring)\n",
-            "echo bench-done\n.endc\n.end\n"])))
+def check_deck(ctx, codes, f_guess, vring):
+    """Direct transients of the clock generator, a deck a code.
+    The operating point holds vring at the ring's own mean (the table's). Without the hold the
+    direct f at code 127 (tt) was still falling 30 ns after the start, and the window read 135 ppm
+    above the last 20 periods of that run, against 38 ppm with it; at ss and ff the hold moved f
+    by 2 ppm or less."""
+    decks = [(f"ring_check_{n}", check_text(ctx, n, c, fg, vr))
+             for n, (c, fg, vr) in enumerate(zip(codes, f_guess, vring))]
     wk.run_all(ctx, decks)
     f = []
     for n, (c, fg) in enumerate(zip(codes, f_guess)):
         t, y = wk.read_wrdata(os.path.join(ctx.dir, f"chk_{n}.txt"), 2)
-        f.append(measure_f(t, y[:, 0], y[:, 1], vdd, f"code {c}", settle=window(0.9 * fg)[0],
+        f.append(measure_f(t, y[:, 0], y[:, 1], ctx.vdd, f"code {c}", settle=window(CHECK_LOW * fg)[0],
                            min_cycles=COUNT_PERIODS)[0])
     return np.array(f)
+
+
+def check_text(ctx, n, code, f_guess, vring):
+    vdd = ctx.vdd
+    return "".join([
+        f"wavkeel ring bench: the clock generator by transient ({ctx.corner})\n", ctx.includes(), KLU,
+        ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
+        f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
+        "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n", "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",
+        bus("f", code, 7, vdd), bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
+        f"vpd pden 0 dc {vdd}\nvea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\n",
+        f"xck ibdac {buslist('f', 7)} {buslist('i', 7)} {buslist('p', 3)} pden ea la eb lb "
+        "ck0 ck90 ck180 ck270 vring vfp vdd 0 wk_clkgen\n",
+        ckload(vdd),
+        kick("xck.xo", vdd).rstrip("\n") + f" v(vring)={vring:.5f}\n",
+        ".control\nset num_threads=1\n",
+        f"{STEP.format(tstop=window(CHECK_LOW * f_guess)[1])}\nwrdata chk_{n}.txt v(ck0) v(vring)\n",
+        "echo bench-done\n.endc\n.end\n"])
 
 
 class Curve:
@@ -494,7 +514,7 @@ def main():
         # The direct transients, the longest decks of this bench, give way to the lanes, the
         # run's longest path.
         wk.defer()
-        fd = check_deck(ctx, codes, fc[codes])
+        fd = check_deck(ctx, codes, fc[codes], [float(curve.vring(i1[c])) for c in codes])
         err = 100 * np.abs(fc[codes] / fd - 1)
         with open(os.path.join(ctx.dir, "ring_table.csv"), "w") as fh:
             fh.write("code,i_ma,f_composite_mhz,vring_v\n")

@@ -4,7 +4,8 @@
 * the ring bench at that corner). Start-up: the supply and the current ramp together in 20 ns,
 * from rest and from three latched states; a case passes when the buffered phases rise in order
 * ck0 ck90 ck180 ck270, each a quarter period after the last within 5 %, for 8 periods that
-* begin within 200 ns of the ramp's end.
+* begin within 200 ns of the ramp's end. A case runs 80 ns past the ramp (40 ns at code 127)
+* and only a case that fails there runs the whole 280 ns.
 * start_ok = 1 only if every case passes; f_code0_mhz, f_code127_mhz and quad_err_ui (the
 * largest departure of a phase step from a quarter period, in UI of the half-rate clock, over
 * every case's last period) are taken at steady current. A case whose last period is out of
@@ -58,125 +59,141 @@ while j < ncase
   alterparam ic90 = $&a90
   alterparam ic180 = $&a180
   alterparam ic270 = $&a270
-  reset
-  * 20 ns ramp, 200 ns to start, 12 periods at >= 150 MHz
-  let tstop = 20n + 200n + 80n
-  tran 2p $&tstop 0 10p uic
-  let vh = v(vdd)[length(v(vdd))-1]/2
-  * rising edges of ck0 from the ramp's end
-  * A crossing is searched only where min/max show it, because a failed measure voids the run.
-  let nr = 0
-  let rises = vector(120)*0
-  let t0 = 20n
-  let going = 1
-  while going > 0 & nr < 120
-    let tn = -1
-    let vx0 = 0
-    let lo = 0
-    let hi = 0
-    meas tran vx0 find v(ck0) at=t0
-    let tf = t0
-    if vx0 >= vh
-      let tf = -1
-      meas tran lo min v(ck0) from=t0 to=tstop
-      if lo < vh
-        meas tran tf when v(ck0)=vh fall=1 td=t0
-      end
-    end
-    if tf >= t0 & tf < tstop - 10p
-      meas tran hi max v(ck0) from=tf to=tstop
-      if hi > vh
-        meas tran tn when v(ck0)=vh rise=1 td=tf
-      end
-    end
-    if tn > t0
-      let rises[nr] = tn
-      let nr = nr + 1
-      let t0 = tn + 1p
-    else
-      let going = 0
-    end
-  end
-  let good = 0
-  let tst = -1
-  let qcase = 1
-  if nr > 9
-    let tlast = rises[nr-1] - rises[nr-2]
-    let n = nr - 2
-    let walking = 1
-    while walking > 0 & n >= 0
-      let ta = rises[n]
-      let tb = rises[n+1]
-      let tp = tb - ta
-      * the next rise of ck90 after ta, of ck180 after that, of ck270 after that
-      let rq = vector(3)*0 - 1
-      let tq = ta
-      let m = 0
-      foreach sig ck90 ck180 ck270
-        let tn = -1
-        if tq > 0
-          let vx0 = 0
-          let lo = 0
-          let hi = 0
-          meas tran vx0 find v($sig) at=tq
-          let tf = tq
-          if vx0 >= vh
-            let tf = -1
-            meas tran lo min v($sig) from=tq to=tstop
-            if lo < vh
-              meas tran tf when v($sig)=vh fall=1 td=tq
-            end
-          end
-          if tf >= tq & tf < tstop - 10p
-            meas tran hi max v($sig) from=tf to=tstop
-            if hi > vh
-              meas tran tn when v($sig)=vh rise=1 td=tf
-            end
-          end
-        end
-        let rq[m] = tn
-        let tq = tn
-        let m = m + 1
-      end
-      let r1 = rq[0]
-      let r2 = rq[1]
-      let r3 = rq[2]
-      let okp = 0
-      if r1 > ta & r2 > r1 & r3 > r2 & r3 < tb
-        let e1 = abs(r1 - ta - tp/4)
-        let e2 = abs(r2 - r1 - tp/4)
-        let e3 = abs(r3 - r2 - tp/4)
-        let e4 = abs(tb - r3 - tp/4)
-        let emax = max(max(e1, e2), max(e3, e4))
-        if n = nr - 2
-          let qcase = 2*emax/tp
-          let d1 = 360*(r1 - ta)/tp
-          let d2 = 360*(r2 - r1)/tp
-          let d3 = 360*(r3 - r2)/tp
-          let d4 = 360*(tb - r3)/tp
-          echo "case$&jj steps, degrees: ck0-ck90 $&d1, ck90-ck180 $&d2, ck180-ck270 $&d3, ck270-ck0 $&d4"
-        end
-        if abs(tp - tlast) < 0.05*tlast & emax < 0.05*tp
-          let okp = 1
+  * 12 periods at >= 150 MHz (>= 300 MHz at code 127), else 200 ns to start and 12 periods
+  let tstop = 20n + 80n - 40n*ss
+  let whole = 0
+  let trying = 1
+  while trying > 0
+    reset
+    tran 2p $&tstop 0 10p uic
+    let vh = v(vdd)[length(v(vdd))-1]/2
+    * rising edges of ck0 from the ramp's end
+    * A crossing is searched only where min/max show it, because a failed measure voids the run.
+    let nr = 0
+    let rises = vector(400)*0
+    let t0 = 20n
+    let going = 1
+    while going > 0 & nr < 400
+      let tn = -1
+      let vx0 = 0
+      let lo = 0
+      let hi = 0
+      meas tran vx0 find v(ck0) at=t0
+      let tf = t0
+      if vx0 >= vh
+        let tf = -1
+        meas tran lo min v(ck0) from=t0 to=tstop
+        if lo < vh
+          meas tran tf when v(ck0)=vh fall=1 td=t0
         end
       end
-      if okp > 0
-        let good = good + 1
-        let tst = ta
-        let n = n - 1
+      if tf >= t0 & tf < tstop - 10p
+        meas tran hi max v(ck0) from=tf to=tstop
+        if hi > vh
+          meas tran tn when v(ck0)=vh rise=1 td=tf
+        end
+      end
+      if tn > t0
+        let rises[nr] = tn
+        let nr = nr + 1
+        let t0 = tn + 1p
       else
-        let walking = 0
+        let going = 0
       end
     end
+    let good = 0
+    let tst = -1
+    let qcase = 1
+    let steps = 0
+    if nr > 9
+      let tlast = rises[nr-1] - rises[nr-2]
+      let n = nr - 2
+      let walking = 1
+      while walking > 0 & n >= 0
+        let ta = rises[n]
+        let tb = rises[n+1]
+        let tp = tb - ta
+        * the next rise of ck90 after ta, of ck180 after that, of ck270 after that
+        let rq = vector(3)*0 - 1
+        let tq = ta
+        let m = 0
+        foreach sig ck90 ck180 ck270
+          let tn = -1
+          if tq > 0
+            let vx0 = 0
+            let lo = 0
+            let hi = 0
+            meas tran vx0 find v($sig) at=tq
+            let tf = tq
+            if vx0 >= vh
+              let tf = -1
+              meas tran lo min v($sig) from=tq to=tstop
+              if lo < vh
+                meas tran tf when v($sig)=vh fall=1 td=tq
+              end
+            end
+            if tf >= tq & tf < tstop - 10p
+              meas tran hi max v($sig) from=tf to=tstop
+              if hi > vh
+                meas tran tn when v($sig)=vh rise=1 td=tf
+              end
+            end
+          end
+          let rq[m] = tn
+          let tq = tn
+          let m = m + 1
+        end
+        let r1 = rq[0]
+        let r2 = rq[1]
+        let r3 = rq[2]
+        let okp = 0
+        if r1 > ta & r2 > r1 & r3 > r2 & r3 < tb
+          let e1 = abs(r1 - ta - tp/4)
+          let e2 = abs(r2 - r1 - tp/4)
+          let e3 = abs(r3 - r2 - tp/4)
+          let e4 = abs(tb - r3 - tp/4)
+          let emax = max(max(e1, e2), max(e3, e4))
+          if n = nr - 2
+            let qcase = 2*emax/tp
+            let d1 = 360*(r1 - ta)/tp
+            let d2 = 360*(r2 - r1)/tp
+            let d3 = 360*(r3 - r2)/tp
+            let d4 = 360*(tb - r3)/tp
+            let steps = 1
+          end
+          if abs(tp - tlast) < 0.05*tlast & emax < 0.05*tp
+            let okp = 1
+          end
+        end
+        if okp > 0
+          let good = good + 1
+          let tst = ta
+          let n = n - 1
+        else
+          let walking = 0
+        end
+      end
+    end
+    let tsn = (tst - 20n)*1e9
+    let okc = 0
+    if good >= 8 & tst > 0 & tsn <= 200
+      let okc = 1
+    end
+    let trying = 0
+    if okc = 0 & whole = 0
+      let tstop = 20n + 200n + 80n
+      let whole = 1
+      let trying = 1
+    end
   end
-  let tsn = (tst - 20n)*1e9
-  let okc = 0
-  if good >= 8 & tst > 0 & tsn <= 200
-    let okc = 1
-  else
+  if steps > 0
+    echo "case$&jj steps, degrees: ck0-ck90 $&d1, ck90-ck180 $&d2, ck180-ck270 $&d3, ck270-ck0 $&d4"
+  end
+  if okc = 0
     let okall = 0
   end
-  echo "case$&jj: start_ns = $&tsn, periods_in_order = $&good, ok = $&okc"
+  let wns = (tstop - 20n)*1e9
+  echo "case$&jj: start_ns = $&tsn, periods_in_order = $&good, ok = $&okc, window_ns = $&wns"
   if nr > 9
     let fl = 1e-6/tlast
     if cc[j] > 0

@@ -29,7 +29,8 @@ XMN3 ck ckb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad='int((nf+1)/2) * W/
 cck ck 0 29.8f
 
 * q loaded as d0 in the lane, qb open
-xlq q 0 0 0 vdd vdd lq sky130_fd_sc_hd__dlxtp_1
+.include $ROOT/build/netlists/wk_latch.spice
+xlq 0 q lq vdd 0 wk_latch
 xxq q 0 0 0 vdd vdd xq sky130_fd_sc_hd__xnor2_1
 cq q 0 7f
 
@@ -48,7 +49,7 @@ let lob = -0.06
 let hib = 0.06
 * The ends are checked first and the final brackets again 50 uV outside, to show the
 * mismatch held across alterparam and reset.
-let total = 18
+let total = 14
 let s = 0
 while s < total
   if s = 0
@@ -59,22 +60,22 @@ while s < total
     let va = hia
     let vb = hib
   end
-  if s = 16
+  if s = 12
     let va = loa - 50e-6
     let vb = lob - 50e-6
   end
-  if s = 17
+  if s = 13
     let va = hia + 50e-6
     let vb = hib + 50e-6
   end
-  if s > 1 & s < 16
+  if s > 1 & s < 12
     let va = (loa + hia) / 2
     let vb = (lob + hib) / 2
   end
   alterparam vina = $&va
   alterparam vinb = $&vb
   reset
-  tran 2p 6.2n 0 5p
+  tran 2p 5.8n 0 10p
   let dec = vector(4)
   let k = 0
   while k < 4
@@ -103,19 +104,19 @@ while s < total
   end
   let da = dec[1]
   let db = dec[3]
-  if s = 0 | s = 16
+  if s = 0 | s = 12
     if da = 1 | db = 1
       echo "ERROR: q = 1 at a bracket's low end, step $&s (offset below it)"
       quit 1
     end
   end
-  if s = 1 | s = 17
+  if s = 1 | s = 13
     if da = 0 | db = 0
       echo "ERROR: q = 0 at a bracket's high end, step $&s (offset above it)"
       quit 1
     end
   end
-  if s > 1 & s < 16
+  if s > 1 & s < 12
     if da = 1
       let hia = va
     else

@@ -21,6 +21,7 @@ cck0 ck0 0 50f
 cck90 ck90 0 50f
 cck180 ck180 0 50f
 cck270 ck270 0 50f
+.option klu
 .ic v(xg.xo.ph0)={ic0*vdd} v(xg.xo.ph90)={ic90*vdd} v(xg.xo.ph180)={ic180*vdd} v(xg.xo.ph270)={ic270*vdd}
 
 .control
@@ -49,9 +50,10 @@ while j < ncase
   alterparam ic180 = $&a180
   alterparam ic270 = $&a270
   reset
+  save v(vdd) v(ck0) v(ck90) v(ck180) v(ck270)
   let tstop = trn + 260n
-  * 50 ps step against 400 ps windows at code 0
-  tran 5p $&tstop 0 50p uic
+  * 100 ps step: crossings jitter by 0.5 % of the 5.3 ns period at code 0 (200 ps: 7 %)
+  tran 5p $&tstop 0 100p uic
   let vh = v(vdd)[length(v(vdd))-1]/2
   * A crossing is searched only where min/max show it, because a failed measure voids the run.
   let nr = 0

@@ -298,7 +298,7 @@ def source_text(bench, ring):
 
 LABELS = {
     "lane_low_errors": "PRBS7 errors at 0.5 Gb/s in the lower band, through the channel",
-    "lane_low_bits": "PRBS7 bits checked in the lower band, after 40 bits of settling",
+    "lane_low_bits": "PRBS7 bits checked in the lower band, after 24 bits of settling",
     "lane_low_eye": "Eye height at the sampler inputs, lower band at 0.5 Gb/s",
     "prbs7_errors": "PRBS7 errors at 1.25 Gb/s through the channel",
     "prbs7_bits": "PRBS7 bits checked, after 40 bits of settling",

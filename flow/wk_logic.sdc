@@ -32,10 +32,10 @@ set_load 0.02 [all_outputs]
 set_max_fanout 20 [current_design]
 
 # The demux launches dout, eout and xout on the falling wclk edge. Its clk->Q from that edge
-# (bench/tb_demux.sp, clkq_min_ps .. clkq_max_ps) is -57.5 .. 2.4 ps at ss and 19.5 .. 54.7 ps at
+# (bench/tb_demux.sp, clkq_min_ps .. clkq_max_ps) is -56.6 .. -1.7 ps at ss and 28.0 .. 55.9 ps at
 # ff. Setup is timed at the slow corner and hold at the fast one only, so each takes the bound
 # of every corner: the latest change (ff) as the max and the earliest (ss) as the min.
-set_input_delay -clock wclk -clock_fall -max 0.055 $macro_in
+set_input_delay -clock wclk -clock_fall -max 0.056 $macro_in
 set_input_delay -clock wclk -clock_fall -min -0.058 $macro_in
 
 # host bus: 40 % of pclk outside

@@ -135,6 +135,35 @@ def test_startup_out_of_order_or_late_fails(simulate):
     assert not run.has_number("t_start_ns")
 
 
+# startup_smooth.cir: no breakpoints at the phases' edges, so every crossing falls between the
+# deck's own time steps. Periods 6 % long move the start to the first ck0 rise after them, periods
+# 4 % long or short and ck90 late by 2 or 4 % of a period pass, and 6 % late fails.
+
+STARTUP_SMOOTH_PERIOD_NS = 5.317
+
+
+def startup_smooth(c):
+    early = STARTUP_SMOOTH_PERIOD_NS * (1 + 0.06 * c["c0"] - 0.04 * c["c90"])
+    start = 20.037 + 10 * c["c270"] + (10 * early if abs(early / STARTUP_SMOOTH_PERIOD_NS - 1) > 0.05 else 0)
+    return start, 0.04 * c["c180"] + 0.02 * c["c270"] < 0.05
+
+
+def test_startup_crossings_between_time_steps(simulate):
+    run = simulate("startup.sp", "startup_smooth.cir").clean()
+    failed = []
+    for j, c in enumerate(case_table("startup.sp"), 1):
+        start, in_order = startup_smooth(c)
+        if in_order:
+            # the time step's error on a crossing, 0.5 % of a period
+            assert run.figure(f"t_start_ns_case{j}") == pytest.approx(start, abs=0.005 * STARTUP_SMOOTH_PERIOD_NS)
+        else:
+            failed.append(j)
+            assert not run.has_number(f"t_start_ns_case{j}")
+            assert any(line.startswith(f"not started: case {j} ") for line in run.lines)
+    assert failed == [5]
+    assert run.figure("ok") == 0
+
+
 # dac.sp
 # The test circuits put a behavioural current source, set by the code sources, ahead of vaf.
 
@@ -192,9 +221,10 @@ def ring_period(c):
 def ring_cases(run):
     found = {}
     for line in run.lines:
-        m = re.match(r"^case(\d+): start_ns = (\S+), periods_in_order = (\S+), ok = (\S+)$", line)
+        m = re.match(r"^case(\d+): start_ns = (\S+), periods_in_order = (\S+), ok = (\S+), window_ns = (\S+)$",
+                     line)
         if m:
-            found[int(m.group(1))] = tuple(float(x) for x in m.group(2, 3, 4))
+            found[int(m.group(1))] = tuple(float(x) for x in m.group(2, 3, 4, 5))
     return found
 
 
@@ -251,6 +281,7 @@ def test_ring_core_out_of_order_fails(simulate):
     found = ring_cases(run)
     assert [found[j][2] for j in sorted(found)] == [1, 1, 0, 1, 1]
     assert found[3][1] == 0
+    assert found[3][3] == 280
     assert run.figure("start_ok") == 0
     assert run.figure("quad_err_ui") == pytest.approx(1)
 
@@ -260,6 +291,7 @@ def test_ring_core_stopped_case_fails_start_and_quadrature(simulate):
     found = ring_cases(run)
     assert [found[j][2] for j in sorted(found)] == [1, 1, 0, 1, 1]
     assert found[3][1] == 0
+    assert found[3][3] == 280
     assert run.figure("start_ok") == 0
     assert run.figure("f_code0_mhz") == pytest.approx(250, rel=1e-5)
     assert run.figure("f_code127_mhz") == pytest.approx(500, rel=1e-5)
@@ -276,3 +308,24 @@ def test_ring_core_phase_step_beyond_five_percent_fails_the_start(simulate):
 def test_ring_core_quadrature_counts_every_case(simulate):
     run = simulate("ring_core.sp", "ring_core_skewed.cir").clean()
     assert run.figure("quad_err_ui") == pytest.approx(0.12, abs=1e-5)
+
+
+def ring_late_start(c):
+    return 10 + 170 * c["c0"] * c["c90"] + 195 * c["c0"] * c["c270"] + RING_EDGE_NS / 2
+
+
+def test_ring_core_late_start_runs_the_whole_window(simulate):
+    run = simulate("ring_core.sp", "ring_core_late_start.cir").clean()
+    found = ring_cases(run)
+    cases = case_table("ring_core.sp")
+    assert sorted(found) == list(range(1, len(cases) + 1))
+    for j, c in enumerate(cases, 1):
+        start = ring_late_start(c)
+        assert found[j][0] == pytest.approx(start, abs=1e-3)
+        assert found[j][2] == (1 if start <= 200 else 0)
+        assert found[j][3] == (280 if start > 40 else 80 - 40 * c["cc"])
+    assert [found[j][2] for j in sorted(found)] == [1, 1, 0, 1, 1]
+    assert run.figure("start_ok") == 0
+    assert run.figure("f_code0_mhz") == pytest.approx(250, rel=1e-5)
+    assert run.figure("f_code127_mhz") == pytest.approx(500, rel=1e-5)
+    assert run.figure("quad_err_ui") == pytest.approx(0.02, abs=1e-5)

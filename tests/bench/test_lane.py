@@ -43,15 +43,16 @@ def square(t, first_rise, period, edge=50e-12, duty=0.45):
 
 
 def synthetic_lane(ones=None, zeros=None, phase0=0.0, step_at=None, step=0.0, late=None,
-                   flips=(), current=4e-3, t_data=T_DATA, ui=UI):
+                   flips=(), current=4e-3, t_data=T_DATA, ui=UI, word_off=WORD_OFF, latency=LATENCY):
     """Waveforms in the column order of lane.SIGS with a known eye, latency, walk and errors.
     ones / zeros: {bit: level} overrides of the +0.2 V / -0.2 V levels at the sampler inputs.
     phase0, step_at, step: data crossings are phase0 UI after the edge clocks, and phase0 +
     step from bit step_at on. late: {word: UI} added to that word's dout change.
-    flips: bit indices received inverted. t_data: bit 0's start at the sampler inputs."""
+    flips: bit indices received inverted. t_data: bit 0's start at the sampler inputs.
+    word_off: word j holds the bits from 8j - word_off."""
     ones, zeros, late = ones or {}, zeros or {}, late or {}
-    nwords = (NBITS + WORD_OFF) // 8 + 4
-    t_end = t_data + (NBITS + LATENCY + 8 * 4) * ui
+    nwords = (NBITS + word_off) // 8 + 4
+    t_end = t_data + (NBITS + latency + 8 * 4) * ui
     t = np.arange(0.0, t_end, DT)
 
     # sampler inputs: phase offset against the clocks, one step within the checked bits
@@ -76,15 +77,15 @@ def synthetic_lane(ones=None, zeros=None, phase0=0.0, step_at=None, step=0.0, la
     received = [b ^ (1 if n in flips else 0) for n, b in enumerate(BITS)]
     change = []
     for j in range(nwords):
-        n0 = 8 * j - WORD_OFF
-        change.append(t_pad + (n0 + LATENCY + late.get(j, 0.0)) * ui)
-    wclk = square(t, t_pad + (8 * 0 - WORD_OFF + LATENCY + 4) * ui, 8 * ui)
+        n0 = 8 * j - word_off
+        change.append(t_pad + (n0 + latency + late.get(j, 0.0)) * ui)
+    wclk = square(t, t_pad + (8 * 0 - word_off + latency + 4) * ui, 8 * ui)
     dout = np.zeros((len(t), 8))
     for i in range(8):
         kt, kv = [0.0], [0.0]
         prev = 0
         for j in range(nwords):
-            n = 8 * j - WORD_OFF + i
+            n = 8 * j - word_off + i
             v = received[n] if 0 <= n < NBITS else 0
             if v != prev:
                 kt += [change[j] - 25e-12, change[j] + 25e-12]
@@ -294,6 +295,45 @@ def test_analyse_wrong_pattern_fails():
     other = prbs.prbs_bits(7, NBITS, 0x35)
     with pytest.raises(wk.BenchError):
         lane.analyse(t, y, other, T_DATA - 2 * UI, VDD)
+
+
+def test_analyse_settle_moves_the_checked_bits():
+    # an error after the lower band's settling bits and before the upper band's
+    n = [k for k in range(lane.SETTLE_LOWER + 2, lane.SETTLE_BITS - 2) if (k + WORD_OFF) % 8][0]
+    t, y = synthetic_lane(flips=(n,))
+    assert lane.analyse(t, y, BITS, T_DATA - 2 * UI, VDD)["errors"] == 0
+    assert lane.analyse(t, y, BITS, T_DATA - 2 * UI, VDD, settle=lane.SETTLE_LOWER)["errors"] == 1
+
+
+# the second pass's end against the latest word read
+
+PAD_DELAY = 0.69e-9     # driver to pads, 0.856 UI at 1.25 Gb/s and 0.347 UI at 0.5 Gb/s (CI run of b3fc511)
+
+
+@pytest.mark.parametrize("rate, band, latency", [
+    (lane.RATE, 0, 10.78),    # ss, the longest latency of the three corners
+    (0.5e9, 1, 10.25),
+])
+def test_second_pass_reads_the_last_checked_word(rate, band, latency):
+    ui = 1 / rate
+    settle = lane.SETTLE_LOWER if band else lane.SETTLE_BITS
+    nbits = settle + lane.CHECK_BITS + lane.TAIL_BITS
+    bits = prbs.prbs_bits(7, nbits, lane.SEED)
+    d2 = 6e-9
+    tstop = lane.lane_stop(d2, nbits, rate)
+    # the last checked bit opens its word, which is then read last
+    last = settle + lane.CHECK_BITS - 1
+    t, y = synthetic_lane(t_data=d2 + PAD_DELAY + PAD_LEAD * ui, ui=ui, word_off=-last % 8, latency=latency)
+    m = t <= tstop
+    r = lane.analyse(t[m], y[m], bits, d2, VDD, rate, settle)
+    assert r["errors"] == 0 and r["bits"] == lane.CHECK_BITS
+    # two bits fewer would miss that word
+    m = t <= tstop - 2 * ui
+    try:
+        r = lane.analyse(t[m], y[m], bits, d2, VDD, rate, settle)
+    except wk.BenchError:
+        return
+    assert r["errors"] > 0
 
 
 # the whole bench's figures, with the simulations and the model replaced by synthetic ones
@@ -545,6 +585,7 @@ def test_lower_band_lane_main_figures(monkeypatch, capsys, tmp_path):
     assert fig["table_err_pct"] == pytest.approx(100 * (FREE_LOW / FC_LOW[2] - 1), abs=2e-3)
     for name in ("lane_pass1", "lane"):
         assert decks[name]["rate"] == 0.5e9 and decks[name]["band"] == 1 and decks[name]["code"] == 2
+    assert decks["lane"]["nbits"] == lane.SETTLE_LOWER + lane.CHECK_BITS + lane.TAIL_BITS
     shift = (decks["lane"]["delay"] - decks["lane_pass1"]["delay"]) / ui
     assert shift == pytest.approx(1 - PASS1_PHASE, abs=0.005)
     assert fig["errors"] == 0
@@ -614,6 +655,16 @@ def test_data_source_has_no_breakpoints():
     assert np.allclose(x[1::2], [v for _, v in knots])
 
 
+@pytest.mark.parametrize("rate, band, ceiling", [(lane.RATE, 0, 20e-12), (0.5e9, 1, 25e-12)])
+def test_step_ceiling_of_both_passes(rate, band, ceiling):
+    import types
+    ctx = types.SimpleNamespace(dir="/tmp", vdd=VDD, corner="tt", temp=27.0, includes=lambda: "")
+    for text in (lane.deck(ctx, "lane", 100, 8e-9, 40, 1, 120e-9, 20e-9, rate, band)[0],
+                 lane.align_deck(ctx, 100, 8e-9, 22, 60e-9, rate, band)[0]):
+        tran = deck_lines(text, "tran ")[0].split()
+        assert float(tran[4]) == pytest.approx(ceiling, rel=1e-6)
+
+
 def test_both_passes_save_what_they_write():
     import types
     ctx = types.SimpleNamespace(dir="/tmp", vdd=VDD, corner="tt", temp=27.0, includes=lambda: "")
@@ -627,3 +678,36 @@ def test_both_passes_save_what_they_write():
     assert "wrdata lane_pass1.txt vd v(sck0) v(sck90) v(sck270)" in text
     for t in (text, lane.deck(ctx, "lane", 100, 6e-9, 40, 1, 50e-9, 10e-9)[0]):
         assert not deck_lines(t, "vdata") and len(deck_lines(t, "bdata d 0 v = pwl(time, ")) == 1
+
+
+class _Run:
+    def __init__(self, folder):
+        self.dir = str(folder)
+        self.corner = "tt"
+
+
+def _beside(tmp_path, script):
+    import subprocess
+    import sys
+    proc = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE, text=True)
+    return proc, open(tmp_path / "lane_low.log", "w"), 0.0
+
+
+def test_lower_band_figures_are_read_from_its_process(tmp_path):
+    script = "print('errors = 0'); print('bits = 128'); print('eye_mvppd = 312.06'); print('walk_ui = 0.0182')"
+    figures = lane.lower_figures(_Run(tmp_path), _beside(tmp_path, script))
+    assert figures == {"errors": 0.0, "bits": 128.0, "eye_mvppd": 312.06, "walk_ui": 0.0182}
+    assert (tmp_path / "cpu.txt").read_text().startswith("lower_band ")
+
+
+def test_a_failed_lower_band_lane_fails_the_bench(tmp_path):
+    script = "import sys; print('errors = 0'); print('bits = 128'); print('eye_mvppd = 312.06'); sys.exit(1)"
+    with pytest.raises(wk.BenchError, match="exited 1"):
+        lane.lower_figures(_Run(tmp_path), _beside(tmp_path, script))
+
+
+@pytest.mark.parametrize("missing", ["errors", "bits", "eye_mvppd"])
+def test_a_lower_band_figure_missing_fails_the_bench(tmp_path, missing):
+    lines = [f"print('{k} = 1')" for k in ("errors", "bits", "eye_mvppd") if k != missing]
+    with pytest.raises(wk.BenchError, match=f"printed no {missing}"):
+        lane.lower_figures(_Run(tmp_path), _beside(tmp_path, "; ".join(lines)))

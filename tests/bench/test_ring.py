@@ -82,7 +82,7 @@ def test_window_of_a_known_frequency():
     settle, tstop = ring.window(500e6)
     assert settle == pytest.approx(ring.SETTLE_PERIODS * 2e-9, rel=1e-12)
     assert tstop == pytest.approx((ring.SETTLE_PERIODS + ring.COUNT_PERIODS + 1) * 2e-9, rel=1e-12)
-    assert (ring.SETTLE_PERIODS, ring.COUNT_PERIODS) == (3, 3)
+    assert (ring.SETTLE_PERIODS, ring.COUNT_PERIODS) == (2, 3)
 
 
 # alpha and the table's curve
@@ -171,7 +171,7 @@ class Synthetic:
         curve = self.curve()
         return self.i.copy(), curve.freq(self.i), curve
 
-    def check_deck(self, ctx, codes, f_guess):
+    def check_deck(self, ctx, codes, f_guess, vring):
         curve = self.curve()
         return np.array([curve.freq(self.i[c]) * (1 + self.direct_err.get(c, 0.0)) for c in codes])
 
@@ -367,7 +367,7 @@ def test_drift_points_order(monkeypatch, tmp_path):
 def write_sweep(tmp_path, codes, currents):
     import os
     rows = np.column_stack([codes, currents])
-    for k, part in enumerate(np.array_split(rows, 4)):
+    for k, part in enumerate(np.array_split(rows, ring.SWEEP_PARTS)):
         np.savetxt(os.path.join(tmp_path, f"dac_sweep_{k}.txt"), part)
 
 
@@ -415,7 +415,7 @@ def fake_dac_spice(monkeypatch, skip=()):
         tables = {}
         for m in re.finditer(r"^b(\w+) \w+ 0 v = pwl\(v\(idx\), (.*)\)$", text, flags=re.M):
             x = [float(v) for v in m.group(2).split(",")]
-            tables[m.group(1)] = dict(zip((int(n) for n in x[0::2]), x[1::2]))
+            tables[m.group(1)] = {n: float(np.interp(n, x[0::2], x[1::2])) for n in range(int(x[-2]) + 1)}
         temp = re.search(r"^\.temp (\S+)$", text, flags=re.M)
         temp = float(temp.group(1)) if temp else ctx.temp
         for a, b in re.findall(r"^dc vidx (\d+) (\d+) 1$", text, flags=re.M):
@@ -454,6 +454,18 @@ def test_dac_deck_reads_every_point(monkeypatch, tmp_path):
     assert [n for n, _ in decks] == ["ring_dac", "ring_dac_t1", "ring_dac_t2"]
     assert ".temp" not in decks[0][1]
     assert ".temp 17\n" in decks[1][1] and ".temp 37\n" in decks[2][1]
+
+
+def test_dac_deck_tables_are_flat_about_each_index(monkeypatch, tmp_path):
+    import re
+    decks = fake_dac_spice(monkeypatch)
+    ring.dac_deck(fake_ctx(tmp_path), POINTS)
+    for _, text in decks:
+        for m in re.finditer(r"^b\w+ \w+ 0 v = pwl\(v\(idx\), (.*)\)$", text, flags=re.M):
+            x = [float(v) for v in m.group(1).split(",")]
+            knots, values = np.array(x[0::2]), np.array(x[1::2])
+            for n in range(len(knots) // 2):
+                assert knots[2 * n] < n < knots[2 * n + 1] and values[2 * n] == values[2 * n + 1]
 
 
 def test_dac_deck_missing_point_fails(monkeypatch, tmp_path):
@@ -533,6 +545,20 @@ def test_osc_deck_reads_f_and_vring(monkeypatch, tmp_path):
     assert np.allclose(vr, 0.6 + 0.1 * currents / 1e-3, atol=1e-9)
 
 
+def test_transients_start_from_the_running_phases(monkeypatch, tmp_path):
+    decks = fake_osc_spice(monkeypatch, ring_f)
+    ring.osc_deck(fake_ctx(tmp_path), np.array([0.43e-3, 1.1e-3, 2.0e-3]))
+    expected = {f"v(xo.{node})={part * VDD:.4f}" for node, part in ring.KICK}
+    ics = [l for l in decks[0][1].splitlines() if l.startswith(".ic")]
+    assert len(ics) == 1 and set(ics[0].split()[1:]) == expected
+    assert {node for node, _ in ring.KICK} == {"ph0", "ph90", "ph180", "ph270"}
+    text = ring.check_text(fake_ctx(tmp_path), 1, 127, 714e6, 0.8123)
+    ics = [l for l in text.splitlines() if l.startswith(".ic")]
+    assert len(ics) == 1
+    assert set(ics[0].split()[1:]) == {x.replace("xo.", "xck.xo.") for x in expected} | {"v(vring)=0.81230"}
+    assert text.count("\ntran ") == 1 and "wrdata chk_1.txt" in text
+
+
 def test_drift_of_a_known_ring(monkeypatch, tmp_path):
     decks = fake_osc_spice(monkeypatch, ring_f)
     i = 1.6e-3
@@ -550,14 +576,13 @@ def test_drift_of_a_known_ring(monkeypatch, tmp_path):
     assert ".temp 17\n" in texts["ring_drift_d1"] and ".temp 37\n" in texts["ring_drift_d2"]
 
 
-def test_osc_decks_pair_long_and_short_windows():
+def test_osc_decks_one_deck_a_temperature():
     import types
     ctx = types.SimpleNamespace(temp=27.0)
     currents = np.exp(np.linspace(np.log(0.43e-3), np.log(2e-3), 6))
-    assert ring.osc_decks(ctx, currents, [(VDD, 27.0)] * 6) == [
-        (27.0, [0, 5]), (27.0, [1, 4]), (27.0, [2, 3])]
-    assert ring.osc_decks(ctx, currents[:5], [(VDD, 27.0)] * 5) == [
-        (27.0, [0, 4]), (27.0, [1, 3]), (27.0, [2])]
+    assert ring.osc_decks(ctx, currents, [(VDD, 27.0)] * 6) == [(27.0, [0, 1, 2, 3, 4, 5])]
+    envs = [(VDD, 27.0), (VDD, 37.0), (VDD, 27.0), (VDD, 17.0)]
+    assert ring.osc_decks(ctx, currents[:4], envs) == [(27.0, [0, 2]), (17.0, [3]), (37.0, [1])]
 
 
 def test_osc_deck_stopped_ring_fails(monkeypatch, tmp_path):
@@ -604,7 +629,7 @@ def test_dc_decks_start_each_point_from_the_one_before(monkeypatch, tmp_path):
     monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text: sweeps.append(text) or "bench-done")
     write_sweep(tmp_path, np.arange(128), np.full(128, 1e-3))
     ring.dac_sweep(fake_ctx(tmp_path), [0.7] * 128)
-    assert len(sweeps) == 4
+    assert len(sweeps) == ring.SWEEP_PARTS
     decks = [text for _, text in fake_dac_spice(monkeypatch)]
     ring.dac_deck(fake_ctx(tmp_path), POINTS)
     for text in sweeps + decks:

@@ -158,7 +158,7 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
 | Target | What it does |
 |---|---|
 | `make model-build` | the real-number model with the logic inside, built once by Verilator as build/model/wk_model; `make check`, `make lane`, `make model`, `make sweep-rate`, `make logic` and `make test` build it first, and every bench runs that binary |
-| `make lane-low` | the transistor lane at 0.5 Gb/s in the lower band at tt, its code from the model with the band forced |
+| `make lane-low` | the lane bench at tt, which runs the transistor lane at 0.5 Gb/s in the lower band beside the upper band's, its code from the model with the band forced |
 | `make logic` | the logic bench: unit benches in Verilator, the reset test in Icarus, the closed-loop cases around the model |
 | `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd) under build/flow, then its slack at the slow and the fast corner and its violations |
 | `make model RATE=0.5G` | the model bench at tt (the blocks measured with the extracted ring core): cold starts, jitter transfer, doc/training_trace.png |

@@ -266,6 +266,76 @@ ngspice without the skywaterpdk switch) took 432 CPU-s with wk_dff against 546 w
 the same 10 700 Newton iterations. By ngspice's own timers, the transient's device loading fell
 by 20 % and the subcircuit expansion and parsing by 25 %.
 
+### Phase detector registers (xschem/wk_latch.sch, xschem/wk_dff_dynamic.sch)
+
+The four quarter-clock latches of wk_alexpd are wk_latch, a single-phase latch of 6 transistors,
+and its eight registers (the E/L pairs and the rd/re retime) are wk_dff_dynamic, which is wk_dff
+without its keeper (11 transistors). They replace dlxtp_1, dfxtp_2 and dfxtp_1 (18, 26 and 24).
+The latch is two clocked inverters whose clock NMOS sit next to their outputs. While ck is high
+it is two inverters in series, and while ck is low its first node can only rise and its output
+floats. The registers of ck0, ck180 and ck90 take their clock from a pair of inverters of their
+own, so every clock pin stays below the kit cells' load that the ring bench's clock load (CKLOAD)
+assumes. XL0 takes the buffered ck90 of the retime registers, so it reopens on their edge and
+its ck->q (66 ps at ff) exceeds their hold. The block went from 348 transistors to 200 (kit
+netlist and the new cells, flat), and the lane's transistor netlist from 2831 to 2683.
+
+- **wk_dff behind the clock buffers left the E/L outputs late at ss** (tb_alexpd, ss: 32 of
+  1568 levels missed, E/L at 90 % of vdd 1.498 UI after the sampling edge against 1.483 with the
+  kit cells). The keeper's long gates put 5.5 fF on q and fight the qb pull-down, so q took
+  0.42 ns from the clock to 90 % at ss into 20 fF. Fix: no keeper, and M8 and M9 at 0.84 um
+  (0.31 ns).
+- **wk_dff straight on the clock pins** passed at every corner (E/L 50 % at 1.26 UI at ss,
+  1.71 V, -40 °C) but put 8.6, 15.0 and 8.4 fF on ck0, ck90 and ck180, against 4.3, 7.1 and 4.1
+  fF with the kit cells (tt). It was rejected for the clock load.
+- **qb and the latch's nodes are dynamic.** A register alone with ck held low or high for 40 ns
+  at ss, ff and ff at 1.71 V and 85 °C kept q within 1.3 mV of its rail while qb moved up to
+  0.27 V, and a latch held its output within 57 mV (register bench by hand). The slowest clock
+  in the lane, band 1 at code 0, is low for about 5 ns.
+
+tb_alexpd before (kit cells) and after, `bench/sim.sh bench/tb_alexpd.sp CORNER`, each run by
+hand in a folder of its own on a busy machine. CPU is user time. The kit rows ran beside a first
+version of the new cells, which took 116 to 135 CPU-s. Side by side at tt with `rusage all`, the
+deck took 270.4 CPU-s with the kit cells and 151.8 with the new ones, at 25 807 and 24 420
+Newton iterations and 5384 and 5482 time points.
+
+| Corner | Registers | Levels missed | E/L 50 % (UI) | E/L 50 % at 250 MHz (UI) | E/L 90 % (UI) | Power at 625 / 250 MHz (µW) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | kit | 0 / 1568 | 1.303 | 1.116 | 1.358 | 341 / 137 | 267 |
+| tt | new | 0 / 1568 | 1.247 | 1.099 | 1.298 | 357 / 143 | 135 |
+| ss | kit | 0 / 1568 | 1.409 | 1.164 | 1.483 | 299 / 120 | 241 |
+| ss | new | 0 / 1568 | 1.334 | 1.134 | 1.373 | 326 / 131 | 126 |
+| ff | kit | 0 / 1568 | 1.228 | 1.089 | 1.285 | 382 / 153 | 334 |
+| ff | new | 0 / 1568 | 1.197 | 1.079 | 1.250 | 386 / 155 | 150 |
+| ss, 1.71 V, -40 °C | kit | 76 / 1568 | 1.422 | 1.169 | 1.510 | 287 / 115 | 270 |
+| ss, 1.71 V, -40 °C | new | 0 / 1568 | 1.303 | 1.121 | 1.375 | 308 / 124 | 133 |
+
+The 90 % column is the latest E/L output to reach 90 % (or 10 %) of vdd after its sampling edge,
+from a copy of the deck with one 625 MHz instance and its waveforms written out. The power is
+the block's own supply and now includes the three clock buffers, while the clock pins draw less.
+The clock pins, as the charge each phase delivers on its rising edge to one wk_alexpd on the
+bench's stimulus:
+
+| Corner | Registers | ck0 (fF) | ck90 (fF) | ck180 (fF) | ck270 (fF) |
+|---|---|---|---|---|---|
+| tt | kit | 4.26 | 7.09 | 4.11 | 1.34 |
+| tt | new | 3.60 | 2.26 | 3.47 | 1.26 |
+| ss | kit | 4.13 | 6.88 | 3.99 | 1.30 |
+| ss | new | 3.55 | 2.22 | 3.42 | 1.25 |
+| ff | kit | 4.33 | 7.25 | 4.19 | 1.36 |
+| ff | new | 3.66 | 2.29 | 3.52 | 1.29 |
+
+tb_demux, which drives wk_demux from wk_alexpd, gave the same latency (10.12, 10.32 and 10.02 UI
+at tt, ss and ff), setup and hold within 3 ps, and 0 of 274 bits missed. The demux outputs' clk->Q
+from the wclk fall moved from -5.6 .. 31.8 ps to -14.3 .. 24.4 ps at tt, from -57.5 .. 2.4 to
+-56.6 .. -1.7 at ss and from 19.5 .. 54.7 to 28.0 .. 55.9 at ff, because rd and re change
+earlier. Its CPU fell from 284, 265 and 412 s to 244, 226 and 305 s (tt, ss, ff, side by side).
+The logic's demux input delay follows the new clk->Q (max 0.056 ns, flow/wk_logic.sdc). The
+ring bench's clock load (bench/ring.py, CKLOAD) is 0.8, 6.0, 0.8 and 0.1 fF lower on sck0, sck90,
+sck180 and sck270, the measured cut scaled to Liberty terms, and the sampler offset bench loads
+q with wk_latch in place of dlxtp_1 as d0 is loaded in the lane (30 samples at tt gave mean +- 3
+sigma of 17.127 and -16.189 mV with either load, `signoff sim signoff/wavkeel.toml sampler_offset
+--samples 30`).
+
 ## Ring core and clock buffers (xschem/wk_ring_core.sch, xschem/wk_ckbuf.sch)
 
 - **vring is a diode node, not the ring's supply.** An NMOS diode (64 x 4/0.5, ~12 ohm of poly in

@@ -343,7 +343,7 @@ without a clock, a missing report or an unread figure fails the bench.
 
 | Ports or paths | Constraint | Reason |
 |---|---|---|
-| `dout`, `eout`, `xout` | input delay from the falling `wclk` edge, 0.055 ns max, −0.058 ns min | the demux's clk->Q from that edge (bench/tb_demux.sp, `clkq_min_ps` to `clkq_max_ps`): −57.5 to 2.4 ps at ss, 19.5 to 54.7 ps at ff, −5.6 to 31.8 ps at tt; the latest of any corner is the max and the earliest the min, since setup is timed at the slow corner and hold at the fast one only |
+| `dout`, `eout`, `xout` | input delay from the falling `wclk` edge, 0.056 ns max, −0.058 ns min | the demux's clk->Q from that edge (bench/tb_demux.sp, `clkq_min_ps` to `clkq_max_ps`): −56.6 to −1.7 ps at ss, 28.0 to 55.9 ps at ff, −14.3 to 24.4 ps at tt; the latest of any corner is the max and the earliest the min, since setup is timed at the slow corner and hold at the fast one only |
 | `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | input delay 8 ns max, 0 min, on `pclk` | 40 % of the bus cycle outside |
 | `prdata`, `pready`, `pslverr` | output delay 8 ns max, 0 min, on `pclk` | as above |
 | every other output but `wck` | output delay 3 ns max, 0 min, on `wck` | `rx_data` to the host's word logic; the macro's controls and the status flags are levels held for words |
