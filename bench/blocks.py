@@ -122,7 +122,8 @@ def sampler_offset(ctx):
     src = open(os.path.join(wk.ROOT, "bench", "sampler_offset.sp")).read().split("\n", 1)[1]
     if "quit 0" not in src:
         raise wk.BenchError("bench/sampler_offset.sp no longer ends with quit 0")
-    src = src.replace("quit 0", "echo bench-done\nquit 0")
+    # signoff gives its deck benches ROOT in the environment, and this run has none
+    src = src.replace("quit 0", "echo bench-done\nquit 0").replace("$ROOT", wk.ROOT)
     deck = f"wavkeel blocks: sampler offset, no mismatch ({ctx.corner})\n" + ctx.includes() + ring.KLU + src
     text = wk.run(ctx, "blocks_offset", deck)
     fig = wk.figures(text)

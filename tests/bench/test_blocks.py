@@ -131,6 +131,8 @@ def test_sampler_offset_reads_the_deck_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.wk, "run", lambda ctx, name, text: decks.append(text) or "offset_mv = -2.25\nbench-done\n")
     assert blocks.sampler_offset(fake_ctx(tmp_path)) == pytest.approx(-2.25e-3, rel=1e-12)
     assert "echo bench-done\nquit 0" in decks[0]
+    assert "$ROOT" not in decks[0]
+    assert f".include {blocks.wk.ROOT}/build/netlists/wk_latch.spice" in decks[0]
 
 
 @pytest.mark.parametrize("log", ["bench-done\n", "offset_mv = \n-2.25\nbench-done\n"])

@@ -1514,6 +1514,12 @@ run by tests/bench/test_deck_measures.py on circuits of ideal sources with known
 (tests/cases/decks): each test takes the committed deck's `.control` block as it is and runs
 it in ngspice after a circuit that drives the node names the block reads. Phases out of order,
 a late start, a dead DAC code and a stopped ring must each give a failing figure.
+A ring core case that starts 180 ns after the ramp must pass through the whole window and one
+at 205 ns must fail (tests/cases/decks/ring_core_late_start.cir), and a failing case must have
+run the whole window. The start-up block runs on phases from smooth sources with no breakpoints
+(tests/cases/decks/startup_smooth.cir), so every crossing falls between time steps: periods 6 %
+long move the start to the first rise after them, 4 % long or short still pass, and ck90 late by
+6 % fails where 2 and 4 % pass. At a 200 ps ceiling that test fails, so it guards the ceiling.
 tests/bench/test_prbs.py checks bench/prbs.py against a PRBS7 sequence written from its
 recurrence b[n] = b[n-7] xor b[n-6] (tests/cases/prbs/prbs7_seed7f.txt), independently of the
 generator, since the lane's stimulus and its check both use the generator. The channel's fit
