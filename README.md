@@ -44,12 +44,10 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit b3fc511 (this revision's code and configurations; the commits after it change the
-documents, the pending list's wording, the datasheet generator's labels, a comment, and a guard
-that makes the model's drift case refuse block figures without drift slopes, with its test;
-`make logic` on the final commit gave 0 failures in 256 checks): exit 0 in 72.0 minutes
-on this machine's 8 cores and 297.5 CPU-minutes by time(1), with the tests and both configurations
-run side by side. That is over the 30 minutes and 180 CPU-minutes asked of a run (signoff/pending,
+commit 66641f3 (this revision's code and configurations; the commits after it change the
+documents, the pending list and the generated datasheet and plots): exit 0 in 41.7 minutes on this
+machine's 8 cores and 210.7 CPU-minutes by time(1), with the tests and both configurations run
+side by side. That is over the 30 minutes and 180 CPU-minutes asked of a run (signoff/pending,
 ci_time and signoff_cpu_budget); the run under `taskset -c 0,1` was not made (ci_two_cores). Every
 bench simulated its own figures: no bench keeps or copies another's decks, and the run's folders
 hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: 44 of 45 rows met, ring_startup
@@ -67,16 +65,16 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Limit (specification) | Bound | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | transistor lane, extracted ring |
-| Eye height at the sampler inputs | >= 100 mVppd | 320.8 | 377.4 | 268.8 | transistor lane, extracted ring |
-| Latency, pad to dout | <= 12 UI | 10.65 | 10.78 | 10.49 | transistor lane, extracted ring |
-| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.15 | 7.29 | 9.13 | transistor lane, extracted ring |
-| Model against lane, eye height | <= 20 % | 0.37 | 0.04 | 0.80 | model and transistor lane, extracted ring |
+| Eye height at the sampler inputs | >= 100 mVppd | 321.5 | 377.0 | 268.4 | transistor lane, extracted ring |
+| Latency, pad to dout | <= 12 UI | 10.60 | 10.80 | 10.50 | transistor lane, extracted ring |
+| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.17 | 7.30 | 9.14 | transistor lane, extracted ring |
+| Model against lane, eye height | <= 20 % | 0.56 | 0.06 | 0.86 | model and transistor lane, extracted ring |
 | Ring at the lowest code | <= 237 MHz | 188.5 | 193.5 | 177.5 | ring bench, extracted ring, direct transient |
-| Ring at full code | >= 660 MHz | 714.7 | 718.7 | 700.2 | ring bench, extracted ring, direct transient |
-| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.155 / 0.977 | 1.173 / 0.967 | 1.175 / 0.983 | ring bench, extracted ring, composite table |
-| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 446 / 458 / 486 | 478 / 426 / 437 | 453 / 545 / 418 | model on extracted-ring figures measured near each rate's code, 8 cold starts a rate |
+| Ring at full code | >= 660 MHz | 714.5 | 718.5 | 700.2 | ring bench, extracted ring, direct transient |
+| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.154 / 0.977 | 1.173 / 0.966 | 1.175 / 0.983 | ring bench, extracted ring, composite table |
+| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 348 / 431 / 409 | 400 / 487 / 418 | 398 / 542 / 404 | model on extracted-ring figures measured near each rate's code, 8 cold starts a rate |
 | Harmonic locks, three rates | 0 | 0 | 0 | 0 | model |
-| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.92 / 0.92 / 0.87 | 0.91 / 0.91 / 0.87 | 0.95 / 0.94 / 0.95 | model, 0.05 UI rms RJ |
+| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.94 / 0.92 / 0.88 | 0.93 / 0.87 / 0.84 | 0.95 / 0.95 / 0.95 | model, 0.05 UI rms RJ |
 | Rates of 0.5 to 1.25 Gb/s failing to lock (16 rates) / over-range flag / under-range flag | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench: model from cold start, 4 starts and 65536 PRBS7 bits a rate |
 | Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | startup bench, extracted ring: not met, see signoff/pending |
 | Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.1 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
@@ -85,12 +83,13 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Logic after routing: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | +0.216 / +0.124 ns, 0 | | | flow bench: OpenROAD on sky130hd, slow and fast Liberty corners, 5 % derate |
 
 The project's own rows in the same run: the lower band's transistor lane at 0.5 Gb/s and tt, 0
-errors in 128 bits, eye 313.6 mVppd (latency 10.25 UI, 15.8 pJ/bit, code 93, walk 0.011 UI);
+errors in 128 bits, eye 311.5 mVppd (latency 10.24 UI, 15.8 pJ/bit, code 93, walk 0.018 UI), run
+beside the upper band's inside the lane bench at tt;
 lower-band rates failing to lock (0.20, 0.25, 0.30 Gb/s, 0.85 x and 0.55 x the upper floor) 0 at
 tt, ss and ff; frequency DAC steps 1.158 / 1.187 / 1.140 % largest and 0.974 / 1.002 / 0.956 %
-smallest; phase walk over the checked bits 0.045 / 0.019 / 0.032 UI; composite ring table against
-direct transients at codes 0 and 127 0.0072 / 0.0165 / 0.0079 %; f at (E,L) = (0,0) equal over
-pstep 0..4; jitter-transfer bandwidth 0.87 and frequency error 486 ppm at 1.25 Gb/s and tt (the
+smallest; phase walk over the checked bits 0.016 / 0.018 / 0.041 UI; composite ring table against
+direct transients at codes 0 and 127 0.0031 / 0.0067 / 0.0155 %; f at (E,L) = (0,0) equal over
+pstep 0..4; jitter-transfer bandwidth 0.88 and frequency error 409 ppm at 1.25 Gb/s and tt (the
 two rows of the planted faults); the nine logic-bench groups 0 each. The flow's setup and hold
 slack were +0.216 and +0.124 ns with no violation.
 
@@ -101,9 +100,9 @@ segment's switch on a net of its own (dac_step_min -1.08 %); the ring core's con
 its own (the latch inverter with its tracks exchanged).
 
 Figures of the architecture's budgets from the same run: lane code 114 / 113 / 116, taken from
-the model's locked frequency, with residual -0.049 / -0.093 / -0.521 % and the lane's free ring
-within 0.032 % of the table; data started 0.025 to 0.031 UI from the edge clocks. The CPU time of
-each bench in that run is in the design notes ("Every bench measures its own figures").
+the model's locked frequency, with residual -0.057 / -0.105 / -0.524 % and the lane's free ring
+within 0.012 % of the table; data started 0.024 to 0.030 UI from the edge clocks. The CPU time of
+each bench in that run is in the design notes ("Second attempt at the CPU budgets").
 
 Runs outside that run, one bench at a time (figures from the model are estimates with the noise
 and jitter above):
@@ -129,8 +128,8 @@ and Magic's full rules, LVS matched, 1060.9 um²; the project's own rows:
 |---|---|---|---|---|
 | Four phases in order within 200 ns, from rest and from latched states | ok = 1 | 1 | 1 | 1 |
 | Frequency at the code-0 current | <= 237 MHz | 188.6 | 193.5 | 177.6 |
-| Frequency at the code-127 current | >= 660 MHz | 714.6 | 718.8 | 700.3 |
-| Quadrature error of the buffered phases (the buffers' budget) | <= 0.03 UI | 0.0095 | 0.0081 | 0.0110 |
+| Frequency at the code-127 current | >= 660 MHz | 714.7 | 718.8 | 700.3 |
+| Quadrature error of the buffered phases (the buffers' budget) | <= 0.03 UI | 0.0095 | 0.0081 | 0.0109 |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors)
 ran once outside CI on the schematic ring of the revision before the drawn ring core; they are in
@@ -138,7 +137,7 @@ the design notes and signoff/pending, and have not been rerun on the extracted r
 
 Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
 RATE=0.5G`: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
-sweep-long`), and from the clean-clone CI run of commit b3fc511 by `make datasheet`:
+sweep-long`), and from the clean-clone CI run of commit 66641f3 by `make datasheet`:
 doc/eye_tt.png, eye_ss.png and eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py),
 doc/bathtub.png (a statistical eye of the measured channel and CTLE step with the model's noise
 and jitter, model/bathtub.py) and doc/channel_loss.png (bench/channel_bench.py). The datasheet,

@@ -1236,6 +1236,150 @@ stepping (341 CPU-s of the ring bench's 128-code sweep).
   points against 2023 at 20 ps, and 10276 Newton iterations against 10700, because the
   iterations (5 to 7 a point), not the ceiling, set the cost.
 
+### Second attempt at the CPU budgets
+
+Each bench's own steps were cut again, and the lower band's lane now runs inside the lane
+bench's tt run. The figures below come from runs made by hand beside other jobs (load 2 to 40 on
+the eight cores), each before and after started together so that both carry the same load, and
+from the clean-clone CI run of 66641f3 (table at the end of this section).
+
+- **Ring table** (bench/ring.py): KLU in place of SPARSE on every deck (23 to 34 % less CPU for
+  the same Newton iterations, results within 1.5e-8 V and 7e-11 in current); the six
+  oscillator transients in one deck a temperature and the 128-code DAC sweep in two decks (a
+  start costs about 8 CPU-s of the clock generator, by ngspice's own timers, not the 20 written
+  above); the ring's four phases started where they stand in a running ring (KICK), so two
+  periods of settling replace three (all six currents within 87 ppm of ten-period runs at tt
+  and ff, against 88 before); the direct transients at codes 0 and 127 with vring held at the
+  table's value through their operating point and a window sized at 0.98 of the table's f; the
+  DAC tables of the gain deck held flat about each index (fallbacks to gmin stepping 17 -> 6 of
+  35 points). Ring bench at tt, side by side: 702 -> 416 CPU-s (oscillator 226 -> 130, DAC sweep
+  100 -> 59, gains 42 -> 31, drift 91 -> 58, direct transients 243 -> 110); 387 on the final code
+  under a lighter load; ss 398 and ff 622. The model bench at tt: 287 -> 190 CPU-s at 0.5 Gb/s
+  and 154 at 1.25 Gb/s; the sweep's block measurement at tt 395 -> 271.
+- **Start-up bench** (bench/startup.sp): a 100 ps step ceiling in place of 50 ps, KLU, and only
+  the five vectors it reads saved. While the DACs hold the ring still the ceiling sets nearly
+  every step: 42 659 -> 21 455 time points over the seven cases at tt, 620 -> 288, 603 -> 293
+  and 608 -> 287 CPU-s at tt, ss and ff at a load of 2 to 7 (299 to 313 at a load of 10 to 30).
+  Every case's verdict and good-period count is unchanged at every corner (ok = 0); one ck0 rise
+  counted at ff (case 6) is lost because it now falls just before the ramp's end, within one
+  step. On the bench's own control block around the ring fed by an ideal current equal to code
+  0's, the criterion gave ok = 1 at every corner at 50 and 100 ps, t_start moved by 3 to 96 ps in
+  18 of the 21 cases, and the period spread of a running ring was 0.48 % at 100 ps against
+  0.06 % at 50 ps (4.3 % at 150 ps). Once the clock generator's redesign makes the ring run in
+  this bench, error control will add points at its edges (3829 against 2645 for a 1 ns case).
+- **Ring core bench** (bench/ring_core.sp): each case runs 80 ns past the ramp at code 0 (40 ns
+  at code 127), and only a case that fails there runs the whole 280 ns again, so the 200 ns
+  criterion is judged as before; its rise cap is 400, which no window reaches. Time points
+  150 097 -> 46 097 a corner, CPU 362 -> 118, 356 -> 116 and 370 -> 121 s at tt, ss and ff side by
+  side. The figures stay within the spread of the CI run's own settled periods: f_code0_mhz
+  188.59 -> 188.59, 193.472 -> 193.474, 177.569 -> 177.575; f_code127_mhz 714.643 -> 714.689,
+  718.752 -> 718.778, 700.28 -> 700.26; quad_err_ui 0.009496 -> 0.009491, 0.008077 -> 0.008058,
+  0.010974 -> 0.010939 (tt, ss, ff).
+- **Sampler offset bench** (bench/sampler_offset.sp): the threshold search takes 10 bisection
+  steps (a resolution of 117 uV, 2 % of the 5.5 mV sigma) in place of 14, with a 10 ps step
+  ceiling in place of 5 ps and the transient ending at 5.8 ns after the last read at 5.775 ns.
+  One sample took 23.2 -> 13.5 CPU-s for the ceiling alone (offset 3.4021 -> 3.3801 mV; at 20 ps
+  3.1934), and the 30 samples 268 CPU-s in all by time(1), at a load of about 6. Against the CI
+  run's samples the offsets moved by 0.033 mV on average and 0.110 mV at most, and mean +- 3
+  sigma went from 17.076 and -16.130 to 17.127 and -16.189 mV.
+- **Phase detector** (xschem/wk_alexpd.sch): its registers and latches drawn by hand, 348 -> 200
+  transistors (section "Phase detector registers"), the macro 2831 -> 2683.
+- **Lane** (bench/lane.py): a 14-bit tail (was 16) in both bands; in the lower band 24 bits of
+  settling (was 40) and a step ceiling of 1.25 % of the ring period (25 ps at 500 MHz), the
+  upper band's share at 625 MHz. The lower band's lane at tt: 2397 -> 2047 CPU-s (second pass
+  2055 -> 1685, 18 993 -> 13 786 time points, 379.4 -> 343.4 ns). Its eye moved from 313.56 to
+  312.06 mVppd (-0.48 %, more than the 0.2 % of run-to-run noise): on the CI waveform 24
+  settling bits still give 313.56, so the change comes from the step, whose interpolation moves
+  the worst samples by about 1 mV on +-155 mV; the sampling phase is unchanged (0.4763 against
+  0.4728 of the bit). Its walk went from 0.0111 to 0.0182 UI, about 0.002 of it from the new
+  settling window. The upper band's lane, with the new phase detector and ring table, at tt:
+  1153 CPU-s (blocks 103, first pass 124, second pass 926 for 153.8 ns), errors 0 of 128, eye
+  321.47 mVppd, latency 10.603 UI, energy 8.174 pJ/bit, walk 0.0162 UI, table_err -0.0064 %
+  (`signoff sim signoff/wavkeel.toml lane --corner tt`, build/cost/s3). The walk fell from
+  0.0454 UI because the phase detector's E/L outputs now arrive 0.06 UI earlier, which shortens
+  the bang-bang loop's delay.
+- **The lower band beside the upper.** signoff starts the bench runs in the order of their rows,
+  one core each, and the lower band's lane, a bench of its own whose rows came last, started 33
+  minutes into the CI run of b3fc511 and ran alone for its last 20. The lane bench's run at tt
+  now starts it at once as a process of its own (folder lower/) and prints its figures as
+  low_errors, low_bits and low_eye_mvppd, which the rows lane_low_* read; the process measures
+  its own blocks near its own code, as before.
+
+Tried and rejected:
+
+- ff DAC sweep: with KLU, abstol 1e-10, vntol 1e-5, gmin 1e-14, reltol 2e-3 or gminfactor 30 and
+  100, every code at ff still fell back to gmin stepping; gminsteps 3, 12 and 30 made source
+  stepping fail. KLU alone cut the sweep from 341 to 239 CPU-s.
+- Five oscillator currents in place of six moved the spline by 100 to 230 ppm (leave-one-out on
+  the CI data); 1.5 periods of settling read up to 157 ppm off; shorter drift windows do not
+  cancel in the difference (df_dvdd 28.0 instead of 30.5 %/V at tt with one period of settling).
+- The step response at a 20 ps ceiling moved by up to 11.6 mV.
+- Lane: fewer settling bits in the upper band moved the figures (walk 0.0454 -> 0.0223 UI at tt
+  and 0.0324 -> 0.0631 at ff with 16 bits, the ss eye 377.39 -> 367.55 mVppd with 24); a 12-bit
+  tail is too short in the worst word alignment (the last checked word is read about 14.6 UI
+  after its last bit, and 12 bits plus 2 ns give 14.5; the note above on 12 tail bits holds only
+  in the CI run's alignment); `.option rshunt=1e11` gave 3970 against 3952 transient iterations
+  in 15 ns; noopiter saved about 100 of 2800 iterations at tt but forces gmin stepping where the
+  ss first pass converges directly; source stepping took 631 iterations against 2823 but landed
+  in another state at 238 nodes and reported a singular matrix; a .nodeset of the 259 clock
+  generator nodes from the first pass gave 2831 iterations; vntol 1e-5 gained nothing; a 30 ps
+  ceiling in the lower band took its eye to 311.57 mVppd (-0.63 %).
+- Start-up: a 200 ps ceiling quarters the time points but jitters crossings by 7 % of a period
+  and failed two of seven cases of a running ring at tt; trtol 1 or 2 with 100 to 400 ps
+  ceilings put 1.6 to 3.4 times more points on a running ring; one parse or reset costs 3.7
+  CPU-s; a stop time of 250 ns in place of 260 would save 3 % and tighten which slower rings can
+  pass.
+- The ring core bench keeps its 10 ps ceiling: the table above puts 20 ps at -67 ppm near 196 MHz
+  and -290 ppm near 736 MHz, outside the figures' noise.
+
+What is left is the cost of a time point of the whole macro (about 5 Newton iterations at the
+step ceiling, 5.5 CPU-s a simulated ns in both bands) and its operating point (about 2700
+iterations of gmin stepping in each pass), the ring table's transients, and the ff DAC sweep.
+
+- **The sampler offset deck's include failed in the command benches.** bench/sampler_offset.sp
+  includes build/netlists/wk_latch.spice through $ROOT, which signoff sets for its deck benches
+  only, and bench/blocks.py reuses the deck's text for the model's offset: every lane, model and
+  sweep run of a clean-clone CI run of 12ebacd, stopped once this was seen, ended with "Cannot read environmental variable
+  ROOT". Fix: blocks.py puts the project's root in its place, with a test.
+
+The clean-clone CI run of 66641f3 (`.ci/run`, empty HOME, this machine's 8 cores) passed: exit 0
+in 41.7 minutes and 210.7 CPU-minutes by time(1), against 72.0 and 297.5 for b3fc511. The rows
+took 35.2 minutes and the planted faults 5.3 after them; `signoff run signoff/wavkeel.toml` ended
+SIGNOFF OPEN on ring_startup alone with the four faults caught, `signoff run
+signoff/wk_ring_core.toml` SIGNOFF PASS (its spec check 173 s, was 584), and 546 tests passed.
+The benches' own cpu.txt, CPU-s:
+
+| Bench | b3fc511 tt / ss / ff | 66641f3 tt / ss / ff | Asked |
+|---|---|---|---|
+| lane, upper band | 1280 / 1152 / 1667 | 1117 / 995 / 1350 | 600 |
+| its second pass | 981 / 943 / 1348 | 890 / 821 / 1087 | |
+| lane, lower band (tt) | 2397 | 1777 (second pass 1492) | 900 |
+| model, 0.5 / 0.8 / 1.25 Gb/s at tt | 231 / 241 / 174 | 140 / 128 / 105 | 120 |
+| model at ss | 219 / 158 / 148 | 161 / 114 / 102 | 120 |
+| model at ff | 273 / 283 / 207 | 167 / 176 / 119 | 120 |
+| ring | 645 / 639 / 1008 | 376 / 387 / 560 | 300 |
+| sweep, its blocks | 350 / 336 / 611 | 188 / 183 / 402 | 300 with its model runs |
+
+The start-up bench, the sampler offset bench and the ring core bench keep no cpu.txt; their CPU
+is the runs by hand above (about 290, 268 for the 30 samples, and about 118 a corner), and their
+wall times in the CI run were 386, 384 and 234 s (start-up, was 843, 835 and 537) and 170, 172
+and 165 s (ring core, was 552, 568 and 582). The flow took 18.9 CPU-minutes by its own count.
+The lower band's lane began with the run and ran 32 minutes of wall time, the longest path.
+The rows' figures against b3fc511: lane at tt, ss, ff eye 321.47, 377.01, 268.40 mVppd (320.79,
+377.39, 268.79), latency 10.603, 10.801, 10.504 UI (10.651, 10.779, 10.492), energy 8.174, 7.299,
+9.144 pJ/bit (8.152, 7.287, 9.134), walk 0.0162, 0.0184, 0.0413 UI (0.0454, 0.0187, 0.0324); lower
+band eye 311.52 mVppd (313.56), walk 0.0175 UI; ring_highest 700.154 MHz (700.196), ring_lowest
+193.445 (193.453), ring_composite 0.0155 % (0.0165); freq_error 542.4 ppm (545.5), jtf_bandwidth
+0.841 (0.872), freq_error_tt 408.9 (485.6), jtf_bandwidth_tt 0.881 (0.872), model_agreement 0.856 %
+(0.801); sampler_offset 17.127 mV (17.076). The model's figures lie inside the spread recorded
+above for block figures moved by 1e-6 to 3e-5; the lane's walk moved with the phase detector
+(above). The planted faults gave the same figures but the tracking step's (jtf_bandwidth_tt 0.526
+against 0.534).
+
+What is left to meet the budgets is recorded in signoff/pending (lane_cpu_budget,
+lane_low_cpu_budget, model_cpu_budget, ring_cpu_budget, sweep_cpu_budget, signoff_cpu_budget,
+ci_time, ci_two_cores); the start-up, sampler offset and ring core benches are within theirs.
+
 ## Crossed corners
 
 The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and
@@ -1388,6 +1532,8 @@ ss_cold, except alpha at ff_rchigh, and each is described below.
   85 °C the 50 % point is 1.41 UI and every level holds. The cause is the registers' clock-to-Q
   and output edge, slower at -40 °C than at 85 °C on a 1.71 V supply. Fix proposed for wk_alexpd:
   E/L registers with a shorter output edge (dfxtp_4), then tb_alexpd again at ss_cold and ss.
+  Later the hand-drawn registers closed it: 0 of 1568 levels missed at ss_cold, E/L at 90 %
+  1.375 UI (section "Phase detector registers").
 - **The coarse detector's slicer takes 262 ps at ss_cold** (tb_cfd cases a to d, ss_cold, against
   240 ps, 0.3 UI; 226 ps at ss). The enable switch MS (nfet, W=4, L=0.15, gate at cfd_en = vdd) is
   in series with the bias diode MD. At ss, 1.71 V and -40 °C its overdrive is nearly gone, the
@@ -1410,8 +1556,9 @@ ss_cold, except alpha at ff_rchigh, and each is described below.
 
 ### Pending
 
-These lines are for signoff/pending. None of them is a locked row: each is a case that no
-locked corner reaches, or a fault of a bench.
+These lines were written for signoff/pending. None of them is a locked row: each is a case that
+no locked corner reaches, or a fault of a bench. crossed_alexpd_el has since left the list (section
+"Phase detector registers").
 
 ```
 crossed_ring_reach  at ss, 1.71 V, -40 C the clock generator reaches 605.5 MHz at code 127 (ring bench by hand), under the 660 MHz limit and under the 625 MHz that 1.25 Gb/s needs: the frequency DAC's stage-2 copy loses its headroom and the ring's frequency per current falls 11 % against ss; a wider DAC alone cannot close it within the step limit
