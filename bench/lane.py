@@ -316,7 +316,7 @@ def first_pass(ctx, code, log, rate=RATE, band=0):
     tstop1 = d1 + 2e-9 + FIRST_BITS * ui
     text, bits = align_deck(ctx, code, d1, FIRST_BITS, tstop1, rate, band)
     wk.run(ctx, "lane_pass1", text, progress=("first pass", tstop1))
-    t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane_pass1.txt"), 4)
+    t, y = read_pass(ctx, "lane_pass1", 4, tstop1)
     tcs = hcross(t, y[:, 0], HYST)
     tcs = tcs[tcs > d1]
     _, tcs, _ = map_crossings(tcs, bits, "the sampler inputs (first pass)", ui)
@@ -328,6 +328,15 @@ def first_pass(ctx, code, log, rate=RATE, band=0):
     t_on = tcs[0] + (d2 - d1) - ui
     log(f"# first pass: data crossings {np.mean(ph1):+.3f} UI from the edge clocks; data delayed by {(shift % ui) / ui:.3f} UI")
     return code, d2, t_on
+
+
+def read_pass(ctx, name, ncols, tstop):
+    """A pass's waveforms, which must reach its stop time: a pass cut short would read as a wrong
+    word alignment."""
+    t, y = wk.read_wrdata(os.path.join(ctx.dir, name + ".txt"), ncols)
+    if t[-1] < tstop - 1e-12:
+        raise wk.BenchError(f"{name} ended at {t[-1] * 1e9:.3f} ns, before its stop at {tstop * 1e9:.3f} ns")
+    return t, y
 
 
 def lane_stop(d2, nbits, rate=RATE):
@@ -353,7 +362,7 @@ def lane_run(ctx, code, log, rate=RATE, band=0, first=None):
     tstop = lane_stop(d2, nbits, rate)
     text, bits = deck(ctx, "lane", code, d2, nbits, 1, tstop, t_on, rate, band)
     wk.run(ctx, "lane", text, progress=("second pass", tstop))
-    t, y = wk.read_wrdata(os.path.join(ctx.dir, "lane.txt"), len(SIGS))
+    t, y = read_pass(ctx, "lane", len(SIGS), tstop)
     # free-running ring against the table; in the lower band sck0 and sck180 each rise once in
     # two ring periods
     r0 = wk.crossings(t, y[:, 2], vdd / 2)

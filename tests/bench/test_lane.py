@@ -711,3 +711,12 @@ def test_a_lower_band_figure_missing_fails_the_bench(tmp_path, missing):
     lines = [f"print('{k} = 1')" for k in ("errors", "bits", "eye_mvppd") if k != missing]
     with pytest.raises(wk.BenchError, match=f"printed no {missing}"):
         lane.lower_figures(_Run(tmp_path), _beside(tmp_path, "; ".join(lines)))
+
+
+def test_a_pass_cut_short_fails_the_bench(tmp_path):
+    t = np.arange(0, 100e-9, 20e-12)
+    np.savetxt(tmp_path / "lane_pass1.txt", np.column_stack([t, np.zeros_like(t)] * 4))
+    run = _Run(tmp_path)
+    assert lane.read_pass(run, "lane_pass1", 4, t[-1])[0][-1] == t[-1]
+    with pytest.raises(wk.BenchError, match="before its stop"):
+        lane.read_pass(run, "lane_pass1", 4, t[-1] + 1e-9)
