@@ -275,8 +275,8 @@ rows keep the review's own severities, which include moderate.
        CPU budgets of U3. bench/wk.py keeps and copies no deck, and the model's Verilator
        build is ``make model-build``, before ``signoff run``.
      - ``.ci/run`` on a clean clone, timed on 8 cores and under ``taskset -c 0,1``.
-     - Clean-clone CI run of 66641f3: no memo folder and no copied entry in the run's 21
-       cpu.txt files, exit 0, every row met but ring_startup. 210.7 CPU-minutes and 41.7
+     - Clean-clone CI run of 9ec5b19: no memo folder and no copied entry in the run's 21
+       cpu.txt files, exit 0, every row met but ring_startup. 193.0 CPU-minutes and 37.1
        minutes on 8 cores (297.5 and 72.0 for b3fc511), over the budget (signoff/pending).
        The run under ``taskset -c 0,1`` was not made.
    * - T4
@@ -396,7 +396,7 @@ rows keep the review's own severities, which include moderate.
        minutes on 8 cores and at most 105 on 2. The lane at the crossed corners and long
        sweeps are make targets whose results are recorded.
      - ``.ci/run`` on a clean clone, timed on 8 cores and under ``taskset -c 0,1``.
-     - Clean-clone CI run of 66641f3: 210.7 CPU-minutes against 180 and 41.7 minutes on 8
+     - Clean-clone CI run of 9ec5b19: 193.0 CPU-minutes against 180 and 37.1 minutes on 8
        cores against 30 (signoff/pending, signoff_cpu_budget and ci_time); the start-up,
        sampler offset and ring core benches within their 300 CPU-s, the lane, model, ring and
        sweep benches over theirs. The run under ``taskset -c 0,1`` was not made

@@ -44,10 +44,11 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit 66641f3 (this revision's code and configurations; the commits after it change the
-documents, the pending list and the generated datasheet and plots): exit 0 in 41.7 minutes on this
-machine's 8 cores and 210.7 CPU-minutes by time(1), with the tests and both configurations run
-side by side. That is over the 30 minutes and 180 CPU-minutes asked of a run (signoff/pending,
+commit 9ec5b19 (this revision's code and configurations; the commits after it change the
+documents, the pending list and the generated datasheet): exit 0 in 37.1 minutes on this
+machine's 8 cores and 193.0 CPU-minutes by time(1), with the tests and both configurations run
+side by side (a run of 66641f3, which lacks one check of the lane bench, gave the same figures in
+41.7 minutes and 210.7 CPU-minutes). That is over the 30 minutes and 180 CPU-minutes asked of a run (signoff/pending,
 ci_time and signoff_cpu_budget); the run under `taskset -c 0,1` was not made (ci_two_cores). Every
 bench simulated its own figures: no bench keeps or copies another's decks, and the run's folders
 hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: 44 of 45 rows met, ring_startup
@@ -137,7 +138,7 @@ the design notes and signoff/pending, and have not been rerun on the extracted r
 
 Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
 RATE=0.5G`: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
-sweep-long`), and from the clean-clone CI run of commit 66641f3 by `make datasheet`:
+sweep-long`), and from the clean-clone CI run of commit 9ec5b19 by `make datasheet`:
 doc/eye_tt.png, eye_ss.png and eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py),
 doc/bathtub.png (a statistical eye of the measured channel and CTLE step with the model's noise
 and jitter, model/bathtub.py) and doc/channel_loss.png (bench/channel_bench.py). The datasheet,

@@ -1304,6 +1304,8 @@ from the clean-clone CI run of 66641f3 (table at the end of this section).
   now starts it at once as a process of its own (folder lower/) and prints its figures as
   low_errors, low_bits and low_eye_mvppd, which the rows lane_low_* read; the process measures
   its own blocks near its own code, as before.
+- **A pass cut short read as a wrong word alignment** (about 64 errors) rather than as a bench
+  error. Fix: each pass's waveforms must reach its stop time (lane.read_pass), with a test.
 
 Tried and rejected:
 
@@ -1375,6 +1377,14 @@ band eye 311.52 mVppd (313.56), walk 0.0175 UI; ring_highest 700.154 MHz (700.19
 above for block figures moved by 1e-6 to 3e-5; the lane's walk moved with the phase detector
 (above). The planted faults gave the same figures but the tracking step's (jtf_bandwidth_tt 0.526
 against 0.534).
+
+A second clean-clone CI run, of 9ec5b19 (the same benches with one more check in the lane's
+passes), gave every row the same figure in 37.1 minutes and 193.0 CPU-minutes (rows 32.7 minutes,
+faults 3.6). Its benches' CPU-s at tt / ss / ff: lane 1084 / 985 / 1255 (second pass 875 / 828 /
+1019), lower band 1681 (second pass 1425), model 160 / 151 / 127 at tt (0.5 / 0.8 / 1.25 Gb/s),
+171 / 129 / 108 at ss and 150 / 166 / 127 at ff, ring 345 / 354 / 501, sweep blocks 162 / 165 /
+321. The two runs differ by up to 20 % in a bench's CPU, which is the noise of these counts under
+a whole run's load.
 
 What is left to meet the budgets is recorded in signoff/pending (lane_cpu_budget,
 lane_low_cpu_budget, model_cpu_budget, ring_cpu_budget, sweep_cpu_budget, signoff_cpu_budget,
