@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1110 1230 0 0 {name=l65 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 1290 1210 0 1 {name=l66 sig_type=std_logic lab=re[1]}
 T {re[1], valid 2.0 .. 3.6 ns + tcq} 1300 1190 0 0 0.2 0.2 {}
 T {local register clocks} -1400 -780 0 0 0.3 0.3 {}
-T {The register clocks are buffered so that each pin stays under the load of the kit cells that the ring's clock load assumes.} -1400 -750 0 0 0.25 0.25 {}
+T {The register clocks are buffered so that each clock pin stays below the kit cells' load; the ring bench's clock load follows these pins.} -1400 -750 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 -650 0 0 {name=MB01 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1380 -680 0 1 {name=l501 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1420 -650 0 0 {name=l502 sig_type=std_logic lab=ck0}

@@ -45,7 +45,7 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
 commit 9ec5b19 (this revision's code and configurations; the commits after it change the
-documents, the pending list and the generated datasheet): exit 0 in 37.1 minutes on this
+documents, the pending list, the generated datasheet and a comment in a schematic): exit 0 in 37.1 minutes on this
 machine's 8 cores and 193.0 CPU-minutes by time(1), with the tests and both configurations run
 side by side (a run of 66641f3, which lacks one check of the lane bench, gave the same figures in
 41.7 minutes and 210.7 CPU-minutes). That is over the 30 minutes and 180 CPU-minutes asked of a run (signoff/pending,

@@ -1265,7 +1265,10 @@ from the clean-clone CI run of 66641f3 (table at the end of this section).
   step. On the bench's own control block around the ring fed by an ideal current equal to code
   0's, the criterion gave ok = 1 at every corner at 50 and 100 ps, t_start moved by 3 to 96 ps in
   18 of the 21 cases, and the period spread of a running ring was 0.48 % at 100 ps against
-  0.06 % at 50 ps (4.3 % at 150 ps). Once the clock generator's redesign makes the ring run in
+  0.06 % at 50 ps (4.3 % at 150 ps). Three cases moved by about a period: tt case 7, whose first counted
+  period lies +4.91 % from the last at 25 and 50 ps, reads +5.55 % at 100 ps and starts one
+  period later, so a ring at the window's edge can be judged a period late by the step alone; ff
+  cases 4 and 6 move with the cases run before them (signoff/pending, startup_case_order). Once the clock generator's redesign makes the ring run in
   this bench, error control will add points at its edges (3829 against 2645 for a 1 ns case).
 - **Ring core bench** (bench/ring_core.sp): each case runs 80 ns past the ramp at code 0 (40 ns
   at code 127), and only a case that fails there runs the whole 280 ns again, so the 200 ns
