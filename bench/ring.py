@@ -51,6 +51,11 @@ SWEEP_PARTS = 2
 # point from scratch, so 126 of the 128 codes fell back to gmin stepping. With an event-driven
 # instance in the deck each point starts from the one before; the currents agree within 3e-10.
 WARM_START = "awarm warm dwarm\n.model dwarm d_pulldown(load=1e-12)\n"
+# At ff the direct attempt at every operating point fails in 100 Newton iterations and gmin
+# stepping follows, for each code of the sweep from its neighbour as for each transient's start.
+# There the codes start from scratch and the transients go straight to gmin stepping, with the
+# same results to the last digit and 28 % fewer iterations in the sweep.
+COLD = ("ff",)
 DRIFT_VDD = 0.05
 DRIFT_TEMP = 10.0
 
@@ -110,11 +115,11 @@ def dac_common(ctx):
 
 
 def dac_sweep(ctx, vring):
-    """I(code) by two DC sweeps of 64 codes side by side (at ff every code falls back to gmin
-    stepping, 2 CPU-s a code), vring held at the ring's own voltage when it is a Curve."""
+    """I(code) by two DC sweeps of 64 codes side by side (at ff every code is solved by gmin
+    stepping, about 1.1 CPU-s a code), vring held at the ring's own voltage when it is a Curve."""
     vdd = ctx.vdd
     d = [f"wavkeel ring bench: DAC currents over the 128 codes ({ctx.corner})\n"] + dac_common(ctx)
-    d.append("vcode code 0 dc 0\n" + WARM_START)
+    d.append("vcode code 0 dc 0\n" + ("" if ctx.corner in COLD else WARM_START))
     for i in range(7):
         d.append(f"bf{i} f{i} 0 v = {vdd} * (floor((v(code) + 0.5) / {2 ** i}) - 2 * floor((v(code) + 0.5) / {2 ** (i + 1)}))\n")
     d += [bus("i", 64, 7, vdd), bus("p", 0, 3, vdd),
@@ -197,6 +202,10 @@ def dac_deck(ctx, points):
     return np.array([out[n] for n in range(len(pts))])
 
 
+def start_options(ctx):
+    return ".option noopiter\n" if ctx.corner in COLD else ""
+
+
 def kick(ring_path, vdd):
     return ".ic " + " ".join(f"v({ring_path}.{node})={part * vdd:.4f}" for node, part in KICK) + "\n"
 
@@ -232,7 +241,7 @@ def osc_deck(ctx, currents, envs=None, name="ring_osc"):
     decks = []
     for k, (temp, idx) in enumerate(osc_decks(ctx, currents, envs)):
         d = [f"wavkeel ring bench: ring and clock buffers on an ideal current ({ctx.corner})\n",
-             ctx.includes(), KLU, temp_line(ctx, temp),
+             ctx.includes(), KLU, start_options(ctx), temp_line(ctx, temp),
              ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
              f"vdd vdd 0 dc {vdd}\n",
              f"ir 0 vring dc {currents[idx[0]]:.6e}\n",
@@ -292,6 +301,7 @@ def check_text(ctx, n, code, f_guess, vring):
     vdd = ctx.vdd
     return "".join([
         f"wavkeel ring bench: the clock generator by transient ({ctx.corner})\n", ctx.includes(), KLU,
+        start_options(ctx),
         ".include " + os.path.join(wk.ROOT, "spice", "wk_clkgen.sp") + "\n",
         f"vdd vdd 0 dc {vdd}\n", "iref 0 iref dc 20u\n",
         "xbias iref ibctle ibdac ibcfd vdd 0 wk_bias\n", "rl1 ibctle 0 25k\nrl2 ibcfd 0 25k\n",

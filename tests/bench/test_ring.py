@@ -639,3 +639,26 @@ def test_dc_decks_start_each_point_from_the_one_before(monkeypatch, tmp_path):
         assert warm[1] not in " ".join(l for l in lines if not l.startswith(("a", ".model")))
         assert any(l.startswith(".model " + warm[2] + " d_pulldown") for l in lines)
         assert any(l.startswith(".option") and "noopiter" in l.split() for l in lines)
+
+
+def test_ff_decks_start_every_point_from_scratch(monkeypatch, tmp_path):
+    # at ff the sweep has no event-driven instance and every transient's start skips the direct
+    # attempt, while the other corners keep both
+    for corner, cold in (("ff", True), ("tt", False), ("ss", False)):
+        ctx = fake_ctx(tmp_path)
+        ctx.corner = corner
+        sweeps = []
+        monkeypatch.setattr(ring.wk, "run", lambda ctx, name, text: sweeps.append(text) or "bench-done")
+        write_sweep(tmp_path, np.arange(128), np.full(128, 1e-3))
+        ring.dac_sweep(ctx, [0.7] * 128)
+        assert len(sweeps) == ring.SWEEP_PARTS
+        for text in sweeps:
+            lines = text.splitlines()
+            assert any(l.startswith(".option") and "noopiter" in l.split() for l in lines)
+            assert any(l.startswith("a") for l in lines) != cold
+            assert any(l.startswith("dc vcode ") for l in lines)
+        decks = fake_osc_spice(monkeypatch, ring_f)
+        ring.osc_deck(ctx, np.array([0.43e-3, 1.1e-3, 2.0e-3]))
+        texts = [text for _, text in decks] + [ring.check_text(ctx, 0, 0, 190e6, 0.69)]
+        for text in texts:
+            assert (".option noopiter" in text.splitlines()) == cold
