@@ -9,6 +9,7 @@ import argparse
 import concurrent.futures
 import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -23,8 +24,35 @@ STEP_SPAN = 15e-9     # 0.1 % settling in 10 ns
 STEP_PRE = 12e-9      # a long 0 before the step
 STEP_EDGE = 80e-12
 TAU_SPAN = 800e-9
+# integral DAC: the re-centring's move from the upper threshold, after the frequency step
+ICODE_FROM = 96
+ISTEP_SPAN = 800e-9
+ISTEP_DT = 0.25e-9
+ISTEP_TOL = 1e-3      # the shape ends where every later bin is this close to 1
+# A step of the integral DAC's binary code rings under the trapezoidal rule at any step
+# ceiling (+-0.3 % of the current from point to point), so the DAC deck integrates by gear.
+DAC_METHOD = ".option method=gear\n"
 SAMPLER_NOISE_V = 0.002
 CFD_FIRE = {"tt": 0.99, "ss": 0.97, "ff": 0.995}
+# sampler offsets: the kit's mismatch drawn for each instance of one deck (.option seed), the
+# thresholds found together, and the model's six drawn from the sigma they give
+OFFSET_SAMPLES = 8
+OFFSET_SEED = 1
+OFFSET_SPAN = 0.04
+# The search is a successive approximation inside one transient: after each evaluation the
+# sampler's own decision steps its input by half the last step, during the precharge, so a
+# threshold is read after the decision before it. The hysteresis between the after-1 and after-0
+# thresholds is 0.12 mV (bench/sampler_offset.sp), a third of the 0.31 mV resolution. A transient
+# from the operating point for every step cost twice as much, and the zero of the latch's
+# differential read early reached the decision threshold at another time at each corner.
+OFFSET_STEPS = 8      # 80 mV / 2^8: 0.31 mV
+PERIOD = 1.6e-9
+READ_AT = 0.975e-9
+UPDATE = (1.06e-9, 1.46e-9)
+# The search is centred 0.1 mV off zero, because the nominal sampler at exactly its threshold was
+# still metastable (0.97 V on q) when read at ss.
+OFFSET_CENTRE = 0.1e-3
+DRAW_SEED = 6
 
 
 def samplers_in_lane():
@@ -33,39 +61,89 @@ def samplers_in_lane():
     return [l.split()[0] for l in text.splitlines() if l.strip().endswith("wk_sampler") and not l.startswith("*")]
 
 
-def dac_tau(ctx, code, vring):
-    """63 % time of the ring current after a one-code step off a band edge."""
+def dac_steps(ctx, code, vring, move):
+    """Ring current through a one-code frequency step off a band edge at t0, then through the
+    integral DAC's move from ICODE_FROM down by `move` codes at t1, in one transient.
+    Returns (tau_dac, icode step)."""
     vdd = ctx.vdd
     lo = code if (code + 1) % 8 else code - 1
     hi = lo + 1
-    d = [f"wavkeel blocks: frequency DAC step {lo} -> {hi} ({ctx.corner})\n"] + ring.dac_common(ctx)
+    ia, ib = ICODE_FROM, ICODE_FROM - move
+    if not 0 < move < ICODE_FROM:
+        raise wk.BenchError(f"an integral move of {move} codes from {ICODE_FROM}")
     t0 = 20e-9
-    for i in range(7):
-        a, b = vdd * ((lo >> i) & 1), vdd * ((hi >> i) & 1)
-        d.append(f"vf{i} f{i} 0 pwl(0 {a} {t0:.3e} {a} {t0 + 100e-12:.3e} {b})\n")
-    d += [ring.bus("i", 64, 7, vdd), ring.bus("p", 0, 3, vdd),
+    t1 = t0 + TAU_SPAN
+    tstop = t1 + ISTEP_SPAN
+    d = [f"wavkeel blocks: frequency DAC step {lo} -> {hi}, integral DAC {ia} -> {ib} ({ctx.corner})\n"]
+    d += ring.dac_common(ctx) + [DAC_METHOD]
+    for name, a, b, t in (("f", lo, hi, t0), ("i", ia, ib, t1)):
+        for k in range(7):
+            va, vb = vdd * ((a >> k) & 1), vdd * ((b >> k) & 1)
+            d.append(f"v{name}{k} {name}{k} 0 pwl(0 {va} {t:.4e} {va} {t + 100e-12:.4e} {vb})\n")
+    d += [ring.bus("p", 0, 3, vdd),
           f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
           f"vr vring 0 dc {vring:.6f}\n",
-          f".control\nset num_threads=1\ntran 100p {TAU_SPAN:.3e} 0 2n\n",
+          f".control\nset num_threads=1\ntran 100p {tstop:.4e} 0 2n\n",
           "wrdata dac_tau.txt i(vr)\necho bench-done\n.endc\n.end\n"]
     wk.run(ctx, "blocks_tau", "".join(d))
     t, y = wk.read_wrdata(os.path.join(ctx.dir, "dac_tau.txt"), 1)
     i = y[:, 0]
-    before = np.mean(i[(t > t0 - 5e-9) & (t < t0)])
-    after = np.mean(i[t > TAU_SPAN - 50e-9])
+    if t[-1] < tstop - 1e-12:
+        raise wk.BenchError(f"the DAC steps ended at {t[-1] * 1e9:.1f} ns, before {tstop * 1e9:.1f} ns")
+    tau = step_tau(t, i, t0, t1, "frequency")
+    shape = step_shape(t, i, t1, tstop, "integral")
+    shape["codes"] = [ia, ib]
+    return tau, shape
+
+
+def settled_step(t, i, t0, t1, what):
+    """The step at t0 normalised 0..1 between the current just before it and its mean over the
+    last 50 ns before t1, checked for a flat tail."""
+    before = i[(t > t0 - 5e-9) & (t < t0)]
+    if len(before) == 0:
+        raise wk.BenchError(f"no samples before the {what} DAC's step")
+    before = np.mean(before)
+    after = np.mean(i[(t > t1 - 50e-9) & (t <= t1)])
     if abs(after - before) < 1e-4 * abs(before):
-        raise wk.BenchError("the DAC step moved the ring current by less than 1e-4")
+        raise wk.BenchError(f"the {what} DAC's step moved the ring current by less than 1e-4")
     frac = (i - before) / (after - before)
-    k = np.flatnonzero((t > t0) & (frac >= 1 - np.exp(-1)))
-    if len(k) == 0:
-        raise wk.BenchError("the DAC step never reached 63 % of its final current")
+    tail = frac[(t > t1 - 150e-9) & (t <= t1)]
     # a sloped tail means the span was too short
-    tail = frac[t > TAU_SPAN - 150e-9]
     if np.ptp(tail) > 0.02:
-        raise wk.BenchError(f"the DAC current still moves {100 * np.ptp(tail):.1f} % of its step at the end")
+        raise wk.BenchError(f"the {what} DAC's current still moves {100 * np.ptp(tail):.1f} % of its step at the end")
+    return frac
+
+
+def step_tau(t, i, t0, t1, what):
+    """63 % time of the step at t0."""
+    frac = settled_step(t, i, t0, t1, what)
+    k = np.flatnonzero((t > t0) & (t <= t1) & (frac >= 1 - np.exp(-1)))
+    if len(k) == 0:
+        raise wk.BenchError(f"the {what} DAC's step never reached 63 % of its final current")
     j = k[0]
     tc = t[j - 1] + (1 - np.exp(-1) - frac[j - 1]) * (t[j] - t[j - 1]) / (frac[j] - frac[j - 1])
     return float(tc - t0)
+
+
+def step_shape(t, i, t0, t1, what):
+    """The step at t0 as bin means over ISTEP_DT, up to the last bin more than ISTEP_TOL from 1;
+    with its area time (the integral of 1 - g, which is tau for a single pole) and how far a single
+    pole of that tau lies from it."""
+    frac = settled_step(t, i, t0, t1, what)
+    m = (t >= t0) & (t <= t1)
+    tt, ff = t[m] - t0, frac[m]
+    area = np.concatenate([[0.0], np.cumsum(np.diff(tt) * (ff[1:] + ff[:-1]) / 2)])
+    edges = np.arange(0.0, tt[-1] - 50e-9, ISTEP_DT)
+    g = np.diff(np.interp(edges, tt, area)) / ISTEP_DT
+    far = np.flatnonzero(np.abs(1 - g) > ISTEP_TOL)
+    if len(far) == 0:
+        raise wk.BenchError(f"the {what} DAC's step settled within its first bin")
+    g = g[:far[-1] + 1]
+    tau = float(np.sum(1 - g) * ISTEP_DT)
+    mid = (np.arange(len(g)) + 0.5) * ISTEP_DT
+    pole = 1 - np.exp(-mid / tau) if tau > 0 else np.ones(len(g))
+    return {"dt_s": ISTEP_DT, "g": [round(float(x), 6) for x in g], "tau_area_s": tau,
+            "pole_err": float(np.max(np.abs(g - pole)))}
 
 
 def front_end():
@@ -117,29 +195,112 @@ def step_response(ctx):
     return v0, vs
 
 
-def sampler_offset(ctx):
-    """Sampler offset without mismatch."""
-    src = open(os.path.join(wk.ROOT, "bench", "sampler_offset.sp")).read().split("\n", 1)[1]
-    if "quit 0" not in src:
-        raise wk.BenchError("bench/sampler_offset.sp no longer ends with quit 0")
-    # signoff gives its deck benches ROOT in the environment, and this run has none
-    src = src.replace("quit 0", "echo bench-done\nquit 0").replace("$ROOT", wk.ROOT)
-    deck = f"wavkeel blocks: sampler offset, no mismatch ({ctx.corner})\n" + ctx.includes() + ring.KLU + src
-    text = wk.run(ctx, "blocks_offset", deck)
-    fig = wk.figures(text)
-    if "offset_mv" not in fig:
-        raise wk.BenchError("the sampler offset deck printed no offset_mv")
-    return fig["offset_mv"] * 1e-3
+def mismatch_header(ctx, seed):
+    """The corner's header with the kit's mismatch switched on and its own seed."""
+    text = open(ctx.header).read()
+    for pattern, line in ((r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1"),
+                          (r"(?m)^\.option seed=\d+\s*$", f".option seed={seed:d}")):
+        text, n = re.subn(pattern, line, text)
+        if n != 1:
+            raise wk.BenchError(f"{ctx.header}: {pattern} matched {n} lines, not one")
+    path = os.path.join(ctx.dir, "header_mismatch.spice")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
 
 
-def measure(ctx, log, on_table=None, rate=None, target=None):
+def offset_deck(ctx, samples=OFFSET_SAMPLES, seed=OFFSET_SEED):
+    """Sampler 0 without mismatch and samplers 1..samples each with its own draw, each clocked and
+    loaded on q as d0 in the lane (bench/sampler_offset.sp), each searching its own threshold by
+    successive approximation."""
+    vdd = ctx.vdd
+    n = samples + 1
+    d = [f"wavkeel blocks: sampler offsets, {samples} mismatch draws and the nominal ({ctx.corner})\n",
+         f".include {mismatch_header(ctx, seed)}\n.include {ctx.netlist}\n", ring.KLU,
+         ".include " + os.path.join(wk.ROOT, "build", "netlists", "wk_latch.spice") + "\n",
+         ".param vcm=1.25\n.csparam vddc={vdd}\n",
+         "* a subcircuit parameter hides the header's switch from the devices inside\n",
+         ".subckt wk_sampler_nominal inp inn ck q qb vdd vss MC_MM_SWITCH=0\n"
+         "xs inp inn ck q qb vdd vss wk_sampler\n.ends\n",
+         f"vdd vdd 0 {{vdd}}\nvck ckin 0 pulse(0 {{vdd}} 0.2n 50p 50p 750p {PERIOD:g})\nvcm cm 0 {{vcm}}\n"]
+    # the samplers first, because the draws follow the order of the devices
+    for k in range(n):
+        d.append(f"ep{k} inp{k} cm x{k} 0 0.5\nen{k} inn{k} cm x{k} 0 -0.5\n"
+                 f"xs{k} inp{k} inn{k} ck{k} q{k} qb{k} vdd 0 {'wk_sampler_nominal' if k == 0 else 'wk_sampler'}\n")
+    # One driver scaled to every sampler failed gmin stepping at each operating point.
+    geometry = ("nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+                "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+                "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+    d.append("* last two stages of wk_ckbuf; ck0 pins 6.8 fF and wire 23 fF\n")
+    for k in range(n):
+        d.append(f"XMP2_{k} ckb{k} ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 {geometry}\n"
+                 f"XMN2_{k} ckb{k} ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 {geometry}\n"
+                 f"XMP3_{k} ck{k} ckb{k} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 {geometry}\n"
+                 f"XMN3_{k} ck{k} ckb{k} 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 {geometry}\n"
+                 f"cck{k} ck{k} 0 29.8f\n"
+                 f"xlq{k} 0 q{k} lq{k} vdd 0 wk_latch\nxxq{k} q{k} 0 0 0 vdd vdd xq{k} sky130_fd_sc_hd__xnor2_1\n"
+                 f"cq{k} q{k} 0 7f\n")
+    # step j moves the input by OFFSET_SPAN / 2^(j+1) over the update window: q = 1 down, q = 0 up
+    knots = ["0 0"]
+    for j in range(OFFSET_STEPS):
+        t0, t1 = (j * PERIOD + u for u in UPDATE)
+        rate = OFFSET_SPAN / 2 ** (j + 1) / (t1 - t0 - 10e-12)
+        knots += [f"{t0:.4e} 0", f"{t0 + 10e-12:.4e} {rate:.6g}", f"{t1 - 10e-12:.4e} {rate:.6g}", f"{t1:.4e} 0"]
+    d.append("* the search's step, in V/s\nvstep step 0 pwl(" + " ".join(knots) + ")\n")
+    # the inputs start at the centre through 1e12 ohm, a time constant of a second
+    d.append(f"vcentre centre 0 dc {OFFSET_CENTRE:g}\n")
+    for k in range(n):
+        d.append(f"bx{k} 0 x{k} i = 1e-12 * v(step) * (v(q{k}) > {vdd / 2:g} ? -1 : 1)\ncx{k} x{k} 0 1p\n"
+                 f"rx{k} x{k} centre 1e12\n")
+    tstop = (OFFSET_STEPS - 1) * PERIOD + UPDATE[1] + 50e-12
+    c = [".control\nset num_threads=1\n", f"tran 2p {tstop:.4e} 0 10p\n"]
+    # A decision still unresolved at its read puts the input within a few uV of the threshold, which
+    # the later steps then keep within the resolution (seen at ss: 1.08 V on q at the eighth step).
+    for k in range(n):
+        for j in range(OFFSET_STEPS):
+            c.append(f"let r = -1\nmeas tran r find v(q{k}) at={READ_AT + j * PERIOD:.4e}\n"
+                     f"if r < -0.5\necho \"ERROR: q{k} not read at step {j}\"\nquit 1\nend\n"
+                     "if r > 0.1 * vddc & r < 0.9 * vddc\n"
+                     f"echo \"note: q{k} unresolved ($&r V) at step {j}\"\nend\n")
+    edge = OFFSET_SPAN * (1 - 2.0 ** -OFFSET_STEPS) - 1e-6
+    for k in range(n):
+        c.append(f"let x = -1\nmeas tran x find v(x{k}) at={tstop:.4e}\n"
+                 f"if abs(x - {OFFSET_CENTRE:g}) > {edge:.6g}\n"
+                 f"echo \"ERROR: sampler {k}'s threshold lies at the end of the search\"\nquit 1\nend\n"
+                 f"let off = x * 1e3\necho \"offset{k}_mv = $&off\"\n")
+    c.append("echo bench-done\nquit 0\n.endc\n.end\n")
+    return "".join(d + c)
+
+
+def sampler_offsets(ctx, samples=OFFSET_SAMPLES):
+    """The nominal sampler's offset and the sample sigma of the mismatch draws (0 without any),
+    in V."""
+    if samples == 1:
+        raise wk.BenchError("one mismatch draw gives no sigma")
+    fig = wk.figures(wk.run(ctx, "blocks_offset", offset_deck(ctx, samples)))
+    missing = [k for k in range(samples + 1) if f"offset{k}_mv" not in fig]
+    if missing:
+        raise wk.BenchError(f"the sampler offset deck printed no offset{missing[0]}_mv")
+    drawn = np.array([fig[f"offset{k}_mv"] for k in range(1, samples + 1)]) * 1e-3
+    return fig["offset0_mv"] * 1e-3, float(np.std(drawn, ddof=1)) if samples else 0.0
+
+
+def drawn_offsets(nominal, sigma, count=6, seed=DRAW_SEED):
+    """The model's sampler offsets (D0 E0 D1 E1 X0 X1) drawn about the nominal."""
+    z = np.random.default_rng(seed).standard_normal(count)
+    return [float(nominal + sigma * x) for x in z]
+
+
+def measure(ctx, log, on_table=None, rate=None, target=None, draws=0):
     """Parameters of the model; returns (params, (i1, fc, curve)) with the ring table for the lane.
     With a rate, the table is measured near target (rate/2 by default) and the gains at that code
-    alone; without, over every code with the gains at the three rate codes (the sweep)."""
+    alone; without, over every code with the gains at the three rate codes (the sweep). With draws,
+    the sampler offsets are drawn from the sigma of that many mismatch instances (the model bench);
+    without, every sampler takes the nominal offset."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        log("# blocks: step response at the sampler inputs and sampler offset, beside the ring")
+        log("# blocks: step response at the sampler inputs and sampler offsets, beside the ring")
         step = pool.submit(step_response, ctx)
-        offset = pool.submit(sampler_offset, ctx)
+        offset = pool.submit(sampler_offsets, ctx, draws)
         if rate is None:
             log("# blocks: ring table (composite)")
             i1, fc, curve = ring.table(ctx, log)
@@ -157,20 +318,24 @@ def measure(ctx, log, on_table=None, rate=None, target=None):
             if on_table:
                 on_table(fc)
         code = g["codes"][own]
-        log("# blocks: DAC filter step")
-        tau = dac_tau(ctx, code, float(curve.vring(i1[code])))
+        log("# blocks: steps of both DACs")
+        tau, istep = dac_steps(ctx, code, float(curve.vring(i1[code])), int(round(g["k_fi"])))
         v0, vs = step.result()
-        offset = offset.result()
+        nominal, sigma = offset.result()
     assumed = {
         "sampler.noise_v_rms": "not simulated: ngspice's devices are silent in transient; the budget's 2 mV rms",
         "clocks": "the nominal quarter UI: wk_pi's own bias takes more than 60 ns to settle after the "
-                  "kick (0.39 -> 0.72 -> 0.25 UI at tt), longer than these transients",
+                  "kick (0.39 -> 0.72 -> 0.25 UI at tt), longer than these transients; the model also "
+                  "runs at both ends of wk_pi's budget",
         "cfd.fire_ratio": "from the detector's block bench (bench/tb_cfd.sp), not rerun here",
         "ring.df_dvdd": "not measured here: no case of this bench moves the supply (the ring bench "
                         "measures the slope)",
         "ring.df_dtemp": "not measured here: no case of this bench moves the temperature (the ring bench "
                          "measures the slope)",
     }
+    if not draws:
+        assumed["sampler.offset_v"] = ("the nominal sampler's offset at every sampler: this bench draws no "
+                                       "mismatch (the model bench does)")
     if rate is not None:
         assumed["ring.f_code_hz"] = (f"measured at codes {sorted(set(measured) - set(ring.COARSE_CODES))[0]}.."
                                      f"{sorted(set(measured) - set(ring.COARSE_CODES))[-1]} and every sixteenth "
@@ -189,12 +354,15 @@ def measure(ctx, log, on_table=None, rate=None, target=None):
             "kp_at": {f"{r / 1e9:g}e9": int(g["codes"][r]) for r in rates},
             "k_fi": float(g["k_fi"]),
             "tau_dac_s": tau,
+            "icode_step": istep,
             "df_dvdd": 0.0,
             "df_dtemp": 0.0,
             "measured_codes": [int(c) for c in measured],
         },
         "step": {"dt_s": STEP_DT, "v0": v0, "v": [round(float(x), 6) for x in vs]},
-        "sampler": {"offset_v": [offset] * 6, "noise_v_rms": SAMPLER_NOISE_V},
+        "sampler": {"offset_v": drawn_offsets(nominal, sigma) if draws else [nominal] * 6,
+                    "offset_nominal_v": nominal, "offset_sigma_v": sigma, "offset_samples": draws,
+                    "noise_v_rms": SAMPLER_NOISE_V},
         "clocks": {"x45_ui": 0.25, "x225_ui": 0.25},
         "cfd": {"fire_ratio": CFD_FIRE.get(ctx.corner, min(CFD_FIRE.values()))},
         "assumed": assumed,
@@ -217,14 +385,16 @@ def main():
     log = lambda s: print(s, file=sys.stderr, flush=True)
     try:
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", "blocks", a.corner))
-        params, _ = measure(ctx, log, rate=a.rate)
+        params, _ = measure(ctx, log, rate=a.rate, draws=OFFSET_SAMPLES)
         out = a.out or os.path.join(ctx.dir, "params.json")
         write(params, out)
         r = params["ring"]
         print(f"f_code_mhz = {r['f_code_hz'][list(params['codes'].values())[0]] / 1e6:.4f}")
         print(f"k_fi = {r['k_fi']:.3f}")
         print(f"tau_dac_ns = {r['tau_dac_s'] * 1e9:.2f}")
-        print(f"offset_mv = {params['sampler']['offset_v'][0] * 1e3:.3f}")
+        print(f"icode_area_ns = {r['icode_step']['tau_area_s'] * 1e9:.3f}")
+        print(f"offset_mv = {params['sampler']['offset_nominal_v'] * 1e3:.3f}")
+        print(f"offset_sigma_mv = {params['sampler']['offset_sigma_v'] * 1e3:.3f}")
         print(f"step_mv = {1000 * (params['step']['v'][-1] - params['step']['v0']):.1f}")
         log(f"# params written to {out}")
     except (wk.BenchError, OSError, ValueError) as e:

@@ -456,7 +456,8 @@ def main():
             # lower band's ring
             rate = float(a.rate) if (a.model or lower) else RATE
             params, (_, fc, _) = blocks.measure(ctx, log, on_table=run_ahead, rate=rate,
-                                                target=rate if lower else rate / 2)
+                                                target=rate if lower else rate / 2,
+                                                draws=blocks.OFFSET_SAMPLES if a.model else 0)
             params_path = os.path.join(ctx.dir, "params.json")
             blocks.write(params, params_path)
             if a.lane and not lower:
@@ -474,6 +475,12 @@ def main():
             log(f"# stage: model at {a.rate}")
             for k, v in model_figures(ctx, params_path, a.rate, "model", log).items():
                 print(f"{k} = {v:g}")
+            sampler, istep = params["sampler"], params["ring"]["icode_step"]
+            print(f"offset_sigma_mv = {1e3 * sampler['offset_sigma_v']:.3f}")
+            print(f"offset_nominal_mv = {1e3 * sampler['offset_nominal_v']:.3f}")
+            print(f"tau_dac_ns = {1e9 * params['ring']['tau_dac_s']:.2f}")
+            print(f"icode_area_ns = {1e9 * istep['tau_area_s']:.3f}")
+            print(f"icode_pole_err = {istep['pole_err']:.4f}")
             return
         if lower:
             # the model with the lower band forced sets the lane code, ring at the rate

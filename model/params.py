@@ -8,6 +8,8 @@ NCODES = 128
 NSTEPS = 5
 RATE_CODES = ("0.5e9", "0.8e9", "1.25e9")
 UPPER, LOWER = 0, 1
+ISTEP_POINTS = 4096
+ISTEP_SPAN_S = 1.6e-6
 
 
 class ParamsError(Exception):
@@ -54,6 +56,8 @@ def load(path):
             "ki_lsb": _number(ring["ki_lsb"], "ring.ki_lsb"),
             "k_fi": _number(ring["k_fi"], "ring.k_fi"),
             "tau_dac": _number(ring["tau_dac_s"], "ring.tau_dac_s"),
+            "istep_dt": _number(ring["icode_step"]["dt_s"], "ring.icode_step.dt_s"),
+            "istep_g": _vector(ring["icode_step"]["g"], "ring.icode_step.g"),
             "df_dvdd": _number(ring["df_dvdd"], "ring.df_dvdd"),
             "df_dtemp": _number(ring["df_dtemp"], "ring.df_dtemp"),
             "step_dt": _number(step["dt_s"], "step.dt_s"),
@@ -88,6 +92,10 @@ def load(path):
         raise ParamsError("ring.ki_code: not a code")
     if not 4 <= len(p["step_v"]) <= 4096:
         raise ParamsError("step.v: 4 to 4096 points expected")
+    if p["istep_dt"] <= 0 or not 1 <= len(p["istep_g"]) <= ISTEP_POINTS:
+        raise ParamsError(f"ring.icode_step: a positive dt_s and 1 to {ISTEP_POINTS} points expected")
+    if p["istep_dt"] * len(p["istep_g"]) > ISTEP_SPAN_S:
+        raise ParamsError(f"ring.icode_step: longer than {ISTEP_SPAN_S * 1e9:g} ns")
     if abs(p["step_v"][-1] - p["step_v0"]) < 1e-3:
         raise ParamsError("step.v: no step")
     if not 0.5 < p["fire_ratio"] < 1.5 or p["noise_v"] < 0:
@@ -175,5 +183,7 @@ def write_model_text(p, path):
         out.write(f"{p['tau_dac']:.9e} {p['df_dvdd']:.9e} {p['df_dtemp']:.9e} {p['vdd']:.6f} {p['temp']:.6f}\n")
         out.write(f"{len(p['step_v'])} {p['step_dt']:.9e} {p['step_v0']:.9e}\n")
         out.write(" ".join(f"{v:.9e}" for v in p["step_v"]) + "\n")
+        out.write(f"{len(p['istep_g'])} {p['istep_dt']:.9e}\n")
+        out.write(" ".join(f"{v:.9e}" for v in p["istep_g"]) + "\n")
         out.write(" ".join(f"{v:.9e}" for v in p["offset_v"]) + "\n")
         out.write(f"{p['noise_v']:.9e} {p['x45_ui']:.9e} {p['x225_ui']:.9e} {p['fire_ratio']:.9e}\n")

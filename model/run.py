@@ -20,6 +20,12 @@ RJ_UI = 0.05
 RING_JITTER_S = 1.0e-12
 LOCK_WINDOW_UI = 8192
 COLD_STARTS = 8
+# CK45 and CK225 also at both ends of wk_pi's budget (0.25 +- 0.06 UI): four cold starts each and
+# the two tones that bracket -3 dB at the nominal position, because every run starts cold and the
+# acquisition is most of a run's cost
+CLOCK_ENDS = (0.19, 0.31)
+END_STARTS = 4
+END_TONES = 2
 HORIZON_UI = 1.5e6
 TONES = 8
 PEAK_TONES = (1 / 16000, 1 / 8000)
@@ -205,24 +211,28 @@ def bus_read(ui, addr, relative=False, from_lock=False):
     return f"+apbr{'l' if from_lock else 't' if relative else ''}={ui}:{addr:x}"
 
 
-def cold_starts(runner, p, rate, hold, band="auto"):
+def cold_starts(runner, p, rate, hold, band="auto", count=COLD_STARTS, clocks=None):
     """Cold starts whose rates cover one code step about rate, PRBS7 and PRBS31, varied phases and
-    seeds; each log's end_band (and band column) tells the band it ended in."""
+    seeds; each log's end_band (and band column) tells the band it ended in. clocks = (x45, x225)
+    in UI, or the parameters' own."""
     target = params.expected_band(p["f_code"], rate, band)
     step = params.step_pct(p, params.code_for_rate(p["f_code"], rate, target))
     jobs, rates = [], []
-    for j in range(COLD_STARTS):
-        r = rate * (1 + (j - (COLD_STARTS - 1) / 2) / COLD_STARTS * step)
+    for j in range(count):
+        r = rate * (1 + (j - (count - 1) / 2) / count * step)
         rates.append(r)
         plus = {"rate": r, "seed": 11 + 7 * j, "poly": 7 if j % 2 == 0 else 31,
-                "phase": j / COLD_STARTS, "rj": RJ_UI, "max_ui": HORIZON_UI}
+                "phase": j / count, "rj": RJ_UI, "max_ui": HORIZON_UI}
+        if clocks:
+            plus["x45"], plus["x225"] = clocks
         bus = []
         if hold:
             bus.append(bus_write(0, REG_CONTROL, BIT_HOLD_FLL))
             plus["stop_lock_ui"] = LOCK_WINDOW_UI + 2048
         else:
             plus["stop_track_ui"] = 4096
-        jobs.append((f"start{j}_{'hold' if hold else 'track'}", plus, bus, False, band))
+        tag = f"_x{clocks[0]:g}" if clocks else ""
+        jobs.append((f"start{j}_{'hold' if hold else 'track'}{tag}", plus, bus, False, band))
     return rates, runner.many(jobs)
 
 
@@ -254,49 +264,102 @@ def majority_band(logs):
     return int(2 * sum(bands) > len(bands))
 
 
-def mode_model(runner, p, rate, trace, band="auto"):
-    figures = {}
-    rates, hold_logs = cold_starts(runner, p, rate, hold=True, band=band)
-    errors, fails = [], 0
-    for r, log in zip(rates, hold_logs):
-        e = measure.freq_error_ppm(log, r, LOCK_WINDOW_UI)
-        errors.append(e)
-        fails += e >= measure.FAILED
-    rates_t, track_logs = cold_starts(runner, p, rate, hold=False, band=band)
-    ended = majority_band(track_logs)
+def starts_at(runner, p, rate, band, count, clocks):
+    """freq_err_ppm, harmonic_locks, failed_starts and lock_ui of count cold starts (each held and
+    each tracking) at one position of the acquisition clocks; with the rates, errors, lock times
+    and tracking logs."""
+    rates, hold_logs = cold_starts(runner, p, rate, True, band, count, clocks)
+    errors = [measure.freq_error_ppm(log, r, LOCK_WINDOW_UI) for r, log in zip(rates, hold_logs)]
+    rates_t, track_logs = cold_starts(runner, p, rate, False, band, count, clocks)
     harmonic = sum(measure.harmonic(a, r) or measure.harmonic(b, r)
                    for a, b, r in zip(hold_logs, track_logs, rates))
     lock = [measure.lock_ui(log, r) for log, r in zip(track_logs, rates_t)]
+    figures = {"freq_err_ppm": measure.worst(errors), "harmonic_locks": harmonic,
+               "failed_starts": sum(e >= measure.FAILED for e in errors), "lock_ui": measure.worst(lock)}
+    return figures, rates, errors, lock, track_logs
+
+
+def tones_at(runner, rate, band, tones, clocks, tag):
+    """|H| at each tone from its own cold start, tracking at IF/1280."""
+    jobs = []
+    for k, f in enumerate(tones):
+        periods = max(8, int(np.ceil(JTF_SPAN_UI * f / rate)))
+        span_ui = periods * rate / f
+        plus = {"rate": rate, "seed": 5, "poly": 7, "rj": RJ_UI, "sj": SJ_UI, "sj_hz": f,
+                "relative": 1, "sj_delay": SETTLE_UI, "max_ui": HORIZON_UI,
+                "stop_track_ui": SETTLE_UI + span_ui + 64}
+        if clocks:
+            plus["x45"], plus["x225"] = clocks
+        jobs.append((f"jtf{k}{tag}", plus, (), False, band))
+    return [measure.jtf_gain(log, rate, f, SETTLE_UI) for f, log in zip(tones, runner.many(jobs))]
+
+
+def end_tones(tones, gains, rate):
+    """The END_TONES tones about the pair that brackets -3 dB at the nominal position (every tone
+    when none does)."""
+    ratio = measure.bandwidth_ratio(tones, gains, rate)
+    if ratio <= 0:
+        return list(tones)
+    below = int(np.flatnonzero(np.asarray(tones) <= ratio * rate / 1000)[-1])
+    first = min(max(0, below - (END_TONES - 2) // 2), len(tones) - END_TONES)
+    return list(tones[first:first + END_TONES])
+
+
+def jtf_distance(ratio):
+    """How far a jtf_bw_ratio lies from 1, as a ratio (0, a slip or no bracket, is the furthest)."""
+    return float("inf") if ratio <= 0 else abs(np.log(ratio))
+
+
+def mode_model(runner, p, rate, trace, band="auto"):
+    nominal = (p["x45_ui"], p["x225_ui"])
+    figures, rates, errors, lock, track_logs = starts_at(runner, p, rate, band, COLD_STARTS, None)
+    ended = majority_band(track_logs)
+    worst_at = {k: nominal[0] for k in ("freq_err_ppm", "harmonic_locks", "failed_starts", "lock_ui",
+                                        "jtf_bw_ratio")}
 
     # the bandwidth comes from the eight tones; the integral zero lies near rate/10000, so the
     # peak is looked for over two lower tones as well
     tones = rate / 4000 * 16.0 ** (np.arange(TONES) / (TONES - 1))
     low = rate * np.array(PEAK_TONES)
     every = np.concatenate([low, tones])
-    jobs = []
-    for k, f in enumerate(every):
-        periods = max(8, int(np.ceil(JTF_SPAN_UI * f / rate)))
-        span_ui = periods * rate / f
-        plus = {"rate": rate, "seed": 5, "poly": 7, "rj": RJ_UI, "sj": SJ_UI, "sj_hz": f,
-                "relative": 1, "sj_delay": SETTLE_UI, "max_ui": HORIZON_UI,
-                "stop_track_ui": SETTLE_UI + span_ui + 64}
-        jobs.append((f"jtf{k}", plus, (), False, band))
-    gains_all = [measure.jtf_gain(log, rate, f, SETTLE_UI) for f, log in zip(every, runner.many(jobs))]
+    gains_all = tones_at(runner, rate, band, every, None, "")
     gains = gains_all[len(low):]
-    figures["freq_err_ppm"] = measure.worst(errors)
-    figures["harmonic_locks"] = harmonic
-    figures["failed_starts"] = fails
     figures["jtf_bw_ratio"] = measure.bandwidth_ratio(tones, gains, rate)
     figures["jtf_peak_db"] = measure.peak_db(gains_all)
-    figures["lock_ui"] = measure.worst(lock)
-    figures["eye_mvppd"] = lane_eye(runner, p, rate, params.code_for_rate(p["f_code"], rate, ended),
-                                    ended)
-    figures["band"] = ended
     for j, (r, e) in enumerate(zip(rates, errors)):
         print(f"# start {j}: rate {r / 1e9:.5f} Gb/s, error {e:.0f} ppm, lock {lock[j]:.0f} UI, "
               f"band {track_logs[j]['end_band']}")
     for f, g in zip(every, gains_all):
         print(f"# tone {f / rate * 1000:.3f} x rate/1000: |H| = {g if g is not None else float('nan'):.4f}")
+
+    # CK45 and CK225 at the ends of their budget: the worst of each figure over the positions
+    for x in CLOCK_ENDS:
+        near = end_tones(tones, gains, rate)
+        at, rates_x, errors_x, lock_x, _ = starts_at(runner, p, rate, band, END_STARTS, (x, x))
+        gains_x = tones_at(runner, rate, band, near, (x, x), f"_x{x:g}")
+        at["jtf_bw_ratio"] = measure.bandwidth_ratio(near, gains_x, rate)
+        if at["jtf_bw_ratio"] <= 0 and all(g is not None for g in gains_x):
+            # -3 dB left the nominal pair: the other tones too
+            rest = [f for f in tones if f not in near]
+            gains_x = gains_x + tones_at(runner, rate, band, rest, (x, x), f"_x{x:g}_rest")
+            near = near + rest
+            at["jtf_bw_ratio"] = measure.bandwidth_ratio(near, gains_x, rate)
+        for key in ("freq_err_ppm", "harmonic_locks", "failed_starts", "lock_ui"):
+            if at[key] > figures[key]:
+                figures[key], worst_at[key] = at[key], x
+        if jtf_distance(at["jtf_bw_ratio"]) > jtf_distance(figures["jtf_bw_ratio"]):
+            figures["jtf_bw_ratio"], worst_at["jtf_bw_ratio"] = at["jtf_bw_ratio"], x
+        print(f"# CK45 at {x:g} UI: " + ", ".join(f"{k} {v:.6g}" for k, v in at.items()))
+        for j, (r, e) in enumerate(zip(rates_x, errors_x)):
+            print(f"#   start {j}: rate {r / 1e9:.5f} Gb/s, error {e:.0f} ppm, lock {lock_x[j]:.0f} UI")
+        for f, g in zip(near, gains_x):
+            print(f"#   tone {f / rate * 1000:.3f} x rate/1000: |H| = {g if g is not None else float('nan'):.4f}")
+
+    figures["eye_mvppd"] = lane_eye(runner, p, rate, params.code_for_rate(p["f_code"], rate, ended),
+                                    ended)
+    figures["band"] = ended
+    for key, x in worst_at.items():
+        figures[f"{key}_x45_ui"] = x
     if trace:
         plot_trace(track_logs[COLD_STARTS // 2], rate, trace)
     return figures

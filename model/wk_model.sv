@@ -17,6 +17,8 @@ module wk_model (
   // corner parameters
   localparam int NSTEP = 4096;
   localparam int NBUF = 1024;
+  localparam int NISTEP = 4096;
+  localparam int NIBUF = 512;
 
   real f_code [0:127];
   real ki_code [0:127];
@@ -25,6 +27,9 @@ module wk_model (
   real step_dt, step_v0, step_end;
   real step_v [0:NSTEP-1];
   int  step_n;
+  real istep_dt;
+  real istep_area [0:NISTEP];
+  int  istep_n;
   real offset_v [0:5];
   real noise_v, x45_ui, x225_ui, fire_ratio;
 
@@ -35,6 +40,8 @@ module wk_model (
   int  relative, track_seen;
   int  poly, seed;
   int  force_on, force_fcode, force_icode, force_pstep, force_pd_en, force_acq_en, force_band;
+  int  force_icode1;
+  real t_icode1;
   int  dsample_log;
   int  log_fd, dlog_fd;
 
@@ -42,6 +49,10 @@ module wk_model (
   real t_period;        // start of the current sampling period (D0 instant)
   real period_s;
   real lnf_dac, icode_dac;
+  real ic_t [0:NIBUF-1];
+  real ic_d [0:NIBUF-1];
+  int  ic_head, ic_tail;
+  real ic_last;
   longint n_period;
   int  el_a, el_b, el_b_prev;
   logic d0, x0, e0, d1, x1, e1, d1_prev, e1_prev;
@@ -116,6 +127,18 @@ module wk_model (
     i = int'($floor(x));
     fr = x - real'(i);
     return ((step_v[i] + fr * (step_v[i+1] - step_v[i])) - step_v0) / (step_end - step_v0);
+  endfunction
+
+  // area of an integral DAC step still missing, from the step to t after it
+  function automatic real missing_area(real t);
+    real x, fr;
+    int  i;
+    if (t <= 0.0) return 0.0;
+    x = t / istep_dt;
+    if (x >= real'(istep_n)) return istep_area[istep_n];
+    i = int'($floor(x));
+    fr = x - real'(i);
+    return istep_area[i] + fr * (istep_area[i+1] - istep_area[i]);
   endfunction
 
   // differential voltage at the sampler inputs
@@ -226,6 +249,7 @@ module wk_model (
 
   task automatic read_params(string path);
     int fd, r, i, j;
+    real g;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       $fatal(1, "wk_model: cannot open %s", path);
@@ -240,6 +264,15 @@ module wk_model (
       $fatal(1, "wk_model: step response of %0d points", step_n);
     end
     for (i = 0; i < step_n; i++) r = $fscanf(fd, "%f", step_v[i]);
+    r = $fscanf(fd, "%d %f", istep_n, istep_dt);
+    if (r != 2 || istep_n > NISTEP || istep_n < 1 || istep_dt <= 0.0) begin
+      $fatal(1, "wk_model: integral DAC step of %0d points", istep_n);
+    end
+    istep_area[0] = 0.0;
+    for (i = 0; i < istep_n; i++) begin
+      r = $fscanf(fd, "%f", g);
+      istep_area[i+1] = istep_area[i] + (1.0 - g) * istep_dt;
+    end
     for (i = 0; i < 6; i++) r = $fscanf(fd, "%f", offset_v[i]);
     r = $fscanf(fd, "%f %f %f %f", noise_v, x45_ui, x225_ui, fire_ratio);
     if (r != 4) begin
@@ -297,6 +330,8 @@ module wk_model (
     force_on = plus_int("force", 0);
     force_fcode = plus_int("fcode", 0);
     force_icode = plus_int("icode", 64);
+    force_icode1 = plus_int("icode1", force_icode);
+    t_icode1 = plus_real("t_icode1", 1.0e9);
     force_pstep = plus_int("pstep", 0);
     force_pd_en = plus_int("pd_en", 1);
     force_acq_en = plus_int("acq_en", 0);
@@ -332,6 +367,8 @@ module wk_model (
 
     lnf_dac = $ln(f_code[force_on != 0 ? force_fcode : 0]);
     icode_dac = (force_on != 0) ? real'(force_icode) : 64.0;
+    ic_last = icode_dac;
+    ic_head = 0; ic_tail = 0;
     period_s = ((force_on != 0 && force_band != 0) ? 2.0 : 1.0) / f_code[0];
     t_period = t50 + start_phase / rate0;
     n_period = 0;
@@ -346,8 +383,8 @@ module wk_model (
 
   // one sampling period a tick
   always @(posedge tick) begin : period
-    int   code, ps, pd, acq, slot, x, divide;
-    real  lnf, a_dac, ic, t0, tw, half1, half2;
+    int   code, ps, pd, acq, slot, x, divide, k;
+    real  lnf, a_dac, ic, t0, tw, half1, half2, miss;
 
     // schedules of the relative cases start at the first tracking instant
     if (tracking && track_seen == 0) begin
@@ -362,7 +399,7 @@ module wk_model (
     end
 
     code = (force_on != 0) ? force_fcode : int'(fcode);
-    ic   = (force_on != 0) ? real'(force_icode) : real'(icode);
+    ic   = (force_on != 0) ? real'((t0 >= t_icode1) ? force_icode1 : force_icode) : real'(icode);
     ps   = (force_on != 0) ? force_pstep : int'(pstep);
     pd   = (force_on != 0) ? force_pd_en : int'(pd_en);
     acq  = (force_on != 0) ? force_acq_en : int'(acq_en);
@@ -374,7 +411,7 @@ module wk_model (
     generate_data(t0 + 2.5 * period_s + step_dt * real'(step_n));
     prune(t0);
     d0 = sample(t0, 0);
-    v_d0 = v_in(t0);
+    if (dsample_log != 0) v_d0 = v_in(t0);
     el_b_prev = el_b;
     el_b = pd_pair(d1_prev, e1_prev, d0);
 
@@ -382,7 +419,22 @@ module wk_model (
     // the ring divided by two, so a period spans two ring periods, each with its own jitter
     a_dac = 1.0 - $exp(-period_s / tau_dac);
     lnf_dac = lnf_dac + a_dac * ($ln(f_code[code]) - lnf_dac);
-    icode_dac = icode_dac + a_dac * (ic - icode_dac);
+
+    // integral DAC: every icode step arrives along the measured step, and the part still missing
+    // is averaged over this period (the last period's length)
+    if (ic != ic_last) begin
+      ic_t[ic_head] = t0;
+      ic_d[ic_head] = ic - ic_last;
+      ic_head = (ic_head + 1) % NIBUF;
+      if (ic_head == ic_tail) $fatal(1, "wk_model: more than %0d integral DAC steps in flight", NIBUF);
+      ic_last = ic;
+    end
+    while (ic_tail != ic_head && t0 - ic_t[ic_tail] >= istep_dt * real'(istep_n))
+      ic_tail = (ic_tail + 1) % NIBUF;
+    miss = 0.0;
+    for (k = ic_tail; k != ic_head; k = (k + 1) % NIBUF)
+      miss = miss + ic_d[k] * (missing_area(t0 + period_s - ic_t[k]) - missing_area(t0 - ic_t[k]));
+    icode_dac = ic - miss / period_s;
     lnf = lnf_dac + ki_code[code] * (icode_dac - 64.0)
         + df_dvdd * (vdd_at(t0) - vdd_ref) + df_dtemp * (temp_at(t0) - temp_ref);
     if (pd != 0)
@@ -400,7 +452,7 @@ module wk_model (
     x0 = acq != 0 ? sample(t0 + x45_ui * half1, 4) : x0;
     e0 = sample(t0 + 0.5 * half1, 1);
     d1 = sample(t0 + half1, 2);
-    v_d1 = v_in(t0 + half1);
+    if (dsample_log != 0) v_d1 = v_in(t0 + half1);
     x1 = acq != 0 ? sample(t0 + half1 + x225_ui * half2, 5) : x1;
     e1 = sample(t0 + half1 + 0.5 * half2, 3);
     el_a = pd_pair(d0, e0, d1);

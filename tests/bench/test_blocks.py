@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import subprocess
 import sys
 import types
 
@@ -87,16 +88,33 @@ def test_step_response_garbled_or_missing_table_fails(monkeypatch, tmp_path):
         blocks.step_response(fake_ctx(tmp_path / "empty"))
 
 
-# DAC filter time constant
+# steps of both DACs
 
-def fake_tau_spice(monkeypatch, before, after, tau):
+def pole(t, t0, tau):
+    return 1 - np.exp(-np.clip(t - t0, 0, None) / tau)
+
+
+def fake_steps_spice(monkeypatch, before, after, tau, istep=None, short=False, garble=False):
+    """The frequency step moves the current from before to after with tau; the integral step then
+    moves it by istep(t) times 1 %."""
     def run(ctx, name, text):
-        steps = [pwl_of(text, f"vf{i}") for i in range(7)]
-        run.codes = [sum(int(round(s[k][1] / VDD)) << i for i, s in enumerate(steps)) for k in (0, -1)]
-        t0 = steps[0][1][0]
-        t = np.arange(0, blocks.TAU_SPAN + 1e-12, 0.5e-9)
-        i = before + (after - before) * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
-        np.savetxt(os.path.join(ctx.dir, "dac_tau.txt"), np.column_stack([t, i]))
+        f = [pwl_of(text, f"vf{i}") for i in range(7)]
+        g = [pwl_of(text, f"vi{i}") for i in range(7)]
+        run.codes = [sum(int(round(s[k][1] / VDD)) << i for i, s in enumerate(f)) for k in (0, -1)]
+        run.icodes = [sum(int(round(s[k][1] / VDD)) << i for i, s in enumerate(g)) for k in (0, -1)]
+        run.text = text
+        t0, t1 = f[0][1][0], g[0][1][0]
+        tstop = float(re.search(r"^tran 100p (\S+)", text, flags=re.M).group(1))
+        t = np.concatenate([np.arange(0, t1, 0.5e-9), t1 + np.arange(0, 4e-9, 0.01e-9),
+                            np.arange(t1 + 4e-9, tstop, 0.05e-9), [tstop]])
+        t = np.unique(t[t <= (tstop - 100e-9 if short else tstop)])
+        i = before + (after - before) * pole(t, t0, tau)
+        shape = istep if istep is not None else (lambda x: pole(x, 0, 1e-9))
+        i = i - 0.01 * after * np.where(t >= t1, shape(t - t1), 0)
+        with open(os.path.join(ctx.dir, "dac_tau.txt"), "w") as fh:
+            np.savetxt(fh, np.column_stack([t, i]))
+            if garble:
+                fh.write("1.2e-6 0.1.6\n")
         return "bench-done"
 
     monkeypatch.setattr(blocks.wk, "run", run)
@@ -104,42 +122,145 @@ def fake_tau_spice(monkeypatch, before, after, tau):
 
 
 @pytest.mark.parametrize("before, after, tau", [(1.50e-3, 1.52e-3, 12e-9), (-1.52e-3, -1.50e-3, 35e-9),
-                                                (1.52e-3, 1.50e-3, 35e-9)])
+                                                (1.52e-3, 1.50e-3, 35e-9), (1.50e-3, 1.52e-3, 110e-9)])
 def test_dac_tau_known_time_constant(monkeypatch, tmp_path, before, after, tau):
-    fake_tau_spice(monkeypatch, before, after, tau)
-    assert blocks.dac_tau(fake_ctx(tmp_path), 100, 0.75) == pytest.approx(tau, rel=3e-3)
+    fake_steps_spice(monkeypatch, before, after, tau)
+    got, _ = blocks.dac_steps(fake_ctx(tmp_path), 100, 0.75, 23)
+    assert got == pytest.approx(tau, rel=3e-3)
 
 
 @pytest.mark.parametrize("code, lo, hi", [(100, 100, 101), (111, 110, 111), (127, 126, 127), (0, 0, 1)])
 def test_dac_tau_step_avoids_a_band_edge(monkeypatch, tmp_path, code, lo, hi):
-    run = fake_tau_spice(monkeypatch, 1.50e-3, 1.52e-3, 12e-9)
-    blocks.dac_tau(fake_ctx(tmp_path), code, 0.75)
+    run = fake_steps_spice(monkeypatch, 1.50e-3, 1.52e-3, 12e-9)
+    blocks.dac_steps(fake_ctx(tmp_path), code, 0.75, 23)
     assert run.codes == [lo, hi]
 
 
 @pytest.mark.parametrize("after, tau", [(1.50e-3 * (1 + 5e-5), 12e-9), (1.52e-3, 200e-9)])
 def test_dac_tau_no_step_or_unsettled_fails(monkeypatch, tmp_path, after, tau):
-    fake_tau_spice(monkeypatch, 1.50e-3, after, tau)
+    fake_steps_spice(monkeypatch, 1.50e-3, after, tau)
     with pytest.raises(wk.BenchError):
-        blocks.dac_tau(fake_ctx(tmp_path), 100, 0.75)
+        blocks.dac_steps(fake_ctx(tmp_path), 100, 0.75, 23)
 
 
-# sampler offset
+@pytest.mark.parametrize("tau_i", [1e-9, 20e-9, 90e-9])
+def test_icode_step_single_pole(monkeypatch, tmp_path, tau_i):
+    run = fake_steps_spice(monkeypatch, 1.50e-3, 1.52e-3, 12e-9, istep=lambda x: pole(x, 0, tau_i))
+    _, shape = blocks.dac_steps(fake_ctx(tmp_path), 100, 0.75, 23)
+    # the re-centring's move from the upper threshold, after the frequency step has settled
+    assert run.icodes == [96, 73] and shape["codes"] == [96, 73]
+    t0 = pwl_of(run.text, "vf0")[1][0]
+    assert pwl_of(run.text, "vi0")[1][0] == pytest.approx(t0 + blocks.TAU_SPAN)
+    assert blocks.DAC_METHOD in run.text
+    g = np.array(shape["g"])
+    edge = np.arange(len(g) + 1) * blocks.ISTEP_DT
+    # bin means of the pole, up to where it is within 1e-3 of its end
+    mean = 1 - tau_i / blocks.ISTEP_DT * (np.exp(-edge[:-1] / tau_i) - np.exp(-edge[1:] / tau_i))
+    assert np.allclose(g, mean, atol=1.5e-3)
+    assert abs(1 - g[-1]) > blocks.ISTEP_TOL and len(g) * blocks.ISTEP_DT == pytest.approx(
+        tau_i * np.log(1 / blocks.ISTEP_TOL), rel=0.05)
+    assert shape["tau_area_s"] == pytest.approx(tau_i, rel=0.01, abs=0.01e-9)
+    assert shape["pole_err"] < 0.01
 
-def test_sampler_offset_reads_the_deck_figure(monkeypatch, tmp_path):
-    decks = []
-    monkeypatch.setattr(blocks.wk, "run", lambda ctx, name, text: decks.append(text) or "offset_mv = -2.25\nbench-done\n")
-    assert blocks.sampler_offset(fake_ctx(tmp_path)) == pytest.approx(-2.25e-3, rel=1e-12)
-    assert "echo bench-done\nquit 0" in decks[0]
-    assert "$ROOT" not in decks[0]
-    assert f".include {blocks.wk.ROOT}/build/netlists/wk_latch.spice" in decks[0]
+
+def test_icode_step_fast_with_a_slow_tail(monkeypatch, tmp_path):
+    # 95 % within a nanosecond and 5 % with 50 ns, as the binary DAC steps at tt
+    def two(x):
+        return 0.95 * pole(x, 0, 0.3e-9) + 0.05 * pole(x, 0, 50e-9)
+
+    fake_steps_spice(monkeypatch, 1.50e-3, 1.52e-3, 12e-9, istep=two)
+    _, shape = blocks.dac_steps(fake_ctx(tmp_path), 100, 0.75, 23)
+    g = np.array(shape["g"])
+    assert g[20] == pytest.approx(0.95 + 0.05 * (1 - np.exp(-5.1 / 50)), abs=0.005) and g[-1] > 0.99
+    assert shape["tau_area_s"] == pytest.approx(0.95 * 0.3e-9 + 0.05 * 50e-9, rel=0.02)
+    # one time constant does not fit it
+    assert shape["pole_err"] > 0.3
 
 
-@pytest.mark.parametrize("log", ["bench-done\n", "offset_mv = \n-2.25\nbench-done\n"])
-def test_sampler_offset_missing_figure_fails(monkeypatch, tmp_path, log):
+@pytest.mark.parametrize("edit", [dict(short=True), dict(garble=True), dict(istep=lambda x: 0 * x),
+                                  dict(istep=lambda x: pole(x, 0, 300e-9))])
+def test_dac_steps_garbled_short_flat_or_unsettled_fails(monkeypatch, tmp_path, edit):
+    fake_steps_spice(monkeypatch, 1.50e-3, 1.52e-3, 12e-9, **edit)
+    with pytest.raises((wk.BenchError, ValueError)):
+        blocks.dac_steps(fake_ctx(tmp_path), 100, 0.75, 23)
+
+
+def test_dac_steps_missing_table_or_bad_move_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.wk, "run", lambda ctx, name, text: "bench-done")
+    with pytest.raises(OSError):
+        blocks.dac_steps(fake_ctx(tmp_path / "empty"), 100, 0.75, 23)
+    with pytest.raises(wk.BenchError):
+        blocks.dac_steps(fake_ctx(tmp_path), 100, 0.75, 0)
+
+
+# sampler offsets
+
+def header_ctx(tmp_path, text=None):
+    ctx = fake_ctx(tmp_path)
+    ctx.header = os.path.join(str(tmp_path), "header.spice")
+    ctx.netlist = os.path.join(str(tmp_path), "cells.spice")
+    with open(ctx.header, "w") as fh:
+        fh.write(text if text is not None else
+                 "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    return ctx
+
+
+def test_offset_deck_draws_mismatch_beside_a_nominal_sampler(tmp_path):
+    ctx = header_ctx(tmp_path)
+    deck = blocks.offset_deck(ctx, 5, seed=3)
+    header = open(os.path.join(str(tmp_path), "header_mismatch.spice")).read()
+    assert ".param MC_MM_SWITCH=1\n" in header and ".option seed=3\n" in header
+    assert ".param MC_PR_SWITCH=0" in header and "MC_MM_SWITCH=0" not in header
+    assert f".include {os.path.join(str(tmp_path), 'header_mismatch.spice')}" in deck
+    assert ".subckt wk_sampler_nominal inp inn ck q qb vdd vss MC_MM_SWITCH=0" in deck
+    samplers = re.findall(r"^xs(\d+) inp\1 inn\1 ck\1 q\1 qb\1 vdd 0 (\S+)$", deck, flags=re.M)
+    assert samplers == [("0", "wk_sampler_nominal")] + [(str(k), "wk_sampler") for k in range(1, 6)]
+    # every sampler before any other device, with its own clock stages and the lane's q load
+    first_other = min(deck.index("XMP2_0"), deck.index("xlq0"))
+    assert all(deck.index(f"xs{k} ") < first_other for k in range(6))
+    for k in range(6):
+        assert f"xlq{k} 0 q{k} lq{k} vdd 0 wk_latch" in deck and f"cck{k} ck{k} 0 29.8f" in deck
+    # one transient, every decision read before the clock falls and stepping its own input
+    assert deck.count("\ntran 2p") == 1 and "reset" not in deck
+    for j in range(blocks.OFFSET_STEPS):
+        assert f"meas tran r find v(q5) at={blocks.READ_AT + j * blocks.PERIOD:.4e}" in deck
+    assert all(f"bx{k} 0 x{k} i = 1e-12 * v(step) * (v(q{k}) > 0.9 ? -1 : 1)" in deck for k in range(6))
+    assert "echo bench-done\nquit 0" in deck and "$ROOT" not in deck
+
+
+@pytest.mark.parametrize("text", ["* tt\n.option seed=1\n", "* tt\n.param MC_MM_SWITCH=0\n",
+                                  "* tt\n.param MC_MM_SWITCH=1\n.option seed=1\n"])
+def test_offset_deck_header_without_its_switch_fails(tmp_path, text):
+    with pytest.raises(wk.BenchError):
+        blocks.offset_deck(header_ctx(tmp_path, text), 5)
+
+
+def offsets_log(values):
+    return "".join(f"offset{k}_mv = {v}\n" for k, v in enumerate(values)) + "bench-done\n"
+
+
+def test_sampler_offsets_nominal_and_sigma(monkeypatch, tmp_path):
+    drawn = [4.5, -3.25, 0.5, 7.0, -6.0, 1.25]
+    monkeypatch.setattr(blocks.wk, "run", lambda ctx, name, text: offsets_log([0.125] + drawn))
+    nominal, sigma = blocks.sampler_offsets(header_ctx(tmp_path), 6)
+    assert nominal == pytest.approx(0.125e-3, rel=1e-12)
+    assert sigma == pytest.approx(np.std(drawn, ddof=1) * 1e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("log", [offsets_log([0.1, 2.0, 3.0]), "bench-done\n",
+                                 offsets_log([0.1, 2.0, 3.0, 4.0]).replace("offset2_mv = 3.0", "offset2_mv = \n3.0")])
+def test_sampler_offsets_missing_figure_fails(monkeypatch, tmp_path, log):
     monkeypatch.setattr(blocks.wk, "run", lambda ctx, name, text: log)
     with pytest.raises(wk.BenchError):
-        blocks.sampler_offset(fake_ctx(tmp_path))
+        blocks.sampler_offsets(header_ctx(tmp_path), 3)
+
+
+def test_drawn_offsets_fixed_seed():
+    z = np.random.default_rng(blocks.DRAW_SEED).standard_normal(6)
+    got = blocks.drawn_offsets(0.2e-3, 5.5e-3)
+    assert np.allclose(got, 0.2e-3 + 5.5e-3 * z, rtol=0, atol=1e-15)
+    assert got == blocks.drawn_offsets(0.2e-3, 5.5e-3)
+    assert np.allclose(blocks.drawn_offsets(0.0, 0.0), 0.0)
 
 
 # the parameters from synthetic sweep tables
@@ -178,17 +299,24 @@ class Blocks:
 
 
 STEP_V = [-0.2 + 0.4 * (1 - np.exp(-k / 100)) for k in range(2990)]
+ISTEP = {"dt_s": 0.25e-9, "g": [0.5, 0.9, 0.99, 0.998], "tau_area_s": 0.15e-9, "pole_err": 0.2,
+         "codes": [96, 73]}
 
 
-def measured(monkeypatch, tmp_path, corner="tt"):
+def fake_dac_steps(ctx, code, vring, move):
+    fake_dac_steps.move = move
+    return 14.5e-9, dict(ISTEP)
+
+
+def measured(monkeypatch, tmp_path, corner="tt", draws=blocks.OFFSET_SAMPLES):
     b = Blocks()
     monkeypatch.setattr(ring, "osc_deck", b.osc_deck)
     monkeypatch.setattr(ring, "dac_sweep", b.dac_sweep)
     monkeypatch.setattr(ring, "dac_deck", b.dac_deck)
-    monkeypatch.setattr(blocks, "dac_tau", lambda ctx, code, vring: 14.5e-9)
+    monkeypatch.setattr(blocks, "dac_steps", fake_dac_steps)
     monkeypatch.setattr(blocks, "step_response", lambda ctx: (-0.2, np.array(STEP_V)))
-    monkeypatch.setattr(blocks, "sampler_offset", lambda ctx: -2.25e-3)
-    p, (i1, fc, curve) = blocks.measure(fake_ctx(tmp_path, corner), lambda s: None)
+    monkeypatch.setattr(blocks, "sampler_offsets", lambda ctx, samples: (-2.25e-3, 5.5e-3 if samples else 0.0))
+    p, (i1, fc, curve) = blocks.measure(fake_ctx(tmp_path, corner), lambda s: None, draws=draws)
     return b, p, fc
 
 
@@ -232,10 +360,11 @@ def local(monkeypatch, tmp_path, rate, target=None):
     monkeypatch.setattr(ring, "osc_deck", b.osc_deck)
     monkeypatch.setattr(ring, "dac_deck", b.dac_deck)
     monkeypatch.setattr(ring, "dac_sweep", lambda ctx, vring: pytest.fail("the local table swept every code"))
-    monkeypatch.setattr(blocks, "dac_tau", lambda ctx, code, vring: 14.5e-9)
+    monkeypatch.setattr(blocks, "dac_steps", fake_dac_steps)
     monkeypatch.setattr(blocks, "step_response", lambda ctx: (-0.2, np.array(STEP_V)))
-    monkeypatch.setattr(blocks, "sampler_offset", lambda ctx: -2.25e-3)
-    p, (i1, fc, curve) = blocks.measure(fake_ctx(tmp_path), lambda s: None, rate=rate, target=target)
+    monkeypatch.setattr(blocks, "sampler_offsets", lambda ctx, samples: (-2.25e-3, 5.5e-3))
+    p, (i1, fc, curve) = blocks.measure(fake_ctx(tmp_path), lambda s: None, rate=rate, target=target,
+                                        draws=blocks.OFFSET_SAMPLES)
     return b, p, fc
 
 
@@ -278,15 +407,21 @@ def test_measure_json_carries_every_key_the_model_reads(monkeypatch, tmp_path):
     assert m["corner"] == "tt" and m["vdd"] == VDD and m["temp"] == T0
     assert np.allclose(m["f_code"], p["ring"]["f_code_hz"])
     assert m["tau_dac"] == 14.5e-9 and m["step_dt"] == blocks.STEP_DT
+    assert m["istep_dt"] == 0.25e-9 and list(m["istep_g"]) == ISTEP["g"]
+    # the integral move is k_fi codes at the bench's code
+    assert fake_dac_steps.move == round(p["ring"]["k_fi"])
     assert m["step_v0"] == -0.2 and len(m["step_v"]) == len(STEP_V)
-    assert np.allclose(m["offset_v"], -2.25e-3)
+    assert np.allclose(m["offset_v"], blocks.drawn_offsets(-2.25e-3, 5.5e-3))
+    assert p["sampler"]["offset_sigma_v"] == 5.5e-3 and p["sampler"]["offset_nominal_v"] == -2.25e-3
+    assert p["sampler"]["offset_samples"] == blocks.OFFSET_SAMPLES
     assert m["noise_v"] == blocks.SAMPLER_NOISE_V
     assert m["fire_ratio"] == blocks.CFD_FIRE["tt"]
     params.write_model_text(m, os.path.join(tmp_path, "params.txt"))
 
 
 @pytest.mark.parametrize("path", [("ring", "alpha"), ("ring", "kp_codes"), ("ring", "ki_lsb"), ("ring", "df_dtemp"),
-                                  ("step", "v"), ("sampler", "offset_v"), ("clocks", "x45_ui"), ("cfd",)])
+                                  ("ring", "icode_step"), ("ring", "icode_step", "g"), ("step", "v"),
+                                  ("sampler", "offset_v"), ("clocks", "x45_ui"), ("cfd",)])
 def test_measure_json_without_a_key_fails_to_load(monkeypatch, tmp_path, path):
     _, p, _ = measured(monkeypatch, tmp_path)
     d = p
@@ -314,8 +449,21 @@ def test_measure_assumed_figures_are_marked(monkeypatch, tmp_path):
     for key, reason in assumed.items():
         lookup(p, key)
         assert isinstance(reason, str) and len(reason) > 20
-    for measured_key in ("ring", "step", "sampler.offset_v", "ring.k_fi", "ring.tau_dac_s"):
+    for measured_key in ("ring", "step", "sampler.offset_v", "sampler.offset_sigma_v", "ring.k_fi",
+                         "ring.tau_dac_s", "ring.icode_step"):
         assert not any(measured_key == k or measured_key.startswith(k + ".") for k in assumed)
+
+
+def test_measure_without_draws_takes_the_nominal_offset(monkeypatch, tmp_path):
+    # the lane and the sweep draw no mismatch
+    _, p, _ = measured(monkeypatch, tmp_path, draws=0)
+    assert p["sampler"]["offset_v"] == [-2.25e-3] * 6 and p["sampler"]["offset_sigma_v"] == 0.0
+    assert p["sampler"]["offset_samples"] == 0 and "sampler.offset_v" in p["assumed"]
+
+
+def test_sampler_offsets_of_one_draw_fail(tmp_path):
+    with pytest.raises(wk.BenchError):
+        blocks.sampler_offsets(header_ctx(tmp_path), 1)
 
 
 @pytest.mark.parametrize("corner, fire", [("ss", 0.97), ("ff", 0.995), ("ss_cold", 0.97)])
@@ -346,21 +494,69 @@ def run_main(monkeypatch, capsys, tmp_path, measure):
 
 def test_main_writes_the_json_and_prints_figures(monkeypatch, capsys, tmp_path):
     b = Blocks()
-    p = {"ring": {"f_code_hz": list(b.f(b.i)), "k_fi": 23.994, "tau_dac_s": 14.5e-9},
-         "codes": {"rate_1.25e9": 100}, "sampler": {"offset_v": [-2.25e-3] * 6},
+    p = {"ring": {"f_code_hz": list(b.f(b.i)), "k_fi": 23.994, "tau_dac_s": 14.5e-9, "icode_step": ISTEP},
+         "codes": {"rate_1.25e9": 100},
+         "sampler": {"offset_v": [-2.25e-3] * 6, "offset_nominal_v": -2.25e-3, "offset_sigma_v": 5.5e-3},
          "step": {"v0": -0.2, "v": [0.0, 0.19]}}
-    fig, out = run_main(monkeypatch, capsys, tmp_path, lambda ctx, log, rate=None: (p, None))
+    fig, out = run_main(monkeypatch, capsys, tmp_path, lambda ctx, log, rate=None, draws=0: (p, None))
     assert json.load(open(out)) == p
     assert fig["f_code_mhz"] == pytest.approx(b.f(b.i[100]) / 1e6, abs=1e-4)
     assert fig["k_fi"] == 23.994 and fig["tau_dac_ns"] == 14.5
     assert fig["offset_mv"] == -2.25 and fig["step_mv"] == 390.0
+    assert fig["offset_sigma_mv"] == 5.5 and fig["icode_area_ns"] == 0.15
 
 
 def test_main_failing_measure_exits_non_zero(monkeypatch, capsys, tmp_path):
-    def measure(ctx, log, rate=None):
+    def measure(ctx, log, rate=None, draws=0):
         raise wk.BenchError("the DAC step never reached 63 % of its final current")
 
     with pytest.raises(SystemExit) as e:
         run_main(monkeypatch, capsys, tmp_path, measure)
     assert e.value.code == 1
     assert not os.path.exists(os.path.join(tmp_path, "out.json"))
+
+
+def behavioural_offset_deck(tmp_path, offsets):
+    """offset_deck with every sampler a comparator of known offset (its subcircuit parameter), the
+    kit's clock stages and loads replaced by an ideal clock."""
+    ctx = header_ctx(tmp_path)
+    with open(ctx.netlist, "w") as fh:
+        # decides while ck is high and holds through the precharge, as the SR latch does
+        fh.write(".subckt wk_sampler inp inn ck q qb vdd vss off=0\n"
+                 "bc c 0 v = (v(inp) - v(inn) > off) ? 1.8 : 0\ns1 c q ck 0 hold\ncq q 0 10f\n"
+                 ".model hold sw vt=0.9 vh=0.05 ron=100 roff=1e12\n.ends\n")
+    deck = blocks.offset_deck(ctx, len(offsets) - 1)
+    keep = []
+    for line in deck.splitlines():
+        if re.match(r"(XM[PN][23]_|xlq|xxq|cck)", line) or line.startswith(".include " + os.path.join(blocks.wk.ROOT, "build")):
+            continue
+        # ngspice 45 aborts on this behavioural deck under KLU
+        if line == blocks.ring.KLU.strip():
+            continue
+        if line.startswith("vck ckin 0"):
+            line += "\n" + "".join(f"bck{k} ck{k} 0 v = v(ckin)\n" for k in range(len(offsets)))
+        m = re.match(r"^xs(\d+) (.*) wk_sampler$", line)
+        if m and m.group(1) != "0":
+            line += f" off={offsets[int(m.group(1))]:g}"
+        keep.append(line)
+    text = "\n".join(keep).replace(f".include {ctx.header.replace('header.spice', 'header_mismatch.spice')}", "")
+    text = text.replace(".csparam vddc={vdd}", ".param vdd=1.8\n.csparam vddc={vdd}")
+    path = os.path.join(str(tmp_path), "offsets.sp")
+    with open(path, "w") as fh:
+        fh.write(text + "\n")
+    r = subprocess.run(["ngspice", "-b", path], cwd=str(tmp_path), capture_output=True, text=True)
+    return r.returncode, wk.figures(r.stdout)
+
+
+def test_offset_search_finds_known_thresholds(tmp_path):
+    offsets = [0.0, 4.2e-3, -7.9e-3, 0.33e-3, 25e-3, -31.5e-3]
+    code, fig = behavioural_offset_deck(tmp_path, offsets)
+    assert code == 0
+    resolution = 2 * blocks.OFFSET_SPAN / 2 ** blocks.OFFSET_STEPS
+    for k, off in enumerate(offsets):
+        assert fig[f"offset{k}_mv"] * 1e-3 == pytest.approx(off, abs=resolution / 2 + 2e-6)
+
+
+def test_offset_search_beyond_its_span_fails(tmp_path):
+    code, fig = behavioural_offset_deck(tmp_path, [0.0, 3e-3, blocks.OFFSET_SPAN + 5e-3])
+    assert code != 0 and "offset2_mv" not in fig

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -176,3 +177,152 @@ def test_drift_case_refuses_figures_without_slopes():
     p["df_dvdd"] = 0.0
     with pytest.raises(run.ModelError, match="drift slopes"):
         cases.drift(None, "drift_vdd", (1.71, 1.89), (p["temp"],) * 2, p)
+
+
+# the integral DAC's own step
+
+def ring_after_icode_step(runner, code=50, icode=(64, 96), at_ui=4000, rate=0.5e9):
+    plus = {"rate": rate, "rj": 0.0, "force": 1, "fcode": code, "icode": icode[0], "icode1": icode[1],
+            "t_icode1": at_ui / rate, "pd_en": 0, "max_ui": at_ui + 4000}
+    log = runner.run(f"istep_{code}_{icode[1]}", plus)
+    return log["t"], log["f_ring"]
+
+
+def shaped(tmp_path, g, dt):
+    raw = json.load(open(STAND_IN))
+    raw["ring"]["icode_step"].update(dt_s=dt, g=list(g))
+    path = tmp_path / "shaped.json"
+    path.write_text(json.dumps(raw))
+    p = params.load(str(path))
+    text = str(tmp_path / "shaped.txt")
+    params.write_model_text(p, text)
+    return p, run.Runner(str(tmp_path), run.built_binary(), text, p, ring_jitter=0.0)
+
+
+@pytest.mark.parametrize("g, dt", [([0.25] * 40 + [0.75] * 40, 1e-9), ([1.0], 0.25e-9),
+                                   (list(1 - np.exp(-(np.arange(600) + 0.5) / 80)), 1e-9)])
+def test_integral_dac_follows_its_measured_step(tmp_path, g, dt):
+    p, runner = shaped(tmp_path, g, dt)
+    t, f = ring_after_icode_step(runner)
+    ki = params.ki_table(p)[50]
+    f0, f1 = p["f_code"][50], p["f_code"][50] * np.exp(32 * ki)
+    # the step is made at the first period at or after t_icode1; every log line is one word later
+    start = 4000 / 0.5e9
+    arrived = np.log(f / f0) / np.log(f1 / f0)
+    shape = np.concatenate([[0.0], np.asarray(g, dtype=float)])
+    for tk, a in zip(t, arrived):
+        x = tk - start
+        if x < -1e-9:
+            assert a == pytest.approx(0.0, abs=1e-9)
+        elif x > len(g) * dt + 5e-9:
+            assert a == pytest.approx(1.0, abs=1e-9)
+        elif 5e-9 < x < len(g) * dt - 5e-9:
+            # the step is made at the first period from t_icode1 on and averaged over a period
+            # (4 ns here), so its mean lies between the bins' values within two periods
+            k = int(x / dt)
+            reach = int(np.ceil(8e-9 / dt))
+            near = shape[max(0, k - reach):k + reach + 1]
+            assert near.min() - 1e-6 <= a <= near.max() + 1e-6
+
+
+def test_integral_dac_step_is_not_the_frequency_dacs_filter(tmp_path):
+    # a fast integral DAC: the whole step within the first period, where the frequency DAC's
+    # filter (80 ns in the stand-in) would still be at a few per cent
+    p, runner = shaped(tmp_path, [1.0], 0.25e-9)
+    t, f = ring_after_icode_step(runner)
+    after = t > 4000 / 0.5e9 + 8e-9
+    assert np.allclose(f[after], p["f_code"][50] * np.exp(32 * params.ki_table(p)[50]), rtol=1e-9)
+
+
+# sampler offsets
+
+def test_each_sampler_takes_its_own_offset(tmp_path):
+    raw = json.load(open(STAND_IN))
+    raw["sampler"]["offset_v"] = [0.02, -0.02, -0.02, 0.02, 0.0, 0.0]
+    path = tmp_path / "offsets.json"
+    path.write_text(json.dumps(raw))
+    p = params.load(str(path))
+    text = str(tmp_path / "offsets.txt")
+    params.write_model_text(p, text)
+    runner = run.Runner(str(tmp_path), run.built_binary(), text, p, ring_jitter=0.0)
+    # an idle line at 0 V differential: D0 decides by its +20 mV, D1 by its -20 mV
+    plus = {"rate": 1.25e9, "rj": 0.0, "force": 1, "fcode": 111, "icode": 64, "pd_en": 0,
+            "idle_from": 0.0, "idle_level": 0.0, "noise_scale": 0.0, "max_ui": 400}
+    samples = runner.run("offsets", plus, dlog=True)["dsamples"]
+    assert np.all(np.abs(samples[:, 1]) < 0.01) and np.all(np.abs(samples[:, 4]) < 0.01)
+    assert np.all(samples[:, 2] == 1) and np.all(samples[:, 5] == 0)
+
+
+# the acquisition clocks at both ends of their budget
+
+def fake_positions(monkeypatch, at):
+    """run.mode_model on faked runs: figures and gains by position."""
+    calls = []
+
+    def starts_at(runner, p, rate, band, count, clocks):
+        x = clocks[0] if clocks else None
+        calls.append(("starts", x, count))
+        fig = dict(at[x]["starts"])
+        return fig, [rate] * count, [fig["freq_err_ppm"]] * count, [fig["lock_ui"]] * count, \
+            [{"end_band": 0}] * count
+
+    def tones_at(runner, rate, band, tones, clocks, tag):
+        x = clocks[0] if clocks else None
+        calls.append(("tones", x, len(tones)))
+        gain = at[x]["gain"]
+        return [gain(f / rate * 1000) for f in tones]
+
+    monkeypatch.setattr(run, "starts_at", starts_at)
+    monkeypatch.setattr(run, "tones_at", tones_at)
+    monkeypatch.setattr(run, "lane_eye", lambda runner, p, rate, code, band: 300.0)
+    return calls
+
+
+def pole_gain(bw):
+    return lambda x: 1 / np.sqrt(1 + (x / bw) ** 2)
+
+
+def starts(err, harmonic, failed, lock):
+    return {"freq_err_ppm": err, "harmonic_locks": harmonic, "failed_starts": failed, "lock_ui": lock}
+
+
+def test_model_figures_are_the_worst_over_the_clock_positions(monkeypatch):
+    p = params.load(STAND_IN)
+    at = {None: {"starts": starts(400.0, 0, 0, 2.0e5), "gain": pole_gain(0.95)},
+          0.19: {"starts": starts(450.0, 0, 0, 1.9e5), "gain": pole_gain(0.80)},
+          0.31: {"starts": starts(420.0, 1, 0, 2.2e5), "gain": pole_gain(1.02)}}
+    calls = fake_positions(monkeypatch, at)
+    fig = run.mode_model(None, p, 1.25e9, None)
+    assert fig["freq_err_ppm"] == 450.0 and fig["freq_err_ppm_x45_ui"] == 0.19
+    assert fig["harmonic_locks"] == 1 and fig["harmonic_locks_x45_ui"] == 0.31
+    assert fig["failed_starts"] == 0 and fig["failed_starts_x45_ui"] == p["x45_ui"]
+    assert fig["lock_ui"] == 2.2e5 and fig["lock_ui_x45_ui"] == 0.31
+    assert fig["jtf_bw_ratio"] == pytest.approx(0.80, rel=0.05) and fig["jtf_bw_ratio_x45_ui"] == 0.19
+    assert fig["eye_mvppd"] == 300.0
+    # the nominal position with every start and tone, each end with fewer of both
+    assert ("starts", None, run.COLD_STARTS) in calls and ("tones", None, run.TONES + len(run.PEAK_TONES)) in calls
+    for x in run.CLOCK_ENDS:
+        assert ("starts", x, run.END_STARTS) in calls and ("tones", x, run.END_TONES) in calls
+    # -3 dB at 0.19 UI left the nominal pair, so the other tones ran there too
+    assert ("tones", 0.19, run.TONES - run.END_TONES) in calls
+    assert ("tones", 0.31, run.TONES - run.END_TONES) not in calls
+
+
+def test_a_slip_at_an_end_is_the_worst_bandwidth(monkeypatch):
+    p = params.load(STAND_IN)
+    at = {None: {"starts": starts(400.0, 0, 0, 2.0e5), "gain": pole_gain(0.95)},
+          0.19: {"starts": starts(400.0, 0, 0, 2.0e5), "gain": lambda x: None},
+          0.31: {"starts": starts(400.0, 0, 1, 2.0e5), "gain": pole_gain(1.2)}}
+    fake_positions(monkeypatch, at)
+    fig = run.mode_model(None, p, 1.25e9, None)
+    assert fig["jtf_bw_ratio"] == 0.0 and fig["jtf_bw_ratio_x45_ui"] == 0.19
+    assert fig["failed_starts"] == 1 and fig["failed_starts_x45_ui"] == 0.31
+
+
+@pytest.mark.parametrize("bw, expect", [(0.95, (0.820, 1.219)), (0.30, (0.250, 0.371)), (3.0, (2.692, 4.0))])
+def test_end_tones_bracket_the_nominal_bandwidth(bw, expect):
+    rate = 1.25e9
+    tones = rate / 4000 * 16.0 ** (np.arange(run.TONES) / (run.TONES - 1))
+    near = run.end_tones(tones, [pole_gain(bw)(f / rate * 1000) for f in tones], rate)
+    assert np.allclose(np.array(near) / rate * 1000, expect, atol=1e-3)
+    assert run.end_tones(tones, [None] * run.TONES, rate) == list(tones)

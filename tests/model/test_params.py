@@ -40,6 +40,13 @@ def test_garbled_file(tmp_path):
     lambda d: d["ring"].__setitem__("f_code_hz", d["ring"]["f_code_hz"][::-1]),
     lambda d: d["step"].__setitem__("v", "flat"),
     lambda d: d["sampler"].__setitem__("offset_v", [0.0] * 4),
+    lambda d: d["ring"].pop("icode_step"),
+    lambda d: d["ring"]["icode_step"].pop("g"),
+    lambda d: d["ring"]["icode_step"].__setitem__("g", []),
+    lambda d: d["ring"]["icode_step"].__setitem__("g", [0.5, "x", 1.0]),
+    lambda d: d["ring"]["icode_step"].__setitem__("dt_s", 0.0),
+    lambda d: d["ring"]["icode_step"].__setitem__("g", [0.9] * (params.ISTEP_POINTS + 1)),
+    lambda d: d["ring"]["icode_step"].update(dt_s=1e-9, g=[0.9] * 1700),
 ])
 def test_bad_entries(tmp_path, edit):
     data = json.load(open(STAND_IN))
@@ -57,7 +64,11 @@ def test_model_text_order(tmp_path):
     numbers = np.array(path.read_text().split(), dtype=float)
     assert numbers[0] == pytest.approx(p["f_code"][0])
     assert numbers[127] == pytest.approx(p["f_code"][127])
-    assert len(numbers) == 128 * 7 + 5 + 3 + len(p["step_v"]) + 6 + 4
+    assert len(numbers) == 128 * 7 + 5 + 3 + len(p["step_v"]) + 2 + len(p["istep_g"]) + 6 + 4
+    # the integral DAC's step follows the channel's, as the model reads them
+    k = 128 * 7 + 5 + 3 + len(p["step_v"])
+    assert numbers[k] == len(p["istep_g"]) and numbers[k + 1] == pytest.approx(p["istep_dt"])
+    assert np.allclose(numbers[k + 2:k + 2 + len(p["istep_g"])], p["istep_g"])
 
 
 def test_recentre_weights_follow_the_code_steps():
