@@ -39,7 +39,14 @@ GROUPS = [
     ("underrange_release_failures", r"^(model/S9/|logic/under_range_reacquire$)"),
     ("monitor_failures", r"^model/S8/"),
     ("overrange_failures", r"^(model/R6/|logic/(forced_fc_|over_range_|ff_up_at_top_))"),
-    ("nodata_failures", r"^(model/R10/|logic/(idle_|data_lost_while_tracking$))"),
+    ("nodata_failures", r"^(model/R10/(idle_|data_late)|logic/(idle_|data_lost_while_tracking$))"),
+    ("coarse_drop_failures", r"^model/T1/"),
+    ("fine_step_failures", r"^model/U1/"),
+    ("fine_loss_failures", r"^model/R10/lost_in_fine"),
+    ("sparse_failures", r"^model/T2/"),
+    ("prbs_stuck_failures", r"^logic/prbs_stuck_"),
+    ("clock_alive_failures", r"^(logic/clock_alive_|reset/reset_clock_alive$)"),
+    ("top_in_range_failures", r"^logic/top_in_range_"),
 ]
 
 

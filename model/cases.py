@@ -1,7 +1,10 @@
 """Closed-loop cases of the logic around the model: rate changes, drift, range, no data, lock monitor."""
+import os
+
 import numpy as np
 
 import measure
+import params
 import run
 
 REACQUIRE_UI = 700e3
@@ -10,6 +13,8 @@ DRIFT_UI = 400e3
 MONITOR_UI = 1e6
 STEP_UI = 1024 * 16
 FINAL_TOLERANCE = 0.01
+SPARSE_S = 1e-3
+LOST_WATCH_S = 200e-6
 
 
 def first(mask):
@@ -219,6 +224,144 @@ def halvings(runner, rate):
             ("clean PRBS from pstep 1", errors == 0, f"{errors} with errors")]
 
 
+def ratio_or_none(log, rate):
+    try:
+        return final_ratio(log, rate)
+    except measure.MeasureError:
+        return None
+
+
+def reacquired(log, t_change, rate1):
+    """Checks of a run whose rate changed at t_change: tracking at rate1/2 within 700k UI of it,
+    with no harmonic lock."""
+    t = log["t"]
+    again = first((t > t_change) & (log["tracking"] > 0))
+    took = (t[again] - t_change) * rate1 if again is not None else float("inf")
+    ratio = ratio_or_none(log, rate1)
+    return [("tracking at the new rate within 700k UI", took <= REACQUIRE_UI, f"{took:.0f} UI"),
+            ("at rate/2, no harmonic lock", ratio is not None and abs(ratio - 1) < FINAL_TOLERANCE,
+             f"f/(rate/2) = {ratio:.4f}" if ratio is not None else "run too short")]
+
+
+def coarse_drop(runner, name, rate0, rate1, t_drop):
+    """Cold start at rate0, the rate drops to rate1 at t_drop while the coarse search climbs: the
+    ring is left far too fast, so only the search's time-out brings it back (review T1)."""
+    plus = {"rate": rate0, "rate1": rate1, "t_rate": t_drop, "seed": 81, "poly": 7, "rj": run.RJ_UI,
+            "max_ui": rate0 * t_drop + REACQUIRE_UI + 20000, "stop_track_ui": 4096}
+    log = runner.run(name, plus)
+    t = log["t"]
+    at = first(t >= t_drop)
+    if at is None:
+        return [("the drop comes inside the run", False, "the run ended first")]
+    searching = int(log["state"][at]) == 1 and first(log["freq_lock"][:at] > 0) is None
+    return [("the drop comes during the coarse search", searching,
+             f"state {int(log['state'][at])} at code {int(log['fcode'][at])}")] + reacquired(log, t_drop, rate1)
+
+
+def fine_window(runner, name, rate, seed):
+    """Start and end (s) of the first fine search of a cold start, from a run that stops at lock."""
+    plus = {"rate": rate, "seed": seed, "poly": 7, "rj": run.RJ_UI, "max_ui": 1.5e6, "stop_lock_ui": 16}
+    log = runner.run(name, plus)
+    fine = first(log["state"] == 2)
+    lock = first(log["freq_lock"] > 0)
+    if fine is None or lock is None:
+        raise run.ModelError(f"{name}: no fine search ended in lock from cold start at {rate / 1e9:g} Gb/s")
+    return log["t"][fine], log["t"][lock]
+
+
+def fine_step(runner, name, rate0, rate1, seed):
+    """The rate steps in the middle of the first fine search: up, the coarse detector sends the
+    search back to the coarse climb (review U1); down, the fine search's time-out restarts it."""
+    start, lock = fine_window(runner, name + "_probe", rate0, seed)
+    t_step = 0.5 * (start + lock)
+    plus = {"rate": rate0, "rate1": rate1, "t_rate": t_step, "seed": seed, "poly": 7, "rj": run.RJ_UI,
+            "max_ui": rate0 * t_step + 1.5 * REACQUIRE_UI, "stop_track_ui": 4096}
+    log = runner.run(name, plus)
+    t = log["t"]
+    at = first(t >= t_step)
+    searching = at is not None and int(log["state"][at]) == 2 and log["freq_lock"][at] == 0
+    locked_before = first(log["freq_lock"][:at] > 0) if at is not None else None
+    step = (f"at {t_step * 1e6:.1f} us, fine search from {start * 1e6:.1f} to {lock * 1e6:.1f} us "
+            f"without the step")
+    checks = [("the step comes during the fine search", searching and locked_before is None, step)]
+    if rate1 > rate0:
+        after = t > t_step
+        coarse = first(after & (log["state"] == 1))
+        reset = first(after & (log["state"] == 0))
+        back = coarse is not None and (reset is None or coarse < reset)
+        code = f"at code {int(log['fcode'][coarse])}, " if coarse is not None else ""
+        checks.append(("back to the coarse search with no restart", back,
+                       f"{code}{(t[coarse] - t_step) * 1e6:.1f} us after the step" if coarse is not None else ""))
+    return checks + reacquired(log, t_step, rate1)
+
+
+def lost_in_fine(runner, rate, seed):
+    """The input stops at a static level in the middle of the first fine search: no frequency
+    lock on the quiet windows that follow, and no_data set (review R10)."""
+    start, lock = fine_window(runner, "lost_in_fine_probe", rate, seed)
+    t_lost = 0.5 * (start + lock)
+    plus = {"rate": rate, "idle_from": t_lost, "seed": seed, "poly": 7, "rj": run.RJ_UI,
+            "max_ui": (t_lost + LOST_WATCH_S) * rate}
+    log = runner.run("lost_in_fine", plus)
+    t = log["t"]
+    at = first(t >= t_lost)
+    if at is None:
+        return [("the data stop inside the run", False, "the run ended first")]
+    searching = int(log["state"][at]) == 2 and log["freq_lock"][at] == 0
+    after = t >= t_lost
+    locked = bool(np.any(log["freq_lock"][after] > 0))
+    flagged = first(after & (log["no_data"] > 0))
+    return [("the data stop during the fine search", searching,
+             f"at {t_lost * 1e6:.1f} us, state {int(log['state'][at])}"),
+            ("no frequency lock after the data stop", not locked,
+             f"over {LOST_WATCH_S * 1e6:.0f} us"),
+            ("no_data set", flagged is not None,
+             f"{(t[flagged] - t_lost) * 1e6:.2f} us after the stop" if flagged is not None else "")]
+
+
+def flags_at(log):
+    values = [data for _, addr, data in log["reads"] if addr == run.REG_FLAGS]
+    return values[-1] if values else None
+
+
+def sparse(runner, name, rate):
+    """A sparse PRBS7 far below the floor from cold start: under_range within 1 ms, never a lock
+    (review T2)."""
+    read_ui = 0.99 * SPARSE_S * rate
+    plus = {"rate": rate, "seed": 91, "poly": 7, "rj": run.RJ_UI, "max_ui": SPARSE_S * rate}
+    log = runner.run(name, plus, [run.bus_read(read_ui, run.REG_FLAGS)])
+    flags = flags_at(log)
+    flagged = first(log["under_range"] > 0)
+    when = f"at {log['t'][flagged] * 1e6:.1f} us" if flagged is not None else "never"
+    return [("under_range within 1 ms", flags is not None and bool(flags & 2), f"{when}, FLAGS {flags}"),
+            ("no lock", not np.any(log["freq_lock"] > 0), ""),
+            ("held in band 1", int(log["state"][-1]) == 5 and log["end_band"] == 1,
+             f"state {int(log['state'][-1])}, band {log['end_band']}")]
+
+
+def idle_0v(runner, name, offsets):
+    """An input idling at 0 V differential from power-on, the data samplers deciding on their own
+    offsets and noise: no lock and a sticky flag within 1 ms (review T2)."""
+    rate = 1.25e9
+    plus = {"rate": rate, "idle_until": 1.0, "idle_level": 0.0, "seed": 93, "max_ui": SPARSE_S * rate}
+    log = runner.run(name, plus, [run.bus_read(0.99 * SPARSE_S * rate, run.REG_FLAGS)])
+    flags = flags_at(log)
+    mv = " ".join(f"{1000 * v:+.0f}" for v in offsets)
+    return [("no lock", not np.any(log["freq_lock"] > 0), f"offsets {mv} mV"),
+            ("a sticky flag within 1 ms", flags is not None and bool(flags & 6), f"FLAGS {flags}")]
+
+
+def offset_runner(runner, p, offset):
+    """A runner on the same block figures with all six sampler offsets set to one value."""
+    q = dict(p, offset_v=np.full(6, offset))
+    text = os.path.join(runner.work, f"params_offsets_{offset * 1000:.0f}mv.txt")
+    params.write_model_text(q, text)
+    other = run.Runner(runner.work, runner.binary, text, q, runner.ki, runner.ring_jitter,
+                       runner.keep_logs)
+    other.count = 500
+    return other
+
+
 def run_all(runner, p):
     """Every case, one PASS or FAIL line a check named TAG/case, then the totals."""
     floor = 2 * p["f_code"][0]
@@ -247,6 +390,21 @@ def run_all(runner, p):
         ("R2", "halvings_0g5", lambda: halvings(runner, 0.5e9)),
         ("R2", "halvings_0g8", lambda: halvings(runner, 0.8e9)),
         ("R2", "halvings_1g25", lambda: halvings(runner, 1.25e9)),
+        ("T1", "drop_0g5_at_20us", lambda: coarse_drop(runner, "drop_0g5_20", 1.25e9, 0.5e9, 20e-6)),
+        ("T1", "drop_0g5_at_45us", lambda: coarse_drop(runner, "drop_0g5_45", 1.25e9, 0.5e9, 45e-6)),
+        ("T1", "drop_0g5_at_70us", lambda: coarse_drop(runner, "drop_0g5_70", 1.25e9, 0.5e9, 70e-6)),
+        ("T1", "drop_0g5_at_90us", lambda: coarse_drop(runner, "drop_0g5_90", 1.25e9, 0.5e9, 90e-6)),
+        ("T1", "drop_0g6_at_30us", lambda: coarse_drop(runner, "drop_0g6_30", 1.25e9, 0.6e9, 30e-6)),
+        ("T1", "drop_0g6_at_60us", lambda: coarse_drop(runner, "drop_0g6_60", 1.25e9, 0.6e9, 60e-6)),
+        ("T1", "drop_0g6_at_85us", lambda: coarse_drop(runner, "drop_0g6_85", 1.25e9, 0.6e9, 85e-6)),
+        ("U1", "fine_up_0g5_1g25", lambda: fine_step(runner, "fine_up", 0.5e9, 1.25e9, 83)),
+        ("U1", "fine_down_1g25_0g5", lambda: fine_step(runner, "fine_down", 1.25e9, 0.5e9, 85)),
+        ("R10", "lost_in_fine_1g25", lambda: lost_in_fine(runner, 1.25e9, 87)),
+        ("T2", "sparse_40m", lambda: sparse(runner, "sparse_40m", 40e6)),
+        ("T2", "sparse_5m", lambda: sparse(runner, "sparse_5m", 5e6)),
+        ("T2", "idle_0v", lambda: idle_0v(runner, "idle_0v", p["offset_v"])),
+        ("T2", "idle_0v_offsets_5mv",
+         lambda: idle_0v(offset_runner(runner, p, 0.005), "idle_0v_5mv", np.full(6, 0.005))),
     ]
     failures = checks = 0
     for tag, name, case in cases:

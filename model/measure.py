@@ -22,6 +22,22 @@ def worst(values):
     return max(values)
 
 
+def columns(log, names):
+    """The named columns of a run log, refused when one is missing, empty, of unequal length or
+    not finite."""
+    out = []
+    for name in names:
+        if name not in log:
+            raise MeasureError(f"run log without its {name} column")
+        values = np.asarray(log[name], dtype=float)
+        if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"run log with an empty or unreadable {name} column")
+        if out and len(values) != len(out[0]):
+            raise MeasureError(f"run log whose {name} column has {len(values)} rows, not {len(out[0])}")
+        out.append(values)
+    return out
+
+
 def _mean_frequency(log, i0, i1):
     return (log["period"][i1] - log["period"][i0]) / (log["t"][i1] - log["t"][i0])
 
@@ -44,8 +60,10 @@ def freq_error_ppm(log, rate, window_ui):
 
 
 def final_frequency(log, rate, span_ui=1024):
-    last = len(log["t"]) - 1
-    first = np.flatnonzero(log["t"] <= log["t"][last] - span_ui / rate)
+    """Mean frequency of the period count over the last span_ui of the run."""
+    t, _ = columns(log, ("t", "period"))
+    last = len(t) - 1
+    first = np.flatnonzero(t <= t[last] - span_ui / rate)
     if len(first) == 0:
         raise MeasureError("run shorter than the span of its final frequency")
     return _mean_frequency(log, first[-1], last)
@@ -58,17 +76,18 @@ def harmonic(log, rate):
 
 def lock_ui(log, rate):
     """UI from cold start to tracking; FAILED if it never tracks."""
-    tracked = np.flatnonzero(log["tracking"] > 0)
+    t, tracking = columns(log, ("t", "tracking"))
+    tracked = np.flatnonzero(tracking > 0)
     if len(tracked) == 0:
         return FAILED
-    return log["t"][tracked[0]] * rate
+    return t[tracked[0]] * rate
 
 
 def tracking_window(log, rate, window_ui):
     """Indices of the last window_ui of the run if it tracked throughout, else None."""
-    t = log["t"]
+    t, tracking = columns(log, ("t", "tracking"))
     inside = np.flatnonzero(t >= t[-1] - window_ui / rate)
-    if len(inside) == 0 or t[-1] - t[0] < window_ui / rate or np.any(log["tracking"][inside] == 0):
+    if len(inside) == 0 or t[-1] - t[0] < window_ui / rate or np.any(tracking[inside] == 0):
         return None
     return inside
 
@@ -129,9 +148,15 @@ def peak_db(gains):
 
 def t50(p):
     """Time at which the step response first reaches its mid level (the model's own rule)."""
-    v = p["step_v"]
-    mid = 0.5 * (p["step_v0"] + v[-1])
-    return p["step_dt"] * int(np.flatnonzero(v >= mid)[0])
+    v = np.asarray(p["step_v"], dtype=float)
+    v0, dt = float(p["step_v0"]), float(p["step_dt"])
+    if v.ndim != 1 or len(v) < 2 or not np.all(np.isfinite(v)) or not math.isfinite(v0) \
+            or not math.isfinite(dt) or dt <= 0:
+        raise MeasureError("step response: too short, unreadable, or without a positive time step")
+    if v[-1] <= v0:
+        raise MeasureError("step response: does not rise")
+    mid = 0.5 * (v0 + v[-1])
+    return dt * int(np.flatnonzero(v >= mid)[0])
 
 
 def eye_height(times, volts, rate, delay, bits, settle, check):

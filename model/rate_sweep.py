@@ -31,7 +31,9 @@ HARMONIC = 0.10
 PRBS_CLEAR_UI = 5000
 PRBS_BITS = 65536
 RANGE_HORIZON_UI = 1.5e6
-FLAGS_READ_UI = RANGE_HORIZON_UI - 4096
+# a sparse input's horizon is capped in time, which leaves every rate above 60 Mb/s at 1.5e6 UI
+RANGE_HORIZON_S = 25e-3
+FLAGS_READ_BEFORE_UI = 4096
 WRAP_CODES = 8
 # cold starts of a lock case and of a range case, and their patterns
 STARTS = {"sweep": (4, 1, (7,)), "long": (6, 2, (7, 31))}
@@ -54,6 +56,8 @@ CASES = (
         ("0.20G", 0.20, "Gb/s", "lock", "lower", "lower_failed_rates"),
         ("0.40 x floor", 0.40, "floor", "under_range", None, "underrange_flag"),
         ("0.40 x lower floor", 0.40, "lower floor", "under_range", None, "underrange_flag"),
+        ("0.040G", 0.04, "Gb/s", "under_range", None, "underrange_flag"),
+        ("0.005G", 0.005, "Gb/s", "under_range", None, "underrange_flag"),
     ])
 FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "lower_failed_rates")
 COUNTED = ("failed_rates", "lower_failed_rates")
@@ -137,11 +141,17 @@ def lock_jobs(rate, seed, phase, poly):
             ("track", track, prbs_bus(poly))]
 
 
+def range_horizon_ui(rate):
+    return min(RANGE_HORIZON_UI, RANGE_HORIZON_S * rate)
+
+
 def range_job(rate, seed, phase, poly):
+    horizon = range_horizon_ui(rate)
+    read = horizon - FLAGS_READ_BEFORE_UI
     plus = {"rate": rate, "seed": seed, "poly": poly, "phase": phase, "rj": run.RJ_UI,
-            "max_ui": RANGE_HORIZON_UI}
-    return [("range", plus, [run.bus_read(FLAGS_READ_UI, run.REG_FLAGS),
-                             run.bus_read(FLAGS_READ_UI + 10, run.REG_STATUS)])]
+            "max_ui": horizon}
+    return [("range", plus, [run.bus_read(read, run.REG_FLAGS),
+                             run.bus_read(read + 10, run.REG_STATUS)])]
 
 
 # ---- decisions on the logs ----
@@ -382,7 +392,8 @@ def write_table(path, corners, command):
              "a lock is expected in the lower band from the ring's code-0 frequency to twice it, "
              "in either band up to 10 % above that, and in the upper band above; rates below the "
              "lower band's floor or above the upper band's reach run for "
-             f"{RANGE_HORIZON_UI:.2g} UI and must end with their range flag. Failures stay in "
+             f"{RANGE_HORIZON_UI:.2g} UI (at most {RANGE_HORIZON_S * 1e3:.0f} ms) and must end "
+             "with their range flag. Failures stay in "
              "the table.", ""]
     for corner, p, cases in corners:
         floor, reach = 2 * p["f_code"][0] / 1e9, 2 * p["f_code"][-1] / 1e9

@@ -180,6 +180,13 @@ module wk_logic
                icode_p, over_range_p, under_range_p, no_data_seen_p, band_p, prbs_errors_p})
   );
 
+  // clock alive, made in the pclk domain: the status snapshot freezes when wck stops
+  logic clock_alive;
+
+  wk_clock_alive alive_monitor (
+    .wck(wck), .wck_rst_n(rst_wck_n), .pclk(pclk), .pclk_rst_n(power_on_pclk_n), .alive(clock_alive)
+  );
+
   wk_regs registers (
     .pclk(pclk), .presetn(rst_pclk_n), .power_on_n(power_on_pclk_n),
     .psel(psel), .penable(penable), .pwrite(pwrite),
@@ -192,7 +199,7 @@ module wk_logic
     .state(state_p), .freq_lock(freq_lock_p), .tracking(tracking_p), .no_data(no_data_p),
     .prbs_locked(prbs_locked_p), .pstep(pstep_p), .fcode(fcode_p), .icode(icode_p),
     .over_range(over_range_p), .under_range(under_range_p), .no_data_seen(no_data_seen_p),
-    .band(band_p), .prbs_errors(prbs_errors_p)
+    .band(band_p), .clock_alive(clock_alive), .prbs_errors(prbs_errors_p)
   );
 
 endmodule

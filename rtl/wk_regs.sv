@@ -42,6 +42,7 @@ module wk_regs (
   input  logic        under_range,
   input  logic        no_data_seen,
   input  logic        band,
+  input  logic        clock_alive,
   input  logic [31:0] prbs_errors
 );
 
@@ -123,8 +124,8 @@ module wk_regs (
       A_PRBS:    prdata = {29'd0, prbs_loop, prbs31, prbs_en};
       A_ERRORS:  prdata = prbs_errors;
       A_FLAGS:   prdata = {29'd0, no_data_seen, under_range, over_range};
-      A_STATUS:  prdata = {1'b0, icode, 1'b0, fcode, 5'd0, pstep, band, prbs_locked, no_data,
-                           tracking, freq_lock, state};
+      A_STATUS:  prdata = {1'b0, icode, 1'b0, fcode, 4'd0, clock_alive, pstep, band, prbs_locked,
+                           no_data, tracking, freq_lock, state};
       A_BAND:    prdata = {30'd0, band_mode};
       default:   prdata = '0;
     endcase

@@ -49,7 +49,9 @@ module wk_sequencer
   localparam int QUIET_WORDS   = 256;
   localparam int MIN_PATTERNS  = 16;
   localparam int RANGE_DWELLS  = 8;
-  localparam int RANGE_EDGES   = 256;
+  localparam int RANGE_EDGES   = 8;
+  localparam int STALE_WINDOWS = 4;
+  localparam int FC_DWELLS     = 32;
   localparam int TOP_DWELLS    = 64;
   localparam int FINE_WORDS    = 16384;
   localparam int STEP_WORDS    = 1024;
@@ -58,7 +60,7 @@ module wk_sequencer
   localparam int SILENT_WORDS  = 256;
   localparam int RETEST_WORDS  = 1024;
   localparam int SETTLE_WORDS  = 16;
-  localparam int RAMP_WORDS    = 16;
+  localparam int RAMP_WORDS    = 512;
   localparam logic [17:0] RECENTRE_HIGH = 18'd196608;
   localparam logic [17:0] RECENTRE_LOW  = 18'd65536;
   localparam logic [1:0]  UPPER_ONLY    = 2'd1;
@@ -73,7 +75,10 @@ module wk_sequencer
   logic [8:0]  quiet;
   logic [4:0]  pattern_count;
   logic [2:0]  zero_dwells;
-  logic [8:0]  zero_edges;
+  logic [3:0]  zero_edges;
+  logic [1:0]  stale;
+  logic [FC_DWELLS-1:0] fc_history;
+  logic [5:0]  fc_dwells;
   logic [6:0]  top_dwells, top_fc;
 
   logic [13:0] fine_timer;
@@ -83,9 +88,10 @@ module wk_sequencer
   logic [9:0]  monitor_timer;
   logic [8:0]  slip_count;
   logic [10:0] no_single;
-  logic [4:0]  ramp;
-  logic        ramp_up;
-  logic [6:0]  ramp_weight;
+  // read by tb_logic's re-centring test
+  logic [9:0]  ramp        /* verilator public_flat_rd */;
+  logic        ramp_up     /* verilator public_flat_rd */;
+  logic [6:0]  ramp_weight /* verilator public_flat_rd */;
 
   logic [9:0]  retest_timer;
   logic [8:0]  silent;
@@ -109,7 +115,7 @@ module wk_sequencer
   assign handover_weight = remainder_q[11] ? k_fi_down : k_fi;
 
   // flags and steps of this word
-  logic in_capture, dwell_end, at_zero, at_top, range_low, quiet_full, window_done;
+  logic in_capture, dwell_end, at_zero, at_top, range_end, range_low, quiet_full, window_done;
   logic lost_lock, silent_now;
   logic upper_only, lower_only, wrong_band;
   logic signed [19:0] fine_step, integral_step, ramp_step_f, ramp_step_i;
@@ -131,8 +137,8 @@ module wk_sequencer
   // acc holds whole codes wherever these two are used (coarse search, phase loop outside a ramp)
   assign at_zero     = acc[17:11] == 7'd0;
   assign at_top      = acc[17:11] == 7'd127;
-  assign range_low   = at_zero && !(dwell_fc || (in_capture && fc_seen))
-                       && zero_dwells == 3'(RANGE_DWELLS - 1) && zero_edges >= 9'(RANGE_EDGES);
+  assign range_end   = at_zero && !(dwell_fc || (in_capture && fc_seen)) && zero_dwells == 3'(RANGE_DWELLS - 1);
+  assign range_low   = range_end && zero_edges >= 4'(RANGE_EDGES);
   assign quiet_full  = quiet + 9'(DWELL_WORDS) >= 9'(QUIET_WORDS);
   assign window_done = monitor_timer == 10'(MONITOR_WORDS - 1);
   assign silent_now  = transitions == 5'd0 && silent >= 9'(SILENT_WORDS - 1);
@@ -145,16 +151,18 @@ module wk_sequencer
 
   assign fine_step     = $signed({13'd0, fine_up, 4'd0}) - $signed({13'd0, fine_down, 4'd0});
   assign integral_step = ($signed({15'd0, late}) - $signed({15'd0, early})) <<< ki;
-  assign ramp_step_f   = ramp_up ? 20'sd128 : -20'sd128;
-  assign ramp_step_i   = ramp_up ? -$signed({6'd0, ramp_weight, 7'd0}) : $signed({6'd0, ramp_weight, 7'd0});
+  // one code (2^11) and the weight in icode codes, each spread evenly over the 512-word ramp
+  assign ramp_step_f   = ramp_up ? 20'sd4 : -20'sd4;
+  assign ramp_step_i   = ramp_up ? -$signed({11'd0, ramp_weight, 2'd0}) : $signed({11'd0, ramp_weight, 2'd0});
 
   assign lost_lock = acc_i == 18'd0 || acc_i == ACC_TOP
                      || slip_count + {4'd0, slips} >= 9'(SLIP_LIMIT)
                      || (transitions != 0 && !isolated && no_single == 11'(MONITOR_WORDS - 1));
 
   always_ff @(posedge clk or negedge rst_n) begin : step
-    logic        restart, set_over, set_under, stepped, pinned_low, pinned_high, to_lower;
+    logic        restart, set_over, set_under, stepped, pinned_low, pinned_high, to_lower, sparse;
     logic [17:0] stepped_acc;
+    logic [5:0]  fc_dwells_next;
 
     restart     = 1'b0;
     set_over    = 1'b0;
@@ -163,7 +171,9 @@ module wk_sequencer
     pinned_low  = 1'b0;
     pinned_high = 1'b0;
     to_lower    = 1'b0;
+    sparse      = 1'b0;
     stepped_acc = acc;
+    fc_dwells_next = fc_dwells;
 
     if (!rst_n) begin
       state         <= ST_RESET;
@@ -177,6 +187,9 @@ module wk_sequencer
       pattern_count <= '0;
       zero_dwells   <= '0;
       zero_edges    <= '0;
+      stale         <= '0;
+      fc_history    <= '0;
+      fc_dwells     <= '0;
       top_dwells    <= '0;
       top_fc        <= '0;
       fine_timer    <= '0;
@@ -233,6 +246,9 @@ module wk_sequencer
         pattern_count <= '0;
         zero_dwells   <= '0;
         zero_edges    <= '0;
+        stale         <= '0;
+        fc_history    <= '0;
+        fc_dwells     <= '0;
         top_dwells    <= '0;
         top_fc        <= '0;
         fine_timer    <= '0;
@@ -260,8 +276,8 @@ module wk_sequencer
             pattern_count <= ({1'b0, pattern_count} + {1'b0, patterns} >= 6'(MIN_PATTERNS))
                              ? 5'(MIN_PATTERNS) : pattern_count + patterns;
             if (at_zero)
-              zero_edges <= (zero_edges + {4'd0, transitions} >= 9'(RANGE_EDGES)) ? 9'(RANGE_EDGES)
-                                                                                   : zero_edges + {4'd0, transitions};
+              zero_edges <= ({1'b0, zero_edges} + transitions >= 5'(RANGE_EDGES)) ? 4'(RANGE_EDGES)
+                                                                                 : zero_edges + 4'(transitions);
 
             if (dwell_end) begin
               stepped = dwell_fc || (in_capture && fc_seen);
@@ -280,8 +296,11 @@ module wk_sequencer
                 top_fc     <= top_fc + {6'd0, stepped};
               end
 
-              // range test at code 0: the lower band, or the hold once in it
-              if (range_low && !band && !upper_only) begin
+              // range test at code 0: the lower band, or the hold once in it; too few
+              // transitions for the test count as no data
+              if (range_end && !range_low) begin
+                sparse = 1'b1;
+              end else if (range_low && !band && !upper_only) begin
                 to_lower = 1'b1;
                 restart  = 1'b1;
               end else if (range_low) begin
@@ -302,9 +321,17 @@ module wk_sequencer
                 pattern_count <= '0;
                 zero_dwells   <= '0;
                 zero_edges    <= '0;
+                stale         <= '0;
               end else if (quiet_full && !at_zero) begin
-                if (pattern_count >= 5'(MIN_PATTERNS))
+                // four windows with neither fc_up nor '0101' mean a ring far too fast
+                if (pattern_count >= 5'(MIN_PATTERNS)) begin
                   state <= ST_FINE;
+                  stale <= '0;
+                end else if (stale == 2'(STALE_WINDOWS - 1)) begin
+                  restart = 1'b1;
+                end else begin
+                  stale <= stale + 2'd1;
+                end
                 quiet         <= '0;
                 pattern_count <= '0;
               end else if (!at_zero) begin
@@ -316,6 +343,17 @@ module wk_sequencer
           // fine loop: one 1/128 code step a move; frequency lock freezes fcode
           ST_FINE: begin
             if (!fll_held) begin
+              // the coarse detector stays on; fc_up in most of the last 32 dwells means a slow ring
+              dwell    <= dwell + 5'd1;
+              dwell_fc <= dwell_fc || (in_capture && fc_seen);
+              if (dwell_end) begin
+                stepped        = dwell_fc || (in_capture && fc_seen);
+                dwell_fc       <= 1'b0;
+                fc_history     <= {fc_history[FC_DWELLS-2:0], stepped};
+                fc_dwells_next = fc_dwells + {5'd0, stepped} - {5'd0, fc_history[FC_DWELLS-1]};
+                fc_dwells      <= fc_dwells_next;
+              end
+
               stepped_acc = acc_add(acc, fine_step_q);
               acc         <= stepped_acc;
               fine_timer  <= fine_timer + 14'd1;
@@ -330,6 +368,21 @@ module wk_sequencer
                 end else begin
                   state <= ST_PHASE;
                 end
+              end else if (fc_dwells_next > 6'(FC_DWELLS / 2)) begin
+                state         <= ST_COARSE;
+                acc           <= {acc[17:11], 11'd0};
+                quiet         <= '0;
+                pattern_count <= '0;
+                zero_dwells   <= '0;
+                zero_edges    <= '0;
+                stale         <= '0;
+                top_dwells    <= '0;
+                top_fc        <= '0;
+                fine_timer    <= '0;
+                pushed_low    <= 1'b0;
+                pushed_high   <= 1'b0;
+                fc_history    <= '0;
+                fc_dwells     <= '0;
               end else if (fine_timer == 14'(FINE_WORDS - 1)) begin
                 pinned_low  = pushed_low && stepped_acc == 18'd0;
                 pinned_high = pushed_high && stepped_acc == ACC_TOP;
@@ -348,13 +401,13 @@ module wk_sequencer
           ST_PHASE, ST_TRACK: begin
             if (ramp != 0) begin
               acc  <= acc_add(acc, ramp_step_f);
-              ramp <= ramp - 5'd1;
+              ramp <= ramp - 10'd1;
             end else if (acc_i >= RECENTRE_HIGH && !at_top) begin
-              ramp        <= 5'(RAMP_WORDS);
+              ramp        <= 10'(RAMP_WORDS);
               ramp_up     <= 1'b1;
               ramp_weight <= k_fi;
             end else if (acc_i < RECENTRE_LOW && !at_zero) begin
-              ramp        <= 5'(RAMP_WORDS);
+              ramp        <= 10'(RAMP_WORDS);
               ramp_up     <= 1'b0;
               ramp_weight <= k_fi_down;
             end else if (state == ST_PHASE) begin
@@ -392,6 +445,9 @@ module wk_sequencer
         endcase
       end
 
+      if (sparse)
+        no_data <= 1'b1;
+
       restart_pending <= restart;
       restart_quiet   <= no_data || silent_now;
       restart_lower   <= to_lower || lower_only;
@@ -399,7 +455,7 @@ module wk_sequencer
       // sticky flags: set wins over a clear in the same word
       over_range   <= set_over || (over_range && !clear_over);
       under_range  <= set_under || (under_range && !clear_under);
-      no_data_seen <= no_data || silent_now || (no_data_seen && !clear_no_data);
+      no_data_seen <= no_data || silent_now || sparse || (no_data_seen && !clear_no_data);
     end
   end
 
@@ -463,8 +519,8 @@ module wk_sequencer
   );
 
   assign pd_en     = state == ST_PHASE || state == ST_TRACK;
-  assign cfd_en    = state == ST_COARSE || (state == ST_UNDER && retest_timer < 10'(DWELL_WORDS));
-  assign cfd_clr   = state == ST_RESET || (state == ST_COARSE && dwell < 5'(CLEAR_WORDS))
+  assign cfd_en    = state == ST_COARSE || fine_run || (state == ST_UNDER && retest_timer < 10'(DWELL_WORDS));
+  assign cfd_clr   = state == ST_RESET || ((state == ST_COARSE || fine_run) && dwell < 5'(CLEAR_WORDS))
                      || (state == ST_UNDER && retest_timer < 10'(CLEAR_WORDS));
   assign acq_en    = state == ST_FINE || state == ST_PHASE || state == ST_TRACK;
   assign fine_run  = state == ST_FINE && !fll_held;

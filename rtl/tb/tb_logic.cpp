@@ -3,6 +3,7 @@
 #include <functional>
 #include <memory>
 #include "Vlogic.h"
+#include "Vlogic___024root.h"
 #include "verilated.h"
 #include "tb_common.h"
 
@@ -24,7 +25,11 @@ struct Lane {
     double drift = 1.0;             // slow factor on the ring (supply or temperature)
     double cfd_threshold = 0.99;    // ring / (rate/2) below which the coarse detector fires
     double rate_scale = 1.0;        // true rate over the nominal one
-    enum { CFD_MODEL, CFD_FORCED, CFD_BELOW_TOP } cfd_mode = CFD_MODEL;
+    enum { CFD_MODEL, CFD_FORCED, CFD_BELOW_TOP, CFD_CLIMB } cfd_mode = CFD_MODEL;
+    long burst_period = 0;          // at code 127, fc_up for burst_words words of every burst_period
+    long burst_words = 8;
+    bool stopped = false;           // wclk stopped: only pclk runs
+    double stopped_at = 0;
     int flips = 0;                  // data samples still to invert, one a word
 
     double ratio_filtered;
@@ -57,6 +62,13 @@ struct Lane {
         for (int i = 0; i < 4; i++) word_raw();
         dut->rst_n = 1;
         dut->presetn = 1;
+    }
+
+    // A model with public signals hangs in its destructor (Verilator 5.046, scope erase under its
+    // own lock), so a lane's model is never freed.
+    ~Lane() {
+        (void)dut.release();
+        (void)context.release();
     }
 
     double ring_target() const {
@@ -95,20 +107,23 @@ struct Lane {
             e |= ev << i;
             x |= xv << i;
             t += slot;
-            if (!clear && dut->cfd_en && ratio < cfd_threshold * rate_scale && data.kind == DataSource::PRBS) fc |= 1 << (i & 3);
+            bool burst = burst_period > 0 && dut->fcode == 127 && (words % burst_period) < burst_words;
+            if (!clear && dut->cfd_en && (ratio < cfd_threshold * rate_scale || burst) && data.kind == DataSource::PRBS)
+                fc |= 1 << (i & 3);
         }
         dut->dout = d;
         dut->eout = e;
         dut->xout = x;
-        int forced = cfd_mode == CFD_FORCED || (cfd_mode == CFD_BELOW_TOP && dut->fcode < 127);
-        dut->fc_up = forced ? 0xF : (cfd_mode == CFD_MODEL ? fc : 0);
+        int forced = cfd_mode == CFD_FORCED || (cfd_mode == CFD_BELOW_TOP && dut->fcode < 127)
+                     || (cfd_mode == CFD_CLIMB && dut->state == ST_COARSE && dut->fcode < 127);
+        dut->fc_up = forced ? 0xF : ((cfd_mode == CFD_MODEL || cfd_mode == CFD_CLIMB) ? fc : 0);
         next_rise = now + 4.0 * divide / ratio_filtered;
         next_fall = now + 8.0 * divide / ratio_filtered;
     }
 
     // one event of the scheduler: 0 pclk or falling wclk, 1 rising wclk, 2 rising wck
     int event() {
-        if (next_pclk < next_rise && next_pclk < next_fall) {
+        if (stopped || (next_pclk < next_rise && next_pclk < next_fall)) {
             now = next_pclk;
             pclk_high = !pclk_high;
             dut->pclk = pclk_high;
@@ -136,6 +151,21 @@ struct Lane {
         return 2;
     }
 
+    void stop_wclk() {
+        stopped = true;
+        stopped_at = now;
+    }
+    void start_wclk() {
+        double gap = now - stopped_at;
+        stopped = false;
+        next_fall += gap;
+        if (next_rise < 1e299) next_rise += gap;
+    }
+    // pclk periods with or without wclk
+    void run_pclk(long n) {
+        for (long i = 0; i < n; i++) pclk_edge(true);
+    }
+
     void word_raw() { while (event() == 0) {} }
     void word() { while (event() != 2) {} }
 
@@ -159,7 +189,7 @@ struct Lane {
     // up to the next pclk edge of the given direction
     void pclk_edge(bool rising) {
         for (;;) {
-            bool pclk_next = next_pclk < next_rise && next_pclk < next_fall;
+            bool pclk_next = stopped || (next_pclk < next_rise && next_pclk < next_fall);
             bool will_rise = !pclk_high;
             event();
             if (pclk_next && will_rise == rising) return;
@@ -549,22 +579,42 @@ static void test_drift() {
              last, left);
 }
 
-// jump of the mean icode across the first re-centring from the frozen code, or 0 if none
-static double recentre_jump(Lane &lane, double drift_step, long limit, long *words) {
-    int frozen = lane.dut->fcode;
+// the first re-centring from the frozen code: direction and weight latched when the ramp starts,
+// its length, and the jump of the mean icode across it. The drift stops when the ramp starts,
+// and the integral path takes up the weight's error during the 512 words of the ramp.
+struct Recentre {
+    long start = -1, words = 0;
+    int up = -1, weight = -1;
+    double jump = 0;
+};
+
+static const long RAMP_WORDS = 512;
+
+static Recentre recentre(Lane &lane, double drift_step, long limit) {
+    Recentre r;
+    auto *root = lane.dut->rootp;
     std::vector<int> icodes;
-    long moved = -1;
-    lane.until(limit, [&] { return moved >= 0 && (long)icodes.size() >= moved + 72; }, [&] {
-        lane.drift *= 1 + drift_step;
+    long end = -1;
+    lane.until(limit, [&] { return end >= 0 && (long)icodes.size() >= end + 72; }, [&] {
+        if (r.start < 0) lane.drift *= 1 + drift_step;
         icodes.push_back(lane.dut->icode);
-        if (moved < 0 && lane.dut->fcode != frozen) moved = (long)icodes.size() - 1;
+        int ramp = root->wk_logic__DOT__sequencer__DOT__ramp;
+        long now = (long)icodes.size() - 1;
+        if (r.start < 0 && ramp != 0) {
+            r.start = now;
+            r.up = root->wk_logic__DOT__sequencer__DOT__ramp_up;
+            r.weight = root->wk_logic__DOT__sequencer__DOT__ramp_weight;
+        } else if (r.start >= 0 && end < 0 && ramp == 0) {
+            end = now;
+            r.words = end - r.start;
+        }
     });
-    *words = moved;
-    if (moved < 48 || moved + 72 > (long)icodes.size()) return 0;
+    if (r.start < 40 || end < 0 || end + 72 > (long)icodes.size()) return r;
     double before = 0, after = 0;
-    for (long i = moved - 48; i < moved - 16; i++) before += icodes[i] / 32.0;
-    for (long i = moved + 40; i < moved + 72; i++) after += icodes[i] / 32.0;
-    return after - before;
+    for (long i = r.start - 40; i < r.start - 8; i++) before += icodes[i] / 32.0;
+    for (long i = end + 40; i < end + 72; i++) after += icodes[i] / 32.0;
+    r.jump = after - before;
+    return r;
 }
 
 static void test_recentre_weights() {
@@ -572,16 +622,18 @@ static void test_recentre_weights() {
     long n = acquire(lane, 40000);
     lane.write(A_LOOP, 23 | 1 << 8 | 25 << 16);
     int first = lane.dut->fcode;
-    long words_up = -1, words_down = -1;
-    double up = recentre_jump(lane, -6e-7, 40000, &words_up);
+    Recentre up = recentre(lane, -6e-7, 40000);
     int middle = lane.dut->fcode;
     lane.run(2000);
-    double down = recentre_jump(lane, 6e-7, 60000, &words_down);
+    Recentre down = recentre(lane, 6e-7, 60000);
     int last = lane.dut->fcode;
-    c.expect(n > 0 && middle == first + 1 && std::fabs(up + 23) < 0.5 && last == middle - 1 && std::fabs(down - 25) < 0.5,
+    c.expect(n > 0 && middle == first + 1 && last == middle - 1 && up.up == 1 && up.weight == 23 &&
+             down.up == 0 && down.weight == 25 && up.words == RAMP_WORDS && down.words == RAMP_WORDS &&
+             std::fabs(up.jump + 23.5) < 1.5 && std::fabs(down.jump - 24.5) < 1.5,
              "recentre_weights",
-             "k_fi 23, k_fi_down 25: fcode %d -> %d after %ld words, icode %+.2f; fcode -> %d after %ld, icode %+.2f",
-             first, middle, words_up, up, last, words_down, down);
+             "k_fi 23, k_fi_down 25: fcode %d -> %d, up %d weight %d over %ld words, icode %+.2f; fcode -> %d, "
+             "up %d weight %d over %ld words, icode %+.2f",
+             first, middle, up.up, up.weight, up.words, up.jump, last, down.up, down.weight, down.words, down.jump);
 }
 
 static void test_apb() {
@@ -638,6 +690,110 @@ static void test_apb() {
     c.expect(r > 0, "apb_soft_restart", "restart %ld words after the command", r);
 }
 
+static const uint32_t STATUS_PRBS_LOCKED = 1u << 6, STATUS_ALIVE = 1u << 11;
+
+// data stuck at 0 or 1 with PRBS on: the checker unlocks, keeps counting and never locks on the
+// flat history; it locks again once data and tracking return
+static void test_prbs_stuck(DataSource::Kind kind, const char *label) {
+    char name[96];
+    Lane lane(r0_for(50.4), 7, 0.0, 23);
+    long n = acquire(lane, 40000);
+    lane.write(A_PRBS, 0x1);
+    lane.run(200);
+    lane.write(A_PRBS, 0x1 | 0x10);
+    lane.run(500);
+    uint32_t before = lane.read(A_STATUS);
+    uint32_t clean = lane.read(A_ERRORS);
+    lane.data.kind = kind;
+    lane.run(100);
+    uint32_t first = lane.read(A_ERRORS);
+    bool relocked = false;
+    lane.run(4000, [&] {
+        if (lane.words % 200 == 0 && (lane.read(A_STATUS) & STATUS_PRBS_LOCKED)) relocked = true;
+    });
+    uint32_t last = lane.read(A_ERRORS);
+    uint32_t status = lane.read(A_STATUS);
+    snprintf(name, sizeof name, "prbs_stuck_%s", label);
+    c.expect(n > 0 && (before & STATUS_PRBS_LOCKED) && clean == 0 && !relocked && !(status & STATUS_PRBS_LOCKED) &&
+             first > 0 && last > first + 4000 * 4, name,
+             "locked %d with %u errors before, stuck for 4100 words: relocked %d, errors %u after 100 words, %u after 4100",
+             (before & STATUS_PRBS_LOCKED) != 0, clean, relocked, first, last);
+
+    lane.data.kind = DataSource::PRBS;
+    long back = acquire(lane, 40000);
+    lane.run(200);
+    lane.write(A_PRBS, 0x1 | 0x10);
+    lane.run(500);
+    status = lane.read(A_STATUS);
+    uint32_t errors = lane.read(A_ERRORS);
+    snprintf(name, sizeof name, "prbs_stuck_%s_relock", label);
+    c.expect(back > 0 && (status & STATUS_PRBS_LOCKED) && errors == 0, name,
+             "tracking %ld words after data returned, checker locked %d, errors %u in 500 words", back,
+             (status & STATUS_PRBS_LOCKED) != 0, errors);
+}
+
+// wclk stops while tracking: STATUS keeps its last snapshot, the clock-alive bit falls, and it
+// rises again once wclk runs
+static void test_clock_stopped() {
+    Lane lane(r0_for(70.4), 31, 0.0, 29);
+    long n = acquire(lane, 40000);
+    lane.run(100);
+    uint32_t running = lane.read(A_STATUS);
+    lane.stop_wclk();
+    lane.run_pclk(300);
+    uint32_t early = lane.read(A_STATUS);
+    lane.run_pclk(200);
+    uint32_t stopped = lane.read(A_STATUS);
+    lane.start_wclk();
+    lane.run(20);
+    uint32_t again = lane.read(A_STATUS);
+    c.expect(n > 0 && (running & STATUS_ALIVE) && (early & STATUS_ALIVE) && !(stopped & STATUS_ALIVE) &&
+             ((stopped >> 4) & 1) && (again & STATUS_ALIVE), "clock_alive_wclk_stopped",
+             "alive %d while tracking, %d after 300 pclk periods stopped, %d after 500 (tracking still read %d), "
+             "%d 20 words after wclk ran again",
+             (running & STATUS_ALIVE) != 0, (early & STATUS_ALIVE) != 0, (stopped & STATUS_ALIVE) != 0,
+             (stopped >> 4) & 1, (again & STATUS_ALIVE) != 0);
+}
+
+// wck within 100 ppm of pclk, either side: the bit stays up at every read
+static void test_clock_near_pclk(double ppm) {
+    char name[96];
+    Lane lane(r0_for(70.4), 7, 0.0, 31);
+    lane.pclk_ui = 16.0 * (1 + ppm * 1e-6);
+    long n = acquire(lane, 40000);
+    long reads = 0, dead = 0;
+    lane.run(30000, [&] {
+        if (lane.words % 100 == 0) {
+            reads++;
+            if (!(lane.read(A_STATUS) & STATUS_ALIVE)) dead++;
+        }
+    });
+    snprintf(name, sizeof name, "clock_alive_pclk_%+.0fppm", ppm);
+    c.expect(n > 0 && reads >= 290 && dead == 0, name,
+             "pclk period 16 UI %+.0f ppm, wck 16 UI while tracking: %ld of %ld reads over 30000 words not alive",
+             ppm, dead, reads);
+}
+
+// code 127 at an in-range rate with fc_up in about one dwell in six: the top test hands over to
+// the fine loop with no over_range (review R6)
+static void test_top_in_range() {
+    Lane lane(r0_for(126.73), 7, 0.0, 37);
+    lane.cfd_mode = Lane::CFD_CLIMB;
+    lane.burst_period = 192;
+    long top_words = 0, fine_from_top = -1;
+    bool flagged = false;
+    long n = lane.until(40000, [&] { return lane.dut->state == ST_TRACK; }, [&] {
+        if (lane.dut->state == ST_COARSE && lane.dut->fcode == 127) top_words++;
+        if (lane.dut->state == ST_FINE && fine_from_top < 0) fine_from_top = top_words;
+        if (lane.dut->over_range) flagged = true;
+    });
+    lane.run(2000, [&] { if (lane.dut->over_range) flagged = true; });
+    c.expect(n > 0 && fine_from_top > 63 * 32 && !flagged && lane.dut->state == ST_TRACK && lane.dut->fcode >= 126,
+             "top_in_range_no_over_range",
+             "fine loop after %ld words at code 127, tracking after %ld words at fcode %d, over_range %d",
+             fine_from_top, n, lane.dut->fcode, flagged);
+}
+
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
     test_apb();
@@ -655,5 +811,11 @@ int main(int argc, char **argv) {
     test_rate_step(0.85, 40.3);
     test_drift();
     test_recentre_weights();
+    test_prbs_stuck(DataSource::ZEROS, "zeros");
+    test_prbs_stuck(DataSource::ONES, "ones");
+    test_clock_stopped();
+    test_clock_near_pclk(100);
+    test_clock_near_pclk(-100);
+    test_top_in_range();
     return c.finish();
 }

@@ -18,7 +18,8 @@ module tb_reset;
 
   wk_logic dut (.*);
 
-  localparam int OUTPUTS = 24;
+  localparam int OUTPUTS = 25;
+  localparam int SAMPLED = 22;
   localparam int WCLK_CYCLES = 800;
   function automatic string name_of(int i);
     case (i)
@@ -29,7 +30,8 @@ module tb_reset;
       12: return "no_data";    13: return "over_range"; 14: return "under_range";
       15: return "ff_up";      16: return "ff_dn";      17: return "prdata";
       18: return "pready";     19: return "pslverr";    20: return "band";
-      21: return "sequencer_started";                  22: return "wck_toggles";
+      21: return "clock_alive";
+      22: return "sequencer_started";                  23: return "wck_toggles";
       default: return "cycles";
     endcase
   endfunction
@@ -86,7 +88,8 @@ module tb_reset;
     bad[18] = $isunknown(pready);
     bad[19] = $isunknown(pslverr);
     bad[20] = $isunknown(band);
-    for (int i = 0; i < 21; i++)
+    bad[21] = $isunknown(dut.clock_alive);
+    for (int i = 0; i < SAMPLED; i++)
       if (bad[i])
         unknown[i]++;
     samples++;
@@ -118,16 +121,16 @@ module tb_reset;
     end
 
     // after release the word clock runs and the sequencer leaves its reset state
-    if (!left_reset) unknown[21]++;
-    if (wck_edges < WCLK_CYCLES / 2 - 4) unknown[22]++;
-    if (released_samples != WCLK_CYCLES) unknown[23]++;
+    if (!left_reset) unknown[22]++;
+    if (wck_edges < WCLK_CYCLES / 2 - 4) unknown[23]++;
+    if (released_samples != WCLK_CYCLES) unknown[24]++;
 
     begin
       int failures;
       failures = 0;
       for (int i = 0; i < OUTPUTS; i++) begin
         if (unknown[i] != 0) failures++;
-        if (i < 21)
+        if (i < SAMPLED)
           $display("%s reset_%s unknown in %0d of %0d samples", unknown[i] ? "FAIL" : "PASS",
                    name_of(i), unknown[i], samples);
         else

@@ -69,6 +69,12 @@ CASES = [
     "FAIL R10/data_late tracking within 700k UI of the data (inf UI)",
     "PASS S8/ck45_0p31 no restart",
     "FAIL R2/halvings_0g5 no restart after lock",
+    "FAIL T1/drop_0g5_at_90us tracking at the new rate within 700k UI (inf UI)",
+    "PASS T1/drop_0g6_at_30us at rate/2, no harmonic lock (f/(rate/2) = 1.0000)",
+    "PASS U1/fine_up_0g5_1g25 back to the coarse search with no restart (at code 23)",
+    "FAIL R10/lost_in_fine_1g25 no frequency lock after the data stop (over 200 us)",
+    "FAIL T2/sparse_5m under_range within 1 ms (never, FLAGS 0)",
+    "FAIL T2/idle_0v_offsets_5mv a sticky flag within 1 ms (FLAGS 0)",
 ]
 
 UNITS = [
@@ -82,6 +88,12 @@ UNITS = [
     ("logic", "PASS recentre_weights icode -20.1 +28.0"),
     ("logic", "FAIL band_forced_upper_under_range under_range -1 words after the write"),
     ("logic", "PASS under_range_at_code_0 lower band at word 314"),
+    ("logic", "FAIL prbs_stuck_zeros relocked 1"),
+    ("logic", "PASS prbs_stuck_ones_relock checker locked 1"),
+    ("logic", "PASS clock_alive_wclk_stopped alive 0 after 500"),
+    ("logic", "PASS top_in_range_no_over_range over_range 0"),
+    ("reset", "FAIL reset_clock_alive unknown in 3 of 1359 samples"),
+    ("reset", "PASS reset_band unknown in 0 of 1359 samples"),
 ]
 
 EXPECTED = {
@@ -94,12 +106,19 @@ EXPECTED = {
     "monitor_failures": 0,
     "overrange_failures": 1,
     "nodata_failures": 2,
+    "coarse_drop_failures": 1,
+    "fine_step_failures": 0,
+    "fine_loss_failures": 1,
+    "sparse_failures": 2,
+    "prbs_stuck_failures": 1,
+    "clock_alive_failures": 1,
+    "top_in_range_failures": 0,
 }
 
 
 def items_of(unit_lines, case_lines):
     items = []
-    for part in ("fine", "logic"):
+    for part in ("fine", "logic", "reset"):
         lines = [line for p, line in unit_lines if p == part]
         items += logic.parse(listing(lines), part)[3]
     return items + logic.parse(listing(case_lines), "model")[3]
@@ -116,6 +135,7 @@ def test_group_not_run_is_a_failure():
     figures = logic.group_failures(items)
     assert figures["monitor_failures"] == 1
     assert figures["overrange_failures"] == 1
+    assert figures["nodata_failures"] == 2 and figures["fine_loss_failures"] == 1
     assert logic.group_failures([])["scurve_failures"] == 1
     assert set(logic.group_failures([])) == set(EXPECTED)
 

@@ -120,3 +120,123 @@ def test_peak_db():
     assert measure.peak_db([0.5, 1.25, 0.9]) == pytest.approx(20 * math.log10(1.25))
     assert math.isnan(measure.peak_db([0.5, None, 0.9]))
     assert math.isnan(measure.peak_db([]))
+
+
+def track_log(track_from_ui, ui=100e3, word_ui=16, ratio=1.0):
+    t = np.arange(0, ui, word_ui) / RATE
+    return {"t": t, "period": t * ratio * RATE / 2, "tracking": (t * RATE >= track_from_ui).astype(float)}
+
+
+@pytest.mark.parametrize("start", [0.0, 16.0, 40000.0, 99984.0])
+def test_lock_ui_known(start):
+    assert measure.lock_ui(track_log(start), RATE) == pytest.approx(start)
+
+
+def test_lock_ui_takes_the_first_tracking_word():
+    log = track_log(40000.0)
+    log["tracking"][(log["t"] * RATE > 60000) & (log["t"] * RATE < 61000)] = 0
+    assert measure.lock_ui(log, RATE) == pytest.approx(40000.0)
+
+
+def test_lock_ui_never_tracking_fails():
+    assert measure.lock_ui(track_log(1e9), RATE) == measure.FAILED
+
+
+@pytest.mark.parametrize("spoil", ["no tracking", "no t", "nan t", "empty", "short tracking"])
+def test_lock_ui_garbled_fails(spoil):
+    log = track_log(40000.0)
+    if spoil == "no tracking":
+        del log["tracking"]
+    elif spoil == "no t":
+        del log["t"]
+    elif spoil == "nan t":
+        log["t"][10] = np.nan
+    elif spoil == "empty":
+        log = {"t": np.array([]), "tracking": np.array([])}
+    else:
+        log["tracking"] = log["tracking"][:-5]
+    with pytest.raises(measure.MeasureError):
+        measure.lock_ui(log, RATE)
+
+
+def test_tracking_window_known():
+    log = track_log(40000.0)
+    window = measure.tracking_window(log, RATE, 8192)
+    ui = log["t"][window] * RATE
+    assert ui[0] == pytest.approx(100e3 - 16 - 8192, abs=16) and ui[-1] == pytest.approx(100e3 - 16)
+    assert np.all(np.diff(window) == 1)
+
+
+@pytest.mark.parametrize("gap_ui", [95000.0, 99984.0])
+def test_tracking_window_with_a_gap_is_none(gap_ui):
+    log = track_log(40000.0)
+    log["tracking"][np.argmin(abs(log["t"] * RATE - gap_ui))] = 0
+    assert measure.tracking_window(log, RATE, 8192) is None
+
+
+def test_tracking_window_late_or_short_is_none():
+    assert measure.tracking_window(track_log(95000.0), RATE, 8192) is None
+    assert measure.tracking_window(track_log(0.0, ui=4096), RATE, 8192) is None
+
+
+@pytest.mark.parametrize("spoil", ["no tracking", "nan tracking"])
+def test_tracking_window_garbled_fails(spoil):
+    log = track_log(0.0)
+    if spoil == "no tracking":
+        del log["tracking"]
+    else:
+        log["tracking"][-1] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tracking_window(log, RATE, 8192)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.002, 0.5, 2.0])
+def test_final_frequency_known(ratio):
+    log = track_log(0.0, ratio=ratio)
+    assert measure.final_frequency(log, RATE) == pytest.approx(ratio * RATE / 2, rel=1e-9)
+
+
+def test_final_frequency_reads_the_end_only():
+    t = np.arange(0, 100e3, 16) / RATE
+    f = np.where(t * RATE < 90e3, 0.4, 0.5) * RATE
+    log = {"t": t, "period": np.concatenate([[0], np.cumsum(np.diff(t) * f[1:])])}
+    assert measure.final_frequency(log, RATE, 4096) == pytest.approx(0.5 * RATE, rel=1e-9)
+
+
+@pytest.mark.parametrize("spoil", ["short", "no period", "nan period", "unequal"])
+def test_final_frequency_garbled_fails(spoil):
+    log = track_log(0.0)
+    if spoil == "short":
+        log = track_log(0.0, ui=512)
+    elif spoil == "no period":
+        del log["period"]
+    elif spoil == "nan period":
+        log["period"][-3] = np.nan
+    else:
+        log["period"] = log["period"][1:]
+    with pytest.raises(measure.MeasureError):
+        measure.final_frequency(log, RATE)
+
+
+def step(v, v0=-0.2, dt=5e-12):
+    return {"step_v": np.asarray(v, dtype=float), "step_v0": v0, "step_dt": dt}
+
+
+def test_t50_known():
+    v = np.concatenate([np.full(100, -0.2), np.linspace(-0.2, 0.2, 201), np.full(50, 0.2)])
+    # mid level 0 is first reached 100 points into the ramp
+    assert measure.t50(step(v)) == pytest.approx(200 * 5e-12)
+    assert measure.t50(step(v, dt=1e-12)) == pytest.approx(200 * 1e-12)
+
+
+def test_t50_first_crossing_of_a_ringing_step():
+    v = [-0.2, -0.1, 0.05, -0.02, 0.1, 0.2]
+    assert measure.t50(step(v)) == pytest.approx(2 * 5e-12)
+
+
+@pytest.mark.parametrize("v, v0, dt", [([0.2, 0.1, -0.2], -0.2, 5e-12), ([-0.2], -0.2, 5e-12),
+                                       ([-0.2, np.nan, 0.2], -0.2, 5e-12), ([-0.2, 0.0, 0.2], -0.2, 0.0),
+                                       ([-0.2, 0.0, 0.2], np.nan, 5e-12)])
+def test_t50_garbled_fails(v, v0, dt):
+    with pytest.raises(measure.MeasureError):
+        measure.t50(step(v, v0, dt))

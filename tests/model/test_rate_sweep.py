@@ -204,7 +204,17 @@ def test_case_table():
                       (0.25, "Gb/s"): ("lock", "lower", "lower_failed_rates"),
                       (0.20, "Gb/s"): ("lock", "lower", "lower_failed_rates"),
                       (0.40, "floor"): ("under_range", None, "underrange_flag"),
-                      (0.40, "lower floor"): ("under_range", None, "underrange_flag")}
+                      (0.40, "lower floor"): ("under_range", None, "underrange_flag"),
+                      (0.04, "Gb/s"): ("under_range", None, "underrange_flag"),
+                      (0.005, "Gb/s"): ("under_range", None, "underrange_flag")}
+
+
+@pytest.mark.parametrize("rate, horizon", [(1.6e9, 1.5e6), (75e6, 1.5e6), (40e6, 1e6), (5e6, 125e3)])
+def test_range_horizon_capped_in_time(rate, horizon):
+    [(kind, plus, bus)] = rate_sweep.range_job(rate, 1, 0.0, 7)
+    assert kind == "range" and plus["max_ui"] == pytest.approx(horizon)
+    ui, addr = bus[0].removeprefix("+apbr=").split(":")
+    assert float(ui) == pytest.approx(horizon - 4096) and int(addr, 16) == run.REG_FLAGS
 
 
 def test_case_rates_from_the_ring_table():

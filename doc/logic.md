@@ -15,6 +15,7 @@ band.
 | wk_dsm | wck | first-order delta-sigma modulator, output clamped to 0..127 |
 | wk_prbs_gen, wk_prbs_check | wck | PRBS7/PRBS31 generator and self-synchronising checker with its error count |
 | wk_regs | pclk | APB registers |
+| wk_clock_alive | both | wck/32 into the `pclk` domain, the clock-alive bit of STATUS |
 | wk_cdc_bus, wk_sync, wk_reset_sync | both | toggle handshake for multi-bit values, two-flop synchroniser, reset synchroniser |
 | wk_pkg | | states, accumulator limits, saturating add, the PRBS step |
 
@@ -37,8 +38,8 @@ only paths between `pclk` and the word clocks (see Flow).
 | State (`state`) | Entered | Outputs | Leaves |
 |---|---|---|---|
 | 0 reset | power-on, restart | cfd_clr | after 16 words (DAC settles at code 0) |
-| 1 coarse | from reset, or at once while no_data | cfd_en; cfd_clr words 0..3 of each 32-word dwell | coarse lock, range tests |
-| 2 fine | coarse lock | acq_en; fcode from the DSM | frequency lock, time-out |
+| 1 coarse | from reset, or at once while no_data; from fine with `fc_up` in most dwells | cfd_en; cfd_clr words 0..3 of each 32-word dwell | coarse lock, range tests, time-out |
+| 2 fine | coarse lock | acq_en; fcode from the DSM; cfd_en and cfd_clr as in state 1 until frequency lock | frequency lock, `fc_up` in more than 16 of the last 32 dwells, time-out |
 | 3 phase | frequency lock | acq_en, pd_en, pstep 0..4 | 5 x 1024 words |
 | 4 tracking | after pstep 4 | acq_en, pd_en, pstep 4 | loss of lock |
 | 5 under-range hold | range test at code 0 in the lower band, or in the upper band held by BAND | fcode 0; cfd_en for 32 words every 1024 | fc_up in a re-test; in the upper band, BAND allowing the lower band |
@@ -47,23 +48,39 @@ Coarse search. The frequency accumulator starts at 0. In each 32-word dwell, `fc
 synchronised) is taken in words 8..31; the detector's sticky flags hold any event after
 `cfd_clr` falls at word 4. A dwell with `fc_up` steps the accumulator by 2^11 (one code).
 Coarse lock needs eight dwells (256 words) in a row without `fc_up` and at least 16 '0101'
-patterns in them; with fewer patterns the window starts again.
+patterns in them; with fewer patterns the window starts again. Above code 0, four such windows
+in a row (1024 words with transitions, no `fc_up` and too few patterns) restart the search from
+code 0. That is the ring far too fast for the rate, which happens when the rate drops while the
+search is above its code: at two or more samples a bit there is neither `fc_up` nor '0101', and
+the transitions keep `no_data` clear, so without the time-out the search would wait at that
+code for ever.
 
-Range tests. At code 0, eight dwells without `fc_up` while at least 256 data transitions arrive
+Range tests. At code 0, eight dwells without `fc_up` while at least 8 data transitions arrive
 mean that the samplers' clock at the lowest code already runs faster than rate/2, so coarse
 lock is never declared at code 0. In the upper band the sequencer then moves to the lower band
 and searches again from code 0; in the lower band it sets `under_range` and holds in state 5
 (Bands, below). In the hold a 32-word dwell runs every 1024 words, and a dwell with `fc_up`
-restarts the search with the flag kept. At code 127, 64 dwells (2048 words) are counted: `fc_up`
-in more than 32 of them restarts the search (with `over_range` set in the upper band),
-otherwise the fine loop takes over (or earlier, by the ordinary coarse lock).
+restarts the search with the flag kept. Eight transitions in 256 words let a sparse input
+(40 Mb/s PRBS7 gives about 0.86 a word at code 0 of the upper band, 5 Mb/s about 0.1) or a line
+toggled only by offsets and noise be judged like any other. With fewer than 8, the input counts
+as no data: `no_data` (and its sticky copy in FLAGS) is set until the next word with a
+transition, and the search starts again at code 0 of the upper band. The boundary lies between
+1 and 2 Mb/s. In the model (stand-in parameters, PRBS7, 1 ms) 2 Mb/s set `under_range` in the
+lower band's hold, and 1 Mb/s set only the sticky no-data flag, in state 1 of the upper band.
+At code 127, 64 dwells (2048 words) are counted: `fc_up` in more than 32 of them restarts the search (with
+`over_range` set in the upper band), otherwise the fine loop takes over (or earlier, by the
+ordinary coarse lock).
 
 Fine loop. Each fine move steps the accumulator by ±2^4 (1/128 of a code) and `fcode` comes
-from the DSM on acc[17:11] with acc[10:4] as its input. The accumulators saturate at 0 and
-127·2^11 and never wrap. Frequency lock is declared by the detector's rule below. Without lock
-within 16384 words the sequencer restarts. If the accumulator sat at 0 under down moves (or at
-the top under up moves) until then, the time-out is a range test and ends as the band rule
-below gives.
+from the DSM on acc[17:11] with acc[10:4] as its input. The coarse detector stays on through
+the fine search with the same 32-word dwells, and a 32-dwell history (1024 words) counts the
+dwells with `fc_up`. When more than 16 of the last 32 have it, the ring is well below rate/2
+(the rate rose during the search), and the search returns to state 1 at the present code with
+the fraction dropped and its counters cleared, instead of waiting for the 16384-word time-out.
+The accumulators saturate at 0 and 127·2^11 and never wrap. Frequency lock is declared by the
+detector's rule below. Without lock within 16384 words the sequencer restarts. If the
+accumulator sat at 0 under down moves (or at the top under up moves) until then, the time-out
+is a range test and ends as the band rule below gives.
 
 Bands. The output `band` (a `wck` register, 1 = lower) drives the macro's band select. In the
 upper band the samplers, the demux and the coarse detector take the ring's own four phases and
@@ -79,7 +96,7 @@ with no flag. BAND[1:0] (0 auto, 1 upper band only, 2 lower band only) forces a 
 
 | Event | Auto, upper band | Auto, lower band | Upper only | Lower only |
 |---|---|---|---|---|
-| Restart (power-on, command, loss of lock, fine time-out, no data, top test, re-test with `fc_up`) | from the upper band | from the upper band | from the upper band | from the lower band |
+| Restart (power-on, command, loss of lock, coarse or fine time-out, no data, top test, re-test with `fc_up`) | from the upper band | from the upper band | from the upper band | from the lower band |
 | Range test at code 0 fails | lower band, from code 0 | `under_range`, hold | `under_range`, hold | `under_range`, hold |
 | Top test: `fc_up` in more than 32 of 64 dwells at code 127 | `over_range`, restart | restart | `over_range`, restart | `over_range`, restart |
 | Fine time-out held at code 0 by down moves | lower band, from code 0 | `under_range`, restart | `under_range`, restart | `under_range`, restart |
@@ -109,7 +126,11 @@ loop needs. Each step of ki doubles it, so ki = 2 already gives 0.22. The reset 
 
 Re-centring. When the integral accumulator passes 96 icode codes (or falls below 32), `fcode`
 moves one code toward it and the integral accumulator moves the other way by k_fi for a move
-up or k_fi_down for a move down, both as 16-word ramps (the fcode DSM runs during the ramp).
+up or k_fi_down for a move down, both as 512-word ramps spread evenly over every word (2^11/512
+= 4 LSBs of the frequency accumulator and 4·k LSBs of the integral one a word; the fcode DSM
+runs during the ramp). 512 words are 6.6 µs at 1.25 Gb/s and 16 µs at 0.5 Gb/s, at least 5 µs
+at every rate up to the ring's reach, so the frequency DAC's filter (107 to 140 ns) follows the
+ramp within 300 ppm although the icode DAC has no filter.
 `pstep` holds meanwhile. The weight is latched when the ramp starts, so a LOOP write during a
 ramp takes effect at the next one. The banded DAC's steps differ from code to code (21 to 25
 LSBs in the tt ring table, 22.0 and 25.4 either side of code 111 in the stand-in), and the
@@ -144,8 +165,9 @@ transitions but no isolated bit ('010' or '101') in the data samples. A restart 
 word takes effect in the next.
 
 No data. 256 words without a data transition set `no_data`, and `no_data` holds the sequencer in
-coarse search at code 0 of the upper band until a word with transitions arrives. `no_data` is live; its sticky
-copy is in the FLAGS register.
+coarse search at code 0 of the upper band until a word with transitions arrives. The range test
+at code 0 with fewer than 8 transitions in its 256 words sets it too (Range tests). `no_data` is
+live; its sticky copy is in the FLAGS register.
 
 An input idling at 0 V differential is not seen as no data. The data samplers then decide on
 their own offsets (2 to 5 mV untrimmed) and 2 mV rms of noise, so the data samples keep
@@ -207,9 +229,12 @@ PRBS7 is b[n] = b[n-6] ⊕ b[n-7] and PRBS31 is b[n] = b[n-28] ⊕ b[n-31], the 
 the project's PWL source, 16 bits a word with bit 0 earliest. The checker predicts each word
 from the last 31 received bits while it searches; after 8 clean words it runs on its own
 sequence and counts every differing bit, so one bit error counts once. Eight words in a row
-with more than 2 errors start the search again. The count is 32 bits and stops just short of
-the top. The generator can be looped into the checker and can invert one bit on command, for a
-test of the checker without a link.
+with more than 2 errors start the search again. The search never locks on a history of 31 equal
+bits, because a stuck line (all zeros, or all ones) predicts itself without error. After a loss
+of lock the checker's own sequence runs on and its differences are still counted until the
+search locks again, so a stuck data path reads unlocked with its count rising (about 8 errors a
+word). The count is 32 bits and stops just short of the top. The generator can be looped into
+the checker and can invert one bit on command, for a test of the checker without a link.
 
 ## Registers
 
@@ -222,14 +247,22 @@ than three of one kind within one handshake (about four `pclk` and four `wck` cy
 lost. `presetn` alone resets the registers below to their reset values; the command counts,
 the handshakes and the sticky flags are reset only by `rst_n`.
 
+The status snapshot stops when `wck` stops, so STATUS carries a clock-alive bit made in the
+`pclk` domain. `wck` is divided by 32 in its own domain, the divided clock passes a two-flop
+synchroniser, and the bit is 1 while a change of it has arrived within the last 400 `pclk`
+cycles (4 µs at 100 MHz, 40 µs at 10 MHz). One level of wck/32 lasts 16 `wck` cycles, 1.45 µs
+at the slowest word clock (11 MHz), so a running clock always reads alive, and the division
+keeps a `wck` near `pclk` from aliasing into a level that looks constant. The bit is 0 from
+power-on until the first change arrives.
+
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | [0] hold_fll: keep the phase loop off after frequency lock; [1] restart from code 0 (write 1, reads 0) | 0 |
 | 0x04 | LOOP | RW | [6:0] k_fi, icode LSBs worth the frequency step up from fcode (re-centring up, hand-over with r >= 0); [10:8] ki, integral step 2^ki a late-minus-early count; [22:16] k_fi_down, icode LSBs worth the step down from fcode (re-centring down, hand-over with r < 0) | k_fi 24, ki 1, k_fi_down 24 |
 | 0x08 | PRBS | RW | [0] enable; [1] PRBS31 (0: PRBS7); [2] check the generator instead of rx_data; [3] invert one generator bit (write 1, reads 0); [4] clear the error count (write 1, reads 0) | 0 |
-| 0x0C | PRBS_ERRORS | RO | [31:0] bit errors counted while the checker is locked | 0 |
+| 0x0C | PRBS_ERRORS | RO | [31:0] bit errors counted against the checker's own sequence from its first lock on, while locked and after a loss of lock until it locks again | 0 |
 | 0x10 | FLAGS | W1C | [0] over_range; [1] under_range; [2] no data seen | 0 |
-| 0x14 | STATUS | RO | [2:0] state; [3] freq_lock; [4] tracking; [5] no_data (live); [6] PRBS checker locked; [7] band in use (1: lower); [10:8] pstep; [22:16] fcode; [30:24] icode | 0 |
+| 0x14 | STATUS | RO | [2:0] state; [3] freq_lock; [4] tracking; [5] no_data (live); [6] PRBS checker locked; [7] band in use (1: lower); [10:8] pstep; [11] clock alive (`wck` seen within 400 `pclk` cycles); [22:16] fcode; [30:24] icode | 0 |
 | 0x18 | BAND | RW | [1:0] band mode: 0 auto (upper band first, lower band after a failed range test at code 0), 1 upper band only, 2 lower band only, 3 as 0 | 0 |
 
 ## Testbench
@@ -253,32 +286,63 @@ cases, shows `monitor_failures = 1`.
 | underrange_release_failures | model S9, tb_logic under_range_reacquire |
 | monitor_failures | model S8 |
 | overrange_failures | model R6, tb_logic forced_fc, over_range, ff_up_at_top |
-| nodata_failures | model R10, tb_logic idle and data_lost_while_tracking |
+| nodata_failures | model R10 idle_zeros, idle_ones and data_late, tb_logic idle and data_lost_while_tracking |
+| coarse_drop_failures | model T1: cold start at 1.25 Gb/s, the rate dropped to 0.5 Gb/s at 20, 45, 70 and 90 µs and to 0.6 Gb/s at 30, 60 and 85 µs |
+| fine_step_failures | model U1: the rate stepped 0.5 -> 1.25 and 1.25 -> 0.5 Gb/s in the middle of the first fine search |
+| fine_loss_failures | model R10 lost_in_fine: the input held low in the middle of the first fine search |
+| sparse_failures | model T2: 40 and 5 Mb/s PRBS7, an input at 0 V with the parameters' six offsets and with all six at +5 mV |
+| prbs_stuck_failures | tb_logic prbs_stuck (data stuck at 0 and at 1 with the checker locked) |
+| clock_alive_failures | tb_logic clock_alive (wclk stopped, pclk 100 ppm either side of wck), tb_reset reset_clock_alive |
+| top_in_range_failures | tb_logic top_in_range_no_over_range |
 
 | Bench | Checks | What is checked |
 |---|---|---|
 | tb_fine (wk_fine_det) | 106 | Ideal samplers on a clock at (1 + ε)·rate/2, PRBS7 and PRBS31 from fixed seeds, with and without 0.05 UI rms jitter on every data edge: the net move (down - up) over 8000 words has the sign of ε and at least half the UI slipped, at ε = ±0.05, ±0.1, ±0.2, ±0.5, ±1, ±2, ±4 %; no lock in 20000 words at ±15 % and ±20 %; lock at ε = 0 with the edges in the wide and in a narrow bin; the moves of every word equal to those of the rule taken one transition at a time (a C++ model), over 6000 words at five values of ε from -3 % to +12 %, with 0, 0.05 and 0.15 UI rms jitter |
 | tb_dsm (wk_dsm) | 9 | mean code over 1024 words exact, codes within one step, 127 with a fraction stays 127, pass-through when off |
-| tb_logic (wk_logic) | 44 | A behavioural lane (ideal samplers on the ring or, with `band`, on the ring divided by two, a ring with 1.1 % codes, icode gain 1/24 code, proportional path, 100 UI DAC filter, threshold coarse detector): acquisition on PRBS7 and PRBS31; the code's fraction (0.3 and 0.7) carried into icode at lock within 0.08 code; fcode constant in phase and tracking; PRBS checker clean, five injected errors counted as five, clear, loopback inject; fc_up forced: code 127 without a wrap and over_range after 2048 words, sticky through the restart, cleared by FLAGS; a ring 1.5 % short at full code: fine loop at the top, over_range at the time-out, no wrap; icode at its clamp at code 127, no wrap, loss of lock; idle input (zeros, ones): no_data, no lock, re-acquisition; data lost while tracking; code-0 range test with the ring at 2.6 x rate/2 at code 0 (lower band, then under_range, hold in it, re-start in the upper band once fc_up appears, flag kept); at 1.3 x rate/2 the lower band tracks at code 39 with no flag; BAND forced lower (tracking in it), set to auto (lock kept), forced upper (restart, under_range and the hold in the upper band), auto again (lower band, flag kept); a bus reset alone while tracking (no restart, flag kept); rate halved in tracking; rate steps of x1.25 and x0.85 with no gap; a 2.4 % drift while tracking re-centred twice with no restart; with k_fi 23 and k_fi_down 25, icode moves by -23 on a re-centring up and +25 on one down (within 0.5 LSB, mean icode over 32 words either side); APB reset values, write and read (BAND included), slave error, status with its band bit, hold_fll, soft restart |
-| tb_reset.sv (Icarus) | 24 | every output 0 or 1 at every wclk and pclk edge from the assertion of both resets through 800 wclk cycles after release, with random inputs; the word clock runs and the sequencer leaves its reset state |
+| tb_logic (wk_logic) | 52 | A behavioural lane (ideal samplers on the ring or, with `band`, on the ring divided by two, a ring with 1.1 % codes, icode gain 1/24 code, proportional path, 100 UI DAC filter, threshold coarse detector): acquisition on PRBS7 and PRBS31; the code's fraction (0.3 and 0.7) carried into icode at lock within 0.08 code; fcode constant in phase and tracking; PRBS checker clean, five injected errors counted as five, clear, loopback inject; fc_up forced: code 127 without a wrap and over_range after 2048 words, sticky through the restart, cleared by FLAGS; a ring 1.5 % short at full code: fine loop at the top, over_range at the time-out, no wrap; icode at its clamp at code 127, no wrap, loss of lock; idle input (zeros, ones): no_data, no lock, re-acquisition; data lost while tracking; code-0 range test with the ring at 2.6 x rate/2 at code 0 (lower band, then under_range, hold in it, re-start in the upper band once fc_up appears, flag kept); at 1.3 x rate/2 the lower band tracks at code 39 with no flag; BAND forced lower (tracking in it), set to auto (lock kept), forced upper (restart, under_range and the hold in the upper band), auto again (lower band, flag kept); a bus reset alone while tracking (no restart, flag kept); rate halved in tracking; rate steps of x1.25 and x0.85 with no gap; a 2.4 % drift while tracking re-centred twice with no restart; with k_fi 23 and k_fi_down 25, a re-centring up latches 23 with the direction up and one down 25 with the direction down (read from the sequencer's ramp registers), each ramp lasts 512 words, and the mean icode over 32 words either side moves by 23.5 ± 1.5 and 24.5 ± 1.5 (the integral path takes up the weight's one-LSB error during the ramp); APB reset values, write and read (BAND included), slave error, status with its band bit, hold_fll, soft restart; data stuck at 0 and at 1 with the PRBS7 checker locked: unlocked at every read for 4000 words with the count rising by more than 4 a word, locked and clean again once data and tracking return; wclk stopped while tracking: the clock-alive bit still 1 after 300 `pclk` cycles, 0 after 500 with STATUS still reading tracking, 1 again 20 words after wclk runs; `pclk` at 16 UI ± 100 ppm against a `wck` of 16 UI while tracking: alive at every one of about 300 reads over 30000 words; code 127 reached by forced `fc_up` with the ring there 0.3 % fast and `fc_up` in 8 words of every 192 (one dwell in six): fine loop after the 64-dwell top test, tracking, no over_range |
+| tb_reset.sv (Icarus) | 25 | every output, and the clock-alive bit inside, 0 or 1 at every wclk and pclk edge from the assertion of both resets through 800 wclk cycles after release, with random inputs; the word clock runs and the sequencer leaves its reset state |
 
-Results (this revision, with the lower band): `make logic` gave failures = 0, checks = 256,
-every group figure 0, of which 183 are the unit benches' and the reset test's (`python3
-bench/logic.py --unit-only`, failures = 0, `monitor_failures = 1` as the S8 case did not run)
-and 73 the model's. The model's lower-band cases tracked at 0.215 Gb/s (0.55 x the upper
-floor) at code 9 after 119935 UI, at 0.25 Gb/s at code 23 after 127471 UI and, forced, at
-0.5 Gb/s at code 89 after 192073 UI; the step 0.25 -> 1.0 Gb/s tracked again in the upper band
-188813 UI after the step. The drift cases printed a recovered phase of 0.082
-(vdd), 0.106 (−40 -> 85 °C, codes 110 -> 112 with two LOOP writes after lock) and 0.084 UI
-p-p (both) against the 0.5 UI slip limit. The net move in tb_fine was 2.95 to 3.03 a UI
-slipped from ±0.05 % to ±1 % (three bins a UI), and 0.92 to 1.0 at ±4 % with jitter. At ±20 % without
-jitter the windows are quiet (no move at all) and only the state-bin rule keeps the lock away.
-In tb_logic, frequency lock came 2042 words after reset and tracking 5120 words later, with the
-ring's mean frequency 6 ppm from rate/2 over 6000 tracking words.
+Results (this revision, `python3 bench/logic.py` under taskset -c 2-7 beside other runs): failures
+= 0, checks = 306, every group figure 0, of which 192 are the unit benches' and the reset test's
+and 114 the model's; 143 CPU-seconds of user time and 8 of system, against 113 for the revision
+before (the same machine under a lighter load). The model's lower-band cases tracked at 0.215
+Gb/s (0.55 x the upper floor) at code 9 after 119935 UI, at 0.25 Gb/s at code 23 after 127471 UI
+and, forced, at 0.5 Gb/s at code 89 after 192073 UI; the step 0.25 -> 1.0 Gb/s tracked again in
+the upper band 188813 UI after the step. The drift cases printed a recovered phase of 0.082
+(vdd), 0.138 (−40 -> 85 °C, codes 110 -> 112 with two LOOP writes after lock, 0.106 with the
+16-word ramps) and 0.084 UI p-p (both) against the 0.5 UI slip limit. The net move in tb_fine
+was 2.95 to 3.03 a UI slipped from ±0.05 % to ±1 % (three bins a UI), and 0.92 to 1.0 at ±4 %
+with jitter. At ±20 % without jitter the windows are quiet (no move at all) and only the
+state-bin rule keeps the lock away. In tb_logic, frequency lock came 2042 words after reset and
+tracking 5120 words later, with the ring's mean frequency 6 ppm from rate/2 over 6000 tracking
+words.
+
+The new model cases, with the time each took from the change to tracking at the new rate:
+
+| Case | Where the change found the search | To tracking |
+|---|---|---|
+| 1.25 -> 0.5 Gb/s at 20, 45, 70, 90 µs | state 1 at codes 15, 41, 75, 112 | 119621, 344674, 134513, 134988 UI |
+| 1.25 -> 0.6 Gb/s at 30, 60, 85 µs | state 1 at codes 24, 60, 105 | 133116, 341823, 147077 UI |
+| 0.5 -> 1.25 Gb/s in the fine search (61.4 µs) | back in state 1 at code 23 13.1 µs later, no restart | 208709 UI |
+| 1.25 -> 0.5 Gb/s in the fine search (103.9 µs) | fine time-out, restart | 218938 UI |
+
+The drops at 45 and 60 µs leave the ring 1.2 times fast, where '0101' patterns still pass the
+coarse lock, and the fine search's time-out then restarts it. Data lost in the fine search at
+105.5 µs gave no lock over 200 µs and `no_data` 3.3 µs after the loss. 40 and 5 Mb/s set
+`under_range` at 33.8 µs in the lower band's hold, and a line at 0 V (stand-in offsets +4, -3,
++2, -5, +3, -2 mV, and all six at +5 mV) set `under_range` with no lock. On the logic of the
+revision before, run on the same cases (a scratch copy with its rtl/), the drops at 70 and 90 µs
+to 0.5 Gb/s and at 85 µs to 0.6 Gb/s never tracked (the ring left at 1.74, 2.52 and 1.97 times
+rate/2), the rise in the fine search took 848304 UI by the fine time-out and a restart, 40 and 5
+Mb/s hung in state 1 of the upper band with no flag, and the line at 0 V with +5 mV offsets set
+no flag. The line with the stand-in offsets passed there too, since those toggle the data
+samples far more than 256 times in 8 dwells.
 
 `verilator --lint-only -Wall` is clean, and `yosys -p "read_slang rtl/*.sv; synth -top
-wk_logic"` gives 5677 generic cells with 1143 flip-flops and no warning from the design (abc
-notes that one network is combinational). A pre-layout estimate (yosys with Kogge-Stone
+wk_logic"` gives 6198 generic cells with 1252 flip-flops (5677 and 1143 before the time-out,
+the fine search's dwell history, the checker's second history and the clock-alive bit) and no
+warning from the design (abc notes that one network is combinational). For the revision
+before, a pre-layout estimate (yosys with Kogge-Stone
 adders and abc on sky130_fd_sc_hd ss_100C_1v60, no sizing, ideal clock, 9 ns, OpenSTA,
 build/logic/sta/ks_run.sh) gave worst setup slack +1.06 ns in wk_sequencer, +1.81 in
 wk_fine_det, +2.52 in wk_word_stats, +3.21 in wk_prbs_check and +7.21 in wk_regs. The
@@ -295,6 +359,17 @@ wrong rotational order. On a copy of the tree with it applied (build/logic/fault
 `python3 bench/logic.py --unit-only` gave failures = 113 of 183 checks: all 56 fine_sign
 checks (`scurve_failures = 56`), all 30 fine_serial comparisons and 27 of tb_logic's (the
 acquisitions and the cases that need them); the clean tree gave 0 of 183.
+
+The planted fault tests/faults/coarse_timeout_stuck.patch keeps the coarse time-out's window
+count from rising, so the time-out never fires. On a copy with it applied, `python3
+bench/logic.py` gave `coarse_drop_failures = 6` (the drops at 70 and 90 µs to 0.5 Gb/s and at
+85 µs to 0.6 Gb/s, never tracking) and every other figure 0.
+
+Two checks were shown on copies once. With the lock rule's transition count (at least 128 in the
+window) deleted from wk_fine_det, `fine_loss_failures = 1`: the lock came on the quiet windows
+after the data were lost in the fine search, and every other case passed. With the top test's
+`> 32` changed to `> 0`, `top_in_range_failures = 1` (over_range set at the top test), and every
+other case passed, as the review found for the benches before this case.
 
 ## Flow
 
@@ -358,20 +433,18 @@ The port `wck` is the forwarded word clock and carries no data check.
 
 | Figure | Value |
 |---|---|
-| Die (core utilisation 40 %, placement density 0.6) | 390.0 × 390.0 µm |
-| Standard cells, fill, tap and decap cells aside | 6779 cells, 67 766 µm², 1143 flip-flops, 49 antenna diodes |
-| Worst setup slack, slow corner, routed, derated | +0.216 ns (`cfd_clr`, a `wck` output); `pclk` +0.30 ns, `wclk` +0.62 ns |
-| Worst hold slack, fast corner, routed, derated | +0.124 ns (`paddr` into the register block) |
+| Die (core utilisation 40 %, placement density 0.6) | 408.4 × 408.4 µm |
+| Standard cells, fill, tap and decap cells aside | 7499 cells, 74 544 µm², 1252 flip-flops |
+| Worst setup slack, slow corner, routed, derated | +0.304 ns (`paddr` to `prdata`, `pclk`); +0.35 ns on `wclk` (the reset synchroniser into the gearbox) |
+| Worst hold slack, fast corner, routed, derated | +0.165 ns (`paddr` into the register block) |
 | DRC (detailed router, KLayout), antenna, slew, capacitance, fanout violations | 0 (0, 0), 0, 0, 0, 0 |
-| Clock at the registers after the `wclk` port edge, slow corner | `wclk` 0.71 to 0.79 ns, `wck` 3.27 to 3.67 ns |
-| Run time | 11.3 min and 20.1 CPU-minutes |
+| Run time | 25.1 min and 25.2 CPU-minutes |
 
-The figures are from `signoff sim signoff/wavkeel.toml flow --corner tt` on this revision, with
-other runs on two or three of the machine's eight cores. Synthesis through the clock tree took
-2.0 minutes, global routing 2.2 (pin access 0.6 on four threads, setup repair 0.7, antenna
-repair 0.7), detailed routing 2.7 on four threads (8.3 CPU-minutes, 1095 violations after the
-first iteration and none after the fourth), the final extraction and reports 0.6, and the
-KLayout DRC 2.8 beside the two timing reports. The bench's own time-out is 28 minutes.
+The figures are from `signoff sim signoff/wavkeel.toml flow --corner tt` on this revision under
+taskset -c 2-7, with other benches running on the same six cores, so its run time reads high
+against the 11.3 minutes and 20.1 CPU-minutes of the revision before on a quieter machine (15.9
+minutes and 17.0 CPU-minutes in its clean-clone CI run). The stock flow's steps took 1243 s of
+it. The bench's own time-out is 60 minutes.
 
 ## Open points
 
