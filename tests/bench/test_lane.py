@@ -398,11 +398,14 @@ def run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--lane",), ui
     measured_at = MEASURED_AT
     measured_at.clear()
 
-    def measure(ctx, log, on_table=None, rate=None, target=None):
+    def measure(ctx, log, on_table=None, rate=None, target=None, draws=0):
         measured_at.append((rate, target))
         if on_table:
             on_table(np.array(fc))
-        return {"ring": {"f_code_hz": list(fc)}}, (None, np.array(fc), None)
+        params = {"ring": {"f_code_hz": list(fc), "tau_dac_s": 122e-9,
+                           "icode_step": {"tau_area_s": 3.5e-9, "pole_err": 1.07}},
+                  "sampler": {"offset_sigma_v": 4.6e-3, "offset_nominal_v": 0.0}}
+        return params, (None, np.array(fc), None)
 
     monkeypatch.setattr(lane.blocks, "measure", measure)
     monkeypatch.setattr(lane.subprocess, "run", model)
@@ -543,7 +546,9 @@ def test_model_main_runs_the_model_at_the_rate(monkeypatch, capsys, tmp_path, ra
     fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--model", "--rate", rate))
     # the table near its own rate/2
     assert MEASURED_AT == [(float(rate), float(rate) / 2)]
-    assert fig == {"freq_err_ppm": 312.0, "lock_ui": 61234.0, "eye_mvppd": 322.5}
+    assert fig == {"freq_err_ppm": 312.0, "lock_ui": 61234.0, "eye_mvppd": 322.5,
+                   "offset_sigma_mv": 4.6, "offset_nominal_mv": 0.0, "tau_dac_ns": 122.0,
+                   "icode_area_ns": 3.5, "icode_pole_err": 1.07}
     cmd = model.calls[0]
     assert cmd[cmd.index("--mode") + 1] == "model" and cmd[cmd.index("--rate") + 1] == rate
     assert decks == {}
