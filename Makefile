@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/layout/wk_ring_core.gds
 
-.PHONY: all netlists layout model-build layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long datasheet clean
+.PHONY: all netlists layout model-build layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long params-tt datasheet clean
 
 all: lane
 
@@ -101,6 +101,12 @@ check: netlists layout model-build
 # The RTL bench: unit benches (Verilator), the reset test (Icarus), the model's closed-loop cases.
 logic: model-build
 	python3 bench/logic.py
+
+# The logic bench's block figures: bench/blocks.py at tt (whole ring table, gains, drift slopes,
+# both DAC steps, drawn sampler offsets), written to the committed model/params_tt.json.
+params-tt: netlists layout
+	python3 bench/blocks.py --corner tt --slopes --out model/params_tt.json \
+	  --generated "written by bench/blocks.py --corner tt --slopes (make params-tt) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet -- xschem spice bench || echo ' with changes'); do not edit"
 
 # The logic through OpenROAD-flow-scripts (sky130hd) under build/flow, then its slack and violations.
 flow:

@@ -291,12 +291,15 @@ def drawn_offsets(nominal, sigma, count=6, seed=DRAW_SEED):
     return [float(nominal + sigma * x) for x in z]
 
 
-def measure(ctx, log, on_table=None, rate=None, target=None, draws=0):
+def measure(ctx, log, on_table=None, rate=None, target=None, draws=0, slopes=False):
     """Parameters of the model; returns (params, (i1, fc, curve)) with the ring table for the lane.
     With a rate, the table is measured near target (rate/2 by default) and the gains at that code
     alone; without, over every code with the gains at the three rate codes (the sweep). With draws,
     the sampler offsets are drawn from the sigma of that many mismatch instances (the model bench);
-    without, every sampler takes the nominal offset."""
+    without, every sampler takes the nominal offset. With slopes (whole table only), df/dvdd and
+    df/dT at the 1.25 Gb/s code as the ring bench takes them."""
+    if slopes and rate is not None:
+        raise wk.BenchError("the drift slopes are measured with the whole table only")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         log("# blocks: step response at the sampler inputs and sampler offsets, beside the ring")
         step = pool.submit(step_response, ctx)
@@ -308,7 +311,8 @@ def measure(ctx, log, on_table=None, rate=None, target=None, draws=0):
             if on_table:
                 on_table(fc)
             log("# blocks: DAC gains at the three rate codes")
-            g = ring.gains(ctx, fc, i1, curve)
+            drift_code = ring.nearest_code(fc, RATE / 2) if slopes else None
+            g = ring.gains(ctx, fc, i1, curve, drift_code=drift_code)
         else:
             own = rate
             target = target or rate / 2
@@ -320,6 +324,10 @@ def measure(ctx, log, on_table=None, rate=None, target=None, draws=0):
         code = g["codes"][own]
         log("# blocks: steps of both DACs")
         tau, istep = dac_steps(ctx, code, float(curve.vring(i1[code])), int(round(g["k_fi"])))
+        df_dvdd = df_dtemp = 0.0
+        if slopes:
+            log("# blocks: supply and temperature slopes at the 1.25 Gb/s code")
+            df_dvdd, df_dtemp = ring.drift(ctx, fc[drift_code], g["drift_points"])
         v0, vs = step.result()
         nominal, sigma = offset.result()
     assumed = {
@@ -328,11 +336,12 @@ def measure(ctx, log, on_table=None, rate=None, target=None, draws=0):
                   "kick (0.39 -> 0.72 -> 0.25 UI at tt), longer than these transients; the model also "
                   "runs at both ends of wk_pi's budget",
         "cfd.fire_ratio": "from the detector's block bench (bench/tb_cfd.sp), not rerun here",
-        "ring.df_dvdd": "not measured here: no case of this bench moves the supply (the ring bench "
-                        "measures the slope)",
-        "ring.df_dtemp": "not measured here: no case of this bench moves the temperature (the ring bench "
-                         "measures the slope)",
     }
+    if not slopes:
+        assumed["ring.df_dvdd"] = ("not measured here: no case of this bench moves the supply (the ring "
+                                   "bench measures the slope)")
+        assumed["ring.df_dtemp"] = ("not measured here: no case of this bench moves the temperature (the "
+                                    "ring bench measures the slope)")
     if not draws:
         assumed["sampler.offset_v"] = ("the nominal sampler's offset at every sampler: this bench draws no "
                                        "mismatch (the model bench does)")
@@ -355,8 +364,8 @@ def measure(ctx, log, on_table=None, rate=None, target=None, draws=0):
             "k_fi": float(g["k_fi"]),
             "tau_dac_s": tau,
             "icode_step": istep,
-            "df_dvdd": 0.0,
-            "df_dtemp": 0.0,
+            "df_dvdd": float(df_dvdd),
+            "df_dtemp": float(df_dtemp),
             "measured_codes": [int(c) for c in measured],
         },
         "step": {"dt_s": STEP_DT, "v0": v0, "v": [round(float(x), 6) for x in vs]},
@@ -381,11 +390,15 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", help="params JSON (default: the run folder's params.json)")
     ap.add_argument("--rate", type=float, help="measure the table near rate/2 only, as the model bench does")
+    ap.add_argument("--slopes", action="store_true", help="also df/dvdd and df/dT (whole table only)")
+    ap.add_argument("--generated", default="", help="a note naming this command and its run, kept in the JSON")
     a = ap.parse_args()
     log = lambda s: print(s, file=sys.stderr, flush=True)
     try:
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", "blocks", a.corner))
-        params, _ = measure(ctx, log, rate=a.rate, draws=OFFSET_SAMPLES)
+        params, _ = measure(ctx, log, rate=a.rate, draws=OFFSET_SAMPLES, slopes=a.slopes)
+        if a.generated:
+            params = {"generated": a.generated, **params}
         out = a.out or os.path.join(ctx.dir, "params.json")
         write(params, out)
         r = params["ring"]
@@ -396,6 +409,9 @@ def main():
         print(f"offset_mv = {params['sampler']['offset_nominal_v'] * 1e3:.3f}")
         print(f"offset_sigma_mv = {params['sampler']['offset_sigma_v'] * 1e3:.3f}")
         print(f"step_mv = {1000 * (params['step']['v'][-1] - params['step']['v0']):.1f}")
+        if a.slopes:
+            print(f"df_dvdd_pct_per_v = {100 * r['df_dvdd']:.4f}")
+            print(f"df_dtemp_ppm_per_k = {1e6 * r['df_dtemp']:.3f}")
         log(f"# params written to {out}")
     except (wk.BenchError, OSError, ValueError) as e:
         wk.fail(str(e))

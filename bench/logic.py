@@ -17,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl")
 TB = os.path.join(RTL, "tb")
 BUILD = os.path.join(ROOT, "build", "logic")
-DEFAULT_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.json")
+DEFAULT_PARAMS = os.path.join(ROOT, "model", "params_tt.json")
 JOBS = max(1, len(os.sched_getaffinity(0)))
 RUN_MINUTES = 20
 

@@ -512,6 +512,40 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   `presetn` set them back to 0. The counts and the control handshake now reset with `rst_n`
   (synchronised to `pclk`) only.
 
+- **A rate that dropped during the coarse search left the search at its code for ever** (review
+  T1; the logic bench's coarse-drop cases on the logic before this fix: drops to 0.5 Gb/s at 70
+  and 90 us and to 0.6 Gb/s at 85 us never tracked, the ring at 1.74, 2.52 and 1.97 x rate/2).
+  With two or more samples a bit the ring saw no fc_up and no '0101'. Fix: above code 0, four
+  quiet windows in a row (1024 words with transitions, no fc_up and fewer than 16 '0101')
+  restart the search from code 0. The drops then tracked after 119k to 345k UI.
+- **Sparse inputs hung at code 0** (T2: 40 and 5 Mb/s never reached 256 transitions in the
+  range test's 8 dwells). Fix: 8 transitions are enough, and fewer count as no data. Both rates
+  now set under_range at 33.8 us. The cut-off lies between 1 and 2 Mb/s on the stand-in block
+  figures: 2 Mb/s sets under_range and 1 Mb/s the sticky no-data flag alone, so "down to about
+  1 Mb/s" holds to within a factor of two.
+- **A rate that rose during the fine search waited for its time-out** (U1: 0.5 -> 1.25 Gb/s
+  took 848k UI with a restart). Fix: the coarse detector stays on through the fine search, and
+  more than 16 of the last 32 dwells with fc_up return to the coarse search at the present
+  code: 209k UI, no restart.
+- **Re-centring ramps of 16 words** (205 ns at 1.25 Gb/s) moved fcode through its filter while
+  icode moved at once (U5). The ramps are now 512 words, 6.6 us at 1.25 Gb/s and 16 us at
+  0.5 Gb/s. The recentre_weights test could no longer read the weights from icode, because the
+  integral path corrects a weight's error during so long a ramp; it reads the latched weight
+  and direction from the sequencer and keeps a 1.5 LSB check on icode. Reading those registers
+  hung the bench's model objects in their destructor (Verilator 5.046), so tb_logic does not
+  free them. The drift case's phase excursion went from 0.106 to 0.138 UI p-p.
+- **A stuck line relocked the PRBS checker** (T8): its history filled with zeros and it locked
+  8 words later. Fix: no lock on 31 equal bits, and errors keep counting after a loss of lock
+  until it locks again.
+- **STATUS froze when wck stopped** (T9). Fix: wck/32 crosses into pclk through two flops
+  (U6), and STATUS[11] is 1 while a toggle arrived within the last 400 pclk cycles. The logic
+  does not know pclk, so the window is 4 us at 100 MHz and 40 us at 10 MHz, against 1.45 us a
+  level of wck/32 at the slowest wck.
+- **An RTL edit while the flow ran** made the flow's DRC step synthesise again from scratch.
+  RTL must not change under a running flow.
+- **tb_logic's `pclk_edge` looped for ever with wclk stopped** in the first build of the
+  clock-alive cases; fixed in the bench.
+
 ## Logic flow (flow/)
 
 - **wck created on the divider put the gearbox's data path into the clock tree.** The
@@ -659,6 +693,48 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   (`signoff sim ... model --at rate=...`), which measures on the extracted ring core, and draws
   the training trace from that run's parameters. At 0.5 Gb/s, tt it then locks in the upper
   band: 370 ppm, lock at 134977 UI, jitter-transfer ratio 0.937 (`make model RATE=0.5G`).
+
+- **Both DACs had the frequency DAC's filter** (review T6). wk_idac_i has none, so its step is
+  fast, and the model's equal filters cancelled the difference between the two DACs' steps.
+  The model bench now measures both in one transient at its own code: fcode one code off a band
+  edge (tau_dac, as before) and icode through the re-centring's move (96 down by k_fi codes).
+  One time constant does not fit the integral step. At the 1.25 Gb/s code at tt it swings
+  +-130 % of the step within 0.5 ns, is 95 % there by 3 ns, and leaves a tail of about 5 % that
+  settles within 1e-3 after 228 ns (606 ns at the 0.5 Gb/s code). A single pole of the same area
+  lies up to 1.07 of the step away from it, so the model follows the measured shape in 0.25 ns
+  bins. On the clean-clone CI run's parameters at tt and 1.25 Gb/s the measured shape alone
+  moved freq_err_ppm from 436 to 550, jtf_bw_ratio from 0.922 to 0.985 and lock_ui from 238881
+  to 229050 (the same model with the old single pole reproduced the CI run's figures within
+  their spread). The cause is the hand-over at lock, which moves fcode through its 122 ns
+  filter while icode moves at once, so the 8192-UI window's mean frequency carries about
+  1 % x 122 ns / 6.5 us, about 200 ppm.
+- **The integral DAC's step rang in the simulator.** Under the trapezoidal rule the ring current
+  alternated by +-0.3 % from point to point after the icode step, at 2 and at 0.2 ns ceilings.
+  Fix: the DAC step deck integrates by gear. tau_dac at the 1.25 Gb/s code moved from 122.156
+  to 122.138 ns, and at the 0.5 Gb/s code from 169.04 to 171.17 ns, where the frequency step's
+  window also grew from 780 to 800 ns; the two causes were not separated.
+- **Drawn sampler offsets.** The model bench draws its own sigma from a deck of one nominal
+  sampler and eight with the kit's mismatch (fixed seed), each with its own clock stages and
+  the lane's load on q, searched together by successive approximation inside one transient
+  (0.31 mV resolution). The six model offsets are the nominal plus sigma times six fixed-seed
+  normal draws. Sigma: 4.63 mV at tt, 5.10 at ss, 4.30 at ff (`signoff sim ... model`, one run
+  a corner), against 5.5 mV from the sampler offset bench's 30 samples. Four forms were
+  rejected on the way: one clock driver for every sampler failed gmin stepping at each
+  operating point; a transient from the operating point per step left the nominal sampler
+  metastable at ss (0.97 V on q, it sat exactly on its threshold), and its first decision read
+  up to 0.8 mV off; reading the zero of the latch's differential early agreed within 0.09 mV at
+  tt but its probes did not bracket it at ss and ff. The search is centred 0.1 mV off zero, and
+  a decision still unresolved at its last step (seen at ss, 1.08 V on q) is logged as a note,
+  because it puts the input within microvolts of the threshold. ngspice 45 aborted
+  (munmap_chunk) under KLU on the search's behavioural test deck, which drops KLU; an `.ic` on a
+  node with no DC path fails under KLU, so the search inputs start at the centre through 1e12
+  ohm. The lane and the sweep keep the nominal offset at every sampler, marked as assumed in
+  their parameters.
+- **CK45 and CK225 at the ends of wk_pi's budget.** Besides the nominal quarter UI, each end
+  (0.19 and 0.31 UI) runs 4 held and 4 tracking cold starts and the two jitter tones that
+  bracket -3 dB at the nominal position (all tones if -3 dB leaves that pair). Each figure is
+  the worst over the three positions (jtf_bw_ratio the one furthest from 1), and
+  `<figure>_x45_ui` names the position.
 
 ## Acquisition clocks and samplers (xschem/wk_pi.sch, the third demux stream)
 
