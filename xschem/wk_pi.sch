@@ -17,7 +17,7 @@ C {devices/opin.sym} 720 -1500 0 0 {name=p7 lab=ck225}
 C {devices/iopin.sym} 840 -1500 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 960 -1500 0 0 {name=p9 lab=vss}
 T {acquisition clocks} 0 -1700 0 0 0.35 0.35 {}
-T {ck180 fall delayed until the ck45 rise sits midway between ck0 and ck90} 0 -1660 0 0 0.25 0.25 {}
+T {ck0 rise delayed until the ck45 rise sits midway between ck0 and ck90} 0 -1660 0 0 0.25 0.25 {}
 T {matched gates: buffer delays cancel} 0 -1630 0 0 0.25 0.25 {}
 T {acq_en = 0 presets vc to vdd, so a restart locks from the early side.} 0 -1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1350 0 0 {name=MPE L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -31,65 +31,31 @@ C {devices/lab_pin.sym} -20 -1220 0 0 {name=l6 sig_type=std_logic lab=acq_en}
 C {devices/lab_pin.sym} 20 -1190 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -1220 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {shared enable} 70 -1240 0 0 0.16 0.16 {}
-T {ck45: edge ck180, locked between ck0 and ck90} 0 -1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MPS_45 L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -970 0 1 {name=l9 sig_type=std_logic lab=pa45}
-C {devices/lab_pin.sym} -20 -1000 0 0 {name=l10 sig_type=std_logic lab=vp45}
-C {devices/lab_pin.sym} 20 -1030 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -1000 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {top speed 0.20 UI at tt, 0.27 UI at ss} 70 -1020 0 0 0.16 0.16 {}
+T {ck45: edge ck0, locked between ck0 and ck90} 0 -1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -870 0 0 {name=MPA_45 L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -840 0 1 {name=l13 sig_type=std_logic lab=n145}
-C {devices/lab_pin.sym} -20 -870 0 0 {name=l14 sig_type=std_logic lab=ck180}
-C {devices/lab_pin.sym} 20 -900 0 1 {name=l15 sig_type=std_logic lab=pa45}
+C {devices/lab_pin.sym} -20 -870 0 0 {name=l14 sig_type=std_logic lab=ck0}
+C {devices/lab_pin.sym} 20 -900 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -870 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -740 0 0 {name=MNA_45 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -770 0 1 {name=l17 sig_type=std_logic lab=n145}
-C {devices/lab_pin.sym} -20 -740 0 0 {name=l18 sig_type=std_logic lab=ck180}
-C {devices/lab_pin.sym} 20 -710 0 1 {name=l19 sig_type=std_logic lab=na45}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l17 sig_type=std_logic lab=na45}
+C {devices/lab_pin.sym} -20 -740 0 0 {name=l18 sig_type=std_logic lab=ck0}
+C {devices/lab_pin.sym} 20 -710 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -740 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -610 0 0 {name=MNS_45 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -640 0 1 {name=l21 sig_type=std_logic lab=na45}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -610 0 0 {name=MNS_45 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -640 0 1 {name=l21 sig_type=std_logic lab=n145}
 C {devices/lab_pin.sym} -20 -610 0 0 {name=l22 sig_type=std_logic lab=vg45}
-C {devices/lab_pin.sym} 20 -580 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -580 0 1 {name=l23 sig_type=std_logic lab=na45}
 C {devices/lab_pin.sym} 20 -610 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {matched to the P starve} 70 -630 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -610 0 0 {name=MNF_45 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 -640 0 1 {name=l25 sig_type=std_logic lab=na45}
-C {devices/lab_pin.sym} -320 -610 0 0 {name=l26 sig_type=std_logic lab=acq_en}
-C {devices/lab_pin.sym} -280 -580 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -280 -610 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Floor currents keep the delay from stalling, so a missing edge cannot lock the loop.} -230 -630 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -1000 0 0 {name=MPF_45 L=4 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 -970 0 1 {name=l29 sig_type=std_logic lab=pa45}
-C {devices/lab_pin.sym} -320 -1000 0 0 {name=l30 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} -280 -1030 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -280 -1000 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -740 0 0 {name=MNK_45 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -770 0 1 {name=l33 sig_type=std_logic lab=n145}
-C {devices/lab_pin.sym} 280 -740 0 0 {name=l34 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 320 -710 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 -740 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {n1 low while off} 370 -760 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=MPB_45 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -970 0 1 {name=l37 sig_type=std_logic lab=n245}
-C {devices/lab_pin.sym} 280 -1000 0 0 {name=l38 sig_type=std_logic lab=n145}
-C {devices/lab_pin.sym} 320 -1030 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -1000 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -870 0 0 {name=MNB_45 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -900 0 1 {name=l41 sig_type=std_logic lab=n245}
-C {devices/lab_pin.sym} 280 -870 0 0 {name=l42 sig_type=std_logic lab=n145}
-C {devices/lab_pin.sym} 320 -840 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 -870 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -1000 0 0 {name=MPO_45 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -970 0 1 {name=l45 sig_type=std_logic lab=ck45}
-C {devices/lab_pin.sym} 580 -1000 0 0 {name=l46 sig_type=std_logic lab=n245}
+C {devices/lab_pin.sym} 580 -1000 0 0 {name=l46 sig_type=std_logic lab=n145}
 C {devices/lab_pin.sym} 620 -1030 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -1000 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {80 / 45 ps edges into 35 fF} 670 -1020 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -870 0 0 {name=MNO_45 L=0.15 W=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -900 0 1 {name=l49 sig_type=std_logic lab=ck45}
-C {devices/lab_pin.sym} 580 -870 0 0 {name=l50 sig_type=std_logic lab=n245}
+C {devices/lab_pin.sym} 580 -870 0 0 {name=l50 sig_type=std_logic lab=n145}
 C {devices/lab_pin.sym} 620 -840 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -870 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPR_45 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -114,33 +80,6 @@ C {devices/lab_pin.sym} -20 -10 0 0 {name=l66 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {starve off} 70 -30 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MNM1_45 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l69 sig_type=std_logic lab=vp45}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l70 sig_type=std_logic lab=vg45}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l71 sig_type=std_logic lab=xm45}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {1/8 of the N starve} 370 -420 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -270 0 0 {name=MNM2_45 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l73 sig_type=std_logic lab=xm45}
-C {devices/lab_pin.sym} 280 -270 0 0 {name=l74 sig_type=std_logic lab=vg45}
-C {devices/lab_pin.sym} 320 -240 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -140 0 0 {name=MPM1_45 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -110 0 1 {name=l77 sig_type=std_logic lab=vp45}
-C {devices/lab_pin.sym} 280 -140 0 0 {name=l78 sig_type=std_logic lab=vp45}
-C {devices/lab_pin.sym} 320 -170 0 1 {name=l79 sig_type=std_logic lab=xq45}
-C {devices/lab_pin.sym} 320 -140 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {8x P starve} 370 -160 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -10 0 0 {name=MPM2_45 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 20 0 1 {name=l81 sig_type=std_logic lab=xq45}
-C {devices/lab_pin.sym} 280 -10 0 0 {name=l82 sig_type=std_logic lab=vp45}
-C {devices/lab_pin.sym} 320 -40 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -10 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPM3_45 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l85 sig_type=std_logic lab=vp45}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l86 sig_type=std_logic lab=acq_en}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l87 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPGaa_45 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l89 sig_type=std_logic lab=ha45}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l90 sig_type=std_logic lab=ck0}
@@ -346,61 +285,31 @@ T {tail 8 uA} 220 1730 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=CI_45 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1570 0 0 {name=l245 sig_type=std_logic lab=vc45}
 C {devices/lab_pin.sym} 600 1630 0 0 {name=l246 sig_type=std_logic lab=vss}
-T {0.3 pF: lock in 350 ns at tt, 60 degrees margin} 670 1580 0 0 0.16 0.16 {}
-T {ck225: edge ck0, locked between ck180 and ck270} 2600 -1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -1000 0 0 {name=MPS_225 L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -970 0 1 {name=l247 sig_type=std_logic lab=pa225}
-C {devices/lab_pin.sym} 2580 -1000 0 0 {name=l248 sig_type=std_logic lab=vp225}
-C {devices/lab_pin.sym} 2620 -1030 0 1 {name=l249 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2620 -1000 0 1 {name=l250 sig_type=std_logic lab=vdd}
+T {0.3 pF: lock in 100 to 270 ns} 670 1580 0 0 0.16 0.16 {}
+T {ck225: edge ck180, locked between ck180 and ck270} 2600 -1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -870 0 0 {name=MPA_225 L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -840 0 1 {name=l251 sig_type=std_logic lab=n1225}
-C {devices/lab_pin.sym} 2580 -870 0 0 {name=l252 sig_type=std_logic lab=ck0}
-C {devices/lab_pin.sym} 2620 -900 0 1 {name=l253 sig_type=std_logic lab=pa225}
+C {devices/lab_pin.sym} 2580 -870 0 0 {name=l252 sig_type=std_logic lab=ck180}
+C {devices/lab_pin.sym} 2620 -900 0 1 {name=l253 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2620 -870 0 1 {name=l254 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -740 0 0 {name=MNA_225 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -770 0 1 {name=l255 sig_type=std_logic lab=n1225}
-C {devices/lab_pin.sym} 2580 -740 0 0 {name=l256 sig_type=std_logic lab=ck0}
-C {devices/lab_pin.sym} 2620 -710 0 1 {name=l257 sig_type=std_logic lab=na225}
+C {devices/lab_pin.sym} 2620 -770 0 1 {name=l255 sig_type=std_logic lab=na225}
+C {devices/lab_pin.sym} 2580 -740 0 0 {name=l256 sig_type=std_logic lab=ck180}
+C {devices/lab_pin.sym} 2620 -710 0 1 {name=l257 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 -740 0 1 {name=l258 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -610 0 0 {name=MNS_225 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -640 0 1 {name=l259 sig_type=std_logic lab=na225}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -610 0 0 {name=MNS_225 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -640 0 1 {name=l259 sig_type=std_logic lab=n1225}
 C {devices/lab_pin.sym} 2580 -610 0 0 {name=l260 sig_type=std_logic lab=vg225}
-C {devices/lab_pin.sym} 2620 -580 0 1 {name=l261 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 -580 0 1 {name=l261 sig_type=std_logic lab=na225}
 C {devices/lab_pin.sym} 2620 -610 0 1 {name=l262 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -610 0 0 {name=MNF_225 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -640 0 1 {name=l263 sig_type=std_logic lab=na225}
-C {devices/lab_pin.sym} 2280 -610 0 0 {name=l264 sig_type=std_logic lab=acq_en}
-C {devices/lab_pin.sym} 2320 -580 0 1 {name=l265 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2320 -610 0 1 {name=l266 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -1000 0 0 {name=MPF_225 L=4 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -970 0 1 {name=l267 sig_type=std_logic lab=pa225}
-C {devices/lab_pin.sym} 2280 -1000 0 0 {name=l268 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2320 -1030 0 1 {name=l269 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2320 -1000 0 1 {name=l270 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -740 0 0 {name=MNK_225 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -770 0 1 {name=l271 sig_type=std_logic lab=n1225}
-C {devices/lab_pin.sym} 2880 -740 0 0 {name=l272 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2920 -710 0 1 {name=l273 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2920 -740 0 1 {name=l274 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -1000 0 0 {name=MPB_225 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -970 0 1 {name=l275 sig_type=std_logic lab=n2225}
-C {devices/lab_pin.sym} 2880 -1000 0 0 {name=l276 sig_type=std_logic lab=n1225}
-C {devices/lab_pin.sym} 2920 -1030 0 1 {name=l277 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2920 -1000 0 1 {name=l278 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -870 0 0 {name=MNB_225 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -900 0 1 {name=l279 sig_type=std_logic lab=n2225}
-C {devices/lab_pin.sym} 2880 -870 0 0 {name=l280 sig_type=std_logic lab=n1225}
-C {devices/lab_pin.sym} 2920 -840 0 1 {name=l281 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2920 -870 0 1 {name=l282 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -1000 0 0 {name=MPO_225 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -970 0 1 {name=l283 sig_type=std_logic lab=ck225}
-C {devices/lab_pin.sym} 3180 -1000 0 0 {name=l284 sig_type=std_logic lab=n2225}
+C {devices/lab_pin.sym} 3180 -1000 0 0 {name=l284 sig_type=std_logic lab=n1225}
 C {devices/lab_pin.sym} 3220 -1030 0 1 {name=l285 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3220 -1000 0 1 {name=l286 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -870 0 0 {name=MNO_225 L=0.15 W=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -900 0 1 {name=l287 sig_type=std_logic lab=ck225}
-C {devices/lab_pin.sym} 3180 -870 0 0 {name=l288 sig_type=std_logic lab=n2225}
+C {devices/lab_pin.sym} 3180 -870 0 0 {name=l288 sig_type=std_logic lab=n1225}
 C {devices/lab_pin.sym} 3220 -840 0 1 {name=l289 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3220 -870 0 1 {name=l290 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MPR_225 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -423,31 +332,6 @@ C {devices/lab_pin.sym} 2620 -40 0 1 {name=l303 sig_type=std_logic lab=vg225}
 C {devices/lab_pin.sym} 2580 -10 0 0 {name=l304 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2620 20 0 1 {name=l305 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 -10 0 1 {name=l306 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -400 0 0 {name=MNM1_225 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -430 0 1 {name=l307 sig_type=std_logic lab=vp225}
-C {devices/lab_pin.sym} 2880 -400 0 0 {name=l308 sig_type=std_logic lab=vg225}
-C {devices/lab_pin.sym} 2920 -370 0 1 {name=l309 sig_type=std_logic lab=xm225}
-C {devices/lab_pin.sym} 2920 -400 0 1 {name=l310 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -270 0 0 {name=MNM2_225 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -300 0 1 {name=l311 sig_type=std_logic lab=xm225}
-C {devices/lab_pin.sym} 2880 -270 0 0 {name=l312 sig_type=std_logic lab=vg225}
-C {devices/lab_pin.sym} 2920 -240 0 1 {name=l313 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2920 -270 0 1 {name=l314 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -140 0 0 {name=MPM1_225 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -110 0 1 {name=l315 sig_type=std_logic lab=vp225}
-C {devices/lab_pin.sym} 2880 -140 0 0 {name=l316 sig_type=std_logic lab=vp225}
-C {devices/lab_pin.sym} 2920 -170 0 1 {name=l317 sig_type=std_logic lab=xq225}
-C {devices/lab_pin.sym} 2920 -140 0 1 {name=l318 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -10 0 0 {name=MPM2_225 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 20 0 1 {name=l319 sig_type=std_logic lab=xq225}
-C {devices/lab_pin.sym} 2880 -10 0 0 {name=l320 sig_type=std_logic lab=vp225}
-C {devices/lab_pin.sym} 2920 -40 0 1 {name=l321 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2920 -10 0 1 {name=l322 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MPM3_225 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 -370 0 1 {name=l323 sig_type=std_logic lab=vp225}
-C {devices/lab_pin.sym} 3180 -400 0 0 {name=l324 sig_type=std_logic lab=acq_en}
-C {devices/lab_pin.sym} 3220 -430 0 1 {name=l325 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3220 -400 0 1 {name=l326 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=MPGaa_225 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 230 0 1 {name=l327 sig_type=std_logic lab=ha225}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l328 sig_type=std_logic lab=ck180}
@@ -648,3 +532,18 @@ C {devices/lab_pin.sym} 2770 1750 0 1 {name=l482 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1600 0 0 {name=CI_225 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 1570 0 0 {name=l483 sig_type=std_logic lab=vc225}
 C {devices/lab_pin.sym} 3200 1630 0 0 {name=l484 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -740 0 0 {name=MPK_45 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -710 0 1 {name=l485 sig_type=std_logic lab=n145}
+C {devices/lab_pin.sym} 280 -740 0 0 {name=l486 sig_type=std_logic lab=acq_en}
+C {devices/lab_pin.sym} 320 -770 0 1 {name=l487 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -740 0 1 {name=l488 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -740 0 0 {name=MPK_225 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -710 0 1 {name=l489 sig_type=std_logic lab=n1225}
+C {devices/lab_pin.sym} 2880 -740 0 0 {name=l490 sig_type=std_logic lab=acq_en}
+C {devices/lab_pin.sym} 2920 -770 0 1 {name=l491 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2920 -740 0 1 {name=l492 sig_type=std_logic lab=vdd}
+T {unstarved pull-up, ck0 load as before} 70 -890 0 0 0.16 0.16 {}
+T {starve at the output: no charge sharing} 70 -630 0 0 0.16 0.16 {}
+T {top speed 0.16 UI at tt, 0.20 UI at ss (625 MHz)} 70 -600 0 0 0.16 0.16 {}
+T {Only the fall of n1 is starved. A lost edge leaves ck45 low, which reads as late and raises vc, so the line cannot stall.} -300 -540 0 0 0.16 0.16 {}
+T {n1 high while off} 370 -760 0 0 0.16 0.16 {}

@@ -770,11 +770,44 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
 - **The off-power measure of bench/tb_pi.sp failed its own check at ff**: acq_en low, the clocks
   still toggling the input gates pushed 44 nA back into the block's supply, and the check took a
   positive current for an unread measure. Fix: the preset is 1 A and the check is against 0.5 A.
+- **CK45 left its budget below a ring of about 300 MHz** (0.161 UI at 251 MHz, tt): vc sat at its
+  floor (0.1 V) and the delay stopped at 322 ps. The floor currents were only part of the cause.
+  The P starve sat at the rail, so the node between it and the switch charged to vdd in every low
+  half period and shared that charge into n1 at the edge, which lifted n1 almost to the next
+  gate's threshold at once. With the P floor cut twelvefold the delay still stopped at 409 ps at tt
+  and 261 ps at ff (250 MHz, ideal clocks, vc forced, development decks). Fix: the starve device
+  beside the output, so the switch's node cannot share charge into n1.
+- **The starve beside the output lost the top speed.** The shared charge had been the fast start
+  of the edge, and the delay at full control rose from 213 to 261 ps at ss (0.33 UI at 625 MHz,
+  same decks). Fix: the CK0 rise (in place of the CK180 fall) passes one inverter whose pull-down
+  alone is starved, then the output inverter. The line has two stages in place of three, and the
+  NMOS starve takes vc directly, with no P mirror. At full control the delay is 130, 162 and 108 ps
+  at tt, ss and ff, and it passes 1 ns at vc = 0.7 V.
+- **The floor currents are gone.** The pull-up of n1 is never starved, so CK45 always falls, and a
+  rise too late to pass leaves CK45 low, which the detector reads as late, so vc rises. A P floor
+  of L = 20 um and W = 0.42 um, tried first, also stopped ngspice at ss in BSIM4's parameter check
+  ("Pclm = -0.00102272 is not positive"). The duty of CK45 is now 0.40 to 0.46, since its fall is
+  not delayed. The detector uses rising edges only, and the high phase stays at 0.79 UI or more.
+- **bench/tb_pi.sp could not give three rates within its CPU budget.** The former deck (three runs
+  of 650 ns, six samplers) did not finish in its 30 minutes at tt (1154 CPU-s when stopped, before its
+  400 MHz figures, `signoff sim signoff/wavkeel.toml pi --corner tt` under the load of other runs). Its
+  six samplers took 60 % of the CPU (163 against 62 CPU-s for the same short deck with and without
+  them, bench/sim.sh at tt) and moved the position by 0.0002 UI. Fix: the samplers' clock pins as
+  their gates alone (2.84 um P, 8 um N), a 25 ps step ceiling (0.0013 UI against 10 ps, vc the same
+  to 0.1 mV), one transient in which the ring current steps from 625 to 400 to 250 MHz, and windows
+  from measured lock times.
+- **The first one-transient deck measured 392 MHz for 400 MHz at tt.** Its segments lasted the
+  window's start plus 8 estimated periods, so the ninth CK0 rise that closes the window fell after
+  the step to 250 MHz. Fix: each segment lasts 10 periods past the window's start, and a window
+  that reaches the next step fails the run.
+- **A loop counter of the deck vanished after a tran** ("Error: RHS "k + 1" invalid"). ngspice's
+  `let` vectors live in the plot that is current, and each tran makes a new one. Fix: values that
+  cross a tran are shell variables (`set`).
 
 ### Figures
 
-bench/tb_pi.sp at 625 MHz (ring on the lane's clock buffers and loads, 550 to 650 ns after the
-enable):
+The first delay-locked form, bench/tb_pi.sp at 625 MHz (ring on the lane's clock buffers and loads,
+550 to 650 ns after the enable):
 
 | Corner | ck45_ui | ck225_ui | duty45 | on (uW) | off (uW) |
 |---|---|---|---|---|---|
@@ -786,16 +819,62 @@ The third stream in bench/tb_demux.sp (tt): 0 errors in 274 checked bits, latenc
 setup 3.21 ns and hold 3.14 ns at the logic's capture, demux 581 uW (410 uW with two streams). The
 demux bench took 307 s against 175 s with two streams.
 
-Over the ring's range (tt, bench/tb_pi.sp): 0.251 / 0.258 UI (ck45 / ck225) at 401 MHz, but 0.161 /
-0.171 UI at 251 MHz, still so after 1.2 us. At 251 MHz the control sits at its floor (0.1 V) and
-the delay stops at the 322 ps that the floor currents allow, so CK45 leaves the budget below a
-ring of about 300 MHz (0.6 Gb/s). Open: smaller floor currents or more capacitance on the starved
-node, checked against the fastest delay needed at ss and 625 MHz (0.255 UI, vc near 1.6 V).
+Over the ring's range the first form gave 0.251 / 0.258 UI (ck45 / ck225) at 401 MHz but 0.161 /
+0.171 UI at 251 MHz (tt, bench/tb_pi.sp). The same deck through `signoff sim` at tt (before the
+redesign, stopped after 30 minutes) gave 0.2554 / 0.2615 UI at 625 MHz.
+
+The present form, bench/tb_pi.sp through `signoff sim signoff/wavkeel.toml pi --corner tt,ss,ff`
+(one transient, 8 periods a window):
+
+| Corner | Rate (Gb/s) | f_mhz | ck45_ui | ck225_ui | duty45 | lock (ns) | on (uW) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.25 | 624.87 | 0.2549 | 0.2608 | 0.441 | 170 | 321 |
+| tt | 0.8 | 400.04 | 0.2527 | 0.2498 | 0.418 | 80 | 219 |
+| tt | 0.5 | 250.03 | 0.2474 | 0.2438 | 0.404 | 60 | 152 |
+| ss | 1.25 | 624.75 | 0.2547 | 0.2640 | 0.465 | 240 | 288 |
+| ss | 0.8 | 403.65 | 0.2541 | 0.2568 | 0.433 | 130 | 199 |
+| ss | 0.5 | 253.57 | 0.2489 | 0.2477 | 0.414 | 90 | 136 |
+| ff | 1.25 | 624.85 | 0.2526 | 0.2543 | 0.426 | 110 | 350 |
+| ff | 0.8 | 393.49 | 0.2492 | 0.2480 | 0.409 | 50 | 240 |
+| ff | 0.5 | 242.86 | 0.2493 | 0.2420 | 0.397 | 50 | 171 |
+
+The row pi_position (ck45_err_ui, the largest distance of either clock from 0.25 UI) reads 0.0108,
+0.0140 and 0.0080 UI at tt, ss and ff against 0.06. The lock at 1.25 Gb/s is from the enable, the
+others are relocks after the step. Off, the block draws -0.010, 0.077 and -0.495 uW (the clocks'
+coupling into its supply over a window that is not a whole number of periods). Run one corner at a
+time, the bench took 185, 146 and 202 CPU-s at tt, ss and ff (870 for the three run together, beside
+the lane and other runs on the same cores).
+
+The window starts 350 ns after the enable at 625 MHz and 200 and 160 ns after the steps to 400 and
+250 MHz. The lock from the enable was measured first in a form of the deck that ran each rate on its
+own with a window 500 ns after the enable: 170, 270 and 110 ns at 625 MHz, 160, 230 and 100 ns at
+400 MHz and 150, 220 and 120 ns at 250 MHz (tt, ss, ff). The deck measures the lock (or relock) as
+the last 10 ns sample more than 0.01 UI from the window's position, and a lock later than the
+window's start fails the run. Note that 400 and 250 MHz come from the 625 MHz current scaled, so
+the ring runs 1 to 3 % off them at ss and ff (the printed f_mhz).
 
 The lane with the acquisition pair (python3 bench/lane.py --lane --corner tt, code 111): the
 bench stopped at its free-running ring check after the second pass; analysed from that run's
 waveforms with the bench's own analysis: 0 errors in 128 bits, eye 318.5 mVppd, latency 10.60 UI,
 energy 7.66 pJ/bit, walk 0.048 UI.
+
+The lane at tt with the present wk_pi (`signoff sim signoff/wavkeel.toml lane --corner tt`, code
+114) meets its rows. Against the clean-clone CI run of 9ec5b19 it gives:
+
+| Figure | 9ec5b19 | present wk_pi |
+|---|---|---|
+| errors / bits | 0 / 128 | 0 / 128 |
+| eye_mvppd | 321.47 | 322.88 |
+| latency_ui | 10.603 | 10.612 |
+| energy_pj_bit | 8.174 | 8.152 |
+| residual_pct | -0.0569 | -0.0509 |
+| walk_ui | 0.0162 | 0.0267 |
+| eye_model_err_pct | 0.555 | 1.022 |
+| low_eye_mvppd | 311.52 | 311.49 |
+| low_energy_pj_bit | 15.812 | 15.822 |
+
+The lower band (wk_pi off) gives 0 errors in 128 bits and the same latency, 10.243 UI. The second
+passes took 948 and 1777 CPU-s (875 and 1682 in that run) beside other runs.
 
 ## Lower band (xschem/wk_band.sch, bench/tb_band.sp)
 
