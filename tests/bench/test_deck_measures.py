@@ -329,3 +329,35 @@ def test_ring_core_late_start_runs_the_whole_window(simulate):
     assert run.figure("f_code0_mhz") == pytest.approx(250, rel=1e-5)
     assert run.figure("f_code127_mhz") == pytest.approx(500, rel=1e-5)
     assert run.figure("quad_err_ui") == pytest.approx(0.02, abs=1e-5)
+
+
+# tb_pi: ideal clocks whose frequency follows the ring current, so the deck's own trim, steps and
+# windows run as they do on wk_pi
+
+def test_pi_known_positions(simulate):
+    run = simulate("tb_pi.sp", "pi_known.cir").clean()
+    for suffix in ("", "_400", "_250"):
+        assert run.figure("ck45_ui" + suffix) == pytest.approx(0.28, abs=1e-3)
+        assert run.figure("ck225_ui" + suffix) == pytest.approx(0.23, abs=1e-3)
+        assert run.figure("duty45" + suffix) == pytest.approx(0.5, abs=1e-3)
+        assert run.figure("pi_on_uw" + suffix) == pytest.approx(540, rel=1e-3)
+    assert run.figure("f_mhz") == pytest.approx(625, rel=1e-3)
+    assert run.figure("f_mhz_400") == pytest.approx(400, rel=1e-3)
+    assert run.figure("f_mhz_250") == pytest.approx(250, rel=1e-3)
+    assert run.figure("lock_ns") == 0
+    assert run.figure("pi_off_uw") == pytest.approx(0.0018, rel=1e-2)
+    assert run.figure("ck45_err_ui") == pytest.approx(0.03, abs=1e-3)
+
+
+def test_pi_position_moving_into_the_window_fails(simulate):
+    run = simulate("tb_pi.sp", "pi_late_lock.cir")
+    assert run.returncode != 0
+    assert any("not locked" in line for line in run.lines)
+    assert not run.has_number("ck45_err_ui")
+
+
+def test_pi_output_without_edges_fails(simulate):
+    run = simulate("tb_pi.sp", "pi_stuck.cir")
+    assert run.returncode != 0
+    assert any("measures failed" in line for line in run.lines)
+    assert not run.has_number("ck45_err_ui")
