@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/layout/wk_ring_core.gds
 
-.PHONY: all netlists layout model-build layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long params-tt datasheet clean
+.PHONY: all netlists layout model-build layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long params-tt recentre datasheet clean
 
 all: lane
 
@@ -101,6 +101,11 @@ check: netlists layout model-build
 # The RTL bench: unit benches (Verilator), the reset test (Icarus), the model's closed-loop cases.
 logic: model-build
 	python3 bench/logic.py
+
+# One re-centring move of the clock generator in transistors at the 1.25 Gb/s code (signoff's
+# recentre bench, run alone; no row of signoff run reads it).
+recentre: netlists layout
+	signoff sim signoff/wavkeel.toml recentre --corner $(CORNER)
 
 # The logic bench's block figures: bench/blocks.py at tt (whole ring table, gains, drift slopes,
 # both DAC steps, drawn sampler offsets), written to the committed model/params_tt.json.

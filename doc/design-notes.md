@@ -432,6 +432,117 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   at IF/160.
 - Standard-cell instances in xschem must be named x...: a `U` name netlists as a uniform RC line.
 
+### Re-centring in transistors (bench/recentre.py)
+
+The recentre bench runs the clock generator of the ring bench's direct transients (wk_clkgen
+with its DACs and bias, wk_iprop at pstep 4 with pd_en high and no early or late input, the ring
+core and buffers with the ring bench's clock loads) through one re-centring move up at the code
+nearest 625 MHz. The code and k_fi come from the bench's own oscillator run at three currents and
+two DC decks of the DACs, and the host's rounding gives the weight written. Before the move the
+codes stand at (n, 96), acc_i exactly at RECENTRE_HIGH, for 8 words. Every later word (12.8 ns)
+takes the fcode and icode of a transcription of the sequencer's ramp and its two DSMs
+(`recentre.codes`), with RAMP_WORDS, the ramp counter's width and both steps read from
+rtl/wk_sequencer.sv at each run, so a longer ramp in the RTL is followed without an edit. A test
+runs wk_sequencer in Icarus, deposited into the phase loop, and compares its codes word by word
+with the transcription for five moves up and down. freq_err_ppm is the largest frequency error
+of one ck0 period against the mean of the 8 words before the move, and word_err_ppm the same
+averaged over each word. The tail runs 32 words past the last code change.
+
+The first runs (`signoff sim signoff/wavkeel.toml recentre --corner tt,ss,ff`, 10 ps ceiling,
+RAMP_WORDS 16, reference from 8 ns) gave, with times from the move's start:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| code, k_fi (written) | 114, 22.797 (23) | 113, 22.969 (23) | 116, 22.373 (22) |
+| f before the move | 633.933 MHz | 633.465 MHz | 631.291 MHz |
+| freq_err_ppm (period), at | -7182 at 182.5 ns | -8732 at 182.8 ns | -7893 at 42.2 ns |
+| word_err_ppm, at | -5416 at 185.6 ns | -6957 at 185.6 ns | -4442 at 160.0 ns |
+| last word, 32 words after the ramp | +108 | +309 | +343 |
+| reference's own largest period error from 40 ns | 52 | 28 | 32 |
+| CPU-s: move, whole bench | 2661, 2711 | 2680, 2722 | 2890, 2965 |
+| time points, Newton iterations | 75 139, 313 468 | 75 139, 300 407 | 75 145, 330 539 |
+
+The row (300 ppm) is missed at every corner. At tt and ss the peak falls where fcode settles at
+n + 1 (the codes change from 38 to 230 ns after the move's start); at ff the largest period is
+the first icode step, 96 -> 94 (below), and the largest word lies at 160 ns. After it the error decays with about
+74 ns at tt, faster than the DAC's own 122 ns into a held vring, to a rest of +108 to +133 ppm
+at tt that still falls slowly.
+
+Window and step ceiling. In the reference words the period-by-period error is a beat of the
+step ceiling against the ring period (tt, code 114, 634 MHz): ±214 ppm at 20 ps and ±20 ppm at
+5 ps once settled (43 periods from 40 ns; runs by hand with `--move-words`, 136 and 123 ns,
+271 and 680 CPU-s). At 10 ps, the bench's ceiling, it is ±52, ±28 and ±32 ppm at tt, ss and ff
+(the runs above). With the ring kicked from its running phases and vring held at the table's
+value through the operating point, its periods still rose by up to 107 ppm between 18 and 40 ns
+(5 ps run), which put the mean of the first runs' reference, which started at 8 ns, 0.6 to
+15.2 ppm below the mean from 40 ns on. The reference now starts at 40 ns.
+
+- **The RTL's 16-word ramp misses the row by 24 to 29 times.** Cause: icode's k_fi codes reach
+  the ring as each word's code changes, while fcode's one code reaches it through wk_idac_f's
+  filter (105 to 148 ns, the model bench's tau_dac in the clean-clone CI
+  run of 9ec5b19), so the ring falls behind until the ramp ends and recovers with that time
+  constant. A first-order model of the two DACs on the bench's own code sequence (fcode through
+  the filter, icode instant, 463 ppm an LSB) gives -4900, -5269 and -4354 ppm (word) at tt, ss
+  and ff against the measured -5416, -6957 and -4442; the rest is the icode DAC's glitches (next
+  item).
+- **Every icode change that crosses a major carry glitches the ring by thousands of ppm.** In
+  a 512-word ramp (the ramp planned for U5; `--ramp-words 512 --move-words 48 --ceiling 20`, tt,
+  1344 CPU-s) the first icode step, 96 -> 95 at the third word, took single periods to
+  -6877 ppm and that word's mean to -2491 ppm, and the step back to 96 a word later to -2513 and
+  then +1502 ppm, where one LSB is 463 ppm. Away from those words the run follows the
+  first-order model (its last word -613 ppm against -611). With vring held by a source (DAC
+  decks by hand, tt, fcode 114), the same step leaves the output current 21 uA (28 LSB) low for
+  3 to 30 ns. Cause: bit 5's cascodes switch and push about 0.2 pC into wk_idac_i's own cascode
+  bias vcp (+47 mV for 30 ns), and the cascode sources of the bits that turn on, left to droop
+  while their bits were steered off, must recharge from the bits' own currents. 20 pF from vcp to
+  vdd (tried on a copy of the netlist) held vcp within 2.5 mV and halved the dip (11 uA); the rest
+  is the drooped cascode sources, which a bleed current or a make-before-break steer would hold.
+  The 23-code step 96 -> 73 rings by ±7 uA for 40 ns and moves 0.047 UI of phase at tt, 0.049 at
+  ss and 0.045 at ff, like a step about 3.5 ns late. The period-by-period figure therefore reads
+  these glitches as well as the filters' lag.
+- **A 512-word ramp does not meet the row either.** Over its first 48 words the ramp reached
+  -6877 ppm (period) and -2491 ppm (word) in transistors. The first-order model over the whole
+  ramp gives 1106 to 1207 ppm for time constants of 148 to 105 ns, set by the fcode DSM: each
+  of its carries is one code (about 10 560 ppm) for one word, which the filter passes as
+  A·(1 - exp(-W/tau)), 870 to 1210 ppm at 1.25 Gb/s and 2050 to 2760 ppm at 0.5 Gb/s whatever the
+  ramp's length, and by icode's unfiltered DSM (one LSB, 463 ppm).
+- **No RC was added on wk_idac_i's mirror gate.** In wk_idac_i the mirror gate is vfp itself,
+  wk_idac_f's filtered node, and icode steers each bit's current below the mirror, so an RC
+  between vfp and the bit mirrors filters only what vfp already carries. Tried on a copy of the
+  netlist (12 kohm, 10 pF to vdd, 120 ns): the icode step and its glitch were unchanged (22 uA
+  low for 3 to 30 ns against 21). A filter on the icode step needs the code applied ahead of the
+  filtered gate, for example the bits' currents summed into an NMOS diode whose gate reaches an
+  output mirror through R and C, then a PMOS mirror into vring, at about twice II of extra
+  current. With such a filter matched to wk_idac_f's, the first-order model gives 530 to 710 ppm
+  for the 16-word ramp and 580 to 810 ppm for 512 words (the fcode DSM's carries remain). It
+  meets 300 ppm only if icode also takes -k_fi times the fcode DSM's error in each word (93 to
+  155 ppm for 512 words with the time constants within ±10 %), or if both codes step in the
+  same word (92 ppm with matched filters, 315 and 470 ppm at +10 and -10 %). The rounding of
+  k_fi to a whole LSB leaves up to 231 ppm after any move (92 ppm at tt, k_fi 22.80 written as
+  23), so a weight with a fraction would also be needed. The row stays pending with the figures
+  above.
+
+Cost. Every time point of the move is set by the step ceiling (no point was rejected), because
+the ring's edges need it, and each costs 4 to 5 Newton iterations of a circuit of 6660
+equations, four fifths of the time in loading the devices: about 0.035 CPU-s a point at 10 and
+20 ps and 0.026 at 5 ps, under a load of 11 to 25 on the eight cores. The 16-word move with its
+reference and tail is 750 ns of the ring, 75 139 points at 10 ps and 2661 to 2890 CPU-s a corner
+(above), nine to ten times the 300 CPU-s of the architecture (section 4). A move of 5 us or more
+cannot fit: 512 words with the same reference and tail are about 7.1 us, 710 000 points at
+10 ps (about 25 000 CPU-s a corner) or 355 000 at 20 ps (about 12 500), where 300 CPU-s buy
+about 8 500 points, 85 ns of the ring at 10 ps. Tried: 20 ps halves the points but leaves
+±214 ppm of beat in the period figure; 5 ps gives ±20 ppm at 2.5 times the CPU of 20 ps; a
+tail cut to 24 words would save 13 %. Not tried: the move as a DAC-only transient with vring
+following the DACs' current through the ring's vring(I), whose steps the code edges and the
+filter set, with the ring's f(I) applied afterwards and a direct transient over the worst few
+words as its check, the way the ring table is built (review R7).
+
+The bench reads the ramp from the RTL at each run, so it now runs the 512-word ramps of the
+logic (section Logic). It is run by `make recentre` and by no row of `signoff run`, whose CPU
+budget one corner of it would exceed forty times; its row stands in signoff/pending
+(recentre_freq_err) with the figures above, after three recorded attempts: the 16-word ramp, the
+512-word ramp and the RC on the mirror gate.
+
 ## Coarse frequency detector (xschem/wk_cfd.sch)
 
 - **Window too long: it fired up to 1.14 x rate/2.** A kit dfrtp leaving reset with its clock high
