@@ -107,11 +107,16 @@ logic: model-build
 recentre: netlists layout
 	signoff sim signoff/wavkeel.toml recentre --corner $(CORNER)
 
-# The logic bench's block figures: bench/blocks.py at tt (whole ring table, gains, drift slopes,
-# both DAC steps, drawn sampler offsets), written to the committed model/params_tt.json.
+# The logic bench's block figures: bench/blocks.py at tt through signoff's blocks bench, so on the
+# drawn ring core's extraction (whole ring table, gains, drift slopes, both DAC steps, drawn
+# sampler offsets), written to the committed model/params_tt.json with a note naming the run.
+PARAMS_RUN := build/params_tt
 params-tt: netlists layout
-	python3 bench/blocks.py --corner tt --slopes --out model/params_tt.json \
-	  --generated "written by bench/blocks.py --corner tt --slopes (make params-tt) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet -- xschem spice bench || echo ' with changes'); do not edit"
+	signoff sim signoff/wavkeel.toml blocks --corner tt --out $(PARAMS_RUN)
+	python3 -c "import json, sys; p = json.load(open(sys.argv[1])); \
+	  json.dump({'generated': sys.argv[3], **p}, open(sys.argv[2], 'w'), indent=1)" \
+	  $(PARAMS_RUN)/spec/blocks/tt/params.json model/params_tt.json \
+	  "written by make params-tt (bench/blocks.py --slopes through signoff sim, tt) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet -- xschem spice bench layout || echo ' with changes'); do not edit"
 
 # The logic through OpenROAD-flow-scripts (sky130hd) under build/flow, then its slack and violations.
 flow:

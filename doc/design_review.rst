@@ -255,7 +255,10 @@ rows keep the review's own severities, which include moderate.
        code 0.
      - Logic bench and model: the rate drops from 1.25 to 0.5 and to 0.6 Gb/s at several
        instants of the coarse search, and the new rate is tracked within 700k UI.
-     - Not built yet.
+     - make check, clean-clone CI run of FINALRUN: row logic_coarse_drop, 0 failures
+       (drops to 0.5 Gb/s at 20, 45, 70 and 90 µs and to 0.6 Gb/s at 30, 60 and 85 µs
+       tracked after 119k to 345k UI). On the logic before the fix the drops at 70, 90 and
+       85 µs never tracked. Planted fault coarse_timeout_stuck caught.
    * - T2
      - A sparse input hangs at code 0 with no flag. 40 Mb/s PRBS7 from cold start (0.86
        transitions a word) held state 1 at code 0 for 1.5M UI without under_range.
@@ -264,7 +267,10 @@ rows keep the review's own severities, which include moderate.
        input counts as no data.
      - The sweep at 40 Mb/s and 5 Mb/s sets under_range. An idle line with the model's
        offsets from the mismatch run never locks and sets a flag within 1 ms.
-     - Not built yet.
+     - make check, clean-clone CI run of FINALRUN: row logic_sparse, 0 failures (40 and 5
+       Mb/s set under_range at 33.8 µs, the line at 0 V with the model's offsets and with
+       all six at +5 mV sets a flag with no lock); the sweep's 40 and 5 Mb/s points set
+       under_range (row under_range).
    * - T3
      - The first run of a block deck in a sign-off run was copied by every bench, corner
        and planted fault with the same deck text, and its key dropped the rate and the
@@ -302,9 +308,14 @@ rows keep the review's own severities, which include moderate.
        no filter. A re-centring then slips about 1.9 UI at ss, which the model's equal
        filters hide.
      - serious until measured
-     - Each DAC's own step response is measured and modelled. Re-centring ramps as U5.
+     - Each DAC's own step response is measured at the model bench's code and modelled:
+       tau_dac for fcode, the measured shape of the icode step (one pole does not fit it).
+       Re-centring ramps of 512 words (U5).
      - The recentre bench at every corner, as U5.
-     - Not built yet.
+     - The model rows at every corner on the measured steps (make check, clean-clone CI
+       run of FINALRUN). The recentre bench (make recentre, not in CI) misses 300 ppm at
+       tt, ss and ff: -7182, -8732 and -7893 ppm with 16-word ramps, -6877 ppm in the
+       first 48 words of a 512-word ramp at tt (signoff/pending recentre_freq_err).
    * - T7
      - The logic bench's model cases read stand-in drift slopes of 5 %/V and -200 ppm/K,
        where the ring bench measures 30 to 39 %/V and +1262 to +1740 ppm/K.
@@ -313,20 +324,24 @@ rows keep the review's own severities, which include moderate.
        block figures generated at tt by bench/blocks.py, committed with their generator
        and naming their run.
      - logic_drift on those figures.
-     - Not built yet.
+     - make check, clean-clone CI run of FINALRUN: row logic_drift, 0 failures, on
+       model/params_tt.json, which make params-tt generated from bench/blocks.py at tt
+       (drift slopes measured with the whole table).
    * - T8
      - The PRBS checker relocked on a stuck input. A line stuck low filled its history with
        zeros, and STATUS read PRBS-locked with the error count frozen.
      - moderate
      - The checker never locks on an all-zero or all-one history.
      - Logic bench, data stuck at 0 and at 1 with PRBS on.
-     - Not built yet.
+     - make check, clean-clone CI run of FINALRUN: row logic_prbs_stuck, 0 failures (stuck
+       at 0 and at 1: unlocked for 4000 words, errors counting).
    * - T9
      - STATUS froze when wck stopped, so a stopped ring read as tracking for ever.
      - moderate
      - A clock-alive STATUS bit made in the pclk domain, with the divider of U6.
      - Logic bench with wclk stopped while tracking. The reset test in Icarus.
-     - Not built yet.
+     - make check, clean-clone CI run of FINALRUN: row logic_clock_alive, 0 failures; the
+       Icarus reset test shows no unknown on STATUS[11].
    * - T10
      - At ss, 1.71 V, -40 °C the ring reached 605.5 MHz at code 127, below the 625 MHz of
        1.25 Gb/s. The DAC's cascode headroom and a swing set by thresholds cause it.
@@ -379,7 +394,9 @@ rows keep the review's own severities, which include moderate.
      - The coarse detector stays on through the fine search. fc_up in more than half of
        the dwells of any 1024 words returns to the coarse search at the present code.
      - Logic bench and model: the rate steps up during the fine search.
-     - Not built yet.
+     - make check, clean-clone CI run of FINALRUN: row logic_fine_step, 0 failures (0.5 ->
+       1.25 Gb/s in the fine search back to the coarse search with no restart, tracking
+       after 209k UI, against 848k with a restart before the fix).
    * - U2
      - The current plan of T4 did not close. An eightfold cut leaves vcp at 5.6 to 6.3 pF
        and a proportional slice at 32 nA at the 0.5 Gb/s code, under its 50 nA floor.
@@ -418,11 +435,15 @@ rows keep the review's own severities, which include moderate.
        bench compares the ring's frequency period by period with the hold-in of about
        375 ppm.
      - The recentre row at tt, ss and ff.
-     - Not built yet.
+     - Ramps of 512 words are built (6.6 µs at 1.25 Gb/s). The recentre bench (make
+       recentre) misses 300 ppm: the fcode DSM's carries pass 870 to 1210 ppm through the
+       filter at any ramp length, and the unfiltered icode steps glitch at major carries
+       (signoff/pending recentre_freq_err, three recorded attempts).
    * - U6
      - The clock-alive bit aliases. A wck of 25 MHz against a pclk of 25 MHz at 100 ppm
        reads constant through the synchroniser for about 5000 pclk periods.
      - minor
      - wck is divided by 32 before the synchroniser and alive is judged over 4 µs.
      - Logic bench with wck near pclk.
-     - Not built yet.
+     - make check, clean-clone CI run of FINALRUN: row logic_clock_alive, 0 failures (wck
+       within 100 ppm of pclk either side keeps the bit up).
