@@ -35,6 +35,7 @@ GROUPS = [
     ("halving_failures", r"^(model/S2/|logic/rate_halved_in_tracking$)"),
     ("rate_step_failures", r"^(model/S5/|logic/rate_step_)"),
     ("drift_failures", r"^(model/S3/|logic/(drift_recentres|recentre_weights)$)"),
+    ("drift_fast_failures", r"^model/T7/"),
     ("below_floor_failures", r"^(model/S[467]/|logic/(under_range_at_code_0|band_.+)$)"),
     ("underrange_release_failures", r"^(model/S9/|logic/under_range_reacquire$)"),
     ("monitor_failures", r"^model/S8/"),

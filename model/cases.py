@@ -10,6 +10,7 @@ import run
 REACQUIRE_UI = 700e3
 SETTLE_UI = 20000
 DRIFT_UI = 400e3
+SLOW_DRIFT_UI = 1.6e6
 MONITOR_UI = 1e6
 STEP_UI = 1024 * 16
 FINAL_TOLERANCE = 0.01
@@ -76,15 +77,15 @@ def rate_change(runner, name, rate0, rate1, bands=None):
     return band_checks + checks
 
 
-def drift(runner, name, vdd, temp, p):
-    """Supply and temperature move slower than the loop while tracking: no restart, no error."""
+def drift(runner, name, vdd, temp, p, span_ui=DRIFT_UI):
+    """Supply and temperature move while tracking: no restart, no error."""
     # The model and lane benches leave both slopes at 0 (not measured there): such figures must
     # not pass a drift case by moving nothing.
     if p["df_dvdd"] == 0 or p["df_dtemp"] == 0:
         raise run.ModelError("the block figures carry no drift slopes, so no drift case can run on them")
-    span = SETTLE_UI + DRIFT_UI + SETTLE_UI
+    span = SETTLE_UI + span_ui + SETTLE_UI
     plus = {"rate": 1.25e9, "relative": 1, "vdd0": vdd[0], "vdd1": vdd[1], "temp0": temp[0],
-            "temp1": temp[1], "t_drift0": SETTLE_UI, "t_drift1": SETTLE_UI + DRIFT_UI,
+            "temp1": temp[1], "t_drift0": SETTLE_UI, "t_drift1": SETTLE_UI + span_ui,
             "seed": 31, "poly": 7, "rj": run.RJ_UI, "max_ui": 4e6, "stop_track_ui": span}
     log = runner.run(name, plus, prbs_bus(7, span - 2000))
     track = first(log["tracking"] > 0)
@@ -265,14 +266,22 @@ def fine_window(runner, name, rate, seed):
     fine = first(log["state"] == 2)
     lock = first(log["freq_lock"] > 0)
     if fine is None or lock is None:
-        raise run.ModelError(f"{name}: no fine search ended in lock from cold start at {rate / 1e9:g} Gb/s")
+        return None
     return log["t"][fine], log["t"][lock]
+
+
+def no_window(rate):
+    return [("a fine search ends in lock from cold start without the step", False,
+             f"none at {rate / 1e9:g} Gb/s")]
 
 
 def fine_step(runner, name, rate0, rate1, seed):
     """The rate steps in the middle of the first fine search: up, the coarse detector sends the
     search back to the coarse climb (review U1); down, the fine search's time-out restarts it."""
-    start, lock = fine_window(runner, name + "_probe", rate0, seed)
+    window = fine_window(runner, name + "_probe", rate0, seed)
+    if window is None:
+        return no_window(rate0)
+    start, lock = window
     t_step = 0.5 * (start + lock)
     plus = {"rate": rate0, "rate1": rate1, "t_rate": t_step, "seed": seed, "poly": 7, "rj": run.RJ_UI,
             "max_ui": rate0 * t_step + 1.5 * REACQUIRE_UI, "stop_track_ui": 4096}
@@ -298,7 +307,10 @@ def fine_step(runner, name, rate0, rate1, seed):
 def lost_in_fine(runner, rate, seed):
     """The input stops at a static level in the middle of the first fine search: no frequency
     lock on the quiet windows that follow, and no_data set (review R10)."""
-    start, lock = fine_window(runner, "lost_in_fine_probe", rate, seed)
+    window = fine_window(runner, "lost_in_fine_probe", rate, seed)
+    if window is None:
+        return no_window(rate)
+    start, lock = window
     t_lost = 0.5 * (start + lock)
     plus = {"rate": rate, "idle_from": t_lost, "seed": seed, "poly": 7, "rj": run.RJ_UI,
             "max_ui": (t_lost + LOST_WATCH_S) * rate}
@@ -372,8 +384,14 @@ def run_all(runner, p):
         ("S5", "step_0g8_1g0", lambda: rate_change(runner, "step_0g8_1g0", 0.8e9, 1.0e9)),
         ("S5", "step_0g8_0g68", lambda: rate_change(runner, "step_0g8_0g68", 0.8e9, 0.68e9)),
         ("S3", "drift_vdd", lambda: drift(runner, "drift_vdd", (1.71, 1.89), (p["temp"],) * 2, p)),
-        ("S3", "drift_temp", lambda: drift(runner, "drift_temp", (p["vdd"],) * 2, (-40, 85), p)),
-        ("S3", "drift_both", lambda: drift(runner, "drift_both", (1.71, 1.89), (-40, 85), p)),
+        # At the measured slopes the whole temperature range in 400k UI asks more of the integral
+        # path than it slews at ki = 1 (review T7); these two stay as listed misses.
+        ("T7", "drift_temp_400k", lambda: drift(runner, "drift_temp", (p["vdd"],) * 2, (-40, 85), p)),
+        ("T7", "drift_both_400k", lambda: drift(runner, "drift_both", (1.71, 1.89), (-40, 85), p)),
+        ("S3", "drift_temp_1m6", lambda: drift(runner, "drift_temp_slow", (p["vdd"],) * 2, (-40, 85), p,
+                                                SLOW_DRIFT_UI)),
+        ("S3", "drift_both_1m6", lambda: drift(runner, "drift_both_slow", (1.71, 1.89), (-40, 85), p,
+                                                SLOW_DRIFT_UI)),
         ("S5", "step_0g25_1g0", lambda: rate_change(runner, "step_0g25_1g0", 0.25e9, 1.0e9, (1, 0))),
         ("S4", "under_0p4_lower_floor", lambda: under(runner, "under_0p4_lower", 0.4 * lower_floor)),
         ("S7", "lower_0p55_floor", lambda: lower(runner, "lower_0p55", 0.55 * floor)),

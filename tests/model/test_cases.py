@@ -168,12 +168,6 @@ def test_fine_step_down_has_no_coarse_check():
     assert all(results.values())
 
 
-def test_fine_step_probe_without_lock_stops_the_case():
-    runner = Runner({"up_probe": Log(100e-6).set("state", 2)})
-    with pytest.raises(run.ModelError):
-        cases.fine_step(runner, "up", 0.5e9, 1.25e9, 83)
-
-
 # ---- data lost during the fine search (R10) ----
 
 def lost_log(t_lost, lock_after=None, no_data_after=3e-6):
@@ -356,3 +350,17 @@ def test_halvings_counts_each_start_in_either_order(reverse):
 def test_halvings_all_clean():
     runner = Runner({f"halvings_0.5_{j}": halving_log() for j in range(8)})
     assert all(verdicts(cases.halvings(runner, 0.5e9)).values())
+
+
+@pytest.mark.parametrize("case", ["fine_step", "lost_in_fine"])
+def test_fine_cases_without_a_fine_lock_fail_instead_of_stopping(case):
+    # a cold start whose fine search never locks
+    never = Log(200e-6).set("state", 1, 0, 20e-6).set("state", 2, 20e-6)
+    if case == "fine_step":
+        runner = Runner({"up_probe": never})
+        results = cases.fine_step(runner, "up", 0.5e9, 1.25e9, 83)
+    else:
+        runner = Runner({"lost_in_fine_probe": never})
+        results = cases.lost_in_fine(runner, 1.25e9, 87)
+    assert [ok for _, ok, _ in results] == [False]
+    assert len(runner.calls) == 1

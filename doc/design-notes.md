@@ -1659,6 +1659,76 @@ What is left to meet the budgets is recorded in signoff/pending (lane_cpu_budget
 lane_low_cpu_budget, model_cpu_budget, ring_cpu_budget, sweep_cpu_budget, signoff_cpu_budget,
 ci_time, ci_two_cores); the start-up, sampler offset and ring core benches are within theirs.
 
+### Third attempt at the CPU budgets
+
+The third attempt cut the ring bench at ff, measured what the model bench's new measurements
+cost, and worked out the lanes' floor. Runs by hand were made beside other jobs (load 10 to 35
+on the eight cores), each before and after started together.
+
+- **ff DAC sweep from scratch** (bench/ring.py, `COLD`). At ff every code fails from its
+  neighbour, and that attempt costs 100 Newton iterations before gmin stepping. Leaving out the
+  warm-start instance there cut codes 56 to 71 from 5327 to 3812 iterations (25.5 to 18.5
+  CPU-s), with equal currents; the oscillator and direct-transient decks at ff go straight to
+  gmin stepping (`.option noopiter`), where every operating point fell back in the CI run.
+  The ring bench at ff took 527 -> 460 CPU-s side by side (DAC sweep 188 -> 145, drift 67 ->
+  52), and the sweep bench's blocks at ff 436 -> 369; every table, waveform and printed figure
+  is identical to the last digit. At tt and ss the warm start stays: from scratch codes 0 to 63
+  take 18 618 against 5789 iterations at tt and 15 276 against 10 975 at ss.
+- **Cause of the ff fallbacks.** It lies in wk_idac_f, not in the leakage-held nodes of wk_iprop
+  and wk_idac_i named above: wk_idac_f alone reproduces it, while wk_idac_i and wk_iprop alone
+  converge from their neighbours. In a sweep where nothing changes, the second and third points
+  after any operating point fail and later points converge, at 27 C as at -40 C, with rshunt from
+  1e7 to 1e11 ohm or none and gmin from 1e-15 to 1e-10, while the same point converges in 26
+  iterations from its own solution as a nodeset. The cause inside ngspice's sweep was not found.
+- **Rejected for the ring bench:** a step ceiling that grows as the frequency falls (20 ps x
+  (700 MHz / f)^0.6, 27 % fewer points, but f moved by -0.026 to +0.012 % against 5 ps steps,
+  where 20 ps stays within -0.0032 to +0.0015 %); nodesets of all 272 nodes from code 64 (120 of
+  128 codes still fell back, 44 572 iterations as operating points); device gmin of 1e-10 or
+  1e-9 (currents +1.3e-4 and +1.3e-3); rshunt 1e10 (6 % fewer iterations, current +3.9e-4);
+  gminfactor 3, 30 and 100 (17, 37 and 14 % more iterations); itl2 20 or 40; each code taken two
+  to four times; reltol 2e-3, abstol 1e-10 with vntol 1e-5, chgtol 1e-13 (within 2 % of 2505
+  iterations); gear (681 points against 441). Not tried: ending each oscillator transient by
+  counting ck0 edges (13 to 20 % of the transients by estimate).
+- **The model bench's new measurements** (section Real-number model) cost more than they saved
+  elsewhere: side by side at tt and 0.5 Gb/s one run took 157 -> 194 CPU-s (offset deck 9 ->
+  33 for eight mismatch draws, DAC steps 10 -> 15 for two steps under gear, model 10.5 -> 19
+  for the ends of wk_pi's budget and the step convolution). The ring table's own decks near the
+  bench's code take 95 to 135 CPU-s of every run, so the 120 CPU-s asked cannot be met by the
+  model bench's other parts; the blocks now read no other bench's deck (the sampler offset
+  search is the bench's own, not bench/sampler_offset.sp).
+- **The lanes against their cost floor.** In the CI run of 9ec5b19 the upper band's second pass
+  at tt took 875 CPU-s for 153.8 ns: 7714 time points at about 5 Newton iterations each, so about
+  21 ms an iteration for the macro's 2595 transistors, three quarters of it loading the kit's
+  BSIM4 instances (ngspice's own timers, section "Every bench measures its own figures"). The
+  iterations follow the circuit's edges rather than the step: at 40 and 80 ps ceilings the first
+  40 ns took 10 276 iterations against 10 700 at 20 ps. To meet 600 CPU-s with the blocks (about
+  90 s) and the first pass (about 120 s) unchanged, the second pass must take at most 390 s, 55 %
+  less, which at the same iteration count needs a macro of about 1150 transistors. The clock
+  generator (712), the six samplers (174), wk_alexpd (200) and wk_pi (112) alone hold 1198, before
+  the demux (737), wk_cfd (455) and wk_band (194). Hand-drawn registers in place of wk_cfd's twelve
+  kit flip-flops (about 300 transistors) would take at most 6 % off a time point; they were not
+  drawn, because the detector's window is trimmed on the kit cells' reset-to-Q delays (section
+  "Coarse frequency detector") and its window scan costs about 30 CPU-minutes a corner. The lower
+  band's lane (second pass 1425 CPU-s for 343 ns) stands the same way against its 900 CPU-s. Its
+  second pass is also the longest path of a CI run: one ngspice process of about 24 minutes, which
+  with its blocks and first pass leaves no room inside 30 minutes for the planted faults (3.6
+  minutes) that signoff runs after the rows. Splitting its checked bits over two transients run
+  side by side would halve that path but add about 330 CPU-s of settling and tail bits, so it was
+  not done while the CPU budget is also missed.
+- **New benches and rows.** wk_pi's bench (185, 146 and 202 CPU-s at tt, ss and ff, one at a
+  time), the logic bench's new cases (about 140 CPU-s in all, from 113) and the planted fault
+  coarse_timeout_stuck (one logic run) join the CI run. The recentre bench does not: one corner
+  of it costs 2711 to 2965 CPU-s with 16-word ramps and about 12 500 with the 512-word ramps
+  (section Current DACs), so it is `make recentre`.
+
+The clean-clone CI run of 0a4184d (the same benches as 9ec5b19) under `taskset -c 0,1`, with an
+empty HOME, passed in 104.9 minutes and 194.4 CPU-minutes by time(1): exit 0, wavkeel SIGNOFF
+OPEN on ring_startup alone (rows 94.3 minutes, planted faults 7.6), wk_ring_core SIGNOFF PASS,
+547 tests. That meets the 105 minutes asked by 0.1 minute, for a revision whose CPU is 13
+over the 180 asked; the runs of this attempt add the work above.
+
+FINALCI
+
 ## Crossed corners
 
 The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and
