@@ -483,11 +483,11 @@ def test_measure_stopped_ring_fails(monkeypatch, tmp_path):
 
 # the command
 
-def run_main(monkeypatch, capsys, tmp_path, measure):
+def run_main(monkeypatch, capsys, tmp_path, measure, args=()):
     monkeypatch.setattr(blocks.wk, "Context", lambda *a, **k: fake_ctx(tmp_path))
     monkeypatch.setattr(blocks, "measure", measure)
     out = os.path.join(tmp_path, "out.json")
-    monkeypatch.setattr(sys, "argv", ["blocks.py", "--out", out])
+    monkeypatch.setattr(sys, "argv", ["blocks.py", "--out", out, *args])
     blocks.main()
     return wk.figures(capsys.readouterr().out), out
 
@@ -498,7 +498,7 @@ def test_main_writes_the_json_and_prints_figures(monkeypatch, capsys, tmp_path):
          "codes": {"rate_1.25e9": 100},
          "sampler": {"offset_v": [-2.25e-3] * 6, "offset_nominal_v": -2.25e-3, "offset_sigma_v": 5.5e-3},
          "step": {"v0": -0.2, "v": [0.0, 0.19]}}
-    fig, out = run_main(monkeypatch, capsys, tmp_path, lambda ctx, log, rate=None, draws=0: (p, None))
+    fig, out = run_main(monkeypatch, capsys, tmp_path, lambda ctx, log, rate=None, draws=0, slopes=False: (p, None))
     assert json.load(open(out)) == p
     assert fig["f_code_mhz"] == pytest.approx(b.f(b.i[100]) / 1e6, abs=1e-4)
     assert fig["k_fi"] == 23.994 and fig["tau_dac_ns"] == 14.5
@@ -506,8 +506,32 @@ def test_main_writes_the_json_and_prints_figures(monkeypatch, capsys, tmp_path):
     assert fig["offset_sigma_mv"] == 5.5 and fig["icode_area_ns"] == 0.15
 
 
+def test_main_with_slopes_prints_them_and_keeps_the_note(monkeypatch, capsys, tmp_path):
+    b = Blocks()
+    p = {"ring": {"f_code_hz": list(b.f(b.i)), "k_fi": 23.994, "tau_dac_s": 14.5e-9, "icode_step": ISTEP,
+                  "df_dvdd": 0.307, "df_dtemp": 1.4575e-3},
+         "codes": {"rate_1.25e9": 100},
+         "sampler": {"offset_v": [-2.25e-3] * 6, "offset_nominal_v": -2.25e-3, "offset_sigma_v": 5.5e-3},
+         "step": {"v0": -0.2, "v": [0.0, 0.19]}}
+    asked = []
+
+    def measure(ctx, log, rate=None, draws=0, slopes=False):
+        asked.append(slopes)
+        return p, None
+
+    fig, out = run_main(monkeypatch, capsys, tmp_path, measure, ("--slopes", "--generated", "made here"))
+    assert asked == [True]
+    assert json.load(open(out)) == {"generated": "made here", **p}
+    assert fig["df_dvdd_pct_per_v"] == 30.7 and fig["df_dtemp_ppm_per_k"] == 1457.5
+
+
+def test_slopes_need_the_whole_table(monkeypatch, tmp_path):
+    with pytest.raises(wk.BenchError):
+        blocks.measure(fake_ctx(tmp_path), lambda s: None, rate=1.25e9, slopes=True)
+
+
 def test_main_failing_measure_exits_non_zero(monkeypatch, capsys, tmp_path):
-    def measure(ctx, log, rate=None, draws=0):
+    def measure(ctx, log, rate=None, draws=0, slopes=False):
         raise wk.BenchError("the DAC step never reached 63 % of its final current")
 
     with pytest.raises(SystemExit) as e:

@@ -156,3 +156,17 @@ def test_main_prints_groups_and_totals(monkeypatch, capsys, tmp_path):
     assert figures["failures"] == "1" and figures["checks"] == "3"
     assert figures["scurve_failures"] == "1"
     assert figures["monitor_failures"] == "1"
+
+
+def test_model_cases_run_on_the_generated_block_figures():
+    # review T7: the closed-loop cases read block figures that bench/blocks.py measured, not a
+    # stand-in
+    import json
+    import os
+    assert logic.DEFAULT_PARAMS.endswith(os.path.join("model", "params_tt.json"))
+    raw = json.load(open(logic.DEFAULT_PARAMS))
+    assert raw["generated"].startswith("written by make params-tt")
+    assert raw["corner"] == "tt"
+    assert raw["ring"]["df_dvdd"] > 0.1 and raw["ring"]["df_dtemp"] > 5e-4
+    assert not {"ring.df_dvdd", "ring.df_dtemp", "sampler.offset_v"} & set(raw["assumed"])
+    assert raw["sampler"]["offset_samples"] > 1

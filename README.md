@@ -167,7 +167,9 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
 | `make layout`, `make layout-png` | the ring core's GDS alone (build/layout/); its picture, doc/ring_core_layout.png (KLayout) |
 | `make ring`, `make channel` | one bench at one corner |
 | `make datasheet` | doc/datasheet.md and the plots that come from the last sign-off run (build/signoff/, from `make check`, or SIGNOFF_RUNS=DIR with RUN_LABEL naming that run); fails when there is none |
-| `make sweep-rate CORNER=tt` | the sweep bench at one corner: the model from cold start at 16 rates from 0.5 to 1.25 Gb/s, at 1.15 x the ring's reach, in the lower band at 0.85 and 0.55 x the upper floor and 0.30, 0.25 and 0.20 Gb/s, and at 0.4 x each band's floor |
+| `make sweep-rate CORNER=tt` | the sweep bench at one corner: the model from cold start at 16 rates from 0.5 to 1.25 Gb/s, at 1.15 x the ring's reach, in the lower band at 0.85 and 0.55 x the upper floor and 0.30, 0.25 and 0.20 Gb/s, and at 0.4 x each band's floor, 40 Mb/s and 5 Mb/s |
+| `make params-tt` | the logic bench's block figures at tt (bench/blocks.py through signoff's blocks bench, on the extracted ring core), written to the committed model/params_tt.json with a note naming the commit |
+| `make recentre CORNER=tt` | one re-centring move of the transistor clock generator at the 1.25 Gb/s code (bench/recentre.py); no row of `make check` runs it, because one corner costs about 12 500 CPU-s |
 | `make sweep-long` | the sweep bench at tt, ss and ff, then every 25 Mb/s from 0.2 to 1.3 Gb/s with PRBS7 and PRBS31 and six starts a rate on their block figures: doc/sweep.md and doc/sweep.png |
 
 ## What the project needs
