@@ -324,9 +324,12 @@ rows keep the review's own severities, which include moderate.
        block figures generated at tt by bench/blocks.py, committed with their generator
        and naming their run.
      - logic_drift on those figures.
-     - make check, clean-clone CI run of FINALRUN: row logic_drift, 0 failures, on
-       model/params_tt.json, which make params-tt generated from bench/blocks.py at tt
-       (drift slopes measured with the whole table).
+     - make check, clean-clone CI run of FINALRUN, on model/params_tt.json (make
+       params-tt, bench/blocks.py at tt on the extracted ring core, 30.7 %/V and +1457
+       ppm/K): row logic_drift, 0 failures, for the drifts over 1.6M UI; the same drifts
+       in 400k UI restart, because they ask 5.9e-7 a UI of the integral path, which slews
+       4.5e-7 at ki = 1 (listed miss logic_drift_fast, and logic_failures, in
+       signoff/pending).
    * - T8
      - The PRBS checker relocked on a stuck input. A line stuck low filled its history with
        zeros, and STATUS read PRBS-locked with the error count frozen.

@@ -656,6 +656,23 @@ budget one corner of it would exceed forty times; its row stands in signoff/pend
   RTL must not change under a running flow.
 - **tb_logic's `pclk_edge` looped for ever with wclk stopped** in the first build of the
   clock-alive cases; fixed in the bench.
+- **On measured block figures the drift case outran the loop** (review T7). The logic bench's
+  model cases now read model/params_tt.json, which `make params-tt` writes from bench/blocks.py
+  at tt on the extracted ring core (30.7 %/V and +1457 ppm/K, against the stand-in's 5 %/V and
+  -200 ppm/K). The S3 cases that sweep the whole temperature range in 400k UI (320 us) then
+  moved the ring 18.2 % and restarted, with 63 759 and 65 961 UI of phase (drift_temp,
+  drift_both). The same happened with the integral DAC given a single pole, so the integral
+  step's shape is not the cause. The cause is slew: the case asks about 5.9e-7 of frequency a
+  UI of the integral path, which moves at most 4.5e-7 at ki = 1. Over 1.6M UI the same drifts
+  held with 0.164 UI p-p and no error (one run each, outside the bench). The review's S3 case is
+  drift slower than the loop, so the 1.6M-UI cases are now the S3 cases (row logic_drift), and
+  the 400k-UI cases stay as the listed miss logic_drift_fast, counted in logic_failures, which is
+  therefore pending too. ki = 2 would slew fast enough but put the integral zero at 0.22 of the
+  tracking bandwidth, above the fifth that the phase loop allows. The supply alone over 400k UI
+  (5.5 %) holds. The planted fault fine_bins_swapped, which was aimed at logic_failures, is now aimed
+  at logic_scurve, the open-loop fine detector checks that catch it.
+- **The fine-search cases stopped the whole bench when a probe found no fine lock** (seen with
+  fine_bins_swapped applied). A case that cannot place its step now fails one check instead.
 
 ## Logic flow (flow/)
 
