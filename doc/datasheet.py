@@ -289,6 +289,7 @@ def source_text(bench, ring):
         "sweep": "model",
         "flow": "OpenROAD flow",
         "dac": "frequency DAC schematic",
+        "pi": "wk_pi schematic on the ring and its buffers" + extracted,
         "ring_core": "drawn ring core, extracted",
     }
     if bench not in texts:

@@ -35,9 +35,9 @@ rows keep the review's own severities, which include moderate.
        because the memory took its bit count from the same ambiguous samples.
      - As S1. Model cold starts (row freq_error). The planted fault fine_bins_swapped (bins
        in the wrong order) must fail the logic bench.
-     - Make check: freq_error 368 to 574 ppm over 0.5, 0.8 and 1.25 Gb/s at tt, ss and ff,
-       8 cold starts each, no failed start. The planted fault fine_bins_swapped fails
-       logic_failures (caught).
+     - Make check (dabd6bc): freq_error 404 to 490 ppm over 0.5, 0.8 and 1.25 Gb/s at tt,
+       ss and ff, 8 cold starts each, no failed start. The planted fault fine_bins_swapped
+       fails logic_scurve (56 checks, caught).
    * - R2
      - Each halving of the proportional step moved the ring's centre frequency: 1.1 % by
        pstep 4, so the phase walks 10 UI or more and tracking is never reached.
@@ -255,7 +255,7 @@ rows keep the review's own severities, which include moderate.
        code 0.
      - Logic bench and model: the rate drops from 1.25 to 0.5 and to 0.6 Gb/s at several
        instants of the coarse search, and the new rate is tracked within 700k UI.
-     - make check, clean-clone CI run of FINALRUN: row logic_coarse_drop, 0 failures
+     - make check, clean-clone CI run of dabd6bc: row logic_coarse_drop, 0 failures
        (drops to 0.5 Gb/s at 20, 45, 70 and 90 µs and to 0.6 Gb/s at 30, 60 and 85 µs
        tracked after 119k to 345k UI). On the logic before the fix the drops at 70, 90 and
        85 µs never tracked. Planted fault coarse_timeout_stuck caught.
@@ -267,7 +267,7 @@ rows keep the review's own severities, which include moderate.
        input counts as no data.
      - The sweep at 40 Mb/s and 5 Mb/s sets under_range. An idle line with the model's
        offsets from the mismatch run never locks and sets a flag within 1 ms.
-     - make check, clean-clone CI run of FINALRUN: row logic_sparse, 0 failures (40 and 5
+     - make check, clean-clone CI run of dabd6bc: row logic_sparse, 0 failures (40 and 5
        Mb/s set under_range at 33.8 µs, the line at 0 V with the model's offsets and with
        all six at +5 mV sets a flag with no lock); the sweep's 40 and 5 Mb/s points set
        under_range (row under_range).
@@ -281,10 +281,12 @@ rows keep the review's own severities, which include moderate.
        CPU budgets of U3. bench/wk.py keeps and copies no deck, and the model's Verilator
        build is ``make model-build``, before ``signoff run``.
      - ``.ci/run`` on a clean clone, timed on 8 cores and under ``taskset -c 0,1``.
-     - Clean-clone CI run of 9ec5b19: no memo folder and no copied entry in the run's 21
-       cpu.txt files, exit 0, every row met but ring_startup. 193.0 CPU-minutes and 37.1
-       minutes on 8 cores (297.5 and 72.0 for b3fc511), over the budget (signoff/pending).
-       The run under ``taskset -c 0,1`` was not made.
+     - Clean-clone CI run of dabd6bc: no memo folder and no copied entry in any cpu.txt,
+       exit 0, every row met but ring_startup and the listed miss logic_drift_fast (with
+       logic_failures). 225.7 CPU-minutes and 44.8 minutes on 8 cores (193.0 and 37.1 for
+       9ec5b19), over the budget after three recorded attempts (signoff/pending). Under
+       taskset -c 0,1 a clean clone of 0a4184d (the benches of 9ec5b19) passed in 104.9
+       minutes and 194.4 CPU-minutes; dabd6bc was not run on two cores.
    * - T4
      - The ring core's diode took 94 % of the DAC current. The DACs' gate lines of 25 to
        50 pF delayed the currents by 2 to 3 µs (ring_startup unmet) and about 2.9 mW was
@@ -313,7 +315,7 @@ rows keep the review's own severities, which include moderate.
        Re-centring ramps of 512 words (U5).
      - The recentre bench at every corner, as U5.
      - The model rows at every corner on the measured steps (make check, clean-clone CI
-       run of FINALRUN). The recentre bench (make recentre, not in CI) misses 300 ppm at
+       run of dabd6bc). The recentre bench (make recentre, not in CI) misses 300 ppm at
        tt, ss and ff: -7182, -8732 and -7893 ppm with 16-word ramps, -6877 ppm in the
        first 48 words of a 512-word ramp at tt (signoff/pending recentre_freq_err).
    * - T7
@@ -324,7 +326,7 @@ rows keep the review's own severities, which include moderate.
        block figures generated at tt by bench/blocks.py, committed with their generator
        and naming their run.
      - logic_drift on those figures.
-     - make check, clean-clone CI run of FINALRUN, on model/params_tt.json (make
+     - make check, clean-clone CI run of dabd6bc, on model/params_tt.json (make
        params-tt, bench/blocks.py at tt on the extracted ring core, 30.7 %/V and +1457
        ppm/K): row logic_drift, 0 failures, for the drifts over 1.6M UI; the same drifts
        in 400k UI restart, because they ask 5.9e-7 a UI of the integral path, which slews
@@ -336,14 +338,14 @@ rows keep the review's own severities, which include moderate.
      - moderate
      - The checker never locks on an all-zero or all-one history.
      - Logic bench, data stuck at 0 and at 1 with PRBS on.
-     - make check, clean-clone CI run of FINALRUN: row logic_prbs_stuck, 0 failures (stuck
+     - make check, clean-clone CI run of dabd6bc: row logic_prbs_stuck, 0 failures (stuck
        at 0 and at 1: unlocked for 4000 words, errors counting).
    * - T9
      - STATUS froze when wck stopped, so a stopped ring read as tracking for ever.
      - moderate
      - A clock-alive STATUS bit made in the pclk domain, with the divider of U6.
      - Logic bench with wclk stopped while tracking. The reset test in Icarus.
-     - make check, clean-clone CI run of FINALRUN: row logic_clock_alive, 0 failures; the
+     - make check, clean-clone CI run of dabd6bc: row logic_clock_alive, 0 failures; the
        Icarus reset test shows no unknown on STATUS[11].
    * - T10
      - At ss, 1.71 V, -40 °C the ring reached 605.5 MHz at code 127, below the 625 MHz of
@@ -397,7 +399,7 @@ rows keep the review's own severities, which include moderate.
      - The coarse detector stays on through the fine search. fc_up in more than half of
        the dwells of any 1024 words returns to the coarse search at the present code.
      - Logic bench and model: the rate steps up during the fine search.
-     - make check, clean-clone CI run of FINALRUN: row logic_fine_step, 0 failures (0.5 ->
+     - make check, clean-clone CI run of dabd6bc: row logic_fine_step, 0 failures (0.5 ->
        1.25 Gb/s in the fine search back to the coarse search with no restart, tracking
        after 209k UI, against 848k with a restart before the fix).
    * - U2
@@ -416,10 +418,11 @@ rows keep the review's own severities, which include moderate.
        minutes on 8 cores and at most 105 on 2. The lane at the crossed corners and long
        sweeps are make targets whose results are recorded.
      - ``.ci/run`` on a clean clone, timed on 8 cores and under ``taskset -c 0,1``.
-     - Clean-clone CI run of 9ec5b19: 193.0 CPU-minutes against 180 and 37.1 minutes on 8
+     - Clean-clone CI run of dabd6bc: 225.7 CPU-minutes against 180 and 44.8 minutes on 8
        cores against 30 (signoff/pending, signoff_cpu_budget and ci_time); the start-up,
-       sampler offset and ring core benches within their 300 CPU-s, the lane, model, ring and
-       sweep benches over theirs. The run under ``taskset -c 0,1`` was not made
+       sampler offset, ring core, wk_pi and logic benches within their 300 CPU-s, the
+       lane, model, ring and sweep benches and the flow over theirs after three recorded
+       attempts. Under taskset -c 0,1, 0a4184d took 104.9 minutes, within the 105
        (ci_two_cores).
    * - U4
      - A supply network alone cannot pass a supply step. A 10 mV step walks the phase about
@@ -448,5 +451,5 @@ rows keep the review's own severities, which include moderate.
      - minor
      - wck is divided by 32 before the synchroniser and alive is judged over 4 µs.
      - Logic bench with wck near pclk.
-     - make check, clean-clone CI run of FINALRUN: row logic_clock_alive, 0 failures (wck
+     - make check, clean-clone CI run of dabd6bc: row logic_clock_alive, 0 failures (wck
        within 100 ppm of pclk either side keeps the bit up).

@@ -44,17 +44,19 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit 9ec5b19 (this revision's code and configurations; the commits after it change the
-documents, the pending list, the generated datasheet and a comment in a schematic): exit 0 in 37.1 minutes on this
-machine's 8 cores and 193.0 CPU-minutes by time(1), with the tests and both configurations run
-side by side (a run of 66641f3, which lacks one check of the lane bench, gave the same figures in
-41.7 minutes and 210.7 CPU-minutes). That is over the 30 minutes and 180 CPU-minutes asked of a run (signoff/pending,
-ci_time and signoff_cpu_budget); the run under `taskset -c 0,1` was not made (ci_two_cores). Every
-bench simulated its own figures: no bench keeps or copies another's decks, and the run's folders
-hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: 44 of 45 rows met, ring_startup
-open on signoff/pending, and the four planted faults caught. `signoff run
-signoff/wk_ring_core.toml` ended SIGNOFF PASS. Their figures are in build/signoff/NAME/report.json
-and spec/values.csv after a run.
+commit dabd6bc (this revision's code and configurations; the commits after it change the
+documents, the pending list, the generated datasheet and the datasheet's generator): exit 0 in
+44.8 minutes on this machine's 8 cores and 225.7 CPU-minutes by time(1), with the tests and both
+configurations run side by side. That is over the 30 minutes and 180 CPU-minutes asked of a run
+(signoff/pending, ci_time and signoff_cpu_budget). Under `taskset -c 0,1` a clean clone of
+0a4184d, the benches before the training and model work of this revision, passed in 104.9 minutes
+(194.4 CPU-minutes, the same verdicts), within the 105 asked; this revision was not run on two
+cores (ci_two_cores). Every bench simulated its own figures: no bench keeps or copies another's
+decks, and the run's folders hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN:
+51 of 54 rows met, with ring_startup, logic_failures and logic_drift_fast open on
+signoff/pending, and the five planted faults caught. `signoff run signoff/wk_ring_core.toml`
+ended SIGNOFF PASS. Their figures are in build/signoff/NAME/report.json and spec/values.csv after
+a run.
 
 Every block of the lane is transistors. The ring core is its drawn layout's extraction
 (capacitance only) in every bench of both configurations ("extracted ring" below); the other
@@ -66,44 +68,50 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Limit (specification) | Bound | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | transistor lane, extracted ring |
-| Eye height at the sampler inputs | >= 100 mVppd | 321.5 | 377.0 | 268.4 | transistor lane, extracted ring |
-| Latency, pad to dout | <= 12 UI | 10.60 | 10.80 | 10.50 | transistor lane, extracted ring |
-| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.17 | 7.30 | 9.14 | transistor lane, extracted ring |
-| Model against lane, eye height | <= 20 % | 0.56 | 0.06 | 0.86 | model and transistor lane, extracted ring |
-| Ring at the lowest code | <= 237 MHz | 188.5 | 193.5 | 177.5 | ring bench, extracted ring, direct transient |
-| Ring at full code | >= 660 MHz | 714.5 | 718.5 | 700.2 | ring bench, extracted ring, direct transient |
+| Eye height at the sampler inputs | >= 100 mVppd | 322.9 | 376.6 | 268.9 | transistor lane, extracted ring |
+| Latency, pad to dout | <= 12 UI | 10.61 | 10.80 | 10.50 | transistor lane, extracted ring |
+| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.15 | 7.28 | 9.13 | transistor lane, extracted ring |
+| Model against lane, eye height | <= 20 % | 1.02 | 0.15 | 0.66 | model and transistor lane, extracted ring |
+| Ring at the lowest code | <= 237 MHz | 188.5 | 193.4 | 177.5 | ring bench, extracted ring, direct transient |
+| Ring at full code | >= 660 MHz | 714.5 | 718.5 | 700.1 | ring bench, extracted ring, direct transient |
 | Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.154 / 0.977 | 1.173 / 0.966 | 1.175 / 0.983 | ring bench, extracted ring, composite table |
-| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 348 / 431 / 409 | 400 / 487 / 418 | 398 / 542 / 404 | model on extracted-ring figures measured near each rate's code, 8 cold starts a rate |
+| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 446 / 432 / 473 | 411 / 490 / 412 | 411 / 463 / 404 | model on extracted-ring figures measured near each rate's code (each DAC's own step, six drawn sampler offsets), 8 cold starts a rate and 8 more at each end of wk_pi's budget |
 | Harmonic locks, three rates | 0 | 0 | 0 | 0 | model |
-| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.94 / 0.92 / 0.88 | 0.93 / 0.87 / 0.84 | 0.95 / 0.95 / 0.95 | model, 0.05 UI rms RJ |
-| Rates of 0.5 to 1.25 Gb/s failing to lock (16 rates) / over-range flag / under-range flag | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench: model from cold start, 4 starts and 65536 PRBS7 bits a rate |
+| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.97 / 0.99 / 0.95 | 0.96 / 0.98 / 0.96 | 0.98 / 1.03 / 0.96 | model, 0.05 UI rms RJ, worst of CK45 at 0.19, 0.25 and 0.31 UI |
+| Rates of 0.5 to 1.25 Gb/s failing to lock (16 rates) / over-range flag / under-range flag | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench: model from cold start, 4 starts and 65536 PRBS7 bits a rate; under-range at 0.4 x each floor, 40 Mb/s and 5 Mb/s |
 | Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | startup bench, extracted ring: not met, see signoff/pending |
 | Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.1 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
 | Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 | | | channel bench |
-| Logic bench failures | 0 | 0 of 256 checks | | | logic bench |
-| Logic after routing: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | +0.216 / +0.124 ns, 0 | | | flow bench: OpenROAD on sky130hd, slow and fast Liberty corners, 5 % derate |
+| Logic bench failures | 0 | 6 of 314 checks | | | logic bench on the block figures of `make params-tt`: the listed miss logic_drift_fast, see signoff/pending |
+| Logic after routing: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | +0.304 / +0.165 ns, 0 | | | flow bench: OpenROAD on sky130hd, slow and fast Liberty corners, 5 % derate |
 
 The project's own rows in the same run: the lower band's transistor lane at 0.5 Gb/s and tt, 0
 errors in 128 bits, eye 311.5 mVppd (latency 10.24 UI, 15.8 pJ/bit, code 93, walk 0.018 UI), run
-beside the upper band's inside the lane bench at tt;
-lower-band rates failing to lock (0.20, 0.25, 0.30 Gb/s, 0.85 x and 0.55 x the upper floor) 0 at
-tt, ss and ff; frequency DAC steps 1.158 / 1.187 / 1.140 % largest and 0.974 / 1.002 / 0.956 %
-smallest; phase walk over the checked bits 0.016 / 0.018 / 0.041 UI; composite ring table against
-direct transients at codes 0 and 127 0.0031 / 0.0067 / 0.0155 %; f at (E,L) = (0,0) equal over
-pstep 0..4; jitter-transfer bandwidth 0.88 and frequency error 409 ppm at 1.25 Gb/s and tt (the
-two rows of the planted faults); the nine logic-bench groups 0 each. The flow's setup and hold
-slack were +0.216 and +0.124 ns with no violation.
+beside the upper band's inside the lane bench at tt; lower-band rates failing to lock (0.20,
+0.25, 0.30 Gb/s, 0.85 x and 0.55 x the upper floor) 0 at tt, ss and ff; frequency DAC steps
+1.158 / 1.187 / 1.140 % largest and 0.974 / 1.002 / 0.956 % smallest; phase walk over the checked
+bits 0.027 / 0.018 / 0.042 UI; composite ring table against direct transients at codes 0 and 127
+0.0060 / 0.0044 / 0.0178 %; f at (E,L) = (0,0) equal over pstep 0..4; CK45 and CK225 within
+0.011 / 0.014 / 0.008 UI of 0.25 UI at 250, 400 and 625 MHz (wk_pi's bench); jitter-transfer
+bandwidth 0.95 and frequency error 473 ppm at 1.25 Gb/s and tt (the two rows of the planted
+faults); the logic bench's groups 0 each (the rate dropped in the coarse search, stepped in the
+fine search, data lost in the fine search, sparse and idle inputs, stuck data with the PRBS
+checker on, the clock-alive bit, an in-range rate at code 127, drift slower than the loop) but
+the listed miss logic_drift_fast, 6 checks: the whole temperature range in 400k UI on the
+measured slopes outruns the integral path (design notes, Logic).
 
-The four planted faults were caught, each in a patched copy: the fine detector's bins in the
-wrong order (logic_failures 134 checks), its run input tied low (freq_error_tt 1e6 ppm, no
-start locked), wk_iprop's tracking step halved (jtf_bandwidth_tt 0.53) and one frequency DAC
-segment's switch on a net of its own (dac_step_min -1.08 %); the ring core's configuration caught
-its own (the latch inverter with its tracks exchanged).
+The five planted faults were caught, each in a patched copy: the fine detector's bins in the
+wrong order (logic_scurve 56 checks), its run input tied low (freq_error_tt 1e6 ppm, no start
+locked), wk_iprop's tracking step halved (jtf_bandwidth_tt 0.57), one frequency DAC segment's
+switch on a net of its own (dac_step_min -1.08 %) and the coarse search's time-out never counting
+(logic_coarse_drop 6 checks); the ring core's configuration caught its own (the latch inverter
+with its tracks exchanged).
 
 Figures of the architecture's budgets from the same run: lane code 114 / 113 / 116, taken from
-the model's locked frequency, with residual -0.057 / -0.105 / -0.524 % and the lane's free ring
-within 0.012 % of the table; data started 0.024 to 0.030 UI from the edge clocks. The CPU time of
-each bench in that run is in the design notes ("Second attempt at the CPU budgets").
+the model's locked frequency, with residual -0.051 / -0.108 / -0.527 % and the lane's free ring
+within 0.025 % of the table; data started 0.021 to 0.029 UI from the edge clocks; sampler offset
+sigma from the model bench's own eight mismatch samples 4.63 / 5.10 / 4.30 mV. The CPU time of each
+bench in that run is in the design notes ("Third attempt at the CPU budgets").
 
 Runs outside that run, one bench at a time (figures from the model are estimates with the noise
 and jitter above):
@@ -113,6 +121,7 @@ and jitter above):
 | ring bench with `--edges` through signoff sim, tt | composite table against direct transients at codes 0, 127 and both sides of the 15 band edges within 0.0009 to 0.0110 % (design notes, review R7) | ring bench, extracted ring |
 | model/review_runs.py, tt and ff | review tests R3 (6 of 6 at tt and ff), R4 (15 of 15 at tt) and S6 (2 of 2 at ff) passed (design notes, "Review tests R3, R4 and S6 on the model") | model on block figures of the model bench |
 | tb_band (wk_band alone), tt, ss, ff | quadrature error <= 0.0028 UI, CK45/CK225 0.251 to 0.257 UI in the lower band, divider latches still (0 toggles) in the upper band, ordered start within 22.3 ns | schematic, `python3 bench/tb_band.py` by hand on the revision that added wk_band (design notes, Lower band) |
+| `signoff sim signoff/wavkeel.toml recentre`, tt, ss, ff (`make recentre`) | one re-centring move with the former 16-word ramps: -7182, -8732 and -7893 ppm period by period against 300 asked; in the first 48 words of a 512-word ramp at tt, -6877 ppm (design notes, Re-centring in transistors; signoff/pending recentre_freq_err) | transistor clock generator, extracted ring, on the revision before the 512-word ramps |
 | `make sweep-long`, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected, PRBS7 and PRBS31, 6 starts a rate (doc/sweep.md, doc/sweep.png) | model, extracted ring; run by hand on the revision that added the lower band, not rerun since |
 
 The release runs were not made on this revision. `signoff run signoff/wk_ring_core.toml
@@ -138,7 +147,7 @@ the design notes and signoff/pending, and have not been rerun on the extracted r
 
 Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
 RATE=0.5G`: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
-sweep-long`), and from the clean-clone CI run of commit 9ec5b19 by `make datasheet`:
+sweep-long`), and from the clean-clone CI run of commit dabd6bc by `make datasheet`:
 doc/eye_tt.png, eye_ss.png and eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py),
 doc/bathtub.png (a statistical eye of the measured channel and CTLE step with the model's noise
 and jitter, model/bathtub.py) and doc/channel_loss.png (bench/channel_bench.py). The datasheet,

@@ -1744,7 +1744,31 @@ OPEN on ring_startup alone (rows 94.3 minutes, planted faults 7.6), wk_ring_core
 547 tests. That meets the 105 minutes asked by 0.1 minute, for a revision whose CPU is 13
 over the 180 asked; the runs of this attempt add the work above.
 
-FINALCI
+The clean-clone CI run of dabd6bc (`.ci/run`, empty HOME, the 8 cores), which holds this attempt
+with the new measurements, benches and cases of the training review, passed: exit 0 in 44.8
+minutes and 225.7 CPU-minutes by time(1) (rows 38.8 minutes, planted faults 4.9),
+`signoff run signoff/wavkeel.toml` SIGNOFF OPEN with 51 of 54 rows met (ring_startup,
+logic_failures and logic_drift_fast open on the pending list) and the five planted faults
+caught, signoff/wk_ring_core.toml SIGNOFF PASS, 706 tests. The benches' own cpu.txt, CPU-s:
+
+| Bench | 9ec5b19 tt / ss / ff | dabd6bc tt / ss / ff | Asked |
+|---|---|---|---|
+| lane, upper band | 1084 / 985 / 1255 | 1081 / 962 / 1314 | 600 |
+| its second pass | 875 / 828 / 1019 | 861 / 793 / 1068 | |
+| lane, lower band (tt) | 1681 (second pass 1425) | 1736 (1469) | 900 |
+| model, 0.5 / 0.8 / 1.25 Gb/s at tt | 160 / 151 / 127 | 185 / 175 / 155 | 120 |
+| model at ss | 171 / 129 / 108 | 191 / 148 / 126 | 120 |
+| model at ff | 150 / 166 / 127 | 186 / 203 / 159 | 120 |
+| ring | 345 / 354 / 501 | 348 / 347 / 443 | 300 |
+| sweep, its blocks | 162 / 165 / 321 | 200 / 207 / 302 | 300 with its model runs |
+| flow, CPU-minutes | 17.0 | 22.4 | 20 |
+
+The lanes' figures moved with the new wk_pi only (section Acquisition clocks and samplers: walk
+0.0267 UI at tt against 0.0162, the eye 322.88 against 321.47 mVppd); the ring's by less than
+their noise; the model's with the measured integral step (section Real-number model). The three
+attempts leave the lane, lower band, model, ring, sweep, flow, whole-run and 30-minute budgets
+pending with these figures (signoff/pending); the two-core limit was met once, by 0.1 minute,
+on the revision before this attempt.
 
 ## Crossed corners
 
