@@ -209,6 +209,22 @@ def mismatch_header(ctx, seed):
     return path
 
 
+def ckbuf_last_stages(path=os.path.join(wk.ROOT, "build", "netlists", "wk_ckbuf.spice")):
+    """Model and sizes of the last two stages of wk_ckbuf's ck180 chain (its ck0 output), from its
+    netlist: {'XMP2': 'sky130_fd_pr__pfet_01v8 L=.. W=.. ...', ...}."""
+    try:
+        text = open(path).read().replace("\n+", " ")
+    except OSError as e:
+        raise wk.BenchError(f"{path}: {e.strerror}: run `make netlists`")
+    stages = {}
+    for name in ("XMP2", "XMN2", "XMP3", "XMN3"):
+        m = re.search(rf"(?m)^{name}_180 \S+ \S+ \S+ \S+ (sky130_fd_pr__[np]fet_01v8 .*)$", text)
+        if not m:
+            raise wk.BenchError(f"{path}: no {name}_180 device")
+        stages[name] = m.group(1).strip()
+    return stages
+
+
 def offset_deck(ctx, samples=OFFSET_SAMPLES, seed=OFFSET_SEED):
     """Sampler 0 without mismatch and samplers 1..samples each with its own draw, each clocked and
     loaded on q as d0 in the lane (bench/sampler_offset.sp), each searching its own threshold by
@@ -228,15 +244,13 @@ def offset_deck(ctx, samples=OFFSET_SAMPLES, seed=OFFSET_SEED):
         d.append(f"ep{k} inp{k} cm x{k} 0 0.5\nen{k} inn{k} cm x{k} 0 -0.5\n"
                  f"xs{k} inp{k} inn{k} ck{k} q{k} qb{k} vdd 0 {'wk_sampler_nominal' if k == 0 else 'wk_sampler'}\n")
     # One driver scaled to every sampler failed gmin stepping at each operating point.
-    geometry = ("nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-                "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-                "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+    stage = ckbuf_last_stages()
     d.append("* last two stages of wk_ckbuf; ck0 pins 6.8 fF and wire 23 fF\n")
     for k in range(n):
-        d.append(f"XMP2_{k} ckb{k} ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 {geometry}\n"
-                 f"XMN2_{k} ckb{k} ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 {geometry}\n"
-                 f"XMP3_{k} ck{k} ckb{k} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 {geometry}\n"
-                 f"XMN3_{k} ck{k} ckb{k} 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 {geometry}\n"
+        d.append(f"XMP2_{k} ckb{k} ckin vdd vdd {stage['XMP2']}\n"
+                 f"XMN2_{k} ckb{k} ckin 0 0 {stage['XMN2']}\n"
+                 f"XMP3_{k} ck{k} ckb{k} vdd vdd {stage['XMP3']}\n"
+                 f"XMN3_{k} ck{k} ckb{k} 0 0 {stage['XMN3']}\n"
                  f"cck{k} ck{k} 0 29.8f\n"
                  f"xlq{k} 0 q{k} lq{k} vdd 0 wk_latch\nxxq{k} q{k} 0 0 0 vdd vdd xq{k} sky130_fd_sc_hd__xnor2_1\n"
                  f"cq{k} q{k} 0 7f\n")
@@ -391,14 +405,11 @@ def main():
     ap.add_argument("--out", help="params JSON (default: the run folder's params.json)")
     ap.add_argument("--rate", type=float, help="measure the table near rate/2 only, as the model bench does")
     ap.add_argument("--slopes", action="store_true", help="also df/dvdd and df/dT (whole table only)")
-    ap.add_argument("--generated", default="", help="a note naming this command and its run, kept in the JSON")
     a = ap.parse_args()
     log = lambda s: print(s, file=sys.stderr, flush=True)
     try:
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", "blocks", a.corner))
         params, _ = measure(ctx, log, rate=a.rate, draws=OFFSET_SAMPLES, slopes=a.slopes)
-        if a.generated:
-            params = {"generated": a.generated, **params}
         out = a.out or os.path.join(ctx.dir, "params.json")
         write(params, out)
         r = params["ring"]

@@ -506,7 +506,7 @@ def test_main_writes_the_json_and_prints_figures(monkeypatch, capsys, tmp_path):
     assert fig["offset_sigma_mv"] == 5.5 and fig["icode_area_ns"] == 0.15
 
 
-def test_main_with_slopes_prints_them_and_keeps_the_note(monkeypatch, capsys, tmp_path):
+def test_main_with_slopes_prints_them(monkeypatch, capsys, tmp_path):
     b = Blocks()
     p = {"ring": {"f_code_hz": list(b.f(b.i)), "k_fi": 23.994, "tau_dac_s": 14.5e-9, "icode_step": ISTEP,
                   "df_dvdd": 0.307, "df_dtemp": 1.4575e-3},
@@ -519,9 +519,9 @@ def test_main_with_slopes_prints_them_and_keeps_the_note(monkeypatch, capsys, tm
         asked.append(slopes)
         return p, None
 
-    fig, out = run_main(monkeypatch, capsys, tmp_path, measure, ("--slopes", "--generated", "made here"))
+    fig, out = run_main(monkeypatch, capsys, tmp_path, measure, ("--slopes",))
     assert asked == [True]
-    assert json.load(open(out)) == {"generated": "made here", **p}
+    assert json.load(open(out)) == p
     assert fig["df_dvdd_pct_per_v"] == 30.7 and fig["df_dtemp_ppm_per_k"] == 1457.5
 
 
@@ -584,3 +584,32 @@ def test_offset_search_finds_known_thresholds(tmp_path):
 def test_offset_search_beyond_its_span_fails(tmp_path):
     code, fig = behavioural_offset_deck(tmp_path, [0.0, 3e-3, blocks.OFFSET_SPAN + 5e-3])
     assert code != 0 and "offset2_mv" not in fig
+
+
+CKBUF = """.subckt wk_ckbuf ph0 ph90 ph180 ph270 ck0 ck90 ck180 ck270 vdd vss
+XMP2_0 b0 a0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9.0 nf=1
+XMP2_180 b180 a180 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1
++ mult=1 m=1
+XMN2_180 b180 a180 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.1 nf=1 m=1
+XMP3_180 ck0 b180 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.5 nf=1 m=1
+XMN3_180 ck0 b180 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.75 nf=1 m=1
+.ends
+"""
+
+
+def test_clock_stages_follow_the_buffer_netlist(tmp_path):
+    path = tmp_path / "wk_ckbuf.spice"
+    path.write_text(CKBUF)
+    stage = blocks.ckbuf_last_stages(str(path))
+    assert stage["XMP2"] == "sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1  mult=1 m=1"
+    assert stage["XMN2"].startswith("sky130_fd_pr__nfet_01v8 L=0.15 W=1.1")
+    assert stage["XMP3"].split()[2] == "W=5.5" and stage["XMN3"].split()[2] == "W=2.75"
+
+
+def test_clock_stages_missing_device_or_file_fails(tmp_path):
+    path = tmp_path / "wk_ckbuf.spice"
+    path.write_text(CKBUF.replace("XMN3_180", "XMN9_180"))
+    with pytest.raises(wk.BenchError):
+        blocks.ckbuf_last_stages(str(path))
+    with pytest.raises(wk.BenchError):
+        blocks.ckbuf_last_stages(str(tmp_path / "none.spice"))
