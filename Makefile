@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/layout/wk_ring_core.gds
 
-.PHONY: all netlists layout model-build layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long params-tt recentre datasheet clean
+.PHONY: all netlists layout model-build layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long params-tt recentre jtol datasheet clean
 
 all: lane
 
@@ -148,6 +148,18 @@ sweep-long: netlists layout model-build
 	done
 	python3 model/rate_sweep.py --long --params $(foreach c,$(LONG_CORNERS),$(LONG_DIR)/params_$(c).json) \
 	  --work $(LONG_DIR) --table doc/sweep.md --plot doc/sweep.png
+
+# The model's jitter tolerance at 1.25 Gb/s, tt, ss and ff, each scan on the block figures that its
+# own jtol bench measured (no row of signoff run reads it); its table and plot are committed in doc/.
+JTOL_CORNERS := tt ss ff
+JTOL_DIR := build/jtol
+jtol: netlists layout model-build
+	for c in $(JTOL_CORNERS); do \
+	  signoff sim signoff/wavkeel.toml jtol --corner $$c --out $(JTOL_DIR)/$$c || exit 1; \
+	done
+	python3 model/jtol.py --report $(foreach c,$(JTOL_CORNERS),$(JTOL_DIR)/$(c)/spec/jtol/$(c)/jtol.json) \
+	  --table doc/jtol.md --plot doc/jtol.png \
+	  --label "the jtol bench at $(JTOL_CORNERS) (signoff sim signoff/wavkeel.toml jtol --corner C) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet -- rtl model bench xschem spice layout || echo ' with changes')"
 
 # The datasheet and the plots that come from the last signoff run (make check writes it).
 SIGNOFF_RUNS := build/signoff

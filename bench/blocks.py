@@ -29,6 +29,11 @@ ICODE_FROM = 96
 ISTEP_SPAN = 800e-9
 ISTEP_DT = 0.25e-9
 ISTEP_TOL = 1e-3      # the shape ends where every later bin is this close to 1
+# the integral DAC's major carries, each a one-LSB step up and back from a settled code
+CARRIES = ((31, 32), (63, 64), (95, 96))
+CARRY_SETTLE = 200e-9
+CARRY_SPAN = 100e-9
+CARRY_TOL = 0.02      # of one LSB (15 nA at the 1.25 Gb/s code)
 # A step of the integral DAC's binary code rings under the trapezoidal rule at any step
 # ceiling (+-0.3 % of the current from point to point), so the DAC deck integrates by gear.
 DAC_METHOD = ".option method=gear\n"
@@ -94,6 +99,72 @@ def dac_steps(ctx, code, vring, move):
     shape = step_shape(t, i, t1, tstop, "integral")
     shape["codes"] = [ia, ib]
     return tau, shape
+
+
+def carry_steps(ctx, code, vring):
+    """The integral DAC's one-LSB steps up and down across each major carry at fcode `code`,
+    each from a settled code and normalised as step_shape() does it (carry_shape); a list in the
+    order of CARRIES, up then down."""
+    vdd = ctx.vdd
+    knots, steps, t, now = [], [], 0.0, CARRIES[0][0]
+    for lo, hi in CARRIES:
+        if now != lo:
+            knots.append((t, now, lo))
+        t += CARRY_SETTLE
+        for a, b in ((lo, hi), (hi, lo)):
+            knots.append((t, a, b))
+            steps.append((a, b, t))
+            t += CARRY_SPAN
+        now = lo
+    tstop = t
+    d = [f"wavkeel blocks: integral DAC across its major carries at fcode {code} ({ctx.corner})\n"]
+    d += ring.dac_common(ctx) + [DAC_METHOD, ring.bus("f", code, 7, vdd)]
+    for k in range(7):
+        v = vdd * ((CARRIES[0][0] >> k) & 1)
+        pts = [f"0 {v:g}"]
+        for tk, a, b in knots:
+            va, vb = vdd * ((a >> k) & 1), vdd * ((b >> k) & 1)
+            pts.append(f"{tk:.4e} {va:g} {tk + 100e-12:.4e} {vb:g}")
+        d.append(f"vi{k} i{k} 0 pwl({' '.join(pts)})\n")
+    d += [ring.bus("p", 0, 3, vdd),
+          f"vea ea 0 dc 0\nvla la 0 dc 0\nveb eb 0 dc 0\nvlb lb 0 dc 0\nvpd pden 0 dc {vdd}\n",
+          f"vr vring 0 dc {vring:.6f}\n",
+          f".control\nset num_threads=1\ntran 100p {tstop:.4e} 0 1n\n",
+          "wrdata dac_carry.txt i(vr)\necho bench-done\n.endc\n.end\n"]
+    wk.run(ctx, "blocks_carry", "".join(d))
+    t, y = wk.read_wrdata(os.path.join(ctx.dir, "dac_carry.txt"), 1)
+    if t[-1] < tstop - 1e-12:
+        raise wk.BenchError(f"the carry steps ended at {t[-1] * 1e9:.1f} ns, before {tstop * 1e9:.1f} ns")
+    out = []
+    for a, b, tk in steps:
+        shape = carry_shape(t, y[:, 0], tk, tk + CARRY_SPAN, f"{a} -> {b}")
+        out.append({"from": a, "to": b, "dt_s": ISTEP_DT, "g": shape})
+    return out
+
+
+def carry_shape(t, i, t0, t1, what):
+    """One-LSB step at t0 as bin means of (I - I_from)/(I_to - I_from) over ISTEP_DT, I_from over the
+    5 ns before t0 and I_to over the last 20 ns before t1, up to the last bin more than CARRY_TOL
+    from 1."""
+    before = (t > t0 - 5e-9) & (t < t0)
+    after = (t > t1 - 20e-9) & (t <= t1)
+    if not before.any() or not after.any():
+        raise wk.BenchError(f"no samples about the integral DAC's carry {what}")
+    i0, i1 = np.mean(i[before]), np.mean(i[after])
+    if abs(i1 - i0) < 1e-5 * abs(i0):
+        raise wk.BenchError(f"the integral DAC's carry {what} moved the ring current by less than 1e-5")
+    frac = (i - i0) / (i1 - i0)
+    tail = frac[(t > t1 - 50e-9) & (t <= t1)]
+    if np.ptp(tail) > 4 * CARRY_TOL:
+        raise wk.BenchError(f"the integral DAC's carry {what} still moves {100 * np.ptp(tail):.0f} % of an LSB at the end")
+    m = (t >= t0) & (t <= t1)
+    tt, ff = t[m] - t0, frac[m]
+    area = np.concatenate([[0.0], np.cumsum(np.diff(tt) * (ff[1:] + ff[:-1]) / 2)])
+    edges = np.arange(0.0, tt[-1] - 20e-9, ISTEP_DT)
+    g = np.diff(np.interp(edges, tt, area)) / ISTEP_DT
+    far = np.flatnonzero(np.abs(1 - g) > CARRY_TOL)
+    g = g[:far[-1] + 1] if len(far) else g[:1]
+    return [round(float(x), 5) for x in g]
 
 
 def settled_step(t, i, t0, t1, what):
@@ -314,7 +385,7 @@ def measure(ctx, log, on_table=None, rate=None, target=None, draws=0, slopes=Fal
     df/dT at the 1.25 Gb/s code as the ring bench takes them."""
     if slopes and rate is not None:
         raise wk.BenchError("the drift slopes are measured with the whole table only")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         log("# blocks: step response at the sampler inputs and sampler offsets, beside the ring")
         step = pool.submit(step_response, ctx)
         offset = pool.submit(sampler_offsets, ctx, draws)
@@ -337,18 +408,21 @@ def measure(ctx, log, on_table=None, rate=None, target=None, draws=0, slopes=Fal
                 on_table(fc)
         code = g["codes"][own]
         log("# blocks: steps of both DACs")
-        tau, istep = dac_steps(ctx, code, float(curve.vring(i1[code])), int(round(g["k_fi"])))
+        vr = float(curve.vring(i1[code]))
+        carries = pool.submit(carry_steps, ctx, code, vr)
+        tau, istep = dac_steps(ctx, code, vr, int(round(g["k_fi"])))
         df_dvdd = df_dtemp = 0.0
         if slopes:
             log("# blocks: supply and temperature slopes at the 1.25 Gb/s code")
             df_dvdd, df_dtemp = ring.drift(ctx, fc[drift_code], g["drift_points"])
         v0, vs = step.result()
         nominal, sigma = offset.result()
+        icode_carries = carries.result()
     assumed = {
         "sampler.noise_v_rms": "not simulated: ngspice's devices are silent in transient; the budget's 2 mV rms",
-        "clocks": "the nominal quarter UI: wk_pi's own bias takes more than 60 ns to settle after the "
-                  "kick (0.39 -> 0.72 -> 0.25 UI at tt), longer than these transients; the model also "
-                  "runs at both ends of wk_pi's budget",
+        "clocks": "the nominal quarter UI: no deck here carries wk_pi, whose own bench (bench/tb_pi.sp, "
+                  "row pi_position) puts CK45 0.242 to 0.264 UI after CK0 at 250, 400 and 625 MHz at "
+                  "tt, ss and ff; the model also runs at both ends of wk_pi's budget (0.19 and 0.31 UI)",
         "cfd.fire_ratio": "from the detector's block bench (bench/tb_cfd.sp), not rerun here",
     }
     if not slopes:
@@ -378,6 +452,7 @@ def measure(ctx, log, on_table=None, rate=None, target=None, draws=0, slopes=Fal
             "k_fi": float(g["k_fi"]),
             "tau_dac_s": tau,
             "icode_step": istep,
+            "icode_carries": icode_carries,
             "df_dvdd": float(df_dvdd),
             "df_dtemp": float(df_dtemp),
             "measured_codes": [int(c) for c in measured],

@@ -5,11 +5,14 @@
   python3 bench/lane.py --lane --band lower --rate 0.5e9 [--corner tt]
   python3 bench/lane.py --lane --lower-at tt      the lower band's lane beside the upper at tt
   python3 bench/lane.py --model [--corner tt] [--rate 0.5e9]
+  python3 bench/lane.py --jtol [--corner tt]      the model's jitter-tolerance scan at 1.25 Gb/s
 
 The lower band (band = 1) runs the ring at the rate and the samplers on its division by two; its
 lane takes the code nearest the ring frequency that the model locked at with the lower band forced.
 With --lower-at, the run at that corner also starts the lower band's lane at 0.5 Gb/s as a process
 of its own (folder lower/), beside the upper band's, and prints its figures with the prefix low_.
+At 1.25 Gb/s the model bench also runs the jitter-tolerance mask's amplitude at rate/2000 and
+rate/20 (model/jtol.py --mask) on the same block figures.
 
 eye_mvppd: min over ones - max over zeros at the sampler inputs, at ck0 and ck180 rising
 latency_ui: pad zero crossing of a word's leading transition to dout showing the word, worst word
@@ -19,6 +22,8 @@ align_ui: first transitions against the edge clocks
 table_err_pct: free-running lane ring against the table at lane_code
 residual_pct: table frequency at lane_code against rate/2
 eye_model_err_pct: |model eye - lane eye| / |lane eye|, in %
+jtol_mask_failures: mask points (0.3 UIpp at rate/2000 and rate/20, PRBS7 and PRBS31) that restart
+  or count a PRBS error in 200k UI of tracking, of 4
 """
 import argparse
 import concurrent.futures
@@ -283,6 +288,28 @@ def model_figures(ctx, params_path, rate, mode, log, band="auto"):
     return fig
 
 
+def jtol_figures(ctx, params_path, mode):
+    """Figures of model/jtol.py on the measured parameters: the mask's points (mask) or the
+    whole scan (scan, written to jtol.json in the run folder)."""
+    script = os.path.join(wk.ROOT, "model", "jtol.py")
+    if not os.path.exists(script):
+        raise wk.BenchError(f"{script} is missing")
+    cmd = [sys.executable, script, "--params", params_path, "--work", os.path.join(ctx.dir, f"jtol_{mode}")]
+    cmd += ["--mask"] if mode == "mask" else ["--scan", os.path.join(ctx.dir, "jtol.json")]
+    start = wk.clock()
+    r = subprocess.run(cmd, cwd=wk.ROOT, capture_output=True, text=True)
+    wk.spent(ctx, f"jtol_{mode}", start)
+    with open(os.path.join(ctx.dir, f"jtol_{mode}.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise wk.BenchError(f"the jitter tolerance failed ({mode}, exit {r.returncode}): {r.stderr.strip()[-300:]}")
+    fig = wk.figures(r.stdout)
+    key = "jtol_mask_failures" if mode == "mask" else "jtol_below_mask"
+    if key not in fig:
+        raise wk.BenchError(f"the jitter tolerance printed no {key}")
+    return fig
+
+
 def align_deck(ctx, code, delay, nbits, tstop, rate=RATE, band=0):
     """First pass: clock generator with the ring bench's loads beside the front end."""
     vdd = ctx.vdd
@@ -417,6 +444,7 @@ def main():
     mode = ap.add_mutually_exclusive_group(required=True)
     mode.add_argument("--lane", action="store_true")
     mode.add_argument("--model", action="store_true")
+    mode.add_argument("--jtol", action="store_true")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--rate", default=os.environ.get("SIGNOFF_RATE", "1.25e9"),
                     help="the model's rate (--model; default $SIGNOFF_RATE), or the lower band's lane rate")
@@ -436,7 +464,9 @@ def main():
             raise wk.BenchError("--band lower is for --lane; the model bench runs in the band the logic chooses")
         if a.lane and not lower and float(a.rate) != RATE:
             raise wk.BenchError(f"the upper band's lane runs at {RATE / 1e9:g} Gb/s, not {a.rate}")
-        area = ("lane_low" if lower else "lane") if a.lane else "model"
+        if a.jtol and float(a.rate) != RATE:
+            raise wk.BenchError(f"the jitter tolerance runs at {RATE / 1e9:g} Gb/s, not {a.rate}")
+        area = ("lane_low" if lower else "lane") if a.lane else "jtol" if a.jtol else "model"
         ctx = wk.Context(a.corner, os.path.join(wk.ROOT, "build", "sim", area, a.corner), beh)
         if a.lane and not lower and a.lower_at == ctx.corner:
             # signoff starts runs in the order of their rows, which put a lane of its own last
@@ -457,7 +487,7 @@ def main():
             rate = float(a.rate) if (a.model or lower) else RATE
             params, (_, fc, _) = blocks.measure(ctx, log, on_table=run_ahead, rate=rate,
                                                 target=rate if lower else rate / 2,
-                                                draws=blocks.OFFSET_SAMPLES if a.model else 0)
+                                                draws=blocks.OFFSET_SAMPLES if a.model or a.jtol else 0)
             params_path = os.path.join(ctx.dir, "params.json")
             blocks.write(params, params_path)
             if a.lane and not lower:
@@ -475,12 +505,21 @@ def main():
             log(f"# stage: model at {a.rate}")
             for k, v in model_figures(ctx, params_path, a.rate, "model", log).items():
                 print(f"{k} = {v:g}")
+            if float(a.rate) == RATE:
+                log("# stage: jitter-tolerance mask")
+                for k, v in jtol_figures(ctx, params_path, "mask").items():
+                    print(f"{k} = {v:g}")
             sampler, istep = params["sampler"], params["ring"]["icode_step"]
             print(f"offset_sigma_mv = {1e3 * sampler['offset_sigma_v']:.3f}")
             print(f"offset_nominal_mv = {1e3 * sampler['offset_nominal_v']:.3f}")
             print(f"tau_dac_ns = {1e9 * params['ring']['tau_dac_s']:.2f}")
             print(f"icode_area_ns = {1e9 * istep['tau_area_s']:.3f}")
             print(f"icode_pole_err = {istep['pole_err']:.4f}")
+            return
+        if a.jtol:
+            log("# stage: jitter-tolerance scan")
+            for k, v in jtol_figures(ctx, params_path, "scan").items():
+                print(f"{k} = {v:g}")
             return
         if lower:
             # the model with the lower band forced sets the lane code, ring at the rate

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wk  # noqa: E402
 import ring  # noqa: E402
+import blocks  # noqa: E402
 
 SEQUENCER = os.path.join(wk.ROOT, "rtl", "wk_sequencer.sv")
 PACKAGE = os.path.join(wk.ROOT, "rtl", "wk_pkg.sv")
@@ -94,11 +95,12 @@ def dsm(residue, acc):
     return min(127, (acc >> 11) + (total >> 7)), total & 127
 
 
-def codes(rtl, acc, acc_i, k_fi, k_fi_down, words):
-    """fcode and icode after each of `words` word clocks in the phase loop with no early or
-    late counts, from acc and acc_i with every other register at its reset value."""
+def codes(rtl, acc, acc_i, k_fi, k_fi_down, words, lag=0):
+    """fcode and icode after each of `words` word clocks in the phase loop (upper band) with no
+    early or late counts, from acc and acc_i with every other register at its reset value; the
+    integral share of a ramp waits `lag` words (LOOP.ramp_lag)."""
     mask = (1 << rtl.width) - 1
-    ramp, up, weight, step_i, residue_f, residue_i = 0, 0, 0, 0, 0, 0
+    ramp, ramp_i, wait, up, weight, step_i, residue_f, residue_i = 0, 0, 0, 0, 0, 0, 0, 0
     out = []
     for _ in range(words):
         if ramp:
@@ -106,18 +108,30 @@ def codes(rtl, acc, acc_i, k_fi, k_fi_down, words):
         else:
             fcode, next_residue_f = acc >> 11, 0
         icode, residue_i = dsm(residue_i, acc_i)
-        next_step_i = ((-1 if up else 1) * (weight << rtl.shift_i)) if ramp else 0
+        next_step_i = ((-1 if up else 1) * (weight << rtl.shift_i)) if ramp_i and not wait else 0
         next_acc_i = min(rtl.top, max(0, acc_i + step_i))
+        busy = ramp or ramp_i
         if ramp:
             acc = min(rtl.top, max(0, acc + (rtl.step_f if up else -rtl.step_f)))
             ramp = (ramp - 1) & mask
-        elif acc_i >= rtl.high and acc >> 11 != 127:
-            ramp, up, weight = rtl.words & mask, 1, k_fi
-        elif acc_i < rtl.low and acc >> 11 != 0:
-            ramp, up, weight = rtl.words & mask, 0, k_fi_down
+        if wait:
+            wait -= 1
+        elif ramp_i:
+            ramp_i = (ramp_i - 1) & mask
+        if not busy and acc_i >= rtl.high and acc >> 11 != 127:
+            ramp, ramp_i, wait, up, weight = rtl.words & mask, rtl.words & mask, lag, 1, k_fi
+        elif not busy and acc_i < rtl.low and acc >> 11 != 0:
+            ramp, ramp_i, wait, up, weight = rtl.words & mask, rtl.words & mask, lag, 0, k_fi_down
         acc_i, step_i, residue_f = next_acc_i, next_step_i, next_residue_f
         out.append((fcode, icode))
     return out
+
+
+def lag_words(tau_dac, istep, f_ring):
+    """LOOP.ramp_lag as the host writes it (model/params.py ramp_lags): the frequency DAC filter's
+    lag less the integral DAC's own area time, in words of 8 ring periods, rounded up."""
+    area = float(np.sum(1 - np.asarray(istep["g"])) * istep["dt_s"])
+    return min(31, int(np.ceil(max(0.0, tau_dac - area) * f_ring / 8)))
 
 
 def host_weight(k):
@@ -294,11 +308,16 @@ def main():
         if code >= 127:
             raise wk.BenchError("the 1.25 Gb/s code is the top code: no move up")
         weight = host_weight(k_fi)
-        words = rtl.words + 2 + TAIL_WORDS
+        # the host's ramp_lag from both DACs' steps at this code, as the model bench measures them
+        tau, istep = blocks.dac_steps(ctx, code, float(curve.vring(i_code)), weight)
+        lag = lag_words(tau, istep, float(curve.freq(i_code)))
+        log(f"# frequency DAC lag {tau * 1e9:.1f} ns, integral DAC {istep['tau_area_s'] * 1e9:.2f} ns: "
+            f"ramp_lag {lag} words")
+        words = rtl.words + lag + 2 + TAIL_WORDS
         if a.move_words:
             words = min(words, a.move_words)
         sequence = [(code, rtl.high >> 11)] * REFERENCE_WORDS
-        sequence += codes(rtl, code << 11, rtl.high, weight, weight, words)
+        sequence += codes(rtl, code << 11, rtl.high, weight, weight, words, lag)
         t_move = SETTLE + REFERENCE_WORDS * WORD
         times = [SETTLE + k * WORD for k in range(len(sequence))]
         t_end = SETTLE + len(sequence) * WORD
@@ -318,6 +337,7 @@ def main():
         print(f"code = {code}")
         print(f"k_fi = {k_fi:.3f}")
         print(f"k_fi_written = {weight}")
+        print(f"ramp_lag = {lag}")
         print(f"ramp_words = {rtl.words}")
         for key in ("f_ref_mhz", "freq_err_ppm", "freq_err_signed_ppm", "freq_err_t_ns", "word_err_ppm",
                     "word_err_signed_ppm", "word_err_t_ns", "final_err_ppm", "ref_noise_ppm"):

@@ -10,6 +10,8 @@ failed_rates: rates of 0.5 to 1.25 Gb/s, 0.05 Gb/s apart, where a cold start did
 overrange_flag: 1 when 1.15 x the ring's reach ends with the sticky over_range read set and no lock
 underrange_flag: 1 when 0.4 x the ring's floor ends with the sticky under_range read set, and
   0.85 x and 0.55 x the floor end as the model's case table expects (no hang)
+near_reach_failures: of 1.003 x and 1.01 x the reach, the cases whose four starts did not all set
+  over_range within 700k UI without tracking (review V3)
 worst_freq_err_ppm, worst_lock_ui, prbs_bits, unexpected_cases, runs: supporting figures
 """
 import argparse
@@ -23,7 +25,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wk  # noqa: E402
 import blocks  # noqa: E402
 
-FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "lower_failed_rates", "worst_freq_err_ppm",
+FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "lower_failed_rates", "near_reach_failures",
+           "worst_freq_err_ppm",
            "worst_lock_ui", "prbs_bits", "unexpected_cases", "runs")
 JOBS = max(1, len(os.sched_getaffinity(0)))
 

@@ -357,6 +357,7 @@ LABELS = {
     "dac_step_max": "Largest step of the frequency DAC's current",
     "dac_step_min": "Smallest step of the frequency DAC's current",
     "sweep_lower_band": "Lower-band rates that fail to lock",
+    "jtol_mask": "Jitter-tolerance mask points failing, 0.3 UIpp at rate/2000 and rate/20",
 }
 
 
@@ -623,6 +624,7 @@ class Sheet:
         out += self.register_map()
         out += self.limits()
         out += self.error_rate()
+        out += self.jitter_tolerance()
         out += self.records()
         out += self.changes()
         out += self.plots()
@@ -803,7 +805,9 @@ class Sheet:
             "minus early count times 2^ki to the integral accumulator, whose delta-sigma modulator "
             "drives icode. When the accumulator passes 96 icode codes (or falls below 32), fcode moves "
             "one code toward it and the accumulator moves back by k_fi for a move up or k_fi_down for a "
-            "move down, both as 16-word ramps. The banded DAC's steps differ from code to code, so the "
+            "move down, both as 512-word ramps, the integral share LOOP.ramp_lag words after the "
+            "frequency share so that both reach the ring together through the frequency DAC's filter. "
+            "The banded DAC's steps differ from code to code, so the "
             "host must keep LOOP.k_fi and LOOP.k_fi_down at the weights of the steps up and down from "
             "the frozen code. These are ln(f[c+1]/f[c]) over the icode gain at c, from the corner's "
             "ring table. During the fine search the host reads fcode about every 500 UI, and when the "
@@ -817,8 +821,9 @@ class Sheet:
             "samples in 1024 words, or when 1024 words carry transitions but no isolated bit ('010' or "
             "'101'), which a halved input rate or a harmonic lock produces. 256 words without a data "
             "transition set no_data and hold the search at code 0. A rate above the ring's reach sets "
-            "the sticky over_range after more than half of 64 dwells at code 127 carry a flag. At code "
-            "0, eight dwells without a flag while at least 256 transitions arrive mean the ring's "
+            "the sticky over_range after more than half of 64 dwells at code 127 carry a flag, or when the "
+            "fine search at code 127 sees a flag in 28 of 32 dwells. At code "
+            "0, eight dwells without a flag while at least 8 transitions arrive mean the ring's "
             "lowest frequency is above rate/2, so under_range is set and the sequencer holds. It "
             "re-tests every 1024 words and starts again once the detector flags. The sticky flags survive "
             "restarts and are cleared by rst_n or by writing a one to their bit in FLAGS.",
@@ -948,6 +953,27 @@ class Sheet:
             "",
         ]
 
+    def jitter_tolerance(self):
+        row = next((r for r in self.config["rows"] if r["name"] == "jtol_mask"), None)
+        if row is None:
+            raise DatasheetError(f"{CONFIG} has no row jtol_mask")
+        status, reason = row_status(row, self.report, self.values, self.pending)
+        cells = row_cells(need(self.values, "jtol_mask"), self.corners)
+        failed = ", ".join(f"{cells[c]} at {c}" for c in self.corners)
+        verdict = f"{status}, {reason}" if reason else status
+        lines = ["## Jitter tolerance", "",
+                 "The model's tolerance of sinusoidal jitter is judged in the last run at the mask's "
+                 "amplitude of 0.3 UIpp, at rate/2000 and rate/20 at 1.25 Gb/s with PRBS7 and PRBS31 "
+                 "on 0.05 UI rms random jitter. A point fails when it restarts or counts a PRBS error "
+                 f"in 200k UI of tracking. Points failed: {failed}, of 4 a corner (row jtol_mask, "
+                 f"{verdict}).", ""]
+        path = os.path.join(ROOT, "doc", "jtol.md")
+        if os.path.isfile(path):
+            lines += ["The scan of every tone, from the recorded result of `make jtol`:", "", *record(path), ""]
+        else:
+            lines += ["The scan of every tone is not in this tree: `make jtol` has no recorded result.", ""]
+        return lines
+
     def records(self):
         lines = []
         for title, name, maker in RECORDS:
@@ -1013,7 +1039,8 @@ class Sheet:
             "rotational detector flickers, and a dithered 1.2 % code step would cut the bandwidth "
             "ratio to 0.68 (R4) |",
             "| Integral DAC re-centring | none | fcode moves one code and the integral accumulator moves "
-            "back by k_fi or k_fi_down when it passes 3/4 of its range, as 16-word ramps | supply and "
+            "back by k_fi or k_fi_down when it passes 3/4 of its range, as 512-word ramps with the integral "
+            "share delayed by the frequency DAC filter's lag | supply and "
             "temperature drift after lock can exceed the integral DAC's ±3.1 % (S3). Two weights are "
             "needed because the banded DAC's steps differ, and one weight lost lock in the -40 to 85 °C "
             "drift case (design notes, Logic) |",
@@ -1061,6 +1088,7 @@ class Sheet:
             "waveforms (`make datasheet`) |",
             "| bathtub.png | model/bathtub.py, from the last run's step responses (`make datasheet`) |",
             "| training_trace.png | `make model RATE=0.5G` |",
+            "| jtol.png | model/jtol.py --report, from the jtol bench at tt, ss and ff (`make jtol`) |",
             "| ring_core_layout.png | `make layout-png` |",
             "",
         ]

@@ -5,8 +5,9 @@ The plan of wavkeel was first reviewed before any circuit existed, by working co
 through it: headroom, range, stability and start-up at the worst corner, the logic's
 sequences and the CPU time of the longest run. Each finding below is a fault shown by its
 failing case. Findings R1 to R10 came from the first round and S1 to S9 from the second
-round and the review of the changed plan. T1 to T14 came from the review of the built lane
-and U1 to U6 from the review of the repaired plan. The architecture carries every fix but
+round and the review of the changed plan. T1 to T14 came from the review of the built lane,
+U1 to U6 from the review of the repaired plan and V1 to V4 from the review of the training
+work, which ran the model with the real logic. The architecture carries every fix but
 those of T7 and T13, which change benches only.
 
 A finding is serious when its case stops the receiver from meeting a limit of the
@@ -453,3 +454,47 @@ rows keep the review's own severities, which include moderate.
      - Logic bench with wck near pclk.
      - make check, clean-clone CI run of dabd6bc: row logic_clock_alive, 0 failures (wck
        within 100 ppm of pclk either side keeps the bit up).
+   * - V1
+     - The row logic_drift's own drift run backwards (1.89 -> 1.71 V with 85 -> -40 °C over
+       1.6M UI at 1.25 Gb/s) restarts the loop about 100 words into a move up. The move
+       applied icode at once while fcode reached the ring about 9.5 words later through the
+       frequency DAC's filter, so the ring ran about 200 ppm slow through the ramp.
+     - serious
+     - The integral share of each ramp waits ramp_lag words (LOOP[28:24], halved in the lower
+       band), the frequency DAC filter's lag less the icode DAC's own, which the host writes
+       for each code from the ring table and the measured time constants. No new ramp starts
+       before both shares end.
+     - Logic bench: the six drift cases in both directions at 1.6M UI, each a row
+       (logic_drift_supply_up to logic_drift_both_down); tb_logic ramp_lag_10.
+     - @V1_RUN@
+   * - V2
+     - A one-LSB icode step across the 95/96 carry lost about 3.3 LSB-words of current at tt,
+       where acc_i dithers before every move up, and the model scaled the measured 23-code
+       step, so it could not see the loss.
+     - serious
+     - @V2_FIX@
+     - The idac_carry row (icode toggled across 31/32, 63/64 and 95/96 every word for 64
+       words, extra deficit a crossing against an ideal DAC, at most 0.25 LSB-word at tt, ss
+       and ff); the model bench measures the six carry steps and the model applies each one;
+       the drift cases of V1 on the regenerated model/params_tt.json.
+     - @V2_RUN@
+   * - V3
+     - 0.3 % above the ring's reach at tt, over_range came at 172k to 1.16M UI or never in
+       1.5M UI: the top test handed over to the fine search, whose return to coarse cleared
+       the counters of both.
+     - serious
+     - A return from the fine search to the coarse search at code 127 sets over_range and
+       restarts.
+     - Sweep bench at tt, ss and ff: 1.003 x and 1.01 x the reach, four starts each, the flag
+       within 700k UI and no tracking (row sweep_near_reach).
+     - @V3_RUN@
+   * - V4
+     - fc_up fires in 40 to 50 % of dwells at the fine search's own target, so the return on
+       more than 16 of 32 dwells sent cold starts back again and again once the detector's
+       window was 1 % off; at a fire ratio of 1.02, 17 of 24 starts never tracked.
+     - serious
+     - The fine search returns to the coarse search only on fc_up in at least 28 of the last
+       32 dwells.
+     - Logic bench: 8 cold starts each at 0.5 and 1.25 Gb/s with the fire ratio at 0.98 to
+       1.02, tracking within 700k UI (row logic_fire_ratio).
+     - @V4_RUN@

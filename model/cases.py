@@ -16,6 +16,8 @@ STEP_UI = 1024 * 16
 FINAL_TOLERANCE = 0.01
 SPARSE_S = 1e-3
 LOST_WATCH_S = 200e-6
+# the coarse detector's window against a ring period, about the stated accuracy of +-1 %
+FIRE_RATIOS = (0.98, 0.99, 1.00, 1.01, 1.02)
 
 
 def first(mask):
@@ -363,15 +365,36 @@ def idle_0v(runner, name, offsets):
             ("a sticky flag within 1 ms", flags is not None and bool(flags & 6), f"FLAGS {flags}")]
 
 
-def offset_runner(runner, p, offset):
-    """A runner on the same block figures with all six sampler offsets set to one value."""
-    q = dict(p, offset_v=np.full(6, offset))
-    text = os.path.join(runner.work, f"params_offsets_{offset * 1000:.0f}mv.txt")
+def changed_runner(runner, p, tag, count, **changes):
+    """A runner on a copy of the block figures with the named entries changed."""
+    q = dict(p, **changes)
+    text = os.path.join(runner.work, f"params_{tag}.txt")
     params.write_model_text(q, text)
     other = run.Runner(runner.work, runner.binary, text, q, runner.ki, runner.ring_jitter,
                        runner.keep_logs)
-    other.count = 500
+    other.count = count
     return other
+
+
+def offset_runner(runner, p, offset):
+    """A runner on the same block figures with all six sampler offsets set to one value."""
+    return changed_runner(runner, p, f"offsets_{offset * 1000:.0f}mv", 500, offset_v=np.full(6, offset))
+
+
+def fire_ratio_starts(runner, p, ratio, rate, index):
+    """Eight cold starts with the coarse detector's window at ratio of a ring period, the rest of
+    the block figures unchanged: every start tracks within 700k UI at rate/2 (review V4)."""
+    other = changed_runner(runner, p, f"fire_{ratio:g}", 600 + 20 * index, fire_ratio=ratio)
+    rates, logs = run.cold_starts(other, p, rate, False, count=8)
+    locks = [measure.lock_ui(log, r) for log, r in zip(logs, rates)]
+    late = sum(lock > REACQUIRE_UI for lock in locks)
+    off = sum(ratio_or_none(log, r) is None or abs(ratio_or_none(log, r) - 1) >= FINAL_TOLERANCE
+              for log, r in zip(logs, rates))
+    returns = sum(int(np.sum((log["state"][1:] == 1) & (log["state"][:-1] == 2))) for log in logs)
+    worst = max(locks)
+    return [("8 starts tracking within 700k UI", late == 0,
+             f"{late} late, worst {worst:.0f} UI, {returns} returns from the fine search to coarse"),
+            ("every start at rate/2", off == 0, f"{off} not")]
 
 
 def run_all(runner, p):
@@ -392,6 +415,19 @@ def run_all(runner, p):
                                                 SLOW_DRIFT_UI)),
         ("S3", "drift_both_1m6", lambda: drift(runner, "drift_both_slow", (1.71, 1.89), (-40, 85), p,
                                                 SLOW_DRIFT_UI)),
+        # both directions of each slow drift; a move up is where the two DACs' lags part (review V1)
+        ("V1", "drift_supply_up_1m6", lambda: drift(runner, "v1_supply_up", (1.71, 1.89), (p["temp"],) * 2, p,
+                                                    SLOW_DRIFT_UI)),
+        ("V1", "drift_supply_down_1m6", lambda: drift(runner, "v1_supply_down", (1.89, 1.71), (p["temp"],) * 2,
+                                                      p, SLOW_DRIFT_UI)),
+        ("V1", "drift_temp_up_1m6", lambda: drift(runner, "v1_temp_up", (p["vdd"],) * 2, (-40, 85), p,
+                                                  SLOW_DRIFT_UI)),
+        ("V1", "drift_temp_down_1m6", lambda: drift(runner, "v1_temp_down", (p["vdd"],) * 2, (85, -40), p,
+                                                    SLOW_DRIFT_UI)),
+        ("V1", "drift_both_up_1m6", lambda: drift(runner, "v1_both_up", (1.71, 1.89), (-40, 85), p,
+                                                  SLOW_DRIFT_UI)),
+        ("V1", "drift_both_down_1m6", lambda: drift(runner, "v1_both_down", (1.89, 1.71), (85, -40), p,
+                                                    SLOW_DRIFT_UI)),
         ("S5", "step_0g25_1g0", lambda: rate_change(runner, "step_0g25_1g0", 0.25e9, 1.0e9, (1, 0))),
         ("S4", "under_0p4_lower_floor", lambda: under(runner, "under_0p4_lower", 0.4 * lower_floor)),
         ("S7", "lower_0p55_floor", lambda: lower(runner, "lower_0p55", 0.55 * floor)),
@@ -424,6 +460,9 @@ def run_all(runner, p):
         ("T2", "idle_0v_offsets_5mv",
          lambda: idle_0v(offset_runner(runner, p, 0.005), "idle_0v_5mv", np.full(6, 0.005))),
     ]
+    for k, (ratio, rate) in enumerate((r, g) for r in FIRE_RATIOS for g in (0.5e9, 1.25e9)):
+        cases.append(("V4", f"fire_{ratio:g}_{rate / 1e9:g}g",
+                      lambda ratio=ratio, rate=rate, k=k: fire_ratio_starts(runner, p, ratio, rate, k)))
     failures = checks = 0
     for tag, name, case in cases:
         results = case()

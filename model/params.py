@@ -10,6 +10,8 @@ RATE_CODES = ("0.5e9", "0.8e9", "1.25e9")
 UPPER, LOWER = 0, 1
 ISTEP_POINTS = 4096
 ISTEP_SPAN_S = 1.6e-6
+# the integral DAC's major carries, each measured as a one-LSB step up and down
+CARRIES = ((31, 32), (32, 31), (63, 64), (64, 63), (95, 96), (96, 95))
 
 
 class ParamsError(Exception):
@@ -68,6 +70,7 @@ def load(path):
             "x45_ui": _number(raw["clocks"]["x45_ui"], "clocks.x45_ui"),
             "x225_ui": _number(raw["clocks"]["x225_ui"], "clocks.x225_ui"),
             "fire_ratio": _number(raw["cfd"]["fire_ratio"], "cfd.fire_ratio"),
+            "carries": _carries(ring["icode_carries"]),
         }
     except (KeyError, TypeError) as err:
         raise ParamsError(f"{path}: missing or malformed entry {err}") from err
@@ -101,6 +104,34 @@ def load(path):
     if not 0.5 < p["fire_ratio"] < 1.5 or p["noise_v"] < 0:
         raise ParamsError("cfd.fire_ratio or sampler.noise_v_rms out of range")
     return p
+
+
+def _carries(raw):
+    """The six major-carry steps in the order of CARRIES, each (dt_s, g)."""
+    if not isinstance(raw, list):
+        raise ParamsError("ring.icode_carries: not a list")
+    found = {}
+    for k, entry in enumerate(raw):
+        name = f"ring.icode_carries[{k}]"
+        if not isinstance(entry, dict):
+            raise ParamsError(f"{name}: not a table")
+        pair = (entry.get("from"), entry.get("to"))
+        if pair not in CARRIES or pair in found:
+            raise ParamsError(f"{name}: {pair} is not one of the six carries, or comes twice")
+        dt = _number(entry.get("dt_s"), f"{name}.dt_s")
+        g = _vector(entry.get("g"), f"{name}.g")
+        if dt <= 0 or not 1 <= len(g) <= ISTEP_POINTS or dt * len(g) > ISTEP_SPAN_S:
+            raise ParamsError(f"{name}: a positive dt_s and 1 to {ISTEP_POINTS} points within "
+                              f"{ISTEP_SPAN_S * 1e9:g} ns expected")
+        found[pair] = (dt, g)
+    if len(found) != len(CARRIES):
+        raise ParamsError(f"ring.icode_carries: {len(found)} of the {len(CARRIES)} carries")
+    return [found[pair] for pair in CARRIES]
+
+
+def carry_deficit_lsb_s(p):
+    """Missing charge of each carry's step over its own LSB, in LSB-seconds, in the order of CARRIES."""
+    return [float(np.sum(1 - g) * dt) for dt, g in p["carries"]]
 
 
 def _rate_key(key):
@@ -156,6 +187,14 @@ def recentre_weights(p):
     return up, down
 
 
+def ramp_lags(p):
+    """Words by which the integral share of a re-centring ramp follows the frequency share at each
+    code of the upper band: the frequency DAC filter's lag less the integral DAC's own, rounded up
+    so that the integral share never arrives first (a word is 8 ring periods)."""
+    lag_s = max(0.0, p["tau_dac"] - float(np.sum(1 - p["istep_g"]) * p["istep_dt"]))
+    return [min(31, int(math.ceil(lag_s * f / 8))) for f in p["f_code"]]
+
+
 def kp_table(p):
     """Proportional gain of one slice at each code and pstep: kp/alpha interpolated over the rate
     codes measured (one of them: kp/alpha the same at every code)."""
@@ -185,5 +224,8 @@ def write_model_text(p, path):
         out.write(" ".join(f"{v:.9e}" for v in p["step_v"]) + "\n")
         out.write(f"{len(p['istep_g'])} {p['istep_dt']:.9e}\n")
         out.write(" ".join(f"{v:.9e}" for v in p["istep_g"]) + "\n")
+        for (a, b), (dt, g) in zip(CARRIES, p["carries"]):
+            out.write(f"{a} {b} {len(g)} {dt:.9e}\n")
+            out.write(" ".join(f"{v:.9e}" for v in g) + "\n")
         out.write(" ".join(f"{v:.9e}" for v in p["offset_v"]) + "\n")
         out.write(f"{p['noise_v']:.9e} {p['x45_ui']:.9e} {p['x225_ui']:.9e} {p['fire_ratio']:.9e}\n")

@@ -7,6 +7,8 @@
 
 failed_rates: rates of 0.5 to 1.25 Gb/s where a cold start did not lock error-free
 overrange_flag, underrange_flag: 1 when every case counted in the figure ended as CASES expects
+near_reach_failures: cases at 1.003 and 1.01 x the reach without over_range within 700k UI in
+  every one of four starts
 """
 import argparse
 import concurrent.futures
@@ -49,6 +51,8 @@ LONG_RATES_GBPS = [round(0.2 + 0.025 * k, 3) for k in range(45)]
 CASES = (
     [(f"{r:.2f}G", r, "Gb/s", "lock", "upper", "failed_rates") for r in RATES_GBPS] + [
         ("1.15 x reach", 1.15, "reach", "over_range", None, "overrange_flag"),
+        ("1.003 x reach", 1.003, "reach", "over_range", None, "near_reach_failures"),
+        ("1.01 x reach", 1.01, "reach", "over_range", None, "near_reach_failures"),
         ("0.85 x floor", 0.85, "floor", "lock", "lower", "lower_failed_rates"),
         ("0.55 x floor", 0.55, "floor", "lock", "lower", "lower_failed_rates"),
         ("0.30G", 0.30, "Gb/s", "lock", "lower", "lower_failed_rates"),
@@ -59,8 +63,11 @@ CASES = (
         ("0.040G", 0.04, "Gb/s", "under_range", None, "underrange_flag"),
         ("0.005G", 0.005, "Gb/s", "under_range", None, "underrange_flag"),
     ])
-FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "lower_failed_rates")
-COUNTED = ("failed_rates", "lower_failed_rates")
+FIGURES = ("failed_rates", "overrange_flag", "underrange_flag", "lower_failed_rates", "near_reach_failures")
+COUNTED = ("failed_rates", "lower_failed_rates", "near_reach_failures")
+# just above the reach the search must flag within the re-acquisition time, in four starts (review V3)
+NEAR_REACH_STARTS = 4
+NEAR_REACH_HORIZON_UI = 700e3
 
 
 class SweepError(Exception):
@@ -145,8 +152,8 @@ def range_horizon_ui(rate):
     return min(RANGE_HORIZON_UI, RANGE_HORIZON_S * rate)
 
 
-def range_job(rate, seed, phase, poly):
-    horizon = range_horizon_ui(rate)
+def range_job(rate, seed, phase, poly, horizon=None):
+    horizon = horizon or range_horizon_ui(rate)
     read = horizon - FLAGS_READ_BEFORE_UI
     plus = {"rate": rate, "seed": seed, "poly": poly, "phase": phase, "rj": run.RJ_UI,
             "max_ui": horizon}
@@ -352,10 +359,11 @@ class Sweep:
         for index, case in enumerate(table):
             name, multiple, base, expect, _, _ = case
             rate = case_rate(self.p, multiple, base)
-            count = lock_starts if expect == "lock" else range_starts
-            for j, (seed, phase, poly) in enumerate(starts(name, count, polys)):
+            near = case[5] == "near_reach_failures"
+            count = lock_starts if expect == "lock" else NEAR_REACH_STARTS if near else range_starts
+            for j, (seed, phase, poly) in enumerate(starts(name, count, polys if not near else (7, 31))):
                 runs = lock_jobs(rate, seed, phase, poly) if expect == "lock" else \
-                    range_job(rate, seed, phase, poly)
+                    range_job(rate, seed, phase, poly, NEAR_REACH_HORIZON_UI if near else None)
                 for kind, plus, bus in runs:
                     folder = os.path.join(self.work, f"case{index:02d}_start{j}_{kind}")
                     jobs.append((index, j, kind, folder, plus, bus))

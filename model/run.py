@@ -114,11 +114,12 @@ def built_binary(path=BINARY, logic=LOGIC):
     return path
 
 
-def loop_word(up, down, ki):
-    """LOOP register: k_fi (step up) in [6:0], ki in [10:8], k_fi_down in [22:16]."""
+def loop_word(up, down, ki, lag=0):
+    """LOOP register: k_fi (step up) in [6:0], ki in [10:8], k_fi_down in [22:16], ramp_lag in
+    [28:24]."""
     def weight(k):
         return min(127, max(1, int(round(k))))
-    return weight(up) | ki << 8 | weight(down) << 16
+    return weight(up) | ki << 8 | weight(down) << 16 | min(31, max(0, int(lag))) << 24
 
 
 class Runner:
@@ -128,7 +129,8 @@ class Runner:
         self.keep_logs = keep_logs
         self.ki = ki
         up, down = params.recentre_weights(p)
-        self.loops = [loop_word(u, d, ki) for u, d in zip(up, down)]
+        lags = params.ramp_lags(p)
+        self.loops = [loop_word(u, d, ki, g) for u, d, g in zip(up, down, lags)]
         self.loop_table = os.path.join(work, "loop_table.txt")
         with open(self.loop_table, "w") as out:
             out.write("".join(f"{w:08x}\n" for w in self.loops))

@@ -19,6 +19,8 @@ module wk_model (
   localparam int NBUF = 1024;
   localparam int NISTEP = 4096;
   localparam int NIBUF = 512;
+  // integral DAC step shapes: 0 any step, 1..6 the major carries 31/32, 32/31, 63/64, 64/63, 95/96, 96/95
+  localparam int NSHAPE = 7;
 
   real f_code [0:127];
   real ki_code [0:127];
@@ -27,9 +29,9 @@ module wk_model (
   real step_dt, step_v0, step_end;
   real step_v [0:NSTEP-1];
   int  step_n;
-  real istep_dt;
-  real istep_area [0:NISTEP];
-  int  istep_n;
+  real istep_dt [0:NSHAPE-1];
+  real istep_area [0:NSHAPE-1][0:NISTEP];
+  int  istep_n [0:NSHAPE-1];
   real offset_v [0:5];
   real noise_v, x45_ui, x225_ui, fire_ratio;
 
@@ -51,6 +53,7 @@ module wk_model (
   real lnf_dac, icode_dac;
   real ic_t [0:NIBUF-1];
   real ic_d [0:NIBUF-1];
+  int  ic_s [0:NIBUF-1];
   int  ic_head, ic_tail;
   real ic_last;
   longint n_period;
@@ -129,17 +132,49 @@ module wk_model (
     return ((step_v[i] + fr * (step_v[i+1] - step_v[i])) - step_v0) / (step_end - step_v0);
   endfunction
 
-  // area of an integral DAC step still missing, from the step to t after it
-  function automatic real missing_area(real t);
+  // area of an integral DAC step of one shape still missing, from the step to t after it
+  function automatic real missing_area(int s, real t);
     real x, fr;
     int  i;
     if (t <= 0.0) return 0.0;
-    x = t / istep_dt;
-    if (x >= real'(istep_n)) return istep_area[istep_n];
+    x = t / istep_dt[s];
+    if (x >= real'(istep_n[s])) return istep_area[s][istep_n[s]];
     i = int'($floor(x));
     fr = x - real'(i);
-    return istep_area[i] + fr * (istep_area[i+1] - istep_area[i]);
+    return istep_area[s][i] + fr * (istep_area[s][i+1] - istep_area[s][i]);
   endfunction
+
+  // shape of the one-LSB step from k to k + dir: a major carry's own, or 0
+  function automatic int carry_shape(int k, int dir);
+    int low;
+    low = (dir > 0) ? k : k - 1;
+    if (low == 31) return (dir > 0) ? 1 : 2;
+    if (low == 63) return (dir > 0) ? 3 : 4;
+    if (low == 95) return (dir > 0) ? 5 : 6;
+    return 0;
+  endfunction
+
+  task automatic push_step(real t, real d, int s);
+    ic_t[ic_head] = t;
+    ic_d[ic_head] = d;
+    ic_s[ic_head] = s;
+    ic_head = (ic_head + 1) % NIBUF;
+    if (ic_head == ic_tail) $fatal(1, "wk_model: more than %0d integral DAC steps in flight", NIBUF);
+  endtask
+
+  task automatic read_shape(int fd, int s);
+    int r, i;
+    real g;
+    r = $fscanf(fd, "%d %f", istep_n[s], istep_dt[s]);
+    if (r != 2 || istep_n[s] > NISTEP || istep_n[s] < 1 || istep_dt[s] <= 0.0) begin
+      $fatal(1, "wk_model: integral DAC step %0d of %0d points", s, istep_n[s]);
+    end
+    istep_area[s][0] = 0.0;
+    for (i = 0; i < istep_n[s]; i++) begin
+      r = $fscanf(fd, "%f", g);
+      istep_area[s][i+1] = istep_area[s][i] + (1.0 - g) * istep_dt[s];
+    end
+  endtask
 
   // differential voltage at the sampler inputs
   function automatic real v_in(real t);
@@ -248,8 +283,7 @@ module wk_model (
   endfunction
 
   task automatic read_params(string path);
-    int fd, r, i, j;
-    real g;
+    int fd, r, i, j, from, to;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       $fatal(1, "wk_model: cannot open %s", path);
@@ -264,14 +298,13 @@ module wk_model (
       $fatal(1, "wk_model: step response of %0d points", step_n);
     end
     for (i = 0; i < step_n; i++) r = $fscanf(fd, "%f", step_v[i]);
-    r = $fscanf(fd, "%d %f", istep_n, istep_dt);
-    if (r != 2 || istep_n > NISTEP || istep_n < 1 || istep_dt <= 0.0) begin
-      $fatal(1, "wk_model: integral DAC step of %0d points", istep_n);
-    end
-    istep_area[0] = 0.0;
-    for (i = 0; i < istep_n; i++) begin
-      r = $fscanf(fd, "%f", g);
-      istep_area[i+1] = istep_area[i] + (1.0 - g) * istep_dt;
+    read_shape(fd, 0);
+    for (i = 1; i < NSHAPE; i++) begin
+      r = $fscanf(fd, "%d %d", from, to);
+      if (r != 2 || carry_shape(from, to - from) != i || (to - from) * (to - from) != 1) begin
+        $fatal(1, "wk_model: carry step %0d is %0d -> %0d", i, from, to);
+      end
+      read_shape(fd, i);
     end
     for (i = 0; i < 6; i++) r = $fscanf(fd, "%f", offset_v[i]);
     r = $fscanf(fd, "%f %f %f %f", noise_v, x45_ui, x225_ui, fire_ratio);
@@ -383,7 +416,7 @@ module wk_model (
 
   // one sampling period a tick
   always @(posedge tick) begin : period
-    int   code, ps, pd, acq, slot, x, divide, k;
+    int   code, ps, pd, acq, slot, x, divide, k, dir, plain;
     real  lnf, a_dac, ic, t0, tw, half1, half2, miss;
 
     // schedules of the relative cases start at the first tracking instant
@@ -420,20 +453,25 @@ module wk_model (
     a_dac = 1.0 - $exp(-period_s / tau_dac);
     lnf_dac = lnf_dac + a_dac * ($ln(f_code[code]) - lnf_dac);
 
-    // integral DAC: every icode step arrives along the measured step, and the part still missing
-    // is averaged over this period (the last period's length)
+    // integral DAC: every icode step arrives along its measured step, each major carry crossed
+    // along its own, and the part still missing is averaged over this period (the last period's
+    // length)
     if (ic != ic_last) begin
-      ic_t[ic_head] = t0;
-      ic_d[ic_head] = ic - ic_last;
-      ic_head = (ic_head + 1) % NIBUF;
-      if (ic_head == ic_tail) $fatal(1, "wk_model: more than %0d integral DAC steps in flight", NIBUF);
+      dir = (ic > ic_last) ? 1 : -1;
+      plain = 0;
+      for (k = int'(ic_last); k != int'(ic); k = k + dir) begin
+        if (carry_shape(k, dir) != 0) push_step(t0, real'(dir), carry_shape(k, dir));
+        else plain = plain + dir;
+      end
+      if (plain != 0) push_step(t0, real'(plain), 0);
       ic_last = ic;
     end
-    while (ic_tail != ic_head && t0 - ic_t[ic_tail] >= istep_dt * real'(istep_n))
+    while (ic_tail != ic_head && t0 - ic_t[ic_tail] >= istep_dt[ic_s[ic_tail]] * real'(istep_n[ic_s[ic_tail]]))
       ic_tail = (ic_tail + 1) % NIBUF;
     miss = 0.0;
     for (k = ic_tail; k != ic_head; k = (k + 1) % NIBUF)
-      miss = miss + ic_d[k] * (missing_area(t0 + period_s - ic_t[k]) - missing_area(t0 - ic_t[k]));
+      miss = miss + ic_d[k] * (missing_area(ic_s[k], t0 + period_s - ic_t[k])
+                               - missing_area(ic_s[k], t0 - ic_t[k]));
     icode_dac = ic - miss / period_s;
     lnf = lnf_dac + ki_code[code] * (icode_dac - 64.0)
         + df_dvdd * (vdd_at(t0) - vdd_ref) + df_dtemp * (temp_at(t0) - temp_ref);

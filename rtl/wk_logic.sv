@@ -37,9 +37,9 @@ module wk_logic
   output logic        pslverr
 );
 
-  localparam int CTRL_W   = 35;
+  localparam int CTRL_W   = 40;
   localparam int STATUS_W = 60;
-  localparam logic [CTRL_W-1:0] CTRL_INIT = {1'b0, 1'b0, 1'b0, 1'b0, 7'd24, 7'd24, 3'd1, 2'd0, 12'd0};
+  localparam logic [CTRL_W-1:0] CTRL_INIT = {1'b0, 1'b0, 1'b0, 1'b0, 7'd24, 7'd24, 3'd1, 5'd8, 2'd0, 12'd0};
 
   // resets and word clock
   logic rst_wclk_n, rst_wck_n, rst_pclk_n, power_on_pclk_n;
@@ -81,22 +81,24 @@ module wk_logic
   logic        hold_fll_p, prbs_en_p, prbs31_p, prbs_loop_p;
   logic [6:0]  k_fi_p, k_fi_down_p;
   logic [2:0]  ki_p;
+  logic [4:0]  ramp_lag_p;
   logic [1:0]  band_mode_p;
   logic [1:0]  restart_p, inject_p, prbs_clear_p, clear_over_p, clear_under_p, clear_no_data_p;
 
   logic        hold_fll, prbs_en, prbs31, prbs_loop;
   logic [6:0]  k_fi, k_fi_down;
   logic [2:0]  ki;
+  logic [4:0]  ramp_lag;
   logic [1:0]  band_mode;
   logic [11:0] counts, counts_seen;
   logic [5:0]  command;
 
   wk_cdc_bus #(.W(CTRL_W), .INIT(CTRL_INIT)) control_bus (
     .src_clk(pclk), .src_rst_n(power_on_pclk_n),
-    .src_data({hold_fll_p, prbs_en_p, prbs31_p, prbs_loop_p, k_fi_p, k_fi_down_p, ki_p, band_mode_p,
-               restart_p, inject_p, prbs_clear_p, clear_over_p, clear_under_p, clear_no_data_p}),
+    .src_data({hold_fll_p, prbs_en_p, prbs31_p, prbs_loop_p, k_fi_p, k_fi_down_p, ki_p, ramp_lag_p,
+               band_mode_p, restart_p, inject_p, prbs_clear_p, clear_over_p, clear_under_p, clear_no_data_p}),
     .dst_clk(wck), .dst_rst_n(rst_wck_n),
-    .dst_data({hold_fll, prbs_en, prbs31, prbs_loop, k_fi, k_fi_down, ki, band_mode, counts})
+    .dst_data({hold_fll, prbs_en, prbs31, prbs_loop, k_fi, k_fi_down, ki, ramp_lag, band_mode, counts})
   );
 
   always_ff @(posedge wck or negedge rst_wck_n)
@@ -138,7 +140,7 @@ module wk_logic
     .fine_up(fine_up), .fine_down(fine_down), .fine_lock(fine_lock), .fc_seen(|fc_sync),
     .hold_fll(hold_fll), .restart_request(command[5]),
     .clear_over(command[2]), .clear_under(command[1]), .clear_no_data(command[0]),
-    .k_fi(k_fi), .k_fi_down(k_fi_down), .ki(ki), .band_mode(band_mode),
+    .k_fi(k_fi), .k_fi_down(k_fi_down), .ki(ki), .ramp_lag(ramp_lag), .band_mode(band_mode),
     .fcode(fcode), .icode(icode), .pstep(pstep), .pd_en(pd_en), .cfd_en(cfd_en),
     .cfd_clr(cfd_clr), .acq_en(acq_en), .state(seq_state), .fine_run(fine_run),
     .freq_lock(freq_lock), .tracking(tracking), .no_data(no_data), .no_data_seen(no_data_seen),
@@ -192,7 +194,7 @@ module wk_logic
     .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .hold_fll(hold_fll_p), .prbs_en(prbs_en_p), .prbs31(prbs31_p), .prbs_loop(prbs_loop_p),
-    .k_fi(k_fi_p), .k_fi_down(k_fi_down_p), .ki(ki_p), .band_mode(band_mode_p),
+    .k_fi(k_fi_p), .k_fi_down(k_fi_down_p), .ki(ki_p), .ramp_lag(ramp_lag_p), .band_mode(band_mode_p),
     .restart_count(restart_p), .inject_count(inject_p),
     .prbs_clear_count(prbs_clear_p), .clear_over_count(clear_over_p),
     .clear_under_count(clear_under_p), .clear_no_data_count(clear_no_data_p),

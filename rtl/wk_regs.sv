@@ -21,6 +21,7 @@ module wk_regs (
   output logic [6:0]  k_fi,
   output logic [6:0]  k_fi_down,
   output logic [2:0]  ki,
+  output logic [4:0]  ramp_lag,
   output logic [1:0]  band_mode,
   output logic [1:0]  restart_count,
   output logic [1:0]  inject_count,
@@ -72,6 +73,8 @@ module wk_regs (
       k_fi      <= 7'd24;
       k_fi_down <= 7'd24;
       ki        <= 3'd1;
+      // the frequency DAC filter's lag near 1 Gb/s at tt; the host sets it for the code it reads
+      ramp_lag  <= 5'd8;
       band_mode <= 2'd0;
     end else if (write) begin
       case (paddr)
@@ -80,6 +83,7 @@ module wk_regs (
           k_fi      <= pwdata[6:0];
           ki        <= pwdata[10:8];
           k_fi_down <= pwdata[22:16];
+          ramp_lag  <= pwdata[28:24];
         end
         A_PRBS: begin
           prbs_en   <= pwdata[0];
@@ -120,7 +124,7 @@ module wk_regs (
   always_comb
     case (paddr)
       A_CONTROL: prdata = {31'd0, hold_fll};
-      A_LOOP:    prdata = {9'd0, k_fi_down, 5'd0, ki, 1'b0, k_fi};
+      A_LOOP:    prdata = {3'd0, ramp_lag, 1'b0, k_fi_down, 5'd0, ki, 1'b0, k_fi};
       A_PRBS:    prdata = {29'd0, prbs_loop, prbs31, prbs_en};
       A_ERRORS:  prdata = prbs_errors;
       A_FLAGS:   prdata = {29'd0, no_data_seen, under_range, over_range};

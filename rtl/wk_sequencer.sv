@@ -23,6 +23,7 @@ module wk_sequencer
   input  logic [6:0]        k_fi,
   input  logic [6:0]        k_fi_down,
   input  logic [2:0]        ki,
+  input  logic [4:0]        ramp_lag,
   input  logic [1:0]        band_mode,
 
   output logic [6:0]        fcode,
@@ -52,6 +53,7 @@ module wk_sequencer
   localparam int RANGE_EDGES   = 8;
   localparam int STALE_WINDOWS = 4;
   localparam int FC_DWELLS     = 32;
+  localparam int FC_RETURN     = 28;
   localparam int TOP_DWELLS    = 64;
   localparam int FINE_WORDS    = 16384;
   localparam int STEP_WORDS    = 1024;
@@ -92,6 +94,9 @@ module wk_sequencer
   logic [9:0]  ramp        /* verilator public_flat_rd */;
   logic        ramp_up     /* verilator public_flat_rd */;
   logic [6:0]  ramp_weight /* verilator public_flat_rd */;
+  logic [9:0]  ramp_i      /* verilator public_flat_rd */;
+  logic [4:0]  ramp_wait;
+  logic        ramp_busy;
 
   logic [9:0]  retest_timer;
   logic [8:0]  silent;
@@ -134,7 +139,7 @@ module wk_sequencer
 
   assign in_capture  = dwell >= 5'(CAPTURE_FROM);
   assign dwell_end   = dwell == 5'(DWELL_WORDS - 1);
-  // acc holds whole codes wherever these two are used (coarse search, phase loop outside a ramp)
+  // acc holds whole codes where these two are used, but for at_top in the fine search's return
   assign at_zero     = acc[17:11] == 7'd0;
   assign at_top      = acc[17:11] == 7'd127;
   assign range_end   = at_zero && !(dwell_fc || (in_capture && fc_seen)) && zero_dwells == 3'(RANGE_DWELLS - 1);
@@ -154,6 +159,10 @@ module wk_sequencer
   // one code (2^11) and the weight in icode codes, each spread evenly over the 512-word ramp
   assign ramp_step_f   = ramp_up ? 20'sd4 : -20'sd4;
   assign ramp_step_i   = ramp_up ? -$signed({11'd0, ramp_weight, 2'd0}) : $signed({11'd0, ramp_weight, 2'd0});
+
+  // The integral share of a re-centring waits ramp_lag words, the frequency DAC filter's lag, so
+  // that both shares reach the ring together; the lower band's words are twice as long.
+  assign ramp_busy = ramp != 0 || ramp_i != 0;
 
   assign lost_lock = acc_i == 18'd0 || acc_i == ACC_TOP
                      || slip_count + {4'd0, slips} >= 9'(SLIP_LIMIT)
@@ -201,6 +210,8 @@ module wk_sequencer
       slip_count    <= '0;
       no_single     <= '0;
       ramp          <= '0;
+      ramp_i        <= '0;
+      ramp_wait     <= '0;
       ramp_up       <= 1'b0;
       ramp_weight   <= '0;
       retest_timer  <= '0;
@@ -260,6 +271,8 @@ module wk_sequencer
         slip_count    <= '0;
         no_single     <= '0;
         ramp          <= '0;
+        ramp_i        <= '0;
+        ramp_wait     <= '0;
         retest_timer  <= '0;
       end else begin
         case (state)
@@ -343,7 +356,8 @@ module wk_sequencer
           // fine loop: one 1/128 code step a move; frequency lock freezes fcode
           ST_FINE: begin
             if (!fll_held) begin
-              // the coarse detector stays on; fc_up in most of the last 32 dwells means a slow ring
+              // the coarse detector stays on; fc_up in 28 of the last 32 dwells means a slow ring, because
+              // at the fine search's own target it already fires in 40 to 50 % of dwells
               dwell    <= dwell + 5'd1;
               dwell_fc <= dwell_fc || (in_capture && fc_seen);
               if (dwell_end) begin
@@ -368,7 +382,11 @@ module wk_sequencer
                 end else begin
                   state <= ST_PHASE;
                 end
-              end else if (fc_dwells_next > 6'(FC_DWELLS / 2)) begin
+              end else if (fc_dwells_next >= 6'(FC_RETURN) && at_top) begin
+                // the search returns at the top code only when the rate lies beyond the reach
+                set_over = !band || lower_only;
+                restart  = 1'b1;
+              end else if (fc_dwells_next >= 6'(FC_RETURN)) begin
                 state         <= ST_COARSE;
                 acc           <= {acc[17:11], 11'd0};
                 quiet         <= '0;
@@ -402,15 +420,25 @@ module wk_sequencer
             if (ramp != 0) begin
               acc  <= acc_add(acc, ramp_step_f);
               ramp <= ramp - 10'd1;
-            end else if (acc_i >= RECENTRE_HIGH && !at_top) begin
+            end
+            if (ramp_wait != 0)
+              ramp_wait <= ramp_wait - 5'd1;
+            else if (ramp_i != 0)
+              ramp_i <= ramp_i - 10'd1;
+
+            if (!ramp_busy && acc_i >= RECENTRE_HIGH && !at_top) begin
               ramp        <= 10'(RAMP_WORDS);
+              ramp_i      <= 10'(RAMP_WORDS);
+              ramp_wait   <= band ? ramp_lag >> 1 : ramp_lag;
               ramp_up     <= 1'b1;
               ramp_weight <= k_fi;
-            end else if (acc_i < RECENTRE_LOW && !at_zero) begin
+            end else if (!ramp_busy && acc_i < RECENTRE_LOW && !at_zero) begin
               ramp        <= 10'(RAMP_WORDS);
+              ramp_i      <= 10'(RAMP_WORDS);
+              ramp_wait   <= band ? ramp_lag >> 1 : ramp_lag;
               ramp_up     <= 1'b0;
               ramp_weight <= k_fi_down;
-            end else if (state == ST_PHASE) begin
+            end else if (!ramp_busy && state == ST_PHASE) begin
               step_timer <= step_timer + 10'd1;
               if (step_timer == 10'(STEP_WORDS - 1)) begin
                 if (pstep == 3'd4)
@@ -460,7 +488,7 @@ module wk_sequencer
   end
 
   // steps are taken one word after they are formed; the integral path's share of a
-  // re-centring follows the frequency code's by that word
+  // re-centring follows the frequency code's by that word and ramp_wait
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       fine_step_q <= '0;
@@ -495,11 +523,11 @@ module wk_sequencer
       fine_up_q   <= fine_run && fine_up != 0;
       fine_down_q <= fine_run && fine_down != 0;
       if ((state == ST_PHASE || state == ST_TRACK) && !restart_pending)
-        step_i_q <= integral_step + (ramp != 0 ? ramp_step_i : 20'sd0);
+        step_i_q <= integral_step + (ramp_i != 0 && ramp_wait == 0 ? ramp_step_i : 20'sd0);
       else
         step_i_q <= '0;
       if ((state == ST_PHASE || state == ST_TRACK) && !restart_pending)
-        step_i_over_q <= 21'(integral_step) + 21'(ramp != 0 ? ramp_step_i : 20'sd0)
+        step_i_over_q <= 21'(integral_step) + 21'(ramp_i != 0 && ramp_wait == 0 ? ramp_step_i : 20'sd0)
                          - $signed({3'b000, ACC_TOP}) - 21'sd1;
       else
         step_i_over_q <= -$signed({3'b000, ACC_TOP}) - 21'sd1;

@@ -636,6 +636,27 @@ static void test_recentre_weights() {
              first, middle, up.up, up.weight, up.words, up.jump, last, down.up, down.weight, down.words, down.jump);
 }
 
+// the integral share of a re-centring waits ramp_lag words and then runs its own 512 words
+static void test_ramp_lag() {
+    Lane lane(r0_for(60.5), 31, 0.0, 9);
+    long n = acquire(lane, 40000);
+    lane.write(A_LOOP, 24 | 1 << 8 | 24 << 16 | 10 << 24);
+    auto *root = lane.dut->rootp;
+    long start = -1, first_i = -1, end_f = -1, end_i = -1;
+    lane.until(60000, [&] { return end_i >= 0; }, [&] {
+        if (start < 0) lane.drift *= 1 - 6e-7;
+        int ramp = root->wk_logic__DOT__sequencer__DOT__ramp;
+        int ramp_i = root->wk_logic__DOT__sequencer__DOT__ramp_i;
+        if (start < 0 && ramp != 0) start = lane.words;
+        if (start >= 0 && first_i < 0 && ramp_i != 0 && ramp_i < RAMP_WORDS) first_i = lane.words;
+        if (start >= 0 && end_f < 0 && ramp == 0) end_f = lane.words;
+        if (first_i >= 0 && end_i < 0 && ramp_i == 0) end_i = lane.words;
+    });
+    c.expect(n > 0 && start > 0 && first_i - start == 11 && end_i - end_f == 10 && end_f - start == RAMP_WORDS,
+             "ramp_lag_10", "ramp from word %ld, integral share from %ld, frequency share ends %ld, integral %ld",
+             start, first_i, end_f, end_i);
+}
+
 static void test_apb() {
     Lane lane(r0_for(40.3));
     lane.run(40);
@@ -646,7 +667,7 @@ static void test_apb() {
     uint32_t flags = lane.read(A_FLAGS);
     uint32_t errors = lane.read(A_ERRORS);
     uint32_t band = lane.read(A_BAND);
-    c.expect(control == 0 && loop == (24u | 1u << 8 | 24u << 16) && prbs == 0 && flags == 0 && errors == 0 &&
+    c.expect(control == 0 && loop == (24u | 1u << 8 | 24u << 16 | 8u << 24) && prbs == 0 && flags == 0 && errors == 0 &&
              band == 0 && !error,
              "apb_reset_values", "CONTROL 0x%x LOOP 0x%x PRBS 0x%x FLAGS 0x%x ERRORS 0x%x BAND 0x%x", control, loop,
              prbs, flags, errors, band);
@@ -811,6 +832,7 @@ int main(int argc, char **argv) {
     test_rate_step(0.85, 40.3);
     test_drift();
     test_recentre_weights();
+    test_ramp_lag();
     test_prbs_stuck(DataSource::ZEROS, "zeros");
     test_prbs_stuck(DataSource::ONES, "ones");
     test_clock_stopped();

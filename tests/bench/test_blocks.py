@@ -193,6 +193,102 @@ def test_dac_steps_missing_table_or_bad_move_fails(monkeypatch, tmp_path):
         blocks.dac_steps(fake_ctx(tmp_path), 100, 0.75, 0)
 
 
+# integral DAC carries
+
+LSB = 0.75e-6
+
+
+def carry_codes(text):
+    """(time, code after) at every change of the deck's icode, and the code at 0."""
+    bits = [pwl_of(text, f"vi{k}") for k in range(7)]
+    times = sorted({t for b in bits for t, _ in b})
+    code = lambda t: sum(int(round(np.interp(t, *zip(*b)) / VDD)) << k for k, b in enumerate(bits))
+    changes = [(a, code(b)) for a, b in zip(times, times[1:]) if code(b) != code(a)]
+    return code(0), changes
+
+
+def fake_carry_spice(monkeypatch, tau=2e-9, glitch=(0.0, 0.0), slow=None, short=False, garble=False):
+    """Each change of icode moves the current by LSB a code with tau, plus glitch = (LSB, s) of
+    extra current for s seconds after a step up and the same after a step down."""
+    def run(ctx, name, text):
+        run.text = text
+        run.start, run.changes = carry_codes(text)
+        tstop = float(re.search(r"^tran 100p (\S+)", text, flags=re.M).group(1))
+        t = np.unique(np.concatenate([np.arange(0, tstop, 0.5e-9)] +
+                                     [tk + np.arange(0, 40e-9, 0.01e-9) for tk, _ in run.changes] + [[tstop]]))
+        t = t[t <= (tstop - 50e-9 if short else tstop)]
+        i = 1.5e-3 + LSB * run.start * np.ones(len(t))
+        prev = run.start
+        for tk, c in run.changes:
+            i += LSB * (c - prev) * (slow(t - tk) if slow else pole(t, tk, tau))
+            if abs(c - prev) == 1:
+                i += glitch[0] * LSB * ((t > tk) & (t <= tk + glitch[1]))
+            prev = c
+        with open(os.path.join(ctx.dir, "dac_carry.txt"), "w") as fh:
+            np.savetxt(fh, np.column_stack([t, i]))
+            if garble:
+                fh.write("1.0e-6 0.1.6\n")
+        return "bench-done"
+
+    monkeypatch.setattr(blocks.wk, "run", run)
+    return run
+
+
+def test_carry_steps_order_and_codes(monkeypatch, tmp_path):
+    run = fake_carry_spice(monkeypatch)
+    out = blocks.carry_steps(fake_ctx(tmp_path), 114, 0.8)
+    assert [(c["from"], c["to"]) for c in out] == [(31, 32), (32, 31), (63, 64), (64, 63), (95, 96), (96, 95)]
+    assert run.start == 31 and [c for _, c in run.changes] == [32, 31, 63, 64, 63, 95, 96, 95]
+    # each carry's first step comes after a settled stretch of its lower code
+    t = [tk for tk, _ in run.changes]
+    assert t[0] == pytest.approx(blocks.CARRY_SETTLE) and t[3] - t[2] == pytest.approx(blocks.CARRY_SETTLE)
+    assert t[1] - t[0] == pytest.approx(blocks.CARRY_SPAN)
+    # the frequency code is held, and the deck integrates by gear
+    assert all(c["dt_s"] == blocks.ISTEP_DT for c in out) and blocks.DAC_METHOD in run.text
+    assert re.search(r"^vf6 f6 0 dc 1.8$", run.text, flags=re.M) and re.search(r"^vf3 f3 0 dc 0$", run.text, flags=re.M)
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 3e-9])
+def test_carry_steps_single_pole(monkeypatch, tmp_path, tau):
+    fake_carry_spice(monkeypatch, tau=tau)
+    for c in blocks.carry_steps(fake_ctx(tmp_path), 114, 0.8):
+        g = np.array(c["g"])
+        edge = np.arange(len(g) + 1) * blocks.ISTEP_DT
+        mean = 1 - tau / blocks.ISTEP_DT * (np.exp(-edge[:-1] / tau) - np.exp(-edge[1:] / tau))
+        assert np.allclose(g, mean, atol=2e-3)
+        # the shape ends at the last bin more than CARRY_TOL from 1
+        assert abs(1 - g[-1]) > blocks.CARRY_TOL
+        assert len(g) * blocks.ISTEP_DT == pytest.approx(tau * np.log(1 / blocks.CARRY_TOL), abs=blocks.ISTEP_DT)
+        # the missing charge over one LSB
+        assert np.sum(1 - g) * c["dt_s"] == pytest.approx(tau, rel=0.03)
+
+
+def test_carry_steps_glitch_charge(monkeypatch, tmp_path):
+    # 4 LSB missing for 2 ns after every one-code step: 8 LSB-ns more missing going up, and as
+    # much extra current, so that much less missing, going down
+    fake_carry_spice(monkeypatch, tau=1e-9, glitch=(-4.0, 2e-9))
+    for c in blocks.carry_steps(fake_ctx(tmp_path), 114, 0.8):
+        g = np.array(c["g"])
+        area = np.sum(1 - g) * c["dt_s"]
+        up = c["to"] > c["from"]
+        assert area == pytest.approx(1e-9 + (8e-9 if up else -8e-9), abs=0.05e-9)
+        assert g[2] == pytest.approx((-4.0 if up else 4.0) + 1 - np.exp(-0.625), abs=0.05)
+
+
+@pytest.mark.parametrize("edit", [dict(short=True), dict(garble=True), dict(slow=lambda x: 0 * x),
+                                  dict(slow=lambda x: pole(x, 0, 150e-9))])
+def test_carry_steps_garbled_short_flat_or_unsettled_fails(monkeypatch, tmp_path, edit):
+    fake_carry_spice(monkeypatch, **edit)
+    with pytest.raises((wk.BenchError, ValueError)):
+        blocks.carry_steps(fake_ctx(tmp_path), 114, 0.8)
+
+
+def test_carry_steps_missing_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.wk, "run", lambda ctx, name, text: "bench-done")
+    with pytest.raises(OSError):
+        blocks.carry_steps(fake_ctx(tmp_path / "empty"), 114, 0.8)
+
+
 # sampler offsets
 
 def header_ctx(tmp_path, text=None):
@@ -303,9 +399,18 @@ ISTEP = {"dt_s": 0.25e-9, "g": [0.5, 0.9, 0.99, 0.998], "tau_area_s": 0.15e-9, "
          "codes": [96, 73]}
 
 
+CARRY_G = [-2.0, 4.0, 1.5, 1.05, 1.01]
+
+
 def fake_dac_steps(ctx, code, vring, move):
     fake_dac_steps.move = move
     return 14.5e-9, dict(ISTEP)
+
+
+def fake_carry_steps(ctx, code, vring):
+    fake_carry_steps.code = code
+    return [{"from": a, "to": b, "dt_s": blocks.ISTEP_DT, "g": list(CARRY_G)}
+            for lo, hi in blocks.CARRIES for a, b in ((lo, hi), (hi, lo))]
 
 
 def measured(monkeypatch, tmp_path, corner="tt", draws=blocks.OFFSET_SAMPLES):
@@ -314,6 +419,7 @@ def measured(monkeypatch, tmp_path, corner="tt", draws=blocks.OFFSET_SAMPLES):
     monkeypatch.setattr(ring, "dac_sweep", b.dac_sweep)
     monkeypatch.setattr(ring, "dac_deck", b.dac_deck)
     monkeypatch.setattr(blocks, "dac_steps", fake_dac_steps)
+    monkeypatch.setattr(blocks, "carry_steps", fake_carry_steps)
     monkeypatch.setattr(blocks, "step_response", lambda ctx: (-0.2, np.array(STEP_V)))
     monkeypatch.setattr(blocks, "sampler_offsets", lambda ctx, samples: (-2.25e-3, 5.5e-3 if samples else 0.0))
     p, (i1, fc, curve) = blocks.measure(fake_ctx(tmp_path, corner), lambda s: None, draws=draws)
@@ -361,6 +467,7 @@ def local(monkeypatch, tmp_path, rate, target=None):
     monkeypatch.setattr(ring, "dac_deck", b.dac_deck)
     monkeypatch.setattr(ring, "dac_sweep", lambda ctx, vring: pytest.fail("the local table swept every code"))
     monkeypatch.setattr(blocks, "dac_steps", fake_dac_steps)
+    monkeypatch.setattr(blocks, "carry_steps", fake_carry_steps)
     monkeypatch.setattr(blocks, "step_response", lambda ctx: (-0.2, np.array(STEP_V)))
     monkeypatch.setattr(blocks, "sampler_offsets", lambda ctx, samples: (-2.25e-3, 5.5e-3))
     p, (i1, fc, curve) = blocks.measure(fake_ctx(tmp_path), lambda s: None, rate=rate, target=target,
@@ -408,6 +515,10 @@ def test_measure_json_carries_every_key_the_model_reads(monkeypatch, tmp_path):
     assert np.allclose(m["f_code"], p["ring"]["f_code_hz"])
     assert m["tau_dac"] == 14.5e-9 and m["step_dt"] == blocks.STEP_DT
     assert m["istep_dt"] == 0.25e-9 and list(m["istep_g"]) == ISTEP["g"]
+    # the six carries at the bench's own code, in the model's order
+    assert fake_carry_steps.code == p["codes"]["rate_1.25e9"]
+    assert [(c["from"], c["to"]) for c in p["ring"]["icode_carries"]] == list(params.CARRIES)
+    assert [list(g) for _, g in m["carries"]] == [CARRY_G] * 6
     # the integral move is k_fi codes at the bench's code
     assert fake_dac_steps.move == round(p["ring"]["k_fi"])
     assert m["step_v0"] == -0.2 and len(m["step_v"]) == len(STEP_V)

@@ -374,13 +374,21 @@ def model_text(locked=625.0e6, eye=380.0):
     return f"# start 0\nlocked_freq_hz = {locked:.6g}\nfcode_frozen = 70\nlane_code = 70\neye_mvppd = {eye:.6g}\n"
 
 
+JTOL_MASK = ("jtol_mask_r2000_prbs7_errors = 0\njtol_mask_r2000_prbs31_errors = 0\n"
+             "jtol_mask_r20_prbs7_errors = 0\njtol_mask_r20_prbs31_errors = 1e+06\njtol_mask_failures = 1\n")
+
+
 class FakeModel:
-    def __init__(self, out, rc=0, err=""):
+    def __init__(self, out, rc=0, err="", jtol=JTOL_MASK, jtol_rc=0):
         self.out, self.rc, self.err, self.calls = out, rc, err, []
+        self.jtol, self.jtol_rc = jtol, jtol_rc
 
     def __call__(self, cmd, cwd, capture_output, text):
         import types
         self.calls.append(cmd)
+        if cmd[1].endswith("model/jtol.py"):
+            assert "--mask" in cmd and "--work" in cmd
+            return types.SimpleNamespace(returncode=self.jtol_rc, stdout=self.jtol, stderr="")
         assert cmd[1].endswith("model/run.py")
         params = cmd[cmd.index("--params") + 1]
         assert "ring" in __import__("json").load(open(params))
@@ -546,12 +554,22 @@ def test_model_main_runs_the_model_at_the_rate(monkeypatch, capsys, tmp_path, ra
     fig, decks = run_lane_main(monkeypatch, capsys, tmp_path, fc, model, args=("--model", "--rate", rate))
     # the table near its own rate/2
     assert MEASURED_AT == [(float(rate), float(rate) / 2)]
+    mask = wk.figures(JTOL_MASK) if float(rate) == lane.RATE else {}
     assert fig == {"freq_err_ppm": 312.0, "lock_ui": 61234.0, "eye_mvppd": 322.5,
                    "offset_sigma_mv": 4.6, "offset_nominal_mv": 0.0, "tau_dac_ns": 122.0,
-                   "icode_area_ns": 3.5, "icode_pole_err": 1.07}
+                   "icode_area_ns": 3.5, "icode_pole_err": 1.07, **mask}
     cmd = model.calls[0]
     assert cmd[cmd.index("--mode") + 1] == "model" and cmd[cmd.index("--rate") + 1] == rate
+    assert len(model.calls) == (2 if mask else 1)
     assert decks == {}
+
+
+@pytest.mark.parametrize("out, rc", [("", 0), ("jtol_mask_r20_prbs7_errors = 0\n", 0), (JTOL_MASK, 1)])
+def test_model_main_failing_jtol_mask_fails(monkeypatch, capsys, tmp_path, out, rc):
+    model = FakeModel("freq_err_ppm = 312\n", jtol=out, jtol_rc=rc)
+    with pytest.raises(SystemExit) as e:
+        run_lane_main(monkeypatch, capsys, tmp_path, FC, model, args=("--model", "--rate", "1.25e9"))
+    assert e.value.code == 1
 
 
 def test_model_main_below_the_upper_floor_fails(monkeypatch, capsys, tmp_path):

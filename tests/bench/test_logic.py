@@ -77,6 +77,14 @@ CASES = [
     "FAIL R10/lost_in_fine_1g25 no frequency lock after the data stop (over 200 us)",
     "FAIL T2/sparse_5m under_range within 1 ms (never, FLAGS 0)",
     "FAIL T2/idle_0v_offsets_5mv a sticky flag within 1 ms (FLAGS 0)",
+    "PASS V1/drift_supply_up_1m6 no restart (fcode 117 -> 112, 3 host writes of LOOP)",
+    "FAIL V1/drift_supply_down_1m6 no phase slip (phase p-p 0.612 UI against 0.5 UI)",
+    "PASS V1/drift_temp_up_1m6 no bit error (prbs errors 0)",
+    "PASS V1/drift_temp_down_1m6 no bit error (prbs errors 0)",
+    "PASS V1/drift_both_up_1m6 no restart (fcode 126 -> 104, 13 host writes of LOOP)",
+    "FAIL V1/drift_both_down_1m6 no restart (fcode 103 -> 126, 4 host writes of LOOP)",
+    "PASS V4/fire_0.98_0.5g 8 starts tracking within 700k UI (0 late, worst 130201 UI)",
+    "FAIL V4/fire_1.02_1.25g 8 starts tracking within 700k UI (4 late, worst 1000000 UI)",
 ]
 
 UNITS = [
@@ -116,6 +124,13 @@ EXPECTED = {
     "prbs_stuck_failures": 1,
     "clock_alive_failures": 1,
     "top_in_range_failures": 0,
+    "drift_supply_up_failures": 0,
+    "drift_supply_down_failures": 1,
+    "drift_temp_up_failures": 0,
+    "drift_temp_down_failures": 0,
+    "drift_both_up_failures": 0,
+    "drift_both_down_failures": 1,
+    "fire_ratio_failures": 1,
 }
 
 
@@ -170,3 +185,21 @@ def test_model_cases_run_on_the_generated_block_figures():
     assert raw["ring"]["df_dvdd"] > 0.1 and raw["ring"]["df_dtemp"] > 5e-4
     assert not {"ring.df_dvdd", "ring.df_dtemp", "sampler.offset_v"} & set(raw["assumed"])
     assert raw["sampler"]["offset_samples"] > 1
+
+
+def test_listed_misses_count_apart():
+    items = items_of(UNITS, CASES)
+    failed = sum(not ok for _, ok in items)
+    outside, missed = logic.split_failures(items, failed)
+    assert missed == 1
+    assert outside == failed - 1
+
+
+def test_only_listed_misses_failing_leaves_no_failure():
+    items = [("model/T7/drift_both_400k", False), ("model/S3/drift_vdd", True), ("fine/fine_sign_x", True)]
+    assert logic.split_failures(items, 1) == (0, 1)
+
+
+def test_failures_not_matching_items_fail():
+    with pytest.raises(logic.BenchError):
+        logic.split_failures([("model/T7/drift_both_400k", False)], 2)

@@ -28,27 +28,45 @@ def tb_ramp(tmp_path_factory):
     return image
 
 
-def rtl_codes(image, acc, acc_i, k_fi, k_fi_down, words):
+def rtl_codes(image, acc, acc_i, k_fi, k_fi_down, words, lag=0):
     run = subprocess.run(["vvp", "-n", image, f"+words={words}", f"+k_fi={k_fi}", f"+k_fi_down={k_fi_down}",
-                          f"+acc={acc}", f"+acc_i={acc_i}"], capture_output=True, text=True, timeout=120)
+                          f"+acc={acc}", f"+acc_i={acc_i}", f"+lag={lag}"], capture_output=True, text=True,
+                         timeout=120)
     assert run.returncode == 0 and "tb_ramp done" in run.stdout, run.stdout + run.stderr
     rows = [l.split() for l in run.stdout.splitlines() if l.startswith("word ")]
     assert [int(r[1]) for r in rows] == list(range(words))
     return [(int(r[2]), int(r[3])) for r in rows]
 
 
-@pytest.mark.parametrize("acc, acc_i, k_fi, k_fi_down", [
-    (114 << 11, 196608, 23, 23),            # a move up from exactly 3/4
-    (40 << 11, 196608 + 1234, 27, 21),      # up, acc_i with a fraction
-    (126 << 11, 200000, 25, 22),            # up into the top code
-    (60 << 11, 65536 - 555, 22, 26),        # a move down
-    (1 << 11, 65536 - 1, 24, 24),           # down into code 0
+@pytest.mark.parametrize("acc, acc_i, k_fi, k_fi_down, lag", [
+    (114 << 11, 196608, 23, 23, 0),         # a move up from exactly 3/4
+    (114 << 11, 196608, 23, 23, 10),        # the same with the integral share 10 words late
+    (40 << 11, 196608 + 1234, 27, 21, 3),   # up, acc_i with a fraction
+    (126 << 11, 200000, 25, 22, 31),        # up into the top code
+    (60 << 11, 65536 - 555, 22, 26, 7),     # a move down
+    (1 << 11, 65536 - 1, 24, 24, 0),        # down into code 0
 ])
-def test_transcription_matches_the_rtl(tb_ramp, acc, acc_i, k_fi, k_fi_down):
+def test_transcription_matches_the_rtl(tb_ramp, acc, acc_i, k_fi, k_fi_down, lag):
     rtl = recentre.read_ramp()
-    words = rtl.words + 8
-    assert recentre.codes(rtl, acc, acc_i, k_fi, k_fi_down, words) == rtl_codes(tb_ramp, acc, acc_i, k_fi,
-                                                                               k_fi_down, words)
+    words = rtl.words + lag + 8
+    assert recentre.codes(rtl, acc, acc_i, k_fi, k_fi_down, words, lag) == rtl_codes(tb_ramp, acc, acc_i, k_fi,
+                                                                                    k_fi_down, words, lag)
+
+
+def test_the_integral_share_follows_by_the_lag():
+    rtl = recentre.read_ramp()
+    early = recentre.codes(rtl, 114 << 11, rtl.high, 23, 23, rtl.words + 20, 0)
+    late = recentre.codes(rtl, 114 << 11, rtl.high, 23, 23, rtl.words + 20, 10)
+    assert [f for f, _ in early] == [f for f, _ in late]
+    assert [i for _, i in late][10:] == [i for _, i in early][:-10]
+
+
+def test_the_lag_is_the_hosts():
+    sys.path.insert(0, os.path.join(wk.ROOT, "model"))
+    import params
+    p = params.load(os.path.join(wk.ROOT, "tests", "cases", "model_params_tt.json"))
+    istep = {"g": list(p["istep_g"]), "dt_s": p["istep_dt"]}
+    assert [recentre.lag_words(p["tau_dac"], istep, f) for f in p["f_code"]] == params.ramp_lags(p)
 
 
 def test_the_rtl_move_ends_one_code_up_and_k_fi_down():

@@ -9,6 +9,7 @@ failed_rates = 0
 overrange_flag = 1
 underrange_flag = 1
 lower_failed_rates = 0
+near_reach_failures = 0
 worst_freq_err_ppm = 456.261
 worst_lock_ui = 218751
 prbs_bits = 65536

@@ -122,6 +122,8 @@ def test_coarse_detector_threshold(model, ratio, fires):
 def test_loop_word():
     assert run.loop_word(25.4, 22.02, 1) == 25 | 1 << 8 | 22 << 16
     assert run.loop_word(0.2, 300, 7) == 1 | 7 << 8 | 127 << 16
+    assert run.loop_word(24, 24, 1, 10) == 24 | 1 << 8 | 24 << 16 | 10 << 24
+    assert run.loop_word(24, 24, 1, 40) >> 24 == 31
 
 
 def test_handover_weights_come_from_the_fine_search(model):
@@ -188,9 +190,14 @@ def ring_after_icode_step(runner, code=50, icode=(64, 96), at_ui=4000, rate=0.5e
     return log["t"], log["f_ring"]
 
 
-def shaped(tmp_path, g, dt):
+def shaped(tmp_path, g, dt, carries=None):
+    """Block figures with the integral DAC's step g; each carry's step the same, or as carries gives
+    it by (from, to)."""
     raw = json.load(open(STAND_IN))
     raw["ring"]["icode_step"].update(dt_s=dt, g=list(g))
+    for entry in raw["ring"]["icode_carries"]:
+        own = (carries or {}).get((entry["from"], entry["to"]))
+        entry.update(dt_s=own[1] if own else dt, g=list(own[0]) if own else list(g))
     path = tmp_path / "shaped.json"
     path.write_text(json.dumps(raw))
     p = params.load(str(path))
@@ -232,6 +239,30 @@ def test_integral_dac_step_is_not_the_frequency_dacs_filter(tmp_path):
     t, f = ring_after_icode_step(runner)
     after = t > 4000 / 0.5e9 + 8e-9
     assert np.allclose(f[after], p["f_code"][50] * np.exp(32 * params.ki_table(p)[50]), rtol=1e-9)
+
+
+@pytest.mark.parametrize("icode, late", [((95, 96), True), ((96, 97), False), ((94, 97), True),
+                                         ((96, 95), False)])
+def test_a_major_carry_follows_its_own_step(tmp_path, icode, late):
+    # every step arrives at once but 95 -> 96, which holds back its one LSB for 40 ns
+    p, runner = shaped(tmp_path, [1.0], 0.25e-9, {(95, 96): ([0.0] * 40, 1e-9)})
+    t, f = ring_after_icode_step(runner, icode=icode)
+    ki = params.ki_table(p)[50]
+    start = 4000 / 0.5e9
+    lsbs = np.log(f / p["f_code"][50]) / ki + 64 - icode[0]
+    middle = (t > start + 10e-9) & (t < start + 30e-9)
+    settled = t > start + 50e-9
+    assert np.any(middle) and np.any(settled)
+    step = icode[1] - icode[0]
+    assert np.allclose(lsbs[settled], step, atol=1e-6)
+    assert np.allclose(lsbs[middle], step - 1 if late else step, atol=1e-6)
+
+
+def test_carry_deficits_read_from_the_figures():
+    p = params.load(STAND_IN)
+    deficits = params.carry_deficit_lsb_s(p)
+    generic = float(np.sum(1 - p["istep_g"]) * p["istep_dt"])
+    assert len(deficits) == 6 and np.allclose(deficits, generic)
 
 
 # sampler offsets

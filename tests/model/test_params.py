@@ -47,6 +47,12 @@ def test_garbled_file(tmp_path):
     lambda d: d["ring"]["icode_step"].__setitem__("dt_s", 0.0),
     lambda d: d["ring"]["icode_step"].__setitem__("g", [0.9] * (params.ISTEP_POINTS + 1)),
     lambda d: d["ring"]["icode_step"].update(dt_s=1e-9, g=[0.9] * 1700),
+    lambda d: d["ring"].pop("icode_carries"),
+    lambda d: d["ring"]["icode_carries"].pop(2),
+    lambda d: d["ring"]["icode_carries"].append(dict(d["ring"]["icode_carries"][0])),
+    lambda d: d["ring"]["icode_carries"][1].update({"from": 33}),
+    lambda d: d["ring"]["icode_carries"][4].update(g=[]),
+    lambda d: d["ring"]["icode_carries"][5].update(dt_s=-1e-9),
 ])
 def test_bad_entries(tmp_path, edit):
     data = json.load(open(STAND_IN))
@@ -64,7 +70,8 @@ def test_model_text_order(tmp_path):
     numbers = np.array(path.read_text().split(), dtype=float)
     assert numbers[0] == pytest.approx(p["f_code"][0])
     assert numbers[127] == pytest.approx(p["f_code"][127])
-    assert len(numbers) == 128 * 7 + 5 + 3 + len(p["step_v"]) + 2 + len(p["istep_g"]) + 6 + 4
+    carries = sum(4 + len(g) for _, g in p["carries"])
+    assert len(numbers) == 128 * 7 + 5 + 3 + len(p["step_v"]) + 2 + len(p["istep_g"]) + carries + 6 + 4
     # the integral DAC's step follows the channel's, as the model reads them
     k = 128 * 7 + 5 + 3 + len(p["step_v"])
     assert numbers[k] == len(p["istep_g"]) and numbers[k + 1] == pytest.approx(p["istep_dt"])

@@ -157,7 +157,9 @@ def full_sweep(**bad):
              judged("over", True, "overrange_flag", expect="over_range"),
              judged("under", True, "underrange_flag", expect="under_range"),
              judged("hang", True, "underrange_flag", expect="under_range"),
-             judged("low", True, "lower_failed_rates", 500.0, 120e3)]
+             judged("low", True, "lower_failed_rates", 500.0, 120e3),
+             judged("near", True, "near_reach_failures", expect="over_range"),
+             judged("nearer", True, "near_reach_failures", expect="over_range")]
     for case in cases:
         if case["name"] in bad:
             case["ok"] = False
@@ -171,18 +173,19 @@ def test_worst_of_in_both_orders(reverse):
     assert figures["worst_freq_err_ppm"] == 900.0
     assert figures["worst_lock_ui"] == 120e3
     assert (figures["failed_rates"], figures["overrange_flag"], figures["underrange_flag"],
-            figures["lower_failed_rates"]) == (0, 1, 1, 0)
+            figures["lower_failed_rates"], figures["near_reach_failures"]) == (0, 1, 1, 0, 0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_one_failed_case_clears_its_flag_in_either_order(reverse):
-    cases = full_sweep(hang=True, a=True, low=True)
+    cases = full_sweep(hang=True, a=True, low=True, near=True)
     figures = rate_sweep.summarise(cases[::-1] if reverse else cases)
     assert figures["underrange_flag"] == 0
     assert figures["overrange_flag"] == 1
     assert figures["failed_rates"] == 1
     assert figures["lower_failed_rates"] == 1
-    assert figures["unexpected_cases"] == 3
+    assert figures["near_reach_failures"] == 1
+    assert figures["unexpected_cases"] == 4
 
 
 def test_a_figure_with_no_case_fails():
@@ -198,6 +201,8 @@ def test_case_table():
     assert all(c[2] == "Gb/s" and c[5] == "failed_rates" for c in locks)
     others = {(c[1], c[2]): (c[3], c[4], c[5]) for c in rate_sweep.CASES if c[4] != "upper"}
     assert others == {(1.15, "reach"): ("over_range", None, "overrange_flag"),
+                      (1.003, "reach"): ("over_range", None, "near_reach_failures"),
+                      (1.01, "reach"): ("over_range", None, "near_reach_failures"),
                       (0.85, "floor"): ("lock", "lower", "lower_failed_rates"),
                       (0.55, "floor"): ("lock", "lower", "lower_failed_rates"),
                       (0.30, "Gb/s"): ("lock", "lower", "lower_failed_rates"),
@@ -269,3 +274,11 @@ def test_long_cases_follow_the_bands():
     assert ends[1.3] == ("lock", "upper")
     p["f_code"][0] = 210e6
     assert {c[1]: c[3] for c in rate_sweep.long_cases(p)}[0.2] == "under_range"
+
+
+def test_near_reach_cases_run_four_starts_on_the_shorter_horizon():
+    assert rate_sweep.NEAR_REACH_STARTS == 4 and rate_sweep.NEAR_REACH_HORIZON_UI == 700e3
+    [(kind, plus, bus)] = rate_sweep.range_job(1.4e9, 1, 0.0, 7, rate_sweep.NEAR_REACH_HORIZON_UI)
+    assert plus["max_ui"] == pytest.approx(700e3)
+    ui, addr = bus[0].removeprefix("+apbr=").split(":")
+    assert float(ui) == pytest.approx(700e3 - 4096) and int(addr, 16) == run.REG_FLAGS

@@ -171,6 +171,7 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
 | `make logic` | the logic bench: unit benches in Verilator, the reset test in Icarus, the closed-loop cases around the model |
 | `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd) under build/flow, then its slack at the slow and the fast corner and its violations |
 | `make model RATE=0.5G` | the model bench at tt (the blocks measured with the extracted ring core): cold starts, jitter transfer, doc/training_trace.png |
+| `make jtol` | jitter tolerance of the model at 1.25 Gb/s from cold start at tt, ss and ff, each on the block figures its own run measures (signoff's jtol bench): the largest tone amplitude on a 0.02 UI grid that tracks 200k UI with no restart and no PRBS7 or PRBS31 error, at ten tones from rate/20000 to rate/20, written to doc/jtol.md and doc/jtol.png against the architecture's mask |
 | `make test` | the short tests of the measurement code (pytest, tests/) |
 | `make ico-layout` | the ring core drawn in Magic, then `signoff run signoff/wk_ring_core.toml`: DRC, LVS, extraction and the block's rows at tt, ss and ff |
 | `make layout`, `make layout-png` | the ring core's GDS alone (build/layout/); its picture, doc/ring_core_layout.png (KLayout) |

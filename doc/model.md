@@ -14,7 +14,8 @@ instant is placed from the ring's own accumulated phase, so there is no time gri
 The main also plays the host of the re-centring weights, and like a real host it never knows
 the data rate. model/run.py writes a table of 128 LOOP words (loop_table.txt, one a frequency
 code) with k_fi = ln(f_code[c+1]/f_code[c])/ki(c) and k_fi_down = ln(f_code[c]/f_code[c-1])/ki(c),
-rounded, and at the start of every run writes the word of code 0, where the search starts. The
+rounded, and ramp_lag = ⌈(tau_dac_s − τ_i)·f_code[c]/8⌉ words, where τ_i is the area time of the
+integral DAC's step (params.ramp_lags), and at the start of every run writes the word of code 0, where the search starts. The
 main reads STATUS every 2048 bus clocks (periods of the samplers' clock, about 4096 UI), and every 256 while it
 reads state 2 without `freq_lock`. In that fine search the DSM dithers `fcode` between the two
 codes about the target, so when the last eight reads span the neighbours c and c+1 (or one code,
@@ -45,7 +46,12 @@ Each period n of the samplers' clock, in this order:
    ln f = ⟨ln f_code[fcode]⟩ + ki(c)·(⟨icode⟩ − 64) + ½·kp(c, pstep)·(EL_a + ½(EL_b,prev + EL_b))
           + df_dvdd·(vdd − vdd0) + df_dtemp·(T − T0)
 
-   where ⟨ ⟩ is the first-order DAC filter (time constant tau_dac_s, both DACs), kp(c, k) is
+   where ⟨ln f_code⟩ is the frequency DAC's first-order filter (time constant tau_dac_s) and
+   ⟨icode⟩ follows the integral DAC's measured steps: a step arrives along the measured shape of
+   the 23-code move (icode_step), and each one-LSB crossing of a major carry (31/32, 63/64,
+   95/96, either way) along its own measured step (icode_carries). A step of several LSBs is
+   split, each carry it crosses taking its own shape and the rest the common one, and the
+   charge still missing is averaged over the period. kp(c, k) is
    kp_codes divided by α at the three rate codes, interpolated over codes and multiplied by α(c),
    and ki(c) = ki_lsb·α(c)/α(c1.25). The period is 1/f plus the assumed ring jitter, and in the
    lower band two such ring periods, each with its own jitter draw. The same ln f serves both
