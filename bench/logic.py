@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """RTL unit benches, reset test and closed-loop model cases, as one count.
 
-  python3 bench/logic.py [--unit-only] [--params P.json]
+  python3 bench/logic.py [--unit-only | --only fine] [--params P.json]
 
 failures: failed checks outside the listed misses; listed_miss_failures: failed checks inside them;
 checks: all checks; and per group the failed checks. A group with no check run counts one failure.
@@ -16,7 +16,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl")
 TB = os.path.join(RTL, "tb")
-BUILD = os.path.join(ROOT, "build", "logic")
+# a sign-off run gives each bench a folder of its own, so two benches never share a build
+BUILD = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
 DEFAULT_PARAMS = os.path.join(ROOT, "model", "params_tt.json")
 JOBS = max(1, len(os.sched_getaffinity(0)))
 RUN_MINUTES = 20
@@ -142,10 +143,10 @@ def unit(name, top, prefix, sources, main):
            "-CFLAGS", f"-O2 -I{TB}", "-o", "tb_" + name] + files + [os.path.join(TB, main)]
     result = run(cmd, os.path.join(BUILD, name + "_build.log"), RUN_MINUTES * 60)
     if result.returncode != 0 or not os.path.isfile(binary):
-        raise BenchError(f"{name}: verilator build failed (see build/logic/{name}_build.log)")
+        raise BenchError(f"{name}: verilator build failed (see {BUILD}/{name}_build.log)")
     result = run([binary], os.path.join(BUILD, name + ".log"), RUN_MINUTES * 60)
     if result.returncode != 0:
-        raise BenchError(f"{name}: bench exited with {result.returncode} (see build/logic/{name}.log)")
+        raise BenchError(f"{name}: bench exited with {result.returncode} (see {BUILD}/{name}.log)")
     return parse(result.stdout, name)
 
 
@@ -160,10 +161,10 @@ def reset_test():
     cmd = ["iverilog", "-g2012", "-o", image] + rtl_sources() + [os.path.join(TB, "tb_reset.sv")]
     result = run(cmd, os.path.join(BUILD, "reset_build.log"), 300)
     if result.returncode != 0 or not os.path.isfile(image):
-        raise BenchError("reset: iverilog build failed (see build/logic/reset_build.log)")
+        raise BenchError(f"reset: iverilog build failed (see {BUILD}/reset_build.log)")
     result = run(["vvp", "-n", image], os.path.join(BUILD, "reset.log"), RUN_MINUTES * 60)
     if result.returncode != 0:
-        raise BenchError(f"reset: vvp exited with {result.returncode} (see build/logic/reset.log)")
+        raise BenchError(f"reset: vvp exited with {result.returncode} (see {BUILD}/reset.log)")
     return parse(result.stdout, "reset")
 
 
@@ -178,18 +179,23 @@ def model_cases(params):
                  os.path.join(BUILD, "model_cases.log"), 3 * RUN_MINUTES * 60)
     if result.returncode != 0:
         raise BenchError(f"model: run.py --logic-cases exited with {result.returncode} "
-                         "(see build/logic/model_cases.log)")
+                         f"(see {BUILD}/model_cases.log)")
     return parse(result.stdout, "model")
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--unit-only", action="store_true")
+    ap.add_argument("--only", choices=[u[0] for u in UNITS],
+                    help="one unit bench alone (no reset test, no model cases)")
     ap.add_argument("--params", default=DEFAULT_PARAMS)
     args = ap.parse_args()
     os.makedirs(BUILD, exist_ok=True)
-    parts = [lambda u=u: unit(*u) for u in UNITS] + [reset_test]
-    if not args.unit_only:
+    if args.only:
+        parts = [lambda u=u: unit(*u) for u in UNITS if u[0] == args.only]
+    else:
+        parts = [lambda u=u: unit(*u) for u in UNITS] + [reset_test]
+    if not args.unit_only and not args.only:
         parts.append(lambda: model_cases(os.path.abspath(args.params)))
     checks = failures = 0
     lines, items = [], []
@@ -203,8 +209,9 @@ def main():
     except BenchError as err:
         print(f"logic: {err}", file=sys.stderr)
         return 1
-    if args.unit_only:
-        print("logic: --unit-only, the model's closed-loop cases were not run", file=sys.stderr)
+    if args.unit_only or args.only:
+        print(f"logic: {'--only ' + args.only if args.only else '--unit-only'}, the model's closed-loop cases "
+              "were not run", file=sys.stderr)
     try:
         outside, missed = split_failures(items, failures)
     except BenchError as err:

@@ -472,7 +472,12 @@ rows keep the review's own severities, which include moderate.
        where acc_i dithers before every move up, and the model scaled the measured 23-code
        step, so it could not see the loss.
      - serious
-     - @V2_FIX@
+     - Each bit of wk_idac_i keeps its own cascode on its mirror finger and steers below it
+       into one shared cascode to vring or one to the dump, whose sources carry the whole
+       current of their side; an amplifier holds the dump side at the vring side, both
+       switches of a bit open within 8 ps of the icode edge, and vcp has 2 pF to vdd. The
+       model bench measures each major carry's one-LSB step up and down, and the model
+       applies the step of the transition it makes.
      - The idac_carry row (icode toggled across 31/32, 63/64 and 95/96 every word for 64
        words, extra deficit a crossing against an ideal DAC, at most 0.25 LSB-word at tt, ss
        and ff); the model bench measures the six carry steps and the model applies each one;

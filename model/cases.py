@@ -385,7 +385,8 @@ def fire_ratio_starts(runner, p, ratio, rate, index):
     """Eight cold starts with the coarse detector's window at ratio of a ring period, the rest of
     the block figures unchanged: every start tracks within 700k UI at rate/2 (review V4)."""
     other = changed_runner(runner, p, f"fire_{ratio:g}", 600 + 20 * index, fire_ratio=ratio)
-    rates, logs = run.cold_starts(other, p, rate, False, count=8)
+    # a start still untracked at 700k UI has failed, so the runs end soon after
+    rates, logs = run.cold_starts(other, p, rate, False, count=8, horizon=REACQUIRE_UI + 8192)
     locks = [measure.lock_ui(log, r) for log, r in zip(logs, rates)]
     late = sum(lock > REACQUIRE_UI for lock in locks)
     off = sum(ratio_or_none(log, r) is None or abs(ratio_or_none(log, r) - 1) >= FINAL_TOLERANCE

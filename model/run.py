@@ -213,10 +213,10 @@ def bus_read(ui, addr, relative=False, from_lock=False):
     return f"+apbr{'l' if from_lock else 't' if relative else ''}={ui}:{addr:x}"
 
 
-def cold_starts(runner, p, rate, hold, band="auto", count=COLD_STARTS, clocks=None):
+def cold_starts(runner, p, rate, hold, band="auto", count=COLD_STARTS, clocks=None, horizon=HORIZON_UI):
     """Cold starts whose rates cover one code step about rate, PRBS7 and PRBS31, varied phases and
     seeds; each log's end_band (and band column) tells the band it ended in. clocks = (x45, x225)
-    in UI, or the parameters' own."""
+    in UI, or the parameters' own; a start that has not stopped by horizon UI ends there."""
     target = params.expected_band(p["f_code"], rate, band)
     step = params.step_pct(p, params.code_for_rate(p["f_code"], rate, target))
     jobs, rates = [], []
@@ -224,7 +224,7 @@ def cold_starts(runner, p, rate, hold, band="auto", count=COLD_STARTS, clocks=No
         r = rate * (1 + (j - (count - 1) / 2) / count * step)
         rates.append(r)
         plus = {"rate": r, "seed": 11 + 7 * j, "poly": 7 if j % 2 == 0 else 31,
-                "phase": j / count, "rj": RJ_UI, "max_ui": HORIZON_UI}
+                "phase": j / count, "rj": RJ_UI, "max_ui": horizon}
         if clocks:
             plus["x45"], plus["x225"] = clocks
         bus = []

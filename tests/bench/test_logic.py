@@ -203,3 +203,21 @@ def test_only_listed_misses_failing_leaves_no_failure():
 def test_failures_not_matching_items_fail():
     with pytest.raises(logic.BenchError):
         logic.split_failures([("model/T7/drift_both_400k", False)], 2)
+
+
+def test_only_one_unit_bench(monkeypatch, capsys, tmp_path):
+    ran = []
+
+    def fake_unit(name, *rest):
+        ran.append(name)
+        return 2, 0, [], [(f"{name}/fine_sign_a", True), (f"{name}/fine_lock_b", True)]
+
+    monkeypatch.setattr(logic, "unit", fake_unit)
+    monkeypatch.setattr(logic, "BUILD", str(tmp_path))
+    monkeypatch.setattr(logic, "reset_test", lambda: pytest.fail("the reset test ran"))
+    monkeypatch.setattr(logic, "model_cases", lambda params: pytest.fail("the model cases ran"))
+    monkeypatch.setattr("sys.argv", ["logic.py", "--only", "fine"])
+    assert logic.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert ran == ["fine"]
+    assert figures["scurve_failures"] == "0" and figures["checks"] == "2"

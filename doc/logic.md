@@ -293,7 +293,10 @@ miss is a stress case known to fail, kept in as a pending row of its own with it
 that it does not hold back the specification's row on the bench's failures. Today it is one
 group, drift_fast_failures (the whole temperature range in 400k UI, faster than the integral
 path slews at ki = 1). A group none of whose checks ran counts one failure, so `--unit-only`,
-which leaves out the model's cases, shows `monitor_failures = 1`.
+which leaves out the model's cases, shows `monitor_failures = 1`. `--only fine` runs tb_fine
+alone. Sign-off runs it as a bench of its own (logic_fine) for the row logic_scurve, so that the
+planted fault in the fine detector's bins reruns tb_fine rather than every case of the bench.
+Under sign-off each bench builds in its own run folder.
 
 | Figure | Checks counted |
 |---|---|
