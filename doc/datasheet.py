@@ -286,6 +286,8 @@ def source_text(bench, ring):
         "channel": "channel model",
         "model": "model estimate" + (" on extracted-ring figures" if ring == "extracted" else ""),
         "logic": "RTL bench and model",
+        "logic_fine": "RTL unit bench of the fine detector",
+        "idac_carry": "integral and frequency DAC schematics",
         "sweep": "model",
         "flow": "OpenROAD flow",
         "dac": "frequency DAC schematic",
@@ -358,6 +360,15 @@ LABELS = {
     "dac_step_min": "Smallest step of the frequency DAC's current",
     "sweep_lower_band": "Lower-band rates that fail to lock",
     "jtol_mask": "Jitter-tolerance mask points failing, 0.3 UIpp at rate/2000 and rate/20",
+    "idac_carry": "Integral DAC's extra deficit a major-carry crossing",
+    "logic_fire_ratio": "Cold starts with the coarse detector's window 0.98 to 1.02 of a period",
+    "logic_drift_supply_up": "Supply 1.71 -> 1.89 V in 1.6M UI after lock",
+    "logic_drift_supply_down": "Supply 1.89 -> 1.71 V in 1.6M UI after lock",
+    "logic_drift_temp_up": "Temperature -40 -> 85 °C in 1.6M UI after lock",
+    "logic_drift_temp_down": "Temperature 85 -> -40 °C in 1.6M UI after lock",
+    "logic_drift_both_up": "Supply and temperature rising in 1.6M UI after lock",
+    "logic_drift_both_down": "Supply and temperature falling in 1.6M UI after lock",
+    "sweep_near_reach": "1.003 and 1.01 x the reach: over_range within 700k UI",
 }
 
 

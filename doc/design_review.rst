@@ -466,7 +466,9 @@ rows keep the review's own severities, which include moderate.
        before both shares end.
      - Logic bench: the six drift cases in both directions at 1.6M UI, each a row
        (logic_drift_supply_up to logic_drift_both_down); tb_logic ramp_lag_10.
-     - @V1_RUN@
+     - make check, clean-clone CI run of 2864de7: the six rows 0 failures each, and
+       tb_logic ramp_lag_10 passed. On the logic of d28e9e8 the falling drift of both
+       restarted (model/cases.py by hand).
    * - V2
      - A one-LSB icode step across the 95/96 carry lost about 3.3 LSB-words of current at tt,
        where acc_i dithers before every move up, and the model scaled the measured 23-code
@@ -482,7 +484,10 @@ rows keep the review's own severities, which include moderate.
        words, extra deficit a crossing against an ideal DAC, at most 0.25 LSB-word at tt, ss
        and ff); the model bench measures the six carry steps and the model applies each one;
        the drift cases of V1 on the regenerated model/params_tt.json.
-     - @V2_RUN@
+     - make check, clean-clone CI run of 2864de7: idac_carry 0.056, 0.093 and 0.101
+       LSB-word at tt, ss and ff (the first cut 3.85 at tt by hand); the V1 drift rows met
+       on the regenerated figures. Each direction alone still moves 0.2 to 0.7 LSB-word
+       (design notes, Integral DAC carries).
    * - V3
      - 0.3 % above the ring's reach at tt, over_range came at 172k to 1.16M UI or never in
        1.5M UI: the top test handed over to the fine search, whose return to coarse cleared
@@ -492,7 +497,9 @@ rows keep the review's own severities, which include moderate.
        restarts.
      - Sweep bench at tt, ss and ff: 1.003 x and 1.01 x the reach, four starts each, the flag
        within 700k UI and no tracking (row sweep_near_reach).
-     - @V3_RUN@
+     - make check, clean-clone CI run of 2864de7: sweep_near_reach 0 at tt, ss and ff.
+       On the logic of d28e9e8 one of the four starts at 1.003 x had no flag in 1.5M UI at
+       tt (by hand).
    * - V4
      - fc_up fires in 40 to 50 % of dwells at the fine search's own target, so the return on
        more than 16 of 32 dwells sent cold starts back again and again once the detector's
@@ -502,4 +509,6 @@ rows keep the review's own severities, which include moderate.
        32 dwells.
      - Logic bench: 8 cold starts each at 0.5 and 1.25 Gb/s with the fire ratio at 0.98 to
        1.02, tracking within 700k UI (row logic_fire_ratio).
-     - @V4_RUN@
+     - make check, clean-clone CI run of 2864de7: logic_fire_ratio 0 failures. On the
+       logic of d28e9e8, 6 and 4 of 8 starts at a ratio of 1.02 had not tracked in 700k UI
+       at 0.5 and 1.25 Gb/s (by hand).

@@ -44,19 +44,20 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit dabd6bc (this revision's code and configurations; the commits after it change the
-documents, the pending list, the generated datasheet and the datasheet's generator): exit 0 in
-44.8 minutes on this machine's 8 cores and 225.7 CPU-minutes by time(1), with the tests and both
-configurations run side by side. That is over the 30 minutes and 180 CPU-minutes asked of a run
-(signoff/pending, ci_time and signoff_cpu_budget). Under `taskset -c 0,1` a clean clone of
-0a4184d, the benches before the training and model work of this revision, passed in 104.9 minutes
-(194.4 CPU-minutes, the same verdicts), within the 105 asked; this revision was not run on two
-cores (ci_two_cores). Every bench simulated its own figures: no bench keeps or copies another's
-decks, and the run's folders hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN:
-51 of 54 rows met, with ring_startup, logic_failures and logic_drift_fast open on
-signoff/pending, and the five planted faults caught. `signoff run signoff/wk_ring_core.toml`
-ended SIGNOFF PASS. Their figures are in build/signoff/NAME/report.json and spec/values.csv after
-a run.
+commit 2864de7 (this revision's code and configurations; the commits after it change the
+documents, the pending list, the generated datasheet and the datasheet generator's labels): exit
+0 in 28.4 minutes on this machine's 8 cores and 131 CPU-minutes by time(1), with the tests and
+both configurations run side by side. A run of 1b1c8f1 a little earlier, the same benches but
+for the cost cut of 2864de7 (signoff/pending, signoff_cpu_budget), took 27.4 minutes and 116
+CPU-minutes with the same figures. This machine's speed moved by about a third between the two
+runs (the benches this work left alone ran 1.02 to 1.05 and 1.34 to 1.45 times their figures in
+the reference run of the architecture), so the whole lies at about 97 to 113 reference
+CPU-minutes against the about 100 asked, and stays on the pending list with its figures; this
+revision was not run on two cores (ci_two_cores). Every bench simulated its own figures, and the
+run's folders hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: 62 of 64 rows
+met, with ring_startup and the listed miss logic_drift_fast open on signoff/pending, and the five
+planted faults caught. `signoff run signoff/wk_ring_core.toml` ended SIGNOFF PASS, and 774 tests
+passed. Their figures are in build/signoff/NAME/report.json and spec/values.csv after a run.
 
 Every block of the lane is transistors. The ring core is its drawn layout's extraction
 (capacitance only) in every bench of both configurations ("extracted ring" below); the other
@@ -68,50 +69,54 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Limit (specification) | Bound | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | transistor lane, extracted ring |
-| Eye height at the sampler inputs | >= 100 mVppd | 322.9 | 376.6 | 268.9 | transistor lane, extracted ring |
-| Latency, pad to dout | <= 12 UI | 10.61 | 10.80 | 10.50 | transistor lane, extracted ring |
-| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.15 | 7.28 | 9.13 | transistor lane, extracted ring |
-| Model against lane, eye height | <= 20 % | 1.02 | 0.15 | 0.66 | model and transistor lane, extracted ring |
+| Eye height at the sampler inputs | >= 100 mVppd | 320.7 | 376.9 | 268.2 | transistor lane, extracted ring |
+| Latency, pad to dout | <= 12 UI | 10.58 | 10.79 | 10.49 | transistor lane, extracted ring |
+| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.17 | 7.29 | 9.16 | transistor lane, extracted ring |
+| Model against lane, eye height | <= 20 % | 0.36 | 0.09 | 0.93 | model and transistor lane, extracted ring |
 | Ring at the lowest code | <= 237 MHz | 188.5 | 193.4 | 177.5 | ring bench, extracted ring, direct transient |
-| Ring at full code | >= 660 MHz | 714.5 | 718.5 | 700.1 | ring bench, extracted ring, direct transient |
+| Ring at full code | >= 660 MHz | 714.7 | 718.6 | 700.3 | ring bench, extracted ring, direct transient |
 | Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.154 / 0.977 | 1.173 / 0.966 | 1.175 / 0.983 | ring bench, extracted ring, composite table |
-| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 446 / 432 / 473 | 411 / 490 / 412 | 411 / 463 / 404 | model on extracted-ring figures measured near each rate's code (each DAC's own step, six drawn sampler offsets), 8 cold starts a rate and 8 more at each end of wk_pi's budget |
+| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 458 / 435 / 551 | 524 / 553 / 400 | 479 / 420 / 429 | model on extracted-ring figures measured near each rate's code (each DAC's own step and each integral-DAC carry's, six drawn sampler offsets), 8 cold starts a rate and 8 more at each end of wk_pi's budget |
 | Harmonic locks, three rates | 0 | 0 | 0 | 0 | model |
-| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.97 / 0.99 / 0.95 | 0.96 / 0.98 / 0.96 | 0.98 / 1.03 / 0.96 | model, 0.05 UI rms RJ, worst of CK45 at 0.19, 0.25 and 0.31 UI |
+| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.94 / 0.97 / 0.98 | 0.95 / 0.97 / 0.93 | 0.98 / 0.98 / 1.03 | model, 0.05 UI rms RJ, worst of CK45 at 0.19, 0.25 and 0.31 UI |
 | Rates of 0.5 to 1.25 Gb/s failing to lock (16 rates) / over-range flag / under-range flag | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench: model from cold start, 4 starts and 65536 PRBS7 bits a rate; under-range at 0.4 x each floor, 40 Mb/s and 5 Mb/s |
 | Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | startup bench, extracted ring: not met, see signoff/pending |
 | Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.1 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
 | Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 | | | channel bench |
-| Logic bench failures | 0 | 6 of 314 checks | | | logic bench on the block figures of `make params-tt`: the listed miss logic_drift_fast, see signoff/pending |
-| Logic after routing: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | +0.304 / +0.165 ns, 0 | | | flow bench: OpenROAD on sky130hd, slow and fast Liberty corners, 5 % derate |
+| Logic bench failures | 0 | 0 of 359 checks | | | logic bench on the block figures of `make params-tt`, outside the listed miss logic_drift_fast (6 checks, signoff/pending) |
+| Logic after routing: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | +0.316 / +0.117 ns, 0 | | | flow bench: OpenROAD on sky130hd, slow and fast Liberty corners, 5 % derate |
 
 The project's own rows in the same run: the lower band's transistor lane at 0.5 Gb/s and tt, 0
-errors in 128 bits, eye 311.5 mVppd (latency 10.24 UI, 15.8 pJ/bit, code 93, walk 0.018 UI), run
+errors in 128 bits, eye 312.7 mVppd (latency 10.24 UI, 15.9 pJ/bit, code 93, walk 0.020 UI), run
 beside the upper band's inside the lane bench at tt; lower-band rates failing to lock (0.20,
-0.25, 0.30 Gb/s, 0.85 x and 0.55 x the upper floor) 0 at tt, ss and ff; frequency DAC steps
-1.158 / 1.187 / 1.140 % largest and 0.974 / 1.002 / 0.956 % smallest; phase walk over the checked
-bits 0.027 / 0.018 / 0.042 UI; composite ring table against direct transients at codes 0 and 127
-0.0060 / 0.0044 / 0.0178 %; f at (E,L) = (0,0) equal over pstep 0..4; CK45 and CK225 within
-0.011 / 0.014 / 0.008 UI of 0.25 UI at 250, 400 and 625 MHz (wk_pi's bench); jitter-transfer
-bandwidth 0.95 and frequency error 473 ppm at 1.25 Gb/s and tt (the two rows of the planted
-faults); the logic bench's groups 0 each (the rate dropped in the coarse search, stepped in the
-fine search, data lost in the fine search, sparse and idle inputs, stuck data with the PRBS
-checker on, the clock-alive bit, an in-range rate at code 127, drift slower than the loop) but
-the listed miss logic_drift_fast, 6 checks: the whole temperature range in 400k UI on the
-measured slopes outruns the integral path (design notes, Logic).
+0.25, 0.30 Gb/s, 0.85 x and 0.55 x the upper floor) 0 at tt, ss and ff; 1.003 x and 1.01 x the
+ring's reach set over_range within 700k UI in all four starts at tt, ss and ff (review V3);
+frequency DAC steps 1.158 / 1.187 / 1.140 % largest and 0.974 / 1.002 / 0.956 % smallest; the
+integral DAC's extra deficit a major-carry crossing 0.056 / 0.093 / 0.101 LSB-word against 0.25
+(review V2); phase walk over the checked bits 0.025 / 0.024 / 0.035 UI; composite ring table
+against direct transients at codes 0 and 127 0.0048 / 0.0043 / 0.0176 %; f at (E,L) = (0,0)
+equal over pstep 0..4; CK45 and CK225 within 0.011 / 0.014 / 0.008 UI of 0.25 UI at 250, 400 and
+625 MHz (wk_pi's bench); jitter-transfer bandwidth 0.98 and frequency error 551 ppm at 1.25 Gb/s
+and tt (the two rows of the planted faults); no point of the jitter-tolerance mask (0.3 UIpp at
+rate/2000 and rate/20, PRBS7 and PRBS31) restarted or erred at any corner; the logic bench's
+groups 0 each (among them cold starts with the coarse detector's window 0.98 to 1.02 of a period,
+review V4, and six slow drifts in both directions, review V1) but the listed miss
+logic_drift_fast, 6 checks: the whole temperature range in 400k UI on the measured slopes outruns
+the integral path (design notes, Logic).
 
 The five planted faults were caught, each in a patched copy: the fine detector's bins in the
-wrong order (logic_scurve 56 checks), its run input tied low (freq_error_tt 1e6 ppm, no start
-locked), wk_iprop's tracking step halved (jtf_bandwidth_tt 0.57), one frequency DAC segment's
+wrong order (logic_scurve 56 checks, from the fine detector's unit bench alone), its run input
+tied low (freq_error_tt 1e6 ppm, no start locked), wk_iprop's tracking step halved
+(jtf_bandwidth_tt 0.59), one frequency DAC segment's
 switch on a net of its own (dac_step_min -1.08 %) and the coarse search's time-out never counting
 (logic_coarse_drop 6 checks); the ring core's configuration caught its own (the latch inverter
 with its tracks exchanged).
 
 Figures of the architecture's budgets from the same run: lane code 114 / 113 / 116, taken from
-the model's locked frequency, with residual -0.051 / -0.108 / -0.527 % and the lane's free ring
-within 0.025 % of the table; data started 0.021 to 0.029 UI from the edge clocks; sampler offset
+the model's locked frequency, with residual -0.035 / -0.095 / -0.506 % and the lane's free ring
+within 0.028 % of the table; data started 0.021 to 0.029 UI from the edge clocks; sampler offset
 sigma from the model bench's own eight mismatch samples 4.63 / 5.10 / 4.30 mV. The CPU time of each
-bench in that run is in the design notes ("Third attempt at the CPU budgets").
+bench in the two runs is in the design notes ("CPU of the training repairs").
 
 Runs outside that run, one bench at a time (figures from the model are estimates with the noise
 and jitter above):
@@ -121,7 +126,9 @@ and jitter above):
 | ring bench with `--edges` through signoff sim, tt | composite table against direct transients at codes 0, 127 and both sides of the 15 band edges within 0.0009 to 0.0110 % (design notes, review R7) | ring bench, extracted ring |
 | model/review_runs.py, tt and ff | review tests R3 (6 of 6 at tt and ff), R4 (15 of 15 at tt) and S6 (2 of 2 at ff) passed (design notes, "Review tests R3, R4 and S6 on the model") | model on block figures of the model bench |
 | tb_band (wk_band alone), tt, ss, ff | quadrature error <= 0.0028 UI, CK45/CK225 0.251 to 0.257 UI in the lower band, divider latches still (0 toggles) in the upper band, ordered start within 22.3 ns | schematic, `python3 bench/tb_band.py` by hand on the revision that added wk_band (design notes, Lower band) |
-| `signoff sim signoff/wavkeel.toml recentre`, tt, ss, ff (`make recentre`) | one re-centring move with the former 16-word ramps: -7182, -8732 and -7893 ppm period by period against 300 asked; in the first 48 words of a 512-word ramp at tt, -6877 ppm (design notes, Re-centring in transistors; signoff/pending recentre_freq_err) | transistor clock generator, extracted ring, on the revision before the 512-word ramps |
+| `signoff sim signoff/wavkeel.toml recentre`, tt, ss, ff (`make recentre`) | one re-centring move with the former 16-word ramps: -7182, -8732 and -7893 ppm period by period against 300 asked; in the first 48 words of a 512-word ramp at tt, -6877 ppm (design notes, Re-centring in transistors; signoff/pending recentre_freq_err) | transistor clock generator, extracted ring, on the revision before the 512-word ramps; not rerun since the integral DAC's carries were mended and the ramp lag added |
+| `make jtol` on f758719, tt, ss, ff | largest sinusoidal jitter tracked 200k UI with no restart and no PRBS7 or PRBS31 error: 4.54 / 4.62 / 4.52 UIpp at rate/20000, 0.42 / 0.42 / 0.44 at rate/2000, 0.38 at rate/20 at every corner; 0.56 / 0.54 / 0.58 at rate/4000, below the architecture's mask of 0.6 (doc/jtol.md, doc/jtol.png; signoff/pending jtol_mask_slope, and jtol_clock_ends for CK45 at 0.31 UI) | model on each corner's own block figures |
+| `python3 bench/logic.py` on 54e1e92 with model/params_tt.json regenerated | 359 checks, failures = 0 outside the listed miss, listed_miss_failures = 6; the six slow drifts each way 0.108 to 0.232 UI p-p; fire-ratio starts tracked within 286488 UI | logic bench by hand |
 | `make sweep-long`, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected, PRBS7 and PRBS31, 6 starts a rate (doc/sweep.md, doc/sweep.png) | model, extracted ring; run by hand on the revision that added the lower band, not rerun since |
 
 The release runs were not made on this revision. `signoff run signoff/wk_ring_core.toml
@@ -147,7 +154,8 @@ the design notes and signoff/pending, and have not been rerun on the extracted r
 
 Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
 RATE=0.5G`: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
-sweep-long`), and from the clean-clone CI run of commit dabd6bc by `make datasheet`:
+sweep-long`), doc/jtol.png (`make jtol`: jitter tolerance against the architecture's mask), and
+from the clean-clone CI run of commit 2864de7 by `make datasheet`:
 doc/eye_tt.png, eye_ss.png and eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py),
 doc/bathtub.png (a statistical eye of the measured channel and CTLE step with the model's noise
 and jitter, model/bathtub.py) and doc/channel_loss.png (bench/channel_bench.py). The datasheet,
@@ -199,7 +207,8 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
 
 ## Layout of the project
 
-- `xschem/` the leaf cells, one block a schematic, with the reason for each size beside it.
+- `xschem/` the leaf cells, one block a schematic, with the reason for each size beside it;
+  wk_idac_i.sch is written by wk_idac_i_draw.py beside it.
 - `spice/` the levels above: `wavkeel_rx.sp` (the macro), `wk_clkgen.sp` (DACs, ring, clock
   buffers), `wk_datapath.sp` (samplers, phase interpolator, phase detector, demux, coarse detector).
 - `layout/` the ring core's Magic script (`wk_ring_core.tcl`) and the picture's generator (`png.py`).
@@ -209,11 +218,12 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
   `fastroute.tcl`, `antenna.tcl`, `pin_access.tcl`, `detail_route.tcl`) and the sign-off report
   on the final database (`report.tcl`).
 - `model/` the real-number model (`wk_model.sv`, `main.cpp`), its driver `run.py`, the
-  closed-loop cases and `budget.py`.
+  closed-loop cases, the jitter tolerance (`jtol.py`) and `budget.py`.
 - `bench/` the benches: `lane.py` (the lane and model benches), `blocks.py` (the model's block
   figures), `ring.py` (composite ring table), `logic.py`, `channel.py` (writes the channel model
   `channel.sp`), `channel_bench.sp`, `driver.sp`, `prbs.py`, `startup.sp`, `sampler_offset.sp`,
-  `ring_core.sp` (the drawn ring core alone), `dac.sp` (the frequency DAC at every code), `sweep.py`
+  `ring_core.sp` (the drawn ring core alone), `dac.sp` (the frequency DAC at every code), `idac_carry.sp` (the integral DAC toggled across
+  its major carries), `sweep.py`
   (the model's rate sweep), `flow.py` (the logic's flow as a bench), `tb_band.sp` (wk_band alone),
   block benches `tb_*.sp` (`bench/sim.sh DECK CORNER` runs one), and `behavioural/` (stand-ins
   with the cells' ports, for closing the lane one block at a time).

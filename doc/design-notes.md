@@ -1809,6 +1809,49 @@ attempts leave the lane, lower band, model, ring, sweep, flow, whole-run and 30-
 pending with these figures (signoff/pending); the two-core limit was met once, by 0.1 minute,
 on the revision before this attempt.
 
+### CPU of the training repairs
+
+Two clean-clone runs of `.ci/run` with an empty HOME on this machine's 8 cores: 1b1c8f1 and
+2864de7, which adds the first cost cut below. Reference is the reference run of d28e9e8 that
+the architecture's section 4 cites. Figures are CPU-s from each run folder's cpu.txt, or wall
+seconds of a deck bench (one ngspice process).
+
+| Bench | Reference | 1b1c8f1 | 2864de7 |
+|---|---|---|---|
+| lane, upper band, tt / ss / ff | 499 / 426 / 601 | 567 / 523 / 676 | 665 / 608 / 805 |
+| lane, lower band at 0.5 Gb/s | 828 | 915 | 1055 |
+| model, nine runs together | 501 | 697 | 792 |
+| ring, tt / ss / ff | 129 / 130 / 162 | 132 / 131 / 165 | 174 / 177 / 221 |
+| sweep, tt / ss / ff | 58 / 63 / 91 | 78 / 99 / 123 | 83 / 94 / 136 |
+| flow (CPU-minutes) | 10.6 | 14.1 | 16.1 |
+| wk_pi, wall, tt / ss / ff | 96 / 96 / 101 | 99 / 94 / 106 | 125 / 129 / 140 |
+| dac, wall, tt / ss / ff | 27 / 18 / 20 | 25 / 17 / 25 | 32 / 23 / 31 |
+| startup, wall, tt / ss / ff | 130 / 124 / 75 | 126 / 139 / 82 | 194 / 189 / 95 |
+| idac_carry, wall, tt / ss / ff | | 47 / 42 / 46 | 73 / 70 / 62 |
+| logic, wall | 55 | 97 | 112 |
+| faults stage, wall | 157 | 320 | 157 |
+| whole run (CPU-minutes, minutes) | 95, 19.4 | 116, 27.4 | 131, 28.4 |
+
+The benches that this work did not change (wk_pi and the DAC deck, and nearly the ring bench)
+ran at 1.02 to 1.05 times the reference in the first run and 1.34 to 1.45 times in the second,
+so this machine's own speed moved more between the two runs than this work added. Scaled by
+them the whole is about 113 and 97 reference CPU-minutes.
+
+What this work added: each block measurement of the model, lane and sweep benches now holds one
+more transient for the integral DAC's six carry steps (18 runs in a whole run, 173 CPU-s in the
+second); the idac_carry deck; the jitter-tolerance mask points of the model bench at 1.25 Gb/s
+(13 CPU-s for five runs, faults included); the logic bench's fire-ratio and drift cases; the
+flow's split of nets before its antenna diodes, with the logic's own growth. wk_idac_i's new
+devices cost a lane about 7 % (the ss lane side by side on this machine against d28e9e8: 404 ->
+432 CPU-s in the main pass and 30 -> 34 in the first).
+
+- **The planted fault in the fine detector's bins reran the whole logic bench** (294 s wall in
+  the first run): with the bins swapped no case locks, so the 80 fire-ratio starts and the six
+  drifts each ran to their horizon. Fix: the row logic_scurve reads a bench of its own,
+  logic_fine (`bench/logic.py --only fine`, 13 s), which the fault reruns in 8 s, and the
+  fire-ratio starts stop 8192 UI after the 700k UI they are judged on. The faults stage went
+  from 320 to 157 s wall.
+
 ## Crossed corners
 
 The sign-off corners are tt, ss and ff. The specification's limits hold over 1.71 to 1.89 V and

@@ -325,10 +325,20 @@ Under sign-off each bench builds in its own run folder.
 |---|---|---|
 | tb_fine (wk_fine_det) | 106 | Ideal samplers on a clock at (1 + ε)·rate/2, PRBS7 and PRBS31 from fixed seeds, with and without 0.05 UI rms jitter on every data edge: the net move (down - up) over 8000 words has the sign of ε and at least half the UI slipped, at ε = ±0.05, ±0.1, ±0.2, ±0.5, ±1, ±2, ±4 %; no lock in 20000 words at ±15 % and ±20 %; lock at ε = 0 with the edges in the wide and in a narrow bin; the moves of every word equal to those of the rule taken one transition at a time (a C++ model), over 6000 words at five values of ε from -3 % to +12 %, with 0, 0.05 and 0.15 UI rms jitter |
 | tb_dsm (wk_dsm) | 9 | mean code over 1024 words exact, codes within one step, 127 with a fraction stays 127, pass-through when off |
-| tb_logic (wk_logic) | 52 | A behavioural lane (ideal samplers on the ring or, with `band`, on the ring divided by two, a ring with 1.1 % codes, icode gain 1/24 code, proportional path, 100 UI DAC filter, threshold coarse detector): acquisition on PRBS7 and PRBS31; the code's fraction (0.3 and 0.7) carried into icode at lock within 0.08 code; fcode constant in phase and tracking; PRBS checker clean, five injected errors counted as five, clear, loopback inject; fc_up forced: code 127 without a wrap and over_range after 2048 words, sticky through the restart, cleared by FLAGS; a ring 1.5 % short at full code: fine loop at the top, over_range at the time-out, no wrap; icode at its clamp at code 127, no wrap, loss of lock; idle input (zeros, ones): no_data, no lock, re-acquisition; data lost while tracking; code-0 range test with the ring at 2.6 x rate/2 at code 0 (lower band, then under_range, hold in it, re-start in the upper band once fc_up appears, flag kept); at 1.3 x rate/2 the lower band tracks at code 39 with no flag; BAND forced lower (tracking in it), set to auto (lock kept), forced upper (restart, under_range and the hold in the upper band), auto again (lower band, flag kept); a bus reset alone while tracking (no restart, flag kept); rate halved in tracking; rate steps of x1.25 and x0.85 with no gap; a 2.4 % drift while tracking re-centred twice with no restart; with k_fi 23 and k_fi_down 25, a re-centring up latches 23 with the direction up and one down 25 with the direction down (read from the sequencer's ramp registers), each ramp lasts 512 words, and the mean icode over 32 words either side moves by 23.5 ± 1.5 and 24.5 ± 1.5 (the integral path takes up the weight's one-LSB error during the ramp); APB reset values, write and read (BAND included), slave error, status with its band bit, hold_fll, soft restart; data stuck at 0 and at 1 with the PRBS7 checker locked: unlocked at every read for 4000 words with the count rising by more than 4 a word, locked and clean again once data and tracking return; wclk stopped while tracking: the clock-alive bit still 1 after 300 `pclk` cycles, 0 after 500 with STATUS still reading tracking, 1 again 20 words after wclk runs; `pclk` at 16 UI ± 100 ppm against a `wck` of 16 UI while tracking: alive at every one of about 300 reads over 30000 words; code 127 reached by forced `fc_up` with the ring there 0.3 % fast and `fc_up` in 8 words of every 192 (one dwell in six): fine loop after the 64-dwell top test, tracking, no over_range |
+| tb_logic (wk_logic) | 53 | A behavioural lane (ideal samplers on the ring or, with `band`, on the ring divided by two, a ring with 1.1 % codes, icode gain 1/24 code, proportional path, 100 UI DAC filter, threshold coarse detector): acquisition on PRBS7 and PRBS31; the code's fraction (0.3 and 0.7) carried into icode at lock within 0.08 code; fcode constant in phase and tracking; PRBS checker clean, five injected errors counted as five, clear, loopback inject; fc_up forced: code 127 without a wrap and over_range after 2048 words, sticky through the restart, cleared by FLAGS; a ring 1.5 % short at full code: fine loop at the top, over_range at the time-out, no wrap; icode at its clamp at code 127, no wrap, loss of lock; idle input (zeros, ones): no_data, no lock, re-acquisition; data lost while tracking; code-0 range test with the ring at 2.6 x rate/2 at code 0 (lower band, then under_range, hold in it, re-start in the upper band once fc_up appears, flag kept); at 1.3 x rate/2 the lower band tracks at code 39 with no flag; BAND forced lower (tracking in it), set to auto (lock kept), forced upper (restart, under_range and the hold in the upper band), auto again (lower band, flag kept); a bus reset alone while tracking (no restart, flag kept); rate halved in tracking; rate steps of x1.25 and x0.85 with no gap; a 2.4 % drift while tracking re-centred twice with no restart; with k_fi 23 and k_fi_down 25, a re-centring up latches 23 with the direction up and one down 25 with the direction down (read from the sequencer's ramp registers), each ramp lasts 512 words, and the mean icode over 32 words either side moves by 23.5 ± 1.5 and 24.5 ± 1.5 (the integral path takes up the weight's one-LSB error during the ramp); with ramp_lag 10 the integral share starts 11 words after the ramp and ends 10 words after the frequency share; APB reset values, write and read (BAND included), slave error, status with its band bit, hold_fll, soft restart; data stuck at 0 and at 1 with the PRBS7 checker locked: unlocked at every read for 4000 words with the count rising by more than 4 a word, locked and clean again once data and tracking return; wclk stopped while tracking: the clock-alive bit still 1 after 300 `pclk` cycles, 0 after 500 with STATUS still reading tracking, 1 again 20 words after wclk runs; `pclk` at 16 UI ± 100 ppm against a `wck` of 16 UI while tracking: alive at every one of about 300 reads over 30000 words; code 127 reached by forced `fc_up` with the ring there 0.3 % fast and `fc_up` in 8 words of every 192 (one dwell in six): fine loop after the 64-dwell top test, tracking, no over_range |
 | tb_reset.sv (Icarus) | 25 | every output, and the clock-alive bit inside, 0 or 1 at every wclk and pclk edge from the assertion of both resets through 800 wclk cycles after release, with random inputs; the word clock runs and the sequencer leaves its reset state |
 
-Results (this revision, `python3 bench/logic.py` under taskset -c 2-7 beside other runs): failures
+Results of this revision (`python3 bench/logic.py` on 54e1e92 with model/params_tt.json written
+by `make params-tt`, and the logic bench of the clean-clone CI run of 2864de7): 359 checks,
+failures = 0 outside the listed miss and listed_miss_failures = 6 (drift_temp_400k and
+drift_both_400k restart). The six slow drifts held with 0.108 to 0.232 UI p-p, the supply alone
+re-centring 117 -> 112 and 112 -> 116 and both together 126 -> 104 and 103 -> 125 with 12 to 14
+LOOP writes. The 80 fire-ratio starts tracked within 126175 to 286488 UI with no return from the
+fine search to the coarse. tb_logic's ramp_lag_10 read the integral share starting 11 words
+after the ramp (the lag and the step's own word) and ending 10 words after the frequency share.
+The bench took 93 s and 124 CPU-s by itself.
+
+Results of the revision before (`python3 bench/logic.py` under taskset -c 2-7 beside other runs): failures
 = 0, checks = 306, every group figure 0, of which 192 are the unit benches' and the reset test's
 and 114 the model's; 143 CPU-seconds of user time and 8 of system, against 113 for the revision
 before (the same machine under a lighter load). The model's lower-band cases tracked at 0.215
