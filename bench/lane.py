@@ -268,42 +268,38 @@ def analyse(t, y, bits, d2, vdd, rate=RATE, settle=None):
                 align=align)
 
 
-def model_figures(ctx, params_path, rate, mode, log, band="auto"):
-    """Figures of model/run.py on the measured parameters."""
-    script = os.path.join(wk.ROOT, "model", "run.py")
+def script_figures(ctx, name, args, tag, what):
+    """Figures that a script of model/ prints on the measured parameters; its output is kept as
+    TAG.log in the run folder."""
+    script = os.path.join(wk.ROOT, "model", name)
     if not os.path.exists(script):
         raise wk.BenchError(f"{script} is missing")
-    cmd = [sys.executable, script, "--params", params_path, "--rate", str(rate), "--mode", mode,
-           "--band", band]
+    cmd = [sys.executable, script] + args
     start = wk.clock()
     r = subprocess.run(cmd, cwd=wk.ROOT, capture_output=True, text=True)
-    wk.spent(ctx, f"model_{mode}", start)
-    with open(os.path.join(ctx.dir, f"model_{mode}.log"), "w") as f:
+    wk.spent(ctx, tag, start)
+    with open(os.path.join(ctx.dir, f"{tag}.log"), "w") as f:
         f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
     if r.returncode != 0:
-        raise wk.BenchError(f"the model failed ({mode}, exit {r.returncode}): {r.stderr.strip()[-300:]}")
+        raise wk.BenchError(f"the {what} failed ({tag}, exit {r.returncode}): {r.stderr.strip()[-300:]}")
     fig = wk.figures(r.stdout)
     if not fig:
-        raise wk.BenchError(f"the model printed no figures ({mode})")
+        raise wk.BenchError(f"the {what} printed no figures ({tag})")
     return fig
+
+
+def model_figures(ctx, params_path, rate, mode, log, band="auto"):
+    """Figures of model/run.py on the measured parameters."""
+    return script_figures(ctx, "run.py", ["--params", params_path, "--rate", str(rate), "--mode", mode,
+                                          "--band", band], f"model_{mode}", "model")
 
 
 def jtol_figures(ctx, params_path, mode):
     """Figures of model/jtol.py on the measured parameters: the mask's points (mask) or the
     whole scan (scan, written to jtol.json in the run folder)."""
-    script = os.path.join(wk.ROOT, "model", "jtol.py")
-    if not os.path.exists(script):
-        raise wk.BenchError(f"{script} is missing")
-    cmd = [sys.executable, script, "--params", params_path, "--work", os.path.join(ctx.dir, f"jtol_{mode}")]
-    cmd += ["--mask"] if mode == "mask" else ["--scan", os.path.join(ctx.dir, "jtol.json")]
-    start = wk.clock()
-    r = subprocess.run(cmd, cwd=wk.ROOT, capture_output=True, text=True)
-    wk.spent(ctx, f"jtol_{mode}", start)
-    with open(os.path.join(ctx.dir, f"jtol_{mode}.log"), "w") as f:
-        f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise wk.BenchError(f"the jitter tolerance failed ({mode}, exit {r.returncode}): {r.stderr.strip()[-300:]}")
-    fig = wk.figures(r.stdout)
+    args = ["--params", params_path, "--work", os.path.join(ctx.dir, f"jtol_{mode}")]
+    args += ["--mask"] if mode == "mask" else ["--scan", os.path.join(ctx.dir, "jtol.json")]
+    fig = script_figures(ctx, "jtol.py", args, f"jtol_{mode}", "jitter tolerance")
     key = "jtol_mask_failures" if mode == "mask" else "jtol_below_mask"
     if key not in fig:
         raise wk.BenchError(f"the jitter tolerance printed no {key}")

@@ -45,7 +45,9 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
 commit 2864de7 (this revision's code and configurations; the commits after it change the
-documents, the pending list, the generated datasheet and the datasheet generator's labels): exit
+documents, the pending list, the generated datasheet and the datasheet generator's labels, and
+merge bench/lane.py's two calls of the model's scripts into one helper, after which the model
+bench at tt and 1.25 Gb/s gave the same figures through signoff sim): exit
 0 in 28.4 minutes on this machine's 8 cores and 131 CPU-minutes by time(1), with the tests and
 both configurations run side by side. A run of 1b1c8f1 a little earlier, the same benches but
 for the cost cut of 2864de7 (signoff/pending, signoff_cpu_budget), took 27.4 minutes and 116
