@@ -44,16 +44,15 @@ fc_up. signoff/pending lists every row not met and every part not judged yet, wi
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit 2864de7 (this revision's code and configurations; the commits after it change the
-documents, the pending list, the generated datasheet and the datasheet generator's labels, and
-merge bench/lane.py's two calls of the model's scripts into one helper, after which the model
-bench at tt and 1.25 Gb/s gave the same figures through signoff sim): exit
-0 in 28.4 minutes on this machine's 8 cores and 131 CPU-minutes by time(1), with the tests and
-both configurations run side by side. A run of 1b1c8f1 a little earlier, the same benches but
-for the cost cut of 2864de7 (signoff/pending, signoff_cpu_budget), took 27.4 minutes and 116
-CPU-minutes with the same figures. This machine's speed moved by about a third between the two
-runs (the benches this work left alone ran 1.02 to 1.05 and 1.34 to 1.45 times their figures in
-the reference run of the architecture), so the whole lies at about 97 to 113 reference
+commit 2864de7 (this revision's code and configurations): exit 0 in 28.4 minutes on this
+machine's 8 cores and 131 CPU-minutes by time(1), with the tests and both configurations run side
+by side. A clean clone of a6612da, which adds the documents, the pending list, the generated
+datasheet, the datasheet generator's labels and one helper in bench/lane.py for the model's
+scripts, ran again with every figure equal (exit 0, 26.6 minutes, 122 CPU-minutes), and one of
+1b1c8f1, the same benches but for the cost cut of 2864de7 (signoff/pending, signoff_cpu_budget),
+took 27.4 minutes and 116 CPU-minutes with the same figures. This machine's speed moved by about
+a third between the runs (the benches this work left alone ran 1.02 to 1.45 times their figures
+in the reference run of the architecture), so the whole lies at about 95 to 113 reference
 CPU-minutes against the about 100 asked, and stays on the pending list with its figures; this
 revision was not run on two cores (ci_two_cores). Every bench simulated its own figures, and the
 run's folders hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: 62 of 64 rows

@@ -1832,6 +1832,10 @@ seconds of a deck bench (one ngspice process).
 | faults stage, wall | 157 | 320 | 157 |
 | whole run (CPU-minutes, minutes) | 95, 19.4 | 116, 27.4 | 131, 28.4 |
 
+A third run, of a6612da (documents and one helper in bench/lane.py after 2864de7), gave the same
+figures in 26.6 minutes and 122 CPU-minutes, with wk_pi at 113 / 106 / 104 s, the DAC deck at
+25 / 19 / 22 s and the ring bench at 167 / 165 / 208 CPU-s.
+
 The benches that this work did not change (wk_pi and the DAC deck, and nearly the ring bench)
 ran at 1.02 to 1.05 times the reference in the first run and 1.34 to 1.45 times in the second,
 so this machine's own speed moved more between the two runs than this work added. Scaled by
