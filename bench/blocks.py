@@ -142,6 +142,16 @@ def carry_steps(ctx, code, vring):
     return out
 
 
+def bin_means(t, frac, t0, t1, left_out):
+    """Means of a normalised step over ISTEP_DT bins from t0, by its trapezoidal area, up to
+    left_out before the last sample by t1."""
+    m = (t >= t0) & (t <= t1)
+    tt, ff = t[m] - t0, frac[m]
+    area = np.concatenate([[0.0], np.cumsum(np.diff(tt) * (ff[1:] + ff[:-1]) / 2)])
+    edges = np.arange(0.0, tt[-1] - left_out, ISTEP_DT)
+    return np.diff(np.interp(edges, tt, area)) / ISTEP_DT
+
+
 def carry_shape(t, i, t0, t1, what):
     """One-LSB step at t0 as bin means of (I - I_from)/(I_to - I_from) over ISTEP_DT, I_from over the
     5 ns before t0 and I_to over the last 20 ns before t1, up to the last bin more than CARRY_TOL
@@ -157,11 +167,7 @@ def carry_shape(t, i, t0, t1, what):
     tail = frac[(t > t1 - 50e-9) & (t <= t1)]
     if np.ptp(tail) > 4 * CARRY_TOL:
         raise wk.BenchError(f"the integral DAC's carry {what} still moves {100 * np.ptp(tail):.0f} % of an LSB at the end")
-    m = (t >= t0) & (t <= t1)
-    tt, ff = t[m] - t0, frac[m]
-    area = np.concatenate([[0.0], np.cumsum(np.diff(tt) * (ff[1:] + ff[:-1]) / 2)])
-    edges = np.arange(0.0, tt[-1] - 20e-9, ISTEP_DT)
-    g = np.diff(np.interp(edges, tt, area)) / ISTEP_DT
+    g = bin_means(t, frac, t0, t1, 20e-9)
     far = np.flatnonzero(np.abs(1 - g) > CARRY_TOL)
     g = g[:far[-1] + 1] if len(far) else g[:1]
     return [round(float(x), 5) for x in g]
@@ -201,11 +207,7 @@ def step_shape(t, i, t0, t1, what):
     with its area time (the integral of 1 - g, which is tau for a single pole) and how far a single
     pole of that tau lies from it."""
     frac = settled_step(t, i, t0, t1, what)
-    m = (t >= t0) & (t <= t1)
-    tt, ff = t[m] - t0, frac[m]
-    area = np.concatenate([[0.0], np.cumsum(np.diff(tt) * (ff[1:] + ff[:-1]) / 2)])
-    edges = np.arange(0.0, tt[-1] - 50e-9, ISTEP_DT)
-    g = np.diff(np.interp(edges, tt, area)) / ISTEP_DT
+    g = bin_means(t, frac, t0, t1, 50e-9)
     far = np.flatnonzero(np.abs(1 - g) > ISTEP_TOL)
     if len(far) == 0:
         raise wk.BenchError(f"the {what} DAC's step settled within its first bin")

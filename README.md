@@ -50,7 +50,9 @@ by side. A clean clone of a6612da, which adds the documents, the pending list, t
 datasheet, the datasheet generator's labels and one helper in bench/lane.py for the model's
 scripts, ran again with every figure equal (exit 0, 26.6 minutes, 122 CPU-minutes), and one of
 1b1c8f1, the same benches but for the cost cut of 2864de7 (signoff/pending, signoff_cpu_budget),
-took 27.4 minutes and 116 CPU-minutes with the same figures. This machine's speed moved by about
+took 27.4 minutes and 116 CPU-minutes with the same figures. The commit after those runs gives
+bench/blocks.py's two step shapes one binning function; the model bench at tt and 1.25 Gb/s then
+wrote the same block figures to the digit (signoff sim). This machine's speed moved by about
 a third between the runs (the benches this work left alone ran 1.02 to 1.45 times their figures
 in the reference run of the architecture), so the whole lies at about 95 to 113 reference
 CPU-minutes against the about 100 asked, and stays on the pending list with its figures; this
