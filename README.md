@@ -52,7 +52,8 @@ scripts, ran again with every figure equal (exit 0, 26.6 minutes, 122 CPU-minute
 1b1c8f1, the same benches but for the cost cut of 2864de7 (signoff/pending, signoff_cpu_budget),
 took 27.4 minutes and 116 CPU-minutes with the same figures. The commit after those runs gives
 bench/blocks.py's two step shapes one binning function; the model bench at tt and 1.25 Gb/s then
-wrote the same block figures to the digit (signoff sim). This machine's speed moved by about
+wrote the same block figures to the digit (signoff sim), and a clean clone of it (892fdce) passed
+`.ci/run` with every figure equal (exit 0, 25.1 minutes, 116 CPU-minutes). This machine's speed moved by about
 a third between the runs (the benches this work left alone ran 1.02 to 1.45 times their figures
 in the reference run of the architecture), so the whole lies at about 95 to 113 reference
 CPU-minutes against the about 100 asked, and stays on the pending list with its figures; this
