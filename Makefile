@@ -4,6 +4,7 @@
 #   make check                  every sign-off row: signoff run on each configuration in signoff/
 #   make netlists               leaf netlists from the xschem schematics
 #   make ico-layout             the ring core drawn in Magic, then its own sign-off (DRC, LVS, rows)
+#   make crossed                the clock generator at the crossed corners (signoff/wk_crossed.toml)
 #   make sweep-rate CORNER=tt   the model's rate sweep from cold start (signoff's sweep bench)
 SHELL := /bin/bash
 CORNER ?= tt
@@ -15,7 +16,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/layout/wk_ring_core.gds
 
-.PHONY: all netlists layout model-build layout-png lane lane-low ring channel test check logic flow model ico-layout sweep-rate sweep-long params-tt recentre jtol datasheet clean
+.PHONY: all netlists layout model-build layout-png lane lane-low ring crossed channel test check logic flow model ico-layout sweep-rate sweep-long params-tt recentre jtol datasheet clean
 
 all: lane
 
@@ -65,6 +66,10 @@ lane: netlists layout model-build
 ring: netlists layout
 	signoff sim signoff/wavkeel.toml ring --corner $(CORNER)
 
+# The clock generator at the crossed corners (signoff/wk_crossed.toml), every row.
+crossed: netlists layout
+	signoff run signoff/wk_crossed.toml
+
 # The transistor lane at 0.5 Gb/s in the lower band, its code from the model with the band forced:
 # the lane bench at tt, which runs it beside the upper band's.
 lane-low: netlists layout model-build
@@ -86,17 +91,21 @@ check: netlists layout model-build
 	@if [ $(CORES) -ge 4 ]; then \
 	  python3 -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
 	  signoff run signoff/wk_ring_core.toml > build/wk_ring_core.signoff.log 2>&1 & core=$$!; \
+	  signoff run signoff/wk_crossed.toml > build/wk_crossed.signoff.log 2>&1 & cross=$$!; \
 	  signoff run signoff/wavkeel.toml; lane=$$?; \
 	  wait $$tests; unit=$$?; \
 	  wait $$core; ring=$$?; \
+	  wait $$cross; crossed=$$?; \
 	else \
 	  python3 -m pytest -q tests > build/tests.log 2>&1; unit=$$?; \
 	  signoff run signoff/wk_ring_core.toml > build/wk_ring_core.signoff.log 2>&1; ring=$$?; \
+	  signoff run signoff/wk_crossed.toml > build/wk_crossed.signoff.log 2>&1; crossed=$$?; \
 	  signoff run signoff/wavkeel.toml; lane=$$?; \
 	fi; \
 	echo "== python3 -m pytest -q tests"; cat build/tests.log; \
 	echo "== signoff run signoff/wk_ring_core.toml"; cat build/wk_ring_core.signoff.log; \
-	exit $$(( lane != 0 || ring != 0 || unit != 0 ))
+	echo "== signoff run signoff/wk_crossed.toml"; cat build/wk_crossed.signoff.log; \
+	exit $$(( lane != 0 || ring != 0 || crossed != 0 || unit != 0 ))
 
 # The RTL bench: unit benches (Verilator), the reset test (Icarus), the model's closed-loop cases.
 logic: model-build

@@ -35,7 +35,7 @@ SETTLE_PERIODS = 2
 COUNT_PERIODS = 3
 # the direct transients' window: the composite table's f is within 0.02 % of theirs
 CHECK_LOW = 0.98
-HZ_PER_AMP = 0.9 * 0.387e12  # f per I, 10 % below the extracted ring at code 0, tt
+HZ_PER_AMP = 0.75 * 0.387e12  # f per I, 25 % below the extracted ring at code 0, tt (slow transistors cold)
 # Six currents put the spline within 52 ppm of one through 22 (tt), the spread of a single
 # transient's frequency.
 OSC_CURRENTS = (0.43e-3, 2.0e-3, 6)

@@ -24,6 +24,11 @@ CORNERS = {
     "ff_hot_low": ("ff", "res_typical__cap_typical", "nom", 1.71, 85),
     "ss_rclow": ("ss", "res_low__cap_low", "low", 1.71, 85),
     "ff_rchigh": ("ff", "res_high__cap_high", "high", 1.89, -40),
+    # the crossed configuration (signoff/wk_crossed.toml): each process with its own passives,
+    # at the other end of the temperature range
+    "tt_cold_1v71": ("tt", "res_typical__cap_typical", "nom", 1.71, -40),
+    "ss_cold_1v71": ("ss", "res_high__cap_high", "high", 1.71, -40),
+    "ff_hot_1v89": ("ff", "res_low__cap_low", "low", 1.89, 85),
 }
 LEAVES = ["wk_bias", "wk_term", "wk_ctle", "wk_sampler", "wk_alexpd", "wk_demux",
           "wk_idac_f", "wk_idac_i", "wk_iprop", "wk_ring_core", "wk_ckbuf", "wk_cfd", "wk_pi", "wk_band"]
