@@ -37,8 +37,9 @@ COUNT_PERIODS = 3
 CHECK_LOW = 0.98
 HZ_PER_AMP = 0.75 * 0.387e12  # f per I, 25 % below the extracted ring at code 0, tt (slow transistors cold)
 # Six currents put the spline within 52 ppm of one through 22 (tt), the spread of a single
-# transient's frequency.
-OSC_CURRENTS = (0.43e-3, 2.0e-3, 6)
+# transient's frequency. The span holds the DAC's codes 0 and 127 at every corner, the crossed
+# ones included.
+OSC_CURRENTS = (0.40e-3, 2.2e-3, 6)
 # Steered-off branches leave nodes held by leakage alone. 1e11 ohm to ground at each node cuts
 # the operating-point iterations by four and moves the currents by 3.5e-5. A point that fails
 # from its neighbour goes straight to gmin stepping (noopiter), because the direct attempt from
