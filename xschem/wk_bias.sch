@@ -14,8 +14,8 @@ C {devices/opin.sym} 300 -500 0 0 {name=p4 lab=ibcfd}
 C {devices/iopin.sym} 400 -500 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 500 -500 0 0 {name=p6 lab=vss}
 T {bias: 85 uA, 0.15 mW at 1.8 V (budget 0.2 mW)
-lvt cascodes hold MN0 and MN1 at one Vds, so ibdac is within 0.6 % of 4 x 5 uA
-from ss at 1.71 V and -40 C to ff at 1.89 V and 85 C (1 finger of MP0 left pb at 0.27 V there)} 0 -420 0 0 0.22 0.22 {}
+lvt cascodes: MN0 and MN1 at one Vds
+ibdac 19.85..20.07 uA from ss, 1.71 V, -40 C to ff, 1.89 V, 85 C (was 18.95..19.84)} 0 -420 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=2 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=s0}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
