@@ -2250,17 +2250,21 @@ counted. The search and its assumption are stated with the table (doc/jtol.md).
 ### Results
 
 From `make jtol` (three runs of `signoff sim signoff/wavkeel.toml jtol --corner C`, then
-model/jtol.py --report) on commit f758719, which doc/jtol.md and doc/jtol.png name:
+model/jtol.py --report) on commit f019cb0, the frequency DAC after its range repair, which
+doc/jtol.md and doc/jtol.png name:
 
 | Tone | Mask (UIpp) | tt | ss | ff |
 |---|---|---|---|---|
-| rate/20000 | 3.0 | 4.54 | 4.62 | 4.52 |
-| rate/10000 | 1.5 | 1.58 | 1.52 | 1.68 |
-| rate/4000 | 0.6 | 0.56 | 0.54 | 0.58 |
-| rate/2000 | 0.3 | 0.42 | 0.42 | 0.44 |
-| rate/1000 | 0.3 | 0.40 | 0.38 | 0.40 |
+| rate/20000 | 3.0 | 4.58 | 4.60 | 4.98 |
+| rate/10000 | 1.5 | 1.58 | 1.52 | 1.62 |
+| rate/4000 | 0.6 | 0.54 | 0.54 | 0.58 |
+| rate/2000 | 0.3 | 0.42 | 0.42 | 0.42 |
+| rate/1000 | 0.3 | 0.40 | 0.40 | 0.40 |
 | rate/200 | 0.3 | 0.38 | 0.38 | 0.38 |
 | rate/20 | 0.3 | 0.38 | 0.38 | 0.38 |
+
+The same scan on f758719, before the repair, gave 4.54 / 4.62 / 4.52 at rate/20000, 0.56 / 0.54 /
+0.58 at rate/4000 and differed by at most 0.06 UIpp elsewhere.
 
 An earlier run of the same scan on the logic of d28e9e8 (an export with this bench added, three
 cores, 3.6 minutes and 6.8 CPU-minutes for the three corners) differed by at most 0.12 UIpp at
@@ -2284,9 +2288,10 @@ between the D and X samples, which happens once the tone moves the edge about 0.
 the random jitter on top. The data samplers would err only near 0.5 UI. The margin to the mask
 therefore follows CK45 and CK225. With both at the ends of wk_pi's budget (`python3
 model/jtol.py --scan OUT --params P --work W --divisors 4000 2000 20 --clocks X`, on the tt
-block figures of the make jtol run of f758719), the tolerance was 0.64, 0.52 and 0.50 UIpp at
+block figures of the make jtol run of f019cb0), the tolerance was 0.60, 0.50 and 0.50 UIpp at
 rate/4000, rate/2000 and rate/20 with X = 0.19 UI, and 0.50, 0.32 and 0.26 UIpp with X =
-0.31 UI, below the mask at rate/20 (signoff/pending jtol_clock_ends). The row runs at the block figures' own position (0.25 UI) alone. A looser
+0.31 UI, below the mask at rate/20 (signoff/pending jtol_clock_ends; on f758719 0.64, 0.52 and
+0.50 at 0.19 UI, the same at 0.31). The row runs at the block figures' own position (0.25 UI) alone. A looser
 monitor threshold would widen the margin, because a lane that has lost lock puts about a quarter
 of its transitions between D and X, some 2000 in 1024 words.
 
