@@ -83,9 +83,9 @@ channel:
 test: model-build
 	python3 -m pytest -q tests
 
-# The tests and the two configurations: side by side on four cores or more, one after the other
-# on fewer, so that a small machine is not oversubscribed; the tests' and the ring core's reports
-# follow the lane's.
+# The tests and the three configurations: side by side on four cores or more, one after the other
+# on fewer, so that a small machine is not oversubscribed; the tests', the ring core's and the
+# crossed corners' reports follow the lane's.
 CORES := $(shell python3 -c "import os; print(len(os.sched_getaffinity(0)))")
 check: netlists layout model-build
 	@if [ $(CORES) -ge 4 ]; then \

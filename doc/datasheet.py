@@ -17,6 +17,7 @@ import wk  # noqa: E402
 
 CONFIG = "signoff/wavkeel.toml"
 CORE_CONFIG = "signoff/wk_ring_core.toml"
+CROSSED_CONFIG = "signoff/wk_crossed.toml"
 PENDING = "signoff/pending"
 PARALLEL_BENCHES = ("sweep", "flow")
 RECORDS = (
@@ -352,7 +353,8 @@ LABELS = {
     "pi_position": "CK45 and CK225 position, 0.5 to 1.25 Gb/s",
     "jtf_bandwidth_tt": "Jitter-transfer bandwidth, typical corner",
     "freq_error_tt": "Frequency error after lock, typical corner",
-    "ring_core_start": "Four phases in order within 200 ns, from rest and latched states",
+    "ring_core_start": "Four phases in order within 200 ns, from rest at both currents and from three "
+                       "latched states at the code-0 current",
     "ring_core_lowest": "Frequency at the code-0 current",
     "ring_core_highest": "Frequency at the code-127 current",
     "ring_core_quadrature": "Quadrature error of the buffered phases",
@@ -590,6 +592,7 @@ class Sheet:
         self.label = label
         self.rundir = os.path.join(run_root, "wavkeel")
         self.coredir = os.path.join(run_root, "wk_ring_core")
+        self.crossdir = os.path.join(run_root, "wk_crossed")
         report_path = os.path.join(self.rundir, "report.json")
         if not os.path.isfile(report_path):
             raise DatasheetError(f"no last run: {report_path} not found (make check writes it)")
@@ -600,6 +603,10 @@ class Sheet:
         self.core_report = read_report(os.path.join(self.coredir, "report.json"))
         self.core_values = read_values(os.path.join(self.coredir, "spec", "values.csv"),
                                        self.core_config["corners"])
+        self.cross_config = read_config(CROSSED_CONFIG)
+        self.cross_report = read_report(os.path.join(self.crossdir, "report.json"))
+        self.cross_values = read_values(os.path.join(self.crossdir, "spec", "values.csv"),
+                                        self.cross_config["corners"])
         self.pending = read_pending(os.path.join(ROOT, PENDING))
         known = {r["name"] for r in self.config["rows"]}
         stray = sorted(set(self.values) - known)
@@ -669,6 +676,8 @@ class Sheet:
         drawn = "drawn in Magic, DRC and LVS clean" if clean else "drawn in Magic, DRC or LVS failing"
         floor = 2 * max(low.values()) / 1e3
         reach = 2 * min(high.values()) / 1e3
+        cross_floor, cross_reach, cross_short = self.crossed_range()
+        cross_text = ", ".join(self.corner_conditions(CROSSED_CONFIG))
         rates = sorted({v.rate for v in need(self.values, "freq_error")})
         lines = [
             "## Description", "",
@@ -702,8 +711,10 @@ class Sheet:
             "| Parameter | Value | Conditions | Source |",
             "|---|---|---|---|",
             f"| Data rate | 0.5 to 1.25 Gb/s NRZ, no reference clock | the ring's codes 0 and 127 allow "
-            f"{floor:.3f} to {reach:.3f} Gb/s at every corner | ring bench |",
-            f"| Supply, temperature | 1.8 V ± 5 %, -40 to 85 °C | corners {corner_text} | specification |",
+            f"{floor:.3f} to {reach:.3f} Gb/s at the corners {', '.join(c)}, and {cross_floor:.3f} to "
+            f"{cross_reach:.3f} Gb/s at the crossed corners{cross_short} | ring bench |",
+            f"| Supply, temperature | 1.8 V ± 5 %, -40 to 85 °C | corners {corner_text}; the clock "
+            f"generator also at the crossed corners {cross_text} | specification |",
             "| Bias | 20 µA into iref | | specification |",
             "| Energy per bit at 1.25 Gb/s | "
             + ", ".join(f"{fmt(energy[k])} pJ/bit ({fmt(energy[k] * 1.25)} mW) at {k}" for k in c)
@@ -739,8 +750,31 @@ class Sheet:
         ]
         return lines
 
-    def corner_conditions(self):
-        path = os.path.join(ROOT, "signoff", "wavkeel.limits.toml")
+    def crossed_range(self):
+        """Upper-band floor and reach in Gb/s at the crossed corners, and a sentence for every
+        crossed row of the ring's range that the run did not meet."""
+        lowest = need(self.cross_values, "crossed_ring_lowest")
+        highest = need(self.cross_values, "crossed_ring_highest") + need(self.cross_values, "crossed_reach_lane")
+        short = []
+        for name in ("crossed_reach_lane", "crossed_ring_highest", "crossed_ring_lowest"):
+            row = next(r for r in self.cross_config["rows"] if r["name"] == name)
+            status, _ = row_status(row, self.cross_report, self.cross_values, self.pending)
+            if status == "met":
+                continue
+            for v in need(self.cross_values, name):
+                if name == "crossed_ring_lowest":
+                    short.append(f"; at {v.corner} the ring runs at {fmt(v.value)} MHz at code 0, above the "
+                                 f"237 MHz limit (signoff/pending wk_crossed:spec:{name})")
+                else:
+                    short.append(f"; at {v.corner} the ring reaches {fmt(v.value)} MHz at code 127"
+                                 + (", under the 625 MHz that 1.25 Gb/s needs, so 1.25 Gb/s is not received there"
+                                    if v.value < 625 else ", under the 660 MHz limit")
+                                 + f" (signoff/pending wk_crossed:spec:{name})")
+        return (2 * max(v.value for v in lowest) / 1e3, 2 * min(v.value for v in highest) / 1e3,
+                "".join(short))
+
+    def corner_conditions(self, config=os.path.join("signoff", "wavkeel.limits.toml")):
+        path = os.path.join(ROOT, config)
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
         out = []
@@ -931,7 +965,27 @@ class Sheet:
                  *core_rows, ""]
         if core_unmet:
             lines += unmet_list(core_unmet, self.core_config["corners"]) + [""]
+        lines += ["At ss the code-127 current holds the common-mode state ph0 = ph180 high, ph90 = ph270 low, "
+                  "and the ring does not start from it (a copy of the ring core bench with that case, at ss); in "
+                  "use the ring starts at code 0 and the code climbs while it runs, so a bench must start the "
+                  "ring with a differential kick or from a lower code.", ""]
         lines += ["![Ring core layout](ring_core_layout.png)", ""]
+        lines += self.crossed()
+        return lines
+
+    def crossed(self):
+        rows, unmet = limits_table(self.cross_config, self.cross_report, self.cross_values, self.pending,
+                                   self.crossdir, {r["name"] for r in self.cross_config["rows"]})
+        verdict = VERDICTS.get(self.cross_report["verdict"], f"ended SIGNOFF {self.cross_report['verdict']}")
+        lines = ["### Clock generator at the crossed corners", "",
+                 "The locked corners pair slow transistors with heat and fast ones with cold. The "
+                 "configuration signoff/wk_crossed.toml runs the ring bench, with the extracted ring core, "
+                 "at the crossings where the clock generator's range binds: "
+                 + ", ".join(self.corner_conditions(CROSSED_CONFIG))
+                 + f". Its run {verdict}. The lane has not been run at these corners "
+                 "(signoff/pending crossed_lane).", "", *rows, ""]
+        if unmet:
+            lines += unmet_list(unmet, self.cross_config["corners"]) + [""]
         return lines
 
     def error_rate(self):

@@ -352,13 +352,13 @@ rows keep the review's own severities, which include moderate.
      - At ss, 1.71 V, -40 °C the ring reached 605.5 MHz at code 127, below the 625 MHz of
        1.25 Gb/s. The DAC's cascode headroom and a swing set by thresholds cause it.
      - serious
-     - Every copy of the frequency DAC and its bias at its diode's Vds, and a span of 4.24.
+     - Every copy of the frequency DAC at its diode's Vds, and a span of 4.24.
        signoff/wk_crossed.toml runs tt and ss at 1.71 V, -40 °C and ff at 1.89 V, 85 °C,
        where code 0 runs fastest (section 6 names ff_hot at 1.71 V).
      - Its ring rows (``make crossed``). The lane at a crossed corner is not built
        (crossed_lane).
-     - ``signoff sim`` of b9562c8: 709.4 and 698.1 MHz at code 127 cold, 225.8 MHz at code
-       0 hot, largest step 1.275 %.
+     - ``signoff sim`` of 454119c: 697.7 and 684.1 MHz at code 127 cold, 229.1 MHz at code
+       0 hot, largest step 1.274 %.
    * - T11
      - The ring's 12 ohm degeneration is 0.25 squares of poly. Its contacts add about
        16 ohm that neither the device model nor a capacitance-only extraction sees, and

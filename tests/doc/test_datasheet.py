@@ -120,3 +120,31 @@ def test_pending_needs_a_reason(tmp_path):
     path.write_text("wavkeel:spec:a\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_pending(str(path))
+
+
+def crossed_sheet(status):
+    """A sheet with the crossed configuration's ring rows alone, every row judged `status`."""
+    sheet = object.__new__(datasheet.Sheet)
+    sheet.cross_config = datasheet.read_config(datasheet.CROSSED_CONFIG)
+    figures = {"crossed_reach_lane": ("tt_cold_1v71", 612.0), "crossed_ring_highest": ("ss_cold_1v71", 640.0),
+               "crossed_ring_lowest": ("ff_hot_1v89", 240.0)}
+    sheet.cross_values = {name: [datasheet.Value(corner, None, "", value, "MHz", "")]
+                          for name, (corner, value) in figures.items()}
+    sheet.cross_report = {"name": "wk_crossed", "notes": [],
+                          "items": {name: {"name": name, "status": status, "text": ""} for name in figures}}
+    sheet.pending = {}
+    return sheet
+
+
+def test_the_crossed_range_gives_the_floor_and_reach():
+    floor, reach, short = crossed_sheet("pass").crossed_range()
+    assert (floor, reach) == (0.48, 1.224)
+    assert short == ""
+
+
+def test_a_crossed_row_unmet_names_where_the_rate_is_not_received():
+    _, _, short = crossed_sheet("fail").crossed_range()
+    assert "at tt_cold_1v71 the ring reaches 612 MHz at code 127, under the 625 MHz that 1.25 Gb/s needs" in short
+    assert "at ss_cold_1v71 the ring reaches 640 MHz at code 127, under the 660 MHz limit" in short
+    assert "at ff_hot_1v89 the ring runs at 240 MHz at code 0, above the 237 MHz limit" in short
+    assert short.count("signoff/pending wk_crossed:spec:") == 3

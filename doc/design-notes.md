@@ -53,7 +53,7 @@ them (deck or bench, corner). Newest work last within each block.
   Cause: each ring node holds only about 10 fF (tails of I/64, ~15 uA at 1 mA), so the 5 fF of
   estimated wire from each phase to its clock buffer (wk_osc in spice/wk_clkgen.sp: 1 fanout and
   30 um) takes a third of the speed. With the DAC as first scaled (IF(127) = 1.10 mA, nvf = 324)
-  the lane's 625 MHz was out of reach. Fix: the DAC's one scale knob, nvf = 200 (IF x 1.62; 226 with
+  the lane's 625 MHz was out of reach. Fix: the DAC's one scale knob, nvf = 200 (IF x 1.62; 220 with
   D = 1/84 since section "Range over supply and temperature"):
   IF(0) = 0.466 mA, IF(127) = 1.776 mA, steps 0.97..1.16 %, span 3.81 (bench/tb_dac.sp at tt).
   The cost is DAC overhead power, 2.19 mW against the 1.5 mW budget (bench/tb_dac.sp, tt, code
@@ -446,10 +446,11 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   - The frequency DAC's current moved with the corner by one factor at every code: 0.915 of
     tt at ss, 1.71 V, -40 °C and 1.048 at ff, 1.89 V, 85 °C (DC operating points, vring held
     at 0.75 V). Each copy of the chain sat at another Vds than its diode. wk_bias's 5 uA copy
-    MN1 had 0.27 V under a one-finger PMOS diode (-4.7 % at ss cold); the DAC's stage-1
-    copies had 0.2 V under their lvt cascodes against 0.69 V on MREF (-3.4 %); the stage-2
+    MN1 had 0.27 V under a one-finger PMOS diode (-5.2 % at ss cold); the DAC's stage-1
+    copies had 0.2 V under their lvt cascodes against 0.69 V on MREF (-6.9 %); the stage-2
     PMOS copy MPC had 0.34 V under the stacked stage-3 diodes (-4.0 %); the stage-3 copies lost
-    1.7 % beside them. At ff hot every copy sat within 1 % of its diode.
+    1.7 % beside them. The same copies lost 0.8, 3.7, 0.2 and 0 % at ff hot and 2.5, 5.0, 1.7
+    and 0.1 % at tt.
   - The ring's own frequency per current spreads over temperature: 321.6 and 349.1 MHz/mA at
     codes 0 and 127 at ss cold against 466.0 and 427.0 at ff hot (ring bench, I(0) and I(127)
     with the direct transients). With a DAC that does not move, the two limits need a span of
@@ -458,33 +459,40 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   1.37 -> 1.22 V, the DAC at 0.920 to 1.046 of tt over the six corners; too little. (2) A
   resistor under MREF to give the DAC a current that rises when cold: 3 kohm multiplied the
   current by 2.8 at tt and spread it 0.878 (ss) to 1.165 (ff) over process at 27 °C, so the
-  process spread undid the temperature slope at both crossings; left out. (3) The fix below.
-- **Fix.** wk_bias: lvt cascodes put MN0 and MN1 at one Vds, and the PMOS mirror has four
-  times the fingers (pb 0.43 V at ss cold). wk_idac_f: MREF sits under a replica of the
-  copies' lvt cascode and switch; stages 2 and 3 use wide-swing cascodes (MNC cascodes MNB
-  under vn, every segment's cascode on vnc from the weak diode MNV on a fourth copy MPV), so
-  MPC keeps 1.1 V and every stage-3 copy sits at MNB's Vds. The DAC's code-0 current then lies
-  at 0.983 to 1.016 of tt over the six corners (table). For the ring's own spread, D = 1/84
-  (was 1/91) widens the span to 4.24, with n0 = 358 for band edges of 1.02 to 1.15 %, and the
-  scale nvf = 226 (was 200) centres it between the two limits. The steps at the first code of
-  a band grow from 1.10 to 1.19 % of current.
+  process spread undid the temperature slope at both crossings; left out. (3) The DAC's repair
+  below with wk_bias mended too (lvt cascodes on MN0 and MN1, the PMOS mirror at four times the
+  fingers): the DAC's code-0 current at 0.983 to 1.016 of tt. The transistor lane's operating
+  point at ff then failed by dynamic and true gmin stepping and by source stepping, and the
+  transient operating point that followed had not finished after 31 CPU-minutes (`signoff sim`
+  of the lane bench at ff). A copy of that deck cut to 0.2 ns converged by true gmin stepping in
+  70 CPU-s with wk_bias as it was (53 CPU-s before the repair) and failed with the fourfold PMOS
+  mirror alone, so wk_bias stays as it was, with its -5.2 % at ss cold. (4) The fix below.
+- **Fix**, in wk_idac_f alone. MREF sits under a replica of the copies' lvt cascode and switch.
+  Stages 2 and 3 use wide-swing cascodes: MNC cascodes MNB under vn, and every segment's cascode
+  takes vnc from the weak diode MNV on a fourth copy MPV, so MPC keeps 1.1 V at ss cold and every
+  stage-3 copy sits at MNB's Vds (0.25 to 0.34 V). The DAC's code-0 current then lies at 0.961
+  to 1.028 of tt over the six corners (table), the rest being wk_bias. For the ring's own spread,
+  D = 1/84 (was 1/91) widens the span to 4.24, with n0 = 358 for band edges of 1.02 to 1.15 %,
+  and the scale nvf = 220 (was 200) centres it between the two limits. The steps at the first
+  code of a band grow from 1.10 to 1.19 % of current.
 
   | Corner | DAC code 0, before (uA) | after (uA) | f(0) before / after (MHz) | f(127) before / after (MHz) | largest step after (%) |
   |---|---|---|---|---|---|
-  | tt, 1.8 V, 27 °C | 466.1 | 455.2 | 188.5 / 184.2 | 714.7 / 774.9 | 1.199 |
-  | ss, 1.71 V, 85 °C, high | 465.7 | 454.3 | 193.4 / 188.8 | 718.6 / 776.0 | 1.187 |
-  | ff, 1.89 V, -40 °C, low | 461.6 | 455.4 | 177.5 / 175.2 | 700.3 / 770.7 | 1.232 |
-  | tt, 1.71 V, -40 °C | 439.6 | 449.3 | 152.6 / 156.0 | 619.8 / 709.4 | 1.258 |
-  | ss, 1.71 V, -40 °C, high | 426.3 | 447.6 | 143.2 / 150.5 | 595.2 / 698.1 | 1.275 |
-  | ff, 1.89 V, 85 °C, low | 488.5 | 462.4 | 237.5 / 225.8 | 829.4 / 869.6 | 1.126 |
+  | tt, 1.8 V, 27 °C | 466.1 | 444.7 | 188.5 / 184.8 | 714.7 / 777.5 | 1.199 |
+  | ss, 1.71 V, 85 °C, high | 465.7 | 442.0 | 193.4 / 188.7 | 718.6 / 775.6 | 1.187 |
+  | ff, 1.89 V, -40 °C, low | 461.6 | 445.3 | 177.5 / 176.1 | 700.3 / 774.3 | 1.232 |
+  | tt, 1.71 V, -40 °C | 439.6 | 430.4 | 152.6 / 153.5 | 619.8 / 697.7 | 1.258 |
+  | ss, 1.71 V, -40 °C, high | 426.3 | 427.5 | 143.2 / 147.5 | 595.2 / 684.1 | 1.274 |
+  | ff, 1.89 V, 85 °C, low | 488.5 | 457.2 | 237.5 / 229.1 | 829.4 / 882.1 | 1.126 |
 
-  The DAC columns are DC operating points of wk_bias and wk_idac_f alone; the ring columns are
-  the ring bench through signoff sim (before: the locked corners from the clean-clone CI run of
-  2864de7, the crossed ones from 8417045; after: b9562c8). The rows of signoff/wk_crossed.toml
-  hold with 2.4 % at the fast crossing and 5.8 % at the slow one. The ring's frequency per
-  current is unchanged, so the ring still runs 1.45 times faster per current at code 0 at ff
-  hot than at ss cold: a crossing beyond these three, or a ring whose wire changes, meets the
-  same spread with the margins above.
+  The DAC columns are DC operating points of wk_bias and wk_idac_f alone, vring held at 0.75 V;
+  the ring columns are the ring bench through signoff sim (before: the locked corners from the
+  clean-clone CI run of 2864de7, the crossed ones from 8417045; after: 454119c). The rows of
+  signoff/wk_crossed.toml hold with 3.4 % at the fast crossing and 3.7 % at the slow one. The
+  ring's frequency per current is unchanged, so it still runs about 1.45 times faster per current
+  at code 0 at ff hot than at ss cold, and α reads 1.046 to 1.060 at tt cold and 1.062 to 1.074
+  at ss cold (signoff/pending crossed_ring_alpha): a crossing beyond these three meets the same
+  spread with the margins above.
 
 ### Re-centring in transistors (bench/recentre.py)
 
@@ -2047,7 +2055,7 @@ ss_cold, except alpha at ff_rchigh, and each is described below.
   same compression in MPC shrinks the step within a band (1.048 % at the first code of a band
   against 1.088 % at tt), while the band ratio, set by finger counts in stage 3, stays, so the
   band-edge step takes up the difference, and alpha adds 5 %. Fix proposed for wk_idac_f: the
-  headroom of MPC, as above. Mended with it: 1.275 % on the extracted ring.
+  headroom of MPC, as above. Mended with it: 1.274 % on the extracted ring.
 - **Alpha above 1.05 at ss_cold and ff_rchigh** (ring bench by hand: 1.049 to 1.059 and 1.034 to
   1.057, against the architecture's 0.92 to 1.05). tb_ring_fi, with an ideal current and a lighter
   load, gives 1.037 to 1.074 at ss_cold, 1.013 to 1.068 at ff_rchigh and 0.917 to 0.954 at
