@@ -2258,21 +2258,23 @@ counted. The search and its assumption are stated with the table (doc/jtol.md).
 ### Results
 
 From `make jtol` (three runs of `signoff sim signoff/wavkeel.toml jtol --corner C`, then
-model/jtol.py --report) on commit f019cb0, the frequency DAC after its range repair, which
+model/jtol.py --report) on commit b0ad215, the frequency DAC after its range repair, which
 doc/jtol.md and doc/jtol.png name:
 
 | Tone | Mask (UIpp) | tt | ss | ff |
 |---|---|---|---|---|
-| rate/20000 | 3.0 | 4.58 | 4.60 | 4.98 |
-| rate/10000 | 1.5 | 1.58 | 1.52 | 1.62 |
-| rate/4000 | 0.6 | 0.54 | 0.54 | 0.58 |
-| rate/2000 | 0.3 | 0.42 | 0.42 | 0.42 |
-| rate/1000 | 0.3 | 0.40 | 0.40 | 0.40 |
+| rate/20000 | 3.0 | 4.72 | 4.62 | 4.78 |
+| rate/10000 | 1.5 | 1.60 | 1.44 | 1.62 |
+| rate/4000 | 0.6 | 0.56 | 0.52 | 0.58 |
+| rate/2000 | 0.3 | 0.42 | 0.40 | 0.44 |
+| rate/1000 | 0.3 | 0.38 | 0.38 | 0.40 |
 | rate/200 | 0.3 | 0.38 | 0.38 | 0.38 |
 | rate/20 | 0.3 | 0.38 | 0.38 | 0.38 |
 
-The same scan on f758719, before the repair, gave 4.54 / 4.62 / 4.52 at rate/20000, 0.56 / 0.54 /
-0.58 at rate/4000 and differed by at most 0.06 UIpp elsewhere.
+The same scan on f758719, before the repair, gave 4.54 / 4.62 / 4.52 at rate/20000, 1.58 / 1.52
+/ 1.68 at rate/10000, 0.56 / 0.54 / 0.58 at rate/4000 and 0.42 / 0.42 / 0.44 at rate/2000. At
+ss the repair moved rate/10000 from 0.02 above the mask to 0.06 below it; every failure at that
+tone is a restart, as at rate/4000.
 
 An earlier run of the same scan on the logic of d28e9e8 (an export with this bench added, three
 cores, 3.6 minutes and 6.8 CPU-minutes for the three corners) differed by at most 0.12 UIpp at
@@ -2284,11 +2286,13 @@ jtol_mask_failures was 0. The points took 2.1 of the bench's 49 CPU-s (its cpu.t
 
 ### Failures
 
-Every corner falls below the mask at rate/4000 (0.54 to 0.58 against 0.6 UIpp). On the mask's
+Every corner falls below the mask at rate/4000 (0.52 to 0.58 against 0.6 UIpp), and ss at
+rate/10000 (1.44 against 1.5). On the mask's
 sloped segment the input's phase moves at up to π x 3 UIpp x rate/20000, 471 ppm of the rate,
 while the proportional path at pstep 4 holds about 375 ppm. The integral path, whose zero lies
-near rate/10000, adds the rest at rate/10000 and below but not at rate/4000. The row does not
-cover this tone, and the fix belongs to the loop's gains, so it is not made here.
+near rate/10000, adds the rest below rate/10000, only just at rate/10000 (short at ss) and not
+at rate/4000. The row does not cover these tones, and the fix belongs to the loop's gains, so it
+is not made here.
 
 Above rate/1000 the tolerance is 0.38 UIpp at every corner, and every failure there is a restart,
 never a bit error. The lock monitor restarts the lane when 256 transitions in 1024 words fall
@@ -2296,10 +2300,10 @@ between the D and X samples, which happens once the tone moves the edge about 0.
 the random jitter on top. The data samplers would err only near 0.5 UI. The margin to the mask
 therefore follows CK45 and CK225. With both at the ends of wk_pi's budget (`python3
 model/jtol.py --scan OUT --params P --work W --divisors 4000 2000 20 --clocks X`, on the tt
-block figures of the make jtol run of f019cb0), the tolerance was 0.60, 0.50 and 0.50 UIpp at
-rate/4000, rate/2000 and rate/20 with X = 0.19 UI, and 0.50, 0.32 and 0.26 UIpp with X =
+block figures of the make jtol run of b0ad215), the tolerance was 0.62, 0.54 and 0.50 UIpp at
+rate/4000, rate/2000 and rate/20 with X = 0.19 UI, and 0.48, 0.32 and 0.26 UIpp with X =
 0.31 UI, below the mask at rate/20 (signoff/pending jtol_clock_ends; on f758719 0.64, 0.52 and
-0.50 at 0.19 UI, the same at 0.31). The row runs at the block figures' own position (0.25 UI) alone. A looser
+0.50 at 0.19 UI, and 0.50, 0.32 and 0.26 at 0.31). The row runs at the block figures' own position (0.25 UI) alone. A looser
 monitor threshold would widen the margin, because a lane that has lost lock puts about a quarter
 of its transitions between D and X, some 2000 in 1024 words.
 

@@ -227,13 +227,12 @@ took 12.8 CPU-minutes, 10.3 of them on the block measurement and 2.5 on 171 mode
 
 doc/sweep.md and doc/sweep.png are the longer sweep (the model part of `make sweep-long`):
 every 25 Mb/s from 0.2 to 1.3 Gb/s, six starts a rate (PRBS7 and PRBS31), on the block figures
-of the sweep bench at tt (this revision) and at ss and ff (the sweep bench of the revision
-before the lower band, whose blocks are the same). 45 of 45 rates ended as expected at each
-corner, from 0.2 Gb/s in the lower band to 1.3 Gb/s. Just below the upper floor (0.375 Gb/s at
-tt and ss, 0.35 Gb/s at ff) some starts see fc_up at code 0 and the coarse search stops a few
-codes up. The fine loop then holds the accumulator at 0 until its time-out (about 262k UI),
-which moves the search to the lower band, where it locks: the slowest such start took 446k UI
-at tt and 703k UI at ff to tracking. One time-out is not a bound: in the S2 case on a table
+of the sweep bench at tt, ss and ff (`make sweep-long` on b0ad215). 45 of 45 rates ended as
+expected at each corner, from 0.2 Gb/s in the lower band to 1.3 Gb/s. Just below the upper floor (0.35 Gb/s at
+tt, 0.375 Gb/s at ss, 0.325 and 0.35 Gb/s at ff) some starts see fc_up at code 0 and the coarse
+search stops a few codes up. The fine loop then holds the accumulator at 0 until its time-out
+(about 262k UI), which moves the search to the lower band, where it locks: the slowest such start
+took 407k UI at tt, 424k at ss and 437k at ff to tracking. One time-out is not a bound: in the S2 case on a table
 whose upper floor lay 4 % above the new rate/2 (the schematic ring at tt), the search timed out
 three times in the upper band before it took the lower band, and tracked after 941k UI (design
 notes, "Review tests R3, R4 and S6 on the model").
