@@ -24,7 +24,11 @@ Below about 0.38 Gb/s the ring's floor is reached, and the receiver moves to its
 ring runs at the rate and wk_band, a quadrature divider with a band select before the samplers
 and the coarse detector, clocks the data path from the ring divided by two (0.19 to 0.71 Gb/s).
 The sequencer tries the upper band first and switches when its range test at code 0 sees no
-fc_up. signoff/pending lists every row not met and every part not judged yet, with its reason.
+fc_up. The clock generator covers 0.5 to 1.25 Gb/s at the corners tt, ss and ff and at three
+crossings of supply and temperature that they do not reach (signoff/wk_crossed.toml: typical and
+slow transistors at 1.71 V and -40 °C, fast ones at 1.89 V and 85 °C); the transistor lane has
+run at tt, ss and ff only. signoff/pending lists every row not met and every part not judged yet,
+with its reason.
 `make datasheet` writes doc/datasheet.md from the last sign-off run.
 
 ```
@@ -64,7 +68,7 @@ planted faults caught. `signoff run signoff/wk_ring_core.toml` ended SIGNOFF PAS
 passed. Their figures are in build/signoff/NAME/report.json and spec/values.csv after a run.
 
 Every block of the lane is transistors. The ring core is its drawn layout's extraction
-(capacitance only) in every bench of both configurations ("extracted ring" below); the other
+(capacitance only) in every bench of the three configurations ("extracted ring" below); the other
 blocks are simulated from their schematics with estimated wire loads, which is why signoff prints
 "schematic" beside the lane and ring rows. Model figures are estimates from the real-number model
 with the noise and jitter that model/budget.py states (0.05 UI rms input jitter, 2 mV rms sampler
@@ -131,9 +135,9 @@ and jitter above):
 | model/review_runs.py, tt and ff | review tests R3 (6 of 6 at tt and ff), R4 (15 of 15 at tt) and S6 (2 of 2 at ff) passed (design notes, "Review tests R3, R4 and S6 on the model") | model on block figures of the model bench |
 | tb_band (wk_band alone), tt, ss, ff | quadrature error <= 0.0028 UI, CK45/CK225 0.251 to 0.257 UI in the lower band, divider latches still (0 toggles) in the upper band, ordered start within 22.3 ns | schematic, `python3 bench/tb_band.py` by hand on the revision that added wk_band (design notes, Lower band) |
 | `signoff sim signoff/wavkeel.toml recentre`, tt, ss, ff (`make recentre`) | one re-centring move with the former 16-word ramps: -7182, -8732 and -7893 ppm period by period against 300 asked; in the first 48 words of a 512-word ramp at tt, -6877 ppm (design notes, Re-centring in transistors; signoff/pending recentre_freq_err) | transistor clock generator, extracted ring, on the revision before the 512-word ramps; not rerun since the integral DAC's carries were mended and the ramp lag added |
-| `make jtol` on f758719, tt, ss, ff | largest sinusoidal jitter tracked 200k UI with no restart and no PRBS7 or PRBS31 error: 4.54 / 4.62 / 4.52 UIpp at rate/20000, 0.42 / 0.42 / 0.44 at rate/2000, 0.38 at rate/20 at every corner; 0.56 / 0.54 / 0.58 at rate/4000, below the architecture's mask of 0.6 (doc/jtol.md, doc/jtol.png; signoff/pending jtol_mask_slope, and jtol_clock_ends for CK45 at 0.31 UI) | model on each corner's own block figures |
-| `python3 bench/logic.py` on 54e1e92 with model/params_tt.json regenerated | 359 checks, failures = 0 outside the listed miss, listed_miss_failures = 6; the six slow drifts each way 0.108 to 0.232 UI p-p; fire-ratio starts tracked within 286488 UI | logic bench by hand |
-| `make sweep-long`, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected, PRBS7 and PRBS31, 6 starts a rate (doc/sweep.md, doc/sweep.png) | model, extracted ring; run by hand on the revision that added the lower band, not rerun since |
+| `make jtol` on b0ad215, tt, ss, ff | largest sinusoidal jitter tracked 200k UI with no restart and no PRBS7 or PRBS31 error: 4.72 / 4.62 / 4.78 UIpp at rate/20000, 0.42 / 0.40 / 0.44 at rate/2000 and 0.38 at rate/20 at every corner; 0.56 / 0.52 / 0.58 at rate/4000, below the architecture's mask of 0.6, and 1.44 at rate/10000 at ss, below its 1.5 (doc/jtol.md, doc/jtol.png; signoff/pending jtol_mask_slope, and jtol_clock_ends for CK45 at 0.31 UI) | model on each corner's own block figures |
+| `signoff sim signoff/wavkeel.toml logic` on 60ef035 (model/params_tt.json from `make params-tt` on f985370, the frequency DAC after its range repair) | 359 checks, failures = 0 outside the listed miss, listed_miss_failures = 6 | logic bench by hand |
+| `make sweep-long` on b0ad215, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected at each corner, PRBS7 and PRBS31, 6 starts a rate; upper band from 0.370 / 0.377 / 0.352 to 1.555 / 1.551 / 1.549 Gb/s (doc/sweep.md, doc/sweep.png) | model, extracted ring |
 
 The release runs were not made on this revision. `signoff run signoff/wk_ring_core.toml
 --release`, run by hand on an earlier revision with the same ring core, ended SIGNOFF PASS (its
@@ -147,14 +151,30 @@ and Magic's full rules, LVS matched, 1060.9 um²; the project's own rows:
 
 | Row (the project's) | Bound | tt | ss | ff |
 |---|---|---|---|---|
-| Four phases in order within 200 ns, from rest and from latched states | ok = 1 | 1 | 1 | 1 |
+| Four phases in order within 200 ns, from rest at both currents and from three latched states at the code-0 current | ok = 1 | 1 | 1 | 1 |
 | Frequency at the code-0 current | <= 237 MHz | 188.6 | 193.5 | 177.6 |
 | Frequency at the code-127 current | >= 660 MHz | 714.7 | 718.8 | 700.3 |
 | Quadrature error of the buffered phases (the buffers' budget) | <= 0.03 UI | 0.0095 | 0.0081 | 0.0109 |
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors)
-ran once outside CI on the schematic ring of the revision before the drawn ring core; they are in
-the design notes and signoff/pending, and have not been rerun on the extracted ring.
+At ss the code-127 current holds the common-mode state ph0 = ph180 high, ph90 = ph270 low, and the
+ring core does not start from it (a copy of bench/ring_core.sp with that case, `signoff sim` at
+ss, tt and ff on the currents above: it starts at tt and ff). In use the ring starts at code 0 and
+the code climbs while it runs; a bench must start it with a differential kick or from a lower
+code.
+
+The clock generator at the crossed corners (signoff/wk_crossed.toml: the ring bench with the
+extracted ring core, each process with its locked corner's passives), from the same run:
+
+| Row (the project's) | Bound | tt, 1.71 V, -40 °C | ss, 1.71 V, -40 °C | ff, 1.89 V, 85 °C |
+|---|---|---|---|---|
+| Ring at full code, icode 64 | >= 625 MHz (tt), >= 660 MHz (ss) | 697.7 | 684.1 | |
+| Ring at the lowest code | <= 237 MHz (ff) | | | 229.1 |
+| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.258 / 1.091 | 1.274 / 1.108 | 1.126 / 0.996 |
+
+The other crossed corners (slow and cold with typical passives, fast and hot at 1.71 V, passives
+against transistors) ran once outside CI for the other blocks' benches, on the schematic ring of
+the revision before the drawn ring core (design notes, Crossed corners); the lane has not been run
+at any crossed corner (signoff/pending crossed_lane).
 
 Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
 RATE=0.5G`: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
@@ -174,7 +194,7 @@ make check               # the tests: the measurement tests beside every sign-of
 
 Both build the leaf netlists from the schematics (`make netlists`), the drawn ring core
 (`make layout`) and the model (`make model-build`) first. `.ci/run` installs what they need and runs `make check`, which runs
-`signoff run` on both configurations in signoff/. Other targets:
+`signoff run` on the three configurations in signoff/. Other targets:
 
 | Target | What it does |
 |---|---|
@@ -186,6 +206,7 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
 | `make jtol` | jitter tolerance of the model at 1.25 Gb/s from cold start at tt, ss and ff, each on the block figures its own run measures (signoff's jtol bench): the largest tone amplitude on a 0.02 UI grid that tracks 200k UI with no restart and no PRBS7 or PRBS31 error, at ten tones from rate/20000 to rate/20, written to doc/jtol.md and doc/jtol.png against the architecture's mask |
 | `make test` | the short tests of the measurement code (pytest, tests/) |
 | `make ico-layout` | the ring core drawn in Magic, then `signoff run signoff/wk_ring_core.toml`: DRC, LVS, extraction and the block's rows at tt, ss and ff |
+| `make crossed` | `signoff run signoff/wk_crossed.toml`: the ring bench at tt and ss at 1.71 V and -40 °C and at ff at 1.89 V and 85 °C, with the extracted ring core |
 | `make layout`, `make layout-png` | the ring core's GDS alone (build/layout/); its picture, doc/ring_core_layout.png (KLayout) |
 | `make ring`, `make channel` | one bench at one corner |
 | `make datasheet` | doc/datasheet.md and the plots that come from the last sign-off run (build/signoff/, from `make check`, or SIGNOFF_RUNS=DIR with RUN_LABEL naming that run); fails when there is none |
@@ -199,7 +220,8 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
 - **signoff**, the project's sign-off command (on PATH; `signoff help`). `make check` runs
   `signoff run signoff/wavkeel.toml`, which compares `signoff/wavkeel.limits.toml` with the locked
   limits and judges every row, and `signoff run signoff/wk_ring_core.toml`, which judges the
-  drawn ring core alone. The last line of each is its verdict, and only **SIGNOFF PASS** is signed
+  drawn ring core alone, and `signoff run signoff/wk_crossed.toml`, which judges the clock
+  generator's range at the crossed corners. The last line of each is its verdict, and only **SIGNOFF PASS** is signed
   off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 - ngspice 45, xschem, Magic and the SKY130 kit at `$PDK_ROOT/sky130A` (the combined device
   models, the sky130_fd_sc_hd standard cells and Magic's device generators); KLayout for the
@@ -233,7 +255,7 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
   with the cells' ports, for closing the lane one block at a time).
 - `tests/` short tests of the measurement code (`bench/`, `model/`), inputs the project writes
   (`cases/`) and planted faults (`faults/`).
-- `signoff/` the two configurations (`wavkeel.toml`, `wk_ring_core.toml`), the locked limits and
-  the pending list.
+- `signoff/` the three configurations (`wavkeel.toml`, `wk_ring_core.toml`, `wk_crossed.toml`),
+  the locked limits and the pending list.
 - `doc/` design notes, the logic (`logic.md`, with the register map) and the model (`model.md`),
   the review table (`design_review.rst`) and plots.
