@@ -132,12 +132,16 @@ flow:
 	python3 bench/flow.py
 
 # The real-number model at one corner on that corner's block figures (extracted ring core), with a
-# training trace from the same parameters.
+# training trace from the same parameters. The row jtol_mask has its points at 1.25 Gb/s alone, so
+# at any other rate signoff sim reads it as not measured and ends with exit 1; the trace is still
+# drawn from the run's block figures, and the target ends with the sim's status.
 MODEL_DIR := build/model_$(CORNER)
 RATE_HZ = $(shell python3 -c "import sys; r = sys.argv[1].upper(); print(float(r[:-1]) * 1e9 if r.endswith('G') else float(r))" $(RATE))
 model: netlists layout model-build
-	signoff sim signoff/wavkeel.toml model --corner $(CORNER) --at rate=$(RATE_HZ) --out $(MODEL_DIR)
-	python3 model/run.py --params $$(ls $(MODEL_DIR)/spec/model/*/params.json) --rate $(RATE_HZ) --mode model --trace doc/training_trace.png
+	signoff sim signoff/wavkeel.toml model --corner $(CORNER) --at rate=$(RATE_HZ) --out $(MODEL_DIR); sim=$$?; \
+	params=$$(ls $(MODEL_DIR)/spec/model/*/params.json) || exit 1; \
+	python3 model/run.py --params $$params --rate $(RATE_HZ) --mode model --trace doc/training_trace.png || exit 1; \
+	exit $$sim
 
 # The model's rate sweep at one corner (signoff's sweep bench, run alone).
 sweep-rate: netlists layout model-build

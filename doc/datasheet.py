@@ -24,7 +24,7 @@ RECORDS = (
     ("Rate sweep", "sweep.md", "`make sweep-long`"),
 )
 HEADER = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(?P<corner>[a-z]+)(?: rate=(?P<rate>[0-9.eE+]+))?(?:, (?P<note>.+))?$")
+WHERE = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*)(?: rate=(?P<rate>[0-9.eE+]+))?(?:, (?P<note>.+))?$")
 VERDICTS = {
     "PASS": "ended SIGNOFF PASS",
     "OPEN": "ended SIGNOFF OPEN, every failing row standing in the pending list",
@@ -711,7 +711,7 @@ class Sheet:
             "| Parameter | Value | Conditions | Source |",
             "|---|---|---|---|",
             f"| Data rate | 0.5 to 1.25 Gb/s NRZ, no reference clock | the ring's codes 0 and 127 allow "
-            f"{floor:.3f} to {reach:.3f} Gb/s at the corners {', '.join(c)}, and {cross_floor:.3f} to "
+            f"{floor:.3f} to {reach:.3f} Gb/s at the corners {', '.join(c[:-1])} and {c[-1]}, and {cross_floor:.3f} to "
             f"{cross_reach:.3f} Gb/s at the crossed corners{cross_short} | ring bench |",
             f"| Supply, temperature | 1.8 V ± 5 %, -40 to 85 °C | corners {corner_text}; the clock "
             f"generator also at the crossed corners {cross_text} | specification |",

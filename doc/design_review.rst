@@ -357,8 +357,8 @@ rows keep the review's own severities, which include moderate.
        where code 0 runs fastest (section 6 names ff_hot at 1.71 V).
      - Its ring rows (``make crossed``). The lane at a crossed corner is not built
        (crossed_lane).
-     - ``signoff sim`` of 454119c: 697.7 and 684.1 MHz at code 127 cold, 229.1 MHz at code
-       0 hot, largest step 1.274 %.
+     - Make check, clean-clone CI run of 6b51643 (signoff/wk_crossed.toml): 697.7 and 684.1
+       MHz at code 127 cold, 229.1 MHz at code 0 hot, largest step 1.274 %.
    * - T11
      - The ring's 12 ohm degeneration is 0.25 squares of poly. Its contacts add about
        16 ohm that neither the device model nor a capacitance-only extraction sees, and

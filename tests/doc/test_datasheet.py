@@ -148,3 +148,10 @@ def test_a_crossed_row_unmet_names_where_the_rate_is_not_received():
     assert "at ss_cold_1v71 the ring reaches 640 MHz at code 127, under the 660 MHz limit" in short
     assert "at ff_hot_1v89 the ring runs at 240 MHz at code 0, above the 237 MHz limit" in short
     assert short.count("signoff/pending wk_crossed:spec:") == 3
+
+
+def test_a_crossed_corner_name_is_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ncrossed_ring_lowest,ff_hot_1v89,229.094,MHz,schematic\n")
+    values = datasheet.read_values(str(path), ["tt_cold_1v71", "ss_cold_1v71", "ff_hot_1v89"])
+    assert values["crossed_ring_lowest"][0].corner == "ff_hot_1v89"

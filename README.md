@@ -48,24 +48,21 @@ with its reason.
 ## Results
 
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
-commit 2864de7 (this revision's code and configurations): exit 0 in 28.4 minutes on this
-machine's 8 cores and 131 CPU-minutes by time(1), with the tests and both configurations run side
-by side. A clean clone of a6612da, which adds the documents, the pending list, the generated
-datasheet, the datasheet generator's labels and one helper in bench/lane.py for the model's
-scripts, ran again with every figure equal (exit 0, 26.6 minutes, 122 CPU-minutes), and one of
-1b1c8f1, the same benches but for the cost cut of 2864de7 (signoff/pending, signoff_cpu_budget),
-took 27.4 minutes and 116 CPU-minutes with the same figures. The commit after those runs gives
-bench/blocks.py's two step shapes one binning function; the model bench at tt and 1.25 Gb/s then
-wrote the same block figures to the digit (signoff sim), and a clean clone of it (892fdce) passed
-`.ci/run` with every figure equal (exit 0, 25.1 minutes, 116 CPU-minutes). This machine's speed moved by about
-a third between the runs (the benches this work left alone ran 1.02 to 1.45 times their figures
-in the reference run of the architecture), so the whole lies at about 95 to 113 reference
-CPU-minutes against the about 100 asked, and stays on the pending list with its figures; this
-revision was not run on two cores (ci_two_cores). Every bench simulated its own figures, and the
-run's folders hold no memo. `signoff run signoff/wavkeel.toml` ended SIGNOFF OPEN: 62 of 64 rows
-met, with ring_startup and the listed miss logic_drift_fast open on signoff/pending, and the five
-planted faults caught. `signoff run signoff/wk_ring_core.toml` ended SIGNOFF PASS, and 774 tests
-passed. Their figures are in build/signoff/NAME/report.json and spec/values.csv after a run.
+commit 6b51643 (this revision's circuits, benches and configurations): exit 0 in 28.1 minutes on
+this machine's 8 cores and 134.4 CPU-minutes by time(1), with the tests and the three
+configurations run side by side. The commit after it mends the datasheet generator's reading of
+the crossed corners' names and writes the documents from that run. Before the frequency DAC's
+range repair the same command took 116 to 131 CPU-minutes in four runs; the repair adds the
+crossed configuration's three ring benches (662 CPU-s) and a longer window in every ring bench.
+This machine's speed moved by about a third between earlier runs (the benches left alone ran 1.02
+to 1.45 times their figures in the reference run of the architecture), so the whole lies at about
+93 to 132 reference CPU-minutes against the about 100 asked, and stays on the pending list with
+its figures (signoff_cpu_budget); this revision was not run on two cores (ci_two_cores). Every
+bench simulated its own figures, and the run's folders hold no memo. `signoff run
+signoff/wavkeel.toml` ended SIGNOFF OPEN: 62 of 64 rows met, with ring_startup and the listed
+miss logic_drift_fast open on signoff/pending, and the five planted faults caught. `signoff run
+signoff/wk_ring_core.toml` and `signoff run signoff/wk_crossed.toml` ended SIGNOFF PASS, and 776
+tests passed. Their figures are in build/signoff/NAME/report.json and spec/values.csv after a run.
 
 Every block of the lane is transistors. The ring core is its drawn layout's extraction
 (capacitance only) in every bench of the three configurations ("extracted ring" below); the other
@@ -77,34 +74,34 @@ noise, 1 ps rms ring jitter a period), on block figures simulated at the same co
 | Limit (specification) | Bound | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits checked, 1.25 Gb/s through the channel | 0; >= 127 | 0 / 128 | 0 / 128 | 0 / 128 | transistor lane, extracted ring |
-| Eye height at the sampler inputs | >= 100 mVppd | 320.7 | 376.9 | 268.2 | transistor lane, extracted ring |
-| Latency, pad to dout | <= 12 UI | 10.58 | 10.79 | 10.49 | transistor lane, extracted ring |
-| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.17 | 7.29 | 9.16 | transistor lane, extracted ring |
-| Model against lane, eye height | <= 20 % | 0.36 | 0.09 | 0.93 | model and transistor lane, extracted ring |
-| Ring at the lowest code | <= 237 MHz | 188.5 | 193.4 | 177.5 | ring bench, extracted ring, direct transient |
-| Ring at full code | >= 660 MHz | 714.7 | 718.6 | 700.3 | ring bench, extracted ring, direct transient |
-| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.154 / 0.977 | 1.173 / 0.966 | 1.175 / 0.983 | ring bench, extracted ring, composite table |
-| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 458 / 435 / 551 | 524 / 553 / 400 | 479 / 420 / 429 | model on extracted-ring figures measured near each rate's code (each DAC's own step and each integral-DAC carry's, six drawn sampler offsets), 8 cold starts a rate and 8 more at each end of wk_pi's budget |
+| Eye height at the sampler inputs | >= 100 mVppd | 322.5 | 376.9 | 269.2 | transistor lane, extracted ring |
+| Latency, pad to dout | <= 12 UI | 10.62 | 10.80 | 10.46 | transistor lane, extracted ring |
+| Energy per bit, analog blocks and clock buffers | <= 32 pJ/bit (tt) | 8.17 | 7.30 | 9.19 | transistor lane, extracted ring |
+| Model against lane, eye height | <= 20 % | 0.92 | 0.10 | 0.54 | model and transistor lane, extracted ring |
+| Ring at the lowest code | <= 237 MHz | 184.8 | 188.7 | 176.1 | ring bench, extracted ring, direct transient |
+| Ring at full code | >= 660 MHz | 777.5 | 775.6 | 774.3 | ring bench, extracted ring, direct transient |
+| Largest / smallest code step | <= 1.5 % / >= 0.05 % | 1.199 / 1.055 | 1.187 / 1.036 | 1.232 / 1.068 | ring bench, extracted ring, composite table |
+| Frequency error after lock, 0.5 / 0.8 / 1.25 Gb/s | <= 2000 ppm (stretch 1000) | 349 / 393 / 459 | 435 / 619 / 446 | 459 / 401 / 524 | model on extracted-ring figures measured near each rate's code (each DAC's own step and each integral-DAC carry's, six drawn sampler offsets), 8 cold starts a rate and 8 more at each end of wk_pi's budget |
 | Harmonic locks, three rates | 0 | 0 | 0 | 0 | model |
-| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.94 / 0.97 / 0.98 | 0.95 / 0.97 / 0.93 | 0.98 / 0.98 / 1.03 | model, 0.05 UI rms RJ, worst of CK45 at 0.19, 0.25 and 0.31 UI |
+| Jitter-transfer bandwidth / (rate/1000), 0.5 / 0.8 / 1.25 Gb/s | 0.75 .. 1.25 | 0.95 / 0.95 / 0.96 | 1.00 / 0.94 / 0.94 | 0.97 / 0.99 / 1.02 | model, 0.05 UI rms RJ, worst of CK45 at 0.19, 0.25 and 0.31 UI |
 | Rates of 0.5 to 1.25 Gb/s failing to lock (16 rates) / over-range flag / under-range flag | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | sweep bench: model from cold start, 4 starts and 65536 PRBS7 bits a rate; under-range at 0.4 x each floor, 40 Mb/s and 5 Mb/s |
 | Ring start-up from any state within 200 ns | ok = 1 | 0 | 0 | 0 | startup bench, extracted ring: not met, see signoff/pending |
-| Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.1 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
+| Sampler offset, mean ± 3σ, 30 samples | within ±25 mV | -16.2 .. 17.1 mV | | | sampler_offset, mismatch run at tt |
 | Channel loss at 625 MHz | 3.9 .. 4.1 dB | 4.000 | | | channel bench |
 | Logic bench failures | 0 | 0 of 359 checks | | | logic bench on the block figures of `make params-tt`, outside the listed miss logic_drift_fast (6 checks, signoff/pending) |
 | Logic after routing: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | +0.316 / +0.117 ns, 0 | | | flow bench: OpenROAD on sky130hd, slow and fast Liberty corners, 5 % derate |
 
 The project's own rows in the same run: the lower band's transistor lane at 0.5 Gb/s and tt, 0
-errors in 128 bits, eye 312.7 mVppd (latency 10.24 UI, 15.9 pJ/bit, code 93, walk 0.020 UI), run
+errors in 128 bits, eye 313.3 mVppd (latency 10.23 UI, 15.9 pJ/bit, code 88, walk 0.008 UI), run
 beside the upper band's inside the lane bench at tt; lower-band rates failing to lock (0.20,
 0.25, 0.30 Gb/s, 0.85 x and 0.55 x the upper floor) 0 at tt, ss and ff; 1.003 x and 1.01 x the
 ring's reach set over_range within 700k UI in all four starts at tt, ss and ff (review V3);
-frequency DAC steps 1.158 / 1.187 / 1.140 % largest and 0.974 / 1.002 / 0.956 % smallest; the
-integral DAC's extra deficit a major-carry crossing 0.056 / 0.093 / 0.101 LSB-word against 0.25
-(review V2); phase walk over the checked bits 0.025 / 0.024 / 0.035 UI; composite ring table
-against direct transients at codes 0 and 127 0.0048 / 0.0043 / 0.0176 %; f at (E,L) = (0,0)
+frequency DAC steps 1.195 / 1.202 / 1.189 % largest and 1.066 / 1.074 / 1.059 % smallest; the
+integral DAC's extra deficit a major-carry crossing 0.065 / 0.096 / 0.093 LSB-word against 0.25
+(review V2); phase walk over the checked bits 0.041 / 0.031 / 0.070 UI; composite ring table
+against direct transients at codes 0 and 127 0.0069 / 0.0230 / 0.0055 %; f at (E,L) = (0,0)
 equal over pstep 0..4; CK45 and CK225 within 0.011 / 0.014 / 0.008 UI of 0.25 UI at 250, 400 and
-625 MHz (wk_pi's bench); jitter-transfer bandwidth 0.98 and frequency error 551 ppm at 1.25 Gb/s
+625 MHz (wk_pi's bench); jitter-transfer bandwidth 0.96 and frequency error 459 ppm at 1.25 Gb/s
 and tt (the two rows of the planted faults); no point of the jitter-tolerance mask (0.3 UIpp at
 rate/2000 and rate/20, PRBS7 and PRBS31) restarted or erred at any corner; the logic bench's
 groups 0 each (among them cold starts with the coarse detector's window 0.98 to 1.02 of a period,
@@ -115,26 +112,28 @@ the integral path (design notes, Logic).
 The five planted faults were caught, each in a patched copy: the fine detector's bins in the
 wrong order (logic_scurve 56 checks, from the fine detector's unit bench alone), its run input
 tied low (freq_error_tt 1e6 ppm, no start locked), wk_iprop's tracking step halved
-(jtf_bandwidth_tt 0.59), one frequency DAC segment's
-switch on a net of its own (dac_step_min -1.08 %) and the coarse search's time-out never counting
+(jtf_bandwidth_tt 0.57), one frequency DAC segment's
+switch on a net of its own (dac_step_min -1.17 %) and the coarse search's time-out never counting
 (logic_coarse_drop 6 checks); the ring core's configuration caught its own (the latch inverter
 with its tracks exchanged).
 
-Figures of the architecture's budgets from the same run: lane code 114 / 113 / 116, taken from
-the model's locked frequency, with residual -0.035 / -0.095 / -0.506 % and the lane's free ring
-within 0.028 % of the table; data started 0.021 to 0.029 UI from the edge clocks; sampler offset
-sigma from the model bench's own eight mismatch samples 4.63 / 5.10 / 4.30 mV. The CPU time of each
-bench in the two runs is in the design notes ("CPU of the training repairs").
+Figures of the architecture's budgets from the same run: lane code 107 / 107 / 109, taken from
+the model's locked frequency, with residual -0.451 / +0.009 / +0.442 % and the lane's free ring
+within 0.015 % of the table; data started 0.007 to 0.028 UI from the edge clocks; sampler offset
+sigma from the model bench's own eight mismatch samples 4.63 / 5.10 / 4.30 mV. The CPU time of
+each bench before the frequency DAC's range repair is in the design notes ("CPU of the training
+repairs"); the ring benches of this run took 191 / 226 / 269 CPU-s and those of the crossed
+configuration 211 / 201 / 250 CPU-s (signoff/pending, signoff_cpu_budget).
 
 Runs outside that run, one bench at a time (figures from the model are estimates with the noise
 and jitter above):
 
 | Bench, corner | Figures | Source |
 |---|---|---|
-| ring bench with `--edges` through signoff sim, tt | composite table against direct transients at codes 0, 127 and both sides of the 15 band edges within 0.0009 to 0.0110 % (design notes, review R7) | ring bench, extracted ring |
-| model/review_runs.py, tt and ff | review tests R3 (6 of 6 at tt and ff), R4 (15 of 15 at tt) and S6 (2 of 2 at ff) passed (design notes, "Review tests R3, R4 and S6 on the model") | model on block figures of the model bench |
+| ring bench with `--edges` through signoff sim, tt | composite table against direct transients at codes 0, 127 and both sides of the 15 band edges within 0.0009 to 0.0110 % (design notes, review R7) | ring bench, extracted ring, with the frequency DAC before its range repair; not rerun since |
+| model/review_runs.py, tt and ff | review tests R3 (6 of 6 at tt and ff), R4 (15 of 15 at tt) and S6 (2 of 2 at ff) passed (design notes, "Review tests R3, R4 and S6 on the model") | model on block figures of the model bench, before the frequency DAC's range repair |
 | tb_band (wk_band alone), tt, ss, ff | quadrature error <= 0.0028 UI, CK45/CK225 0.251 to 0.257 UI in the lower band, divider latches still (0 toggles) in the upper band, ordered start within 22.3 ns | schematic, `python3 bench/tb_band.py` by hand on the revision that added wk_band (design notes, Lower band) |
-| `signoff sim signoff/wavkeel.toml recentre`, tt, ss, ff (`make recentre`) | one re-centring move with the former 16-word ramps: -7182, -8732 and -7893 ppm period by period against 300 asked; in the first 48 words of a 512-word ramp at tt, -6877 ppm (design notes, Re-centring in transistors; signoff/pending recentre_freq_err) | transistor clock generator, extracted ring, on the revision before the 512-word ramps; not rerun since the integral DAC's carries were mended and the ramp lag added |
+| `signoff sim signoff/wavkeel.toml recentre`, tt, ss, ff (`make recentre`) | one re-centring move with the former 16-word ramps: -7182, -8732 and -7893 ppm period by period against 300 asked; in the first 48 words of a 512-word ramp at tt, -6877 ppm (design notes, Re-centring in transistors; signoff/pending recentre_freq_err) | transistor clock generator, extracted ring, on the revision before the 512-word ramps; not rerun since the integral DAC's carries were mended, the ramp lag added and the frequency DAC's range repaired |
 | `make jtol` on b0ad215, tt, ss, ff | largest sinusoidal jitter tracked 200k UI with no restart and no PRBS7 or PRBS31 error: 4.72 / 4.62 / 4.78 UIpp at rate/20000, 0.42 / 0.40 / 0.44 at rate/2000 and 0.38 at rate/20 at every corner; 0.56 / 0.52 / 0.58 at rate/4000, below the architecture's mask of 0.6, and 1.44 at rate/10000 at ss, below its 1.5 (doc/jtol.md, doc/jtol.png; signoff/pending jtol_mask_slope, and jtol_clock_ends for CK45 at 0.31 UI) | model on each corner's own block figures |
 | `signoff sim signoff/wavkeel.toml logic` on 60ef035 (model/params_tt.json from `make params-tt` on f985370, the frequency DAC after its range repair) | 359 checks, failures = 0 outside the listed miss, listed_miss_failures = 6 | logic bench by hand |
 | `make sweep-long` on b0ad215, tt, ss, ff | 45 of 45 rates from 0.2 to 1.3 Gb/s ended as expected at each corner, PRBS7 and PRBS31, 6 starts a rate; upper band from 0.370 / 0.377 / 0.352 to 1.555 / 1.551 / 1.549 Gb/s (doc/sweep.md, doc/sweep.png) | model, extracted ring |
@@ -152,8 +151,8 @@ and Magic's full rules, LVS matched, 1060.9 um²; the project's own rows:
 | Row (the project's) | Bound | tt | ss | ff |
 |---|---|---|---|---|
 | Four phases in order within 200 ns, from rest at both currents and from three latched states at the code-0 current | ok = 1 | 1 | 1 | 1 |
-| Frequency at the code-0 current | <= 237 MHz | 188.6 | 193.5 | 177.6 |
-| Frequency at the code-127 current | >= 660 MHz | 714.7 | 718.8 | 700.3 |
+| Frequency at the code-0 current | <= 237 MHz | 184.9 | 188.7 | 176.1 |
+| Frequency at the code-127 current | >= 660 MHz | 777.8 | 775.9 | 774.5 |
 | Quadrature error of the buffered phases (the buffers' budget) | <= 0.03 UI | 0.0095 | 0.0081 | 0.0109 |
 
 At ss the code-127 current holds the common-mode state ph0 = ph180 high, ph90 = ph270 low, and the
@@ -177,9 +176,9 @@ the revision before the drawn ring core (design notes, Crossed corners); the lan
 at any crossed corner (signoff/pending crossed_lane).
 
 Plots: doc/ring_core_layout.png (`make layout-png`), doc/training_trace.png (`make model
-RATE=0.5G`: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
+RATE=0.5G` on this revision: fcode, fine events, lock flags and pstep against UI), doc/sweep.png (`make
 sweep-long`), doc/jtol.png (`make jtol`: jitter tolerance against the architecture's mask), and
-from the clean-clone CI run of commit 2864de7 by `make datasheet`:
+from the clean-clone CI run of commit 6b51643 by `make datasheet`:
 doc/eye_tt.png, eye_ss.png and eye_ff.png (eyes at the sampler inputs, bench/plot_eye.py),
 doc/bathtub.png (a statistical eye of the measured channel and CTLE step with the model's noise
 and jitter, model/bathtub.py) and doc/channel_loss.png (bench/channel_bench.py). The datasheet,
@@ -202,7 +201,7 @@ Both build the leaf netlists from the schematics (`make netlists`), the drawn ri
 | `make lane-low` | the lane bench at tt, which runs the transistor lane at 0.5 Gb/s in the lower band beside the upper band's, its code from the model with the band forced |
 | `make logic` | the logic bench: unit benches in Verilator, the reset test in Icarus, the closed-loop cases around the model |
 | `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd) under build/flow, then its slack at the slow and the fast corner and its violations |
-| `make model RATE=0.5G` | the model bench at tt (the blocks measured with the extracted ring core): cold starts, jitter transfer, doc/training_trace.png |
+| `make model RATE=0.5G` | the model bench at tt (the blocks measured with the extracted ring core): cold starts, jitter transfer, doc/training_trace.png; at a rate other than 1.25 Gb/s it ends with exit 1 after the trace, because the row jtol_mask, whose points are at 1.25 Gb/s, is not measured there |
 | `make jtol` | jitter tolerance of the model at 1.25 Gb/s from cold start at tt, ss and ff, each on the block figures its own run measures (signoff's jtol bench): the largest tone amplitude on a 0.02 UI grid that tracks 200k UI with no restart and no PRBS7 or PRBS31 error, at ten tones from rate/20000 to rate/20, written to doc/jtol.md and doc/jtol.png against the architecture's mask |
 | `make test` | the short tests of the measurement code (pytest, tests/) |
 | `make ico-layout` | the ring core drawn in Magic, then `signoff run signoff/wk_ring_core.toml`: DRC, LVS, extraction and the block's rows at tt, ss and ff |

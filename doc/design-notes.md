@@ -487,7 +487,8 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
 
   The DAC columns are DC operating points of wk_bias and wk_idac_f alone, vring held at 0.75 V;
   the ring columns are the ring bench through signoff sim (before: the locked corners from the
-  clean-clone CI run of 2864de7, the crossed ones from 8417045; after: 454119c). The rows of
+  clean-clone CI run of 2864de7, the crossed ones from 8417045; after: 454119c, and the same in
+  the clean-clone CI run of 6b51643). The rows of
   signoff/wk_crossed.toml hold with 3.4 % at the fast crossing and 3.7 % at the slow one. The
   ring's frequency per current is unchanged, so it still runs about 1.45 times faster per current
   at code 0 at ff hot than at ss cold, and α reads 1.046 to 1.060 at tt cold and 1.062 to 1.074
