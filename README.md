@@ -50,13 +50,15 @@ with its reason.
 Every figure below is from `make check` as `.ci/run` ran it with an empty HOME on a clean clone of
 commit 6b51643 (this revision's circuits, benches and configurations): exit 0 in 28.1 minutes on
 this machine's 8 cores and 134.4 CPU-minutes by time(1), with the tests and the three
-configurations run side by side. The commit after it mends the datasheet generator's reading of
-the crossed corners' names and writes the documents from that run. Before the frequency DAC's
+configurations run side by side. The commit after it (2354eb3) mends the datasheet generator's
+reading of the crossed corners' names, lets `make model` draw its trace at any rate and writes
+the documents from that run; a clean clone of it passed `.ci/run` with every figure of the three
+configurations equal (exit 0, 26.1 minutes, 124.1 CPU-minutes, 777 tests). Before the frequency DAC's
 range repair the same command took 116 to 131 CPU-minutes in four runs; the repair adds the
 crossed configuration's three ring benches (662 CPU-s) and a longer window in every ring bench.
 This machine's speed moved by about a third between earlier runs (the benches left alone ran 1.02
 to 1.45 times their figures in the reference run of the architecture), so the whole lies at about
-93 to 132 reference CPU-minutes against the about 100 asked, and stays on the pending list with
+86 to 132 reference CPU-minutes against the about 100 asked, and stays on the pending list with
 its figures (signoff_cpu_budget); this revision was not run on two cores (ci_two_cores). Every
 bench simulated its own figures, and the run's folders hold no memo. `signoff run
 signoff/wavkeel.toml` ended SIGNOFF OPEN: 62 of 64 rows met, with ring_startup and the listed
