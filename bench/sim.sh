@@ -6,7 +6,7 @@
 # sign-off figures come from `signoff run`.
 #   bench/sim.sh DECK [CORNER] [RUNDIR]     (MISMATCH=1 SEED=n for a mismatch sample)
 # CORNER is a name of CORNERS in bench/wk.py, which writes the header: tt ss ff, and the crossed
-# corners ss_cold ff_hot_low ss_rclow ff_rchigh.
+# corners ss_cold ff_hot_low ss_rclow ff_rchigh and those of signoff/wk_crossed.toml.
 set -euo pipefail
 deck=$1; corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
