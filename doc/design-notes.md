@@ -474,7 +474,9 @@ attempt, frequencies from bench/tb_ring_fi.sp at tt with the extracted or schema
   to 1.028 of tt over the six corners (table), the rest being wk_bias. For the ring's own spread,
   D = 1/84 (was 1/91) widens the span to 4.24, with n0 = 358 for band edges of 1.02 to 1.15 %,
   and the scale nvf = 220 (was 200) centres it between the two limits. The steps at the first
-  code of a band grow from 1.10 to 1.19 % of current.
+  code of a band grow from 1.10 to 1.19 % of current, so the ring's largest step (1.232 % at ff,
+  1.258 and 1.274 % at the cold crossings) passes the architecture's 1.2 % budget for the DAC's
+  frequency step, though not the specification's 1.5 % (signoff/pending dac_step_budget).
 
   | Corner | DAC code 0, before (uA) | after (uA) | f(0) before / after (MHz) | f(127) before / after (MHz) | largest step after (%) |
   |---|---|---|---|---|---|
